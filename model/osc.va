@@ -8,7 +8,7 @@
 module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
     input vctrl, p2, p1, p0;
     output fdiv, fout;
-    electrical vctrl, p2, p1, p0, fdiv, fout, phase;
+    electrical vctrl, p2, p1, p0, fdiv, fout, cosine, sine;
 
     // Ring frequency around v0, fitted from the ring bench
     parameter real c0    = 6.0e9;
@@ -19,9 +19,10 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
 
     parameter real vdd   = 0.7;
     parameter real phi0  = 0.0;     // divider phase at time zero, in cycles
-    parameter real sharp = 200.0;   // edge steepness of fdiv
+    parameter real swing = 0.4;     // fdiv is a sine of this amplitude, in parts of vdd
+    parameter real rout  = 1.0e3;   // output resistance of fdiv
 
-    real x, fring, modulus;
+    real x, fring, modulus, omega, radius;
 
     analog begin
         x     = V(vctrl) - v0;
@@ -31,9 +32,22 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
         modulus = 8.0 + 4.0 * 0.5 * (1.0 + tanh(40.0 * (V(p2) - vdd / 2.0)))
                       + 2.0 * 0.5 * (1.0 + tanh(40.0 * (V(p1) - vdd / 2.0)))
                       + 1.0 * 0.5 * (1.0 + tanh(40.0 * (V(p0) - vdd / 2.0)));
+        omega = 2.0 * `M_PI * fring / 2.0 / modulus;
 
-        V(fout)  <+ fring / 2.0;
-        V(phase) <+ phi0 + idt(fring / 2.0 / modulus, 0.0);
-        V(fdiv)  <+ vdd / 2.0 * (1.0 + tanh(sharp * sin(2.0 * `M_PI * V(phase))));
+        // The divider phase is carried as a unit phasor rather than a growing
+        // angle, so the simulator's relative tolerances stay fixed through a
+        // long run. The radius term pulls the amplitude back to one. OpenVAF
+        // ignores idt's initial condition, so the start point is added outside.
+        radius = V(cosine) * V(cosine) + V(sine) * V(sine);
+        V(cosine) <+ cos(2.0 * `M_PI * phi0)
+                     + idt(-omega * V(sine) + 0.01 * omega * (1.0 - radius) * V(cosine), 0.0);
+        V(sine)   <+ sin(2.0 * `M_PI * phi0)
+                     + idt(omega * V(cosine) + 0.01 * omega * (1.0 - radius) * V(sine), 0.0);
+
+        V(fout) <+ fring / 2.0e9;     // output frequency in GHz
+        // fdiv leaves as a sine through a resistance, and the kit inverters
+        // after it make the edge. A steep edge driven straight into a gate made
+        // ngspice cut its step to nothing.
+        I(fdiv) <+ (V(fdiv) - vdd * (0.5 + swing * V(sine))) / rout;
     end
 endmodule

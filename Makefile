@@ -1,0 +1,59 @@
+# ==============================================================================
+#  Makefile - build, benches and sign-off of gieclk
+# ==============================================================================
+
+PYTHON  ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+CORNER  ?= tt_0p70v_25c
+CONFIG  := signoff/gieclk.toml
+
+.PHONY: all setup build test pytest signoff loop pending clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+#  Set-up and build
+# ------------------------------------------------------------------------------
+
+setup:
+	bash .ci/install
+
+build: $(VENV)/.done build/cosim/mash_cosim.so build/model/osc.osdi
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# vlnggen names the library after the first Verilog file it is given.
+build/cosim/mash_cosim.so: model/mash_cosim.v rtl/gieclk_mash.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../model/mash_cosim.v ../../rtl/gieclk_mash.sv > vlnggen.log 2>&1
+	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+build/model/osc.osdi: model/osc.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: build
+	$(PY) -m pytest -q tests
+
+signoff: build pending
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+clean:
+	rm -rf build

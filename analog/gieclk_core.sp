@@ -1,0 +1,63 @@
+* ==============================================================================
+*  gieclk_core.sp - gieclk analog core, every block wired
+* ==============================================================================
+
+.subckt gieclk_core ref p2 p1 p0 band4 band3 band2 band1 band0
++ icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0
++ en en_osc en_pump pre_en cmp_clk win_hi win_lo cmp_out
++ fdiv i q ib qb vdd vss
+
+* ------------------------------------------------------------------------------
+*  Bias and reference levels
+* ------------------------------------------------------------------------------
+xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iunit vlo vhi pre_lvl vdd vss  bias
+
+* ------------------------------------------------------------------------------
+*  Detector, pump and filter
+* ------------------------------------------------------------------------------
+xpfd    ref fdiv up upb dn dnb en_pump vdd vss  pfd
+* The comparator reference is the precharge level, so one tap select serves
+* both the standby digitiser and the wake precharge.
+xpump   up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl
++       pre_en pre_lvl cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en_pump vdd vss  chargepump
+xfilter vp vc1 vctrl vss  loopfilter
+
+* ------------------------------------------------------------------------------
+*  Ring and tracking divide-by-2
+* ------------------------------------------------------------------------------
+xvco    vctrl band4 band3 band2 band1 band0 en_osc inj_p inj_n vdd vss  vco
+xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 en_osc ia qa iba qba vdd vss  ilfd
+
+* ------------------------------------------------------------------------------
+*  Output buffers and divider
+* ------------------------------------------------------------------------------
+xbufi   ia  i  en_osc vdd vss  outbuf
+xbufq   qa  q  en_osc vdd vss  outbuf
+xbufib  iba ib en_osc vdd vss  outbuf
+xbufqb  qba qb en_osc vdd vss  outbuf
+xbufd   ia  clkdiv en_osc vdd vss  outbuf
+xmmd    clkdiv p2 p1 p0 en_osc fdiv vdd vss  mmd
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+Cw_iunit   iunit   vss {0.15f*wire_scale}
+Cw_vlo     vlo     vss {0.15f*wire_scale}
+Cw_vhi     vhi     vss {0.15f*wire_scale}
+Cw_pre_lvl pre_lvl vss {0.15f*wire_scale}
+Cw_up      up      vss {0.15f*wire_scale}
+Cw_upb     upb     vss {0.15f*wire_scale}
+Cw_dn      dn      vss {0.15f*wire_scale}
+Cw_dnb     dnb     vss {0.15f*wire_scale}
+Cw_vp      vp      vss {0.15f*wire_scale}
+Cw_vc1     vc1     vss {0.15f*wire_scale}
+Cw_vctrl   vctrl   vss {0.15f*wire_scale}
+Cw_inj_p   inj_p   vss {0.15f*wire_scale}
+Cw_inj_n   inj_n   vss {0.15f*wire_scale}
+Cw_ia      ia      vss {0.15f*wire_scale}
+Cw_qa      qa      vss {0.15f*wire_scale}
+Cw_iba     iba     vss {0.15f*wire_scale}
+Cw_qba     qba     vss {0.15f*wire_scale}
+Cw_clkdiv  clkdiv  vss {0.15f*wire_scale}
+
+.ends gieclk_core

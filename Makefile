@@ -55,5 +55,16 @@ pending:
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# Hand benches run in build/benches, where analog/ is linked so that their
+# includes resolve, and leave their tables and logs there.
+build/spice/.spiceinit:
+	mkdir -p build/spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$${PDK_ROOT:-/opt/pdk}" > $@
+
+bench-%: build/spice/.spiceinit
+	mkdir -p build/benches && ln -sfn ../../analog build/benches/analog
+	cd build/benches && SPICE_USERINIT_DIR=../spice ngspice -b ../../benches/$*.sp > $*.log 2>&1
+	tail -n 30 build/benches/$*.log
+
 clean:
 	rm -rf build

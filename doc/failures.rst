@@ -108,3 +108,388 @@ Cause
 
 Fix
    Every loop deck runs with reltol=1e-4.
+
+1.7 Runs still stopped at some edges
+------------------------------------
+
+Symptom
+   With reltol=1e-4 the free-running transistor deck stopped at 12 ns, at a
+   reference edge into the disabled detector, and a detector-only deck stopped
+   at 12 ns with a 20 ps step limit but ran through at 5 ps and 1 ps (loop
+   bench free run and detector test deck, tt).
+
+Cause
+   The point where a run stops moves with the step limit, and the detector
+   deck alone shows it, so it is the solver meeting a fast regenerative node
+   (the detector's cross-coupled output pairs) from a poor start point, as in
+   1.6.
+
+Fix
+   The runner repeats a run that stopped on "timestep too small" with the
+   step limit cut by a fifth, at most twice, and prints each repeat. A
+   figure only ever comes from a run that reached its end.
+
+1.8 Whole core found no operating point
+----------------------------------------
+
+Symptom
+   The free-running deck with every block in transistors failed its initial
+   operating point after gmin and source stepping (loop bench, free run, tt).
+
+Cause
+   The divider's TSPC stages leave dynamic nodes with no DC path while the
+   divider is held off, and the compiled transistor models add no gmin of
+   their own, so the matrix is near singular at DC.
+
+Fix
+   Every loop deck sets rshunt=1e9, a 1 Gohm conductance from each node to
+   ground, which gives those nodes a DC value. 1e12 was enough at tt, and the
+   divider bench needed 1e9 at ff (5.6 below). On the filter that is 0.35 nA,
+   which the pump cancels with a 0.04 ps phase offset.
+
+2. Ring oscillator
+==================
+
+2.1 Ring stalled in the fastest band
+------------------------------------
+
+Symptom
+   With every bank switch open the three ring nodes settled at 0.343 V and
+   inj_p never toggled (ring exploration deck, band 31, vctrl 0.35 V, tt).
+
+Cause
+   The open switches' bottom plates were pulled to vdd through single-fin
+   PMOS devices of about 7 kohm, so every bank capacitor hung on its node
+   through a lossy RC and the loop gain fell below the oscillation limit.
+
+Fix
+   Bottom plates are biased through 160 kohm / 2^bit resistors, which leaves
+   an open bank nearly lossless.
+
+2.2 Tuning bent across the window
+---------------------------------
+
+Symptom
+   An slvt starving device gave 6.6 % from 0.25 to 0.35 V and 3.8 % from
+   0.35 to 0.45 V (band 15, tt).
+
+Cause
+   The device was in moderate inversion at the low end, and at the high end
+   the ring was limited by its unstarved pull-up.
+
+Fix
+   An lvt starving device in triode under a fixed footer, 2.5 % and 2.4 % per
+   0.1 V. The local gain still peaks near 0.34 V (20.6 to 28.8 %/V on band
+   21), which stays open (3.3 below).
+
+2.3 Ring bench never enabled the ring
+-------------------------------------
+
+Symptom
+   Every measurement of benches/vco_band.sp failed, with en at 0.
+
+Cause
+   The bench's en driver had three inverters.
+
+Fix
+   Two inverters.
+
+2.4 Corner spread wider than the band range (open)
+---------------------------------------------------
+
+Symptom
+   Bands 0 and 31 at the window ends cover 2.27 to 4.72 GHz at ss 0.665 V
+   125 C and 6.97 to 13.08 GHz at ff 0.735 V -40 C, so neither corner reaches
+   any part of 4.76 to 6.4 GHz (ring corner decks, schematic).
+
+Cause
+   cap_scale moves the bank with the transistors (1.5x between ss and ff) and
+   the drive adds 1.9x. The ring has no bias input to take out process,
+   supply or temperature, and a 5-bit linear bank with a 5 % window cannot
+   span the 3.9x that would be needed at tt.
+
+Fix
+   None yet. The band rows and the loop rows at ss and ff stay in
+   signoff/pending. A bias input into the footers or coarse trim bits are
+   the candidates.
+
+3. Divide-by-2
+==============
+
+3.1 Common-mode latch in a CMOS two-stage ring
+----------------------------------------------
+
+Symptom
+   Starved inverter pairs with cross-coupled inverters settled with stage 1
+   high and stage 2 low, or ran with 106 deg spacing (divide-by-2 free-run
+   decks, band 15, tt).
+
+Cause
+   Each pseudo-differential stage inverts its common mode, so two stages
+   give positive common-mode feedback.
+
+Fix
+   NMOS pairs with current-source tails and resistive loads, whose common
+   mode is set by the load drop (the delay cell of Farazian, section 3.5).
+
+3.2 First current-mode cell did not oscillate
+---------------------------------------------
+
+Symptom
+   All four outputs sat at 0.57 V.
+
+Cause
+   Latch gm times load resistance was about 1.3, short of what the drain and
+   buffer loading needed.
+
+Fix
+   Larger load resistance and less tail current per fin.
+
+3.3 Slow start with AC-coupled tail injection
+---------------------------------------------
+
+Symptom
+   At ss the outputs stayed equal for 2.5 ns after en and then started from
+   numerical noise.
+
+Cause
+   The tail gates charged through the coupling RC (0.8 to 1.4 ns), so the
+   held state was lost before the tails conducted.
+
+Fix
+   Tails biased straight from the mirror, injection through separate
+   rail-driven gates switched by en. The divider starts within 0.2 ns.
+
+3.4 Lock range one-sided
+------------------------
+
+Symptom
+   Locked from -15 % to +20 % with injection on the forward tails only, and
+   more injection moved only the upper edge.
+
+Cause
+   The injected current raised the forward-to-latch current ratio, which
+   moved the locked centre up.
+
+Fix
+   Each input also drives the latch tail of the other stage.
+
+3.5 Tracking over corners with PMOS loads
+-----------------------------------------
+
+Symptom
+   Band 15 ran 2.0x slower at ss and 2.07x faster at ff than at tt, against
+   1.70x and 1.73x for the ring.
+
+Cause
+   Triode PMOS loads move with threshold and supply more than the ring's
+   inverter drive.
+
+Fix
+   Each load is a PMOS switch and a resistor carrying about 60 % of the
+   resistance (1.62x and 1.73x).
+
+3.6 Bank not binary
+-------------------
+
+Symptom
+   A 4.6 % step between bands 15 and 16 against 2.6 % in the ring.
+
+Cause
+   An open switch leaves its capacitor in series with the bottom-plate wire
+   load, a residual of 40 % of the LSB.
+
+Fix
+   Each bank capacitor raised so that closed minus open is binary.
+
+3.7 Control gain too high and bent
+----------------------------------
+
+Symptom
+   +29 % across the window with a one-fin lvt device.
+
+Cause
+   The device ran in weak inversion at the low end.
+
+Fix
+   Two fins with 12 kohm source degeneration, +2.4 % and +2.7 % per 0.1 V
+   against the ring's +2.5 % and +2.35 %.
+
+3.8 Bench window past the end of the run
+----------------------------------------
+
+Symptom
+   "out of interval" at the centre point of the divide-by-2 bench.
+
+Cause
+   Eight output periods at 2.5 GHz need 3.2 ns after settling.
+
+Fix
+   8 ns stop at tt and 11 ns at ss.
+
+3.9 Buffer stand-in loaded the outputs too much
+-----------------------------------------------
+
+Symptom
+   With analog/outbuf.sp and 20 fF in place of a 1.5 fF and inverter
+   stand-in, band 15 ran 6.5 % faster.
+
+Cause
+   The stand-in held its gate near AC ground, while outbuf couples into a
+   node that follows the input.
+
+Fix
+   Bank and fixed load re-centred with outbuf in the bench.
+
+4. Pump and bias
+================
+
+4.1 Up and down currents differed at ss
+---------------------------------------
+
+Symptom
+   2.3 % between up alone and down alone at vp 0.25 V, ss
+   (benches/chargepump_match.sp).
+
+Cause
+   The dummy-node buffer tail could not carry the whole pump current, so the
+   dummy node ran to a rail and the off steering switch leaked at 125 C.
+
+Fix
+   Buffer tail raised to 48 units, enough for code 31 at every corner.
+
+4.2 Leakage from the idle precharge follower
+--------------------------------------------
+
+Symptom
+   With both currents steered away, 0.36 uA still reached vp at ss 125 C.
+
+Cause
+   The idle follower output rose on its output device's leakage and the open
+   slvt precharge gates leaked from it into vc1 and vp.
+
+Fix
+   A keeper ties the follower output to the dummy node while pre_en is low.
+
+4.3 Comparator hysteresis
+-------------------------
+
+Symptom
+   The comparators flipped 6.5 mV late on a slow ramp.
+
+Cause
+   The NAND latch loaded the StrongARM outputs unequally, depending on the
+   held state.
+
+Fix
+   An inverter on each StrongARM output, then a NOR latch.
+
+4.4 Comparator kick on the precharge level
+------------------------------------------
+
+Symptom
+   pre_lvl rippled 2.5 mV at each comparator clock, so the filter never came
+   within 1 mV of it (benches/precharge_step.sp, tt).
+
+Cause
+   Kickback of the cmp_ref comparator into the high-impedance ladder tap.
+
+Fix
+   That comparator is clocked only while pre_en is low. The bench also ran
+   its transient twice and now derives its figures with .meas alone.
+
+4.5 Window comparators kicked every tap
+---------------------------------------
+
+Symptom
+   pre_lvl still jumped 3 mV at each clock edge.
+
+Cause
+   The window comparators kick vlo and vhi, and the ladder carries that to
+   every tap.
+
+Fix
+   2 pF on vlo and on vhi in the bias block.
+
+5. Detector, divider and buffers
+================================
+
+5.1 Detector output skew
+------------------------
+
+Symptom
+   up rose 16 ps after upb fell (benches/pfd_phase.sp, tt, -100 ps).
+
+Cause
+   The transmission gate meant to match the q inverter was slower than it.
+
+Fix
+   up is driven from qb and upb from q, with a two-fin cross-coupled pair
+   between them; skew under 1 ps.
+
+5.2 Detector bench phase sweep not applied
+------------------------------------------
+
+Symptom
+   Every phase gave the same widths.
+
+Cause
+   ngspice 45 does not parse "alterparam phase = $ph\p".
+
+Fix
+   The value is computed with let and passed as $&phase_s.
+
+5.3 Divider bench figures lost between runs
+-------------------------------------------
+
+Symptom
+   Delay, latency and power printed empty or as 700000 uW
+   (benches/mmd_count.sp, tt).
+
+Cause
+   Vectors made with let after a tran belong to that run's plot and are
+   hidden by the next tran, and a meas that names them fails and keeps -1.
+
+Fix
+   Every kept vector is declared before the first run, in the const plot.
+
+5.4 Divider timing cases ran at the wrong frequency
+---------------------------------------------------
+
+Symptom
+   Counts of 2.8 and 5.3 marked as failures.
+
+Cause
+   The 20 ps and 100 ps arrival cases ran after the sweep, at its last
+   frequency.
+
+Fix
+   The arrival cases and the standby run are made inside the 3.52 GHz point.
+
+5.5 Buffer duty cycle
+---------------------
+
+Symptom
+   48.75 % at 3.2 GHz, 0.4 V peak to peak (benches/outbuf_drive.sp, tt).
+
+Cause
+   Equal-fin second and third inverters tripped away from the first stage's
+   bias point, and the output PMOS was the slower device.
+
+Fix
+   Second stage p/n 6/7, output stage 22/18; duty 49.9 %.
+
+5.6 Divider operating point NaN at ff
+-------------------------------------
+
+Symptom
+   Every node NaN at ff 0.735 V -40 C (benches/mmd_count.sp), fine at -39 C
+   or at 0.7 V.
+
+Cause
+   With en low the TSPC stack nodes are held only by off devices whose
+   leakage at -40 C is far below gmin.
+
+Fix
+   The bench sets rshunt=1e9, as every loop deck does (1.8). The block is
+   unchanged.

@@ -40,7 +40,7 @@ def preamble(title, corner, model=False):
              f".include {corner.root}/analog/gieclk_core.sp"]
     if model:
         lines.append(f".include {corner.root}/model/settle_core.sp")
-    lines += [".options method=trap reltol=1e-4", f"Vdd vdd 0 {corner.vdd:.4f}",
+    lines += [".options method=trap reltol=1e-4 rshunt=1e9", f"Vdd vdd 0 {corner.vdd:.4f}",
               "* Bench clock driver, a kit inverter pair; the sources drive only its gates",
               ".subckt bench_driver in out vdd vss",
               "Np1 mid in vdd vdd pmos_lvt l=20n nfin=4",

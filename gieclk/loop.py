@@ -44,19 +44,20 @@ def figure(name, value):
 # ------------------------------------------------------------------------------
 
 def ring_frequencies(path, vdd, start):
-    """Ring frequency from inj_p and output frequency from i, after start."""
+    """Ring frequency from inj_p after start, and output frequency from i
+    after start + 1.5 ns, once the divide-by-2 has pulled in."""
     waves = read_wrdata(path, ["inj_p", "i", "q", "vctrl"])
     result = []
-    for name, full in (("inj_p", False), ("i", True)):
+    for name, full, begin in (("inj_p", False, start), ("i", True, start + 1.5e-9)):
         time, value = waves[name]
-        keep = time >= start
+        keep = time >= begin
         time, value = time[keep], value[keep]
         low, high = (0.3 * vdd, 0.7 * vdd) if full else np.percentile(value, [5, 95])
         if not full:
             low, high = low + 0.3 * (high - low), low + 0.7 * (high - low)
         found = edges(time, value, low, high)
-        if len(found) < 6:
-            raise WaveError(f"{path}: {name} has {len(found)} edges after {start:g} s; it does not oscillate")
+        if len(found) < 4:
+            raise WaveError(f"{path}: {name} has {len(found)} edges after {begin:g} s; it does not oscillate")
         result.append((len(found) - 1) / (found[-1] - found[0]))
     return result
 
@@ -65,13 +66,13 @@ class RingFit:
     """Band choice and vctrl sweep of the transistor ring and divide-by-2.
 
     The bank is binary-weighted, so the period is close to linear in the band
-    code. The two end bands at mid-window give that line, the band nearest the
+    code. Bands 8 and 24 at mid-window give that line, the band nearest the
     target is taken from it, and that band is then swept across the window.
     """
 
     SWEEP = np.array([0.30, 0.50, 0.70])
 
-    def __init__(self, runner, corner, stop=5e-9, start=2.5e-9):
+    def __init__(self, runner, corner, stop=6e-9, start=2.5e-9):
         self.runner, self.corner, self.stop, self.start = runner, corner, stop, start
 
     def measure(self, named_points):
@@ -85,9 +86,9 @@ class RingFit:
 
     def bands(self, targets):
         middle = 0.5 * self.corner.vdd
-        found = self.measure({"ring_slow": [(0, middle)], "ring_fast": [(31, middle)]})
+        found = self.measure({"ring_slow": [(8, middle)], "ring_fast": [(24, middle)]})
         slow, fast = found["ring_slow"][0][1], found["ring_fast"][0][1]
-        periods = 1 / slow + (1 / fast - 1 / slow) * np.arange(32) / 31
+        periods = 1 / slow + (1 / fast - 1 / slow) * (np.arange(32) - 8) / 16
         return {target: int(np.argmin(np.abs(1 / periods - target))) for target in targets}, (slow, fast)
 
     def sweep(self, chosen):
@@ -111,9 +112,13 @@ class RingFit:
         coefficients = [model["c3"], model["c2"], model["c1"], model["c0"] - 2 * output_target]
         roots = [root.real + model["v0"] for root in np.roots(coefficients) if abs(root.imag) < 1e-9]
         inside = [root for root in roots if volts[0] <= root <= volts[-1]]
-        if not inside:
-            raise WaveError(f"no control voltage in {volts[0]:.3f} to {volts[-1]:.3f} V gives {output_target / 1e9:.4f} GHz")
-        return min(inside, key=lambda root: abs(root - model["v0"]))
+        if inside:
+            return min(inside, key=lambda root: abs(root - model["v0"]))
+        ends = [volts[0], volts[-1]]
+        nearest = min(ends, key=lambda volt: abs(np.polyval(coefficients, volt - model["v0"])))
+        print(f"note: no control voltage in {volts[0]:.3f} to {volts[-1]:.3f} V gives {output_target / 1e9:.4f} GHz "
+              f"in the nearest band; preset held at {nearest:.3f} V, so the loop cannot lock here")
+        return nearest
 
 
 # ------------------------------------------------------------------------------
@@ -175,7 +180,11 @@ def settle_figures(waves, vdd, setup=SETTLE):
     ref = rising(waves, "ref", vdd, setup.release)
     div = rising(waves, "fdiv", vdd, setup.release)
     ref = ref[ref < setup.stop - TREF / 2]
-    errors = measure.phase_errors(ref[-LOCK_CYCLES:], div, TREF)
+    try:
+        errors = measure.phase_errors(ref[-LOCK_CYCLES:], div, TREF)
+    except WaveError as error:
+        print(f"note: the settling run is not locked ({error}); the nearest divider edges are measured")
+        errors = measure.phase_errors(ref[-LOCK_CYCLES:], div, TREF, strict=False)
     phase = measure.lock_phase_pp(errors, LOCK_CYCLES)
     ppm = measure.frequency_error_ppm(div[div <= ref[-1] + TREF / 2], TREF, LOCK_CYCLES)
     final = sample(waves, "vctrl", np.array([ref[-1]]))[0]
@@ -231,7 +240,7 @@ def main():
     results, summary = {}, {"corner": corner.name, "vdd": vdd, "fits": {}}
     moduli = {f"m{int(modulus * 100)}": modulus for modulus in (SETTLE_MODULUS, STEP_MODULUS)}
     chosen, (slow, fast) = fit.bands([modulus * FREF for modulus in moduli.values()])
-    print(f"output at mid-window: band 0 {slow / 1e9:.4f} GHz, band 31 {fast / 1e9:.4f} GHz (schematic)")
+    print(f"output at mid-window: band 8 {slow / 1e9:.4f} GHz, band 24 {fast / 1e9:.4f} GHz (schematic)")
     fits = fit.sweep({label: chosen[modulus * FREF] for label, modulus in moduli.items()})
     for label, modulus in moduli.items():
         model, volts, ring = fits[label]

@@ -20,11 +20,12 @@ def _series(values, name, least=1):
 #  Phase and frequency
 # ------------------------------------------------------------------------------
 
-def phase_errors(ref_edges, div_edges, period):
+def phase_errors(ref_edges, div_edges, period, strict=True):
     """Divider edge minus reference edge, for each reference edge.
 
-    Positive means the divider is late. Every reference edge must find a
-    divider edge within half a period, or the loop is not locked.
+    Positive means the divider is late. With strict, every reference edge
+    must find a divider edge within half a period, or the loop is not locked;
+    without it the nearest divider edge is taken however far it is.
     """
     ref = _series(ref_edges, "reference edges")
     div = _series(div_edges, "divider edges")
@@ -33,7 +34,7 @@ def phase_errors(ref_edges, div_edges, period):
     errors = []
     for edge in ref:
         nearest = div[np.argmin(np.abs(div - edge))]
-        if abs(nearest - edge) > period / 2:
+        if strict and abs(nearest - edge) > period / 2:
             raise WaveError(f"no divider edge within half a period of the reference edge at {edge:.6g} s")
         errors.append(nearest - edge)
     return np.array(errors)

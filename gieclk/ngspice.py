@@ -8,7 +8,7 @@ import re
 import subprocess
 
 DONE = "GIECLK_RUN_DONE"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|could not find|undefined parameter|"
                    r"too (few|many) parameters|singular matrix", re.I | re.M)
 
@@ -18,6 +18,10 @@ TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)(\S+)")
 
 class SimulationError(Exception):
     """An ngspice run that crashed, stopped early or printed an error."""
+
+    def __init__(self, text, stalled=False):
+        super().__init__(text)
+        self.stalled = stalled
 
 
 class Runner:
@@ -47,7 +51,7 @@ class Runner:
                 return self._run_once(name, text)
             except SimulationError as error:
                 limited = TRAN.search(text)
-                if "timestep too small" not in str(error).lower() or not limited or attempt == attempts - 1:
+                if not error.stalled or not limited or attempt == attempts - 1:
                     raise
                 step = float(limited.group(2)) * 0.8
                 print(f"note: {name} stopped on 'timestep too small'; repeated with a {step * 1e12:.2f} ps step limit")
@@ -62,10 +66,10 @@ class Runner:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
                                   stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
+        if match := ERROR.search(text):
+            raise SimulationError(f"{deck}: '{match.group(0).strip()}', see {log}", "timestep too small" in text.lower())
         if done.returncode != 0:
             raise SimulationError(f"{deck}: ngspice exit code {done.returncode}, see {log}")
-        if match := ERROR.search(text):
-            raise SimulationError(f"{deck}: '{match.group(0).strip()}', see {log}")
         if DONE not in text:
             raise SimulationError(f"{deck}: the run did not reach its end, see {log}")
         rows = [int(value) for value in re.findall(r"No. of Data Rows : (\d+)", text)]

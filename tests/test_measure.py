@@ -34,6 +34,14 @@ def test_unlocked_divider_fails():
         phase_errors(ref, ref[::2], PERIOD)
 
 
+def test_loose_errors_of_an_unlocked_divider():
+    ref = np.arange(10) * PERIOD
+    div = np.arange(10) * PERIOD * 1.1 + 1e-12
+    errors = phase_errors(ref, div, PERIOD, strict=False)
+    assert errors[3] == pytest.approx(3 * 0.4e-9 + 1e-12)
+    assert errors[0] == pytest.approx(1e-12)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_peak_to_peak_picks_the_extremes_in_either_order(order):
     errors = np.zeros(25)

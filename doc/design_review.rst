@@ -105,4 +105,6 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - outbuf has an enable that opens the self-bias and forces the output
        low. The core drives it with the oscillator enable.
-     - benches/outbuf_drive.sp, standby case (section 2).
+     - Own sign-off rows outbuf_standby_level and outbuf_standby_supply
+       (benches/outbuf_standby.sp, every corner), and the standby case of
+       benches/outbuf_drive.sp.

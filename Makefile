@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CORNER  ?= tt_0p70v_25c
 CONFIG  := signoff/gieclk.toml
 
-.PHONY: all setup build test pytest signoff loop pending clean
+.PHONY: all setup build test pytest signoff loop plots settle-transistors pending clean
 
 all: build
 
@@ -32,9 +32,11 @@ build/cosim/mash_cosim.so: model/mash_cosim.v rtl/gieclk_mash.sv
 	cd build/cosim && ngspice vlnggen ../../model/mash_cosim.v ../../rtl/gieclk_mash.sv > vlnggen.log 2>&1
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# Written aside and renamed, so that a run holding the old library keeps it.
 build/model/osc.osdi: model/osc.va
 	mkdir -p build/model
-	openvaf $< -o $@
+	openvaf $< -o $@.new
+	mv $@.new $@
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off
@@ -54,6 +56,15 @@ pending:
 
 loop: build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Datasheet plots from a loop bench run folder (default: the last make loop).
+LOOP_RUN ?= build/signoff/gieclk.sim.loop/spec/loop/$(CORNER)/loop
+plots: build
+	$(PY) -m gieclk.plots $(LOOP_RUN) doc
+
+# Outside CI: the settling run with every block in transistors, timed.
+settle-transistors: build
+	signoff sim $(CONFIG) settle_transistors --corner $(CORNER)
 
 # Hand benches run in build/benches, where analog/ is linked so that their
 # includes resolve, and leave their tables and logs there.

@@ -76,7 +76,7 @@ def mash(corner, modulus, clock, reset_release):
         f".model gieclk_adc adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=1p fall_delay=1p",
         f".model gieclk_dac dac_bridge out_low=0 out_high={corner.vdd:.4f} t_rise=15p t_fall=15p",
         f".model gieclk_mash d_cosim simulation=\"{corner.root}/build/cosim/mash_cosim.so\" delay=1p",
-        f"Vmash_rst mash_rst 0 pwl(0 0 {reset_release:.4e} 0 {reset_release + 20e-12:.4e} {corner.vdd:.4f})",
+        step_source("mash_rst", corner, reset_release),
         f"amash_in [vdd 0 mash_rst {clock}] [d_hi d_lo d_rstn d_clk] gieclk_adc",
         f"amash [{inputs} d_hi d_rstn d_clk] [d_p2 d_p1 d_p0] gieclk_mash",
         "amash_out [d_p2 d_p1 d_p0] [pa2 pa1 pa0] gieclk_dac",
@@ -87,14 +87,19 @@ def mash(corner, modulus, clock, reset_release):
 
 
 def reference(corner, first_edge, name="ref"):
-    """250 MHz through the bench driver; the source edge is centred on first_edge."""
-    return [f"Vref {name}_src 0 pulse(0 {corner.vdd:.4f} {first_edge - 7.5e-12:.6e} 15p 15p "
-            f"{TREF / 2 - 15e-12:.6e} {TREF:.6e})",
-            f"xref {name}_src {name} vdd 0 bench_driver"]
+    """250 MHz through the bench driver, rising edges at first_edge + k * TREF.
+
+    The source is a steep tanh of a sine rather than a pulse: the breakpoints
+    of a pulse source stopped runs of the kit's transistors at its corners.
+    """
+    return [f"B{name} {name}_src 0 v = {corner.vdd / 2:.4f} * (1 + tanh(40 * sin(2 * pi * {FREF:.6e} * (time - {first_edge:.6e}))))",
+            f"x{name} {name}_src {name} vdd 0 bench_driver"]
 
 
-def step_source(name, corner, time):
-    return f"V{name} {name} 0 pwl(0 0 {time:.4e} 0 {time + 20e-12:.4e} {corner.vdd:.4f})"
+def step_source(name, corner, time, falling=False):
+    """A logic level that steps at time, with a 5 ps smooth edge and no breakpoint."""
+    sign = "-" if falling else "+"
+    return f"B{name} {name} 0 v = {corner.vdd / 2:.4f} * (1 {sign} tanh((time - {time:.6e}) / 5p))"
 
 
 def control(run_lines, names, data):
@@ -171,8 +176,7 @@ def loop_deck(corner, setup, data, model=None):
         controls |= code_bits("band", setup.band)
     lines += statics(corner, controls)
     precharge = setup.precharge_code >= 0
-    lines.append(f"Vpre_en pre_en 0 pwl(0 {corner.vdd:.4f} {setup.release:.4e} {corner.vdd:.4f} "
-                 f"{setup.release + 20e-12:.4e} 0)" if precharge else "Vpre_en pre_en 0 0")
+    lines.append(step_source("pre_en", corner, setup.release, falling=True) if precharge else "Vpre_en pre_en 0 0")
     lines.append(step_source("en_pump", corner, setup.release) if setup.pump_on else "Ven_pump en_pump 0 0")
     lines += reference(corner, setup.first_ref)
     if model:

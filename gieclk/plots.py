@@ -21,9 +21,9 @@ def lock_transient(folder, out):
     summary = json.loads((folder / "summary.json").read_text())
     vdd = summary["vdd"]
     waves = read_wrdata(folder / "settle.txt", loop.PROBES_MODEL)
-    ref = loop.rising(waves, "ref", vdd, loop.SETTLE.release)
-    div = loop.rising(waves, "fdiv", vdd, loop.SETTLE.release)
-    ref = ref[ref < loop.SETTLE.stop - TREF / 2]
+    ref = loop.rising(waves, "ref", vdd, loop.SETTLE_RELEASE)
+    div = loop.rising(waves, "fdiv", vdd, loop.SETTLE_RELEASE)
+    ref = ref[ref < loop.SETTLE_STOP - TREF / 2]
     errors = measure.phase_errors(ref, div, TREF)
     time, vctrl = waves["vctrl"]
 

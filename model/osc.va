@@ -16,6 +16,8 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
     parameter real c2    = 0.0;
     parameter real c3    = 0.0;
     parameter real v0    = 0.35;
+    parameter real vmin  = -1.0;    // fitted range of vctrl; the frequency
+    parameter real vmax  = 2.0;     // is held at its ends outside it
 
     parameter real vdd   = 0.7;
     parameter real phi0  = 0.0;     // divider phase at time zero, in cycles
@@ -25,7 +27,7 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
     real x, fring, modulus, omega, radius;
 
     analog begin
-        x     = V(vctrl) - v0;
+        x     = min(max(V(vctrl), vmin), vmax) - v0;
         fring = c0 + x * (c1 + x * (c2 + x * c3));
 
         // Smooth bit decisions keep the equations continuous between edges

@@ -126,7 +126,7 @@ Cause
 
 Fix
    The runner repeats a run that stopped on "timestep too small" with the
-   step limit cut by a fifth, at most twice, and prints each repeat. A
+   step limit cut by a fifth, at most four times, and prints each repeat. A
    figure only ever comes from a run that reached its end.
 
 1.8 Whole core found no operating point
@@ -493,3 +493,22 @@ Cause
 Fix
    The bench sets rshunt=1e9, as every loop deck does (1.8). The block is
    unchanged.
+
+1.9 Smooth sources stopped the settling run
+-------------------------------------------
+
+Symptom
+   With the reference and the enables written as tanh sources, the settling
+   run stopped at reference edges 6 and 22 ns after release, at 5 ps and
+   4 ps step limits (loop bench, settling run, tt). With pulse and PWL
+   sources the same deck had run through twice at 5 ps.
+
+Cause
+   A pulse or PWL source sets a breakpoint at each corner, and ngspice takes
+   the step after a breakpoint at a tenth of the last one. Every reference
+   edge then starts from a short step. A smooth source gives no such point,
+   so a 5 ps step can land in the middle of the detector's switching.
+
+Fix
+   Pulse and PWL sources again, and the repeat of 1.7 extended to four
+   repeats, each with the step limit cut by a fifth.

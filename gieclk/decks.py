@@ -87,19 +87,21 @@ def mash(corner, modulus, clock, reset_release):
 
 
 def reference(corner, first_edge, name="ref"):
-    """250 MHz through the bench driver, rising edges at first_edge + k * TREF.
+    """250 MHz through the bench driver; the source edge is centred on first_edge.
 
-    The source is a steep tanh of a sine rather than a pulse: the breakpoints
-    of a pulse source stopped runs of the kit's transistors at its corners.
+    A pulse source sets breakpoints at its corners, so every reference edge
+    starts from a short step. Runs whose edges came from smooth sources
+    stopped more often on the kit's transistors (failure log, 1.9).
     """
-    return [f"B{name} {name}_src 0 v = {corner.vdd / 2:.4f} * (1 + tanh(40 * sin(2 * pi * {FREF:.6e} * (time - {first_edge:.6e}))))",
+    return [f"V{name} {name}_src 0 pulse(0 {corner.vdd:.4f} {first_edge - 7.5e-12:.6e} 15p 15p "
+            f"{TREF / 2 - 15e-12:.6e} {TREF:.6e})",
             f"x{name} {name}_src {name} vdd 0 bench_driver"]
 
 
 def step_source(name, corner, time, falling=False):
-    """A logic level that steps at time, with a 5 ps smooth edge and no breakpoint."""
-    sign = "-" if falling else "+"
-    return f"B{name} {name} 0 v = {corner.vdd / 2:.4f} * (1 {sign} tanh((time - {time:.6e}) / 5p))"
+    """A logic level that steps at time with a 20 ps edge."""
+    start, end = (corner.vdd, 0) if falling else (0, corner.vdd)
+    return f"V{name} {name} 0 pwl(0 {start:.4f} {time:.6e} {start:.4f} {time + 20e-12:.6e} {end:.4f})"
 
 
 def control(run_lines, names, data):

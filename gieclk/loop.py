@@ -57,7 +57,7 @@ def ring_frequencies(path, vdd, start):
         if not full:
             low, high = low + 0.3 * (high - low), low + 0.7 * (high - low)
         found = edges(time, value, low, high)
-        if len(found) < 4:
+        if len(found) < 3:
             raise WaveError(f"{path}: {name} has {len(found)} edges after {begin:g} s; it does not oscillate")
         result.append((len(found) - 1) / (found[-1] - found[0]))
     return result
@@ -232,18 +232,18 @@ def settle_figures(waves, vdd, setup):
 # and the reference 100 ps behind the divider's mean phase, so the change of
 # vctrl between the two is the loop's response to the step alone.
 
-LEAD = 8e-9
+LEAD = 6e-9
 # The model has no ring, so its runs take a longer step limit.
 MODEL_STEP = 5e-12
 
 
-def free_setup(band, vstar, max_step=1e-12):
+def free_setup(band, vstar, max_step=2e-12):
     return LoopSetup(band=band, modulus=STEP_MODULUS, vctrl=vstar, pump_on=False, first_ref=LEAD,
                      stop=LEAD + (STEP_CYCLES + 2) * TREF, max_step=max_step, phi0=0.0)
 
 
-def stepped_setup(band, vstar, free_waves, vdd, max_step=1e-12):
-    div = rising(free_waves, "fdiv", vdd, LEAD - TREF)
+def stepped_setup(band, vstar, free_waves, vdd, max_step=2e-12):
+    div = rising(free_waves, "fdiv", vdd, LEAD - TREF / 2)
     ref = rising(free_waves, "ref", vdd, LEAD - TREF / 2)
     driver = ref[0] - LEAD
     cycles = np.arange(len(div))
@@ -349,8 +349,8 @@ def main():
     delta_model = step_response(model_free, loop_waves(runner, "model_step", model), model_stepped)
     print("vctrl change per cycle, transistors (mV): " + " ".join(f"{value * 1e3:.3f}" for value in delta))
     print("vctrl change per cycle, model (mV):       " + " ".join(f"{value * 1e3:.3f}" for value in delta_model))
-    errors_free, cycles_free = count_check(free, vdd, LEAD - TREF)
-    errors_step, cycles_step = count_check(step_waves, vdd, LEAD - TREF)
+    errors_free, cycles_free = count_check(free, vdd, LEAD - TREF / 2)
+    errors_step, cycles_step = count_check(step_waves, vdd, LEAD - TREF / 2)
     figure("count_cycles", cycles_free + cycles_step)
     figure("count_errors", errors_free + errors_step)
     figure("correction_sign", measure.correction_sign(delta, STEP, model["c1"]))

@@ -37,14 +37,14 @@ class Runner:
         lines += [f"osdi {pathlib.Path(path).resolve()}" for path in osdi]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, text, attempts=3):
+    def run(self, name, text, attempts=5):
         """Write NAME.sp, run it, and return the log. The deck's control block
         must echo DONE as its last act, so a run that stopped early is caught.
 
         The kit's compiled transistors can stop a run with "timestep too small"
         at an edge, at a point that moves with the step limit. Such a run is
         repeated with the limit cut by a fifth, at most attempts times, and
-        every repeat is printed.
+        every repeat is printed. The log of each stopped attempt is kept.
         """
         for attempt in range(attempts):
             try:
@@ -54,7 +54,9 @@ class Runner:
                 if not error.stalled or not limited or attempt == attempts - 1:
                     raise
                 step = float(limited.group(2)) * 0.8
-                print(f"note: {name} stopped on 'timestep too small'; repeated with a {step * 1e12:.2f} ps step limit")
+                stopped = self.folder / f"{name}.log"
+                stopped.replace(self.folder / f"{name}.stopped{attempt + 1}.log")
+                print(f"note: {name} stopped on 'timestep too small'; repeated with a {step * 1e12:.2f} ps step limit", flush=True)
                 text = text[:limited.start(2)] + f"{step:.4e}" + text[limited.end(2):]
         raise AssertionError("unreachable")
 

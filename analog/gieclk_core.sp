@@ -4,7 +4,7 @@
 
 .subckt gieclk_core ref p2 p1 p0 band4 band3 band2 band1 band0
 + icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0
-+ en en_osc en_pump pre_en cmp_clk win_hi win_lo cmp_out
++ en en_osc en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out
 + fdiv i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
@@ -15,7 +15,9 @@ xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iunit vlo vhi pre_lvl vdd vss  bias
 * ------------------------------------------------------------------------------
 *  Detector, pump and filter
 * ------------------------------------------------------------------------------
-xpfd    ref fdiv up upb dn dnb en_pump vdd vss  pfd
+* The pump is enabled ahead of the detector, so its current sources and
+* replica amplifier have settled before the first correction.
+xpfd    ref fdiv up upb dn dnb en_pfd vdd vss  pfd
 * The comparator reference is the precharge level, so one tap select serves
 * both the standby digitiser and the wake precharge.
 xpump   up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl

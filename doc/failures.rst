@@ -512,3 +512,20 @@ Cause
 Fix
    Pulse and PWL sources again, and the repeat of 1.7 extended to four
    repeats, each with the step limit cut by a fifth.
+
+1.10 Model step runs stopped on the divider word
+-------------------------------------------------
+
+Symptom
+   The fitted-model free run at M = 11.25 stopped with "trouble with node p1"
+   or "p2" at 5, 4, 3.2, 2.56 and 2.05 ps step limits at ff, and once at 5 ps
+   at tt (loop bench, model free run).
+
+Cause
+   At a fractional modulus the MASH changes the divider word every cycle. The
+   word leaves d_cosim as an event, and the bridge's breakpoint can pull the
+   time back across kit transistors that then restart Newton from a poor
+   point (1.6).
+
+Fix
+   The model's step runs take the same 2 ps limit as the transistor runs.

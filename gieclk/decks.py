@@ -158,11 +158,11 @@ class LoopSetup:
     modulus: float
     vctrl: float = 0.0           # preset by initial condition, when not precharged
     precharge_code: int = -1     # ladder code held by the follower until release
-    release: float = 0.0         # pump enable (and precharge end)
+    release: float = 0.0         # detector enable (and precharge end); the pump is on throughout
     first_ref: float = 2e-9      # centre of the first reference edge
     stop: float = 100e-9
     icp_code: int = 20
-    pump_on: bool = True
+    pump_on: bool = True         # False keeps the detector off, so the pump never acts
     max_step: float = 2e-12
     phi0: float = 0.0            # model only: divider phase at time zero
 
@@ -179,18 +179,19 @@ def loop_deck(corner, setup, data, model=None):
     lines += statics(corner, controls)
     precharge = setup.precharge_code >= 0
     lines.append(step_source("pre_en", corner, setup.release, falling=True) if precharge else "Vpre_en pre_en 0 0")
-    lines.append(step_source("en_pump", corner, setup.release) if setup.pump_on else "Ven_pump en_pump 0 0")
+    lines.append(f"Ven_pump en_pump 0 {corner.vdd:.4f}")
+    lines.append(step_source("en_pfd", corner, setup.release) if setup.pump_on else "Ven_pfd en_pfd 0 0")
     lines += reference(corner, setup.first_ref)
     if model:
         lines.append(".model gieclk_osc_fit gieclk_osc " + " ".join(f"{key}={value:.8g}" for key, value in model.items())
                      + f" vdd={corner.vdd:.4f} phi0={setup.phi0:.6f}")
-        lines.append("xcore ref p2 p1 p0 icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0 en en_pump pre_en "
+        lines.append("xcore ref p2 p1 p0 icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0 en en_pump en_pfd pre_en "
                      "cmp_clk win_hi win_lo cmp_out fdiv vdd 0 gieclk_settle_core")
         probes = ["v(ref)", "v(fdiv)", "v(xcore.vctrl)", "v(pa2)", "v(pa1)", "v(pa0)"]
     else:
         lines.append(step_source("en_osc", corner, 50e-12))
         lines.append("xcore ref p2 p1 p0 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-                     "lvl4 lvl3 lvl2 lvl1 lvl0 en en_osc en_pump pre_en cmp_clk win_hi win_lo cmp_out "
+                     "lvl4 lvl3 lvl2 lvl1 lvl0 en en_osc en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out "
                      "fdiv i q ib qb vdd 0 gieclk_core")
         lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f"]
         probes = ["v(ref)", "v(fdiv)", "v(xcore.vctrl)", "v(pa2)", "v(pa1)", "v(pa0)", "v(xcore.clkdiv)"]

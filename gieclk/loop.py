@@ -110,17 +110,14 @@ class RingFit:
 
     @staticmethod
     def preset(model, volts, output_target):
-        """vctrl at which the fitted output frequency equals the target."""
+        """vctrl at which the fitted output frequency equals the target, or
+        None where no vctrl in the fitted range reaches it."""
         coefficients = [model["c3"], model["c2"], model["c1"], model["c0"] - 2 * output_target]
         roots = [root.real + model["v0"] for root in np.roots(coefficients) if abs(root.imag) < 1e-9]
         inside = [root for root in roots if volts[0] <= root <= volts[-1]]
         if inside:
             return min(inside, key=lambda root: abs(root - model["v0"]))
-        ends = [volts[0], volts[-1]]
-        nearest = min(ends, key=lambda volt: abs(np.polyval(coefficients, volt - model["v0"])))
-        print(f"note: no control voltage in {volts[0]:.3f} to {volts[-1]:.3f} V gives {output_target / 1e9:.4f} GHz "
-              f"in the nearest band; preset held at {nearest:.3f} V, so the loop cannot lock here")
-        return nearest
+        return None
 
 
 # ------------------------------------------------------------------------------
@@ -174,8 +171,8 @@ def count_check(waves, vdd, after):
 # ------------------------------------------------------------------------------
 
 SETTLE_RELEASE = 100e-9
-SETTLE_STOP = 420e-9
-SETTLE_LAG = 400e-12
+SETTLE_STOP = 600e-9
+SETTLE_LAG = 150e-12
 WINDOW = (0.357, 0.643)
 
 
@@ -187,7 +184,7 @@ def ladder_code(vctrl, vdd):
 def settle_setup(model, vstar, vdd):
     """Precharged to the ladder code nearest the fitted preset, released 2 ns
     before a reference edge, with the fitted ring's divider phase chosen so
-    that fdiv trails that edge by about 400 ps.
+    that fdiv trails that edge by about 150 ps.
 
     The MASH holds modulus 8 until the first fdiv edge after reset, and 12
     after it, which fixes the start phase.
@@ -233,8 +230,9 @@ def settle_figures(waves, vdd, setup):
 # vctrl between the two is the loop's response to the step alone.
 
 LEAD = 6e-9
-# The model has no ring, so its runs take a longer step limit.
-MODEL_STEP = 5e-12
+# The model has no ring, but its divider word still switches every cycle,
+# which stopped runs at 5 ps (failure log, 1.10).
+MODEL_STEP = 2e-12
 
 
 def free_setup(band, vstar, max_step=2e-12):
@@ -274,6 +272,8 @@ def transistor_settle(runner, corner):
     chosen, _ = fit.bands([target])
     model, volts, ring = fit.sweep({"m1200": chosen[target]})["m1200"]
     vstar = fit.preset(model, volts, target)
+    if vstar is None:
+        sys.exit("transistor settle: the ring cannot reach the target in the nearest band")
     setup = dataclasses.replace(settle_setup(model, vstar, corner.vdd), band=chosen[target], max_step=1e-12)
     start = time.time()
     runner.run("settle_transistors", loop_deck(corner, "settle_transistors", setup))
@@ -304,10 +304,15 @@ def main():
     chosen, (slow, fast) = fit.bands([modulus * FREF for modulus in moduli.values()])
     print(f"output at mid-window: band 8 {slow / 1e9:.4f} GHz, band 24 {fast / 1e9:.4f} GHz (schematic)")
     fits = fit.sweep({label: chosen[modulus * FREF] for label, modulus in moduli.items()})
+    unreachable = []
     for label, modulus in moduli.items():
         model, volts, ring = fits[label]
         band = chosen[modulus * FREF]
         vstar = fit.preset(model, volts, modulus * FREF)
+        if vstar is None:
+            unreachable.append(f"M = {modulus} ({modulus * FREF / 1e9:.4f} GHz) in band {band}, "
+                               f"{ring[0] / 2e9:.4f} to {ring[-1] / 2e9:.4f} GHz over {volts[0]:.3f} to {volts[-1]:.3f} V")
+            continue
         results[modulus] = (band, model, vstar)
         summary["fits"][label] = dict(modulus=modulus, band=band, model=model, vstar=vstar,
                                       volts=list(volts), ring=list(ring))
@@ -317,6 +322,11 @@ def main():
         figure(f"fit_vctrl_{label}", vstar)
         figure(f"fit_kvco_ghz_per_v_{label}", model["c1"] / 2 / 1e9)
     (work / "summary.json").write_text(json.dumps(summary, indent=1))
+    if unreachable:
+        # The loop cannot lock where the ring misses the target in the band
+        # nearest to it, so the long runs are not made and every loop figure
+        # of this corner fails with the reason.
+        sys.exit("loop bench: the ring cannot reach " + "; ".join(unreachable) + " (schematic); the loop cannot lock here")
 
     # Settling run and both free runs side by side, then both stepped runs
     settle_model = results[SETTLE_MODULUS][1]

@@ -4,13 +4,13 @@
 
 .subckt gieclk_settle_core ref p2 p1 p0
 + icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0
-+ en en_pump pre_en cmp_clk win_hi win_lo cmp_out fdiv vdd vss
++ en en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out fdiv vdd vss
 
 * ------------------------------------------------------------------------------
 *  Transistor blocks
 * ------------------------------------------------------------------------------
 xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iunit vlo vhi pre_lvl vdd vss  bias
-xpfd    ref fdiv up upb dn dnb en_pump vdd vss  pfd
+xpfd    ref fdiv up upb dn dnb en_pfd vdd vss  pfd
 xpump   up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl
 +       pre_en pre_lvl cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en_pump vdd vss  chargepump
 xfilter vp vc1 vctrl vss  loopfilter

@@ -22,7 +22,24 @@ fractional-N and can spread down by 0.5 %.
 
 ## 1. Results
 
+The table below gives the figures of this revision. "Schematic" means the
+transistor netlists of analog/ with estimated wire loads and no layout.
+"Model" means the settling run, in which the ring, divide-by-2 and divider are
+the phase-integrating model of model/osc.va fitted to the transistor ring at
+the same corner, while the detector, pump, filter and bias stay in
+transistors. No random jitter is given yet.
+
 RESULTS_TABLE
+
+The loop is run in the two-run form. One settling run at M = 12 with the
+fitted ring gives the lock figures, and ten reference cycles with every block
+in transistors, started in lock at M = 11.25 with a 100 ps reference delay,
+give the divider count, the sign of the correction and the comparison with
+the model. A whole settling run in transistors is estimated in section 4.
+
+The ring covers 4.76 to 6.4 GHz at tt only. At ss and ff its range misses the
+band altogether (failure log, 2.4), so the loop rows at those corners stay in
+signoff/pending with that reason.
 
 ## 2. Set-up and use
 
@@ -51,6 +68,10 @@ signoff/pending, with its reason, and is not signed off. Every row not yet met,
 and every part of the specification not yet built, stands in that file.
 
 ## 4. Bench timing
+
+The table below gives the CPU time of each bench at the typical corner on one
+core of this machine, from the runs named, with other benches running beside
+them.
 
 TIMING_TABLE
 

@@ -29,8 +29,9 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - The pump drives vp, the filter exposes vc1, and a follower under 300 ohm
        drives vc1, vp and vctrl together.
-     - benches/precharge_step.sp (hand run, section 2). The relock row is not
-       built yet.
+     - benches/precharge_step.sp, run by hand at tt: vc1, vp and vctrl within
+       1 mV of a 103 mV step in 60.4 ns, and within 0.31 mV after release
+       (schematic). The relock row is not built yet.
    * - R2
      - Relock from the window top after standby took 0.8 to 1.0 us with no
        temperature change, and a band step added 1 us.
@@ -77,8 +78,8 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - The ramp could not see the divide-by-2 lose lock.
      - Moderate
      - The model carries the fitted tracking error and lock range.
-     - Not built yet: ramp rows (pending). The loop bench stops when the
-       divide-by-2 is not locked to the ring in its fit.
+     - Not built yet: ramp rows (pending). The loop bench prints a note when
+       the divide-by-2 is not locked to the ring in its fit.
    * - R9
      - The divide-by-2 bench needed about 6000 transients a corner.
      - Serious

@@ -12,6 +12,12 @@ that showed it. Entries are grouped by block and kept in the order met.
 1. Loop bench
 =============
 
+The loop was first closed with the fitted oscillator of model/osc.va, the
+pump stand-in of model/standins.sp, and the detector, filter and bias in
+transistors (1.1 to 1.7). The transistor pump was swapped in next (1.8,
+1.11, 1.12), and then the ring, divide-by-2, buffers and divider for the
+step runs, which brought back 1.8 and 1.10.
+
 1.1 Reference driver input aborted the run
 ------------------------------------------
 
@@ -529,3 +535,59 @@ Cause
 
 Fix
    The model's step runs take the same 2 ps limit as the transistor runs.
+
+1.11 Settling run pulled the wrong way after release
+----------------------------------------------------
+
+Symptom
+   With the detector and pump enabled together at the end of precharge,
+   vctrl fell by 6 mV over the first 100 ns while fdiv trailed the reference,
+   and the loop was still 150 ps from lock at 420 ns (loop bench, settling
+   run, tt).
+
+Cause
+   The pump's replica amplifier and current sources start with its enable,
+   and the 2 pF on the pump bias takes of the order of 100 ns to settle. Until
+   then the up current was short of the down current.
+
+Fix
+   The core has a separate detector enable (en_pfd). The pump is enabled from
+   the start, while the follower still holds the filter, and the detector
+   only at release. The step runs keep the pump on in both the free and the
+   stepped run, so the difference between them is the detector's doing.
+
+1.12 Precharge level 7 mV below its tap
+---------------------------------------
+
+Symptom
+   With the follower holding the filter, vctrl sat at 0.3458 V for tap code
+   16, whose level is 0.3532 V, and pre_lvl itself read 0.339 V for code 15
+   while the follower ran, against 0.3468 V once it stopped (loop bench,
+   settling run and release test deck, tt).
+
+Cause
+   Not found yet. The tap is pulled while the follower runs, so its input
+   loads the ladder.
+
+Fix
+   None yet. The settling run starts with this error and the loop removes
+   it. It matters for relock, which is not built yet, and stays open there.
+
+1.13 Correction sign read from one ripple sample
+------------------------------------------------
+
+Symptom
+   correction_sign came out -1 at tt in the first whole sign-off run, while
+   the vctrl change from the 100 ps step was -2.2, -5.9, -9.9 and -7.8 mV
+   over the first four cycles (signoff run, loop bench, tt, wire_scale 1).
+
+Cause
+   The sign was taken from the last of the ten samples. At M = 11.25 the
+   MASH pattern puts several millivolts of ripple on vctrl each cycle, more
+   than one cycle of step charge, and the last sample (+0.07 mV) was ripple.
+
+Fix
+   The sign is taken from the summed change over the first eight cycles, two
+   whole MASH periods, in which the pattern's charge cancels. On the same run
+   that gives -28.4 mV and +1 (-36.5 mV with wire_scale 2). The comparison
+   with the model still uses every sample and stays open (104.5 %).

@@ -21,6 +21,8 @@ SETTLE_MODULUS = 12.0
 STEP_MODULUS = 11.25
 STEP = 100e-12
 STEP_CYCLES = 10
+# At M = 11.25 the MASH word repeats every four reference cycles.
+MASH_PERIOD = 4
 LOCK_CYCLES = 20
 # The divider takes the p word that the MASH sets after fdiv edge k for the
 # cycle that starts at edge k + MODULUS_LATENCY.
@@ -363,7 +365,8 @@ def main():
     errors_step, cycles_step = count_check(step_waves, vdd, LEAD - TREF / 2)
     figure("count_cycles", cycles_free + cycles_step)
     figure("count_errors", errors_free + errors_step)
-    figure("correction_sign", measure.correction_sign(delta, STEP, model["c1"]))
+    whole = STEP_CYCLES // MASH_PERIOD * MASH_PERIOD
+    figure("correction_sign", measure.correction_sign(delta[:whole], STEP, model["c1"]))
     figure("step_agreement_pct", measure.step_agreement_pct(delta, delta_model))
     figure("step_divider_period_ns", slope * 1e9)
     for name, (rows, seconds) in runner.timings.items():

@@ -87,12 +87,14 @@ def correction_sign(delta_vctrl, step, kvco):
 
     step is the reference delay added (positive: reference later, so the
     divider leads and the oscillator must slow down). kvco is the oscillator
-    gain; the correcting move of vctrl has the sign of -step * kvco.
+    gain; the correcting move of vctrl has the sign of -step * kvco. The move
+    is the sum of the samples given, so a caller passes whole MASH periods
+    and the ripple of the modulus pattern drops out.
     """
     delta = _series(delta_vctrl, "control voltage change")
     if step == 0 or kvco == 0:
         raise WaveError("the step and the oscillator gain must not be zero")
-    moved = delta[-1]
+    moved = delta.sum()
     if moved == 0:
         raise WaveError("the control voltage did not move")
     return 1 if np.sign(moved) == -np.sign(step) * np.sign(kvco) else -1

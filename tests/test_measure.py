@@ -132,6 +132,10 @@ def test_negative_gain_flips_the_sign():
     assert correction_sign([0.0, 1e-3, 2e-3], step=100e-12, kvco=-1.5e9) == 1
 
 
+def test_sign_follows_the_sum_not_the_last_sample():
+    assert correction_sign([-3e-3, -6e-3, -4e-3, 1e-3], step=100e-12, kvco=1.5e9) == 1
+
+
 def test_sign_fails_without_movement():
     with pytest.raises(WaveError):
         correction_sign([0.0, 0.0], step=100e-12, kvco=1.5e9)

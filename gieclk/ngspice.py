@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 DONE = "GIECLK_RUN_DONE"
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -64,9 +65,11 @@ class Runner:
         deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
         deck.write_text(text)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1")
+        start = time.monotonic()
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
                                   stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        seconds = time.monotonic() - start
         text = log.read_text(errors="replace")
         if match := ERROR.search(text):
             raise SimulationError(f"{deck}: '{match.group(0).strip()}', see {log}", "timestep too small" in text.lower())
@@ -74,9 +77,9 @@ class Runner:
             raise SimulationError(f"{deck}: ngspice exit code {done.returncode}, see {log}")
         if DONE not in text:
             raise SimulationError(f"{deck}: the run did not reach its end, see {log}")
+        # Wall time, since batch ngspice prints no analysis time.
         rows = [int(value) for value in re.findall(r"No. of Data Rows : (\d+)", text)]
-        seconds = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text)]
-        self.timings[name] = (sum(rows), sum(seconds))
+        self.timings[name] = (sum(rows), seconds)
         return text
 
     def run_all(self, decks):

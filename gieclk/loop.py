@@ -227,9 +227,11 @@ def settle_figures(waves, vdd, setup):
 # ------------------------------------------------------------------------------
 #  Step runs
 # ------------------------------------------------------------------------------
-# The free run has the pump off. The stepped run repeats it with the pump on
-# and the reference 100 ps behind the divider's mean phase, so the change of
-# vctrl between the two is the loop's response to the step alone.
+# Both runs keep the pump enabled. The free run holds the detector off; the
+# stepped run repeats it with the detector on and the reference 100 ps behind
+# the divider's mean phase, so the change of vctrl between the two is the
+# loop's response to the step and to the MASH pattern, which cancels over
+# whole MASH periods.
 
 LEAD = 6e-9
 # The model has no ring, but its divider word still switches every cycle,
@@ -267,8 +269,6 @@ def step_response(free_waves, stepped_waves, setup):
 def transistor_settle(runner, corner):
     """The settling run with every block in transistors, timed. It is a make
     target outside CI; its result decides whether the two-run form is needed."""
-    import time
-
     fit = RingFit(runner, corner)
     target = SETTLE_MODULUS * FREF
     chosen, _ = fit.bands([target])
@@ -277,14 +277,12 @@ def transistor_settle(runner, corner):
     if vstar is None:
         sys.exit("transistor settle: the ring cannot reach the target in the nearest band")
     setup = dataclasses.replace(settle_setup(model, vstar, corner.vdd), band=chosen[target], max_step=1e-12)
-    start = time.time()
     runner.run("settle_transistors", loop_deck(corner, "settle_transistors", setup))
-    seconds = time.time() - start
     phase, ppm, final, errors = settle_figures(loop_waves(runner, "settle_transistors"), corner.vdd, setup)
-    rows, analysis = runner.timings["settle_transistors"]
+    rows, seconds = runner.timings["settle_transistors"]
     print(f"band {chosen[target]}, fitted preset {vstar:.4f} V, precharge code {setup.precharge_code}")
     figure("transistor_settle_seconds", seconds)
-    figure("transistor_settle_points_per_second", rows / analysis)
+    figure("transistor_settle_points_per_second", rows / seconds)
     figure("transistor_lock_phase_ps", phase * 1e12)
     figure("transistor_lock_freq_ppm", ppm)
 

@@ -1,0 +1,37 @@
+# ==============================================================================
+#  mash.py - bit-true reference of the MASH 1-1 and its word
+# ==============================================================================
+
+import numpy as np
+
+FRACTION_BITS = 20
+LOWEST, HIGHEST = 8, 15
+
+
+def split(modulus, fraction_bits=FRACTION_BITS):
+    """(integer, fraction code) of a modulus, the fraction rounded to the LSB."""
+    whole = int(round(modulus * (1 << fraction_bits)))
+    return whole >> fraction_bits, whole & ((1 << fraction_bits) - 1)
+
+
+def words(integer, fraction, cycles, fraction_bits=FRACTION_BITS):
+    """Moduli held by the MASH register after each of its first cycles clock
+    edges, from reset (both accumulators and the delayed carry at zero).
+
+    The second accumulator adds the first one's new residue, and the word is
+    integer + c1 + c2 - c2 of the cycle before, clamped to the divider's 8 to 15.
+    """
+    size = 1 << fraction_bits
+    if not 0 <= fraction < size:
+        raise ValueError(f"fraction code {fraction} is outside 0 to {size - 1}")
+    first = second = 0
+    carry_before = 0
+    result = np.empty(cycles, dtype=int)
+    for cycle in range(cycles):
+        first += fraction
+        carry1, first = first >> fraction_bits, first & (size - 1)
+        second += first
+        carry2, second = second >> fraction_bits, second & (size - 1)
+        result[cycle] = min(max(integer + carry1 + carry2 - carry_before, LOWEST), HIGHEST)
+        carry_before = carry2
+    return result

@@ -21,8 +21,10 @@ module gieclk_mash #(
     logic [FRAC_BITS:0]   sum1, sum2;
     logic                 carry2_last;
 
+    // The second stage takes the first stage's residue alone. Adding its
+    // carry as well leaves a DC error in the word.
     assign sum1 = {1'b0, acc1} + {1'b0, m_frac};
-    assign sum2 = {1'b0, acc2} + sum1;
+    assign sum2 = {1'b0, acc2} + {1'b0, sum1[FRAC_BITS-1:0]};
 
     // ------------------------------------------------------------------------
     //  Noise shaping, c1 + c2 - c2[n-1], -1 to +2

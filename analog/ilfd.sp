@@ -2,7 +2,8 @@
 *  ilfd.sp - tracking injection-locked divide-by-2
 * ==============================================================================
 
-.subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 en i q ib qb vdd vss
+.subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
++ i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
 *  Enable
@@ -15,6 +16,9 @@ Nenb_n    enb      en       vss      vss  nmos_lvt  l=20n  nfin=2
 * ------------------------------------------------------------------------------
 *  Tail bias
 * ------------------------------------------------------------------------------
+
+* ring current sink, not yet mirrored into the tails
+Niring_d  iring    iring    vss      vss  nmos_lvt  l=40n  nfin=16
 
 Nbias_sw  bias_top enb      vdd      vdd  pmos_lvt  l=20n  nfin=2
 Rbias     bias_top bias_n   {15k*res_scale}

@@ -21,13 +21,24 @@ def words(integer, fraction, cycles, fraction_bits=FRACTION_BITS):
     The second accumulator adds the first one's new residue, and the word is
     integer + c1 + c2 - c2 of the cycle before, clamped to the divider's 8 to 15.
     """
+    return modulate(np.full(cycles, integer), np.full(cycles, fraction), fraction_bits)
+
+
+def modulate(integers, fractions, fraction_bits=FRACTION_BITS):
+    """Moduli as in words(), with the integer and fraction code given for each
+    cycle, as they stand at the MASH inputs before that cycle's edge."""
+    integers = np.asarray(integers, dtype=np.int64)
+    fractions = np.asarray(fractions, dtype=np.int64)
+    if integers.shape != fractions.shape or integers.ndim != 1:
+        raise ValueError("integers and fractions must be one-dimensional and of one length")
     size = 1 << fraction_bits
-    if not 0 <= fraction < size:
-        raise ValueError(f"fraction code {fraction} is outside 0 to {size - 1}")
+    if fractions.size and (fractions.min() < 0 or fractions.max() >= size):
+        raise ValueError(f"a fraction code is outside 0 to {size - 1}")
+
     first = second = 0
     carry_before = 0
-    result = np.empty(cycles, dtype=int)
-    for cycle in range(cycles):
+    result = np.empty(integers.size, dtype=int)
+    for cycle, (integer, fraction) in enumerate(zip(integers.tolist(), fractions.tolist())):
         first += fraction
         carry1, first = first >> fraction_bits, first & (size - 1)
         second += first

@@ -28,7 +28,7 @@ def compile_bench(bench, sources, folder, timeout=120):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "bench.vvp"
-    command = [tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(bench)]
+    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), str(bench)]
     command += [str(source) for source in sources]
     done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     if done.returncode != 0 or not image.is_file():

@@ -66,3 +66,53 @@ def from_gray(code):
         count ^= code
         code >>= 1
     return count
+
+
+def domain(stop_levels):
+    """stop_ack and the count of clocked cycles after each divider clock edge,
+    given stop_req as it stands at each edge, with the reset released before
+    the first edge.
+
+    The reset and the stop request each pass two flops. An edge reaches the
+    MASH, profile and count only if the synchronised request was low in the
+    clock's low phase before it.
+    """
+    reset_first = reset_second = 0
+    meta = stopped = ack = 0
+    count = 0
+    acks, counts = [], []
+    for level in stop_levels:
+        if reset_second and not stopped:
+            count += 1
+        if reset_second:
+            ack, stopped, meta = stopped, meta, int(bool(level))
+        reset_first, reset_second = 1, reset_first
+        acks.append(ack)
+        counts.append(count)
+    return np.array(acks), np.array(counts)
+
+
+class ProfileError(ValueError):
+    pass
+
+
+def profile(whole):
+    """(period, falling, rising, depth) of a down-spread triangle given as the
+    whole word (integer and fraction code together) at each divider cycle.
+
+    The period runs from the first top to the second, and the depth is in
+    fraction LSBs. Fewer than two tops, or a slope that turns back, fails.
+    """
+    whole = np.asarray(whole, dtype=np.int64)
+    if whole.ndim != 1 or whole.size < 3:
+        raise ProfileError("too few cycles for a profile")
+    top = whole.max()
+    tops = np.flatnonzero(whole == top)
+    if tops.size < 2:
+        raise ProfileError("fewer than two tops, so no whole period")
+    first, second = tops[0], tops[1]
+    span = whole[first:second + 1]
+    bottom = first + int(np.argmin(span))
+    if np.any(np.diff(whole[first:bottom + 1]) > 0) or np.any(np.diff(whole[bottom:second + 1]) < 0):
+        raise ProfileError("the profile turns back inside a slope")
+    return int(second - first), int(bottom - first), int(second - bottom), int(top - whole[bottom])

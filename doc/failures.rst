@@ -591,3 +591,25 @@ Fix
    whole MASH periods, in which the pattern's charge cancels. On the same run
    that gives -28.4 mV and +1 (-36.5 mV with wire_scale 2). The comparison
    with the model still uses every sample and stays open (104.5 %).
+
+6. Divider-domain logic
+=======================
+
+6.1 Second MASH stage added the first stage's carry
+----------------------------------------------------
+
+Symptom
+   At M = 11.25 the MASH gave 11 11 12 12 10 12 11 12 10 from reset, where a
+   MASH 1-1 gives 11 11 12 11 11 12 11 11 with a period of eight and no 10
+   (rtl/gieclk_mash.sv in Icarus with tests/cases/tb_mash.sv, 4096 cycles).
+
+Cause
+   The second accumulator summed the first stage's whole 21-bit result, carry
+   included, instead of its 20-bit residue. Part of the quantisation error
+   then left the word unshaped.
+
+Fix
+   The second accumulator adds the residue alone. tests/test_mash.py compares
+   the words bit for bit with gieclk.mash and fracpll at eight settings, and
+   applies tests/cases/mash_carry_bug.patch to a copy to show that the old
+   form fails.

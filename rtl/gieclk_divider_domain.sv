@@ -59,6 +59,9 @@ module gieclk_divider_domain (
     // ------------------------------------------------------------------------
     //  Spread profile and MASH
     // ------------------------------------------------------------------------
+    // m_int, m_frac and spread_en arrive unsynchronised from the reference
+    // domain. They may change only while stop_ack is high, so their paths into
+    // this domain are static and can be excluded from timing.
     logic [3:0]  spread_int;
     logic [19:0] spread_frac;
 

@@ -613,3 +613,25 @@ Fix
    the words bit for bit with gieclk.mash and fracpll at eight settings, and
    applies tests/cases/mash_carry_bug.patch to a copy to show that the old
    form fails.
+
+7. Reference-domain logic
+=========================
+
+7.1 Band search never counted band 0
+------------------------------------
+
+Symptom
+   With every band faster than the target (600 to 690 divider cycles per
+   256 reference cycles at range 0), the search ended at band 1, not band 0
+   (rtl/gieclk_search.sv in Icarus with tests/cases/tb_search.sv, case
+   all_fast of tests/test_logic.py).
+
+Cause
+   The search keeps the nearest of its binary-search trials. When every trial
+   bit is cleared the result is band 0, which is never set as a trial and so
+   was never counted, and band 1 was kept as the nearest one seen.
+
+Fix
+   When the last trial is band 1 and its count is over the target, band 0 is
+   counted in one more 256-cycle window before the nearest is chosen. The
+   Python reference in tests/test_logic.py takes the same extra window.

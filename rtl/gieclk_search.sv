@@ -28,6 +28,7 @@ module gieclk_search #(
     logic [2:0]  best_range;
     logic [4:0]  best_band;
     logic [2:0]  bit_index;
+    logic        extra;
     logic        window_end;
 
     // ------------------------------------------------------------------------
@@ -48,8 +49,8 @@ module gieclk_search #(
     // ------------------------------------------------------------------------
     // Ranges are tried from 0 up and bands by successive approximation, and
     // the trial nearest the target is kept in each. Ties keep the earlier
-    // trial. For a monotonic bank the band trials always include the two
-    // codes on either side of the target, so nearest of all is nearest of two.
+    // trial. For a monotonic bank the band trials include the two codes on
+    // either side of the target, so nearest of all is nearest of two.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
@@ -59,6 +60,7 @@ module gieclk_search #(
             best_range <= '0;
             best_band  <= BAND_MID;
             bit_index  <= '0;
+            extra      <= 1'b0;
             range_code <= '0;
             band_code  <= BAND_MID;
             done       <= 1'b0;
@@ -96,19 +98,24 @@ module gieclk_search #(
                             range_code <= range_code + 3'd1;
                         end
                     end else begin
-                        if (bit_index == 3'd4 || error < best_error) begin
+                        if ((bit_index == 3'd4 && !extra) || error < best_error) begin
                             best_error <= error;
                             best_band  <= band_code;
                         end
-                        if (bit_index == 3'd0) begin
-                            phase     <= IDLE;
-                            done      <= 1'b1;
-                            band_code <= (error < best_error) ? band_code : best_band;
-                        end else begin
+                        if (bit_index != 3'd0) begin
                             // Keep the trial bit while the count is at or under the target.
                             band_code <= (total <= 16'(WINDOW_CYCLES) ? band_code : band_code & ~(5'b1 << bit_index))
                                        | (5'b1 << (bit_index - 3'd1));
                             bit_index <= bit_index - 3'd1;
+                        end else if (!extra && band_code == 5'd1 && total > 16'(WINDOW_CYCLES)) begin
+                            // Every trial ran fast, so band 0 gets a window of its own.
+                            extra     <= 1'b1;
+                            band_code <= 5'd0;
+                        end else begin
+                            phase     <= IDLE;
+                            done      <= 1'b1;
+                            extra     <= 1'b0;
+                            band_code <= (error < best_error) ? band_code : best_band;
                         end
                     end
                 end

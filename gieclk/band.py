@@ -1,0 +1,481 @@
+# ==============================================================================
+#  band.py - band bench: range search, coverage, gain, drift, tracking
+# ==============================================================================
+"""Band bench of the ring, divide-by-2, buffers and bias in transistors.
+
+Each transient holds one control voltage and steps the range and band codes
+through a list, every bit on one edge as the register drives them. Every code
+is held for DWELL, and its frequencies are read over the part of the dwell
+after SETTLE. The first code also carries the start-up from the enable.
+
+Run lengths follow from the cost per simulated nanosecond. With the bias tap
+tree, the ring, the divide-by-2 and five buffers, one nanosecond at a 4 ps
+step limit costs about 2.6 CPU s at tt, and the operating point about 1.5 s.
+One fresh transient per point would cost about 6.7 s (operating point, 1 ns
+of start-up, 1 ns read), so codes are chained instead: 1.2 ns a code, about
+3.1 s. A temperature then needs 8 + 76 codes for each range kept (the search,
+then 64 band codes, 6 tracking codes and 6 drift codes a range), which is
+about 9 CPU minutes for three ranges. The bench prints its CPU time and the
+simulated length, so the cost is measured again at every run.
+"""
+
+import concurrent.futures
+import dataclasses
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from . import decks
+from .decks import level
+from .ngspice import DONE, Runner, SimulationError
+from .waves import WaveError, edges, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# ------------------------------------------------------------------------------
+#  Conditions
+# ------------------------------------------------------------------------------
+
+WINDOW = (0.357, 0.643)
+MIDDLE = 0.5
+SEARCH_BAND = 15
+RANGES = range(8)
+BANDS = range(32)
+TARGETS = np.linspace(2.38e9, 3.2e9, 9)
+CHECK_BANDS = (0, 15, 31)
+LADDER_CODE = 16
+DRIFT_STEP = 25.0
+
+# ------------------------------------------------------------------------------
+#  Run lengths
+# ------------------------------------------------------------------------------
+# The ring's enable rises at ENABLE. The first code gets START more for the
+# divide-by-2 and the buffers to come up.
+
+ENABLE = 50e-12
+START = 0.8e-9
+DWELL = 1.2e-9
+SETTLE = 0.35e-9
+EDGE = 20e-12
+MAX_STEP = 4e-12
+PROCESSES = 2
+
+# A locked divide-by-2 runs at exactly half the ring. Anything further off
+# than this is a slip or a beat, not edge interpolation.
+LOCK_TOLERANCE = 2e-3
+# Period spread allowed in a read window before a run counts as unsettled
+PERIOD_TOLERANCE = 0.01
+MINIMUM_PERIODS = 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """One code and control voltage."""
+
+    range_code: int
+    band: int
+    vctrl: float
+
+
+@dataclasses.dataclass
+class Reading:
+    """Ring and output frequency at one point, in Hz (output 0 when not read)."""
+
+    ring: float
+    output: float
+
+
+def windows(count):
+    """(begin, end) of the read window of each code in a chain."""
+    begin = ENABLE + START + SETTLE + np.arange(count) * DWELL
+    return [(float(start), float(start + DWELL - SETTLE)) for start in begin]
+
+
+def run_stop(count):
+    return ENABLE + START + count * DWELL
+
+
+# ------------------------------------------------------------------------------
+#  Frequency in a window
+# ------------------------------------------------------------------------------
+
+def frequency(time, value, begin, end, low, high):
+    """Mean frequency between begin and end, from the periods between full
+    rising edges and between full falling edges.
+
+    Both directions are used, so a window of one and a half periods still
+    holds two periods. Fails when fewer are found (no oscillation) or when
+    the periods of one direction spread by more than PERIOD_TOLERANCE (not
+    settled, or a beat).
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise WaveError("time and value must be of equal length, at least 2")
+    if time[-1] < end or time[0] > begin:
+        raise WaveError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not the window {begin:.4g} to {end:.4g} s")
+    keep = (time >= begin) & (time <= end)
+    periods = []
+    for rising in (True, False):
+        found = np.diff(edges(time[keep], value[keep], low, high, rising))
+        if len(found) > 1:
+            middle = np.median(found)
+            spread = np.max(np.abs(found - middle)) / middle
+            if spread > PERIOD_TOLERANCE:
+                raise WaveError(f"periods spread by {spread:.2%} from {begin:.4g} to {end:.4g} s; not settled")
+        periods += list(found)
+    if len(periods) < MINIMUM_PERIODS:
+        raise WaveError(f"{len(periods)} whole periods from {begin:.4g} to {end:.4g} s; it does not oscillate")
+    periods = np.array(periods)
+    if np.max(periods) - np.min(periods) > PERIOD_TOLERANCE * np.median(periods):
+        raise WaveError(f"rising and falling periods differ from {begin:.4g} to {end:.4g} s; not settled")
+    return 1 / np.mean(periods)
+
+
+def swing_levels(value, vdd, least=0.3):
+    """Edge thresholds at 30 and 70 % of the signal's own swing.
+
+    The injection outputs need not reach the rails at the top bands, so the
+    ring is read against its own swing, which must be at least least * vdd.
+    """
+    value = np.asarray(value, dtype=float)
+    if value.size < 2:
+        raise WaveError("a swing needs at least two samples")
+    bottom, top = np.percentile(value, [2, 98])
+    if top - bottom < least * vdd:
+        raise WaveError(f"swing {top - bottom:.3f} V is under {least * vdd:.3f} V; it does not oscillate")
+    return bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
+
+
+def read_chain(path, vdd, count, output=True):
+    """Readings of the codes of one chain, from a wrdata file of v(inj_p) and v(i)."""
+    waves = read_wrdata(path, ["inj_p", "i"])
+    readings = []
+    for number, (begin, end) in enumerate(windows(count)):
+        try:
+            time, value = waves["inj_p"]
+            inside = value[(time >= begin) & (time <= end)]
+            ring = frequency(time, value, begin, end, *swing_levels(inside, vdd))
+            out = 0.0
+            if output:
+                time, value = waves["i"]
+                out = frequency(time, value, begin, end, 0.3 * vdd, 0.7 * vdd)
+        except WaveError as error:
+            raise WaveError(f"{path}, code {number}: {error}") from None
+        readings.append(Reading(ring, out))
+    return readings
+
+
+# ------------------------------------------------------------------------------
+#  Figures
+# ------------------------------------------------------------------------------
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise WaveError("a worst case needs at least one finite value")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def pick_ranges(search, targets):
+    """{target: range} whose search frequency is nearest each target, as the
+    logic picks it. search is {range: output frequency at band 15, mid-window}."""
+    if sorted(search) != list(RANGES):
+        raise WaveError(f"the range search holds ranges {sorted(search)}, not 0 to 7")
+    codes = np.array(sorted(search))
+    found = np.array([search[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(found)) or np.any(found <= 0):
+        raise WaveError("a range search frequency is not a positive number")
+    return {float(target): int(codes[np.argmin(np.abs(found - target))]) for target in targets}
+
+
+def overlaps_pct(low, high):
+    """Overlap of each band with the next one up, in percent of their mean.
+
+    low and high are one range's output frequencies at the window's low and
+    high ends, band 0 first. A negative overlap is a gap.
+    """
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or len(low) < 2:
+        raise WaveError("band tables must be one-dimensional, equal and at least two bands long")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise WaveError("a band frequency is not finite")
+    upper, lower = high[:-1], low[1:]
+    return (upper - lower) / ((upper + lower) / 2) * 100
+
+
+def kvco_pct_per_volt(low, high, v_low, v_high):
+    """Gain across the window over the mean frequency, in %/V."""
+    if not v_high > v_low:
+        raise WaveError("the window's high end must lie above its low end")
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != high.shape or not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise WaveError("gain needs finite frequencies in pairs")
+    if np.any(low <= 0) or np.any(high <= 0):
+        raise WaveError("gain needs positive frequencies")
+    return (high - low) / (v_high - v_low) / ((high + low) / 2) * 100
+
+
+def drift_pct_per_25c(at_corner, near, corner_temp, near_temp):
+    """Frequency change from the corner temperature to the one nearer 25 C,
+    per 25 C, in percent of the corner's frequency. Signed, one per pair."""
+    if corner_temp == near_temp:
+        raise WaveError("drift needs two different temperatures")
+    at_corner, near = np.asarray(at_corner, dtype=float), np.asarray(near, dtype=float)
+    if at_corner.shape != near.shape or at_corner.size == 0:
+        raise WaveError("drift needs frequencies in pairs")
+    if np.any(at_corner <= 0) or np.any(near <= 0):
+        raise WaveError("drift needs positive frequencies")
+    return (near - at_corner) / at_corner * 100 * DRIFT_STEP / abs(near_temp - corner_temp)
+
+
+def tracking_error_pct(free_output, ring):
+    """Free-running divide-by-2 against half the ring, in percent."""
+    free_output, ring = np.asarray(free_output, dtype=float), np.asarray(ring, dtype=float)
+    if free_output.shape != ring.shape or ring.size == 0:
+        raise WaveError("tracking needs frequencies in pairs")
+    if np.any(ring <= 0) or np.any(free_output <= 0):
+        raise WaveError("tracking needs positive frequencies")
+    return (free_output / (ring / 2) - 1) * 100
+
+
+def near_temperature(temp):
+    """The temperature 25 C nearer to 25 C (25 C itself steps up)."""
+    if temp < 25:
+        return temp + DRIFT_STEP
+    return temp - DRIFT_STEP if temp > 25 else 25 + DRIFT_STEP
+
+
+def window_end(index, vdd):
+    return round(WINDOW[index] * vdd, 5)
+
+
+# ------------------------------------------------------------------------------
+#  Decks
+# ------------------------------------------------------------------------------
+
+def code_source(name, corner, values):
+    """A logic level that takes values[k] for code k of a chain."""
+    times = [0.0] + [ENABLE + START + number * DWELL for number in range(1, len(values))]
+    pairs = [(0.0, values[0])]
+    for time, before, after in zip(times[1:], values, values[1:]):
+        pairs += [(time, before), (time + EDGE, after)]
+    text = " ".join(f"{time:.6e} {level(bit, corner)}" for time, bit in pairs)
+    return f"V{name} {name} 0 pwl({text})"
+
+
+def chain_deck(corner, codes, vctrl, data, injection=True, temperature=None):
+    """Bias, ring, divide-by-2 and five buffers, stepped through codes.
+
+    codes is a list of (range, band). With injection off, the divide-by-2's
+    injection gates are held low by a bench driver and the ring's injection
+    outputs carry only their wire load, so the divide-by-2 runs free.
+    """
+    lines = [line.replace("reltol=1e-4", "reltol=1e-3")
+             for line in decks.preamble("band bench, ring and divide-by-2 stepped through codes", corner)]
+
+    # Codes, one edge for every bit
+    per_bit = {}
+    for range_code, band in codes:
+        for name, bit in (decks.code_bits("band", band) | decks.code_bits("range", range_code, 3)).items():
+            per_bit.setdefault(name, []).append(bit)
+    lines += [code_source(name, corner, values) for name, values in per_bit.items()]
+    lines += decks.statics(corner, decks.code_bits("lvl", LADDER_CODE) | {"en": 1, "en_buf": 1})
+
+    # The buffers are enabled from the start, because their AC-coupled
+    # input takes about 1.5 ns to self-bias after an enable.
+    lines.append(decks.step_source("en_osc", corner, ENABLE))
+
+    # Control voltage through the filter's R3 and C3
+    lines += [f"Vctl vp 0 {vctrl:.5f}",
+              "R3 vp vctrl {6k*res_scale}",
+              "C3 vctrl 0 {0.25p*cap_scale}"]
+
+    # Bias, with the pump's input diodes as its other loads
+    lines += ["xbias en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd 0 bias",
+              "Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
+              "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
+
+    # Ring and divide-by-2
+    bits = "band4 band3 band2 band1 band0 range2 range1 range0"
+    lines.append(f"xvco vctrl {bits} iring_vco en_osc inj_p inj_n vdd 0 vco")
+    held = []
+    if injection:
+        lines.append(f"xilfd inj_p inj_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd")
+    else:
+        lines += ["Vhold hold_src 0 0",
+                  "xhold_p hold_src inj_held_p vdd 0 bench_driver",
+                  "xhold_n hold_src inj_held_n vdd 0 bench_driver",
+                  f"xilfd inj_held_p inj_held_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd"]
+        held = ["inj_held_p", "inj_held_n"]
+
+    # Buffers, the fifth on phase i
+    lines += ["xbi  ia  i      en_buf vdd 0 outbuf",
+              "xbq  qa  q      en_buf vdd 0 outbuf",
+              "xbib iba ib     en_buf vdd 0 outbuf",
+              "xbqb qba qb     en_buf vdd 0 outbuf",
+              "xbd  ia  clkdiv en_buf vdd 0 outbuf",
+              *(f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv"))]
+
+    # Wire loads
+    nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
+            "vlo", "vhi", "pre_lvl", *held]
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
+
+    run = [f"option temp={temperature:g}"] if temperature is not None else []
+    run += [f"tran 0.5p {run_stop(len(codes)):.4e} 0 {MAX_STEP:.3e}", f"wrdata {data} v(inj_p) v(i)"]
+    lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Chain:
+    """Codes stepped at one control voltage, circuit and temperature."""
+
+    name: str
+    vctrl: float
+    codes: list
+    injection: bool = True
+    temperature: float | None = None
+    output: bool = True
+
+
+class Bench:
+    """Writes, runs and reads the chains of one corner and temperature."""
+
+    def __init__(self, runner, corner):
+        self.runner, self.corner = runner, corner
+        self.simulated = 0.0
+
+    def measure(self, chains):
+        """{chain name: {Point: Reading}}, chains run PROCESSES at a time."""
+        texts = {chain.name: chain_deck(self.corner, chain.codes, chain.vctrl, f"{chain.name}.txt",
+                                        chain.injection, chain.temperature) for chain in chains}
+        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+            futures = [pool.submit(self.runner.run, name, text, 3) for name, text in texts.items()]
+            for future in futures:
+                future.result()
+        found = {}
+        for chain in chains:
+            self.simulated += run_stop(len(chain.codes))
+            readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, len(chain.codes), chain.output)
+            found[chain.name] = {Point(code, band, chain.vctrl): reading
+                                 for (code, band), reading in zip(chain.codes, readings)}
+        return found
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def corner_from_environment():
+    try:
+        corner = decks.Corner(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                              header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                              root=str(ROOT))
+        return corner, float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"band bench: {missing} is not set; run it through signoff")
+
+
+def main():
+    corner, temp = corner_from_environment()
+    vdd = corner.vdd
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "band"
+    bench = Bench(Runner(work), corner)
+    failures = []
+    print(f"band bench at {corner.name}, {vdd} V, {temp:g} C; runs in {work} (schematic)")
+
+    # Range search, as the logic makes it
+    middle = round(MIDDLE * vdd, 5)
+    search = bench.measure([Chain("search", middle, [(code, SEARCH_BAND) for code in RANGES])])["search"]
+    for code in RANGES:
+        reading = search[Point(code, SEARCH_BAND, middle)]
+        print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, ring {reading.ring / 1e9:.4f} GHz, "
+              f"output {reading.output / 1e9:.4f} GHz")
+    picked = pick_ranges({code: search[Point(code, SEARCH_BAND, middle)].output for code in RANGES}, TARGETS)
+    kept = sorted(set(picked.values()))
+    print("range kept per target: " + ", ".join(f"{target / 1e9:.3f} GHz {code}" for target, code in picked.items()))
+
+    # Bands, tracking and drift of the ranges kept
+    ends = (window_end(0, vdd), window_end(1, vdd))
+    near = near_temperature(temp)
+    chains = []
+    for code in kept:
+        for side, volts in zip(("low", "high"), ends):
+            checks = [(code, band) for band in CHECK_BANDS]
+            chains += [Chain(f"sweep_r{code}_{side}", volts, [(code, band) for band in BANDS]),
+                       Chain(f"free_r{code}_{side}", volts, checks, injection=False),
+                       Chain(f"drift_r{code}_{side}", volts, checks, temperature=near, output=False)]
+    found = bench.measure(chains)
+    sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
+                             for point, reading in part.items()} for kind in ("sweep", "free", "drift"))
+
+    # Lock of the divide-by-2 to the ring
+    slips = {point: 2 * reading.output / reading.ring - 1 for point, reading in sweep.items()}
+    unlocked = [point for point, slip in slips.items() if abs(slip) > LOCK_TOLERANCE]
+    for point in unlocked:
+        print(f"note: range {point.range_code} band {point.band} at {point.vctrl:.4f} V: the divide-by-2 runs "
+              f"{slips[point]:+.2%} off half the ring, not locked")
+    if unlocked:
+        failures.append(f"the divide-by-2 is not locked to the ring at {len(unlocked)} of {len(sweep)} points")
+
+    # Coverage and overlap
+    tables = {code: tuple(np.array([sweep[Point(code, band, volts)].output for band in BANDS]) for volts in ends)
+              for code in kept}
+    print("range band   low end GHz   high end GHz   (output i)")
+    for code in kept:
+        for band in BANDS:
+            print(f"{code:5d} {band:4d}   {tables[code][0][band] / 1e9:11.4f}   {tables[code][1][band] / 1e9:12.4f}")
+    overlap = {code: overlaps_pct(*tables[code]) for code in kept}
+    tightest = min(kept, key=lambda code: overlap[code].min())
+    lowest = int(np.argmin(overlap[tightest]))
+    print(f"smallest overlap: range {tightest}, bands {lowest} and {lowest + 1}")
+
+    # Ring gain across the window
+    gains = np.concatenate([kvco_pct_per_volt(*(np.array([sweep[Point(code, band, volts)].ring for band in BANDS])
+                                                for volts in ends), *ends) for code in kept])
+
+    # Drift and tracking at bands 0, 15 and 31
+    checked = sorted(free, key=lambda point: (point.range_code, point.band, point.vctrl))
+    drift = drift_pct_per_25c([sweep[point].ring for point in checked], [shifted[point].ring for point in checked],
+                              temp, near)
+    tracking = tracking_error_pct([free[point].output for point in checked], [free[point].ring for point in checked])
+    for point, change, error in zip(checked, drift, tracking):
+        print(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: ring drift {change:+.3f} % "
+              f"per 25 C towards {near:g} C, tracking {error:+.3f} %")
+
+    # Figures
+    bottom, top = picked[float(TARGETS[0])], picked[float(TARGETS[-1])]
+    figure("fout_min_ghz", tables[bottom][0].min() / 1e9)
+    figure("fout_max_ghz", tables[top][1].max() / 1e9)
+    figure("overlap_min_pct", min(values.min() for values in overlap.values()))
+    figure("kvco_min_pct_per_v", gains.min())
+    figure("kvco_max_pct_per_v", gains.max())
+    figure("drift_pct_per_25c", abs(worst(drift)))
+    figure("tracking_error_pct", abs(worst(tracking)))
+    figure("range_bottom", bottom)
+    figure("range_top", top)
+
+    # Cost
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = used.ru_utime + used.ru_stime
+    codes = 8 + 76 * len(kept)
+    print(f"cost: {codes} codes, {bench.simulated * 1e9:.1f} ns simulated in {seconds:.1f} CPU s of ngspice, "
+          f"{seconds / (bench.simulated * 1e9):.2f} s a nanosecond (schematic)")
+    if failures:
+        sys.exit("band bench: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, WaveError) as error:
+        sys.exit(f"band bench: {error}")

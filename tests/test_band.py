@@ -1,0 +1,266 @@
+# ==============================================================================
+#  test_band.py - band bench measurements and decks
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from gieclk import band
+from gieclk.decks import Corner
+from gieclk.waves import WaveError
+
+VDD = 0.7
+CORNER = Corner("tt_0p70v_25c", VDD, "header.spice", "cells.spice", "/root")
+
+
+def clock(frequency, span=4e-9, step=1e-12, swing=VDD, phase=0.0):
+    """A clock with 15 % of each period spent on each edge."""
+    time = np.arange(0.0, span, step)
+    cycle = (time * frequency + phase) % 1.0
+    value = np.clip((np.abs(cycle - 0.5) - 0.1) / 0.15, 0.0, 1.0) * swing
+    return time, value
+
+
+def write_chain(path, rings, outputs, step=1e-12):
+    """wrdata file of a chain whose codes run at the given frequencies."""
+    stop = band.run_stop(len(rings))
+    time = np.arange(0.0, stop + 10e-12, step)
+    starts = [0.0] + [band.ENABLE + band.START + number * band.DWELL for number in range(1, len(rings))]
+    columns = []
+    for frequencies in (rings, outputs):
+        rate = np.array(frequencies)[np.searchsorted(starts, time, side="right") - 1]
+        phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+        cycle = phase % 1.0
+        columns.append(np.clip((np.abs(cycle - 0.5) - 0.1) / 0.15, 0.0, 1.0) * VDD)
+    table = np.column_stack([time, columns[0], time, columns[1]])
+    np.savetxt(path, table, fmt="%.9e")
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Frequency in a window
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rate", [2.38e9, 3.2e9, 6.4e9])
+def test_frequency_of_a_clock(rate):
+    time, value = clock(rate)
+    found = band.frequency(time, value, 1.0e-9, 1.85e-9, 0.3 * VDD, 0.7 * VDD)
+    assert found == pytest.approx(rate, rel=1e-5)
+
+
+def test_half_rate_clock_reads_half():
+    time, value = clock(2.5e9)
+    fast = band.frequency(*clock(5e9), 0.5e-9, 3e-9, 0.2, 0.5)
+    slow = band.frequency(time, value, 0.5e-9, 3e-9, 0.2, 0.5)
+    assert slow / fast == pytest.approx(0.5, rel=1e-5)
+
+
+def test_window_under_a_period_fails():
+    time, value = clock(2.4e9)
+    with pytest.raises(WaveError, match="oscillate"):
+        band.frequency(time, value, 1e-9, 1.3e-9, 0.2, 0.5)
+
+
+def test_flat_signal_fails():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(WaveError, match="oscillate"):
+        band.frequency(time, np.full_like(time, 0.35), 1e-9, 3e-9, 0.2, 0.5)
+
+
+def test_chirp_is_not_settled():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    phase = 3e9 * time + 0.5 * 0.2e9 / 1e-9 * time ** 2
+    value = np.clip((np.abs(phase % 1.0 - 0.5) - 0.1) / 0.15, 0.0, 1.0) * VDD
+    with pytest.raises(WaveError, match="settled"):
+        band.frequency(time, value, 1e-9, 3e-9, 0.2, 0.5)
+
+
+def test_window_outside_the_run_fails():
+    time, value = clock(3e9, span=2e-9)
+    with pytest.raises(WaveError, match="covers"):
+        band.frequency(time, value, 1e-9, 2.5e-9, 0.2, 0.5)
+
+
+def test_small_swing_does_not_oscillate():
+    with pytest.raises(WaveError, match="swing"):
+        band.swing_levels(clock(5e9, swing=0.1)[1], VDD)
+
+
+def test_swing_levels_follow_the_signal():
+    low, high = band.swing_levels(clock(5e9, swing=0.5)[1] + 0.1, VDD)
+    assert low == pytest.approx(0.25, abs=1e-3) and high == pytest.approx(0.45, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+#  Chains
+# ------------------------------------------------------------------------------
+
+def test_windows_start_after_settling_and_end_at_the_next_code():
+    found = band.windows(3)
+    edges = [band.ENABLE + band.START + number * band.DWELL for number in range(1, 3)]
+    assert found[1][0] == pytest.approx(edges[0] + band.SETTLE)
+    assert found[0][1] == pytest.approx(edges[0])
+    assert found[2][1] == pytest.approx(band.run_stop(3))
+
+
+def test_read_chain_gives_each_code_its_own_frequency(tmp_path):
+    rings, outputs = [5.2e9, 4.8e9, 6.1e9], [2.6e9, 2.4e9, 3.05e9]
+    path = write_chain(tmp_path / "chain.txt", rings, outputs)
+    found = band.read_chain(path, VDD, 3)
+    assert [reading.ring for reading in found] == pytest.approx(rings, rel=1e-4)
+    assert [reading.output for reading in found] == pytest.approx(outputs, rel=1e-4)
+
+
+def test_read_chain_without_output(tmp_path):
+    path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
+    assert [reading.output for reading in band.read_chain(path, VDD, 2, output=False)] == [0.0, 0.0]
+
+
+def test_chain_cut_short_fails(tmp_path):
+    path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
+    with pytest.raises(WaveError):
+        band.read_chain(path, VDD, 3)
+
+
+@pytest.mark.parametrize("name", ["clock_truncated.txt", "clock_garbled.txt", "clock_nan.txt", "absent.txt",
+                                  "clock_good.txt"])
+def test_bad_chain_files_fail(cases, name):
+    with pytest.raises(WaveError):
+        band.read_chain(cases / name, VDD, 2)
+
+
+# ------------------------------------------------------------------------------
+#  Range pick
+# ------------------------------------------------------------------------------
+
+def test_pick_takes_the_nearest_range():
+    search = {code: 2.0e9 + 0.2e9 * code for code in band.RANGES}
+    picked = band.pick_ranges(search, [2.38e9, 3.2e9, 2.75e9])
+    assert picked == {2.38e9: 2, 3.2e9: 6, 2.75e9: 4}
+
+
+def test_pick_follows_frequency_not_code_order():
+    search = {code: 3.4e9 - 0.2e9 * code for code in band.RANGES}
+    picked = band.pick_ranges(search, [2.38e9, 3.2e9])
+    assert picked == {2.38e9: 5, 3.2e9: 1}
+
+
+def test_pick_needs_every_range():
+    with pytest.raises(WaveError):
+        band.pick_ranges({code: 2e9 for code in range(7)}, [2.5e9])
+
+
+def test_pick_refuses_nan():
+    search = {code: 2e9 for code in band.RANGES} | {3: float("nan")}
+    with pytest.raises(WaveError):
+        band.pick_ranges(search, [2.5e9])
+
+
+# ------------------------------------------------------------------------------
+#  Overlap, gain, drift and tracking
+# ------------------------------------------------------------------------------
+
+def test_overlap_of_known_bands():
+    low = np.array([2.40, 2.50, 2.60])
+    high = np.array([2.55, 2.62, 2.70])
+    found = band.overlaps_pct(low, high)
+    assert found == pytest.approx([0.05 / 2.525 * 100, 0.02 / 2.61 * 100])
+
+
+def test_gap_reads_negative_and_swapped_ends_change_the_figure():
+    low, high = np.array([2.40, 2.60]), np.array([2.55, 2.75])
+    assert band.overlaps_pct(low, high)[0] == pytest.approx(-0.05 / 2.575 * 100)
+    assert band.overlaps_pct(high, low)[0] == pytest.approx(-0.35 / 2.575 * 100)
+
+
+def test_overlap_refuses_unequal_tables():
+    with pytest.raises(WaveError):
+        band.overlaps_pct([2.4, 2.5, 2.6], [2.5, 2.6])
+
+
+def test_gain_of_known_line():
+    gain = band.kvco_pct_per_volt([5.0e9], [5.5e9], 0.25, 0.45)
+    assert gain[0] == pytest.approx(0.5 / 0.2 / 5.25 * 100)
+
+
+def test_falling_line_gives_negative_gain():
+    assert band.kvco_pct_per_volt([5.5e9], [5.0e9], 0.25, 0.45)[0] < 0
+
+
+def test_gain_refuses_inverted_window():
+    with pytest.raises(WaveError):
+        band.kvco_pct_per_volt([5.0e9], [5.5e9], 0.45, 0.25)
+
+
+def test_drift_per_25c():
+    found = band.drift_pct_per_25c([5.0e9, 4.0e9], [5.05e9, 3.9e9], -40, -15)
+    assert found == pytest.approx([1.0, -2.5])
+
+
+def test_drift_scales_to_25c():
+    assert band.drift_pct_per_25c([5.0e9], [5.1e9], 125, 75)[0] == pytest.approx(1.0)
+
+
+def test_drift_refuses_one_temperature():
+    with pytest.raises(WaveError):
+        band.drift_pct_per_25c([5e9], [5e9], 25, 25)
+
+
+def test_tracking_sign():
+    found = band.tracking_error_pct([2.6e9, 2.4e9], [5.0e9, 5.0e9])
+    assert found == pytest.approx([4.0, -4.0])
+
+
+@pytest.mark.parametrize("values", [[-3.0, 2.0, 1.0], [1.0, 2.0, -3.0]])
+def test_worst_keeps_the_sign_in_either_order(values):
+    assert band.worst(values) == -3.0
+
+
+@pytest.mark.parametrize("values", [[0.5, -0.2], [-0.2, 0.5]])
+def test_worst_positive_in_either_order(values):
+    assert band.worst(values) == 0.5
+
+
+def test_worst_refuses_empty_and_nan():
+    with pytest.raises(WaveError):
+        band.worst([])
+    with pytest.raises(WaveError):
+        band.worst([1.0, float("nan")])
+
+
+@pytest.mark.parametrize("temp, near", [(-40, -15), (125, 100), (25, 50)])
+def test_near_temperature(temp, near):
+    assert band.near_temperature(temp) == near
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def instance(deck, name):
+    return next(line.split() for line in deck.splitlines() if line.split() and line.split()[0] == name)
+
+
+def test_deck_wires_the_port_contract():
+    deck = band.chain_deck(CORNER, [(3, 0), (3, 1)], 0.25, "chain.txt")
+    assert len(instance(deck, "xvco")) == 1 + 15 + 1
+    assert len(instance(deck, "xilfd")) == 1 + 19 + 1
+    assert len(instance(deck, "xbias")) == 1 + 15 + 1
+    assert instance(deck, "xilfd")[1:3] == ["inj_p", "inj_n"]
+    assert "R3 vp vctrl {6k*res_scale}" in deck and "C3 vctrl 0 {0.25p*cap_scale}" in deck
+    assert "option temp" not in deck
+
+
+def test_deck_steps_every_bit_on_one_edge():
+    deck = band.chain_deck(CORNER, [(3, 15), (4, 16)], 0.35, "chain.txt")
+    edge = band.ENABLE + band.START + band.DWELL
+    for name, before, after in (("band4", "0", "0.7000"), ("band0", "0.7000", "0"),
+                                ("range2", "0", "0.7000"), ("range0", "0.7000", "0")):
+        words = instance(deck, f"V{name}")
+        assert f"{edge:.6e} {before}" in " ".join(words) and f"{edge + band.EDGE:.6e} {after})" in " ".join(words)
+
+
+def test_free_running_deck_holds_injection_low():
+    deck = band.chain_deck(CORNER, [(3, 0)], 0.25, "chain.txt", injection=False, temperature=-15)
+    assert instance(deck, "xilfd")[1:3] == ["inj_held_p", "inj_held_n"]
+    assert "option temp=-15" in deck

@@ -1,8 +1,8 @@
 * ==============================================================================
-*  bias.sp - pump unit current, window ladder and tap select
+*  bias.sp - ring and tail currents, pump unit, ladder
 * ==============================================================================
 
-.subckt bias en lvl4 lvl3 lvl2 lvl1 lvl0 iunit vlo vhi pre_lvl vdd vss
+.subckt bias  en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd vss
 
 * ------------------------------------------------------------------------------
 *  Enable
@@ -43,6 +43,19 @@ Ncore   vr      gp      vdd     vdd     pmos_lvt  l=60n  nfin=4
 Ri      vr      vss     {100k*res_scale}
 * half the core current, 1.25 uA
 Nout    iunit   gp      vdd     vdd     pmos_lvt  l=60n  nfin=2
+
+* ------------------------------------------------------------------------------
+*  Ring and tail currents
+* ------------------------------------------------------------------------------
+* VDD over a resistor into a long PMOS diode, about 50 uA
+Nrg_sw  rgtop   en      vss     vss     nmos_lvt  l=20n  nfin=8
+Rrg     gring   rgtop   {7k*res_scale}
+Nrg_d   gring   gring   vdd     vdd     pmos_lvt  l=40n  nfin=16
+Nrg_off gring   en      vdd     vdd     pmos_lvt  l=20n  nfin=1
+Nrg_v   iring_vco  gring vdd    vdd     pmos_lvt  l=40n  nfin=16
+Nrg_i   iring_ilfd gring vdd    vdd     pmos_lvt  l=40n  nfin=16
+* tails, 10 uA from the unit core gate
+Ntail   itail   gp      vdd     vdd     pmos_lvt  l=60n  nfin=16
 
 * ------------------------------------------------------------------------------
 *  Window ladder
@@ -253,6 +266,8 @@ Cw_otail    otail   vss     {0.15f*wire_scale}
 Cw_omir     omir    vss     {0.15f*wire_scale}
 Cw_gp       gp      vss     {0.15f*wire_scale}
 Cw_vr       vr      vss     {0.15f*wire_scale}
+Cw_rgtop    rgtop   vss     {0.15f*wire_scale}
+Cw_gring    gring   vss     {0.15f*wire_scale}
 Cw_tap1     tap1    vss     {0.15f*wire_scale}
 Cw_tap2     tap2    vss     {0.15f*wire_scale}
 Cw_tap3     tap3    vss     {0.15f*wire_scale}

@@ -2,7 +2,7 @@
 *  gieclk_core.sp - gieclk analog core, every block wired
 * ==============================================================================
 
-.subckt gieclk_core ref p2 p1 p0 band4 band3 band2 band1 band0
+.subckt gieclk_core ref p2 p1 p0 band4 band3 band2 band1 band0 range2 range1 range0
 + icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0
 + en en_osc en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out
 + fdiv i q ib qb vdd vss
@@ -10,7 +10,8 @@
 * ------------------------------------------------------------------------------
 *  Bias and reference levels
 * ------------------------------------------------------------------------------
-xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iunit vlo vhi pre_lvl vdd vss  bias
+xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd vss
++       bias
 
 * ------------------------------------------------------------------------------
 *  Detector, pump and filter
@@ -27,8 +28,10 @@ xfilter vp vc1 vctrl vss  loopfilter
 * ------------------------------------------------------------------------------
 *  Ring and tracking divide-by-2
 * ------------------------------------------------------------------------------
-xvco    vctrl band4 band3 band2 band1 band0 en_osc inj_p inj_n vdd vss  vco
-xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 en_osc ia qa iba qba vdd vss  ilfd
+xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_vco en_osc inj_p inj_n
++       vdd vss  vco
+xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en_osc
++       ia qa iba qba vdd vss  ilfd
 
 * ------------------------------------------------------------------------------
 *  Output buffers and divider
@@ -44,6 +47,9 @@ xmmd    clkdiv p2 p1 p0 en_osc fdiv vdd vss  mmd
 *  Wire loads
 * ------------------------------------------------------------------------------
 Cw_iunit   iunit   vss {0.15f*wire_scale}
+Cw_iring_vco  iring_vco  vss {0.15f*wire_scale}
+Cw_iring_ilfd iring_ilfd vss {0.15f*wire_scale}
+Cw_itail   itail   vss {0.15f*wire_scale}
 Cw_vlo     vlo     vss {0.15f*wire_scale}
 Cw_vhi     vhi     vss {0.15f*wire_scale}
 Cw_pre_lvl pre_lvl vss {0.15f*wire_scale}

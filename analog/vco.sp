@@ -2,7 +2,7 @@
 *  vco.sp - three-stage current-starved ring with band bank
 * ==============================================================================
 
-.subckt vco vctrl band4 band3 band2 band1 band0 en inj_p inj_n vdd vss
+.subckt vco   vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n vdd vss
 
 * ------------------------------------------------------------------------------
 *  Enable and band decode
@@ -36,6 +36,12 @@ Nbd1_p    band_d1  band_n1  vdd   vdd  pmos_lvt  l=20n  nfin=1
 Nbd1_n    band_d1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=1
 Nbd0_p    band_d0  band_n0  vdd   vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=1
+
+* ------------------------------------------------------------------------------
+*  Ring current input
+* ------------------------------------------------------------------------------
+
+Nird      iring    iring    vss   vss  nmos_lvt  l=40n  nfin=16
 
 * ------------------------------------------------------------------------------
 *  Ring
@@ -167,6 +173,7 @@ Ninjn_n   inj_n    phase_b  vss   vss  nmos_lvt  l=20n  nfin=3
 * ------------------------------------------------------------------------------
 
 Cw_enb      enb      vss  {0.15f*wire_scale}
+Cw_iring    iring    vss  {0.15f*wire_scale}
 Cw_band_n4  band_n4  vss  {0.15f*wire_scale}
 Cw_band_n3  band_n3  vss  {0.15f*wire_scale}
 Cw_band_n2  band_n2  vss  {0.15f*wire_scale}

@@ -6,6 +6,7 @@ vco band and vctrl sweep (from the repository root: ngspice -b benches/vco_band.
 .param vdd=0.7 wire_scale=1 res_scale=1 cap_scale=1
 .temp 25
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include analog/bias.sp
 .include analog/vco.sp
 
 .options method=trap
@@ -14,7 +15,7 @@ vco band and vctrl sweep (from the repository root: ngspice -b benches/vco_band.
 *  Operating point under sweep
 * ------------------------------------------------------------------------------
 
-.param band=15 vc=0.35
+.param band=15 vc=0.35 range=3
 .csparam vhalf={vdd/2}
 
 * ------------------------------------------------------------------------------
@@ -34,6 +35,24 @@ vband3    band3    0        {vdd*(floor(band/8)-2*floor(band/16))}
 vband2    band2    0        {vdd*(floor(band/4)-2*floor(band/8))}
 vband1    band1    0        {vdd*(floor(band/2)-2*floor(band/4))}
 vband0    band0    0        {vdd*(floor(band)-2*floor(band/2))}
+
+* ------------------------------------------------------------------------------
+*  Range code
+* ------------------------------------------------------------------------------
+
+vrange2   range2   0        {vdd*(floor(range/4)-2*floor(range/8))}
+vrange1   range1   0        {vdd*(floor(range/2)-2*floor(range/4))}
+vrange0   range0   0        {vdd*(floor(range)-2*floor(range/2))}
+
+* ------------------------------------------------------------------------------
+*  Bias and its other loads
+* ------------------------------------------------------------------------------
+
+Xbias     vdrv 0 0 0 0 0 iring iring_ilfd itail iunit vlo vhi pre_lvl vdrv 0  bias
+Nld_ilfd  iring_ilfd iring_ilfd 0 0  nmos_lvt  l=40n  nfin=16
+Nld_tail  itail    itail    0     0    nmos_lvt  l=60n  nfin=8
+Nld_unit  iunit    iunit    0     0    nmos_lvt  l=60n  nfin=2
+Cw_iring  iring    0        0.15f
 
 * ------------------------------------------------------------------------------
 *  Control voltage
@@ -60,7 +79,7 @@ Nen2_n    en       en_mid   0     0    nmos_lvt  l=20n  nfin=12
 *  Device under test
 * ------------------------------------------------------------------------------
 
-Xvco      vctrl band4 band3 band2 band1 band0 en inj_p inj_n vdd 0  vco
+Xvco      vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n vdd 0  vco
 
 * ------------------------------------------------------------------------------
 *  Divide-by-2 tail injection gates

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  icarus.py - run an Icarus testbench and read its rows
+#  icarus.py - run an Icarus or Verilator testbench, read its rows
 # ==============================================================================
 
 import pathlib
@@ -36,12 +36,29 @@ def compile_bench(bench, sources, folder, timeout=120):
     return image
 
 
+def verilate_bench(bench, sources, top, folder, timeout=600):
+    """Build a testbench with Verilator into an executable in folder."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", top, "--Mdir", str(folder / "obj_dir"), str(bench)]
+    command += [str(source) for source in sources]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    image = folder / "obj_dir" / f"V{top}"
+    if done.returncode != 0 or not image.is_file():
+        raise SimulationError(f"verilator failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return image
+
+
 def run_bench(image, plusargs, timeout=300):
-    """Run a compiled bench and return the text of its output."""
-    command = [tool("vvp"), "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    """Run a compiled bench (an Icarus .vvp image or a Verilator executable)
+    and return the text of its output."""
+    image = pathlib.Path(image)
+    command = [tool("vvp"), "-n", str(image)] if image.suffix == ".vvp" else [str(image)]
+    command += [f"+{key}={value}" for key, value in plusargs.items()]
     done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     if done.returncode != 0:
-        raise SimulationError(f"vvp exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr}")
+        raise SimulationError(f"{image.name} exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr}")
     return done.stdout
 
 

@@ -84,6 +84,16 @@ def test_domain_without_spread_runs_the_plain_mash(bench):
     check_against_reference(tags, values, 9.371, spread_on=0)
 
 
+def test_verilator_build_matches_reference(tmp_path):
+    image = icarus.verilate_bench(icarus.ROOT / "tests" / "cases" / "tb_divider_domain.sv",
+                                  [icarus.RTL / name for name in icarus.DIVIDER_DOMAIN],
+                                  "tb_divider_domain", tmp_path)
+    tags, values = simulate(image, 11.25, runt=1)
+    check_against_reference(tags, values, 11.25)
+    held = tags.index("runt") - 1
+    assert np.array_equal(values[tags.index("late"), 1:], values[held, 1:])
+
+
 def test_wrong_count_is_caught():
     with pytest.raises(AssertionError):
         unwrapped([spread.gray(count) for count in (5, 6, 8)])

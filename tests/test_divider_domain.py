@@ -26,8 +26,9 @@ def simulate(image, modulus, runt, spread_on=1):
     text = icarus.run_bench(image, {"integer": integer, "fraction": fraction, "spread": spread_on,
                                     "before": BEFORE, "stopped": STOPPED, "after": AFTER, "runt": runt})
     rows = icarus.read_rows(text, 4)
-    tags = [tag for tag, _ in rows]
-    values = np.array([row for _, row in rows])
+    assert rows[0] == ("reset", [0, 0, 0, 0])
+    tags = [tag for tag, _ in rows[1:]]
+    values = np.array([row for _, row in rows[1:]])
     return tags, values
 
 

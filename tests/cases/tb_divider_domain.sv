@@ -57,8 +57,11 @@ module tb_divider_domain;
         m_frac    = 20'(fraction);
         spread_en = spread != 0;
 
+        // Outputs must be known while reset is held, before any clock edge
         #500 rst_n = 1'b0;
-        #1200 rst_n = 1'b1;
+        #600 rows++;
+        $display("ROW reset 0 %0d %0d %0d", stop_ack, count_gray, p);
+        #600 rst_n = 1'b1;
 
         repeat (cycles_before) cycle("run");
 

@@ -6,6 +6,7 @@ import numpy as np
 
 from gieclk import mash
 
+# Profile and count, as in rtl/gieclk_spread.sv and gieclk_divider_domain.sv
 HALF_PERIOD = 3906
 PERIOD = 2 * HALF_PERIOD
 DEPTH = 0.005

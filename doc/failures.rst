@@ -635,3 +635,22 @@ Fix
    When the last trial is band 1 and its count is over the target, band 0 is
    counted in one more 256-cycle window before the nearest is chosen. The
    Python reference in tests/test_logic.py takes the same extra window.
+
+7.2 Band code passed its reset value for one cycle after calibration
+--------------------------------------------------------------------
+
+Symptom
+   Around gieclk_logic with an ideal loop, the band went 19, 15, 19 over two
+   reference cycles as the calibration ended (tests/cases/tb_logic_loop.sv,
+   first version, Icarus).
+
+Cause
+   The output band switches to the drift tracker's register when the
+   sequencer leaves calibration, but the tracker was loaded with the search
+   result on that same edge, so for one cycle it still held its reset value.
+   The ring would have seen a band 4 codes slow.
+
+Fix
+   The tracker is loaded when the search ends, a whole calibration before its
+   band reaches the output. test_loop_band_codes_follow_the_search_and_one_drift_step
+   in tests/test_logic.py lists every band code shown and fails on the old order.

@@ -158,18 +158,20 @@ module gieclk_sequencer #(
                             search_start <= 1'b1;
                         end
 
+                    // The drift band is loaded here, well before it drives the
+                    // output in RELOAD, so the band code never passes its reset value.
                     SEARCH:
                         if (search_done) begin
-                            state     <= CAL;
-                            cal_start <= 1'b1;
+                            state      <= CAL;
+                            cal_start  <= 1'b1;
+                            drift_load <= 1'b1;
                         end
 
                     CAL:
                         if (cal_done) begin
-                            state      <= RELOAD;
-                            cycle      <= '0;
-                            resumed    <= 1'b0;
-                            drift_load <= 1'b1;
+                            state   <= RELOAD;
+                            cycle   <= '0;
+                            resumed <= 1'b0;
                         end
 
                     // Stop the divider, load M and the spread enable, restart.

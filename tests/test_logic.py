@@ -399,3 +399,72 @@ def test_reset_bench_fails_without_sources(tmp_path):
     code, figures = run_bench_on(tmp_path, tmp_path / "run")
     assert code != 0
     assert "reset_unknowns" not in figures
+
+
+# ------------------------------------------------------------------------------
+#  Whole logic around an ideal loop
+# ------------------------------------------------------------------------------
+# tb_logic_loop.sv closes an ideal loop around gieclk_logic: vctrl jumps to
+# the lock point once the detector is enabled. It checks the order of states,
+# every band code shown and the codes read back, not loop dynamics.
+
+RANGE_SCALE = [0.58, 0.68, 0.80, 0.93, 1.09, 1.27, 1.48, 1.73]
+
+
+def ring_ratio(range_code, band, control, drift=1.0):
+    return drift * RANGE_SCALE[range_code] * (1 + 0.02 * (band - 15)) * (1 + 0.05 * (control - 0.5))
+
+
+@pytest.fixture(scope="module")
+def loop_rows(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic_loop")
+    sources = sorted(icarus.RTL.glob("*.sv"))
+    bench = compile_with_include(icarus.ROOT / "tests" / "cases" / "tb_logic_loop.sv", sources, folder)
+    rows = {}
+    for tag, values in icarus.read_rows(icarus.run_bench(bench, {}), 2):
+        rows.setdefault(tag, []).append(values)
+    return rows
+
+
+def test_loop_goes_through_every_state(loop_rows):
+    states = [state for _, state in loop_rows["state"]]
+    assert states == [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 6]
+
+
+def test_loop_band_codes_follow_the_search_and_one_drift_step(loop_rows):
+    counts = [[round(TARGET * ring_ratio(range_code, band, 16 / 31)) for band in range(32)]
+              for range_code in range(8)]
+    shown, (range_code, band) = search_reference(counts)
+    search_bands = [code for _, code in shown]
+    search_bands = [code for index, code in enumerate(search_bands)
+                    if index == 0 or code != search_bands[index - 1]]
+    bands = [code for _, code in loop_rows["band"]]
+
+    assert (range_code, band) == (3, 19)
+    assert bands == search_bands + [band + 1]
+
+
+def test_loop_codes_and_status(loop_rows):
+    status = [value for _, value in loop_rows["status"]]
+    codes = [value for _, value in loop_rows["codes"]]
+    difference = loop_rows["caldiff"][0][1]
+
+    # locked, no loss, in the tracking state, at every read
+    assert all(value & 0x3 == 0x1 and value >> 8 & 0xF == 6 for value in status)
+
+    # 4096 cycles times the ring's 5 % span at range 3, band 19
+    expected = 4096 * (ring_ratio(3, 19, 1) - ring_ratio(3, 19, 0))
+    assert abs(difference - expected) <= 3
+    assert codes[0] & 0x7 == 3 and codes[0] >> 8 & 0x1F == 19
+    assert (codes[0] >> 16 & 0x1F, False) == caltable.pump_code(difference)
+
+    # vctrl digitised at standby entry, band 20 after 4 % of drift
+    control = 0.5 + (1 / ring_ratio(3, 20, 0.5, 0.96) - 1) / 0.05
+    assert codes[1] >> 24 & 0x1F == int(control * 31)
+
+
+def test_loop_boost_only_after_wake(loop_rows):
+    wake = [time for time, state in loop_rows["state"] if state == 10][0]
+    boost = loop_rows["boost"]
+    assert [value for _, value in boost] == [0, 1, 0]
+    assert boost[1][0] >= wake and boost[2][0] > boost[1][0]

@@ -159,6 +159,10 @@ def cal_rows(tmp_path_factory):
     return rows_of(text, "case", 3)
 
 
+def test_cal_table_include_is_current():
+    assert (icarus.RTL / "gieclk_cal_table.svh").read_text() == caltable.svh_text()
+
+
 def test_cal_matches_table_reference(cal_rows):
     cases = cal_cases()
     assert len(cal_rows) == len(cases)
@@ -468,3 +472,32 @@ def test_loop_boost_only_after_wake(loop_rows):
     boost = loop_rows["boost"]
     assert [value for _, value in boost] == [0, 1, 0]
     assert boost[1][0] >= wake and boost[2][0] > boost[1][0]
+
+
+# ------------------------------------------------------------------------------
+#  Lint and synthesis
+# ------------------------------------------------------------------------------
+
+def logic_sources():
+    return [str(path) for path in sorted(icarus.RTL.glob("*.sv"))]
+
+
+def test_logic_lints_clean_in_verilator():
+    command = [icarus.tool("verilator"), "--lint-only", "-I" + str(icarus.RTL),
+               "--top-module", "gieclk_logic"] + logic_sources()
+    done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+
+
+def test_logic_synthesises_in_yosys(tmp_path):
+    script = (f"read_verilog -sv -I{icarus.RTL} {' '.join(logic_sources())}; "
+              "synth -top gieclk_logic; stat")
+    done = subprocess.run([icarus.tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    log = (tmp_path / "yosys.log").read_text()
+    hierarchy = log[log.index("=== design hierarchy ==="):]
+    for module in ["gieclk_apb", "gieclk_digitise", "gieclk_drift", "gieclk_kvco_cal",
+                   "gieclk_lock_detect", "gieclk_search", "gieclk_sequencer", "gieclk_divider_domain"]:
+        assert module in hierarchy
+    assert "$_DFF" in log

@@ -1,0 +1,545 @@
+# ==============================================================================
+#  model.py - model bench: block fits, bandwidth and phase margin
+# ==============================================================================
+
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import caltable, loopgain
+from .loopgain import FREF
+from .ngspice import DONE, Runner, SimulationError
+from .waves import WaveError, edges, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+MODULI = (9.55, 12.0, 12.8)
+SEARCH_CYCLES = 256
+SEARCH_BAND = 15
+RANGES = 8
+BAND_BITS = 5
+# Drift window ends and precharge levels, as fractions of VDD
+WINDOW = (5 / 14, 9 / 14)
+
+# Ring runs, enabled at RING_ENABLE. A search run reads the ring alone; a
+# window run also waits for the divide-by-2 to pull in, which takes about
+# 1.8 ns at tt, and reads its phase I from LOCK_START.
+RING_ENABLE = 50e-12
+RING_START = 0.4e-9
+RING_MAX_STEP = 2e-12
+SEARCH_RUN = dict(stop=1.3e-9, reltol=1e-3)
+WINDOW_RUN = dict(stop=3.2e-9, reltol=1e-4)
+LOCK_START = 1.8e-9
+LOCK_SLIP = 3e-3
+
+
+class BenchError(Exception):
+    """A run or a fit that leaves the bench without a figure."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: str
+    netlist: str
+    res_scale: float
+    cap_scale: float
+    wire_scale: float
+
+
+def corner_from_environment():
+    try:
+        return Corner(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                      temp=float(os.environ["SIGNOFF_TEMP"]), header=os.environ["SIGNOFF_HEADER"],
+                      netlist=os.environ["SIGNOFF_NETLIST"],
+                      res_scale=float(os.environ["SIGNOFF_RES_SCALE"]),
+                      cap_scale=float(os.environ["SIGNOFF_CAP_SCALE"]),
+                      wire_scale=float(os.environ["SIGNOFF_WIRE_SCALE"]))
+    except KeyError as missing:
+        sys.exit(f"model bench: {missing} is not set; run it through signoff")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# ------------------------------------------------------------------------------
+#  Netlist ports and instances
+# ------------------------------------------------------------------------------
+
+def subckt_ports(text):
+    """{subcircuit: [ports]} of every .subckt in netlist text, in lower case."""
+    ports, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 2:
+            current = words[1].lower()
+            ports[current] = [word.lower() for word in words[2:] if "=" not in word]
+        elif words[0].startswith("+") and current is not None:
+            ports[current] += [word.lower() for word in (" ".join(words)[1:]).split() if "=" not in word]
+        else:
+            current = None
+    return ports
+
+
+def instance(label, cell, ports, nets):
+    """An instance line wired by port name, so a port list that changes
+    order still lands on the right nets. Every port must be named in nets."""
+    if cell not in ports:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    missing = [port for port in ports[cell] if port not in nets]
+    if missing:
+        raise BenchError(f"the bench has no net for port {', '.join(missing)} of {cell}")
+    return f"x{label} " + " ".join(nets[port] for port in ports[cell]) + f" {cell}"
+
+
+def bits(value, width):
+    """{index: bit}, index 0 the least significant."""
+    return {index: (value >> index) & 1 for index in range(width)}
+
+
+def preamble(title, corner, reltol=1e-4):
+    return [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
+            f".options method=trap reltol={reltol:g} rshunt=1e9", f"Vdd vdd 0 {corner.vdd:.4f}",
+            "* bench clock driver, kit inverters; the sources drive only its gates",
+            ".subckt bench_driver in out vdd vss",
+            "Np1 mid in  vdd vdd pmos_lvt l=20n nfin=2",
+            "Nn1 mid in  vss vss nmos_lvt l=20n nfin=2",
+            "Np2 out mid vdd vdd pmos_lvt l=20n nfin=4",
+            "Nn2 out mid vss vss nmos_lvt l=20n nfin=4",
+            "Cw  mid vss {0.15f*wire_scale}",
+            ".ends bench_driver"]
+
+
+def wires(nets):
+    return [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
+
+
+# ------------------------------------------------------------------------------
+#  Ring, divide-by-2 and buffers
+# ------------------------------------------------------------------------------
+
+RING_NETS = {
+    "vp": "vp", "vc1": "vc1", "vctrl": "vctrl", "boost": "0",
+    "en": "en_osc", "inj_p": "inj_p", "inj_n": "inj_n",
+    "i": "ia", "q": "qa", "ib": "iba", "qb": "qba",
+    "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd", "itail": "itail", "iunit": "iunit",
+    "vlo": "vlo", "vhi": "vhi", "pre_lvl": "pre_lvl",
+    "vdd": "vdd", "vss": "0",
+    **{f"band{index}": f"band{index}" for index in range(BAND_BITS)},
+    **{f"range{index}": f"range{index}" for index in range(3)},
+    **{f"lvl{index}": "0" for index in range(5)},
+}
+
+
+def ring_deck(corner, ports, points, prefix, stop, reltol):
+    """The ring with its bias, divide-by-2, buffers and divider, at each
+    (range, band, vctrl) of points in turn.
+
+    vctrl is held through the filter's own R3 and C3 from a source at vp. The
+    divider stays disabled, so it loads the divider buffer without running.
+    """
+    lines = preamble("ring, divide-by-2 and buffers at fixed codes", corner, reltol)
+    lines += [f"Vband{index} band{index} 0 0" for index in range(BAND_BITS)]
+    lines += [f"Vrange{index} range{index} 0 0" for index in range(3)]
+    lines += [f"Vvp vp 0 {points[0][2]:.5f}",
+              f"Ven_osc en_osc 0 pwl(0 0 {RING_ENABLE:.4e} 0 {RING_ENABLE + 20e-12:.4e} {corner.vdd:.4f})",
+              "Ven en 0 {:.4f}".format(corner.vdd)]
+    nets = dict(RING_NETS)
+    lines += [instance("bias", "bias", ports, nets | {"en": "en"}),
+              instance("filter", "loopfilter", ports, nets),
+              instance("vco", "vco", ports, nets | {"iring": "iring_vco"}),
+              instance("ilfd", "ilfd", ports, nets | {"iring": "iring_ilfd"})]
+    for label, source, output in (("bi", "ia", "i"), ("bq", "qa", "q"), ("bib", "iba", "ib"),
+                                  ("bqb", "qba", "qb"), ("bd", "ia", "clkdiv")):
+        lines.append(instance(label, "outbuf", ports, {"in": source, "out": output, "en": "en_osc", "vdd": "vdd", "vss": "0"}))
+    lines.append(instance("mmd", "mmd", ports, {"clk": "clkdiv", "p2": "vdd", "p1": "0", "p0": "0", "en": "0",
+                                                "fdiv": "fdiv", "vdd": "vdd", "vss": "0"}))
+    # Kit diodes take the pump's tail and unit currents, which the ring does not use.
+    lines += ["Nitail itail itail 0 0 nmos_lvt l=20n nfin=4",
+              "Niunit iunit iunit 0 0 nmos_lvt l=20n nfin=4"]
+    lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f", "Clf fdiv 0 2f"]
+    lines += wires(["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "iring_vco", "iring_ilfd",
+                    "itail", "iunit", "vlo", "vhi", "pre_lvl"])
+    run = []
+    for index, (code, band, vctrl) in enumerate(points):
+        for bit, value in bits(band, BAND_BITS).items():
+            run.append(f"alter Vband{bit} dc={corner.vdd if value else 0:.4f}")
+        for bit, value in bits(code, 3).items():
+            run.append(f"alter Vrange{bit} dc={corner.vdd if value else 0:.4f}")
+        run += [f"alter Vvp dc={vctrl:.5f}", f"tran 0.5p {stop:.4e} 0 {RING_MAX_STEP:.3e}",
+                f"wrdata {prefix}{index}.txt v(inj_p) v(ia) v(vctrl)"]
+    lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frequency(time, value, start, threshold_fraction=(0.3, 0.7), name="signal"):
+    """Mean frequency from the rising edges after start, thresholds placed
+    at fractions of the swing seen after start."""
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if len(time) < 3:
+        raise WaveError(f"{name} has no samples after {start:g} s")
+    low, high = np.percentile(value, [2, 98])
+    if high - low < 0.1 * max(abs(high), abs(low), 1e-3):
+        raise WaveError(f"{name} swings {high - low:.3g} V after {start:g} s; it does not oscillate")
+    found = edges(time, value, low + threshold_fraction[0] * (high - low), low + threshold_fraction[1] * (high - low))
+    if len(found) < 3:
+        raise WaveError(f"{name} has {len(found)} edges after {start:g} s; it does not oscillate")
+    return (len(found) - 1) / (found[-1] - found[0])
+
+
+def ring_point(path, lock=False):
+    """(output, vctrl, divide-by-2) of one ring run. The output is half the
+    ring and vctrl its mean over the same span, which sits a little below
+    the source because the ring kicks charge back through R3. With lock,
+    phase I of the divide-by-2 is read from LOCK_START and must run within
+    LOCK_SLIP of the output."""
+    waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
+    output = frequency(*waves["inj_p"], RING_START, name=f"{path} inj_p") / 2
+    time, vctrl = waves["vctrl"]
+    vctrl = float(np.mean(vctrl[time >= RING_START]))
+    if not lock:
+        return output, vctrl, None
+    divided = frequency(*waves["ia"], LOCK_START, name=f"{path} ia")
+    if abs(divided / output - 1) > LOCK_SLIP:
+        raise BenchError(f"{path}: the divide-by-2 runs at {divided / 1e9:.4f} GHz, {divided / output - 1:+.2%} "
+                         f"off half the ring ({output / 1e9:.4f} GHz); it is not in lock")
+    return output, vctrl, divided
+
+
+class Ring:
+    """Ring runs at (range, band, vctrl), each point simulated once for
+    each kind of run."""
+
+    def __init__(self, runner, corner, ports):
+        self.runner, self.corner, self.ports = runner, corner, ports
+        self.found, self.batches = {}, 0
+
+    def measure(self, points, window=False):
+        """{point: (output frequency, mean vctrl)}; window runs also check
+        the divide-by-2."""
+        settings = WINDOW_RUN if window else SEARCH_RUN
+        wanted = sorted({point for point in points if (point, window) not in self.found})
+        if wanted:
+            name = f"{'window' if window else 'search'}{self.batches}"
+            self.batches += 1
+            self.runner.run(name, ring_deck(self.corner, self.ports, wanted, f"{name}_", **settings))
+            for index, point in enumerate(wanted):
+                self.found[(point, window)] = ring_point(self.runner.path(f"{name}_{index}.txt"), lock=window)[:2]
+        return {point: self.found[(point, window)] for point in points}
+
+
+# ------------------------------------------------------------------------------
+#  Range and band search, as the logic counts
+# ------------------------------------------------------------------------------
+
+def count(output, modulus, cycles):
+    """Divider cycles counted in a window of cycles reference periods, with
+    the MASH at modulus, as a counter started on a divider edge counts them."""
+    if not (output > 0 and modulus > 0 and cycles > 0):
+        raise BenchError(f"cannot count an output of {output} Hz at modulus {modulus}")
+    return math.floor(cycles * output / (modulus * FREF))
+
+
+def pick_range(outputs, modulus, cycles=SEARCH_CYCLES):
+    """The range whose count is nearest the window; the lower range on a tie."""
+    if sorted(outputs) != list(range(RANGES)):
+        raise BenchError(f"the range search needs all {RANGES} ranges, has {sorted(outputs)}")
+    errors = [abs(count(outputs[code], modulus, cycles) - cycles) for code in range(RANGES)]
+    return int(np.argmin(errors))
+
+
+def search_step(band, bit, output, modulus, cycles=SEARCH_CYCLES):
+    """One step of the binary band search: the trial band keeps its bit
+    while it counts at or under the window, so the ring is not too fast."""
+    trial = band | (1 << bit)
+    return trial if count(output, modulus, cycles) <= cycles else band
+
+
+def band_search(measure, code, middle, moduli, cycles=SEARCH_CYCLES):
+    """{modulus: band} from a binary search over the band bits, every
+    modulus stepped together so that each step is one batch of runs. The
+    trial whose count lies nearest the window is kept, the earlier trial on
+    a tie, as the logic keeps it."""
+    bands = {modulus: 0 for modulus in moduli}
+    best = {modulus: None for modulus in moduli}
+    for bit in reversed(range(BAND_BITS)):
+        trials = {modulus: (code[modulus], bands[modulus] | (1 << bit), middle) for modulus in moduli}
+        outputs = measure(list(trials.values()))
+        for modulus in moduli:
+            output = outputs[trials[modulus]][0]
+            error = abs(count(output, modulus, cycles) - cycles)
+            if best[modulus] is None or error < best[modulus][0]:
+                best[modulus] = (error, trials[modulus][1])
+            bands[modulus] = search_step(bands[modulus], bit, output, modulus, cycles)
+    return {modulus: best[modulus][1] for modulus in moduli}
+
+
+# ------------------------------------------------------------------------------
+#  Window fit and calibration
+# ------------------------------------------------------------------------------
+
+def window_gain(volts, outputs):
+    """Output gain in Hz/V at the low and high window ends, from a parabola
+    through the low end, middle and high end."""
+    volts, outputs = np.asarray(volts, dtype=float), np.asarray(outputs, dtype=float)
+    if volts.shape != (3,) or outputs.shape != (3,) or not np.all(np.isfinite(outputs)):
+        raise BenchError("the window fit needs three finite points")
+    if not np.all(np.diff(volts) > 0):
+        raise BenchError("the window points must rise in vctrl")
+    slope = np.polyder(np.polyfit(volts, outputs, 2))
+    return float(np.polyval(slope, volts[0])), float(np.polyval(slope, volts[-1]))
+
+
+def calibration(low, high, modulus, cycles=caltable.CYCLES):
+    """(D, code, cal_fail): the count difference between the window ends over
+    cycles reference periods, and the pump code the table gives for it."""
+    difference = count(high, modulus, cycles) - count(low, modulus, cycles)
+    code, failed = caltable.pump_code(difference)
+    return difference, code, failed
+
+
+# ------------------------------------------------------------------------------
+#  Pump current
+# ------------------------------------------------------------------------------
+
+PUMP_NETS = {
+    "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+    "iunit": "iunit", "itail": "itail", "vp": "vp", "vc1": "vc1", "vctrl": "vctrl", "boost": "0",
+    "pre_en": "0", "pre_lvl": "pre_lvl", "cmp_clk": "0", "cmp_ref": "pre_lvl",
+    "vlo": "vlo", "vhi": "vhi", "win_hi": "win_hi", "win_lo": "win_lo", "cmp_out": "cmp_out",
+    "en": "en", "vdd": "vdd", "vss": "0",
+    "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd",
+    **{f"icp{index}": f"icp{index}" for index in range(5)},
+    **{f"lvl{index}": "0" for index in range(5)},
+}
+
+
+def pump_deck(corner, ports, codes, volts, data):
+    """Up current into a held vp at each code, with up on and then with every
+    switch off, so that a bleed or leakage drops out of the difference."""
+    lines = preamble("pump up current into a held vp", corner)
+    lines += [f"Ven en 0 {corner.vdd:.4f}",
+              "Vup_in up_in 0 0", f"Vupb_in upb_in 0 {corner.vdd:.4f}",
+              "Vdn_in dn_in 0 0", f"Vdnb_in dnb_in 0 {corner.vdd:.4f}",
+              "xdup up_in up vdd 0 bench_driver", "xdupb upb_in upb vdd 0 bench_driver",
+              "xddn dn_in dn vdd 0 bench_driver", "xddnb dnb_in dnb vdd 0 bench_driver"]
+    lines += [f"Vicp{index} icp{index} 0 0" for index in range(5)]
+    lines += [instance("bias", "bias", ports, PUMP_NETS), instance("pump", "chargepump", ports, PUMP_NETS),
+              instance("filter", "loopfilter", ports, PUMP_NETS)]
+    # Kit diodes take the ring currents, which the pump does not use.
+    lines += ["Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=40n nfin=16",
+              "Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=40n nfin=16"]
+    lines += wires(["up", "upb", "dn", "dnb", "iunit", "itail", "vlo", "vhi", "pre_lvl", "iring_vco", "iring_ilfd"])
+    # The source holds vp; its current is the pump output.
+    lines.append(f"Vhold vp 0 {volts[0]:.5f}")
+    low, high = min(volts), max(volts)
+    sweep = f"dc Vhold {low:.5f} {high:.5f} {(high - low) / 2:.5f}"
+    run = []
+    for code in codes:
+        for bit, value in bits(code, 5).items():
+            run.append(f"alter Vicp{bit} dc={corner.vdd if value else 0:.4f}")
+        for state, up in (("on", True), ("off", False)):
+            run += [f"alter Vup_in dc={corner.vdd if up else 0:.4f}",
+                    f"alter Vupb_in dc={0 if up else corner.vdd:.4f}",
+                    sweep, f"wrdata {data}_{code}_{state}.txt i(Vhold)"]
+    lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def up_current(on_path, off_path):
+    """(vp, up current) from the held-source currents with up on and off."""
+    on = read_wrdata(on_path, ["i"])["i"]
+    off = read_wrdata(off_path, ["i"])["i"]
+    if len(on[0]) != len(off[0]) or not np.allclose(on[0], off[0], atol=1e-6):
+        raise WaveError(f"{on_path} and {off_path} were swept over different vp")
+    current = on[1] - off[1]
+    if np.any(current <= 0):
+        raise BenchError(f"{on_path}: the up current is not positive ({current.min():.3g} A); up does not source")
+    return on[0], current
+
+
+# ------------------------------------------------------------------------------
+#  Loop points
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Fit:
+    """Codes, window runs and calibration of one modulus."""
+
+    modulus: float
+    range_code: int
+    band: int
+    volts: list          # mean vctrl of the low end, middle and high end runs
+    outputs: list        # output frequency of the same runs
+    difference: int
+    code: int
+    cal_fail: bool
+
+    @property
+    def label(self):
+        return f"m{int(round(self.modulus * 100))}"
+
+
+@dataclasses.dataclass
+class Point:
+    """One loop operating point: a modulus at one window end."""
+
+    modulus: float
+    end: str
+    range_code: int
+    band: int
+    vctrl: float
+    output: float
+    kvco: float
+    difference: int
+    code: int
+    cal_fail: bool
+    icp: float
+    bandwidth: float = 0.0
+    margin: float = 0.0
+
+    @property
+    def label(self):
+        return f"m{int(round(self.modulus * 100))}_{self.end}"
+
+
+def worst(points):
+    """(smallest bandwidth, largest bandwidth, smallest margin), each with its point."""
+    if not points:
+        raise BenchError("no loop point to judge")
+    return (min(points, key=lambda point: point.bandwidth), max(points, key=lambda point: point.bandwidth),
+            min(points, key=lambda point: point.margin))
+
+
+def fit_moduli(ring, corner, moduli=MODULI):
+    """Range and band searches, window runs and calibration for every modulus."""
+    vdd = corner.vdd
+    middle = 0.5 * vdd
+    levels = (WINDOW[0] * vdd, middle, WINDOW[1] * vdd)
+
+    by_range = ring.measure([(code, SEARCH_BAND, middle) for code in range(RANGES)])
+    outputs = {code: by_range[(code, SEARCH_BAND, middle)][0] for code in range(RANGES)}
+    print("range search, band 15 at mid-window (schematic): "
+          + ", ".join(f"{code} {outputs[code] / 1e9:.4f}" for code in range(RANGES)) + " GHz")
+    codes = {modulus: pick_range(outputs, modulus) for modulus in moduli}
+
+    bands = band_search(ring.measure, codes, middle, moduli)
+
+    found = ring.measure([(codes[modulus], bands[modulus], level) for modulus in moduli for level in levels],
+                         window=True)
+    fits = []
+    for modulus in moduli:
+        runs = [found[(codes[modulus], bands[modulus], level)] for level in levels]
+        window = [output for output, _ in runs]
+        difference, code, failed = calibration(window[0], window[-1], modulus)
+        fits.append(Fit(modulus, codes[modulus], bands[modulus], [vctrl for _, vctrl in runs], window,
+                        difference, code, failed))
+    return fits
+
+
+def loop_points(fits, currents):
+    """Both window ends of every fit, with the up current at that vctrl."""
+    points = []
+    for fit in fits:
+        gains = window_gain(fit.volts, fit.outputs)
+        swept, current = currents[fit.code]
+        for end, index, gain in (("low", 0, gains[0]), ("high", -1, gains[1])):
+            if gain <= 0:
+                raise BenchError(f"M {fit.modulus}, {end} end: the output gain is {gain / 1e9:.4f} GHz/V, "
+                                 "so the loop would not correct")
+            icp = float(np.interp(fit.volts[index], swept, current))
+            points.append(Point(fit.modulus, end, fit.range_code, fit.band, fit.volts[index], fit.outputs[index],
+                                gain, fit.difference, fit.code, fit.cal_fail, icp))
+    return points
+
+
+def main():
+    corner = corner_from_environment()
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    runner = Runner(work)
+    netlist = pathlib.Path(corner.netlist).read_text()
+    ports = subckt_ports(netlist)
+    print(f"model bench at {corner.name}, {corner.vdd} V, {corner.temp:g} C; runs in {work}")
+
+    # Filter at this corner's scales
+    try:
+        network = loopgain.read_filter(netlist, corner.res_scale, corner.cap_scale, corner.wire_scale)
+    except loopgain.LoopError as error:
+        sys.exit(f"model bench: {error}")
+    print("filter at this corner (schematic values): "
+          + ", ".join(f"{name} {size:.4g}" for name, _, _, _, size in network.elements))
+    if network.ignored:
+        print("filter transistors taken as off: " + " ".join(network.ignored))
+
+    # Ring searches, window runs and calibration
+    ring = Ring(runner, corner, ports)
+    try:
+        fits = fit_moduli(ring, corner)
+    except (BenchError, WaveError, SimulationError) as error:
+        sys.exit(f"model bench: {error}")
+
+    # Pump up current at each calibrated code
+    codes = sorted({fit.code for fit in fits})
+    levels = (WINDOW[0] * corner.vdd, 0.5 * corner.vdd, WINDOW[1] * corner.vdd)
+    try:
+        runner.run("pump", pump_deck(corner, ports, codes, levels, "pump"))
+        currents = {code: up_current(runner.path(f"pump_{code}_on.txt"), runner.path(f"pump_{code}_off.txt"))
+                    for code in codes}
+        points = loop_points(fits, currents)
+    except (BenchError, WaveError, SimulationError) as error:
+        sys.exit(f"model bench: {error}")
+
+    # Loop gain at every point
+    failures = []
+    for point in points:
+        try:
+            point.bandwidth, point.margin = loopgain.bandwidth_and_margin(point.icp, point.kvco, point.modulus,
+                                                                         network.transimpedance)
+        except loopgain.LoopError as error:
+            failures.append(f"M {point.modulus}, {point.end} end: {error}")
+
+    # Points and figures
+    print("point       range  band  vctrl V  output GHz  Kvco GHz/V  Kvco/f %/V      D  code  Icp uA  unit uA"
+          "  bw MHz  pm deg")
+    for point in points:
+        unit = point.icp / (caltable.UNITS_OFFSET + point.code)
+        print(f"{point.label:<11} {point.range_code:>5} {point.band:>5} {point.vctrl:>8.4f} {point.output / 1e9:>11.4f}"
+              f" {point.kvco / 1e9:>11.4f} {point.kvco / point.output * 100:>11.2f} {point.difference:>6}"
+              f" {point.code:>5} {point.icp * 1e6:>7.2f} {unit * 1e6:>8.4f} {point.bandwidth / 1e6:>7.3f}"
+              f" {point.margin:>7.2f}")
+    for fit in fits:
+        figure(f"range_{fit.label}", fit.range_code)
+        figure(f"band_{fit.label}", fit.band)
+        figure(f"count_difference_{fit.label}", fit.difference)
+        figure(f"pump_code_{fit.label}", fit.code)
+        figure(f"cal_fail_{fit.label}", int(fit.cal_fail))
+    for point in points:
+        figure(f"kvco_ghz_per_v_{point.label}", point.kvco / 1e9)
+        figure(f"kvco_pct_per_v_{point.label}", point.kvco / point.output * 100)
+        figure(f"icp_ua_{point.label}", point.icp * 1e6)
+    (work / "points.json").write_text(json.dumps([dataclasses.asdict(point) for point in points], indent=1))
+    for name, (rows, seconds) in runner.timings.items():
+        print(f"run {name}: {rows} time points in {seconds:.1f} s")
+    if failures:
+        sys.exit("model bench: " + "; ".join(failures))
+
+    low, high, margin = worst(points)
+    print(f"worst: smallest bandwidth at {low.label}, largest at {high.label}, smallest margin at {margin.label}")
+    figure("bw_min_mhz", low.bandwidth / 1e6)
+    figure("bw_max_mhz", high.bandwidth / 1e6)
+    figure("pm_min_deg", margin.margin)
+
+
+if __name__ == "__main__":
+    main()

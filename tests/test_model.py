@@ -1,0 +1,416 @@
+# ==============================================================================
+#  test_model.py - loop equations and block fits of the model bench
+# ==============================================================================
+
+import math
+
+import fracpll
+import numpy as np
+import pytest
+
+from gieclk import caltable, loopgain
+from gieclk.loopgain import Filter, LoopError
+from gieclk.model import (BenchError, Fit, Point, band_search, bits, calibration, count, frequency, instance,
+                          loop_points, pick_range, ring_point, search_step, subckt_ports, up_current, window_gain,
+                          worst)
+from gieclk.waves import WaveError
+
+PLAN = Filter(r1=7.8e3, c1=50e-12, c2=1.0e-12, r3=6e3, c3=0.25e-12)
+
+
+def plan_network(cases, res_scale=1.0, cap_scale=1.0, name="loopfilter_plan.sp"):
+    return loopgain.read_filter((cases / name).read_text(), res_scale, cap_scale)
+
+
+def fracpll_figures(icp, kvco, modulus, part):
+    # fracpll's c1 is our C2, its r2 and c2 are our R1 and C1
+    def impedance(w):
+        return fracpll.third_order_impedance(w, part.c2, part.r1, part.c1, part.r3, part.c3)
+    found = fracpll.stability(icp, kvco, modulus, impedance, loopgain.FREF)
+    return found["f_crossover_hz"], found["phase_margin_deg"]
+
+
+# ------------------------------------------------------------------------------
+#  Filter impedance
+# ------------------------------------------------------------------------------
+
+def test_filter_values_read_from_netlist(cases):
+    network = plan_network(cases)
+    assert [network.value(name) for name in ("R1", "C1", "C2", "R3", "C3")] == pytest.approx(
+        [7.8e3, 50e-12, 1.0e-12, 6e3, 0.25e-12], rel=1e-12)
+    assert network.ports == ["vp", "vc1", "vctrl", "vss"]
+
+
+def test_resistors_and_capacitors_take_their_own_scale(cases):
+    network = plan_network(cases, res_scale=1.2, cap_scale=0.8)
+    assert network.value("R1") == pytest.approx(9.36e3, rel=1e-12)
+    assert network.value("R3") == pytest.approx(7.2e3, rel=1e-12)
+    assert network.value("C1") == pytest.approx(40e-12, rel=1e-12)
+    assert network.value("C3") == pytest.approx(0.2e-12, rel=1e-12)
+
+
+def test_nodal_impedance_matches_closed_form(cases):
+    frequency = np.geomspace(1e3, 1e9, 61)
+    for res_scale, cap_scale in ((1.0, 1.0), (1.2, 0.8), (0.8, 1.2)):
+        network = plan_network(cases, res_scale, cap_scale)
+        part = Filter(PLAN.r1 * res_scale, PLAN.c1 * cap_scale, PLAN.c2 * cap_scale, PLAN.r3 * res_scale,
+                      PLAN.c3 * cap_scale)
+        assert np.allclose(network.transimpedance(frequency), loopgain.third_order_impedance(frequency, part),
+                           rtol=1e-9, atol=0)
+
+
+def test_closed_form_matches_fracpll():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    theirs = fracpll.third_order_impedance(2 * np.pi * frequency, PLAN.c2, PLAN.r1, PLAN.c1, PLAN.r3, PLAN.c3)
+    assert np.allclose(loopgain.third_order_impedance(frequency, PLAN), theirs, rtol=1e-12, atol=0)
+
+
+def test_impedance_limits():
+    # An integrator over C1 + C2 + C3 at low frequency, C2 then C3 at high frequency
+    low = loopgain.third_order_impedance(10.0, PLAN)[0]
+    assert abs(low) == pytest.approx(1 / (2 * np.pi * 10.0 * (PLAN.c1 + PLAN.c2 + PLAN.c3)), rel=1e-4)
+    assert np.degrees(np.angle(low)) == pytest.approx(-90, abs=0.1)
+    middle = loopgain.third_order_impedance(2e6, PLAN)[0]
+    assert abs(middle) == pytest.approx(abs(PLAN.r1 + 1 / (2j * np.pi * 2e6 * PLAN.c1)), rel=0.05)
+
+
+def test_split_resistor_and_switch_read_as_off(cases):
+    network = plan_network(cases, name="loopfilter_split.sp")
+    assert network.ignored == ["Nsw"]
+    frequency = np.geomspace(1e4, 1e8, 21)
+    plan = plan_network(cases).transimpedance(frequency)
+    assert np.allclose(network.transimpedance(frequency), plan, rtol=1e-3)
+
+
+def test_garbled_filter_fails(cases):
+    with pytest.raises(LoopError):
+        plan_network(cases, name="loopfilter_garbled.sp")
+
+
+def test_truncated_filter_fails(cases):
+    with pytest.raises(LoopError):
+        plan_network(cases, name="loopfilter_truncated.sp")
+
+
+def test_filter_value_forms():
+    scales = {"res_scale": 1.5, "cap_scale": 0.5}
+    assert loopgain.element_value("{res_scale*2k}", scales) == pytest.approx(3e3)
+    assert loopgain.element_value("3meg", scales) == pytest.approx(3e6)
+    assert loopgain.element_value("{4p*cap_scale}", scales) == pytest.approx(2e-12)
+    for text in ("{7.8k*wire}", "{7.8k*res_scale*2}", "seven", "{}"):
+        with pytest.raises(LoopError):
+            loopgain.element_value(text, scales)
+
+
+def test_missing_node_and_bad_scale_fail(cases):
+    network = plan_network(cases)
+    with pytest.raises(LoopError):
+        network.transimpedance([1e6], sense="vout")
+    with pytest.raises(LoopError):
+        network.transimpedance([0.0])
+    with pytest.raises(LoopError):
+        plan_network(cases, res_scale=float("nan"))
+
+
+# ------------------------------------------------------------------------------
+#  Bandwidth and phase margin
+# ------------------------------------------------------------------------------
+
+def test_checked_case(cases):
+    # 40 uA and 0.611 GHz/V at M = 12 with the planned filter give 2.471 MHz and 70.90 deg
+    network = plan_network(cases)
+    unity, margin = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12, network.transimpedance)
+    assert unity == pytest.approx(2.471e6, abs=0.5e3)
+    assert margin == pytest.approx(70.90, abs=0.01)
+
+
+def test_factor_of_two_in_pump_current_moves_bandwidth(cases):
+    network = plan_network(cases)
+    base, _ = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12, network.transimpedance)
+    double, _ = loopgain.bandwidth_and_margin(80e-6, 0.611e9, 12, network.transimpedance)
+    half, _ = loopgain.bandwidth_and_margin(20e-6, 0.611e9, 12, network.transimpedance)
+    assert double > 1.5 * base and half < 0.75 * base
+
+
+def test_swapped_scaling_moves_bandwidth(cases):
+    right = plan_network(cases, 1.2, 0.8)
+    swapped = plan_network(cases, 0.8, 1.2)
+    first, _ = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12, right.transimpedance)
+    second, _ = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12, swapped.transimpedance)
+    # Icp R1 sets the gain above the zero, so R up 20 % raises the bandwidth
+    assert first > 1.1 * 2.471e6 and second < 0.9 * 2.471e6
+
+
+@pytest.mark.parametrize("icp, kvco, modulus, res_scale, cap_scale", [
+    (40e-6, 0.611e9, 12.0, 1.0, 1.0),
+    (27.5e-6, 0.95e9, 9.55, 1.2, 1.2),
+    (53.75e-6, 0.64e9, 12.8, 0.8, 0.8),
+    (35e-6, 1.4e9, 10.0, 1.2, 0.8),
+])
+def test_figures_match_fracpll(cases, icp, kvco, modulus, res_scale, cap_scale):
+    network = plan_network(cases, res_scale, cap_scale)
+    part = Filter(PLAN.r1 * res_scale, PLAN.c1 * cap_scale, PLAN.c2 * cap_scale, PLAN.r3 * res_scale,
+                  PLAN.c3 * cap_scale)
+    ours = loopgain.bandwidth_and_margin(icp, kvco, modulus, network.transimpedance)
+    theirs = fracpll_figures(icp, kvco, modulus, part)
+    assert ours[0] == pytest.approx(theirs[0], rel=1e-6)
+    assert ours[1] == pytest.approx(theirs[1], abs=1e-4)
+
+
+def test_higher_modulus_lowers_bandwidth(cases):
+    network = plan_network(cases)
+    low, _ = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 9.55, network.transimpedance)
+    high, _ = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12.8, network.transimpedance)
+    assert low > high
+
+
+def test_no_zero_gives_no_margin():
+    part = Filter(r1=1e-3, c1=PLAN.c1, c2=PLAN.c2, r3=PLAN.r3, c3=PLAN.c3)
+    impedance = lambda frequency: loopgain.third_order_impedance(frequency, part)
+    _, margin = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12, impedance)
+    assert margin < 1.0
+
+
+def test_no_crossover_fails(cases):
+    network = plan_network(cases)
+    with pytest.raises(LoopError):
+        loopgain.bandwidth_and_margin(1e-15, 0.611e9, 12, network.transimpedance)
+    for icp, kvco in ((0.0, 0.611e9), (40e-6, -0.611e9), (float("nan"), 0.611e9)):
+        with pytest.raises(LoopError):
+            loopgain.bandwidth_and_margin(icp, kvco, 12, network.transimpedance)
+
+
+def test_repository_filter_reads(cases):
+    text = (cases.parents[1] / "analog" / "loopfilter.sp").read_text()
+    network = loopgain.read_filter(text, 1.0, 1.0)
+    unity, margin = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 12, network.transimpedance)
+    assert 1e6 < unity < 10e6 and 0 < margin < 90
+
+
+# ------------------------------------------------------------------------------
+#  Worst case over points
+# ------------------------------------------------------------------------------
+
+def point(label_modulus, bandwidth, margin):
+    return Point(label_modulus, "low", 3, 15, 0.25, 3e9, 0.8e9, 200, 17, False, 36e-6, bandwidth, margin)
+
+
+def test_worst_picks_in_both_orders():
+    points = [point(9.55, 3.2e6, 66.0), point(12.0, 2.6e6, 71.0), point(12.8, 2.9e6, 62.0)]
+    for order in (points, points[::-1]):
+        low, high, margin = worst(order)
+        assert (low.modulus, high.modulus, margin.modulus) == (12.0, 9.55, 12.8)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(BenchError):
+        worst([])
+
+
+# ------------------------------------------------------------------------------
+#  Searches and calibration
+# ------------------------------------------------------------------------------
+
+def test_count_is_floored():
+    assert count(3.0e9, 12.0, 256) == 256
+    assert count(2.999e9, 12.0, 256) == 255
+    assert count(2.3875e9, 9.55, 4096) == 4096
+    with pytest.raises(BenchError):
+        count(-1.0, 12.0, 256)
+
+
+def test_range_nearest_the_window():
+    outputs = {code: 2.0e9 * 1.17 ** code for code in range(8)}
+    target = 12.0 * 250e6
+    nearest = min(range(8), key=lambda code: abs(outputs[code] - target))
+    assert pick_range(outputs, 12.0) == nearest == 3
+    falling = {code: outputs[7 - code] for code in range(8)}
+    assert pick_range(falling, 12.0) == 7 - nearest
+
+
+def test_range_tie_takes_the_lower_code():
+    outputs = {code: 1e9 for code in range(8)}
+    outputs[2], outputs[5] = 3.0e9 * 255.5 / 256, 3.0e9 * 257.5 / 256
+    assert pick_range(outputs, 12.0) == 2
+
+
+def test_range_search_needs_every_range():
+    with pytest.raises(BenchError):
+        pick_range({0: 3e9, 1: 3.1e9}, 12.0)
+
+
+def test_search_step_direction():
+    assert search_step(0b10000, 3, 2.9e9, 12.0) == 0b11000
+    assert search_step(0b10000, 3, 3.0e9, 12.0) == 0b11000
+    assert search_step(0b10000, 3, 3.1e9, 12.0) == 0b10000
+
+
+def test_band_search_brackets_the_target():
+    line = lambda band: 2.2e9 + band * 35e6
+    for modulus in (9.55, 10.3, 12.0, 12.8):
+        calls = []
+
+        def measure(points):
+            calls.append(points)
+            return {point: (line(point[1]), point[2]) for point in points}
+
+        band = band_search(measure, {modulus: 4}, 0.35, [modulus])[modulus]
+        target = modulus * 250e6
+        assert len(calls) == 5
+        errors = [abs(count(line(trial), modulus, 256) - 256) for trial in range(32)]
+        assert errors[band] == min(errors)
+        assert line(band - 1) < target < line(band + 1)
+
+
+def test_band_search_tie_keeps_the_earlier_trial():
+    # Band 16 counts one over the window and band 8 one under it; 16 is tried first
+    outputs = {16: 3.0e9 * 257.5 / 256, 8: 3.0e9 * 255.5 / 256}
+
+    def measure(points):
+        return {point: (outputs.get(point[1], 3.0e9 * (200 if point[1] < 8 else 300) / 256), point[2])
+                for point in points}
+
+    assert band_search(measure, {12.0: 0}, 0.35, [12.0])[12.0] == 16
+
+
+def test_window_gain_at_both_ends():
+    volts = np.array([0.25, 0.35, 0.45])
+    outputs = 3.0e9 + 0.8e9 * (volts - 0.35) - 1.5e9 * (volts - 0.35) ** 2
+    low, high = window_gain(volts, outputs)
+    assert low == pytest.approx(0.8e9 + 0.3e9, rel=1e-9)
+    assert high == pytest.approx(0.8e9 - 0.3e9, rel=1e-9)
+    with pytest.raises(BenchError):
+        window_gain(volts[::-1], outputs[::-1])
+    with pytest.raises(BenchError):
+        window_gain(volts[:2], outputs[:2])
+
+
+def test_calibration_counts_as_the_logic():
+    low, high = 2.9e9, 3.1e9
+    difference, code, failed = calibration(low, high, 12.0)
+    assert difference == math.floor(4096 * high / 3e9) - math.floor(4096 * low / 3e9) == 273
+    assert (code, failed) == (caltable.pump_code(273)[0], False) == (12, False)
+    _, _, swapped = calibration(high, low, 12.0)
+    assert swapped
+
+
+def test_loop_points_take_gain_and_current_at_each_end():
+    volts = [0.25, 0.35, 0.45]
+    outputs = [2.9e9, 3.0e9, 3.1e9]
+    fit = Fit(12.0, 3, 17, volts, outputs, 273, 12, False)
+    currents = {12: (np.array(volts), np.array([29e-6, 30e-6, 31e-6]))}
+    low, high = loop_points([fit], currents)
+    assert (low.end, high.end) == ("low", "high")
+    assert low.kvco == pytest.approx(1e9) and high.kvco == pytest.approx(1e9)
+    assert (low.icp, high.icp) == (pytest.approx(29e-6), pytest.approx(31e-6))
+    assert (low.output, high.output) == (2.9e9, 3.1e9)
+
+
+def test_loop_points_fail_on_a_falling_gain():
+    fit = Fit(12.0, 3, 17, [0.25, 0.35, 0.45], [3.1e9, 3.0e9, 2.9e9], -273, 31, True)
+    with pytest.raises(BenchError):
+        loop_points([fit], {31: (np.array([0.25, 0.35, 0.45]), np.full(3, 53e-6))})
+
+
+# ------------------------------------------------------------------------------
+#  Waveforms and DC currents
+# ------------------------------------------------------------------------------
+
+def square(time, rate, delay=0.0, swing=0.7):
+    return swing * (np.sin(2 * np.pi * rate * (time - delay)) > 0)
+
+
+def smooth(time, rate, delay=0.0, swing=0.7):
+    return swing * 0.5 * (1 + np.tanh(4 * np.sin(2 * np.pi * rate * (time - delay))))
+
+
+def test_frequency_of_a_known_clock():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    assert frequency(time, smooth(time, 5.2e9), 0.4e-9) == pytest.approx(5.2e9, rel=1e-4)
+    with pytest.raises(WaveError):
+        frequency(time, np.full_like(time, 0.35), 0.4e-9)
+    with pytest.raises(WaveError):
+        frequency(time[:900], smooth(time[:900], 5.2e9), 0.4e-9)
+
+
+def write_wrdata(path, time, columns):
+    with open(path, "w") as stream:
+        for index, value in enumerate(time):
+            stream.write(" ".join(f"{value:.6e} {column[index]:.6e}" for column in columns) + "\n")
+
+
+def test_ring_point_halves_the_ring(tmp_path):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9, 20e-12), np.full_like(time, 0.35)])
+    output, vctrl, divided = ring_point(path, lock=True)
+    assert output == pytest.approx(2.8e9, rel=1e-4) and divided == pytest.approx(2.8e9, rel=1e-4)
+    assert vctrl == pytest.approx(0.35)
+
+
+def test_ring_point_fails_out_of_lock(tmp_path):
+    time = np.arange(0, 3e-9, 0.5e-12)
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9 * 1.02), np.full_like(time, 0.35)])
+    assert ring_point(path)[0] == pytest.approx(2.8e9, rel=1e-4)
+    with pytest.raises(BenchError):
+        ring_point(path, lock=True)
+
+
+def test_up_current_removes_the_bleed(tmp_path):
+    vp = np.array([0.25, 0.35, 0.45])
+    write_wrdata(tmp_path / "on.txt", vp, [np.array([34.9e-6, 35.0e-6, 35.1e-6])])
+    write_wrdata(tmp_path / "off.txt", vp, [np.array([-5e-6, -5e-6, -5e-6])])
+    swept, current = up_current(tmp_path / "on.txt", tmp_path / "off.txt")
+    assert np.allclose(swept, vp) and np.allclose(current, [39.9e-6, 40.0e-6, 40.1e-6], rtol=1e-6)
+    # swapped files give a sinking pump, which fails
+    with pytest.raises(BenchError):
+        up_current(tmp_path / "off.txt", tmp_path / "on.txt")
+
+
+def test_up_current_fails_on_short_or_mismatched_sweeps(tmp_path):
+    vp = np.array([0.25, 0.35, 0.45])
+    write_wrdata(tmp_path / "on.txt", vp, [np.full(3, 40e-6)])
+    write_wrdata(tmp_path / "short.txt", vp[:2], [np.zeros(2)])
+    write_wrdata(tmp_path / "other.txt", vp + 0.05, [np.zeros(3)])
+    with pytest.raises(WaveError):
+        up_current(tmp_path / "on.txt", tmp_path / "short.txt")
+    with pytest.raises(WaveError):
+        up_current(tmp_path / "on.txt", tmp_path / "other.txt")
+    (tmp_path / "garbled.txt").write_text("0.25 4e-05\n0.35 x\n0.45 4e-05\n")
+    with pytest.raises(WaveError):
+        up_current(tmp_path / "garbled.txt", tmp_path / "on.txt")
+
+
+# ------------------------------------------------------------------------------
+#  Netlist wiring
+# ------------------------------------------------------------------------------
+
+NETLIST = """
+.subckt vco vctrl band4 band3 band2 band1 band0
++ range2 range1 range0 iring en inj_p inj_n vdd vss
+N1 a b c d nmos_lvt l=20n nfin=2
+.ends vco
+.subckt outbuf in out en vdd vss
+.ends outbuf
+"""
+
+
+def test_ports_with_continuation_lines():
+    ports = subckt_ports(NETLIST)
+    assert ports["vco"][-4:] == ["en", "inj_p", "inj_n", "vdd", "vss"][-4:]
+    assert len(ports["vco"]) == 15 and ports["outbuf"] == ["in", "out", "en", "vdd", "vss"]
+
+
+def test_instance_wires_by_name():
+    ports = subckt_ports(NETLIST)
+    line = instance("b", "outbuf", ports, {"vss": "0", "vdd": "vdd", "en": "on", "out": "y", "in": "x"})
+    assert line == "xb x y on vdd 0 outbuf"
+    with pytest.raises(BenchError):
+        instance("b", "outbuf", ports, {"in": "x", "out": "y"})
+    with pytest.raises(BenchError):
+        instance("p", "pfd", ports, {})
+
+
+def test_code_bits_least_significant_first():
+    assert bits(0b00101, 5) == {0: 1, 1: 0, 2: 1, 3: 0, 4: 0}

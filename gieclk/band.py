@@ -39,36 +39,35 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 #  Conditions
 # ------------------------------------------------------------------------------
 
-WINDOW = (0.357, 0.643)
-MIDDLE = 0.5
-SEARCH_BAND = 15
-RANGES = range(8)
-BANDS = range(32)
-TARGETS = np.linspace(2.38e9, 3.2e9, 9)
-CHECK_BANDS = (0, 15, 31)
-LADDER_CODE = 16
-DRIFT_STEP = 25.0
+WINDOW       = (0.357, 0.643)
+MIDDLE       = 0.5
+SEARCH_BAND  = 15
+RANGES       = range(8)
+BANDS        = range(32)
+TARGETS      = np.linspace(2.38e9, 3.2e9, 9)
+CHECK_BANDS  = (0, 15, 31)
+LADDER_CODE  = 16
+DRIFT_STEP   = 25.0
 
 # ------------------------------------------------------------------------------
 #  Run lengths
 # ------------------------------------------------------------------------------
-# The ring's enable rises at ENABLE. The first code gets START more for the
-# divide-by-2 and the buffers to come up.
+# The ring's enable rises at ENABLE, and the first code is held START longer
+# than the others while the divide-by-2 pulls in.
 
-ENABLE = 50e-12
-START = 0.8e-9
-DWELL = 1.2e-9
-SETTLE = 0.35e-9
-EDGE = 20e-12
-MAX_STEP = 4e-12
-PROCESSES = 2
+ENABLE       = 50e-12
+START        = 1.2e-9
+DWELL        = 1.2e-9
+SETTLE       = 0.5e-9
+EDGE         = 20e-12
+MAX_STEP     = 4e-12
+PROCESSES    = 2
 
-# A locked divide-by-2 runs at exactly half the ring. Anything further off
-# than this is a slip or a beat, not edge interpolation.
-LOCK_TOLERANCE = 2e-3
-# Period spread allowed in a read window before a run counts as unsettled
+# A locked divide-by-2 runs at exactly half the ring, so a larger slip is a
+# beat and not edge interpolation.
+LOCK_TOLERANCE   = 2e-3
 PERIOD_TOLERANCE = 0.01
-MINIMUM_PERIODS = 2
+MINIMUM_PERIODS  = 2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,16 +81,18 @@ class Point:
 
 @dataclasses.dataclass
 class Reading:
-    """Ring and output frequency at one point, in Hz (output 0 when not read)."""
+    """Ring and output frequency at one point, in Hz. The output is nan, with
+    the reason in note, where it was not read or could not be."""
 
     ring: float
-    output: float
+    output: float = float("nan")
+    note: str = ""
 
 
 def windows(count):
     """(begin, end) of the read window of each code in a chain."""
     begin = ENABLE + START + SETTLE + np.arange(count) * DWELL
-    return [(float(start), float(start + DWELL - SETTLE)) for start in begin]
+    return [(float(start), float(start + DWELL - SETTLE - EDGE)) for start in begin]
 
 
 def run_stop(count):
@@ -102,14 +103,14 @@ def run_stop(count):
 #  Frequency in a window
 # ------------------------------------------------------------------------------
 
-def frequency(time, value, begin, end, low, high):
+def frequency(time, value, begin, end, low, high, least=MINIMUM_PERIODS):
     """Mean frequency between begin and end, from the periods between full
     rising edges and between full falling edges.
 
-    Both directions are used, so a window of one and a half periods still
-    holds two periods. Fails when fewer are found (no oscillation) or when
-    the periods of one direction spread by more than PERIOD_TOLERANCE (not
-    settled, or a beat).
+    Both directions are used, so a window of one and a half periods holds at
+    least one whole period. Fails when fewer than least periods are found (no
+    oscillation) or when the periods spread by more than PERIOD_TOLERANCE
+    (not settled, or a beat).
     """
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if len(time) < 2 or len(time) != len(value):
@@ -126,7 +127,7 @@ def frequency(time, value, begin, end, low, high):
             if spread > PERIOD_TOLERANCE:
                 raise WaveError(f"periods spread by {spread:.2%} from {begin:.4g} to {end:.4g} s; not settled")
         periods += list(found)
-    if len(periods) < MINIMUM_PERIODS:
+    if len(periods) < least:
         raise WaveError(f"{len(periods)} whole periods from {begin:.4g} to {end:.4g} s; it does not oscillate")
     periods = np.array(periods)
     if np.max(periods) - np.min(periods) > PERIOD_TOLERANCE * np.median(periods):
@@ -150,21 +151,27 @@ def swing_levels(value, vdd, least=0.3):
 
 
 def read_chain(path, vdd, count, output=True):
-    """Readings of the codes of one chain, from a wrdata file of v(inj_p) and v(i)."""
+    """Readings of the codes of one chain, from a wrdata file of v(inj_p) and v(i).
+
+    A ring that does not oscillate fails the chain. An output that cannot be
+    read is left nan with the reason, so every other code is still reported.
+    """
     waves = read_wrdata(path, ["inj_p", "i"])
     readings = []
     for number, (begin, end) in enumerate(windows(count)):
+        time, value = waves["inj_p"]
         try:
-            time, value = waves["inj_p"]
             inside = value[(time >= begin) & (time <= end)]
-            ring = frequency(time, value, begin, end, *swing_levels(inside, vdd))
-            out = 0.0
-            if output:
-                time, value = waves["i"]
-                out = frequency(time, value, begin, end, 0.3 * vdd, 0.7 * vdd)
+            reading = Reading(frequency(time, value, begin, end, *swing_levels(inside, vdd)))
         except WaveError as error:
-            raise WaveError(f"{path}, code {number}: {error}") from None
-        readings.append(Reading(ring, out))
+            raise WaveError(f"{path}, code {number}, ring: {error}") from None
+        if output:
+            time, value = waves["i"]
+            try:
+                reading.output = frequency(time, value, begin, end, 0.3 * vdd, 0.7 * vdd, least=1)
+            except WaveError as error:
+                reading.note = f"output: {error}"
+        readings.append(reading)
     return readings
 
 
@@ -274,8 +281,7 @@ def chain_deck(corner, codes, vctrl, data, injection=True, temperature=None):
     injection gates are held low by a bench driver and the ring's injection
     outputs carry only their wire load, so the divide-by-2 runs free.
     """
-    lines = [line.replace("reltol=1e-4", "reltol=1e-3")
-             for line in decks.preamble("band bench, ring and divide-by-2 stepped through codes", corner)]
+    lines = decks.preamble("band bench, ring and divide-by-2 stepped through codes", corner)
 
     # Codes, one edge for every bit
     per_bit = {}
@@ -375,6 +381,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def figures(values, failures):
+    """Print each {name: function} figure; one that cannot be computed is
+    left out and added to failures, so its row fails with the reason."""
+    for name, compute in values.items():
+        try:
+            figure(name, compute())
+        except WaveError as error:
+            failures.append(f"{name}: {error}")
+
+
 def corner_from_environment():
     try:
         corner = decks.Corner(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
@@ -393,14 +409,16 @@ def main():
     failures = []
     print(f"band bench at {corner.name}, {vdd} V, {temp:g} C; runs in {work} (schematic)")
 
-    # Range search, as the logic makes it
+    # Range search. The logic counts the divided output, which is exactly half
+    # the ring once the divide-by-2 is locked, so half the ring is compared
+    # here and the lock is checked in every band of the ranges kept.
     middle = round(MIDDLE * vdd, 5)
     search = bench.measure([Chain("search", middle, [(code, SEARCH_BAND) for code in RANGES])])["search"]
     for code in RANGES:
         reading = search[Point(code, SEARCH_BAND, middle)]
-        print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, ring {reading.ring / 1e9:.4f} GHz, "
-              f"output {reading.output / 1e9:.4f} GHz")
-    picked = pick_ranges({code: search[Point(code, SEARCH_BAND, middle)].output for code in RANGES}, TARGETS)
+        print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, half ring {reading.ring / 2e9:.4f} GHz, "
+              f"output {reading.output / 1e9:.4f} GHz {reading.note}")
+    picked = pick_ranges({code: search[Point(code, SEARCH_BAND, middle)].ring / 2 for code in RANGES}, TARGETS)
     kept = sorted(set(picked.values()))
     print("range kept per target: " + ", ".join(f"{target / 1e9:.3f} GHz {code}" for target, code in picked.items()))
 
@@ -418,56 +436,70 @@ def main():
     sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
                              for point, reading in part.items()} for kind in ("sweep", "free", "drift"))
 
-    # Lock of the divide-by-2 to the ring
-    slips = {point: 2 * reading.output / reading.ring - 1 for point, reading in sweep.items()}
-    unlocked = [point for point, slip in slips.items() if abs(slip) > LOCK_TOLERANCE]
-    for point in unlocked:
-        print(f"note: range {point.range_code} band {point.band} at {point.vctrl:.4f} V: the divide-by-2 runs "
-              f"{slips[point]:+.2%} off half the ring, not locked")
+    # Band table and lock of the divide-by-2
+    print("range band  vctrl V   half ring GHz   output GHz   slip %")
+    unlocked = 0
+    for point in sorted(sweep, key=lambda point: (point.range_code, point.vctrl, point.band)):
+        reading = sweep[point]
+        slip = (2 * reading.output / reading.ring - 1) * 100
+        locked = abs(slip) <= LOCK_TOLERANCE * 100
+        unlocked += not locked
+        print(f"{point.range_code:5d} {point.band:4d}  {point.vctrl:.4f}   {reading.ring / 2e9:13.4f}   "
+              f"{reading.output / 1e9:10.4f}   {slip:+6.3f}" + ("" if locked else f"  not locked {reading.note}"))
     if unlocked:
-        failures.append(f"the divide-by-2 is not locked to the ring at {len(unlocked)} of {len(sweep)} points")
+        failures.append(f"the divide-by-2 is not locked to the ring at {unlocked} of {len(sweep)} points")
 
     # Coverage and overlap
     tables = {code: tuple(np.array([sweep[Point(code, band, volts)].output for band in BANDS]) for volts in ends)
               for code in kept}
-    print("range band   low end GHz   high end GHz   (output i)")
+    overlap = {}
     for code in kept:
-        for band in BANDS:
-            print(f"{code:5d} {band:4d}   {tables[code][0][band] / 1e9:11.4f}   {tables[code][1][band] / 1e9:12.4f}")
-    overlap = {code: overlaps_pct(*tables[code]) for code in kept}
-    tightest = min(kept, key=lambda code: overlap[code].min())
-    lowest = int(np.argmin(overlap[tightest]))
-    print(f"smallest overlap: range {tightest}, bands {lowest} and {lowest + 1}")
+        try:
+            overlap[code] = overlaps_pct(*tables[code])
+            lowest = int(np.argmin(overlap[code]))
+            print(f"range {code}: smallest overlap {overlap[code][lowest]:.3f} % between bands {lowest} and {lowest + 1}")
+        except WaveError as error:
+            print(f"range {code}: no overlap ({error})")
+    bottom, top = picked[float(TARGETS[0])], picked[float(TARGETS[-1])]
 
-    # Ring gain across the window
+    def measured(values, what):
+        if not np.all(np.isfinite(values)):
+            raise WaveError(f"{what} holds an output that was not read")
+        return values
+
+    def smallest_overlap():
+        if len(overlap) < len(kept):
+            raise WaveError("a range kept has an output that was not read")
+        return min(values.min() for values in overlap.values())
+
+    # Ring gain, drift and tracking
     gains = np.concatenate([kvco_pct_per_volt(*(np.array([sweep[Point(code, band, volts)].ring for band in BANDS])
                                                 for volts in ends), *ends) for code in kept])
-
-    # Drift and tracking at bands 0, 15 and 31
     checked = sorted(free, key=lambda point: (point.range_code, point.band, point.vctrl))
     drift = drift_pct_per_25c([sweep[point].ring for point in checked], [shifted[point].ring for point in checked],
                               temp, near)
-    tracking = tracking_error_pct([free[point].output for point in checked], [free[point].ring for point in checked])
+    tracking = (np.array([free[point].output for point in checked]) / (np.array([free[point].ring for point in checked]) / 2)
+                - 1) * 100
     for point, change, error in zip(checked, drift, tracking):
         print(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: ring drift {change:+.3f} % "
-              f"per 25 C towards {near:g} C, tracking {error:+.3f} %")
+              f"per 25 C towards {near:g} C, free divide-by-2 {error:+.3f} % off half the ring {free[point].note}")
 
-    # Figures
-    bottom, top = picked[float(TARGETS[0])], picked[float(TARGETS[-1])]
-    figure("fout_min_ghz", tables[bottom][0].min() / 1e9)
-    figure("fout_max_ghz", tables[top][1].max() / 1e9)
-    figure("overlap_min_pct", min(values.min() for values in overlap.values()))
-    figure("kvco_min_pct_per_v", gains.min())
-    figure("kvco_max_pct_per_v", gains.max())
-    figure("drift_pct_per_25c", abs(worst(drift)))
-    figure("tracking_error_pct", abs(worst(tracking)))
-    figure("range_bottom", bottom)
-    figure("range_top", top)
+    figures({"fout_min_ghz": lambda: measured(tables[bottom][0], f"range {bottom}").min() / 1e9,
+             "fout_max_ghz": lambda: measured(tables[top][1], f"range {top}").max() / 1e9,
+             "overlap_min_pct": smallest_overlap,
+             "kvco_min_pct_per_v": gains.min,
+             "kvco_max_pct_per_v": gains.max,
+             "drift_pct_per_25c": lambda: abs(worst(drift)),
+             "tracking_error_pct": lambda: abs(worst(tracking_error_pct(
+                 measured(np.array([free[point].output for point in checked]), "the free-running divide-by-2"),
+                 [free[point].ring for point in checked]))),
+             "range_bottom": lambda: bottom,
+             "range_top": lambda: top}, failures)
 
     # Cost
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = used.ru_utime + used.ru_stime
-    codes = 8 + 76 * len(kept)
+    codes = len(RANGES) + sum(len(chain.codes) for chain in chains)
     print(f"cost: {codes} codes, {bench.simulated * 1e9:.1f} ns simulated in {seconds:.1f} CPU s of ngspice, "
           f"{seconds / (bench.simulated * 1e9):.2f} s a nanosecond (schematic)")
     if failures:

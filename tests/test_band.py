@@ -99,8 +99,8 @@ def test_windows_start_after_settling_and_end_at_the_next_code():
     found = band.windows(3)
     edges = [band.ENABLE + band.START + number * band.DWELL for number in range(1, 3)]
     assert found[1][0] == pytest.approx(edges[0] + band.SETTLE)
-    assert found[0][1] == pytest.approx(edges[0])
-    assert found[2][1] == pytest.approx(band.run_stop(3))
+    assert found[0][1] == pytest.approx(edges[0] - band.EDGE)
+    assert found[2][1] == pytest.approx(band.run_stop(3) - band.EDGE)
 
 
 def test_read_chain_gives_each_code_its_own_frequency(tmp_path):
@@ -113,7 +113,20 @@ def test_read_chain_gives_each_code_its_own_frequency(tmp_path):
 
 def test_read_chain_without_output(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
-    assert [reading.output for reading in band.read_chain(path, VDD, 2, output=False)] == [0.0, 0.0]
+    assert all(np.isnan(reading.output) for reading in band.read_chain(path, VDD, 2, output=False))
+
+
+def test_unread_output_is_nan_with_its_reason(tmp_path):
+    path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 0.0])
+    found = band.read_chain(path, VDD, 2)
+    assert found[0].output == pytest.approx(2.6e9, rel=1e-4)
+    assert np.isnan(found[1].output) and "oscillate" in found[1].note
+
+
+def test_stopped_ring_fails_the_chain(tmp_path):
+    path = write_chain(tmp_path / "chain.txt", [5.2e9, 0.0], [2.6e9, 2.4e9])
+    with pytest.raises(WaveError, match="ring"):
+        band.read_chain(path, VDD, 2)
 
 
 def test_chain_cut_short_fails(tmp_path):

@@ -566,12 +566,25 @@ Symptom
    settling run and release test deck, tt).
 
 Cause
-   Not found yet. The tap is pulled while the follower runs, so its input
-   loads the ladder.
+   The 1 Gohm shunt that every loop deck puts on every node (1.8), and not
+   the follower. In an operating point of bias, pump and filter at code 15
+   with the follower running, pre_lvl equals its tap to 0.1 uV without the
+   shunt. With rshunt=1e9 the tap reads 0.3392 V and pre_lvl 0.3390 V, with
+   the follower on or off, because the shunts on the tap nodes and on the
+   internal nodes of the tap-tree devices draw about 3 nA a tap. The top of
+   the ladder then carries 2.208 uA and the bottom 2.099 uA, and a 2.15 uA
+   string with about 80 kohm behind each tap drops 6 to 7.5 mV across the
+   window. vlo falls by the same amount, which moves iunit by 2.4 %. Code 16
+   gives 0.3457 V, the vctrl of the settling run (scratch operating-point
+   decks of the pump, tt, schematic).
 
 Fix
-   None yet. The settling run starts with this error and the loop removes
-   it. It matters for relock, which is not built yet, and stays open there.
+   The ladder resistors are divided by 16 (34.4 uA, 24 uW at 0.7 V), so the
+   same shunts move pre_lvl at code 15 by 0.74 mV at tt, 0.90 mV at ss and
+   0.59 mV at ff, of which about 0.3 mV is the tap tree (same decks). Without
+   the shunt the error stays under 0.1 uV at every corner.
+   benches/precharge_step.sp now runs with rshunt=1e9 and fails when pre_lvl
+   or the precharged vctrl is more than 1 mV from the ideal tap level.
 
 1.13 Correction sign read from one ripple sample
 ------------------------------------------------

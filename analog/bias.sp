@@ -60,41 +60,44 @@ Ntail   itail   gp      vdd     vdd     pmos_lvt  l=60n  nfin=16
 * ------------------------------------------------------------------------------
 *  Window ladder
 * ------------------------------------------------------------------------------
-* 2.15 uA at 0.7 V. End segments are 5/14 of the string, the 31 window
+* 34.4 uA at 0.7 V. End segments are 5/14 of the string, the 31 window
 * segments 4/14 between them, so the taps step VDD*4/434.
-Rlad_bot vss     vlo     {116.25k*res_scale}
-Rlad_1   vlo     tap1    {3k*res_scale}
-Rlad_2   tap1    tap2    {3k*res_scale}
-Rlad_3   tap2    tap3    {3k*res_scale}
-Rlad_4   tap3    tap4    {3k*res_scale}
-Rlad_5   tap4    tap5    {3k*res_scale}
-Rlad_6   tap5    tap6    {3k*res_scale}
-Rlad_7   tap6    tap7    {3k*res_scale}
-Rlad_8   tap7    tap8    {3k*res_scale}
-Rlad_9   tap8    tap9    {3k*res_scale}
-Rlad_10  tap9    tap10   {3k*res_scale}
-Rlad_11  tap10   tap11   {3k*res_scale}
-Rlad_12  tap11   tap12   {3k*res_scale}
-Rlad_13  tap12   tap13   {3k*res_scale}
-Rlad_14  tap13   tap14   {3k*res_scale}
-Rlad_15  tap14   tap15   {3k*res_scale}
-Rlad_16  tap15   tap16   {3k*res_scale}
-Rlad_17  tap16   tap17   {3k*res_scale}
-Rlad_18  tap17   tap18   {3k*res_scale}
-Rlad_19  tap18   tap19   {3k*res_scale}
-Rlad_20  tap19   tap20   {3k*res_scale}
-Rlad_21  tap20   tap21   {3k*res_scale}
-Rlad_22  tap21   tap22   {3k*res_scale}
-Rlad_23  tap22   tap23   {3k*res_scale}
-Rlad_24  tap23   tap24   {3k*res_scale}
-Rlad_25  tap24   tap25   {3k*res_scale}
-Rlad_26  tap25   tap26   {3k*res_scale}
-Rlad_27  tap26   tap27   {3k*res_scale}
-Rlad_28  tap27   tap28   {3k*res_scale}
-Rlad_29  tap28   tap29   {3k*res_scale}
-Rlad_30  tap29   tap30   {3k*res_scale}
-Rlad_31  tap30   vhi     {3k*res_scale}
-Rlad_top vhi     vdd     {116.25k*res_scale}
+* About 5 kohm behind each tap keeps pre_lvl within 1 mV when every tap node
+* sinks a few nA (leakage at 125 C, the loop decks' 1 Gohm node shunt). At
+* 16 times this resistance the shunt alone pulled the window down 7 mV.
+Rlad_bot vss     vlo     {7.265625k*res_scale}
+Rlad_1   vlo     tap1    {187.5*res_scale}
+Rlad_2   tap1    tap2    {187.5*res_scale}
+Rlad_3   tap2    tap3    {187.5*res_scale}
+Rlad_4   tap3    tap4    {187.5*res_scale}
+Rlad_5   tap4    tap5    {187.5*res_scale}
+Rlad_6   tap5    tap6    {187.5*res_scale}
+Rlad_7   tap6    tap7    {187.5*res_scale}
+Rlad_8   tap7    tap8    {187.5*res_scale}
+Rlad_9   tap8    tap9    {187.5*res_scale}
+Rlad_10  tap9    tap10   {187.5*res_scale}
+Rlad_11  tap10   tap11   {187.5*res_scale}
+Rlad_12  tap11   tap12   {187.5*res_scale}
+Rlad_13  tap12   tap13   {187.5*res_scale}
+Rlad_14  tap13   tap14   {187.5*res_scale}
+Rlad_15  tap14   tap15   {187.5*res_scale}
+Rlad_16  tap15   tap16   {187.5*res_scale}
+Rlad_17  tap16   tap17   {187.5*res_scale}
+Rlad_18  tap17   tap18   {187.5*res_scale}
+Rlad_19  tap18   tap19   {187.5*res_scale}
+Rlad_20  tap19   tap20   {187.5*res_scale}
+Rlad_21  tap20   tap21   {187.5*res_scale}
+Rlad_22  tap21   tap22   {187.5*res_scale}
+Rlad_23  tap22   tap23   {187.5*res_scale}
+Rlad_24  tap23   tap24   {187.5*res_scale}
+Rlad_25  tap24   tap25   {187.5*res_scale}
+Rlad_26  tap25   tap26   {187.5*res_scale}
+Rlad_27  tap26   tap27   {187.5*res_scale}
+Rlad_28  tap27   tap28   {187.5*res_scale}
+Rlad_29  tap28   tap29   {187.5*res_scale}
+Rlad_30  tap29   tap30   {187.5*res_scale}
+Rlad_31  tap30   vhi     {187.5*res_scale}
+Rlad_top vhi     vdd     {7.265625k*res_scale}
 
 * Window comparators kick vlo and vhi at each clock edge, and the short
 * window segments carry the kick to the selected tap. 2 pF holds it to tens of uV.

@@ -2,7 +2,7 @@
 *  chargepump.sp - current-steering pump, precharge and comparators
 * ==============================================================================
 
-.subckt chargepump up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl
+.subckt chargepump up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl
 + pre_en pre_lvl cmp_clk cmp_ref vlo vhi win_hi win_lo cmp_out en vdd vss
 
 * ------------------------------------------------------------------------------
@@ -75,6 +75,15 @@ Nref_b          iunit         nbias     ref_m         vss  nmos_slvt  l=20n  nfi
 * diode closure opens when off, so the bias output drops to zero current
 Nref_on         iunit         ref_on    nbias         vss  nmos_lvt   l=20n  nfin=1
 Nref_off        nbias         ref_off   vss           vss  nmos_lvt   l=20n  nfin=1
+
+* ------------------------------------------------------------------------------
+*  Tail reference
+* ------------------------------------------------------------------------------
+* itail (10 uA, constant gm) into a plain rvt diode at the same current per
+* fin as the tails below, so each tail is its fin count over 16 of itail.
+Ntl_d           itail         itail     vss           vss  nmos_rvt   l=20n  nfin=16
+Ngt_on          itail         en_on     gtail         vss  nmos_lvt   l=20n  nfin=1
+Ngt_off         gtail         en_b      vss           vss  nmos_lvt   l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
 *  Leg gate switches
@@ -188,7 +197,7 @@ Nrsw_n          rep           vdd       rnsrc         vss  nmos_rvt   l=20n  nfi
 * Sets pbias so that the replica up and down currents agree with their
 * common node at vp, which matches the pump up and down currents at any vp.
 * 2.5 uA tail, slvt pair for a 0.25 V input, 2 pF sets the loop pole.
-Nra_t           ra_tail       gnb       vss           vss  nmos_rvt   l=20n  nfin=4
+Nra_t           ra_tail       gtail     vss           vss  nmos_rvt   l=20n  nfin=4
 Nra_1           ra_mir        rep       ra_tail       vss  nmos_slvt  l=20n  nfin=4
 Nra_2           pbias         vp        ra_tail       vss  nmos_slvt  l=20n  nfin=4
 Nra_3           ra_mir        ra_mir    vdd           vdd  pmos_lvt   l=20n  nfin=2
@@ -199,10 +208,12 @@ Cra             pbias         vdd       {2p*cap_scale}
 * ------------------------------------------------------------------------------
 *  Dummy node buffer
 * ------------------------------------------------------------------------------
-* Unity-gain follower holding dummy at vp. The 48-unit tail carries the whole
-* pump current at code 31 when only one source is steered into vp. Otherwise
-* dummy runs to a rail and the open switch beside it leaks at 125 C.
-Nbf_t           bf_tail       gnb       vss           vss  nmos_rvt   l=20n  nfin=96
+* Unity-gain follower holding dummy at vp. The 80 uA tail carries the whole
+* pump current at code 31 (54 uA at tt) when only one source is steered into
+* vp, with room for the unit current and the tail to spread apart over
+* corners. Otherwise dummy runs to a rail and the open switch beside it leaks
+* at 125 C.
+Nbf_t           bf_tail       gtail     vss           vss  nmos_rvt   l=20n  nfin=128
 Nbf_1           bf_mir        vp        bf_tail       vss  nmos_slvt  l=20n  nfin=32
 Nbf_2           dummy         dummy     bf_tail       vss  nmos_slvt  l=20n  nfin=32
 Nbf_3           bf_mir        bf_mir    vdd           vdd  pmos_lvt   l=20n  nfin=16
@@ -216,7 +227,7 @@ Cdum            dummy         vss       {1p*cap_scale}
 * Mirror OTA in unity gain, output mirrors 8:1, so 1/Gm is about 220 ohm and
 * C1 sets the dominant pole. Self-cascode mirrors hold the gain error under
 * 1 mV across the window. Runs only while pre_en is high.
-Npf_on          nbias         pre_on    pf_gate       vss  nmos_lvt   l=20n  nfin=1
+Npf_on          itail         pre_on    pf_gate       vss  nmos_lvt   l=20n  nfin=1
 Npf_off         pf_gate       pre_off   vss           vss  nmos_lvt   l=20n  nfin=1
 * about 40 uA tail, wide slvt pair for a 0.25 V input
 Npf_t           pf_tail       pf_gate   vss           vss  nmos_rvt   l=20n  nfin=64
@@ -429,6 +440,7 @@ Cw_code0_off       code0_off     vss  {0.15f*wire_scale}
 Cw_code0_on        code0_on      vss  {0.15f*wire_scale}
 Cw_ref_m           ref_m         vss  {0.15f*wire_scale}
 Cw_nbias           nbias         vss  {0.15f*wire_scale}
+Cw_gtail           gtail         vss  {0.15f*wire_scale}
 Cw_gnb             gnb           vss  {0.15f*wire_scale}
 Cw_gpb             gpb           vss  {0.15f*wire_scale}
 Cw_gn4             gn4           vss  {0.15f*wire_scale}

@@ -21,7 +21,7 @@ xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre
 xpfd    ref fdiv up upb dn dnb en_pfd vdd vss  pfd
 * The comparator reference is the precharge level, so one tap select serves
 * both the standby digitiser and the wake precharge.
-xpump   up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl
+xpump   up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl
 +       pre_en pre_lvl cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en_pump vdd vss  chargepump
 xfilter vp vc1 vctrl vss  loopfilter
 

@@ -5,8 +5,9 @@
 
 Each transient holds one control voltage and steps the range and band codes
 through a list, every bit on one edge as the register drives them. Every code
-is held for DWELL, and its frequencies are read over the part of the dwell
-after SETTLE. The first code also carries the start-up from the enable.
+is held for a dwell, and its frequencies are read over the part of the dwell
+after a settling time. The first code also carries the start-up from the
+enable.
 
 Run lengths follow from the cost per simulated nanosecond. With the bias tap
 tree, the ring, the divide-by-2 and five buffers, one nanosecond at a 4 ps
@@ -57,8 +58,6 @@ DRIFT_STEP   = 25.0
 
 ENABLE       = 50e-12
 START        = 1.2e-9
-DWELL        = 1.2e-9
-SETTLE       = 0.5e-9
 EDGE         = 20e-12
 MAX_STEP     = 4e-12
 PROCESSES    = 2
@@ -68,6 +67,21 @@ PROCESSES    = 2
 LOCK_TOLERANCE   = 2e-3
 PERIOD_TOLERANCE = 0.01
 MINIMUM_PERIODS  = 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """Dwell of each code in a chain and the settling time before its read."""
+
+    dwell: float
+    settle: float
+
+
+# One band code up at a time settles within 0.5 ns. A range step moves the
+# ring's mirror and takes about 1 ns, as do the large band steps of the
+# chains at bands 0, 15 and 31.
+SWEEP        = Timing(dwell=1.2e-9, settle=0.5e-9)
+STEPPED      = Timing(dwell=2.0e-9, settle=1.3e-9)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -89,14 +103,19 @@ class Reading:
     note: str = ""
 
 
-def windows(count):
+def code_starts(count, timing):
+    """Time at which each code of a chain is set (the first from time zero)."""
+    return [0.0] + [ENABLE + START + number * timing.dwell for number in range(1, count)]
+
+
+def windows(count, timing):
     """(begin, end) of the read window of each code in a chain."""
-    begin = ENABLE + START + SETTLE + np.arange(count) * DWELL
-    return [(float(start), float(start + DWELL - SETTLE - EDGE)) for start in begin]
+    begin = ENABLE + START + timing.settle + np.arange(count) * timing.dwell
+    return [(float(start), float(start + timing.dwell - timing.settle - EDGE)) for start in begin]
 
 
-def run_stop(count):
-    return ENABLE + START + count * DWELL
+def run_stop(count, timing):
+    return ENABLE + START + count * timing.dwell
 
 
 # ------------------------------------------------------------------------------
@@ -150,7 +169,7 @@ def swing_levels(value, vdd, least=0.3):
     return bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
 
 
-def read_chain(path, vdd, count, output=True):
+def read_chain(path, vdd, count, timing, output=True):
     """Readings of the codes of one chain, from a wrdata file of v(inj_p) and v(i).
 
     A ring that does not oscillate fails the chain. An output that cannot be
@@ -158,7 +177,7 @@ def read_chain(path, vdd, count, output=True):
     """
     waves = read_wrdata(path, ["inj_p", "i"])
     readings = []
-    for number, (begin, end) in enumerate(windows(count)):
+    for number, (begin, end) in enumerate(windows(count, timing)):
         time, value = waves["inj_p"]
         try:
             inside = value[(time >= begin) & (time <= end)]
@@ -264,9 +283,9 @@ def window_end(index, vdd):
 #  Decks
 # ------------------------------------------------------------------------------
 
-def code_source(name, corner, values):
+def code_source(name, corner, values, timing):
     """A logic level that takes values[k] for code k of a chain."""
-    times = [0.0] + [ENABLE + START + number * DWELL for number in range(1, len(values))]
+    times = code_starts(len(values), timing)
     pairs = [(0.0, values[0])]
     for time, before, after in zip(times[1:], values, values[1:]):
         pairs += [(time, before), (time + EDGE, after)]
@@ -274,7 +293,7 @@ def code_source(name, corner, values):
     return f"V{name} {name} 0 pwl({text})"
 
 
-def chain_deck(corner, codes, vctrl, data, injection=True, temperature=None):
+def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, temperature=None):
     """Bias, ring, divide-by-2 and five buffers, stepped through codes.
 
     codes is a list of (range, band). With injection off, the divide-by-2's
@@ -288,7 +307,7 @@ def chain_deck(corner, codes, vctrl, data, injection=True, temperature=None):
     for range_code, band in codes:
         for name, bit in (decks.code_bits("band", band) | decks.code_bits("range", range_code, 3)).items():
             per_bit.setdefault(name, []).append(bit)
-    lines += [code_source(name, corner, values) for name, values in per_bit.items()]
+    lines += [code_source(name, corner, values, timing) for name, values in per_bit.items()]
     lines += decks.statics(corner, decks.code_bits("lvl", LADDER_CODE) | {"en": 1, "en_buf": 1})
 
     # The buffers are enabled from the start, because their AC-coupled
@@ -332,7 +351,7 @@ def chain_deck(corner, codes, vctrl, data, injection=True, temperature=None):
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
 
     run = [f"option temp={temperature:g}"] if temperature is not None else []
-    run += [f"tran 0.5p {run_stop(len(codes)):.4e} 0 {MAX_STEP:.3e}", f"wrdata {data} v(inj_p) v(i)"]
+    run += [f"tran 0.5p {run_stop(len(codes), timing):.4e} 0 {MAX_STEP:.3e}", f"wrdata {data} v(inj_p) v(i)"]
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -348,6 +367,7 @@ class Chain:
     name: str
     vctrl: float
     codes: list
+    timing: Timing = SWEEP
     injection: bool = True
     temperature: float | None = None
     output: bool = True
@@ -362,7 +382,7 @@ class Bench:
 
     def measure(self, chains):
         """{chain name: {Point: Reading}}, chains run PROCESSES at a time."""
-        texts = {chain.name: chain_deck(self.corner, chain.codes, chain.vctrl, f"{chain.name}.txt",
+        texts = {chain.name: chain_deck(self.corner, chain.codes, chain.vctrl, f"{chain.name}.txt", chain.timing,
                                         chain.injection, chain.temperature) for chain in chains}
         with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
             futures = [pool.submit(self.runner.run, name, text, 3) for name, text in texts.items()]
@@ -370,8 +390,9 @@ class Bench:
                 future.result()
         found = {}
         for chain in chains:
-            self.simulated += run_stop(len(chain.codes))
-            readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, len(chain.codes), chain.output)
+            self.simulated += run_stop(len(chain.codes), chain.timing)
+            readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, len(chain.codes),
+                                  chain.timing, chain.output)
             found[chain.name] = {Point(code, band, chain.vctrl): reading
                                  for (code, band), reading in zip(chain.codes, readings)}
         return found
@@ -413,7 +434,7 @@ def main():
     # the ring once the divide-by-2 is locked, so half the ring is compared
     # here and the lock is checked in every band of the ranges kept.
     middle = round(MIDDLE * vdd, 5)
-    search = bench.measure([Chain("search", middle, [(code, SEARCH_BAND) for code in RANGES])])["search"]
+    search = bench.measure([Chain("search", middle, [(code, SEARCH_BAND) for code in RANGES], STEPPED)])["search"]
     for code in RANGES:
         reading = search[Point(code, SEARCH_BAND, middle)]
         print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, half ring {reading.ring / 2e9:.4f} GHz, "
@@ -430,8 +451,8 @@ def main():
         for side, volts in zip(("low", "high"), ends):
             checks = [(code, band) for band in CHECK_BANDS]
             chains += [Chain(f"sweep_r{code}_{side}", volts, [(code, band) for band in BANDS]),
-                       Chain(f"free_r{code}_{side}", volts, checks, injection=False),
-                       Chain(f"drift_r{code}_{side}", volts, checks, temperature=near, output=False)]
+                       Chain(f"free_r{code}_{side}", volts, checks, STEPPED, injection=False),
+                       Chain(f"drift_r{code}_{side}", volts, checks, STEPPED, temperature=near, output=False)]
     found = bench.measure(chains)
     sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
                              for point, reading in part.items()} for kind in ("sweep", "free", "drift"))

@@ -23,9 +23,9 @@ def clock(frequency, span=4e-9, step=1e-12, swing=VDD, phase=0.0):
 
 def write_chain(path, rings, outputs, step=1e-12):
     """wrdata file of a chain whose codes run at the given frequencies."""
-    stop = band.run_stop(len(rings))
+    stop = band.run_stop(len(rings), band.SWEEP)
     time = np.arange(0.0, stop + 10e-12, step)
-    starts = [0.0] + [band.ENABLE + band.START + number * band.DWELL for number in range(1, len(rings))]
+    starts = band.code_starts(len(rings), band.SWEEP)
     columns = []
     for frequencies in (rings, outputs):
         rate = np.array(frequencies)[np.searchsorted(starts, time, side="right") - 1]
@@ -96,29 +96,31 @@ def test_swing_levels_follow_the_signal():
 # ------------------------------------------------------------------------------
 
 def test_windows_start_after_settling_and_end_at_the_next_code():
-    found = band.windows(3)
-    edges = [band.ENABLE + band.START + number * band.DWELL for number in range(1, 3)]
-    assert found[1][0] == pytest.approx(edges[0] + band.SETTLE)
+    timing = band.Timing(dwell=1.5e-9, settle=0.4e-9)
+    found = band.windows(3, timing)
+    edges = [band.ENABLE + band.START + number * 1.5e-9 for number in range(1, 3)]
+    assert band.code_starts(3, timing)[1:] == pytest.approx(edges)
+    assert found[1][0] == pytest.approx(edges[0] + 0.4e-9)
     assert found[0][1] == pytest.approx(edges[0] - band.EDGE)
-    assert found[2][1] == pytest.approx(band.run_stop(3) - band.EDGE)
+    assert found[2][1] == pytest.approx(band.run_stop(3, timing) - band.EDGE)
 
 
 def test_read_chain_gives_each_code_its_own_frequency(tmp_path):
     rings, outputs = [5.2e9, 4.8e9, 6.1e9], [2.6e9, 2.4e9, 3.05e9]
     path = write_chain(tmp_path / "chain.txt", rings, outputs)
-    found = band.read_chain(path, VDD, 3)
+    found = band.read_chain(path, VDD, 3, band.SWEEP)
     assert [reading.ring for reading in found] == pytest.approx(rings, rel=1e-4)
     assert [reading.output for reading in found] == pytest.approx(outputs, rel=1e-4)
 
 
 def test_read_chain_without_output(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
-    assert all(np.isnan(reading.output) for reading in band.read_chain(path, VDD, 2, output=False))
+    assert all(np.isnan(reading.output) for reading in band.read_chain(path, VDD, 2, band.SWEEP, output=False))
 
 
 def test_unread_output_is_nan_with_its_reason(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 0.0])
-    found = band.read_chain(path, VDD, 2)
+    found = band.read_chain(path, VDD, 2, band.SWEEP)
     assert found[0].output == pytest.approx(2.6e9, rel=1e-4)
     assert np.isnan(found[1].output) and "oscillate" in found[1].note
 
@@ -126,20 +128,20 @@ def test_unread_output_is_nan_with_its_reason(tmp_path):
 def test_stopped_ring_fails_the_chain(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 0.0], [2.6e9, 2.4e9])
     with pytest.raises(WaveError, match="ring"):
-        band.read_chain(path, VDD, 2)
+        band.read_chain(path, VDD, 2, band.SWEEP)
 
 
 def test_chain_cut_short_fails(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
     with pytest.raises(WaveError):
-        band.read_chain(path, VDD, 3)
+        band.read_chain(path, VDD, 3, band.SWEEP)
 
 
 @pytest.mark.parametrize("name", ["clock_truncated.txt", "clock_garbled.txt", "clock_nan.txt", "absent.txt",
                                   "clock_good.txt"])
 def test_bad_chain_files_fail(cases, name):
     with pytest.raises(WaveError):
-        band.read_chain(cases / name, VDD, 2)
+        band.read_chain(cases / name, VDD, 2, band.SWEEP)
 
 
 # ------------------------------------------------------------------------------
@@ -266,7 +268,7 @@ def test_deck_wires_the_port_contract():
 
 def test_deck_steps_every_bit_on_one_edge():
     deck = band.chain_deck(CORNER, [(3, 15), (4, 16)], 0.35, "chain.txt")
-    edge = band.ENABLE + band.START + band.DWELL
+    edge = band.ENABLE + band.START + band.SWEEP.dwell
     for name, before, after in (("band4", "0", "0.7000"), ("band0", "0.7000", "0"),
                                 ("range2", "0", "0.7000"), ("range0", "0.7000", "0")):
         words = instance(deck, f"V{name}")
@@ -274,6 +276,6 @@ def test_deck_steps_every_bit_on_one_edge():
 
 
 def test_free_running_deck_holds_injection_low():
-    deck = band.chain_deck(CORNER, [(3, 0)], 0.25, "chain.txt", injection=False, temperature=-15)
+    deck = band.chain_deck(CORNER, [(3, 0)], 0.25, "chain.txt", band.STEPPED, injection=False, temperature=-15)
     assert instance(deck, "xilfd")[1:3] == ["inj_held_p", "inj_held_n"]
     assert "option temp=-15" in deck

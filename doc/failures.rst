@@ -667,3 +667,45 @@ Fix
    The tracker is loaded when the search ends, a whole calibration before its
    band reaches the output. test_loop_band_codes_follow_the_search_and_one_drift_step
    in tests/test_logic.py lists every band code shown and fails on the old order.
+
+8. Band bench
+=============
+
+8.1 Looser tolerance stopped the chained runs
+---------------------------------------------
+
+Symptom
+   With reltol=1e-3, six of the twelve chains of the first bench run stopped
+   with "timestep too small, trouble with node vctrl" and were repeated at a
+   3.2 ps step limit (band bench, tt, -40 C, first cut of the ring and
+   divide-by-2). A cut-down chain stopped at 60 ps with 1e-3 and ran through
+   with 1e-4.
+
+Cause
+   As in 1.6. The looser tolerance was tried to save about a quarter of the
+   CPU time, and the repeats cost more than that.
+
+Fix
+   The bench keeps the project's reltol=1e-4.
+
+8.2 Ring still moving when the read window opened
+-------------------------------------------------
+
+Symptom
+   In the range search chain the ring period jumped from 171 to 213 ps at the
+   step from range 3 to range 4 and then took about 1 ns to settle from 180 to
+   155 ps, so the read 0.5 ns after the step failed on a 1.6 % period spread
+   (band bench, tt, -40 C, search chain). A step from band 31 to band 0 moved
+   the period by 1 % over 0.8 ns in a scratch chain.
+
+Cause
+   A range step changes the ring's mirror current, whose gate node settles
+   much more slowly than a bank switch. Large band steps open and close
+   several bank bits at once. The cause inside the ring was not traced
+   further here.
+
+Fix
+   The range search and the chains at bands 0, 15 and 31 hold each code for
+   2.0 ns and read it from 1.3 ns on. The band sweep steps one code up at a
+   time and reads from 0.5 ns after each step. Every read still fails when
+   its periods spread by more than 1 %.

@@ -1,10 +1,27 @@
-chargepump_match - pump up/down currents at code 20 over vp 0.25 to 0.45 V; run from the repository root: ngspice -b benches/chargepump_match.sp (OSDI .spiceinit)
+chargepump_match - pump up/down currents at code 20 over vp 0.25 to 0.45 V; run from the repository root: ngspice -b benches/chargepump_match.sp (OSDI .spiceinit), exits 1 on a failure
 * ==============================================================================
 *  chargepump_match.sp - pump up and down currents across the window
 * ==============================================================================
+
+* ------------------------------------------------------------------------------
+*  Corner
+* ------------------------------------------------------------------------------
+* corner 0 is tt 0.70 V 25 C, 1 is ss 0.665 V 125 C, 2 is ff 0.735 V -40 C.
+* Edit the value below to run another corner.
+.param corner=0
+.if (corner == 1)
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.elseif (corner == 2)
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.else
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 wire_scale=1 res_scale=1 cap_scale=1
-.temp 25
+.endif
+.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.7}
+.param temp_c={corner == 1 ? 125 : corner == 2 ? -40 : 25}
+.param res_scale={corner == 1 ? 1.2 : corner == 2 ? 0.8 : 1}
+.param cap_scale={res_scale}
+.param wire_scale=1
+.temp {temp_c}
 .options method=trap
 
 .include analog/loopfilter.sp
@@ -29,6 +46,7 @@ Np1 mid in  vdd vdd pmos_lvt l=20n nfin=2
 Nn1 mid in  vss vss nmos_lvt l=20n nfin=2
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
 Nn2 out mid vss vss nmos_lvt l=20n nfin=4
+Cw  mid vss {0.15f*wire_scale}
 .ends driver
 
 Vup_in   up_in    0  0
@@ -54,10 +72,29 @@ Vclk     cmp_clk  0  0
 * ------------------------------------------------------------------------------
 *  Blocks
 * ------------------------------------------------------------------------------
-Xbias  en 0 0 0 0 0 iunit vlo vhi pre_lvl vdd_bs 0 bias
-Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl pre_en pre_lvl
+Xbias  en 0 0 0 0 0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd_bs 0 bias
+Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl pre_en pre_lvl
 +      cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en vdd_cp 0 chargepump
 Xlf    vp vc1 vctrl 0 loopfilter
+
+* ring and divide-by-2 current inputs, an NMOS diode each
+Nring_vco  iring_vco  iring_vco  0 0 nmos_lvt l=60n nfin=8
+Nring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=8
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+Cw_up    up       0  {0.15f*wire_scale}
+Cw_upb   upb      0  {0.15f*wire_scale}
+Cw_dn    dn       0  {0.15f*wire_scale}
+Cw_dnb   dnb      0  {0.15f*wire_scale}
+Cw_iunit iunit    0  {0.15f*wire_scale}
+Cw_itail itail    0  {0.15f*wire_scale}
+Cw_vlo   vlo      0  {0.15f*wire_scale}
+Cw_vhi   vhi      0  {0.15f*wire_scale}
+Cw_lvl   pre_lvl  0  {0.15f*wire_scale}
+Cw_irv   iring_vco  0 {0.15f*wire_scale}
+Cw_iri   iring_ilfd 0 {0.15f*wire_scale}
 
 * strong source holding vp, this bench only; its current is the pump output
 Vhold  vp 0 0.35
@@ -67,6 +104,9 @@ Vhold  vp 0 0.35
 * The comparator latches have no clock here and settle mid-rail in the
 * operating point, so the supply current of this bench is not the pump power.
 .control
+let fails = 0
+
+* up alone, down alone, then both
 alter vup_in dc = $&vsupply
 alter vupb_in dc = 0
 dc vhold 0.25 0.45 0.01
@@ -81,6 +121,8 @@ alter vup_in dc = $&vsupply
 alter vupb_in dc = 0
 dc vhold 0.25 0.45 0.01
 let inet = i(vhold)
+
+* figures
 let vpv = v(vp)
 let iup_ua = dc1.iup*1e6
 let idn_ua = dc2.idn*1e6
@@ -90,6 +132,36 @@ let net_pct = 200*inet/(dc1.iup + dc2.idn)
 print vpv iup_ua idn_ua inet_ua mis_pct net_pct
 let mis_max = vecmax(abs(mis_pct))
 let net_max = vecmax(abs(net_pct))
-print mis_max net_max
+let iup_min = vecmin(iup_ua)
+let idn_min = vecmin(idn_ua)
+print mis_max net_max iup_min idn_min
+
+* checks
+if length(vpv) < 21
+  echo FAIL: a sweep stopped early
+  let fails = fails + 1
+end
+if mis_max > 2
+  echo FAIL: up/down mismatch above 2 %
+  let fails = fails + 1
+end
+if net_max > 2
+  echo FAIL: net current with both on above 2 % of the pump current
+  let fails = fails + 1
+end
+if iup_min < 20
+  echo FAIL: up current under 20 uA at code 20
+  let fails = fails + 1
+end
+if idn_min < 20
+  echo FAIL: down current under 20 uA at code 20
+  let fails = fails + 1
+end
+if fails > 0
+  echo chargepump_match: $&fails failures
+  quit 1
+end
+echo chargepump_match: pass
+quit 0
 .endc
 .end

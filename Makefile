@@ -19,7 +19,8 @@ all: build
 setup:
 	bash .ci/install
 
-build: $(VENV)/.done build/cosim/mash_cosim.so build/model/osc.osdi
+build: $(VENV)/.done build/cosim/mash_cosim.so build/logic_cosim/logic_cosim.so build/model/osc.osdi \
+       build/model/loop_model.osdi
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -32,8 +33,22 @@ build/cosim/mash_cosim.so: model/mash_cosim.v rtl/gieclk_mash.sv
 	cd build/cosim && ngspice vlnggen ../../model/mash_cosim.v ../../rtl/gieclk_mash.sv > vlnggen.log 2>&1
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# The whole logic for the logic bench. ngspice takes -I for itself, so the
+# include path goes to Verilator as +incdir+.
+LOGIC_SOURCES := $(wildcard rtl/*.sv)
+build/logic_cosim/logic_cosim.so: model/logic_cosim.v $(LOGIC_SOURCES) rtl/gieclk_cal_table.svh
+	rm -rf build/logic_cosim && mkdir -p build/logic_cosim
+	cd build/logic_cosim && ngspice vlnggen ../../model/logic_cosim.v +incdir+../../rtl \
+		$(addprefix ../../,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
+	test -f $@ || { cat build/logic_cosim/vlnggen.log; exit 1; }
+
 # Written aside and renamed, so that a run holding the old library keeps it.
 build/model/osc.osdi: model/osc.va
+	mkdir -p build/model
+	openvaf $< -o $@.new
+	mv $@.new $@
+
+build/model/loop_model.osdi: model/loop_model.va
 	mkdir -p build/model
 	openvaf $< -o $@.new
 	mv $@.new $@

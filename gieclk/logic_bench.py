@@ -1,22 +1,56 @@
 # ==============================================================================
-#  logic_bench.py - reset test of the logic in Icarus
+#  logic_bench.py - reset test and self-checking loop bench of the logic
 # ==============================================================================
+"""Reset test of gieclk_logic in Icarus, then the logic in d_cosim with its
+loops closed around the loop model in ngspice.
+
+The model's ring is fitted in the same bench from short transistor runs of the
+ring with the bias, the divide-by-2 and the buffers as load (the band bench's
+chains). Every case below is checked against its expected result, and each
+failed check adds one to `failures` and is printed with its reason.
+
+| Case | Run | Expected result |
+|---|---|---|
+| cold_9p55, cold_10, cold_12, cold_12p8 | cold start at M = 9.55, 10.000, 12.000, 12.8 | range and band within 2 counts of the model's best, pump code from the model's gain, lock flagged without loss, vctrl in the window, output within 100 ppm of M x 250 MHz |
+| cal_fail | cold start at M = 12 with the ring's vctrl share 3.5 times the fit | cal_fail set, pump code clamped to 0, lock flagged, output within 100 ppm |
+| band_faster | cold_12, ring slowed by the drift node | every faster step recharges before the band switches, peak overshoot printed |
+| band_slower | cold_12, ring sped up again | every slower step switches before the recharge, peak overshoot printed |
+| standby_glitch | cold_12, a runt and a late fdiv edge in standby | MASH, spread and count state the same at wake as at standby entry |
+| standby_wake | cold_12, standby then wake | codes held through standby, lock flagged again, output within 100 ppm |
+| spread | cold start at M = 11.000 with spread | integer part of the word drops to 10 and never exceeds 11, output 0.05 to 0.55 % under M x 250 MHz, lock kept |
+
+A case whose run is not built still counts as a failure with the reason
+"not built". The bench also fails on any "XSPICE time is behind" warning of
+d_cosim, on a run that stops early, and on a log line that does not parse.
+"""
 
 import argparse
+import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import tempfile
 
-from gieclk import icarus
+import numpy as np
+from scipy import optimize
+
+from gieclk import band, caltable, decks, icarus
+from gieclk import logic_deck as deck
+from gieclk.ngspice import DONE, ERROR, Runner, SimulationError
+from gieclk.waves import WaveError, read_wrdata
 
 BENCH = icarus.ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "logic_reset_tb"
+COSIM = icarus.ROOT / "build" / "logic_cosim" / "logic_cosim.so"
+OSDI = icarus.ROOT / "build" / "model" / "loop_model.osdi"
 
 # Sequencer states that the run must pass through: track, standby and wake.
 REQUIRED_STATES = (6, 9, 10)
+TRACK, STANDBY_STATE, WAKE_STATE = 6, 9, 10
 
 UNKNOWN_LINE = re.compile(r"UNKNOWN (\w+) (\d+) (\d+)")
 
@@ -26,7 +60,7 @@ class BenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-#  Output of the testbench
+#  Output of the reset testbench
 # ------------------------------------------------------------------------------
 
 def read_unknowns(text):
@@ -73,12 +107,8 @@ def missing_states(visited):
     return [state for state in REQUIRED_STATES if not visited >> state & 1]
 
 
-# ------------------------------------------------------------------------------
-#  Run
-# ------------------------------------------------------------------------------
-
-def run(rtl, folder):
-    """Compile the RTL in folder rtl with the testbench and run it."""
+def run_reset(rtl, folder):
+    """Compile the RTL in folder rtl with the reset testbench and run it."""
     rtl = pathlib.Path(rtl)
     sources = sorted(rtl.glob("*.sv"))
     if not sources:
@@ -97,36 +127,610 @@ def run(rtl, folder):
     return read_unknowns(text)
 
 
+
+# ------------------------------------------------------------------------------
+#  Ring fit
+# ------------------------------------------------------------------------------
+
+FIT_CELLS = ("vco", "ilfd", "outbuf", "bias")
+FIT_ENDS = [(0, 15), (3, 0), (3, 8), (3, 15), (3, 23), (3, 31), (7, 15)]
+FIT_NAMES = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
+# Largest misfit of any fitted point, relative
+FIT_TOLERANCE = 0.01
+SHARE_LIMITS = (0.15, 0.55)
+V_MIDDLE = 0.35
+
+
+def fit_chains():
+    """Band bench chains of the fit: every range mid-window, then five bands
+    and the end ranges at both window ends."""
+    return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], output=False),
+            band.Chain("fit_low", 0.25, FIT_ENDS, output=False),
+            band.Chain("fit_high", 0.45, FIT_ENDS, output=False)]
+
+
+def model_output(fit, range_code, band_code, vctrl, gain=1.0):
+    """Output frequency in Hz of the loop model, as loop_model.va computes it."""
+    x = min(max(vctrl, SHARE_LIMITS[0]), SHARE_LIMITS[1]) - V_MIDDLE
+    b = band_code - 15
+    log_ring = (fit["r0"] + range_code * (fit["r1"] + range_code * (fit["r2"] + range_code * fit["r3"]))
+                + b * (fit["b1"] + b * (fit["b2"] + b * fit["b3"])))
+    share = (fit["s0"] + fit["s1"] * range_code) * x + fit["q"] * x * x
+    return float(np.exp(log_ring) * (1.0 + gain * share) / 2.0)
+
+
+def fit_ring(points):
+    """Loop model parameters from [(range, band, vctrl, output Hz)].
+
+    Fails when fewer points than parameters are given, when a point is not a
+    positive finite frequency, or when the fit misses a point by more than
+    FIT_TOLERANCE.
+    """
+    if len(points) < len(FIT_NAMES):
+        raise BenchError(f"{len(points)} fit points for {len(FIT_NAMES)} parameters")
+    table = np.array(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4 or not np.all(np.isfinite(table)) or np.any(table[:, 3] <= 0):
+        raise BenchError("fit points must be (range, band, vctrl, positive output frequency)")
+    if len(set(table[:, 2])) < 3:
+        raise BenchError("the fit needs points at three control voltages at least")
+
+    def misfit(values):
+        fit = dict(zip(FIT_NAMES, values))
+        return [model_output(fit, *point[:3]) / point[3] - 1 for point in table]
+
+    start = np.zeros(len(FIT_NAMES))
+    start[0] = np.log(2 * np.median(table[:, 3]))
+    found = optimize.least_squares(misfit, start, x_scale="jac")
+    fit = dict(zip(FIT_NAMES, (float(value) for value in found.x)))
+    worst = float(np.max(np.abs(misfit(found.x))))
+    if worst > FIT_TOLERANCE:
+        raise BenchError(f"the ring fit misses a point by {worst:.2%}")
+    return fit, worst
+
+
+def netlist_corner(folder):
+    """The typical corner with the fit's cells, from signoff when it sets them."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        header = folder / "header.spice"
+        header.write_text(f"* tt_0p70v_25c\n.include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
+                          ".param vdd=0.7\n.param wire_scale=1\n.param res_scale=1.0\n.param cap_scale=1.0\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join((icarus.ROOT / "analog" / f"{cell}.sp").read_text() for cell in FIT_CELLS))
+    return decks.Corner(name="tt_0p70v_25c", vdd=deck.VDD, header=str(header), netlist=str(netlist),
+                        root=str(icarus.ROOT))
+
+
+def measure_ring(folder):
+    """[(range, band, vctrl, output Hz)] from the transistor chains."""
+    bench = band.Bench(Runner(pathlib.Path(folder) / "fit"), netlist_corner(folder))
+    found = bench.measure(fit_chains())
+    return [(point.range_code, point.band, point.vctrl, reading.ring / 2)
+            for chain in found.values() for point, reading in chain.items()]
+
+
+# ------------------------------------------------------------------------------
+#  Expected results from the model
+# ------------------------------------------------------------------------------
+
+SEARCH_WINDOW = 256
+SEARCH_LEVEL = 16
+COUNT_SLACK = 2
+STEP_LEVEL = 12
+PPM_LIMIT = 100.0
+WINDOW_VOLTS = (0.357 * deck.VDD, 0.643 * deck.VDD)
+
+
+def ladder(code):
+    return deck.VDD * (0.357 + code * 0.286 / 31)
+
+
+def count_error(fit, modulus, range_code, band_code, gain=1.0):
+    """Distance of a search window's count from its target, in counts."""
+    ratio = model_output(fit, range_code, band_code, ladder(SEARCH_LEVEL), gain) / (modulus * decks.FREF)
+    return abs(SEARCH_WINDOW * ratio - SEARCH_WINDOW)
+
+
+def search_reasons(fit, modulus, range_code, band_code, gain=1.0):
+    """Why the codes found are not the model's nearest, within COUNT_SLACK counts."""
+    reasons = []
+    best = min(count_error(fit, modulus, code, 15, gain) for code in range(8))
+    own = count_error(fit, modulus, range_code, 15, gain)
+    if own > best + COUNT_SLACK:
+        reasons.append(f"range {range_code} is {own:.1f} counts off at band 15, the best range {best:.1f}")
+    best = min(count_error(fit, modulus, range_code, code, gain) for code in range(32))
+    own = count_error(fit, modulus, range_code, band_code, gain)
+    if own > best + COUNT_SLACK:
+        reasons.append(f"band {band_code} is {own:.1f} counts off, the best band {best:.1f}")
+    return reasons
+
+
+def model_difference(fit, modulus, range_code, band_code, gain=1.0):
+    """Calibration count difference that the model gives, window top minus bottom."""
+    top, bottom = (model_output(fit, range_code, band_code, ladder(code), gain) for code in (31, 0))
+    return caltable.CYCLES * (top - bottom) / (modulus * decks.FREF)
+
+
+def ppm(frequency, modulus):
+    return (frequency * 1e9 / (modulus * decks.FREF) - 1) * 1e6
+
+
+# ------------------------------------------------------------------------------
+#  Event log of the wrapper
+# ------------------------------------------------------------------------------
+
+EVENT = re.compile(r"(STATUS|HOLD|SPREAD|APBERROR) (\d+)((?: [a-z_0-9]+ -?\d+)+)")
+KEYWORD = re.compile(r"\b(STATUS|HOLD|SPREAD|APBERROR)\b")
+BEHIND = re.compile(r"XSPICE time is behind", re.I)
+MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s+from=", re.M)
+
+
+@dataclasses.dataclass
+class Log:
+    """Events of one run, by kind, each {'cycle': n, field: value}."""
+
+    status: list
+    hold: list
+    spread: list
+    apb_errors: list
+
+    def at(self, cycle):
+        """The status in force at a cycle."""
+        before = [row for row in self.status if row["cycle"] <= cycle]
+        if not before:
+            raise BenchError(f"no status at or before cycle {cycle}")
+        return before[-1]
+
+    def between(self, first, last):
+        return [row for row in self.status if first <= row["cycle"] <= last]
+
+
+def read_events(text):
+    """Events of the wrapper in a run's output. Every line that names an event
+    must parse, cycles must not run backwards, and the first status must come
+    at cycle 0."""
+    kinds = {"STATUS": [], "HOLD": [], "SPREAD": [], "APBERROR": []}
+    last = -1
+    for number, line in enumerate(text.splitlines(), 1):
+        if not KEYWORD.search(line):
+            continue
+        match = EVENT.fullmatch(line.strip())
+        if match is None:
+            raise BenchError(f"event line {number} does not parse: {line[:80]!r}")
+        words = match.group(3).split()
+        row = {"cycle": int(match.group(2))} | {key: int(value) for key, value in zip(words[::2], words[1::2])}
+        if row["cycle"] < last:
+            raise BenchError(f"event line {number} goes back to cycle {row['cycle']}")
+        last = row["cycle"]
+        kinds[match.group(1)].append(row)
+    if not kinds["STATUS"] or kinds["STATUS"][0]["cycle"] != 0:
+        raise BenchError("the event log does not start with the status at cycle 0")
+    return Log(kinds["STATUS"], kinds["HOLD"], kinds["SPREAD"], kinds["APBERROR"])
+
+
+def read_measures(text, names):
+    """{name: value} of the run's averages; a missing or unreadable one fails."""
+    found = {}
+    for name, value in MEASURE.findall(text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise BenchError(f"average {name} reads {value!r}") from None
+    missing = [name for name in names if name.lower() not in found or not np.isfinite(found[name.lower()])]
+    if missing:
+        raise BenchError(f"averages missing from the log: {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def cycle_of(time):
+    return int(np.floor((time - deck.CYCLE_ZERO) / decks.TREF))
+
+
+def band_steps(log, first, last):
+    """[(cycle, direction, pre_en cycle)] of every band step between two cycles.
+
+    The pre_en cycle is the rise of the recharge that belongs to the step:
+    for a faster band the last rise before the switch, for a slower one the
+    first rise after it (None where there is none).
+    """
+    rows = [log.at(first)] + log.between(first + 1, last)
+    rises = [now["cycle"] for before, now in zip(rows, rows[1:]) if now["pre_en"] and not before["pre_en"]]
+    steps = []
+    for before, now in zip(rows, rows[1:]):
+        change = now["band"] - before["band"]
+        if change == 0:
+            continue
+        if change > 0:
+            earlier = [cycle for cycle in rises if cycle <= now["cycle"]]
+            steps.append((now["cycle"], change, earlier[-1] if earlier else None))
+        else:
+            later = [cycle for cycle in rises if cycle >= now["cycle"]]
+            steps.append((now["cycle"], change, later[0] if later else None))
+    return steps
+
+
+def step_order_reasons(log, steps):
+    """Why a band step is out of order: a faster band must be recharged down
+    before the bank switches, and a slower one switched before the recharge up."""
+    reasons = []
+    previous = 0
+    for cycle, change, rise in steps:
+        if abs(change) != 1:
+            reasons.append(f"band moved by {change} at cycle {cycle}")
+        elif change > 0:
+            if rise is None or rise <= previous:
+                reasons.append(f"faster band at cycle {cycle} without a recharge before it")
+            elif log.at(rise)["lvl"] != 31 - STEP_LEVEL:
+                reasons.append(f"recharge before cycle {cycle} at level {log.at(rise)['lvl']}, not {31 - STEP_LEVEL}")
+        else:
+            if rise is None or rise - cycle > 4:
+                reasons.append(f"slower band at cycle {cycle} without a recharge after it")
+            elif log.at(rise)["lvl"] != STEP_LEVEL:
+                reasons.append(f"recharge after cycle {cycle} at level {log.at(rise)['lvl']}, not {STEP_LEVEL}")
+        previous = cycle
+    return reasons
+
+
+def peak_overshoot_ppm(time, output, modulus, start, length=2e-6):
+    """Largest output frequency over start to start + length, in ppm over M x fref."""
+    keep = (time >= start) & (time <= start + length)
+    if np.count_nonzero(keep) < 10:
+        raise BenchError(f"the waveform holds no samples from {start:.4g} s on")
+    return ppm(float(np.max(output[keep])), modulus)
+
+
+# ------------------------------------------------------------------------------
+#  Runs and cases
+# ------------------------------------------------------------------------------
+
+COLD = {"cold_9p55": 9.55, "cold_10": 10.0, "cold_12": 12.0, "cold_12p8": 12.8}
+CHECK_TIME = 60e-6
+AVERAGE = 2e-6
+CAL_GAIN = 3.5
+SPREAD_M = 11.0
+SPREAD_STOP = 72e-6
+SPREAD_DEPTH = (-5500.0, -500.0)
+
+# cold_12 continues with the band steps, standby and wake
+RAMP_DOWN = (62e-6, 80e-6)
+RAMP_UP = (88e-6, 106e-6)
+STANDBY_TIME = 114e-6
+GLITCHES = [(115.0e-6, 20e-12), (115.2e-6, 2e-9)]
+WAKE_TIME = 116e-6
+STEPPED_STOP = 130e-6
+
+
+def drift_depth(fit):
+    """Ring slow-down that carries vctrl from the window middle well past an end."""
+    share = abs((fit["s0"] + 3 * fit["s1"]) * (WINDOW_VOLTS[1] - WINDOW_VOLTS[0]))
+    return min(0.15, 1.5 * share)
+
+
+def plan(fit):
+    """The runs of the bench, {name: Run}."""
+    runs = {}
+    for name, modulus in COLD.items():
+        stop = STEPPED_STOP if name == "cold_12" else CHECK_TIME
+        runs[name] = deck.Run(name, stop, deck.start_writes(modulus),
+                              averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME),
+                                        "vctrl_check": ("vctrl", CHECK_TIME - AVERAGE, CHECK_TIME)})
+    stepped = runs["cold_12"]
+    depth = drift_depth(fit)
+    stepped.drift = [(0.0, 1.0), (RAMP_DOWN[0], 1.0), (RAMP_DOWN[1], 1.0 - depth),
+                     (RAMP_UP[0], 1.0 - depth), (RAMP_UP[1], 1.0)]
+    stepped.writes += [(STANDBY_TIME, deck.CONTROL, deck.ENABLE | deck.STANDBY),
+                       (WAKE_TIME, deck.CONTROL, deck.ENABLE)]
+    stepped.glitches = list(GLITCHES)
+    stepped.averages["fout_end"] = ("fout", STEPPED_STOP - AVERAGE, STEPPED_STOP)
+    runs["cal_fail"] = deck.Run("cal_fail", CHECK_TIME, deck.start_writes(12.0), gain=CAL_GAIN,
+                                averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME)})
+    runs["spread"] = deck.Run("spread", SPREAD_STOP, deck.start_writes(SPREAD_M, deck.ENABLE | deck.SPREAD),
+                              averages={"fout_check": ("fout", SPREAD_STOP - 8e-6, SPREAD_STOP)})
+    return runs
+
+
+@dataclasses.dataclass
+class Result:
+    """What one run left: its event log, averages and waveform."""
+
+    log: Log
+    measures: dict
+    time: np.ndarray
+    output: np.ndarray
+
+
+def lock_reasons(log, last, after=0):
+    """Why the loop is not locked at cycle last, or lost lock after cycle after."""
+    reasons = []
+    row = log.at(last)
+    if row["state"] != TRACK:
+        reasons.append(f"state {row['state']} at cycle {last}, not track")
+    if not row["locked"]:
+        reasons.append(f"lock not flagged by cycle {last}")
+    if any(entry["loss"] for entry in log.between(after, last)):
+        reasons.append("loss of lock flagged")
+    return reasons
+
+
+def frequency_reasons(value, modulus, name):
+    error = ppm(value, modulus)
+    print(f"{name}: output {value:.7f} GHz, {error:+.1f} ppm from M x 250 MHz (model)")
+    return [] if abs(error) <= PPM_LIMIT else [f"output {error:+.1f} ppm from M x 250 MHz"]
+
+
+def cold_reasons(name, result, fit, modulus, gain=1.0, expect_fail=False):
+    log = result.log
+    last = cycle_of(CHECK_TIME)
+    reasons = lock_reasons(log, last)
+    tracking = [row for row in log.status if row["state"] == TRACK]
+    if not tracking:
+        return reasons + ["never reached track"]
+    first = tracking[0]
+    range_code, band_code, pump = first["range"], first["band"], first["icp"]
+    expected = model_difference(fit, modulus, range_code, band_code, gain)
+    code, fails = caltable.pump_code(round(expected))
+    print(f"{name}: range {range_code}, band {band_code}, pump code {pump}, cal_fail {first['cal_fail']}, "
+          f"cal difference {first['cal_difference']} (model {expected:.1f}, code {code}), "
+          f"locked at cycle {next((row['cycle'] for row in log.status if row['locked']), 'never')}")
+    reasons += search_reasons(fit, modulus, range_code, band_code, gain)
+    if expect_fail:
+        if not first["cal_fail"]:
+            reasons.append("cal_fail not set")
+        if pump != 0:
+            reasons.append(f"pump code {pump}, not clamped to 0")
+    else:
+        if first["cal_fail"]:
+            reasons.append("cal_fail set")
+        if abs(pump - code) > 1:
+            reasons.append(f"pump code {pump}, the model's gain gives {code}")
+    reasons += frequency_reasons(result.measures["fout_check"], modulus, name)
+    if "vctrl_check" in result.measures:
+        vctrl = result.measures["vctrl_check"]
+        if not WINDOW_VOLTS[0] <= vctrl <= WINDOW_VOLTS[1]:
+            reasons.append(f"vctrl {vctrl:.4f} V outside the window")
+    return reasons
+
+
+def step_reasons(result, direction, window):
+    log = result.log
+    steps = [step for step in band_steps(log, cycle_of(window[0]), cycle_of(window[1])) if np.sign(step[1]) == direction]
+    if not steps:
+        return ["no band step"]
+    reasons = step_order_reasons(log, steps)
+    kind = "faster" if direction > 0 else "slower"
+    for cycle, change, rise in steps:
+        peak = peak_overshoot_ppm(result.time, result.output, COLD["cold_12"], deck.cycle_time(cycle))
+        print(f"band_{kind}: band {log.at(cycle - 1)['band']} to {log.at(cycle)['band']} at cycle {cycle}, "
+              f"recharge from cycle {rise}, peak output {peak:+.1f} ppm over M x 250 MHz within 2 us (model)")
+    if any(row["end_of_bank"] for row in log.between(cycle_of(window[0]), cycle_of(window[1]))):
+        reasons.append("end of bank flagged")
+    return reasons
+
+
+def glitch_reasons(result):
+    log = result.log
+    request = cycle_of(STANDBY_TIME)
+    entries = [row for row in log.status if row["cycle"] >= request and row["state"] == STANDBY_STATE]
+    wakes = [row for row in log.status if row["cycle"] >= request and row["state"] == WAKE_STATE]
+    if not entries or not wakes:
+        return ["standby or wake never reached"]
+    entry, wake = entries[0]["cycle"], wakes[0]["cycle"]
+    reasons = []
+    for time, width in GLITCHES:
+        if not entry < cycle_of(time) < wake:
+            reasons.append(f"glitch at {time * 1e6:.2f} us falls outside standby (cycles {entry} to {wake})")
+    held = [row for row in log.hold if entry <= row["cycle"] < wake]
+    woken = [row for row in log.hold if row["cycle"] == wake]
+    if not held or not woken:
+        return reasons + ["no held state logged at standby entry and wake"]
+    before, after = held[-1], woken[0]
+    for key in ("acc1", "acc2", "carry", "modulus", "phase", "offset", "count"):
+        if before[key] != after[key]:
+            reasons.append(f"{key} changed in standby from {before[key]} to {after[key]}")
+    return reasons
+
+
+def wake_reasons(result):
+    log = result.log
+    request = cycle_of(STANDBY_TIME)
+    before = log.at(request)
+    wakes = [row for row in log.status if row["cycle"] >= request and row["state"] == WAKE_STATE]
+    if not wakes:
+        return ["wake never reached"]
+    wake = wakes[0]
+    reasons = [f"{key} {before[key]} before standby, {wake[key]} at wake"
+               for key in ("range", "band", "icp") if before[key] != wake[key]]
+    if wake["lvl"] != wake["vctrl_code"]:
+        reasons.append(f"wake precharges to level {wake['lvl']}, the digitised code is {wake['vctrl_code']}")
+    relocked = [row["cycle"] for row in log.status if row["cycle"] > wake["cycle"] and row["locked"]]
+    print(f"standby_wake: vctrl code {wake['vctrl_code']}, wake at cycle {wake['cycle']}, "
+          f"lock flagged {len(relocked) and (relocked[0] - wake['cycle']) * decks.TREF * 1e6:.2f} us after wake")
+    reasons += lock_reasons(log, cycle_of(STEPPED_STOP), wake["cycle"])
+    reasons += frequency_reasons(result.measures["fout_end"], COLD["cold_12"], "standby_wake")
+    return reasons
+
+
+def spread_reasons(result):
+    log = result.log
+    reasons = lock_reasons(log, cycle_of(SPREAD_STOP))
+    tracking = [row["cycle"] for row in log.status if row["state"] == TRACK]
+    if not tracking:
+        return reasons + ["never reached track"]
+    words = [row for row in log.spread if row["cycle"] >= tracking[0] - 64]
+    integer = int(SPREAD_M)
+    print("spread: integer part " + ", ".join(f"{row['int']} at cycle {row['cycle']}" for row in words))
+    if not any(row["int"] == integer - 1 for row in words):
+        reasons.append(f"the integer part never drops to {integer - 1}")
+    if any(row["int"] > integer for row in words):
+        reasons.append(f"the integer part rises above {integer}")
+    error = ppm(result.measures["fout_check"], SPREAD_M)
+    print(f"spread: mean output {error:+.0f} ppm from M x 250 MHz over the last 8 us (model)")
+    if not SPREAD_DEPTH[0] <= error <= SPREAD_DEPTH[1]:
+        reasons.append(f"mean output {error:+.0f} ppm, outside {SPREAD_DEPTH[0]:.0f} to {SPREAD_DEPTH[1]:.0f} ppm")
+    return reasons
+
+
+def cases(results, fit):
+    """{case: reasons}, a case whose run is missing reading "not built"."""
+    checks = {name: (name, lambda result, name=name: cold_reasons(name, result, fit, COLD[name])) for name in COLD}
+    checks |= {
+        "cal_fail": ("cal_fail", lambda result: cold_reasons("cal_fail", result, fit, 12.0, CAL_GAIN, True)),
+        "band_faster": ("cold_12", lambda result: step_reasons(result, 1, (RAMP_DOWN[0], RAMP_UP[0]))),
+        "band_slower": ("cold_12", lambda result: step_reasons(result, -1, (RAMP_UP[0], STANDBY_TIME))),
+        "standby_glitch": ("cold_12", glitch_reasons),
+        "standby_wake": ("cold_12", wake_reasons),
+        "spread": ("spread", spread_reasons),
+    }
+    found = {}
+    for case, (run_name, check) in checks.items():
+        result = results.get(run_name)
+        if isinstance(result, str):
+            found[case] = [result]
+            continue
+        if result is None:
+            found[case] = ["not built"]
+            continue
+        try:
+            found[case] = check(result)
+        except (BenchError, KeyError) as error:
+            found[case] = [f"cannot be checked: {error}"]
+    return found
+
+
+# ------------------------------------------------------------------------------
+#  Loop runs
+# ------------------------------------------------------------------------------
+
+PROCESSES = 2
+
+
+def run_deck(runner, name, text):
+    """Run one deck in the runner's folder and return its output and errors.
+
+    ngspice's progress goes to stderr with carriage returns, so it is kept
+    apart from stdout, where the wrapper's lines must stay whole.
+    """
+    path, log, errors = runner.path(f"{name}.sp"), runner.path(f"{name}.log"), runner.path(f"{name}.err")
+    path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(runner.folder), OMP_NUM_THREADS="1")
+    with open(log, "w") as output, open(errors, "w") as error_output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=runner.folder, env=environment,
+                              stdout=output, stderr=error_output, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    if match := ERROR.search(text):
+        raise SimulationError(f"{path}: '{match.group(0).strip()}', see {log}")
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit code {done.returncode}, see {log}")
+    if DONE not in text:
+        raise SimulationError(f"{path}: the run did not reach its end, see {log}")
+    return text
+
+
+def simulate(run_plan, fit, folder):
+    """Run every deck, two at a time, and read it. {run: Result, or the reason it failed}."""
+    for path in (COSIM, OSDI):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; run make build")
+
+    def one(name, plan_run):
+        runner = Runner(pathlib.Path(folder) / name, osdi=[OSDI])
+        runner.path(f"{name}_source.txt").write_text(deck.source_text(plan_run.writes, plan_run.glitches))
+        text = run_deck(runner, name, deck.deck_text(plan_run, fit, COSIM, f"{name}.txt"))
+        behind = len(BEHIND.findall(text))
+        if behind:
+            raise BenchError(f"d_cosim printed {behind} 'XSPICE time is behind' warnings")
+        log = read_events(text)
+        if log.apb_errors:
+            raise BenchError(f"a register write was refused at cycle {log.apb_errors[0]['cycle']}")
+        measures = read_measures(text, list(plan_run.averages))
+        waves = read_wrdata(runner.path(f"{name}.txt"), ["fout", "vctrl"])
+        time, output = waves["fout"]
+        if time[-1] < plan_run.stop * 0.999:
+            raise BenchError(f"the waveform ends at {time[-1]:.4g} s")
+        return Result(log, measures, time, output)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        futures = {name: pool.submit(one, name, plan_run) for name, plan_run in run_plan.items()}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (BenchError, SimulationError, WaveError, OSError) as error:
+                results[name] = f"run {name} failed: {error}"
+    return results
+
+
+def loop_bench(folder):
+    """Fit, run and check; returns the number of failures."""
+    folder = pathlib.Path(folder)
+    points = measure_ring(folder)
+    fit, worst = fit_ring(points)
+    print("ring fit (schematic, tt): " + " ".join(f"{key} {value:.6g}" for key, value in fit.items())
+          + f", worst misfit {worst:.3%}")
+    for range_code, band_code, vctrl, output in sorted(points):
+        print(f"fit point: range {range_code} band {band_code:2d} vctrl {vctrl:.3f} V: "
+              f"output {output / 1e9:.4f} GHz, model {model_output(fit, range_code, band_code, vctrl) / 1e9:.4f} GHz")
+
+    results = simulate(plan(fit), fit, folder)
+    found = cases(results, fit)
+    failures = 0
+    for case, reasons in found.items():
+        if reasons:
+            failures += len(reasons)
+            for reason in reasons:
+                print(f"case {case}: FAIL: {reason}")
+        else:
+            print(f"case {case}: pass")
+    return failures
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="reset test of gieclk_logic in Icarus")
+    parser = argparse.ArgumentParser(description="reset test and loop bench of gieclk_logic")
     parser.add_argument("--rtl", default=str(icarus.RTL), help="folder of the RTL under test")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                         help="work folder (default: $SIGNOFF_DIR, else a temporary one)")
+    parser.add_argument("--reset-only", action="store_true", help="run the Icarus reset test alone")
     arguments = parser.parse_args(argv)
 
-    try:
-        if arguments.folder:
-            unknown, samples, visited = run(arguments.rtl, arguments.folder)
-        else:
-            with tempfile.TemporaryDirectory(prefix="gieclk_logic_") as folder:
-                unknown, samples, visited = run(arguments.rtl, folder)
-    except (BenchError, icarus.SimulationError, subprocess.TimeoutExpired) as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        return 1
+    with tempfile.TemporaryDirectory(prefix="gieclk_logic_") as scratch:
+        folder = pathlib.Path(arguments.folder or scratch)
+        try:
+            unknown, samples, visited = run_reset(arguments.rtl, folder / "reset")
+        except (BenchError, icarus.SimulationError, subprocess.TimeoutExpired) as error:
+            print(f"logic bench failed: {error}", file=sys.stderr)
+            return 1
 
-    for name, position in sorted(unknown):
-        print(f"unknown output bit: {name}[{position}]")
-    print(f"reset_samples = {samples}")
-    print(f"reset_unknowns = {len(unknown)}")
+        for name, position in sorted(unknown):
+            print(f"unknown output bit: {name}[{position}]")
+        print(f"reset_samples = {samples}")
+        print(f"reset_unknowns = {len(unknown)}")
+        absent = missing_states(visited)
+        if absent:
+            print(f"logic bench failed: the run never reached states {absent}", file=sys.stderr)
+            return 1
+        if unknown:
+            print("logic bench failed: outputs unknown after reset", file=sys.stderr)
+            return 1
+        if arguments.reset_only:
+            return 0
 
-    absent = missing_states(visited)
-    if absent:
-        print(f"logic bench failed: the run never reached states {absent}", file=sys.stderr)
-        return 1
-    if unknown:
-        print("logic bench failed: outputs unknown after reset", file=sys.stderr)
-        return 1
-    return 0
+        try:
+            failures = loop_bench(folder / "loop")
+        except (BenchError, SimulationError, WaveError) as error:
+            print(f"logic bench failed: {error}", file=sys.stderr)
+            return 1
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"failures = {failures}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

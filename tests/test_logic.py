@@ -376,7 +376,7 @@ def test_reset_bench_needs_standby_and_wake():
 
 def run_bench_on(rtl, folder):
     command = [str(icarus.ROOT / "build" / "venv" / "bin" / "python"), "-m", "gieclk.logic_bench",
-               "--rtl", str(rtl), "--folder", str(folder)]
+               "--rtl", str(rtl), "--folder", str(folder), "--reset-only"]
     done = subprocess.run(command, capture_output=True, text=True, cwd=icarus.ROOT, timeout=900)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     return done.returncode, figures

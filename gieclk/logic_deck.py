@@ -1,0 +1,167 @@
+# ==============================================================================
+#  logic_deck.py - deck of the logic in d_cosim around the loop model
+# ==============================================================================
+
+import dataclasses
+
+from .decks import FRACTION_BITS, TREF, bits
+from .ngspice import DONE
+
+VDD = 0.7
+FIRST_EDGE = 2e-9
+RESET_RELEASE = 9e-9
+# The first reference edge after the reset release is cycle 0 of the log.
+CYCLE_ZERO = 10e-9
+MAX_STEP = 0.5e-9
+PRINT_STEP = 10e-9
+
+# Register indices of the wrapper, address over four
+CONTROL, M_INT, M_FRAC, OVERRIDE, DRIFT = range(5)
+ENABLE, STANDBY, SPREAD = 1, 2, 4
+
+# Wrapper vectors, most significant bit first
+SOURCE_BITS = ["s_write", "s_index2", "s_index1", "s_index0"] + [f"s_data{index}" for index in range(19, -1, -1)]
+COSIM_INPUTS = ([f"s_data{index}" for index in range(19, -1, -1)] + ["s_index2", "s_index1", "s_index0", "s_write"]
+                + ["d_cmp", "d_winlo", "d_winhi", "d_rstn", "d_fdiv", "d_ref"])
+CODE_NAMES = (["band4", "band3", "band2", "band1", "band0", "range2", "range1", "range0"]
+              + ["icp4", "icp3", "icp2", "icp1", "icp0", "lvl4", "lvl3", "lvl2", "lvl1", "lvl0"]
+              + ["en_osc", "en_pfd", "pre_en", "boost"])
+COSIM_OUTPUTS = [f"d_{name}" for name in CODE_NAMES] + ["d_p2", "d_p1", "d_p0"]
+
+# Register write slot: the request rises after the data and falls well
+# after the wrapper has sampled it on two reference edges.
+WRITE_SETUP = 2 * TREF
+WRITE_HOLD = 10 * TREF
+WRITE_SLOT = 16 * TREF
+
+
+def cycle_time(cycle):
+    """Time of the reference edge that the log numbers cycle."""
+    return CYCLE_ZERO + cycle * TREF
+
+
+def modulus_words(modulus):
+    """(m_int, m_frac) register values of a divider ratio."""
+    integer = int(modulus)
+    fraction = round((modulus - integer) * (1 << FRACTION_BITS))
+    if fraction == 1 << FRACTION_BITS:
+        integer, fraction = integer + 1, 0
+    return integer, fraction
+
+
+@dataclasses.dataclass
+class Run:
+    """One transient of the logic around the model."""
+
+    name: str
+    stop: float
+    writes: list                     # (time, index, data)
+    drift: list = dataclasses.field(default_factory=lambda: [(0.0, 1.0)])
+    glitches: list = dataclasses.field(default_factory=list)    # (time, width) on fdiv
+    averages: dict = dataclasses.field(default_factory=dict)    # {name: (node, begin, end)}
+    gain: float = 1.0
+
+
+def start_writes(modulus, control=ENABLE, time=40e-9):
+    """Writes of M and the control word early in the bias wait, one slot each."""
+    integer, fraction = modulus_words(modulus)
+    return [(time, M_INT, integer), (time + WRITE_SLOT, M_FRAC, fraction),
+            (time + 2 * WRITE_SLOT, CONTROL, control)]
+
+
+# ------------------------------------------------------------------------------
+#  Source file
+# ------------------------------------------------------------------------------
+
+def source_text(writes, glitches):
+    """d_source vectors: the write request, index, data and the fdiv glitch."""
+    events = []
+    for time, index, data in writes:
+        if not 0 <= data < 1 << 20 or not 0 <= index < 8:
+            raise ValueError(f"write of {data} to index {index} does not fit the wrapper")
+        events += [(time, {"index": index, "data": data}), (time + WRITE_SETUP, {"write": 1}),
+                   (time + WRITE_HOLD, {"write": 0})]
+    for time, width in glitches:
+        events += [(time, {"glitch": 1}), (time + width, {"glitch": 0})]
+    events.sort(key=lambda event: event[0])
+    for (first, _), (second, _) in zip(events, events[1:]):
+        if second - first < 1e-12:
+            raise ValueError(f"source events at {first:.4e} and {second:.4e} s overlap")
+    state = {"write": 0, "index": 0, "data": 0, "glitch": 0}
+    lines = [source_line(0.0, state)]
+    for time, change in events:
+        state |= change
+        lines.append(source_line(time, state))
+    return "\n".join(lines) + "\n"
+
+
+def source_line(time, state):
+    values = [state["write"]] + bits(state["index"], 3) + bits(state["data"], 20) + [state["glitch"]]
+    return f"{time:.12e} " + " ".join(f"{value}s" for value in values)
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def deck_text(run, fit, cosim, data):
+    """Deck of one run. fit holds the loop model's ring parameters."""
+    drift = " ".join(f"{time:.6e} {factor:.6f}" for time, factor in run.drift)
+    parameters = " ".join(f"{key}={value:.10g}" for key, value in (fit | {"gain": run.gain}).items())
+    half = VDD / 2
+    lines = [
+        "* logic bench: gieclk_logic in d_cosim around the loop model (python -m gieclk.logic_bench)",
+        ".options method=trap reltol=1e-3 rshunt=1e9",
+        ".param res_scale=1 cap_scale=1 wire_scale=1",
+        "",
+        "* Clock, reset and drift",
+        f"Vref ref 0 pulse(0 {VDD} {FIRST_EDGE - 5e-12:.6e} 10p 10p {TREF / 2 - 10e-12:.6e} {TREF:.6e})",
+        f"Vrst rst 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 20e-12:.6e} {VDD})",
+        f"Vdrift drift 0 pwl({drift})",
+        "",
+        "* Bridges and gates",
+        f".model bridge_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
+        f".model bridge_out dac_bridge out_low=0 out_high={VDD} out_undef=0 t_rise=20p t_fall=20p",
+        f".model bridge_modulus dac_bridge out_low=0 out_high={VDD} out_undef=0 t_rise=2p t_fall=2p",
+        ".model gate_or d_or rise_delay=1p fall_delay=1p",
+        ".model latch d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+        f".model bench_source d_source input_file=\"{run.name}_source.txt\"",
+        f".model logic_model d_cosim simulation=\"{cosim}\" delay=1p",
+        "",
+        "* Register writes and the fdiv glitch",
+        "a_source [" + " ".join(SOURCE_BITS) + " s_glitch] bench_source",
+        "",
+        "* Logic",
+        "a_in [ref rst win_hi win_lo cmp_out fdiv_wave] [d_ref d_rstn d_winhi d_winlo d_cmp d_fdiv_model] bridge_in",
+        "a_fdiv [d_fdiv_model s_glitch] d_fdiv gate_or",
+        "a_logic [" + " ".join(COSIM_INPUTS) + "] [" + " ".join(COSIM_OUTPUTS) + "] logic_model",
+        "a_out [" + " ".join(f"d_{name}" for name in CODE_NAMES) + "] [" + " ".join(CODE_NAMES) + "] bridge_out",
+        "a_modulus [d_pl2 d_pl1 d_pl0] [p2 p1 p0] bridge_modulus",
+        "",
+        "* The divider takes its modulus one cycle after the logic sets it",
+        *(f"a_latch{bit} d_p{bit} d_fdiv d_zero d_zero d_pl{bit} d_pl{bit}_n latch" for bit in (2, 1, 0)),
+        "a_zero d_zero zero_source",
+        ".model zero_source d_pulldown",
+        "",
+        "* Ring, divider, detector, pump, follower and comparators",
+        f".model loop_fit gieclk_loop_model {parameters} vdd={VDD}",
+        "Nloop range2 range1 range0 band4 band3 band2 band1 band0 p2 p1 p0 " + " ".join(CODE_NAMES[8:18])
+        + " en_osc en_pfd pre_en boost drift vp vc1 vctrl r1mid fdiv_wave fout win_hi win_lo cmp_out loop_fit",
+        "",
+        "* Filter, R1 in two halves",
+        "R1a vp r1mid {3.9k*res_scale}",
+        "R1b r1mid vc1 {3.9k*res_scale}",
+        "C1 vc1 0 {50p*cap_scale}",
+        "C2 vp 0 {1.0p*cap_scale}",
+        "R3 vp vctrl {6k*res_scale}",
+        "C3 vctrl 0 {0.25p*cap_scale}",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("vp", "vc1", "vctrl", "r1mid")),
+        "",
+        ".control",
+        "save v(fout) v(vctrl)",
+        f"tran {PRINT_STEP:.3e} {run.stop:.6e} 0 {MAX_STEP:.3e}",
+    ]
+    for name, (node, begin, end) in run.averages.items():
+        lines.append(f"meas tran {name} avg v({node}) from={begin:.6e} to={end:.6e}")
+    lines += ["linearize v(fout) v(vctrl)", f"wrdata {data} v(fout) v(vctrl)", f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

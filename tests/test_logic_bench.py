@@ -1,0 +1,266 @@
+# ==============================================================================
+#  test_logic_bench.py - fit, expectations and log reading of the logic bench
+# ==============================================================================
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from gieclk import caltable, decks, icarus
+from gieclk import logic_bench as bench
+from gieclk import logic_deck as deck
+
+KNOWN = {"r0": math.log(5.2e9), "r1": 0.16, "r2": -0.004, "r3": 0.0002, "b1": 0.021, "b2": 0.0002,
+         "b3": 1e-5, "s0": 0.24, "s1": 0.01, "q": -0.3}
+
+
+def synthetic_points(fit=KNOWN):
+    points = [(code, 15, 0.35) for code in range(8)]
+    points += [(code, band, volts) for volts in (0.25, 0.45) for code, band in bench.FIT_ENDS]
+    return [(code, band, volts, bench.model_output(fit, code, band, volts)) for code, band, volts in points]
+
+
+def status(cycle, **values):
+    row = {"cycle": cycle, "state": 6, "band": 20, "range": 3, "icp": 20, "lvl": 16, "pre_en": 0,
+           "locked": 1, "loss": 0, "cal_fail": 0, "end_of_bank": 0, "cal_difference": 200, "vctrl_code": 0}
+    return row | values
+
+
+# ------------------------------------------------------------------------------
+#  Model and fit
+# ------------------------------------------------------------------------------
+
+def test_model_output_at_known_points():
+    fit = dict.fromkeys(bench.FIT_NAMES, 0.0) | {"r0": math.log(5e9), "s0": 0.25}
+    assert bench.model_output(fit, 0, 15, 0.35) == pytest.approx(2.5e9)
+    assert bench.model_output(fit, 0, 15, 0.45) == pytest.approx(2.5e9 * 1.025)
+    assert bench.model_output(fit, 0, 15, 0.25, gain=2.0) == pytest.approx(2.5e9 * 0.95)
+    # the share is held at its ends outside the fitted range
+    assert bench.model_output(fit, 0, 15, 1.0) == bench.model_output(fit, 0, 15, 0.55)
+
+
+def test_fit_recovers_a_known_ring():
+    fit, worst = bench.fit_ring(synthetic_points())
+    assert worst < 1e-6
+    for code, band, volts, output in synthetic_points():
+        assert bench.model_output(fit, code, band, volts) == pytest.approx(output, rel=1e-6)
+
+
+def test_fit_fails_on_a_point_off_by_two():
+    points = synthetic_points()
+    code, band, volts, output = points[9]
+    points[9] = (code, band, volts, 2 * output)
+    with pytest.raises(bench.BenchError, match="misses"):
+        bench.fit_ring(points)
+
+
+@pytest.mark.parametrize("points", [synthetic_points()[:5],
+                                    synthetic_points()[:-1] + [(7, 15, 0.45, float("nan"))],
+                                    [(code, 15, 0.35, 2.6e9 + code) for code in range(12)]])
+def test_fit_fails_on_short_or_garbled_points(points):
+    with pytest.raises(bench.BenchError):
+        bench.fit_ring(points)
+
+
+# ------------------------------------------------------------------------------
+#  Expected codes
+# ------------------------------------------------------------------------------
+
+def test_search_accepts_the_nearest_band_and_no_other():
+    modulus = bench.model_output(KNOWN, 3, 17, bench.ladder(bench.SEARCH_LEVEL)) / decks.FREF
+    assert bench.count_error(KNOWN, modulus, 3, 17) == pytest.approx(0, abs=1e-9)
+    assert bench.search_reasons(KNOWN, modulus, 3, 17) == []
+    assert any("band 20" in reason for reason in bench.search_reasons(KNOWN, modulus, 3, 20))
+    assert any("band 14" in reason for reason in bench.search_reasons(KNOWN, modulus, 3, 14))
+    assert any("range 2" in reason for reason in bench.search_reasons(KNOWN, modulus, 2, 17))
+    assert any("range 5" in reason for reason in bench.search_reasons(KNOWN, modulus, 5, 17))
+
+
+def test_search_takes_any_range_when_all_are_alike():
+    flat = KNOWN | {"r1": 0.0, "r2": 0.0, "r3": 0.0}
+    modulus = bench.model_output(flat, 0, 20, bench.ladder(bench.SEARCH_LEVEL)) / decks.FREF
+    assert bench.search_reasons(flat, modulus, 0, 20) == []
+    assert bench.search_reasons(flat, modulus, 6, 20) == []
+
+
+def test_calibration_difference_follows_the_gain():
+    fit = dict.fromkeys(bench.FIT_NAMES, 0.0) | {"r0": math.log(6e9), "s0": 0.25}
+    span = bench.ladder(31) - bench.ladder(0)
+    expected = caltable.CYCLES * 3e9 * 0.25 * span / (12 * decks.FREF)
+    assert bench.model_difference(fit, 12, 0, 15) == pytest.approx(expected)
+    assert bench.model_difference(fit, 12, 0, 15, gain=3.5) == pytest.approx(3.5 * expected)
+    assert caltable.pump_code(round(3.5 * expected)) == (0, True)
+
+
+def test_ppm_sign_and_scale():
+    assert bench.ppm(3.0003, 12) == pytest.approx(100.0)
+    assert bench.ppm(2.9997, 12) == pytest.approx(-100.0)
+
+
+# ------------------------------------------------------------------------------
+#  Event log and averages
+# ------------------------------------------------------------------------------
+
+def test_events_read(cases):
+    log = bench.read_events((cases / "logic_events.txt").read_text())
+    assert [row["cycle"] for row in log.status] == [0, 3, 12136, 12170]
+    assert log.at(12169)["state"] == 5 and log.at(12170)["state"] == 6
+    assert log.status[2]["cal_difference"] == -204
+    assert log.hold[0]["count"] == 4095 and log.spread[0]["int"] == 12
+
+
+@pytest.mark.parametrize("name", ["logic_events_garbled.txt", "logic_events_truncated.txt"])
+def test_events_fail_on_garbled_or_truncated_logs(cases, name):
+    with pytest.raises(bench.BenchError):
+        bench.read_events((cases / name).read_text())
+
+
+def test_events_fail_when_cycles_run_backwards(cases):
+    lines = (cases / "logic_events.txt").read_text().splitlines()
+    with pytest.raises(bench.BenchError, match="back"):
+        bench.read_events("\n".join(lines[:3] + [lines[1]]))
+
+
+def test_status_before_the_first_cycle_fails(cases):
+    log = bench.read_events((cases / "logic_events.txt").read_text())
+    log.status = log.status[1:]
+    with pytest.raises(bench.BenchError):
+        log.at(1)
+
+
+def test_measures_read_and_fail_when_missing_or_garbled():
+    text = ("fout_check          =  2.799996e+00 from=  5.800000e-05 to=  6.000000e-05\n"
+            "vctrl_check         =  3.512e-01 from=  5.800000e-05 to=  6.000000e-05\n")
+    assert bench.read_measures(text, ["fout_check", "vctrl_check"]) == {"fout_check": 2.799996, "vctrl_check": 0.3512}
+    with pytest.raises(bench.BenchError, match="fout_end"):
+        bench.read_measures(text, ["fout_check", "fout_end"])
+    with pytest.raises(bench.BenchError):
+        bench.read_measures(text.replace("2.799996e+00", "2.79x"), ["fout_check"])
+
+
+# ------------------------------------------------------------------------------
+#  Band step order and overshoot
+# ------------------------------------------------------------------------------
+
+def faster_then_slower(recharge_first):
+    """A faster step at cycle 110 and a slower one at cycle 500. With
+    recharge_first False both orders are swapped."""
+    low, high = bench.STEP_LEVEL, 31 - bench.STEP_LEVEL
+    if recharge_first:
+        return [status(100), status(102, pre_en=1, lvl=high), status(110, band=21, lvl=high),
+                status(111, band=21), status(500, band=20), status(502, band=20, pre_en=1, lvl=low),
+                status(510, band=20)]
+    return [status(100), status(110, band=21), status(112, band=21, pre_en=1, lvl=high),
+            status(120, band=21), status(492, band=21, pre_en=1, lvl=low), status(500, band=20, lvl=low),
+            status(501, band=20)]
+
+
+def test_steps_in_order_pass():
+    log = bench.Log(faster_then_slower(True), [], [], [])
+    steps = bench.band_steps(log, 100, 1000)
+    assert steps == [(110, 1, 102), (500, -1, 502)]
+    assert bench.step_order_reasons(log, steps) == []
+
+
+def test_steps_out_of_order_fail_in_both_directions():
+    log = bench.Log(faster_then_slower(False), [], [], [])
+    steps = bench.band_steps(log, 100, 1000)
+    reasons = bench.step_order_reasons(log, steps)
+    assert any("faster band at cycle 110" in reason for reason in reasons)
+    assert any("slower band at cycle 500" in reason for reason in reasons)
+
+
+def test_step_with_the_wrong_level_fails():
+    rows = faster_then_slower(True)
+    rows[1]["lvl"] = bench.STEP_LEVEL
+    log = bench.Log(rows, [], [], [])
+    reasons = bench.step_order_reasons(log, bench.band_steps(log, 100, 1000))
+    assert len(reasons) == 1 and "level" in reasons[0]
+
+
+def test_peak_overshoot_reads_the_window_alone():
+    time = np.arange(0, 10e-6, 10e-9)
+    output = np.full(time.size, 3.0)
+    output[(time > 2e-6) & (time < 2.1e-6)] = 3.0006     # +200 ppm inside
+    output[(time > 6e-6) & (time < 6.1e-6)] = 3.003      # +1000 ppm after the window
+    assert bench.peak_overshoot_ppm(time, output, 12, 1e-6) == pytest.approx(200, abs=1e-6)
+    output[(time > 2e-6) & (time < 2.1e-6)] = 2.9994
+    assert bench.peak_overshoot_ppm(time, output, 12, 1e-6) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.peak_overshoot_ppm(time, output, 12, 20e-6)
+
+
+# ------------------------------------------------------------------------------
+#  Standby state and case bookkeeping
+# ------------------------------------------------------------------------------
+
+def standby_log(count_after):
+    entry, wake = bench.cycle_of(bench.GLITCHES[0][0]) - 100, bench.cycle_of(bench.WAKE_TIME) + 5
+    held = {"acc1": 5, "acc2": 9, "carry": 0, "modulus": 12, "phase": 0, "offset": 0}
+    rows = [status(0), status(entry, state=9), status(wake, state=10)]
+    holds = [{"cycle": entry, "state": 9, "count": 77} | held,
+             {"cycle": wake, "state": 10, "count": count_after} | held]
+    return bench.Result(bench.Log(rows, holds, [], []), {}, np.zeros(2), np.zeros(2))
+
+
+def test_glitches_that_leave_the_state_pass_and_one_that_counts_fails():
+    assert bench.glitch_reasons(standby_log(77)) == []
+    reasons = bench.glitch_reasons(standby_log(78))
+    assert reasons == ["count changed in standby from 77 to 78"]
+
+
+def test_cases_without_a_run_are_not_built():
+    found = bench.cases({"cold_10": "run cold_10 failed: stopped"}, KNOWN)
+    assert found["cold_10"] == ["run cold_10 failed: stopped"]
+    assert found["cold_12"] == ["not built"]
+    assert found["band_faster"] == ["not built"] and found["spread"] == ["not built"]
+    assert set(found) == set(bench.COLD) | {"cal_fail", "band_faster", "band_slower", "standby_glitch",
+                                             "standby_wake", "spread"}
+
+
+# ------------------------------------------------------------------------------
+#  Deck and wrapper
+# ------------------------------------------------------------------------------
+
+def test_modulus_words():
+    assert deck.modulus_words(9.55) == (9, 576717)
+    assert deck.modulus_words(12.8) == (12, 838861)
+    assert deck.modulus_words(10.0) == (10, 0)
+
+
+def test_source_vectors_carry_the_write():
+    text = deck.source_text([(40e-9, deck.M_FRAC, 0x80001)], [(1e-6, 20e-12)])
+    rows = [line.split() for line in text.splitlines()]
+    assert all(len(row) == 1 + len(deck.SOURCE_BITS) + 1 for row in rows)
+    data = rows[1][1:]
+    assert data[1:4] == ["0s", "1s", "0s"]                 # index 2
+    assert data[4] == "1s" and data[23] == "1s" and data[5:23] == ["0s"] * 18
+    assert [row[1] for row in rows] == ["0s", "0s", "1s", "0s", "0s", "0s"]
+    assert [row[-1] for row in rows] == ["0s", "0s", "0s", "0s", "1s", "0s"]
+
+
+def test_source_refuses_wide_data_and_overlapping_events():
+    with pytest.raises(ValueError):
+        deck.source_text([(40e-9, deck.M_FRAC, 1 << 20)], [])
+    with pytest.raises(ValueError):
+        deck.source_text([(40e-9, deck.CONTROL, 1)], [(40e-9, 20e-12)])
+
+
+def test_vectors_match_the_wrapper():
+    text = (icarus.ROOT / "model" / "logic_cosim.v").read_text()
+    widths = {name: int(high) + 1 for high, name in re.findall(r"(?:input|output)\s+wire\s+\[(\d+):0\]\s+(\w+)", text)}
+    assert widths == {"din": len(deck.COSIM_INPUTS), "dout": len(deck.COSIM_OUTPUTS)}
+    assert deck.COSIM_INPUTS[-1] == "d_ref" and deck.COSIM_INPUTS[0] == "s_data19"
+    assert deck.COSIM_OUTPUTS[0] == "d_band4" and deck.COSIM_OUTPUTS[-1] == "d_p0"
+
+
+def test_deck_holds_the_run():
+    run = deck.Run("trial", 60e-6, deck.start_writes(12.0), gain=3.5,
+                   averages={"fout_check": ("fout", 58e-6, 60e-6)})
+    text = deck.deck_text(run, KNOWN, "/nowhere/logic_cosim.so", "trial.txt")
+    assert text.startswith("* logic bench")
+    assert "gain=3.5 " in text and "meas tran fout_check avg v(fout) from=5.800000e-05 to=6.000000e-05" in text
+    assert re.search(r"^tran \S+ 6\.000000e-05 0 5\.000e-10$", text, re.M)
+    assert "delay=1p" in text and "rise_delay=1p" in text

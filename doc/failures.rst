@@ -668,6 +668,27 @@ Fix
    band reaches the output. test_loop_band_codes_follow_the_search_and_one_drift_step
    in tests/test_logic.py lists every band code shown and fails on the old order.
 
+7.3 Loop model locked 414 ppm low
+---------------------------------
+
+Symptom
+   In the first cold start of the logic bench at M = 11.2, the logic found
+   its codes and flagged lock, but the model's output settled at 2.79884 GHz,
+   414 ppm under M x 250 MHz (scratch run of model/loop_model.va with the
+   logic in d_cosim, 70 us, model).
+
+Cause
+   fdiv left the model through an ADC bridge, which sees a crossing only at
+   the next time point, up to a 0.5 ns step late. The modulus from the MASH
+   then reached the divider phase late by the same amount, and with the
+   modulus swinging by one or two from cycle to cycle the late switch
+   shortens divider cycles on average, so the loop settles low.
+
+Fix
+   The model bounds each step to land 0.5 ps past the next fdiv edge, and it
+   places that edge 4.5 ps ahead of the whole cycle to cover the bridge, OR
+   gate, flop and DAC delays. The same run then settled 1.4 ppm under.
+
 8. Band bench
 =============
 

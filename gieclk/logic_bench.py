@@ -143,10 +143,11 @@ V_MIDDLE = 0.35
 
 def fit_chains():
     """Band bench chains of the fit: every range mid-window, then five bands
-    and the end ranges at both window ends."""
-    return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], output=False),
-            band.Chain("fit_low", 0.25, FIT_ENDS, output=False),
-            band.Chain("fit_high", 0.45, FIT_ENDS, output=False)]
+    and the end ranges at both window ends. Every step is a range step or a
+    large band step, so each code gets the longer dwell."""
+    return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], band.STEPPED, output=False),
+            band.Chain("fit_low", 0.25, FIT_ENDS, band.STEPPED, output=False),
+            band.Chain("fit_high", 0.45, FIT_ENDS, band.STEPPED, output=False)]
 
 
 def model_output(fit, range_code, band_code, vctrl, gain=1.0):

@@ -716,8 +716,10 @@ Symptom
    In the range search chain the ring period jumped from 171 to 213 ps at the
    step from range 3 to range 4 and then took about 1 ns to settle from 180 to
    155 ps, so the read 0.5 ns after the step failed on a 1.6 % period spread
-   (band bench, tt, -40 C, search chain). A step from band 31 to band 0 moved
-   the period by 1 % over 0.8 ns in a scratch chain.
+   (band bench, tt, -40 C, search chain). With 1.3 ns to settle the same step
+   still failed at 125 C, where the period went from 188 to 239 ps and was
+   still 0.3 % off 2 ns later. A step from band 31 to band 0 moved the period
+   by 1 % over 0.8 ns in a scratch chain.
 
 Cause
    A range step changes the ring's mirror current, whose gate node settles
@@ -726,7 +728,8 @@ Cause
    further here.
 
 Fix
-   The range search and the chains at bands 0, 15 and 31 hold each code for
-   2.0 ns and read it from 1.3 ns on. The band sweep steps one code up at a
-   time and reads from 0.5 ns after each step. Every read still fails when
-   its periods spread by more than 1 %.
+   The range search starts every range from its own operating point. The
+   chains at bands 0, 15 and 31 hold each code for 2.0 ns and read it from
+   1.3 ns on. The band sweep steps one code up at a time and reads from 0.5 ns
+   after each step. Every read still fails when its periods spread by more
+   than 1 %.

@@ -77,9 +77,8 @@ class Timing:
     settle: float
 
 
-# One band code up at a time settles within 0.5 ns. A range step moves the
-# ring's mirror and takes about 1 ns, as do the large band steps of the
-# chains at bands 0, 15 and 31.
+# One band code up at a time settles within 0.5 ns, and the large band steps
+# of the chains at bands 0, 15 and 31 within about 1 ns.
 SWEEP        = Timing(dwell=1.2e-9, settle=0.5e-9)
 STEPPED      = Timing(dwell=2.0e-9, settle=1.3e-9)
 
@@ -432,9 +431,12 @@ def main():
 
     # Range search. The logic counts the divided output, which is exactly half
     # the ring once the divide-by-2 is locked, so half the ring is compared
-    # here and the lock is checked in every band of the ranges kept.
+    # here and the lock is checked in every band of the ranges kept. Each
+    # range starts from its own operating point, because a range step takes
+    # the ring over 2 ns to settle (failure log, 8.2).
     middle = round(MIDDLE * vdd, 5)
-    search = bench.measure([Chain("search", middle, [(code, SEARCH_BAND) for code in RANGES], STEPPED)])["search"]
+    found = bench.measure([Chain(f"search_r{code}", middle, [(code, SEARCH_BAND)]) for code in RANGES])
+    search = {point: reading for part in found.values() for point, reading in part.items()}
     for code in RANGES:
         reading = search[Point(code, SEARCH_BAND, middle)]
         print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, half ring {reading.ring / 2e9:.4f} GHz, "

@@ -385,8 +385,10 @@ class Bench:
                                         chain.injection, chain.temperature) for chain in chains}
         with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
             futures = [pool.submit(self.runner.run, name, text, 3) for name, text in texts.items()]
-            for future in futures:
-                future.result()
+            for future in concurrent.futures.as_completed(futures):
+                if future.exception():
+                    pool.shutdown(cancel_futures=True)
+                    raise future.exception()
         found = {}
         for chain in chains:
             self.simulated += run_stop(len(chain.codes), chain.timing)

@@ -279,3 +279,38 @@ def test_free_running_deck_holds_injection_low():
     deck = band.chain_deck(CORNER, [(3, 0)], 0.25, "chain.txt", band.STEPPED, injection=False, temperature=-15)
     assert instance(deck, "xilfd")[1:3] == ["inj_held_p", "inj_held_n"]
     assert "option temp=-15" in deck
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+
+class FakeRunner:
+    """Writes each chain's file at set frequencies in place of running ngspice."""
+
+    def __init__(self, folder, rings, fail=()):
+        self.folder, self.rings, self.fail, self.decks = folder, rings, fail, {}
+
+    def run(self, name, text, attempts):
+        if name in self.fail:
+            raise band.SimulationError(f"{name}: stopped")
+        self.decks[name] = text
+        write_chain(self.folder / f"{name}.txt", self.rings[name], [ring / 2 for ring in self.rings[name]])
+
+    def path(self, name):
+        return self.folder / name
+
+
+def test_bench_maps_each_code_to_its_point(tmp_path):
+    runner = FakeRunner(tmp_path, {"a": [4.8e9, 4.9e9], "b": [5.6e9, 5.7e9]})
+    bench = band.Bench(runner, CORNER)
+    found = bench.measure([band.Chain("a", 0.25, [(2, 0), (2, 1)]), band.Chain("b", 0.45, [(2, 0), (2, 1)])])
+    assert found["a"][band.Point(2, 1, 0.25)].ring == pytest.approx(4.9e9, rel=1e-4)
+    assert found["b"][band.Point(2, 0, 0.45)].output == pytest.approx(2.8e9, rel=1e-4)
+    assert "dc=" not in runner.decks["a"] and "Vctl vp 0 0.25000" in runner.decks["a"]
+
+
+def test_bench_fails_when_a_run_fails(tmp_path):
+    bench = band.Bench(FakeRunner(tmp_path, {"a": [5e9], "b": [5e9]}, fail=("b",)), CORNER)
+    with pytest.raises(band.SimulationError):
+        bench.measure([band.Chain("a", 0.25, [(2, 0)]), band.Chain("b", 0.45, [(2, 0)])])

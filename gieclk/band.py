@@ -403,14 +403,66 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def figures(values, failures):
-    """Print each {name: function} figure; one that cannot be computed is
-    left out and added to failures, so its row fails with the reason."""
-    for name, compute in values.items():
+def summarise(picked, sweep, free, shifted, vdd, temp):
+    """Figures of one corner and temperature from the readings.
+
+    Returns {figure: value, or the WaveError that kept it from being
+    computed}, the lines that say where each worst case lies, and the number
+    of sweep points at which the divide-by-2 is not locked to the ring.
+    """
+    kept = sorted(set(picked.values()))
+    ends = (window_end(0, vdd), window_end(1, vdd))
+    near = near_temperature(temp)
+    lines, results = [], {}
+
+    def table(code, volts, kind):
+        return np.array([getattr(sweep[Point(code, band, volts)], kind) for band in BANDS])
+
+    def measured(values, what):
+        if not np.all(np.isfinite(values)):
+            raise WaveError(f"{what} holds an output that was not read")
+        return values
+
+    def overlap():
+        found = {code: overlaps_pct(measured(table(code, ends[0], "output"), f"range {code}"),
+                                    table(code, ends[1], "output")) for code in kept}
+        for code, values in found.items():
+            lowest = int(np.argmin(values))
+            lines.append(f"range {code}: smallest overlap {values[lowest]:.3f} % between bands {lowest} and {lowest + 1}")
+        return min(values.min() for values in found.values())
+
+    # Coverage and overlap
+    bottom, top = picked[min(picked)], picked[max(picked)]
+    unlocked = sum(not abs(2 * reading.output / reading.ring - 1) <= LOCK_TOLERANCE for reading in sweep.values())
+    figures = {"fout_min_ghz": lambda: measured(table(bottom, ends[0], "output"), f"range {bottom}").min() / 1e9,
+               "fout_max_ghz": lambda: measured(table(top, ends[1], "output"), f"range {top}").max() / 1e9,
+               "overlap_min_pct": overlap}
+
+    # Ring gain, drift and tracking
+    checked = sorted(free, key=lambda point: (point.range_code, point.band, point.vctrl))
+    gains = np.concatenate([kvco_pct_per_volt(table(code, ends[0], "ring"), table(code, ends[1], "ring"), *ends)
+                            for code in kept])
+    drift = drift_pct_per_25c([sweep[point].ring for point in checked], [shifted[point].ring for point in checked],
+                              temp, near)
+    rings = np.array([free[point].ring for point in checked])
+    outputs = np.array([free[point].output for point in checked])
+    for point, change, output, ring in zip(checked, drift, outputs, rings):
+        lines.append(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: ring drift "
+                     f"{change:+.3f} % per 25 C towards {near:g} C, free divide-by-2 "
+                     f"{(2 * output / ring - 1) * 100:+.3f} % off half the ring {free[point].note}")
+    figures |= {"kvco_min_pct_per_v": gains.min,
+                "kvco_max_pct_per_v": gains.max,
+                "drift_pct_per_25c": lambda: abs(worst(drift)),
+                "tracking_error_pct": lambda: abs(worst(tracking_error_pct(
+                    measured(outputs, "the free-running divide-by-2"), rings))),
+                "range_bottom": lambda: bottom,
+                "range_top": lambda: top}
+    for name, compute in figures.items():
         try:
-            figure(name, compute())
+            results[name] = float(compute())
         except WaveError as error:
-            failures.append(f"{name}: {error}")
+            results[name] = error
+    return results, lines, unlocked
 
 
 def corner_from_environment():
@@ -461,65 +513,23 @@ def main():
     sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
                              for point, reading in part.items()} for kind in ("sweep", "free", "drift"))
 
-    # Band table and lock of the divide-by-2
+    # Band table, lock and figures
     print("range band  vctrl V   half ring GHz   output GHz   slip %")
-    unlocked = 0
     for point in sorted(sweep, key=lambda point: (point.range_code, point.vctrl, point.band)):
         reading = sweep[point]
         slip = (2 * reading.output / reading.ring - 1) * 100
-        locked = abs(slip) <= LOCK_TOLERANCE * 100
-        unlocked += not locked
+        flag = "" if abs(slip) <= LOCK_TOLERANCE * 100 else f"  not locked {reading.note}"
         print(f"{point.range_code:5d} {point.band:4d}  {point.vctrl:.4f}   {reading.ring / 2e9:13.4f}   "
-              f"{reading.output / 1e9:10.4f}   {slip:+6.3f}" + ("" if locked else f"  not locked {reading.note}"))
+              f"{reading.output / 1e9:10.4f}   {slip:+6.3f}{flag}")
+    results, lines, unlocked = summarise(picked, sweep, free, shifted, vdd, temp)
+    print("\n".join(lines))
     if unlocked:
         failures.append(f"the divide-by-2 is not locked to the ring at {unlocked} of {len(sweep)} points")
-
-    # Coverage and overlap
-    tables = {code: tuple(np.array([sweep[Point(code, band, volts)].output for band in BANDS]) for volts in ends)
-              for code in kept}
-    overlap = {}
-    for code in kept:
-        try:
-            overlap[code] = overlaps_pct(*tables[code])
-            lowest = int(np.argmin(overlap[code]))
-            print(f"range {code}: smallest overlap {overlap[code][lowest]:.3f} % between bands {lowest} and {lowest + 1}")
-        except WaveError as error:
-            print(f"range {code}: no overlap ({error})")
-    bottom, top = picked[float(TARGETS[0])], picked[float(TARGETS[-1])]
-
-    def measured(values, what):
-        if not np.all(np.isfinite(values)):
-            raise WaveError(f"{what} holds an output that was not read")
-        return values
-
-    def smallest_overlap():
-        if len(overlap) < len(kept):
-            raise WaveError("a range kept has an output that was not read")
-        return min(values.min() for values in overlap.values())
-
-    # Ring gain, drift and tracking
-    gains = np.concatenate([kvco_pct_per_volt(*(np.array([sweep[Point(code, band, volts)].ring for band in BANDS])
-                                                for volts in ends), *ends) for code in kept])
-    checked = sorted(free, key=lambda point: (point.range_code, point.band, point.vctrl))
-    drift = drift_pct_per_25c([sweep[point].ring for point in checked], [shifted[point].ring for point in checked],
-                              temp, near)
-    tracking = (np.array([free[point].output for point in checked]) / (np.array([free[point].ring for point in checked]) / 2)
-                - 1) * 100
-    for point, change, error in zip(checked, drift, tracking):
-        print(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: ring drift {change:+.3f} % "
-              f"per 25 C towards {near:g} C, free divide-by-2 {error:+.3f} % off half the ring {free[point].note}")
-
-    figures({"fout_min_ghz": lambda: measured(tables[bottom][0], f"range {bottom}").min() / 1e9,
-             "fout_max_ghz": lambda: measured(tables[top][1], f"range {top}").max() / 1e9,
-             "overlap_min_pct": smallest_overlap,
-             "kvco_min_pct_per_v": gains.min,
-             "kvco_max_pct_per_v": gains.max,
-             "drift_pct_per_25c": lambda: abs(worst(drift)),
-             "tracking_error_pct": lambda: abs(worst(tracking_error_pct(
-                 measured(np.array([free[point].output for point in checked]), "the free-running divide-by-2"),
-                 [free[point].ring for point in checked]))),
-             "range_bottom": lambda: bottom,
-             "range_top": lambda: top}, failures)
+    for name, value in results.items():
+        if isinstance(value, WaveError):
+            failures.append(f"{name}: {value}")
+        else:
+            figure(name, value)
 
     # Cost
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -314,3 +314,91 @@ def test_bench_fails_when_a_run_fails(tmp_path):
     bench = band.Bench(FakeRunner(tmp_path, {"a": [5e9], "b": [5e9]}, fail=("b",)), CORNER)
     with pytest.raises(band.SimulationError):
         bench.measure([band.Chain("a", 0.25, [(2, 0)]), band.Chain("b", 0.45, [(2, 0)])])
+
+
+# ------------------------------------------------------------------------------
+#  Figures of one corner
+# ------------------------------------------------------------------------------
+
+LOW, HIGH = band.window_end(0, VDD), band.window_end(1, VDD)
+
+
+def output_of(code, number, volts):
+    """Output in GHz: 2 % a band, 20 % a range, 30 %/V."""
+    return (2.2 + 0.44 * code) * (1 + 0.02 * number) * (1 + 0.3 * (volts - 0.35))
+
+
+def readings(codes, output=output_of):
+    return {band.Point(code, number, volts): band.Reading(2e9 * output(code, number, volts),
+                                                          1e9 * output(code, number, volts))
+            for code in codes for number in band.BANDS for volts in (LOW, HIGH)}
+
+
+def checks(sweep, free_ratio=lambda point: 1.0, drift=1.0):
+    points = [point for point in sweep if point.band in band.CHECK_BANDS]
+    free = {point: band.Reading(sweep[point].ring, sweep[point].ring / 2 * free_ratio(point)) for point in points}
+    shifted = {point: band.Reading(sweep[point].ring * drift) for point in points}
+    return free, shifted
+
+
+def test_summary_of_known_bands():
+    sweep = readings([0, 2])
+    free, shifted = checks(sweep, drift=1.01)
+    picked = {2.38e9: 0, 2.8e9: 2, 3.2e9: 2}
+    results, _, unlocked = band.summarise(picked, sweep, free, shifted, VDD, 125)
+    assert unlocked == 0
+    assert results["fout_min_ghz"] == pytest.approx(output_of(0, 0, LOW))
+    assert results["fout_max_ghz"] == pytest.approx(output_of(2, 31, HIGH))
+    assert results["overlap_min_pct"] > 0
+    assert results["kvco_min_pct_per_v"] > 0
+    assert results["drift_pct_per_25c"] == pytest.approx(1.0)
+    assert results["tracking_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert (results["range_bottom"], results["range_top"]) == (0, 2)
+
+
+def test_summary_overlap_and_gain_values():
+    sweep = readings([1])
+    free, shifted = checks(sweep)
+    results, _, _ = band.summarise({2.38e9: 1, 3.2e9: 1}, sweep, free, shifted, VDD, -40)
+    expected = min((output_of(1, number, HIGH) - output_of(1, number + 1, LOW))
+                   / ((output_of(1, number, HIGH) + output_of(1, number + 1, LOW)) / 2) * 100 for number in range(31))
+    assert results["overlap_min_pct"] == pytest.approx(expected)
+    gain = (1 + 0.3 * (HIGH - 0.35) - 1 - 0.3 * (LOW - 0.35)) / (HIGH - LOW) / (1 + 0.3 * ((LOW + HIGH) / 2 - 0.35)) * 100
+    assert results["kvco_min_pct_per_v"] == pytest.approx(gain)
+    assert results["kvco_max_pct_per_v"] == pytest.approx(gain)
+
+
+def test_summary_takes_the_bottom_and_top_from_their_own_ranges():
+    sweep = readings([0, 3])
+    free, shifted = checks(sweep)
+    results, _, _ = band.summarise({2.38e9: 3, 3.2e9: 0}, sweep, free, shifted, VDD, 125)
+    assert results["fout_min_ghz"] == pytest.approx(output_of(3, 0, LOW))
+    assert results["fout_max_ghz"] == pytest.approx(output_of(0, 31, HIGH))
+
+
+@pytest.mark.parametrize("first, second", [(1.05, 0.97), (0.97, 1.05)])
+def test_summary_tracking_worst_in_either_order(first, second):
+    sweep = readings([2])
+    ratios = {0: first, 31: second, 15: 1.0}
+    free, shifted = checks(sweep, lambda point: ratios[point.band])
+    results, _, _ = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, 125)
+    assert results["tracking_error_pct"] == pytest.approx(5.0)
+
+
+def test_summary_counts_unlocked_points_and_refuses_their_figures():
+    sweep = readings([2])
+    free, shifted = checks(sweep)
+    sweep[band.Point(2, 0, LOW)] = band.Reading(sweep[band.Point(2, 0, LOW)].ring, note="output: not settled")
+    sweep[band.Point(2, 7, HIGH)].output *= 1.01
+    results, _, unlocked = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, 125)
+    assert unlocked == 2
+    assert isinstance(results["fout_min_ghz"], WaveError)
+    assert isinstance(results["overlap_min_pct"], WaveError)
+    assert results["fout_max_ghz"] == pytest.approx(output_of(2, 31, HIGH))
+
+
+def test_summary_drift_sign_is_dropped_but_size_kept():
+    sweep = readings([2])
+    free, shifted = checks(sweep, drift=0.98)
+    results, _, _ = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, -40)
+    assert results["drift_pct_per_25c"] == pytest.approx(2.0)

@@ -605,6 +605,36 @@ Fix
    that gives -28.4 mV and +1 (-36.5 mV with wire_scale 2). The comparison
    with the model still uses every sample and stays open (104.5 %).
 
+1.14 Settling run would not take a longer step
+-----------------------------------------------
+
+Symptom
+   At a 5 ps step limit the settling run covered 150 ns in 398 s (30605
+   points, 77 a second), so a run to 1.1 us would take about 50 minutes.
+   With the limit at 10, 20 or 25 ps it stopped on "timestep too small"
+   between 60 and 320 ps after the start. With breakpoints every 5 ps over
+   the first 3 ns it got to 4.18 ns at 25 ps, 180 ps after a falling edge of
+   the reference driver, and at 10 ps and reltol 1e-4 to the first
+   reference edge after the detector was enabled. At reltol 1e-5 and 25 ps
+   it passed 40 ns at about 124 points a nanosecond, no faster than the
+   5 ps run, and stopped at the first reference edge at 88.7 ns (settling
+   deck on the fitted oscillator, tt, scratch runs of the loop bench).
+
+Cause
+   The stops come where kit gates switch (the reference driver, the
+   detector) or where the bias and pump leave their operating point, from a
+   point accepted after a long step (1.6). Breakpoint windows around each
+   reference edge hold the step short there, but every breakpoint cuts the
+   next step to a tenth, so a window of 5 ps corners costs as many points
+   as the 5 ps limit itself.
+
+Fix
+   None that is faster. The settling run keeps the 5 ps limit and stops
+   once it has settled instead of running a fixed span, and the step runs
+   go beside it. The fitted divider's edge still leaves the model as a sine
+   into two kit inverters; an event edge at the interpolated crossing time
+   was not built.
+
 6. Divider-domain logic
 =======================
 

@@ -3,12 +3,19 @@
 # ==============================================================================
 
 import dataclasses
+import pathlib
+import re
 
 from .ngspice import DONE
 
 FREF = 250e6
 TREF = 1 / FREF
 FRACTION_BITS = 20
+NEVER = 1.0
+
+
+class DeckError(Exception):
+    """A block whose ports the deck cannot wire."""
 
 
 @dataclasses.dataclass
@@ -31,6 +38,40 @@ def level(bit, corner):
     return f"{corner.vdd:.4f}" if bit else "0"
 
 
+def code_bits(prefix, value, width=5):
+    return {f"{prefix}{width - 1 - index}": bit for index, bit in enumerate(bits(value, width))}
+
+
+# ------------------------------------------------------------------------------
+#  Port lists
+# ------------------------------------------------------------------------------
+
+def subckt_ports(paths, cell):
+    """Port names of .subckt cell in the first of paths that defines it."""
+    for path in paths:
+        text = pathlib.Path(path).read_text()
+        joined = re.sub(r"\n\+", " ", text)
+        for line in joined.splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+                return [word for word in words[2:] if "=" not in word]
+    raise DeckError(f"no .subckt {cell} in {', '.join(str(path) for path in paths)}")
+
+
+def instance(name, cell, ports, nets, known):
+    """Instance line wired by port name. nets renames a port's net, and every
+    port must end on a net the deck knows, so a new port is never left open."""
+    wired = [nets.get(port, port) for port in ports]
+    stray = [port for port, net in zip(ports, wired) if net not in known]
+    if stray:
+        raise DeckError(f"{cell} has ports this deck does not drive: {' '.join(stray)}")
+    return f"{name} {' '.join(wired)} {cell}"
+
+
+def cell_paths(corner):
+    return [corner.netlist, f"{corner.root}/analog/gieclk_core.sp"]
+
+
 # ------------------------------------------------------------------------------
 #  Shared pieces
 # ------------------------------------------------------------------------------
@@ -41,7 +82,7 @@ def preamble(title, corner, model=False):
     if model:
         lines.append(f".include {corner.root}/model/settle_core.sp")
     lines += [".options method=trap reltol=1e-4 rshunt=1e9", f"Vdd vdd 0 {corner.vdd:.4f}",
-              "* Bench clock driver, a kit inverter pair; the sources drive only its gates",
+              "* bench clock driver, a kit inverter pair",
               ".subckt bench_driver in out vdd vss",
               "Np1 mid in vdd vdd pmos_lvt l=20n nfin=4",
               "Nn1 mid in vss vss nmos_lvt l=20n nfin=4",
@@ -55,10 +96,6 @@ def preamble(title, corner, model=False):
 def statics(corner, values):
     """DC sources for static logic inputs, {node: bit}."""
     return [f"V{node} {node} 0 {level(bit, corner)}" for node, bit in values.items()]
-
-
-def code_bits(prefix, value, width=5):
-    return {f"{prefix}{width - 1 - index}": bit for index, bit in enumerate(bits(value, width))}
 
 
 def mash(corner, modulus, clock, reset_release):
@@ -86,47 +123,82 @@ def mash(corner, modulus, clock, reset_release):
     ]
 
 
+def pulse_train(corner, first_edge, period=TREF):
+    """Pulse source values of a clock whose first edge is centred on first_edge."""
+    return [0.0, corner.vdd, first_edge - 7.5e-12, 15e-12, 15e-12, period / 2 - 15e-12, period]
+
+
+def pulse_text(values):
+    return " ".join(f"{value:.9e}" for value in values)
+
+
 def reference(corner, first_edge, name="ref"):
-    """250 MHz through the bench driver; the source edge is centred on first_edge.
+    """250 MHz through the bench driver, the source edge centred on first_edge.
 
     A pulse source sets breakpoints at its corners, so every reference edge
     starts from a short step. Runs whose edges came from smooth sources
     stopped more often on the kit's transistors (failure log, 1.9).
     """
-    return [f"V{name} {name}_src 0 pulse(0 {corner.vdd:.4f} {first_edge - 7.5e-12:.6e} 15p 15p "
-            f"{TREF / 2 - 15e-12:.6e} {TREF:.6e})",
+    return [f"V{name} {name}_src 0 pulse({pulse_text(pulse_train(corner, first_edge))})",
             f"x{name} {name}_src {name} vdd 0 bench_driver"]
 
 
+def level_step(corner, time, falling=False):
+    """Pulse source values of a logic level that steps once at time."""
+    start, end = (corner.vdd, 0.0) if falling else (0.0, corner.vdd)
+    return [start, end, time, 20e-12, 20e-12, 2 * NEVER, 4 * NEVER]
+
+
 def step_source(name, corner, time, falling=False):
-    """A logic level that steps at time with a 20 ps edge."""
-    start, end = (corner.vdd, 0) if falling else (0, corner.vdd)
-    return f"V{name} {name} 0 pwl(0 {start:.4f} {time:.6e} {start:.4f} {time + 20e-12:.6e} {end:.4f})"
+    """A logic level that steps at time with a 20 ps edge. It is a pulse
+    source, so a running session can move the step with alter."""
+    return f"V{name} {name} 0 pulse({pulse_text(level_step(corner, time, falling))})"
 
 
-def control(run_lines, names, data):
-    return [".control", *run_lines, f"wrdata {data} " + " ".join(names), f"echo {DONE}", ".endc", ".end"]
+def alter(name, values):
+    return f"alter @v{name}[pulse] = [ {pulse_text(values)} ]"
 
 
 # ------------------------------------------------------------------------------
 #  Ring and divide-by-2 bench
 # ------------------------------------------------------------------------------
 
-def ring_points(corner, points, stop, data_prefix):
-    """Ring, divide-by-2, buffers and divider at fixed band and vctrl.
+RING_PROBES = ["inj_p", "i", "q", "vctrl"]
 
-    points is a list of (band, vctrl). vctrl is driven through the filter's
-    own R3 and C3 values by a DC source, as the filter would hold it.
+
+def ring_points(corner, points, stop, data_prefix):
+    """Ring, divide-by-2, buffers and divider at fixed codes and vctrl.
+
+    points is a list of (range, band, vctrl). vctrl is driven through a
+    resistor into the filter's own C3, as the filter would hold it. Where the
+    ring takes its current at an iring port, the bias block supplies it.
     """
+    paths = cell_paths(corner)
+    vco_ports = subckt_ports(paths, "vco")
+    ilfd_ports = subckt_ports(paths, "ilfd")
+    ranged = "range2" in vco_ports
     lines = preamble("ring and divide-by-2 at fixed codes", corner)
-    band = code_bits("band", points[0][0])
-    lines += statics(corner, band | {"p2": 1, "p1": 0, "p0": 0})
-    lines += [f"Vctl vctl_src 0 {points[0][1]:.5f}",
+    codes = code_bits("band", points[0][1]) | (code_bits("range", points[0][0], 3) if ranged else {})
+    lines += statics(corner, codes | {"p2": 1, "p1": 0, "p0": 0, "en": 1} | code_bits("lvl", 16))
+    lines += [f"Vctl vctl_src 0 {points[0][2]:.5f}",
               "Rctl vctl_src vctrl 100",
               "Cctl vctrl 0 {0.25p*cap_scale}",
-              step_source("en_osc", corner, 50e-12),
-              "xvco  vctrl band4 band3 band2 band1 band0 en_osc inj_p inj_n vdd 0  vco",
-              "xilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 en_osc ia qa iba qba vdd 0  ilfd",
+              step_source("en_osc", corner, 50e-12)]
+    known = {"vctrl", "inj_p", "inj_n", "en_osc", "vdd", "0", "ia", "qa", "iba", "qba",
+             "iring_vco", "iring_ilfd", *codes}
+    if "iring" in vco_ports or "iring" in ilfd_ports:
+        bias_ports = subckt_ports(paths, "bias")
+        # the pump's own tail diode loads itail here
+        lines += [instance("xbias", "bias", bias_ports, {"vss": "0"},
+                           {"en", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "vdd", "0",
+                            *code_bits("lvl", 0)}),
+                  "Nitail itail itail 0 0 nmos_lvt l=60n nfin=2",
+                  "Riunit iunit 0 1meg"]
+        lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("iring_vco", "iring_ilfd", "itail", "iunit",
+                                                                         "vlo", "vhi", "pre_lvl")]
+    lines += [instance("xvco", "vco", vco_ports, {"en": "en_osc", "iring": "iring_vco", "vss": "0"}, known),
+              instance("xilfd", "ilfd", ilfd_ports, {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia",
+                                                     "q": "qa", "ib": "iba", "qb": "qba"}, known),
               "xbi  ia  i  en_osc vdd 0 outbuf",
               "xbq  qa  q  en_osc vdd 0 outbuf",
               "xbib iba ib en_osc vdd 0 outbuf",
@@ -137,13 +209,17 @@ def ring_points(corner, points, stop, data_prefix):
               "Clf fdiv 0 2f",
               *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv"))]
     run = []
-    for index, (code, vctrl) in enumerate(points):
-        for name, bit in code_bits("band", code).items():
-            run.append(f"alter V{name} dc={level(bit, corner)}")
+    for index, (range_code, band, vctrl) in enumerate(points):
+        changes = code_bits("band", band) | (code_bits("range", range_code, 3) if ranged else {})
+        run += [f"alter V{name} dc={level(bit, corner)}" for name, bit in changes.items()]
         run += [f"alter Vctl dc={vctrl:.5f}", f"tran 0.5p {stop:.4e} 0 2p",
-                f"wrdata {data_prefix}{index}.txt v(inj_p) v(i) v(q) v(vctrl)"]
+                f"wrdata {data_prefix}{index}.txt " + " ".join(f"v({probe})" for probe in RING_PROBES)]
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def has_range(corner):
+    return "range2" in subckt_ports(cell_paths(corner), "vco")
 
 
 # ------------------------------------------------------------------------------
@@ -152,54 +228,92 @@ def ring_points(corner, points, stop, data_prefix):
 
 @dataclasses.dataclass
 class LoopSetup:
-    """Codes, preset and timing of one loop run."""
+    """Codes and preset of one loop run. Reference, detector enable and
+    precharge release start parked at NEVER and are placed by the session."""
 
     band: int
     modulus: float
+    range_code: int = 4
     vctrl: float = 0.0           # preset by initial condition, when not precharged
     precharge_code: int = -1     # ladder code held by the follower until release
-    release: float = 0.0         # detector enable (and precharge end); the pump is on throughout
-    first_ref: float = 2e-9      # centre of the first reference edge
-    stop: float = 100e-9
     icp_code: int = 20
-    pump_on: bool = True         # False keeps the detector off, so the pump never acts
-    max_step: float = 2e-12
     phi0: float = 0.0            # model only: divider phase at time zero
 
 
-def loop_deck(corner, setup, data, model=None):
+CORE_NETS = {"ref", "p2", "p1", "p0", "en", "en_osc", "en_pump", "en_pfd", "pre_en", "cmp_clk", "win_hi", "win_lo",
+             "cmp_out", "fdiv", "i", "q", "ib", "qb", "vdd", "0", "boost"}
+
+
+def settle_core(corner):
+    """Detector, pump, filter and bias in transistors around the fitted
+    oscillator of model/settle_core.sp, wired by port name."""
+    paths = cell_paths(corner)
+    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring_vco", "iring_ilfd",
+                "vlo", "vhi", "pre_lvl", "vss"}
+    outer = ["ref", "p2", "p1", "p0", *code_bits("icp", 0), *code_bits("lvl", 0), "en", "en_pump", "en_pfd",
+             "pre_en", "cmp_clk", "boost", "win_hi", "win_lo", "cmp_out", "fdiv", "vdd", "vss"]
+    known = internal | set(outer)
+    pump_ports = subckt_ports(paths, "chargepump")
+    lines = [f".subckt gieclk_settle_core {' '.join(outer)}",
+             instance("xbias", "bias", subckt_ports(paths, "bias"), {}, known),
+             instance("xpfd", "pfd", subckt_ports(paths, "pfd"), {"en": "en_pfd"}, known),
+             instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
+             instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),
+             "xosc vctrl p2 p1 p0 fdiv vdd vss gieclk_model_divider",
+             "* ring and divide-by-2 current inputs, each an NMOS diode as in the blocks",
+             "Nring_vco  iring_vco  iring_vco  vss vss nmos_lvt l=60n nfin=8",
+             "Nring_ilfd iring_ilfd iring_ilfd vss vss nmos_lvt l=60n nfin=8"]
+    if "itail" not in pump_ports:
+        lines.append("Ntail itail itail vss vss nmos_lvt l=60n nfin=2")
+    wired = ("iunit", "itail", "iring_vco", "iring_ilfd", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
+             "vp", "vc1", "vctrl")
+    lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in wired]
+    lines.append(".ends gieclk_settle_core")
+    return lines, outer
+
+
+def loop_deck(corner, setup, model=None):
     """The loop with every block in transistors, or with the fitted ring and
-    dividers when model holds the ring polynomial (c0..c3 around v0)."""
+    dividers when model holds the ring polynomial (c0..c3 around v0). The deck
+    has no control block; a session runs it."""
     title = "loop, fitted ring and dividers" if model else "loop, every block in transistors"
     lines = preamble(title, corner, model=bool(model))
     controls = code_bits("icp", setup.icp_code) | code_bits("lvl", max(setup.precharge_code, 0))
-    controls |= {"en": 1, "cmp_clk": 0}
-    if not model:
-        controls |= code_bits("band", setup.band)
-    lines += statics(corner, controls)
+    controls |= {"en": 1, "cmp_clk": 0, "en_pump": 1, "boost": 0}
     precharge = setup.precharge_code >= 0
-    lines.append(step_source("pre_en", corner, setup.release, falling=True) if precharge else "Vpre_en pre_en 0 0")
-    lines.append(f"Ven_pump en_pump 0 {corner.vdd:.4f}")
-    lines.append(step_source("en_pfd", corner, setup.release) if setup.pump_on else "Ven_pfd en_pfd 0 0")
-    lines += reference(corner, setup.first_ref)
+    lines.append(step_source("pre_en", corner, NEVER, falling=True) if precharge else "Vpre_en pre_en 0 0")
+    lines.append(step_source("en_pfd", corner, NEVER))
+    lines += reference(corner, NEVER)
     if model:
+        core, outer = settle_core(corner)
+        lines += core
+        lines += statics(corner, controls)
         lines.append(".model gieclk_osc_fit gieclk_osc " + " ".join(f"{key}={value:.8g}" for key, value in model.items())
                      + f" vdd={corner.vdd:.4f} phi0={setup.phi0:.6f}")
-        lines.append("xcore ref p2 p1 p0 icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0 en en_pump en_pfd pre_en "
-                     "cmp_clk win_hi win_lo cmp_out fdiv vdd 0 gieclk_settle_core")
-        probes = ["v(ref)", "v(fdiv)", "v(xcore.vctrl)", "v(pa2)", "v(pa1)", "v(pa0)"]
+        lines.append("xcore " + " ".join("0" if port == "vss" else port for port in outer) + " gieclk_settle_core")
     else:
+        ports = subckt_ports(cell_paths(corner), "gieclk_core")
+        controls |= code_bits("band", setup.band)
+        if "range2" in ports:
+            controls |= code_bits("range", setup.range_code, 3)
+        lines += statics(corner, controls)
         lines.append(step_source("en_osc", corner, 50e-12))
-        lines.append("xcore ref p2 p1 p0 band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-                     "lvl4 lvl3 lvl2 lvl1 lvl0 en en_osc en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out "
-                     "fdiv i q ib qb vdd 0 gieclk_core")
+        lines.append(instance("xcore", "gieclk_core", ports, {"vss": "0"}, CORE_NETS | set(controls)))
         lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f"]
-        probes = ["v(ref)", "v(fdiv)", "v(xcore.vctrl)", "v(pa2)", "v(pa1)", "v(pa0)", "v(xcore.clkdiv)"]
     lines += ["Cw_ref ref 0 {0.15f*wire_scale}", "Cw_fdiv fdiv 0 {0.15f*wire_scale}"]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("p2", "p1", "p0")]
     lines += mash(corner, setup.modulus, "fdiv", reset_release=1e-9)
     if not precharge:
         lines.append(f".ic v(xcore.vp)={setup.vctrl:.6f} v(xcore.vc1)={setup.vctrl:.6f} v(xcore.vctrl)={setup.vctrl:.6f}")
-    run = [f"tran 0.5p {setup.stop:.4e} 0 {setup.max_step:.3e}"]
-    lines += control(run, probes, data)
-    return "\n".join(lines) + "\n", probes
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def loop_probes(model):
+    """Probe names and the vectors that wrdata writes for them."""
+    names = ["ref", "fdiv", "vctrl", "vc1", "pa2", "pa1", "pa0"]
+    vectors = ["v(ref)", "v(fdiv)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(pa2)", "v(pa1)", "v(pa0)"]
+    if not model:
+        names += ["clkdiv", "inj_p", "i"]
+        vectors += ["v(xcore.clkdiv)", "v(xcore.inj_p)", "v(i)"]
+    return names, vectors

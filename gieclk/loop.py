@@ -2,15 +2,15 @@
 #  loop.py - loop bench: ring fit, settling run and step runs
 # ==============================================================================
 
-import dataclasses
 import json
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import decks, measure
+from . import decks, mash, measure
 from .decks import FREF, TREF, LoopSetup
 from .ngspice import Runner
 from .waves import WaveError, edges, read_wrdata
@@ -21,12 +21,19 @@ SETTLE_MODULUS = 12.0
 STEP_MODULUS = 11.25
 STEP = 100e-12
 STEP_CYCLES = 10
-# At M = 11.25 the MASH word repeats every four reference cycles.
+# At M = 11.25 the MASH word repeats every four divider cycles.
 MASH_PERIOD = 4
 LOCK_CYCLES = 20
-# The divider takes the p word that the MASH sets after fdiv edge k for the
-# cycle that starts at edge k + MODULUS_LATENCY.
-MODULUS_LATENCY = 1
+SETTLED_CYCLES = 40
+# The divider takes the word that the MASH sets at fdiv edge k for the cycle
+# that starts at edge k + 1.
+RESET_WORD = 8
+MASH_RESET = 1e-9
+WINDOW = (0.357, 0.643)
+
+
+class BenchFailure(Exception):
+    """A run that shows the loop or a block not working."""
 
 
 def corner_from_environment():
@@ -42,16 +49,21 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def series(label, values, scale, unit):
+    print(f"{label} ({unit}): " + " ".join(f"{value * scale:.2f}" for value in values), flush=True)
+
+
 # ------------------------------------------------------------------------------
 #  Ring fit
 # ------------------------------------------------------------------------------
 
-def ring_frequencies(path, vdd, start):
+def ring_frequencies(path, vdd, start, output=True):
     """Ring frequency from inj_p after start, and output frequency from i
     after start + 1.5 ns, once the divide-by-2 has pulled in."""
-    waves = read_wrdata(path, ["inj_p", "i", "q", "vctrl"])
+    waves = read_wrdata(path, decks.RING_PROBES)
+    wanted = (("inj_p", False, start), ("i", True, start + 1.5e-9)) if output else (("inj_p", False, start),)
     result = []
-    for name, full, begin in (("inj_p", False, start), ("i", True, start + 1.5e-9)):
+    for name, full, begin in wanted:
         time, value = waves[name]
         keep = time >= begin
         time, value = time[keep], value[keep]
@@ -60,55 +72,86 @@ def ring_frequencies(path, vdd, start):
             low, high = low + 0.3 * (high - low), low + 0.7 * (high - low)
         found = edges(time, value, low, high)
         if len(found) < 3:
-            raise WaveError(f"{path}: {name} has {len(found)} edges after {begin:g} s; it does not oscillate")
+            raise BenchFailure(f"{path}: {name} has {len(found)} edges after {begin:g} s; it does not oscillate")
         result.append((len(found) - 1) / (found[-1] - found[0]))
     return result
 
 
 class RingFit:
-    """Band choice and vctrl sweep of the transistor ring and divide-by-2.
+    """Range, band and vctrl sweep of the transistor ring and divide-by-2.
 
-    The bank is binary-weighted, so the period is close to linear in the band
-    code. Bands 8 and 24 at mid-window give that line, the band nearest the
-    target is taken from it, and that band is then swept across the window.
+    The range is chosen as the logic does: band 15 at mid-window, the range
+    whose output is nearest the target. The bank is binary-weighted, so the
+    period is close to linear in the band code. Band 15 and the end band on
+    the target's side give that line, and the band nearest the target is
+    swept across the window.
     """
 
     SWEEP = np.array([0.30, 0.50, 0.70])
 
-    def __init__(self, runner, corner, stop=6e-9, start=2.5e-9):
+    def __init__(self, runner, corner, stop=5e-9, start=2e-9):
         self.runner, self.corner, self.stop, self.start = runner, corner, stop, start
+        self.ranged = decks.has_range(corner)
+        self.middle = 0.5 * corner.vdd
+        self.band15 = {}
 
-    def measure(self, named_points):
-        """{name: [(band, vctrl), ...]} run side by side; {name: [(ring, output), ...]}."""
-        decks_by_name = {name: decks.ring_points(self.corner, points, self.stop, f"{name}_")
-                         for name, points in named_points.items()}
-        self.runner.run_all(decks_by_name)
-        return {name: [ring_frequencies(self.runner.path(f"{name}_{index}.txt"), self.corner.vdd, self.start)
+    def measure(self, named_points, stop=None, output=True):
+        """{name: [(range, band, vctrl), ...]} run side by side; {name: [(ring, output), ...]}."""
+        stop = stop or self.stop
+        start = min(self.start, stop / 2)
+        self.runner.run_all({name: decks.ring_points(self.corner, points, stop, f"{name}_")
+                             for name, points in named_points.items()})
+        return {name: [ring_frequencies(self.runner.path(f"{name}_{index}.txt"), self.corner.vdd, start, output)
                        for index in range(len(points))]
                 for name, points in named_points.items()}
 
-    def bands(self, targets):
-        middle = 0.5 * self.corner.vdd
-        found = self.measure({"ring_slow": [(8, middle)], "ring_fast": [(24, middle)]})
-        slow, fast = found["ring_slow"][0][1], found["ring_fast"][0][1]
-        periods = 1 / slow + (1 / fast - 1 / slow) * (np.arange(32) - 8) / 16
-        return {target: int(np.argmin(np.abs(1 / periods - target))) for target in targets}, (slow, fast)
+    def ranges(self, targets):
+        """{target: range}; every target takes range 4 where the ring has no range port."""
+        if not self.ranged:
+            return {target: 4 for target in targets}
+        groups = {"range_a": [0, 3, 6], "range_b": [1, 4, 7], "range_c": [2, 5]}
+        found = self.measure({name: [(code, 15, self.middle) for code in codes] for name, codes in groups.items()},
+                             stop=2.5e-9, output=False)
+        for name, codes in groups.items():
+            for code, point in zip(codes, found[name]):
+                self.band15[code] = point[0] / 2
+        for code in sorted(self.band15):
+            print(f"range {code}, band 15, mid-window: output {self.band15[code] / 1e9:.4f} GHz (schematic)", flush=True)
+        codes = sorted(self.band15)
+        outputs = np.array([self.band15[code] for code in codes])
+        return {target: codes[int(np.argmin(np.abs(outputs - target)))] for target in targets}
 
-    def sweep(self, chosen):
-        """{name: band}; {name: (model, volts, ring)} with the ring frequency fitted around mid-window."""
+    def band(self, label, target, code):
+        """Band nearest the target in range code, from band 15 and the end band on its side."""
+        end = 31 if target > self.band15.get(code, 0.0) else 0
+        points = [(code, end, self.middle)] + ([] if code in self.band15 else [(code, 15, self.middle)])
+        found = self.measure({f"band_{label}": points})[f"band_{label}"]
+        middle = self.band15.get(code) or found[1][1]
+        far = found[0][1]
+        periods = 1 / middle + (1 / far - 1 / middle) * (np.arange(32) - 15) / (end - 15)
+        print(f"range {code}, output at mid-window: band 15 {middle / 1e9:.4f} GHz, band {end} {far / 1e9:.4f} GHz "
+              "(schematic)", flush=True)
+        return int(np.argmin(np.abs(1 / periods - target)))
+
+    def sweep(self, label, code, band, decks_used=2):
+        """(model, volts, ring) with the ring fitted around mid-window. A
+        divide-by-2 whose output is not half the ring at any point stops the
+        bench."""
         volts = self.SWEEP * self.corner.vdd
-        found = self.measure({name: [(band, volt) for volt in volts] for name, band in chosen.items()})
-        fits = {}
-        for name, points in found.items():
-            ring, output = np.array(points)[:, 0], np.array(points)[:, 1]
-            slip = np.max(np.abs(2 * output / ring - 1))
-            if slip > 1e-3:
-                print(f"note: the divide-by-2 is not locked to the ring in band {chosen[name]} "
-                      f"(output off half the ring by up to {slip:.2%}); the fit uses the ring")
-            v0 = 0.5 * self.corner.vdd
-            c2, c1, c0 = np.polyfit(volts - v0, ring, 2)
-            fits[name] = (dict(c0=c0, c1=c1, c2=c2, c3=0.0, v0=v0, vmin=volts[0], vmax=volts[-1]), volts, ring)
-        return fits
+        points = [(code, band, volt) for volt in volts]
+        split = {f"sweep_{label}_{index}": points[index::decks_used] for index in range(decks_used)}
+        found = self.measure(split)
+        ordered = [None] * len(points)
+        for index in range(decks_used):
+            ordered[index::decks_used] = found[f"sweep_{label}_{index}"]
+        ring, output = np.array(ordered)[:, 0], np.array(ordered)[:, 1]
+        slip = np.max(np.abs(2 * output / ring - 1))
+        if slip > 1e-3:
+            raise BenchFailure(f"the divide-by-2 is not locked to the ring in range {code}, band {band}: its "
+                               f"output is off half the ring by up to {slip:.2%} (schematic)")
+        v0 = 0.5 * self.corner.vdd
+        c2, c1, c0 = np.polyfit(volts - v0, ring, 2)
+        return dict(c0=c0, c1=c1, c2=c2, c3=0.0, v0=v0, vmin=volts[0], vmax=volts[-1]), volts, ring
 
     @staticmethod
     def preset(model, volts, output_target):
@@ -123,20 +166,18 @@ class RingFit:
 
 
 # ------------------------------------------------------------------------------
-#  Loop measurements
+#  Waveforms of a session
 # ------------------------------------------------------------------------------
 
-PROBES_MODEL = ["ref", "fdiv", "vctrl", "pa2", "pa1", "pa0"]
-PROBES_CORE = PROBES_MODEL + ["clkdiv"]
-
-
-def loop_deck(corner, name, setup, model=None):
-    text, _ = decks.loop_deck(corner, setup, f"{name}.txt", model)
-    return text
-
-
-def loop_waves(runner, name, model=None):
-    return read_wrdata(runner.path(f"{name}.txt"), PROBES_MODEL if model else PROBES_CORE)
+def dump(session, model, name, only=None):
+    """Write the probes of a stopped session to name.txt and read them back."""
+    names, vectors = decks.loop_probes(model)
+    if only:
+        vectors = [vector for probe, vector in zip(names, vectors) if probe in only]
+        names = [probe for probe in names if probe in only]
+    path = session.runner.path(f"{name}.txt")
+    session.command(f"wrdata {path.name} " + " ".join(vectors))
+    return read_wrdata(path, names)
 
 
 def rising(waves, name, vdd, after=0.0):
@@ -147,35 +188,66 @@ def rising(waves, name, vdd, after=0.0):
 
 def sample(waves, name, times):
     time, value = waves[name]
-    if times[-1] > time[-1] or times[0] < time[0]:
+    times = np.atleast_1d(times)
+    if len(times) and (times[-1] > time[-1] or times[0] < time[0]):
         raise WaveError(f"{name} is sampled outside the run")
     return np.interp(times, time, value)
 
 
-def moduli_asked(waves, div_edges, vdd):
-    """The modulus word each divider edge sets, read 300 ps after the edge."""
-    after = div_edges + 300e-12
-    word = [np.round(sample(waves, f"pa{bit}", after) / vdd) for bit in (2, 1, 0)]
-    return 8 + 4 * word[0] + 2 * word[1] + word[2]
+def divider_edges(waves, vdd):
+    """fdiv edges that clock the MASH, the first one after its reset."""
+    return rising(waves, "fdiv", vdd, MASH_RESET + 25e-12)
 
 
-def count_check(waves, vdd, after):
-    div = rising(waves, "fdiv", vdd, after)
-    clock = rising(waves, "clkdiv", vdd, after)
-    counts = measure.cycle_counts(clock, div)
-    asked = moduli_asked(waves, div, vdd)
-    latency = MODULUS_LATENCY
-    return measure.count_errors(counts[latency:], asked[:len(counts) - latency]), len(counts) - latency
+def words_read(waves, div, vdd):
+    """The word the MASH holds after each divider edge, read 300 ps later."""
+    after = div + 300e-12
+    bit = [np.round(sample(waves, f"pa{index}", after) / vdd) for index in (2, 1, 0)]
+    return (8 + 4 * bit[0] + 2 * bit[1] + bit[2]).astype(int)
+
+
+def check_words(label, read, modulus):
+    integer, fraction = mash.split(modulus)
+    departures = measure.word_departures(read, mash.words(integer, fraction, len(read)))
+    if len(departures):
+        raise BenchFailure(f"{label}: the MASH word departs from the reference at divider edge "
+                           f"{departures[0]} (read {read[departures[0]]})")
+
+
+def cycle_moduli(read):
+    """Length of each divider cycle k (edge k to k + 1) from the words read
+    back, with the divider's one-cycle latency."""
+    return np.concatenate([[RESET_WORD], read[:-1]])
+
+
+def check_cosim(runner, label, div):
+    """Count the co-simulation step-back warnings of a run and fail on any
+    whose span holds a MASH clock edge."""
+    found = measure.cosim_warnings(runner.path(f"{label}.log").read_text(errors="replace"))
+    harmful = measure.warnings_at_edges(found, div)
+    if harmful:
+        raise BenchFailure(f"{label}: {len(harmful)} co-simulation step-backs span a MASH clock edge, "
+                           f"the first at {harmful[0][0]:.6g} s")
+    return len(found)
 
 
 # ------------------------------------------------------------------------------
 #  Settling run
 # ------------------------------------------------------------------------------
+# The follower holds the filter at the ladder code nearest the fitted preset
+# while the pump settles (failure log, 1.11). The session then reads the
+# divider, places the reference so that fdiv trails it by SETTLE_OFFSET, and
+# releases the detector and the filter 2 ns before that reference edge. After
+# SETTLE_FIRST the run is checked every SETTLE_EVERY and stops once settled.
 
+SETTLE_PLACE = 85e-9
 SETTLE_RELEASE = 100e-9
-SETTLE_STOP = 600e-9
-SETTLE_LAG = 150e-12
-WINDOW = (0.357, 0.643)
+SETTLE_OFFSET = 150e-12
+SETTLE_FIRST = 500e-9
+SETTLE_EVERY = 50e-9
+SETTLE_END = 3e-6
+# Limits of 10 to 25 ps stopped the run at reference edges (failure log, 1.14).
+SETTLE_MAX_STEP = 5e-12
 
 
 def ladder_code(vctrl, vdd):
@@ -183,193 +255,330 @@ def ladder_code(vctrl, vdd):
     return int(np.clip(round((vctrl - low) / (high - low) * 31), 0, 31))
 
 
-def settle_setup(model, vstar, vdd):
-    """Precharged to the ladder code nearest the fitted preset, released 2 ns
-    before a reference edge, with the fitted ring's divider phase chosen so
-    that fdiv trails that edge by about 150 ps.
-
-    The MASH holds modulus 8 until the first fdiv edge after reset, and 12
-    after it, which fixes the start phase.
-    """
-    code = ladder_code(vstar, vdd)
-    level = (WINDOW[0] + code * (WINDOW[1] - WINDOW[0]) / 31) * vdd
-    x = level - model["v0"]
-    output = (model["c0"] + x * (model["c1"] + x * (model["c2"] + x * model["c3"]))) / 2
-    first_ref = 2e-9
-    edge = first_ref + np.ceil((SETTLE_RELEASE - first_ref) / TREF) * TREF + SETTLE_LAG
-    long, short = SETTLE_MODULUS / output, 8 / output
-    first = edge - np.floor(edge / long) * long
-    while first > short:
-        first -= long
-    if first <= 0:
-        first += long
-    phi0 = 1 - first / short if first <= short else 0.0
-    return LoopSetup(band=0, modulus=SETTLE_MODULUS, precharge_code=code, release=SETTLE_RELEASE,
-                     first_ref=first_ref, stop=SETTLE_STOP, max_step=5e-12, phi0=float(phi0))
-
-
-def settle_figures(waves, vdd, setup):
-    """Phase and frequency error over the last reference cycles."""
-    ref = rising(waves, "ref", vdd, setup.release)
-    div = rising(waves, "fdiv", vdd, setup.release)
-    ref = ref[ref < setup.stop - TREF / 2]
+def settle_state(waves, vdd, release):
+    """(phase errors, divider edges up to the last reference cycle, settling
+    figures or None, reason) over the reference edges since release. The
+    errors are taken loosely, but the last SETTLED_CYCLES must each find a
+    divider edge within half a cycle or the loop is not locked."""
+    ref = rising(waves, "ref", vdd, release)
+    div = rising(waves, "fdiv", vdd, release - TREF / 2)
+    end = waves["fdiv"][0][-1]
+    ref = ref[ref < end - TREF / 2]
+    if len(ref) < SETTLED_CYCLES + 1:
+        raise WaveError(f"only {len(ref)} reference edges since release")
+    errors = measure.phase_errors(ref, div, TREF, strict=False)
+    last = div[np.argmin(np.abs(div - ref[-1]))]
+    div = div[div <= last]
     try:
-        errors = measure.phase_errors(ref[-LOCK_CYCLES:], div, TREF)
+        measure.phase_errors(ref[-SETTLED_CYCLES:], div, TREF)
     except WaveError as error:
-        print(f"note: the settling run is not locked ({error}); the nearest divider edges are measured")
-        errors = measure.phase_errors(ref[-LOCK_CYCLES:], div, TREF, strict=False)
-    phase = measure.lock_phase_pp(errors, LOCK_CYCLES)
-    ppm = measure.frequency_error_ppm(div[div <= ref[-1] + TREF / 2], TREF, LOCK_CYCLES)
-    final = sample(waves, "vctrl", np.array([ref[-1]]))[0]
-    return phase, ppm, final, errors
+        return errors, div, None, str(error)
+    return errors, div, measure.settling(errors, div, TREF, SETTLED_CYCLES), ""
+
+
+def place_settle(waves, vdd):
+    """Reference and release times from the divider edges so far."""
+    index, predicted, _ = free_divider(waves, vdd, SETTLE_MODULUS, "settle")
+    reference = predicted[predicted >= SETTLE_RELEASE + 2e-9][0] - SETTLE_OFFSET
+    return reference, reference - 2e-9
+
+
+def settle(runner, corner, name, setup, model, max_step=SETTLE_MAX_STEP):
+    """The settling run as a session; returns its figures and whether it settled."""
+    vdd = corner.vdd
+    text = decks.loop_deck(corner, setup, model)
+    log = {}
+
+    def procedure(session, step):
+        session.command(f"stop when time > {SETTLE_PLACE:.6e}", f"tran 0.5p {SETTLE_END:.6e} 0 {step:.4e}")
+        reference, release = place_settle(dump(session, model, f"{name}_place", ["fdiv", "pa2", "pa1", "pa0"]), vdd)
+        first = reference - np.floor((reference - SETTLE_PLACE - 0.5e-9) / TREF) * TREF
+        check = release + SETTLE_FIRST
+        session.command("delete all",
+                        decks.alter("ref", decks.pulse_train(corner, first)),
+                        decks.alter("pre_en", decks.level_step(corner, release, falling=True)),
+                        decks.alter("en_pfd", decks.level_step(corner, release)),
+                        f"stop when time > {check:.6e}", "resume")
+        while True:
+            waves = dump(session, model, name, ["ref", "fdiv"])
+            errors, div, state, why = settle_state(waves, vdd, release)
+            reached = waves["fdiv"][0][-1]
+            done = state is not None and state.settled()
+            print(f"{name} at {reached * 1e9:.0f} ns: " + (why if state is None else
+                  f"worst {state.worst * 1e12:.2f} ps, mean change {state.mean_change * 1e12:.3f} ps, "
+                  f"{state.ppm:.2f} ppm" + (", settled" if done else "")), flush=True)
+            if done or reached >= SETTLE_END * (1 - 1e-6):
+                break
+            check = min(check + SETTLE_EVERY, SETTLE_END)
+            if check >= SETTLE_END:
+                session.command("delete all", "resume")
+            else:
+                session.command("delete all", f"stop when time > {check:.6e}", "resume")
+        log.update(release=release, reached=reached, step=step)
+        return dump(session, model, name)
+
+    waves = runner.drive(name, text, procedure, max_step)
+    errors, div, state, why = settle_state(waves, vdd, log["release"])
+    result = dict(errors=errors, state=state, why=why, release=log["release"], reached=log["reached"],
+                  step=log["step"], start_error=errors[0], vctrl=sample(waves, "vctrl", [log["reached"]])[0])
+    if state is not None:
+        result["lock_phase"] = measure.lock_phase_pp(errors, LOCK_CYCLES)
+        result["lock_ppm"] = measure.frequency_error_ppm(div, TREF, LOCK_CYCLES)
+    clock = divider_edges(waves, vdd)
+    read = words_read(waves, clock[clock < waves["fdiv"][0][-1] - 400e-12], vdd)
+    check_words(name, read, SETTLE_MODULUS)
+    result["words"] = len(read)
+    result["cosim_warnings"] = check_cosim(runner, name, clock)
+    return result
+
+
+def settle_setup(model, vstar, vdd, band=0, range_code=4):
+    return LoopSetup(band=band, range_code=range_code, modulus=SETTLE_MODULUS,
+                     precharge_code=ladder_code(vstar, vdd), phi0=0.25)
+
+
+def report_settle(result, prefix=""):
+    failures = []
+    series(f"{prefix}settling run, phase error of the last {SETTLED_CYCLES} cycles", result["errors"][-SETTLED_CYCLES:],
+           1e12, "ps")
+    figure(f"{prefix}settle_start_error_ps", result["start_error"] * 1e12)
+    figure(f"{prefix}settle_end_us", result["reached"] * 1e6)
+    figure(f"{prefix}settle_vctrl", result["vctrl"])
+    figure(f"{prefix}settle_max_step_ps", result["step"] * 1e12)
+    figure(f"{prefix}settle_words_checked", result["words"])
+    figure(f"{prefix}settle_cosim_warnings", result["cosim_warnings"])
+    if abs(result["start_error"]) < 100e-12:
+        failures.append(f"the settling run started only {result['start_error'] * 1e12:.1f} ps off")
+    state = result["state"]
+    if state is None:
+        failures.append(f"the settling run is not locked at {result['reached'] * 1e9:.0f} ns ({result['why']})")
+        return failures
+    figure(f"{prefix}lock_phase_ps", result["lock_phase"] * 1e12)
+    figure(f"{prefix}lock_freq_ppm", result["lock_ppm"])
+    figure(f"{prefix}lock_settled_phase_ps", state.worst * 1e12)
+    figure(f"{prefix}lock_mean_change_ps", state.mean_change * 1e12)
+    figure(f"{prefix}lock_settled_ppm", state.ppm)
+    if not state.settled():
+        failures.append(f"the settling run is not settled at {result['reached'] * 1e9:.0f} ns")
+    return failures
 
 
 # ------------------------------------------------------------------------------
 #  Step runs
 # ------------------------------------------------------------------------------
-# Both runs keep the pump enabled. The free run holds the detector off; the
-# stepped run repeats it with the detector on and the reference 100 ps behind
-# the divider's mean phase, so the change of vctrl between the two is the
-# loop's response to the step and to the MASH pattern, which cancels over
-# whole MASH periods.
+# The run starts with the pump on, the detector off and vctrl preset at the
+# fitted value. At STEP_PLACE the session fits the free divider edges,
+# carrying the MASH pattern, and places the reference STEP behind the
+# extrapolated divider edge k0, the first at or after STEP_FIRST_EDGE whose
+# index is a whole number of MASH periods, so that transistor and model runs
+# see the same word at the step. The detector is enabled 1 ns ahead of that
+# reference edge.
 
-LEAD = 6e-9
-# The model has no ring, but its divider word still switches every cycle,
-# which stopped runs at 5 ps (failure log, 1.10).
-MODEL_STEP = 2e-12
-
-
-def free_setup(band, vstar, max_step=2e-12):
-    return LoopSetup(band=band, modulus=STEP_MODULUS, vctrl=vstar, pump_on=False, first_ref=LEAD,
-                     stop=LEAD + (STEP_CYCLES + 2) * TREF, max_step=max_step, phi0=0.0)
-
-
-def stepped_setup(band, vstar, free_waves, vdd, max_step=2e-12):
-    div = rising(free_waves, "fdiv", vdd, LEAD - TREF / 2)
-    ref = rising(free_waves, "ref", vdd, LEAD - TREF / 2)
-    driver = ref[0] - LEAD
-    cycles = np.arange(len(div))
-    slope, intercept = np.polyfit(cycles, div, 1)
-    first = intercept + slope * np.searchsorted(intercept + slope * cycles, LEAD)
-    source = first - driver + STEP
-    setup = LoopSetup(band=band, modulus=STEP_MODULUS, vctrl=vstar, pump_on=True, release=source - 1e-9,
-                      first_ref=source, stop=source + STEP_CYCLES * TREF + 0.5e-9, max_step=max_step, phi0=0.0)
-    return setup, slope
+STEP_PLACE = 14e-9
+STEP_FIRST_EDGE = 4
+STEP_MAX_STEP = 2e-12
+# The model's divider word switches every cycle too, which stopped model runs
+# at 5 ps (failure log, 1.10), so both runs take the same limit.
+RING_START = 2e-9
 
 
-def step_response(free_waves, stepped_waves, setup):
-    times = setup.first_ref + np.arange(STEP_CYCLES) * TREF + 0.9 * TREF
-    return sample(stepped_waves, "vctrl", times) - sample(free_waves, "vctrl", times)
+def free_divider(waves, vdd, modulus, label):
+    """(edge index, time) of the coming divider edges, extrapolated from the
+    free-running edges so far with the reference MASH words and the
+    divider's latency, and the fitted clock period."""
+    div = divider_edges(waves, vdd)
+    read = words_read(waves, div[div < waves["fdiv"][0][-1] - 400e-12], vdd)
+    moduli = cycle_moduli(read)
+    usable = np.nonzero(div >= RING_START)[0]
+    if len(usable) < 3 or len(moduli) < usable[-1]:
+        raise BenchFailure(f"{label}: {len(usable)} divider edges before {waves['fdiv'][0][-1]:g} s, too few to "
+                           "place the reference")
+    first = usable[0]
+    start, period = measure.divider_fit(div[first:usable[-1] + 1], moduli[first:usable[-1]])
+    integer, fraction = mash.split(modulus)
+    words = cycle_moduli(mash.words(integer, fraction, 1024))
+    predicted = start + period * np.concatenate([[0.0], np.cumsum(words[first:])])
+    return np.arange(first, first + len(predicted)), predicted, period
+
+
+def place_step(waves, vdd, label):
+    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label)
+    valid = (index >= STEP_FIRST_EDGE) & (index % MASH_PERIOD == 0) & (predicted >= STEP_PLACE + 2e-9)
+    k0 = int(index[valid][0])
+    return k0, predicted[index >= k0][:STEP_CYCLES], period
+
+
+def step_run(runner, corner, name, setup, model, max_step=STEP_MAX_STEP):
+    """One step run as a session; returns its corrections and checks."""
+    vdd = corner.vdd
+    text = decks.loop_deck(corner, setup, model)
+    log = {}
+
+    def procedure(session, step):
+        session.command(f"stop when time > {STEP_PLACE:.6e}", f"tran 0.5p {STEP_PLACE + 80e-9:.6e} 0 {step:.4e}")
+        k0, predicted, period = place_step(dump(session, model, f"{name}_place"), vdd, name)
+        reference = predicted[0] + STEP
+        first = reference - np.floor((reference - STEP_PLACE - 0.3e-9) / TREF) * TREF
+        end = reference + (STEP_CYCLES - 1) * TREF + 1e-9
+        session.command("delete all",
+                        decks.alter("ref", decks.pulse_train(corner, first)),
+                        decks.alter("en_pfd", decks.level_step(corner, reference - 1e-9)),
+                        f"stop when time > {end:.6e}", "resume")
+        log.update(k0=k0, predicted=predicted, period=period, reference=reference, step=step)
+        return dump(session, model, name)
+
+    waves = runner.drive(name, text, procedure, max_step)
+    k0, predicted, reference = log["k0"], log["predicted"], log["reference"]
+    div = divider_edges(waves, vdd)
+    read = words_read(waves, div[div < waves["fdiv"][0][-1] - 400e-12], vdd)
+    check_words(name, read, STEP_MODULUS)
+    after = div[k0:k0 + STEP_CYCLES]
+    ref = rising(waves, "ref", vdd, reference - TREF / 2)[:STEP_CYCLES]
+    if len(after) < STEP_CYCLES or len(ref) < STEP_CYCLES:
+        raise BenchFailure(f"{name}: {len(after)} divider and {len(ref)} reference edges after the step")
+    errors = measure.phase_errors(ref, after, TREF)
+    corrections = measure.step_corrections(after, predicted)
+    whole = STEP_CYCLES // MASH_PERIOD * MASH_PERIOD
+    times = reference + np.array([0, whole]) * TREF - 0.5e-9
+    result = dict(errors=errors, corrections=corrections, k0=k0, words=len(read), step=log["step"],
+                  vc1_change=np.diff(sample(waves, "vc1", times)), period=log["period"],
+                  cosim_warnings=check_cosim(runner, name, div))
+    if not model:
+        result.update(count_check(waves, div, read, vdd))
+        result["ilfd_slip"] = ilfd_slip(waves, vdd)
+    return result
+
+
+def count_check(waves, div, read, vdd):
+    """Ring edges counted in every divider cycle against its modulus."""
+    clock = rising(waves, "clkdiv", vdd, div[0] - TREF)
+    counts = measure.cycle_counts(clock, div[:len(read) + 1])
+    moduli = cycle_moduli(read)[1:len(counts)]
+    return dict(count_cycles=len(moduli), count_errors=measure.count_errors(counts[1:len(moduli) + 1], moduli))
+
+
+def ilfd_slip(waves, vdd):
+    """Largest relative gap between the divide-by-2 output and half the ring."""
+    time, value = waves["inj_p"]
+    keep = time >= RING_START
+    low, high = np.percentile(value[keep], [5, 95])
+    ring = edges(time[keep], value[keep], low + 0.3 * (high - low), low + 0.7 * (high - low))
+    output = rising(waves, "i", vdd, RING_START + 1.5e-9)
+    if len(ring) < 3 or len(output) < 3:
+        raise BenchFailure("the ring or the divide-by-2 does not run in the transistor step run")
+    return abs(2 * (len(output) - 1) / (output[-1] - output[0]) / ((len(ring) - 1) / (ring[-1] - ring[0])) - 1)
 
 
 # ------------------------------------------------------------------------------
 #  Bench
 # ------------------------------------------------------------------------------
 
-def transistor_settle(runner, corner):
-    """The settling run with every block in transistors, timed. It is a make
-    target outside CI; its result decides whether the two-run form is needed."""
-    fit = RingFit(runner, corner)
-    target = SETTLE_MODULUS * FREF
-    chosen, _ = fit.bands([target])
-    model, volts, ring = fit.sweep({"m1200": chosen[target]})["m1200"]
+def fit_modulus(fit, modulus, code, decks_used):
+    """Band, fit and preset for one modulus in range code; stops the bench
+    where the ring cannot reach the target."""
+    label = f"m{int(modulus * 100)}"
+    target = modulus * FREF
+    band = fit.band(label, target, code)
+    model, volts, ring = fit.sweep(label, code, band, decks_used)
     vstar = fit.preset(model, volts, target)
     if vstar is None:
-        sys.exit("transistor settle: the ring cannot reach the target in the nearest band")
-    setup = dataclasses.replace(settle_setup(model, vstar, corner.vdd), band=chosen[target], max_step=1e-12)
-    runner.run("settle_transistors", loop_deck(corner, "settle_transistors", setup))
-    phase, ppm, final, errors = settle_figures(loop_waves(runner, "settle_transistors"), corner.vdd, setup)
-    rows, seconds = runner.timings["settle_transistors"]
-    print(f"band {chosen[target]}, fitted preset {vstar:.4f} V, precharge code {setup.precharge_code}")
-    figure("transistor_settle_seconds", seconds)
-    figure("transistor_settle_points_per_second", rows / seconds)
-    figure("transistor_lock_phase_ps", phase * 1e12)
-    figure("transistor_lock_freq_ppm", ppm)
+        raise BenchFailure(f"the ring cannot reach M = {modulus} ({target / 1e9:.4f} GHz) in range {code}, band "
+                           f"{band}: {ring[0] / 2e9:.4f} to {ring[-1] / 2e9:.4f} GHz over {volts[0]:.3f} to "
+                           f"{volts[-1]:.3f} V (schematic); the loop cannot lock here")
+    print(f"M = {modulus}: range {code}, band {band}, ring {ring[0] / 1e9:.4f} to {ring[-1] / 1e9:.4f} GHz over "
+          f"{volts[0]:.3f} to {volts[-1]:.3f} V, preset {vstar:.4f} V (schematic)", flush=True)
+    figure(f"fit_range_{label}", code)
+    figure(f"fit_band_{label}", band)
+    figure(f"fit_vctrl_{label}", vstar)
+    figure(f"fit_kvco_ghz_per_v_{label}", model["c1"] / 2 / 1e9)
+    return dict(range_code=code, band=band, model=model, vstar=vstar, volts=list(volts), ring=list(ring))
+
+
+def report_timing(runner):
+    for name, (points, seconds) in runner.timings.items():
+        cpu = runner.cpu.get(name, 0.0)
+        rate = f", {points / cpu:.0f} points per CPU second" if cpu > 0 else ""
+        print(f"run {name}: {points} points, {cpu:.1f} s CPU, {seconds:.1f} s wall{rate}", flush=True)
+    figure("cpu_minutes", sum(runner.cpu.values()) / 60)
+
+
+def settle_chain(runner, corner, fit, code):
+    fitted = fit_modulus(fit, SETTLE_MODULUS, code, decks_used=2)
+    setup = settle_setup(fitted["model"], fitted["vstar"], corner.vdd)
+    return fitted, settle(runner, corner, "settle", setup, fitted["model"])
+
+
+def step_chain(runner, corner, fit, code):
+    fitted = fit_modulus(fit, STEP_MODULUS, code, decks_used=1)
+    setup = LoopSetup(band=fitted["band"], range_code=fitted["range_code"], modulus=STEP_MODULUS,
+                      vctrl=fitted["vstar"], phi0=0.5)
+    with ThreadPoolExecutor(2) as pool:
+        transistors = pool.submit(step_run, runner, corner, "step", setup, None)
+        model = pool.submit(step_run, runner, corner, "model_step", setup, fitted["model"])
+        return fitted, transistors.result(), model.result()
+
+
+def bench(runner, corner):
+    """The settling chain (fit at M = 12, then the settling run) and the step
+    chain (fit at M = 11.25, then both step runs) go side by side, at most
+    three ngspice processes at a time."""
+    failures = []
+    fit = RingFit(runner, corner)
+    ranges = fit.ranges([SETTLE_MODULUS * FREF, STEP_MODULUS * FREF])
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF])
+        stepping = pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF])
+        (settle_fit, settled), (step_fit, stepped, modelled) = settling.result(), stepping.result()
+    (runner.folder / "summary.json").write_text(json.dumps({"corner": corner.name, "fits": {
+        str(SETTLE_MODULUS): settle_fit, str(STEP_MODULUS): step_fit}}, indent=1))
+
+    # Settling figures, fitted ring and dividers
+    failures += report_settle(settled)
+
+    # Step figures, transistors against the fitted model
+    for label, result in (("transistors", stepped), ("model", modelled)):
+        series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
+        series(f"correction, {label}", result["corrections"], 1e12, "ps")
+    figure("step_edge_index", stepped["k0"])
+    figure("count_cycles", stepped["count_cycles"])
+    figure("count_errors", stepped["count_errors"])
+    figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
+    figure("step_vc1_change_mv", stepped["vc1_change"][0] * 1e3)
+    figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
+    figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
+    figure("step_words_checked", stepped["words"] + modelled["words"])
+    figure("step_cosim_warnings", stepped["cosim_warnings"] + modelled["cosim_warnings"])
+    if stepped["ilfd_slip"] > 1e-3:
+        failures.append(f"the divide-by-2 is not locked to the ring in the step run ({stepped['ilfd_slip']:.2%})")
+    report_timing(runner)
+    return failures
+
+
+def transistor_settle(runner, corner):
+    """The settling run with every block in transistors, timed. It is a make
+    target outside CI; no row reads it."""
+    fit = RingFit(runner, corner)
+    code = fit.ranges([SETTLE_MODULUS * FREF])[SETTLE_MODULUS * FREF]
+    fitted = fit_modulus(fit, SETTLE_MODULUS, code, decks_used=3)
+    setup = settle_setup(fitted["model"], fitted["vstar"], corner.vdd, fitted["band"], fitted["range_code"])
+    result = settle(runner, corner, "settle_transistors", setup, None, max_step=STEP_MAX_STEP)
+    failures = report_settle(result, "transistor_")
+    report_timing(runner)
+    return failures
 
 
 def main():
     corner = corner_from_environment()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "loop"
     runner = Runner(work, osdi=[ROOT / "build" / "model" / "osc.osdi"])
-    vdd = corner.vdd
-    print(f"loop bench at {corner.name}, {vdd} V; runs in {work}")
-    if "--transistor-settle" in sys.argv:
-        transistor_settle(runner, corner)
-        return
-
-    # Ring fit at both moduli
-    fit = RingFit(runner, corner)
-    results, summary = {}, {"corner": corner.name, "vdd": vdd, "fits": {}}
-    moduli = {f"m{int(modulus * 100)}": modulus for modulus in (SETTLE_MODULUS, STEP_MODULUS)}
-    chosen, (slow, fast) = fit.bands([modulus * FREF for modulus in moduli.values()])
-    print(f"output at mid-window: band 8 {slow / 1e9:.4f} GHz, band 24 {fast / 1e9:.4f} GHz (schematic)")
-    fits = fit.sweep({label: chosen[modulus * FREF] for label, modulus in moduli.items()})
-    unreachable = []
-    for label, modulus in moduli.items():
-        model, volts, ring = fits[label]
-        band = chosen[modulus * FREF]
-        vstar = fit.preset(model, volts, modulus * FREF)
-        if vstar is None:
-            unreachable.append(f"M = {modulus} ({modulus * FREF / 1e9:.4f} GHz) in band {band}, "
-                               f"{ring[0] / 2e9:.4f} to {ring[-1] / 2e9:.4f} GHz over {volts[0]:.3f} to {volts[-1]:.3f} V")
-            continue
-        results[modulus] = (band, model, vstar)
-        summary["fits"][label] = dict(modulus=modulus, band=band, model=model, vstar=vstar,
-                                      volts=list(volts), ring=list(ring))
-        print(f"M = {modulus}: band {band}, ring {ring[0] / 1e9:.4f} to {ring[-1] / 1e9:.4f} GHz over "
-              f"{volts[0]:.3f} to {volts[-1]:.3f} V, preset {vstar:.4f} V (schematic)")
-        figure(f"fit_band_{label}", band)
-        figure(f"fit_vctrl_{label}", vstar)
-        figure(f"fit_kvco_ghz_per_v_{label}", model["c1"] / 2 / 1e9)
-    (work / "summary.json").write_text(json.dumps(summary, indent=1))
-    if unreachable:
-        # The loop cannot lock where the ring misses the target in the band
-        # nearest to it, so the long runs are not made and every loop figure
-        # of this corner fails with the reason.
-        sys.exit("loop bench: the ring cannot reach " + "; ".join(unreachable) + " (schematic); the loop cannot lock here")
-
-    # Settling run and both free runs side by side, then both stepped runs
-    settle_model = results[SETTLE_MODULUS][1]
-    settle = settle_setup(settle_model, results[SETTLE_MODULUS][2], vdd)
-    band, model, vstar = results[STEP_MODULUS]
-    runner.run_all({
-        "settle": loop_deck(corner, "settle", settle, settle_model),
-        "free": loop_deck(corner, "free", free_setup(band, vstar)),
-        "model_free": loop_deck(corner, "model_free", free_setup(band, vstar, MODEL_STEP), model),
-    })
-    free = loop_waves(runner, "free")
-    model_free = loop_waves(runner, "model_free", model)
-    stepped, slope = stepped_setup(band, vstar, free, vdd)
-    model_stepped, _ = stepped_setup(band, vstar, model_free, vdd, MODEL_STEP)
-    runner.run_all({
-        "step": loop_deck(corner, "step", stepped),
-        "model_step": loop_deck(corner, "model_step", model_stepped, model),
-    })
-
-    # Settling figures, fitted ring and dividers
-    phase, ppm, final, errors = settle_figures(loop_waves(runner, "settle", settle_model), vdd, settle)
-    print(f"settling run: last {LOCK_CYCLES} phase errors (ps): " + " ".join(f"{error * 1e12:.2f}" for error in errors))
-    figure("lock_phase_ps", phase * 1e12)
-    figure("lock_freq_ppm", ppm)
-    figure("settle_vctrl", final)
-
-    # Step figures, transistors against the fitted model
-    step_waves = loop_waves(runner, "step")
-    delta = step_response(free, step_waves, stepped)
-    delta_model = step_response(model_free, loop_waves(runner, "model_step", model), model_stepped)
-    print("vctrl change per cycle, transistors (mV): " + " ".join(f"{value * 1e3:.3f}" for value in delta))
-    print("vctrl change per cycle, model (mV):       " + " ".join(f"{value * 1e3:.3f}" for value in delta_model))
-    errors_free, cycles_free = count_check(free, vdd, LEAD - TREF / 2)
-    errors_step, cycles_step = count_check(step_waves, vdd, LEAD - TREF / 2)
-    figure("count_cycles", cycles_free + cycles_step)
-    figure("count_errors", errors_free + errors_step)
-    whole = STEP_CYCLES // MASH_PERIOD * MASH_PERIOD
-    figure("correction_sign", measure.correction_sign(delta[:whole], STEP, model["c1"]))
-    figure("step_agreement_pct", measure.step_agreement_pct(delta, delta_model))
-    figure("step_divider_period_ns", slope * 1e9)
-    for name, (rows, seconds) in runner.timings.items():
-        if seconds > 0:
-            print(f"run {name}: {rows} time points in {seconds:.1f} s, {rows / seconds:.0f} points/s")
+    print(f"loop bench at {corner.name}, {corner.vdd} V; runs in {work}", flush=True)
+    try:
+        failures = (transistor_settle if "--transistor-settle" in sys.argv else bench)(runner, corner)
+    except (BenchFailure, WaveError) as error:
+        report_timing(runner)
+        sys.exit(f"loop bench: {error}")
+    if failures:
+        sys.exit("loop bench: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

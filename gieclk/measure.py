@@ -2,6 +2,9 @@
 #  measure.py - lock, count, sign and agreement figures
 # ==============================================================================
 
+import dataclasses
+import re
+
 import numpy as np
 
 from .waves import WaveError
@@ -100,14 +103,114 @@ def correction_sign(delta_vctrl, step, kvco):
     return 1 if np.sign(moved) == -np.sign(step) * np.sign(kvco) else -1
 
 
-def step_agreement_pct(transistors, model):
-    """Largest difference between two step responses, in percent of the
-    largest excursion of the transistor response."""
-    reference = _series(transistors, "transistor response", 2)
-    other = _series(model, "model response", 2)
-    if len(reference) != len(other):
-        raise WaveError(f"responses of {len(reference)} and {len(other)} samples")
-    scale = np.max(np.abs(reference))
-    if scale == 0:
-        raise WaveError("the transistor response is zero")
-    return float(np.max(np.abs(reference - other)) / scale * 100.0)
+def divider_fit(edges, moduli):
+    """(start, clock period) of a free-running divider, fitted by least
+    squares to edges[k] = start + period * (moduli[0] + ... + moduli[k-1]).
+
+    moduli[k] is the length of the cycle from edges[k] to edges[k + 1], so the
+    MASH pattern is carried into the extrapolation.
+    """
+    edges = _series(edges, "divider edges", 3)
+    moduli = _series(moduli, "moduli", len(edges) - 1)[:len(edges) - 1]
+    counts = np.concatenate([[0.0], np.cumsum(moduli)])
+    period, start = np.polyfit(counts, edges, 1)
+    if period <= 0:
+        raise WaveError("the divider edges do not advance")
+    return float(start), float(period)
+
+
+def step_corrections(edges, predicted):
+    """Divider edges after a phase step against the free-running divider
+    extrapolated from before it. This is the step minus the phase error, with
+    the MASH pattern and any residual frequency offset removed; it is positive
+    when the divider is pulled later."""
+    edges = _series(edges, "divider edges after the step")
+    predicted = _series(predicted, "extrapolated divider edges")
+    if len(edges) != len(predicted):
+        raise WaveError(f"{len(edges)} divider edges against {len(predicted)} extrapolated ones")
+    return edges - predicted
+
+
+def step_agreement_pct(transistors, model, first=2, last=9):
+    """How far the least-squares ratio of two step corrections lies from one,
+    in percent, over cycles first to last. A loop gain 20 % off reads about
+    20; a ratio that is not positive means opposite signs and fails."""
+    reference = _series(transistors, "transistor correction", last + 1)[first:last + 1]
+    other = _series(model, "model correction", last + 1)[first:last + 1]
+    energy = float(np.dot(other, other))
+    if energy == 0:
+        raise WaveError("the model correction is zero")
+    ratio = float(np.dot(reference, other)) / energy
+    if ratio <= 0:
+        raise WaveError(f"transistor and model corrections have opposite signs (ratio {ratio:.3g})")
+    return abs(ratio - 1.0) * 100.0
+
+
+# ------------------------------------------------------------------------------
+#  Settled criterion
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Settling:
+    """Phase and frequency figures over the last reference cycles."""
+
+    worst: float        # largest |phase error|, s
+    mean_change: float  # |mean of the last span - mean of the span before|, s
+    ppm: float          # divider frequency against the reference
+
+    def settled(self, worst=2e-12, mean_change=0.5e-12, ppm=10.0):
+        return self.worst <= worst and self.mean_change <= mean_change and self.ppm <= ppm
+
+
+def settling(errors, div_edges, period, cycles=40):
+    """Settled figures over the last cycles reference cycles, whose errors are
+    split into two equal spans for the mean change. div_edges must end at the
+    divider edge of the last reference cycle."""
+    if cycles < 2 or cycles % 2:
+        raise WaveError("the settled span must be an even number of cycles")
+    tail = _series(errors, "phase errors", cycles)[-cycles:]
+    half = cycles // 2
+    return Settling(worst=float(np.max(np.abs(tail))),
+                    mean_change=float(abs(tail[half:].mean() - tail[:half].mean())),
+                    ppm=frequency_error_ppm(div_edges, period, cycles))
+
+
+# ------------------------------------------------------------------------------
+#  MASH words
+# ------------------------------------------------------------------------------
+
+def word_departures(read, reference):
+    """Indices at which the words read back depart from the reference."""
+    read = _series(read, "words read back")
+    reference = _series(reference, "reference words")
+    if len(reference) < len(read):
+        raise WaveError(f"{len(read)} words read against {len(reference)} reference words")
+    return np.nonzero(read != reference[:len(read)])[0]
+
+
+# ------------------------------------------------------------------------------
+#  Co-simulation warnings
+# ------------------------------------------------------------------------------
+
+BEHIND = re.compile(r"XSPICE time is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)")
+
+
+def cosim_warnings(log_text):
+    """(XSPICE time, co-simulator time) of each "time is behind" warning."""
+    found = []
+    for match in BEHIND.finditer(log_text):
+        try:
+            found.append((float(match.group(1)), float(match.group(2))))
+        except ValueError:
+            raise WaveError(f"unreadable co-simulation warning: {match.group(0)!r}") from None
+    if len(found) != log_text.count("time is behind"):
+        raise WaveError("a co-simulation warning could not be read")
+    return found
+
+
+def warnings_at_edges(warnings, clock_edges, guard=5e-12):
+    """Warnings whose stepped-back span holds a clock edge, so that the logic
+    may have seen that edge twice and changed its word."""
+    edges = np.asarray(clock_edges, dtype=float)
+    return [(early, late) for early, late in warnings
+            if np.any((edges >= min(early, late) - guard) & (edges <= max(early, late) + guard))]

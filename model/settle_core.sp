@@ -1,48 +1,45 @@
 * ==============================================================================
-*  settle_core.sp - loop with behavioural ring and dividers
+*  settle_core.sp - fitted ring, divide-by-2 and divider
 * ==============================================================================
 
-.subckt gieclk_settle_core ref p2 p1 p0
-+ icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0
-+ en en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out fdiv vdd vss
+.subckt gieclk_model_divider vctrl p2 p1 p0 fdiv vdd vss
 
 * ------------------------------------------------------------------------------
-*  Transistor blocks
+*  Fitted oscillator
 * ------------------------------------------------------------------------------
-xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iunit vlo vhi pre_lvl vdd vss  bias
-xpfd    ref fdiv up upb dn dnb en_pfd vdd vss  pfd
-xpump   up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit vp vc1 vctrl
-+       pre_en pre_lvl cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en_pump vdd vss  chargepump
-xfilter vp vc1 vctrl vss  loopfilter
+* The deck that includes this file defines gieclk_osc_fit from the ring bench
+* at its corner.
+Nosc    vctrl m2 m1 m0 fdiv_ideal fout  gieclk_osc_fit
 
 * ------------------------------------------------------------------------------
-*  Fitted ring, divide-by-2 and divider
+*  Modulus latency
 * ------------------------------------------------------------------------------
-* The deck that includes this file defines the model card gieclk_osc_fit from
-* the ring bench at its corner.
-Nosc    vctrl p2 p1 p0 fdiv_ideal fout  gieclk_osc_fit
+* The transistor divider takes a new word one divider cycle after the MASH
+* sets it, so the word is held in a register clocked by the model's own edge.
+* The clock is taken from the sine before the inverters, which leaves about
+* 3 ps at the edge on the old modulus, well under 1 ps of phase.
+.model gieclk_word_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model gieclk_word_reg d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
+.model gieclk_word_out dac_bridge out_low=0 out_high={vdd} t_rise=1p t_fall=1p
+aword_in  [p2 p1 p0 fdiv_ideal] [d_w2 d_w1 d_w0 d_edge] gieclk_word_in
+areg2     d_w2 d_edge NULL NULL d_m2 NULL gieclk_word_reg
+areg1     d_w1 d_edge NULL NULL d_m1 NULL gieclk_word_reg
+areg0     d_w0 d_edge NULL NULL d_m0 NULL gieclk_word_reg
+aword_out [d_m2 d_m1 d_m0] [m2 m1 m0] gieclk_word_out
 
-* The retiming flop's output stage is stood in by two kit inverters, so the
-* detector sees a real edge and a real source impedance.
+* ------------------------------------------------------------------------------
+*  Retiming flop output stage
+* ------------------------------------------------------------------------------
+* Two kit inverters stand in for the flop's output stage, so the detector
+* sees a real edge and a real source impedance.
 Np1     fdiv_mid fdiv_ideal vdd vdd  pmos_lvt l=20n nfin=2
 Nn1     fdiv_mid fdiv_ideal vss vss  nmos_lvt l=20n nfin=2
 Np2     fdiv     fdiv_mid   vdd vdd  pmos_lvt l=20n nfin=4
 Nn2     fdiv     fdiv_mid   vss vss  nmos_lvt l=20n nfin=4
 
-* ------------------------------------------------------------------------------
-*  Wire loads
-* ------------------------------------------------------------------------------
-Cw_iunit    iunit    vss {0.15f*wire_scale}
-Cw_vlo      vlo      vss {0.15f*wire_scale}
-Cw_vhi      vhi      vss {0.15f*wire_scale}
-Cw_pre_lvl  pre_lvl  vss {0.15f*wire_scale}
-Cw_up       up       vss {0.15f*wire_scale}
-Cw_upb      upb      vss {0.15f*wire_scale}
-Cw_dn       dn       vss {0.15f*wire_scale}
-Cw_dnb      dnb      vss {0.15f*wire_scale}
-Cw_vp       vp       vss {0.15f*wire_scale}
-Cw_vc1      vc1      vss {0.15f*wire_scale}
-Cw_vctrl    vctrl    vss {0.15f*wire_scale}
 Cw_fdiv_mid fdiv_mid vss {0.15f*wire_scale}
+Cw_m2       m2       vss {0.15f*wire_scale}
+Cw_m1       m1       vss {0.15f*wire_scale}
+Cw_m0       m0       vss {0.15f*wire_scale}
 
-.ends gieclk_settle_core
+.ends gieclk_model_divider

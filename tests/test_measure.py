@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from gieclk.measure import (correction_sign, count_errors, cycle_counts, frequency_error_ppm,
-                            lock_phase_pp, phase_errors, step_agreement_pct)
+from gieclk.measure import (correction_sign, cosim_warnings, count_errors, cycle_counts, divider_fit,
+                            frequency_error_ppm, lock_phase_pp, phase_errors, settling, step_agreement_pct,
+                            step_corrections, warnings_at_edges, word_departures)
 from gieclk.waves import WaveError
 
 PERIOD = 4e-9
@@ -145,19 +146,194 @@ def test_sign_fails_without_movement():
 #  Step agreement
 # ------------------------------------------------------------------------------
 
-def test_agreement_of_ten_percent():
-    transistors = np.array([0.0, -1e-3, -2e-3, -3e-3])
-    model = transistors * 1.1
-    assert step_agreement_pct(transistors, model) == pytest.approx(10.0)
+def loop_corrections(gain, step=100e-12, cycles=10):
+    """Corrections of a sampled type-II loop to a phase step: each cycle the
+    error moves the frequency by gain and the phase by half that again."""
+    correction, slope, found = 0.0, 0.0, []
+    for _ in range(cycles):
+        found.append(correction)
+        error = step - correction
+        slope += gain * error
+        correction += slope + 0.5 * gain * error
+    return np.array(found)
 
 
-def test_agreement_scales_by_the_transistor_response():
-    small = np.array([0.0, -1e-3, -2e-3])
-    large = np.array([0.0, -2e-3, -4e-3])
-    assert step_agreement_pct(small, large) == pytest.approx(100.0)
-    assert step_agreement_pct(large, small) == pytest.approx(50.0)
+def test_equal_corrections_agree():
+    model = loop_corrections(0.01)
+    assert step_agreement_pct(model, model) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.2, 0.8])
+def test_scaled_correction_reads_its_scale(ratio):
+    model = loop_corrections(0.01)
+    assert step_agreement_pct(model * ratio, model) == pytest.approx(20.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("error", [0.2, -0.2])
+def test_loop_gain_error_reads_about_twenty(error):
+    model = loop_corrections(0.005)
+    transistors = loop_corrections(0.005 * (1 + error))
+    assert step_agreement_pct(transistors, model) == pytest.approx(20.0, abs=3.0)
+
+
+def test_agreement_ignores_the_first_two_cycles():
+    model = loop_corrections(0.01)
+    transistors = model.copy()
+    transistors[:2] += 50e-12
+    assert step_agreement_pct(transistors, model) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_agreement_sees_a_factor_of_two():
+    model = loop_corrections(0.01)
+    assert step_agreement_pct(model * 2, model) == pytest.approx(100.0)
+    assert step_agreement_pct(model / 2, model) == pytest.approx(50.0)
+
+
+def test_swapped_sign_fails():
+    model = loop_corrections(0.01)
+    with pytest.raises(WaveError):
+        step_agreement_pct(-model, model)
 
 
 def test_agreement_fails_on_truncated_model():
+    model = loop_corrections(0.01)
     with pytest.raises(WaveError):
-        step_agreement_pct([0.0, 1.0, 2.0], [0.0, 1.0])
+        step_agreement_pct(model, model[:8])
+
+
+def test_agreement_fails_on_a_dead_model():
+    with pytest.raises(WaveError):
+        step_agreement_pct(loop_corrections(0.01), np.zeros(10))
+
+
+# ------------------------------------------------------------------------------
+#  Free divider and corrections
+# ------------------------------------------------------------------------------
+
+def test_divider_fit_carries_the_mash_pattern():
+    moduli = np.array([11, 11, 12, 11, 11, 12, 11])
+    clock = 1 / 2.8e9
+    edges = 3e-9 + clock * np.concatenate([[0], np.cumsum(moduli)])
+    start, period = divider_fit(edges, moduli)
+    assert period == pytest.approx(clock, rel=1e-9)
+    assert start == pytest.approx(3e-9, abs=1e-16)
+
+
+def test_divider_fit_fails_on_two_edges():
+    with pytest.raises(WaveError):
+        divider_fit([0.0, 4e-9], [12])
+
+
+def test_divider_fit_fails_on_missing_moduli():
+    with pytest.raises(WaveError):
+        divider_fit([0.0, 4e-9, 8e-9, 12e-9], [12, 12])
+
+
+def test_late_divider_is_a_positive_correction():
+    predicted = np.arange(10) * PERIOD
+    moved = predicted + np.linspace(0, 30e-12, 10)
+    assert np.allclose(step_corrections(moved, predicted), np.linspace(0, 30e-12, 10))
+    assert np.allclose(step_corrections(predicted, moved), -np.linspace(0, 30e-12, 10))
+
+
+def test_corrections_fail_on_unequal_lengths():
+    with pytest.raises(WaveError):
+        step_corrections(np.zeros(10), np.zeros(9))
+
+
+# ------------------------------------------------------------------------------
+#  Settled criterion
+# ------------------------------------------------------------------------------
+
+def locked(errors):
+    ref = np.arange(len(errors)) * PERIOD
+    return ref + np.asarray(errors)
+
+
+def test_settled_loop():
+    errors = np.concatenate([np.linspace(100e-12, 0.3e-12, 60), np.full(40, 0.3e-12)])
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.worst == pytest.approx(0.3e-12)
+    assert state.mean_change == pytest.approx(0.0, abs=1e-18)
+    assert state.ppm == pytest.approx(0.0, abs=1e-6)
+    assert state.settled()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_error_of_either_sign(sign):
+    errors = np.zeros(50)
+    errors[20], errors[35] = sign * 1.5e-12, -sign * 2.5e-12
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.worst == pytest.approx(2.5e-12)
+    assert not state.settled()
+
+
+def test_worst_looks_only_at_the_last_forty():
+    errors = np.zeros(50)
+    errors[5] = 50e-12
+    assert settling(errors, locked(errors), PERIOD).worst == 0
+
+
+def test_mean_change_between_the_two_spans():
+    errors = np.concatenate([np.full(25, 1.0e-12), np.full(20, 1.8e-12)])
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.mean_change == pytest.approx(0.8e-12)
+    assert not state.settled()
+    falling = np.concatenate([np.full(25, 1.8e-12), np.full(20, 1.0e-12)])
+    assert settling(falling, locked(falling), PERIOD).mean_change == pytest.approx(0.8e-12)
+
+
+def test_slow_tail_fails_on_frequency():
+    errors = np.linspace(1.2e-12, -1.2e-12, 41)
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.ppm == pytest.approx(15.0, rel=1e-4)
+    assert state.worst <= 2e-12 and not state.settled()
+
+
+def test_settling_fails_on_a_short_record():
+    errors = np.zeros(30)
+    with pytest.raises(WaveError):
+        settling(errors, locked(errors), PERIOD)
+
+
+def test_settling_fails_on_nan():
+    errors = np.zeros(45)
+    errors[40] = np.nan
+    with pytest.raises(WaveError):
+        settling(errors, locked(np.zeros(45)), PERIOD)
+
+
+# ------------------------------------------------------------------------------
+#  MASH words and co-simulation warnings
+# ------------------------------------------------------------------------------
+
+def test_words_that_match():
+    assert len(word_departures([11, 11, 12, 11], [11, 11, 12, 11, 11])) == 0
+
+
+def test_word_departure_is_found():
+    assert list(word_departures([11, 12, 12, 11], [11, 11, 12, 11])) == [1]
+
+
+def test_more_words_than_reference_fails():
+    with pytest.raises(WaveError):
+        word_departures([11, 11, 12], [11, 11])
+
+
+WARNING = "XSPICE time is behind vtime:\nXSPICE {0}\nCosim  {1}\n"
+
+
+def test_warnings_are_read():
+    text = "start\n" + WARNING.format("1.5e-08", "1.6e-08") + "x\n" + WARNING.format("2e-08", "2.05e-08")
+    assert cosim_warnings(text) == [(1.5e-08, 1.6e-08), (2e-08, 2.05e-08)]
+
+
+def test_garbled_warning_fails():
+    with pytest.raises(WaveError):
+        cosim_warnings("XSPICE time is behind vtime:\nXSPICE 1.5e-08\n")
+
+
+def test_warning_over_a_clock_edge():
+    warnings = [(10e-9, 10.5e-9), (20e-9, 20.1e-9)]
+    assert warnings_at_edges(warnings, [4e-9, 8e-9, 10.2e-9, 16e-9]) == [(10e-9, 10.5e-9)]
+    assert warnings_at_edges(warnings, [4e-9, 8e-9, 12e-9]) == []

@@ -20,7 +20,7 @@ setup:
 	bash .ci/install
 
 build: $(VENV)/.done build/cosim/mash_cosim.so build/logic_cosim/logic_cosim.so build/model/osc.osdi \
-       build/model/loop_model.osdi
+       build/model/loop_model.osdi build/spread_cosim/spread_cosim.so
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -41,6 +41,15 @@ build/logic_cosim/logic_cosim.so: model/logic_cosim.v $(LOGIC_SOURCES) rtl/giecl
 	cd build/logic_cosim && ngspice vlnggen ../../model/logic_cosim.v +incdir+../../rtl \
 		$(addprefix ../../,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
 	test -f $@ || { cat build/logic_cosim/vlnggen.log; exit 1; }
+
+# The divider-domain logic for the model bench's spread run.
+SPREAD_SOURCES := rtl/gieclk_divider_domain.sv rtl/gieclk_spread.sv rtl/gieclk_mash.sv rtl/gieclk_sync.sv \
+                  rtl/gieclk_clock_gate.sv
+build/spread_cosim/spread_cosim.so: model/spread_cosim.v $(SPREAD_SOURCES)
+	rm -rf build/spread_cosim && mkdir -p build/spread_cosim
+	cd build/spread_cosim && ngspice vlnggen ../../model/spread_cosim.v $(addprefix ../../,$(SPREAD_SOURCES)) \
+		> vlnggen.log 2>&1
+	test -f $@ || { cat build/spread_cosim/vlnggen.log; exit 1; }
 
 # Written aside and renamed, so that a run holding the old library keeps it.
 build/model/osc.osdi: model/osc.va

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import caltable, loopgain
+from . import caltable, loopgain, spread, spreadfit
 from .loopgain import FREF
 from .ngspice import DONE, Runner, SimulationError
 from .waves import WaveError, edges, read_wrdata
@@ -448,6 +448,18 @@ def fit_moduli(ring, corner, moduli=MODULI):
     return fits
 
 
+def unreachable(fits):
+    """Moduli whose target lies outside the window of their chosen band, so
+    the loop could not lock there; a list of sentences."""
+    found = []
+    for fit in fits:
+        target = fit.modulus * FREF
+        if not fit.outputs[0] <= target <= fit.outputs[-1]:
+            found.append(f"M {fit.modulus} ({target / 1e9:.4f} GHz) lies outside range {fit.range_code}, band {fit.band}, "
+                         f"{fit.outputs[0] / 1e9:.4f} to {fit.outputs[-1] / 1e9:.4f} GHz across the window")
+    return found
+
+
 def loop_points(fits, currents):
     """Both window ends of every fit, with the up current at that vctrl."""
     points = []
@@ -464,10 +476,112 @@ def loop_points(fits, currents):
     return points
 
 
+# ------------------------------------------------------------------------------
+#  Spread run
+# ------------------------------------------------------------------------------
+# The fitted ring, divide-by-2 and divider (model/osc.va) close the loop
+# through a behavioural detector and a pump at the measured up current, into
+# the filter subcircuit itself. The divider-domain logic runs in d_cosim.
+
+OSC_LIBRARY = ROOT / "build" / "model" / "osc.osdi"
+DOMAIN_LIBRARY = ROOT / "build" / "spread_cosim" / "spread_cosim.so"
+SPREAD_MODULUS = 12.0
+SPREAD_RELEASE = 1e-9
+SPREAD_SETTLE = 2e-6
+SPREAD_STOP = 37e-6
+SPREAD_WINDOW = 128
+SPREAD_STEP = 100e-12
+SPREAD_MAX_STEP = 50e-12
+# Reset delay of the behavioural detector, as the transistor detector's
+PFD_RESET_DELAY = 40e-12
+
+
+def ring_polynomial(fit):
+    """Ring frequency (twice the output) as c0, c1, c2 around mid-window,
+    held at the window ends outside them."""
+    volts = np.asarray(fit.volts)
+    middle = float(volts[1])
+    c2, c1, c0 = np.polyfit(volts - middle, 2 * np.asarray(fit.outputs), 2)
+    return dict(c0=c0, c1=c1, c2=c2, c3=0.0, v0=middle, vmin=float(volts[0]), vmax=float(volts[-1]))
+
+
+def preset(model, output):
+    """vctrl at which the fitted output equals output, inside the fitted window."""
+    roots = np.roots([model["c2"], model["c1"], model["c0"] - 2 * output])
+    inside = [root.real + model["v0"] for root in roots
+              if abs(root.imag) < 1e-12 and model["vmin"] <= root.real + model["v0"] <= model["vmax"]]
+    if not inside:
+        raise BenchError(f"the fitted ring does not reach {output / 1e9:.4f} GHz inside the window")
+    return min(inside, key=lambda root: abs(root - model["v0"]))
+
+
+def spread_deck(corner, ports, model, icp, vctrl, library, data):
+    vdd = corner.vdd
+    integer = int(SPREAD_MODULUS)
+    fraction = round((SPREAD_MODULUS - integer) * (1 << 20))
+    word = [(fraction >> index) & 1 for index in reversed(range(20))]
+    word += [(integer >> index) & 1 for index in reversed(range(4))]
+    inputs = " ".join("d_one" if bit else "d_zero" for bit in word)
+    lines = [f"* spread run, fitted ring and dividers, M = {SPREAD_MODULUS}",
+             f".include {corner.header}", f".include {corner.netlist}",
+             ".options method=trap reltol=1e-4", f"Vdd vdd 0 {vdd:.4f}",
+             f"Vref ref 0 pulse(0 {vdd:.4f} 2n 10p 10p {1 / FREF / 2 - 10e-12:.6e} {1 / FREF:.6e})",
+             f"Vrst rst 0 pwl(0 0 {SPREAD_RELEASE:.4e} 0 {SPREAD_RELEASE + 20e-12:.4e} {vdd:.4f})",
+             ".model gieclk_osc_fit gieclk_osc " + " ".join(f"{key}={value:.8g}" for key, value in model.items())
+             + f" vdd={vdd:.4f} phi0=0",
+             "Nosc vctrl pa2 pa1 pa0 fdiv fout gieclk_osc_fit",
+             "",
+             "* bridges and logic constants",
+             f".model gieclk_adc adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+             f".model gieclk_dac dac_bridge out_low=0 out_high={vdd:.4f} t_rise=10p t_fall=10p",
+             ".model gieclk_one d_pullup", ".model gieclk_zero d_pulldown",
+             "aone d_one gieclk_one", "azero d_zero gieclk_zero",
+             "ain [ref fdiv rst] [d_ref d_fdiv d_rstn] gieclk_adc",
+             "",
+             "* detector and pump",
+             ".model gieclk_dff d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p",
+             f".model gieclk_reset d_and rise_delay={PFD_RESET_DELAY:.3e} fall_delay=1p",
+             "aup d_one d_ref d_zero d_reset d_up d_upb gieclk_dff",
+             "adn d_one d_fdiv d_zero d_reset d_dn d_dnb gieclk_dff",
+             "areset [d_up d_dn] d_reset gieclk_reset",
+             "apump [d_up d_dn] [up dn] gieclk_dac",
+             f"Bpump 0 vp i = {icp:.6e} * (v(up) - v(dn)) / {vdd:.4f}",
+             instance("filter", "loopfilter", ports, {"vp": "vp", "vc1": "vc1", "vctrl": "vctrl", "boost": "0",
+                                                       "vss": "0"}),
+             "",
+             "* divider-domain logic",
+             f".model gieclk_domain d_cosim simulation=\"{library}\" delay=1p",
+             f"alogic [{inputs} d_one d_zero d_rstn d_fdiv] [d_p2 d_p1 d_p0] gieclk_domain",
+             "aword [d_p2 d_p1 d_p0] [pa2 pa1 pa0] gieclk_dac",
+             f".ic v(vp)={vctrl:.6f} v(vc1)={vctrl:.6f} v(vctrl)={vctrl:.6f}",
+             ".control",
+             f"tran {SPREAD_STEP:.3e} {SPREAD_STOP:.4e} 0 {SPREAD_MAX_STEP:.3e}",
+             "linearize v(fdiv) v(pa2) v(pa1) v(pa0)",
+             f"wrdata {data} v(fdiv) v(pa2) v(pa1) v(pa0)",
+             f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spread_figures(path, vdd):
+    """(depth in %, rate in kHz, words checked) of one spread run."""
+    waves = read_wrdata(path, ["fdiv", "pa2", "pa1", "pa0"])
+    time, fdiv = waves["fdiv"]
+    found = spreadfit.divider_edges(time, fdiv, vdd)
+    words = spreadfit.words_at(time, [waves[name][1] for name in ("pa2", "pa1", "pa0")], found[:-1], vdd)
+    integer = int(SPREAD_MODULUS)
+    fraction = round((SPREAD_MODULUS - integer) * (1 << 20))
+    offset = spreadfit.align(words, spread.words(integer, fraction, len(words)))
+    keep = found[:-1] >= SPREAD_SETTLE
+    first = int(np.argmax(keep))
+    centres, outputs = spreadfit.window_frequencies(found[first:], words[first:], SPREAD_WINDOW)
+    top, depth, _, period = spreadfit.fit_triangle(centres, outputs, spread.PERIOD / FREF)
+    return depth / top * 100, 1 / period / 1e3, len(words) - offset, top
+
+
 def main():
     corner = corner_from_environment()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
-    runner = Runner(work)
+    runner = Runner(work, osdi=[OSC_LIBRARY])
     netlist = pathlib.Path(corner.netlist).read_text()
     ports = subckt_ports(netlist)
     print(f"model bench at {corner.name}, {corner.vdd} V, {corner.temp:g} C; runs in {work}")
@@ -501,7 +615,7 @@ def main():
         sys.exit(f"model bench: {error}")
 
     # Loop gain at every point
-    failures = []
+    failures = unreachable(fits)
     for point in points:
         try:
             point.bandwidth, point.margin = loopgain.bandwidth_and_margin(point.icp, point.kvco, point.modulus,
@@ -539,6 +653,26 @@ def main():
     figure("bw_min_mhz", low.bandwidth / 1e6)
     figure("bw_max_mhz", high.bandwidth / 1e6)
     figure("pm_min_deg", margin.margin)
+
+    # Spread run at M = 12 with the fitted ring
+    try:
+        for library in (OSC_LIBRARY, DOMAIN_LIBRARY):
+            if not library.exists():
+                raise BenchError(f"{library} is missing; run make build")
+        fit = next(fit for fit in fits if fit.modulus == SPREAD_MODULUS)
+        model = ring_polynomial(fit)
+        vctrl = preset(model, SPREAD_MODULUS * FREF)
+        swept, current = currents[fit.code]
+        icp = float(np.interp(vctrl, swept, current))
+        runner.run("spread", spread_deck(corner, ports, model, icp, vctrl, DOMAIN_LIBRARY, "spread.txt"))
+        depth, rate, checked, top = spread_figures(runner.path("spread.txt"), corner.vdd)
+    except (BenchError, WaveError, SimulationError) as error:
+        sys.exit(f"model bench: spread run: {error}")
+    rows, seconds = runner.timings["spread"]
+    print(f"spread run: preset {vctrl:.4f} V, pump {icp * 1e6:.2f} uA, {checked} divider words as the reference, "
+          f"top {top / 1e9:.5f} GHz, {rows} points in {seconds:.1f} s (model)")
+    figure("spread_depth_pct", depth)
+    figure("spread_khz", rate)
 
 
 if __name__ == "__main__":

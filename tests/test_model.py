@@ -8,11 +8,11 @@ import fracpll
 import numpy as np
 import pytest
 
-from gieclk import caltable, loopgain
+from gieclk import caltable, loopgain, spreadfit
 from gieclk.loopgain import Filter, LoopError
 from gieclk.model import (BenchError, Fit, Point, band_search, bits, calibration, count, frequency, instance,
-                          loop_points, pick_range, ring_point, search_step, subckt_ports, up_current, window_gain,
-                          worst)
+                          loop_points, pick_range, preset, ring_point, ring_polynomial, search_step, subckt_ports,
+                          unreachable, up_current, window_gain, worst)
 from gieclk.waves import WaveError
 
 PLAN = Filter(r1=7.8e3, c1=50e-12, c2=1.0e-12, r3=6e3, c3=0.25e-12)
@@ -306,6 +306,15 @@ def test_loop_points_take_gain_and_current_at_each_end():
     assert (low.output, high.output) == (2.9e9, 3.1e9)
 
 
+def test_unreachable_target_is_listed():
+    inside = Fit(12.0, 3, 17, [0.25, 0.35, 0.45], [2.95e9, 3.0e9, 3.05e9], 134, 31, True)
+    low = Fit(12.8, 3, 31, [0.25, 0.35, 0.45], [3.05e9, 3.1e9, 3.15e9], 134, 31, True)
+    high = Fit(9.55, 3, 0, [0.25, 0.35, 0.45], [2.40e9, 2.45e9, 2.5e9], 134, 31, True)
+    assert unreachable([inside]) == []
+    found = unreachable([low, inside, high])
+    assert len(found) == 2 and "M 12.8" in found[0] and "M 9.55" in found[1]
+
+
 def test_loop_points_fail_on_a_falling_gain():
     fit = Fit(12.0, 3, 17, [0.25, 0.35, 0.45], [3.1e9, 3.0e9, 2.9e9], -273, 31, True)
     with pytest.raises(BenchError):
@@ -414,3 +423,104 @@ def test_instance_wires_by_name():
 
 def test_code_bits_least_significant_first():
     assert bits(0b00101, 5) == {0: 1, 1: 0, 2: 1, 3: 0, 4: 0}
+
+
+# ------------------------------------------------------------------------------
+#  Spread run
+# ------------------------------------------------------------------------------
+
+PERIOD_US = 7812 / 250.0
+
+
+def windows_of(top, depth_pct, period, start=2e-6, stop=37e-6, step=0.512e-6, noise=0.0):
+    centres = np.arange(start, stop, step)
+    values = spreadfit.triangle([top, top * depth_pct / 100, 1e-6 + period / 2, period], centres)
+    random = np.random.default_rng(7)
+    return centres, values * (1 + noise * random.standard_normal(len(centres)))
+
+
+def test_triangle_depth_and_rate():
+    period = PERIOD_US * 1e-6
+    for depth_pct in (0.5, 1.0):
+        centres, values = windows_of(3e9, depth_pct, period, noise=2e-5)
+        top, depth, _, found = spreadfit.fit_triangle(centres, values, period)
+        assert depth / top * 100 == pytest.approx(depth_pct, abs=0.005)
+        assert 1 / found == pytest.approx(1 / period, rel=1e-3)
+
+
+def test_triangle_found_from_a_rough_guess():
+    period = 1.2 * PERIOD_US * 1e-6
+    centres, values = windows_of(3e9, 0.5, period, stop=42e-6)
+    _, _, _, found = spreadfit.fit_triangle(centres, values, PERIOD_US * 1e-6)
+    assert found == pytest.approx(period, rel=1e-3)
+
+
+def test_triangle_needs_a_whole_period():
+    period = PERIOD_US * 1e-6
+    centres, values = windows_of(3e9, 0.5, period, stop=25e-6)
+    with pytest.raises(WaveError):
+        spreadfit.fit_triangle(centres, values, period)
+
+
+def test_triangle_fails_on_flat_or_garbled_points():
+    period = PERIOD_US * 1e-6
+    centres, values = windows_of(3e9, 0.5, period)
+    with pytest.raises(WaveError):
+        spreadfit.fit_triangle(centres, np.full_like(values, 3e9), period)
+    values[10] = np.nan
+    with pytest.raises(WaveError):
+        spreadfit.fit_triangle(centres, values, period)
+    with pytest.raises(WaveError):
+        spreadfit.fit_triangle(centres, 3e9 + 1e7 * np.sin(centres * 1e7), period)
+
+
+def test_window_frequency_takes_the_word_each_edge_sets():
+    output = 3.0e9
+    words = np.random.default_rng(3).integers(10, 15, 256)
+    edges = np.concatenate([[0.0], np.cumsum(words / output)])
+    _, found = spreadfit.window_frequencies(edges, words, 32)
+    assert np.allclose(found, output, rtol=1e-12)
+    _, shifted = spreadfit.window_frequencies(edges, np.roll(words, 1), 32)
+    assert not np.allclose(shifted, output, rtol=1e-4)
+    with pytest.raises(WaveError):
+        spreadfit.window_frequencies(edges[:10], words[:9], 32)
+
+
+def test_words_align_with_the_reference():
+    reference = np.random.default_rng(5).integers(11, 14, 200)
+    read = np.concatenate([[8, 8, 8], reference])
+    assert spreadfit.align(read, reference) == 3
+    read[150] = 14
+    with pytest.raises(WaveError):
+        spreadfit.align(read, reference)
+
+
+def test_words_read_after_each_edge():
+    time = np.linspace(0, 10e-9, 10001)
+    edges = np.array([1e-9, 5e-9])
+    p2 = np.where(time < 2e-9, 0.7, 0.0)
+    p1 = np.where(time < 2e-9, 0.0, 0.7)
+    p0 = np.full_like(time, 0.7)
+    assert list(spreadfit.words_at(time, [p2, p1, p0], edges, 0.7)) == [13, 11]
+    with pytest.raises(WaveError):
+        spreadfit.words_at(time, [p2, p1, np.full_like(time, 0.35)], edges, 0.7)
+
+
+def test_divider_edges_of_a_sine():
+    time = np.linspace(0, 40e-9, 40001)
+    fdiv = 0.35 + 0.28 * np.sin(2 * np.pi * 250e6 * time)
+    found = spreadfit.divider_edges(time, fdiv, 0.7)
+    assert len(found) == 10 and np.allclose(np.diff(found), 4e-9, rtol=1e-6)
+    with pytest.raises(WaveError):
+        spreadfit.divider_edges(time, np.full_like(time, 0.1), 0.7)
+
+
+def test_ring_polynomial_and_preset():
+    fit = Fit(12.0, 3, 17, [0.25, 0.35, 0.45], [2.9e9, 3.0e9, 3.08e9], 273, 12, False)
+    model = ring_polynomial(fit)
+    assert model["c0"] == pytest.approx(6.0e9) and model["v0"] == 0.35
+    assert model["c1"] == pytest.approx(2 * 0.9e9)
+    assert preset(model, 3.0e9) == pytest.approx(0.35)
+    assert 0.25 < preset(model, 2.95e9) < 0.35
+    with pytest.raises(BenchError):
+        preset(model, 3.2e9)

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import decks, mash, measure
 from .decks import FREF, TREF, LoopSetup
-from .ngspice import Runner
+from .ngspice import Runner, SimulationError
 from .waves import WaveError, edges, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -528,28 +528,37 @@ def bench(runner, corner):
     with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF])
         stepping = pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF])
-        (settle_fit, settled), (step_fit, stepped, modelled) = settling.result(), stepping.result()
+        chains = {}
+        for name, future in (("settling", settling), ("step", stepping)):
+            try:
+                chains[name] = future.result()
+            except (BenchFailure, WaveError, SimulationError) as error:
+                failures.append(f"{name} chain: {error}")
     (runner.folder / "summary.json").write_text(json.dumps({"corner": corner.name, "fits": {
-        str(SETTLE_MODULUS): settle_fit, str(STEP_MODULUS): step_fit}}, indent=1))
+        str(modulus): chains[name][0] for name, modulus in (("settling", SETTLE_MODULUS), ("step", STEP_MODULUS))
+        if name in chains}}, indent=1))
 
     # Settling figures, fitted ring and dividers
-    failures += report_settle(settled)
+    if "settling" in chains:
+        failures += report_settle(chains["settling"][1])
 
     # Step figures, transistors against the fitted model
-    for label, result in (("transistors", stepped), ("model", modelled)):
-        series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
-        series(f"correction, {label}", result["corrections"], 1e12, "ps")
-    figure("step_edge_index", stepped["k0"])
-    figure("count_cycles", stepped["count_cycles"])
-    figure("count_errors", stepped["count_errors"])
-    figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
-    figure("step_vc1_change_mv", stepped["vc1_change"][0] * 1e3)
-    figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
-    figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
-    figure("step_words_checked", stepped["words"] + modelled["words"])
-    figure("step_cosim_warnings", stepped["cosim_warnings"] + modelled["cosim_warnings"])
-    if stepped["ilfd_slip"] > 1e-3:
-        failures.append(f"the divide-by-2 is not locked to the ring in the step run ({stepped['ilfd_slip']:.2%})")
+    if "step" in chains:
+        step_fit, stepped, modelled = chains["step"]
+        for label, result in (("transistors", stepped), ("model", modelled)):
+            series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
+            series(f"correction, {label}", result["corrections"], 1e12, "ps")
+        figure("step_edge_index", stepped["k0"])
+        figure("count_cycles", stepped["count_cycles"])
+        figure("count_errors", stepped["count_errors"])
+        figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
+        figure("step_vc1_change_mv", stepped["vc1_change"][0] * 1e3)
+        figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
+        figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
+        figure("step_words_checked", stepped["words"] + modelled["words"])
+        figure("step_cosim_warnings", stepped["cosim_warnings"] + modelled["cosim_warnings"])
+        if stepped["ilfd_slip"] > 1e-3:
+            failures.append(f"the divide-by-2 is not locked to the ring in the step run ({stepped['ilfd_slip']:.2%})")
     report_timing(runner)
     return failures
 
@@ -574,7 +583,7 @@ def main():
     print(f"loop bench at {corner.name}, {corner.vdd} V; runs in {work}", flush=True)
     try:
         failures = (transistor_settle if "--transistor-settle" in sys.argv else bench)(runner, corner)
-    except (BenchFailure, WaveError) as error:
+    except (BenchFailure, WaveError, SimulationError) as error:
         report_timing(runner)
         sys.exit(f"loop bench: {error}")
     if failures:

@@ -57,7 +57,7 @@ DRIFT_STEP   = 25.0
 # than the others while the divide-by-2 pulls in.
 
 ENABLE       = 50e-12
-START        = 1.2e-9
+START        = 2.0e-9
 EDGE         = 20e-12
 MAX_STEP     = 4e-12
 PROCESSES    = 2
@@ -79,7 +79,7 @@ class Timing:
 
 # One band code up at a time settles within 0.5 ns, and the large band steps
 # of the chains at bands 0, 15 and 31 within about 1 ns.
-SWEEP        = Timing(dwell=1.2e-9, settle=0.5e-9)
+SWEEP        = Timing(dwell=1.3e-9, settle=0.5e-9)
 STEPPED      = Timing(dwell=2.0e-9, settle=1.3e-9)
 
 

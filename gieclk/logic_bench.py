@@ -384,6 +384,20 @@ def peak_overshoot_ppm(time, output, modulus, start, length=2e-6):
     return ppm(float(np.max(output[keep])), modulus)
 
 
+def settle_time(time, output, target, start, tolerance):
+    """Time from start until output stays within tolerance of target to the end."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 10:
+        raise BenchError(f"the waveform holds no samples from {start:.4g} s on")
+    time, output = time[keep], output[keep]
+    outside = np.nonzero(np.abs(output - target) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(output) - 1:
+        raise BenchError(f"the output is not within {tolerance:g} of {target:g} at the end")
+    return float(time[outside[-1] + 1] - start)
+
+
 # ------------------------------------------------------------------------------
 #  Runs and cases
 # ------------------------------------------------------------------------------
@@ -548,8 +562,11 @@ def wake_reasons(result):
     if wake["lvl"] != wake["vctrl_code"]:
         reasons.append(f"wake precharges to level {wake['lvl']}, the digitised code is {wake['vctrl_code']}")
     relocked = [row["cycle"] for row in log.status if row["cycle"] > wake["cycle"] and row["locked"]]
-    print(f"standby_wake: vctrl code {wake['vctrl_code']}, wake at cycle {wake['cycle']}, "
-          f"lock flagged {len(relocked) and (relocked[0] - wake['cycle']) * decks.TREF * 1e6:.2f} us after wake")
+    target = COLD["cold_12"] * decks.FREF / 1e9
+    settled = settle_time(result.time, result.output, target, deck.cycle_time(wake["cycle"]), 1e-3)
+    print(f"standby_wake: vctrl code {wake['vctrl_code']}, wake at cycle {wake['cycle']}, output within 1 MHz "
+          f"{settled * 1e6:.2f} us and lock flagged "
+          f"{len(relocked) and (relocked[0] - wake['cycle']) * decks.TREF * 1e6:.2f} us after wake (model)")
     reasons += lock_reasons(log, cycle_of(STEPPED_STOP), wake["cycle"])
     reasons += frequency_reasons(result.measures["fout_end"], COLD["cold_12"], "standby_wake")
     return reasons

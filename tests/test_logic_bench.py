@@ -192,6 +192,19 @@ def test_peak_overshoot_reads_the_window_alone():
         bench.peak_overshoot_ppm(time, output, 12, 20e-6)
 
 
+def test_settle_time_from_the_last_excursion():
+    time = np.arange(0, 4e-6, 10e-9)
+    output = 3.0 + 0.01 * np.exp(-time / 0.2e-6)
+    expected = 0.2e-6 * math.log(10)          # 10 MHz decays to 1 MHz
+    assert bench.settle_time(time, output, 3.0, 0.0, 1e-3) == pytest.approx(expected, abs=10e-9)
+    assert bench.settle_time(time, 6.0 - output, 3.0, 0.0, 1e-3) == pytest.approx(expected, abs=10e-9)
+    assert bench.settle_time(time, output, 3.0, 1e-6, 1e-3) == 0.0
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time, output + 0.002, 3.0, 0.0, 1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.settle_time(time, output, 3.0, 5e-6, 1e-3)
+
+
 # ------------------------------------------------------------------------------
 #  Standby state and case bookkeeping
 # ------------------------------------------------------------------------------

@@ -189,17 +189,29 @@ def fit_ring(points):
     return fit, worst
 
 
+def defines_cells(text, cells):
+    """True when a netlist holds a subcircuit of every cell named."""
+    found = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+    return all(cell in found for cell in cells)
+
+
 def netlist_corner(folder):
-    """The typical corner with the fit's cells, from signoff when it sets them."""
+    """The typical corner with the fit's cells.
+
+    The logic bench runs without cells of its own, so signoff's netlist is
+    used only when it defines the fit's cells, and the schematics of analog/
+    otherwise. Its header is used when set.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist):
+    if not header:
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         header = folder / "header.spice"
         header.write_text(f"* tt_0p70v_25c\n.include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
                           ".param vdd=0.7\n.param wire_scale=1\n.param res_scale=1.0\n.param cap_scale=1.0\n")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not defines_cells(pathlib.Path(netlist).read_text(), FIT_CELLS):
         netlist = folder / "cells.spice"
         netlist.write_text("".join((icarus.ROOT / "analog" / f"{cell}.sp").read_text() for cell in FIT_CELLS))
     return decks.Corner(name="tt_0p70v_25c", vdd=deck.VDD, header=str(header), netlist=str(netlist),

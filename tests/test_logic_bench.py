@@ -64,6 +64,13 @@ def test_fit_fails_on_short_or_garbled_points(points):
         bench.fit_ring(points)
 
 
+def test_netlist_cells_found():
+    text = ".SUBCKT vco vctrl a b\n.ends\n  .subckt ilfd x\n.subckt outbuf in out\n* .subckt bias\n"
+    assert bench.defines_cells(text, ("vco", "ilfd", "outbuf"))
+    assert not bench.defines_cells(text, bench.FIT_CELLS)
+    assert not bench.defines_cells("* The cells of bench logic\n", bench.FIT_CELLS)
+
+
 # ------------------------------------------------------------------------------
 #  Expected codes
 # ------------------------------------------------------------------------------

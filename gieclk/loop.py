@@ -6,7 +6,7 @@ import json
 import os
 import pathlib
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
@@ -242,7 +242,7 @@ def check_cosim(runner, label, div):
 
 SETTLE_PLACE = 85e-9
 SETTLE_RELEASE = 100e-9
-SETTLE_OFFSET = 150e-12
+SETTLE_OFFSET = 120e-12
 SETTLE_FIRST = 500e-9
 SETTLE_EVERY = 50e-9
 SETTLE_END = 3e-6
@@ -374,7 +374,7 @@ def report_settle(result, prefix=""):
 # see the same word at the step. The detector is enabled 1 ns ahead of that
 # reference edge.
 
-STEP_PLACE = 14e-9
+STEP_PLACE = 16e-9
 STEP_FIRST_EDGE = 4
 STEP_MAX_STEP = 2e-12
 # The model's divider word switches every cycle too, which stopped model runs
@@ -443,6 +443,7 @@ def step_run(runner, corner, name, setup, model, max_step=STEP_MAX_STEP):
     result = dict(errors=errors, corrections=corrections, k0=k0, words=len(read), step=log["step"],
                   vc1_change=np.diff(sample(waves, "vc1", times)), period=log["period"],
                   cosim_warnings=check_cosim(runner, name, div))
+    result["timing"] = (runner.timings[name][0], runner.cpu[name])
     if not model:
         result.update(count_check(waves, div, read, vdd))
         result["ilfd_slip"] = ilfd_slip(waves, vdd)
@@ -518,6 +519,29 @@ def step_chain(runner, corner, fit, code):
         return fitted, transistors.result(), model.result()
 
 
+def report_step(step_fit, stepped, modelled):
+    """Step figures, transistors against the fitted model, printed as soon
+    as both step runs are done."""
+    for label, result in (("transistors", stepped), ("model", modelled)):
+        series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
+        series(f"correction, {label}", result["corrections"], 1e12, "ps")
+    figure("step_edge_index", stepped["k0"])
+    figure("count_cycles", stepped["count_cycles"])
+    figure("count_errors", stepped["count_errors"])
+    figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
+    figure("step_vc1_change_mv", stepped["vc1_change"][0] * 1e3)
+    figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
+    figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
+    figure("step_words_checked", stepped["words"] + modelled["words"])
+    figure("step_cosim_warnings", stepped["cosim_warnings"] + modelled["cosim_warnings"])
+    for name in ("step", "model_step"):
+        points, seconds = stepped["timing"] if name == "step" else modelled["timing"]
+        print(f"run {name}: {points} points, {seconds:.1f} s CPU", flush=True)
+    if stepped["ilfd_slip"] > 1e-3:
+        return [f"the divide-by-2 is not locked to the ring in the step run ({stepped['ilfd_slip']:.2%})"]
+    return []
+
+
 def bench(runner, corner):
     """The settling chain (fit at M = 12, then the settling run) and the step
     chain (fit at M = 11.25, then both step runs) go side by side, at most
@@ -525,40 +549,20 @@ def bench(runner, corner):
     failures = []
     fit = RingFit(runner, corner)
     ranges = fit.ranges([SETTLE_MODULUS * FREF, STEP_MODULUS * FREF])
+    chains = {}
     with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF])
-        stepping = pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF])
-        chains = {}
-        for name, future in (("settling", settling), ("step", stepping)):
+        futures = {pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF]): "settling",
+                   pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF]): "step"}
+        for future in as_completed(futures):
+            name = futures[future]
             try:
                 chains[name] = future.result()
+                failures += report_settle(chains[name][1]) if name == "settling" else report_step(*chains[name])
             except (BenchFailure, WaveError, SimulationError) as error:
                 failures.append(f"{name} chain: {error}")
     (runner.folder / "summary.json").write_text(json.dumps({"corner": corner.name, "fits": {
         str(modulus): chains[name][0] for name, modulus in (("settling", SETTLE_MODULUS), ("step", STEP_MODULUS))
         if name in chains}}, indent=1))
-
-    # Settling figures, fitted ring and dividers
-    if "settling" in chains:
-        failures += report_settle(chains["settling"][1])
-
-    # Step figures, transistors against the fitted model
-    if "step" in chains:
-        step_fit, stepped, modelled = chains["step"]
-        for label, result in (("transistors", stepped), ("model", modelled)):
-            series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
-            series(f"correction, {label}", result["corrections"], 1e12, "ps")
-        figure("step_edge_index", stepped["k0"])
-        figure("count_cycles", stepped["count_cycles"])
-        figure("count_errors", stepped["count_errors"])
-        figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
-        figure("step_vc1_change_mv", stepped["vc1_change"][0] * 1e3)
-        figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
-        figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
-        figure("step_words_checked", stepped["words"] + modelled["words"])
-        figure("step_cosim_warnings", stepped["cosim_warnings"] + modelled["cosim_warnings"])
-        if stepped["ilfd_slip"] > 1e-3:
-            failures.append(f"the divide-by-2 is not locked to the ring in the step run ({stepped['ilfd_slip']:.2%})")
     report_timing(runner)
     return failures
 

@@ -417,6 +417,28 @@ Cause
 Fix
    2 pF on vlo and on vhi in the bias block.
 
+4.6 Precharged vctrl 1.4 mV off at ss
+-------------------------------------
+
+Symptom
+   At release vctrl was 1.43 mV below the ideal level of tap 16, against
+   1 mV allowed (benches/precharge_step.sp, ss, with the 34.4 uA ladder of
+   1.12 and every node shunted by 1 Gohm).
+
+Cause
+   Two parts of similar size. The shunts still pull pre_lvl 0.89 mV low at
+   125 C and res_scale 1.2, 0.55 mV of it in the ladder and 0.35 mV across
+   the tap tree. The follower is also slower at ss, taking 91 ns to come
+   within 1 mV of a 98 mV step, so vctrl was still 0.54 mV short of pre_lvl
+   and vc1 0.72 mV short when pre_en fell 100 ns after the step.
+
+Fix
+   The ladder resistors are divided by 24 in place of 16 (51.6 uA, 36 uW at
+   0.7 V), and the follower is scaled by 1.5 (60 uA tail, every device 1.5
+   times the fins), which takes 1/Gm from about 220 to about 150 ohm. The
+   dummy-node buffer tail goes to 100 uA at the same time, because at ff the
+   code-31 pump current (70 uA) reached the 71 uA of its 80 uA tail.
+
 5. Detector, divider and buffers
 ================================
 

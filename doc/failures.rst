@@ -741,6 +741,26 @@ Fix
    places that edge 4.5 ps ahead of the whole cycle to cover the bridge, OR
    gate, flop and DAC delays. The same run then settled 1.4 ppm under.
 
+7.4 Logic bench runs aborted at exit
+------------------------------------
+
+Symptom
+   Five of the six runs of the first whole logic bench ended with "free():
+   double free detected" and exit code -6 after their last time point, so
+   none of their cases could be read (logic bench, tt, model).
+
+Cause
+   The wrapper wrote its event log with $fopen and $fdisplay. The vlnggen
+   shim deletes the Verilator context at the end of its set-up while the
+   model still refers to it, so Verilator's file table is used after it has
+   been freed and ngspice aborts when it closes the file.
+
+Fix
+   The wrapper prints its events with $display into the run's log, where
+   ngspice's progress lines end in carriage returns, so the bench splits lines
+   at both. Every line that names an event must parse, so a garbled line
+   fails the run.
+
 8. Band bench
 =============
 

@@ -15,7 +15,7 @@ failed check adds one to `failures` and is printed with its reason.
 | cal_fail | cold start at M = 12 with the ring's vctrl share 3.5 times the fit | cal_fail set, pump code clamped to 0, lock flagged, output within 100 ppm |
 | band_faster | cold_12, ring slowed by the drift node | every faster step recharges before the band switches, peak overshoot printed |
 | band_slower | cold_12, ring sped up again | every slower step switches before the recharge, peak overshoot printed |
-| standby_glitch | cold_12, a runt and a late fdiv edge in standby | MASH, spread and count state the same at wake as at standby entry |
+| standby_glitch | cold_12, a late fdiv edge 1 ns and a runt 6 ns after the ring is disabled for standby | MASH, spread and count state the same at wake as when the ring was disabled |
 | standby_wake | cold_12, standby then wake | codes held through standby, lock flagged again, output within 100 ppm |
 | spread | cold start at M = 11.000 with spread | integer part of the word drops to 10 and never exceeds 11, output 0.05 to 0.55 % under M x 250 MHz, lock kept |
 
@@ -40,7 +40,7 @@ from scipy import optimize
 
 from gieclk import band, caltable, decks, icarus
 from gieclk import logic_deck as deck
-from gieclk.ngspice import DONE, ERROR, Runner, SimulationError
+from gieclk.ngspice import Runner, SimulationError
 from gieclk.waves import WaveError, read_wrdata
 
 BENCH = icarus.ROOT / "benches" / "logic_reset_tb.sv"
@@ -138,14 +138,18 @@ FIT_NAMES = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
 # Largest misfit of any fitted point, relative
 FIT_TOLERANCE = 0.01
 SHARE_LIMITS = (0.15, 0.55)
+
+# The ring took about 2 ns to settle after a range step from 3 to 4 in one fit
+# run (schematic, tt), longer than the band bench's stepped dwell allows for.
+RANGE_STEP = band.Timing(dwell=3.0e-9, settle=2.0e-9)
 V_MIDDLE = 0.35
 
 
 def fit_chains():
     """Band bench chains of the fit: every range mid-window, then five bands
     and the end ranges at both window ends. Every step is a range step or a
-    large band step, so each code gets the longer dwell."""
-    return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], band.STEPPED, output=False),
+    large band step, so no code gets the short sweep dwell."""
+    return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], RANGE_STEP, output=False),
             band.Chain("fit_low", 0.25, FIT_ENDS, band.STEPPED, output=False),
             band.Chain("fit_high", 0.45, FIT_ENDS, band.STEPPED, output=False)]
 
@@ -303,9 +307,10 @@ class Log:
 
 
 def read_events(text):
-    """Events of the wrapper in a run's output. Every line that names an event
-    must parse, cycles must not run backwards, and the first status must come
-    at cycle 0."""
+    """Events of the wrapper in a run's output. ngspice's progress lines end
+    in a carriage return, so lines are split at both. Every line that names
+    an event must parse, cycles must not run backwards, and the first status
+    must come at cycle 0."""
     kinds = {"STATUS": [], "HOLD": [], "SPREAD": [], "APBERROR": []}
     last = -1
     for number, line in enumerate(text.splitlines(), 1):
@@ -426,7 +431,6 @@ SPREAD_DEPTH = (-5500.0, -500.0)
 RAMP_DOWN = (62e-6, 80e-6)
 RAMP_UP = (88e-6, 106e-6)
 STANDBY_TIME = 114e-6
-GLITCHES = [(115.0e-6, 20e-12), (115.2e-6, 2e-9)]
 WAKE_TIME = 116e-6
 STEPPED_STOP = 130e-6
 
@@ -451,7 +455,6 @@ def plan(fit):
                      (RAMP_UP[0], 1.0 - depth), (RAMP_UP[1], 1.0)]
     stepped.writes += [(STANDBY_TIME, deck.CONTROL, deck.ENABLE | deck.STANDBY),
                        (WAKE_TIME, deck.CONTROL, deck.ENABLE)]
-    stepped.glitches = list(GLITCHES)
     stepped.averages["fout_end"] = ("fout", STEPPED_STOP - AVERAGE, STEPPED_STOP)
     runs["cal_fail"] = deck.Run("cal_fail", CHECK_TIME, deck.start_writes(12.0), gain=CAL_GAIN,
                                 averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME)})
@@ -539,26 +542,25 @@ def step_reasons(result, direction, window):
 
 
 def glitch_reasons(result):
+    """The glitch circuit fires on the fall of en_osc, so the divider-domain
+    state logged on that cycle must still hold at wake. Each log line holds the
+    values from just before its edge, so en_osc fell at the edge before the
+    first line that shows it low."""
     log = result.log
     request = cycle_of(STANDBY_TIME)
-    entries = [row for row in log.status if row["cycle"] >= request and row["state"] == STANDBY_STATE]
-    wakes = [row for row in log.status if row["cycle"] >= request and row["state"] == WAKE_STATE]
-    if not entries or not wakes:
-        return ["standby or wake never reached"]
-    entry, wake = entries[0]["cycle"], wakes[0]["cycle"]
-    reasons = []
-    for time, width in GLITCHES:
-        if not entry < cycle_of(time) < wake:
-            reasons.append(f"glitch at {time * 1e6:.2f} us falls outside standby (cycles {entry} to {wake})")
-    held = [row for row in log.hold if entry <= row["cycle"] < wake]
-    woken = [row for row in log.hold if row["cycle"] == wake]
-    if not held or not woken:
-        return reasons + ["no held state logged at standby entry and wake"]
-    before, after = held[-1], woken[0]
-    for key in ("acc1", "acc2", "carry", "modulus", "phase", "offset", "count"):
-        if before[key] != after[key]:
-            reasons.append(f"{key} changed in standby from {before[key]} to {after[key]}")
-    return reasons
+    wakes = [row["cycle"] for row in log.status if row["cycle"] >= request and row["state"] == WAKE_STATE]
+    if not wakes:
+        return ["wake never reached"]
+    disabled = [row["cycle"] for row in log.between(request, wakes[0])
+                if row["state"] == STANDBY_STATE and not row["en_osc"]]
+    if not disabled:
+        return ["the ring was never disabled in standby"]
+    before = [row for row in log.hold if row["cycle"] < disabled[0]]
+    after = [row for row in log.hold if row["cycle"] == wakes[0]]
+    if not before or not after:
+        return ["no held state logged when the ring was disabled and at wake"]
+    return [f"{key} changed in standby from {before[-1][key]} to {after[0][key]}"
+            for key in ("acc1", "acc2", "carry", "modulus", "phase", "offset", "count") if before[-1][key] != after[0][key]]
 
 
 def wake_reasons(result):
@@ -638,28 +640,6 @@ def cases(results, fit):
 PROCESSES = 2
 
 
-def run_deck(runner, name, text):
-    """Run one deck in the runner's folder and return its output and errors.
-
-    ngspice's progress goes to stderr with carriage returns, so it is kept
-    apart from stdout, where the wrapper's lines must stay whole.
-    """
-    path, log, errors = runner.path(f"{name}.sp"), runner.path(f"{name}.log"), runner.path(f"{name}.err")
-    path.write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(runner.folder), OMP_NUM_THREADS="1")
-    with open(log, "w") as output, open(errors, "w") as error_output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=runner.folder, env=environment,
-                              stdout=output, stderr=error_output, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    if match := ERROR.search(text):
-        raise SimulationError(f"{path}: '{match.group(0).strip()}', see {log}")
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit code {done.returncode}, see {log}")
-    if DONE not in text:
-        raise SimulationError(f"{path}: the run did not reach its end, see {log}")
-    return text
-
-
 def simulate(run_plan, fit, folder):
     """Run every deck, two at a time, and read it. {run: Result, or the reason it failed}."""
     for path in (COSIM, OSDI):
@@ -668,8 +648,8 @@ def simulate(run_plan, fit, folder):
 
     def one(name, plan_run):
         runner = Runner(pathlib.Path(folder) / name, osdi=[OSDI])
-        runner.path(f"{name}_source.txt").write_text(deck.source_text(plan_run.writes, plan_run.glitches))
-        text = run_deck(runner, name, deck.deck_text(plan_run, fit, COSIM, f"{name}.txt"))
+        runner.path(f"{name}_source.txt").write_text(deck.source_text(plan_run.writes))
+        text = runner.run(name, deck.deck_text(plan_run, fit, COSIM, f"{name}.txt"), 1)
         behind = len(BEHIND.findall(text))
         if behind:
             raise BenchError(f"d_cosim printed {behind} 'XSPICE time is behind' warnings")

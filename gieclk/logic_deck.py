@@ -57,7 +57,6 @@ class Run:
     stop: float
     writes: list                     # (time, index, data)
     drift: list = dataclasses.field(default_factory=lambda: [(0.0, 1.0)])
-    glitches: list = dataclasses.field(default_factory=list)    # (time, width) on fdiv
     averages: dict = dataclasses.field(default_factory=dict)    # {name: (node, begin, end)}
     gain: float = 1.0
 
@@ -73,21 +72,19 @@ def start_writes(modulus, control=ENABLE, time=40e-9):
 #  Source file
 # ------------------------------------------------------------------------------
 
-def source_text(writes, glitches):
-    """d_source vectors: the write request, index, data and the fdiv glitch."""
+def source_text(writes):
+    """d_source vectors of the write request, index and data."""
     events = []
     for time, index, data in writes:
         if not 0 <= data < 1 << 20 or not 0 <= index < 8:
             raise ValueError(f"write of {data} to index {index} does not fit the wrapper")
         events += [(time, {"index": index, "data": data}), (time + WRITE_SETUP, {"write": 1}),
                    (time + WRITE_HOLD, {"write": 0})]
-    for time, width in glitches:
-        events += [(time, {"glitch": 1}), (time + width, {"glitch": 0})]
     events.sort(key=lambda event: event[0])
     for (first, _), (second, _) in zip(events, events[1:]):
         if second - first < 1e-12:
             raise ValueError(f"source events at {first:.4e} and {second:.4e} s overlap")
-    state = {"write": 0, "index": 0, "data": 0, "glitch": 0}
+    state = {"write": 0, "index": 0, "data": 0}
     lines = [source_line(0.0, state)]
     for time, change in events:
         state |= change
@@ -96,7 +93,7 @@ def source_text(writes, glitches):
 
 
 def source_line(time, state):
-    values = [state["write"]] + bits(state["index"], 3) + bits(state["data"], 20) + [state["glitch"]]
+    values = [state["write"]] + bits(state["index"], 3) + bits(state["data"], 20)
     return f"{time:.12e} " + " ".join(f"{value}s" for value in values)
 
 
@@ -128,12 +125,23 @@ def deck_text(run, fit, cosim, data):
         f".model bench_source d_source input_file=\"{run.name}_source.txt\"",
         f".model logic_model d_cosim simulation=\"{cosim}\" delay=1p",
         "",
-        "* Register writes and the fdiv glitch",
-        "a_source [" + " ".join(SOURCE_BITS) + " s_glitch] bench_source",
+        "* Register writes",
+        "a_source [" + " ".join(SOURCE_BITS) + "] bench_source",
         "",
         "* Logic",
         "a_in [ref rst win_hi win_lo cmp_out fdiv_wave] [d_ref d_rstn d_winhi d_winlo d_cmp d_fdiv_model] bridge_in",
-        "a_fdiv [d_fdiv_model s_glitch] d_fdiv gate_or",
+        "a_fdiv [d_fdiv_model d_late d_runt] d_fdiv gate_or",
+        "",
+        "* A late fdiv edge 1 to 3 ns and a 20 ps runt 6 ns after the ring is disabled",
+        *(f"a_hold_{name} d_en_osc d_en_{name} hold_{name}" for name in ("1n", "3n", "6n", "6n02")),
+        *(f".model hold_{name} d_buffer rise_delay=1p fall_delay={delay}"
+          for name, delay in (("1n", "1n"), ("3n", "3n"), ("6n", "6n"), ("6n02", "6.02n"))),
+        "a_late_n d_en_1n d_en_1n_n invert",
+        "a_runt_n d_en_6n d_en_6n_n invert",
+        "a_late [d_en_1n_n d_en_3n] d_late gate_and",
+        "a_runt [d_en_6n_n d_en_6n02] d_runt gate_and",
+        ".model invert d_inverter rise_delay=1p fall_delay=1p",
+        ".model gate_and d_and rise_delay=1p fall_delay=1p",
         "a_logic [" + " ".join(COSIM_INPUTS) + "] [" + " ".join(COSIM_OUTPUTS) + "] logic_model",
         "a_out [" + " ".join(f"d_{name}" for name in CODE_NAMES) + "] [" + " ".join(CODE_NAMES) + "] bridge_out",
         "a_modulus [d_pl2 d_pl1 d_pl0] [p2 p1 p0] bridge_modulus",

@@ -118,6 +118,11 @@ def test_events_read(cases):
     assert log.hold[0]["count"] == 4095 and log.spread[0]["int"] == 12
 
 
+def test_events_read_behind_progress_lines(cases):
+    text = (cases / "logic_events.txt").read_text().replace("STATUS 3 ", " Reference value :  1.2e-08\rSTATUS 3 ")
+    assert [row["cycle"] for row in bench.read_events(text).status] == [0, 3, 12136, 12170]
+
+
 @pytest.mark.parametrize("name", ["logic_events_garbled.txt", "logic_events_truncated.txt"])
 def test_events_fail_on_garbled_or_truncated_logs(cases, name):
     with pytest.raises(bench.BenchError):
@@ -216,19 +221,20 @@ def test_settle_time_from_the_last_excursion():
 #  Standby state and case bookkeeping
 # ------------------------------------------------------------------------------
 
-def standby_log(count_after):
-    entry, wake = bench.cycle_of(bench.GLITCHES[0][0]) - 100, bench.cycle_of(bench.WAKE_TIME) + 5
+def standby_log(count_after, disabled=True):
+    entry, wake = bench.cycle_of(bench.STANDBY_TIME) + 60, bench.cycle_of(bench.WAKE_TIME) + 5
     held = {"acc1": 5, "acc2": 9, "carry": 0, "modulus": 12, "phase": 0, "offset": 0}
-    rows = [status(0), status(entry, state=9), status(wake, state=10)]
-    holds = [{"cycle": entry, "state": 9, "count": 77} | held,
+    rows = [status(0, en_osc=1), status(entry, state=9, en_osc=1), status(entry + 1, state=9, en_osc=not disabled),
+            status(wake, state=10, en_osc=1)]
+    holds = [{"cycle": entry, "state": 9, "count": 77} | held, {"cycle": entry + 1, "state": 9, "count": 78} | held,
              {"cycle": wake, "state": 10, "count": count_after} | held]
     return bench.Result(bench.Log(rows, holds, [], []), {}, np.zeros(2), np.zeros(2))
 
 
 def test_glitches_that_leave_the_state_pass_and_one_that_counts_fails():
     assert bench.glitch_reasons(standby_log(77)) == []
-    reasons = bench.glitch_reasons(standby_log(78))
-    assert reasons == ["count changed in standby from 77 to 78"]
+    assert bench.glitch_reasons(standby_log(78)) == ["count changed in standby from 77 to 78"]
+    assert bench.glitch_reasons(standby_log(77, disabled=False)) == ["the ring was never disabled in standby"]
 
 
 def test_cases_without_a_run_are_not_built():
@@ -251,21 +257,21 @@ def test_modulus_words():
 
 
 def test_source_vectors_carry_the_write():
-    text = deck.source_text([(40e-9, deck.M_FRAC, 0x80001)], [(1e-6, 20e-12)])
+    text = deck.source_text([(40e-9, deck.M_FRAC, 0x80001), (104e-9, deck.CONTROL, 5)])
     rows = [line.split() for line in text.splitlines()]
-    assert all(len(row) == 1 + len(deck.SOURCE_BITS) + 1 for row in rows)
+    assert all(len(row) == 1 + len(deck.SOURCE_BITS) for row in rows)
     data = rows[1][1:]
     assert data[1:4] == ["0s", "1s", "0s"]                 # index 2
     assert data[4] == "1s" and data[23] == "1s" and data[5:23] == ["0s"] * 18
-    assert [row[1] for row in rows] == ["0s", "0s", "1s", "0s", "0s", "0s"]
-    assert [row[-1] for row in rows] == ["0s", "0s", "0s", "0s", "1s", "0s"]
+    assert [row[1] for row in rows] == ["0s", "0s", "1s", "0s", "0s", "1s", "0s"]
+    assert rows[4][1:5] == ["0s"] * 4 and rows[4][-3:] == ["1s", "0s", "1s"]
 
 
-def test_source_refuses_wide_data_and_overlapping_events():
+def test_source_refuses_wide_data_and_overlapping_writes():
     with pytest.raises(ValueError):
-        deck.source_text([(40e-9, deck.M_FRAC, 1 << 20)], [])
+        deck.source_text([(40e-9, deck.M_FRAC, 1 << 20)])
     with pytest.raises(ValueError):
-        deck.source_text([(40e-9, deck.CONTROL, 1)], [(40e-9, 20e-12)])
+        deck.source_text([(40e-9, deck.CONTROL, 1), (40e-9 + deck.WRITE_SETUP, deck.M_INT, 9)])
 
 
 def test_vectors_match_the_wrapper():

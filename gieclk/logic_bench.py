@@ -44,9 +44,9 @@ from gieclk.ngspice import Runner, SimulationError
 from gieclk.waves import WaveError, read_wrdata
 
 BENCH = icarus.ROOT / "benches" / "logic_reset_tb.sv"
-TOP = "logic_reset_tb"
+TOP   = "logic_reset_tb"
 COSIM = icarus.ROOT / "build" / "logic_cosim" / "logic_cosim.so"
-OSDI = icarus.ROOT / "build" / "model" / "loop_model.osdi"
+OSDI  = icarus.ROOT / "build" / "model" / "loop_model.osdi"
 
 # Sequencer states that the run must pass through: track, standby and wake.
 REQUIRED_STATES = (6, 9, 10)
@@ -132,17 +132,17 @@ def run_reset(rtl, folder):
 #  Ring fit
 # ------------------------------------------------------------------------------
 
-FIT_CELLS = ("vco", "ilfd", "outbuf", "bias")
-FIT_ENDS = [(0, 15), (3, 0), (3, 8), (3, 15), (3, 23), (3, 31), (7, 15)]
-FIT_NAMES = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
+FIT_CELLS     = ("vco", "ilfd", "outbuf", "bias")
+FIT_ENDS      = [(0, 15), (3, 0), (3, 8), (3, 15), (3, 23), (3, 31), (7, 15)]
+FIT_NAMES     = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
 # Largest misfit of any fitted point, relative
 FIT_TOLERANCE = 0.01
-SHARE_LIMITS = (0.15, 0.55)
+SHARE_LIMITS  = (0.15, 0.55)
 
 # The ring took about 2 ns to settle after a range step from 3 to 4 in one fit
 # run (schematic, tt), longer than the band bench's stepped dwell allows for.
-RANGE_STEP = band.Timing(dwell=3.0e-9, settle=2.0e-9)
-V_MIDDLE = 0.35
+RANGE_STEP    = band.Timing(dwell=3.0e-9, settle=2.0e-9)
+V_MIDDLE      = 0.35
 
 
 def fit_chains():
@@ -235,11 +235,11 @@ def measure_ring(folder):
 # ------------------------------------------------------------------------------
 
 SEARCH_WINDOW = 256
-SEARCH_LEVEL = 16
-COUNT_SLACK = 2
-STEP_LEVEL = 12
-PPM_LIMIT = 100.0
-WINDOW_VOLTS = (0.357 * deck.VDD, 0.643 * deck.VDD)
+SEARCH_LEVEL  = 16
+COUNT_SLACK   = 2
+STEP_LEVEL    = 12
+PPM_LIMIT     = 100.0
+WINDOW_VOLTS  = (0.357 * deck.VDD, 0.643 * deck.VDD)
 
 
 def ladder(code):
@@ -280,9 +280,9 @@ def ppm(frequency, modulus):
 #  Event log of the wrapper
 # ------------------------------------------------------------------------------
 
-EVENT = re.compile(r"(STATUS|HOLD|SPREAD|APBERROR) (\d+)((?: [a-z_0-9]+ -?\d+)+)")
+EVENT   = re.compile(r"(STATUS|HOLD|SPREAD|APBERROR) (\d+)((?: [a-z_0-9]+ -?\d+)+)")
 KEYWORD = re.compile(r"\b(STATUS|HOLD|SPREAD|APBERROR)\b")
-BEHIND = re.compile(r"XSPICE time is behind", re.I)
+BEHIND  = re.compile(r"XSPICE time is behind", re.I)
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s+from=", re.M)
 
 
@@ -419,19 +419,19 @@ def settle_time(time, output, target, start, tolerance):
 #  Runs and cases
 # ------------------------------------------------------------------------------
 
-COLD = {"cold_9p55": 9.55, "cold_10": 10.0, "cold_12": 12.0, "cold_12p8": 12.8}
-CHECK_TIME = 60e-6
-AVERAGE = 2e-6
-CAL_GAIN = 3.5
-SPREAD_M = 11.0
-SPREAD_STOP = 72e-6
+COLD         = {"cold_9p55": 9.55, "cold_10": 10.0, "cold_12": 12.0, "cold_12p8": 12.8}
+CHECK_TIME   = 60e-6
+AVERAGE      = 2e-6
+CAL_GAIN     = 3.5
+SPREAD_M     = 11.0
+SPREAD_STOP  = 72e-6
 SPREAD_DEPTH = (-5500.0, -500.0)
 
 # cold_12 continues with the band steps, standby and wake
-RAMP_DOWN = (62e-6, 80e-6)
-RAMP_UP = (88e-6, 106e-6)
+RAMP_DOWN    = (62e-6, 80e-6)
+RAMP_UP      = (88e-6, 106e-6)
 STANDBY_TIME = 114e-6
-WAKE_TIME = 116e-6
+WAKE_TIME    = 116e-6
 STEPPED_STOP = 130e-6
 
 

@@ -7,13 +7,14 @@ import dataclasses
 from .decks import FRACTION_BITS, TREF, bits
 from .ngspice import DONE
 
-VDD = 0.7
-FIRST_EDGE = 2e-9
+VDD           = 0.7
+FIRST_EDGE    = 2e-9
 RESET_RELEASE = 9e-9
+MAX_STEP      = 0.5e-9
+PRINT_STEP    = 10e-9
+
 # The first reference edge after the reset release is cycle 0 of the log.
-CYCLE_ZERO = 10e-9
-MAX_STEP = 0.5e-9
-PRINT_STEP = 10e-9
+CYCLE_ZERO    = 10e-9
 
 # Register indices of the wrapper, address over four
 CONTROL, M_INT, M_FRAC, OVERRIDE, DRIFT = range(5)
@@ -30,9 +31,9 @@ COSIM_OUTPUTS = [f"d_{name}" for name in CODE_NAMES] + ["d_p2", "d_p1", "d_p0"]
 
 # Register write slot: the request rises after the data and falls well
 # after the wrapper has sampled it on two reference edges.
-WRITE_SETUP = 2 * TREF
-WRITE_HOLD = 10 * TREF
-WRITE_SLOT = 16 * TREF
+WRITE_SETUP   = 2 * TREF
+WRITE_HOLD    = 10 * TREF
+WRITE_SLOT    = 16 * TREF
 
 
 def cycle_time(cycle):

@@ -805,3 +805,29 @@ Fix
    1.3 ns on. The band sweep steps one code up at a time and reads from 0.5 ns
    after each step. Every read still fails when its periods spread by more
    than 1 %.
+
+9. Model bench
+==============
+
+9.1 Target outside the chosen band at ss and ff
+-----------------------------------------------
+
+Symptom
+   At ss 0.665 V 125 C every range gave 1.536 GHz at band 15, the band search
+   ended at band 31, and band 31 covers 2.269 to 2.361 GHz across the window.
+   At ff 0.735 V -40 C every range gave 4.564 GHz and band 1 covers 3.532 to
+   3.733 GHz. No modulus from 9.55 to 12.8 lies inside its band, so the bench
+   stopped without a bandwidth or margin (model bench on the blocks of
+   a465a06, ss and ff, schematic). At ss the calibration also clamped the
+   pump code to 31 and set cal_fail for M = 12 and 12.8.
+
+Cause
+   The ring of a465a06 has the range ports, but its stage current does not
+   follow the range code yet, so every range runs alike and the band misses
+   the output range at both corners, as in 2.4.
+
+Fix
+   None in the bench. It stops wherever a target lies outside the window of
+   the chosen band, because the gain of a loop that cannot lock there means
+   nothing. The bandwidth and phase-margin rows at ss and ff wait for the
+   ring's range current.

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  model.py - model bench: block fits, bandwidth and phase margin
+#  model.py - model bench: block fits, loop gain and spread run
 # ==============================================================================
 
 import dataclasses
@@ -270,18 +270,27 @@ def band_search(measure, code, middle, moduli, cycles=SEARCH_CYCLES):
     """{modulus: band} from a binary search over the band bits, every
     modulus stepped together so that each step is one batch of runs. The
     trial whose count lies nearest the window is kept, the earlier trial on
-    a tie, as the logic keeps it."""
+    a tie, as the logic keeps it. When the last trial is band 1 and still
+    counts over the window, band 0 is counted as one more trial."""
     bands = {modulus: 0 for modulus in moduli}
     best = {modulus: None for modulus in moduli}
+
+    def judge(trials):
+        outputs = measure(list(trials.values()))
+        for modulus, trial in trials.items():
+            found = count(outputs[trial][0], modulus, cycles)
+            if best[modulus] is None or abs(found - cycles) < best[modulus][0]:
+                best[modulus] = (abs(found - cycles), trial[1])
+        return {modulus: outputs[trial][0] for modulus, trial in trials.items()}
+
     for bit in reversed(range(BAND_BITS)):
         trials = {modulus: (code[modulus], bands[modulus] | (1 << bit), middle) for modulus in moduli}
-        outputs = measure(list(trials.values()))
+        outputs = judge(trials)
         for modulus in moduli:
-            output = outputs[trials[modulus]][0]
-            error = abs(count(output, modulus, cycles) - cycles)
-            if best[modulus] is None or error < best[modulus][0]:
-                best[modulus] = (error, trials[modulus][1])
-            bands[modulus] = search_step(bands[modulus], bit, output, modulus, cycles)
+            bands[modulus] = search_step(bands[modulus], bit, outputs[modulus], modulus, cycles)
+    fast = [modulus for modulus in moduli if bands[modulus] == 0]
+    if fast:
+        judge({modulus: (code[modulus], 0, middle) for modulus in fast})
     return {modulus: best[modulus][1] for modulus in moduli}
 
 

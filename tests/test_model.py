@@ -262,6 +262,22 @@ def test_band_search_brackets_the_target():
         assert line(band - 1) < target < line(band + 1)
 
 
+def test_band_search_counts_band_0_when_every_trial_runs_fast():
+    calls = []
+
+    def measure(points):
+        calls.append(points)
+        return {point: (3.3e9 + point[1] * 30e6, point[2]) for point in points}
+
+    assert band_search(measure, {12.0: 0}, 0.35, [12.0])[12.0] == 0
+    assert len(calls) == 6 and calls[-1] == [(0, 0, 0.35)]
+
+    def slow(points):
+        return {point: (2.0e9 + point[1] * 30e6, point[2]) for point in points}
+
+    assert band_search(slow, {12.0: 0}, 0.35, [12.0])[12.0] == 31
+
+
 def test_band_search_tie_keeps_the_earlier_trial():
     # Band 16 counts one over the window and band 8 one under it; 16 is tried first
     outputs = {16: 3.0e9 * 257.5 / 256, 8: 3.0e9 * 255.5 / 256}

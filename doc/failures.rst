@@ -831,3 +831,18 @@ Fix
    the chosen band, because the gain of a loop that cannot lock there means
    nothing. The bandwidth and phase-margin rows at ss and ff wait for the
    ring's range current.
+
+9.2 Band search of the bench never counted band 0
+-------------------------------------------------
+
+Symptom
+   In the ff run of 9.1 every band trial ran fast and the search kept band 1
+   (model bench on the blocks of a465a06, ff).
+
+Cause
+   The bench followed the first form of the logic's search, which 7.1 mended
+   later.
+
+Fix
+   When the last trial is band 1 and still counts over the window, the bench
+   counts band 0 as one more trial, as rtl/gieclk_search.sv now does.

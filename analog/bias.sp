@@ -12,13 +12,34 @@ Nen_p   enb     en      vdd     vdd     pmos_lvt  l=20n  nfin=1
 Nen_n   enb     en      vss     vss     nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
+*  Constant-gm core
+* ------------------------------------------------------------------------------
+* Beta multiplier at about 10 uA, K = 4. The slvt NMOS pair keeps the stack
+* under 0.6 V, so the core still regulates at 0.665 V and 125 C.
+Ncg_1   ng      ng      vss     vss     nmos_slvt l=100n nfin=4
+Ncg_2   pcg     ng      cgs     vss     nmos_slvt l=100n nfin=16
+Rcg     cgs     vss     {7.5k*res_scale}
+Ncp_1   pcg     pcg     vdd     vdd     pmos_lvt  l=100n nfin=5
+Ncp_2   ng      pcg     vdd     vdd     pmos_lvt  l=100n nfin=5
+
+* off state
+Ncg_off ng      enb     vss     vss     nmos_lvt  l=20n  nfin=1
+Ncp_off pcg     en      vdd     vdd     pmos_lvt  l=20n  nfin=1
+
+* start-up
+* NOR of ng and enb. The long single-fin pull-up keeps su near ground once ng
+* is up, so the kick device adds no current to the core in operation.
+Nsu_p1  sumid   enb     vdd     vdd     pmos_lvt  l=20n  nfin=1
+Nsu_p2  su      ng      sumid   vdd     pmos_lvt  l=100n nfin=1
+Nsu_n1  su      ng      vss     vss     nmos_slvt l=20n  nfin=2
+Nsu_n2  su      enb     vss     vss     nmos_lvt  l=20n  nfin=1
+Nsu_k   pcg     su      vss     vss     nmos_lvt  l=20n  nfin=1
+
+* ------------------------------------------------------------------------------
 *  Amplifier tail bias
 * ------------------------------------------------------------------------------
-* About 2 uA from a resistor into a diode. Only the amplifier runs from it, so
-* its spread over corners does not reach iunit.
-* series switch, long diode to match the tail
-Ntb_sw  rtop    enb     vdd     vdd     pmos_lvt  l=20n  nfin=2
-Rtb     rtop    ntail   {200k*res_scale}
+* 2 uA from the core into a long diode matched to the tail
+Ntb_s   ntail   pcg     vdd     vdd     pmos_lvt  l=100n nfin=1
 Ntb_d   ntail   ntail   vss     vss     nmos_lvt  l=60n  nfin=2
 Ntb_off ntail   enb     vss     vss     nmos_lvt  l=20n  nfin=1
 
@@ -47,15 +68,17 @@ Nout    iunit   gp      vdd     vdd     pmos_lvt  l=60n  nfin=2
 * ------------------------------------------------------------------------------
 *  Ring and tail currents
 * ------------------------------------------------------------------------------
-* VDD over a resistor into a long PMOS diode, about 50 uA
-Nrg_sw  rgtop   en      vss     vss     nmos_lvt  l=20n  nfin=8
-Rrg     gring   rgtop   {7k*res_scale}
-Nrg_d   gring   gring   vdd     vdd     pmos_lvt  l=40n  nfin=16
-Nrg_off gring   en      vdd     vdd     pmos_lvt  l=20n  nfin=1
-Nrg_v   iring_vco  gring vdd    vdd     pmos_lvt  l=40n  nfin=16
-Nrg_i   iring_ilfd gring vdd    vdd     pmos_lvt  l=40n  nfin=16
-* tails, 10 uA from the unit core gate
-Ntail   itail   gp      vdd     vdd     pmos_lvt  l=60n  nfin=16
+* About 44 uA of VDD/R from gp and 6 uA from the constant-gm core. The core
+* runs in weak inversion, so its share rises with absolute temperature and
+* offsets the ring's fall at fixed current. The split sets the drift, so
+* move it only with the band bench's drift figure at hand.
+Nrv_r   iring_vco   gp   vdd    vdd     pmos_lvt  l=60n  nfin=77
+Nrv_g   iring_vco   pcg  vdd    vdd     pmos_lvt  l=100n nfin=3
+Nri_r   iring_ilfd  gp   vdd    vdd     pmos_lvt  l=60n  nfin=77
+Nri_g   iring_ilfd  pcg  vdd    vdd     pmos_lvt  l=100n nfin=3
+
+* pump amplifier and comparator tails, 1:1 with the core
+Ntail   itail   pcg     vdd     vdd     pmos_lvt  l=100n nfin=5
 
 * ------------------------------------------------------------------------------
 *  Window ladder
@@ -263,14 +286,16 @@ Nt4_0d  pre_lvl lvlb4   m4_1    vdd     pmos_lvt  l=20n  nfin=1
 *  Wire loads
 * ------------------------------------------------------------------------------
 Cw_enb      enb     vss     {0.15f*wire_scale}
-Cw_rtop     rtop    vss     {0.15f*wire_scale}
+Cw_ng       ng      vss     {0.15f*wire_scale}
+Cw_pcg      pcg     vss     {0.15f*wire_scale}
+Cw_cgs      cgs     vss     {0.15f*wire_scale}
+Cw_sumid    sumid   vss     {0.15f*wire_scale}
+Cw_su       su      vss     {0.15f*wire_scale}
 Cw_ntail    ntail   vss     {0.15f*wire_scale}
 Cw_otail    otail   vss     {0.15f*wire_scale}
 Cw_omir     omir    vss     {0.15f*wire_scale}
 Cw_gp       gp      vss     {0.15f*wire_scale}
 Cw_vr       vr      vss     {0.15f*wire_scale}
-Cw_rgtop    rgtop   vss     {0.15f*wire_scale}
-Cw_gring    gring   vss     {0.15f*wire_scale}
 Cw_tap1     tap1    vss     {0.15f*wire_scale}
 Cw_tap2     tap2    vss     {0.15f*wire_scale}
 Cw_tap3     tap3    vss     {0.15f*wire_scale}

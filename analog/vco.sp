@@ -1,5 +1,5 @@
 * ==============================================================================
-*  vco.sp - three-stage current-starved ring with band bank
+*  vco.sp - three-stage current-fed ring, range mirror, band bank
 * ==============================================================================
 
 .subckt vco   vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n vdd vss
@@ -8,12 +8,13 @@
 *  Enable and band decode
 * ------------------------------------------------------------------------------
 
-* enb only drives the ring2 hold device
+* enb drives the vring clamp and the splitter feedback gate
 Nenb_p    enb      en       vdd   vdd  pmos_lvt  l=20n  nfin=2
 Nenb_n    enb      en       vss   vss  nmos_lvt  l=20n  nfin=2
 
 * band_n drives the bank switches (bit low puts its capacitors in). Two fins
-* charge the 192 switch fins of bit 4 in about 30 ps, far faster than needed.
+* charge the 960 switch fins of bit 4 in under 1 ns by estimate, well inside
+* the 33 ns between recharge and bank switching.
 Nbn4_p    band_n4  band4    vdd   vdd  pmos_lvt  l=20n  nfin=2
 Nbn4_n    band_n4  band4    vss   vss  nmos_lvt  l=20n  nfin=2
 Nbn3_p    band_n3  band3    vdd   vdd  pmos_lvt  l=20n  nfin=2
@@ -37,116 +38,180 @@ Nbd1_n    band_d1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=1
 Nbd0_p    band_d0  band_n0  vdd   vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=1
 
+* range_n drives the pull-ups of the off segments
+Nrn2_p    range_n2 range2   vdd   vdd  pmos_lvt  l=20n  nfin=1
+Nrn2_n    range_n2 range2   vss   vss  nmos_lvt  l=20n  nfin=1
+Nrn1_p    range_n1 range1   vdd   vdd  pmos_lvt  l=20n  nfin=1
+Nrn1_n    range_n1 range1   vss   vss  nmos_lvt  l=20n  nfin=1
+Nrn0_p    range_n0 range0   vdd   vdd  pmos_lvt  l=20n  nfin=1
+Nrn0_n    range_n0 range0   vss   vss  nmos_lvt  l=20n  nfin=1
+
 * ------------------------------------------------------------------------------
-*  Ring current input
+*  Ring current mirror
 * ------------------------------------------------------------------------------
 
-Nird      iring    iring    vss   vss  nmos_lvt  l=40n  nfin=16
+* input diode, 50 uA at 6 uA a fin
+Nird      iring    iring    vss   vss  nmos_lvt  l=60n  nfin=8
+
+* fixed share into the PMOS diode, 2.9 times iring
+Nmb       nmb      iring    vss   vss  nmos_lvt  l=60n  nfin=23
+Nmb_sw    pbias    en       nmb   vss  nmos_lvt  l=20n  nfin=8
+
+* ------------------------------------------------------------------------------
+*  Tuning share
+* ------------------------------------------------------------------------------
+
+* The amplifier forces vctrl across Rvc, so the share is vctrl/R against a
+* base share of VDD/R, and Kvco/f holds over corners and ranges. 3.25 times
+* the Rvc current is added to the PMOS diode.
+Nvt       vta      iring    vss   vss  nmos_lvt  l=60n  nfin=2
+Nvt_sw    vtail    en       vta   vss  nmos_lvt  l=20n  nfin=2
+Nva_1     vomir    vcs      vtail vss  nmos_slvt l=20n  nfin=4
+Nva_2     gvc      vctrl    vtail vss  nmos_slvt l=20n  nfin=4
+Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
+Nva_4     gvc      vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
+Cvc       gvc      vdd      {10f*cap_scale}
+Ngvc_off  gvc      en       vdd   vdd  pmos_lvt  l=20n  nfin=1
+
+* 9 uA at mid-window
+Nvp       vcs      gvc      vdd   vdd  pmos_lvt  l=60n  nfin=4
+Rvc       vcs      vcb      {38k*res_scale}
+Nvc_sw    vcb      en       vss   vss  nmos_lvt  l=20n  nfin=2
+
+* copy into an NMOS diode, then 3.25x into the PMOS diode
+Nvp_c     vcn      gvc      vdd   vdd  pmos_lvt  l=60n  nfin=4
+Nvd       vcn      vcn      vss   vss  nmos_lvt  l=60n  nfin=4
+Nvm       pbias    vcn      vss   vss  nmos_lvt  l=60n  nfin=13
+
+* PMOS diode, about 3 uA a fin like the outputs, so the output array stays
+* in saturation with 0.15 V across it at ss
+Npd       pbias    pbias    vdd   vdd  pmos_lvt  l=60n  nfin=48
+Npd_off   pbias    en       vdd   vdd  pmos_lvt  l=20n  nfin=2
+
+* Output array of 7 + 2*range units of 100 fins into vring. The range
+* segments switch at the gate, so the output carries no series switch.
+Nrs_base  vring    pbias    vdd   vdd  pmos_lvt  l=60n  nfin=700
+Nrs_0     vring    rg0      vdd   vdd  pmos_lvt  l=60n  nfin=200
+Nrs_1     vring    rg1      vdd   vdd  pmos_lvt  l=60n  nfin=400
+Nrs_2     vring    rg2      vdd   vdd  pmos_lvt  l=60n  nfin=800
+
+* segment gate switches
+Nrg0_n    rg0      range0   pbias vss  nmos_lvt  l=20n  nfin=2
+Nrg0_p    rg0      range_n0 pbias vdd  pmos_lvt  l=20n  nfin=2
+Nrg0_off  rg0      range0   vdd   vdd  pmos_lvt  l=20n  nfin=2
+Nrg1_n    rg1      range1   pbias vss  nmos_lvt  l=20n  nfin=2
+Nrg1_p    rg1      range_n1 pbias vdd  pmos_lvt  l=20n  nfin=2
+Nrg1_off  rg1      range1   vdd   vdd  pmos_lvt  l=20n  nfin=2
+Nrg2_n    rg2      range2   pbias vss  nmos_lvt  l=20n  nfin=2
+Nrg2_p    rg2      range_n2 pbias vdd  pmos_lvt  l=20n  nfin=2
+Nrg2_off  rg2      range2   vdd   vdd  pmos_lvt  l=20n  nfin=2
+
+* ring supply decoupling, vring pole near 1 GHz by estimate
+Cdec      vring    vss      {2p*cap_scale}
+Nvr_off   vring    enb      vss   vss  nmos_lvt  l=20n  nfin=4
 
 * ------------------------------------------------------------------------------
 *  Ring
 * ------------------------------------------------------------------------------
 
-* inverters, twice minimum length for flicker, 72 fins for about 1 mA
-Nring1_p  ring1    ring3    vdd   vdd  pmos_lvt  l=40n  nfin=72
-Nring1_n  ring1    ring3    tail1 vss  nmos_lvt  l=40n  nfin=72
-Nring2_p  ring2    ring1    vdd   vdd  pmos_lvt  l=40n  nfin=72
-Nring2_n  ring2    ring1    tail2 vss  nmos_lvt  l=40n  nfin=72
-Nring3_p  ring3    ring2    vdd   vdd  pmos_lvt  l=40n  nfin=72
-Nring3_n  ring3    ring2    tail3 vss  nmos_lvt  l=40n  nfin=72
+* The ring hangs from the current source, so vring settles where the ring
+* draws the mirrored current and f = I/(3*C*vring). slvt and 800 fins keep
+* vring low enough that the output array stays in saturation at ss.
+Nring1_p  ring1    ring3    vring vdd  pmos_slvt l=40n  nfin=800
+Nring1_n  ring1    ring3    vss   vss  nmos_slvt l=40n  nfin=800
+Nring2_p  ring2    ring1    vring vdd  pmos_slvt l=40n  nfin=800
+Nring2_n  ring2    ring1    vss   vss  nmos_slvt l=40n  nfin=800
+Nring3_p  ring3    ring2    vring vdd  pmos_slvt l=40n  nfin=800
+Nring3_n  ring3    ring2    vss   vss  nmos_slvt l=40n  nfin=800
 
-* fixed footers carry most of the current, so vctrl starves lightly
-Nfoot1    tail1    en       vss   vss  nmos_lvt  l=40n  nfin=72
-Nfoot2    tail2    en       vss   vss  nmos_lvt  l=40n  nfin=72
-Nfoot3    tail3    en       vss   vss  nmos_lvt  l=40n  nfin=72
+* Fixed load as inverted MOS capacitors to vdd, about 250 fF each. Their
+* gate capacitance rises at ff and falls at ss, against the drive, where a
+* passive capacitor would follow cap_scale with it. Gate at vdd keeps the
+* channel inverted across the ring swing.
+Ncap1     ring1    vdd      ring1 vss  nmos_slvt l=100n nfin=1100
+Ncap2     ring2    vdd      ring2 vss  nmos_slvt l=100n nfin=1100
+Ncap3     ring3    vdd      ring3 vss  nmos_slvt l=100n nfin=1100
 
-* vctrl footers in triode, sized for about 25 %/V across 0.25 to 0.45 V.
-* The series enable switch stays at minimum length to keep its drop small.
-Nstarve1  tail1    vctrl    vcsrc1 vss nmos_lvt  l=40n  nfin=56
-Nstarve2  tail2    vctrl    vcsrc2 vss nmos_lvt  l=40n  nfin=56
-Nstarve3  tail3    vctrl    vcsrc3 vss nmos_lvt  l=40n  nfin=56
-Nvcsw1    vcsrc1   en       vss   vss  nmos_lvt  l=20n  nfin=48
-Nvcsw2    vcsrc2   en       vss   vss  nmos_lvt  l=20n  nfin=48
-Nvcsw3    vcsrc3   en       vss   vss  nmos_lvt  l=20n  nfin=48
-
-* fixed load, sets band 31 near 7.6 GHz
-Cfix1     ring1    vss      {43.5f*cap_scale}
-Cfix2     ring2    vss      {43.5f*cap_scale}
-Cfix3     ring3    vss      {43.5f*cap_scale}
-
-* Held state while en is low: ring1 and ring3 high, ring2 low, footers off.
-* The break sits at stage 1, so the ring always starts from the same edge.
-* Two fins only need to beat leakage once the footers are off.
-Nhold1    ring1    en       vdd   vdd  pmos_lvt  l=20n  nfin=2
-Nhold2    ring2    enb      vss   vss  nmos_lvt  l=20n  nfin=2
-Nhold3    ring3    en       vdd   vdd  pmos_lvt  l=20n  nfin=2
+* Start from a known edge. While vring is below the detector's threshold
+* ring1 is held low, so the first edge is ring1 rising once vring is up.
+* The detector is skewed to trip well under the lowest running vring.
+Nhd_p     hold     vring    vdd   vdd  pmos_lvt  l=60n  nfin=1
+Nhd_n     hold     vring    vss   vss  nmos_slvt l=20n  nfin=4
+Nhold1    ring1    hold     vss   vss  nmos_lvt  l=20n  nfin=16
 
 * ------------------------------------------------------------------------------
 *  Band bank
 * ------------------------------------------------------------------------------
 
-* Unit 1.79 fF, switch 4 fins per unit (wRC about 0.1 at 6 GHz). An open
-* switch leaves its bottom plate on band_d = vdd through R, which keeps the
-* plate swing above ground so the switch stays off. R*C is 0.29 ns per bit.
+* Binary bank on each node, unit 9.3 fF with 20 switch fins per unit (wRC about
+* 0.1 at 6 GHz). An open switch leaves its bottom plate on band_d = vdd
+* through R, which keeps the plate swing above ground so the switch stays off.
 
 * stage 1
-Cbank1_4  ring1    bank1_4  {28.64f*cap_scale}
-Cbank1_3  ring1    bank1_3  {14.32f*cap_scale}
-Cbank1_2  ring1    bank1_2  {7.16f*cap_scale}
-Cbank1_1  ring1    bank1_1  {3.58f*cap_scale}
-Cbank1_0  ring1    bank1_0  {1.79f*cap_scale}
-Nbsw1_4   bank1_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=64
-Nbsw1_3   bank1_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=32
-Nbsw1_2   bank1_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=16
-Nbsw1_1   bank1_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=8
-Nbsw1_0   bank1_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=4
-Rbias1_4  bank1_4  band_d4  {10k*res_scale}
-Rbias1_3  bank1_3  band_d3  {20k*res_scale}
-Rbias1_2  bank1_2  band_d2  {40k*res_scale}
-Rbias1_1  bank1_1  band_d1  {80k*res_scale}
-Rbias1_0  bank1_0  band_d0  {160k*res_scale}
+Cbank1_4  ring1    bank1_4  {148.8f*cap_scale}
+Cbank1_3  ring1    bank1_3  {74.4f*cap_scale}
+Cbank1_2  ring1    bank1_2  {37.2f*cap_scale}
+Cbank1_1  ring1    bank1_1  {18.6f*cap_scale}
+Cbank1_0  ring1    bank1_0  {9.3f*cap_scale}
+Nbsw1_4   bank1_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=320
+Nbsw1_3   bank1_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=160
+Nbsw1_2   bank1_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=80
+Nbsw1_1   bank1_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=40
+Nbsw1_0   bank1_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=20
+Rbias1_4  bank1_4  band_d4  {2k*res_scale}
+Rbias1_3  bank1_3  band_d3  {4k*res_scale}
+Rbias1_2  bank1_2  band_d2  {8k*res_scale}
+Rbias1_1  bank1_1  band_d1  {16k*res_scale}
+Rbias1_0  bank1_0  band_d0  {32k*res_scale}
 
 * stage 2
-Cbank2_4  ring2    bank2_4  {28.64f*cap_scale}
-Cbank2_3  ring2    bank2_3  {14.32f*cap_scale}
-Cbank2_2  ring2    bank2_2  {7.16f*cap_scale}
-Cbank2_1  ring2    bank2_1  {3.58f*cap_scale}
-Cbank2_0  ring2    bank2_0  {1.79f*cap_scale}
-Nbsw2_4   bank2_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=64
-Nbsw2_3   bank2_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=32
-Nbsw2_2   bank2_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=16
-Nbsw2_1   bank2_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=8
-Nbsw2_0   bank2_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=4
-Rbias2_4  bank2_4  band_d4  {10k*res_scale}
-Rbias2_3  bank2_3  band_d3  {20k*res_scale}
-Rbias2_2  bank2_2  band_d2  {40k*res_scale}
-Rbias2_1  bank2_1  band_d1  {80k*res_scale}
-Rbias2_0  bank2_0  band_d0  {160k*res_scale}
+Cbank2_4  ring2    bank2_4  {148.8f*cap_scale}
+Cbank2_3  ring2    bank2_3  {74.4f*cap_scale}
+Cbank2_2  ring2    bank2_2  {37.2f*cap_scale}
+Cbank2_1  ring2    bank2_1  {18.6f*cap_scale}
+Cbank2_0  ring2    bank2_0  {9.3f*cap_scale}
+Nbsw2_4   bank2_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=320
+Nbsw2_3   bank2_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=160
+Nbsw2_2   bank2_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=80
+Nbsw2_1   bank2_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=40
+Nbsw2_0   bank2_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=20
+Rbias2_4  bank2_4  band_d4  {2k*res_scale}
+Rbias2_3  bank2_3  band_d3  {4k*res_scale}
+Rbias2_2  bank2_2  band_d2  {8k*res_scale}
+Rbias2_1  bank2_1  band_d1  {16k*res_scale}
+Rbias2_0  bank2_0  band_d0  {32k*res_scale}
 
 * stage 3
-Cbank3_4  ring3    bank3_4  {28.64f*cap_scale}
-Cbank3_3  ring3    bank3_3  {14.32f*cap_scale}
-Cbank3_2  ring3    bank3_2  {7.16f*cap_scale}
-Cbank3_1  ring3    bank3_1  {3.58f*cap_scale}
-Cbank3_0  ring3    bank3_0  {1.79f*cap_scale}
-Nbsw3_4   bank3_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=64
-Nbsw3_3   bank3_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=32
-Nbsw3_2   bank3_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=16
-Nbsw3_1   bank3_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=8
-Nbsw3_0   bank3_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=4
-Rbias3_4  bank3_4  band_d4  {10k*res_scale}
-Rbias3_3  bank3_3  band_d3  {20k*res_scale}
-Rbias3_2  bank3_2  band_d2  {40k*res_scale}
-Rbias3_1  bank3_1  band_d1  {80k*res_scale}
-Rbias3_0  bank3_0  band_d0  {160k*res_scale}
+Cbank3_4  ring3    bank3_4  {148.8f*cap_scale}
+Cbank3_3  ring3    bank3_3  {74.4f*cap_scale}
+Cbank3_2  ring3    bank3_2  {37.2f*cap_scale}
+Cbank3_1  ring3    bank3_1  {18.6f*cap_scale}
+Cbank3_0  ring3    bank3_0  {9.3f*cap_scale}
+Nbsw3_4   bank3_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=320
+Nbsw3_3   bank3_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=160
+Nbsw3_2   bank3_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=80
+Nbsw3_1   bank3_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=40
+Nbsw3_0   bank3_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=20
+Rbias3_4  bank3_4  band_d4  {2k*res_scale}
+Rbias3_3  bank3_3  band_d3  {4k*res_scale}
+Rbias3_2  bank3_2  band_d2  {8k*res_scale}
+Rbias3_1  bank3_1  band_d1  {16k*res_scale}
+Rbias3_0  bank3_0  band_d0  {32k*res_scale}
 
 * ------------------------------------------------------------------------------
 *  Splitter
 * ------------------------------------------------------------------------------
 
-* small tap keeps the ring load under 1 %
-Ntap_p    split    ring1    vdd   vdd  pmos_lvt  l=20n  nfin=4
-Ntap_n    split    ring1    vss   vss  nmos_lvt  l=20n  nfin=3
+* The ring swings from ground to vring only, so the tap is AC-coupled into a
+* self-biased inverter. en low opens the feedback and pulls tap_in to vdd,
+* which holds split low and the injection outputs at fixed levels.
+Ccp       ring1    tap_in   {10f*cap_scale}
+Rsb       split    tap_fb   {50k*res_scale}
+Nsb_n     tap_fb   en       tap_in vss nmos_lvt  l=20n  nfin=1
+Nsb_p     tap_fb   enb      tap_in vdd pmos_lvt  l=20n  nfin=1
+Nsb_off   tap_in   en       vdd   vdd  pmos_lvt  l=20n  nfin=1
+Ntap_p    split    tap_in   vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ntap_n    split    tap_in   vss   vss  nmos_lvt  l=20n  nfin=3
 
 * inverting arm
 Narma_p   phase_a  split    vdd   vdd  pmos_lvt  l=20n  nfin=3
@@ -172,44 +237,57 @@ Ninjn_n   inj_n    phase_b  vss   vss  nmos_lvt  l=20n  nfin=3
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_enb      enb      vss  {0.15f*wire_scale}
-Cw_iring    iring    vss  {0.15f*wire_scale}
-Cw_band_n4  band_n4  vss  {0.15f*wire_scale}
-Cw_band_n3  band_n3  vss  {0.15f*wire_scale}
-Cw_band_n2  band_n2  vss  {0.15f*wire_scale}
-Cw_band_n1  band_n1  vss  {0.15f*wire_scale}
-Cw_band_n0  band_n0  vss  {0.15f*wire_scale}
-Cw_band_d4  band_d4  vss  {0.15f*wire_scale}
-Cw_band_d3  band_d3  vss  {0.15f*wire_scale}
-Cw_band_d2  band_d2  vss  {0.15f*wire_scale}
-Cw_band_d1  band_d1  vss  {0.15f*wire_scale}
-Cw_band_d0  band_d0  vss  {0.15f*wire_scale}
-Cw_ring1    ring1    vss  {0.15f*wire_scale}
-Cw_ring2    ring2    vss  {0.15f*wire_scale}
-Cw_ring3    ring3    vss  {0.15f*wire_scale}
-Cw_tail1    tail1    vss  {0.15f*wire_scale}
-Cw_tail2    tail2    vss  {0.15f*wire_scale}
-Cw_tail3    tail3    vss  {0.15f*wire_scale}
-Cw_vcsrc1   vcsrc1   vss  {0.15f*wire_scale}
-Cw_vcsrc2   vcsrc2   vss  {0.15f*wire_scale}
-Cw_vcsrc3   vcsrc3   vss  {0.15f*wire_scale}
-Cw_bank1_4  bank1_4  vss  {0.15f*wire_scale}
-Cw_bank1_3  bank1_3  vss  {0.15f*wire_scale}
-Cw_bank1_2  bank1_2  vss  {0.15f*wire_scale}
-Cw_bank1_1  bank1_1  vss  {0.15f*wire_scale}
-Cw_bank1_0  bank1_0  vss  {0.15f*wire_scale}
-Cw_bank2_4  bank2_4  vss  {0.15f*wire_scale}
-Cw_bank2_3  bank2_3  vss  {0.15f*wire_scale}
-Cw_bank2_2  bank2_2  vss  {0.15f*wire_scale}
-Cw_bank2_1  bank2_1  vss  {0.15f*wire_scale}
-Cw_bank2_0  bank2_0  vss  {0.15f*wire_scale}
-Cw_bank3_4  bank3_4  vss  {0.15f*wire_scale}
-Cw_bank3_3  bank3_3  vss  {0.15f*wire_scale}
-Cw_bank3_2  bank3_2  vss  {0.15f*wire_scale}
-Cw_bank3_1  bank3_1  vss  {0.15f*wire_scale}
-Cw_bank3_0  bank3_0  vss  {0.15f*wire_scale}
-Cw_split    split    vss  {0.15f*wire_scale}
-Cw_phase_a  phase_a  vss  {0.15f*wire_scale}
-Cw_phase_b  phase_b  vss  {0.15f*wire_scale}
+Cw_enb       enb      vss  {0.15f*wire_scale}
+Cw_iring     iring    vss  {0.15f*wire_scale}
+Cw_range_n2  range_n2 vss  {0.15f*wire_scale}
+Cw_range_n1  range_n1 vss  {0.15f*wire_scale}
+Cw_range_n0  range_n0 vss  {0.15f*wire_scale}
+Cw_band_n4   band_n4  vss  {0.15f*wire_scale}
+Cw_band_n3   band_n3  vss  {0.15f*wire_scale}
+Cw_band_n2   band_n2  vss  {0.15f*wire_scale}
+Cw_band_n1   band_n1  vss  {0.15f*wire_scale}
+Cw_band_n0   band_n0  vss  {0.15f*wire_scale}
+Cw_band_d4   band_d4  vss  {0.15f*wire_scale}
+Cw_band_d3   band_d3  vss  {0.15f*wire_scale}
+Cw_band_d2   band_d2  vss  {0.15f*wire_scale}
+Cw_band_d1   band_d1  vss  {0.15f*wire_scale}
+Cw_band_d0   band_d0  vss  {0.15f*wire_scale}
+Cw_nmb       nmb      vss  {0.15f*wire_scale}
+Cw_vcs       vcs      vss  {0.15f*wire_scale}
+Cw_vcb       vcb      vss  {0.15f*wire_scale}
+Cw_vta       vta      vss  {0.15f*wire_scale}
+Cw_vtail     vtail    vss  {0.15f*wire_scale}
+Cw_vomir     vomir    vss  {0.15f*wire_scale}
+Cw_gvc       gvc      vss  {0.15f*wire_scale}
+Cw_vcn       vcn      vss  {0.15f*wire_scale}
+Cw_pbias     pbias    vss  {0.15f*wire_scale}
+Cw_rg0       rg0      vss  {0.15f*wire_scale}
+Cw_rg1       rg1      vss  {0.15f*wire_scale}
+Cw_rg2       rg2      vss  {0.15f*wire_scale}
+Cw_vring     vring    vss  {0.15f*wire_scale}
+Cw_ring1     ring1    vss  {0.15f*wire_scale}
+Cw_ring2     ring2    vss  {0.15f*wire_scale}
+Cw_ring3     ring3    vss  {0.15f*wire_scale}
+Cw_hold      hold     vss  {0.15f*wire_scale}
+Cw_bank1_4   bank1_4  vss  {0.15f*wire_scale}
+Cw_bank1_3   bank1_3  vss  {0.15f*wire_scale}
+Cw_bank1_2   bank1_2  vss  {0.15f*wire_scale}
+Cw_bank1_1   bank1_1  vss  {0.15f*wire_scale}
+Cw_bank1_0   bank1_0  vss  {0.15f*wire_scale}
+Cw_bank2_4   bank2_4  vss  {0.15f*wire_scale}
+Cw_bank2_3   bank2_3  vss  {0.15f*wire_scale}
+Cw_bank2_2   bank2_2  vss  {0.15f*wire_scale}
+Cw_bank2_1   bank2_1  vss  {0.15f*wire_scale}
+Cw_bank2_0   bank2_0  vss  {0.15f*wire_scale}
+Cw_bank3_4   bank3_4  vss  {0.15f*wire_scale}
+Cw_bank3_3   bank3_3  vss  {0.15f*wire_scale}
+Cw_bank3_2   bank3_2  vss  {0.15f*wire_scale}
+Cw_bank3_1   bank3_1  vss  {0.15f*wire_scale}
+Cw_bank3_0   bank3_0  vss  {0.15f*wire_scale}
+Cw_tap_in    tap_in   vss  {0.15f*wire_scale}
+Cw_tap_fb    tap_fb   vss  {0.15f*wire_scale}
+Cw_split     split    vss  {0.15f*wire_scale}
+Cw_phase_a   phase_a  vss  {0.15f*wire_scale}
+Cw_phase_b   phase_b  vss  {0.15f*wire_scale}
 
 .ends vco

@@ -33,8 +33,8 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
     parameter real q     = 0.0;     // curvature, 1/V^2
     parameter real gain  = 1.0;     // scales the vctrl share alone
     parameter real v0    = 0.35;
-    parameter real vmin  = 0.15;    // fitted range of vctrl; the share is held
-    parameter real vmax  = 0.55;    // at its ends outside it
+    parameter real vmin  = 0.15;    // the vctrl share is held at these ends
+    parameter real vmax  = 0.55;
 
     parameter real vdd   = 0.7;
     parameter real fref  = 250.0e6;

@@ -678,8 +678,11 @@ def main():
     except (BenchError, WaveError, SimulationError) as error:
         sys.exit(f"model bench: spread run: {error}")
     rows, seconds = runner.timings["spread"]
-    print(f"spread run: preset {vctrl:.4f} V, pump {icp * 1e6:.2f} uA, {checked} divider words as the reference, "
-          f"top {top / 1e9:.5f} GHz, {rows} points in {seconds:.1f} s (model)")
+    # d_cosim warns when the simulator steps back past a logic event. Every
+    # word read back has matched the reference, so none of them moved a word.
+    behind = runner.path("spread.log").read_text(errors="replace").count("XSPICE time is behind vtime")
+    print(f"spread run: preset {vctrl:.4f} V, pump {icp * 1e6:.2f} uA, {checked} divider words as the reference "
+          f"after {behind} step-back warnings, top {top / 1e9:.5f} GHz, {rows} points in {seconds:.1f} s (model)")
     figure("spread_depth_pct", depth)
     figure("spread_khz", rate)
 

@@ -6,211 +6,336 @@
 + i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
-*  Enable
+*  Enable, range and band decode
 * ------------------------------------------------------------------------------
 
-* drives the four load switches
 Nenb_p    enb      en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 Nenb_n    enb      en       vss      vss  nmos_lvt  l=20n  nfin=2
 
-* ------------------------------------------------------------------------------
-*  Tail bias
-* ------------------------------------------------------------------------------
+Nrn2_p    range_n2 range2   vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nrn2_n    range_n2 range2   vss      vss  nmos_lvt  l=20n  nfin=1
+Nrn1_p    range_n1 range1   vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nrn1_n    range_n1 range1   vss      vss  nmos_lvt  l=20n  nfin=1
+Nrn0_p    range_n0 range0   vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nrn0_n    range_n0 range0   vss      vss  nmos_lvt  l=20n  nfin=1
 
-* ring current sink, not yet mirrored into the tails
-Niring_d  iring    iring    vss      vss  nmos_lvt  l=40n  nfin=16
+* band_n closes the bank switches (bit low puts its capacitors in)
+Nbn4_p    band_n4  band4    vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nbn4_n    band_n4  band4    vss      vss  nmos_lvt  l=20n  nfin=2
+Nbn3_p    band_n3  band3    vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nbn3_n    band_n3  band3    vss      vss  nmos_lvt  l=20n  nfin=2
+Nbn2_p    band_n2  band2    vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nbn2_n    band_n2  band2    vss      vss  nmos_lvt  l=20n  nfin=2
+Nbn1_p    band_n1  band1    vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nbn1_n    band_n1  band1    vss      vss  nmos_lvt  l=20n  nfin=2
+Nbn0_p    band_n0  band0    vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nbn0_n    band_n0  band0    vss      vss  nmos_lvt  l=20n  nfin=2
 
-Nbias_sw  bias_top enb      vdd      vdd  pmos_lvt  l=20n  nfin=2
-Rbias     bias_top bias_n   {15k*res_scale}
-* diode, tails mirror it 8x (forward) and 6x (latch)
-Nbias_d   bias_n   bias_n   vss      vss  nmos_lvt  l=40n  nfin=2
-Nbias_off bias_n   enb      vss      vss  nmos_lvt  l=20n  nfin=1
-
-* ------------------------------------------------------------------------------
-*  Loads
-* ------------------------------------------------------------------------------
-
-* The load is a switch plus a resistor. The resistor share (about 60 %) sets
-* how far the free-running frequency moves over corners, matched to the ring.
-Nload_i   load_i   enb      vdd      vdd  pmos_lvt  l=20n  nfin=3
-Nload_ib  load_ib  enb      vdd      vdd  pmos_lvt  l=20n  nfin=3
-Nload_q   load_q   enb      vdd      vdd  pmos_lvt  l=20n  nfin=3
-Nload_qb  load_qb  enb      vdd      vdd  pmos_lvt  l=20n  nfin=3
-Rload_i   load_i   i        {1.2k*res_scale}
-Rload_ib  load_ib  ib       {1.2k*res_scale}
-Rload_q   load_q   q        {1.2k*res_scale}
-Rload_qb  load_qb  qb       {1.2k*res_scale}
-
-* ------------------------------------------------------------------------------
-*  Stage 1 (i, ib), driven by stage 2
-* ------------------------------------------------------------------------------
-
-* equal forward and latch pairs, latch gm well above the load conductance
-Nfwd1_a   i        q        tail1    vss  nmos_lvt  l=20n  nfin=16
-Nfwd1_b   ib       qb       tail1    vss  nmos_lvt  l=20n  nfin=16
-Nlat1_a   i        ib       ltail1   vss  nmos_lvt  l=20n  nfin=16
-Nlat1_b   ib       i        ltail1   vss  nmos_lvt  l=20n  nfin=16
-Ntail1    tail1    bias_n   vss      vss  nmos_lvt  l=40n  nfin=16
-Nltail1   ltail1   bias_n   vss      vss  nmos_lvt  l=40n  nfin=12
+* band_d holds the plates of open switches at vdd through the bias resistors
+Nbd4_p    band_d4  band_n4  vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nbd4_n    band_d4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=1
+Nbd3_p    band_d3  band_n3  vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nbd3_n    band_d3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=1
+Nbd2_p    band_d2  band_n2  vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nbd2_n    band_d2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=1
+Nbd1_p    band_d1  band_n1  vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nbd1_n    band_d1  band_n1  vss      vss  nmos_lvt  l=20n  nfin=1
+Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Stage 2 (q, qb), driven by stage 1 with the twist
+*  Ring current and vctrl share
 * ------------------------------------------------------------------------------
 
-* same sizes as stage 1
-Nfwd2_a   q        ib       tail2    vss  nmos_lvt  l=20n  nfin=16
-Nfwd2_b   qb       i        tail2    vss  nmos_lvt  l=20n  nfin=16
-Nlat2_a   q        qb       ltail2   vss  nmos_lvt  l=20n  nfin=16
-Nlat2_b   qb       q        ltail2   vss  nmos_lvt  l=20n  nfin=16
-Ntail2    tail2    bias_n   vss      vss  nmos_lvt  l=40n  nfin=16
-Nltail2   ltail2   bias_n   vss      vss  nmos_lvt  l=40n  nfin=12
+* input diode, same length as the ring's
+Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
+
+* The vctrl share has the ring's form (slvt, 60 nm, degenerated) and enters
+* the diode, so the range legs scale it with the rest of the current. It is
+* 2.5 times the ring's relative share, because the divider's frequency
+* rises more slowly than its current.
+Nvc       vc_p     vctrl    vc_s     vss  nmos_slvt l=60n  nfin=10
+Rvc       vc_s     vc_sw    {16k*res_scale}
+Nvc_sw    vc_sw    en       vss      vss  nmos_lvt  l=20n  nfin=2
+Nvc_d     vc_p     vc_p     vdd      vdd  pmos_lvt  l=60n  nfin=7
+Nvc_m     iring    vc_p     vdd      vdd  pmos_lvt  l=60n  nfin=8
+Nvc_off   vc_p     en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+
+* ------------------------------------------------------------------------------
+*  Gate lines
+* ------------------------------------------------------------------------------
+
+* The legs switch at the gate, so no tail carries a series switch
+Ngon_n    gate_on  en       iring    vss  nmos_lvt  l=20n  nfin=1
+Ngon_p    gate_on  enb      iring    vdd  pmos_lvt  l=20n  nfin=1
+Ngon_off  gate_on  enb      vss      vss  nmos_lvt  l=20n  nfin=1
+Ngr0_n    gate_r0  range0   gate_on  vss  nmos_lvt  l=20n  nfin=1
+Ngr0_p    gate_r0  range_n0 gate_on  vdd  pmos_lvt  l=20n  nfin=1
+Ngr0_off  gate_r0  range_n0 vss      vss  nmos_lvt  l=20n  nfin=1
+Ngr1_n    gate_r1  range1   gate_on  vss  nmos_lvt  l=20n  nfin=1
+Ngr1_p    gate_r1  range_n1 gate_on  vdd  pmos_lvt  l=20n  nfin=1
+Ngr1_off  gate_r1  range_n1 vss      vss  nmos_lvt  l=20n  nfin=1
+Ngr2_n    gate_r2  range2   gate_on  vss  nmos_lvt  l=20n  nfin=1
+Ngr2_p    gate_r2  range_n2 gate_on  vdd  pmos_lvt  l=20n  nfin=1
+Ngr2_off  gate_r2  range_n2 vss      vss  nmos_lvt  l=20n  nfin=1
+
+* ------------------------------------------------------------------------------
+*  Tails
+* ------------------------------------------------------------------------------
+
+* Every tail is 7 + 2*range units, as the ring's stage current is. Forward
+* units are 12 fins, of which the injection pair supplies 2 on average,
+* and latch units 15 fins, so the latch carries 1.5 times the forward pair.
+Ntf1_b    tail1    gate_on  vss      vss  nmos_lvt  l=60n  nfin=84
+Ntf1_0    tail1    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=24
+Ntf1_1    tail1    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=48
+Ntf1_2    tail1    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=96
+Ntf2_b    tail2    gate_on  vss      vss  nmos_lvt  l=60n  nfin=84
+Ntf2_0    tail2    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=24
+Ntf2_1    tail2    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=48
+Ntf2_2    tail2    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=96
+
+Ntl1_b    ltail1   gate_on  vss      vss  nmos_lvt  l=60n  nfin=105
+Ntl1_0    ltail1   gate_r0  vss      vss  nmos_lvt  l=60n  nfin=30
+Ntl1_1    ltail1   gate_r1  vss      vss  nmos_lvt  l=60n  nfin=60
+Ntl1_2    ltail1   gate_r2  vss      vss  nmos_lvt  l=60n  nfin=120
+Ntl2_b    ltail2   gate_on  vss      vss  nmos_lvt  l=60n  nfin=105
+Ntl2_0    ltail2   gate_r0  vss      vss  nmos_lvt  l=60n  nfin=30
+Ntl2_1    ltail2   gate_r1  vss      vss  nmos_lvt  l=60n  nfin=60
+Ntl2_2    ltail2   gate_r2  vss      vss  nmos_lvt  l=60n  nfin=120
+
+* ------------------------------------------------------------------------------
+*  Delay cells
+* ------------------------------------------------------------------------------
+
+* The slvt latch pairs run near 2.5 uA a fin at the crossing, where gm/I
+* is high enough for the latch to beat the load at 125 C.
+Nfwd1_a   i        q        tail1    vss  nmos_lvt  l=20n  nfin=40
+Nfwd1_b   ib       qb       tail1    vss  nmos_lvt  l=20n  nfin=40
+Nlat1_a   i        ib       ltail1   vss  nmos_slvt l=20n  nfin=120
+Nlat1_b   ib       i        ltail1   vss  nmos_slvt l=20n  nfin=120
+
+* stage 2 takes stage 1 with the twist
+Nfwd2_a   q        ib       tail2    vss  nmos_lvt  l=20n  nfin=40
+Nfwd2_b   qb       i        tail2    vss  nmos_lvt  l=20n  nfin=40
+Nlat2_a   q        qb       ltail2   vss  nmos_slvt l=20n  nfin=120
+Nlat2_b   qb       q        ltail2   vss  nmos_slvt l=20n  nfin=120
+
+* symmetric loads, diode and vbp device of equal size
+Nld_i     i        i        vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nlb_i     i        vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nld_ib    ib       ib       vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nlb_ib    ib       vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nld_q     q        q        vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nlb_q     q        vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nld_qb    qb       qb       vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nlb_qb    qb       vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
+
+* ------------------------------------------------------------------------------
+*  Swing reference
+* ------------------------------------------------------------------------------
+
+* The ring runs from vring, set where its slvt inverters pass the mirrored
+* current, not from vdd. An slvt NMOS and PMOS diode pair on a range-scaled
+* leg drops a voltage of the same kind below vdd, and 0.65 of it is the
+* swing.
+Nsw_n     vdd      vdd      swing_x  vss  nmos_slvt l=40n  nfin=1
+Nsw_p     swing_x  swing_x  vdd      vdd  pmos_slvt l=40n  nfin=1
+Ntx_b     swing_x  gate_on  vss      vss  nmos_lvt  l=60n  nfin=7
+Ntx_0     swing_x  gate_r0  vss      vss  nmos_lvt  l=60n  nfin=2
+Ntx_1     swing_x  gate_r1  vss      vss  nmos_lvt  l=60n  nfin=4
+Ntx_2     swing_x  gate_r2  vss      vss  nmos_lvt  l=60n  nfin=8
+Rsw_t     vdd      vref     {260k*res_scale}
+Rsw_b     vref     swing_x  {140k*res_scale}
+
+* ------------------------------------------------------------------------------
+*  Load replica and its amplifier
+* ------------------------------------------------------------------------------
+
+* A delay cell at 1/12.5 scale with its whole current on one side. The
+* amplifier moves vbp until the replica output sits at vref.
+Ntr_b     rep_t    gate_on  vss      vss  nmos_lvt  l=60n  nfin=14
+Ntr_0     rep_t    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=4
+Ntr_1     rep_t    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=8
+Ntr_2     rep_t    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=16
+Nrep_in   rep      vdd      rep_t    vss  nmos_lvt  l=20n  nfin=13
+Nrep_ld   rep      rep      vdd      vdd  pmos_lvt  l=20n  nfin=5
+Nrep_lb   rep      vbp      vdd      vdd  pmos_lvt  l=20n  nfin=5
+
+* slvt inputs for headroom near 0.37 V, vbp rises when rep is above vref
+Nota_t    ota_t    gate_on  vss      vss  nmos_lvt  l=60n  nfin=8
+Nota_a    ota_m    rep      ota_t    vss  nmos_slvt l=20n  nfin=8
+Nota_b    vbp      vref     ota_t    vss  nmos_slvt l=20n  nfin=8
+Nota_ma   ota_m    ota_m    vdd      vdd  pmos_lvt  l=40n  nfin=4
+Nota_mb   vbp      ota_m    vdd      vdd  pmos_lvt  l=40n  nfin=4
+
+* dominant pole, referred to vdd like the load gates
+Cvbp      vbp      vdd      {35f*cap_scale}
+Nvbp_off  vbp      en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 
 * ------------------------------------------------------------------------------
 *  Injection
 * ------------------------------------------------------------------------------
 
-* Rail-to-rail injection gates switch extra tail current at 2f. Each input
-* also drives the latch tail of the other stage, which pulls in the low side
-* of the lock range and loads inj_p and inj_n equally.
-* 6 fins give about -12 to +24 % lock range at band 15
-Ninj1     tail1    inj_p    inj1_sw  vss  nmos_lvt  l=40n  nfin=6
-Ninj1_sw  inj1_sw  en       vss      vss  nmos_lvt  l=20n  nfin=4
-Ninj2     tail2    inj_n    inj2_sw  vss  nmos_lvt  l=40n  nfin=6
-Ninj2_sw  inj2_sw  en       vss      vss  nmos_lvt  l=20n  nfin=4
-Nlinj1    ltail1   inj_n    linj1_sw vss  nmos_lvt  l=40n  nfin=6
-Nlinj1_sw linj1_sw en       vss      vss  nmos_lvt  l=20n  nfin=4
-Nlinj2    ltail2   inj_p    linj2_sw vss  nmos_lvt  l=40n  nfin=6
-Nlinj2_sw linj2_sw en       vss      vss  nmos_lvt  l=20n  nfin=4
-
-* ------------------------------------------------------------------------------
-*  vctrl tuning
-* ------------------------------------------------------------------------------
-
-* Extra forward-tail current. The 12k degeneration keeps the gain near the
-* ring's 25 %/V and straight across 0.25 to 0.45 V.
-Ntune1    tail1    vctrl    tune1_r  vss  nmos_lvt  l=40n  nfin=2
-Rtune1    tune1_r  tune1_sw {12k*res_scale}
-Ntune1_sw tune1_sw en       vss      vss  nmos_lvt  l=20n  nfin=2
-Ntune2    tail2    vctrl    tune2_r  vss  nmos_lvt  l=40n  nfin=2
-Rtune2    tune2_r  tune2_sw {12k*res_scale}
-Ntune2_sw tune2_sw en       vss      vss  nmos_lvt  l=20n  nfin=2
+* PMOS steering pair into the forward tails, 4 fins a unit. Held-off inputs
+* (both low) split the current evenly, the same average as in lock, so the
+* free-running frequency is the centre of the lock range.
+Nti_b     inj_b    gate_on  vss      vss  nmos_lvt  l=60n  nfin=28
+Nti_0     inj_b    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=8
+Nti_1     inj_b    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=16
+Nti_2     inj_b    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=32
+Ninj_d    inj_b    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=16
+Ninj_m    inj_s    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=16
+Ninj1     tail1    inj_p    inj_s    vdd  pmos_lvt  l=20n  nfin=16
+Ninj2     tail2    inj_n    inj_s    vdd  pmos_lvt  l=20n  nfin=16
+Ninj_off  inj_b    en       vdd      vdd  pmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
 *  Hold state
 * ------------------------------------------------------------------------------
 
-* With en low, i and q are held low and ib and qb high, a point on the running
-* cycle, so the ring restarts from the same edge. The tied-off devices give
-* every output the same clamp load.
-Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=1
-Nhold_q   q        enb      vss      vss  nmos_lvt  l=20n  nfin=1
-Nhold_ib  ib       en       vdd      vdd  pmos_lvt  l=20n  nfin=1
-Nhold_qb  qb       en       vdd      vdd  pmos_lvt  l=20n  nfin=1
-Ndummy_i  i        vdd      vdd      vdd  pmos_lvt  l=20n  nfin=1
-Ndummy_q  q        vdd      vdd      vdd  pmos_lvt  l=20n  nfin=1
-Ndummy_ib ib       vss      vss      vss  nmos_lvt  l=20n  nfin=1
-Ndummy_qb qb       vss      vss      vss  nmos_lvt  l=20n  nfin=1
+* With en low only the diode loads remain, so i and q sit a diode drop
+* below ib and qb and the ring restarts from the same edge.
+Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=2
+Nhold_q   q        enb      vss      vss  nmos_lvt  l=20n  nfin=2
+Ndum_ib   ib       vss      vss      vss  nmos_lvt  l=20n  nfin=2
+Ndum_qb   qb       vss      vss      vss  nmos_lvt  l=20n  nfin=2
 
 * ------------------------------------------------------------------------------
 *  Fixed load and band bank
 * ------------------------------------------------------------------------------
 
-* sets band 31 about 1.5 % below half the ring's band 31
-Cfix_i    i        vss      {7.25f*cap_scale}
-Cfix_ib   ib       vss      {7.25f*cap_scale}
-Cfix_q    q        vss      {7.25f*cap_scale}
-Cfix_qb   qb       vss      {7.25f*cap_scale}
+Cfix_i    i        vss      {79f*cap_scale}
+Cfix_ib   ib       vss      {79f*cap_scale}
+Cfix_q    q        vss      {79f*cap_scale}
+Cfix_qb   qb       vss      {79f*cap_scale}
 
-* A bit low closes its switch and slows the divider. An open switch leaves
-* its capacitor in series with the bottom-plate wire load, so each value is
-* raised until the step it makes is binary (0.314 fF per code).
-* switch fins scale with the capacitor
-Cbank_i4  i        bank_i4  {5.326f*cap_scale}
-Cbank_i3  i        bank_i3  {2.729f*cap_scale}
-Cbank_i2  i        bank_i2  {1.426f*cap_scale}
-Cbank_i1  i        bank_i1  {0.768f*cap_scale}
-Cbank_i0  i        bank_i0  {0.431f*cap_scale}
-Nbsw_i4   bank_i4  band4    vdd      vdd  pmos_lvt  l=20n  nfin=16
-Nbsw_i3   bank_i3  band3    vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nbsw_i2   bank_i2  band2    vdd      vdd  pmos_lvt  l=20n  nfin=4
-Nbsw_i1   bank_i1  band1    vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nbsw_i0   bank_i0  band0    vdd      vdd  pmos_lvt  l=20n  nfin=1
+* Binary bank of 2.65 fF units on each node, in the ring's ratio of bank to
+* fixed load. An open switch leaves its plate on band_d through R (0.6 ns a
+* bit, twice the ring's for half the frequency), which keeps the plate above
+* ground so the switch stays off.
 
-Cbank_ib4 ib       bank_ib4 {5.326f*cap_scale}
-Cbank_ib3 ib       bank_ib3 {2.729f*cap_scale}
-Cbank_ib2 ib       bank_ib2 {1.426f*cap_scale}
-Cbank_ib1 ib       bank_ib1 {0.768f*cap_scale}
-Cbank_ib0 ib       bank_ib0 {0.431f*cap_scale}
-Nbsw_ib4  bank_ib4 band4    vdd      vdd  pmos_lvt  l=20n  nfin=16
-Nbsw_ib3  bank_ib3 band3    vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nbsw_ib2  bank_ib2 band2    vdd      vdd  pmos_lvt  l=20n  nfin=4
-Nbsw_ib1  bank_ib1 band1    vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nbsw_ib0  bank_ib0 band0    vdd      vdd  pmos_lvt  l=20n  nfin=1
+Cbank_i4   i        bank_i4   {42.4f*cap_scale}
+Cbank_i3   i        bank_i3   {21.2f*cap_scale}
+Cbank_i2   i        bank_i2   {10.6f*cap_scale}
+Cbank_i1   i        bank_i1   {5.3f*cap_scale}
+Cbank_i0   i        bank_i0   {2.65f*cap_scale}
+Nbsw_i4    bank_i4   band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
+Nbsw_i3    bank_i3   band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
+Nbsw_i2    bank_i2   band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
+Nbsw_i1    bank_i1   band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
+Nbsw_i0    bank_i0   band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
+Rbias_i4   bank_i4   band_d4  {14.2k*res_scale}
+Rbias_i3   bank_i3   band_d3  {28.3k*res_scale}
+Rbias_i2   bank_i2   band_d2  {56.6k*res_scale}
+Rbias_i1   bank_i1   band_d1  {113k*res_scale}
+Rbias_i0   bank_i0   band_d0  {226k*res_scale}
 
-Cbank_q4  q        bank_q4  {5.326f*cap_scale}
-Cbank_q3  q        bank_q3  {2.729f*cap_scale}
-Cbank_q2  q        bank_q2  {1.426f*cap_scale}
-Cbank_q1  q        bank_q1  {0.768f*cap_scale}
-Cbank_q0  q        bank_q0  {0.431f*cap_scale}
-Nbsw_q4   bank_q4  band4    vdd      vdd  pmos_lvt  l=20n  nfin=16
-Nbsw_q3   bank_q3  band3    vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nbsw_q2   bank_q2  band2    vdd      vdd  pmos_lvt  l=20n  nfin=4
-Nbsw_q1   bank_q1  band1    vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nbsw_q0   bank_q0  band0    vdd      vdd  pmos_lvt  l=20n  nfin=1
+Cbank_ib4  ib       bank_ib4  {42.4f*cap_scale}
+Cbank_ib3  ib       bank_ib3  {21.2f*cap_scale}
+Cbank_ib2  ib       bank_ib2  {10.6f*cap_scale}
+Cbank_ib1  ib       bank_ib1  {5.3f*cap_scale}
+Cbank_ib0  ib       bank_ib0  {2.65f*cap_scale}
+Nbsw_ib4   bank_ib4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
+Nbsw_ib3   bank_ib3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
+Nbsw_ib2   bank_ib2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
+Nbsw_ib1   bank_ib1  band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
+Nbsw_ib0   bank_ib0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
+Rbias_ib4  bank_ib4  band_d4  {14.2k*res_scale}
+Rbias_ib3  bank_ib3  band_d3  {28.3k*res_scale}
+Rbias_ib2  bank_ib2  band_d2  {56.6k*res_scale}
+Rbias_ib1  bank_ib1  band_d1  {113k*res_scale}
+Rbias_ib0  bank_ib0  band_d0  {226k*res_scale}
 
-Cbank_qb4 qb       bank_qb4 {5.326f*cap_scale}
-Cbank_qb3 qb       bank_qb3 {2.729f*cap_scale}
-Cbank_qb2 qb       bank_qb2 {1.426f*cap_scale}
-Cbank_qb1 qb       bank_qb1 {0.768f*cap_scale}
-Cbank_qb0 qb       bank_qb0 {0.431f*cap_scale}
-Nbsw_qb4  bank_qb4 band4    vdd      vdd  pmos_lvt  l=20n  nfin=16
-Nbsw_qb3  bank_qb3 band3    vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nbsw_qb2  bank_qb2 band2    vdd      vdd  pmos_lvt  l=20n  nfin=4
-Nbsw_qb1  bank_qb1 band1    vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nbsw_qb0  bank_qb0 band0    vdd      vdd  pmos_lvt  l=20n  nfin=1
+Cbank_q4   q        bank_q4   {42.4f*cap_scale}
+Cbank_q3   q        bank_q3   {21.2f*cap_scale}
+Cbank_q2   q        bank_q2   {10.6f*cap_scale}
+Cbank_q1   q        bank_q1   {5.3f*cap_scale}
+Cbank_q0   q        bank_q0   {2.65f*cap_scale}
+Nbsw_q4    bank_q4   band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
+Nbsw_q3    bank_q3   band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
+Nbsw_q2    bank_q2   band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
+Nbsw_q1    bank_q1   band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
+Nbsw_q0    bank_q0   band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
+Rbias_q4   bank_q4   band_d4  {14.2k*res_scale}
+Rbias_q3   bank_q3   band_d3  {28.3k*res_scale}
+Rbias_q2   bank_q2   band_d2  {56.6k*res_scale}
+Rbias_q1   bank_q1   band_d1  {113k*res_scale}
+Rbias_q0   bank_q0   band_d0  {226k*res_scale}
+
+Cbank_qb4  qb       bank_qb4  {42.4f*cap_scale}
+Cbank_qb3  qb       bank_qb3  {21.2f*cap_scale}
+Cbank_qb2  qb       bank_qb2  {10.6f*cap_scale}
+Cbank_qb1  qb       bank_qb1  {5.3f*cap_scale}
+Cbank_qb0  qb       bank_qb0  {2.65f*cap_scale}
+Nbsw_qb4   bank_qb4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
+Nbsw_qb3   bank_qb3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
+Nbsw_qb2   bank_qb2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
+Nbsw_qb1   bank_qb1  band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
+Nbsw_qb0   bank_qb0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
+Rbias_qb4  bank_qb4  band_d4  {14.2k*res_scale}
+Rbias_qb3  bank_qb3  band_d3  {28.3k*res_scale}
+Rbias_qb2  bank_qb2  band_d2  {56.6k*res_scale}
+Rbias_qb1  bank_qb1  band_d1  {113k*res_scale}
+Rbias_qb0  bank_qb0  band_d0  {226k*res_scale}
 
 * ------------------------------------------------------------------------------
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_enb      enb      vss  {0.15f*wire_scale}
-Cw_bias_top bias_top vss  {0.15f*wire_scale}
-Cw_bias_n   bias_n   vss  {0.15f*wire_scale}
-Cw_load_i   load_i   vss  {0.15f*wire_scale}
-Cw_load_ib  load_ib  vss  {0.15f*wire_scale}
-Cw_load_q   load_q   vss  {0.15f*wire_scale}
-Cw_load_qb  load_qb  vss  {0.15f*wire_scale}
-Cw_tail1    tail1    vss  {0.15f*wire_scale}
-Cw_tail2    tail2    vss  {0.15f*wire_scale}
-Cw_ltail1   ltail1   vss  {0.15f*wire_scale}
-Cw_ltail2   ltail2   vss  {0.15f*wire_scale}
-Cw_inj1_sw  inj1_sw  vss  {0.15f*wire_scale}
-Cw_inj2_sw  inj2_sw  vss  {0.15f*wire_scale}
-Cw_linj1_sw linj1_sw vss  {0.15f*wire_scale}
-Cw_linj2_sw linj2_sw vss  {0.15f*wire_scale}
-Cw_tune1_r  tune1_r  vss  {0.15f*wire_scale}
-Cw_tune2_r  tune2_r  vss  {0.15f*wire_scale}
-Cw_tune1_sw tune1_sw vss  {0.15f*wire_scale}
-Cw_tune2_sw tune2_sw vss  {0.15f*wire_scale}
-Cw_bank_i4  bank_i4  vss  {0.15f*wire_scale}
-Cw_bank_i3  bank_i3  vss  {0.15f*wire_scale}
-Cw_bank_i2  bank_i2  vss  {0.15f*wire_scale}
-Cw_bank_i1  bank_i1  vss  {0.15f*wire_scale}
-Cw_bank_i0  bank_i0  vss  {0.15f*wire_scale}
-Cw_bank_ib4 bank_ib4 vss  {0.15f*wire_scale}
-Cw_bank_ib3 bank_ib3 vss  {0.15f*wire_scale}
-Cw_bank_ib2 bank_ib2 vss  {0.15f*wire_scale}
-Cw_bank_ib1 bank_ib1 vss  {0.15f*wire_scale}
-Cw_bank_ib0 bank_ib0 vss  {0.15f*wire_scale}
-Cw_bank_q4  bank_q4  vss  {0.15f*wire_scale}
-Cw_bank_q3  bank_q3  vss  {0.15f*wire_scale}
-Cw_bank_q2  bank_q2  vss  {0.15f*wire_scale}
-Cw_bank_q1  bank_q1  vss  {0.15f*wire_scale}
-Cw_bank_q0  bank_q0  vss  {0.15f*wire_scale}
-Cw_bank_qb4 bank_qb4 vss  {0.15f*wire_scale}
-Cw_bank_qb3 bank_qb3 vss  {0.15f*wire_scale}
-Cw_bank_qb2 bank_qb2 vss  {0.15f*wire_scale}
-Cw_bank_qb1 bank_qb1 vss  {0.15f*wire_scale}
-Cw_bank_qb0 bank_qb0 vss  {0.15f*wire_scale}
+Cw_enb        enb        vss  {0.15f*wire_scale}
+Cw_range_n2   range_n2   vss  {0.15f*wire_scale}
+Cw_range_n1   range_n1   vss  {0.15f*wire_scale}
+Cw_range_n0   range_n0   vss  {0.15f*wire_scale}
+Cw_band_n4    band_n4    vss  {0.15f*wire_scale}
+Cw_band_n3    band_n3    vss  {0.15f*wire_scale}
+Cw_band_n2    band_n2    vss  {0.15f*wire_scale}
+Cw_band_n1    band_n1    vss  {0.15f*wire_scale}
+Cw_band_n0    band_n0    vss  {0.15f*wire_scale}
+Cw_band_d4    band_d4    vss  {0.15f*wire_scale}
+Cw_band_d3    band_d3    vss  {0.15f*wire_scale}
+Cw_band_d2    band_d2    vss  {0.15f*wire_scale}
+Cw_band_d1    band_d1    vss  {0.15f*wire_scale}
+Cw_band_d0    band_d0    vss  {0.15f*wire_scale}
+Cw_vc_p       vc_p       vss  {0.15f*wire_scale}
+Cw_vc_s       vc_s       vss  {0.15f*wire_scale}
+Cw_vc_sw      vc_sw      vss  {0.15f*wire_scale}
+Cw_gate_on    gate_on    vss  {0.15f*wire_scale}
+Cw_gate_r0    gate_r0    vss  {0.15f*wire_scale}
+Cw_gate_r1    gate_r1    vss  {0.15f*wire_scale}
+Cw_gate_r2    gate_r2    vss  {0.15f*wire_scale}
+Cw_tail1      tail1      vss  {0.15f*wire_scale}
+Cw_tail2      tail2      vss  {0.15f*wire_scale}
+Cw_ltail1     ltail1     vss  {0.15f*wire_scale}
+Cw_ltail2     ltail2     vss  {0.15f*wire_scale}
+Cw_vbp        vbp        vss  {0.15f*wire_scale}
+Cw_swing_x    swing_x    vss  {0.15f*wire_scale}
+Cw_vref       vref       vss  {0.15f*wire_scale}
+Cw_rep_t      rep_t      vss  {0.15f*wire_scale}
+Cw_rep        rep        vss  {0.15f*wire_scale}
+Cw_ota_t      ota_t      vss  {0.15f*wire_scale}
+Cw_ota_m      ota_m      vss  {0.15f*wire_scale}
+Cw_inj_b      inj_b      vss  {0.15f*wire_scale}
+Cw_inj_s      inj_s      vss  {0.15f*wire_scale}
+Cw_bank_i4    bank_i4    vss  {0.15f*wire_scale}
+Cw_bank_i3    bank_i3    vss  {0.15f*wire_scale}
+Cw_bank_i2    bank_i2    vss  {0.15f*wire_scale}
+Cw_bank_i1    bank_i1    vss  {0.15f*wire_scale}
+Cw_bank_i0    bank_i0    vss  {0.15f*wire_scale}
+Cw_bank_ib4   bank_ib4   vss  {0.15f*wire_scale}
+Cw_bank_ib3   bank_ib3   vss  {0.15f*wire_scale}
+Cw_bank_ib2   bank_ib2   vss  {0.15f*wire_scale}
+Cw_bank_ib1   bank_ib1   vss  {0.15f*wire_scale}
+Cw_bank_ib0   bank_ib0   vss  {0.15f*wire_scale}
+Cw_bank_q4    bank_q4    vss  {0.15f*wire_scale}
+Cw_bank_q3    bank_q3    vss  {0.15f*wire_scale}
+Cw_bank_q2    bank_q2    vss  {0.15f*wire_scale}
+Cw_bank_q1    bank_q1    vss  {0.15f*wire_scale}
+Cw_bank_q0    bank_q0    vss  {0.15f*wire_scale}
+Cw_bank_qb4   bank_qb4   vss  {0.15f*wire_scale}
+Cw_bank_qb3   bank_qb3   vss  {0.15f*wire_scale}
+Cw_bank_qb2   bank_qb2   vss  {0.15f*wire_scale}
+Cw_bank_qb1   bank_qb1   vss  {0.15f*wire_scale}
+Cw_bank_qb0   bank_qb0   vss  {0.15f*wire_scale}
 
 .ends ilfd

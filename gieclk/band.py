@@ -9,15 +9,15 @@ is held for a dwell, and its frequencies are read over the part of the dwell
 after a settling time. The first code also carries the start-up from the
 enable.
 
-Run lengths follow from the cost per simulated nanosecond. With the bias tap
-tree, the ring, the divide-by-2 and five buffers, one nanosecond at a 4 ps
-step limit costs about 2.6 CPU s at tt, and the operating point about 1.5 s.
-One fresh transient per point would cost about 6.7 s (operating point, 1 ns
-of start-up, 1 ns read), so codes are chained instead: 1.2 ns a code, about
-3.1 s. A temperature then needs 8 + 76 codes for each range kept (the search,
-then 64 band codes, 6 tracking codes and 6 drift codes a range), which is
-about 9 CPU minutes for three ranges. The bench prints its CPU time and the
-simulated length, so the cost is measured again at every run.
+Run lengths follow from the cost per simulated nanosecond, which every run
+prints as the CPU time of its ngspice processes over the time simulated. The
+read window must hold one and a half output periods at the bottom of the
+band (0.78 ns at 2.3 GHz), and a band step settles in 0.5 ns, so the sweep
+holds each code 1.3 ns. A fresh transient for each code would add the
+operating point and 2 ns of start-up to every code, about three times the
+cost, so codes are chained. A temperature then simulates 8 search runs of
+3.35 ns and, for each range kept, two sweeps of 43.6 ns and four check chains
+of 8 ns, or 27 ns plus 119 ns a range.
 """
 
 import concurrent.futures

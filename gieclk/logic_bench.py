@@ -139,8 +139,9 @@ FIT_NAMES     = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
 FIT_TOLERANCE = 0.01
 SHARE_LIMITS  = (0.15, 0.55)
 
-# The ring took about 2 ns to settle after a range step from 3 to 4 in one fit
-# run (schematic, tt), longer than the band bench's stepped dwell allows for.
+# The ring took about 2 ns to settle after the range steps from 3 to 4 and
+# from 3 to 7 in fit runs on the ring as it is being redesigned (schematic,
+# tt), longer than the band bench's stepped dwell allows for.
 RANGE_STEP    = band.Timing(dwell=3.0e-9, settle=2.0e-9)
 V_MIDDLE      = 0.35
 
@@ -148,10 +149,10 @@ V_MIDDLE      = 0.35
 def fit_chains():
     """Band bench chains of the fit: every range mid-window, then five bands
     and the end ranges at both window ends. Every step is a range step or a
-    large band step, so no code gets the short sweep dwell."""
+    large band step, so every code gets the range step's dwell."""
     return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], RANGE_STEP, output=False),
-            band.Chain("fit_low", 0.25, FIT_ENDS, band.STEPPED, output=False),
-            band.Chain("fit_high", 0.45, FIT_ENDS, band.STEPPED, output=False)]
+            band.Chain("fit_low", 0.25, FIT_ENDS, RANGE_STEP, output=False),
+            band.Chain("fit_high", 0.45, FIT_ENDS, RANGE_STEP, output=False)]
 
 
 def model_output(fit, range_code, band_code, vctrl, gain=1.0):

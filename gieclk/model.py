@@ -210,7 +210,10 @@ def ring_point(path, lock=False):
     vctrl = float(np.mean(vctrl[time >= RING_START]))
     if not lock:
         return output, vctrl, None
-    divided = frequency(*waves["ia"], LOCK_START, name=f"{path} ia")
+    try:
+        divided = frequency(*waves["ia"], LOCK_START, name=f"{path} ia")
+    except WaveError as error:
+        raise BenchError(f"the divide-by-2 is not in lock with a ring at {2 * output / 1e9:.4f} GHz ({error})") from None
     if abs(divided / output - 1) > LOCK_SLIP:
         raise BenchError(f"{path}: the divide-by-2 runs at {divided / 1e9:.4f} GHz, {divided / output - 1:+.2%} "
                          f"off half the ring ({output / 1e9:.4f} GHz); it is not in lock")

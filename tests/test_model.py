@@ -380,6 +380,9 @@ def test_ring_point_fails_out_of_lock(tmp_path):
     assert ring_point(path)[0] == pytest.approx(2.8e9, rel=1e-4)
     with pytest.raises(BenchError):
         ring_point(path, lock=True)
+    write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 1.5e9), np.full_like(time, 0.35)])
+    with pytest.raises(BenchError):
+        ring_point(path, lock=True)
 
 
 def test_up_current_removes_the_bleed(tmp_path):

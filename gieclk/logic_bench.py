@@ -133,7 +133,8 @@ def run_reset(rtl, folder):
 # ------------------------------------------------------------------------------
 
 FIT_CELLS     = ("vco", "ilfd", "outbuf", "bias")
-FIT_ENDS      = [(0, 15), (3, 0), (3, 8), (3, 15), (3, 23), (3, 31), (7, 15)]
+FIT_RANGES    = [(0, 15), (3, 15), (7, 15)]
+FIT_BANDS     = [(3, 0), (3, 8), (3, 23), (3, 31)]
 FIT_NAMES     = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
 # Largest misfit of any fitted point, relative
 FIT_TOLERANCE = 0.01
@@ -147,12 +148,14 @@ V_MIDDLE      = 0.35
 
 
 def fit_chains():
-    """Band bench chains of the fit: every range mid-window, then five bands
-    and the end ranges at both window ends. Every step is a range step or a
-    large band step, so every code gets the range step's dwell."""
+    """Band bench chains of the fit: every range mid-window, three ranges at
+    both window ends for the vctrl share, and the band shape at one end. Every
+    step is a range step or a large band step, so no chain gets the sweep's
+    short dwell."""
     return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], RANGE_STEP, output=False),
-            band.Chain("fit_low", 0.25, FIT_ENDS, RANGE_STEP, output=False),
-            band.Chain("fit_high", 0.45, FIT_ENDS, RANGE_STEP, output=False)]
+            band.Chain("fit_low", 0.25, FIT_RANGES, RANGE_STEP, output=False),
+            band.Chain("fit_high", 0.45, FIT_RANGES, RANGE_STEP, output=False),
+            band.Chain("fit_bands", 0.25, FIT_BANDS, band.STEPPED, output=False)]
 
 
 def model_output(fit, range_code, band_code, vctrl, gain=1.0):

@@ -18,7 +18,8 @@ KNOWN = {"r0": math.log(5.2e9), "r1": 0.16, "r2": -0.004, "r3": 0.0002, "b1": 0.
 
 def synthetic_points(fit=KNOWN):
     points = [(code, 15, 0.35) for code in range(8)]
-    points += [(code, band, volts) for volts in (0.25, 0.45) for code, band in bench.FIT_ENDS]
+    points += [(code, band, volts) for volts in (0.25, 0.45) for code, band in bench.FIT_RANGES]
+    points += [(code, band, 0.25) for code, band in bench.FIT_BANDS]
     return [(code, band, volts, bench.model_output(fit, code, band, volts)) for code, band, volts in points]
 
 

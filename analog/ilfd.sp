@@ -47,15 +47,15 @@ Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 *  Ring current and vctrl share
 * ------------------------------------------------------------------------------
 
-* input diode, same length as the ring's
+* input diode, 16 fins for matching, same length as the ring's
 Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
 
 * The vctrl share has the ring's form (slvt, 60 nm, degenerated) and enters
-* the diode, so the range legs scale it with the rest of the current. It is
-* 2.5 times the ring's relative share, because the divider's frequency
-* rises more slowly than its current.
-Nvc       vc_p     vctrl    vc_s     vss  nmos_slvt l=60n  nfin=10
-Rvc       vc_s     vc_sw    {16k*res_scale}
+* the diode, so the range legs scale it with the rest of the current. The
+* 8:7 mirror makes it 1/3.5 of iring at the current density of the ring's
+* earlier 16-fin, 10 k share.
+Nvc       vc_p     vctrl    vc_s     vss  nmos_slvt l=60n  nfin=4
+Rvc       vc_s     vc_sw    {40k*res_scale}
 Nvc_sw    vc_sw    en       vss      vss  nmos_lvt  l=20n  nfin=2
 Nvc_d     vc_p     vc_p     vdd      vdd  pmos_lvt  l=60n  nfin=7
 Nvc_m     iring    vc_p     vdd      vdd  pmos_lvt  l=60n  nfin=8
@@ -65,7 +65,8 @@ Nvc_off   vc_p     en       vdd      vdd  pmos_lvt  l=20n  nfin=1
 *  Gate lines
 * ------------------------------------------------------------------------------
 
-* The legs switch at the gate, so no tail carries a series switch
+* The legs switch at the gate, so no tail carries a series switch. The
+* switches pass no current, so one fin each.
 Ngon_n    gate_on  en       iring    vss  nmos_lvt  l=20n  nfin=1
 Ngon_p    gate_on  enb      iring    vdd  pmos_lvt  l=20n  nfin=1
 Ngon_off  gate_on  enb      vss      vss  nmos_lvt  l=20n  nfin=1
@@ -108,8 +109,12 @@ Ntl2_2    ltail2   gate_r2  vss      vss  nmos_lvt  l=60n  nfin=120
 *  Delay cells
 * ------------------------------------------------------------------------------
 
-* The slvt latch pairs run near 2.5 uA a fin at the crossing, where gm/I
-* is high enough for the latch to beat the load at 125 C.
+* The free-running frequency is I1/(I2*R*C) for forward current I1 and
+* latch current I2 (Fast Hopping High-Frequency Carrier Generation in
+* Digital CMOS Technology, section 3.5.1), so both tails come from the same
+* legs and their ratio is fixed. The slvt latch pairs run near 2.5 uA a fin
+* at the crossing, where gm/I is high enough for the latch to beat the load
+* at 125 C. The forward pairs only steer and take 40 fins.
 Nfwd1_a   i        q        tail1    vss  nmos_lvt  l=20n  nfin=40
 Nfwd1_b   ib       qb       tail1    vss  nmos_lvt  l=20n  nfin=40
 Nlat1_a   i        ib       ltail1   vss  nmos_slvt l=20n  nfin=120
@@ -121,7 +126,7 @@ Nfwd2_b   qb       i        tail2    vss  nmos_lvt  l=20n  nfin=40
 Nlat2_a   q        qb       ltail2   vss  nmos_slvt l=20n  nfin=120
 Nlat2_b   qb       q        ltail2   vss  nmos_slvt l=20n  nfin=120
 
-* symmetric loads, diode and vbp device of equal size
+* symmetric loads, 62 fins pass the whole cell current within the swing
 Nld_i     i        i        vdd      vdd  pmos_lvt  l=20n  nfin=62
 Nlb_i     i        vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
 Nld_ib    ib       ib       vdd      vdd  pmos_lvt  l=20n  nfin=62
@@ -138,7 +143,8 @@ Nlb_qb    qb       vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
 * The ring runs from vring, set where its slvt inverters pass the mirrored
 * current, not from vdd. An slvt NMOS and PMOS diode pair on a range-scaled
 * leg drops a voltage of the same kind below vdd, and 0.65 of it is the
-* swing.
+* swing. One fin each gives about 0.5 V at 40 uA (range 3), and the divider
+* sets the ratio, so res_scale does not move it.
 Nsw_n     vdd      vdd      swing_x  vss  nmos_slvt l=40n  nfin=1
 Nsw_p     swing_x  swing_x  vdd      vdd  pmos_slvt l=40n  nfin=1
 Ntx_b     swing_x  gate_on  vss      vss  nmos_lvt  l=60n  nfin=7
@@ -152,17 +158,20 @@ Rsw_b     vref     swing_x  {140k*res_scale}
 *  Load replica and its amplifier
 * ------------------------------------------------------------------------------
 
-* A delay cell at 1/12.5 scale with its whole current on one side. The
-* amplifier moves vbp until the replica output sits at vref.
+* A delay cell with its whole current on one side, the tail at 1/12.5 and
+* the load at 1/15.5 of a cell. The amplifier moves vbp until the replica
+* output sits at vref. The cells' swing is steep in these sizes (failure
+* log 3.15), so they are the ones measured.
 Ntr_b     rep_t    gate_on  vss      vss  nmos_lvt  l=60n  nfin=14
 Ntr_0     rep_t    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=4
 Ntr_1     rep_t    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=8
 Ntr_2     rep_t    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=16
-Nrep_in   rep      vdd      rep_t    vss  nmos_lvt  l=20n  nfin=13
-Nrep_ld   rep      rep      vdd      vdd  pmos_lvt  l=20n  nfin=5
-Nrep_lb   rep      vbp      vdd      vdd  pmos_lvt  l=20n  nfin=5
+Nrep_in   rep      vdd      rep_t    vss  nmos_lvt  l=20n  nfin=10
+Nrep_ld   rep      rep      vdd      vdd  pmos_lvt  l=20n  nfin=4
+Nrep_lb   rep      vbp      vdd      vdd  pmos_lvt  l=20n  nfin=4
 
-* slvt inputs for headroom near 0.37 V, vbp rises when rep is above vref
+* slvt inputs for headroom near 0.37 V, vbp rises when rep is above vref.
+* The 25 uA tail slews vbp from vdd in about 1 ns.
 Nota_t    ota_t    gate_on  vss      vss  nmos_lvt  l=60n  nfin=8
 Nota_a    ota_m    rep      ota_t    vss  nmos_slvt l=20n  nfin=8
 Nota_b    vbp      vref     ota_t    vss  nmos_slvt l=20n  nfin=8
@@ -177,9 +186,16 @@ Nvbp_off  vbp      en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 *  Injection
 * ------------------------------------------------------------------------------
 
-* PMOS steering pair into the forward tails, 4 fins a unit. Held-off inputs
-* (both low) split the current evenly, the same average as in lock, so the
-* free-running frequency is the centre of the lock range.
+* Both tails are injected in antiphase at twice the output frequency, which
+* keeps the outputs in quadrature at equal amplitude across the lock range
+* and widens it against injection into one cell (same dissertation, section
+* 3.5.3). Because the divider copies the ring's current, range, band and
+* vctrl, the lock range only has to cover the tracking error, which lets a
+* small injection current do (A CMOS Frequency Synthesizer with an
+* Injection-Locked Frequency Divider for a 5 GHz Wireless LAN Receiver,
+* Tracking ILFD). The PMOS steering pair takes 4 fins a unit. Held-off
+* inputs (both low) split its current evenly, the same average as in lock,
+* so the free-running frequency is the centre of the lock range.
 Nti_b     inj_b    gate_on  vss      vss  nmos_lvt  l=60n  nfin=28
 Nti_0     inj_b    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=8
 Nti_1     inj_b    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=16
@@ -195,7 +211,8 @@ Ninj_off  inj_b    en       vdd      vdd  pmos_lvt  l=20n  nfin=1
 * ------------------------------------------------------------------------------
 
 * With en low only the diode loads remain, so i and q sit a diode drop
-* below ib and qb and the ring restarts from the same edge.
+* below ib and qb and the ring restarts from the same edge. Two fins are
+* enough against the diode loads alone.
 Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=2
 Nhold_q   q        enb      vss      vss  nmos_lvt  l=20n  nfin=2
 Ndum_ib   ib       vss      vss      vss  nmos_lvt  l=20n  nfin=2

@@ -14,10 +14,10 @@ prints as the CPU time of its ngspice processes over the time simulated. The
 read window must hold one and a half output periods at the bottom of the
 band (0.78 ns at 2.3 GHz), and a band step settles in 0.5 ns, so the sweep
 holds each code 1.3 ns. A fresh transient for each code would add the
-operating point and 2 ns of start-up to every code, about three times the
-cost, so codes are chained. A temperature then simulates 8 search runs of
-3.35 ns and, for each range kept, two sweeps of 43.6 ns and four check chains
-of 8 ns, or 27 ns plus 119 ns a range.
+operating point and 2 to 4 ns of start-up to every code, three to four times
+the cost, so codes are chained. A temperature then simulates 8 search runs of
+3.35 ns and, for each range kept, two sweeps of 45.7 ns and four check chains
+of 8 to 10 ns, or 27 ns plus 128 ns a range.
 """
 
 import concurrent.futures
@@ -53,11 +53,7 @@ DRIFT_STEP   = 25.0
 # ------------------------------------------------------------------------------
 #  Run lengths
 # ------------------------------------------------------------------------------
-# The ring's enable rises at ENABLE, and the first code is held START longer
-# than the others while the divide-by-2 pulls in.
-
 ENABLE       = 50e-12
-START        = 2.0e-9
 EDGE         = 20e-12
 MAX_STEP     = 4e-12
 PROCESSES    = 2
@@ -71,16 +67,21 @@ MINIMUM_PERIODS  = 2
 
 @dataclasses.dataclass(frozen=True)
 class Timing:
-    """Dwell of each code in a chain and the settling time before its read."""
+    """Start-up before the first code ends, dwell of each code after it, and
+    the settling time before each read."""
 
+    start: float
     dwell: float
     settle: float
 
 
-# One band code up at a time settles within 0.5 ns, and the large band steps
-# of the chains at bands 0, 15 and 31 within about 1 ns.
-SWEEP        = Timing(dwell=1.3e-9, settle=0.5e-9)
-STEPPED      = Timing(dwell=2.0e-9, settle=1.3e-9)
+# The ring settles within 2 ns of its enable, the divide-by-2 within about
+# 4 ns. One band code up at a time settles within 0.5 ns, and the large band
+# steps of the chains at bands 0, 15 and 31 within about 1 ns.
+RING         = Timing(start=2.0e-9, dwell=1.3e-9, settle=0.5e-9)
+SWEEP        = Timing(start=4.0e-9, dwell=1.3e-9, settle=0.5e-9)
+STEPPED      = Timing(start=4.0e-9, dwell=2.0e-9, settle=1.3e-9)
+RING_STEPPED = Timing(start=2.0e-9, dwell=2.0e-9, settle=1.3e-9)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -104,17 +105,17 @@ class Reading:
 
 def code_starts(count, timing):
     """Time at which each code of a chain is set (the first from time zero)."""
-    return [0.0] + [ENABLE + START + number * timing.dwell for number in range(1, count)]
+    return [0.0] + [ENABLE + timing.start + number * timing.dwell for number in range(1, count)]
 
 
 def windows(count, timing):
     """(begin, end) of the read window of each code in a chain."""
-    begin = ENABLE + START + timing.settle + np.arange(count) * timing.dwell
+    begin = ENABLE + timing.start + timing.settle + np.arange(count) * timing.dwell
     return [(float(start), float(start + timing.dwell - timing.settle - EDGE)) for start in begin]
 
 
 def run_stop(count, timing):
-    return ENABLE + START + count * timing.dwell
+    return ENABLE + timing.start + count * timing.dwell
 
 
 # ------------------------------------------------------------------------------
@@ -489,7 +490,7 @@ def main():
     # range starts from its own operating point, because a range step takes
     # the ring over 2 ns to settle (failure log, 8.2).
     middle = round(MIDDLE * vdd, 5)
-    found = bench.measure([Chain(f"search_r{code}", middle, [(code, SEARCH_BAND)]) for code in RANGES])
+    found = bench.measure([Chain(f"search_r{code}", middle, [(code, SEARCH_BAND)], RING) for code in RANGES])
     search = {point: reading for part in found.values() for point, reading in part.items()}
     for code in RANGES:
         reading = search[Point(code, SEARCH_BAND, middle)]
@@ -508,7 +509,7 @@ def main():
             checks = [(code, band) for band in CHECK_BANDS]
             chains += [Chain(f"sweep_r{code}_{side}", volts, [(code, band) for band in BANDS]),
                        Chain(f"free_r{code}_{side}", volts, checks, STEPPED, injection=False),
-                       Chain(f"drift_r{code}_{side}", volts, checks, STEPPED, temperature=near, output=False)]
+                       Chain(f"drift_r{code}_{side}", volts, checks, RING_STEPPED, temperature=near, output=False)]
     found = bench.measure(chains)
     sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
                              for point, reading in part.items()} for kind in ("sweep", "free", "drift"))

@@ -96,9 +96,9 @@ def test_swing_levels_follow_the_signal():
 # ------------------------------------------------------------------------------
 
 def test_windows_start_after_settling_and_end_at_the_next_code():
-    timing = band.Timing(dwell=1.5e-9, settle=0.4e-9)
+    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9)
     found = band.windows(3, timing)
-    edges = [band.ENABLE + band.START + number * 1.5e-9 for number in range(1, 3)]
+    edges = [band.ENABLE + 3e-9 + number * 1.5e-9 for number in range(1, 3)]
     assert band.code_starts(3, timing)[1:] == pytest.approx(edges)
     assert found[1][0] == pytest.approx(edges[0] + 0.4e-9)
     assert found[0][1] == pytest.approx(edges[0] - band.EDGE)
@@ -268,7 +268,7 @@ def test_deck_wires_the_port_contract():
 
 def test_deck_steps_every_bit_on_one_edge():
     deck = band.chain_deck(CORNER, [(3, 15), (4, 16)], 0.35, "chain.txt")
-    edge = band.ENABLE + band.START + band.SWEEP.dwell
+    edge = band.ENABLE + band.SWEEP.start + band.SWEEP.dwell
     for name, before, after in (("band4", "0", "0.7000"), ("band0", "0.7000", "0"),
                                 ("range2", "0", "0.7000"), ("range0", "0.7000", "0")):
         words = instance(deck, f"V{name}")

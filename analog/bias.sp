@@ -72,9 +72,9 @@ Nout    iunit   gp      vdd     vdd     pmos_lvt  l=60n  nfin=2
 * runs in weak inversion, so its share rises with absolute temperature and
 * offsets the ring's fall at fixed current. The split sets the drift, so
 * move it only with the band bench's drift figure at hand.
-Nrv_r   iring_vco   gp   vdd    vdd     pmos_lvt  l=60n  nfin=77
+Nrv_r   iring_vco   gp   vdd    vdd     pmos_lvt  l=60n  nfin=74
 Nrv_g   iring_vco   pcg  vdd    vdd     pmos_lvt  l=100n nfin=3
-Nri_r   iring_ilfd  gp   vdd    vdd     pmos_lvt  l=60n  nfin=77
+Nri_r   iring_ilfd  gp   vdd    vdd     pmos_lvt  l=60n  nfin=74
 Nri_g   iring_ilfd  pcg  vdd    vdd     pmos_lvt  l=100n nfin=3
 
 * pump amplifier and comparator tails, 1:1 with the core

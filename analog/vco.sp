@@ -13,7 +13,7 @@ Nenb_p    enb      en       vdd   vdd  pmos_lvt  l=20n  nfin=2
 Nenb_n    enb      en       vss   vss  nmos_lvt  l=20n  nfin=2
 
 * band_n drives the bank switches (bit low puts its capacitors in). Two fins
-* charge the 960 switch fins of bit 4 in under 1 ns by estimate, well inside
+* charge the 1248 switch fins of bit 4 in about 1 ns by estimate, well inside
 * the 33 ns between recharge and bank switching.
 Nbn4_p    band_n4  band4    vdd   vdd  pmos_lvt  l=20n  nfin=2
 Nbn4_n    band_n4  band4    vss   vss  nmos_lvt  l=20n  nfin=2
@@ -143,60 +143,60 @@ Nhold1    ring1    hold     vss   vss  nmos_lvt  l=20n  nfin=16
 *  Band bank
 * ------------------------------------------------------------------------------
 
-* Binary bank on each node, unit 9.3 fF with 20 switch fins per unit (wRC about
+* Binary bank on each node, unit 12 fF with 26 switch fins per unit (wRC about
 * 0.1 at 6 GHz). An open switch leaves its bottom plate on band_d = vdd
 * through R, which keeps the plate swing above ground so the switch stays off.
 
 * stage 1
-Cbank1_4  ring1    bank1_4  {148.8f*cap_scale}
-Cbank1_3  ring1    bank1_3  {74.4f*cap_scale}
-Cbank1_2  ring1    bank1_2  {37.2f*cap_scale}
-Cbank1_1  ring1    bank1_1  {18.6f*cap_scale}
-Cbank1_0  ring1    bank1_0  {9.3f*cap_scale}
-Nbsw1_4   bank1_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=320
-Nbsw1_3   bank1_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=160
-Nbsw1_2   bank1_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=80
-Nbsw1_1   bank1_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=40
-Nbsw1_0   bank1_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=20
-Rbias1_4  bank1_4  band_d4  {2k*res_scale}
-Rbias1_3  bank1_3  band_d3  {4k*res_scale}
-Rbias1_2  bank1_2  band_d2  {8k*res_scale}
-Rbias1_1  bank1_1  band_d1  {16k*res_scale}
-Rbias1_0  bank1_0  band_d0  {32k*res_scale}
+Cbank1_4  ring1    bank1_4  {192f*cap_scale}
+Cbank1_3  ring1    bank1_3  {96f*cap_scale}
+Cbank1_2  ring1    bank1_2  {48f*cap_scale}
+Cbank1_1  ring1    bank1_1  {24f*cap_scale}
+Cbank1_0  ring1    bank1_0  {12f*cap_scale}
+Nbsw1_4   bank1_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=416
+Nbsw1_3   bank1_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=208
+Nbsw1_2   bank1_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=104
+Nbsw1_1   bank1_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=52
+Nbsw1_0   bank1_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=26
+Rbias1_4  bank1_4  band_d4  {1.55k*res_scale}
+Rbias1_3  bank1_3  band_d3  {3.1k*res_scale}
+Rbias1_2  bank1_2  band_d2  {6.2k*res_scale}
+Rbias1_1  bank1_1  band_d1  {12.5k*res_scale}
+Rbias1_0  bank1_0  band_d0  {25k*res_scale}
 
 * stage 2
-Cbank2_4  ring2    bank2_4  {148.8f*cap_scale}
-Cbank2_3  ring2    bank2_3  {74.4f*cap_scale}
-Cbank2_2  ring2    bank2_2  {37.2f*cap_scale}
-Cbank2_1  ring2    bank2_1  {18.6f*cap_scale}
-Cbank2_0  ring2    bank2_0  {9.3f*cap_scale}
-Nbsw2_4   bank2_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=320
-Nbsw2_3   bank2_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=160
-Nbsw2_2   bank2_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=80
-Nbsw2_1   bank2_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=40
-Nbsw2_0   bank2_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=20
-Rbias2_4  bank2_4  band_d4  {2k*res_scale}
-Rbias2_3  bank2_3  band_d3  {4k*res_scale}
-Rbias2_2  bank2_2  band_d2  {8k*res_scale}
-Rbias2_1  bank2_1  band_d1  {16k*res_scale}
-Rbias2_0  bank2_0  band_d0  {32k*res_scale}
+Cbank2_4  ring2    bank2_4  {192f*cap_scale}
+Cbank2_3  ring2    bank2_3  {96f*cap_scale}
+Cbank2_2  ring2    bank2_2  {48f*cap_scale}
+Cbank2_1  ring2    bank2_1  {24f*cap_scale}
+Cbank2_0  ring2    bank2_0  {12f*cap_scale}
+Nbsw2_4   bank2_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=416
+Nbsw2_3   bank2_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=208
+Nbsw2_2   bank2_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=104
+Nbsw2_1   bank2_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=52
+Nbsw2_0   bank2_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=26
+Rbias2_4  bank2_4  band_d4  {1.55k*res_scale}
+Rbias2_3  bank2_3  band_d3  {3.1k*res_scale}
+Rbias2_2  bank2_2  band_d2  {6.2k*res_scale}
+Rbias2_1  bank2_1  band_d1  {12.5k*res_scale}
+Rbias2_0  bank2_0  band_d0  {25k*res_scale}
 
 * stage 3
-Cbank3_4  ring3    bank3_4  {148.8f*cap_scale}
-Cbank3_3  ring3    bank3_3  {74.4f*cap_scale}
-Cbank3_2  ring3    bank3_2  {37.2f*cap_scale}
-Cbank3_1  ring3    bank3_1  {18.6f*cap_scale}
-Cbank3_0  ring3    bank3_0  {9.3f*cap_scale}
-Nbsw3_4   bank3_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=320
-Nbsw3_3   bank3_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=160
-Nbsw3_2   bank3_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=80
-Nbsw3_1   bank3_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=40
-Nbsw3_0   bank3_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=20
-Rbias3_4  bank3_4  band_d4  {2k*res_scale}
-Rbias3_3  bank3_3  band_d3  {4k*res_scale}
-Rbias3_2  bank3_2  band_d2  {8k*res_scale}
-Rbias3_1  bank3_1  band_d1  {16k*res_scale}
-Rbias3_0  bank3_0  band_d0  {32k*res_scale}
+Cbank3_4  ring3    bank3_4  {192f*cap_scale}
+Cbank3_3  ring3    bank3_3  {96f*cap_scale}
+Cbank3_2  ring3    bank3_2  {48f*cap_scale}
+Cbank3_1  ring3    bank3_1  {24f*cap_scale}
+Cbank3_0  ring3    bank3_0  {12f*cap_scale}
+Nbsw3_4   bank3_4  band_n4  vss   vss  nmos_lvt  l=20n  nfin=416
+Nbsw3_3   bank3_3  band_n3  vss   vss  nmos_lvt  l=20n  nfin=208
+Nbsw3_2   bank3_2  band_n2  vss   vss  nmos_lvt  l=20n  nfin=104
+Nbsw3_1   bank3_1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=52
+Nbsw3_0   bank3_0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=26
+Rbias3_4  bank3_4  band_d4  {1.55k*res_scale}
+Rbias3_3  bank3_3  band_d3  {3.1k*res_scale}
+Rbias3_2  bank3_2  band_d2  {6.2k*res_scale}
+Rbias3_1  bank3_1  band_d1  {12.5k*res_scale}
+Rbias3_0  bank3_0  band_d0  {25k*res_scale}
 
 * ------------------------------------------------------------------------------
 *  Splitter

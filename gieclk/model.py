@@ -26,15 +26,16 @@ BAND_BITS = 5
 # Drift window ends and precharge levels, as fractions of VDD
 WINDOW = (5 / 14, 9 / 14)
 
-# Ring runs, enabled at RING_ENABLE. A search run reads the ring alone; a
-# window run also waits for the divide-by-2 to pull in, which takes about
-# 1.8 ns at tt, and reads its phase I from LOCK_START.
+# Ring runs, enabled at RING_ENABLE. Search and window runs read the ring
+# alone. A lock run also waits for the divide-by-2, whose swing loop takes
+# about 3 ns to start, and reads its phase I from LOCK_START.
 RING_ENABLE = 50e-12
 RING_START = 0.4e-9
 RING_MAX_STEP = 2e-12
-SEARCH_RUN = dict(stop=1.3e-9, reltol=1e-3)
-WINDOW_RUN = dict(stop=3.2e-9, reltol=1e-4)
-LOCK_START = 1.8e-9
+RUNS = {"search": dict(stop=1.3e-9, reltol=1e-3),
+        "window": dict(stop=1.5e-9, reltol=1e-4),
+        "lock":   dict(stop=5.4e-9, reltol=1e-4)}
+LOCK_START = 4.0e-9
 LOCK_SLIP = 3e-3
 
 
@@ -228,18 +229,18 @@ class Ring:
         self.runner, self.corner, self.ports = runner, corner, ports
         self.found, self.batches = {}, 0
 
-    def measure(self, points, window=False):
-        """{point: (output frequency, mean vctrl)}; window runs also check
-        the divide-by-2."""
-        settings = WINDOW_RUN if window else SEARCH_RUN
-        wanted = sorted({point for point in points if (point, window) not in self.found})
+    def measure(self, points, kind="search"):
+        """{point: (output frequency, mean vctrl)}; lock runs also check the
+        divide-by-2."""
+        wanted = sorted({point for point in points if (point, kind) not in self.found})
         if wanted:
-            name = f"{'window' if window else 'search'}{self.batches}"
+            name = f"{kind}{self.batches}"
             self.batches += 1
-            self.runner.run(name, ring_deck(self.corner, self.ports, wanted, f"{name}_", **settings))
+            self.runner.run(name, ring_deck(self.corner, self.ports, wanted, f"{name}_", **RUNS[kind]))
             for index, point in enumerate(wanted):
-                self.found[(point, window)] = ring_point(self.runner.path(f"{name}_{index}.txt"), lock=window)[:2]
-        return {point: self.found[(point, window)] for point in points}
+                found = ring_point(self.runner.path(f"{name}_{index}.txt"), lock=kind == "lock")
+                self.found[(point, kind)] = found[:2]
+        return {point: self.found[(point, kind)] for point in points}
 
 
 # ------------------------------------------------------------------------------
@@ -449,7 +450,8 @@ def fit_moduli(ring, corner, moduli=MODULI):
     bands = band_search(ring.measure, codes, middle, moduli)
 
     found = ring.measure([(codes[modulus], bands[modulus], level) for modulus in moduli for level in levels],
-                         window=True)
+                         "window")
+    ring.measure([(codes[modulus], bands[modulus], middle) for modulus in moduli], "lock")
     fits = []
     for modulus in moduli:
         runs = [found[(codes[modulus], bands[modulus], level)] for level in levels]

@@ -365,7 +365,7 @@ def write_wrdata(path, time, columns):
 
 
 def test_ring_point_halves_the_ring(tmp_path):
-    time = np.arange(0, 3e-9, 0.5e-12)
+    time = np.arange(0, 5.4e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9, 20e-12), np.full_like(time, 0.35)])
     output, vctrl, divided = ring_point(path, lock=True)
@@ -374,7 +374,7 @@ def test_ring_point_halves_the_ring(tmp_path):
 
 
 def test_ring_point_fails_out_of_lock(tmp_path):
-    time = np.arange(0, 3e-9, 0.5e-12)
+    time = np.arange(0, 5.4e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9 * 1.02), np.full_like(time, 0.35)])
     assert ring_point(path)[0] == pytest.approx(2.8e9, rel=1e-4)

@@ -1079,3 +1079,22 @@ Cause
 Fix
    When the last trial is band 1 and still counts over the window, the bench
    counts band 0 as one more trial, as rtl/gieclk_search.sv now does.
+
+9.3 Divide-by-2 read before it had started
+------------------------------------------
+
+Symptom
+   With the current-fed ring and the divide-by-2 on the ring current, phase
+   I gave one to three rising edges between 1.8 and 3.2 ns at every window
+   point, at periods of 530 to 1790 ps against 280 to 330 ps for half the
+   ring, and the bench stopped on the first point as out of lock (model
+   bench on the blocks of 737f0e9, tt, schematic).
+
+Cause
+   The divide-by-2's swing loop takes about 3 ns after en to settle (3.11),
+   and the bench read its lock from 1.8 ns.
+
+Fix
+   The window runs read the ring alone over 1.5 ns. One lock run a modulus,
+   at mid-window in the chosen range and band, lasts 5.4 ns and reads phase
+   I from 4 ns, as the divide-by-2's own bench does.

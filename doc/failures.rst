@@ -1086,7 +1086,7 @@ Fix
 Symptom
    With the current-fed ring and the divide-by-2 on the ring current, phase
    I gave one to three rising edges between 1.8 and 3.2 ns at every window
-   point, at periods of 530 to 1790 ps against 280 to 330 ps for half the
+   point, at periods of 530 to 1790 ps against 280 to 465 ps for half the
    ring, and the bench stopped on the first point as out of lock (model
    bench on the blocks of 737f0e9, tt, schematic).
 

@@ -272,8 +272,9 @@ Fix
    Its capacitance is about 23 % lower at ss and 38 % higher at ff than at
    tt (AC runs on one device, schematic), which works against the drive. A
    share of iring from the constant-gm core, flat over the corners, adds a
-   little more. The 5.6 GHz search now picks range 2 at tt, 4 at ss and 1
-   at ff (benches/vco_band.sp at each corner, schematic).
+   little more. With the bank unit later raised to 12 fF for the span at ff,
+   the 5.6 GHz search picks range 3 at tt, 6 at ss and 1 at ff
+   (benches/vco_band.sp at each corner, schematic).
 
 2.8 Gain fell at the top range at ss
 ------------------------------------
@@ -306,8 +307,8 @@ Fix
    Part of iring comes from the constant-gm core, whose weak-inversion
    current rises with absolute temperature. 46 % of iring overshot to
    +1.15 % per 25 C. With the larger ring devices of 2.8, 32 % gave +1.05 %
-   and 20 % gave +0.65 %. At 12 % the bench gives at most 0.62 % per 25 C
-   at tt and 0.57 % at ss (benches/vco_band.sp, schematic).
+   and 20 % gave +0.65 %. At 12 % the bench gives at most 0.43 % per 25 C
+   at tt, 0.94 % at ss and 1.13 % at ff (benches/vco_band.sp, schematic).
 
 2.10 Band bench point stopped on its first step
 -----------------------------------------------
@@ -324,6 +325,24 @@ Cause
 Fix
    The bench sets rshunt=1e9 and runs a point without a frequency once more
    at a 1 ps step before it counts as a failure.
+
+2.11 Band span too narrow at ff for a hot die
+---------------------------------------------
+
+Symptom
+   At ff the range picked at -40 C (range 1) had band 0 at the window bottom
+   at 4.95 GHz once the die reached 125 C, above 4.76 GHz, and the bench
+   ended with exit code 2 (benches/vco_band.sp, ff, 9.3 fF bank unit).
+
+Cause
+   At ff the MOS load is about 38 % larger and the bank 20 % smaller, so
+   bands 0 to 31 across the window spanned only 1.55, and the ring rises
+   about 1 % per 25 C at that corner.
+
+Fix
+   Bank unit 12 fF with the switches and plate resistors scaled to match,
+   MOS load kept at 1100 fins. Band 0 at the window bottom is now 4.48 GHz
+   at 125 C and band 31 at the top 7.03 GHz at -40 C (same bench, ff).
 
 3. Divide-by-2
 ==============

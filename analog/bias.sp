@@ -83,44 +83,44 @@ Ntail   itail   pcg     vdd     vdd     pmos_lvt  l=100n nfin=5
 * ------------------------------------------------------------------------------
 *  Window ladder
 * ------------------------------------------------------------------------------
-* 34.4 uA at 0.7 V. End segments are 5/14 of the string, the 31 window
+* 51.6 uA at 0.7 V. End segments are 5/14 of the string, the 31 window
 * segments 4/14 between them, so the taps step VDD*4/434.
-* About 5 kohm behind each tap keeps pre_lvl within 1 mV when every tap node
-* sinks a few nA (leakage at 125 C, the loop decks' 1 Gohm node shunt). At
-* 16 times this resistance the shunt alone pulled the window down 7 mV.
-Rlad_bot vss     vlo     {7.265625k*res_scale}
-Rlad_1   vlo     tap1    {187.5*res_scale}
-Rlad_2   tap1    tap2    {187.5*res_scale}
-Rlad_3   tap2    tap3    {187.5*res_scale}
-Rlad_4   tap3    tap4    {187.5*res_scale}
-Rlad_5   tap4    tap5    {187.5*res_scale}
-Rlad_6   tap5    tap6    {187.5*res_scale}
-Rlad_7   tap6    tap7    {187.5*res_scale}
-Rlad_8   tap7    tap8    {187.5*res_scale}
-Rlad_9   tap8    tap9    {187.5*res_scale}
-Rlad_10  tap9    tap10   {187.5*res_scale}
-Rlad_11  tap10   tap11   {187.5*res_scale}
-Rlad_12  tap11   tap12   {187.5*res_scale}
-Rlad_13  tap12   tap13   {187.5*res_scale}
-Rlad_14  tap13   tap14   {187.5*res_scale}
-Rlad_15  tap14   tap15   {187.5*res_scale}
-Rlad_16  tap15   tap16   {187.5*res_scale}
-Rlad_17  tap16   tap17   {187.5*res_scale}
-Rlad_18  tap17   tap18   {187.5*res_scale}
-Rlad_19  tap18   tap19   {187.5*res_scale}
-Rlad_20  tap19   tap20   {187.5*res_scale}
-Rlad_21  tap20   tap21   {187.5*res_scale}
-Rlad_22  tap21   tap22   {187.5*res_scale}
-Rlad_23  tap22   tap23   {187.5*res_scale}
-Rlad_24  tap23   tap24   {187.5*res_scale}
-Rlad_25  tap24   tap25   {187.5*res_scale}
-Rlad_26  tap25   tap26   {187.5*res_scale}
-Rlad_27  tap26   tap27   {187.5*res_scale}
-Rlad_28  tap27   tap28   {187.5*res_scale}
-Rlad_29  tap28   tap29   {187.5*res_scale}
-Rlad_30  tap29   tap30   {187.5*res_scale}
-Rlad_31  tap30   vhi     {187.5*res_scale}
-Rlad_top vhi     vdd     {7.265625k*res_scale}
+* About 3.4 kohm behind each tap keeps pre_lvl within 1 mV when every tap
+* node sinks a few nA (leakage at 125 C, the loop decks' 1 Gohm node shunt).
+* At 24 times this resistance the shunt alone pulled the window down 7 mV.
+Rlad_bot vss     vlo     {4.84375k*res_scale}
+Rlad_1   vlo     tap1    {125*res_scale}
+Rlad_2   tap1    tap2    {125*res_scale}
+Rlad_3   tap2    tap3    {125*res_scale}
+Rlad_4   tap3    tap4    {125*res_scale}
+Rlad_5   tap4    tap5    {125*res_scale}
+Rlad_6   tap5    tap6    {125*res_scale}
+Rlad_7   tap6    tap7    {125*res_scale}
+Rlad_8   tap7    tap8    {125*res_scale}
+Rlad_9   tap8    tap9    {125*res_scale}
+Rlad_10  tap9    tap10   {125*res_scale}
+Rlad_11  tap10   tap11   {125*res_scale}
+Rlad_12  tap11   tap12   {125*res_scale}
+Rlad_13  tap12   tap13   {125*res_scale}
+Rlad_14  tap13   tap14   {125*res_scale}
+Rlad_15  tap14   tap15   {125*res_scale}
+Rlad_16  tap15   tap16   {125*res_scale}
+Rlad_17  tap16   tap17   {125*res_scale}
+Rlad_18  tap17   tap18   {125*res_scale}
+Rlad_19  tap18   tap19   {125*res_scale}
+Rlad_20  tap19   tap20   {125*res_scale}
+Rlad_21  tap20   tap21   {125*res_scale}
+Rlad_22  tap21   tap22   {125*res_scale}
+Rlad_23  tap22   tap23   {125*res_scale}
+Rlad_24  tap23   tap24   {125*res_scale}
+Rlad_25  tap24   tap25   {125*res_scale}
+Rlad_26  tap25   tap26   {125*res_scale}
+Rlad_27  tap26   tap27   {125*res_scale}
+Rlad_28  tap27   tap28   {125*res_scale}
+Rlad_29  tap28   tap29   {125*res_scale}
+Rlad_30  tap29   tap30   {125*res_scale}
+Rlad_31  tap30   vhi     {125*res_scale}
+Rlad_top vhi     vdd     {4.84375k*res_scale}
 
 * Window comparators kick vlo and vhi at each clock edge, and the short
 * window segments carry the kick to the selected tap. 2 pF holds it to tens of uV.

@@ -208,12 +208,11 @@ Cra             pbias         vdd       {2p*cap_scale}
 * ------------------------------------------------------------------------------
 *  Dummy node buffer
 * ------------------------------------------------------------------------------
-* Unity-gain follower holding dummy at vp. The 80 uA tail carries the whole
-* pump current at code 31 (54 uA at tt) when only one source is steered into
-* vp, with room for the unit current and the tail to spread apart over
-* corners. Otherwise dummy runs to a rail and the open switch beside it leaks
-* at 125 C.
-Nbf_t           bf_tail       gtail     vss           vss  nmos_rvt   l=20n  nfin=128
+* Unity-gain follower holding dummy at vp. The 100 uA tail carries the whole
+* pump current at code 31 when only one source is steered into vp: 54 uA at
+* tt and 70 uA at ff, where the unit current rises 30 % and itail does not.
+* Otherwise dummy runs to a rail and the open switch beside it leaks at 125 C.
+Nbf_t           bf_tail       gtail     vss           vss  nmos_rvt   l=20n  nfin=160
 Nbf_1           bf_mir        vp        bf_tail       vss  nmos_slvt  l=20n  nfin=32
 Nbf_2           dummy         dummy     bf_tail       vss  nmos_slvt  l=20n  nfin=32
 Nbf_3           bf_mir        bf_mir    vdd           vdd  pmos_lvt   l=20n  nfin=16
@@ -224,30 +223,31 @@ Cdum            dummy         vss       {1p*cap_scale}
 * ------------------------------------------------------------------------------
 *  Precharge follower
 * ------------------------------------------------------------------------------
-* Mirror OTA in unity gain, output mirrors 8:1, so 1/Gm is about 220 ohm and
-* C1 sets the dominant pole. Self-cascode mirrors hold the gain error under
+* Mirror OTA in unity gain, output mirrors 8:1, so 1/Gm is about 150 ohm and
+* C1 sets the dominant pole. At ss it settles a 100 mV step to 1 mV in about
+* 65 ns. Self-cascode mirrors hold the gain error under
 * 1 mV across the window. Runs only while pre_en is high.
 Npf_on          itail         pre_on    pf_gate       vss  nmos_lvt   l=20n  nfin=1
 Npf_off         pf_gate       pre_off   vss           vss  nmos_lvt   l=20n  nfin=1
-* about 40 uA tail, wide slvt pair for a 0.25 V input
-Npf_t           pf_tail       pf_gate   vss           vss  nmos_rvt   l=20n  nfin=64
-Npf_1           pf_a          fout      pf_tail       vss  nmos_slvt  l=20n  nfin=48
-Npf_2           pf_b          pre_lvl   pf_tail       vss  nmos_slvt  l=20n  nfin=48
+* 60 uA tail, wide slvt pair for a 0.25 V input
+Npf_t           pf_tail       pf_gate   vss           vss  nmos_rvt   l=20n  nfin=96
+Npf_1           pf_a          fout      pf_tail       vss  nmos_slvt  l=20n  nfin=72
+Npf_2           pf_b          pre_lvl   pf_tail       vss  nmos_slvt  l=20n  nfin=72
 * loads at 1.25 uA a fin to leave the pair headroom at a 0.45 V input
-Npf_3a          pf_am         pf_a      vdd           vdd  pmos_lvt   l=20n  nfin=16
-Npf_3b          pf_a          pf_a      pf_am         vdd  pmos_slvt  l=20n  nfin=16
-Npf_4a          pf_bm         pf_b      vdd           vdd  pmos_lvt   l=20n  nfin=16
-Npf_4b          pf_b          pf_b      pf_bm         vdd  pmos_slvt  l=20n  nfin=16
+Npf_3a          pf_am         pf_a      vdd           vdd  pmos_lvt   l=20n  nfin=24
+Npf_3b          pf_a          pf_a      pf_am         vdd  pmos_slvt  l=20n  nfin=24
+Npf_4a          pf_bm         pf_b      vdd           vdd  pmos_lvt   l=20n  nfin=24
+Npf_4b          pf_b          pf_b      pf_bm         vdd  pmos_slvt  l=20n  nfin=24
 * output source, 8 times the load
-Npf_5a          pf_5m         pf_b      vdd           vdd  pmos_lvt   l=20n  nfin=128
-Npf_5b          fout          pf_b      pf_5m         vdd  pmos_slvt  l=20n  nfin=128
+Npf_5a          pf_5m         pf_b      vdd           vdd  pmos_lvt   l=20n  nfin=192
+Npf_5b          fout          pf_b      pf_5m         vdd  pmos_slvt  l=20n  nfin=192
 * turn the other side round to an nmos sink, 8 times
-Npf_6a          pf_6m         pf_a      vdd           vdd  pmos_lvt   l=20n  nfin=16
-Npf_6b          pf_c          pf_a      pf_6m         vdd  pmos_slvt  l=20n  nfin=16
-Npf_7a          pf_7m         pf_c      vss           vss  nmos_rvt   l=20n  nfin=8
-Npf_7b          pf_c          pf_c      pf_7m         vss  nmos_slvt  l=20n  nfin=8
-Npf_8a          pf_8m         pf_c      vss           vss  nmos_rvt   l=20n  nfin=64
-Npf_8b          fout          pf_c      pf_8m         vss  nmos_slvt  l=20n  nfin=64
+Npf_6a          pf_6m         pf_a      vdd           vdd  pmos_lvt   l=20n  nfin=24
+Npf_6b          pf_c          pf_a      pf_6m         vdd  pmos_slvt  l=20n  nfin=24
+Npf_7a          pf_7m         pf_c      vss           vss  nmos_rvt   l=20n  nfin=12
+Npf_7b          pf_c          pf_c      pf_7m         vss  nmos_slvt  l=20n  nfin=12
+Npf_8a          pf_8m         pf_c      vss           vss  nmos_rvt   l=20n  nfin=96
+Npf_8b          fout          pf_c      pf_8m         vss  nmos_slvt  l=20n  nfin=96
 * off state
 Npf_aoff        pf_a          pre_on    vdd           vdd  pmos_lvt   l=20n  nfin=1
 Npf_boff        pf_b          pre_on    vdd           vdd  pmos_lvt   l=20n  nfin=1

@@ -1,11 +1,19 @@
-ilfd free run, lock to the ring and lock range (from the repository root: ngspice -b benches/ilfd_lock.sp)
+ilfd tracking and lock against the ring (from the repository root: ngspice -b benches/ilfd_lock.sp, OSDI .spiceinit; other corners edit the three corner lines)
 * ==============================================================================
-*  ilfd_lock.sp - divide-by-2 tracking, lock and quadrature
+*  ilfd_lock.sp - divide-by-2 tracking, lock and lock edges
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+*  Corner
+* ------------------------------------------------------------------------------
+
+* ss: vdd=0.665 res_scale=1.2 cap_scale=1.2, .temp 125, 7nm_SS.pm
+* ff: vdd=0.735 res_scale=0.8 cap_scale=0.8, .temp -40, 7nm_FF.pm
 .param vdd=0.7 wire_scale=1 res_scale=1 cap_scale=1
 .temp 25
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+
+.include analog/bias.sp
 .include analog/vco.sp
 .include analog/ilfd.sp
 .include analog/outbuf.sp
@@ -16,22 +24,21 @@ ilfd free run, lock to the ring and lock range (from the repository root: ngspic
 *  Operating point under sweep
 * ------------------------------------------------------------------------------
 
-.param band=15 vc=0.35 tinj=200p
-.param en_ring=0 en_free=0 en_step=0
+* The ring takes its own band code, so that its frequency can be stepped
+* across the divider's lock range. inject=0 holds both divider inputs low.
+.param band=15 band_ring=15 range=3 vc=0.35 inject=0
 
 * ------------------------------------------------------------------------------
 *  Supplies
 * ------------------------------------------------------------------------------
 
-* one supply per instance, so each current is the block current
+* one supply per block, so each current is the block current
 vsup_ring  vdd_ring  0  {vdd}
-vsup_lock  vdd_lock  0  {vdd}
-vsup_free  vdd_free  0  {vdd}
-vsup_step  vdd_step  0  {vdd}
+vsup_ilfd  vdd_ilfd  0  {vdd}
 vdriver    vdrv      0  {vdd}
 
 * ------------------------------------------------------------------------------
-*  Band code and control voltage
+*  Codes and control voltage
 * ------------------------------------------------------------------------------
 
 vband4     band4     0  {vdd*(floor(band/16)-2*floor(band/32))}
@@ -39,275 +46,321 @@ vband3     band3     0  {vdd*(floor(band/8)-2*floor(band/16))}
 vband2     band2     0  {vdd*(floor(band/4)-2*floor(band/8))}
 vband1     band1     0  {vdd*(floor(band/2)-2*floor(band/4))}
 vband0     band0     0  {vdd*(floor(band)-2*floor(band/2))}
+vrband4    rband4    0  {vdd*(floor(band_ring/16)-2*floor(band_ring/32))}
+vrband3    rband3    0  {vdd*(floor(band_ring/8)-2*floor(band_ring/16))}
+vrband2    rband2    0  {vdd*(floor(band_ring/4)-2*floor(band_ring/8))}
+vrband1    rband1    0  {vdd*(floor(band_ring/2)-2*floor(band_ring/4))}
+vrband0    rband0    0  {vdd*(floor(band_ring)-2*floor(band_ring/2))}
+vrange2    range2    0  {vdd*(floor(range/4)-2*floor(range/8))}
+vrange1    range1    0  {vdd*(floor(range/2)-2*floor(range/4))}
+vrange0    range0    0  {vdd*(floor(range)-2*floor(range/2))}
+vinject    sel       0  {vdd*inject}
 
 * seen through the loop filter output (R3, C3)
-vvctrl     vfilt     0  {vc}
-Rfilt      vfilt     vctrl  6k
-Cfilt      vctrl     0      0.25p
+vvctrl     vfilt     0      {vc}
+Rfilt      vfilt     vctrl  {6k*res_scale}
+Cfilt      vctrl     0      {0.25p*cap_scale}
 
 * ------------------------------------------------------------------------------
-*  Drivers
+*  Enable
 * ------------------------------------------------------------------------------
 
-* two kit inverters behind a 1 k source
-.subckt drive in out vdd vss
-Nmid_p     mid   in    vdd   vdd   pmos_lvt  l=20n  nfin=2
-Nmid_n     mid   in    vss   vss   nmos_lvt  l=20n  nfin=2
-Nout_p     out   mid   vdd   vdd   pmos_lvt  l=20n  nfin=4
-Nout_n     out   mid   vss   vss   nmos_lvt  l=20n  nfin=4
-Cw_mid     mid   vss   0.15f
-.ends drive
-
-* en for each instance, 15 ps edge at 100 ps when selected
-ven_ring   ens_ring  0  pwl(0 0 100p 0 115p {vdd*en_ring})
-ven_free   ens_free  0  pwl(0 0 100p 0 115p {vdd*en_free})
-ven_step   ens_step  0  pwl(0 0 100p 0 115p {vdd*en_step})
-Ren_ring   ens_ring  enr_ring  1k
-Ren_free   ens_free  enr_free  1k
-Ren_step   ens_step  enr_step  1k
-Xen_ring   enr_ring  en_ring   vdrv 0  drive
-Xen_free   enr_free  en_free   vdrv 0  drive
-Xen_step   enr_step  en_step   vdrv 0  drive
-
-* Free-running instance: both injection inputs held low, which leaves only
-* the bias-mirror tails on (the injection gates are off).
-vinj_off   injs_off  0  0
-Rinj_off   injs_off  injr_off  1k
-Xinj_offp  injr_off  inj_offp  vdrv 0  drive
-Xinj_offn  injr_off  inj_offn  vdrv 0  drive
-
-* Stepped injection: antiphase pulses at 1/tinj with 15 ps edges
-vinj_p     injs_p    0  pulse(0 {vdd} 0 15p 15p {tinj/2-15p} {tinj})
-vinj_n     injs_n    0  pulse({vdd} 0 0 15p 15p {tinj/2-15p} {tinj})
-Rinj_p     injs_p    injr_p  1k
-Rinj_n     injs_n    injr_n  1k
-Xinj_p     injr_p    inj_stp  vdrv 0  drive
-Xinj_n     injr_n    inj_stn  vdrv 0  drive
+* 15 ps source edge at 100 ps into two kit inverters
+ven        en_src    0  pwl(0 0 100p 0 115p {vdd})
+Ren        en_src    en_in  1k
+Nen1_p     en_mid    en_in  vdrv  vdrv  pmos_lvt  l=20n  nfin=2
+Nen1_n     en_mid    en_in  0     0     nmos_lvt  l=20n  nfin=2
+Nen2_p     en        en_mid vdrv  vdrv  pmos_lvt  l=20n  nfin=12
+Nen2_n     en        en_mid 0     0     nmos_lvt  l=20n  nfin=12
 
 * ------------------------------------------------------------------------------
-*  Ring injecting the divider under test
+*  Bias, ring and divider
 * ------------------------------------------------------------------------------
 
-Xvco       vctrl band4 band3 band2 band1 band0 en_ring inj_p inj_n vdd_ring 0  vco
-Xlock      inj_p inj_n vctrl band4 band3 band2 band1 band0 en_ring
-+          i q ib qb vdd_lock 0  ilfd
-Cw_inj_p   inj_p     0  0.15f
-Cw_inj_n   inj_n     0  0.15f
+* pump inputs are diodes, as in the core
+Xbias      vdrv 0 0 0 0 0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdrv 0  bias
+Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
+Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
 
-* ------------------------------------------------------------------------------
-*  Free-running and stepped copies
-* ------------------------------------------------------------------------------
+Xvco       vctrl rband4 rband3 rband2 rband1 rband0 range2 range1 range0 iring_vco en
++          inj_p inj_n vdd_ring 0  vco
 
-Xfree      inj_offp inj_offn vctrl band4 band3 band2 band1 band0 en_free
-+          fi fq fib fqb vdd_free 0  ilfd
-Xstep      inj_stp inj_stn vctrl band4 band3 band2 band1 band0 en_step
-+          si sq sib sqb vdd_step 0  ilfd
+* The ring's injection outputs pass through kit AND gates, so that the
+* divider's inputs can be held low while the ring runs.
+Nga_p1     ga_p      inj_p  vdrv  vdrv  pmos_lvt  l=20n  nfin=2
+Nga_p2     ga_p      sel    vdrv  vdrv  pmos_lvt  l=20n  nfin=2
+Nga_n1     ga_p      inj_p  ga_ps 0     nmos_lvt  l=20n  nfin=4
+Nga_n2     ga_ps     sel    0     0     nmos_lvt  l=20n  nfin=4
+Ngb_p1     ga_n      inj_n  vdrv  vdrv  pmos_lvt  l=20n  nfin=2
+Ngb_p2     ga_n      sel    vdrv  vdrv  pmos_lvt  l=20n  nfin=2
+Ngb_n1     ga_n      inj_n  ga_ns 0     nmos_lvt  l=20n  nfin=4
+Ngb_n2     ga_ns     sel    0     0     nmos_lvt  l=20n  nfin=4
+Ndp_p      dinj_p    ga_p   vdrv  vdrv  pmos_lvt  l=20n  nfin=4
+Ndp_n      dinj_p    ga_p   0     0     nmos_lvt  l=20n  nfin=3
+Ndn_p      dinj_n    ga_n   vdrv  vdrv  pmos_lvt  l=20n  nfin=4
+Ndn_n      dinj_n    ga_n   0     0     nmos_lvt  l=20n  nfin=3
+
+Xilfd      dinj_p dinj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en
++          i q ib qb vdd_ilfd 0  ilfd
 
 * ------------------------------------------------------------------------------
 *  Output buffers
 * ------------------------------------------------------------------------------
 
-* every phase drives its own buffer into 20 fF, enabled with its divider
-Xbuf_i     i    bo_i    en_ring  vdrv 0  outbuf
-Xbuf_q     q    bo_q    en_ring  vdrv 0  outbuf
-Xbuf_ib    ib   bo_ib   en_ring  vdrv 0  outbuf
-Xbuf_qb    qb   bo_qb   en_ring  vdrv 0  outbuf
-Xbuf_fi    fi   bo_fi   en_free  vdrv 0  outbuf
-Xbuf_fq    fq   bo_fq   en_free  vdrv 0  outbuf
-Xbuf_fib   fib  bo_fib  en_free  vdrv 0  outbuf
-Xbuf_fqb   fqb  bo_fqb  en_free  vdrv 0  outbuf
-Xbuf_si    si   bo_si   en_step  vdrv 0  outbuf
-Xbuf_sq    sq   bo_sq   en_step  vdrv 0  outbuf
-Xbuf_sib   sib  bo_sib  en_step  vdrv 0  outbuf
-Xbuf_sqb   sqb  bo_sqb  en_step  vdrv 0  outbuf
+* every phase drives its own buffer into 20 fF, and i also the divider's
+Xbuf_i     i    bo_i    en  vdrv 0  outbuf
+Xbuf_q     q    bo_q    en  vdrv 0  outbuf
+Xbuf_ib    ib   bo_ib   en  vdrv 0  outbuf
+Xbuf_qb    qb   bo_qb   en  vdrv 0  outbuf
+Xbuf_d     i    bo_d    en  vdrv 0  outbuf
 Cl_i       bo_i    0  20f
 Cl_q       bo_q    0  20f
 Cl_ib      bo_ib   0  20f
 Cl_qb      bo_qb   0  20f
-Cl_fi      bo_fi   0  20f
-Cl_fq      bo_fq   0  20f
-Cl_fib     bo_fib  0  20f
-Cl_fqb     bo_fqb  0  20f
-Cl_si      bo_si   0  20f
-Cl_sq      bo_sq   0  20f
-Cl_sib     bo_sib  0  20f
-Cl_sqb     bo_sqb  0  20f
-Cw_i       i    0  0.15f
-Cw_q       q    0  0.15f
-Cw_ib      ib   0  0.15f
-Cw_qb      qb   0  0.15f
-Cw_fi      fi   0  0.15f
-Cw_fq      fq   0  0.15f
-Cw_fib     fib  0  0.15f
-Cw_fqb     fqb  0  0.15f
-Cw_si      si   0  0.15f
-Cw_sq      sq   0  0.15f
-Cw_sib     sib  0  0.15f
-Cw_sqb     sqb  0  0.15f
+Cl_d       bo_d    0  20f
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+
+Cw_inj_p      inj_p      0  {0.15f*wire_scale}
+Cw_inj_n      inj_n      0  {0.15f*wire_scale}
+Cw_ga_p       ga_p       0  {0.15f*wire_scale}
+Cw_ga_n       ga_n       0  {0.15f*wire_scale}
+Cw_ga_ps      ga_ps      0  {0.15f*wire_scale}
+Cw_ga_ns      ga_ns      0  {0.15f*wire_scale}
+Cw_dinj_p     dinj_p     0  {0.15f*wire_scale}
+Cw_dinj_n     dinj_n     0  {0.15f*wire_scale}
+Cw_iring_vco  iring_vco  0  {0.15f*wire_scale}
+Cw_iring_ilfd iring_ilfd 0  {0.15f*wire_scale}
+Cw_itail      itail      0  {0.15f*wire_scale}
+Cw_iunit      iunit      0  {0.15f*wire_scale}
+Cw_en_mid     en_mid     0  {0.15f*wire_scale}
+Cw_i          i          0  {0.15f*wire_scale}
+Cw_q          q          0  {0.15f*wire_scale}
+Cw_ib         ib         0  {0.15f*wire_scale}
+Cw_qb         qb         0  {0.15f*wire_scale}
 
 * ------------------------------------------------------------------------------
 *  Measurements
 * ------------------------------------------------------------------------------
 
-* Frequencies come from 8 output periods after 3 ns. Lock is judged by the
-* output phase slip against the injection over those 8 periods (16 injection
-* edges): under 3 degrees is locked. Phase and duty use each output's own
-* mean over the same whole periods. Every result is cleared before a run, so
-* a failed measure prints an error instead of an older value.
+* Figures are taken after 4 ns, once the divider's replica loop has settled.
+* Free-running frequencies count six ring periods at ring1 and three
+* divider periods of i - ib, which fit the 2.5 ns window in band 0. Lock is
+* a phase slip under 3 degrees between five output periods and ten
+* injection periods. Each result is preset to -1 before its measure, so a failed
+* measure is caught instead of reusing an older value.
 
 .control
-set tstop  = 8n
-set settle = 3n
-let vhalf  = 0.35
+set num_threads=1
 
-* ---- 1 and 2: free run and lock to the ring --------------------------------
-echo "band vctrl f_ring_ghz f_free_ghz half_ring_ghz track_err_pct f_lock_ghz out_edges inj_edges slip_deg locked idd_lock_ua idd_free_ua"
-foreach b 0 15 31
-  foreach v 0.25 0.45
-    alterparam band = $b
-    alterparam vc = $v
-    alterparam en_ring = 1
-    alterparam en_free = 1
-    alterparam en_step = 0
+* 3 runs the tracking at all three ranges picked, 1 at the middle one only.
+* Results that outlive a run are shell variables, because each run's
+* vectors are destroyed with it.
+set n_range = 3
+
+let vhalf = 0.2
+set failed = 0
+
+* ---- ring at range 3, band 15, for the range pick ---------------------------
+save v(xvco.ring1) v(i) v(ib) v(q) v(qb) v(dinj_p) i(vsup_ilfd) v(vdd_ilfd)
+reset
+tran 2p 6.5n 0 2p
+let r_1  = -1
+let r_11 = -1
+meas tran r_1  when v(xvco.ring1)=vhalf rise=1 td=4n
+meas tran r_11 when v(xvco.ring1)=vhalf rise=11 td=4n
+if r_11 le 0
+  echo "FAIL ring not running at range 3, band 15"
+  quit 2
+end
+let f_r3 = 10/(r_11-r_1)
+echo "ring_range3_band15_ghz = $&f_r3"
+
+* The stage current is 7 + 2*range units, so the range that puts band 15
+* nearest each target (4.8, 5.6 and 6.4 GHz at the ring) follows from the
+* range 3 figure.
+let target = vector(3)
+let target[0] = 4.8e9
+let target[1] = 5.6e9
+let target[2] = 6.4e9
+let pick = floor((target/f_r3*13-7)/2+0.5)
+let pick = pick*(pick gt 0)
+let pick = pick-(pick-7)*(pick gt 7)
+let pick0 = pick[0]
+let pick1 = pick[1]
+let pick2 = pick[2]
+set pick0 = "$&pick0"
+set pick1 = "$&pick1"
+set pick2 = "$&pick2"
+echo "ranges picked for 2.4, 2.8 and 3.2 GHz: $pick0 $pick1 $pick2"
+destroy all
+
+* ---- free-running tracking against half the ring ---------------------------
+echo "range band vctrl f_ring_hz half_ring_hz f_ilfd_hz track_err_pct p_ilfd_mw"
+set worst_lo = 100
+set worst_hi = -100
+set ranges = ( $pick0 $pick1 $pick2 )
+if $n_range eq 1
+  set ranges = ( $pick1 )
+end
+foreach r $ranges
+  foreach b 0 15 31
+    foreach v 0.25 0.45
+      alterparam range = $r
+      alterparam band = $b
+      alterparam band_ring = $b
+      alterparam vc = $v
+      alterparam inject = 0
+      reset
+      tran 2p 6.5n 0 2p
+      let d_ilfd = v(i)-v(ib)
+      let r_1  = -1
+      let r_7  = -1
+      let l_1  = -1
+      let l_4  = -1
+      meas tran r_1  when v(xvco.ring1)=vhalf rise=1 td=4n
+      meas tran r_7  when v(xvco.ring1)=vhalf rise=7 td=4n
+      meas tran l_1  when d_ilfd=0 rise=1 td=4n
+      meas tran l_4  when d_ilfd=0 rise=4 td=4n
+      if r_7 le 0
+        echo "FAIL ring stopped at range $r band $b vctrl $v"
+        let n_fail = $failed+1
+        set failed = "$&n_fail"
+      else
+        if l_4 le 0
+          echo "FAIL divider not running at range $r band $b vctrl $v"
+          let n_fail = $failed+1
+          set failed = "$&n_fail"
+        else
+          meas tran i_ilfd avg i(vsup_ilfd) from=$&l_1 to=$&l_4
+          let f_ring = 6/(r_7-r_1)
+          let f_half = f_ring/2
+          let f_ilfd = 3/(l_4-l_1)
+          let err    = (f_ilfd/f_half-1)*100
+          let p_mw   = -i_ilfd*v(vdd_ilfd)[0]*1e3
+          echo "$r $b $v $&f_ring $&f_half $&f_ilfd $&err $&p_mw"
+          if err lt $worst_lo
+            set worst_lo = "$&err"
+          end
+          if err gt $worst_hi
+            set worst_hi = "$&err"
+          end
+        end
+      end
+      destroy all
+    end
+  end
+end
+echo "track_err_min_pct = $worst_lo"
+echo "track_err_max_pct = $worst_hi"
+
+* ---- lock to the ring and lock edges, band 15, middle range -----------------
+* The divider stays at band 15 while the ring steps one band at a time to
+* each side from four bands out (about 10 %), until the divider no longer
+* locks. Edges are given as the ring frequency against its band 15
+* frequency.
+alterparam range = $pick1
+alterparam band = 15
+alterparam vc = 0.35
+alterparam inject = 1
+set f_centre = 0
+set edge_lo = 0
+set edge_hi = 0
+echo "band_ring f_ring_hz step_pct f_ilfd_hz slip_deg locked"
+foreach br 15 11 10 9 8 7 6 5 4 3 19 20 21 22 23 24 25 26 27
+  set go = 1
+  if $br lt 15
+    set go = $open_lo
+  end
+  if $br gt 15
+    set go = $open_hi
+  end
+  if $br eq 15
+    set open_lo = 1
+    set open_hi = 1
+  end
+  if $go
+    alterparam band_ring = $br
     reset
-    tran 1p $tstop 0 1p
-
-    meas tran tr_1  when v(inj_p)=vhalf rise=1 td=$settle
-    meas tran tr_17 when v(inj_p)=vhalf rise=17 td=$settle
-    meas tran tf_1  when v(fi)=vhalf rise=1 td=$settle
-    meas tran tf_9  when v(fi)=vhalf rise=9 td=$settle
-    meas tran tl_1  when v(i)=vhalf rise=1 td=$settle
-    meas tran tl_9  when v(i)=vhalf rise=9 td=$settle
-    meas tran tj_1  when v(inj_p)=vhalf rise=1 td=$&tl_1
-    meas tran tj_17 when v(inj_p)=vhalf rise=17 td=$&tl_1
-    meas tran il    avg i(vsup_lock) from=$&tl_1 to=$&tl_9
-    meas tran ifr   avg i(vsup_free) from=$&tf_1 to=$&tf_9
-    let f_ring = 16/(tr_17-tr_1)/1e9
-    let f_free = 8/(tf_9-tf_1)/1e9
-    let f_half = f_ring/2
-    let err    = (f_free/f_half-1)*100
-    let f_lock = 8/(tl_9-tl_1)/1e9
-    let n_inj  = floor((tl_9-tl_1)/((tj_17-tj_1)/16)+0.5)
-    let slip   = ((tl_9-tl_1)-(tj_17-tj_1))/((tl_9-tl_1)/8)*360
-    let locked = abs(slip) lt 3
-    let ilu    = -il*1e6
-    let ifu    = -ifr*1e6
-    echo "$b $v $&f_ring $&f_free $&f_half $&err $&f_lock 8 $&n_inj $&slip $&locked $&ilu $&ifu"
+    tran 2p 6.5n 0 2p
+    let d_ilfd  = v(i)-v(ib)
+    let d_ilfdq = v(q)-v(qb)
+    let l_1  = -1
+    let l_6  = -1
+    let q_1  = -1
+    let j_1  = -1
+    let j_11 = -1
+    meas tran l_1  when d_ilfd=0 rise=1 td=4n
+    meas tran l_6  when d_ilfd=0 rise=6 td=4n
+    meas tran q_1  when d_ilfdq=0 rise=1 td=4n
+    meas tran j_1  when v(dinj_p)=0.35 rise=1 td=$&l_1
+    meas tran j_11 when v(dinj_p)=0.35 rise=11 td=$&l_1
+    if l_1 le 0
+      echo "FAIL divider not running with the ring at band $br"
+      quit 2
+    end
+    if j_11 le 0
+      echo "FAIL no injection from the ring at band $br"
+      quit 2
+    end
+    let f_ring = 10/(j_11-j_1)
+    let per    = (l_6-l_1)/5
+    let f_ilfd = 1/per
+    let slip   = ((l_6-l_1)-(j_11-j_1))/per*360
+    let locked = (abs(slip) lt 3) & (l_6 gt 0)
+    if $br eq 15
+      set f_centre = "$&f_ring"
+      let ph_q = (q_1-l_1)/per*360
+      let ph_q = ph_q-360*floor(ph_q/360)
+      meas tran i_ilfd avg i(vsup_ilfd) from=$&l_1 to=$&l_6
+      let p_lock = -i_ilfd*v(vdd_ilfd)[0]*1e3
+      echo "lock_slip_deg = $&slip"
+      echo "lock_phase_q_deg = $&ph_q"
+      echo "lock_power_mw = $&p_lock"
+      if locked eq 0
+        echo "FAIL divider not locked to the ring at band 15"
+        quit 1
+      end
+    else
+      let step = (f_ring/$f_centre-1)*100
+      echo "$br $&f_ring $&step $&f_ilfd $&slip $&locked"
+      if locked
+        if $br lt 15
+          set edge_lo = "$&step"
+        else
+          set edge_hi = "$&step"
+        end
+      else
+        if $br lt 15
+          set open_lo = 0
+        else
+          set open_hi = 0
+        end
+      end
+    end
     destroy all
   end
 end
-
-* ---- 3: lock range at band 15, vctrl 0.35 ------------------------------------
-alterparam band = 15
-alterparam vc = 0.35
-alterparam en_ring = 1
-alterparam en_free = 1
-alterparam en_step = 0
-reset
-tran 1p $tstop 0 1p
-meas tran tf_1 when v(fi)=vhalf rise=1 td=3n
-meas tran tf_9 when v(fi)=vhalf rise=9 td=3n
-meas tran tr_1  when v(inj_p)=vhalf rise=1 td=3n
-meas tran tr_17 when v(inj_p)=vhalf rise=17 td=3n
-let f_free0 = 8/(tf_9-tf_1)
-let f_ring0 = 16/(tr_17-tr_1)
-let fc = 2*f_free0
-set fcval = "$&fc"
-echo "centre: f_free $&f_free0 Hz, f_ring $&f_ring0 Hz, injection centre 2*f_free"
-
-* Phase and duty of the outputs locked to the ring at this point
-meas tran tl_1  when v(i)=vhalf rise=1 td=3n
-meas tran tl_9  when v(i)=vhalf rise=9 td=3n
-meas tran m_i   avg v(i)  from=$&tl_1 to=$&tl_9
-meas tran m_q   avg v(q)  from=$&tl_1 to=$&tl_9
-meas tran m_ib  avg v(ib) from=$&tl_1 to=$&tl_9
-meas tran m_qb  avg v(qb) from=$&tl_1 to=$&tl_9
-meas tran ri    when v(i)=$&m_i   rise=1 td=$&tl_1
-meas tran fall_i   when v(i)=$&m_i   fall=1 td=$&ri
-meas tran ri2   when v(i)=$&m_i   rise=2 td=$&tl_1
-meas tran rq    when v(q)=$&m_q   rise=1 td=$&ri
-meas tran fall_q   when v(q)=$&m_q   fall=1 td=$&rq
-meas tran rq2   when v(q)=$&m_q   rise=2 td=$&ri
-meas tran rib   when v(ib)=$&m_ib rise=1 td=$&ri
-meas tran fall_ib  when v(ib)=$&m_ib fall=1 td=$&rib
-meas tran rib2  when v(ib)=$&m_ib rise=2 td=$&ri
-meas tran rqb   when v(qb)=$&m_qb rise=1 td=$&ri
-meas tran fall_qb  when v(qb)=$&m_qb fall=1 td=$&rqb
-meas tran rqb2  when v(qb)=$&m_qb rise=2 td=$&ri
-meas tran v_lo  min v(i) from=$&tl_1 to=$&tl_9
-meas tran v_hi  max v(i) from=$&tl_1 to=$&tl_9
-let per     = ri2-ri
-let ph_q    = (rq-ri)/per*360
-let ph_ib   = (rib-ri)/per*360
-let ph_qb   = (rqb-ri)/per*360
-let duty_i  = (fall_i-ri)/per*100
-let duty_q  = (fall_q-rq)/(rq2-rq)*100
-let duty_ib = (fall_ib-rib)/(rib2-rib)*100
-let duty_qb = (fall_qb-rqb)/(rqb2-rqb)*100
-echo "locked to ring, band 15, vctrl 0.35: phase q $&ph_q ib $&ph_ib qb $&ph_qb deg"
-echo "duty i $&duty_i q $&duty_q ib $&duty_ib qb $&duty_qb %, swing $&v_lo to $&v_hi V"
-
-* the same at the buffer outputs, at half supply
-meas tran bri   when v(bo_i)=vhalf  rise=1 td=$&tl_1
-meas tran bfi   when v(bo_i)=vhalf  fall=1 td=$&bri
-meas tran bri2  when v(bo_i)=vhalf  rise=2 td=$&tl_1
-meas tran brq   when v(bo_q)=vhalf  rise=1 td=$&bri
-meas tran bfq   when v(bo_q)=vhalf  fall=1 td=$&brq
-meas tran brib  when v(bo_ib)=vhalf rise=1 td=$&bri
-meas tran brqb  when v(bo_qb)=vhalf rise=1 td=$&bri
-let bper    = bri2-bri
-let bduty_i = (bfi-bri)/bper*100
-let bduty_q = (bfq-brq)/bper*100
-let bph_q   = (brq-bri)/bper*360
-let bph_ib  = (brib-bri)/bper*360
-let bph_qb  = (brqb-bri)/bper*360
-echo "buffer outputs: phase q $&bph_q ib $&bph_ib qb $&bph_qb deg, duty i $&bduty_i q $&bduty_q %"
-
-* Start and lock after en: first output edge, then the last edge whose phase
-* against the settled edge grid is off by more than 5 degrees.
-meas tran t_en  when v(en_ring)=vhalf rise=1
-meas tran t_out when v(i)=vhalf rise=1
-meas tran t_end when v(i)=vhalf rise=1 td=5n
-let t_start = (t_out-t_en)*1e12
-let t_lock  = t_out
-let k = 1
-while k lt 40
-  meas tran t_k when v(i)=vhalf rise=$&k
-  let ph = (t_k-t_end)/per
-  let ph = abs(ph-floor(ph+0.5))*360
-  if ph gt 5
-    let t_lock = t_k
-  end
-  let k = k+1
-  if t_k gt 5n
-    let k = 40
-  end
+echo "lock_edge_low_pct = $edge_lo"
+echo "lock_edge_high_pct = $edge_hi"
+if $edge_lo gt -12
+  echo "FAIL lock range short of -12 %"
+  let n_fail = $failed+1
+  set failed = "$&n_fail"
 end
-let t_lock = (t_lock-t_en)*1e12
-echo "after en: first output edge $&t_start ps, phase within 5 deg from $&t_lock ps"
-destroy all
-
-echo "step_pct f_inj_ghz f_out_ghz out_edges inj_edges slip_deg locked"
-foreach s -30 -24 -18 -12 12 18 24 30
-  let ti = 1/($fcval*(1+$s/100))
-  alterparam tinj = $&ti
-  alterparam en_ring = 0
-  alterparam en_free = 0
-  alterparam en_step = 1
-  reset
-  tran 1p $tstop 0 1p
-  meas tran tl_1  when v(si)=vhalf rise=1 td=$settle
-  meas tran tl_9  when v(si)=vhalf rise=9 td=$settle
-  meas tran tj_1  when v(inj_stp)=vhalf rise=1 td=$&tl_1
-  meas tran tj_17 when v(inj_stp)=vhalf rise=17 td=$&tl_1
-  let f_inj  = 16/(tj_17-tj_1)/1e9
-  let f_out  = 8/(tl_9-tl_1)/1e9
-  let n_inj  = floor((tl_9-tl_1)/((tj_17-tj_1)/16)+0.5)
-  let slip   = ((tl_9-tl_1)-(tj_17-tj_1))/((tl_9-tl_1)/8)*360
-  let locked = abs(slip) lt 3
-  echo "$s $&f_inj $&f_out 8 $&n_inj $&slip $&locked"
-  destroy all
+if $edge_hi lt 12
+  echo "FAIL lock range short of +12 %"
+  let n_fail = $failed+1
+  set failed = "$&n_fail"
 end
+
+if $failed gt 0
+  echo "FAIL $failed checks failed"
+  quit 1
+end
+quit 0
 .endc
 
 .end

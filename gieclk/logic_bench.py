@@ -141,9 +141,10 @@ FIT_TOLERANCE = 0.01
 SHARE_LIMITS  = (0.15, 0.55)
 
 # The ring took about 2 ns to settle after the range steps from 3 to 4 and
-# from 3 to 7 in fit runs on the ring as it is being redesigned (schematic,
-# tt), longer than the band bench's stepped dwell allows for.
-RANGE_STEP    = band.Timing(dwell=3.0e-9, settle=2.0e-9)
+# from 3 to 7 in fit runs on the ring as it was being redesigned (schematic,
+# tt), longer than the band bench's stepped dwell allows for. The fit reads
+# the ring alone, so its start is the ring's.
+RANGE_STEP    = band.Timing(start=2.0e-9, dwell=3.0e-9, settle=2.0e-9)
 V_MIDDLE      = 0.35
 
 
@@ -155,7 +156,7 @@ def fit_chains():
     return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], RANGE_STEP, output=False),
             band.Chain("fit_low", 0.25, FIT_RANGES, RANGE_STEP, output=False),
             band.Chain("fit_high", 0.45, FIT_RANGES, RANGE_STEP, output=False),
-            band.Chain("fit_bands", 0.25, FIT_BANDS, band.STEPPED, output=False)]
+            band.Chain("fit_bands", 0.25, FIT_BANDS, band.RING_STEPPED, output=False)]
 
 
 def model_output(fit, range_code, band_code, vctrl, gain=1.0):

@@ -909,6 +909,35 @@ Fix
    into two kit inverters; an event edge at the interpolated crossing time
    was not built.
 
+1.15 Settling session stopped at reference edges
+------------------------------------------------
+
+Symptom
+   In the loop bench run at tt (signoff sim, wire_scale 1, run folder
+   build/signoff/gieclk.sim.loop/spec/loop/tt_0p70v_25c_wire_scale_1.0) the
+   settling run stopped on "timestep too small" at 90.6 ns with the 5 ps
+   limit, on the first falling reference edge after the reference was
+   placed and with the detector still off, and at 116.6 ns with 4 ps, on a
+   rising reference edge 14 ns after release. The same deck with the
+   reference, release and detector enable written into its sources from the
+   start ran through to 130 ns at 5 ps, under trap (26215 points, 400 s CPU)
+   and under gear (26373 points, 407 s CPU) (scratch batch runs of that
+   deck, tt).
+
+Cause
+   Not found. The stops come only in the pipe-mode session, after the
+   reference source has been moved by alter and the transient resumed. The
+   step runs, placed the same way at a 2 ps limit, ran through.
+
+Fix
+   None yet. The settling run was stopped during its third attempt (3.2 ps)
+   so that the transistor step run could finish, and the settling figures
+   of this revision are missing. The candidate is to find the reference
+   placement in a short batch run up to the placement time, which the
+   fitted divider repeats exactly, and to start the settling session with
+   the reference already in its source, so that it is only stopped and
+   resumed for the settled checks.
+
 6. Divider-domain logic
 =======================
 

@@ -1,14 +1,30 @@
-outbuf_drive - output buffer drive and standby; run from the repository root: ngspice -b benches/outbuf_drive.sp (OSDI .spiceinit)
+outbuf_drive - output buffer drive and standby; run from the repository root: ngspice -b benches/outbuf_drive.sp (OSDI .spiceinit), exits 1 on a failure
 * ==============================================================================
 *  outbuf_drive.sp - output buffer drive and standby bench
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+*  Corner
+* ------------------------------------------------------------------------------
+* corner 0 is tt 0.70 V 25 C, 1 is ss 0.665 V 125 C, 2 is ff 0.735 V -40 C.
+* Edit the value below to run another corner.
+.param corner=0
+.if (corner == 1)
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.elseif (corner == 2)
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.else
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include analog/outbuf.sp
-
-.param vdd=0.7 wire_scale=1 res_scale=1 cap_scale=1
-.temp 25
+.endif
+.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.7}
+.param temp_c={corner == 1 ? 125 : corner == 2 ? -40 : 25}
+.param res_scale={corner == 1 ? 1.2 : corner == 2 ? 0.8 : 1}
+.param cap_scale={res_scale}
+.param wire_scale=1
+.temp {temp_c}
 .options method=trap
+
+.include analog/outbuf.sp
 
 .param fin=3.2g
 .param vpp=0.4
@@ -17,6 +33,7 @@ outbuf_drive - output buffer drive and standby; run from the repository root: ng
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}
 .csparam vsup={vdd}
+.csparam vsupply={vdd}
 
 * ------------------------------------------------------------------------------
 *  Supplies and enable
@@ -30,23 +47,25 @@ Nena_p   en_m     en_src   vdd  vdd  pmos_lvt  l=20n  nfin=1
 Nena_n   en_m     en_src   0    0    nmos_lvt  l=20n  nfin=1
 Nenb_p   en       en_m     vdd  vdd  pmos_lvt  l=20n  nfin=2
 Nenb_n   en       en_m     0    0    nmos_lvt  l=20n  nfin=2
-Cw_en    en       0  0.5f
+Cw_en    en       0  {0.5f*wire_scale}
 
 * ------------------------------------------------------------------------------
 *  Divide-by-2 phase: sine around mid-rail through 1 kohm
 * ------------------------------------------------------------------------------
 
 Vsrc     src      0  sin({vdd/2} {vpp/2} {fin})
-Rsrc     src      in  1k
-Cw_in    in       0  0.5f
+Rsrc     src      in  {1k*res_scale}
+Cw_in    in       0  {0.5f*wire_scale}
 
 Xbuf     in out en vdd_buf 0  outbuf
+* specified load, not scaled with the corner
 Cload    out      0  20f
 
 .tran 0.5p 16n
 
 .control
 set wr_singlescale
+let fails = 0
 echo outbuf_drive > outbuf_drive.txt
 echo fin_ghz vpp_v  swing_v  rise_ps fall_ps duty_pct supply_ua supply_uw  off_out_v off_max_v off_ua  wake_ns >> outbuf_drive.txt
 foreach case 1 2 3 4
@@ -109,12 +128,29 @@ foreach case 1 2 3 4
   let wake_ns = (twake - 12e-9)*1e9
   let fg = fin_v/1e9
   echo $&fg $&vpp_v  $&swing  $&tr_ps $&tf_ps $&duty $&i_ua $&p_uw  $&voff $&voffmax $&ioff_ua  $&wake_ns >> outbuf_drive.txt
+  if (swing < 0.9*vsupply) | (tr < 0) | (tf < 0) | (tr2 < 0) | (duty < 45) | (duty > 55)
+    echo case $case: FAIL, output not switching rail to rail near 50 % duty >> outbuf_drive.txt
+    let fails = fails + 1
+  end
+  if (voffmax < -0.5) | (voffmax > 0.035) | (ioff < -0.5) | (ioff_ua > 1)
+    echo case $case: FAIL, standby output or supply current above its row >> outbuf_drive.txt
+    let fails = fails + 1
+  end
+  if twake < 12e-9
+    echo case $case: FAIL, no edge after wake >> outbuf_drive.txt
+    let fails = fails + 1
+  end
   if $case = 1
     wrdata outbuf_wave.txt v(in) v(xbuf.a) v(xbuf.b) v(xbuf.c) v(out) v(en)
   end
 end
 shell cat outbuf_drive.txt
-quit
+if fails > 0
+  echo outbuf_drive: $&fails failures
+  quit 1
+end
+echo outbuf_drive: pass
+quit 0
 .endc
 
 .end

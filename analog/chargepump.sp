@@ -224,8 +224,7 @@ Cdum            dummy         vss       {1p*cap_scale}
 *  Precharge follower
 * ------------------------------------------------------------------------------
 * Mirror OTA in unity gain, output mirrors 8:1, so 1/Gm is about 150 ohm and
-* C1 sets the dominant pole. At ss it settles a 100 mV step to 1 mV in about
-* 65 ns. Self-cascode mirrors hold the gain error under
+* C1 sets the dominant pole. Self-cascode mirrors hold the gain error under
 * 1 mV across the window. Runs only while pre_en is high.
 Npf_on          itail         pre_on    pf_gate       vss  nmos_lvt   l=20n  nfin=1
 Npf_off         pf_gate       pre_off   vss           vss  nmos_lvt   l=20n  nfin=1

@@ -226,12 +226,12 @@ foreach r $ranges
       meas tran l_4  when d_ilfd=0 rise=4 td=4n
       if r_7 le 0
         echo "FAIL ring stopped at range $r band $b vctrl $v"
-        let n_fail = $failed+1
+        let n_fail = $failed + 1
         set failed = "$&n_fail"
       else
         if l_4 le 0
           echo "FAIL divider not running at range $r band $b vctrl $v"
-          let n_fail = $failed+1
+          let n_fail = $failed + 1
           set failed = "$&n_fail"
         else
           meas tran i_ilfd avg i(vsup_ilfd) from=$&l_1 to=$&l_4
@@ -324,13 +324,14 @@ foreach br 15 11 10 9 8 7 6 5 4 3 19 20 21 22 23 24 25 26 27
         quit 1
       end
     else
-      let step = (f_ring/$f_centre-1)*100
-      echo "$br $&f_ring $&step $&f_ilfd $&slip $&locked"
+      let f_c    = $f_centre
+      let offset = (f_ring/f_c-1)*100
+      echo "$br $&f_ring $&offset $&f_ilfd $&slip $&locked"
       if locked
         if $br lt 15
-          set edge_lo = "$&step"
+          set edge_lo = "$&offset"
         else
-          set edge_hi = "$&step"
+          set edge_hi = "$&offset"
         end
       else
         if $br lt 15
@@ -347,12 +348,12 @@ echo "lock_edge_low_pct = $edge_lo"
 echo "lock_edge_high_pct = $edge_hi"
 if $edge_lo gt -12
   echo "FAIL lock range short of -12 %"
-  let n_fail = $failed+1
+  let n_fail = $failed + 1
   set failed = "$&n_fail"
 end
 if $edge_hi lt 12
   echo "FAIL lock range short of +12 %"
-  let n_fail = $failed+1
+  let n_fail = $failed + 1
   set failed = "$&n_fail"
 end
 

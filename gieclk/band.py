@@ -16,8 +16,8 @@ band (0.78 ns at 2.3 GHz), and a band step settles in 0.5 ns, so the sweep
 holds each code 1.3 ns. A fresh transient for each code would add the
 operating point and 2 to 4 ns of start-up to every code, three to four times
 the cost, so codes are chained. A temperature then simulates 8 search runs of
-3.35 ns and, for each range kept, two sweeps of 45.7 ns and four check chains
-of 8 to 10 ns, or 27 ns plus 128 ns a range.
+3.35 ns and, for each range kept, two sweeps of 51.3 ns and four check chains
+of 8 to 10 ns, or 27 ns plus 139 ns a range.
 """
 
 import concurrent.futures
@@ -67,19 +67,23 @@ MINIMUM_PERIODS  = 2
 
 @dataclasses.dataclass(frozen=True)
 class Timing:
-    """Start-up before the first code ends, dwell of each code after it, and
-    the settling time before each read."""
+    """Start-up before the first code ends, dwell of each code after it, the
+    settling time before each read, and the time added to both for a step
+    that changes more than two bits."""
 
     start: float
     dwell: float
     settle: float
+    carry: float = 0.0
 
 
 # The ring settles within 2 ns of its enable, the divide-by-2 within about
-# 4 ns. One band code up at a time settles within 0.5 ns, and the large band
-# steps of the chains at bands 0, 15 and 31 within about 1 ns.
+# 4 ns. One band code up settles within 0.5 ns, except where the carry
+# changes three bits or more (15 to 16 gives a 266 ps period out of 217 ps
+# and takes another 0.5 ns). The large band steps of the chains at bands 0,
+# 15 and 31 settle within about 1 ns.
 RING         = Timing(start=2.0e-9, dwell=1.3e-9, settle=0.5e-9)
-SWEEP        = Timing(start=4.0e-9, dwell=1.3e-9, settle=0.5e-9)
+SWEEP        = Timing(start=4.0e-9, dwell=1.3e-9, settle=0.5e-9, carry=0.8e-9)
 STEPPED      = Timing(start=4.0e-9, dwell=2.0e-9, settle=1.3e-9)
 RING_STEPPED = Timing(start=2.0e-9, dwell=2.0e-9, settle=1.3e-9)
 
@@ -103,19 +107,32 @@ class Reading:
     note: str = ""
 
 
-def code_starts(count, timing):
-    """Time at which each code of a chain is set (the first from time zero)."""
-    return [0.0] + [ENABLE + timing.start + number * timing.dwell for number in range(1, count)]
+def flips(before, after):
+    """Range and band bits that change between two (range, band) codes."""
+    return bin(before[0] ^ after[0]).count("1") + bin(before[1] ^ after[1]).count("1")
 
 
-def windows(count, timing):
-    """(begin, end) of the read window of each code in a chain."""
-    begin = ENABLE + timing.start + timing.settle + np.arange(count) * timing.dwell
-    return [(float(start), float(start + timing.dwell - timing.settle - EDGE)) for start in begin]
+def schedule(codes, timing):
+    """(set, read begin, read end) of each (range, band) code of a chain."""
+    rows, boundary = [], ENABLE + timing.start
+    for number, code in enumerate(codes):
+        extra = timing.carry if number and flips(codes[number - 1], code) > 2 else 0.0
+        end = boundary + timing.dwell + extra
+        rows.append((boundary if number else 0.0, boundary + timing.settle + extra, end - EDGE))
+        boundary = end
+    return rows
 
 
-def run_stop(count, timing):
-    return ENABLE + timing.start + count * timing.dwell
+def code_starts(codes, timing):
+    return [row[0] for row in schedule(codes, timing)]
+
+
+def windows(codes, timing):
+    return [row[1:] for row in schedule(codes, timing)]
+
+
+def run_stop(codes, timing):
+    return schedule(codes, timing)[-1][2] + EDGE
 
 
 # ------------------------------------------------------------------------------
@@ -169,7 +186,7 @@ def swing_levels(value, vdd, least=0.3):
     return bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
 
 
-def read_chain(path, vdd, count, timing, output=True):
+def read_chain(path, vdd, codes, timing, output=True):
     """Readings of the codes of one chain, from a wrdata file of v(inj_p) and v(i).
 
     A ring that does not oscillate fails the chain. An output that cannot be
@@ -177,7 +194,7 @@ def read_chain(path, vdd, count, timing, output=True):
     """
     waves = read_wrdata(path, ["inj_p", "i"])
     readings = []
-    for number, (begin, end) in enumerate(windows(count, timing)):
+    for number, (begin, end) in enumerate(windows(codes, timing)):
         time, value = waves["inj_p"]
         try:
             inside = value[(time >= begin) & (time <= end)]
@@ -283,9 +300,9 @@ def window_end(index, vdd):
 #  Decks
 # ------------------------------------------------------------------------------
 
-def code_source(name, corner, values, timing):
+def code_source(name, corner, values, codes, timing):
     """A logic level that takes values[k] for code k of a chain."""
-    times = code_starts(len(values), timing)
+    times = code_starts(codes, timing)
     pairs = [(0.0, values[0])]
     for time, before, after in zip(times[1:], values, values[1:]):
         pairs += [(time, before), (time + EDGE, after)]
@@ -307,7 +324,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
     for range_code, band in codes:
         for name, bit in (decks.code_bits("band", band) | decks.code_bits("range", range_code, 3)).items():
             per_bit.setdefault(name, []).append(bit)
-    lines += [code_source(name, corner, values, timing) for name, values in per_bit.items()]
+    lines += [code_source(name, corner, values, codes, timing) for name, values in per_bit.items()]
     lines += decks.statics(corner, decks.code_bits("lvl", LADDER_CODE) | {"en": 1, "en_buf": 1})
 
     # The buffers are enabled from the start, because their AC-coupled
@@ -351,7 +368,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
 
     run = [f"option temp={temperature:g}"] if temperature is not None else []
-    run += [f"tran 0.5p {run_stop(len(codes), timing):.4e} 0 {MAX_STEP:.3e}", f"wrdata {data} v(inj_p) v(i)"]
+    run += [f"tran 0.5p {run_stop(codes, timing):.4e} 0 {MAX_STEP:.3e}", f"wrdata {data} v(inj_p) v(i)"]
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -392,8 +409,8 @@ class Bench:
                     raise future.exception()
         found = {}
         for chain in chains:
-            self.simulated += run_stop(len(chain.codes), chain.timing)
-            readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, len(chain.codes),
+            self.simulated += run_stop(chain.codes, chain.timing)
+            readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, chain.codes,
                                   chain.timing, chain.output)
             found[chain.name] = {Point(code, band, chain.vctrl): reading
                                  for (code, band), reading in zip(chain.codes, readings)}

@@ -21,11 +21,16 @@ def clock(frequency, span=4e-9, step=1e-12, swing=VDD, phase=0.0):
     return time, value
 
 
+def chain_codes(count):
+    return [(2, number) for number in range(count)]
+
+
 def write_chain(path, rings, outputs, step=1e-12):
     """wrdata file of a chain whose codes run at the given frequencies."""
-    stop = band.run_stop(len(rings), band.SWEEP)
+    codes = chain_codes(len(rings))
+    stop = band.run_stop(codes, band.SWEEP)
     time = np.arange(0.0, stop + 10e-12, step)
-    starts = band.code_starts(len(rings), band.SWEEP)
+    starts = band.code_starts(codes, band.SWEEP)
     columns = []
     for frequencies in (rings, outputs):
         rate = np.array(frequencies)[np.searchsorted(starts, time, side="right") - 1]
@@ -96,31 +101,39 @@ def test_swing_levels_follow_the_signal():
 # ------------------------------------------------------------------------------
 
 def test_windows_start_after_settling_and_end_at_the_next_code():
-    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9)
-    found = band.windows(3, timing)
-    edges = [band.ENABLE + 3e-9 + number * 1.5e-9 for number in range(1, 3)]
-    assert band.code_starts(3, timing)[1:] == pytest.approx(edges)
+    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, carry=1e-9)
+    codes = [(1, 14), (1, 15), (1, 16)]
+    found = band.windows(codes, timing)
+    edges = [band.ENABLE + 3e-9 + 1.5e-9, band.ENABLE + 3e-9 + 3e-9]
+    assert band.code_starts(codes, timing) == pytest.approx([0.0] + edges)
     assert found[1][0] == pytest.approx(edges[0] + 0.4e-9)
     assert found[0][1] == pytest.approx(edges[0] - band.EDGE)
-    assert found[2][1] == pytest.approx(band.run_stop(3, timing) - band.EDGE)
+    assert found[2][0] == pytest.approx(edges[1] + 1.4e-9)
+    assert band.run_stop(codes, timing) == pytest.approx(edges[1] + 2.5e-9)
+    assert found[2][1] == pytest.approx(band.run_stop(codes, timing) - band.EDGE)
+
+
+@pytest.mark.parametrize("before, after, count", [((0, 15), (0, 16), 5), ((3, 15), (4, 15), 3), ((2, 6), (2, 7), 1)])
+def test_flips_count_range_and_band_bits(before, after, count):
+    assert band.flips(before, after) == count
 
 
 def test_read_chain_gives_each_code_its_own_frequency(tmp_path):
     rings, outputs = [5.2e9, 4.8e9, 6.1e9], [2.6e9, 2.4e9, 3.05e9]
     path = write_chain(tmp_path / "chain.txt", rings, outputs)
-    found = band.read_chain(path, VDD, 3, band.SWEEP)
+    found = band.read_chain(path, VDD, chain_codes(3), band.SWEEP)
     assert [reading.ring for reading in found] == pytest.approx(rings, rel=1e-4)
     assert [reading.output for reading in found] == pytest.approx(outputs, rel=1e-4)
 
 
 def test_read_chain_without_output(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
-    assert all(np.isnan(reading.output) for reading in band.read_chain(path, VDD, 2, band.SWEEP, output=False))
+    assert all(np.isnan(reading.output) for reading in band.read_chain(path, VDD, chain_codes(2), band.SWEEP, output=False))
 
 
 def test_unread_output_is_nan_with_its_reason(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 0.0])
-    found = band.read_chain(path, VDD, 2, band.SWEEP)
+    found = band.read_chain(path, VDD, chain_codes(2), band.SWEEP)
     assert found[0].output == pytest.approx(2.6e9, rel=1e-4)
     assert np.isnan(found[1].output) and "oscillate" in found[1].note
 
@@ -128,20 +141,20 @@ def test_unread_output_is_nan_with_its_reason(tmp_path):
 def test_stopped_ring_fails_the_chain(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 0.0], [2.6e9, 2.4e9])
     with pytest.raises(WaveError, match="ring"):
-        band.read_chain(path, VDD, 2, band.SWEEP)
+        band.read_chain(path, VDD, chain_codes(2), band.SWEEP)
 
 
 def test_chain_cut_short_fails(tmp_path):
     path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
     with pytest.raises(WaveError):
-        band.read_chain(path, VDD, 3, band.SWEEP)
+        band.read_chain(path, VDD, chain_codes(3), band.SWEEP)
 
 
 @pytest.mark.parametrize("name", ["clock_truncated.txt", "clock_garbled.txt", "clock_nan.txt", "absent.txt",
                                   "clock_good.txt"])
 def test_bad_chain_files_fail(cases, name):
     with pytest.raises(WaveError):
-        band.read_chain(cases / name, VDD, 2, band.SWEEP)
+        band.read_chain(cases / name, VDD, chain_codes(2), band.SWEEP)
 
 
 # ------------------------------------------------------------------------------

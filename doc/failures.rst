@@ -1087,6 +1087,38 @@ Fix
    after each step. Every read still fails when its periods spread by more
    than 1 %.
 
+8.3 Divide-by-2 read before it had pulled in
+--------------------------------------------
+
+Symptom
+   With the divide-by-2 on the ring current, the range search read outputs of
+   1.53 to 2.36 GHz against half-ring frequencies of 2.22 to 4.19 GHz, 2.5 ns
+   after the enable (band bench, tt, 125 C, search runs).
+
+Cause
+   The divide-by-2 takes about 4 ns to settle after its enable (3.11), and
+   the first code of every chain was read from 2.5 ns on.
+
+Fix
+   Chains that read the divide-by-2 start their first code 4 ns after the
+   enable. The search and drift chains, which read the ring alone, keep 2 ns.
+
+8.4 Carry steps of the band sweep not settled
+---------------------------------------------
+
+Symptom
+   The step from band 15 to band 16 gave one period of 266 ps against 217 ps
+   and the read 0.5 ns later failed on its period spread, which stopped the
+   bench (band bench, tt, 125 C, sweep of range 0 at the window's high end).
+
+Cause
+   A carry changes up to five bank bits at once, so the ring and the
+   divide-by-2 take longer to settle than after a single bit.
+
+Fix
+   A step that changes more than two bits is held 0.8 ns longer and read
+   0.8 ns later.
+
 9. Model bench
 ==============
 

@@ -938,6 +938,45 @@ Fix
    the reference already in its source, so that it is only stopped and
    resumed for the settled checks.
 
+1.16 Step runs stepped at different MASH words
+-----------------------------------------------
+
+Symptom
+   In the same run the transistor step run took its step at divider edge
+   4 and the model step run at edge 8, and the model's phase errors carried
+   the MASH pattern one cycle later than the transistors' (-93, -180, -263,
+   -340 ps against -108, -197, -283, -6 ps). The agreement read 40.9 %.
+
+Cause
+   The step edge was the first whole MASH period at least 2 ns after the
+   placement, with a period of four. The fitted divider starts 2.5 ns ahead
+   of the transistor divider, so its edge 4 fell before that point. At
+   M = 11.25 the MASH 1-1 repeats every eight cycles (11 11 12 11 11 12 11
+   11), so edges 4 and 8 see different words.
+
+Fix
+   The period is eight, the step edge is the first whole period from edge 8
+   on, and the bench fails when the two runs step at different edges. The
+   model run was repeated with its step at edge 4.
+
+1.17 Step run failed on co-simulation step-backs
+------------------------------------------------
+
+Symptom
+   The transistor step run failed with five "XSPICE time is behind"
+   warnings, each about 1 ps long and each at a divider edge, while every
+   word read back after every edge matched the reference (same run).
+
+Cause
+   The bench failed on any step-back that spanned a MASH clock edge, which
+   is where d_cosim gets its events, not on one that changed a word.
+
+Fix
+   The warnings are counted in every run, all and those at a clock edge,
+   and printed. A step-back that makes the MASH see an edge twice shifts
+   every later word, and the word check after every divider edge fails the
+   run on it.
+
 6. Divider-domain logic
 =======================
 

@@ -21,8 +21,8 @@ SETTLE_MODULUS = 12.0
 STEP_MODULUS = 11.25
 STEP = 100e-12
 STEP_CYCLES = 10
-# At M = 11.25 the MASH word repeats every four divider cycles.
-MASH_PERIOD = 4
+# At M = 11.25 the MASH word repeats every eight divider cycles.
+MASH_PERIOD = 8
 LOCK_CYCLES = 20
 SETTLED_CYCLES = 40
 # The divider takes the word that the MASH sets at fdiv edge k for the cycle
@@ -221,14 +221,12 @@ def cycle_moduli(read):
 
 
 def check_cosim(runner, label, div):
-    """Count the co-simulation step-back warnings of a run and fail on any
-    whose span holds a MASH clock edge."""
+    """(all, at a MASH clock edge) counts of the co-simulation step-back
+    warnings of a run. A step-back at a clock edge can make the MASH see the
+    edge twice, which shifts every word after it, so check_words on the words
+    of every edge is what fails a run whose word was changed."""
     found = measure.cosim_warnings(runner.path(f"{label}.log").read_text(errors="replace"))
-    harmful = measure.warnings_at_edges(found, div)
-    if harmful:
-        raise BenchFailure(f"{label}: {len(harmful)} co-simulation step-backs span a MASH clock edge, "
-                           f"the first at {harmful[0][0]:.6g} s")
-    return len(found)
+    return len(found), len(measure.warnings_at_edges(found, div))
 
 
 # ------------------------------------------------------------------------------
@@ -346,7 +344,8 @@ def report_settle(result, prefix=""):
     figure(f"{prefix}settle_vctrl", result["vctrl"])
     figure(f"{prefix}settle_max_step_ps", result["step"] * 1e12)
     figure(f"{prefix}settle_words_checked", result["words"])
-    figure(f"{prefix}settle_cosim_warnings", result["cosim_warnings"])
+    figure(f"{prefix}settle_cosim_warnings", result["cosim_warnings"][0])
+    figure(f"{prefix}settle_cosim_warnings_at_edges", result["cosim_warnings"][1])
     if abs(result["start_error"]) < 100e-12:
         failures.append(f"the settling run started only {result['start_error'] * 1e12:.1f} ps off")
     state = result["state"]
@@ -375,7 +374,7 @@ def report_settle(result, prefix=""):
 # reference edge.
 
 STEP_PLACE = 16e-9
-STEP_FIRST_EDGE = 4
+STEP_FIRST_EDGE = 8
 STEP_MAX_STEP = 2e-12
 # The model's divider word switches every cycle too, which stopped model runs
 # at 5 ps (failure log, 1.10), so both runs take the same limit.
@@ -401,10 +400,16 @@ def free_divider(waves, vdd, modulus, label):
     return np.arange(first, first + len(predicted)), predicted, period
 
 
-def place_step(waves, vdd, label):
+def place_step(waves, vdd, label, k0=None):
+    """The step edge k0 with its extrapolated free-running edges; k0 is the
+    first whole MASH period at or after STEP_FIRST_EDGE that leaves 2 ns
+    after the placement, unless given."""
     index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label)
-    valid = (index >= STEP_FIRST_EDGE) & (index % MASH_PERIOD == 0) & (predicted >= STEP_PLACE + 2e-9)
-    k0 = int(index[valid][0])
+    if k0 is None:
+        valid = (index >= STEP_FIRST_EDGE) & (index % MASH_PERIOD == 0) & (predicted >= STEP_PLACE + 2e-9)
+        k0 = int(index[valid][0])
+    elif predicted[index == k0][0] < waves["fdiv"][0][-1] + 2e-9:
+        raise BenchFailure(f"{label}: divider edge {k0} comes too soon after the placement")
     return k0, predicted[index >= k0][:STEP_CYCLES], period
 
 
@@ -428,6 +433,12 @@ def step_run(runner, corner, name, setup, model, max_step=STEP_MAX_STEP):
         return dump(session, model, name)
 
     waves = runner.drive(name, text, procedure, max_step)
+    return step_figures(runner, name, waves, model, log, vdd)
+
+
+def step_figures(runner, name, waves, model, log, vdd):
+    """Corrections, counts and checks of a step run from its waveforms and
+    its placement (k0, predicted, reference, period, step)."""
     k0, predicted, reference = log["k0"], log["predicted"], log["reference"]
     div = divider_edges(waves, vdd)
     read = words_read(waves, div[div < waves["fdiv"][0][-1] - 400e-12], vdd)
@@ -443,7 +454,7 @@ def step_run(runner, corner, name, setup, model, max_step=STEP_MAX_STEP):
     result = dict(errors=errors, corrections=corrections, k0=k0, words=len(read), step=log["step"],
                   vc1_change=np.diff(sample(waves, "vc1", times)), period=log["period"],
                   cosim_warnings=check_cosim(runner, name, div))
-    result["timing"] = (runner.timings[name][0], runner.cpu[name])
+    result["timing"] = (runner.timings[name][0], runner.cpu[name]) if name in runner.cpu else (0, 0.0)
     if not model:
         result.update(count_check(waves, div, read, vdd))
         result["ilfd_slip"] = ilfd_slip(waves, vdd)
@@ -526,6 +537,9 @@ def report_step(step_fit, stepped, modelled):
         series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
         series(f"correction, {label}", result["corrections"], 1e12, "ps")
     figure("step_edge_index", stepped["k0"])
+    if modelled["k0"] != stepped["k0"]:
+        raise BenchFailure(f"the model run was stepped at divider edge {modelled['k0']} and the transistor run at "
+                           f"{stepped['k0']}, so they see different MASH words at the step")
     figure("count_cycles", stepped["count_cycles"])
     figure("count_errors", stepped["count_errors"])
     figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
@@ -533,7 +547,8 @@ def report_step(step_fit, stepped, modelled):
     figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
     figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
     figure("step_words_checked", stepped["words"] + modelled["words"])
-    figure("step_cosim_warnings", stepped["cosim_warnings"] + modelled["cosim_warnings"])
+    figure("step_cosim_warnings", stepped["cosim_warnings"][0] + modelled["cosim_warnings"][0])
+    figure("step_cosim_warnings_at_edges", stepped["cosim_warnings"][1] + modelled["cosim_warnings"][1])
     for name in ("step", "model_step"):
         points, seconds = stepped["timing"] if name == "step" else modelled["timing"]
         print(f"run {name}: {points} points, {seconds:.1f} s CPU", flush=True)

@@ -1217,3 +1217,22 @@ Fix
    The window runs read the ring alone over 1.5 ns. One lock run a modulus,
    at mid-window in the chosen range and band, lasts 5.4 ns and reads phase
    I from 4 ns, as the divide-by-2's own bench does.
+
+9.4 Divide-by-2 out of lock at tt (open)
+----------------------------------------
+
+Symptom
+   In the lock runs at mid-window, phase I settled to a 456.9 ps period
+   against 453.2 ps for half the ring at M = 9.55 (range 1, band 13), so
+   0.8 % slow, and alternated between 336 and 375 ps against 287.3 ps at
+   M = 12.8 (range 5, band 16). The bench stopped with no bandwidth, margin
+   or spread figure (model bench on the blocks of d0f5ce2, tt, schematic).
+
+Cause
+   The divide-by-2's free-running frequency does not follow the ring across
+   the ranges (3.14 and 3.15), so at these ranges half the ring lies
+   outside its lock range.
+
+Fix
+   None in the bench, which must stop where the output is not half the ring.
+   The rows wait for the divide-by-2's tracking.

@@ -85,16 +85,16 @@ Ngr2_off  gate_r2  range_n2 vss      vss  nmos_lvt  l=20n  nfin=1
 * ------------------------------------------------------------------------------
 
 * Every tail is 7 + 2*range units, as the ring's stage current is. Forward
-* units are 12 fins, of which the injection pair supplies 2 on average,
+* units are 14 fins, of which the injection pair supplies 4 on average,
 * and latch units 15 fins, so the latch carries 1.5 times the forward pair.
-Ntf1_b    tail1    gate_on  vss      vss  nmos_lvt  l=60n  nfin=84
-Ntf1_0    tail1    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=24
-Ntf1_1    tail1    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=48
-Ntf1_2    tail1    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=96
-Ntf2_b    tail2    gate_on  vss      vss  nmos_lvt  l=60n  nfin=84
-Ntf2_0    tail2    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=24
-Ntf2_1    tail2    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=48
-Ntf2_2    tail2    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=96
+Ntf1_b    tail1    gate_on  vss      vss  nmos_lvt  l=60n  nfin=98
+Ntf1_0    tail1    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=28
+Ntf1_1    tail1    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=56
+Ntf1_2    tail1    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=112
+Ntf2_b    tail2    gate_on  vss      vss  nmos_lvt  l=60n  nfin=98
+Ntf2_0    tail2    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=28
+Ntf2_1    tail2    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=56
+Ntf2_2    tail2    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=112
 
 Ntl1_b    ltail1   gate_on  vss      vss  nmos_lvt  l=60n  nfin=105
 Ntl1_0    ltail1   gate_r0  vss      vss  nmos_lvt  l=60n  nfin=30
@@ -193,17 +193,18 @@ Nvbp_off  vbp      en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 * vctrl, the lock range only has to cover the tracking error, which lets a
 * small injection current do (A CMOS Frequency Synthesizer with an
 * Injection-Locked Frequency Divider for a 5 GHz Wireless LAN Receiver,
-* Tracking ILFD). The PMOS steering pair takes 4 fins a unit. Held-off
-* inputs (both low) split its current evenly, the same average as in lock,
-* so the free-running frequency is the centre of the lock range.
+* Tracking ILFD). The steering pair takes 8 fins a unit through a 1:2
+* mirror. Held-off inputs (both low) split its current evenly, the same
+* average as in lock, so the free-running frequency is the centre of the
+* lock range.
 Nti_b     inj_b    gate_on  vss      vss  nmos_lvt  l=60n  nfin=28
 Nti_0     inj_b    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=8
 Nti_1     inj_b    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=16
 Nti_2     inj_b    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=32
 Ninj_d    inj_b    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=16
-Ninj_m    inj_s    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=16
-Ninj1     tail1    inj_p    inj_s    vdd  pmos_lvt  l=20n  nfin=16
-Ninj2     tail2    inj_n    inj_s    vdd  pmos_lvt  l=20n  nfin=16
+Ninj_m    inj_s    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=32
+Ninj1     tail1    inj_p    inj_s    vdd  pmos_lvt  l=20n  nfin=32
+Ninj2     tail2    inj_n    inj_s    vdd  pmos_lvt  l=20n  nfin=32
 Ninj_off  inj_b    en       vdd      vdd  pmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------

@@ -579,6 +579,24 @@ Fix
    pairs sliced with the range legs so that their current density stays
    fixed. The replica is back at 4 load fins.
 
+3.16 Not locked to the ring at band 15
+--------------------------------------
+
+Symptom
+   Injected by the ring at range 3, band 15 and vctrl 0.35, the outputs
+   slipped 21.6 degrees against the injection over five periods
+   (benches/ilfd_lock.sp, tt, schematic).
+
+Cause
+   The free-running divider sat about 8 % below half the ring there, more
+   than the lock range that 4 fins a unit of injection gave.
+
+Fix
+   Injection doubled to 8 fins a unit through a 1:2 mirror, and the forward
+   legs raised from 12 to 14 fins a unit so that the pairs keep their
+   current. The divider then locked with 0.17 degrees of slip and Q at
+   89.8 degrees (same bench and corner).
+
 4. Pump and bias
 ================
 

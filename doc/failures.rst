@@ -943,9 +943,11 @@ Symptom
    deck, tt).
 
 Cause
-   Not found. The stops come only in the pipe-mode session, after the
-   reference source has been moved by alter and the transient resumed. The
-   step runs, placed the same way at a 2 ps limit, ran through.
+   Not found. The stops come only in the pipe-mode session after the
+   reference source has been moved by alter. The same batch deck driven
+   through a pipe-mode session, stopped at 85 and 110 ns and resumed
+   without alter, ran through to 130 ns at 5 ps (scratch run, tt). The
+   step runs, placed by alter at a 2 ps limit, ran through.
 
 Fix
    None yet. The settling run was stopped during its third attempt (3.2 ps)
@@ -994,6 +996,28 @@ Fix
    and printed. A step-back that makes the MASH see an edge twice shifts
    every later word, and the word check after every divider edge fails the
    run on it.
+
+1.18 Model step correction 25 % above the transistors'
+-------------------------------------------------------
+
+Symptom
+   With both step runs stepped at divider edge 4, the model's correction
+   over cycles 2 to 9 ran about 25 % above the transistors' (86.2 against
+   63.4 ps at cycle 7), and the agreement read 24.6 % against the
+   specification's 20 % (transistor step run of the loop bench run at tt,
+   and the model step run repeated with its step at edge 4).
+
+Cause
+   Not confirmed. Pump, filter and detector are the same transistors in
+   both runs, so the difference lies in the oscillator's response to vctrl.
+   The model's gain is the slope of a quadratic through 0.21, 0.35 and
+   0.49 V, 0.928 GHz/V at the output, which need not be the ring's local
+   gain at the 0.3506 V preset.
+
+Fix
+   None yet. The candidate is to fit the model from sweep points close to
+   the preset, or to fit its gain to a small vctrl step of the transistor
+   ring.
 
 6. Divider-domain logic
 =======================

@@ -284,7 +284,7 @@ foreach br 15 11 10 9 8 7 6 5 4 3 19 20 21 22 23 24 25 26 27
   if $go
     alterparam band_ring = $br
     reset
-    tran 2p 6.5n 0 2p
+    tran 2p 7.5n 0 2p
     let d_ilfd  = v(i)-v(ib)
     let d_ilfdq = v(q)-v(qb)
     let l_1  = -1

@@ -597,6 +597,24 @@ Fix
    current. The divider then locked with 0.17 degrees of slip and Q at
    89.8 degrees (same bench and corner).
 
+3.17 Far below half the ring at ss (open)
+-----------------------------------------
+
+Symptom
+   At ss (0.665 V, 125 C, res_scale and cap_scale 1.2) the bench picked
+   range 4. There the divider ran 28 to 44 % below half the ring over bands
+   0, 15 and 31 at both window ends, and it did not lock at band 15
+   (benches/ilfd_lock.sp, ss, middle range only, schematic).
+
+Cause
+   Not separated. The cells' slowing with swing and range (3.14, 3.15)
+   acts here, and the ring's fixed load is now inverted MOS capacitance,
+   which falls at ss, while the divider's fixed load is passive and rises
+   with cap_scale.
+
+Fix
+   Not fixed in this revision.
+
 4. Pump and bias
 ================
 

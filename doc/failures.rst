@@ -1296,3 +1296,20 @@ Cause
 Fix
    None in the bench, which must stop where the output is not half the ring.
    The rows wait for the divide-by-2's tracking.
+
+9.5 Current-fed ring started after the search read began
+--------------------------------------------------------
+
+Symptom
+   At ss every range search run gave one or two ring edges, the first at
+   1.0 to 1.17 ns, and the bench stopped as "does not oscillate" (model
+   bench on the blocks of d0f5ce2, ss, search runs of 1.3 ns read from
+   0.4 ns).
+
+Cause
+   The current-fed ring waits for its bias mirror after en, which takes
+   about 1 ns at ss 0.665 V 125 C. The first-cut ring started within 0.1 ns.
+
+Fix
+   Each run reads the ring from 0.4 ns after its own first full edge, and
+   the search and window runs last 2.6 ns.

@@ -27,13 +27,15 @@ BAND_BITS = 5
 WINDOW = (5 / 14, 9 / 14)
 
 # Ring runs, enabled at RING_ENABLE. Search and window runs read the ring
-# alone. A lock run also waits for the divide-by-2, whose swing loop takes
-# about 3 ns to start, and reads its phase I from LOCK_START.
+# alone, from RING_SETTLE after its first edge, because the current-fed ring
+# takes up to 1.2 ns to start at ss. A lock run also waits for the
+# divide-by-2, whose swing loop takes about 3 ns to start, and reads its
+# phase I from LOCK_START.
 RING_ENABLE = 50e-12
-RING_START = 0.4e-9
+RING_SETTLE = 0.4e-9
 RING_MAX_STEP = 2e-12
-RUNS = {"search": dict(stop=1.3e-9, reltol=1e-3),
-        "window": dict(stop=1.5e-9, reltol=1e-4),
+RUNS = {"search": dict(stop=2.6e-9, reltol=1e-3),
+        "window": dict(stop=2.6e-9, reltol=1e-4),
         "lock":   dict(stop=5.4e-9, reltol=1e-4)}
 LOCK_START = 4.0e-9
 LOCK_SLIP = 3e-3
@@ -201,14 +203,20 @@ def frequency(time, value, start, threshold_fraction=(0.3, 0.7), name="signal"):
 
 def ring_point(path, lock=False):
     """(output, vctrl, divide-by-2) of one ring run. The output is half the
-    ring and vctrl its mean over the same span, which sits a little below
+    ring, read from RING_SETTLE after its first edge, and vctrl its mean
+    over the same span, which sits a little below
     the source because the ring kicks charge back through R3. With lock,
     phase I of the divide-by-2 is read from LOCK_START and must run within
     LOCK_SLIP of the output."""
     waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
-    output = frequency(*waves["inj_p"], RING_START, name=f"{path} inj_p") / 2
+    time, ring = waves["inj_p"]
+    started = edges(time, ring, 0.3 * np.max(ring), 0.7 * np.max(ring))
+    if len(started) == 0:
+        raise WaveError(f"{path} inj_p has no edge; the ring does not start")
+    start = started[0] + RING_SETTLE
+    output = frequency(time, ring, start, name=f"{path} inj_p") / 2
     time, vctrl = waves["vctrl"]
-    vctrl = float(np.mean(vctrl[time >= RING_START]))
+    vctrl = float(np.mean(vctrl[time >= start]))
     if not lock:
         return output, vctrl, None
     try:

@@ -373,6 +373,18 @@ def test_ring_point_halves_the_ring(tmp_path):
     assert vctrl == pytest.approx(0.35)
 
 
+def test_ring_point_waits_for_a_late_start(tmp_path):
+    time = np.arange(0, 2.6e-9, 0.5e-12)
+    late = np.where(time < 1.0e-9, 0.0, smooth(time, 3.4e9, 1.0e-9))
+    late[(time > 1.0e-9) & (time < 1.1e-9)] *= 0.5
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [late, np.zeros_like(time), np.full_like(time, 0.33)])
+    assert ring_point(path)[0] == pytest.approx(1.7e9, rel=1e-3)
+    write_wrdata(path, time, [np.full_like(time, 0.66), np.zeros_like(time), np.full_like(time, 0.33)])
+    with pytest.raises(WaveError):
+        ring_point(path)
+
+
 def test_ring_point_fails_out_of_lock(tmp_path):
     time = np.arange(0, 5.4e-9, 0.5e-12)
     path = tmp_path / "ring.txt"

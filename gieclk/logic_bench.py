@@ -425,11 +425,11 @@ def settle_time(time, output, target, start, tolerance):
 # ------------------------------------------------------------------------------
 
 COLD         = {"cold_9p55": 9.55, "cold_10": 10.0, "cold_12": 12.0, "cold_12p8": 12.8}
-CHECK_TIME   = 60e-6
+CHECK_TIME   = 57e-6
 AVERAGE      = 2e-6
 CAL_GAIN     = 3.5
 SPREAD_M     = 11.0
-SPREAD_STOP  = 72e-6
+SPREAD_STOP  = 68e-6
 SPREAD_DEPTH = (-5500.0, -500.0)
 
 # cold_12 continues with the band steps, standby and wake

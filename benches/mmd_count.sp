@@ -1,14 +1,31 @@
-mmd_count - divider counts, p timing, fmax and standby; run from the repository root: ngspice -b benches/mmd_count.sp (OSDI .spiceinit)
+mmd_count - divider counts, p timing, fmax and standby; run from the repository root: ngspice -b benches/mmd_count.sp (OSDI .spiceinit), exits 1 on a failure
 * ==============================================================================
 *  mmd_count.sp - divider count, modulus change, fmax and standby
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+*  Corner
+* ------------------------------------------------------------------------------
+* corner 0 is tt 0.70 V 25 C, 1 is ss 0.665 V 125 C, 2 is ff 0.735 V -40 C.
+* Edit the value below to run another corner.
+.param corner=0
+.if (corner == 1)
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.elseif (corner == 2)
+.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.else
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.endif
+.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.7}
+.param temp_c={corner == 1 ? 125 : corner == 2 ? -40 : 25}
+.param res_scale={corner == 1 ? 1.2 : corner == 2 ? 0.8 : 1}
+.param cap_scale={res_scale}
+.param wire_scale=1
+.temp {temp_c}
+.options method=trap
+
 .include analog/mmd.sp
 
-.param vdd=0.7 wire_scale=1 res_scale=1 cap_scale=1
-.temp 25
-.options method=trap
 * The ff corner at -40 C leaves stack nodes with leakage below gmin, and the
 * operating point then returns NaN. A 1 Gohm shunt on every node fixes it.
 .options rshunt=1e9
@@ -62,7 +79,7 @@ Nck1_p   clk_m    clk_src  vdd  vdd  pmos_lvt  l=20n  nfin=2
 Nck1_n   clk_m    clk_src  0    0    nmos_lvt  l=20n  nfin=2
 Nck2_p   clk      clk_m    vdd  vdd  pmos_lvt  l=20n  nfin=4
 Nck2_n   clk      clk_m    0    0    nmos_lvt  l=20n  nfin=4
-Cw_clk   clk      0  2.5f
+Cw_clk   clk      0  {2.5f*wire_scale}
 
 * ------------------------------------------------------------------------------
 *  Modulus word and enable through two-inverter drivers
@@ -89,10 +106,10 @@ Nena_p   en_m     en_src   vdd  vdd  pmos_lvt  l=20n  nfin=1
 Nena_n   en_m     en_src   0    0    nmos_lvt  l=20n  nfin=1
 Nenb_p   en       en_m     vdd  vdd  pmos_lvt  l=20n  nfin=2
 Nenb_n   en       en_m     0    0    nmos_lvt  l=20n  nfin=2
-Cw_p2    p2       0  0.5f
-Cw_p1    p1       0  0.5f
-Cw_p0    p0       0  0.5f
-Cw_en    en       0  0.5f
+Cw_p2    p2       0  {0.5f*wire_scale}
+Cw_p1    p1       0  {0.5f*wire_scale}
+Cw_p0    p0       0  {0.5f*wire_scale}
+Cw_en    en       0  {0.5f*wire_scale}
 
 * ------------------------------------------------------------------------------
 *  Divider and its load (PFD input and logic: nfin=2 inverter plus 1 fF)
@@ -102,8 +119,8 @@ Xmmd     clk p2 p1 p0 en fdiv vdd_mmd 0  mmd
 
 Nld_p    fdiv_l   fdiv     vdd  vdd  pmos_lvt  l=20n  nfin=2
 Nld_n    fdiv_l   fdiv     0    0    nmos_lvt  l=20n  nfin=2
-Cld      fdiv     0  1f
-Cld_l    fdiv_l   0  0.5f
+Cld      fdiv     0  {1f*wire_scale}
+Cld_l    fdiv_l   0  {0.5f*wire_scale}
 
 .tran 1p 10n
 
@@ -150,6 +167,7 @@ let ion = 0
 let ioff = 0
 let ion_ua = 0
 let ioff_ua = 0
+let fails = 0
 
 * ---- sweep: find E0 with the word held at 8, then run the sequence ----
 foreach fghz 3.52 2.4 4.5 5.5 6.5 8.0 10.0 12.0 14.0
@@ -248,6 +266,7 @@ foreach fghz 3.52 2.4 4.5 5.5 6.5 8.0 10.0 12.0 14.0
       let ta_ps = ta*1e12
       if bad2 > 0
         echo p at $&ta_ps ps: counts $&counts FAIL >> mmd_count.txt
+        let fails = fails + 1
       else
         echo p at $&ta_ps ps: counts $&counts ok >> mmd_count.txt
       end
@@ -271,6 +290,10 @@ foreach fghz 3.52 2.4 4.5 5.5 6.5 8.0 10.0 12.0 14.0
     let ioff_ua = -ioff*1e6
     echo en low, clk running: fdiv max $&fmax_off V, at end $&fend V >> mmd_count.txt
     echo supply current on $&ion_ua uA, en low $&ioff_ua uA >> mmd_count.txt
+    if (fmax_off < 0) | (fmax_off > vlow) | (ion < -0.5) | (ioff < -0.5)
+      echo standby FAIL: fdiv not held low with en low, or a figure missing >> mmd_count.txt
+      let fails = fails + 1
+    end
     alterparam toff = 1
     let first = 0
   end
@@ -286,7 +309,16 @@ end
 echo fmax_ghz $&fmax_ok >> mmd_count.txt
 
 shell cat mmd_count.txt
-quit
+if fmax_ok < 3.52
+  echo FAIL: the divider misses a count at or below 3.52 GHz
+  let fails = fails + 1
+end
+if fails > 0
+  echo mmd_count: $&fails failures
+  quit 1
+end
+echo mmd_count: pass
+quit 0
 .endc
 
 .end

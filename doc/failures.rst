@@ -968,13 +968,15 @@ Cause
    step runs, placed by alter at a 2 ps limit, ran through.
 
 Fix
-   None yet. The settling run was stopped during its third attempt (3.2 ps)
-   so that the transistor step run could finish, and the settling figures
-   of this revision are missing. The candidate is to find the reference
-   placement in a short batch run up to the placement time, which the
-   fitted divider repeats exactly, and to start the settling session with
-   the reference already in its source, so that it is only stopped and
-   resumed for the settled checks.
+   The settling run was stopped during its third attempt (3.2 ps) so that
+   the transistor step run could finish, and the settling figures of that
+   run are missing. The placement now comes from a batch run up to 85 ns,
+   whose divider edges the settling run repeats exactly, and the settling
+   deck starts with the reference, release and detector enable in its
+   sources, so that the session is only stopped and resumed for the
+   settled checks. A scratch settling run of that form passed 116.6 ns at
+   5 ps and reached placement times equal to the sign-off run's to 1 fs
+   (88.599 and 102.607 ns); it was not run to its end.
 
 1.16 Step runs stepped at different MASH words
 -----------------------------------------------

@@ -228,8 +228,8 @@ def has_range(corner):
 
 @dataclasses.dataclass
 class LoopSetup:
-    """Codes and preset of one loop run. Reference, detector enable and
-    precharge release start parked at NEVER and are placed by the session."""
+    """Codes, preset and timing of one loop run. Reference, detector enable
+    and precharge release left at NEVER are placed later by a session."""
 
     band: int
     modulus: float
@@ -238,6 +238,8 @@ class LoopSetup:
     precharge_code: int = -1     # ladder code held by the follower until release
     icp_code: int = 20
     phi0: float = 0.0            # model only: divider phase at time zero
+    first_ref: float = NEVER     # centre of the first reference edge
+    release: float = NEVER       # detector enable and precharge end
 
 
 CORE_NETS = {"ref", "p2", "p1", "p0", "en", "en_osc", "en_pump", "en_pfd", "pre_en", "cmp_clk", "win_hi", "win_lo",
@@ -272,18 +274,18 @@ def settle_core(corner):
     return lines, outer
 
 
-def loop_deck(corner, setup, model=None):
+def loop_deck(corner, setup, model=None, control=()):
     """The loop with every block in transistors, or with the fitted ring and
-    dividers when model holds the ring polynomial (c0..c3 around v0). The deck
-    has no control block; a session runs it."""
+    dividers when model holds the ring polynomial (c0..c3 around v0). Without
+    control lines the deck has no control block, and a session runs it."""
     title = "loop, fitted ring and dividers" if model else "loop, every block in transistors"
     lines = preamble(title, corner, model=bool(model))
     controls = code_bits("icp", setup.icp_code) | code_bits("lvl", max(setup.precharge_code, 0))
     controls |= {"en": 1, "cmp_clk": 0, "en_pump": 1, "boost": 0}
     precharge = setup.precharge_code >= 0
-    lines.append(step_source("pre_en", corner, NEVER, falling=True) if precharge else "Vpre_en pre_en 0 0")
-    lines.append(step_source("en_pfd", corner, NEVER))
-    lines += reference(corner, NEVER)
+    lines.append(step_source("pre_en", corner, setup.release, falling=True) if precharge else "Vpre_en pre_en 0 0")
+    lines.append(step_source("en_pfd", corner, setup.release))
+    lines += reference(corner, setup.first_ref)
     if model:
         core, outer = settle_core(corner)
         lines += core
@@ -305,6 +307,8 @@ def loop_deck(corner, setup, model=None):
     lines += mash(corner, setup.modulus, "fdiv", reset_release=1e-9)
     if not precharge:
         lines.append(f".ic v(xcore.vp)={setup.vctrl:.6f} v(xcore.vc1)={setup.vctrl:.6f} v(xcore.vctrl)={setup.vctrl:.6f}")
+    if control:
+        lines += [".control", *control, f"echo {DONE}", ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

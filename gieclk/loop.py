@@ -2,6 +2,7 @@
 #  loop.py - loop bench: ring fit, settling run and step runs
 # ==============================================================================
 
+import dataclasses
 import json
 import os
 import pathlib
@@ -233,10 +234,13 @@ def check_cosim(runner, label, div):
 #  Settling run
 # ------------------------------------------------------------------------------
 # The follower holds the filter at the ladder code nearest the fitted preset
-# while the pump settles (failure log, 1.11). The session then reads the
-# divider, places the reference so that fdiv trails it by SETTLE_OFFSET, and
-# releases the detector and the filter 2 ns before that reference edge. After
-# SETTLE_FIRST the run is checked every SETTLE_EVERY and stops once settled.
+# while the pump settles (failure log, 1.11). A batch run up to SETTLE_PLACE
+# gives the divider edges, which the settling run repeats exactly, and the
+# reference is written into the settling deck so that fdiv trails it by
+# SETTLE_OFFSET, with the detector and the filter released 2 ns before that
+# edge. Moving the reference by alter in a running session stopped the run
+# at later reference edges (failure log, 1.15). From SETTLE_FIRST after
+# release the run is checked every SETTLE_EVERY and stops once settled.
 
 SETTLE_PLACE = 85e-9
 SETTLE_RELEASE = 100e-9
@@ -284,19 +288,20 @@ def place_settle(waves, vdd):
 def settle(runner, corner, name, setup, model, max_step=SETTLE_MAX_STEP):
     """The settling run as a session; returns its figures and whether it settled."""
     vdd = corner.vdd
-    text = decks.loop_deck(corner, setup, model)
+    names, vectors = decks.loop_probes(model)
+    wanted = ["fdiv", "pa2", "pa1", "pa0"]
+    control = [f"tran 0.5p {SETTLE_PLACE:.6e} 0 {max_step:.4e}",
+               f"wrdata {name}_place.txt " + " ".join(vector for probe, vector in zip(names, vectors) if probe in wanted)]
+    runner.run(f"{name}_place", decks.loop_deck(corner, setup, model, control))
+    reference, release = place_settle(read_wrdata(runner.path(f"{name}_place.txt"), wanted), vdd)
+    first = reference - np.floor((reference - SETTLE_PLACE - 0.5e-9) / TREF) * TREF
+    placed = dataclasses.replace(setup, first_ref=first, release=release)
+    text = decks.loop_deck(corner, placed, model)
     log = {}
 
     def procedure(session, step):
-        session.command(f"stop when time > {SETTLE_PLACE:.6e}", f"tran 0.5p {SETTLE_END:.6e} 0 {step:.4e}")
-        reference, release = place_settle(dump(session, model, f"{name}_place", ["fdiv", "pa2", "pa1", "pa0"]), vdd)
-        first = reference - np.floor((reference - SETTLE_PLACE - 0.5e-9) / TREF) * TREF
         check = release + SETTLE_FIRST
-        session.command("delete all",
-                        decks.alter("ref", decks.pulse_train(corner, first)),
-                        decks.alter("pre_en", decks.level_step(corner, release, falling=True)),
-                        decks.alter("en_pfd", decks.level_step(corner, release)),
-                        f"stop when time > {check:.6e}", "resume")
+        session.command(f"stop when time > {check:.6e}", f"tran 0.5p {SETTLE_END:.6e} 0 {step:.4e}")
         while True:
             waves = dump(session, model, name, ["ref", "fdiv"])
             errors, div, state, why = settle_state(waves, vdd, release)

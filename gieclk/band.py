@@ -17,7 +17,9 @@ holds each code 1.3 ns. A fresh transient for each code would add the
 operating point and 2 to 4 ns of start-up to every code, three to four times
 the cost, so codes are chained. A temperature then simulates 8 search runs of
 3.35 ns and, for each range kept, two sweeps of 51.3 ns and four check chains
-of 8 to 10 ns, or 27 ns plus 139 ns a range.
+of 8 to 10 ns, or 27 ns plus 139 ns a range. At tt and 125 C, with four
+ranges kept, 581.6 ns took 2319 CPU s, or 3.99 s a nanosecond (signoff sim of
+this bench at tt, 125 C, schematic), against a budget of 600 s a temperature.
 """
 
 import concurrent.futures

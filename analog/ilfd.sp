@@ -223,21 +223,21 @@ Ndum_qb   qb       vss      vss      vss  nmos_lvt  l=20n  nfin=2
 *  Fixed load and band bank
 * ------------------------------------------------------------------------------
 
-Cfix_i    i        vss      {79f*cap_scale}
-Cfix_ib   ib       vss      {79f*cap_scale}
-Cfix_q    q        vss      {79f*cap_scale}
-Cfix_qb   qb       vss      {79f*cap_scale}
+Cfix_i    i        vss      {72f*cap_scale}
+Cfix_ib   ib       vss      {72f*cap_scale}
+Cfix_q    q        vss      {72f*cap_scale}
+Cfix_qb   qb       vss      {72f*cap_scale}
 
-* Binary bank of 2.65 fF units on each node, in the ring's ratio of bank to
-* fixed load. An open switch leaves its plate on band_d through R (0.6 ns a
-* bit, twice the ring's for half the frequency), which keeps the plate above
-* ground so the switch stays off.
+* Binary bank of 2.42 fF units on each node, near the ring's ratio of bank
+* to fixed load. An open switch leaves its plate on band_d through R (0.55
+* ns a bit, about twice the ring's for half the frequency), which keeps the
+* plate above ground so the switch stays off.
 
-Cbank_i4   i        bank_i4   {42.4f*cap_scale}
-Cbank_i3   i        bank_i3   {21.2f*cap_scale}
-Cbank_i2   i        bank_i2   {10.6f*cap_scale}
-Cbank_i1   i        bank_i1   {5.3f*cap_scale}
-Cbank_i0   i        bank_i0   {2.65f*cap_scale}
+Cbank_i4   i        bank_i4   {38.72f*cap_scale}
+Cbank_i3   i        bank_i3   {19.36f*cap_scale}
+Cbank_i2   i        bank_i2   {9.68f*cap_scale}
+Cbank_i1   i        bank_i1   {4.84f*cap_scale}
+Cbank_i0   i        bank_i0   {2.42f*cap_scale}
 Nbsw_i4    bank_i4   band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
 Nbsw_i3    bank_i3   band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
 Nbsw_i2    bank_i2   band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
@@ -249,11 +249,11 @@ Rbias_i2   bank_i2   band_d2  {56.6k*res_scale}
 Rbias_i1   bank_i1   band_d1  {113k*res_scale}
 Rbias_i0   bank_i0   band_d0  {226k*res_scale}
 
-Cbank_ib4  ib       bank_ib4  {42.4f*cap_scale}
-Cbank_ib3  ib       bank_ib3  {21.2f*cap_scale}
-Cbank_ib2  ib       bank_ib2  {10.6f*cap_scale}
-Cbank_ib1  ib       bank_ib1  {5.3f*cap_scale}
-Cbank_ib0  ib       bank_ib0  {2.65f*cap_scale}
+Cbank_ib4  ib       bank_ib4  {38.72f*cap_scale}
+Cbank_ib3  ib       bank_ib3  {19.36f*cap_scale}
+Cbank_ib2  ib       bank_ib2  {9.68f*cap_scale}
+Cbank_ib1  ib       bank_ib1  {4.84f*cap_scale}
+Cbank_ib0  ib       bank_ib0  {2.42f*cap_scale}
 Nbsw_ib4   bank_ib4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
 Nbsw_ib3   bank_ib3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
 Nbsw_ib2   bank_ib2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
@@ -265,11 +265,11 @@ Rbias_ib2  bank_ib2  band_d2  {56.6k*res_scale}
 Rbias_ib1  bank_ib1  band_d1  {113k*res_scale}
 Rbias_ib0  bank_ib0  band_d0  {226k*res_scale}
 
-Cbank_q4   q        bank_q4   {42.4f*cap_scale}
-Cbank_q3   q        bank_q3   {21.2f*cap_scale}
-Cbank_q2   q        bank_q2   {10.6f*cap_scale}
-Cbank_q1   q        bank_q1   {5.3f*cap_scale}
-Cbank_q0   q        bank_q0   {2.65f*cap_scale}
+Cbank_q4   q        bank_q4   {38.72f*cap_scale}
+Cbank_q3   q        bank_q3   {19.36f*cap_scale}
+Cbank_q2   q        bank_q2   {9.68f*cap_scale}
+Cbank_q1   q        bank_q1   {4.84f*cap_scale}
+Cbank_q0   q        bank_q0   {2.42f*cap_scale}
 Nbsw_q4    bank_q4   band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
 Nbsw_q3    bank_q3   band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
 Nbsw_q2    bank_q2   band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
@@ -281,11 +281,11 @@ Rbias_q2   bank_q2   band_d2  {56.6k*res_scale}
 Rbias_q1   bank_q1   band_d1  {113k*res_scale}
 Rbias_q0   bank_q0   band_d0  {226k*res_scale}
 
-Cbank_qb4  qb       bank_qb4  {42.4f*cap_scale}
-Cbank_qb3  qb       bank_qb3  {21.2f*cap_scale}
-Cbank_qb2  qb       bank_qb2  {10.6f*cap_scale}
-Cbank_qb1  qb       bank_qb1  {5.3f*cap_scale}
-Cbank_qb0  qb       bank_qb0  {2.65f*cap_scale}
+Cbank_qb4  qb       bank_qb4  {38.72f*cap_scale}
+Cbank_qb3  qb       bank_qb3  {19.36f*cap_scale}
+Cbank_qb2  qb       bank_qb2  {9.68f*cap_scale}
+Cbank_qb1  qb       bank_qb1  {4.84f*cap_scale}
+Cbank_qb0  qb       bank_qb0  {2.42f*cap_scale}
 Nbsw_qb4   bank_qb4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
 Nbsw_qb3   bank_qb3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
 Nbsw_qb2   bank_qb2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=8

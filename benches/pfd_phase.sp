@@ -22,7 +22,9 @@ pfd_phase - PFD widths against phase and enable, loaded by the pump; run from th
 .param cap_scale={res_scale}
 .param wire_scale=1
 .temp {temp_c}
-.options method=trap
+* At ff and -40 C the operating point fails without a 1 Gohm shunt on every
+* node, as in the divider bench and the loop decks.
+.options method=trap rshunt=1e9
 
 .include analog/pfd.sp
 .include analog/loopfilter.sp

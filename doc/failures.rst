@@ -705,7 +705,10 @@ Fix
    0.7 V), and the follower is scaled by 1.5 (60 uA tail, every device 1.5
    times the fins), which takes 1/Gm from about 220 to about 150 ohm. The
    dummy-node buffer tail goes to 100 uA at the same time, because at ff the
-   code-31 pump current (70 uA) reached the 71 uA of its 80 uA tail.
+   code-31 pump current (70 uA) reached the 71 uA of its 80 uA tail. The
+   bench then passes at every corner. vctrl is 0.49, 0.45 and 0.46 mV below
+   the ideal tap at tt, ss and ff, and comes within 1 mV of pre_lvl in 45,
+   65 and 32 ns (benches/precharge_step.sp, schematic).
 
 4.7 Bias enable at full supply stopped the simulator (open)
 -----------------------------------------------------------

@@ -1292,6 +1292,9 @@ Symptom
    0.8 % slow, and alternated between 336 and 375 ps against 287.3 ps at
    M = 12.8 (range 5, band 16). The bench stopped with no bandwidth, margin
    or spread figure (model bench on the blocks of d0f5ce2, tt, schematic).
+   On the same blocks phase I ran at 1.597 GHz against 2.375 GHz for half
+   the ring at ss (M = 9.55), and its swing fell to 65 mV with the ring at
+   4.465 GHz at ff (M = 9.55, range 0, band 16).
 
 Cause
    The divide-by-2's free-running frequency does not follow the ring across

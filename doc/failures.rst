@@ -615,6 +615,27 @@ Cause
 Fix
    Not fixed in this revision.
 
+3.18 Passive fixed load against the ring's MOS load at ss
+--------------------------------------------------------
+
+Symptom
+   Injected by the ring at range 4, band 15 and vctrl 0.35 at ss, the
+   divider ran 26.9 % below half the ring and slipped 485 degrees over five
+   output periods (scratch lock deck on the committed blocks, ss, schematic).
+   At tt the same divider locks at range 2 (bands 14 and 18, vctrl 0.34),
+   range 1 band 13 and range 5 band 16 (vctrl 0.35).
+
+Cause
+   The fixed load (72 fF a node) was passive, so it rose by cap_scale at ss
+   while the ring's fixed load, inverted MOS capacitance, fell. With only
+   that load changed to MOS gate capacitance, the free-running error at the
+   same point fell to -5.0 % and the divider locked (same deck).
+
+Fix
+   Fixed load as slvt NMOS gate capacitors, l = 100 nm and 317 fins a node,
+   gate on the node and channel on vss. The outputs stay above 0.45 V, so
+   the channel is inverted over the whole swing.
+
 4. Pump and bias
 ================
 

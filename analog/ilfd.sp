@@ -223,10 +223,14 @@ Ndum_qb   qb       vss      vss      vss  nmos_lvt  l=20n  nfin=2
 *  Fixed load and band bank
 * ------------------------------------------------------------------------------
 
-Cfix_i    i        vss      {72f*cap_scale}
-Cfix_ib   ib       vss      {72f*cap_scale}
-Cfix_q    q        vss      {72f*cap_scale}
-Cfix_qb   qb       vss      {72f*cap_scale}
+* Fixed load as slvt NMOS gate capacitors, gate on the node, so that it
+* follows the ring's MOS load over corners (failure log 3.18). The outputs
+* stay above 0.45 V, which keeps the channel inverted. 317 fins at 100 nm
+* replace 72 fF of passive load at tt.
+Nfix_i    vss      i        vss      vss  nmos_slvt l=100n nfin=317
+Nfix_ib   vss      ib       vss      vss  nmos_slvt l=100n nfin=317
+Nfix_q    vss      q        vss      vss  nmos_slvt l=100n nfin=317
+Nfix_qb   vss      qb       vss      vss  nmos_slvt l=100n nfin=317
 
 * Binary bank of 2.42 fF units on each node, near the ring's ratio of bank
 * to fixed load. An open switch leaves its plate on band_d through R (0.55

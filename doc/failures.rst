@@ -616,7 +616,7 @@ Fix
    Not fixed in this revision.
 
 3.18 Passive fixed load against the ring's MOS load at ss
---------------------------------------------------------
+---------------------------------------------------------
 
 Symptom
    Injected by the ring at range 4, band 15 and vctrl 0.35 at ss, the

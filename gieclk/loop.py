@@ -58,11 +58,13 @@ def series(label, values, scale, unit):
 #  Ring fit
 # ------------------------------------------------------------------------------
 
-def ring_frequencies(path, vdd, start, output=True):
+def ring_frequencies(path, vdd, start, output=True, pull_in=1.5e-9):
     """Ring frequency from inj_p after start, and output frequency from i
-    after start + 1.5 ns, once the divide-by-2 has pulled in."""
+    after start + pull_in, once the divide-by-2 has pulled in."""
     waves = read_wrdata(path, decks.RING_PROBES)
-    wanted = (("inj_p", False, start), ("i", True, start + 1.5e-9)) if output else (("inj_p", False, start),)
+    # Ring and output are read over the same span, so that a ring still
+    # settling does not read as a slip of the divide-by-2.
+    wanted = (("inj_p", False, start + pull_in), ("i", True, start + pull_in)) if output else (("inj_p", False, start),)
     result = []
     for name, full, begin in wanted:
         time, value = waves[name]
@@ -89,6 +91,11 @@ class RingFit:
     """
 
     SWEEP = np.array([0.30, 0.50, 0.70])
+    # The divide-by-2 on the current-fed ring pulls in over about 3 ns, and
+    # read from 3.5 ns it was still 0.15 % off half the ring, so the sweep
+    # runs longer and reads it later.
+    SWEEP_STOP = 7.5e-9
+    SWEEP_PULL_IN = 3.5e-9
 
     def __init__(self, runner, corner, stop=5e-9, start=2e-9):
         self.runner, self.corner, self.stop, self.start = runner, corner, stop, start
@@ -96,13 +103,14 @@ class RingFit:
         self.middle = 0.5 * corner.vdd
         self.band15 = {}
 
-    def measure(self, named_points, stop=None, output=True):
+    def measure(self, named_points, stop=None, output=True, pull_in=1.5e-9):
         """{name: [(range, band, vctrl), ...]} run side by side; {name: [(ring, output), ...]}."""
         stop = stop or self.stop
         start = min(self.start, stop / 2)
         self.runner.run_all({name: decks.ring_points(self.corner, points, stop, f"{name}_")
                              for name, points in named_points.items()})
-        return {name: [ring_frequencies(self.runner.path(f"{name}_{index}.txt"), self.corner.vdd, start, output)
+        return {name: [ring_frequencies(self.runner.path(f"{name}_{index}.txt"), self.corner.vdd, start, output,
+                                        pull_in)
                        for index in range(len(points))]
                 for name, points in named_points.items()}
 
@@ -141,7 +149,7 @@ class RingFit:
         volts = self.SWEEP * self.corner.vdd
         points = [(code, band, volt) for volt in volts]
         split = {f"sweep_{label}_{index}": points[index::decks_used] for index in range(decks_used)}
-        found = self.measure(split)
+        found = self.measure(split, stop=self.SWEEP_STOP, pull_in=self.SWEEP_PULL_IN)
         ordered = [None] * len(points)
         for index in range(decks_used):
             ordered[index::decks_used] = found[f"sweep_{label}_{index}"]

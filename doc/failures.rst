@@ -636,6 +636,27 @@ Fix
    gate on the node and channel on vss. The outputs stay above 0.45 V, so
    the channel is inverted over the whole swing.
 
+3.19 Small swing and no lock at ff, range 0
+-------------------------------------------
+
+Symptom
+   At ff (0.735 V, -40 C, res_scale and cap_scale 0.8), range 0, band 16
+   and vctrl 0.35, the outputs swung 70 mV and ran 43 % above half the
+   ring when free, and did not lock when injected (scratch lock deck, ff,
+   schematic, on the divider of 3.18). Ranges 1 and 2 at band 15 locked at
+   the same corner.
+
+Cause
+   At range 0 the latch pairs carry their lowest current, and at ff and
+   -40 C their gm no longer cancels the load conductance. The cells then
+   act as a lossy small-signal ring, which runs fast at small swing. With
+   80 instead of 120 latch fins the swing fell to 20 mV, and with 160 fins
+   the divider locked at ff range 0 but no longer at tt range 5, band 16
+   (9 % slow, same deck).
+
+Fix
+   Latch pairs of 140 slvt fins.
+
 4. Pump and bias
 ================
 

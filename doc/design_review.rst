@@ -39,19 +39,22 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - vctrl is digitised to 5 bits at standby entry and restored on wake, the
        divider restarts on a reference edge, drift tracking may step at once,
        ring drift budgeted at 1.5 % per 25 C.
-     - Not built yet: relock row and relock make target (pending).
+     - Digitise, hold and restore are in rtl/ and the logic bench's standby
+       and wake case (met, model). The relock row and make target are not
+       built yet (pending).
    * - R3
      - A band step switched before the recharge settled gave 96.9 % cycles.
      - Serious
      - Each step is ordered so that its transient only lowers the frequency.
-     - Not built yet: ramp_period row and logic bench case (pending).
+     - tests/test_logic.py and the logic bench's band-step cases (met, model).
+       The ramp_period row is not built yet (pending).
    * - R4
      - Band search and calibration counted at the integer part of M, 6.7 % low
        at M = 12.8.
      - Serious
      - The MASH runs at the programmed M during search and calibration.
-     - Not built yet: logic bench cold starts (pending). The loop bench's own
-       band search aims at the full M.
+     - Logic bench cold starts at M = 9.55, 10.000, 12.000 and 12.8, row
+       logic_bench (met, model).
    * - R5
      - The filter gave 61.9 deg, 54.7 deg at the edge of the gain budget, and
        a failed calibration kept the nominal code.
@@ -59,21 +62,23 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - R1 7.8 k, C1 50 p, C2 1.0 p, R3 6 k, C3 0.25 p; 4096-cycle counts; 5-bit
        pump code of 1.25 uA; cal_fail clamps the code.
      - analog/loopfilter.sp and analog/chargepump.sp carry the values. The
-       bandwidth and phase-margin rows and the calibration-fail case are not
-       built yet (pending).
+       logic bench's calibration-fail case (met, model). The bandwidth and
+       phase-margin rows (pending).
    * - R6
      - Down-spread from an integer M wrapped the MASH fraction (12.94 asked
        for 11.94).
      - Moderate
      - The profile is subtracted from the whole word before the split.
-     - Not built yet: spread profile logic and its cases (pending).
+     - tests/test_spread.py at M = 10.000, 12.000 and 11.25, and the logic
+       bench's spread case from an integer M (met).
    * - R7
      - A decaying ring could clock the MASH with a runt at standby entry.
      - Moderate
      - The divider domain stops itself by request and acknowledge, and fdiv
        rests low while disabled.
-     - analog/mmd.sp holds fdiv low with en low (benches/mmd_count.sp). The
-       logic case is not built yet (pending).
+     - analog/mmd.sp holds fdiv low with en low (benches/mmd_count.sp),
+       tests/test_divider_domain.py (runt and late edge), and the logic
+       bench's standby case (met).
    * - R8
      - The ramp could not see the divide-by-2 lose lock.
      - Moderate
@@ -109,3 +114,139 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Own sign-off rows outbuf_standby_level and outbuf_standby_supply
        (benches/outbuf_standby.sp, every corner), and the standby case of
        benches/outbuf_drive.sp.
+   * - R12
+     - The ring's footers are full-on switches, so its range is the raw drive
+       of the devices: 2.27 to 4.72 GHz at ss and 6.97 to 13.08 GHz at ff.
+     - Serious
+     - Stage currents mirrored from the bias's ring current times a 3-bit
+       range code, picked by a range search before the band search.
+     - benches/vco_band.sp at tt, ss and ff: one range places 4.76 to 6.4 GHz
+       inside the bank at each (schematic). Band rows at every corner and
+       both temperature ends, and loop rows at every corner (pending: the
+       divide-by-2 is not locked at every point).
+   * - R13
+     - No constant-gm bias, and the ring fell 1.95 % per 25 C at fixed codes.
+     - Serious
+     - Constant-gm core with start-up for the tails, and a ring current
+       blended from VDD/R and constant-gm current for the drift budget.
+     - benches/bias_startup.sp on a 10 us supply ramp at tt, ss and ff. Own
+       row band_drift (pending at 1.65 % per 25 C, tt -40 C); the raised
+       enable at full supply is open (failure log 4.7).
+   * - R14
+     - The divide-by-2 tracked the ring by coincidence, and ran 13.6 % fast at
+       res_scale 0.8 against a lock edge at -12 %.
+     - Serious
+     - Tails from the ring current, range, band and vctrl, replica-biased
+       symmetric loads, a diode of at least 16 fins, biased bank plates.
+     - analog/ilfd.sp takes iring, range, band and vctrl. Own row
+       band_tracking and the ilfd rows (pending: tracking over corners and
+       range is open, failure log 3.14 to 3.19).
+   * - R15
+     - The pump's unit path near threshold (35 to 45 % sigma), replicas not
+       1:1, and no bleed.
+     - Serious
+     - Unit path sized for 3 % sigma, 1:1 replicas, a bleed of about 12 %.
+     - Not built yet: the pump mismatch bench, spur row and jitter estimate
+       come with the mismatch work (pending).
+   * - R16
+     - A ring of 0.69 mW adds about 3.9 ps of jitter.
+     - Serious
+     - About 3 mW in the ring.
+     - benches/vco_band.sp: 2.76 to 3.00 mW over the corners (schematic).
+       The jitter row is not built yet (pending).
+   * - R17
+     - 2-fin comparator inputs give about 20 mV sigma against a 6.45 mV step.
+     - Serious
+     - Inputs of at least 32 fins or auto-zero.
+     - Not built yet: the seeded comparator case of the pump bench (pending).
+   * - R18
+     - Phase I carries the divider buffer as well as its own.
+     - Moderate
+     - A dummy buffer on Q, IB and QB.
+     - Not built yet: the duty rows (pending).
+   * - R19
+     - The second MASH accumulator added the first one's carry, giving the
+       words 11 11 12 12 10 12 11 12 10 at M = 11.25.
+     - Serious
+     - The second accumulator adds the residue alone.
+     - tests/test_mash.py: bit-true against gieclk/mash.py and fracpll at
+       four fractions, with the carry planted on a copy. The loop bench
+       checks every word it reads back.
+   * - R20
+     - Model and transistors were compared on steps of 114 and 177 ps.
+     - Serious
+     - Divider latency in the model, the same MASH word at the step, errors
+       compared against the step.
+     - model/settle_core.sp takes the modulus one cycle late, and the loop
+       bench fails when the two step runs step at different MASH edges.
+       model_agreement row (pending at 24.6 %, failure log 1.18).
+   * - R21
+     - At 600 ns the error was still 11 ps and falling, and failures were
+       printed as notes.
+     - Serious
+     - The settling run lasts until settled, as own rows, and every such
+       failure stops the bench.
+     - Own rows lock_settled_phase, lock_mean_change and lock_settled_freq,
+       tests/test_measure.py, and bench exits on failure (pending: the run
+       ends at 0.7 us for CI time).
+   * - R22
+     - Pending keys that covered every corner hid a failure at tt and met
+       doubled-wire rows.
+     - Serious
+     - Pending keys narrowed to the failing items.
+     - signoff/pending, keys NAME:spec:ROW:ITEM where a row fails at some
+       corners only, read at every revision.
+   * - R23
+     - 0.611 GHz/V at band 21 needs pump code 27, so 10 % less gain clamps it.
+     - Serious
+     - Output gain 0.64 to 1.4 GHz/V at every corner, range, band and window
+       end.
+     - benches/vco_band.sp: 0.57 to 1.40 GHz/V inside the output range, so
+       one point is under 0.64 GHz/V. Own rows band_kvco_min and
+       band_kvco_max, and the bandwidth rows (pending).
+   * - R24
+     - CI took 58 minutes with one corner locking.
+     - Serious
+     - fdiv as an event edge, the step runs beside the settling run, no runs
+       that no row reads.
+     - The step chain runs beside the settling chain (gieclk/loop.py). The
+       event-edge fdiv is not built (pending). README timing table.
+   * - R25
+     - Waiting for vctrl to settle before a faster-band switch left 97.7 %
+       cycles.
+     - Serious
+     - The bank switches 2.5 follower time constants after the recharge
+       starts.
+     - rtl/gieclk_drift.sv, tests/test_logic.py (order and delay of each
+       step) and the logic bench, which prints the peak overshoot: +1.30 to
+       +1.41 % for faster steps in the model. ramp_period not built.
+   * - R26
+     - Relock needed 908 to 1180 ns at ss inside the drift budget.
+     - Serious
+     - Wake-time boost: pump current times four, half of R1 shorted.
+     - Not built yet: the boost switch in the filter and the relock row come
+       with the relock work (pending).
+   * - R27
+     - Per-cycle differences passed model gains from 0.53 to 1.55 times the
+       transistors'.
+     - Serious
+     - Least-squares ratio of the corrections over cycles 2 to 9, its
+       distance from one in percent.
+     - gieclk/measure.py step_agreement_pct, tests/test_measure.py with gain
+       errors of +20 and -20 % reading 20 %, and the model_agreement row.
+   * - R28
+     - The CPU budget summed to 429 minutes and the ilfd bench would take
+       hours.
+     - Serious
+     - Every budget is points times a measured cost per point, and the full
+       sweeps are recorded make targets.
+     - README timing table with points and cost per point. The band bench
+       runs 39 to 47 CPU minutes a temperature against 10 (pending ci_time).
+   * - R29
+     - With the vctrl share fixed, Kvco/f fell to 15.9 to 17.4 %/V at the top
+       range.
+     - Serious
+     - The vctrl share scales with the range code in the ring and the
+       divide-by-2.
+     - analog/vco.sp and analog/ilfd.sp scale the vctrl share with the range
+       code. Own rows band_kvco_min and band_kvco_max (pending).

@@ -1084,6 +1084,26 @@ Fix
    the preset, or to fit its gain to a small vctrl step of the transistor
    ring.
 
+1.19 Divide-by-2 read as unlocked while it pulled in
+----------------------------------------------------
+
+Symptom
+   On the current-fed ring the loop bench stopped after its fit at tt with
+   "the divide-by-2 is not locked to the ring in range 3, band 16: its
+   output is off half the ring by up to 0.15 %" (loop bench run through
+   signoff sim at tt, wire_scale 1, schematic).
+
+Cause
+   The divide-by-2 was still pulling in. Read over 1 ns spans of the same
+   sweep runs, its output stood +2.3 to +6.1 % off half the ring at 2.5 ns,
+   +0.4 to +0.8 % at 3 ns, +0.16 % at 3.5 ns and +0.04 to +0.07 % at 4 ns,
+   falling steadily. The sweep read it from 3.5 ns to the 5 ns end, and the
+   ring from 2 ns.
+
+Fix
+   The sweep runs last 7.5 ns and read both the ring and the divide-by-2
+   from 5.5 ns, over the same span. The 0.1 % bound on the slip is kept.
+
 6. Divider-domain logic
 =======================
 

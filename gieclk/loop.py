@@ -593,7 +593,7 @@ def bench(runner, corner):
                 failures += report_settle(chains[name][1]) if name == "settling" else report_step(*chains[name])
             except (BenchFailure, WaveError, SimulationError) as error:
                 failures.append(f"{name} chain: {error}")
-    (runner.folder / "summary.json").write_text(json.dumps({"corner": corner.name, "fits": {
+    (runner.folder / "summary.json").write_text(json.dumps({"corner": corner.name, "vdd": corner.vdd, "fits": {
         str(modulus): chains[name][0] for name, modulus in (("settling", SETTLE_MODULUS), ("step", STEP_MODULUS))
         if name in chains}}, indent=1))
     report_timing(runner)

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import loop, measure
+from . import decks, loop, measure
 from .decks import TREF
 from .waves import read_wrdata
 
@@ -19,12 +19,13 @@ def lock_transient(folder, out):
     import matplotlib.pyplot as plt
 
     summary = json.loads((folder / "summary.json").read_text())
-    vdd = summary["vdd"]
-    waves = read_wrdata(folder / "settle.txt", loop.PROBES_MODEL)
+    names, _ = decks.loop_probes(True)
+    waves = read_wrdata(folder / "settle.txt", names)
+    vdd = summary.get("vdd") or float(np.max(waves["ref"][1]))
     ref = loop.rising(waves, "ref", vdd, loop.SETTLE_RELEASE)
-    div = loop.rising(waves, "fdiv", vdd, loop.SETTLE_RELEASE)
-    ref = ref[ref < loop.SETTLE_STOP - TREF / 2]
-    errors = measure.phase_errors(ref, div, TREF)
+    div = loop.rising(waves, "fdiv", vdd, loop.SETTLE_RELEASE - TREF / 2)
+    ref = ref[ref < div[-1] - TREF / 2]
+    errors = measure.phase_errors(ref, div, TREF, strict=False)
     time, vctrl = waves["vctrl"]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
@@ -46,9 +47,10 @@ def ring_fit(folder, out):
 
     summary = json.loads((folder / "summary.json").read_text())
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for label, fit in summary["fits"].items():
+    for modulus, fit in summary["fits"].items():
         volts = np.array(fit["volts"])
-        axis.plot(volts, np.array(fit["ring"]) / 2e9, "o", label=f"band {fit['band']} (M = {fit['modulus']})")
+        axis.plot(volts, np.array(fit["ring"]) / 2e9, "o",
+                  label=f"range {fit['range_code']}, band {fit['band']} (M = {modulus})")
         model = fit["model"]
         grid = np.linspace(volts[0], volts[-1], 50) - model["v0"]
         axis.plot(grid + model["v0"], (model["c0"] + grid * (model["c1"] + grid * (model["c2"] + grid * model["c3"]))) / 2e9, "-", linewidth=0.8)

@@ -226,8 +226,8 @@ Ndum_qb   qb       vss      vss      vss  nmos_lvt  l=20n  nfin=2
 
 * Fixed load as slvt NMOS gate capacitors, gate on the node, so that it
 * follows the ring's MOS load over corners (failure log 3.18). The outputs
-* stay above 0.45 V, which keeps the channel inverted. 317 fins at 100 nm
-* replace 72 fF of passive load at tt.
+* stay above 0.38 V (ss), well over the slvt threshold, which keeps the
+* channel inverted. 317 fins at 100 nm replace 72 fF of passive load at tt.
 Nfix_i    vss      i        vss      vss  nmos_slvt l=100n nfin=317
 Nfix_ib   vss      ib       vss      vss  nmos_slvt l=100n nfin=317
 Nfix_q    vss      q        vss      vss  nmos_slvt l=100n nfin=317

@@ -633,8 +633,8 @@ Cause
 
 Fix
    Fixed load as slvt NMOS gate capacitors, l = 100 nm and 317 fins a node,
-   gate on the node and channel on vss. The outputs stay above 0.45 V, so
-   the channel is inverted over the whole swing.
+   gate on the node and channel on vss. The outputs stay above 0.38 V
+   (ss), so the channel is inverted over the whole swing.
 
 3.19 Small swing and no lock at ff, range 0
 -------------------------------------------

@@ -657,6 +657,28 @@ Cause
 Fix
    Latch pairs of 140 slvt fins.
 
+3.20 Not locked at ss, range 5 (open)
+-------------------------------------
+
+Symptom
+   With the 140-fin latch of 3.19, injected by the ring at ss, range 5,
+   band 15 and vctrl 0.35, the divider ran 6.3 % below half the ring and
+   slipped 113 degrees over five output periods read from 9 ns (scratch
+   lock deck of 14 ns, ss, schematic). Ranges 3 and 4 at band 15 locked at
+   the same corner. With 130 latch fins range 5 locked at ss, but ff range
+   0, band 16 ran 10.9 % fast and did not lock (same decks).
+
+Cause
+   The cells' frequency still follows the pairs' gm and the swing, which
+   grows with the range code (3.14, 3.15). The latch size only trades the
+   slow end at ff against the fast end at ss, and no single size covers
+   both.
+
+Fix
+   Not fixed in this revision. Pairs sliced with the range legs, so that
+   their current density does not move with the range code, are the next
+   step.
+
 4. Pump and bias
 ================
 

@@ -112,20 +112,19 @@ Ntl2_2    ltail2   gate_r2  vss      vss  nmos_lvt  l=60n  nfin=120
 * The free-running frequency is I1/(I2*R*C) for forward current I1 and
 * latch current I2 (Fast Hopping High-Frequency Carrier Generation in
 * Digital CMOS Technology, section 3.5.1), so both tails come from the same
-* legs and their ratio is fixed. The slvt latch pairs run near 2.1 uA a fin
-* at the crossing. Fewer fins let the load win at ff range 0, and more slow
-* range 5 out of lock at tt (failure log 3.19). The forward pairs only
-* steer and take 40 fins.
+* legs and their ratio is fixed. The slvt latch pairs run near 2.5 uA a fin
+* at the crossing, where gm/I is high enough for the latch to beat the load
+* at 125 C. The forward pairs only steer and take 40 fins.
 Nfwd1_a   i        q        tail1    vss  nmos_lvt  l=20n  nfin=40
 Nfwd1_b   ib       qb       tail1    vss  nmos_lvt  l=20n  nfin=40
-Nlat1_a   i        ib       ltail1   vss  nmos_slvt l=20n  nfin=140
-Nlat1_b   ib       i        ltail1   vss  nmos_slvt l=20n  nfin=140
+Nlat1_a   i        ib       ltail1   vss  nmos_slvt l=20n  nfin=120
+Nlat1_b   ib       i        ltail1   vss  nmos_slvt l=20n  nfin=120
 
 * stage 2 takes stage 1 with the twist
 Nfwd2_a   q        ib       tail2    vss  nmos_lvt  l=20n  nfin=40
 Nfwd2_b   qb       i        tail2    vss  nmos_lvt  l=20n  nfin=40
-Nlat2_a   q        qb       ltail2   vss  nmos_slvt l=20n  nfin=140
-Nlat2_b   qb       q        ltail2   vss  nmos_slvt l=20n  nfin=140
+Nlat2_a   q        qb       ltail2   vss  nmos_slvt l=20n  nfin=120
+Nlat2_b   qb       q        ltail2   vss  nmos_slvt l=20n  nfin=120
 
 * symmetric loads, 62 fins pass the whole cell current within the swing
 Nld_i     i        i        vdd      vdd  pmos_lvt  l=20n  nfin=62

@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CORNER  ?= tt_0p70v_25c
 CONFIG  := signoff/gieclk.toml
 
-.PHONY: all setup build test pytest signoff loop plots settle-transistors pending clean
+.PHONY: all setup build test pytest signoff loop band plots settle-transistors pending clean
 
 all: build
 
@@ -85,6 +85,13 @@ loop: build
 LOOP_RUN ?= build/signoff/gieclk.sim.loop/spec/loop/$(CORNER)/loop
 plots: build
 	$(PY) -m gieclk.plots $(LOOP_RUN) doc
+
+# Outside CI: the band bench at every corner and both temperature ends.
+BAND_CORNERS ?= tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+band: build
+	for corner in $(BAND_CORNERS); do \
+	    signoff sim $(CONFIG) band_sweep --corner $$corner --at temp=-40,125 || exit 1; \
+	done
 
 # Outside CI: the settling run with every block in transistors, timed.
 settle-transistors: build

@@ -655,7 +655,10 @@ Cause
    (9 % slow, same deck).
 
 Fix
-   Latch pairs of 140 slvt fins.
+   Latch pairs of 140 slvt fins lock at ff range 0 and keep tt range 5 in
+   the same deck. The netlist keeps 120 fins for now, because no sign-off
+   run of the whole configuration was made on 140, and 3.20 shows that no
+   single latch size covers both ends.
 
 3.20 Not locked at ss, range 5 (open)
 -------------------------------------

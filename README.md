@@ -4,72 +4,124 @@ gieclk is a spread-spectrum PLL clock generator IP for a system on chip, on the
 ASAP7 predictive FinFET kit at 0.7 V. It multiplies a 250 MHz reference by M =
 9.6 to 12.8 (9.55 at the bottom of the spread) and delivers four quadrature
 phases of a 2.4 to 3.2 GHz core clock. A three-stage current-starved ring runs
-at twice the output frequency, and a tracking injection-locked divide-by-2,
-which copies the ring's band code and control voltage, splits it into the four
+at twice the output frequency. Its stage current is mirrored from a bias
+current times a 3-bit range code, and a 5-bit bank sets the band inside the
+range. A tracking injection-locked divide-by-2, which takes the same ring
+current, range, band and control voltage, splits the ring into the four
 phases. A MASH 1-1 drives a multi-modulus divider from 8 to 14, so the loop is
-fractional-N and can spread down by 0.5 %.
+fractional-N and can spread down by 0.5 %. The logic searches range and band,
+calibrates the pump current to the ring's gain, detects lock, tracks
+temperature drift by band steps, and holds its state through standby.
 
 ```
  ref 250M ─►┌─────┐ up/dn ┌──────┐ icp ┌──────┐ vctrl ┌──────┐ inj± ┌──────┐ I Q IB QB ┌────────┐
             │ PFD │──────►│ pump │────►│ LPF  │──┬───►│ ring │─────►│ ILFD │──────────►│ outbuf │─► 4 × 20 fF
  fdiv ─────►└─────┘       └──────┘     └──────┘  │    └──────┘      └──────┘           └────────┘
-   ▲            window comparators, precharge ◄──┘     ▲ band[4:0]     ▲ band, vctrl (copied)
+   ▲            window comparators, precharge ◄──┘     ▲ band, range   ▲ band, range, vctrl, iring (copied)
    │  ┌─────────────┐   P[2:0]   ┌──────────────────────┴────────────┐
-   └──│ MMD + retime│◄───────────│ logic: MASH (built), sequencer,   │
-      └─────────────┘◄── I       │ band search, drift, lock, SSC     │
+   └──│ MMD + retime│◄───────────│ logic: sequencer, band search,    │◄── APB registers
+      └─────────────┘◄── I       │ Kvco cal, drift, lock, MASH, SSC  │
                                  └───────────────────────────────────┘
 ```
 
 ## 1. Results
 
-The table below gives the figures of this revision. "Schematic" means the
+The tables below give the figures of this revision. "Schematic" means the
 transistor netlists of analog/ with estimated wire loads and no layout.
-"Model" means the settling run, in which the ring, divide-by-2 and divider are
-the phase-integrating model of model/osc.va fitted to the transistor ring at
-the same corner, while the detector, pump, filter and bias stay in
-transistors. No random jitter is given yet.
+"Model" means a behavioural loop fitted to transistor runs at the same corner.
+"Hand bench" means a deck of benches/ run alone, outside the sign-off. No
+random jitter is given yet. Rows not met stand in signoff/pending with their
+reasons.
 
-| Figure | Value | Limit | Run | Source |
+### 1.1 Sign-off rows
+
+The sign-off figures below come from the whole `signoff run` of .ci/run on a
+clean clone of this revision (run folder build/signoff/gieclk).
+
+| Figure | Value | Limit | Where | Source |
 |---|---|---|---|---|
-| Peak-to-peak phase error, last 20 reference cycles | 5.98 ps | at most 10 ps | signoff run, loop bench, settling run, tt | model (fitted ring, transistor detector, pump, filter, bias) |
-| Output frequency error, last 20 reference cycles | 79.3 ppm | at most 100 ppm | same | model, as above |
-| Divider cycles of the wrong length | 0 of 19 | 0 | signoff run, loop bench, free and step runs, tt | schematic |
+| Peak-to-peak phase error, last 20 reference cycles (settling run) | 0.654 ps | at most 10 ps | tt | model (ring fitted at tt; detector, pump, filter and bias in transistors) |
+| Output frequency error, last 20 reference cycles | 8.55 ppm | at most 100 ppm | tt | model, as above |
+| Largest phase error of the last 40 cycles, change of the 20-cycle mean, frequency | 12.05 ps, 0.633 ps, 8.29 ppm (a static offset of about -12 ps from 250 ns on; not settled by the criterion) | 2 ps, 0.5 ps, 10 ppm | tt | model, as above |
+| Same, every wire load doubled | 3.49 ps peak-to-peak, 46.4 ppm; 30.3 ps, 4.04 ps, 49.4 ppm | as above | tt, wire_scale 2 | model, as above |
+| Divider cycles of the wrong length, transistor step run | 0 of 16 | 0 | tt, tt wire_scale 2, ff, ff wire_scale 2 | schematic |
 | Sign of the correction of a 100 ps step | +1 | +1 | same | schematic |
-| Step response, model against transistors | 104.5 % | at most 20 % | same, with the model's step runs | model and schematic (pending) |
-| Same four lock figures, every wire load doubled | 3.17 ps, 43.8 ppm, 0 errors, sign +1 | as above | signoff run, loop bench, tt, wire_scale 2 | model and schematic |
-| Output at mid-window, bands 8 and 24 | 2.308 and 3.223 GHz | | loop bench ring fit, tt | schematic |
-| Band and vctrl for M = 12 | band 21, 0.3548 V | window 0.25 to 0.45 V | same | schematic |
-| Output gain Kvco at M = 12 | 0.611 GHz/V | | same | schematic |
-| Ring coverage over bands and window, tt | 3.93 to 7.85 GHz | 4.76 to 6.4 GHz | benches/vco_band.sp and its table run, tt | schematic |
-| Ring coverage at ss and ff | 2.27 to 4.72 and 6.97 to 13.08 GHz | 4.76 to 6.4 GHz | ring corner decks | schematic (missed, pending) |
-| Divide-by-2 tracking error, bands 0, 15, 31, window ends | -0.34 to -1.61 % | | benches/ilfd_lock.sp, tt | schematic |
-| Divide-by-2 lock range, band 15 | locks at -12 and +24 %, not at -18 % | | benches/ilfd_lock.sp, tt | schematic |
-| Divider counts every modulus 8 to 15 | up to at least 14 GHz | 3.52 GHz | benches/mmd_count.sp, tt and ss | schematic (not yet a sign-off row) |
-| Pump up/down mismatch, code 20, vp 0.25 to 0.45 V | 0.010 % (tt), 0.15 % (ss) | under 2 % | benches/chargepump_match.sp | schematic |
-| Precharge of vc1, vp and vctrl to 1 mV of a 103 mV step | 60.4 ns, then within 0.31 mV after release | under 100 ns | benches/precharge_step.sp, tt | schematic |
-| Buffer output and supply in standby | 5.6e-05 V, 0.19 uA worst | 0.035 V, 1 uA | signoff run, outbuf bench, every corner | schematic |
-| Block supply power at tt, summed | about 1.25 mW | 15 mW (power row) | block benches: ring 0.69, divide-by-2 0.23, five buffers 0.21, pump 0.09, divider 0.02 mW | schematic, not the power row |
+| Step response, least-squares distance of the transistor correction from the model's | 29.3 % (tt), 27.7 % (tt, wire_scale 2), 32.6 % (ff) | at most 20 % | loop bench step runs | model and schematic |
+| Divide-by-2 off half the ring in the transistor step run | 0.0012 % | locked | tt | schematic |
+| Loop bench at ss | stops: divide-by-2 13.2 % off half the ring at range 7, band 15 | | ss, both wire scales | schematic |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | tt | model, RTL |
+| Buffer output and supply in standby | 5.6e-05 V, 0.186 uA worst | 0.035 V, 1 uA | every corner | schematic |
 
+The model bench did not finish within its 30-minute time-out in that run, in
+which it ran beside six loop benches, and the band bench runs outside CI, so
+their rows are not measured there. doc/lock_transient.png and
+doc/tuning_fit.png are generated by gieclk/plots.py (`make plots
+LOOP_RUN=...`) from the tt loop run folder of the same run.
 
-The figures above come from the whole `signoff run` of this revision's loop
-bench at tt (run folder build/signoff/gieclk/spec/loop/tt_0p70v_25c). In that
-run the sign was read from the last of the ten samples and came out -1; it is
-now read from the sum over two whole MASH periods, which gives +1 on the same
-waveforms (failure log, 1.13). The settling run meets the peak-to-peak row,
-but its phase error is still 11 ps and falling slowly at 600 ns (doc/lock_transient.png),
-the tail of the R1 C1 zero. The two plots in doc/ (lock_transient.png and
-tuning_fit.png) are generated by gieclk/plots.py from that run folder with
-`make plots LOOP_RUN=...`.
+### 1.2 Block figures
 
-The loop is run in the two-run form. One settling run at M = 12 with the
-fitted ring gives the lock figures, and ten reference cycles with every block
-in transistors, started in lock at M = 11.25 with a 100 ps reference delay,
-give the divider count, the sign of the correction and the comparison with
-the model. A whole settling run in transistors is estimated in section 4.
+The block figures below come from hand benches and scratch runs of this
+revision's blocks, each named.
 
-The ring covers 4.76 to 6.4 GHz at tt only. At ss and ff its range misses the
-band altogether (failure log, 2.4), so the loop rows at those corners stay in
-signoff/pending with that reason.
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Ring current from the bias (iring_vco, iring_ilfd) | 50.5, 40.7 and 65.0 uA at tt, ss and ff | benches/vco_band.sp, each corner | schematic |
+| Constant-gm tail current (itail), start-up on a 10 us supply ramp | 9.98, 10.09 and 10.12 uA at tt, ss and ff, half value 6.3, 6.8 and 5.8 us into the ramp | benches/bias_startup.sp, each corner | schematic |
+| Range picked at band 15 for 4.8, 5.6 and 6.4 GHz ring | 1, 3, 4 (tt), 3, 6, 7 (ss), 1, 1, 2 (ff) | benches/vco_band.sp, each corner | schematic |
+| Ring band 0 (window low) to band 31 (window high), range picked for 5.6 GHz | 4.31 to 8.86 (tt), 3.99 to 9.61 (ss), 4.16 to 7.03 GHz (ff) | same | schematic |
+| Ring Kvco/f across the window | 29.1 to 36.0 (tt), 26.6 to 34.9 (ss), 31.8 to 36.7 %/V (ff) | same | schematic |
+| Ring supply power at the 5.6 GHz pick | 2.95 (tt), 2.76 (ss), 3.00 mW (ff) | same | schematic |
+| Ring drift at band 15, mid-window, -40 to 125 C | 0.43 (tt), 0.94 (ss), 1.13 % (ff) per 25 C | same | schematic |
+| Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
+| Band bench at tt, 125 C, ranges 1 to 4 kept | Kvco/f 26.99 to 31.34 %/V, drift 1.04 % per 25 C; divide-by-2 unlocked at 21 of 256 band points; free-running divide-by-2 -0.1 to -13.1 % off half the ring, silent at three band-0 points | band bench of the first CI attempt on commit c677674 (stopped before its end, run folder build/signoff/gieclk/spec/band/tt_0p70v_25c_temp_125) | schematic |
+| Band bench at tt, -40 C, on the earlier divide-by-2 | Kvco/f 33.62 to 37.50 %/V, drift 1.65 % per 25 C | band bench through signoff sim, tt, on commit 9d78b50 | schematic |
+| Divide-by-2 locked to the ring, ss and ff | ss range 4 band 15 locked (26.9 % slow and unlocked before the MOS fixed load); ss range 5 not locked (6.3 % slow); ff ranges 1 and 2 at band 15 locked; ff range 0 not locked (70 mV swing) | scratch lock decks of failure log 3.18 to 3.20, on this revision's divide-by-2 (commit e5cff14) | schematic |
+| Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
+| Detector width difference at +-200 ps, reset pulse at 0 ps | +200.4 / -199.7 ps; 69 (tt), 96 (ss), 52 ps (ff) | benches/pfd_phase.sp loaded by the pump, each corner | schematic |
+| Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
+| Divider counts every modulus 8 to 15 | up to 14 GHz | benches/mmd_count.sp, tt | schematic |
+| Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
+| MASH 1-1 words against the bit-true reference and fracpll | equal at M = 9 and 11 with fractions 0.25, 0.371, 0.5 and 0.8, 400 cycles each | tests/test_mash.py (Icarus) | RTL |
+| Spread profile at M = 10, 12 and 11.25 | period 7812 divider cycles (32.002 kHz), depth 0.5 % of M within one LSB, no wrap at integer M | tests/test_spread.py (Icarus) | RTL |
+| Logic reset test, 16000 samples of every output bit | 0 unknown | logic bench of the CI run of this revision (build/signoff/gieclk/spec/logic), Icarus | RTL |
+| Logic cold starts at M = 9.55, 10.000, 12.000 and 12.8 | ranges 1, 2, 3, 4; bands 17, 13, 16, 15; pump codes 12, 12, 13, 14; lock flagged at cycle 13193; output within 0.9 ppm of M x 250 MHz | logic bench of the CI run of this revision (build/signoff/gieclk/spec/logic) | model (ring fitted to the transistors at tt) |
+| Calibration out of table (vctrl gain x 3.5) | difference 918, cal_fail set, code clamped to 0, loop locked | same | model |
+| Peak output overshoot after a band step | +1.30 to +1.41 % (faster, recharge 8 cycles before the switch), +0.31 to +0.40 % (slower, switch first) | same | model |
+| Standby and wake | codes held, within 1 MHz 0.01 us and lock flagged 5.19 us after wake | same | model |
+| Spread from M = 11.000 | integer part drops to 10, mean output -4360 ppm over the last 8 us of the run | same | model |
+
+The model bench met its rows at tt on the first-cut blocks of the previous
+revision (bandwidth 2.834 to 3.086 MHz, phase margin 70.37 deg, spread depth
+0.5004 % at 32.017 kHz; model bench run on commit 9e6185f, model with
+schematic fits). On this revision's blocks it stops on the divide-by-2, so
+those figures are not current.
+
+### 1.3 Register map
+
+The APB3 slave runs on the reference clock. pready is always high, and an
+address not listed sets pslverr and reads zero.
+
+| Offset | Name | Bits (reset value) | Access |
+|---|---|---|---|
+| 0x00 | CONTROL | [0] enable (1), [1] standby request (0), [2] spread enable (0), [4] range override (0), [5] band override, which also stops drift tracking (0), [6] pump code override (0) | RW |
+| 0x04 | M_INT | [3:0] integer part of M (12) | RW |
+| 0x08 | M_FRAC | [19:0] fraction of M (0) | RW |
+| 0x0C | OVERRIDE | [2:0] range (3), [12:8] band (15), [20:16] pump code (16) | RW |
+| 0x10 | DRIFT | [4:0] band step in ladder codes (12), [11:8] band switch delay in reference cycles (8; 0 acts as 1) | RW |
+| 0x14 | STATUS | [0] locked, [1] loss of lock, sticky, write 1 to clear, [2] cal_fail, [3] end of bank, [11:8] state | RO, bit 1 W1C |
+| 0x18 | CODES | [2:0] range, [12:8] band, [20:16] pump code, [28:24] vctrl code | RO |
+| 0x1C | CAL_DIFF | last calibration count difference, 16-bit signed, sign-extended | RO |
+
+The state field reads 0 off, 1 bias, 2 start, 3 search, 4 calibration, 5
+reload, 6 track, 7 digitise, 8 stopping, 9 standby and 10 wake. M and the
+spread enable take effect at a start. The sequencer stops and restarts the
+divider once between calibration and lock to load them, with the filter back
+at mid-level, and standby keeps them.
+
+The pump code is calibrated from the count difference D over 4096 reference
+cycles at the two window ends, with code c taken for B[c+1] < D <= B[c] and
+B[k] = round(6553.6 / (k + 11.5)). gieclk/caltable.py holds the table and
+writes rtl/gieclk_cal_table.svh.
 
 ## 2. Set-up and use
 
@@ -101,24 +153,31 @@ and every part of the specification not yet built, stands in that file.
 
 The table below gives the CPU time of each bench at the typical corner on one
 core of this machine, from the runs named, with other benches running beside
-them.
+them. Each budget is the bench's simulated points times its measured cost per
+point.
 
-| Bench or run | CPU time | Notes |
-|---|---|---|
-| loop bench, ring fit (8 runs of 6 ns, two at a time) | 5 min wall, two processes | |
-| loop bench, settling run (600 ns, 5 ps step limit) | 32 min | 64 points/s |
-| loop bench, free run in transistors (54 ns, 2 ps limit) | 20 min | 24 points/s |
-| loop bench, stepped run in transistors (about 45 ns) | about 18 min | about 24 points/s |
-| loop bench, model free and stepped runs | 6 min each | |
-| loop bench, whole, one corner | 55 min wall | runs side by side in three processes |
-| outbuf bench, one corner | under 1 min | |
-| whole settling run in transistors (600 ns) | estimated 3.7 hours | from the free run's 24 points/s at 1 to 2 ps a point; not run to its end |
+| Bench or run | CPU time at tt | Points and cost | Run |
+|---|---|---|---|
+| loop bench, ring fit (range search, band, sweep; 8 runs) | 10.0 min | 44 to 58 points per CPU second | loop bench through signoff sim, tt |
+| loop bench, settling run to 0.7 us, 5 ps step limit | 35.4 min (224 s placing run to 85 ns, 1900 s session to 700 ns) | 17041 and 142507 points, 75 per CPU second | loop bench of the CI run, tt |
+| loop bench, transistor step run (ten cycles after a 16 ns lead, 2 ps limit) | 20.3 min | 30274 points, 25 per CPU second | loop bench through signoff sim, tt |
+| loop bench, whole, one corner | 92 CPU min at ff, 70 to 80 min wall beside the other benches | | loop bench of the CI run |
+| loop bench, model step run | 5.5 to 7.5 min | 26838 to 34847 points, about 80 per CPU second | same |
+| band bench, one temperature (four ranges kept, 582 ns of chained runs) | 39 to 47 min | about 4 CPU seconds per simulated ns | band bench through signoff sim, tt, 125 and -40 C |
+| model bench | 9 min on the first-cut blocks; an estimated 14 to 16 min in its present form | search runs 12 to 20 s, window runs 25 s, lock runs 50 to 60 s, spread run 35 to 63 s | model bench runs, tt |
+| logic bench (Icarus reset test, ring fit, six model runs) | 9.3 min (555 s in the CI run) | 370 s of it is the transistor ring fit | logic bench through signoff sim |
+| outbuf bench | under 1 min | | signoff sim outbuf, tt |
+| hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s | | each at tt |
+
+The whole .ci/run on a clean clone took 66 minutes of wall time on eight
+cores, against the bound of 45. The loop bench runs at six corner points, four
+of them to the end, and sets that time. The band bench, at 39 to 47 CPU
+minutes for each of its six temperature points, is left out of CI (make band)
+until it fits its budget.
 
 The whole settling run in transistors would take hours, so the loop bench uses
-the two-run form. `make settle-transistors` runs it, but it was not run to
-completion for this revision. A whole `signoff run` took 58 minutes of wall
-time on eight cores.
-
+the two-run form, and `make settle-transistors` runs it outside CI. It was not
+run to completion for this revision.
 
 ## 5. Repository
 
@@ -127,10 +186,10 @@ The table below gives the folders.
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit per block, and gieclk_core.sp that wires them |
-| benches/ | hand benches of the blocks, plain ngspice decks |
-| rtl/ | SystemVerilog logic (the MASH) |
-| model/ | fitted oscillator (Verilog-A), the settling core, stand-ins, the d_cosim wrapper |
-| gieclk/ | Python: deck writers, the loop bench, measurements |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
+| benches/ | hand benches of the blocks as plain ngspice decks, and the logic's reset testbench |
+| rtl/ | SystemVerilog logic: sequencer, range and band search, Kvco calibration, lock detection, drift tracking, digitiser, APB registers, divider domain with MASH and spread profile |
+| model/ | fitted oscillators (Verilog-A), the settling core, the d_cosim wrappers of the logic |
+| gieclk/ | Python: deck writers, the loop, band, model and logic benches, measurements, references of the MASH, spread and calibration table |
+| tests/ | pytest tests of the measurements and the logic, with their inputs and planted test bugs in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review table, failure log |
+| doc/ | design review table, failure log, plots |

@@ -170,7 +170,7 @@ point.
 | hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s | | each at tt |
 
 The whole .ci/run on a clean clone took 66 minutes of wall time on eight
-cores, against the bound of 45. The loop bench runs at six corner points, four
+cores, over both the bound of 45 minutes and the ceiling of 60. The loop bench runs at six corner points, four
 of them to the end, and sets that time. The band bench, at 39 to 47 CPU
 minutes for each of its six temperature points, is left out of CI (make band)
 until it fits its budget.

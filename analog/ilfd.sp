@@ -2,6 +2,15 @@
 *  ilfd.sp - tracking injection-locked divide-by-2
 * ==============================================================================
 
+* Two cross-coupled negative-resistance cells in a ring with a twist, built
+* from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
+* of the ring's current mirror at half its current. The cells run at the
+* ring's current density, so their supply vtop settles where vring does and
+* the frequency follows current over capacitance and swing as the ring's
+* does (failure log 3.21). The fixed load is MOS gate capacitance in the
+* ring's form, and the bank has the ring's ratio of bank to fixed load, so
+* band steps move both alike.
+
 .subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
 + i q ib qb vdd vss
 
@@ -44,262 +53,199 @@ Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Ring current and vctrl share
+*  Current feed, the ring's mirror at half its current
 * ------------------------------------------------------------------------------
 
-* input diode, 16 fins for matching, same length as the ring's
+* input diode, 16 fins for matching, the ring's 8-fin diode doubled
 Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
 
-* The vctrl share has the ring's form (slvt, 60 nm, degenerated) and enters
-* the diode, so the range legs scale it with the rest of the current. The
-* 8:7 mirror makes it 1/3.5 of iring at the current density of the ring's
-* earlier 16-fin, 10 k share.
-Nvc       vc_p     vctrl    vc_s     vss  nmos_slvt l=60n  nfin=4
-Rvc       vc_s     vc_sw    {40k*res_scale}
-Nvc_sw    vc_sw    en       vss      vss  nmos_lvt  l=20n  nfin=2
-Nvc_d     vc_p     vc_p     vdd      vdd  pmos_lvt  l=60n  nfin=7
-Nvc_m     iring    vc_p     vdd      vdd  pmos_lvt  l=60n  nfin=8
-Nvc_off   vc_p     en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+* fixed share into the PMOS diode, 2.9 times iring as in the ring
+Nmb       nmb      iring    vss      vss  nmos_lvt  l=60n  nfin=46
+Nmb_sw    pbias    en       nmb      vss  nmos_lvt  l=20n  nfin=8
+
+* Tuning share, the ring's circuit at the ring's sizes: the amplifier forces
+* vctrl across Rvc and 3.25 times that current joins the PMOS diode, so the
+* share scales with the range code through the output array (R29).
+Nvt       vta      iring    vss      vss  nmos_lvt  l=60n  nfin=4
+Nvt_sw    vtail    en       vta      vss  nmos_lvt  l=20n  nfin=2
+Nva_1     vomir    vcs      vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_2     gvc      vctrl    vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_3     vomir    vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Nva_4     gvc      vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Cvc       gvc      vdd      {10f*cap_scale}
+Ngvc_off  gvc      en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nvp       vcs      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Rvc       vcs      vcb      {38k*res_scale}
+Nvc_sw    vcb      en       vss      vss  nmos_lvt  l=20n  nfin=2
+Nvp_c     vcn      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Nvd       vcn      vcn      vss      vss  nmos_lvt  l=60n  nfin=4
+Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
+
+* PMOS diode as the ring's, so a unit of 50 fins is half the ring's unit
+Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
+Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+
+* Output array of 7 + 2*range units of 50 fins into vtop, switched at the
+* gate like the ring's, so the output carries no series switch.
+Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=350
+Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=100
+Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=200
+Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=400
+Nrg0_n    rg0      range0   pbias    vss  nmos_lvt  l=20n  nfin=2
+Nrg0_p    rg0      range_n0 pbias    vdd  pmos_lvt  l=20n  nfin=2
+Nrg0_off  rg0      range0   vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nrg1_n    rg1      range1   pbias    vss  nmos_lvt  l=20n  nfin=2
+Nrg1_p    rg1      range_n1 pbias    vdd  pmos_lvt  l=20n  nfin=2
+Nrg1_off  rg1      range1   vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nrg2_n    rg2      range2   pbias    vss  nmos_lvt  l=20n  nfin=2
+Nrg2_p    rg2      range_n2 pbias    vdd  pmos_lvt  l=20n  nfin=2
+Nrg2_off  rg2      range2   vdd      vdd  pmos_lvt  l=20n  nfin=2
+
+* supply decoupling, half the ring's for half the current
+Cdec      vtop     vss      {1p*cap_scale}
+Nvt_off   vtop     enb      vss      vss  nmos_lvt  l=20n  nfin=4
 
 * ------------------------------------------------------------------------------
-*  Gate lines
+*  Cells
 * ------------------------------------------------------------------------------
 
-* The legs switch at the gate, so no tail carries a series switch. The
-* switches pass no current, so one fin each.
-Ngon_n    gate_on  en       iring    vss  nmos_lvt  l=20n  nfin=1
-Ngon_p    gate_on  enb      iring    vdd  pmos_lvt  l=20n  nfin=1
-Ngon_off  gate_on  enb      vss      vss  nmos_lvt  l=20n  nfin=1
-Ngr0_n    gate_r0  range0   gate_on  vss  nmos_lvt  l=20n  nfin=1
-Ngr0_p    gate_r0  range_n0 gate_on  vdd  pmos_lvt  l=20n  nfin=1
-Ngr0_off  gate_r0  range_n0 vss      vss  nmos_lvt  l=20n  nfin=1
-Ngr1_n    gate_r1  range1   gate_on  vss  nmos_lvt  l=20n  nfin=1
-Ngr1_p    gate_r1  range_n1 gate_on  vdd  pmos_lvt  l=20n  nfin=1
-Ngr1_off  gate_r1  range_n1 vss      vss  nmos_lvt  l=20n  nfin=1
-Ngr2_n    gate_r2  range2   gate_on  vss  nmos_lvt  l=20n  nfin=1
-Ngr2_p    gate_r2  range_n2 gate_on  vdd  pmos_lvt  l=20n  nfin=1
-Ngr2_off  gate_r2  range_n2 vss      vss  nmos_lvt  l=20n  nfin=1
-
-* ------------------------------------------------------------------------------
-*  Tails
-* ------------------------------------------------------------------------------
-
-* Every tail is 7 + 2*range units, as the ring's stage current is. Forward
-* units are 14 fins, of which the injection pair supplies 4 on average,
-* and latch units 15 fins, so the latch carries 1.5 times the forward pair.
-Ntf1_b    tail1    gate_on  vss      vss  nmos_lvt  l=60n  nfin=98
-Ntf1_0    tail1    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=28
-Ntf1_1    tail1    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=56
-Ntf1_2    tail1    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=112
-Ntf2_b    tail2    gate_on  vss      vss  nmos_lvt  l=60n  nfin=98
-Ntf2_0    tail2    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=28
-Ntf2_1    tail2    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=56
-Ntf2_2    tail2    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=112
-
-Ntl1_b    ltail1   gate_on  vss      vss  nmos_lvt  l=60n  nfin=105
-Ntl1_0    ltail1   gate_r0  vss      vss  nmos_lvt  l=60n  nfin=30
-Ntl1_1    ltail1   gate_r1  vss      vss  nmos_lvt  l=60n  nfin=60
-Ntl1_2    ltail1   gate_r2  vss      vss  nmos_lvt  l=60n  nfin=120
-Ntl2_b    ltail2   gate_on  vss      vss  nmos_lvt  l=60n  nfin=105
-Ntl2_0    ltail2   gate_r0  vss      vss  nmos_lvt  l=60n  nfin=30
-Ntl2_1    ltail2   gate_r1  vss      vss  nmos_lvt  l=60n  nfin=60
-Ntl2_2    ltail2   gate_r2  vss      vss  nmos_lvt  l=60n  nfin=120
-
-* ------------------------------------------------------------------------------
-*  Delay cells
-* ------------------------------------------------------------------------------
-
-* The free-running frequency is I1/(I2*R*C) for forward current I1 and
-* latch current I2 (Fast Hopping High-Frequency Carrier Generation in
-* Digital CMOS Technology, section 3.5.1), so both tails come from the same
-* legs and their ratio is fixed. The slvt latch pairs run near 2.5 uA a fin
-* at the crossing, where gm/I is high enough for the latch to beat the load
-* at 125 C. The forward pairs only steer and take 40 fins.
-Nfwd1_a   i        q        tail1    vss  nmos_lvt  l=20n  nfin=40
-Nfwd1_b   ib       qb       tail1    vss  nmos_lvt  l=20n  nfin=40
-Nlat1_a   i        ib       ltail1   vss  nmos_slvt l=20n  nfin=120
-Nlat1_b   ib       i        ltail1   vss  nmos_slvt l=20n  nfin=120
+* Forward inverters of 240 fins and latch inverters of 168 give each node
+* 408 fins of each type, about half the ring's 800 for half its current.
+* A latch of 0.7 times the forward inverter keeps the cells differential
+* under the injection; 0.4 to 0.5 let them fall into a common-mode state
+* at ss (failure log 3.21).
+Nf1a_p    i        q        vtop     vdd  pmos_slvt l=40n  nfin=240
+Nf1a_n    i        q        tail1    vss  nmos_slvt l=40n  nfin=240
+Nf1b_p    ib       qb       vtop     vdd  pmos_slvt l=40n  nfin=240
+Nf1b_n    ib       qb       tail1    vss  nmos_slvt l=40n  nfin=240
+Nl1a_p    i        ib       vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl1a_n    i        ib       tail1    vss  nmos_slvt l=40n  nfin=168
+Nl1b_p    ib       i        vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl1b_n    ib       i        tail1    vss  nmos_slvt l=40n  nfin=168
 
 * stage 2 takes stage 1 with the twist
-Nfwd2_a   q        ib       tail2    vss  nmos_lvt  l=20n  nfin=40
-Nfwd2_b   qb       i        tail2    vss  nmos_lvt  l=20n  nfin=40
-Nlat2_a   q        qb       ltail2   vss  nmos_slvt l=20n  nfin=120
-Nlat2_b   qb       q        ltail2   vss  nmos_slvt l=20n  nfin=120
-
-* symmetric loads, 62 fins pass the whole cell current within the swing
-Nld_i     i        i        vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nlb_i     i        vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nld_ib    ib       ib       vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nlb_ib    ib       vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nld_q     q        q        vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nlb_q     q        vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nld_qb    qb       qb       vdd      vdd  pmos_lvt  l=20n  nfin=62
-Nlb_qb    qb       vbp      vdd      vdd  pmos_lvt  l=20n  nfin=62
+Nf2a_p    q        ib       vtop     vdd  pmos_slvt l=40n  nfin=240
+Nf2a_n    q        ib       tail2    vss  nmos_slvt l=40n  nfin=240
+Nf2b_p    qb       i        vtop     vdd  pmos_slvt l=40n  nfin=240
+Nf2b_n    qb       i        tail2    vss  nmos_slvt l=40n  nfin=240
+Nl2a_p    q        qb       vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl2a_n    q        qb       tail2    vss  nmos_slvt l=40n  nfin=168
+Nl2b_p    qb       q        vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 
 * ------------------------------------------------------------------------------
-*  Swing reference
+*  Tails and injection
 * ------------------------------------------------------------------------------
 
-* The ring runs from vring, set where its slvt inverters pass the mirrored
-* current, not from vdd. An slvt NMOS and PMOS diode pair on a range-scaled
-* leg drops a voltage of the same kind below vdd, and 0.65 of it is the
-* swing. One fin each gives about 0.5 V at 40 uA (range 3), and the divider
-* sets the ratio, so res_scale does not move it.
-Nsw_n     vdd      vdd      swing_x  vss  nmos_slvt l=40n  nfin=1
-Nsw_p     swing_x  swing_x  vdd      vdd  pmos_slvt l=40n  nfin=1
-Ntx_b     swing_x  gate_on  vss      vss  nmos_lvt  l=60n  nfin=7
-Ntx_0     swing_x  gate_r0  vss      vss  nmos_lvt  l=60n  nfin=2
-Ntx_1     swing_x  gate_r1  vss      vss  nmos_lvt  l=60n  nfin=4
-Ntx_2     swing_x  gate_r2  vss      vss  nmos_lvt  l=60n  nfin=8
-Rsw_t     vdd      vref     {260k*res_scale}
-Rsw_b     vref     swing_x  {140k*res_scale}
+* Each tail reaches ground through a weak 20-fin path of its own and, while
+* its injection switch is on, through the shared 160-fin sink. The ring's
+* antiphase outputs give the sink to one cell at a time, at twice the output
+* frequency, so each cell pulls down hard only in its half of the injection
+* cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
+* Divider for a 5 GHz Wireless LAN Receiver, Tracking ILFD). The weak path
+* keeps a cell from floating high while its switch is off. At tt the lock
+* range spans about -20 to +11 % of the ring against its own band (3.21).
+Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=160
 
-* ------------------------------------------------------------------------------
-*  Load replica and its amplifier
-* ------------------------------------------------------------------------------
-
-* A delay cell with its whole current on one side, the tail at 1/12.5 and
-* the load at 1/15.5 of a cell. The amplifier moves vbp until the replica
-* output sits at vref. The cells' swing is steep in these sizes (failure
-* log 3.15), so they are the ones measured.
-Ntr_b     rep_t    gate_on  vss      vss  nmos_lvt  l=60n  nfin=14
-Ntr_0     rep_t    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=4
-Ntr_1     rep_t    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=8
-Ntr_2     rep_t    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=16
-Nrep_in   rep      vdd      rep_t    vss  nmos_lvt  l=20n  nfin=10
-Nrep_ld   rep      rep      vdd      vdd  pmos_lvt  l=20n  nfin=4
-Nrep_lb   rep      vbp      vdd      vdd  pmos_lvt  l=20n  nfin=4
-
-* slvt inputs for headroom near 0.37 V, vbp rises when rep is above vref.
-* The 25 uA tail slews vbp from vdd in about 1 ns.
-Nota_t    ota_t    gate_on  vss      vss  nmos_lvt  l=60n  nfin=8
-Nota_a    ota_m    rep      ota_t    vss  nmos_slvt l=20n  nfin=8
-Nota_b    vbp      vref     ota_t    vss  nmos_slvt l=20n  nfin=8
-Nota_ma   ota_m    ota_m    vdd      vdd  pmos_lvt  l=40n  nfin=4
-Nota_mb   vbp      ota_m    vdd      vdd  pmos_lvt  l=40n  nfin=4
-
-* dominant pole, referred to vdd like the load gates
-Cvbp      vbp      vdd      {35f*cap_scale}
-Nvbp_off  vbp      en       vdd      vdd  pmos_lvt  l=20n  nfin=2
-
-* ------------------------------------------------------------------------------
-*  Injection
-* ------------------------------------------------------------------------------
-
-* Both tails are injected in antiphase at twice the output frequency, which
-* keeps the outputs in quadrature at equal amplitude across the lock range
-* and widens it against injection into one cell (same dissertation, section
-* 3.5.3). Because the divider copies the ring's current, range, band and
-* vctrl, the lock range only has to cover the tracking error, which lets a
-* small injection current do (A CMOS Frequency Synthesizer with an
-* Injection-Locked Frequency Divider for a 5 GHz Wireless LAN Receiver,
-* Tracking ILFD). The steering pair takes 8 fins a unit through a 1:2
-* mirror. Held-off inputs (both low) split its current evenly, the same
-* average as in lock, so the free-running frequency is the centre of the
-* lock range.
-Nti_b     inj_b    gate_on  vss      vss  nmos_lvt  l=60n  nfin=28
-Nti_0     inj_b    gate_r0  vss      vss  nmos_lvt  l=60n  nfin=8
-Nti_1     inj_b    gate_r1  vss      vss  nmos_lvt  l=60n  nfin=16
-Nti_2     inj_b    gate_r2  vss      vss  nmos_lvt  l=60n  nfin=32
-Ninj_d    inj_b    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=16
-Ninj_m    inj_s    inj_b    vdd      vdd  pmos_lvt  l=60n  nfin=32
-Ninj1     tail1    inj_p    inj_s    vdd  pmos_lvt  l=20n  nfin=32
-Ninj2     tail2    inj_n    inj_s    vdd  pmos_lvt  l=20n  nfin=32
-Ninj_off  inj_b    en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+* One inversion from the ring's drivers to the 240-fin switch gates, fanout
+* of about 15. Inputs held low close both switches, the divider's rest state.
+Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
+Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
+Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
+Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
 
 * ------------------------------------------------------------------------------
 *  Hold state
 * ------------------------------------------------------------------------------
 
-* With en low only the diode loads remain, so i and q sit a diode drop
-* below ib and qb and the ring restarts from the same edge. Two fins are
-* enough against the diode loads alone.
-Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=2
-Nhold_q   q        enb      vss      vss  nmos_lvt  l=20n  nfin=2
-Ndum_ib   ib       vss      vss      vss  nmos_lvt  l=20n  nfin=2
-Ndum_qb   qb       vss      vss      vss  nmos_lvt  l=20n  nfin=2
+* With en low vtop is clamped and i held low, so the divider restarts from
+* the same edge.
+Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 
 * ------------------------------------------------------------------------------
 *  Fixed load and band bank
 * ------------------------------------------------------------------------------
 
-* Fixed load as slvt NMOS gate capacitors, gate on the node, so that it
-* follows the ring's MOS load over corners (failure log 3.18). The outputs
-* stay above 0.38 V (ss), well over the slvt threshold, which keeps the
-* channel inverted. 317 fins at 100 nm replace 72 fF of passive load at tt.
-Nfix_i    vss      i        vss      vss  nmos_slvt l=100n nfin=317
-Nfix_ib   vss      ib       vss      vss  nmos_slvt l=100n nfin=317
-Nfix_q    vss      q        vss      vss  nmos_slvt l=100n nfin=317
-Nfix_qb   vss      qb       vss      vss  nmos_slvt l=100n nfin=317
+* Inverted MOS capacitors to vdd in the ring's form, so the load follows the
+* ring's over corners. 810 fins a node set the free-running frequency about
+* 1 to 9 % above half the ring, where the lock range is centred (3.21).
+Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=810
+Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=810
+Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=810
+Ncap_qb   qb       vdd      qb       vss  nmos_slvt l=100n nfin=810
 
-* Binary bank of 2.42 fF units on each node, near the ring's ratio of bank
-* to fixed load. An open switch leaves its plate on band_d through R (0.55
-* ns a bit, about twice the ring's for half the frequency), which keeps the
-* plate above ground so the switch stays off.
+* Binary bank of 7.31 fF units on each node, sized so that band 0 to band 31
+* spans the same frequency ratio as the ring's bank (1.93 at tt, range 3),
+* with the ring's switch fins and plate resistance per femtofarad. An open
+* switch leaves its plate on band_d = vdd through R, which keeps the plate
+* above ground so the switch stays off.
+Cbank_i4   i        bank_i4    {116.96f*cap_scale}
+Cbank_i3   i        bank_i3    {58.48f*cap_scale}
+Cbank_i2   i        bank_i2    {29.24f*cap_scale}
+Cbank_i1   i        bank_i1    {14.62f*cap_scale}
+Cbank_i0   i        bank_i0    {7.31f*cap_scale}
+Nbsw_i4   bank_i4    band_n4  vss  vss  nmos_lvt  l=20n  nfin=259
+Nbsw_i3   bank_i3    band_n3  vss  vss  nmos_lvt  l=20n  nfin=130
+Nbsw_i2   bank_i2    band_n2  vss  vss  nmos_lvt  l=20n  nfin=65
+Nbsw_i1   bank_i1    band_n1  vss  vss  nmos_lvt  l=20n  nfin=32
+Nbsw_i0   bank_i0    band_n0  vss  vss  nmos_lvt  l=20n  nfin=16
+Rbias_i4  bank_i4    band_d4  {2.56k*res_scale}
+Rbias_i3  bank_i3    band_d3  {5.12k*res_scale}
+Rbias_i2  bank_i2    band_d2  {10.2k*res_scale}
+Rbias_i1  bank_i1    band_d1  {20.5k*res_scale}
+Rbias_i0  bank_i0    band_d0  {41k*res_scale}
 
-Cbank_i4   i        bank_i4   {38.72f*cap_scale}
-Cbank_i3   i        bank_i3   {19.36f*cap_scale}
-Cbank_i2   i        bank_i2   {9.68f*cap_scale}
-Cbank_i1   i        bank_i1   {4.84f*cap_scale}
-Cbank_i0   i        bank_i0   {2.42f*cap_scale}
-Nbsw_i4    bank_i4   band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
-Nbsw_i3    bank_i3   band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
-Nbsw_i2    bank_i2   band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
-Nbsw_i1    bank_i1   band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
-Nbsw_i0    bank_i0   band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
-Rbias_i4   bank_i4   band_d4  {14.2k*res_scale}
-Rbias_i3   bank_i3   band_d3  {28.3k*res_scale}
-Rbias_i2   bank_i2   band_d2  {56.6k*res_scale}
-Rbias_i1   bank_i1   band_d1  {113k*res_scale}
-Rbias_i0   bank_i0   band_d0  {226k*res_scale}
+Cbank_ib4   ib       bank_ib4    {116.96f*cap_scale}
+Cbank_ib3   ib       bank_ib3    {58.48f*cap_scale}
+Cbank_ib2   ib       bank_ib2    {29.24f*cap_scale}
+Cbank_ib1   ib       bank_ib1    {14.62f*cap_scale}
+Cbank_ib0   ib       bank_ib0    {7.31f*cap_scale}
+Nbsw_ib4   bank_ib4    band_n4  vss  vss  nmos_lvt  l=20n  nfin=259
+Nbsw_ib3   bank_ib3    band_n3  vss  vss  nmos_lvt  l=20n  nfin=130
+Nbsw_ib2   bank_ib2    band_n2  vss  vss  nmos_lvt  l=20n  nfin=65
+Nbsw_ib1   bank_ib1    band_n1  vss  vss  nmos_lvt  l=20n  nfin=32
+Nbsw_ib0   bank_ib0    band_n0  vss  vss  nmos_lvt  l=20n  nfin=16
+Rbias_ib4  bank_ib4    band_d4  {2.56k*res_scale}
+Rbias_ib3  bank_ib3    band_d3  {5.12k*res_scale}
+Rbias_ib2  bank_ib2    band_d2  {10.2k*res_scale}
+Rbias_ib1  bank_ib1    band_d1  {20.5k*res_scale}
+Rbias_ib0  bank_ib0    band_d0  {41k*res_scale}
 
-Cbank_ib4  ib       bank_ib4  {38.72f*cap_scale}
-Cbank_ib3  ib       bank_ib3  {19.36f*cap_scale}
-Cbank_ib2  ib       bank_ib2  {9.68f*cap_scale}
-Cbank_ib1  ib       bank_ib1  {4.84f*cap_scale}
-Cbank_ib0  ib       bank_ib0  {2.42f*cap_scale}
-Nbsw_ib4   bank_ib4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
-Nbsw_ib3   bank_ib3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
-Nbsw_ib2   bank_ib2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
-Nbsw_ib1   bank_ib1  band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
-Nbsw_ib0   bank_ib0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
-Rbias_ib4  bank_ib4  band_d4  {14.2k*res_scale}
-Rbias_ib3  bank_ib3  band_d3  {28.3k*res_scale}
-Rbias_ib2  bank_ib2  band_d2  {56.6k*res_scale}
-Rbias_ib1  bank_ib1  band_d1  {113k*res_scale}
-Rbias_ib0  bank_ib0  band_d0  {226k*res_scale}
+Cbank_q4   q        bank_q4    {116.96f*cap_scale}
+Cbank_q3   q        bank_q3    {58.48f*cap_scale}
+Cbank_q2   q        bank_q2    {29.24f*cap_scale}
+Cbank_q1   q        bank_q1    {14.62f*cap_scale}
+Cbank_q0   q        bank_q0    {7.31f*cap_scale}
+Nbsw_q4   bank_q4    band_n4  vss  vss  nmos_lvt  l=20n  nfin=259
+Nbsw_q3   bank_q3    band_n3  vss  vss  nmos_lvt  l=20n  nfin=130
+Nbsw_q2   bank_q2    band_n2  vss  vss  nmos_lvt  l=20n  nfin=65
+Nbsw_q1   bank_q1    band_n1  vss  vss  nmos_lvt  l=20n  nfin=32
+Nbsw_q0   bank_q0    band_n0  vss  vss  nmos_lvt  l=20n  nfin=16
+Rbias_q4  bank_q4    band_d4  {2.56k*res_scale}
+Rbias_q3  bank_q3    band_d3  {5.12k*res_scale}
+Rbias_q2  bank_q2    band_d2  {10.2k*res_scale}
+Rbias_q1  bank_q1    band_d1  {20.5k*res_scale}
+Rbias_q0  bank_q0    band_d0  {41k*res_scale}
 
-Cbank_q4   q        bank_q4   {38.72f*cap_scale}
-Cbank_q3   q        bank_q3   {19.36f*cap_scale}
-Cbank_q2   q        bank_q2   {9.68f*cap_scale}
-Cbank_q1   q        bank_q1   {4.84f*cap_scale}
-Cbank_q0   q        bank_q0   {2.42f*cap_scale}
-Nbsw_q4    bank_q4   band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
-Nbsw_q3    bank_q3   band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
-Nbsw_q2    bank_q2   band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
-Nbsw_q1    bank_q1   band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
-Nbsw_q0    bank_q0   band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
-Rbias_q4   bank_q4   band_d4  {14.2k*res_scale}
-Rbias_q3   bank_q3   band_d3  {28.3k*res_scale}
-Rbias_q2   bank_q2   band_d2  {56.6k*res_scale}
-Rbias_q1   bank_q1   band_d1  {113k*res_scale}
-Rbias_q0   bank_q0   band_d0  {226k*res_scale}
-
-Cbank_qb4  qb       bank_qb4  {38.72f*cap_scale}
-Cbank_qb3  qb       bank_qb3  {19.36f*cap_scale}
-Cbank_qb2  qb       bank_qb2  {9.68f*cap_scale}
-Cbank_qb1  qb       bank_qb1  {4.84f*cap_scale}
-Cbank_qb0  qb       bank_qb0  {2.42f*cap_scale}
-Nbsw_qb4   bank_qb4  band_n4  vss      vss  nmos_lvt  l=20n  nfin=32
-Nbsw_qb3   bank_qb3  band_n3  vss      vss  nmos_lvt  l=20n  nfin=16
-Nbsw_qb2   bank_qb2  band_n2  vss      vss  nmos_lvt  l=20n  nfin=8
-Nbsw_qb1   bank_qb1  band_n1  vss      vss  nmos_lvt  l=20n  nfin=4
-Nbsw_qb0   bank_qb0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=2
-Rbias_qb4  bank_qb4  band_d4  {14.2k*res_scale}
-Rbias_qb3  bank_qb3  band_d3  {28.3k*res_scale}
-Rbias_qb2  bank_qb2  band_d2  {56.6k*res_scale}
-Rbias_qb1  bank_qb1  band_d1  {113k*res_scale}
-Rbias_qb0  bank_qb0  band_d0  {226k*res_scale}
+Cbank_qb4   qb       bank_qb4    {116.96f*cap_scale}
+Cbank_qb3   qb       bank_qb3    {58.48f*cap_scale}
+Cbank_qb2   qb       bank_qb2    {29.24f*cap_scale}
+Cbank_qb1   qb       bank_qb1    {14.62f*cap_scale}
+Cbank_qb0   qb       bank_qb0    {7.31f*cap_scale}
+Nbsw_qb4   bank_qb4    band_n4  vss  vss  nmos_lvt  l=20n  nfin=259
+Nbsw_qb3   bank_qb3    band_n3  vss  vss  nmos_lvt  l=20n  nfin=130
+Nbsw_qb2   bank_qb2    band_n2  vss  vss  nmos_lvt  l=20n  nfin=65
+Nbsw_qb1   bank_qb1    band_n1  vss  vss  nmos_lvt  l=20n  nfin=32
+Nbsw_qb0   bank_qb0    band_n0  vss  vss  nmos_lvt  l=20n  nfin=16
+Rbias_qb4  bank_qb4    band_d4  {2.56k*res_scale}
+Rbias_qb3  bank_qb3    band_d3  {5.12k*res_scale}
+Rbias_qb2  bank_qb2    band_d2  {10.2k*res_scale}
+Rbias_qb1  bank_qb1    band_d1  {20.5k*res_scale}
+Rbias_qb0  bank_qb0    band_d0  {41k*res_scale}
 
 * ------------------------------------------------------------------------------
 *  Wire loads
@@ -319,26 +265,24 @@ Cw_band_d3    band_d3    vss  {0.15f*wire_scale}
 Cw_band_d2    band_d2    vss  {0.15f*wire_scale}
 Cw_band_d1    band_d1    vss  {0.15f*wire_scale}
 Cw_band_d0    band_d0    vss  {0.15f*wire_scale}
-Cw_vc_p       vc_p       vss  {0.15f*wire_scale}
-Cw_vc_s       vc_s       vss  {0.15f*wire_scale}
-Cw_vc_sw      vc_sw      vss  {0.15f*wire_scale}
-Cw_gate_on    gate_on    vss  {0.15f*wire_scale}
-Cw_gate_r0    gate_r0    vss  {0.15f*wire_scale}
-Cw_gate_r1    gate_r1    vss  {0.15f*wire_scale}
-Cw_gate_r2    gate_r2    vss  {0.15f*wire_scale}
+Cw_nmb        nmb        vss  {0.15f*wire_scale}
+Cw_pbias      pbias      vss  {0.15f*wire_scale}
+Cw_vta        vta        vss  {0.15f*wire_scale}
+Cw_vtail      vtail      vss  {0.15f*wire_scale}
+Cw_vomir      vomir      vss  {0.15f*wire_scale}
+Cw_gvc        gvc        vss  {0.15f*wire_scale}
+Cw_vcs        vcs        vss  {0.15f*wire_scale}
+Cw_vcb        vcb        vss  {0.15f*wire_scale}
+Cw_vcn        vcn        vss  {0.15f*wire_scale}
+Cw_rg0        rg0        vss  {0.15f*wire_scale}
+Cw_rg1        rg1        vss  {0.15f*wire_scale}
+Cw_rg2        rg2        vss  {0.15f*wire_scale}
+Cw_vtop       vtop       vss  {0.15f*wire_scale}
 Cw_tail1      tail1      vss  {0.15f*wire_scale}
 Cw_tail2      tail2      vss  {0.15f*wire_scale}
-Cw_ltail1     ltail1     vss  {0.15f*wire_scale}
-Cw_ltail2     ltail2     vss  {0.15f*wire_scale}
-Cw_vbp        vbp        vss  {0.15f*wire_scale}
-Cw_swing_x    swing_x    vss  {0.15f*wire_scale}
-Cw_vref       vref       vss  {0.15f*wire_scale}
-Cw_rep_t      rep_t      vss  {0.15f*wire_scale}
-Cw_rep        rep        vss  {0.15f*wire_scale}
-Cw_ota_t      ota_t      vss  {0.15f*wire_scale}
-Cw_ota_m      ota_m      vss  {0.15f*wire_scale}
-Cw_inj_b      inj_b      vss  {0.15f*wire_scale}
 Cw_inj_s      inj_s      vss  {0.15f*wire_scale}
+Cw_ig_p       ig_p       vss  {0.15f*wire_scale}
+Cw_ig_n       ig_n       vss  {0.15f*wire_scale}
 Cw_bank_i4    bank_i4    vss  {0.15f*wire_scale}
 Cw_bank_i3    bank_i3    vss  {0.15f*wire_scale}
 Cw_bank_i2    bank_i2    vss  {0.15f*wire_scale}

@@ -145,7 +145,7 @@ Cw_qb         qb         0  {0.15f*wire_scale}
 *  Measurements
 * ------------------------------------------------------------------------------
 
-* Figures are taken after 4 ns, once the divider's replica loop has settled.
+* Figures are taken after 4 ns, once the divider's supply vtop has settled.
 * Free-running frequencies count six ring periods at ring1 and three
 * divider periods of i - ib, which fit the 2.5 ns window in band 0. Lock is
 * a phase slip under 3 degrees between five output periods and ten

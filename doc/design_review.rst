@@ -136,11 +136,18 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - The divide-by-2 tracked the ring by coincidence, and ran 13.6 % fast at
        res_scale 0.8 against a lock edge at -12 %.
      - Serious
-     - Tails from the ring current, range, band and vctrl, replica-biased
-       symmetric loads, a diode of at least 16 fins, biased bank plates.
-     - analog/ilfd.sp takes iring, range, band and vctrl. Own row
-       band_tracking and the ilfd rows (pending: tracking over corners and
-       range is open, failure log 3.14 to 3.19).
+     - Tails from the ring current, range, band and vctrl, a diode of at
+       least 16 fins, biased bank plates. The replica-biased symmetric
+       loads were built and dropped: differential pairs at 0.7 V follow gm,
+       not current over swing (failure log 3.14 to 3.20). The cells are now
+       the ring's own inverters fed from a half-size copy of its mirror, so
+       the swing is set as the ring's is (3.21).
+     - analog/ilfd.sp takes iring, range, band and vctrl. Scratch decks of
+       3.21: +0.8 to +8.7 % free-running against half the ring and locked
+       at every point tried over tt, ss, ff, bands 0, 15 and 31, both window
+       ends and -40 and 125 C (schematic). Own row band_tracking and the
+       ilfd rows: pending (the band bench is outside CI and the ilfd bench
+       is not built yet).
    * - R15
      - The pump's unit path near threshold (35 to 45 % sigma), replicas not
        1:1, and no bleed.

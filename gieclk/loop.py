@@ -91,6 +91,8 @@ class RingFit:
     """
 
     SWEEP = np.array([0.30, 0.50, 0.70])
+    SEARCH_STOP = 4e-9
+    SEARCH_READ = 3e-9
     # The divide-by-2 on the current-fed ring pulls in over about 3 ns, and
     # read from 3.5 ns it was still 0.15 % off half the ring, so the sweep
     # runs longer and reads it later.
@@ -103,10 +105,10 @@ class RingFit:
         self.middle = 0.5 * corner.vdd
         self.band15 = {}
 
-    def measure(self, named_points, stop=None, output=True, pull_in=1.5e-9):
+    def measure(self, named_points, stop=None, output=True, pull_in=1.5e-9, start=None):
         """{name: [(range, band, vctrl), ...]} run side by side; {name: [(ring, output), ...]}."""
         stop = stop or self.stop
-        start = min(self.start, stop / 2)
+        start = start or min(self.start, stop / 2)
         self.runner.run_all({name: decks.ring_points(self.corner, points, stop, f"{name}_")
                              for name, points in named_points.items()})
         return {name: [ring_frequencies(self.runner.path(f"{name}_{index}.txt"), self.corner.vdd, start, output,
@@ -119,8 +121,10 @@ class RingFit:
         if not self.ranged:
             return {target: 4 for target in targets}
         groups = {"range_a": [0, 3, 6], "range_b": [1, 4, 7], "range_c": [2, 5]}
+        # At ss the ring starts about 1.1 ns after en and settles over 2 ns more
+        # (failure log 1.20), so the search reads it from 3 ns.
         found = self.measure({name: [(code, 15, self.middle) for code in codes] for name, codes in groups.items()},
-                             stop=2.5e-9, output=False)
+                             stop=self.SEARCH_STOP, output=False, start=self.SEARCH_READ)
         for name, codes in groups.items():
             for code, point in zip(codes, found[name]):
                 self.band15[code] = point[0] / 2
@@ -538,24 +542,35 @@ def settle_chain(runner, corner, fit, code):
     return fitted, settle(runner, corner, "settle", setup, fitted["model"])
 
 
-def step_chain(runner, corner, fit, code):
+def wire_scale():
+    """The wire scale of this run, from signoff's environment."""
+    try:
+        return float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
+    except ValueError:
+        sys.exit(f"loop bench: SIGNOFF_WIRE_SCALE {os.environ['SIGNOFF_WIRE_SCALE']!r} is not a number")
+
+
+def step_chain(runner, corner, fit, code, with_model=True):
+    """Both step runs side by side. The model's is left out where no row
+    reads the agreement (the doubled-wire runs)."""
     fitted = fit_modulus(fit, STEP_MODULUS, code, decks_used=1)
     setup = LoopSetup(band=fitted["band"], range_code=fitted["range_code"], modulus=STEP_MODULUS,
                       vctrl=fitted["vstar"], phi0=0.5)
     with ThreadPoolExecutor(2) as pool:
         transistors = pool.submit(step_run, runner, corner, "step", setup, None)
-        model = pool.submit(step_run, runner, corner, "model_step", setup, fitted["model"])
-        return fitted, transistors.result(), model.result()
+        model = pool.submit(step_run, runner, corner, "model_step", setup, fitted["model"]) if with_model else None
+        return fitted, transistors.result(), model.result() if model else None
 
 
 def report_step(step_fit, stepped, modelled):
     """Step figures, transistors against the fitted model, printed as soon
     as both step runs are done."""
-    for label, result in (("transistors", stepped), ("model", modelled)):
+    runs = (("transistors", stepped),) + ((("model", modelled),) if modelled else ())
+    for label, result in runs:
         series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
         series(f"correction, {label}", result["corrections"], 1e12, "ps")
     figure("step_edge_index", stepped["k0"])
-    if modelled["k0"] != stepped["k0"]:
+    if modelled and modelled["k0"] != stepped["k0"]:
         raise BenchFailure(f"the model run was stepped at divider edge {modelled['k0']} and the transistor run at "
                            f"{stepped['k0']}, so they see different MASH words at the step")
     figure("count_cycles", stepped["count_cycles"])
@@ -563,12 +578,16 @@ def report_step(step_fit, stepped, modelled):
     figure("ilfd_slip_pct", stepped["ilfd_slip"] * 100)
     figure("step_vc1_change_mv", stepped["vc1_change"][0] * 1e3)
     figure("correction_sign", measure.correction_sign(stepped["vc1_change"], STEP, step_fit["model"]["c1"]))
-    figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
-    figure("step_words_checked", stepped["words"] + modelled["words"])
-    figure("step_cosim_warnings", stepped["cosim_warnings"][0] + modelled["cosim_warnings"][0])
-    figure("step_cosim_warnings_at_edges", stepped["cosim_warnings"][1] + modelled["cosim_warnings"][1])
-    for name in ("step", "model_step"):
-        points, seconds = stepped["timing"] if name == "step" else modelled["timing"]
+    if modelled:
+        figure("step_agreement_pct", measure.step_agreement_pct(stepped["corrections"], modelled["corrections"]))
+    else:
+        print("note: no model step run at this wire scale, so no agreement figure; no row reads it here", flush=True)
+    checked = [result for _, result in runs]
+    figure("step_words_checked", sum(result["words"] for result in checked))
+    figure("step_cosim_warnings", sum(result["cosim_warnings"][0] for result in checked))
+    figure("step_cosim_warnings_at_edges", sum(result["cosim_warnings"][1] for result in checked))
+    for name, result in zip(("step", "model_step"), checked):
+        points, seconds = result["timing"]
         print(f"run {name}: {points} points, {seconds:.1f} s CPU", flush=True)
     if stepped["ilfd_slip"] > 1e-3:
         return [f"the divide-by-2 is not locked to the ring in the step run ({stepped['ilfd_slip']:.2%})"]
@@ -585,7 +604,8 @@ def bench(runner, corner):
     chains = {}
     with ThreadPoolExecutor(2) as pool:
         futures = {pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF]): "settling",
-                   pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF]): "step"}
+                   pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF],
+                               wire_scale() == 1): "step"}
         for future in as_completed(futures):
             name = futures[future]
             try:

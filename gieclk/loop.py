@@ -252,12 +252,16 @@ def check_cosim(runner, label, div):
 # SETTLE_OFFSET, with the detector and the filter released 2 ns before that
 # edge. Moving the reference by alter in a running session stopped the run
 # at later reference edges (failure log, 1.15). From SETTLE_FIRST after
-# release the run is checked every SETTLE_EVERY and stops once settled.
+# release the run is checked every SETTLE_EVERY and stops once settled, or
+# once the loop no longer moves (the last 40 errors within 2 ps of each
+# other, the same mean change and frequency bounds). A static phase offset
+# then stays in the figures and fails the settled phase row, but running on
+# would not change it.
 
 SETTLE_PLACE = 85e-9
 SETTLE_RELEASE = 100e-9
 SETTLE_OFFSET = 120e-12
-SETTLE_FIRST = 500e-9
+SETTLE_FIRST = 250e-9
 SETTLE_EVERY = 50e-9
 # The run ends at 0.7 us rather than the planned 3 us, because each
 # microsecond costs about 50 CPU minutes at the 5 ps limit and CI could not
@@ -322,10 +326,11 @@ def settle(runner, corner, name, setup, model, max_step=SETTLE_MAX_STEP):
             waves = dump(session, model, name, ["ref", "fdiv"])
             errors, div, state, why = settle_state(waves, vdd, release)
             reached = waves["fdiv"][0][-1]
-            done = state is not None and state.settled()
+            done = state is not None and (state.settled() or state.still())
             print(f"{name} at {reached * 1e9:.0f} ns: " + (why if state is None else
-                  f"worst {state.worst * 1e12:.2f} ps, mean change {state.mean_change * 1e12:.3f} ps, "
-                  f"{state.ppm:.2f} ppm" + (", settled" if done else "")), flush=True)
+                  f"worst {state.worst * 1e12:.2f} ps, spread {state.spread * 1e12:.2f} ps, "
+                  f"mean change {state.mean_change * 1e12:.3f} ps, {state.ppm:.2f} ppm"
+                  + (", settled" if state.settled() else ", still" if done else "")), flush=True)
             if done or reached >= SETTLE_END * (1 - 1e-6):
                 break
             check = min(check + SETTLE_EVERY, SETTLE_END)
@@ -378,9 +383,11 @@ def report_settle(result, prefix=""):
     figure(f"{prefix}lock_settled_phase_ps", state.worst * 1e12)
     figure(f"{prefix}lock_mean_change_ps", state.mean_change * 1e12)
     figure(f"{prefix}lock_settled_ppm", state.ppm)
+    figure(f"{prefix}lock_settled_spread_ps", state.spread * 1e12)
     if not state.settled():
-        print(f"note: the settling run is not settled at {result['reached'] * 1e9:.0f} ns; the settled rows judge "
-              "its figures", flush=True)
+        print(f"note: the settling run is not settled at {result['reached'] * 1e9:.0f} ns"
+              + (" (it no longer moves; the largest error is its static offset)" if state.still() else "")
+              + "; the settled rows judge its figures", flush=True)
     return failures
 
 

@@ -157,9 +157,14 @@ class Settling:
     worst: float        # largest |phase error|, s
     mean_change: float  # |mean of the last span - mean of the span before|, s
     ppm: float          # divider frequency against the reference
+    spread: float = 0.0  # largest minus smallest phase error, s
 
     def settled(self, worst=2e-12, mean_change=0.5e-12, ppm=10.0):
         return self.worst <= worst and self.mean_change <= mean_change and self.ppm <= ppm
+
+    def still(self, spread=2e-12, mean_change=0.5e-12, ppm=10.0):
+        """The loop no longer moves, whatever its static phase offset."""
+        return self.spread <= spread and self.mean_change <= mean_change and self.ppm <= ppm
 
 
 def settling(errors, div_edges, period, cycles=40):
@@ -172,7 +177,8 @@ def settling(errors, div_edges, period, cycles=40):
     half = cycles // 2
     return Settling(worst=float(np.max(np.abs(tail))),
                     mean_change=float(abs(tail[half:].mean() - tail[:half].mean())),
-                    ppm=frequency_error_ppm(div_edges, period, cycles))
+                    ppm=frequency_error_ppm(div_edges, period, cycles),
+                    spread=float(tail.max() - tail.min()))
 
 
 # ------------------------------------------------------------------------------

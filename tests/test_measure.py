@@ -290,6 +290,31 @@ def test_slow_tail_fails_on_frequency():
     assert state.worst <= 2e-12 and not state.settled()
 
 
+def test_static_offset_is_still_but_not_settled():
+    errors = np.concatenate([np.linspace(100e-12, -12e-12, 60), np.full(40, -12e-12)])
+    errors[-30] = -13.5e-12
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.worst == pytest.approx(13.5e-12)
+    assert state.spread == pytest.approx(1.5e-12)
+    assert state.still() and not state.settled()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_of_either_order(order):
+    errors = np.full(50, 5e-12)
+    errors[20], errors[40] = 5e-12 + order * 2.2e-12, 5e-12 - order * 0.4e-12
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.spread == pytest.approx(2.6e-12)
+    assert not state.still()
+
+
+def test_moving_loop_is_not_still():
+    errors = np.linspace(1.0e-12, -0.9e-12, 41)
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.spread < 2e-12 and state.ppm > 10
+    assert not state.still()
+
+
 def test_settling_fails_on_a_short_record():
     errors = np.zeros(30)
     with pytest.raises(WaveError):

@@ -1478,3 +1478,32 @@ Cause
 Fix
    Each run reads the ring from 0.4 ns after its own first full edge, and
    the search and window runs last 2.6 ns.
+
+9.6 Ring read while its mirror still settled
+--------------------------------------------
+
+Symptom
+   The bench stopped at M = 12.8 with the divide-by-2 0.60 % above half the
+   ring (3.2655 against 3.2462 GHz) in the lock run at range 4, band 16
+   (model bench on the blocks of dff6b93, tt, scratch run r1, schematic).
+   Over the same span from 4.0 ns, phase I ran within 8e-5 of half the
+   ring, so the divide-by-2 was locked and the ring read was low. In an
+   8 ns run at range 6, band 15 the ring came within 2e-4 of its final
+   period 4.5 ns after the enable at tt, and at range 7 about 5.5 ns after
+   it at ss. The 2.6 ns search read of range 6 at tt was 2.3 % slow.
+
+Cause
+   With en rising at 50 ps, the ring's mirror and supply settle with a time
+   constant of about 0.4 ns and a tail of 1e-3 over the following 2 ns. The
+   bench read the ring from 0.4 ns after its first edge, and the lock run
+   read the ring and phase I over different spans.
+
+Fix
+   Each ring run starts from the operating point with the ring, divide-by-2
+   and bias enabled and ring1 held low by an initial condition, which is
+   released at time zero. The ring is then within 1e-3 of its final period
+   0.4 ns (tt, range 6) and 0.65 ns (ss, range 7) after its first edge,
+   and phase I is locked within two of its periods. The ring and phase I
+   are read over the same span, and the drift between the two halves of
+   that span is kept. A window run that drifts more than 5e-4 stops the
+   bench, and so does a range pick that the drift of a read could change.

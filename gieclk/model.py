@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,19 +27,33 @@ BAND_BITS = 5
 # Drift window ends and precharge levels, as fractions of VDD
 WINDOW = (5 / 14, 9 / 14)
 
-# Ring runs, enabled at RING_ENABLE. Search and window runs read the ring
-# alone, from RING_SETTLE after its first edge, because the current-fed ring
-# takes up to 1.2 ns to start at ss. A lock run also waits for the
-# divide-by-2, whose swing loop takes about 3 ns to start, and reads its
-# phase I from LOCK_START.
-RING_ENABLE = 50e-12
-RING_SETTLE = 0.4e-9
+# Ring runs start from the operating point with the ring, divide-by-2 and
+# bias enabled, ring1 held low by an initial condition released at time
+# zero. Started from en low, the ring took 4.5 to 5.5 ns to come within 2e-4
+# of its final period (failure log 9.6). Each run is read from settle after
+# the ring's first edge to its end, and the drift between the two halves of
+# that span is kept as the read's settling error.
+#
+# A lock run, at mid-window, lasts long enough for three output periods at
+# 2.38 GHz after its settle, so that phase I shows three edges; the window
+# ends are read from the ring alone. A window read may drift by 1e-3,
+# which moves each 4096-cycle count of the calibration by at most 4, about a
+# third of a step of the pump table.
+RING_HELD = "ring1"
 RING_MAX_STEP = 2e-12
-RUNS = {"search": dict(stop=2.6e-9, reltol=1e-3),
-        "window": dict(stop=2.6e-9, reltol=1e-4),
-        "lock":   dict(stop=5.4e-9, reltol=1e-4)}
-LOCK_START = 4.0e-9
+RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9),
+        "window": dict(stop=2.2e-9, reltol=1e-4, settle=0.9e-9),
+        "lock":   dict(stop=2.8e-9, reltol=1e-4, settle=0.9e-9)}
+WINDOW_DRIFT = 1e-3
 LOCK_SLIP = 3e-3
+DECKS = 2
+
+# The range search runs on a curve of log output against log ring current
+# through three ranges. The ring current is 7 + 2 * range units. At tt the
+# curve through ranges 0, 3 and 7 met the other five within 0.11 %
+# (schematic), against the 0.39 % of one count in 256.
+RANGE_ANCHORS = (0, 3, 7)
+RANGE_UNITS = (7, 2)
 
 
 class BenchError(Exception):
@@ -144,7 +159,19 @@ RING_NETS = {
 }
 
 
-def ring_deck(corner, ports, points, prefix, stop, reltol):
+def held_net(text, cell="vco", net=RING_HELD):
+    """Fails unless the subcircuit cell of the netlist text has a net named
+    net, which the ring runs hold low until time zero."""
+    try:
+        body = loopgain.subckt_lines(text, cell)
+    except loopgain.LoopError as error:
+        raise BenchError(str(error)) from None
+    nets = {word.lower() for line in body[1:-1] for word in line.split()[1:] if "=" not in word}
+    if net.lower() not in nets:
+        raise BenchError(f"subcircuit {cell} has no net {net} to start the ring from")
+
+
+def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None):
     """The ring with its bias, divide-by-2, buffers and divider, at each
     (range, band, vctrl) of points in turn.
 
@@ -155,7 +182,7 @@ def ring_deck(corner, ports, points, prefix, stop, reltol):
     lines += [f"Vband{index} band{index} 0 0" for index in range(BAND_BITS)]
     lines += [f"Vrange{index} range{index} 0 0" for index in range(3)]
     lines += [f"Vvp vp 0 {points[0][2]:.5f}",
-              f"Ven_osc en_osc 0 pwl(0 0 {RING_ENABLE:.4e} 0 {RING_ENABLE + 20e-12:.4e} {corner.vdd:.4f})",
+              f"Ven_osc en_osc 0 {corner.vdd:.4f}",
               "Ven en 0 {:.4f}".format(corner.vdd)]
     nets = dict(RING_NETS)
     lines += [instance("bias", "bias", ports, nets | {"en": "en"}),
@@ -173,6 +200,8 @@ def ring_deck(corner, ports, points, prefix, stop, reltol):
     lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f", "Clf fdiv 0 2f"]
     lines += wires(["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "iring_vco", "iring_ilfd",
                     "itail", "iunit", "vlo", "vhi", "pre_lvl"])
+    # Operating point with ring1 held low, released at time zero
+    lines.append(f".ic v(xvco.{RING_HELD})=0")
     run = []
     for index, (code, band, vctrl) in enumerate(points):
         for bit, value in bits(band, BAND_BITS).items():
@@ -185,9 +214,9 @@ def ring_deck(corner, ports, points, prefix, stop, reltol):
     return "\n".join(lines) + "\n"
 
 
-def frequency(time, value, start, threshold_fraction=(0.3, 0.7), name="signal"):
-    """Mean frequency from the rising edges after start, thresholds placed
-    at fractions of the swing seen after start."""
+def rising_edges(time, value, start, threshold_fraction=(0.3, 0.7), name="signal"):
+    """Rising edges after start, thresholds placed at fractions of the swing
+    seen after start; at least three."""
     keep = time >= start
     time, value = time[keep], value[keep]
     if len(time) < 3:
@@ -198,57 +227,92 @@ def frequency(time, value, start, threshold_fraction=(0.3, 0.7), name="signal"):
     found = edges(time, value, low + threshold_fraction[0] * (high - low), low + threshold_fraction[1] * (high - low))
     if len(found) < 3:
         raise WaveError(f"{name} has {len(found)} edges after {start:g} s; it does not oscillate")
+    return found
+
+
+def frequency(time, value, start, threshold_fraction=(0.3, 0.7), name="signal"):
+    """Mean frequency from the rising edges after start."""
+    found = rising_edges(time, value, start, threshold_fraction, name)
     return (len(found) - 1) / (found[-1] - found[0])
 
 
-def ring_point(path, lock=False):
-    """(output, vctrl, divide-by-2) of one ring run. The output is half the
-    ring, read from RING_SETTLE after its first edge, and vctrl its mean
-    over the same span, which sits a little below
-    the source because the ring kicks charge back through R3. With lock,
-    phase I of the divide-by-2 is read from LOCK_START and must run within
-    LOCK_SLIP of the output."""
+def drift(found):
+    """Relative change of frequency from the first half of the edges to the
+    second, the two halves sharing the middle edge."""
+    found = np.asarray(found, dtype=float)
+    if len(found) < 3:
+        raise WaveError(f"{len(found)} edges are too few to judge settling")
+    middle = len(found) // 2
+    first = middle / (found[middle] - found[0])
+    second = (len(found) - 1 - middle) / (found[-1] - found[middle])
+    return float(second / first - 1)
+
+
+def ring_point(path, settle, lock=False):
+    """(output, vctrl, drift, divide-by-2) of one ring run. The output is
+    half the ring, read from settle after its first edge to the end of the
+    run, with drift() of the same edges, and vctrl is its mean over that
+    span, a little below the source because the ring kicks charge back
+    through R3. With lock, phase I of the divide-by-2 is read over the same
+    span and must run within LOCK_SLIP of the output."""
     waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
     time, ring = waves["inj_p"]
     started = edges(time, ring, 0.3 * np.max(ring), 0.7 * np.max(ring))
     if len(started) == 0:
         raise WaveError(f"{path} inj_p has no edge; the ring does not start")
-    start = started[0] + RING_SETTLE
-    output = frequency(time, ring, start, name=f"{path} inj_p") / 2
+    start = started[0] + settle
+    found = rising_edges(time, ring, start, name=f"{path} inj_p")
+    output = (len(found) - 1) / (found[-1] - found[0]) / 2
     time, vctrl = waves["vctrl"]
     vctrl = float(np.mean(vctrl[time >= start]))
     if not lock:
-        return output, vctrl, None
+        return output, vctrl, drift(found), None
     try:
-        divided = frequency(*waves["ia"], LOCK_START, name=f"{path} ia")
+        divided = frequency(*waves["ia"], start, name=f"{path} ia")
     except WaveError as error:
         raise BenchError(f"the divide-by-2 is not in lock with a ring at {2 * output / 1e9:.4f} GHz ({error})") from None
     if abs(divided / output - 1) > LOCK_SLIP:
         raise BenchError(f"{path}: the divide-by-2 runs at {divided / 1e9:.4f} GHz, {divided / output - 1:+.2%} "
                          f"off half the ring ({output / 1e9:.4f} GHz); it is not in lock")
-    return output, vctrl, divided
+    return output, vctrl, drift(found), divided
 
 
 class Ring:
-    """Ring runs at (range, band, vctrl), each point simulated once for
-    each kind of run."""
+    """Ring runs at (range, band, vctrl), each point simulated once for each
+    kind of run. The points of a kind are dealt over DECKS decks, and at most
+    DECKS decks run at a time."""
 
     def __init__(self, runner, corner, ports):
         self.runner, self.corner, self.ports = runner, corner, ports
         self.found, self.batches = {}, 0
 
     def measure(self, points, kind="search"):
-        """{point: (output frequency, mean vctrl)}; lock runs also check the
-        divide-by-2."""
-        wanted = sorted({point for point in points if (point, kind) not in self.found})
-        if wanted:
+        """{point: (output frequency, mean vctrl, drift)}; lock runs also
+        check the divide-by-2."""
+        return self.measure_kinds({kind: points})[kind]
+
+    def measure_kinds(self, requests):
+        """measure() for {kind: points}, every deck in one pool."""
+        decks = {}
+        for kind, points in requests.items():
+            wanted = sorted({point for point in points if (point, kind) not in self.found})
+            if not wanted:
+                continue
             name = f"{kind}{self.batches}"
             self.batches += 1
-            self.runner.run(name, ring_deck(self.corner, self.ports, wanted, f"{name}_", **RUNS[kind]))
-            for index, point in enumerate(wanted):
-                found = ring_point(self.runner.path(f"{name}_{index}.txt"), lock=kind == "lock")
-                self.found[(point, kind)] = found[:2]
-        return {point: self.found[(point, kind)] for point in points}
+            for deck in range(min(DECKS, len(wanted))):
+                decks[f"{name}{chr(ord('a') + deck)}"] = (kind, wanted[deck::DECKS])
+        with ThreadPoolExecutor(DECKS) as pool:
+            futures = [pool.submit(self.runner.run, deck, ring_deck(self.corner, self.ports, share, f"{deck}_",
+                                                                     **RUNS[kind]))
+                       for deck, (kind, share) in decks.items()]
+        for future in futures:
+            future.result()
+        for deck, (kind, share) in decks.items():
+            for index, point in enumerate(share):
+                found = ring_point(self.runner.path(f"{deck}_{index}.txt"), RUNS[kind]["settle"], lock=kind == "lock")
+                self.found[(point, kind)] = found[:3]
+        return {kind: {point: self.found[(point, kind)] for point in points} for kind, points in requests.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -269,6 +333,64 @@ def pick_range(outputs, modulus, cycles=SEARCH_CYCLES):
         raise BenchError(f"the range search needs all {RANGES} ranges, has {sorted(outputs)}")
     errors = [abs(count(outputs[code], modulus, cycles) - cycles) for code in range(RANGES)]
     return int(np.argmin(errors))
+
+
+def range_curve(outputs):
+    """Output against range code, a parabola in log output against log ring
+    current through the measured {code: output}; three codes or more."""
+    if len(outputs) < 3 or not all(value > 0 for value in outputs.values()):
+        raise BenchError(f"the range curve needs three positive outputs, has {outputs}")
+    codes = sorted(outputs)
+    units = np.log([RANGE_UNITS[0] + RANGE_UNITS[1] * code for code in codes])
+    fitted = np.polyfit(units, np.log([outputs[code] for code in codes]), 2)
+
+    def output(code):
+        return float(np.exp(np.polyval(fitted, np.log(RANGE_UNITS[0] + RANGE_UNITS[1] * code))))
+    return output
+
+
+def range_pick_holds(outputs, drifts, modulus, code, cycles=SEARCH_CYCLES):
+    """Fails unless code stays the pick with every range's output anywhere
+    within its read's drift, so that no settling left in a read can change
+    the range."""
+    def errors(index):
+        spread = abs(drifts[index])
+        found = [abs(count(outputs[index] * (1 + sign * spread), modulus, cycles) - cycles) for sign in (-1, 1)]
+        if outputs[index] * (1 - spread) <= modulus * FREF <= outputs[index] * (1 + spread):
+            return 0, max(found)
+        return min(found), max(found)
+
+    _, worst = errors(code)
+    for index in range(RANGES):
+        if index == code:
+            continue
+        best, _ = errors(index)
+        if best < worst or (best == worst and index < code):
+            raise BenchError(f"M {modulus}: range {index} could take the pick from range {code} within the "
+                             f"drift of their reads ({drifts[index]:+.2e}, {drifts[code]:+.2e})")
+
+
+def band_line(middle, end_output, end, centre=SEARCH_BAND):
+    """Output against band code through the centre band and an end band,
+    with the period linear in the code, as a binary bank makes it."""
+    if not (middle > 0 and end_output > 0) or end == centre:
+        raise BenchError(f"no band line through {middle:g} and {end_output:g} Hz at bands {centre} and {end}")
+    slope = (1 / end_output - 1 / middle) / (end - centre)
+
+    def output(band):
+        period = 1 / middle + slope * (band - centre)
+        if period <= 0:
+            raise BenchError(f"the band line gives no output at band {band}")
+        return 1 / period
+    return output
+
+
+def band_residual(line, band, measured):
+    """(residual, step): measured output at band less the line's, and the
+    line's step to the next band, both relative to the line's output."""
+    predicted = line(band)
+    neighbour = band + 1 if band < (1 << BAND_BITS) - 1 else band - 1
+    return measured / predicted - 1, abs(line(neighbour) / predicted - 1)
 
 
 def search_step(band, bit, output, modulus, cycles=SEARCH_CYCLES):
@@ -406,6 +528,8 @@ class Fit:
     difference: int
     code: int
     cal_fail: bool
+    residual: float = 0.0    # window middle against the band line, relative
+    step: float = 0.0        # the line's step to the next band, relative
 
     @property
     def label(self):
@@ -444,29 +568,90 @@ def worst(points):
 
 
 def fit_moduli(ring, corner, moduli=MODULI):
-    """Range and band searches, window runs and calibration for every modulus."""
+    """Range search, band line, band search, window runs and calibration
+    for every modulus.
+
+    Both searches run as the logic's, on fitted outputs instead of on a run
+    at every trial: the range curve through RANGE_ANCHORS, and the band line
+    of the picked range. Band 15 at the picked range checks the curve, and
+    the lock run at the chosen band checks the line. A curve residual over
+    one count, or a line residual over half a band step, stops the bench,
+    since the search could have ended elsewhere.
+    """
     vdd = corner.vdd
     middle = 0.5 * vdd
     levels = (WINDOW[0] * vdd, middle, WINDOW[1] * vdd)
 
-    by_range = ring.measure([(code, SEARCH_BAND, middle) for code in range(RANGES)])
-    outputs = {code: by_range[(code, SEARCH_BAND, middle)][0] for code in range(RANGES)}
-    print("range search, band 15 at mid-window (schematic): "
-          + ", ".join(f"{code} {outputs[code] / 1e9:.4f}" for code in range(RANGES)) + " GHz")
-    codes = {modulus: pick_range(outputs, modulus) for modulus in moduli}
+    # Range search on the curve through the anchor ranges
+    anchored = ring.measure([(code, SEARCH_BAND, middle) for code in RANGE_ANCHORS])
+    curve = range_curve({code: anchored[(code, SEARCH_BAND, middle)][0] for code in RANGE_ANCHORS})
+    codes = {modulus: pick_range({code: curve(code) for code in range(RANGES)}, modulus) for modulus in moduli}
 
-    bands = band_search(ring.measure, codes, middle, moduli)
+    # Band 15 at the picked ranges, and the end band on the target's side
+    top = (1 << BAND_BITS) - 1
+    ends = {modulus: top if modulus * FREF > curve(codes[modulus]) else 0 for modulus in moduli}
+    found = ring.measure([(codes[modulus], band, middle) for modulus in moduli for band in (SEARCH_BAND, ends[modulus])])
+    measured = {code: reading for (code, band, _), reading in (anchored | found).items() if band == SEARCH_BAND}
 
-    found = ring.measure([(codes[modulus], bands[modulus], level) for modulus in moduli for level in levels],
-                         "window")
-    ring.measure([(codes[modulus], bands[modulus], middle) for modulus in moduli], "lock")
+    # The pick must hold with every range anywhere within the drift of the
+    # reads and the curve's largest residual at the picked ranges.
+    residuals = {code: measured[code][0] / curve(code) - 1 for code in measured if code not in RANGE_ANCHORS}
+    shown = [f"{code} {measured[code][0] / 1e9:.4f}" if code in measured else f"{code} ({curve(code) / 1e9:.4f})"
+             for code in range(RANGES)]
+    print("range search, band 15 at mid-window, curve values in brackets (schematic): " + ", ".join(shown) + " GHz")
+    print("range reads drift " + ", ".join(f"{code} {measured[code][2]:+.1e}" for code in sorted(measured))
+          + "; curve residual at the picked ranges "
+          + (", ".join(f"{code} {residual:+.3%}" for code, residual in sorted(residuals.items())) or "none, all anchors"))
+    if any(abs(residual) > 1 / SEARCH_CYCLES for residual in residuals.values()):
+        raise BenchError("the range curve misses a picked range by more than one count in "
+                         f"{SEARCH_CYCLES}; the search cannot run on it")
+    unknown = max([abs(residual) for residual in residuals.values()] + [0.0]) \
+        + max(abs(reading[2]) for reading in measured.values())
+    outputs = {code: measured[code][0] if code in measured else curve(code) for code in range(RANGES)}
+    drifts = {code: abs(measured[code][2]) if code in measured else unknown for code in range(RANGES)}
+    for modulus in moduli:
+        range_pick_holds(outputs, drifts, modulus, codes[modulus])
+
+    # Band line through band 15 and the end band
+    lines = {}
+    for modulus in moduli:
+        code = codes[modulus]
+        lines.setdefault(code, {})[ends[modulus]] = band_line(measured[code][0], found[(code, ends[modulus], middle)][0],
+                                                              ends[modulus])
+
+    def line(code, band):
+        sides = lines[code]
+        if len(sides) == 1:
+            return next(iter(sides.values()))(band)
+        return sides[top if band >= SEARCH_BAND else 0](band)
+
+    def predicted(points):
+        return {(code, band, level): (line(code, band),) for code, band, level in points}
+    bands = band_search(predicted, codes, middle, moduli)
+
+    # Window runs, every one checked for settling, and lock at mid-window
+    ends_found, middles = ring.measure_kinds({
+        "window": [(codes[modulus], bands[modulus], level) for modulus in moduli for level in (levels[0], levels[-1])],
+        "lock":   [(codes[modulus], bands[modulus], middle) for modulus in moduli]}).values()
+    found = ends_found | middles
     fits = []
     for modulus in moduli:
         runs = [found[(codes[modulus], bands[modulus], level)] for level in levels]
-        window = [output for output, _ in runs]
+        for level, (_, _, moved) in zip(levels, runs):
+            if abs(moved) > WINDOW_DRIFT:
+                raise BenchError(f"M {modulus}: the window run at vp {level:.4f} V drifts {moved:+.2e} over its read, "
+                                 f"more than {WINDOW_DRIFT:g}; it has not settled")
+        window = [output for output, _, _ in runs]
+        print(f"M {modulus}: window reads drift " + ", ".join(f"{moved:+.1e}" for _, _, moved in runs))
+        residual, step = band_residual(lambda band: line(codes[modulus], band), bands[modulus], window[1])
+        print(f"M {modulus}: range {codes[modulus]}, band line through bands 15 and {ends[modulus]}, band "
+              f"{bands[modulus]} measured {residual:+.3%} off the line, band step {step:.3%} (schematic)")
+        if abs(residual) > 0.5 * step:
+            raise BenchError(f"M {modulus}: band {bands[modulus]} runs {residual:+.3%} off the band line, more than "
+                             f"half its step of {step:.3%}, so the search may have ended at another band")
         difference, code, failed = calibration(window[0], window[-1], modulus)
-        fits.append(Fit(modulus, codes[modulus], bands[modulus], [vctrl for _, vctrl in runs], window,
-                        difference, code, failed))
+        fits.append(Fit(modulus, codes[modulus], bands[modulus], [vctrl for _, vctrl, _ in runs], window,
+                        difference, code, failed, residual, step))
     return fits
 
 
@@ -513,7 +698,10 @@ SPREAD_SETTLE = 2e-6
 SPREAD_STOP = 37e-6
 SPREAD_WINDOW = 128
 SPREAD_STEP = 100e-12
-SPREAD_MAX_STEP = 50e-12
+# The logic's events set most time points. From the same fit at tt, a 200 ps
+# step limit gave the depth within 2e-5 and the rate within 1.3e-4 of a 50 ps
+# limit, for 12 % less CPU time (model).
+SPREAD_MAX_STEP = 200e-12
 # Reset delay of the behavioural detector, as the transistor detector's
 PFD_RESET_DELAY = 40e-12
 
@@ -621,6 +809,7 @@ def main():
     # Ring searches, window runs and calibration
     ring = Ring(runner, corner, ports)
     try:
+        held_net(netlist)
         fits = fit_moduli(ring, corner)
     except (BenchError, WaveError, SimulationError) as error:
         sys.exit(f"model bench: {error}")
@@ -666,7 +855,7 @@ def main():
         figure(f"icp_ua_{point.label}", point.icp * 1e6)
     (work / "points.json").write_text(json.dumps([dataclasses.asdict(point) for point in points], indent=1))
     for name, (rows, seconds) in runner.timings.items():
-        print(f"run {name}: {rows} time points in {seconds:.1f} s")
+        print(f"run {name}: {rows} time points in {seconds:.1f} s, {runner.cpu[name]:.1f} CPU s")
     if failures:
         sys.exit("model bench: " + "; ".join(failures))
 
@@ -695,7 +884,8 @@ def main():
     # word read back has matched the reference, so none of them moved a word.
     behind = runner.path("spread.log").read_text(errors="replace").count("XSPICE time is behind vtime")
     print(f"spread run: preset {vctrl:.4f} V, pump {icp * 1e6:.2f} uA, {checked} divider words as the reference "
-          f"after {behind} step-back warnings, top {top / 1e9:.5f} GHz, {rows} points in {seconds:.1f} s (model)")
+          f"after {behind} step-back warnings, top {top / 1e9:.5f} GHz, {rows} points in {seconds:.1f} s, "
+          f"{runner.cpu['spread']:.1f} CPU s (model)")
     figure("spread_depth_pct", depth)
     figure("spread_khz", rate)
 

@@ -10,9 +10,11 @@ import pytest
 
 from gieclk import caltable, loopgain, spreadfit
 from gieclk.loopgain import Filter, LoopError
-from gieclk.model import (BenchError, Fit, Point, band_search, bits, calibration, count, frequency, instance,
-                          loop_points, pick_range, preset, ring_point, ring_polynomial, search_step, subckt_ports,
-                          unreachable, up_current, window_gain, worst)
+from gieclk.model import (BenchError, Fit, Point, band_line, band_residual, band_search, bits, calibration, count,
+                          drift, frequency, held_net, instance, loop_points, pick_range, preset, range_curve,
+                          range_pick_holds,
+                          ring_point, ring_polynomial, search_step, subckt_ports, unreachable, up_current,
+                          window_gain, worst)
 from gieclk.waves import WaveError
 
 PLAN = Filter(r1=7.8e3, c1=50e-12, c2=1.0e-12, r3=6e3, c3=0.25e-12)
@@ -239,6 +241,78 @@ def test_range_search_needs_every_range():
         pick_range({0: 3e9, 1: 3.1e9}, 12.0)
 
 
+def test_range_pick_holds_only_clear_of_the_drift():
+    outputs = {code: (2.0 + 0.3 * code) * 1e9 for code in range(8)}
+    steady = {code: 0.0 for code in range(8)}
+    # 3.0 GHz lies 0.1 GHz above range 3 and 0.2 GHz below range 4
+    code = pick_range(outputs, 12.0)
+    assert code == 3
+    range_pick_holds(outputs, steady, 12.0, code)
+    loose = steady | {4: 0.05}
+    with pytest.raises(BenchError):
+        range_pick_holds(outputs, loose, 12.0, code)
+    own = steady | {3: -0.04}
+    with pytest.raises(BenchError):
+        range_pick_holds(outputs, own, 12.0, code)
+    far = steady | {0: 0.2, 7: -0.2}
+    range_pick_holds(outputs, far, 12.0, code)
+
+
+def test_range_curve_through_three_ranges():
+    # output as a power of the ring current, 7 + 2 * range units
+    truth = {code: 2.0e9 * ((7 + 2 * code) / 7) ** 0.7 for code in range(8)}
+    curve = range_curve({code: truth[code] for code in (0, 3, 7)})
+    for code in range(8):
+        assert curve(code) == pytest.approx(truth[code], rel=1e-9)
+    assert curve(1) < curve(2) < curve(5)
+    with pytest.raises(BenchError):
+        range_curve({0: truth[0], 7: truth[7]})
+    with pytest.raises(BenchError):
+        range_curve({0: truth[0], 3: -1.0, 7: truth[7]})
+
+
+def test_band_line_is_linear_in_period():
+    line = band_line(3.0e9, 4.0e9, 31)
+    assert line(15) == pytest.approx(3.0e9) and line(31) == pytest.approx(4.0e9)
+    assert 1 / line(23) == pytest.approx((1 / 3.0e9 + 1 / 4.0e9) / 2, rel=1e-12)
+    below = band_line(3.0e9, 2.5e9, 0)
+    assert below(0) == pytest.approx(2.5e9) and below(7) < below(8) < 3.0e9
+    with pytest.raises(BenchError):
+        band_line(3.0e9, 4.0e9, 15)
+    with pytest.raises(BenchError):
+        band_line(3.0e9, -1.0, 31)
+
+
+def test_band_residual_against_the_step():
+    line = band_line(3.0e9, 4.0e9, 31)
+    residual, step = band_residual(line, 20, line(20) * 1.002)
+    assert residual == pytest.approx(0.002, rel=1e-9)
+    assert step == pytest.approx(line(21) / line(20) - 1, rel=1e-9) and 0.005 < step < 0.02
+    residual, _ = band_residual(line, 20, line(20) * 0.99)
+    assert residual == pytest.approx(-0.01, rel=1e-9)
+    _, top = band_residual(line, 31, line(31))
+    assert top == pytest.approx(1 - line(30) / line(31), rel=1e-9)
+
+
+def test_band_search_on_the_line_brackets_the_target():
+    line = band_line(2.9e9, 3.9e9, 31)
+
+    def predicted(points):
+        return {(code, band, level): (line(band),) for code, band, level in points}
+    band = band_search(predicted, {12.0: 3}, 0.35, [12.0])[12.0]
+    assert line(band - 1) < 3.0e9 * 1.004 and line(band + 1) > 3.0e9 * 0.996
+    assert abs(line(band) / 3.0e9 - 1) <= abs(line(band + 1) / 3.0e9 - 1)
+
+
+def test_held_net_of_the_ring():
+    text = ".subckt vco a b\nN1 ring1 ring3 vring vdd pmos_slvt l=40n nfin=800\n.ends vco\n"
+    held_net(text)
+    with pytest.raises(BenchError):
+        held_net(text.replace("ring1", "node1"))
+    with pytest.raises(BenchError):
+        held_net(text.replace(".ends vco", ""))
+
+
 def test_search_step_direction():
     assert search_step(0b10000, 3, 2.9e9, 12.0) == 0b11000
     assert search_step(0b10000, 3, 3.0e9, 12.0) == 0b11000
@@ -365,36 +439,61 @@ def write_wrdata(path, time, columns):
 
 
 def test_ring_point_halves_the_ring(tmp_path):
-    time = np.arange(0, 5.4e-9, 0.5e-12)
+    time = np.arange(0, 2.4e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9, 20e-12), np.full_like(time, 0.35)])
-    output, vctrl, divided = ring_point(path, lock=True)
+    output, vctrl, moved, divided = ring_point(path, 0.9e-9, lock=True)
     assert output == pytest.approx(2.8e9, rel=1e-4) and divided == pytest.approx(2.8e9, rel=1e-4)
-    assert vctrl == pytest.approx(0.35)
+    assert vctrl == pytest.approx(0.35) and abs(moved) < 1e-4
 
 
 def test_ring_point_waits_for_a_late_start(tmp_path):
-    time = np.arange(0, 2.6e-9, 0.5e-12)
+    time = np.arange(0, 3.0e-9, 0.5e-12)
     late = np.where(time < 1.0e-9, 0.0, smooth(time, 3.4e9, 1.0e-9))
     late[(time > 1.0e-9) & (time < 1.1e-9)] *= 0.5
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [late, np.zeros_like(time), np.full_like(time, 0.33)])
-    assert ring_point(path)[0] == pytest.approx(1.7e9, rel=1e-3)
+    assert ring_point(path, 0.6e-9)[0] == pytest.approx(1.7e9, rel=1e-3)
     write_wrdata(path, time, [np.full_like(time, 0.66), np.zeros_like(time), np.full_like(time, 0.33)])
     with pytest.raises(WaveError):
-        ring_point(path)
+        ring_point(path, 0.6e-9)
+
+
+def test_ring_point_reads_after_settle_and_keeps_the_drift(tmp_path):
+    # The ring runs 10 % slow until 1.0 ns, then speeds up by 0.2 % over the read.
+    time = np.arange(0, 2.4e-9, 0.25e-12)
+    rate = np.where(time < 1.0e-9, 4.5e9, 5.0e9 * (1 + 0.002 * (time - 1.0e-9) / 1.4e-9))
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    ring = 0.35 * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [ring, np.zeros_like(time), np.full_like(time, 0.35)])
+    output, _, moved, _ = ring_point(path, 0.9e-9)
+    assert output == pytest.approx(2.5025e9, rel=5e-4)
+    assert 0.0005 < moved < 0.0015
+    early, _, _, _ = ring_point(path, 0.0)
+    assert early < 0.99 * output
+
+
+def test_drift_sign_and_size():
+    steady = np.arange(9) * 200e-12
+    assert drift(steady) == pytest.approx(0.0, abs=1e-12)
+    faster = np.concatenate([np.arange(5) * 200e-12, 800e-12 + np.arange(1, 5) * 190e-12])
+    assert drift(faster) == pytest.approx(200 / 190 - 1, rel=1e-9)
+    assert drift(faster[::-1] * -1) == pytest.approx(190 / 200 - 1, rel=1e-9)
+    with pytest.raises(WaveError):
+        drift(steady[:2])
 
 
 def test_ring_point_fails_out_of_lock(tmp_path):
-    time = np.arange(0, 5.4e-9, 0.5e-12)
+    time = np.arange(0, 2.4e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9 * 1.02), np.full_like(time, 0.35)])
-    assert ring_point(path)[0] == pytest.approx(2.8e9, rel=1e-4)
+    assert ring_point(path, 0.9e-9)[0] == pytest.approx(2.8e9, rel=1e-4)
     with pytest.raises(BenchError):
-        ring_point(path, lock=True)
+        ring_point(path, 0.9e-9, lock=True)
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 1.5e9), np.full_like(time, 0.35)])
     with pytest.raises(BenchError):
-        ring_point(path, lock=True)
+        ring_point(path, 0.9e-9, lock=True)
 
 
 def test_up_current_removes_the_bleed(tmp_path):
@@ -555,3 +654,52 @@ def test_ring_polynomial_and_preset():
     assert 0.25 < preset(model, 2.95e9) < 0.35
     with pytest.raises(BenchError):
         preset(model, 3.2e9)
+
+
+# ------------------------------------------------------------------------------
+#  Fits on a synthetic ring
+# ------------------------------------------------------------------------------
+
+class SyntheticRing:
+    """A ring whose period is linear in the band code and whose output is a
+    power of the range current, read without drift."""
+
+    def __init__(self, bend=0.0):
+        self.bend, self.kinds = bend, []
+
+    def output(self, code, band, vctrl):
+        base = 1.6e9 * ((7 + 2 * code) / 7) ** 0.8
+        period = (1 + 0.03 * (15 - band) + self.bend * (band - 15) ** 2) / base
+        return (1 + 0.3 * (vctrl - 0.35)) / period
+
+    def measure(self, points, kind="search"):
+        return self.measure_kinds({kind: points})[kind]
+
+    def measure_kinds(self, requests):
+        self.kinds.append(sorted(requests))
+        return {kind: {point: (self.output(*point), point[2], 0.0) for point in points}
+                for kind, points in requests.items()}
+
+
+def test_fits_on_a_synthetic_ring():
+    from gieclk.model import Corner, fit_moduli
+    corner = Corner("tt", 0.7, 25.0, "header", "netlist", 1.0, 1.0, 1.0)
+    ring = SyntheticRing()
+    fits = fit_moduli(ring, corner)
+    assert not unreachable(fits)
+    assert ring.kinds == [["search"], ["search"], ["lock", "window"]]
+    for fit in fits:
+        assert fit.outputs[0] < fit.modulus * 250e6 < fit.outputs[-1]
+        assert abs(fit.residual) < 1e-9 and 0.005 < fit.step < 0.05
+        # the band next to the chosen one on the target's side lies farther from it
+        target = fit.modulus * 250e6
+        chosen = abs(ring.output(fit.range_code, fit.band, 0.35) - target)
+        assert chosen <= abs(ring.output(fit.range_code, fit.band + 1, 0.35) - target)
+        assert chosen <= abs(ring.output(fit.range_code, fit.band - 1, 0.35) - target) * 1.001
+
+
+def test_fits_stop_on_a_bent_band_line():
+    from gieclk.model import Corner, fit_moduli
+    corner = Corner("tt", 0.7, 25.0, "header", "netlist", 1.0, 1.0, 1.0)
+    with pytest.raises(BenchError):
+        fit_moduli(SyntheticRing(bend=1e-3), corner)

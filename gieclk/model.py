@@ -2,6 +2,23 @@
 #  model.py - model bench: block fits, loop gain and spread run
 # ==============================================================================
 
+"""CPU cost at tt on one core, schematic blocks of dff6b93, from scratch run
+r3 of this bench. The figures in brackets are from run r1 of the form before
+it, which stopped after its lock runs (failure log 9.6).
+
+    part               points     run       CPU s a point
+    range anchors      3          1.8 ns    20.4   (8 ranges, 2.6 ns, 29.5)
+    band line points   5          1.8 ns    23.0   (15 band trials, 2.6 ns, 27.7)
+    window ends        6          2.2 ns    29.5   (9 window points, 2.6 ns, 31.7)
+    lock               3          2.8 ns    38.7   (3 lock runs, 5.4 ns, 67.4)
+    pump               3 codes    DC        9.8
+    loop points        6          algebra   0.08
+    spread             1          37 us     27 at a 200 ps step, 31 at 50 ps
+
+The whole bench took 535 CPU s, 5.5 minutes on two cores (1138 CPU s up to
+the stop in r1).
+"""
+
 import dataclasses
 import json
 import math
@@ -46,6 +63,7 @@ RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9),
         "lock":   dict(stop=2.8e-9, reltol=1e-4, settle=0.9e-9)}
 WINDOW_DRIFT = 1e-3
 LOCK_SLIP = 3e-3
+READ_PERIODS = 3
 DECKS = 2
 
 # The range search runs on a curve of log output against log ring current
@@ -248,19 +266,35 @@ def drift(found):
     return float(second / first - 1)
 
 
+class ShortRun(WaveError):
+    """A ring run that ended before its read held enough periods; stop is
+    the run length that would hold them."""
+
+    def __init__(self, text, stop):
+        super().__init__(text)
+        self.stop = stop
+
+
 def ring_point(path, settle, lock=False):
     """(output, vctrl, drift, divide-by-2) of one ring run. The output is
     half the ring, read from settle after its first edge to the end of the
     run, with drift() of the same edges, and vctrl is its mean over that
     span, a little below the source because the ring kicks charge back
     through R3. With lock, phase I of the divide-by-2 is read over the same
-    span and must run within LOCK_SLIP of the output."""
+    span and must run within LOCK_SLIP of the output.
+
+    The read must hold READ_PERIODS periods of the ring, or of the output
+    with lock. A shorter one raises ShortRun with the length it needs."""
     waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
     time, ring = waves["inj_p"]
     started = edges(time, ring, 0.3 * np.max(ring), 0.7 * np.max(ring))
-    if len(started) == 0:
-        raise WaveError(f"{path} inj_p has no edge; the ring does not start")
+    if len(started) < 2:
+        raise WaveError(f"{path} inj_p has {len(started)} edges; the ring does not start")
     start = started[0] + settle
+    period = float(np.max(np.diff(started))) * (2 if lock else 1)
+    if time[-1] - start < READ_PERIODS * period:
+        raise ShortRun(f"{path} ends {(time[-1] - start) * 1e9:.3f} ns after its settle, less than "
+                       f"{READ_PERIODS} periods of {period * 1e12:.1f} ps", start + (READ_PERIODS + 1) * period)
     found = rising_edges(time, ring, start, name=f"{path} inj_p")
     output = (len(found) - 1) / (found[-1] - found[0]) / 2
     time, vctrl = waves["vctrl"]
@@ -280,7 +314,8 @@ def ring_point(path, settle, lock=False):
 class Ring:
     """Ring runs at (range, band, vctrl), each point simulated once for each
     kind of run. The points of a kind are dealt over DECKS decks, and at most
-    DECKS decks run at a time."""
+    DECKS decks run at a time. A point whose run was too short for its read
+    runs once more, alone, as long as the short run shows it needs."""
 
     def __init__(self, runner, corner, ports):
         self.runner, self.corner, self.ports = runner, corner, ports
@@ -301,18 +336,35 @@ class Ring:
             name = f"{kind}{self.batches}"
             self.batches += 1
             for deck in range(min(DECKS, len(wanted))):
-                decks[f"{name}{chr(ord('a') + deck)}"] = (kind, wanted[deck::DECKS])
+                decks[f"{name}{chr(ord('a') + deck)}"] = (kind, wanted[deck::DECKS], RUNS[kind]["stop"])
+        short = self.run_decks(decks)
+        longer = {f"{deck}_{index}_long": (kind, [point], stop) for (deck, index, kind, point), stop in short.items()}
+        for (deck, index, kind, point), stop in short.items():
+            print(f"note: {deck}_{index} ran too short for its read; run again for {stop * 1e9:.2f} ns", flush=True)
+        if self.run_decks(longer):
+            raise BenchError(f"a ring run stayed too short for its read at {', '.join(longer)}")
+        return {kind: {point: self.found[(point, kind)] for point in points} for kind, points in requests.items()}
+
+    def run_decks(self, decks):
+        """Run {deck: (kind, points, stop)} and read them; {(deck, index,
+        kind, point): stop needed} of the runs too short for their read."""
         with ThreadPoolExecutor(DECKS) as pool:
             futures = [pool.submit(self.runner.run, deck, ring_deck(self.corner, self.ports, share, f"{deck}_",
-                                                                     **RUNS[kind]))
-                       for deck, (kind, share) in decks.items()]
+                                                                     **(RUNS[kind] | {"stop": stop})))
+                       for deck, (kind, share, stop) in decks.items()]
         for future in futures:
             future.result()
-        for deck, (kind, share) in decks.items():
+        short = {}
+        for deck, (kind, share, _) in decks.items():
             for index, point in enumerate(share):
-                found = ring_point(self.runner.path(f"{deck}_{index}.txt"), RUNS[kind]["settle"], lock=kind == "lock")
+                try:
+                    found = ring_point(self.runner.path(f"{deck}_{index}.txt"), RUNS[kind]["settle"],
+                                       lock=kind == "lock")
+                except ShortRun as error:
+                    short[(deck, index, kind, point)] = math.ceil(error.stop / 0.1e-9) * 0.1e-9
+                    continue
                 self.found[(point, kind)] = found[:3]
-        return {kind: {point: self.found[(point, kind)] for point in points} for kind, points in requests.items()}
+        return short
 
 
 # ------------------------------------------------------------------------------
@@ -351,12 +403,12 @@ def range_curve(outputs):
 
 def range_pick_holds(outputs, drifts, modulus, code, cycles=SEARCH_CYCLES):
     """Fails unless code stays the pick with every range's output anywhere
-    within its read's drift, so that no settling left in a read can change
-    the range."""
+    within its relative uncertainty in drifts, so that no settling left in a
+    read, and no error of the range curve, can change the range."""
     def errors(index):
-        spread = abs(drifts[index])
-        found = [abs(count(outputs[index] * (1 + sign * spread), modulus, cycles) - cycles) for sign in (-1, 1)]
-        if outputs[index] * (1 - spread) <= modulus * FREF <= outputs[index] * (1 + spread):
+        reach = abs(drifts[index])
+        found = [abs(count(outputs[index] * (1 + sign * reach), modulus, cycles) - cycles) for sign in (-1, 1)]
+        if outputs[index] * (1 - reach) <= modulus * FREF <= outputs[index] * (1 + reach):
             return 0, max(found)
         return min(found), max(found)
 
@@ -367,7 +419,7 @@ def range_pick_holds(outputs, drifts, modulus, code, cycles=SEARCH_CYCLES):
         best, _ = errors(index)
         if best < worst or (best == worst and index < code):
             raise BenchError(f"M {modulus}: range {index} could take the pick from range {code} within the "
-                             f"drift of their reads ({drifts[index]:+.2e}, {drifts[code]:+.2e})")
+                             f"uncertainty of their outputs ({drifts[index]:.2e}, {drifts[code]:.2e})")
 
 
 def band_line(middle, end_output, end, centre=SEARCH_BAND):

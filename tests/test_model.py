@@ -13,7 +13,7 @@ from gieclk.loopgain import Filter, LoopError
 from gieclk.model import (BenchError, Fit, Point, band_line, band_residual, band_search, bits, calibration, count,
                           drift, frequency, held_net, instance, loop_points, pick_range, preset, range_curve,
                           range_pick_holds,
-                          ring_point, ring_polynomial, search_step, subckt_ports, unreachable, up_current,
+                          ShortRun, ring_point, ring_polynomial, search_step, subckt_ports, unreachable, up_current,
                           window_gain, worst)
 from gieclk.waves import WaveError
 
@@ -472,6 +472,23 @@ def test_ring_point_reads_after_settle_and_keeps_the_drift(tmp_path):
     assert 0.0005 < moved < 0.0015
     early, _, _, _ = ring_point(path, 0.0)
     assert early < 0.99 * output
+
+
+def test_short_run_asks_for_the_length_its_read_needs(tmp_path):
+    # a 3.2 GHz ring from 0.6 ns, read from 0.6 ns after that, ends at 1.8 ns
+    time = np.arange(0, 1.8e-9, 0.5e-12)
+    late = np.where(time < 0.6e-9, 0.0, smooth(time, 3.2e9, 0.6e-9))
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [late, np.zeros_like(time), np.full_like(time, 0.35)])
+    with pytest.raises(ShortRun) as short:
+        ring_point(path, 0.6e-9)
+    assert short.value.stop == pytest.approx(0.6e-9 + 0.6e-9 + 4 / 3.2e9, rel=0.02)
+    # the lock read counts periods of the output, twice as long
+    time = np.arange(0, 2.4e-9, 0.5e-12)
+    write_wrdata(path, time, [smooth(time, 6.4e9), smooth(time, 3.2e9), np.full_like(time, 0.35)])
+    assert ring_point(path, 0.9e-9)[0] == pytest.approx(3.2e9, rel=1e-4)
+    with pytest.raises(ShortRun):
+        ring_point(path, 1.5e-9, lock=True)
 
 
 def test_drift_sign_and_size():

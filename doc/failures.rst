@@ -1199,6 +1199,30 @@ Cause
 Fix
    The search runs last 4 ns and read the ring from 3 ns.
 
+1.21 Settling run at ss still moving at 0.7 us
+---------------------------------------------
+
+Symptom
+   At ss the loop bench ran through for the first time (divide-by-2 of
+   3.21): lock_phase 2.32 ps, lock_freq 30.6 ppm, no count error and sign
+   +1, but at 0.7 us the phase error still crept from -29.1 to -23.8 ps
+   over the last 40 cycles, a mean change of 2.66 ps and 33.7 ppm (loop
+   bench through signoff sim, ss, wire_scale 1, schematic).
+
+Cause
+   The tail of a type-II loop. The filter is precharged to the ladder code
+   nearest the fitted preset, 6.1 mV a code at ss, so C1 starts up to 3 mV
+   off, and the loop moves it through the integral path at the rate that
+   the phase error itself sets. The tail then decays with about R1*C1,
+   390 ns at tt and 562 ns at ss (both passives at 1.2). From about 30 ps
+   that needs some 1.5 us to reach 2 ps, where the run ends at 0.7 us for
+   CI time.
+
+Fix
+   None in this revision. The settled rows at ss stay pending; a run to the
+   planned hard end of 3 us costs about 50 CPU minutes a microsecond at the
+   5 ps step limit.
+
 6. Divider-domain logic
 =======================
 
@@ -1379,6 +1403,37 @@ Cause
 Fix
    A step that changes more than two bits is held 0.8 ns longer and read
    0.8 ns later.
+
+8.5 Slow bands unread and divide-by-2 still pulling in at tt, -40 C
+--------------------------------------------------------------------
+
+Symptom
+   On the rebuilt divide-by-2 (3.21) the bench stopped with 9 of 256 sweep
+   points flagged as not locked and no tracking, minimum or overlap figure
+   (band bench through signoff sim, tt, -40 C, schematic, run folder
+   build/work/band/runs/base_tt_m40). In range 1 at bands 0 to 4 the output
+   ran at 1.64 to 1.89 GHz and four of its reads found no whole period in
+   the 0.78 ns window, as did the free-running read at band 0, 0.25 V. At
+   range 1 band 8, 0.25 V, the output periods after the step from band 7
+   were 577.5, 523.9, 526.9 and 527.4 ps against twice the ring's 264.9 ps,
+   so the read from 1.3 ns on gave a slip of +0.57 %. The other flagged
+   points follow steps of two bits or more (+0.45 % at band 6, -0.28 % at
+   band 16, +0.29 % at range 2 band 2). The run took 4005 CPU s, or 6.89 s a
+   simulated nanosecond.
+
+Cause
+   The read window was sized for an output of 2.3 GHz at band 0, but every
+   kept range spans about a factor of two across its bands and the window's
+   ends, so the lowest kept range reaches 1.64 GHz. After a step of two or
+   more bank bits the rebuilt divide-by-2 pulls its phase in over more than
+   2 ns, longer than the 0.5 to 1.3 ns that the sweep allows.
+
+Fix
+   Each sweep code is read over 1.5 periods of a lower bound of its own
+   output, taken from its range's search frequency, so the slow bands get a
+   longer window and the fast bands a shorter one. The pull-in after
+   multi-bit steps is open: holding those codes longer raises the cost
+   further above the budget.
 
 9. Model bench
 ==============

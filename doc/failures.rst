@@ -1580,3 +1580,27 @@ Fix
    A read must hold three periods of the ring, or of the output in a lock
    run. A run that ends sooner is repeated alone, as long as the period
    seen in it needs, and a repeat that is still short stops the bench.
+
+9.8 Divide-by-2 read while it pulled in at ss, range 3
+-----------------------------------------------------
+
+Symptom
+   In the lock run at M = 9.55 (range 3, band 15, mid-window) phase I ran
+   1.14 % above half the ring (2.4054 against 2.3784 GHz), and the bench
+   stopped (signoff sim of the model bench at ss on commit e0f7207,
+   schematic). In a 5 ns run of the same point its periods from 1.19 ns
+   were 398.4, 413.4, 418.0, 419.6, 420.2 and 420.4 ps against 420.6 ps for
+   twice the ring, so the divide-by-2 was pulling in, 0.6 % short at 2.4 ns
+   and within 0.05 % from 3.7 ns (scratch run lockss, ss, schematic).
+
+Cause
+   At ss, 125 C and range 3 the ring settles with a time constant of about
+   0.3 ns after its first edge at 0.44 ns, and the divide-by-2 follows with
+   a pull-in of about 0.45 ns a step. The 2.8 ns lock run read phase I from
+   0.9 ns after the first edge.
+
+Fix
+   The lock runs last 4.0 ns and read phase I, with the ring over the same
+   span, from 2.0 ns after the first edge. Their window value is read over
+   the same span as the window ends, to 2.2 ns, so that the three points
+   of a window carry the same settling.

@@ -51,16 +51,19 @@ WINDOW = (5 / 14, 9 / 14)
 # the ring's first edge to its end, and the drift between the two halves of
 # that span is kept as the read's settling error.
 #
-# A lock run, at mid-window, lasts long enough for three output periods at
-# 2.38 GHz after its settle, so that phase I shows three edges; the window
-# ends are read from the ring alone. A window read may drift by 1e-3,
+# The lock run at mid-window reads phase I and the ring from LOCK_SETTLE
+# after the first edge, since the divide-by-2 still pulls in at 2.4 ns at ss
+# (failure log 9.8). Its window value is read over the same span after the
+# first edge as the window ends are, so that the three points of a window
+# carry the same settling. A window read may drift by 1e-3,
 # which moves each 4096-cycle count of the calibration by at most 4, about a
 # third of a step of the pump table.
 RING_HELD = "ring1"
 RING_MAX_STEP = 2e-12
-RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9),
-        "window": dict(stop=2.2e-9, reltol=1e-4, settle=0.9e-9),
-        "lock":   dict(stop=2.8e-9, reltol=1e-4, settle=0.9e-9)}
+RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9, span=None),
+        "window": dict(stop=2.3e-9, reltol=1e-4, settle=0.9e-9, span=0.8e-9),
+        "lock":   dict(stop=4.0e-9, reltol=1e-4, settle=0.9e-9, span=0.8e-9)}
+LOCK_SETTLE = 2.0e-9
 WINDOW_DRIFT = 1e-3
 LOCK_SLIP = 3e-3
 READ_PERIODS = 3
@@ -189,7 +192,7 @@ def held_net(text, cell="vco", net=RING_HELD):
         raise BenchError(f"subcircuit {cell} has no net {net} to start the ring from")
 
 
-def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None):
+def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None, span=None):
     """The ring with its bias, divide-by-2, buffers and divider, at each
     (range, band, vctrl) of points in turn.
 
@@ -275,39 +278,54 @@ class ShortRun(WaveError):
         self.stop = stop
 
 
-def ring_point(path, settle, lock=False):
+def ring_point(path, settle, lock=False, span=None):
     """(output, vctrl, drift, divide-by-2) of one ring run. The output is
-    half the ring, read from settle after its first edge to the end of the
-    run, with drift() of the same edges, and vctrl is its mean over that
-    span, a little below the source because the ring kicks charge back
-    through R3. With lock, phase I of the divide-by-2 is read over the same
-    span and must run within LOCK_SLIP of the output.
+    half the ring, read from settle after its first edge for span, or to the
+    end of the run, with drift() of the same edges, and vctrl is its mean
+    over that span, a little below the source because the ring kicks charge
+    back through R3. With lock, phase I of the divide-by-2 and the ring are
+    read from LOCK_SETTLE after the first edge to the end, and phase I must
+    run within LOCK_SLIP of half the ring.
 
-    The read must hold READ_PERIODS periods of the ring, or of the output
-    with lock. A shorter one raises ShortRun with the length it needs."""
+    Each read must hold READ_PERIODS periods of the ring, or of the output
+    for phase I. A run too short for that, or for span, raises ShortRun with
+    the length it needs."""
     waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
     time, ring = waves["inj_p"]
     started = edges(time, ring, 0.3 * np.max(ring), 0.7 * np.max(ring))
     if len(started) < 2:
         raise WaveError(f"{path} inj_p has {len(started)} edges; the ring does not start")
+    period = float(np.max(np.diff(started)))
     start = started[0] + settle
-    period = float(np.max(np.diff(started))) * (2 if lock else 1)
-    if time[-1] - start < READ_PERIODS * period:
-        raise ShortRun(f"{path} ends {(time[-1] - start) * 1e9:.3f} ns after its settle, less than "
-                       f"{READ_PERIODS} periods of {period * 1e12:.1f} ps", start + (READ_PERIODS + 1) * period)
-    found = rising_edges(time, ring, start, name=f"{path} inj_p")
+    if span is not None and span < READ_PERIODS * period:
+        raise WaveError(f"{path}: a read of {span * 1e9:.2f} ns holds less than {READ_PERIODS} ring periods "
+                        f"of {period * 1e12:.1f} ps")
+    # (end the read needs, stop to ask for when the run ends sooner)
+    needs = [(start + span, start + span + period) if span is not None
+             else (start + READ_PERIODS * period, start + (READ_PERIODS + 1) * period)]
+    if lock:
+        begin = started[0] + LOCK_SETTLE
+        needs.append((begin + READ_PERIODS * 2 * period, begin + (READ_PERIODS + 1) * 2 * period))
+    if any(time[-1] < end for end, _ in needs):
+        raise ShortRun(f"{path} ends at {time[-1] * 1e9:.3f} ns, before its reads of ring periods of "
+                       f"{period * 1e12:.1f} ps end", max(stop for _, stop in needs))
+    stop = start + span if span is not None else time[-1]
+    keep = time <= stop
+    found = rising_edges(time[keep], ring[keep], start, name=f"{path} inj_p")
     output = (len(found) - 1) / (found[-1] - found[0]) / 2
     time, vctrl = waves["vctrl"]
-    vctrl = float(np.mean(vctrl[time >= start]))
+    vctrl = float(np.mean(vctrl[(time >= start) & (time <= stop)]))
     if not lock:
         return output, vctrl, drift(found), None
+    begin = started[0] + LOCK_SETTLE
+    half = frequency(*waves["inj_p"], begin, name=f"{path} inj_p") / 2
     try:
-        divided = frequency(*waves["ia"], start, name=f"{path} ia")
+        divided = frequency(*waves["ia"], begin, name=f"{path} ia")
     except WaveError as error:
-        raise BenchError(f"the divide-by-2 is not in lock with a ring at {2 * output / 1e9:.4f} GHz ({error})") from None
-    if abs(divided / output - 1) > LOCK_SLIP:
-        raise BenchError(f"{path}: the divide-by-2 runs at {divided / 1e9:.4f} GHz, {divided / output - 1:+.2%} "
-                         f"off half the ring ({output / 1e9:.4f} GHz); it is not in lock")
+        raise BenchError(f"the divide-by-2 is not in lock with a ring at {2 * half / 1e9:.4f} GHz ({error})") from None
+    if abs(divided / half - 1) > LOCK_SLIP:
+        raise BenchError(f"{path}: the divide-by-2 runs at {divided / 1e9:.4f} GHz, {divided / half - 1:+.2%} "
+                         f"off half the ring ({half / 1e9:.4f} GHz) from {begin * 1e9:.2f} ns; it is not in lock")
     return output, vctrl, drift(found), divided
 
 
@@ -359,7 +377,7 @@ class Ring:
             for index, point in enumerate(share):
                 try:
                     found = ring_point(self.runner.path(f"{deck}_{index}.txt"), RUNS[kind]["settle"],
-                                       lock=kind == "lock")
+                                       lock=kind == "lock", span=RUNS[kind]["span"])
                 except ShortRun as error:
                     short[(deck, index, kind, point)] = math.ceil(error.stop / 0.1e-9) * 0.1e-9
                     continue

@@ -439,10 +439,10 @@ def write_wrdata(path, time, columns):
 
 
 def test_ring_point_halves_the_ring(tmp_path):
-    time = np.arange(0, 2.4e-9, 0.5e-12)
+    time = np.arange(0, 4.0e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9, 20e-12), np.full_like(time, 0.35)])
-    output, vctrl, moved, divided = ring_point(path, 0.9e-9, lock=True)
+    output, vctrl, moved, divided = ring_point(path, 0.9e-9, lock=True, span=0.8e-9)
     assert output == pytest.approx(2.8e9, rel=1e-4) and divided == pytest.approx(2.8e9, rel=1e-4)
     assert vctrl == pytest.approx(0.35) and abs(moved) < 1e-4
 
@@ -491,6 +491,35 @@ def test_short_run_asks_for_the_length_its_read_needs(tmp_path):
         ring_point(path, 1.5e-9, lock=True)
 
 
+def test_lock_read_waits_for_the_pull_in(tmp_path):
+    # phase I starts 5 % slow and pulls in with a 0.45 ns time constant
+    time = np.arange(0, 4.0e-9, 0.25e-12)
+    rate = 2.8e9 * (1 - 0.05 * np.exp(-time / 0.45e-9))
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    divided = 0.35 * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [smooth(time, 5.6e9), divided, np.full_like(time, 0.35)])
+    output, _, _, found = ring_point(path, 0.9e-9, lock=True, span=0.8e-9)
+    assert output == pytest.approx(2.8e9, rel=1e-4) and found == pytest.approx(2.8e9, rel=2e-3)
+    # read early, the same divider is out by more than the allowed slip
+    write_wrdata(path, time[time < 2.2e-9], [smooth(time[time < 2.2e-9], 5.6e9), divided[time < 2.2e-9],
+                                             np.full(np.sum(time < 2.2e-9), 0.35)])
+    with pytest.raises(ShortRun):
+        ring_point(path, 0.9e-9, lock=True, span=0.8e-9)
+
+
+def test_span_read_needs_the_run_to_reach_it(tmp_path):
+    time = np.arange(0, 2.0e-9, 0.5e-12)
+    path = tmp_path / "ring.txt"
+    write_wrdata(path, time, [smooth(time, 5.6e9), np.zeros_like(time), np.full_like(time, 0.35)])
+    with pytest.raises(ShortRun) as short:
+        ring_point(path, 0.9e-9, span=1.2e-9)
+    assert short.value.stop > 2.1e-9
+    assert ring_point(path, 0.9e-9, span=0.8e-9)[0] == pytest.approx(2.8e9, rel=1e-4)
+    with pytest.raises(WaveError):
+        ring_point(path, 0.9e-9, span=0.4e-9)
+
+
 def test_drift_sign_and_size():
     steady = np.arange(9) * 200e-12
     assert drift(steady) == pytest.approx(0.0, abs=1e-12)
@@ -502,7 +531,7 @@ def test_drift_sign_and_size():
 
 
 def test_ring_point_fails_out_of_lock(tmp_path):
-    time = np.arange(0, 2.4e-9, 0.5e-12)
+    time = np.arange(0, 4.0e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9 * 1.02), np.full_like(time, 0.35)])
     assert ring_point(path, 0.9e-9)[0] == pytest.approx(2.8e9, rel=1e-4)

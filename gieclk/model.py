@@ -48,19 +48,20 @@ WINDOW = (5 / 14, 9 / 14)
 # bias enabled, ring1 held low by an initial condition released at time
 # zero. Started from en low, the ring took 4.5 to 5.5 ns to come within 2e-4
 # of its final period (failure log 9.6). Each run is read from settle after
-# the ring's first edge to its end, and the drift between the two halves of
-# that span is kept as the read's settling error.
+# the ring's first edge, for span or to its end, and the drift between the
+# two halves of that read is kept as its settling error.
 #
 # The lock run at mid-window reads phase I and the ring from LOCK_SETTLE
 # after the first edge, since the divide-by-2 still pulls in at 2.4 ns at ss
-# (failure log 9.8). Its window value is read over the same span after the
-# first edge as the window ends are, so that the three points of a window
-# carry the same settling. A window read may drift by 1e-3,
-# which moves each 4096-cycle count of the calibration by at most 4, about a
-# third of a step of the pump table.
+# (failure log 9.8). Its window value is read over the same span as the
+# window ends, so that the three points of a window carry the same settling.
+# A window read may drift by 1e-3, which moves each 4096-cycle count of the
+# calibration by at most 4, about a third of a step of the pump table. The
+# slowest range runs as long as its read needed at ss (failure log 9.7).
 RING_HELD = "ring1"
 RING_MAX_STEP = 2e-12
 RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9, span=None),
+        "slow":   dict(stop=2.5e-9, reltol=1e-3, settle=0.6e-9, span=None),
         "window": dict(stop=2.3e-9, reltol=1e-4, settle=0.9e-9, span=0.8e-9),
         "lock":   dict(stop=4.0e-9, reltol=1e-4, settle=0.9e-9, span=0.8e-9)}
 LOCK_SETTLE = 2.0e-9
@@ -71,8 +72,9 @@ DECKS = 2
 
 # The range search runs on a curve of log output against log ring current
 # through three ranges. The ring current is 7 + 2 * range units. At tt the
-# curve through ranges 0, 3 and 7 met the other five within 0.11 %
-# (schematic), against the 0.39 % of one count in 256.
+# curve through ranges 0, 3 and 7 met the other five within 0.11 %, against
+# the 0.39 % of one count in 256 (scratch run r2 of this bench, all eight
+# ranges read, schematic).
 RANGE_ANCHORS = (0, 3, 7)
 RANGE_UNITS = (7, 2)
 
@@ -440,6 +442,9 @@ def range_pick_holds(outputs, drifts, modulus, code, cycles=SEARCH_CYCLES):
                              f"uncertainty of their outputs ({drifts[index]:.2e}, {drifts[code]:.2e})")
 
 
+# At tt, range 3, the lines through bands 15 and 31 and through bands 15
+# and 0 met bands 0 to 31 within 0.31 %, against band steps of 1.6 to 2.9 %
+# (scratch deck of ten bands at mid-window, schematic).
 def band_line(middle, end_output, end, centre=SEARCH_BAND):
     """Output against band code through the centre band and an end band,
     with the period linear in the code, as a binary bank makes it."""
@@ -653,7 +658,9 @@ def fit_moduli(ring, corner, moduli=MODULI):
     levels = (WINDOW[0] * vdd, middle, WINDOW[1] * vdd)
 
     # Range search on the curve through the anchor ranges
-    anchored = ring.measure([(code, SEARCH_BAND, middle) for code in RANGE_ANCHORS])
+    anchored = ring.measure_kinds({"slow": [(code, SEARCH_BAND, middle) for code in RANGE_ANCHORS[:1]],
+                                   "search": [(code, SEARCH_BAND, middle) for code in RANGE_ANCHORS[1:]]})
+    anchored = anchored["slow"] | anchored["search"]
     curve = range_curve({code: anchored[(code, SEARCH_BAND, middle)][0] for code in RANGE_ANCHORS})
     codes = {modulus: pick_range({code: curve(code) for code in range(RANGES)}, modulus) for modulus in moduli}
 

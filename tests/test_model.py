@@ -733,7 +733,7 @@ def test_fits_on_a_synthetic_ring():
     ring = SyntheticRing()
     fits = fit_moduli(ring, corner)
     assert not unreachable(fits)
-    assert ring.kinds == [["search"], ["search"], ["lock", "window"]]
+    assert ring.kinds == [["search", "slow"], ["search"], ["lock", "window"]]
     for fit in fits:
         assert fit.outputs[0] < fit.modulus * 250e6 < fit.outputs[-1]
         assert abs(fit.residual) < 1e-9 and 0.005 < fit.step < 0.05

@@ -667,7 +667,8 @@ def fit_moduli(ring, corner, moduli=MODULI):
     # Band 15 at the picked ranges, and the end band on the target's side
     top = (1 << BAND_BITS) - 1
     ends = {modulus: top if modulus * FREF > curve(codes[modulus]) else 0 for modulus in moduli}
-    found = ring.measure([(codes[modulus], band, middle) for modulus in moduli for band in (SEARCH_BAND, ends[modulus])])
+    found = ring.measure([(codes[modulus], band, middle) for modulus in moduli for band in (SEARCH_BAND, ends[modulus])
+                          if (codes[modulus], band, middle) not in anchored])
     measured = {code: reading for (code, band, _), reading in (anchored | found).items() if band == SEARCH_BAND}
 
     # The pick must hold with every range anywhere within the drift of the

@@ -732,6 +732,30 @@ Fix
    at +15.1 %; ff range 1 locked at -6.7 and +7.8 %. The divider takes 2.1
    to 2.3 mW at these points.
 
+3.22 Upper lock edge short of +12 % at tt
+-----------------------------------------
+
+Symptom
+   The hand bench ended with "FAIL lock range short of +12 %": at range 3,
+   band 15 and vctrl 0.35 the divider locked with the ring stepped from
+   -18.4 % (band 4) to +11.4 % (band 20), and not at -19.8 or +13.9 %.
+   Free-running it ran +5.5 to +8.4 % above half the ring over ranges 2 to
+   4, bands 0, 15 and 31 and both window ends (benches/ilfd_lock.sp, tt,
+   schematic, on the divider of 3.21).
+
+Cause
+   The tail injection takes pull-down away from one cell at a time, so the
+   lock range lies mostly below the free-running frequency (3.21), and the
+   free-running frequency sits above half the ring by less than the
+   range's offset. The bench steps the ring by whole bands, so the upper
+   edge lies somewhere between +11.4 and +13.9 %.
+
+Fix
+   None in this revision. Centring the range needs the free-running
+   divider about 3 % faster, which would take the free-running tracking
+   error past the band bench's 9 % row at ff. Against the specification's
+   margin of 3 % on each side, the measured edges leave 11.4 and 18.4 %.
+
 4. Pump and bias
 ================
 
@@ -1429,11 +1453,16 @@ Cause
    2 ns, longer than the 0.5 to 1.3 ns that the sweep allows.
 
 Fix
-   Each sweep code is read over 1.5 periods of a lower bound of its own
-   output, taken from its range's search frequency, so the slow bands get a
-   longer window and the fast bands a shorter one. The pull-in after
-   multi-bit steps is open: holding those codes longer raises the cost
-   further above the budget.
+   Each sweep and free-running code is read over 1.5 periods of a lower
+   bound of its own output: its range's search frequency times 0.6 + 0.016
+   per band, against a measured 0.737 at band 0 and 1.40 at band 31. Held
+   5 ns in a scratch chain (range 1, 0.25 V, tt, -40 C, schematic), the
+   output periods came within 0.2 % of twice the ring's 2.0 to 2.9 ns after
+   steps of two bits or more (bands 6, 8 and 16), and every one locked, so a
+   step of two bits or more is now read from 2.5 ns on. In a sweep of range
+   1 at 0.25 V with the new windows and the old settling, every output was
+   read and only bands 6 and 14, both after two-bit steps, stayed over
+   0.2 % (same conditions).
 
 9. Model bench
 ==============

@@ -1629,7 +1629,8 @@ Cause
    0.9 ns after the first edge.
 
 Fix
-   The lock runs last 4.0 ns and read phase I, with the ring over the same
-   span, from 2.0 ns after the first edge. Their window value is read over
-   the same span as the window ends, to 2.2 ns, so that the three points
-   of a window carry the same settling.
+   The lock runs last 3.6 ns and read phase I, with the ring over the same
+   span, from 1.7 ns after the first edge, where the same ss point ran
+   0.14 % off half the ring. Their window value is read as the window ends
+   are, over 0.7 ns from 0.9 ns after the first edge, so that the three
+   points of a window carry the same settling.

@@ -60,15 +60,12 @@ WINDOW = (5 / 14, 9 / 14)
 # by 1e-3, which moves each 4096-cycle count of the calibration by at most
 # 4, about a third of a step of the pump table. The slowest range runs as
 # long as its read needed at ss (failure log 9.7).
-#
-# Search runs take a 3 ps step limit for a fifth less CPU time. Against 2 ps
-# it moved the ring by -3.4e-4 at tt, a tenth of a count in 256 (scratch
-# step deck, range 3, band 16, schematic).
 RING_HELD = "ring1"
-RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9, span=None,    max_step=3e-12),
-        "slow":   dict(stop=2.5e-9, reltol=1e-3, settle=0.6e-9, span=None,    max_step=3e-12),
-        "window": dict(stop=2.2e-9, reltol=1e-4, settle=0.9e-9, span=0.7e-9, max_step=2e-12),
-        "lock":   dict(stop=3.6e-9, reltol=1e-4, settle=0.9e-9, span=0.7e-9, max_step=2e-12)}
+RING_MAX_STEP = 2e-12
+RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9, span=None),
+        "slow":   dict(stop=2.5e-9, reltol=1e-3, settle=0.6e-9, span=None),
+        "window": dict(stop=2.2e-9, reltol=1e-4, settle=0.9e-9, span=0.7e-9),
+        "lock":   dict(stop=3.6e-9, reltol=1e-4, settle=0.9e-9, span=0.7e-9)}
 LOCK_SETTLE = 1.7e-9
 WINDOW_DRIFT = 1e-3
 LOCK_SLIP = 3e-3
@@ -199,7 +196,7 @@ def held_net(text, cell="vco", net=RING_HELD):
         raise BenchError(f"subcircuit {cell} has no net {net} to start the ring from")
 
 
-def ring_deck(corner, ports, points, prefix, stop, reltol, max_step=2e-12, settle=None, span=None):
+def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None, span=None):
     """The ring with its bias, divide-by-2, buffers and divider, at each
     (range, band, vctrl) of points in turn.
 
@@ -236,7 +233,7 @@ def ring_deck(corner, ports, points, prefix, stop, reltol, max_step=2e-12, settl
             run.append(f"alter Vband{bit} dc={corner.vdd if value else 0:.4f}")
         for bit, value in bits(code, 3).items():
             run.append(f"alter Vrange{bit} dc={corner.vdd if value else 0:.4f}")
-        run += [f"alter Vvp dc={vctrl:.5f}", f"tran 0.5p {stop:.4e} 0 {max_step:.3e}",
+        run += [f"alter Vvp dc={vctrl:.5f}", f"tran 0.5p {stop:.4e} 0 {RING_MAX_STEP:.3e}",
                 f"wrdata {prefix}{index}.txt v(inj_p) v(ia) v(vctrl)"]
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -1634,3 +1634,21 @@ Fix
    0.14 % off half the ring. Their window value is read as the window ends
    are, over 0.7 ns from 0.9 ns after the first edge, so that the three
    points of a window carry the same settling.
+
+9.9 Search runs stopped at a 3 ps step limit at ff
+--------------------------------------------------
+
+Symptom
+   With the search runs at a 3 ps step limit, two search decks stopped with
+   "timestep too small" at ff, and one of them stopped again at 2.4, 1.92,
+   1.54 and 1.23 ps, so the bench ended without a figure (signoff sim of the
+   model bench at ff on commit 793e542, schematic).
+
+Cause
+   As in 1.6 and 8.1, the kit's transistors can stop a run at an edge with
+   reltol 1e-3 once the step limit is loose. The runner's repeat cuts the
+   step limit of the first tran line of a deck alone, so the later points of
+   a deck kept 3 ps.
+
+Fix
+   The search runs keep the 2 ps step limit of the other ring runs.

@@ -1629,11 +1629,12 @@ Cause
    0.9 ns after the first edge.
 
 Fix
-   The lock runs last 3.6 ns and read phase I, with the ring over the same
-   span, from 1.7 ns after the first edge, where the same ss point ran
-   0.14 % off half the ring. Their window value is read as the window ends
-   are, over 0.7 ns from 0.9 ns after the first edge, so that the three
-   points of a window carry the same settling.
+   The lock runs last 4.0 ns and read phase I, with the ring over the same
+   span, from 2.0 ns after the first edge. A read from 1.7 ns left phase I
+   0.55 % fast at ff, range 0, band 21 (signoff sim at ff on commit
+   784053f). Their window value is read as the window ends are, over
+   0.7 ns from 0.9 ns after the first edge, so that the three points of a
+   window carry the same settling.
 
 9.9 Search runs stopped at a 3 ps step limit at ff
 --------------------------------------------------

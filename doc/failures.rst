@@ -1462,7 +1462,10 @@ Fix
    step of two bits or more is now read from 2.5 ns on. In a sweep of range
    1 at 0.25 V with the new windows and the old settling, every output was
    read and only bands 6 and 14, both after two-bit steps, stayed over
-   0.2 % (same conditions).
+   0.2 % (same conditions). With both changes the whole bench at tt, -40 C
+   read every code, and all 256 sweep points locked within 0.12 % (run
+   folder build/work/band/runs/fix_tt_m40). The longer holds raise its cost
+   to 5377 CPU s.
 
 9. Model bench
 ==============

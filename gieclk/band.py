@@ -5,21 +5,28 @@
 
 Each transient holds one control voltage and steps the range and band codes
 through a list, every bit on one edge as the register drives them. Every code
-is held for a dwell, and its frequencies are read over the part of the dwell
-after a settling time. The first code also carries the start-up from the
-enable.
+is held for a settling time and then read over one and a half periods of the
+slowest output its band can have, from its range's search frequency. The
+first code also carries the start-up from the enable.
 
-Run lengths follow from the cost per simulated nanosecond, which every run
-prints as the CPU time of its ngspice processes over the time simulated. The
-read window must hold one and a half output periods at the bottom of the
-band (0.78 ns at 2.3 GHz), and a band step settles in 0.5 ns, so the sweep
-holds each code 1.3 ns. A fresh transient for each code would add the
-operating point and 2 to 4 ns of start-up to every code, three to four times
-the cost, so codes are chained. A temperature then simulates 8 search runs of
-3.35 ns and, for each range kept, two sweeps of 51.3 ns and four check chains
-of 8 to 10 ns, or 27 ns plus 139 ns a range. At tt and 125 C, with four
-ranges kept, 581.6 ns took 2319 CPU s, or 3.99 s a nanosecond (signoff sim of
-this bench at tt, 125 C, schematic), against a budget of 600 s a temperature.
+A step of one band bit settles in 0.5 ns, but after a step of two bits or
+more the divide-by-2 pulls in over 2 to 3 ns, so 15 of the 32 codes of a
+sweep are read from 2.5 ns on. A fresh transient for each code would add the
+operating point and 4 ns of start-up to every code, so codes are chained. A
+temperature simulates 8 search runs of 3.35 ns and, for each range kept, two
+sweeps of 69 to 77 ns and four check chains of 8 to 11 ns.
+
+At tt and -40 C, with ranges 1 to 4 kept, the bench read 312 codes in 752.6
+simulated ns and 229906 time points, which took 5377 CPU s of ngspice, or
+7.15 s a nanosecond (band bench through signoff sim, tt, -40 C, schematic).
+That is far over the budget of 600 s a temperature, and this method cannot
+meet it. The load of about 430 BSIM-CMG devices takes 90 % of the CPU time,
+3.1 ms a Newton iteration, and a run takes about 300 time points a
+nanosecond and 3.6 iterations a time point at reltol 1e-4. A step limit of
+8 ps in place of 4 ps gave 9 % fewer time points but took 23 % more CPU time
+on the same chain (scratch runs, tt, -40 C, schematic). The sweeps alone
+hold 64 codes for each range kept, at least 1 ns each, or about 1800 CPU s
+for four ranges.
 """
 
 import concurrent.futures
@@ -60,6 +67,14 @@ EDGE         = 20e-12
 MAX_STEP     = 4e-12
 PROCESSES    = 2
 
+# Every output read holds one and a half periods. The bank floor is a lower
+# bound of a band's output, at the window's low end, over its range's search
+# frequency. Measured it runs from 0.737 at band 0 to 1.40 at band 31 at tt,
+# -40 C, alike in ranges 1 to 4 (failure log, 8.5).
+READ_PERIODS = 1.5
+BANK_FLOOR   = 0.6
+BANK_RISE    = 0.016
+
 # A locked divide-by-2 runs at exactly half the ring, so a larger slip is a
 # beat and not edge interpolation.
 LOCK_TOLERANCE   = 2e-3
@@ -71,21 +86,26 @@ MINIMUM_PERIODS  = 2
 class Timing:
     """Start-up before the first code ends, dwell of each code after it, the
     settling time before each read, and the time added to both for a step
-    that changes more than two bits."""
+    that changes CARRY_FLIPS bits or more. Where reads holds one read length for
+    each code, a code lasts its settling time and its read instead of the
+    dwell."""
 
     start: float
     dwell: float
     settle: float
     carry: float = 0.0
+    reads: tuple = ()
 
 
 # The ring settles within 2 ns of its enable, the divide-by-2 within about
-# 4 ns. One band code up settles within 0.5 ns, except where the carry
-# changes three bits or more (15 to 16 gives a 266 ps period out of 217 ps
-# and takes another 0.5 ns). The large band steps of the chains at bands 0,
-# 15 and 31 settle within about 1 ns.
+# 4 ns. A step of one band bit settles within 0.5 ns. After a step of two
+# bits or more the divide-by-2 pulls its phase in over 2 to 3 ns, its output
+# periods still 0.2 % short 2.5 ns after band 15 to 16 (failure log, 8.5),
+# so those codes are read from 2.5 ns on. The large band steps of the chains
+# at bands 0, 15 and 31 settle within about 1 ns.
+CARRY_FLIPS  = 2
 RING         = Timing(start=2.0e-9, dwell=1.3e-9, settle=0.5e-9)
-SWEEP        = Timing(start=4.0e-9, dwell=1.3e-9, settle=0.5e-9, carry=0.8e-9)
+SWEEP        = Timing(start=4.0e-9, dwell=1.3e-9, settle=0.5e-9, carry=2.0e-9)
 STEPPED      = Timing(start=4.0e-9, dwell=2.0e-9, settle=1.3e-9)
 RING_STEPPED = Timing(start=2.0e-9, dwell=2.0e-9, settle=1.3e-9)
 
@@ -116,13 +136,25 @@ def flips(before, after):
 
 def schedule(codes, timing):
     """(set, read begin, read end) of each (range, band) code of a chain."""
+    if timing.reads and len(timing.reads) != len(codes):
+        raise ValueError(f"{len(timing.reads)} read lengths for {len(codes)} codes")
     rows, boundary = [], ENABLE + timing.start
     for number, code in enumerate(codes):
-        extra = timing.carry if number and flips(codes[number - 1], code) > 2 else 0.0
-        end = boundary + timing.dwell + extra
+        extra = timing.carry if number and flips(codes[number - 1], code) >= CARRY_FLIPS else 0.0
+        length = timing.settle + timing.reads[number] + EDGE if timing.reads else timing.dwell
+        end = boundary + length + extra
         rows.append((boundary if number else 0.0, boundary + timing.settle + extra, end - EDGE))
         boundary = end
     return rows
+
+
+def read_length(search, band):
+    """Read window of a band, READ_PERIODS periods of the slowest output the
+    band can have in a range whose search frequency (half the ring at band
+    15, mid-window) is search, in Hz."""
+    if not search > 0 or band not in BANDS:
+        raise WaveError(f"no read length for band {band} at a search frequency of {search}")
+    return READ_PERIODS / ((BANK_FLOOR + BANK_RISE * band) * search)
 
 
 def code_starts(codes, timing):
@@ -397,7 +429,7 @@ class Bench:
 
     def __init__(self, runner, corner):
         self.runner, self.corner = runner, corner
-        self.simulated = 0.0
+        self.spans = {}
 
     def measure(self, chains):
         """{chain name: {Point: Reading}}, chains run PROCESSES at a time."""
@@ -411,7 +443,7 @@ class Bench:
                     raise future.exception()
         found = {}
         for chain in chains:
-            self.simulated += run_stop(chain.codes, chain.timing)
+            self.spans[chain.name] = run_stop(chain.codes, chain.timing)
             readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, chain.codes,
                                   chain.timing, chain.output)
             found[chain.name] = {Point(code, band, chain.vctrl): reading
@@ -485,6 +517,28 @@ def summarise(picked, sweep, free, shifted, vdd, temp):
     return results, lines, unlocked
 
 
+def cost_lines(spans, cpu, points):
+    """CPU seconds, simulated ns and time points of each kind of chain.
+
+    spans, cpu and points are {chain name: value}, the kind being the name
+    up to its first underscore. A chain without its CPU time or time points
+    fails, so a cost is never printed from part of the runs.
+    """
+    missing = sorted(set(spans) - set(cpu)) + sorted(set(spans) - set(points))
+    if not spans or missing:
+        raise ValueError(f"no CPU time or time points for chains {', '.join(missing) or 'at all'}")
+    kinds = {}
+    for name in spans:
+        kinds.setdefault(name.split("_")[0], []).append(name)
+    lines = ["kind     chains   simulated ns   time points   CPU s   CPU s a ns"]
+    for kind, names in [*kinds.items(), ("all", list(spans))]:
+        simulated = sum(spans[name] for name in names) * 1e9
+        seconds = sum(cpu[name] for name in names)
+        lines.append(f"{kind:8s} {len(names):6d}   {simulated:12.1f}   {sum(points[name] for name in names):11d}"
+                     f"   {seconds:5.0f}   {seconds / simulated:10.2f}")
+    return lines
+
+
 def corner_from_environment():
     try:
         corner = decks.Corner(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
@@ -519,15 +573,19 @@ def main():
     kept = sorted(set(picked.values()))
     print("range kept per target: " + ", ".join(f"{target / 1e9:.3f} GHz {code}" for target, code in picked.items()))
 
-    # Bands, tracking and drift of the ranges kept
+    # Bands, tracking and drift of the ranges kept. Each output read is sized
+    # from its range's search frequency.
     ends = (window_end(0, vdd), window_end(1, vdd))
     near = near_temperature(temp)
     chains = []
     for code in kept:
+        rate = search[Point(code, SEARCH_BAND, middle)].ring / 2
+        sweep_timing = dataclasses.replace(SWEEP, reads=tuple(read_length(rate, band) for band in BANDS))
+        free_timing = dataclasses.replace(STEPPED, reads=tuple(read_length(rate, band) for band in CHECK_BANDS))
         for side, volts in zip(("low", "high"), ends):
             checks = [(code, band) for band in CHECK_BANDS]
-            chains += [Chain(f"sweep_r{code}_{side}", volts, [(code, band) for band in BANDS]),
-                       Chain(f"free_r{code}_{side}", volts, checks, STEPPED, injection=False),
+            chains += [Chain(f"sweep_r{code}_{side}", volts, [(code, band) for band in BANDS], sweep_timing),
+                       Chain(f"free_r{code}_{side}", volts, checks, free_timing, injection=False),
                        Chain(f"drift_r{code}_{side}", volts, checks, RING_STEPPED, temperature=near, output=False)]
     found = bench.measure(chains)
     sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
@@ -551,12 +609,15 @@ def main():
         else:
             figure(name, value)
 
-    # Cost
+    # Cost, the total with the operating points and any repeated runs
+    runner = bench.runner
+    print("\n".join(cost_lines(bench.spans, runner.cpu, {name: rows for name, (rows, _) in runner.timings.items()})))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = used.ru_utime + used.ru_stime
+    simulated = sum(bench.spans.values()) * 1e9
     codes = len(RANGES) + sum(len(chain.codes) for chain in chains)
-    print(f"cost: {codes} codes, {bench.simulated * 1e9:.1f} ns simulated in {seconds:.1f} CPU s of ngspice, "
-          f"{seconds / (bench.simulated * 1e9):.2f} s a nanosecond (schematic)")
+    print(f"cost: {codes} codes, {simulated:.1f} ns simulated in {seconds:.1f} CPU s of ngspice, "
+          f"{seconds / simulated:.2f} s a nanosecond (schematic)")
     if failures:
         sys.exit("band bench: " + "; ".join(failures))
 

@@ -113,6 +113,59 @@ def test_windows_start_after_settling_and_end_at_the_next_code():
     assert found[2][1] == pytest.approx(band.run_stop(codes, timing) - band.EDGE)
 
 
+def test_read_lengths_set_each_code():
+    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, carry=1e-9, reads=(0.9e-9, 0.5e-9, 0.7e-9))
+    codes = [(1, 14), (1, 15), (1, 16)]
+    first = band.ENABLE + 3e-9 + 0.4e-9 + 0.9e-9 + band.EDGE
+    second = first + 0.4e-9 + 0.5e-9 + band.EDGE
+    third = second + 0.4e-9 + 1e-9 + 0.7e-9 + band.EDGE
+    assert band.code_starts(codes, timing) == pytest.approx([0.0, first, second])
+    found = band.windows(codes, timing)
+    assert found[0] == pytest.approx((band.ENABLE + 3.4e-9, first - band.EDGE))
+    assert found[2][0] == pytest.approx(second + 1.4e-9)
+    assert found[1][1] - found[1][0] == pytest.approx(0.5e-9)
+    assert found[2][1] - found[2][0] == pytest.approx(0.7e-9)
+    assert band.run_stop(codes, timing) == pytest.approx(third)
+
+
+@pytest.mark.parametrize("codes, carried", [([(1, 5), (1, 6)], True), ([(1, 6), (1, 7)], False),
+                                             ([(1, 15), (1, 16)], True), ([(2, 7), (3, 7)], False)])
+def test_carry_follows_steps_of_two_bits_or_more(codes, carried):
+    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, carry=2e-9)
+    begin, end = band.windows(codes, timing)[1]
+    start = band.code_starts(codes, timing)[1]
+    assert begin - start == pytest.approx(2.4e-9 if carried else 0.4e-9)
+    assert end - begin == pytest.approx(1.1e-9 - band.EDGE)
+
+
+def test_read_lengths_must_match_the_codes():
+    with pytest.raises(ValueError):
+        band.schedule([(1, 14), (1, 15)], band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, reads=(1e-9,)))
+
+
+def test_read_length_holds_the_periods_of_the_slowest_band():
+    assert band.read_length(2.5e9, 0) == pytest.approx(1.5 / (0.6 * 2.5e9))
+    assert band.read_length(2.5e9, 31) == pytest.approx(1.5 / ((0.6 + 0.016 * 31) * 2.5e9))
+    assert band.read_length(2.5e9, 0) > band.read_length(2.5e9, 15) > band.read_length(2.5e9, 31)
+    assert band.read_length(5e9, 7) == pytest.approx(band.read_length(2.5e9, 7) / 2)
+
+
+@pytest.mark.parametrize("search, number", [(0.0, 3), (float("nan"), 3), (2.5e9, 32), (2.5e9, -1)])
+def test_read_length_refuses_bad_input(search, number):
+    with pytest.raises(WaveError):
+        band.read_length(search, number)
+
+
+def test_slowest_band_read_holds_one_and_a_half_periods(tmp_path):
+    rings = [2 * 0.62 * 2.4e9, 2 * 1.12 * 2.4e9]
+    codes = [(1, 0), (1, 31)]
+    timing = band.Timing(start=4e-9, dwell=1.3e-9, settle=0.5e-9,
+                         reads=tuple(band.read_length(2.4e9, number) for _, number in codes))
+    found = band.windows(codes, timing)
+    assert [(end - begin) * ring / 2 for (begin, end), ring in zip(found, rings)] == pytest.approx(
+        [1.5 * 0.62 / 0.6, 1.5 * 1.12 / (0.6 + 0.016 * 31)])
+
+
 @pytest.mark.parametrize("before, after, count", [((0, 15), (0, 16), 5), ((3, 15), (4, 15), 3), ((2, 6), (2, 7), 1)])
 def test_flips_count_range_and_band_bits(before, after, count):
     assert band.flips(before, after) == count
@@ -415,3 +468,37 @@ def test_summary_drift_sign_is_dropped_but_size_kept():
     free, shifted = checks(sweep, drift=0.98)
     results, _, _ = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, -40)
     assert results["drift_pct_per_25c"] == pytest.approx(2.0)
+
+
+# ------------------------------------------------------------------------------
+#  Cost
+# ------------------------------------------------------------------------------
+
+def cost_rows(lines):
+    return {line.split()[0]: [float(word) for word in line.split()[1:]] for line in lines[1:]}
+
+
+def test_cost_adds_each_kind_and_all():
+    spans = {"search_r0": 3e-9, "search_r1": 3e-9, "sweep_r1_low": 50e-9}
+    cpu = {"search_r0": 20.0, "search_r1": 10.0, "sweep_r1_low": 250.0}
+    points = {"search_r0": 900, "search_r1": 800, "sweep_r1_low": 14000}
+    rows = cost_rows(band.cost_lines(spans, cpu, points))
+    assert rows["search"] == pytest.approx([2, 6.0, 1700, 30.0, 5.0])
+    assert rows["sweep"] == pytest.approx([1, 50.0, 14000, 250.0, 5.0])
+    assert rows["all"] == pytest.approx([3, 56.0, 15700, 280.0, 5.0])
+
+
+def test_cost_is_per_ns_not_per_second():
+    rows = cost_rows(band.cost_lines({"drift_r2_low": 8e-9}, {"drift_r2_low": 40.0}, {"drift_r2_low": 2300}))
+    assert rows["drift"][-1] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("cpu, points", [({}, {"sweep_a": 10}), ({"sweep_a": 1.0}, {})])
+def test_cost_refuses_a_chain_without_its_record(cpu, points):
+    with pytest.raises(ValueError, match="sweep_a"):
+        band.cost_lines({"sweep_a": 1e-9}, cpu, points)
+
+
+def test_cost_refuses_no_chains():
+    with pytest.raises(ValueError):
+        band.cost_lines({}, {}, {})

@@ -2,20 +2,21 @@
 #  model.py - model bench: block fits, loop gain and spread run
 # ==============================================================================
 
-"""CPU cost at tt on one core, schematic blocks of dff6b93, from scratch run
-r3 of this bench. The figures in brackets are from run r1 of the form before
-it, which stopped after its lock runs (failure log 9.6).
+"""CPU cost at tt on one core, schematic blocks of dff6b93, from signoff
+sim of this bench on commit bcde9d0. The figures in brackets are from
+scratch run r1 of the form before it, which stopped after its lock runs
+(failure log 9.6).
 
     part               points     run       CPU s a point
-    range anchors      3          1.8 ns    20.4   (8 ranges, 2.6 ns, 29.5)
-    band line points   5          1.8 ns    23.0   (15 band trials, 2.6 ns, 27.7)
-    window ends        6          2.2 ns    29.5   (9 window points, 2.6 ns, 31.7)
-    lock               3          2.8 ns    38.7   (3 lock runs, 5.4 ns, 67.4)
-    pump               3 codes    DC        9.8
+    range anchors      3          1.8 ns    24.3, 28.9 for range 0 at 2.5 ns   (8 ranges, 2.6 ns, 29.5)
+    band line points   5          1.8 ns    26.3                               (15 band trials, 2.6 ns, 27.7)
+    window ends        6          2.2 ns    25.1                               (9 window points, 2.6 ns, 31.7)
+    lock               3          4.0 ns    42.9                               (3 lock runs, 5.4 ns, 67.4)
+    pump               3 codes    DC        5.3
     loop points        6          algebra   0.08
-    spread             1          37 us     27 at a 200 ps step, 31 at 50 ps
+    spread             1          37 us     28.5 at a 200 ps step, about 31 at 50 ps
 
-The whole bench took 535 CPU s, 5.5 minutes on two cores (1138 CPU s up to
+The whole bench took 541 CPU s, 5.7 minutes on two cores (1138 CPU s up to
 the stop in r1).
 """
 

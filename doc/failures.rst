@@ -1527,8 +1527,8 @@ Fix
    at mid-window in the chosen range and band, lasts 5.4 ns and reads phase
    I from 4 ns, as the divide-by-2's own bench does.
 
-9.4 Divide-by-2 out of lock at tt (open)
-----------------------------------------
+9.4 Divide-by-2 out of lock at tt (closed by 3.21)
+--------------------------------------------------
 
 Symptom
    In the lock runs at mid-window, phase I settled to a 456.9 ps period

@@ -17,6 +17,12 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)(\S+)")
 
 
+def cut_step_limits(text, factor=0.8):
+    """The deck with the step limit of every tran line cut by factor, so
+    that each point of a multi-point deck is repeated alike."""
+    return TRAN.sub(lambda match: match.group(1) + f"{float(match.group(2)) * factor:.4e}", text)
+
+
 def wait_with_cpu(process):
     """Exit code and CPU seconds of one child, from its own resource usage."""
     _, status, usage = os.wait4(process.pid, 0)
@@ -66,7 +72,7 @@ class Runner:
                 stopped = self.folder / f"{name}.log"
                 stopped.replace(self.folder / f"{name}.stopped{attempt + 1}.log")
                 print(f"note: {name} stopped on 'timestep too small'; repeated with a {step * 1e12:.2f} ps step limit", flush=True)
-                text = text[:limited.start(2)] + f"{step:.4e}" + text[limited.end(2):]
+                text = cut_step_limits(text)
         raise AssertionError("unreachable")
 
     def _run_once(self, name, text):

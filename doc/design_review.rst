@@ -63,7 +63,8 @@ not built yet the entry says so, and the part stands in signoff/pending.
        pump code of 1.25 uA; cal_fail clamps the code.
      - analog/loopfilter.sp and analog/chargepump.sp carry the values. The
        logic bench's calibration-fail case (met, model). The bandwidth and
-       phase-margin rows (pending).
+       phase-margin rows, met at tt, ss and ff (model bench, model with
+       schematic fits).
    * - R6
      - Down-spread from an integer M wrapped the MASH fraction (12.94 asked
        for 11.94).
@@ -121,9 +122,10 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Stage currents mirrored from the bias's ring current times a 3-bit
        range code, picked by a range search before the band search.
      - benches/vco_band.sp at tt, ss and ff: one range places 4.76 to 6.4 GHz
-       inside the bank at each (schematic). Band rows at every corner and
-       both temperature ends, and loop rows at every corner (pending: the
-       divide-by-2 is not locked at every point).
+       inside the bank at each (schematic). Loop rows lock_phase, lock_freq,
+       lock_count and lock_sign at every corner in the CI run. Band rows at
+       every corner and both temperature ends (pending: the band bench runs
+       outside CI).
    * - R13
      - No constant-gm bias, and the ring fell 1.95 % per 25 C at fixed codes.
      - Serious
@@ -194,8 +196,10 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - The settling run lasts until settled, as own rows, and every such
        failure stops the bench.
      - Own rows lock_settled_phase, lock_mean_change and lock_settled_freq,
-       tests/test_measure.py, and bench exits on failure (pending: the run
-       ends at 0.7 us for CI time).
+       tests/test_measure.py, and bench exits on failure. The run stops once
+       settled or once the loop no longer moves (pending: a static offset of
+       about -12 ps at tt, and ss and ff still moving at the 0.7 us end kept
+       for CI time, failure log 1.21).
    * - R22
      - Pending keys that covered every corner hid a failure at tt and met
        doubled-wire rows.
@@ -210,7 +214,8 @@ not built yet the entry says so, and the part stands in signoff/pending.
        end.
      - benches/vco_band.sp: 0.57 to 1.40 GHz/V inside the output range, so
        one point is under 0.64 GHz/V. Own rows band_kvco_min and
-       band_kvco_max, and the bandwidth rows (pending).
+       band_kvco_max (pending, band bench outside CI); the bandwidth rows met
+       at tt, ss and ff.
    * - R24
      - CI took 58 minutes with one corner locking.
      - Serious
@@ -247,8 +252,10 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - Every budget is points times a measured cost per point, and the full
        sweeps are recorded make targets.
-     - README timing table with points and cost per point. The band bench
-       runs 39 to 47 CPU minutes a temperature against 10 (pending ci_time).
+     - README timing table with points and cost per point. The model bench
+       runs 8 to 9 CPU minutes a corner against 10. The band bench runs about
+       90 CPU minutes a temperature on the rebuilt divide-by-2 against 10, so
+       it stays outside CI (pending).
    * - R29
      - With the vctrl share fixed, Kvco/f fell to 15.9 to 17.4 %/V at the top
        range.

@@ -73,9 +73,10 @@ revision's blocks, each named.
 | Ring supply power at the 5.6 GHz pick | 2.95 (tt), 2.76 (ss), 3.00 mW (ff) | same | schematic |
 | Ring drift at band 15, mid-window, -40 to 125 C | 0.43 (tt), 0.94 (ss), 1.13 % (ff) per 25 C | same | schematic |
 | Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
-| Band bench at tt, 125 C, ranges 1 to 4 kept | Kvco/f 26.99 to 31.34 %/V, drift 1.04 % per 25 C; divide-by-2 unlocked at 21 of 256 band points; free-running divide-by-2 -0.1 to -13.1 % off half the ring, silent at three band-0 points | band bench of the first CI attempt on commit c677674 (stopped before its end, run folder build/signoff/gieclk/spec/band/tt_0p70v_25c_temp_125) | schematic |
-| Band bench at tt, -40 C, on the earlier divide-by-2 | Kvco/f 33.62 to 37.50 %/V, drift 1.65 % per 25 C | band bench through signoff sim, tt, on commit 9d78b50 | schematic |
-| Divide-by-2 locked to the ring, ss and ff | ss range 4 band 15 locked (26.9 % slow and unlocked before the MOS fixed load); ss range 5 not locked (6.3 % slow); ff ranges 1 and 2 at band 15 locked; ff range 0 not locked (70 mV swing) | scratch lock decks of failure log 3.18 to 3.20, on this revision's divide-by-2 (commit e5cff14) | schematic |
+| Divide-by-2 free-running against half the ring | +5.5 to +8.4 % at ranges 2 to 4, bands 0, 15 and 31, both window ends (tt); +0.8 to +8.7 % over tt, ss and ff, bands 0, 15 and 31, vctrl 0.25 and 0.45, -40 and 125 C (11 points) | benches/ilfd_lock.sp at tt; scratch decks of failure log 3.21 | schematic |
+| Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35 | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
+| Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
+| Band bench at tt, -40 C, on the rebuilt divide-by-2 | every one of 256 sweep points locked within 0.12 %; 5377 CPU s | band bench through signoff sim (make band), run folder build/work/band/runs/fix_tt_m40 | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +200.4 / -199.7 ps; 69 (tt), 96 (ss), 52 ps (ff) | benches/pfd_phase.sp loaded by the pump, each corner | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
@@ -90,11 +91,12 @@ revision's blocks, each named.
 | Standby and wake | codes held, within 1 MHz 0.01 us and lock flagged 5.19 us after wake | same | model |
 | Spread from M = 11.000 | integer part drops to 10, mean output -4360 ppm over the last 8 us of the run | same | model |
 
-The model bench met its rows at tt on the first-cut blocks of the previous
-revision (bandwidth 2.834 to 3.086 MHz, phase margin 70.37 deg, spread depth
-0.5004 % at 32.017 kHz; model bench run on commit 9e6185f, model with
-schematic fits). On this revision's blocks it stops on the divide-by-2, so
-those figures are not current.
+The model bench (signoff sim of the model bench at each corner on commit
+bcde9d0, ring, pump and filter fitted to the transistors, loop in the model)
+gave a bandwidth of 2.731 to 3.205 MHz (tt), 2.604 to 3.050 MHz (ss) and
+2.842 to 3.214 MHz (ff) over M = 9.55, 12 and 12.8 at both window ends, a
+phase margin of 70.19, 67.66 and 70.17 deg, and a spread of 0.5002, 0.5005
+and 0.5001 % at 32.007, 32.011 and 32.006 kHz.
 
 ### 1.3 Register map
 
@@ -158,16 +160,16 @@ point.
 
 | Bench or run | CPU time at tt | Points and cost | Run |
 |---|---|---|---|
-| loop bench, ring fit (range search, band, sweep; 8 runs) | 10.0 min | 44 to 58 points per CPU second | loop bench through signoff sim, tt |
-| loop bench, settling run to 0.7 us, 5 ps step limit | 35.4 min (224 s placing run to 85 ns, 1900 s session to 700 ns) | 17041 and 142507 points, 75 per CPU second | loop bench of the CI run, tt |
-| loop bench, transistor step run (ten cycles after a 16 ns lead, 2 ps limit) | 20.3 min | 30274 points, 25 per CPU second | loop bench through signoff sim, tt |
-| loop bench, whole, one corner | 92 CPU min at ff, 70 to 80 min wall beside the other benches | | loop bench of the CI run |
-| loop bench, model step run | 5.5 to 7.5 min | 26838 to 34847 points, about 80 per CPU second | same |
-| band bench, one temperature (four ranges kept, 582 ns of chained runs) | 39 to 47 min | about 4 CPU seconds per simulated ns | band bench through signoff sim, tt, 125 and -40 C |
-| model bench | 9 min on the first-cut blocks; an estimated 14 to 16 min in its present form | search runs 12 to 20 s, window runs 25 s, lock runs 50 to 60 s, spread run 35 to 63 s | model bench runs, tt |
-| logic bench (Icarus reset test, ring fit, six model runs) | 9.3 min (555 s in the CI run) | 370 s of it is the transistor ring fit | logic bench through signoff sim |
+| loop bench, ring fit (range search of 4 ns, band, sweep; 8 runs) | 16.6 min at ss | 39 to 47 points per CPU second | loop bench through signoff sim, ss |
+| loop bench, settling run to 0.7 us, 5 ps step limit | 35.4 min (224 s placing run to 85 ns, 1900 s session to 700 ns); 35.8 min at ss | 17041 and 142507 points, 75 per CPU second | loop bench of the previous CI run, tt; signoff sim, ss |
+| loop bench, transistor step run (ten cycles after a 16 ns lead, 2 ps limit) | 20.3 min; 24.3 min at ss | 30274 and 37211 points, 25 per CPU second | loop bench through signoff sim, tt and ss |
+| loop bench, model step run (left out at wire_scale 2) | 5.5 to 8.1 min | 26838 to 34859 points, 72 to 80 per CPU second | same |
+| loop bench, whole, one corner | 84.9 CPU min at ss, wire_scale 1 | | loop bench through signoff sim, ss |
+| band bench, one temperature | about 90 min (5377 CPU s at tt, -40 C) | 6.89 CPU s a simulated ns before the longer reads | band bench through signoff sim, tt, -40 C |
+| model bench | 9.0 min (541 s); 8.0 min at ss, 8.8 min at ff | 24 to 43 CPU s a ring point, 5.3 s a pump code, 28.5 s for the spread run | model bench through signoff sim at each corner, commit bcde9d0 |
+| logic bench (Icarus reset test, ring fit, six model runs) | 9.3 min (555 s in the previous CI run) | 370 s of it is the transistor ring fit | logic bench through signoff sim |
 | outbuf bench | under 1 min | | signoff sim outbuf, tt |
-| hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s | | each at tt |
+| hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s, ilfd_lock.sp about 45 min of wall time | | each at tt |
 
 The whole .ci/run on a clean clone took 66 minutes of wall time on eight
 cores, over both the bound of 45 minutes and the ceiling of 60. The loop bench runs at six corner points, four

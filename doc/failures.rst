@@ -1467,6 +1467,26 @@ Fix
    folder build/work/band/runs/fix_tt_m40). The longer holds raise its cost
    to 5377 CPU s.
 
+8.6 Ring period spread at band 31 in a free-running chain at 125 C (open)
+--------------------------------------------------------------------------
+
+Symptom
+   At tt, 125 C the bench stopped on the ring read of range 4, band 31,
+   0.25 V, in its free-running chain: the ring periods from 9.33 to 9.75 ns
+   were 108.2, 108.0, 108.8 and 107.7 ps rising and 108.4, 108.2, 108.5 and
+   107.9 ps falling, a spread of 1.02 % against the 1 % tolerance (band
+   bench through signoff sim, tt, 125 C, schematic, run folder
+   build/work/band/runs/fix_tt_125). The chain had stopped once on
+   "timestep too small" and run again at a 3.2 ps step limit. All 256 sweep
+   points of that run had locked within 0.073 % before it stopped.
+
+Cause
+   Not traced. The periods alternate by about 0.5 ps around 108.2 ps,
+   which is of the order of the edge interpolation error at a 3.2 ps step.
+
+Fix
+   Open.
+
 9. Model bench
 ==============
 

@@ -76,7 +76,7 @@ revision's blocks, each named.
 | Divide-by-2 free-running against half the ring | +5.5 to +8.4 % at ranges 2 to 4, bands 0, 15 and 31, both window ends (tt); +0.8 to +8.7 % over tt, ss and ff, bands 0, 15 and 31, vctrl 0.25 and 0.45, -40 and 125 C (11 points) | benches/ilfd_lock.sp at tt; scratch decks of failure log 3.21 | schematic |
 | Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35 | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
-| Band bench at tt, -40 C, on the rebuilt divide-by-2 | every one of 256 sweep points locked within 0.12 %; 5377 CPU s | band bench through signoff sim (make band), run folder build/work/band/runs/fix_tt_m40 | schematic |
+| Band bench at tt, -40 C, on the rebuilt divide-by-2 (ranges 1 to 4 kept) | output 1.641 to 4.875 GHz, smallest band overlap 3.87 %, Kvco/f 33.70 to 37.52 %/V, drift 1.75 % per 25 C, free-running divide-by-2 +5.5 to +10.16 % off half the ring (range 1, band 0, 0.25 V), every one of 256 sweep points locked within 0.12 % | band bench through signoff sim (make band), run folder build/work/band/runs/fix_tt_m40; at tt 125 C the run stopped on a ring period read (failure log 8.6) | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +200.4 / -199.7 ps; 69 (tt), 96 (ss), 52 ps (ff) | benches/pfd_phase.sp loaded by the pump, each corner | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
@@ -165,7 +165,7 @@ point.
 | loop bench, transistor step run (ten cycles after a 16 ns lead, 2 ps limit) | 20.3 min; 24.3 min at ss | 30274 and 37211 points, 25 per CPU second | loop bench through signoff sim, tt and ss |
 | loop bench, model step run (left out at wire_scale 2) | 5.5 to 8.1 min | 26838 to 34859 points, 72 to 80 per CPU second | same |
 | loop bench, whole, one corner | 84.9 CPU min at ss, wire_scale 1 | | loop bench through signoff sim, ss |
-| band bench, one temperature | about 90 min (5377 CPU s at tt, -40 C) | 6.89 CPU s a simulated ns before the longer reads | band bench through signoff sim, tt, -40 C |
+| band bench, one temperature (four ranges kept, 753 ns of chained runs, 312 codes) | 90 min (5377 CPU s at tt, -40 C) | 229906 time points, 7.15 CPU s a simulated ns | band bench through signoff sim, tt, -40 C |
 | model bench | 9.0 min (541 s); 8.0 min at ss, 8.8 min at ff | 24 to 43 CPU s a ring point, 5.3 s a pump code, 28.5 s for the spread run | model bench through signoff sim at each corner, commit bcde9d0 |
 | logic bench (Icarus reset test, ring fit, six model runs) | 9.3 min (555 s in the previous CI run) | 370 s of it is the transistor ring fit | logic bench through signoff sim |
 | outbuf bench | under 1 min | | signoff sim outbuf, tt |

@@ -16,8 +16,11 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 
 TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+\s+0\s+)(\S+)")
 
+# step limit of a repeated run against the stalled one
+STEP_CUT = 0.8
 
-def cut_step_limits(text, factor=0.8):
+
+def cut_step_limits(text, factor=STEP_CUT):
     """The deck with the step limit of every tran line cut by factor, so
     that each point of a multi-point deck is repeated alike."""
     return TRAN.sub(lambda match: match.group(1) + f"{float(match.group(2)) * factor:.4e}", text)
@@ -68,7 +71,7 @@ class Runner:
                 limited = TRAN.search(text)
                 if not error.stalled or not limited or attempt == attempts - 1:
                     raise
-                step = float(limited.group(2)) * 0.8
+                step = float(limited.group(2)) * STEP_CUT
                 stopped = self.folder / f"{name}.log"
                 stopped.replace(self.folder / f"{name}.stopped{attempt + 1}.log")
                 print(f"note: {name} stopped on 'timestep too small'; repeated with a {step * 1e12:.2f} ps step limit", flush=True)
@@ -127,7 +130,7 @@ class Runner:
                     raise
                 stopped = self.folder / f"{name}.log"
                 stopped.replace(self.folder / f"{name}.stopped{attempt + 1}.log")
-                max_step *= 0.8
+                max_step *= STEP_CUT
                 print(f"note: {name} stopped on 'timestep too small'; repeated with a {max_step * 1e12:.2f} ps step limit", flush=True)
         raise AssertionError("unreachable")
 

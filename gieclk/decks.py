@@ -27,6 +27,7 @@ class Corner:
     header: str
     netlist: str
     root: str
+    wire_scale: float = 1.0
 
 
 def bits(value, width):

@@ -41,9 +41,11 @@ def corner_from_environment():
     try:
         return decks.Corner(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
                             header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                            root=str(ROOT))
+                            root=str(ROOT), wire_scale=float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")))
     except KeyError as missing:
         sys.exit(f"loop bench: {missing} is not set; run it through signoff")
+    except ValueError as error:
+        sys.exit(f"loop bench: a corner value is not a number ({error})")
 
 
 def figure(name, value):
@@ -549,14 +551,6 @@ def settle_chain(runner, corner, fit, code):
     return fitted, settle(runner, corner, "settle", setup, fitted["model"])
 
 
-def wire_scale():
-    """The wire scale of this run, from signoff's environment."""
-    try:
-        return float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
-    except ValueError:
-        sys.exit(f"loop bench: SIGNOFF_WIRE_SCALE {os.environ['SIGNOFF_WIRE_SCALE']!r} is not a number")
-
-
 def step_chain(runner, corner, fit, code, with_model=True):
     """Both step runs side by side. The model's is left out where no row
     reads the agreement (the doubled-wire runs)."""
@@ -612,7 +606,7 @@ def bench(runner, corner):
     with ThreadPoolExecutor(2) as pool:
         futures = {pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF]): "settling",
                    pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF],
-                               wire_scale() == 1): "step"}
+                               corner.wire_scale == 1): "step"}
         for future in as_completed(futures):
             name = futures[future]
             try:

@@ -1247,6 +1247,42 @@ Fix
    planned hard end of 3 us costs about 50 CPU minutes a microsecond at the
    5 ps step limit.
 
+1.22 Model step run extrapolated from a modulus-dependent edge
+--------------------------------------------------------------
+
+Symptom
+   The agreement read 26.7 % at tt, 30.3 % at ss and 32.0 % at ff, with the
+   model's correction above the transistors' from the step on. Its
+   correction at the step edge itself, before the detector could act, was
+   +14.9, +7.5 and +22.6 ps against -0.3, -2.2 and -3.4 ps for the
+   transistors (loop bench of the CI run of a728224, transistor and model
+   step runs at each corner, schematic and model).
+
+Cause
+   The model's fdiv edges were not evenly spaced. The sine of model/osc.va
+   meets the first kit inverter below its mid-swing, and its slope there
+   falls as one over the modulus, so each edge came early by an amount set
+   by the modulus of the cycle it ended. Fitted over edges 1 to 8 of each
+   model run, every unit of modulus moved the edge by -1.8 ps at tt,
+   -1.1 ps at ss and -2.7 ps at ff, and with that term the residuals fell
+   from up to 3.3, 2.0 and 5.0 ps to 0.15, 0.46 and 0.13 ps. The
+   transistor divider showed no such term (0.04 to 0.49 ps a unit).
+   The placement fits the free divider over the edges between 2 and 16 ns,
+   which is three edges of the model run, so its clock period came out
+   0.20, 0.10 and 0.30 ps short. Extrapolated to the step edge 8, the
+   prediction was early by the figures above and drifted further by about
+   2 ps a cycle. The model therefore took a step of 93.8, 102.3 and
+   85.2 ps where the transistors took 108.2, 111.3 and 110.0 ps, and its
+   correction carried the extrapolation error on top. Measured against a
+   line fitted through edges 2 to 8 of each run and divided by each run's
+   own step, the two corrections agreed within 8.3, 8.4 and 12.3 %.
+
+Fix
+   The sine's amplitude scales with the modulus, so its slope at the
+   inverter's threshold no longer depends on it. At M = 12 the amplitude is
+   unchanged. The correction is taken against the free divider refitted
+   through the step edge, which the detector cannot yet have moved.
+
 6. Divider-domain logic
 =======================
 

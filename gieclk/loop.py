@@ -402,24 +402,32 @@ def report_settle(result, prefix=""):
 # extrapolated divider edge k0, the first at or after STEP_FIRST_EDGE whose
 # index is a whole number of MASH periods, so that transistor and model runs
 # see the same word at the step. The detector is enabled 1 ns ahead of that
-# reference edge.
+# reference edge. The corrections are taken against the free divider fitted
+# again through edge k0, which the detector reaches first, so that the
+# extrapolation error of the placement does not enter them.
 
-STEP_PLACE = 16e-9
+STEP_PLACE = 22e-9
 STEP_FIRST_EDGE = 8
+# Edge 1 ends the reset word's cycle, and the model's word register switches
+# just after its edge, which left edge 1 about 1 ps late in the model and
+# its three-edge fit 5 ps off at k0 (failure log, 1.22). Both runs fit from
+# edge 2. The placement at 22 ns leaves three edges from edge 2 on even where
+# the divider starts last (edge 0 at 5.3 ns at ss with doubled wires).
+STEP_FIT_EDGE = 2
 STEP_MAX_STEP = 2e-12
 # The model's divider word switches every cycle too, which stopped model runs
 # at 5 ps (failure log, 1.10), so both runs take the same limit.
 RING_START = 2e-9
 
 
-def free_divider(waves, vdd, modulus, label):
+def free_divider(waves, vdd, modulus, label, first_edge=0):
     """(edge index, time) of the coming divider edges, extrapolated from the
-    free-running edges so far with the reference MASH words and the
-    divider's latency, and the fitted clock period."""
+    free-running edges so far, from first_edge on, with the reference MASH
+    words and the divider's latency, and the fitted clock period."""
     div = divider_edges(waves, vdd)
     read = words_read(waves, div[div < waves["fdiv"][0][-1] - 400e-12], vdd)
     moduli = cycle_moduli(read)
-    usable = np.nonzero(div >= RING_START)[0]
+    usable = np.nonzero((div >= RING_START) & (np.arange(len(div)) >= first_edge))[0]
     if len(usable) < 3 or len(moduli) < usable[-1]:
         raise BenchFailure(f"{label}: {len(usable)} divider edges before {waves['fdiv'][0][-1]:g} s, too few to "
                            "place the reference")
@@ -431,11 +439,24 @@ def free_divider(waves, vdd, modulus, label):
     return np.arange(first, first + len(predicted)), predicted, period
 
 
+def free_through(div, moduli, first, k0, count):
+    """Free-running divider edges k0 to k0 + count - 1 from a line fitted to
+    edges first to k0. moduli[k] is the length of cycle k."""
+    if not 0 <= first <= k0 - 2:
+        raise BenchFailure(f"edges {first} to {k0} are too few to fit the free divider")
+    if len(div) <= k0 or len(moduli) < k0 + count - 1:
+        raise BenchFailure(f"{len(div)} divider edges and {len(moduli)} cycle lengths do not reach edge {k0} "
+                           f"and {count} cycles on")
+    start, period = measure.divider_fit(div[first:k0 + 1], moduli[first:k0])
+    counts = np.concatenate([[0.0], np.cumsum(moduli[first:k0 + count - 1])])
+    return start + period * counts[k0 - first:]
+
+
 def place_step(waves, vdd, label, k0=None):
     """The step edge k0 with its extrapolated free-running edges; k0 is the
     first whole MASH period at or after STEP_FIRST_EDGE that leaves 2 ns
     after the placement, unless given."""
-    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label)
+    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label, STEP_FIT_EDGE)
     if k0 is None:
         valid = (index >= STEP_FIRST_EDGE) & (index % MASH_PERIOD == 0) & (predicted >= STEP_PLACE + 2e-9)
         k0 = int(index[valid][0])
@@ -479,10 +500,15 @@ def step_figures(runner, name, waves, model, log, vdd):
     if len(after) < STEP_CYCLES or len(ref) < STEP_CYCLES:
         raise BenchFailure(f"{name}: {len(after)} divider and {len(ref)} reference edges after the step")
     errors = measure.phase_errors(ref, after, TREF)
-    corrections = measure.step_corrections(after, predicted)
+    usable = np.nonzero((div >= RING_START) & (np.arange(len(div)) >= STEP_FIT_EDGE))[0]
+    integer, fraction = mash.split(STEP_MODULUS)
+    moduli = cycle_moduli(mash.words(integer, fraction, k0 + STEP_CYCLES))
+    free = free_through(div, moduli, int(usable[0]) if len(usable) else k0, k0, STEP_CYCLES)
+    corrections = measure.step_corrections(after, free)
     whole = STEP_CYCLES // MASH_PERIOD * MASH_PERIOD
     times = reference + np.array([0, whole]) * TREF - 0.5e-9
     result = dict(errors=errors, corrections=corrections, k0=k0, words=len(read), step=log["step"],
+                  step_taken=ref[0] - free[0], placement_error=free[0] - predicted[0],
                   vc1_change=np.diff(sample(waves, "vc1", times)), period=log["period"],
                   cosim_warnings=check_cosim(runner, name, div))
     result["timing"] = (runner.timings[name][0], runner.cpu[name]) if name in runner.cpu else (0, 0.0)
@@ -570,6 +596,8 @@ def report_step(step_fit, stepped, modelled):
     for label, result in runs:
         series(f"phase error after the step, {label}", result["errors"], 1e12, "ps")
         series(f"correction, {label}", result["corrections"], 1e12, "ps")
+        print(f"step taken, {label}: {result['step_taken'] * 1e12:.2f} ps at the reference node, free edge "
+              f"{result['placement_error'] * 1e12:+.2f} ps off its placement", flush=True)
     figure("step_edge_index", stepped["k0"])
     if modelled and modelled["k0"] != stepped["k0"]:
         raise BenchFailure(f"the model run was stepped at divider edge {modelled['k0']} and the transistor run at "

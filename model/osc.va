@@ -21,7 +21,8 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
 
     parameter real vdd   = 0.7;
     parameter real phi0  = 0.0;     // divider phase at time zero, in cycles
-    parameter real swing = 0.4;     // fdiv is a sine of this amplitude, in parts of vdd
+    parameter real swing = 0.4;     // fdiv is a sine of this amplitude, in parts of vdd,
+    parameter real mswing = 12.0;   // at this modulus
     parameter real rout  = 1.0e3;   // output resistance of fdiv
 
     real x, fring, modulus, omega, radius;
@@ -50,6 +51,10 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
         // fdiv leaves as a sine through a resistance, and the kit inverters
         // after it make the edge. A steep edge driven straight into a gate made
         // ngspice cut its step to nothing.
-        I(fdiv) <+ (V(fdiv) - vdd * (0.5 + swing * V(sine))) / rout;
+        // The amplitude scales with the modulus so that the slope at the
+        // inverter's threshold, and with it the edge's delay, does not change
+        // from one divider cycle to the next. The modulus switches just after
+        // the mid-swing crossing, where the sine is zero.
+        I(fdiv) <+ (V(fdiv) - vdd * (0.5 + swing * modulus / mswing * V(sine))) / rout;
     end
 endmodule

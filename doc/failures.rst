@@ -1280,8 +1280,28 @@ Cause
 Fix
    The sine's amplitude scales with the modulus, so its slope at the
    inverter's threshold no longer depends on it. At M = 12 the amplitude is
-   unchanged. The correction is taken against the free divider refitted
-   through the step edge, which the detector cannot yet have moved.
+   unchanged. With the new model the term fell to -0.46, -0.28 and
+   -0.52 ps a unit, and what is left comes from the word register, which
+   switches about 3 ps after the edge. Edge 1, which ends the reset word's
+   cycle, stayed 0.8 to 1.3 ps late, so both step runs fit the free divider
+   from edge 2, and the placement moves from 16 to 22 ns to keep three
+   edges. The corrections are taken against the free divider refitted from
+   edge 2 through the step edge, which the detector cannot yet have moved.
+
+   The model step runs were repeated with these changes from the saved fits
+   of the same CI run at each corner (scratch runs, model). They were
+   placed within 0.28 to 0.36 ps and took steps of 107.5, 109.0 and
+   106.2 ps. Against the saved transistor step runs, refitted alike, the
+   agreement read 0.5 % at tt, 3.1 % at ss and 2.0 % at ff, or 1.2, 5.1
+   and 1.6 % with each correction divided by its own step.
+
+   Two smaller differences stay in the model. Read against vctrl over the
+   transistor step runs, the divide-by-2 output followed vctrl with a gain
+   2.4 to 2.9 % below the model's slope at the preset and a lag of about
+   330, 550 and 200 ps at tt, ss and ff, which the model does not have.
+   The transistor runs also started 150, 590 and 420 ppm fast of the target,
+   because the sweep reads the ring from 5.5 ns while it is still creeping
+   up by some 50 ppm a nanosecond.
 
 6. Divider-domain logic
 =======================

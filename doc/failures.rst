@@ -1299,7 +1299,7 @@ Fix
    transistor step runs, the divide-by-2 output followed vctrl with a gain
    2.4 to 2.9 % below the model's slope at the preset and a lag of about
    330, 550 and 200 ps at tt, ss and ff, which the model does not have.
-   The transistor runs also started 150, 590 and 420 ppm fast of the target,
+   The transistor runs also started 147, 591 and 405 ppm fast of the target,
    because the sweep reads the ring from 5.5 ns while it is still creeping
    up by some 50 ppm a nanosecond.
 

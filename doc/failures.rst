@@ -1303,6 +1303,35 @@ Fix
    because the sweep reads the ring from 5.5 ns while it is still creeping
    up by some 50 ppm a nanosecond.
 
+1.23 Tighter tolerances did not make the settling run cheaper
+------------------------------------------------------------
+
+Symptom
+   The settling run costs about 3 CPU s a simulated nanosecond at the 5 ps
+   limit (1821 s for 600 ns at tt in the CI run of a728224), and at the
+   default tolerances a limit of 10, 20 or 25 ps stopped the same deck
+   within its first 0.3 ns, with "trouble with node xref.mid" on the
+   reference driver while it stood still. itl4 of 50 to 200, gear, xmu of
+   0.3, gmin of 1e-15, reltol of 1e-3, abstol of 1e-13 or 1e-14 and chgtol
+   of 2e-16 to 1e-15 stopped it too (scratch batch runs of the settle.sp of
+   that run, tt, model).
+
+Cause
+   With chgtol=1e-16 the run went through at 10 and 20 ps. Before release
+   it took 1.8 CPU s a nanosecond at 20 ps, but once the detector ran it
+   spent about 380 points of every reference cycle at the reference's two
+   edges, half of them under 1 ps, against 175 over the rest of the cycle.
+   650 ns took 2022 CPU s and 109525 points, no fewer than the 5 ps run at
+   the default tolerances, which takes the edges in its stride. The phase
+   errors of the first eleven cycles after release stayed within 1.9, 3.3
+   and 8.5 ps of the 5 ps run at 5, 10 and 20 ps, mostly from a start
+   placed that much apart by the model's phase integration.
+
+Fix
+   None. The settling run keeps the 5 ps limit and the default tolerances.
+   The lever left is an fdiv edge that does not need the ring's steps,
+   which is not built.
+
 6. Divider-domain logic
 =======================
 

@@ -270,7 +270,9 @@ SETTLE_EVERY = 50e-9
 # hold three corners of it. A run not settled by then prints its figures and
 # leaves the settled rows to judge them.
 SETTLE_END = 0.7e-6
-# Limits of 10 to 25 ps stopped the run at reference edges (failure log, 1.14).
+# Limits of 10 to 25 ps stopped the run at reference edges (failure log, 1.14),
+# and tighter charge tolerances that let a 20 ps limit run through cost as many
+# points at the detector's edges once locked (1.23).
 SETTLE_MAX_STEP = 5e-12
 
 

@@ -954,6 +954,44 @@ Fix
    The bench sets rshunt=1e9, as every loop deck does (1.8). The block is
    unchanged.
 
+5.7 Up pulse wider in charge than the down pulse
+------------------------------------------------
+
+Symptom
+   With equal kit drivers on both detector inputs and no skew, the pump
+   delivered a net up charge of +0.255, +0.261 and +0.261 fC a reference
+   cycle at tt, ss and ff, which the loop cancels with a static phase
+   offset of -6.4, -8.2 and -5.0 ps (fdiv edge minus ref edge). At mid-swing
+   the up pulse was only 2.4 ps wider than the down pulse (scratch runs of
+   the deck that became benches/pfd_offset.sp, skews of 0 and -20 ps,
+   schematic).
+
+Cause
+   Not the pump. Driven by four equal drivers with equal 70 ps and 140 ps
+   pulses it delivered +0.003 and +0.001 fC, and with the pump idle vp,
+   vc1 and vctrl leak 1.1 to 1.9 nA each, mostly into the 1 Gohm shunts,
+   worth 0.1 ps (scratch decks, tt, and operating points at each corner).
+   A steering pair sends its current to vp from the moment its dummy switch
+   opens until its main switch opens. The switch nodes sit at 0.47 V on the
+   pmos pair and 0.27 V on the nmos pair and both switches are briefly off
+   at every crossing, so both moments lie in the first 0.2 V of the gate
+   edges. The up main gate (upb) came one inverter after its dummy gate (up),
+   while the down main gate (dn) came one inverter before its dummy gate
+   (dnb). The up pulse thus opened on the earlier signal and closed on the
+   later one, and the down pulse the reverse.
+
+Fix
+   Both sides reach the main gate one inverter after the dummy gate, through
+   equal two-fin inverters whose inputs are inverters too: three and four
+   stages from the flop on the up side, two and three on the down side. The
+   pmos of the complement drivers goes from nfin=3 back to 2 (5.1), and the
+   cross-coupled pairs to nfin=1, because at nfin=2 the offset came out
+   +0.53, +1.34 and -1.2 ps at tt, ss and ff. At nfin=1 the zero-skew charge
+   is +0.020, +0.009 and +0.0006 fC, an offset of -0.50, -0.28 and -0.01 ps
+   (scratch offset decks at each corner, schematic). Input buffers ahead of
+   both flops were tried and dropped, since they made the offset with the
+   loop bench's drivers (1.24) worse by 0.9 ps.
+
 1.9 Smooth sources stopped the settling run
 -------------------------------------------
 
@@ -1331,6 +1369,33 @@ Fix
    None. The settling run keeps the 5 ps limit and the default tolerances.
    The lever left is an fdiv edge that does not need the ring's steps,
    which is not built.
+
+1.24 Step runs set the loop bench's CPU time
+--------------------------------------------
+
+Symptom
+   The transistor step runs took 1469 to 2637 CPU s a corner, 206 CPU
+   minutes over the six loop benches, and the model step runs 469 to 599 s,
+   about a third of the 88-minute CI (loop bench logs of the CI run of
+   a728224).
+
+Cause
+   The transistor run takes its steps from the ring's truncation error, about
+   1.5 ps on average, so its 2 ps limit hardly binds, and the cost is that of
+   the ring's edges at reltol 1e-4. The model run was held at the same 2 ps
+   limit because its divider word stopped it at 5 ps (1.10).
+
+Fix
+   The transistor step run uses reltol 1e-3. Side by side at tt, 16 ns of
+   the step deck of that CI run took 273 CPU s against 391 at 1e-4, with
+   the last divider edge 0.84 ps apart. Free runs of 60 ns went through at
+   ss and ff without a stop (1035 and 1122 CPU s), with divider edges within
+   0.1 and 0.5 ps of the CI run's at 16 ns (scratch runs, schematic). The
+   corrections are read against the free divider fitted in the same run,
+   so a shift of the ring's frequency that small does not reach them. The model step run takes chgtol=1e-16 and abstol=1e-13 with a
+   10 ps limit. At ff it ran in 296 against 428 CPU s, and its corrections
+   stayed within 0.66 ps of the 2 ps run's (scratch rerun from the saved fit,
+   model). The settling run gains nothing from the same tolerances (1.23).
 
 6. Divider-domain logic
 =======================

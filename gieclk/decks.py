@@ -77,12 +77,15 @@ def cell_paths(corner):
 #  Shared pieces
 # ------------------------------------------------------------------------------
 
-def preamble(title, corner, model=False):
+TOLERANCES = "reltol=1e-4"
+
+
+def preamble(title, corner, model=False, tolerances=TOLERANCES):
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {corner.root}/analog/gieclk_core.sp"]
     if model:
         lines.append(f".include {corner.root}/model/settle_core.sp")
-    lines += [".options method=trap reltol=1e-4 rshunt=1e9", f"Vdd vdd 0 {corner.vdd:.4f}",
+    lines += [f".options method=trap {tolerances} rshunt=1e9", f"Vdd vdd 0 {corner.vdd:.4f}",
               "* bench clock driver, a kit inverter pair",
               ".subckt bench_driver in out vdd vss",
               "Np1 mid in vdd vdd pmos_lvt l=20n nfin=4",
@@ -275,12 +278,12 @@ def settle_core(corner):
     return lines, outer
 
 
-def loop_deck(corner, setup, model=None, control=()):
+def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES):
     """The loop with every block in transistors, or with the fitted ring and
     dividers when model holds the ring polynomial (c0..c3 around v0). Without
     control lines the deck has no control block, and a session runs it."""
     title = "loop, fitted ring and dividers" if model else "loop, every block in transistors"
-    lines = preamble(title, corner, model=bool(model))
+    lines = preamble(title, corner, model=bool(model), tolerances=tolerances)
     controls = code_bits("icp", setup.icp_code) | code_bits("lvl", max(setup.precharge_code, 0))
     controls |= {"en": 1, "cmp_clk": 0, "en_pump": 1, "boost": 0}
     precharge = setup.precharge_code >= 0

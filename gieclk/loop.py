@@ -417,8 +417,16 @@ STEP_FIRST_EDGE = 8
 # the divider starts last (edge 0 at 5.3 ns at ss with doubled wires).
 STEP_FIT_EDGE = 2
 STEP_MAX_STEP = 2e-12
-# The model's divider word switches every cycle too, which stopped model runs
-# at 5 ps (failure log, 1.10), so both runs take the same limit.
+# The transistor run takes its steps from the ring's truncation error, well
+# under the limit, so a looser reltol is what makes it cheaper. At 1e-3 it
+# cost 30 % less at tt and moved no divider edge by more than 1 ps in 16 ns
+# (failure log, 1.24).
+STEP_TOLERANCES = "reltol=1e-3"
+# The model's divider word switches every cycle, which stopped model runs at
+# 5 ps at the default tolerances (1.10). A tight charge tolerance lets the
+# model run take 10 ps between edges.
+MODEL_STEP_MAX_STEP = 10e-12
+MODEL_STEP_TOLERANCES = "reltol=1e-4 chgtol=1e-16 abstol=1e-13"
 RING_START = 2e-9
 
 
@@ -467,10 +475,11 @@ def place_step(waves, vdd, label, k0=None):
     return k0, predicted[index >= k0][:STEP_CYCLES], period
 
 
-def step_run(runner, corner, name, setup, model, max_step=STEP_MAX_STEP):
+def step_run(runner, corner, name, setup, model):
     """One step run as a session; returns its corrections and checks."""
     vdd = corner.vdd
-    text = decks.loop_deck(corner, setup, model)
+    text = decks.loop_deck(corner, setup, model, tolerances=MODEL_STEP_TOLERANCES if model else STEP_TOLERANCES)
+    max_step = MODEL_STEP_MAX_STEP if model else STEP_MAX_STEP
     log = {}
 
     def procedure(session, step):

@@ -91,28 +91,54 @@ Nrb_n    rst_b   rst      vss     vss     nmos_lvt  l=20n  nfin=2
 * ------------------------------------------------------------------------------
 *  Output drivers
 * ------------------------------------------------------------------------------
-* up is driven from qb and upb from q, one inverter apart. The cross-coupled
-* pair pulls the two crossings together (skew under 1.5 ps at every corner).
-* The complement inverter has the weaker nmos (nfin=2) for the same reason.
+* Each steering pair sends its current to vp from the moment its dummy switch
+* opens until its main switch opens, and both moments lie in the first 0.2 V
+* of the gate edges (low on the pmos pair, high on the nmos pair). The main
+* gate must therefore lag the dummy gate by the same single inverter on both
+* sides, from equal inverters whose inputs are inverters too. One stage less
+* on the down side left the up pulse 6 ps wider in charge (failure log 5.7).
+* The up side runs one stage later than the down side as a whole, which moves
+* both ends of its pulse alike.
 
-* drivers sized for an nfin=4 switch gate plus route; nfin=2 cross pair
-Nou_p    up      qb_up    vdd     vdd     pmos_lvt  l=20n  nfin=2
-Nou_n    up      qb_up    vss     vss     nmos_lvt  l=20n  nfin=2
-Nobu_p   upb     q_up     vdd     vdd     pmos_lvt  l=20n  nfin=3
-Nobu_n   upb     q_up     vss     vss     nmos_lvt  l=20n  nfin=2
-Nxu1_p   up      upb      vdd     vdd     pmos_lvt  l=20n  nfin=2
-Nxu1_n   up      upb      vss     vss     nmos_lvt  l=20n  nfin=2
-Nxu2_p   upb     up       vdd     vdd     pmos_lvt  l=20n  nfin=2
-Nxu2_n   upb     up       vss     vss     nmos_lvt  l=20n  nfin=2
+* up dummy gate from qb, three stages; up main gate from q, four stages
+Nud1_p   up_d1   qb_up    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Nud1_n   up_d1   qb_up    vss     vss     nmos_lvt  l=20n  nfin=2
+Nud2_p   up_d2   up_d1    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Nud2_n   up_d2   up_d1    vss     vss     nmos_lvt  l=20n  nfin=2
+Num1_p   up_m1   q_up     vdd     vdd     pmos_lvt  l=20n  nfin=2
+Num1_n   up_m1   q_up     vss     vss     nmos_lvt  l=20n  nfin=2
+Num2_p   up_m2   up_m1    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Num2_n   up_m2   up_m1    vss     vss     nmos_lvt  l=20n  nfin=2
 
-Nod_p    dn      qb_dn    vdd     vdd     pmos_lvt  l=20n  nfin=2
-Nod_n    dn      qb_dn    vss     vss     nmos_lvt  l=20n  nfin=2
-Nobd_p   dnb     q_dn     vdd     vdd     pmos_lvt  l=20n  nfin=3
-Nobd_n   dnb     q_dn     vss     vss     nmos_lvt  l=20n  nfin=2
-Nxd1_p   dn      dnb      vdd     vdd     pmos_lvt  l=20n  nfin=2
-Nxd1_n   dn      dnb      vss     vss     nmos_lvt  l=20n  nfin=2
-Nxd2_p   dnb     dn       vdd     vdd     pmos_lvt  l=20n  nfin=2
-Nxd2_n   dnb     dn       vss     vss     nmos_lvt  l=20n  nfin=2
+* down dummy gate from qb, two stages; down main gate from q, three stages
+Ndd1_p   dn_d1   qb_dn    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Ndd1_n   dn_d1   qb_dn    vss     vss     nmos_lvt  l=20n  nfin=2
+Ndm1_p   dn_m1   q_dn     vdd     vdd     pmos_lvt  l=20n  nfin=2
+Ndm1_n   dn_m1   q_dn     vss     vss     nmos_lvt  l=20n  nfin=2
+
+* Final drivers sized for an nfin=8 switch gate plus route, all four equal so
+* that rise and fall asymmetries cancel within each pair. The cross-coupled
+* pairs hold each pair's crossings together and are minimum size, because
+* the dummy gate fights them on its way: at nfin=2 that fight slowed the up
+* side's pmos pull-up more than the down side's nmos pull-down, and the
+* offset moved from +1.3 ps at ss to -1.2 ps at ff.
+Nou_p    up      up_d2    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Nou_n    up      up_d2    vss     vss     nmos_lvt  l=20n  nfin=2
+Nobu_p   upb     up_m2    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Nobu_n   upb     up_m2    vss     vss     nmos_lvt  l=20n  nfin=2
+Nxu1_p   up      upb      vdd     vdd     pmos_lvt  l=20n  nfin=1
+Nxu1_n   up      upb      vss     vss     nmos_lvt  l=20n  nfin=1
+Nxu2_p   upb     up       vdd     vdd     pmos_lvt  l=20n  nfin=1
+Nxu2_n   upb     up       vss     vss     nmos_lvt  l=20n  nfin=1
+
+Nod_p    dn      dn_m1    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Nod_n    dn      dn_m1    vss     vss     nmos_lvt  l=20n  nfin=2
+Nobd_p   dnb     dn_d1    vdd     vdd     pmos_lvt  l=20n  nfin=2
+Nobd_n   dnb     dn_d1    vss     vss     nmos_lvt  l=20n  nfin=2
+Nxd1_p   dn      dnb      vdd     vdd     pmos_lvt  l=20n  nfin=1
+Nxd1_n   dn      dnb      vss     vss     nmos_lvt  l=20n  nfin=1
+Nxd2_p   dnb     dn       vdd     vdd     pmos_lvt  l=20n  nfin=1
+Nxd2_n   dnb     dn       vss     vss     nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
 *  Wire loads
@@ -145,5 +171,11 @@ Cw_dly4    dly4    vss  {0.15f*wire_scale}
 Cw_rst     rst     vss  {0.15f*wire_scale}
 Cw_r_n     r_n     vss  {0.15f*wire_scale}
 Cw_rst_b   rst_b   vss  {0.15f*wire_scale}
+Cw_up_d1   up_d1   vss  {0.15f*wire_scale}
+Cw_up_d2   up_d2   vss  {0.15f*wire_scale}
+Cw_up_m1   up_m1   vss  {0.15f*wire_scale}
+Cw_up_m2   up_m2   vss  {0.15f*wire_scale}
+Cw_dn_d1   dn_d1   vss  {0.15f*wire_scale}
+Cw_dn_m1   dn_m1   vss  {0.15f*wire_scale}
 
 .ends pfd

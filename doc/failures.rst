@@ -990,7 +990,7 @@ Fix
    is +0.020, +0.009 and +0.0006 fC, an offset of -0.50, -0.28 and -0.01 ps
    (scratch offset decks at each corner, schematic). Input buffers ahead of
    both flops were tried and dropped, since they made the offset with the
-   loop bench's drivers (1.24) worse by 0.9 ps.
+   loop bench's drivers (1.25) worse by 0.9 ps.
 
 1.9 Smooth sources stopped the settling run
 -------------------------------------------
@@ -1396,6 +1396,41 @@ Fix
    10 ps limit. At ff it ran in 296 against 428 CPU s, and its corrections
    stayed within 0.66 ps of the 2 ps run's (scratch rerun from the saved fit,
    model). The settling run gains nothing from the same tolerances (1.23).
+
+1.25 Settled phase held at -12 ps at tt
+---------------------------------------
+
+Symptom
+   At tt the settling run stopped at 603 ns with every error of the last
+   40 cycles between -13.06 and -12.03 ps, against 2 ps for the settled
+   phase (loop bench of the CI run of a728224, tt, model). At 349 to 400 ns
+   the same run read -14.9 to -14.0 ps.
+
+Cause
+   Three parts, measured apart. The detector's output stage gave -6.4 ps
+   (5.7). The rest comes from the bench. The fitted divider's stand-in
+   (model/settle_core.sp) turns a 0.44 mV/ps sine into fdiv through a
+   two-fin and a four-fin inverter, and its edge takes 13.5 ps from 20 to
+   80 %, against 2.7 ps for ref from the bench driver and 3.9 ps for the
+   transistor divider in the step run of the same CI run. With those two
+   drivers in place of equal ones on the mended detector, the zero-skew
+   charge moved from +0.020 to +0.10 fC, about -2 ps (scratch offset deck,
+   tt, schematic). Last, the run had not settled. vc1 still fell while
+   vctrl held, the tail of 1.21, and its pull on the phase shrinks with
+   R1*C1.
+
+   The settling deck of that CI run, with the detector of this revision
+   and the other blocks unchanged, read -8.60 to -7.48 ps over the last 40
+   cycles at 400 ns, means -8.32 and -7.91 ps, where the CI run read -14.9
+   to -14.0 ps (scratch run, tt, 400 ns, 1233 CPU s, model). vc1 fell
+   0.10 mV over the last 95 ns with vctrl steady, about 54 nA out of C1,
+   which holds about -5.4 ps of that error.
+
+Fix
+   The detector (5.7). The stand-in's edge stays as it is in this revision:
+   it should match the transistor divider's, for example with a further
+   pair of kit inverters ahead of fdiv, since the settled phase is read at
+   the detector's inputs. The tail is 1.21.
 
 6. Divider-domain logic
 =======================

@@ -1333,6 +1333,13 @@ Fix
    agreement read 0.5 % at tt, 3.1 % at ss and 2.0 % at ff, or 1.2, 5.1
    and 1.6 % with each correction divided by its own step.
 
+   The whole loop bench was then run once at ss (signoff sim, wire_scale 1,
+   84.2 CPU minutes). It read an agreement of 2.96 %, with steps of 111.55
+   ps in transistors and 109.04 ps in the model. The transistor run's free
+   edge came 2.25 ps before its placement, because the ring was still
+   slowing over edges 2 to 4. The loop bench was not run whole at tt or
+   ff after the fix.
+
    Two smaller differences stay in the model. Read against vctrl over the
    transistor step runs, the divide-by-2 output followed vctrl with a gain
    2.4 to 2.9 % below the model's slope at the preset and a lag of about

@@ -1337,8 +1337,8 @@ Fix
    84.2 CPU minutes). It read an agreement of 2.96 %, with steps of 111.55
    ps in transistors and 109.04 ps in the model. The transistor run's free
    edge came 2.25 ps before its placement, because the ring was still
-   slowing over edges 2 to 4. The loop bench was not run whole at tt or
-   ff after the fix.
+   speeding up over edges 2 to 4. The loop bench was not run whole at tt
+   or ff after the fix.
 
    Two smaller differences stay in the model. Read against vctrl over the
    transistor step runs, the divide-by-2 output followed vctrl with a gain

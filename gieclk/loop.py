@@ -248,7 +248,10 @@ def check_cosim(runner, label, div):
 #  Settling run
 # ------------------------------------------------------------------------------
 # The follower holds the filter at the ladder code nearest the fitted preset
-# while the pump settles (failure log, 1.11). A batch run up to SETTLE_PLACE
+# until release, with the pump on from the start (failure log, 1.11). The
+# operating point already holds vc1 and vctrl at the tap to 0.01 mV, so
+# release waits only for enough divider edges to place the reference
+# (1.26). A batch run up to SETTLE_PLACE
 # gives the divider edges, which the settling run repeats exactly, and the
 # reference is written into the settling deck so that fdiv trails it by
 # SETTLE_OFFSET, with the detector and the filter released 2 ns before that
@@ -260,16 +263,16 @@ def check_cosim(runner, label, div):
 # then stays in the figures and fails the settled phase row, but running on
 # would not change it.
 
-SETTLE_PLACE = 85e-9
-SETTLE_RELEASE = 100e-9
+SETTLE_PLACE = 25e-9
+SETTLE_RELEASE = 40e-9
 SETTLE_OFFSET = 120e-12
 SETTLE_FIRST = 250e-9
 SETTLE_EVERY = 50e-9
-# The run ends at 0.7 us rather than the planned 3 us, because each
-# microsecond costs about 50 CPU minutes at the 5 ps limit and CI could not
-# hold three corners of it. A run not settled by then prints its figures and
+# The run ends 0.6 us after release rather than at the planned 3 us, because
+# each microsecond costs about 50 CPU minutes at the 5 ps limit and CI could
+# not hold six runs of it. A run not settled by then prints its figures and
 # leaves the settled rows to judge them.
-SETTLE_END = 0.7e-6
+SETTLE_END = SETTLE_RELEASE + 0.6e-6
 # Limits of 10 to 25 ps stopped the run at reference edges (failure log, 1.14),
 # and tighter charge tolerances that let a 20 ps limit run through cost as many
 # points at the detector's edges once locked (1.23).

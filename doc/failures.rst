@@ -1434,10 +1434,31 @@ Cause
    which holds about -5.4 ps of that error.
 
 Fix
-   The detector (5.7). The stand-in's edge stays as it is in this revision:
-   it should match the transistor divider's, for example with a further
-   pair of kit inverters ahead of fdiv, since the settled phase is read at
-   the detector's inputs. The tail is 1.21.
+   The detector (5.7), and a further pair of kit inverters in the
+   stand-in, since the settled phase is read at the detector's inputs. Its
+   edge now takes 5.05 ps from 20 to 80 % (scratch placement run of the
+   settling deck, tt, model). The tail is 1.21.
+
+1.26 Settling run waited 100 ns before release
+----------------------------------------------
+
+Symptom
+   The placement run and the start of every settling run simulated 85 and
+   100 ns of precharge before release, about 600 CPU s of each loop bench
+   and 60 CPU minutes of a whole CI (loop bench logs of the CI run of
+   a728224).
+
+Cause
+   The wait dates from 1.11, when the pump was enabled only at release. The
+   pump is now on from the start, and in that CI run vc1 and vctrl stood at
+   their tap within 0.01 mV from the first nanosecond to release at every
+   corner and both wire scales (settle.txt of each loop bench, model).
+
+Fix
+   The placement run ends at 25 ns and release comes at 40 ns, which leaves
+   five divider edges to fit even at ss with doubled wires, where the first
+   comes at 2.0 ns (scratch placement run, ss, wire_scale 2, model). The
+   run ends 0.6 us after release, as before.
 
 6. Divider-domain logic
 =======================

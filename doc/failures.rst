@@ -871,6 +871,26 @@ Fix
    None yet. benches/bias_startup.sp keeps the supply ramp alone. A wake of
    the bias from its held state with vdd up stays to be shown.
 
+4.8 Pump charge not straight in skew at ff (open)
+-------------------------------------------------
+
+Symptom
+   benches/pfd_offset.sp failed at ff: the charge a cycle was -0.625 fC at
+   -10 ps and +0.520 fC at +10 ps, 0.053 fC off the straight line at zero
+   skew against 0.04 allowed. The slope is 62.5 uA while the down pulse
+   leads and 52.0 uA while the up pulse leads, against 52.5 uA for code 20.
+   At tt and ss the same bench stayed within 0.012 fC of its line. The
+   offset itself is -0.010 ps (schematic).
+
+Cause
+   Not found. The currents agree while both switches are on, because the
+   zero-skew charge is 0.0006 fC through a 55 ps overlap. The difference
+   lies in the part of a pulse that runs alone.
+
+Fix
+   None yet. The static offset does not depend on it, but the loop's gain
+   does, by about 20 % between the two signs of phase error at ff.
+
 5. Detector, divider and buffers
 ================================
 
@@ -988,7 +1008,10 @@ Fix
    cross-coupled pairs to nfin=1, because at nfin=2 the offset came out
    +0.53, +1.34 and -1.2 ps at tt, ss and ff. At nfin=1 the zero-skew charge
    is +0.020, +0.009 and +0.0006 fC, an offset of -0.50, -0.28 and -0.01 ps
-   (scratch offset decks at each corner, schematic). Input buffers ahead of
+   (scratch offset decks at each corner, schematic). benches/pfd_offset.sp,
+   which fits a line through skews of -10, 0 and +10 ps, gives -0.47, -0.25
+   and -0.010 ps with slopes of 42.8, 34.5 and 57.3 uA at tt, ss and ff
+   (schematic). Input buffers ahead of
    both flops were tried and dropped, since they made the offset with the
    loop bench's drivers (1.25) worse by 0.9 ps.
 

@@ -1454,7 +1454,11 @@ Cause
    cycles at 400 ns, means -8.32 and -7.91 ps, where the CI run read -14.9
    to -14.0 ps (scratch run, tt, 400 ns, 1233 CPU s, model). vc1 fell
    0.10 mV over the last 95 ns with vctrl steady, about 54 nA out of C1,
-   which holds about -5.4 ps of that error.
+   which holds about -5.4 ps of that error. The same deck with two more kit
+   inverters ahead of fdiv, which gave fdiv a 4.2 ps edge, read -7.65 and
+   -7.76 ps at 269 and 309 ns against -8.60 and -8.21 ps (scratch run, tt,
+   320 ns, 1189 CPU s, model), so in the loop the stand-in's edge is worth
+   0.5 to 1 ps. Neither run was long enough to reach its static offset.
 
 Fix
    The detector (5.7), and a further pair of kit inverters in the

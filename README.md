@@ -86,7 +86,8 @@ revision's blocks, each named.
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
 | Band bench at tt, -40 C, on the rebuilt divide-by-2 (ranges 1 to 4 kept) | output 1.641 to 4.875 GHz, smallest band overlap 3.87 %, Kvco/f 33.70 to 37.52 %/V, drift 1.75 % per 25 C, free-running divide-by-2 +5.5 to +10.16 % off half the ring (range 1, band 0, 0.25 V), every one of 256 sweep points locked within 0.12 % | band bench through signoff sim (make band), run folder build/work/band/runs/fix_tt_m40; at tt 125 C the run stopped on a ring period read (failure log 8.6) | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
-| Detector width difference at +-200 ps, reset pulse at 0 ps | +200.4 / -199.7 ps; 69 (tt), 96 (ss), 52 ps (ff) | benches/pfd_phase.sp loaded by the pump, each corner | schematic |
+| Detector width difference at +-200 ps, reset pulse at 0 ps | +198.0 / -202.1 ps, 71.2 / 73.3 ps (tt); ss and ff not rerun on this detector | benches/pfd_phase.sp loaded by the pump, tt | schematic |
+| Static phase offset of detector and pump, equal kit drivers, code 20 | -0.47 (tt), -0.25 (ss), -0.010 ps (ff); slope 42.8, 34.5 and 57.3 uA; at ff the charge is 0.053 fC off a straight line in skew and the bench fails its own 0.04 fC check (failure log 4.8, open) | benches/pfd_offset.sp, each corner | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
 | Divider counts every modulus 8 to 15 | up to 14 GHz | benches/mmd_count.sp, tt | schematic |
 | Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
@@ -177,7 +178,7 @@ point.
 | model bench | 9.0 min (541 s); 8.0 min at ss, 8.8 min at ff | 24 to 43 CPU s a ring point, 5.3 s a pump code, 28.5 s for the spread run | model bench through signoff sim at each corner, commit bcde9d0 |
 | logic bench (Icarus reset test, ring fit, six model runs) | 9.3 min (555 s in the previous CI run) | 370 s of it is the transistor ring fit | logic bench through signoff sim |
 | outbuf bench | under 1 min | | signoff sim outbuf, tt |
-| hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s, ilfd_lock.sp about 45 min of wall time | | each at tt |
+| hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, pfd_offset.sp 3.3 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s, ilfd_lock.sp about 45 min of wall time | | each at tt |
 
 The whole .ci/run on a clean clone of commit a728224 took 88 minutes of wall
 time on eight cores, over both the bound of 45 minutes and the ceiling of 60.

@@ -1416,13 +1416,16 @@ Cause
    limit because its divider word stopped it at 5 ps (1.10).
 
 Fix
-   The transistor step run uses reltol 1e-3. Side by side at tt, 16 ns of
-   the step deck of that CI run took 273 CPU s against 391 at 1e-4, with
-   the last divider edge 0.84 ps apart. Free runs of 60 ns went through at
-   ss and ff without a stop (1035 and 1122 CPU s), with divider edges within
-   0.1 and 0.5 ps of the CI run's at 16 ns (scratch runs, schematic). The
-   corrections are read against the free divider fitted in the same run,
-   so a shift of the ring's frequency that small does not reach them. The model step run takes chgtol=1e-16 and abstol=1e-13 with a
+   The transistor step run was moved to reltol 1e-3. Side by side at tt,
+   16 ns of the step deck of that CI run took 273 CPU s against 391 at
+   1e-4, with the last divider edge 0.84 ps apart, and free runs of 60 ns
+   went through at ss and ff (scratch runs, schematic). In the next whole
+   CI run, though, the ss step runs at both wire scales stopped at 22 ns,
+   where the session resumes after placing the reference ("trouble with
+   node ven_osc#branch"), and were repeated at a 1.6 ps limit, which costs
+   about what the looser tolerance saved (loop bench logs of the CI run of
+   6f53de5, stopped by hand). The transistor step run is back at reltol
+   1e-4. The model step run takes chgtol=1e-16 and abstol=1e-13 with a
    10 ps limit. At ff it ran in 296 against 428 CPU s, and its corrections
    stayed within 0.66 ps of the 2 ps run's (scratch rerun from the saved fit,
    model). The settling run gains nothing from the same tolerances (1.23).
@@ -1461,10 +1464,17 @@ Cause
    0.5 to 1 ps. Neither run was long enough to reach its static offset.
 
 Fix
-   The detector (5.7), and a further pair of kit inverters in the
-   stand-in, since the settled phase is read at the detector's inputs. Its
-   edge now takes 5.05 ps from 20 to 80 % (scratch placement run of the
-   settling deck, tt, model). The tail is 1.21.
+   The detector (5.7). A further pair of kit inverters in the stand-in
+   gave an edge of 5.05 ps from 20 to 80 % (scratch placement run of the
+   settling deck, tt, model), but in the next whole CI run the settling
+   run at tt stopped on "timestep too small" at 64.6 ns at 5 ps and at the
+   first divider edge, 2.04 ns, at 4 ps, and at ff the runner's repeats
+   came down to 2.56 ps (loop bench logs of the CI run of 6f53de5, stopped
+   by hand). With two inverters the same tt deck ran through 70 ns at 5 ps,
+   while at ff it still stopped at the first divider edge at 5 ps and ran
+   through 70 ns at 4 ps (scratch runs, model). The stand-in is back at two
+   inverters, and its edge stays 13.5 ps, worth 0.5 to 1 ps of the settled
+   phase. The tail is 1.21.
 
 1.26 Settling run waited 100 ns before release
 ----------------------------------------------

@@ -420,11 +420,8 @@ STEP_FIRST_EDGE = 8
 # the divider starts last (edge 0 at 5.3 ns at ss with doubled wires).
 STEP_FIT_EDGE = 2
 STEP_MAX_STEP = 2e-12
-# The transistor run takes its steps from the ring's truncation error, well
-# under the limit, so a looser reltol is what makes it cheaper. At 1e-3 it
-# cost 30 % less at tt and moved no divider edge by more than 1 ps in 16 ns
-# (failure log, 1.24).
-STEP_TOLERANCES = "reltol=1e-3"
+# A looser reltol made the transistor run 30 % cheaper, but at ss it stopped
+# where the session resumed after placing the reference (failure log, 1.24).
 # The model's divider word switches every cycle, which stopped model runs at
 # 5 ps at the default tolerances (1.10). A tight charge tolerance lets the
 # model run take 10 ps between edges.
@@ -481,7 +478,7 @@ def place_step(waves, vdd, label, k0=None):
 def step_run(runner, corner, name, setup, model):
     """One step run as a session; returns its corrections and checks."""
     vdd = corner.vdd
-    text = decks.loop_deck(corner, setup, model, tolerances=MODEL_STEP_TOLERANCES if model else STEP_TOLERANCES)
+    text = decks.loop_deck(corner, setup, model, tolerances=MODEL_STEP_TOLERANCES if model else decks.TOLERANCES)
     max_step = MODEL_STEP_MAX_STEP if model else STEP_MAX_STEP
     log = {}
 

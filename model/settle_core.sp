@@ -30,21 +30,13 @@ aword_out [d_m2 d_m1 d_m0] [m2 m1 m0] gieclk_word_out
 * ------------------------------------------------------------------------------
 *  Retiming flop output stage
 * ------------------------------------------------------------------------------
-* Four kit inverters stand in for the flop's output stage, so the detector
-* sees a real edge and a real source impedance. Two left an edge of 13.5 ps
-* from 20 to 80 % off the sine, against 3.9 ps from the transistor divider,
-* which moved the detector's zero by about 2 ps (failure log, 1.25).
-Np1     fdiv_a   fdiv_ideal vdd vdd  pmos_lvt l=20n nfin=2
-Nn1     fdiv_a   fdiv_ideal vss vss  nmos_lvt l=20n nfin=2
-Np2     fdiv_b   fdiv_a     vdd vdd  pmos_lvt l=20n nfin=2
-Nn2     fdiv_b   fdiv_a     vss vss  nmos_lvt l=20n nfin=2
-Np3     fdiv_mid fdiv_b     vdd vdd  pmos_lvt l=20n nfin=4
-Nn3     fdiv_mid fdiv_b     vss vss  nmos_lvt l=20n nfin=4
-Np4     fdiv     fdiv_mid   vdd vdd  pmos_lvt l=20n nfin=4
-Nn4     fdiv     fdiv_mid   vss vss  nmos_lvt l=20n nfin=4
+* Two kit inverters stand in for the flop's output stage, so the detector
+* sees a real edge and a real source impedance.
+Np1     fdiv_mid fdiv_ideal vdd vdd  pmos_lvt l=20n nfin=2
+Nn1     fdiv_mid fdiv_ideal vss vss  nmos_lvt l=20n nfin=2
+Np2     fdiv     fdiv_mid   vdd vdd  pmos_lvt l=20n nfin=4
+Nn2     fdiv     fdiv_mid   vss vss  nmos_lvt l=20n nfin=4
 
-Cw_fdiv_a   fdiv_a   vss {0.15f*wire_scale}
-Cw_fdiv_b   fdiv_b   vss {0.15f*wire_scale}
 Cw_fdiv_mid fdiv_mid vss {0.15f*wire_scale}
 Cw_m2       m2       vss {0.15f*wire_scale}
 Cw_m1       m1       vss {0.15f*wire_scale}

@@ -187,8 +187,11 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Divider latency in the model, the same MASH word at the step, errors
        compared against the step.
      - model/settle_core.sp takes the modulus one cycle late, and the loop
-       bench fails when the two step runs step at different MASH edges.
-       model_agreement row (pending at 24.6 %, failure log 1.18).
+       bench fails when the two step runs step at different MASH edges. Both
+       runs fit the free divider from edge 2 and read their corrections
+       against it refitted through the step edge, and the model's fdiv sine
+       scales with the modulus (failure log 1.22), tests/test_loop_step.py.
+       model_agreement row.
    * - R21
      - At 600 ns the error was still 11 ps and falling, and failures were
        printed as notes.
@@ -197,9 +200,10 @@ not built yet the entry says so, and the part stands in signoff/pending.
        failure stops the bench.
      - Own rows lock_settled_phase, lock_mean_change and lock_settled_freq,
        tests/test_measure.py, and bench exits on failure. The run stops once
-       settled or once the loop no longer moves (pending: a static offset of
-       about -12 ps at tt, and ss and ff still moving at the 0.7 us end kept
-       for CI time, failure log 1.21).
+       settled or once the loop no longer moves. The detector's share of the
+       static offset at tt is mended and benches/pfd_offset.sp reads it
+       (failure log 5.7 and 1.25). Pending: the tail of 1.21 is still moving
+       when the run ends 0.6 us after release, kept for CI time.
    * - R22
      - Pending keys that covered every corner hid a failure at tt and met
        doubled-wire rows.
@@ -221,8 +225,11 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - fdiv as an event edge, the step runs beside the settling run, no runs
        that no row reads.
-     - The step chain runs beside the settling chain (gieclk/loop.py). The
-       event-edge fdiv is not built (pending). README timing table.
+     - The step chain runs beside the settling chain (gieclk/loop.py), the
+       model step run takes a 10 ps limit, and the settling run is released
+       at 40 ns (failure log 1.24 and 1.26). Tighter tolerances did not make
+       the settling run cheaper (1.23), and the event-edge fdiv is not built
+       (pending). README timing table.
    * - R25
      - Waiting for vctrl to settle before a faster-band switch left 97.7 %
        cycles.

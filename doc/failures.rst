@@ -1428,7 +1428,10 @@ Fix
    1e-4. The model step run takes chgtol=1e-16 and abstol=1e-13 with a
    10 ps limit. At ff it ran in 296 against 428 CPU s, and its corrections
    stayed within 0.66 ps of the 2 ps run's (scratch rerun from the saved fit,
-   model). The settling run gains nothing from the same tolerances (1.23).
+   model). In the CI run of 9440374 the ff model step run still stopped at
+   10 and 8 ps and ran through at 6.4 ps, 459 CPU s in all, while tt and ss
+   took 345 and 281 s. The settling run gains nothing from the same
+   tolerances (1.23).
 
 1.25 Settled phase held at -12 ps at tt
 ---------------------------------------
@@ -1496,6 +1499,28 @@ Fix
    five divider edges to fit even at ss with doubled wires, where the first
    comes at 2.0 ns (scratch placement run, ss, wire_scale 2, model). The
    run ends 0.6 us after release, as before.
+
+1.27 Settling run called still at a turning point of its tail (open)
+-------------------------------------------------------------------
+
+Symptom
+   At tt the settling run stopped at 343 ns as no longer moving, and printed
+   that its largest error was its static offset. Over its last 40 cycles
+   the error went from -7.97 to -8.72 ps and back to -7.56 ps, still
+   rising by 0.05 ps a cycle at the end (loop bench of the CI run of
+   9440374, tt, model). The settled rows judged those figures and failed,
+   so no row was passed by it, but the note was wrong.
+
+Cause
+   The loop's slow tail turned near 320 ns. Around a turning point the two
+   20-cycle means are nearly equal and the spread is small, so the still
+   criterion (spread within 2 ps, mean change within 0.5 ps, 10 ppm) held
+   while the loop was still moving.
+
+Fix
+   None in this revision. The criterion should also ask that the slope of
+   a line through the last 40 errors stays small, or that it holds at two
+   checks in a row.
 
 6. Divider-domain logic
 =======================

@@ -1500,8 +1500,8 @@ Fix
    comes at 2.0 ns (scratch placement run, ss, wire_scale 2, model). The
    run ends 0.6 us after release, as before.
 
-1.27 Settling run called still at a turning point of its tail (open)
--------------------------------------------------------------------
+1.27 Settling run called still at a turning point of its tail
+------------------------------------------------------------
 
 Symptom
    At tt the settling run stopped at 343 ns as no longer moving, and printed
@@ -1518,9 +1518,13 @@ Cause
    while the loop was still moving.
 
 Fix
-   None in this revision. The criterion should also ask that the slope of
-   a line through the last 40 errors stays small, or that it holds at two
-   checks in a row.
+   The still criterion also asks that a line fitted through the last 20
+   errors moves by at most 0.5 ps over them, the bound of the mean change.
+   Recomputed from the waveforms of that run, it reads 0.68 ps at tt at
+   343 ns, so the run would have gone on, and 0.32 ps at ff at 640 ns,
+   where the run was still called still. The mended criterion has not yet
+   been through a whole CI run, and tests/test_measure.py holds a turning
+   point and drifts of both signs on either side of the bound.
 
 6. Divider-domain logic
 =======================

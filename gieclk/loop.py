@@ -259,9 +259,10 @@ def check_cosim(runner, label, div):
 # at later reference edges (failure log, 1.15). From SETTLE_FIRST after
 # release the run is checked every SETTLE_EVERY and stops once settled, or
 # once the loop no longer moves (the last 40 errors within 2 ps of each
-# other, the same mean change and frequency bounds). A static phase offset
-# then stays in the figures and fails the settled phase row, but running on
-# would not change it.
+# other, a line through the last 20 moving by at most 0.5 ps, the same mean
+# change and frequency bounds). A static phase offset then stays in the
+# figures and fails the settled phase row, but running on would not change
+# it.
 
 SETTLE_PLACE = 25e-9
 SETTLE_RELEASE = 40e-9
@@ -336,7 +337,8 @@ def settle(runner, corner, name, setup, model, max_step=SETTLE_MAX_STEP):
             done = state is not None and (state.settled() or state.still())
             print(f"{name} at {reached * 1e9:.0f} ns: " + (why if state is None else
                   f"worst {state.worst * 1e12:.2f} ps, spread {state.spread * 1e12:.2f} ps, "
-                  f"mean change {state.mean_change * 1e12:.3f} ps, {state.ppm:.2f} ppm"
+                  f"mean change {state.mean_change * 1e12:.3f} ps, drift {state.drift * 1e12:.2f} ps, "
+                  f"{state.ppm:.2f} ppm"
                   + (", settled" if state.settled() else ", still" if done else "")), flush=True)
             if done or reached >= SETTLE_END * (1 - 1e-6):
                 break
@@ -391,6 +393,7 @@ def report_settle(result, prefix=""):
     figure(f"{prefix}lock_mean_change_ps", state.mean_change * 1e12)
     figure(f"{prefix}lock_settled_ppm", state.ppm)
     figure(f"{prefix}lock_settled_spread_ps", state.spread * 1e12)
+    figure(f"{prefix}lock_settled_drift_ps", state.drift * 1e12)
     if not state.settled():
         print(f"note: the settling run is not settled at {result['reached'] * 1e9:.0f} ns"
               + (" (it no longer moves; the largest error is its static offset)" if state.still() else "")

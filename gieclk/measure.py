@@ -158,13 +158,17 @@ class Settling:
     mean_change: float  # |mean of the last span - mean of the span before|, s
     ppm: float          # divider frequency against the reference
     spread: float = 0.0  # largest minus smallest phase error, s
+    drift: float = 0.0   # move of a line fitted through the last span, s
 
     def settled(self, worst=2e-12, mean_change=0.5e-12, ppm=10.0):
         return self.worst <= worst and self.mean_change <= mean_change and self.ppm <= ppm
 
     def still(self, spread=2e-12, mean_change=0.5e-12, ppm=10.0):
-        """The loop no longer moves, whatever its static phase offset."""
-        return self.spread <= spread and self.mean_change <= mean_change and self.ppm <= ppm
+        """The loop no longer moves, whatever its static phase offset. At a
+        turning point of a slow tail the two span means agree while the last
+        span still moves, so its drift is held to the mean-change bound too."""
+        return (self.spread <= spread and self.mean_change <= mean_change and self.drift <= mean_change
+                and self.ppm <= ppm)
 
 
 def settling(errors, div_edges, period, cycles=40):
@@ -175,10 +179,12 @@ def settling(errors, div_edges, period, cycles=40):
         raise WaveError("the settled span must be an even number of cycles")
     tail = _series(errors, "phase errors", cycles)[-cycles:]
     half = cycles // 2
+    slope = np.polyfit(np.arange(half), tail[half:], 1)[0]
     return Settling(worst=float(np.max(np.abs(tail))),
                     mean_change=float(abs(tail[half:].mean() - tail[:half].mean())),
                     ppm=frequency_error_ppm(div_edges, period, cycles),
-                    spread=float(tail.max() - tail.min()))
+                    spread=float(tail.max() - tail.min()),
+                    drift=float(abs(slope) * (half - 1)))
 
 
 # ------------------------------------------------------------------------------

@@ -315,6 +315,25 @@ def test_moving_loop_is_not_still():
     assert not state.still()
 
 
+def test_turning_point_of_a_tail_is_not_still():
+    # a slow tail through its turning point: equal span means, small spread
+    cycles = np.arange(40)
+    errors = -8.7e-12 + 1.2e-12 * ((cycles - 20) / 20.0) ** 2
+    errors = np.concatenate([np.full(20, -8.0e-12), errors])
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.spread <= 2e-12 and state.mean_change <= 0.5e-12 and state.ppm <= 10
+    assert state.drift == pytest.approx(1.2e-12 * 19 / 20, rel=0.02)
+    assert not state.still()
+
+
+@pytest.mark.parametrize("slope, still", [(0.02e-12, True), (-0.02e-12, True), (0.03e-12, False), (-0.03e-12, False)])
+def test_drift_of_either_sign(slope, still):
+    errors = np.concatenate([np.full(21, 3e-12), 3e-12 + slope * np.arange(20)])
+    state = settling(errors, locked(errors), PERIOD)
+    assert state.drift == pytest.approx(abs(slope) * 19)
+    assert state.still() == still
+
+
 def test_settling_fails_on_a_short_record():
     errors = np.zeros(30)
     with pytest.raises(WaveError):

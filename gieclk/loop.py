@@ -251,11 +251,10 @@ def check_cosim(runner, label, div):
 # until release, with the pump on from the start (failure log, 1.11). The
 # operating point already holds vc1 and vctrl at the tap to 0.01 mV, so
 # release waits only for enough divider edges to place the reference
-# (1.26). A batch run up to SETTLE_PLACE
-# gives the divider edges, which the settling run repeats exactly, and the
-# reference is written into the settling deck so that fdiv trails it by
-# SETTLE_OFFSET, with the detector and the filter released 2 ns before that
-# edge. Moving the reference by alter in a running session stopped the run
+# (1.26). A batch run up to SETTLE_PLACE gives the divider edges, which the
+# settling run repeats exactly, and the reference is written into the
+# settling deck so that fdiv trails it by SETTLE_OFFSET, with the detector and
+# the filter released 2 ns before that edge. Moving the reference by alter in a running session stopped the run
 # at later reference edges (failure log, 1.15). From SETTLE_FIRST after
 # release the run is checked every SETTLE_EVERY and stops once settled, or
 # once the loop no longer moves (the last 40 errors within 2 ps of each
@@ -429,7 +428,7 @@ STEP_MAX_STEP = 2e-12
 # 5 ps at the default tolerances (1.10). A tight charge tolerance lets the
 # model run take 10 ps between edges.
 MODEL_STEP_MAX_STEP = 10e-12
-MODEL_STEP_TOLERANCES = "reltol=1e-4 chgtol=1e-16 abstol=1e-13"
+MODEL_STEP_TOLERANCES = f"{decks.TOLERANCES} chgtol=1e-16 abstol=1e-13"
 RING_START = 2e-9
 
 

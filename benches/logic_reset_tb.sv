@@ -7,10 +7,10 @@
 module logic_reset_tb;
 
     localparam int RESET_CYCLES   = 20;
-    localparam int RUN_CYCLES     = 16000;
-    localparam int STANDBY_CYCLE  = 13000;
-    localparam int WAKE_CYCLE     = 14000;
-    localparam int SIGNALS        = 19;
+    localparam int RUN_CYCLES     = 19000;
+    localparam int STANDBY_CYCLE  = 16000;
+    localparam int WAKE_CYCLE     = 17000;
+    localparam int SIGNALS        = 21;
 
     // ------------------------------------------------------------------------
     //  Clocks and stimulus
@@ -36,8 +36,8 @@ module logic_reset_tb;
     logic        pready, pslverr;
     logic [4:0]  band, icp, lvl;
     logic [2:0]  range, p;
-    logic        en_bias, en_osc, en_pump, en_pfd, pre_en, cmp_clk, boost;
-    logic        locked, loss_of_lock, cal_fail, end_of_bank;
+    logic        en_bias, en_osc, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
+    logic        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
 
     gieclk_logic dut (
         .ref_clk      (ref_clk),
@@ -60,6 +60,7 @@ module logic_reset_tb;
         .lvl          (lvl),
         .en_bias      (en_bias),
         .en_osc       (en_osc),
+        .en_div       (en_div),
         .en_pump      (en_pump),
         .en_pfd       (en_pfd),
         .pre_en       (pre_en),
@@ -69,7 +70,8 @@ module logic_reset_tb;
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
-        .end_of_bank  (end_of_bank)
+        .end_of_bank  (end_of_bank),
+        .handshake_timeout (handshake_timeout)
     );
 
     // ------------------------------------------------------------------------
@@ -107,6 +109,8 @@ module logic_reset_tb;
         check(16, "loss_of_lock", 32'(loss_of_lock),  1);
         check(17, "cal_fail",     32'(cal_fail),      1);
         check(18, "end_of_bank",  32'(end_of_bank),   1);
+        check(19, "en_div",       32'(en_div),        1);
+        check(20, "handshake_timeout", 32'(handshake_timeout), 1);
         samples++;
     endtask
 
@@ -155,13 +159,13 @@ module logic_reset_tb;
                 rst_n = 1'b1;
 
                 while (cycle < STANDBY_CYCLE)
-                    apb(1'b0, 8'((cycle / 3) % 9 * 4), '0);
+                    apb(1'b0, 8'((cycle / 3) % 10 * 4), '0);
                 apb(1'b1, 8'h00, 32'h0000_0003);
                 while (cycle < WAKE_CYCLE)
                     apb(1'b0, 8'h14, '0);
                 apb(1'b1, 8'h00, 32'h0000_0001);
                 while (cycle < RUN_CYCLES)
-                    apb(1'b0, 8'((cycle / 3) % 9 * 4), '0);
+                    apb(1'b0, 8'((cycle / 3) % 10 * 4), '0);
 
                 $display("VISITED %0d", visited);
                 $display("SAMPLES %0d", samples);

@@ -1630,6 +1630,53 @@ Fix
    at both. Every line that names an event must parse, so a garbled line
    fails the run.
 
+7.5 Logic bench run crawled while the divider was held
+------------------------------------------------------
+
+Symptom
+   With the divider's own enable in the loop model, the cal_fail run of the
+   logic bench reached 4.8 us in 8 CPU minutes, where cold_12 ran 142 us in
+   about 1.5 minutes. A 3 us cut of the same deck took 2 s at gain 1 and more
+   than 120 s at gain 3.5 (scratch runs of the cal_fail deck, model).
+
+Cause
+   The model bounds every step to land just past the next fdiv edge. A held
+   divider rests one whole cycle and the start delay before its first edge,
+   and with the ring off as well the start delay is zero, so the phase sat
+   on a whole cycle. A rounding error of 1e-16 on the gain-dependent rate
+   put it just under, and every step was bounded to the 0.5 ps floor.
+
+Fix
+   The bound is lifted while the divider is disabled (one second is added
+   to it through the enable). The same 3 us cut then took 1.4 s at both
+   gains.
+
+7.6 Band-step overshoot over 1.5 % with C1 at 50 pF (open)
+-----------------------------------------------------------
+
+Symptom
+   In the band_overshoot case of the logic bench (the bank's largest step,
+   2.92 %, at every band and the vctrl share raised 20 % after the
+   calibration) the output peaked 1.540 to 1.548 % over M x 250 MHz about
+   22 ns after each faster step, and 0.99 % after each slower one, against
+   the own row's 1.5 %. The cold_12 steps at the fitted gain peaked 1.14 to
+   1.24 % (scratch runs of the logic bench's decks on a ring fit at tt,
+   model).
+
+Cause
+   analog/loopfilter.sp still holds C1 at 50 pF, and the bench reads its
+   filter from there. With 51 pF behind the 300 ohm follower, the fixed
+   5-cycle wait (20 ns) leaves vc1 about three quarters of the way to its
+   new level. When the follower lets go at the bank switch, vp and vctrl
+   share charge with vc1 and vctrl rises 43 mV in 20 ns, which is the peak.
+   The 5 cycles were chosen for 31 pF on the follower (design review R44).
+
+Fix
+   None in the logic. The same decks with C1 at 30 pF (a scratch copy of
+   the filter) peaked 1.120 to 1.126 % after the faster steps of the
+   band_overshoot run and 0.85 to 0.94 % in cold_12. The row stands in
+   signoff/pending until C1 is 30 pF in analog/loopfilter.sp.
+
 8. Band bench
 =============
 

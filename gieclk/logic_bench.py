@@ -6,18 +6,24 @@ loops closed around the loop model in ngspice.
 
 The model's ring is fitted in the same bench from short transistor runs of the
 ring with the bias, the divide-by-2 and the buffers as load (the band bench's
-chains). Every case below is checked against its expected result, and each
-failed check adds one to `failures` and is printed with its reason.
+chains), and its filter is read from analog/loopfilter.sp. Every case below is
+checked against its expected result, and each failed check adds one to
+`failures` and is printed with its reason.
 
 | Case | Run | Expected result |
 |---|---|---|
-| cold_9p55, cold_10, cold_12, cold_12p8 | cold start at M = 9.55, 10.000, 12.000, 12.8 | range and band within 2 counts of the model's best, pump code from the model's gain, lock flagged without loss, vctrl in the window, output within 100 ppm of M x 250 MHz |
+| cold_9p55, cold_10, cold_12, cold_12p8 | cold start at M = 9.55, 10.000, 12.000, 12.8 | range and band within 2 counts of the model's best, pump code from the model's gain, recharge from the reference and within 20 % of the model's band step, divider, pump and detector released on one edge, lock flagged without loss, vctrl in the window, output within 100 ppm of M x 250 MHz |
 | cal_fail | cold start at M = 12 with the ring's vctrl share 3.5 times the fit | cal_fail set, pump code clamped to 0, lock flagged, output within 100 ppm |
-| band_faster | cold_12, ring slowed by the drift node | every faster step recharges before the band switches, peak overshoot printed |
+| band_faster | cold_12, ring slowed by the drift node | every faster step recharges by the logic's recharge and switches 5 cycles later, peak overshoot printed |
 | band_slower | cold_12, ring sped up again | every slower step switches before the recharge, peak overshoot printed |
-| standby_glitch | cold_12, a late fdiv edge 1 ns and a runt 6 ns after the ring is disabled for standby | MASH, spread and count state the same at wake as when the ring was disabled |
-| standby_wake | cold_12, standby then wake | codes held through standby, lock flagged again, output within 100 ppm |
+| standby_glitch | cold_12, a late fdiv edge 1 ns and a runt 6 ns after the divider is disabled for standby | MASH, spread and count state the same at wake as when the divider was disabled |
+| standby_wake | cold_12, standby then wake | codes held through standby, divider, pump and detector released on one edge, lock flagged again, output within 100 ppm |
 | spread | cold start at M = 11.000 with spread | integer part of the word drops to 10 and never exceeds 11, output 0.05 to 0.55 % under M x 250 MHz, lock kept |
+| m_write | start at M = 12 from reset, M_INT written to 10 during the search, then a new start | first start-up wholly at M = 12 and locked there, the next at M = 10 |
+| standby_spread | M = 10.37 with spread, standby then wake | held state, codes and settings kept, relock, output within the spread after wake |
+| bank_end | cold start at M = 12, ring slowed until band 31 cannot hold, then sped up | end of bank flagged at band 31, cleared with vctrl back in the window at band 31, band steps down after |
+| slip | bank_end, band 31 held with the output 0.4 % low | loss of lock flagged after 2 +- 1 slipped cycles since lock |
+| band_overshoot | cold start at M = 12, the bank's largest step everywhere, vctrl share raised 20 % after the calibration, ring slowed and sped up | steps in order; the peak overshoot after every step is the figure band_step_overshoot_pct |
 
 A case whose run is not built still counts as a failure with the reason
 "not built". The bench also fails on any "XSPICE time is behind" warning of
@@ -242,7 +248,7 @@ def measure_ring(folder):
 SEARCH_WINDOW = 256
 SEARCH_LEVEL  = 16
 COUNT_SLACK   = 2
-STEP_LEVEL    = 12
+LADDER_CODES  = 31
 PPM_LIMIT     = 100.0
 WINDOW_VOLTS  = (0.357 * deck.VDD, 0.643 * deck.VDD)
 
@@ -279,6 +285,67 @@ def model_difference(fit, modulus, range_code, band_code, gain=1.0):
 
 def ppm(frequency, modulus):
     return (frequency * 1e9 / (modulus * decks.FREF) - 1) * 1e6
+
+
+def nearest_range(fit, modulus, gain=1.0):
+    """Range that the search takes for the model: nearest count at band 15,
+    the lower range on a tie. Fails when two ranges lie within COUNT_SLACK."""
+    errors = [count_error(fit, modulus, code, 15, gain) for code in range(8)]
+    order = sorted(range(8), key=lambda code: (errors[code], code))
+    if errors[order[1]] - errors[order[0]] <= COUNT_SLACK:
+        raise BenchError(f"ranges {order[0]} and {order[1]} are within {COUNT_SLACK} counts at M = {modulus}")
+    return order[0]
+
+
+# ------------------------------------------------------------------------------
+#  Band-step recharge
+# ------------------------------------------------------------------------------
+
+def recharge_level(band_step, difference):
+    """Ladder codes of one band step, as gieclk_recharge.sv computes them:
+    496 band_step / difference rounded half up, difference at least one,
+    clamped to 31."""
+    if not 0 <= band_step < 64 or not -(1 << 15) <= difference < 1 << 15:
+        raise BenchError(f"band step {band_step} or difference {difference} outside its register")
+    gain = max(difference, 1)
+    return min(LADDER_CODES, (992 * band_step + gain) // (2 * gain))
+
+
+def model_recharge(fit, modulus, range_code, band_code, gain=1.0):
+    """Ladder codes that one band step of the model needs at a band, the mean
+    of the steps on either side, from the same counts the logic takes."""
+    sides = [side for side in (band_code - 1, band_code + 1) if 0 <= side <= 31]
+    if not sides:
+        raise BenchError(f"band {band_code} has no neighbour")
+    middle = ladder(SEARCH_LEVEL)
+    here = model_output(fit, range_code, band_code, middle, gain)
+    step = np.mean([abs(model_output(fit, range_code, side, middle, gain) - here) for side in sides])
+    counts = SEARCH_WINDOW * step / (modulus * decks.FREF)
+    return LADDER_CODES * (counts / SEARCH_WINDOW) / (model_difference(fit, modulus, range_code, band_code, gain)
+                                                      / caltable.CYCLES)
+
+
+def recharge_reasons(row, fit, modulus, gain=1.0):
+    """Why the recharge of a status row is not the reference's from its own
+    counts, or more than one code and 20 % from the model's band step."""
+    reasons = []
+    expected = recharge_level(row["band_step"], row["cal_difference"])
+    if row["recharge"] != expected:
+        reasons.append(f"recharge {row['recharge']} codes from band step {row['band_step']} and difference "
+                       f"{row['cal_difference']}, the reference gives {expected}")
+    model = model_recharge(fit, modulus, row["range"], row["band"], gain)
+    if abs(row["recharge"] - model) > 1 + 0.2 * model:
+        reasons.append(f"recharge {row['recharge']} codes, the model's band step needs {model:.1f}")
+    return reasons
+
+
+def largest_step_fit(fit):
+    """The fit with every band step as large as the bank's largest."""
+    steps = [np.log(model_output(fit, 0, band + 1, V_MIDDLE) / model_output(fit, 0, band, V_MIDDLE))
+             for band in range(31)]
+    if min(steps) <= 0:
+        raise BenchError("the fitted bank does not rise with the band code")
+    return fit | {"b1": float(max(steps)), "b2": 0.0, "b3": 0.0}
 
 
 # ------------------------------------------------------------------------------
@@ -376,9 +443,13 @@ def band_steps(log, first, last):
     return steps
 
 
-def step_order_reasons(log, steps):
+SWITCH_CYCLES = 5
+
+
+def step_order_reasons(log, steps, switch=SWITCH_CYCLES):
     """Why a band step is out of order: a faster band must be recharged down
-    before the bank switches, and a slower one switched before the recharge up."""
+    by the logic's own recharge and switched exactly switch cycles after the
+    recharge starts, and a slower one switched before the recharge up."""
     reasons = []
     previous = 0
     for cycle, change, rise in steps:
@@ -387,13 +458,19 @@ def step_order_reasons(log, steps):
         elif change > 0:
             if rise is None or rise <= previous:
                 reasons.append(f"faster band at cycle {cycle} without a recharge before it")
-            elif log.at(rise)["lvl"] != 31 - STEP_LEVEL:
-                reasons.append(f"recharge before cycle {cycle} at level {log.at(rise)['lvl']}, not {31 - STEP_LEVEL}")
+                continue
+            row = log.at(rise)
+            if row["lvl"] != LADDER_CODES - row["recharge"]:
+                reasons.append(f"recharge before cycle {cycle} at level {row['lvl']}, "
+                               f"not {LADDER_CODES - row['recharge']}")
+            if cycle - rise != switch:
+                reasons.append(f"faster band at cycle {cycle}, {cycle - rise} cycles after its recharge, not {switch}")
         else:
             if rise is None or rise - cycle > 4:
                 reasons.append(f"slower band at cycle {cycle} without a recharge after it")
-            elif log.at(rise)["lvl"] != STEP_LEVEL:
-                reasons.append(f"recharge after cycle {cycle} at level {log.at(rise)['lvl']}, not {STEP_LEVEL}")
+            elif log.at(rise)["lvl"] != log.at(rise)["recharge"]:
+                reasons.append(f"recharge after cycle {cycle} at level {log.at(rise)['lvl']}, "
+                               f"not {log.at(rise)['recharge']}")
         previous = cycle
     return reasons
 
@@ -404,6 +481,26 @@ def peak_overshoot_ppm(time, output, modulus, start, length=2e-6):
     if np.count_nonzero(keep) < 10:
         raise BenchError(f"the waveform holds no samples from {start:.4g} s on")
     return ppm(float(np.max(output[keep])), modulus)
+
+
+def overshoot_pct(time, output, modulus, starts, length=2e-6):
+    """Largest output frequency over start to start + length after every
+    start, in percent over M x fref; a step that leaves the frequency under
+    M x fref reads zero or below."""
+    if not len(starts):
+        raise BenchError("no band step to measure")
+    return max(peak_overshoot_ppm(time, output, modulus, start, length) for start in starts) / 1e4
+
+
+def slip_cycles(time, output, modulus, start, end):
+    """Reference minus divider cycles from start to end, the divider at the
+    output over M (output in GHz, trapezoidal)."""
+    keep = (time >= start) & (time <= end)
+    if end <= start or np.count_nonzero(keep) < 10:
+        raise BenchError(f"the waveform holds too few samples from {start:.4g} to {end:.4g} s")
+    time, output = time[keep], output[keep]
+    rate = decks.FREF - output * 1e9 / modulus
+    return float(np.sum((rate[1:] + rate[:-1]) / 2 * np.diff(time)))
 
 
 def settle_time(time, output, target, start, tolerance):
@@ -425,25 +522,76 @@ def settle_time(time, output, target, start, tolerance):
 # ------------------------------------------------------------------------------
 
 COLD         = {"cold_9p55": 9.55, "cold_10": 10.0, "cold_12": 12.0, "cold_12p8": 12.8}
-CHECK_TIME   = 57e-6
+CHECK_TIME   = 69e-6
 AVERAGE      = 2e-6
 CAL_GAIN     = 3.5
 SPREAD_M     = 11.0
-SPREAD_STOP  = 68e-6
+SPREAD_STOP  = 80e-6
 SPREAD_DEPTH = (-5500.0, -500.0)
 
 # cold_12 continues with the band steps, standby and wake
-RAMP_DOWN    = (62e-6, 80e-6)
-RAMP_UP      = (88e-6, 106e-6)
-STANDBY_TIME = 114e-6
-WAKE_TIME    = 116e-6
-STEPPED_STOP = 130e-6
+RAMP_DOWN    = (74e-6, 92e-6)
+RAMP_UP      = (100e-6, 118e-6)
+STANDBY_TIME = 126e-6
+WAKE_TIME    = 128e-6
+STEPPED_STOP = 142e-6
+
+# M written during the search of the start-up that follows reset at M = 12,
+# then a new start at the written M
+WRITTEN_M    = 10.0
+WRITE_TIME   = 20e-6
+RESTART_TIME = 72e-6
+RESTART_STOP = RESTART_TIME + CHECK_TIME
+
+# Standby and wake at a fractional M with spread
+HELD_M       = 10.37
+HELD_STANDBY = 84e-6
+HELD_WAKE    = 86e-6
+HELD_STOP    = 100e-6
+
+# End of the bank: the ring slows until band 31 cannot hold the output, holds
+# there with the output SLIP under M x 250 MHz, and speeds up until the band
+# steps back down
+BANK_M       = 12.0
+BANK_START   = 72e-6
+BANK_RATE    = 0.015e6        # drift per second
+SLIP         = 0.004
+SLIP_HOLD    = 10e-6
+RETURN       = 4e-6
+LEFT_HOLD    = 16e-6
+LEFT_MARGIN  = 0.01
+
+# Band-step overshoot: the bank's largest step everywhere, and the vctrl share
+# raised by STRAY after the calibration
+OVERSHOOT_M    = 12.0
+STRAY          = 1.2
+STRAY_RAMP     = (70e-6, 71e-6)
+OVERSHOOT_STOP = 122e-6
 
 
 def drift_depth(fit):
     """Ring slow-down that carries vctrl from the window middle well past an end."""
     share = abs((fit["s0"] + 3 * fit["s1"]) * (WINDOW_VOLTS[1] - WINDOW_VOLTS[0]))
     return min(0.15, 1.5 * share)
+
+
+def bank_drift(fit):
+    """Drift of the bank_end run and its times: (points, slip start, slip end,
+    left start, stop). At the slip level band 31 with vctrl at the top of the
+    model's share gives the output SLIP low; at the left level band 31 at the
+    window's low end is LEFT_MARGIN fast."""
+    range_code = nearest_range(fit, BANK_M)
+    target = BANK_M * decks.FREF
+    slipping = (1 - SLIP) * target / model_output(fit, range_code, 31, SHARE_LIMITS[1])
+    left = (1 + LEFT_MARGIN) * target / model_output(fit, range_code, 31, ladder(0))
+    if not 0.3 < slipping < left < 1.0:
+        raise BenchError(f"drift levels {slipping:.3f} and {left:.3f} do not fit the run")
+    slip_start = BANK_START + (1 - slipping) / BANK_RATE
+    slip_end = slip_start + SLIP_HOLD
+    left_start = slip_end + RETURN
+    stop = left_start + LEFT_HOLD
+    points = [(0.0, 1.0), (BANK_START, 1.0), (slip_start, slipping), (slip_end, slipping), (left_start, left)]
+    return points, slip_start, slip_end, left_start, stop
 
 
 def plan(fit):
@@ -465,7 +613,38 @@ def plan(fit):
                                 averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME)})
     runs["spread"] = deck.Run("spread", SPREAD_STOP, deck.start_writes(SPREAD_M, deck.ENABLE | deck.SPREAD),
                               averages={"fout_check": ("fout", SPREAD_STOP - 8e-6, SPREAD_STOP)})
+
+    integer, _ = deck.modulus_words(WRITTEN_M)
+    runs["m_write"] = deck.Run("m_write", RESTART_STOP,
+                               [(WRITE_TIME, deck.M_INT, integer), (RESTART_TIME, deck.CONTROL, 0),
+                                (RESTART_TIME + deck.WRITE_SLOT, deck.CONTROL, deck.ENABLE)],
+                               averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME),
+                                         "fout_restart": ("fout", RESTART_STOP - AVERAGE, RESTART_STOP)})
+
+    runs["standby_spread"] = deck.Run(
+        "standby_spread", HELD_STOP,
+        deck.start_writes(HELD_M, deck.ENABLE | deck.SPREAD)
+        + [(HELD_STANDBY, deck.CONTROL, deck.ENABLE | deck.STANDBY | deck.SPREAD),
+           (HELD_WAKE, deck.CONTROL, deck.ENABLE | deck.SPREAD)],
+        averages={"fout_end": ("fout", HELD_STOP - 4e-6, HELD_STOP)})
+
+    points, _, _, _, stop = bank_drift(fit)
+    runs["bank_end"] = deck.Run("bank_end", stop, [], drift=points)
+
+    steep = largest_step_fit(fit)
+    depth = drift_depth(steep)
+    runs["overshoot"] = deck.Run(
+        "overshoot", OVERSHOOT_STOP, deck.start_writes(OVERSHOOT_M), native=True,
+        averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME)},
+        drift=[(0.0, 1.0), (RAMP_DOWN[0], 1.0), (RAMP_DOWN[1], 1.0 - depth), (RAMP_UP[0], 1.0 - depth),
+               (RAMP_UP[1], 1.0)],
+        stray=[(0.0, 1.0), (STRAY_RAMP[0], 1.0), (STRAY_RAMP[1], STRAY)])
     return runs
+
+
+def fits(fit):
+    """The ring parameters of each run: the overshoot run has the bank's largest step."""
+    return {"overshoot": largest_step_fit(fit)}
 
 
 @dataclasses.dataclass
@@ -488,6 +667,28 @@ def lock_reasons(log, last, after=0):
         reasons.append(f"lock not flagged by cycle {last}")
     if any(entry["loss"] for entry in log.between(after, last)):
         reasons.append("loss of lock flagged")
+    if any(entry["handshake"] for entry in log.between(0, last)):
+        reasons.append("a divider-domain handshake timed out")
+    return reasons
+
+
+def release_reasons(log, first, last):
+    """Why the divider, pump and detector were not released together on one
+    edge, with the precharge released on it and the divider disabled before
+    it, at every entry into track between two cycles."""
+    reasons = []
+    rows = log.between(first, last)
+    entries = [now["cycle"] for before, now in zip(rows, rows[1:])
+               if now["state"] == TRACK and before["state"] != TRACK]
+    if not entries:
+        return [f"no entry into track between cycles {first} and {last}"]
+    for entry in entries:
+        before = log.at(entry)
+        after = log.at(entry + 1)
+        if before["en_div"] or before["en_pfd"] or before["en_pump"]:
+            reasons.append(f"divider, pump or detector already on at the entry into track at cycle {entry}")
+        if not (after["en_div"] and after["en_pfd"] and after["en_pump"]) or after["pre_en"]:
+            reasons.append(f"divider, pump and detector not released on one edge at cycle {entry + 1}")
     return reasons
 
 
@@ -497,9 +698,9 @@ def frequency_reasons(value, modulus, name):
     return [] if abs(error) <= PPM_LIMIT else [f"output {error:+.1f} ppm from M x 250 MHz"]
 
 
-def cold_reasons(name, result, fit, modulus, gain=1.0, expect_fail=False):
+def cold_reasons(name, result, fit, modulus, gain=1.0, expect_fail=False, last_time=CHECK_TIME):
     log = result.log
-    last = cycle_of(CHECK_TIME)
+    last = cycle_of(last_time)
     reasons = lock_reasons(log, last)
     tracking = [row for row in log.status if row["state"] == TRACK]
     if not tracking:
@@ -510,8 +711,12 @@ def cold_reasons(name, result, fit, modulus, gain=1.0, expect_fail=False):
     code, fails = caltable.pump_code(round(expected))
     print(f"{name}: range {range_code}, band {band_code}, pump code {pump}, cal_fail {first['cal_fail']}, "
           f"cal difference {first['cal_difference']} (model {expected:.1f}, code {code}), "
+          f"band step {first['band_step']} counts, recharge {first['recharge']} codes "
+          f"(model {model_recharge(fit, modulus, range_code, band_code, gain):.1f}), "
           f"locked at cycle {next((row['cycle'] for row in log.status if row['locked']), 'never')}")
     reasons += search_reasons(fit, modulus, range_code, band_code, gain)
+    reasons += recharge_reasons(first, fit, modulus, gain)
+    reasons += release_reasons(log, 0, last)
     if expect_fail:
         if not first["cal_fail"]:
             reasons.append("cal_fail not set")
@@ -530,65 +735,75 @@ def cold_reasons(name, result, fit, modulus, gain=1.0, expect_fail=False):
     return reasons
 
 
-def step_reasons(result, direction, window):
+def step_reasons(result, direction, window, name, modulus=COLD["cold_12"]):
+    """Order of the band steps of one direction in a window, and the peak
+    overshoot after each in percent (None when there is no step)."""
     log = result.log
     steps = [step for step in band_steps(log, cycle_of(window[0]), cycle_of(window[1])) if np.sign(step[1]) == direction]
     if not steps:
-        return ["no band step"]
+        return ["no band step"], None
     reasons = step_order_reasons(log, steps)
-    kind = "faster" if direction > 0 else "slower"
     for cycle, change, rise in steps:
-        peak = peak_overshoot_ppm(result.time, result.output, COLD["cold_12"], deck.cycle_time(cycle))
-        print(f"band_{kind}: band {log.at(cycle - 1)['band']} to {log.at(cycle)['band']} at cycle {cycle}, "
-              f"recharge from cycle {rise}, peak output {peak:+.1f} ppm over M x 250 MHz within 2 us (model)")
+        peak = peak_overshoot_ppm(result.time, result.output, modulus, deck.cycle_time(cycle))
+        print(f"{name}: band {log.at(cycle - 1)['band']} to {log.at(cycle)['band']} at cycle {cycle}, "
+              f"recharge {log.at(cycle - 1)['recharge']} codes from cycle {rise}, peak output {peak:+.1f} ppm "
+              f"over M x 250 MHz within 2 us (model)")
     if any(row["end_of_bank"] for row in log.between(cycle_of(window[0]), cycle_of(window[1]))):
         reasons.append("end of bank flagged")
-    return reasons
+    peak = overshoot_pct(result.time, result.output, modulus, [deck.cycle_time(cycle) for cycle, _, _ in steps])
+    return reasons, peak
 
 
-def glitch_reasons(result):
-    """The glitch circuit fires on the fall of en_osc, so the divider-domain
+def glitch_reasons(result, standby_time=STANDBY_TIME):
+    """The glitch circuit fires on the fall of en_div, so the divider-domain
     state logged on that cycle must still hold at wake. Each log line holds the
-    values from just before its edge, so en_osc fell at the edge before the
+    values from just before its edge, so en_div fell at the edge before the
     first line that shows it low."""
     log = result.log
-    request = cycle_of(STANDBY_TIME)
+    request = cycle_of(standby_time)
     wakes = [row["cycle"] for row in log.status if row["cycle"] >= request and row["state"] == WAKE_STATE]
     if not wakes:
         return ["wake never reached"]
     disabled = [row["cycle"] for row in log.between(request, wakes[0])
-                if row["state"] == STANDBY_STATE and not row["en_osc"]]
+                if row["state"] == STANDBY_STATE and not row["en_div"]]
     if not disabled:
-        return ["the ring was never disabled in standby"]
+        return ["the divider was never disabled in standby"]
     before = [row for row in log.hold if row["cycle"] < disabled[0]]
     after = [row for row in log.hold if row["cycle"] == wakes[0]]
     if not before or not after:
-        return ["no held state logged when the ring was disabled and at wake"]
+        return ["no held state logged when the divider was disabled and at wake"]
     return [f"{key} changed in standby from {before[-1][key]} to {after[0][key]}"
             for key in ("acc1", "acc2", "carry", "modulus", "phase", "offset", "count") if before[-1][key] != after[0][key]]
 
 
-def wake_reasons(result):
+def wake_reasons(result, standby_time=STANDBY_TIME, stop=STEPPED_STOP, modulus=COLD["cold_12"], name="standby_wake"):
     log = result.log
-    request = cycle_of(STANDBY_TIME)
+    request = cycle_of(standby_time)
     before = log.at(request)
     wakes = [row for row in log.status if row["cycle"] >= request and row["state"] == WAKE_STATE]
     if not wakes:
         return ["wake never reached"]
     wake = wakes[0]
     reasons = [f"{key} {before[key]} before standby, {wake[key]} at wake"
-               for key in ("range", "band", "icp") if before[key] != wake[key]]
+               for key in ("range", "band", "icp", "recharge", "m_int", "m_frac") if before[key] != wake[key]]
     if wake["lvl"] != wake["vctrl_code"]:
         reasons.append(f"wake precharges to level {wake['lvl']}, the digitised code is {wake['vctrl_code']}")
     relocked = [row["cycle"] for row in log.status if row["cycle"] > wake["cycle"] and row["locked"]]
-    target = COLD["cold_12"] * decks.FREF / 1e9
-    settled = settle_time(result.time, result.output, target, deck.cycle_time(wake["cycle"]), 1e-3)
-    print(f"standby_wake: vctrl code {wake['vctrl_code']}, wake at cycle {wake['cycle']}, output within 1 MHz "
-          f"{settled * 1e6:.2f} us and lock flagged "
+    print(f"{name}: vctrl code {wake['vctrl_code']}, wake at cycle {wake['cycle']}, lock flagged "
           f"{len(relocked) and (relocked[0] - wake['cycle']) * decks.TREF * 1e6:.2f} us after wake (model)")
-    reasons += lock_reasons(log, cycle_of(STEPPED_STOP), wake["cycle"])
-    reasons += frequency_reasons(result.measures["fout_end"], COLD["cold_12"], "standby_wake")
+    reasons += lock_reasons(log, cycle_of(stop), wake["cycle"])
+    reasons += release_reasons(log, wake["cycle"], cycle_of(stop))
     return reasons
+
+
+def standby_wake_reasons(result):
+    reasons = wake_reasons(result)
+    target = COLD["cold_12"] * decks.FREF / 1e9
+    wake = [row for row in result.log.status if row["cycle"] >= cycle_of(STANDBY_TIME) and row["state"] == WAKE_STATE]
+    if wake:
+        settled = settle_time(result.time, result.output, target, deck.cycle_time(wake[0]["cycle"]), 1e-3)
+        print(f"standby_wake: output within 1 MHz {settled * 1e6:.2f} us after wake (model)")
+    return reasons + frequency_reasons(result.measures["fout_end"], COLD["cold_12"], "standby_wake")
 
 
 def spread_reasons(result):
@@ -611,16 +826,133 @@ def spread_reasons(result):
     return reasons
 
 
-def cases(results, fit):
+def m_write_reasons(result, fit):
+    """M written during the search must leave the start-up at M = 12, and the
+    next start must run at the written M."""
+    log = result.log
+    written, _ = deck.modulus_words(WRITTEN_M)
+    search = [row["cycle"] for row in log.status if row["state"] == 3]
+    if not search or search[0] > cycle_of(WRITE_TIME):
+        return ["the write did not fall in the search"]
+    result_first = Result(log, {"fout_check": result.measures["fout_check"]}, result.time, result.output)
+    reasons = cold_reasons("m_write", result_first, fit, 12.0)
+    held = {row["m_int"] for row in log.between(search[0], cycle_of(RESTART_TIME))}
+    if held != {12}:
+        reasons.append(f"the divider took M_INT {sorted(held)} during the first start-up, not 12 alone")
+    restart = [row for row in log.between(cycle_of(RESTART_TIME), cycle_of(RESTART_STOP)) if row["state"] == TRACK]
+    if not restart:
+        return reasons + ["the second start never reached track"]
+    if restart[0]["m_int"] != written:
+        reasons.append(f"the second start runs at M_INT {restart[0]['m_int']}, not {written}")
+    reasons += lock_reasons(log, cycle_of(RESTART_STOP), restart[0]["cycle"])
+    reasons += search_reasons(fit, WRITTEN_M, restart[0]["range"], restart[0]["band"])
+    reasons += frequency_reasons(result.measures["fout_restart"], WRITTEN_M, "m_write, next start")
+    return reasons
+
+
+def standby_spread_reasons(result):
+    """Standby at a fractional M with spread: held state, codes and settings
+    kept, relock, and the spread still in place after wake."""
+    reasons = glitch_reasons(result, HELD_STANDBY)
+    reasons += wake_reasons(result, HELD_STANDBY, HELD_STOP, HELD_M, "standby_spread")
+    held = [row for row in result.log.hold if row["cycle"] >= cycle_of(HELD_STANDBY)]
+    if held and held[0]["offset"] == 0 and held[0]["phase"] == 0:
+        reasons.append("the spread profile was not running at standby")
+    error = ppm(result.measures["fout_end"], HELD_M)
+    print(f"standby_spread: mean output {error:+.0f} ppm from M x 250 MHz over the last 4 us (model)")
+    if not SPREAD_DEPTH[0] - 500 <= error <= 100:
+        reasons.append(f"mean output {error:+.0f} ppm after wake, outside {SPREAD_DEPTH[0] - 500:.0f} to 100 ppm")
+    return reasons
+
+
+def bank_end_reasons(result, fit):
+    """Band 31 reached with vctrl above the window sets the flag, the flag
+    clears once vctrl is back inside with band 31 kept, and the band then
+    steps down."""
+    log = result.log
+    _, slip_start, slip_end, left_start, stop = bank_drift(fit)
+    reasons = []
+    flagged = [row for row in log.status if row["end_of_bank"]]
+    if not flagged:
+        return ["end of bank never flagged"]
+    first = flagged[0]
+    if first["band"] != 31:
+        reasons.append(f"end of bank flagged at band {first['band']}")
+    cleared = [row for row in log.status if row["cycle"] > first["cycle"] and not row["end_of_bank"]]
+    if not cleared:
+        return reasons + ["end of bank never cleared"]
+    if cleared[0]["band"] != 31:
+        reasons.append(f"end of bank cleared at band {cleared[0]['band']}, not by vctrl back in the window")
+    left = [row for row in log.status if row["cycle"] > cleared[0]["cycle"] and row["band"] < 31]
+    if not left:
+        reasons.append("the band never stepped down from 31")
+    print(f"bank_end: band 31 at cycle {next(row['cycle'] for row in log.status if row['band'] == 31)}, "
+          f"end of bank from cycle {first['cycle']} to {cleared[0]['cycle']}, "
+          f"band {left[0]['band'] if left else 31} at cycle {left[0]['cycle'] if left else 'never'} (model)")
+    reasons += lock_reasons(log, cycle_of(stop), cycle_of(left_start) + 2048)
+    return reasons
+
+
+def slip_reasons(result, fit):
+    """With band 31 held and vctrl at its rail the output runs SLIP under M x
+    250 MHz; loss of lock must be flagged once two cycles have slipped since lock."""
+    log = result.log
+    _, slip_start, slip_end, _, _ = bank_drift(fit)
+    rate = -slip_cycles(result.time, result.output, BANK_M, slip_start, slip_end) / (SLIP_HOLD * decks.FREF)
+    print(f"slip: output {rate * 1e6:+.0f} ppm from M x 250 MHz over the slip hold (model)")
+    if not -1.5 * SLIP < rate < -0.5 * SLIP:
+        return [f"the slip hold runs {rate * 1e6:+.0f} ppm, not near {-SLIP * 1e6:+.0f} ppm"]
+    losses = [row["cycle"] for before, row in zip(log.status, log.status[1:]) if row["loss"] and not before["loss"]]
+    if not losses:
+        return ["loss of lock never flagged"]
+    rises = [row["cycle"] for before, row in zip(log.status, log.status[1:])
+             if row["locked"] and not before["locked"] and row["cycle"] < losses[0]]
+    if not rises:
+        return ["loss of lock flagged before lock"]
+    slipped = slip_cycles(result.time, result.output, BANK_M, deck.cycle_time(rises[-1]), deck.cycle_time(losses[0]))
+    print(f"slip: loss of lock at cycle {losses[0]}, {slipped:.2f} cycles slipped since lock at cycle {rises[-1]} (model)")
+    if not 1.0 <= slipped <= 3.0:
+        return [f"loss of lock flagged after {slipped:.2f} slipped cycles, not 2 within one"]
+    return []
+
+
+def overshoot_reasons(result, steep, figures):
+    """Order of every step of the overshoot run. Its peak overshoot goes into
+    figures, for the own row to judge."""
+    reasons = cold_reasons("overshoot", result, steep, OVERSHOOT_M, last_time=STRAY_RAMP[0])
+    faster, peak_faster = step_reasons(result, 1, (RAMP_DOWN[0], RAMP_UP[0]), "overshoot faster", OVERSHOOT_M)
+    slower, peak_slower = step_reasons(result, -1, (RAMP_UP[0], OVERSHOOT_STOP - 2e-6), "overshoot slower",
+                                       OVERSHOOT_M)
+    reasons += faster + slower
+    peaks = [peak for peak in (peak_faster, peak_slower) if peak is not None]
+    if peaks:
+        figures["band_step_overshoot_pct"] = max(peaks)
+        print(f"overshoot: peak {max(peaks):.3f} % over M x 250 MHz after every band step, vctrl share x {STRAY}, "
+              f"largest band step {100 * (np.exp(steep['b1']) - 1):.2f} % (model)")
+    return reasons
+
+
+def cases(results, fit, figures=None):
     """{case: reasons}, a case whose run is missing reading "not built"."""
+    figures = {} if figures is None else figures
+    steep = largest_step_fit(fit)
+
+    def stepped(direction, window, name):
+        return lambda result: step_reasons(result, direction, window, name)[0]
+
     checks = {name: (name, lambda result, name=name: cold_reasons(name, result, fit, COLD[name])) for name in COLD}
     checks |= {
         "cal_fail": ("cal_fail", lambda result: cold_reasons("cal_fail", result, fit, 12.0, CAL_GAIN, True)),
-        "band_faster": ("cold_12", lambda result: step_reasons(result, 1, (RAMP_DOWN[0], RAMP_UP[0]))),
-        "band_slower": ("cold_12", lambda result: step_reasons(result, -1, (RAMP_UP[0], STANDBY_TIME))),
+        "band_faster": ("cold_12", stepped(1, (RAMP_DOWN[0], RAMP_UP[0]), "band_faster")),
+        "band_slower": ("cold_12", stepped(-1, (RAMP_UP[0], STANDBY_TIME), "band_slower")),
         "standby_glitch": ("cold_12", glitch_reasons),
-        "standby_wake": ("cold_12", wake_reasons),
+        "standby_wake": ("cold_12", standby_wake_reasons),
         "spread": ("spread", spread_reasons),
+        "m_write": ("m_write", lambda result: m_write_reasons(result, fit)),
+        "standby_spread": ("standby_spread", standby_spread_reasons),
+        "bank_end": ("bank_end", lambda result: bank_end_reasons(result, fit)),
+        "slip": ("bank_end", lambda result: slip_reasons(result, fit)),
+        "band_overshoot": ("overshoot", lambda result: overshoot_reasons(result, steep, figures)),
     }
     found = {}
     for case, (run_name, check) in checks.items():
@@ -645,8 +977,10 @@ def cases(results, fit):
 PROCESSES = 2
 
 
-def simulate(run_plan, fit, folder):
-    """Run every deck, two at a time, and read it. {run: Result, or the reason it failed}."""
+def simulate(run_plan, fit, folder, run_fits=None):
+    """Run every deck, two at a time, and read it. {run: Result, or the reason
+    it failed}. run_fits gives a run its own ring parameters."""
+    run_fits = run_fits or {}
     for path in (COSIM, OSDI):
         if not path.is_file():
             raise BenchError(f"{path} is missing; run make build")
@@ -654,7 +988,7 @@ def simulate(run_plan, fit, folder):
     def one(name, plan_run):
         runner = Runner(pathlib.Path(folder) / name, osdi=[OSDI])
         runner.path(f"{name}_source.txt").write_text(deck.source_text(plan_run.writes))
-        text = runner.run(name, deck.deck_text(plan_run, fit, COSIM, f"{name}.txt"), 1)
+        text = runner.run(name, deck.deck_text(plan_run, run_fits.get(name, fit), COSIM, f"{name}.txt"), 1)
         behind = len(BEHIND.findall(text))
         if behind:
             raise BenchError(f"d_cosim printed {behind} 'XSPICE time is behind' warnings")
@@ -679,8 +1013,23 @@ def simulate(run_plan, fit, folder):
     return results
 
 
+def check(results, fit):
+    """Failed checks of every case, printed with their reasons, and the figures."""
+    figures = {}
+    found = cases(results, fit, figures)
+    failures = 0
+    for case, reasons in found.items():
+        if reasons:
+            failures += len(reasons)
+            for reason in reasons:
+                print(f"case {case}: FAIL: {reason}")
+        else:
+            print(f"case {case}: pass")
+    return failures, figures
+
+
 def loop_bench(folder):
-    """Fit, run and check; returns the number of failures."""
+    """Fit, run and check; returns the number of failures and the figures."""
     folder = pathlib.Path(folder)
     points = measure_ring(folder)
     fit, worst = fit_ring(points)
@@ -690,17 +1039,7 @@ def loop_bench(folder):
         print(f"fit point: range {range_code} band {band_code:2d} vctrl {vctrl:.3f} V: "
               f"output {output / 1e9:.4f} GHz, model {model_output(fit, range_code, band_code, vctrl) / 1e9:.4f} GHz")
 
-    results = simulate(plan(fit), fit, folder)
-    found = cases(results, fit)
-    failures = 0
-    for case, reasons in found.items():
-        if reasons:
-            failures += len(reasons)
-            for reason in reasons:
-                print(f"case {case}: FAIL: {reason}")
-        else:
-            print(f"case {case}: pass")
-    return failures
+    return check(simulate(plan(fit), fit, folder, fits(fit)), fit)
 
 
 def cpu_seconds():
@@ -739,10 +1078,12 @@ def main(argv=None):
             return 0
 
         try:
-            failures = loop_bench(folder / "loop")
+            failures, figures = loop_bench(folder / "loop")
         except (BenchError, SimulationError, WaveError) as error:
             print(f"logic bench failed: {error}", file=sys.stderr)
             return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
         print(f"cpu_s = {cpu_seconds():.1f}")
         print(f"failures = {failures}")
     return 1 if failures else 0

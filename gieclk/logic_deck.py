@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import dataclasses
+import pathlib
 
 from .decks import FRACTION_BITS, TREF, bits
+from .loopgain import read_filter
 from .ngspice import DONE
 
 VDD           = 0.7
@@ -26,7 +28,7 @@ COSIM_INPUTS = ([f"s_data{index}" for index in range(19, -1, -1)] + ["s_index2",
                 + ["d_cmp", "d_winlo", "d_winhi", "d_rstn", "d_fdiv", "d_ref"])
 CODE_NAMES = (["band4", "band3", "band2", "band1", "band0", "range2", "range1", "range0"]
               + ["icp4", "icp3", "icp2", "icp1", "icp0", "lvl4", "lvl3", "lvl2", "lvl1", "lvl0"]
-              + ["en_osc", "en_pfd", "pre_en", "boost"])
+              + ["en_osc", "en_div", "en_pfd", "pre_en", "boost"])
 COSIM_OUTPUTS = [f"d_{name}" for name in CODE_NAMES] + ["d_p2", "d_p1", "d_p0"]
 
 # Register write slot: the request rises after the data and falls well
@@ -34,6 +36,8 @@ COSIM_OUTPUTS = [f"d_{name}" for name in CODE_NAMES] + ["d_p2", "d_p1", "d_p0"]
 WRITE_SETUP   = 2 * TREF
 WRITE_HOLD    = 10 * TREF
 WRITE_SLOT    = 16 * TREF
+
+FILTER_PATH   = pathlib.Path(__file__).resolve().parents[1] / "analog" / "loopfilter.sp"
 
 
 def cycle_time(cycle):
@@ -60,13 +64,21 @@ class Run:
     drift: list = dataclasses.field(default_factory=lambda: [(0.0, 1.0)])
     averages: dict = dataclasses.field(default_factory=dict)    # {name: (node, begin, end)}
     gain: float = 1.0
+    stray: list = dataclasses.field(default_factory=lambda: [(0.0, 1.0)])   # vctrl share after calibration
+    native: bool = False             # waveform at the simulator's own time points
+    # Divider release to its first edge, past one whole divider cycle: on
+    # average half an output period for its first clock edge and about 50 ps
+    # for the retiming flop, an estimate at 3 GHz.
+    start: float = 0.2e-9
 
 
 def start_writes(modulus, control=ENABLE, time=40e-9):
-    """Writes of M and the control word early in the bias wait, one slot each."""
+    """Writes that start the loop at M: enable falls, M is written, and enable
+    rises again, one slot each. The start-up that follows reset has taken
+    M = 12 already, so a new M needs a new start."""
     integer, fraction = modulus_words(modulus)
-    return [(time, M_INT, integer), (time + WRITE_SLOT, M_FRAC, fraction),
-            (time + 2 * WRITE_SLOT, CONTROL, control)]
+    return [(time, CONTROL, 0), (time + WRITE_SLOT, M_INT, integer),
+            (time + 2 * WRITE_SLOT, M_FRAC, fraction), (time + 3 * WRITE_SLOT, CONTROL, control)]
 
 
 # ------------------------------------------------------------------------------
@@ -102,10 +114,25 @@ def source_line(time, state):
 #  Deck
 # ------------------------------------------------------------------------------
 
-def deck_text(run, fit, cosim, data):
-    """Deck of one run. fit holds the loop model's ring parameters."""
-    drift = " ".join(f"{time:.6e} {factor:.6f}" for time, factor in run.drift)
-    parameters = " ".join(f"{key}={value:.10g}" for key, value in (fit | {"gain": run.gain}).items())
+def filter_parts(text):
+    """R1, C1, C2, R3 and C3 of the loop filter subcircuit, at unit scales."""
+    network = read_filter(text, 1.0, 1.0)
+    return {name: network.value(name) for name in ("R1", "C1", "C2", "R3", "C3")}
+
+
+def pwl_text(points):
+    if not points or points[0][0] != 0.0 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("a PWL source needs points from time zero in rising time")
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+
+
+def deck_text(run, fit, cosim, data, parts=None):
+    """Deck of one run. fit holds the loop model's ring parameters, parts the
+    filter's elements (by default those of analog/loopfilter.sp)."""
+    parts = parts or filter_parts(FILTER_PATH.read_text())
+    drift, stray = pwl_text(run.drift), pwl_text(run.stray)
+    values = fit | {"gain": run.gain, "start": run.start}
+    parameters = " ".join(f"{key}={value:.10g}" for key, value in values.items())
     half = VDD / 2
     lines = [
         "* logic bench: gieclk_logic in d_cosim around the loop model (python -m gieclk.logic_bench)",
@@ -116,6 +143,7 @@ def deck_text(run, fit, cosim, data):
         f"Vref ref 0 pulse(0 {VDD} {FIRST_EDGE - 5e-12:.6e} 10p 10p {TREF / 2 - 10e-12:.6e} {TREF:.6e})",
         f"Vrst rst 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 20e-12:.6e} {VDD})",
         f"Vdrift drift 0 pwl({drift})",
+        f"Vstray stray 0 pwl({stray})",
         "",
         "* Bridges and gates",
         f".model bridge_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
@@ -133,8 +161,8 @@ def deck_text(run, fit, cosim, data):
         "a_in [ref rst win_hi win_lo cmp_out fdiv_wave] [d_ref d_rstn d_winhi d_winlo d_cmp d_fdiv_model] bridge_in",
         "a_fdiv [d_fdiv_model d_late d_runt] d_fdiv gate_or",
         "",
-        "* A late fdiv edge 1 to 3 ns and a 20 ps runt 6 ns after the ring is disabled",
-        *(f"a_hold_{name} d_en_osc d_en_{name} hold_{name}" for name in ("1n", "3n", "6n", "6n02")),
+        "* A late fdiv edge 1 to 3 ns and a 20 ps runt 6 ns after the divider is disabled",
+        *(f"a_hold_{name} d_en_div d_en_{name} hold_{name}" for name in ("1n", "3n", "6n", "6n02")),
         *(f".model hold_{name} d_buffer rise_delay=1p fall_delay={delay}"
           for name, delay in (("1n", "1n"), ("3n", "3n"), ("6n", "6n"), ("6n02", "6.02n"))),
         "a_late_n d_en_1n d_en_1n_n invert",
@@ -155,15 +183,16 @@ def deck_text(run, fit, cosim, data):
         "* Ring, divider, detector, pump, follower and comparators",
         f".model loop_fit gieclk_loop_model {parameters} vdd={VDD}",
         "Nloop range2 range1 range0 band4 band3 band2 band1 band0 p2 p1 p0 " + " ".join(CODE_NAMES[8:18])
-        + " en_osc en_pfd pre_en boost drift vp vc1 vctrl r1mid fdiv_wave fout win_hi win_lo cmp_out loop_fit",
+        + " en_osc en_div en_pfd pre_en boost drift stray vp vc1 vctrl r1mid fdiv_wave fout win_hi win_lo cmp_out"
+        + " loop_fit",
         "",
-        "* Filter, R1 in two halves",
-        "R1a vp r1mid {3.9k*res_scale}",
-        "R1b r1mid vc1 {3.9k*res_scale}",
-        "C1 vc1 0 {50p*cap_scale}",
-        "C2 vp 0 {1.0p*cap_scale}",
-        "R3 vp vctrl {6k*res_scale}",
-        "C3 vctrl 0 {0.25p*cap_scale}",
+        "* Filter of analog/loopfilter.sp, R1 in two halves",
+        f"R1a vp r1mid {{{parts['R1'] / 2:.6g}*res_scale}}",
+        f"R1b r1mid vc1 {{{parts['R1'] / 2:.6g}*res_scale}}",
+        f"C1 vc1 0 {{{parts['C1']:.6g}*cap_scale}}",
+        f"C2 vp 0 {{{parts['C2']:.6g}*cap_scale}}",
+        f"R3 vp vctrl {{{parts['R3']:.6g}*res_scale}}",
+        f"C3 vctrl 0 {{{parts['C3']:.6g}*cap_scale}}",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("vp", "vc1", "vctrl", "r1mid")),
         "",
         ".control",
@@ -172,5 +201,7 @@ def deck_text(run, fit, cosim, data):
     ]
     for name, (node, begin, end) in run.averages.items():
         lines.append(f"meas tran {name} avg v({node}) from={begin:.6e} to={end:.6e}")
-    lines += ["linearize v(fout) v(vctrl)", f"wrdata {data} v(fout) v(vctrl)", f"echo {DONE}", ".endc", ".end"]
+    if not run.native:
+        lines.append("linearize v(fout) v(vctrl)")
+    lines += [f"wrdata {data} v(fout) v(vctrl)", f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

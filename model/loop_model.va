@@ -7,18 +7,18 @@
 
 module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, band0,
                          p2, p1, p0, icp4, icp3, icp2, icp1, icp0,
-                         lvl4, lvl3, lvl2, lvl1, lvl0, en_osc, en_pfd, pre_en, boost, drift,
+                         lvl4, lvl3, lvl2, lvl1, lvl0, en_osc, en_div, en_pfd, pre_en, boost, drift, stray,
                          vp, vc1, vctrl, r1mid, fdiv, fout, win_hi, win_lo, cmp_out);
     input range2, range1, range0, band4, band3, band2, band1, band0, p2, p1, p0;
     input icp4, icp3, icp2, icp1, icp0, lvl4, lvl3, lvl2, lvl1, lvl0;
-    input en_osc, en_pfd, pre_en, boost, drift;
+    input en_osc, en_div, en_pfd, pre_en, boost, drift, stray;
     inout vp, vc1, vctrl, r1mid;
     output fdiv, fout, win_hi, win_lo, cmp_out;
     electrical range2, range1, range0, band4, band3, band2, band1, band0, p2, p1, p0;
     electrical icp4, icp3, icp2, icp1, icp0, lvl4, lvl3, lvl2, lvl1, lvl0;
-    electrical en_osc, en_pfd, pre_en, boost, drift;
+    electrical en_osc, en_div, en_pfd, pre_en, boost, drift, stray;
     electrical vp, vc1, vctrl, r1mid, fdiv, fout, win_hi, win_lo, cmp_out;
-    electrical theta, psi;
+    electrical theta, base, psi;
 
     // Ring fit: ln f = polynomial in range and band, times a vctrl share
     parameter real r0    = 22.5;
@@ -42,8 +42,11 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
     parameter real rpre  = 300.0;   // follower output resistance
     parameter real vcmp  = 2.0e-3;  // comparator and bit decision width
     parameter real lead  = 4.5e-12; // fdiv edge ahead of the cycle, for the bridge delays
+    parameter real start = 0.2e-9;  // divider release to its first edge, past one whole cycle
+    parameter real rail  = 0.1;     // pump compliance from each rail
 
-    real ahead, rc, bc, n, code, tap, x, lnf, fring, frate, dfrate, on, pfd, pre, fast, icp, bounded, excess;
+    real ahead, rc, bc, n, code, tap, x, lnf, fring, frate, dfrate, on, run, pfd, pre, fast, icp, bounded, excess;
+    real phase, first, up, down;
 
     analog function real bit;
         input v, half, width;
@@ -69,6 +72,7 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
                + 4.0 * bit(V(lvl2), vdd / 2, 0.02) + 2.0 * bit(V(lvl1), vdd / 2, 0.02)
                + bit(V(lvl0), vdd / 2, 0.02);
         on   = bit(V(en_osc), vdd / 2, 0.02);
+        run  = bit(V(en_div), vdd / 2, 0.02);
         pfd  = bit(V(en_pfd), vdd / 2, 0.02);
         pre  = bit(V(pre_en), vdd / 2, 0.02);
         fast = bit(V(boost), vdd / 2, 0.02);
@@ -76,13 +80,21 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
         // Output frequency of the ring through the divide-by-2
         x     = min(max(V(vctrl), vmin), vmax) - v0;
         lnf   = r0 + rc * (r1 + rc * (r2 + rc * r3)) + bc * (b1 + bc * (b2 + bc * b3));
-        fring = exp(lnf) * (1.0 + gain * ((s0 + s1 * rc) * x + q * x * x)) * V(drift);
+        fring = exp(lnf) * (1.0 + gain * V(stray) * ((s0 + s1 * rc) * x + q * x * x)) * V(drift);
         frate = on * fring / 2.0 / n;
 
         // Divider phase in cycles. It grows through the run, but the rate
         // does not depend on it, so every step solves exactly and the
-        // tolerances never bite.
-        V(theta) <+ idt(frate, 0.0);
+        // tolerances never bite. base follows it while the divider is
+        // disabled and holds while it runs, so phase restarts at each release
+        // from minus one cycle and the start delay: the first edge comes one
+        // whole divider cycle and the delay after the release, as the
+        // transistor divider's does, and never at zero error by construction.
+        // base is a 1 F node so that the 1 Gohm rshunt cannot drain it.
+        V(theta) <+ idt(run * frate, 0.0);
+        I(base)  <+ ddt(V(base)) + (1.0 - run) * 1.0e10 * (V(base) - V(theta) - 1.0 - start * frate);
+        phase    = V(theta) - V(base);
+        first    = bit(phase, -0.25, 0.02);
 
         // Land a time point just past every fdiv edge. fdiv is sampled at
         // time points, so without this its edge comes late by up to a step,
@@ -90,27 +102,34 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
         // frequency by a few hundred ppm through the MASH swing. The edge is
         // also placed lead ahead of the whole cycle, so that the modulus
         // arrives through the bridges, the flop and the DAC right on it.
-        ahead = V(theta) + frate * lead;
-        $bound_step((1.0 - (ahead - floor(ahead))) / (frate + 1.0) + 0.5e-12);
+        // A held divider rests next to a whole cycle, so the bound is lifted
+        // while it is disabled, or every step would shrink to the 0.5 ps.
+        ahead = phase + frate * lead;
+        $bound_step((1.0 - (ahead - floor(ahead))) / (frate + 1.0) + 0.5e-12 + (1.0 - run));
 
         // Averaged tri-state detector. psi is the phase lead of the reference
         // in cycles. Past one cycle the detector slips, which is modelled by
-        // a fast leak back to the saturation edge, and it rests at zero while
-        // disabled, as the flops do in reset.
-        dfrate  = fref - frate;
+        // a fast leak back to the saturation edge. While disabled it rests at
+        // the lead that the divider's start delay gives, since detector and
+        // divider are released on the same reference edge.
+        dfrate  = fref - run * frate;
         bounded = min(max(V(psi), -1.0), 1.0);
         excess  = V(psi) - bounded;
-        I(psi) <+ 1.0e-9 * ddt(V(psi)) - 1.0e-9 * pfd * dfrate + (1.0 - pfd) * V(psi) + 10.0 * excess;
+        I(psi) <+ 1.0e-9 * ddt(V(psi)) - 1.0e-9 * pfd * dfrate + (1.0 - pfd) * (V(psi) - start * fref)
+                  + 10.0 * excess;
 
-        // Pump, follower and boost short
-        icp = (12.0 + code) * unit * (1.0 + 3.0 * fast);
-        I(vp)    <+ -pfd * icp * bounded + pre * (V(vp) - vdd * (0.357 + tap * 0.286 / 31.0)) / rpre;
+        // Pump with its output compliance, follower and boost short
+        icp  = (12.0 + code) * unit * (1.0 + 3.0 * fast);
+        up   = 0.5 * (bounded + abs(bounded)) * bit(vdd - rail - V(vp), 0.0, 0.01);
+        down = 0.5 * (bounded - abs(bounded)) * bit(V(vp) - rail, 0.0, 0.01);
+        I(vp)    <+ -pfd * icp * (up + down) + pre * (V(vp) - vdd * (0.357 + tap * 0.286 / 31.0)) / rpre;
         I(vc1)   <+ pre * (V(vc1) - vdd * (0.357 + tap * 0.286 / 31.0)) / rpre;
         I(vctrl) <+ pre * (V(vctrl) - vdd * (0.357 + tap * 0.286 / 31.0)) / rpre;
         I(r1mid, vc1) <+ fast * V(r1mid, vc1) / 10.0;
 
-        // Outputs: fdiv rises at every whole divider cycle and rests low while off
-        V(fdiv)    <+ vdd * on * bit(sin(2.0 * `M_PI * ahead), 0.0, 0.05);
+        // Outputs: fdiv rises at every whole divider cycle from the first after
+        // a release, and rests low while off
+        V(fdiv)    <+ vdd * on * run * first * bit(sin(2.0 * `M_PI * ahead), 0.0, 0.05);
         V(fout)    <+ on * fring / 2.0e9;
         V(win_hi)  <+ vdd * bit(V(vctrl), 0.643 * vdd, vcmp);
         V(win_lo)  <+ vdd * (1.0 - bit(V(vctrl), 0.357 * vdd, vcmp));

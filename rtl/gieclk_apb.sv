@@ -26,7 +26,6 @@ module gieclk_apb (
     output logic [4:0]         pump_override,
     output logic [3:0]         m_int,
     output logic [19:0]        m_frac,
-    output logic [4:0]         step_level,
     output logic [3:0]         switch_delay,
 
     // status
@@ -40,7 +39,11 @@ module gieclk_apb (
     input  logic [4:0]         pump_code,
     input  logic [4:0]         vctrl_code,
     input  logic signed [15:0] cal_difference,
-    output logic               loss_sticky
+    input  logic [5:0]         band_step,
+    input  logic [4:0]         recharge,
+    input  logic               handshake_late,
+    output logic               loss_sticky,
+    output logic               late_sticky
 );
 
     // ------------------------------------------------------------------------
@@ -54,6 +57,7 @@ module gieclk_apb (
     localparam logic [7:0] ADDR_STATUS   = 8'h14;
     localparam logic [7:0] ADDR_CODES    = 8'h18;
     localparam logic [7:0] ADDR_CAL_DIFF = 8'h1C;
+    localparam logic [7:0] ADDR_STEP     = 8'h20;
 
     logic access;
     logic write;
@@ -66,8 +70,9 @@ module gieclk_apb (
     always_comb begin
         case (paddr)
             ADDR_CONTROL, ADDR_M_INT, ADDR_M_FRAC, ADDR_OVERRIDE,
-            ADDR_DRIFT, ADDR_STATUS, ADDR_CODES, ADDR_CAL_DIFF: mapped = 1'b1;
-            default:                                             mapped = 1'b0;
+            ADDR_DRIFT, ADDR_STATUS, ADDR_CODES, ADDR_CAL_DIFF,
+            ADDR_STEP: mapped = 1'b1;
+            default:   mapped = 1'b0;
         endcase
     end
 
@@ -90,9 +95,9 @@ module gieclk_apb (
             pump_override     <= 5'd16;
             m_int             <= 4'd12;
             m_frac            <= '0;
-            step_level        <= 5'd12;
-            switch_delay      <= 4'd8;
+            switch_delay      <= 4'd5;
             loss_sticky       <= 1'b0;
+            late_sticky       <= 1'b0;
         end else begin
             if (write) begin
                 case (paddr)
@@ -111,19 +116,21 @@ module gieclk_apb (
                         band_override  <= pwdata[12:8];
                         pump_override  <= pwdata[20:16];
                     end
-                    ADDR_DRIFT: begin
-                        step_level   <= pwdata[4:0];
-                        switch_delay <= pwdata[11:8];
-                    end
+                    ADDR_DRIFT:  switch_delay <= pwdata[11:8];
                     default: ;
                 endcase
             end
 
-            // A loss in the same cycle as the clearing write wins.
+            // A loss or a late handshake in the same cycle as the clearing write wins.
             if (loss)
                 loss_sticky <= 1'b1;
             else if (write && paddr == ADDR_STATUS && pwdata[1])
                 loss_sticky <= 1'b0;
+
+            if (handshake_late)
+                late_sticky <= 1'b1;
+            else if (write && paddr == ADDR_STATUS && pwdata[4])
+                late_sticky <= 1'b0;
         end
     end
 
@@ -138,10 +145,11 @@ module gieclk_apb (
             ADDR_M_INT:    prdata = {28'd0, m_int};
             ADDR_M_FRAC:   prdata = {12'd0, m_frac};
             ADDR_OVERRIDE: prdata = {11'd0, pump_override, 3'd0, band_override, 5'd0, range_override};
-            ADDR_DRIFT:    prdata = {20'd0, switch_delay, 3'd0, step_level};
-            ADDR_STATUS:   prdata = {20'd0, state, 4'd0, end_of_bank, cal_fail, loss_sticky, locked};
+            ADDR_DRIFT:    prdata = {20'd0, switch_delay, 8'd0};
+            ADDR_STATUS:   prdata = {20'd0, state, 3'd0, late_sticky, end_of_bank, cal_fail, loss_sticky, locked};
             ADDR_CODES:    prdata = {3'd0, vctrl_code, 3'd0, pump_code, 3'd0, band_code, 5'd0, range_code};
             ADDR_CAL_DIFF: prdata = 32'(cal_difference);
+            ADDR_STEP:     prdata = {19'd0, recharge, 2'd0, band_step};
             default:       prdata = '0;
         endcase
     end

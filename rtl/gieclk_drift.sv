@@ -14,7 +14,7 @@ module gieclk_drift #(
     input  logic [4:0] load_band,
     input  logic       above,          // vctrl above the window, synchronised
     input  logic       below,
-    input  logic [4:0] step_level,     // band step in ladder codes
+    input  logic [4:0] recharge,       // one band step in ladder codes
     input  logic [3:0] switch_delay,   // reference cycles from recharge start to bank switch
     output logic [4:0] band,
     output logic       pre_en,
@@ -30,61 +30,77 @@ module gieclk_drift #(
     logic [4:0] below_cycles;
     logic [8:0] cycle;
     logic [8:0] switch_last;
+    logic       end_fast;
+    logic       end_slow;
+    logic       in_window;
 
-    assign busy = (phase != WATCH);
-
-    // A delay of zero is taken as one cycle, so the count cannot wrap.
-    assign switch_last = (switch_delay == 4'd0) ? 9'd0 : 9'(switch_delay) - 9'd1;
+    assign busy        = (phase != WATCH);
+    assign end_of_bank = end_fast || end_slow;
+    assign in_window   = enable && !above && !below;
 
     // ------------------------------------------------------------------------
     //  Step sequence
     // ------------------------------------------------------------------------
     // Every step is ordered so that its transient only lowers the frequency.
     // A faster band is preceded by a recharge down by one band step, and the
-    // bank switches switch_delay cycles after the recharge starts, not once
-    // vctrl has settled: the follower holds the loop open, and a longer wait
-    // leaves a phase lag that the loop then overshoots. A slower band switches
-    // first and the filter is recharged up afterwards.
+    // bank switches a fixed number of cycles after the recharge starts, not
+    // once vctrl has settled: the follower holds the loop open, and a longer
+    // wait leaves a phase lag that the loop then overshoots. A slower band
+    // switches first and the filter is recharged up afterwards. The delay is
+    // latched at the start of a step, so a register write cannot cut one short.
+    //
+    // An end code with vctrl still outside the window blocks that direction
+    // alone, and the flag clears once vctrl is back inside.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= WATCH;
             above_cycles <= '0;
             below_cycles <= '0;
             cycle        <= '0;
+            switch_last  <= '0;
             band         <= 5'd15;
             pre_en       <= 1'b0;
             level        <= 5'd16;
-            end_of_bank  <= 1'b0;
+            end_fast     <= 1'b0;
+            end_slow     <= 1'b0;
         end else if (load || rearm) begin
             phase        <= WATCH;
             above_cycles <= '0;
             below_cycles <= '0;
             cycle        <= '0;
             pre_en       <= 1'b0;
-            end_of_bank  <= 1'b0;
+            end_fast     <= 1'b0;
+            end_slow     <= 1'b0;
             if (load)
                 band <= load_band;
         end else begin
+            if (in_window) begin
+                end_fast <= 1'b0;
+                end_slow <= 1'b0;
+            end
+
             case (phase)
                 WATCH: begin
-                    above_cycles <= (enable && above && !end_of_bank) ? above_cycles + 5'd1 : '0;
-                    below_cycles <= (enable && below && !end_of_bank) ? below_cycles + 5'd1 : '0;
+                    above_cycles <= (enable && above && !end_fast) ? above_cycles + 5'd1 : '0;
+                    below_cycles <= (enable && below && !end_slow) ? below_cycles + 5'd1 : '0;
 
-                    if (above_cycles == 5'(TRIGGER_CYCLES - 1) && above && enable) begin
+                    if (above_cycles == 5'(TRIGGER_CYCLES - 1) && above && enable && !end_fast) begin
                         if (band == 5'd31) begin
-                            end_of_bank <= 1'b1;
+                            end_fast <= 1'b1;
                         end else begin
-                            phase  <= FASTER;
-                            pre_en <= 1'b1;
-                            level  <= 5'd31 - step_level;
-                            cycle  <= '0;
+                            phase       <= FASTER;
+                            pre_en      <= 1'b1;
+                            level       <= 5'd31 - recharge;
+                            cycle       <= '0;
+                            switch_last <= (switch_delay == 4'd0) ? 9'd0 : 9'(switch_delay) - 9'd1;
                         end
-                    end else if (below_cycles == 5'(TRIGGER_CYCLES - 1) && below && enable) begin
+                    end else if (below_cycles == 5'(TRIGGER_CYCLES - 1) && below && enable && !end_slow) begin
                         if (band == 5'd0) begin
-                            end_of_bank <= 1'b1;
+                            end_slow <= 1'b1;
                         end else begin
-                            phase <= SLOWER_SWITCH;
-                            band  <= band - 5'd1;
+                            phase       <= SLOWER_SWITCH;
+                            band        <= band - 5'd1;
+                            switch_last <= (switch_delay == 4'd0) ? 9'd0 : 9'(switch_delay) - 9'd1;
                         end
                     end
                 end
@@ -102,7 +118,7 @@ module gieclk_drift #(
                 SLOWER_SWITCH: begin
                     phase  <= SLOWER;
                     pre_en <= 1'b1;
-                    level  <= step_level;
+                    level  <= recharge;
                     cycle  <= '0;
                 end
 

@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module gieclk_logic #(
-    parameter int BIAS_CYCLES = 256
+    parameter int BIAS_CYCLES = 3200
 ) (
     input  logic        ref_clk,
     input  logic        fdiv,
@@ -31,6 +31,7 @@ module gieclk_logic #(
     output logic [4:0]  lvl,
     output logic        en_bias,
     output logic        en_osc,
+    output logic        en_div,
     output logic        en_pump,
     output logic        en_pfd,
     output logic        pre_en,
@@ -42,7 +43,8 @@ module gieclk_logic #(
     output logic        locked,
     output logic        loss_of_lock,
     output logic        cal_fail,
-    output logic        end_of_bank
+    output logic        end_of_bank,
+    output logic        handshake_timeout
 );
 
     // ------------------------------------------------------------------------
@@ -68,7 +70,6 @@ module gieclk_logic #(
     logic [4:0]         band_override, pump_override;
     logic [3:0]         m_int;
     logic [19:0]        m_frac;
-    logic [4:0]         step_level;
     logic [3:0]         switch_delay;
     logic [3:0]         state;
     logic               loss;
@@ -78,6 +79,9 @@ module gieclk_logic #(
     logic               cal_failed;
     logic               bank_end;
     logic [4:0]         pump_code;
+    logic [5:0]         band_step;
+    logic [4:0]         recharge;
+    logic               handshake_late;
 
     gieclk_apb u_apb (
         .pclk              (ref_clk),
@@ -101,7 +105,6 @@ module gieclk_logic #(
         .pump_override     (pump_override),
         .m_int             (m_int),
         .m_frac            (m_frac),
-        .step_level        (step_level),
         .switch_delay      (switch_delay),
         .locked            (lock_state),
         .loss              (loss),
@@ -113,7 +116,11 @@ module gieclk_logic #(
         .pump_code         (icp),
         .vctrl_code        (vctrl_code),
         .cal_difference    (cal_difference),
-        .loss_sticky       (loss_of_lock)
+        .band_step         (band_step),
+        .recharge          (recharge),
+        .handshake_late    (handshake_late),
+        .loss_sticky       (loss_of_lock),
+        .late_sticky       (handshake_timeout)
     );
 
     // ------------------------------------------------------------------------
@@ -206,7 +213,8 @@ module gieclk_logic #(
         .div_step   (div_step),
         .done       (search_done),
         .range_code (search_range),
-        .band_code  (search_band)
+        .band_code  (search_band),
+        .band_step  (band_step)
     );
 
     logic cal_start, cal_done, cal_level_high;
@@ -221,6 +229,15 @@ module gieclk_logic #(
         .pump_code  (pump_code),
         .cal_fail   (cal_failed),
         .difference (cal_difference)
+    );
+
+    gieclk_recharge u_recharge (
+        .clk        (ref_clk),
+        .rst_n      (ref_rst_n),
+        .start      (cal_done),
+        .band_step  (band_step),
+        .difference (cal_difference),
+        .level      (recharge)
     );
 
     logic lock_enable, lock_clean;
@@ -247,7 +264,7 @@ module gieclk_logic #(
         .load_band    (search_band),
         .above        (win_hi_ref),
         .below        (win_lo_ref),
-        .step_level   (step_level),
+        .recharge     (recharge),
         .switch_delay (switch_delay),
         .band         (drift_band),
         .pre_en       (drift_pre_en),
@@ -274,9 +291,9 @@ module gieclk_logic #(
     // ------------------------------------------------------------------------
     //  Sequencer
     // ------------------------------------------------------------------------
-    logic       seq_bias, seq_osc, seq_pump, seq_pfd, seq_pre_en, seq_boost;
+    logic       seq_bias, seq_osc, seq_div, seq_pump, seq_pfd, seq_pre_en, seq_boost;
     logic [4:0] seq_lvl;
-    logic       use_drift_band, load_settings, spread_allowed;
+    logic       use_drift_band, take_settings, load_settings, spread_allowed;
 
     gieclk_sequencer #(.BIAS_CYCLES(BIAS_CYCLES)) u_sequencer (
         .clk            (ref_clk),
@@ -296,6 +313,7 @@ module gieclk_logic #(
         .lock_clean     (lock_clean),
         .en_bias        (seq_bias),
         .en_osc         (seq_osc),
+        .en_div         (seq_div),
         .en_pump        (seq_pump),
         .en_pfd         (seq_pfd),
         .pre_en         (seq_pre_en),
@@ -311,24 +329,42 @@ module gieclk_logic #(
         .drift_enable   (drift_enable),
         .use_drift_band (use_drift_band),
         .lock_enable    (lock_enable),
+        .take_settings  (take_settings),
         .load_settings  (load_settings),
-        .spread_allowed (spread_allowed)
+        .spread_allowed (spread_allowed),
+        .handshake_late (handshake_late)
     );
 
     // ------------------------------------------------------------------------
     //  Divider settings
     // ------------------------------------------------------------------------
-    // Search and calibration run at the programmed M with spread off, so the
+    // M and the spread enable are held from the start of a start-up to its
+    // end. Search and calibration run at the held M with spread off, so the
     // target count is the window itself.
+    logic [3:0]  m_int_held;
+    logic [19:0] m_frac_held;
+    logic        spread_held;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            m_int_held  <= 4'd12;
+            m_frac_held <= '0;
+            spread_held <= 1'b0;
+        end else if (take_settings) begin
+            m_int_held  <= m_int;
+            m_frac_held <= m_frac;
+            spread_held <= spread_en;
+        end
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             m_int_div  <= 4'd12;
             m_frac_div <= '0;
             spread_div <= 1'b0;
         end else if (load_settings) begin
-            m_int_div  <= m_int;
-            m_frac_div <= m_frac;
-            spread_div <= spread_en && spread_allowed;
+            m_int_div  <= m_int_held;
+            m_frac_div <= m_frac_held;
+            spread_div <= spread_held && spread_allowed;
         end
 
     // ------------------------------------------------------------------------
@@ -350,6 +386,7 @@ module gieclk_logic #(
             lvl         <= 5'd16;
             en_bias     <= 1'b0;
             en_osc      <= 1'b0;
+            en_div      <= 1'b0;
             en_pump     <= 1'b0;
             en_pfd      <= 1'b0;
             pre_en      <= 1'b0;
@@ -366,6 +403,7 @@ module gieclk_logic #(
             lvl         <= seq_lvl;
             en_bias     <= seq_bias;
             en_osc      <= seq_osc;
+            en_div      <= seq_div;
             en_pump     <= seq_pump;
             en_pfd      <= seq_pfd;
             pre_en      <= seq_pre_en;

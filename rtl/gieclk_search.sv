@@ -12,7 +12,8 @@ module gieclk_search #(
     input  logic [3:0] div_step,    // divider cycles seen in the last reference cycle
     output logic       done,
     output logic [2:0] range_code,
-    output logic [4:0] band_code
+    output logic [4:0] band_code,
+    output logic [5:0] band_step    // count between the last two trials, adjacent bands
 );
 
     localparam logic [4:0] BAND_MID = 5'd15;
@@ -25,6 +26,8 @@ module gieclk_search #(
     logic [15:0] total;
     logic [15:0] error;
     logic [15:0] best_error;
+    logic [15:0] last_total;
+    logic [15:0] step;
     logic [2:0]  best_range;
     logic [4:0]  best_band;
     logic [2:0]  bit_index;
@@ -36,6 +39,8 @@ module gieclk_search #(
     // ------------------------------------------------------------------------
     assign window_end = (cycle == 10'(SETTLE_CYCLES + WINDOW_CYCLES - 1));
     assign total      = count + 16'(div_step);
+
+    assign step = (total >= last_total) ? total - last_total : last_total - total;
 
     always_comb begin
         if (total >= 16'(WINDOW_CYCLES))
@@ -50,13 +55,17 @@ module gieclk_search #(
     // Ranges are tried from 0 up and bands by successive approximation, and
     // the trial nearest the target is kept in each. Ties keep the earlier
     // trial. For a monotonic bank the band trials include the two codes on
-    // either side of the target, so nearest of all is nearest of two.
+    // either side of the target, so nearest of all is nearest of two. The
+    // last two trials are always adjacent codes (xx10 then xx01 or xx11, or
+    // band 1 then band 0), so their counts give one band step of the bank.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
             cycle      <= '0;
             count      <= '0;
             best_error <= '0;
+            last_total <= '0;
+            band_step  <= '0;
             best_range <= '0;
             best_band  <= BAND_MID;
             bit_index  <= '0;
@@ -98,6 +107,7 @@ module gieclk_search #(
                             range_code <= range_code + 3'd1;
                         end
                     end else begin
+                        last_total <= total;
                         if ((bit_index == 3'd4 && !extra) || error < best_error) begin
                             best_error <= error;
                             best_band  <= band_code;
@@ -115,6 +125,7 @@ module gieclk_search #(
                             phase     <= IDLE;
                             done      <= 1'b1;
                             extra     <= 1'b0;
+                            band_step <= (step > 16'd63) ? 6'd63 : step[5:0];
                             band_code <= (error < best_error) ? band_code : best_band;
                         end
                     end

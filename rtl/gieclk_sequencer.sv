@@ -3,10 +3,11 @@
 // ==============================================================================
 
 module gieclk_sequencer #(
-    parameter int BIAS_CYCLES   = 256,
-    parameter int OSC_CYCLES    = 16,
-    parameter int RELOAD_CYCLES = 32,
-    parameter int WAKE_CYCLES   = 16
+    parameter int BIAS_CYCLES      = 3200,
+    parameter int OSC_CYCLES       = 16,
+    parameter int RELOAD_CYCLES    = 32,
+    parameter int WAKE_CYCLES      = 16,
+    parameter int HANDSHAKE_CYCLES = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -29,12 +30,13 @@ module gieclk_sequencer #(
     // analog controls, before the output register
     output logic       en_bias,
     output logic       en_osc,
+    output logic       en_div,
     output logic       en_pump,
     output logic       en_pfd,
     output logic       pre_en,
     output logic [4:0] lvl,
     output logic       boost,
-    output logic       stop_req,
+    output logic       stop_req,          // registered
 
     // sub-block controls
     output logic [3:0] state,
@@ -46,8 +48,10 @@ module gieclk_sequencer #(
     output logic       drift_enable,
     output logic       use_drift_band,
     output logic       lock_enable,
+    output logic       take_settings,
     output logic       load_settings,
-    output logic       spread_allowed
+    output logic       spread_allowed,
+    output logic       handshake_late     // pulse
 );
 
     // ------------------------------------------------------------------------
@@ -68,17 +72,23 @@ module gieclk_sequencer #(
     localparam logic [4:0] LEVEL_MID = 5'd16;
 
     logic [15:0] cycle;
-    logic        resumed;
-    logic        pump_settled;
+    logic        stopped;      // divider domain acknowledged in reload
+    logic        resumed;      // divider domain running again after a release
+    logic        waiting;
+    logic        timed_out;
+    logic [6:0]  wait_cycles;
 
     // ------------------------------------------------------------------------
     //  Enables and levels
     // ------------------------------------------------------------------------
-    assign en_bias  = (state != OFF);
-    assign en_osc   = (state >= START) && (state != STANDBY);
-    assign en_pump  = (state == TRACK) || (state == DIGITISE) || (state == STOPPING);
-    assign en_pfd   = en_pump && pump_settled;
-    assign stop_req = (state <= START) || (state >= STOPPING) || (state == RELOAD && !resumed);
+    // The divider, pump and detector are released together on one edge, so
+    // the first phase error is set by the divider's start and not by chance.
+    assign en_bias = (state != OFF);
+    assign en_osc  = (state >= START) && (state != STANDBY);
+    assign en_div  = (state == SEARCH) || (state == CAL) || (state == RELOAD && !stopped)
+                  || (state == TRACK) || (state == DIGITISE) || (state == STOPPING);
+    assign en_pump = (state == TRACK) || (state == DIGITISE) || (state == STOPPING);
+    assign en_pfd  = en_pump;
 
     always_comb begin
         pre_en = 1'b0;
@@ -108,8 +118,37 @@ module gieclk_sequencer #(
     assign use_drift_band = (state >= RELOAD);
     assign spread_allowed = (state == RELOAD);
 
-    // Static settings cross into the divider domain only while it is stopped.
-    assign load_settings = (state <= START) || (state == RELOAD && !resumed && stop_ack);
+    // M and the spread enable are taken from the registers in OFF alone, so a
+    // write during a start-up waits for the next one. Static settings cross
+    // into the divider domain only while it is stopped.
+    assign take_settings = (state == OFF);
+    assign load_settings = (state <= START) || (state == RELOAD && stopped && stop_ack);
+
+    // ------------------------------------------------------------------------
+    //  Handshake time-out
+    // ------------------------------------------------------------------------
+    // A wait for the divider domain that passes HANDSHAKE_CYCLES is given up
+    // and flagged, so a dead divider cannot hang the sequencer.
+    assign waiting   = (state == RELOAD && !stopped) || (state == STOPPING) || (state == TRACK && !resumed);
+    assign timed_out = waiting && (wait_cycles == 7'(HANDSHAKE_CYCLES));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wait_cycles    <= '0;
+            handshake_late <= 1'b0;
+        end else begin
+            wait_cycles    <= (waiting && !timed_out) ? wait_cycles + 7'd1 : '0;
+            handshake_late <= timed_out;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    //  Stop request
+    // ------------------------------------------------------------------------
+    // Registered here, so no decode glitch reaches the divider domain.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) stop_req <= 1'b1;
+        else        stop_req <= !((state == SEARCH) || (state == CAL) || (state == TRACK) || (state == DIGITISE));
 
     // ------------------------------------------------------------------------
     //  Transitions
@@ -118,8 +157,8 @@ module gieclk_sequencer #(
         if (!rst_n) begin
             state          <= OFF;
             cycle          <= '0;
-            resumed        <= 1'b0;
-            pump_settled   <= 1'b0;
+            stopped        <= 1'b0;
+            resumed        <= 1'b1;
             boost          <= 1'b0;
             search_start   <= 1'b0;
             cal_start      <= 1'b0;
@@ -132,13 +171,13 @@ module gieclk_sequencer #(
             digitise_start <= 1'b0;
             drift_load     <= 1'b0;
             drift_rearm    <= 1'b0;
-            pump_settled   <= en_pump;
             cycle          <= cycle + 16'd1;
 
             if (!enable) begin
-                state <= OFF;
-                cycle <= '0;
-                boost <= 1'b0;
+                state   <= OFF;
+                cycle   <= '0;
+                boost   <= 1'b0;
+                resumed <= 1'b1;
             end else begin
                 case (state)
                     OFF: begin
@@ -146,6 +185,8 @@ module gieclk_sequencer #(
                         cycle <= '0;
                     end
 
+                    // The wait covers eight time constants of the ring feed's
+                    // 100 kHz low-pass, so the range search counts a settled ring.
                     BIAS:
                         if (cycle == 16'(BIAS_CYCLES - 1)) begin
                             state <= START;
@@ -171,23 +212,28 @@ module gieclk_sequencer #(
                         if (cal_done) begin
                             state   <= RELOAD;
                             cycle   <= '0;
+                            stopped <= 1'b0;
+                        end
+
+                    // Stop the divider domain and the divider, load M and the
+                    // spread enable, and hold the filter at mid-window. The
+                    // release into TRACK is one edge for divider, pump and detector.
+                    RELOAD:
+                        if (!stopped) begin
+                            cycle <= '0;
+                            if (stop_ack || timed_out)
+                                stopped <= 1'b1;
+                        end else if (cycle == 16'(RELOAD_CYCLES - 1)) begin
+                            state   <= TRACK;
                             resumed <= 1'b0;
                         end
 
-                    // Stop the divider, load M and the spread enable, restart.
-                    // The filter returns to mid-window meanwhile.
-                    RELOAD:
-                        if (!resumed) begin
-                            if (stop_ack)
-                                resumed <= 1'b1;
-                        end else if (!stop_ack && cycle >= 16'(RELOAD_CYCLES - 1)) begin
-                            state <= TRACK;
-                        end
-
                     TRACK: begin
+                        if (!stop_ack || timed_out)
+                            resumed <= 1'b1;
                         if (lock_clean)
                             boost <= 1'b0;
-                        if (standby && !drift_busy) begin
+                        if (standby && !drift_busy && resumed) begin
                             state          <= DIGITISE;
                             digitise_start <= 1'b1;
                         end
@@ -202,7 +248,7 @@ module gieclk_sequencer #(
 
                     STOPPING: begin
                         boost <= 1'b0;
-                        if (stop_ack)
+                        if (stop_ack || timed_out)
                             state <= STANDBY;
                     end
 
@@ -212,9 +258,12 @@ module gieclk_sequencer #(
                             cycle <= '0;
                         end
 
+                    // The ring and divide-by-2 start while the follower
+                    // precharges; the divider is released after them.
                     WAKE:
                         if (cycle == 16'(WAKE_CYCLES - 1)) begin
                             state       <= TRACK;
+                            resumed     <= 1'b0;
                             boost       <= 1'b1;
                             drift_rearm <= 1'b1;
                         end

@@ -41,6 +41,12 @@ def search_reference(counts):
     """Codes shown in order and the result: nearest range at band 15, then a
     successive approximation over the band bits keeping the nearest trial.
     Ties keep the earlier trial."""
+    return search_with_step(counts)[:2]
+
+
+def search_with_step(counts):
+    """search_reference and the band step: the count difference of the last
+    two band trials, clamped to 63."""
     shown = [(0, 15)]
     best_error, best_range = None, 0
     for range_code in range(8):
@@ -50,8 +56,10 @@ def search_reference(counts):
             best_error, best_range = error, range_code
 
     band, best_error, best_band = 16, None, 0
+    trials = []
     for bit in range(4, -1, -1):
         shown.append((best_range, band))
+        trials.append(band)
         count = counts[best_range][band]
         if best_error is None or abs(count - TARGET) < best_error:
             best_error, best_band = abs(count - TARGET), band
@@ -63,12 +71,15 @@ def search_reference(counts):
     # every trial fast: band 0 is counted as well
     if band == 1 and counts[best_range][1] > TARGET:
         shown.append((best_range, 0))
+        trials.append(0)
         if abs(counts[best_range][0] - TARGET) < best_error:
             best_band = 0
     shown.append((best_range, best_band))
 
+    assert abs(trials[-1] - trials[-2]) == 1
+    step = min(63, abs(counts[best_range][trials[-1]] - counts[best_range][trials[-2]]))
     collapsed = [code for index, code in enumerate(shown) if index == 0 or code != shown[index - 1]]
-    return collapsed, (best_range, best_band)
+    return collapsed, (best_range, best_band), step
 
 
 def ramp_table(bases, slope=0.025):
@@ -92,23 +103,36 @@ def search_bench(tmp_path_factory):
                                 [icarus.RTL / "gieclk_search.sv"], folder)
 
 
-def run_search(bench, counts, folder):
+def run_search(bench, counts, folder, with_step=False):
     flat = [counts[range_code][band] for range_code in range(8) for band in range(32)]
     table = write_memh(folder / "counts.memh", flat)
     text = icarus.run_bench(bench, {"table": table})
     shown = [tuple(values) for values in rows_of(text, "code", 2)]
     result = rows_of(text, "result", 2)
-    assert len(result) == 1
+    step = rows_of(text, "step", 2)
+    assert len(result) == 1 and len(step) == 1
+    if with_step:
+        return shown, tuple(result[0]), step[0][0]
     return shown, tuple(result[0])
 
 
 @pytest.mark.parametrize("case", sorted(SEARCH_CASES))
 def test_search_follows_reference(search_bench, tmp_path, case):
     counts = SEARCH_CASES[case]
-    shown, result = run_search(search_bench, counts, tmp_path)
-    expected_shown, expected_result = search_reference(counts)
-    assert shown == expected_shown
-    assert result == expected_result
+    assert run_search(search_bench, counts, tmp_path, True) == search_with_step(counts)
+
+
+def test_search_band_step_known_answers(search_bench, tmp_path):
+    # range 4 at 262 x (1 + 0.025 (band - 15)): trials 16, 8, 12, 14, 15, so 262 - 255 = 7
+    assert run_search(search_bench, SEARCH_CASES["typical"], tmp_path, True)[2] == 7
+
+    # every trial fast: band 1 then band 0 at 640 x 1 % a band, so 6
+    assert run_search(search_bench, SEARCH_CASES["all_fast"], tmp_path, True)[2] == 6
+
+    # a step past 63 counts is clamped
+    steep = ramp_table([150, 172, 201, 235, 262, 300, 350, 410])
+    steep[4] = [max(0, 256 + 70 * (band - 15)) for band in range(32)]
+    assert run_search(search_bench, steep, tmp_path, True)[1:] == ((4, 15), 63)
 
 
 def test_search_known_answers(search_bench, tmp_path):
@@ -189,40 +213,129 @@ def test_cal_table_edges(cal_rows):
 
 
 # ------------------------------------------------------------------------------
+#  Band-step recharge
+# ------------------------------------------------------------------------------
+
+RECHARGE_CASES = [(8, 248), (6, 263), (7, 263), (0, 263), (5, 154), (63, 570), (63, 154),
+                  (16, 248), (16, 249), (1, 1), (1, 0), (1, -40), (3, 32767), (63, 1), (12, 496)]
+
+
+@pytest.fixture(scope="module")
+def recharge_rows(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("recharge")
+    bench = icarus.compile_bench(icarus.ROOT / "tests" / "cases" / "tb_recharge.sv",
+                                 [icarus.RTL / "gieclk_recharge.sv"], folder)
+    words = [value & 0xFFFF for pair in RECHARGE_CASES for value in pair]
+    path = write_memh(folder / "cases.memh", words)
+    return icarus.read_rows(icarus.run_bench(bench, {"cases": path, "count": len(RECHARGE_CASES)}), 3)
+
+
+def test_recharge_matches_reference(recharge_rows):
+    assert recharge_rows[0] == ("reset", [12, 0, 0])
+    found = [tuple(values) for tag, values in recharge_rows[1:]]
+    assert found == [(step, difference, logic_bench.recharge_level(step, difference))
+                     for step, difference in RECHARGE_CASES]
+
+
+def test_recharge_known_answers():
+    # 496 x 8 / 248 is 16 exactly; 496 x 6 / 263 = 11.3 and 496 x 7 / 263 = 13.2
+    assert logic_bench.recharge_level(8, 248) == 16
+    assert logic_bench.recharge_level(6, 263) == 11
+    assert logic_bench.recharge_level(7, 263) == 13
+
+    # a half rounds up: 496 x 1 / 32 = 15.5
+    assert logic_bench.recharge_level(1, 32) == 16
+
+    # a larger gain gives a smaller recharge, and the end codes clamp
+    assert logic_bench.recharge_level(8, 496) == 8
+    assert logic_bench.recharge_level(63, 154) == 31
+    assert logic_bench.recharge_level(1, 0) == logic_bench.recharge_level(1, 1) == 31
+    assert logic_bench.recharge_level(0, 263) == 0
+
+
+@pytest.mark.parametrize("step,difference", [(64, 263), (-1, 263), (8, 1 << 15)])
+def test_recharge_reference_refuses_values_outside_the_registers(step, difference):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.recharge_level(step, difference)
+
+
+# ------------------------------------------------------------------------------
 #  Lock detection
 # ------------------------------------------------------------------------------
 
-def lock_reference(counts):
-    """(locked, loss, clean) after each 256-cycle window."""
-    rows, clean_windows, locked = [], 0, False
-    for count in counts:
-        clean = abs(count - TARGET) <= 1
-        loss = False
-        if clean:
-            clean_windows = min(clean_windows + 1, 4)
-            locked = locked or clean_windows == 4
+def divider_steps(windows, window=TARGET):
+    """Divider cycles seen in each reference cycle, each window's count spread
+    evenly over its cycles, as tb_lock_detect.sv feeds them."""
+    steps, phase = [], 0
+    for count in windows:
+        for _ in range(window):
+            phase += count
+            steps.append(phase // window)
+            phase %= window
+    return steps
+
+
+def lock_reference(windows):
+    """(locked, loss, clean) for each window of the input.
+
+    Lock needs four clean windows (within one count of 256) in a row, timed
+    from the enable or from the last loss. Once locked, divider minus
+    reference cycles are summed from the moment of lock, and a sum of two
+    either way, or a window outside one count, drops lock with a loss.
+    """
+    rows = []
+    cycle = count = clean_windows = slip = 0
+    locked = loss_seen = clean_seen = False
+    for index, step in enumerate(divider_steps(windows)):
+        if locked and abs(slip + step - 1) >= 2:
+            cycle = count = clean_windows = slip = 0
+            locked, loss_seen = False, True
         else:
-            loss, clean_windows, locked = locked, 0, False
-        rows.append([int(locked), int(loss), int(clean)])
+            count += step
+            slip = slip + step - 1 if locked else 0
+            if cycle == TARGET - 1:
+                if abs(count - TARGET) <= 1:
+                    clean_seen = True
+                    if clean_windows == 3:
+                        locked = True
+                    clean_windows = min(clean_windows + 1, 4)
+                else:
+                    loss_seen = loss_seen or locked
+                    clean_windows, slip, locked = 0, 0, False
+                count = 0
+            cycle = (cycle + 1) % TARGET
+        if index % TARGET == TARGET - 1:
+            rows.append([int(locked), int(loss_seen), int(clean_seen)])
+            loss_seen = clean_seen = False
     return rows
 
 
 LOCK_WINDOWS = [256, 256, 256, 256, 257, 255, 256, 258,
-                256, 256, 256, 256, 254, 256, 260, 256, 256, 256, 255]
+                256, 256, 256, 256, 254, 256, 260, 256, 256, 256, 255, 256]
+SLIP_WINDOWS = [256] * 4 + [255] * 6 + [256] * 5 + [257] * 6
+
+
+def lock_rows_for(folder, windows):
+    bench = icarus.compile_bench(icarus.ROOT / "tests" / "cases" / "tb_lock_detect.sv",
+                                 [icarus.RTL / "gieclk_lock_detect.sv"], folder)
+    path = write_memh(folder / "windows.memh", windows)
+    text = icarus.run_bench(bench, {"windows": path, "count": len(windows)})
+    return rows_of(text, "window", 3)
 
 
 @pytest.fixture(scope="module")
 def lock_rows(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lock_detect")
-    bench = icarus.compile_bench(icarus.ROOT / "tests" / "cases" / "tb_lock_detect.sv",
-                                 [icarus.RTL / "gieclk_lock_detect.sv"], folder)
-    path = write_memh(folder / "windows.memh", LOCK_WINDOWS)
-    text = icarus.run_bench(bench, {"windows": path, "count": len(LOCK_WINDOWS)})
-    return rows_of(text, "window", 3)
+    return lock_rows_for(tmp_path_factory.mktemp("lock_detect"), LOCK_WINDOWS)
 
 
-def test_lock_matches_reference(lock_rows):
+@pytest.fixture(scope="module")
+def slip_rows(tmp_path_factory):
+    return lock_rows_for(tmp_path_factory.mktemp("lock_slip"), SLIP_WINDOWS)
+
+
+def test_lock_matches_reference(lock_rows, slip_rows):
     assert lock_rows == lock_reference(LOCK_WINDOWS)
+    assert slip_rows == lock_reference(SLIP_WINDOWS)
 
 
 def test_lock_known_answers(lock_rows):
@@ -232,52 +345,79 @@ def test_lock_known_answers(lock_rows):
     # lock on the fourth clean window, kept through 257 and 255
     assert locked[:7] == [0, 0, 0, 1, 1, 1, 1]
 
-    # 258 and 254 drop it with a loss; 260 before lock is no loss
+    # 258 and 254 drop it with a loss; 260 before lock is no loss. The 254
+    # window is lost within itself, so the next windows start inside the
+    # input's and 260 spoils two of them.
     assert losses == [7, 12]
     assert locked[7] == 0 and locked[11] == 1 and locked[12] == 0
-    assert locked[14:18] == [0, 0, 0, 0] and locked[18] == 1
+    assert locked[14:19] == [0, 0, 0, 0, 0] and locked[19] == 1
+
+
+def test_slow_slip_is_lost_in_either_direction(slip_rows):
+    losses = [index for index, row in enumerate(slip_rows) if row[1]]
+
+    # 255 a window is 0.39 % slow: every window is within one count, but the
+    # running count reaches two in the second window after lock
+    assert slip_rows[3][0] == 1 and slip_rows[4] == [1, 0, 1]
+    assert losses[0] == 5
+
+    # relocked after four windows of 255 or 256, then 257 is lost the same way
+    assert any(row[0] for row in slip_rows[10:15])
+    assert any(index > 15 for index in losses)
 
 
 # ------------------------------------------------------------------------------
 #  Drift steps
 # ------------------------------------------------------------------------------
 
-def drift_reference(band, step, delay, schedule, trigger=16, holdoff=256):
-    """Rows (edge, band, pre_en, level, end_of_bank) at each change."""
-    phase, above_run, below_run, count = "watch", 0, 0, 0
-    pre_en, level, end = 0, 16, 0
-    rows = [[-1, band, pre_en, level, end]]
+def drift_reference(band, step, delay, schedule, trigger=16, holdoff=256, change=None, changed=None):
+    """Rows (edge, band, pre_en, level, end_of_bank) at each change.
+
+    A faster step recharges to 31 - step and switches delay edges later; a
+    slower one switches and then recharges to step for delay edges. The
+    delay in force when a step starts holds to its end. Band 31 with vctrl
+    above, or band 0 with vctrl below, flags the end of the bank and blocks
+    that direction only, until an edge with vctrl inside the window.
+    """
+    phase, above_run, below_run, count, latched = "watch", 0, 0, 0, delay
+    pre_en, level, end_fast, end_slow = 0, 16, 0, 0
+    rows = [[-1, band, pre_en, level, 0]]
     for edge, (above, below) in enumerate(schedule):
+        if edge == change:
+            delay = changed
+        if not above and not below:
+            end_fast = end_slow = 0
         if phase == "watch":
-            above_run = above_run + 1 if above and not end else 0
-            below_run = below_run + 1 if below and not end else 0
+            above_run = above_run + 1 if above and not end_fast else 0
+            below_run = below_run + 1 if below and not end_slow else 0
             if above_run == trigger:
                 if band == 31:
-                    end = 1
+                    end_fast = 1
                 else:
-                    phase, pre_en, level, count = "faster", 1, 31 - step, 0
+                    phase, pre_en, level, count, latched = "faster", 1, 31 - step, 0, max(delay, 1)
             elif below_run == trigger:
                 if band == 0:
-                    end = 1
+                    end_slow = 1
                 else:
-                    phase, band = "slower_switch", band - 1
+                    phase, band, latched = "slower_switch", band - 1, max(delay, 1)
         elif phase == "faster":
             count += 1
-            if count == delay:
+            if count == latched:
                 phase, band, pre_en, count = "holdoff", band + 1, 0, 0
         elif phase == "slower_switch":
             phase, pre_en, level, count = "slower", 1, step, 0
         elif phase == "slower":
             count += 1
-            if count == delay:
+            if count == latched:
                 phase, pre_en, count = "holdoff", 0, 0
         else:
             above_run = below_run = 0
             count += 1
             if count == holdoff:
                 phase, count = "watch", 0
-        if [band, pre_en, level, end] != rows[-1][1:]:
-            rows.append([edge, band, pre_en, level, end])
+        row = [band, pre_en, level, end_fast | end_slow]
+        if row != rows[-1][1:]:
+            rows.append([edge] + row)
     return rows
 
 
@@ -297,14 +437,15 @@ def drift_bench(tmp_path_factory):
                                 [icarus.RTL / "gieclk_drift.sv"], folder)
 
 
-def run_drift(bench, folder, band, step, delay, schedule):
+def run_drift(bench, folder, band, step, delay, schedule, change=None, changed=None):
     path = write_memh(folder / "schedule.memh", [above << 1 | below for above, below in schedule], 1)
-    text = icarus.run_bench(bench, {"schedule": path, "cycles": len(schedule),
-                                    "band": band, "step": step, "delay": delay})
-    return rows_of(text, "change", 5)
+    arguments = {"schedule": path, "cycles": len(schedule), "band": band, "step": step, "delay": delay}
+    if change is not None:
+        arguments |= {"change": change, "changed": changed}
+    return rows_of(icarus.run_bench(bench, arguments), "change", 5)
 
 
-@pytest.mark.parametrize("band,step,delay", [(10, 12, 8), (20, 7, 9), (31, 12, 8), (0, 12, 8)])
+@pytest.mark.parametrize("band,step,delay", [(10, 12, 5), (20, 7, 9), (31, 12, 5), (0, 12, 5), (15, 0, 0)])
 def test_drift_matches_reference(drift_bench, tmp_path, band, step, delay):
     schedule = drift_schedule(10, 400)
     rows = run_drift(drift_bench, tmp_path, band, step, delay, schedule)
@@ -312,31 +453,68 @@ def test_drift_matches_reference(drift_bench, tmp_path, band, step, delay):
 
 
 def test_faster_step_recharges_down_before_the_bank_switches(drift_bench, tmp_path):
-    rows = run_drift(drift_bench, tmp_path, 10, 12, 9, drift_schedule(above_from=10, cycles=400))
+    rows = run_drift(drift_bench, tmp_path, 10, 12, 5, drift_schedule(above_from=10, cycles=400))
     start = [row for row in rows if row[2] == 1][0]
     switch = [row for row in rows if row[1] == 11][0]
 
-    # sixteenth edge above, recharge to 31 - 12, bank 9 edges later with release
+    # sixteenth edge above, recharge to 31 - 12, bank 5 edges later with release
     assert start[0] == 25 and start[1] == 10 and start[3] == 19
-    assert switch[0] == start[0] + 9 and switch[2] == 0
+    assert switch[0] == start[0] + 5 and switch[2] == 0
 
 
 def test_slower_step_switches_before_the_recharge_up(drift_bench, tmp_path):
-    rows = run_drift(drift_bench, tmp_path, 10, 12, 8, drift_schedule(below_from=10, cycles=400))
+    rows = run_drift(drift_bench, tmp_path, 10, 9, 5, drift_schedule(below_from=10, cycles=400))
     switch = [row for row in rows if row[1] == 9][0]
     start = [row for row in rows if row[2] == 1][0]
     release = [row for row in rows if row[0] > start[0] and row[2] == 0][0]
 
     assert switch[0] == 25 and switch[2] == 0
-    assert start[0] == switch[0] + 1 and start[3] == 12
-    assert release[0] == start[0] + 8
+    assert start[0] == switch[0] + 1 and start[3] == 9
+    assert release[0] == start[0] + 5
 
 
-def test_drift_stops_at_the_end_codes(drift_bench, tmp_path):
-    for band, schedule in [(31, drift_schedule(10, 400)), (0, drift_schedule(400, 10))]:
-        rows = run_drift(drift_bench, tmp_path, band, 12, 8, schedule)
-        assert all(row[1] == band and row[2] == 0 for row in rows)
-        assert rows[-1][4] == 1
+@pytest.mark.parametrize("change,changed", [(27, 12), (27, 2), (200, 9)])
+def test_switch_delay_is_latched_at_the_step(drift_bench, tmp_path, change, changed):
+    schedule = drift_schedule(above_from=10, cycles=400) + drift_schedule(above_from=10, cycles=400)
+    rows = run_drift(drift_bench, tmp_path, 10, 12, 5, schedule, change, changed)
+    assert rows == drift_reference(10, 12, 5, schedule, change=change, changed=changed)
+    switches = [row[0] for row in rows if row[2] == 0 and row[0] > 0 and row[1] > 10]
+    starts = [row[0] for row in rows if row[2] == 1]
+
+    # a write during the first step leaves it at 5 edges; the second takes it
+    assert switches[0] - starts[0] == 5
+    assert switches[1] - starts[1] == (changed if change < 400 else 5)
+
+
+def test_end_of_bank_blocks_one_direction_and_clears_in_the_window(drift_bench, tmp_path):
+    # band 31 held above the window, then back inside, then below
+    schedule = [(0, 0)] * 10 + [(1, 0)] * 60 + [(0, 0)] * 20 + [(0, 1)] * 40 + [(0, 0)] * 300
+    rows = run_drift(drift_bench, tmp_path, 31, 12, 5, schedule)
+    assert rows == drift_reference(31, 12, 5, schedule)
+    flagged = [row[0] for row in rows if row[4] == 1]
+    cleared = [row[0] for row in rows if row[4] == 0 and row[0] > flagged[0]]
+    stepped = [row for row in rows if row[1] == 30]
+
+    # flagged on the sixteenth edge above, cleared on the first edge inside,
+    # and the slower step still taken 16 edges into the low spell
+    assert flagged == [25] and cleared[0] == 70
+    assert stepped and stepped[0][0] == 105
+
+    # the same at band 0, going faster while still flagged
+    schedule = [(0, 0)] * 10 + [(0, 1)] * 60 + [(1, 0)] * 40 + [(0, 0)] * 300
+    rows = run_drift(drift_bench, tmp_path, 0, 12, 5, schedule)
+    assert rows == drift_reference(0, 12, 5, schedule)
+    assert [row[0] for row in rows if row[4] == 1][0] == 25
+    assert [row[0] for row in rows if row[1] == 1][0] == 90
+
+
+def test_end_of_bank_in_one_direction_does_not_stop_the_other(drift_bench, tmp_path):
+    # band 31 above the window, then straight below with no edge inside:
+    # the flag holds, but the slower step is taken
+    schedule = [(0, 0)] * 10 + [(1, 0)] * 40 + [(0, 1)] * 40 + [(0, 0)] * 300
+    rows = run_drift(drift_bench, tmp_path, 31, 12, 5, schedule)
+    assert rows == drift_reference(31, 12, 5, schedule)
+    assert any(row[1] == 30 and row[4] == 1 for row in rows)
 
 
 # ------------------------------------------------------------------------------
@@ -467,6 +645,25 @@ def test_loop_codes_and_status(loop_rows):
     assert codes[1] >> 24 & 0x1F == int(control * 31)
 
 
+def test_loop_holds_m_through_the_start_up(loop_rows):
+    # written in the search (state 3), M_INT 12 still reaches the divider in track
+    assert loop_rows["mdiv"] == [[3, 12], [6, 12]]
+
+
+def test_loop_recharge_from_the_search_and_calibration(loop_rows):
+    step = loop_rows["step"][0][1]
+    difference = loop_rows["caldiff"][0][1]
+    band_step, recharge = step & 0x3F, step >> 8 & 0x1F
+
+    # one band step of the ring's count at mid-window, within the count's
+    # own error, and its share of the window in 31 codes within two
+    middle = 16 / 31
+    step = ring_ratio(3, 19, middle) - ring_ratio(3, 18, middle)
+    assert abs(band_step - 256 * step) <= 1
+    assert recharge == logic_bench.recharge_level(band_step, difference)
+    assert abs(recharge - 31 * step / (ring_ratio(3, 19, 1) - ring_ratio(3, 19, 0))) <= 2
+
+
 def test_loop_boost_only_after_wake(loop_rows):
     wake = [time for time, state in loop_rows["state"] if state == 10][0]
     boost = loop_rows["boost"]
@@ -501,3 +698,26 @@ def test_logic_synthesises_in_yosys(tmp_path):
                    "gieclk_lock_detect", "gieclk_search", "gieclk_sequencer", "gieclk_divider_domain"]:
         assert module in hierarchy
     assert "$_DFF" in log
+
+
+# ------------------------------------------------------------------------------
+#  Handshake time-out
+# ------------------------------------------------------------------------------
+
+def test_dead_divider_times_out_instead_of_hanging(tmp_path):
+    sources = sorted(icarus.RTL.glob("*.sv"))
+    bench = compile_with_include(icarus.ROOT / "tests" / "cases" / "tb_handshake.sv", sources, tmp_path)
+    rows = icarus.read_rows(icarus.run_bench(bench, {}), 3)
+    states = [values for tag, values in rows if tag == "state"]
+    status = [values for tag, values in rows if tag == "status"]
+
+    # every state is passed, and the bit rises with reload's wait given up
+    assert [state for state, _, _ in states] == [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 6]
+    reload, track = states[4][2], states[5][2]
+    assert track - reload >= 64 and states[4][1] == 0 and states[5][1] == 1
+
+    # set in track, cleared by a write of one, set again by stopping
+    assert [bit for bit, _, _ in status] == [1, 0, 1, 1]
+    assert [state for _, state, _ in status] == [6, 6, 9, 6]
+    stopping, standby = states[7][2], states[8][2]
+    assert standby - stopping >= 64

@@ -25,7 +25,9 @@ def synthetic_points(fit=KNOWN):
 
 def status(cycle, **values):
     row = {"cycle": cycle, "state": 6, "band": 20, "range": 3, "icp": 20, "lvl": 16, "pre_en": 0,
-           "locked": 1, "loss": 0, "cal_fail": 0, "end_of_bank": 0, "cal_difference": 200, "vctrl_code": 0}
+           "en_div": 1, "en_pump": 1, "en_pfd": 1, "locked": 1, "loss": 0, "cal_fail": 0, "end_of_bank": 0,
+           "handshake": 0, "cal_difference": 200, "vctrl_code": 0, "band_step": 6, "recharge": 15,
+           "m_int": 12, "m_frac": 0}
     return row | values
 
 
@@ -158,11 +160,11 @@ def test_measures_read_and_fail_when_missing_or_garbled():
 # ------------------------------------------------------------------------------
 
 def faster_then_slower(recharge_first):
-    """A faster step at cycle 110 and a slower one at cycle 500. With
-    recharge_first False both orders are swapped."""
-    low, high = bench.STEP_LEVEL, 31 - bench.STEP_LEVEL
+    """A faster step at cycle 110 and a slower one at cycle 500, with the
+    recharge of 15 codes. With recharge_first False both orders are swapped."""
+    low, high = 15, 31 - 15
     if recharge_first:
-        return [status(100), status(102, pre_en=1, lvl=high), status(110, band=21, lvl=high),
+        return [status(100), status(105, pre_en=1, lvl=high), status(110, band=21, lvl=high),
                 status(111, band=21), status(500, band=20), status(502, band=20, pre_en=1, lvl=low),
                 status(510, band=20)]
     return [status(100), status(110, band=21), status(112, band=21, pre_en=1, lvl=high),
@@ -173,8 +175,17 @@ def faster_then_slower(recharge_first):
 def test_steps_in_order_pass():
     log = bench.Log(faster_then_slower(True), [], [], [])
     steps = bench.band_steps(log, 100, 1000)
-    assert steps == [(110, 1, 102), (500, -1, 502)]
+    assert steps == [(110, 1, 105), (500, -1, 502)]
     assert bench.step_order_reasons(log, steps) == []
+
+
+def test_faster_step_must_switch_five_cycles_after_its_recharge():
+    for rise, reads in [(102, 8), (107, 3)]:
+        rows = faster_then_slower(True)
+        rows[1]["cycle"] = rise
+        log = bench.Log(rows, [], [], [])
+        reasons = bench.step_order_reasons(log, bench.band_steps(log, 100, 1000))
+        assert reasons == [f"faster band at cycle 110, {reads} cycles after its recharge, not 5"]
 
 
 def test_steps_out_of_order_fail_in_both_directions():
@@ -187,10 +198,16 @@ def test_steps_out_of_order_fail_in_both_directions():
 
 def test_step_with_the_wrong_level_fails():
     rows = faster_then_slower(True)
-    rows[1]["lvl"] = bench.STEP_LEVEL
+    rows[1]["lvl"] = 15
     log = bench.Log(rows, [], [], [])
     reasons = bench.step_order_reasons(log, bench.band_steps(log, 100, 1000))
-    assert len(reasons) == 1 and "level" in reasons[0]
+    assert reasons == ["recharge before cycle 110 at level 15, not 16"]
+
+    rows = faster_then_slower(True)
+    rows[5]["lvl"] = 16
+    log = bench.Log(rows, [], [], [])
+    reasons = bench.step_order_reasons(log, bench.band_steps(log, 100, 1000))
+    assert reasons == ["recharge after cycle 500 at level 16, not 15"]
 
 
 def test_peak_overshoot_reads_the_window_alone():
@@ -203,6 +220,122 @@ def test_peak_overshoot_reads_the_window_alone():
     assert bench.peak_overshoot_ppm(time, output, 12, 1e-6) == pytest.approx(0, abs=1e-6)
     with pytest.raises(bench.BenchError):
         bench.peak_overshoot_ppm(time, output, 12, 20e-6)
+
+
+def test_overshoot_takes_the_worst_step_in_either_order():
+    time = np.arange(0, 10e-6, 1e-9)
+    output = np.full(time.size, 3.0)
+    output[(time > 2.0e-6) & (time < 2.05e-6)] = 3.0 * 1.004     # 0.4 % after the first step
+    output[(time > 6.0e-6) & (time < 6.01e-6)] = 3.0 * 1.012     # 1.2 % after the second
+    assert bench.overshoot_pct(time, output, 12, [1.5e-6, 5.5e-6]) == pytest.approx(1.2, abs=1e-9)
+    assert bench.overshoot_pct(time, output, 12, [5.5e-6, 1.5e-6]) == pytest.approx(1.2, abs=1e-9)
+    assert bench.overshoot_pct(time, output, 12, [1.5e-6]) == pytest.approx(0.4, abs=1e-9)
+
+    # a step that only lowers the output reads its own peak, at or under zero
+    assert bench.overshoot_pct(time, 0.99 * output, 12, [8e-6]) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_overshoot_fails_without_steps_or_samples():
+    time = np.arange(0, 10e-6, 1e-9)
+    output = np.full(time.size, 3.0)
+    with pytest.raises(bench.BenchError):
+        bench.overshoot_pct(time, output, 12, [])
+    with pytest.raises(bench.BenchError):
+        bench.overshoot_pct(time[:5], output[:5], 12, [0.0])
+
+
+def test_slip_cycles_count_the_divider_behind_the_reference():
+    time = np.linspace(0, 10e-6, 2001)
+
+    # 0.4 % slow over 10 us is 2500 reference cycles times 0.004, so 10 cycles
+    output = np.full(time.size, 3.0 * 0.996)
+    assert bench.slip_cycles(time, output, 12, 0.0, 10e-6) == pytest.approx(10.0, rel=1e-9)
+    assert bench.slip_cycles(time, output, 12, 5e-6, 10e-6) == pytest.approx(5.0, rel=1e-9)
+
+    # fast reads negative, and the divider ratio scales it
+    assert bench.slip_cycles(time, 3.0 * 1.002 * np.ones(time.size), 12, 0, 10e-6) == pytest.approx(-5.0, rel=1e-9)
+    assert bench.slip_cycles(time, output * 10 / 12, 10, 0, 10e-6) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_slip_cycles_fail_on_an_empty_span():
+    time = np.linspace(0, 10e-6, 2001)
+    output = np.full(time.size, 3.0)
+    with pytest.raises(bench.BenchError):
+        bench.slip_cycles(time, output, 12, 6e-6, 5e-6)
+    with pytest.raises(bench.BenchError):
+        bench.slip_cycles(time, output, 12, 20e-6, 30e-6)
+
+
+def test_model_recharge_of_a_known_ring():
+    # band steps of 3 % and a window of 0.3/V over 0.2 V: 31 x 0.03 / 0.06
+    fit = dict.fromkeys(bench.FIT_NAMES, 0.0) | {"r0": math.log(6e9), "b1": math.log(1.03), "s0": 0.3}
+    span = bench.ladder(31) - bench.ladder(0)
+    middle = 0.3 * (bench.ladder(bench.SEARCH_LEVEL) - bench.V_MIDDLE)
+
+    # mean of the steps below and above band 15, each relative to band 15
+    below, above = 1 - 1 / 1.03, 0.03
+    expected = 31 * (below + above) / 2 * (1 + middle) / (0.3 * span)
+    assert bench.model_recharge(fit, 12, 0, 15) == pytest.approx(expected, rel=1e-9)
+
+    # 20 % more gain needs about a sixth less recharge
+    raised = 31 * (below + above) / 2 * (1 + 1.2 * middle) / (1.2 * 0.3 * span)
+    assert bench.model_recharge(fit, 12, 0, 15, gain=1.2) == pytest.approx(raised, rel=1e-9)
+
+    # at band 0 only the step above counts
+    at_zero = 31 * 0.03 * (1 + middle) / (0.3 * span)
+    assert bench.model_recharge(fit, 12, 0, 0) == pytest.approx(at_zero, rel=1e-9)
+
+
+def test_recharge_reasons_need_the_reference_and_the_model():
+    fit = dict.fromkeys(bench.FIT_NAMES, 0.0) | {"r0": math.log(6e9), "b1": math.log(1.03), "s0": 0.3}
+    model = bench.model_recharge(fit, 12, 0, 15)
+    difference = round(bench.model_difference(fit, 12, 0, 15))
+    band_step = round(bench.SEARCH_WINDOW * 0.03)
+    level = bench.recharge_level(band_step, difference)
+    assert abs(level - model) <= 1
+    row = status(0, range=0, band=15, band_step=band_step, cal_difference=difference, recharge=level)
+    assert bench.recharge_reasons(row, fit, 12) == []
+
+    # a level that is not the reference's, then counts that halve the step
+    assert "reference gives" in bench.recharge_reasons(row | {"recharge": level + 1}, fit, 12)[0]
+    half = row | {"band_step": band_step // 2, "recharge": bench.recharge_level(band_step // 2, difference)}
+    assert "model's band step" in bench.recharge_reasons(half, fit, 12)[0]
+
+
+def test_largest_step_fit_takes_the_top_of_the_bank():
+    fit = dict.fromkeys(bench.FIT_NAMES, 0.0) | {"r0": math.log(6e9), "b1": 0.02, "b2": 0.0005, "s0": 0.3}
+    steep = bench.largest_step_fit(fit)
+    largest = 0.02 * 1 + 0.0005 * (16 ** 2 - 15 ** 2)
+    assert steep["b1"] == pytest.approx(largest, rel=1e-9) and steep["b2"] == 0.0
+    for band in (0, 15, 30):
+        ratio = bench.model_output(steep, 0, band + 1, 0.35) / bench.model_output(steep, 0, band, 0.35)
+        assert ratio == pytest.approx(math.exp(largest), rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.largest_step_fit(fit | {"b1": -0.02, "b2": 0.0})
+
+
+def test_nearest_range_and_a_tie():
+    modulus = bench.model_output(KNOWN, 3, 15, bench.ladder(bench.SEARCH_LEVEL)) / decks.FREF
+    assert bench.nearest_range(KNOWN, modulus) == 3
+    flat = KNOWN | {"r1": 0.0, "r2": 0.0, "r3": 0.0}
+    with pytest.raises(bench.BenchError):
+        bench.nearest_range(flat, modulus)
+
+
+def test_release_on_one_edge():
+    rows = [status(0, state=5, en_div=0, en_pump=0, en_pfd=0, pre_en=1), status(10, state=6, en_div=0, en_pump=0,
+                                                                                 en_pfd=0, pre_en=1),
+            status(11, state=6, pre_en=0)]
+    assert bench.release_reasons(bench.Log(rows, [], [], []), 0, 100) == []
+
+    # the detector a cycle late, then a divider never disabled
+    late = [dict(row) for row in rows]
+    late[2]["en_pfd"] = 0
+    assert "one edge" in bench.release_reasons(bench.Log(late, [], [], []), 0, 100)[0]
+    early = [dict(row) for row in rows]
+    early[1]["en_div"] = early[0]["en_div"] = 1
+    assert "already on" in bench.release_reasons(bench.Log(early, [], [], []), 0, 100)[0]
+    assert "no entry" in bench.release_reasons(bench.Log(rows[:1], [], [], []), 0, 100)[0]
 
 
 def test_settle_time_from_the_last_excursion():
@@ -225,8 +358,8 @@ def test_settle_time_from_the_last_excursion():
 def standby_log(count_after, disabled=True):
     entry, wake = bench.cycle_of(bench.STANDBY_TIME) + 60, bench.cycle_of(bench.WAKE_TIME) + 5
     held = {"acc1": 5, "acc2": 9, "carry": 0, "modulus": 12, "phase": 0, "offset": 0}
-    rows = [status(0, en_osc=1), status(entry, state=9, en_osc=1), status(entry + 1, state=9, en_osc=not disabled),
-            status(wake, state=10, en_osc=1)]
+    rows = [status(0, en_div=1), status(entry, state=9, en_div=1), status(entry + 1, state=9, en_div=not disabled),
+            status(wake, state=10, en_div=1)]
     holds = [{"cycle": entry, "state": 9, "count": 77} | held, {"cycle": entry + 1, "state": 9, "count": 78} | held,
              {"cycle": wake, "state": 10, "count": count_after} | held]
     return bench.Result(bench.Log(rows, holds, [], []), {}, np.zeros(2), np.zeros(2))
@@ -235,7 +368,7 @@ def standby_log(count_after, disabled=True):
 def test_glitches_that_leave_the_state_pass_and_one_that_counts_fails():
     assert bench.glitch_reasons(standby_log(77)) == []
     assert bench.glitch_reasons(standby_log(78)) == ["count changed in standby from 77 to 78"]
-    assert bench.glitch_reasons(standby_log(77, disabled=False)) == ["the ring was never disabled in standby"]
+    assert bench.glitch_reasons(standby_log(77, disabled=False)) == ["the divider was never disabled in standby"]
 
 
 def test_cases_without_a_run_are_not_built():
@@ -243,18 +376,59 @@ def test_cases_without_a_run_are_not_built():
     assert found["cold_10"] == ["run cold_10 failed: stopped"]
     assert found["cold_12"] == ["not built"]
     assert found["band_faster"] == ["not built"] and found["spread"] == ["not built"]
+    assert found["slip"] == ["not built"] and found["band_overshoot"] == ["not built"]
     assert set(found) == set(bench.COLD) | {"cal_fail", "band_faster", "band_slower", "standby_glitch",
-                                             "standby_wake", "spread"}
+                                             "standby_wake", "spread", "m_write", "standby_spread", "bank_end",
+                                             "slip", "band_overshoot"}
 
 
 # ------------------------------------------------------------------------------
 #  Deck and wrapper
 # ------------------------------------------------------------------------------
 
+def test_bank_drift_levels_hold_the_slip_and_leave_the_end():
+    points, slip_start, slip_end, left_start, stop = bench.bank_drift(KNOWN)
+    range_code = bench.nearest_range(KNOWN, bench.BANK_M)
+    target = bench.BANK_M * decks.FREF
+    slipping, left = points[2][1], points[4][1]
+    rail = bench.model_output(KNOWN, range_code, 31, bench.SHARE_LIMITS[1]) * slipping
+    assert rail / target == pytest.approx(1 - bench.SLIP, rel=1e-9)
+    low = bench.model_output(KNOWN, range_code, 31, bench.ladder(0)) * left
+    assert low / target == pytest.approx(1 + bench.LEFT_MARGIN, rel=1e-9)
+    assert points[3] == (slip_end, slipping) and slip_end - slip_start == pytest.approx(bench.SLIP_HOLD)
+    assert bench.BANK_START < slip_start < slip_end < left_start < stop
+
+
+def test_filter_parts_read_the_block():
+    parts = deck.filter_parts(deck.FILTER_PATH.read_text())
+    assert set(parts) == {"R1", "C1", "C2", "R3", "C3"} and all(value > 0 for value in parts.values())
+
+
+def test_filter_parts_of_a_known_netlist_and_a_garbled_one(cases):
+    parts = deck.filter_parts((cases / "loopfilter_plan.sp").read_text())
+    assert parts == pytest.approx({"R1": 7.8e3, "C1": 50e-12, "C2": 1.0e-12, "R3": 6e3, "C3": 0.25e-12})
+    for name in ("loopfilter_garbled.sp", "loopfilter_truncated.sp"):
+        with pytest.raises(Exception):
+            deck.filter_parts((cases / name).read_text())
+
+
+def test_pwl_refuses_points_out_of_order():
+    assert deck.pwl_text([(0.0, 1.0), (1e-6, 1.2)]) == "0.000000e+00 1.000000 1.000000e-06 1.200000"
+    for points in ([], [(1e-9, 1.0)], [(0.0, 1.0), (0.0, 1.2)]):
+        with pytest.raises(ValueError):
+            deck.pwl_text(points)
+
+
 def test_modulus_words():
     assert deck.modulus_words(9.55) == (9, 576717)
     assert deck.modulus_words(12.8) == (12, 838861)
     assert deck.modulus_words(10.0) == (10, 0)
+
+
+def test_start_writes_restart_the_loop():
+    writes = deck.start_writes(9.55)
+    assert [index for _, index, _ in writes] == [deck.CONTROL, deck.M_INT, deck.M_FRAC, deck.CONTROL]
+    assert writes[0][2] == 0 and writes[-1][2] == deck.ENABLE and writes[1][2] == 9
 
 
 def test_source_vectors_carry_the_write():
@@ -291,3 +465,9 @@ def test_deck_holds_the_run():
     assert "gain=3.5 " in text and "meas tran fout_check avg v(fout) from=5.800000e-05 to=6.000000e-05" in text
     assert re.search(r"^tran \S+ 6\.000000e-05 0 5\.000e-10$", text, re.M)
     assert "delay=1p" in text and "rise_delay=1p" in text
+    assert " en_osc en_div en_pfd pre_en boost drift stray " in text and "Vstray stray 0 pwl(" in text
+    assert "linearize" in text
+    parts = deck.filter_parts(deck.FILTER_PATH.read_text())
+    assert f"C1 vc1 0 {{{parts['C1']:.6g}*cap_scale}}" in text
+    native = deck.deck_text(deck.Run("trial", 60e-6, [], native=True), KNOWN, "/nowhere/logic_cosim.so", "t.txt")
+    assert "linearize" not in native

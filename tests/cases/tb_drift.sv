@@ -11,14 +11,14 @@ module tb_drift;
     logic        load  = 1'b0;
     logic        above = 1'b0;
     logic        below = 1'b0;
-    logic [4:0]  start_band, step_level;
+    logic [4:0]  start_band, recharge;
     logic [3:0]  switch_delay;
     logic [4:0]  band, level;
     logic        pre_en, busy, end_of_bank;
     logic [1:0]  schedule [4096];
     logic [11:0] last;
     string       schedule_path;
-    int          cycles, band_value, step_value, delay_value;
+    int          cycles, band_value, step_value, delay_value, change_cycle, changed_delay;
     int          rows = 0;
 
     gieclk_drift dut (
@@ -30,7 +30,7 @@ module tb_drift;
         .load_band    (start_band),
         .above        (above),
         .below        (below),
-        .step_level   (step_level),
+        .recharge     (recharge),
         .switch_delay (switch_delay),
         .band         (band),
         .pre_en       (pre_en),
@@ -46,8 +46,12 @@ module tb_drift;
                 || !$value$plusargs("band=%d", band_value) || !$value$plusargs("step=%d", step_value)
                 || !$value$plusargs("delay=%d", delay_value))
             $fatal(1, "schedule, cycles, band, step and delay are needed");
+        if (!$value$plusargs("change=%d", change_cycle))
+            change_cycle = -1;
+        if (!$value$plusargs("changed=%d", changed_delay))
+            changed_delay = delay_value;
         start_band   = 5'(band_value);
-        step_level   = 5'(step_value);
+        recharge     = 5'(step_value);
         switch_delay = 4'(delay_value);
         $readmemh(schedule_path, schedule);
 
@@ -61,9 +65,12 @@ module tb_drift;
         rows++;
 
         // Comparator bits for edge n are set before it, and the outputs are
-        // read just after it; each change gives one row tagged n.
+        // read just after it; each change gives one row tagged n. The switch
+        // delay may be written once, before edge change.
         for (int cycle = 0; cycle < cycles; cycle++) begin
             {above, below} = schedule[cycle];
+            if (cycle == change_cycle)
+                switch_delay = 4'(changed_delay);
             @(posedge clk);
             #1;
             if ({band, pre_en, level, end_of_bank} != last) begin

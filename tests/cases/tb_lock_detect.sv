@@ -11,7 +11,8 @@ module tb_lock_detect;
     logic        enable = 1'b0;
     logic [3:0]  div_step = '0;
     logic        locked, clean, loss;
-    logic        clean_seen, loss_seen;
+    logic        clean_seen = 1'b0;
+    logic        loss_seen  = 1'b0;
     logic [15:0] counts [64];
     string       windows_path;
     int          windows;
@@ -39,17 +40,22 @@ module tb_lock_detect;
         @(negedge clk);
         enable = 1'b1;
 
-        // Window w covers the 256 edges after this point; its flags are read
-        // one edge after it closes.
+        // Window w covers the 256 edges after this point. Its row holds lock
+        // after its last edge and every loss or clean pulse of its edges.
         for (int cycle = 0; cycle <= 256 * windows; cycle++) begin
-            if (cycle > 0 && cycle % 256 == 0)
-                $display("ROW window %0d %0d %0d", locked, loss, clean);
+            if (cycle > 0 && cycle % 256 == 0) begin
+                $display("ROW window %0d %0d %0d", locked, loss_seen, clean_seen);
+                loss_seen  = 1'b0;
+                clean_seen = 1'b0;
+            end
             if (cycle < 256 * windows) begin
                 phase    = phase + counts[cycle / 256];
                 div_step = 4'(phase / 256);
                 phase    = phase % 256;
             end
             @(negedge clk);
+            loss_seen  = loss_seen || loss;
+            clean_seen = clean_seen || clean;
         end
         $display("DONE %0d", windows);
         $finish;

@@ -21,8 +21,8 @@ module tb_logic_loop;
     logic        cmp_out = 1'b0;
     logic [4:0]  band, icp, lvl;
     logic [2:0]  range, p;
-    logic        en_bias, en_osc, en_pump, en_pfd, pre_en, cmp_clk, boost;
-    logic        locked, loss_of_lock, cal_fail, end_of_bank;
+    logic        en_bias, en_osc, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
+    logic        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
     int          rows = 0;
 
     gieclk_logic dut (.*);
@@ -61,7 +61,7 @@ module tb_logic_loop;
     end
 
     always begin
-        if (!en_osc) begin
+        if (!en_osc || !en_div) begin
             fdiv = 1'b0;
             @(posedge ref_clk);
         end else begin
@@ -114,12 +114,20 @@ module tb_logic_loop;
     // ------------------------------------------------------------------------
     //  Cold start, drift, standby and wake
     // ------------------------------------------------------------------------
+    // M_INT is written to 10 during the search; the start-up keeps 12.
     initial begin
         #10 rst_n = 1'b1;
-        repeat (14000) @(negedge ref_clk);
+        repeat (5000) @(negedge ref_clk);
+        apb(1'b1, 8'h04, 32'd10);
+        $display("ROW mdiv %0d %0d", dut.state, dut.m_int_div);
+        rows++;
+        repeat (12000) @(negedge ref_clk);
+        $display("ROW mdiv %0d %0d", dut.state, dut.m_int_div);
+        rows++;
         report("status", 8'h14);
         report("codes", 8'h18);
         report("caldiff", 8'h1C);
+        report("step", 8'h20);
 
         // the ring slows by 4 % over 20 us
         repeat (5000) begin

@@ -13,6 +13,7 @@ module tb_search;
     logic        done;
     logic [2:0]  range_code;
     logic [4:0]  band_code;
+    logic [5:0]  band_step;
     logic [15:0] counts [256];
     string       table_path;
     int          rows = 0;
@@ -25,7 +26,8 @@ module tb_search;
         .div_step   (div_step),
         .done       (done),
         .range_code (range_code),
-        .band_code  (band_code)
+        .band_code  (band_code),
+        .band_step  (band_step)
     );
 
     always #5 clk = ~clk;
@@ -60,7 +62,8 @@ module tb_search;
             begin
                 @(posedge done);
                 #2 $display("ROW result %0d %0d", range_code, band_code);
-                rows++;
+                $display("ROW step %0d %0d", band_step, band_code);
+                rows += 2;
                 $display("DONE %0d", rows);
                 $finish;
             end

@@ -40,37 +40,37 @@ module logic_reset_tb;
     logic        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
 
     gieclk_logic dut (
-        .ref_clk      (ref_clk),
-        .fdiv         (fdiv),
-        .rst_n        (rst_n),
-        .psel         (psel),
-        .penable      (penable),
-        .pwrite       (pwrite),
-        .paddr        (paddr),
-        .pwdata       (pwdata),
-        .prdata       (prdata),
-        .pready       (pready),
-        .pslverr      (pslverr),
-        .win_hi       (win_hi),
-        .win_lo       (win_lo),
-        .cmp_out      (cmp_out),
-        .band         (band),
-        .range        (range),
-        .icp          (icp),
-        .lvl          (lvl),
-        .en_bias      (en_bias),
-        .en_osc       (en_osc),
-        .en_div       (en_div),
-        .en_pump      (en_pump),
-        .en_pfd       (en_pfd),
-        .pre_en       (pre_en),
-        .cmp_clk      (cmp_clk),
-        .boost        (boost),
-        .p            (p),
-        .locked       (locked),
-        .loss_of_lock (loss_of_lock),
-        .cal_fail     (cal_fail),
-        .end_of_bank  (end_of_bank),
+        .ref_clk           (ref_clk),
+        .fdiv              (fdiv),
+        .rst_n             (rst_n),
+        .psel              (psel),
+        .penable           (penable),
+        .pwrite            (pwrite),
+        .paddr             (paddr),
+        .pwdata            (pwdata),
+        .prdata            (prdata),
+        .pready            (pready),
+        .pslverr           (pslverr),
+        .win_hi            (win_hi),
+        .win_lo            (win_lo),
+        .cmp_out           (cmp_out),
+        .band              (band),
+        .range             (range),
+        .icp               (icp),
+        .lvl               (lvl),
+        .en_bias           (en_bias),
+        .en_osc            (en_osc),
+        .en_div            (en_div),
+        .en_pump           (en_pump),
+        .en_pfd            (en_pfd),
+        .pre_en            (pre_en),
+        .cmp_clk           (cmp_clk),
+        .boost             (boost),
+        .p                 (p),
+        .locked            (locked),
+        .loss_of_lock      (loss_of_lock),
+        .cal_fail          (cal_fail),
+        .end_of_bank       (end_of_bank),
         .handshake_timeout (handshake_timeout)
     );
 
@@ -90,27 +90,27 @@ module logic_reset_tb;
     endtask
 
     task automatic check_outputs;
-        check(0,  "prdata",       prdata,             32);
-        check(1,  "pready",       32'(pready),        1);
-        check(2,  "pslverr",      32'(pslverr),       1);
-        check(3,  "band",         32'(band),          5);
-        check(4,  "range",        32'(range),         3);
-        check(5,  "icp",          32'(icp),           5);
-        check(6,  "lvl",          32'(lvl),           5);
-        check(7,  "en_bias",      32'(en_bias),       1);
-        check(8,  "en_osc",       32'(en_osc),        1);
-        check(9,  "en_pump",      32'(en_pump),       1);
-        check(10, "en_pfd",       32'(en_pfd),        1);
-        check(11, "pre_en",       32'(pre_en),        1);
-        check(12, "cmp_clk",      32'(cmp_clk),       1);
-        check(13, "boost",        32'(boost),         1);
-        check(14, "p",            32'(p),             3);
-        check(15, "locked",       32'(locked),        1);
-        check(16, "loss_of_lock", 32'(loss_of_lock),  1);
-        check(17, "cal_fail",     32'(cal_fail),      1);
-        check(18, "end_of_bank",  32'(end_of_bank),   1);
-        check(19, "en_div",       32'(en_div),        1);
-        check(20, "handshake_timeout", 32'(handshake_timeout), 1);
+        check(0,  "prdata",            prdata,                  32);
+        check(1,  "pready",            32'(pready),             1);
+        check(2,  "pslverr",           32'(pslverr),            1);
+        check(3,  "band",              32'(band),               5);
+        check(4,  "range",             32'(range),              3);
+        check(5,  "icp",               32'(icp),                5);
+        check(6,  "lvl",               32'(lvl),                5);
+        check(7,  "en_bias",           32'(en_bias),            1);
+        check(8,  "en_osc",            32'(en_osc),             1);
+        check(9,  "en_pump",           32'(en_pump),            1);
+        check(10, "en_pfd",            32'(en_pfd),             1);
+        check(11, "pre_en",            32'(pre_en),             1);
+        check(12, "cmp_clk",           32'(cmp_clk),            1);
+        check(13, "boost",             32'(boost),              1);
+        check(14, "p",                 32'(p),                  3);
+        check(15, "locked",            32'(locked),             1);
+        check(16, "loss_of_lock",      32'(loss_of_lock),       1);
+        check(17, "cal_fail",          32'(cal_fail),           1);
+        check(18, "end_of_bank",       32'(end_of_bank),        1);
+        check(19, "en_div",            32'(en_div),             1);
+        check(20, "handshake_timeout", 32'(handshake_timeout),  1);
         samples++;
     endtask
 

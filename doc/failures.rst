@@ -1660,7 +1660,8 @@ Symptom
    calibration) the output peaked 1.540 to 1.548 % over M x 250 MHz about
    22 ns after each faster step, and 0.99 % after each slower one, against
    the own row's 1.5 %. The cold_12 steps at the fitted gain peaked 1.14 to
-   1.24 % (scratch runs of the logic bench's decks on a ring fit at tt,
+   1.24 % (logic bench through signoff sim at tt, run folder
+   build/signoff/gieclk.sim.logic, figure band_step_overshoot_pct 1.5477,
    model).
 
 Cause

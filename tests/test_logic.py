@@ -366,6 +366,21 @@ def test_slow_slip_is_lost_in_either_direction(slip_rows):
     assert any(index > 15 for index in losses)
 
 
+def test_slip_test_catches_a_lock_detector_without_the_running_count(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(icarus.RTL, rtl)
+    patch = icarus.ROOT / "tests" / "cases" / "lock_slip_ignored.patch"
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True, capture_output=True)
+    bench = icarus.compile_bench(icarus.ROOT / "tests" / "cases" / "tb_lock_detect.sv",
+                                 [rtl / "gieclk_lock_detect.sv"], tmp_path / "build")
+    path = write_memh(tmp_path / "windows.memh", SLIP_WINDOWS)
+    rows = rows_of(icarus.run_bench(bench, {"windows": path, "count": len(SLIP_WINDOWS)}), "window", 3)
+
+    # every window of 255 is within one count, so lock is never dropped
+    assert not any(row[1] for row in rows)
+    assert rows != lock_reference(SLIP_WINDOWS)
+
+
 # ------------------------------------------------------------------------------
 #  Drift steps
 # ------------------------------------------------------------------------------

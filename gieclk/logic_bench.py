@@ -599,7 +599,7 @@ def plan(fit):
     runs = {}
     for name, modulus in COLD.items():
         stop = STEPPED_STOP if name == "cold_12" else CHECK_TIME
-        runs[name] = deck.Run(name, stop, deck.start_writes(modulus),
+        runs[name] = deck.Run(name, stop, deck.start_writes(modulus), start=deck.start_delay(modulus),
                               averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME),
                                         "vctrl_check": ("vctrl", CHECK_TIME - AVERAGE, CHECK_TIME)})
     stepped = runs["cold_12"]
@@ -612,6 +612,7 @@ def plan(fit):
     runs["cal_fail"] = deck.Run("cal_fail", CHECK_TIME, deck.start_writes(12.0), gain=CAL_GAIN,
                                 averages={"fout_check": ("fout", CHECK_TIME - AVERAGE, CHECK_TIME)})
     runs["spread"] = deck.Run("spread", SPREAD_STOP, deck.start_writes(SPREAD_M, deck.ENABLE | deck.SPREAD),
+                              start=deck.start_delay(SPREAD_M),
                               averages={"fout_check": ("fout", SPREAD_STOP - 8e-6, SPREAD_STOP)})
 
     integer, _ = deck.modulus_words(WRITTEN_M)
@@ -625,7 +626,7 @@ def plan(fit):
         "standby_spread", HELD_STOP,
         deck.start_writes(HELD_M, deck.ENABLE | deck.SPREAD)
         + [(HELD_STANDBY, deck.CONTROL, deck.ENABLE | deck.STANDBY | deck.SPREAD),
-           (HELD_WAKE, deck.CONTROL, deck.ENABLE | deck.SPREAD)],
+           (HELD_WAKE, deck.CONTROL, deck.ENABLE | deck.SPREAD)], start=deck.start_delay(HELD_M),
         averages={"fout_end": ("fout", HELD_STOP - 4e-6, HELD_STOP)})
 
     points, _, _, _, stop = bank_drift(fit)

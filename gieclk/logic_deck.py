@@ -5,7 +5,7 @@
 import dataclasses
 import pathlib
 
-from .decks import FRACTION_BITS, TREF, bits
+from .decks import FRACTION_BITS, FREF, TREF, bits
 from .loopgain import read_filter
 from .ngspice import DONE
 
@@ -39,6 +39,11 @@ WRITE_SLOT    = 16 * TREF
 
 FILTER_PATH   = pathlib.Path(__file__).resolve().parents[1] / "analog" / "loopfilter.sp"
 
+# Divider clock cycles from the rise of en to the first fdiv edge at modulus
+# 8 (benches/mmd_count.sp at 3.52 GHz, tt, schematic). The model's divider
+# takes its first edge this much short of one whole divider cycle.
+FIRST_EDGE_CYCLES = 7.83
+
 
 def cycle_time(cycle):
     """Time of the reference edge that the log numbers cycle."""
@@ -66,10 +71,13 @@ class Run:
     gain: float = 1.0
     stray: list = dataclasses.field(default_factory=lambda: [(0.0, 1.0)])   # vctrl share after calibration
     native: bool = False             # waveform at the simulator's own time points
-    # Divider release to its first edge, past one whole divider cycle: on
-    # average half an output period for its first clock edge and about 50 ps
-    # for the retiming flop, an estimate at 3 GHz.
-    start: float = 0.2e-9
+    start: float = None              # divider release to first edge past a whole cycle, s
+
+
+def start_delay(modulus):
+    """Time by which the divider's first edge after its release passes one
+    whole divider cycle, at M (negative: it comes early)."""
+    return (FIRST_EDGE_CYCLES - 8) / (modulus * FREF)
 
 
 def start_writes(modulus, control=ENABLE, time=40e-9):
@@ -131,7 +139,8 @@ def deck_text(run, fit, cosim, data, parts=None):
     filter's elements (by default those of analog/loopfilter.sp)."""
     parts = parts or filter_parts(FILTER_PATH.read_text())
     drift, stray = pwl_text(run.drift), pwl_text(run.stray)
-    values = fit | {"gain": run.gain, "start": run.start}
+    start = start_delay(12.0) if run.start is None else run.start
+    values = fit | {"gain": run.gain, "start": start}
     parameters = " ".join(f"{key}={value:.10g}" for key, value in values.items())
     half = VDD / 2
     lines = [

@@ -42,7 +42,7 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
     parameter real rpre  = 300.0;   // follower output resistance
     parameter real vcmp  = 2.0e-3;  // comparator and bit decision width
     parameter real lead  = 4.5e-12; // fdiv edge ahead of the cycle, for the bridge delays
-    parameter real start = 0.2e-9;  // divider release to its first edge, past one whole cycle
+    parameter real start = -57e-12; // first divider edge after a release, past one whole cycle
     parameter real rail  = 0.1;     // pump compliance from each rail
 
     real ahead, rc, bc, n, code, tap, x, lnf, fring, frate, dfrate, on, run, pfd, pre, fast, icp, bounded, excess;
@@ -87,9 +87,9 @@ module gieclk_loop_model(range2, range1, range0, band4, band3, band2, band1, ban
         // does not depend on it, so every step solves exactly and the
         // tolerances never bite. base follows it while the divider is
         // disabled and holds while it runs, so phase restarts at each release
-        // from minus one cycle and the start delay: the first edge comes one
-        // whole divider cycle and the delay after the release, as the
-        // transistor divider's does, and never at zero error by construction.
+        // from minus one cycle and start: the first edge comes one whole
+        // divider cycle and start after the release, where the transistor
+        // divider's comes, and never at zero error by construction.
         // base is a 1 F node so that the 1 Gohm rshunt cannot drain it.
         V(theta) <+ idt(run * frate, 0.0);
         I(base)  <+ ddt(V(base)) + (1.0 - run) * 1.0e10 * (V(base) - V(theta) - 1.0 - start * frate);

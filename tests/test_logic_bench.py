@@ -425,6 +425,16 @@ def test_modulus_words():
     assert deck.modulus_words(10.0) == (10, 0)
 
 
+def test_divider_start_from_the_first_edge_latency():
+    # 7.83 of 8 cycles at M = 12 is 0.17 output periods early, 56.7 ps
+    assert deck.start_delay(12.0) == pytest.approx(-0.17 / 3e9, rel=1e-9)
+    assert deck.start_delay(9.55) == pytest.approx(-0.17 / 2.3875e9, rel=1e-9)
+    text = deck.deck_text(deck.Run("trial", 60e-6, []), KNOWN, "/nowhere/logic_cosim.so", "t.txt")
+    assert "start=-5.666666667e-11 " in text
+    text = deck.deck_text(deck.Run("trial", 60e-6, [], start=1e-10), KNOWN, "/nowhere/logic_cosim.so", "t.txt")
+    assert "start=1e-10 " in text
+
+
 def test_start_writes_restart_the_loop():
     writes = deck.start_writes(9.55)
     assert [index for _, index, _ in writes] == [deck.CONTROL, deck.M_INT, deck.M_FRAC, deck.CONTROL]

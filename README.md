@@ -122,16 +122,32 @@ address not listed sets pslverr and reads zero.
 | 0x04 | M_INT | [3:0] integer part of M (12) | RW |
 | 0x08 | M_FRAC | [19:0] fraction of M (0) | RW |
 | 0x0C | OVERRIDE | [2:0] range (3), [12:8] band (15), [20:16] pump code (16) | RW |
-| 0x10 | DRIFT | [4:0] band step in ladder codes (12), [11:8] band switch delay in reference cycles (8; 0 acts as 1) | RW |
-| 0x14 | STATUS | [0] locked, [1] loss of lock, sticky, write 1 to clear, [2] cal_fail, [3] end of bank, [11:8] state | RO, bit 1 W1C |
+| 0x10 | DRIFT | [11:8] band switch delay in reference cycles (5; 0 acts as 1), latched when a step starts | RW |
+| 0x14 | STATUS | [0] locked, [1] loss of lock, sticky, write 1 to clear, [2] cal_fail, [3] end of bank in either direction, clear once vctrl is back in the window, [4] handshake time-out, sticky, write 1 to clear, [11:8] state | RO, bits 1 and 4 W1C |
 | 0x18 | CODES | [2:0] range, [12:8] band, [20:16] pump code, [28:24] vctrl code | RO |
 | 0x1C | CAL_DIFF | last calibration count difference, 16-bit signed, sign-extended | RO |
+| 0x20 | STEP | [5:0] band step from the search, the count difference of its last two adjacent band trials over 256 cycles, clamped to 63 (0), [12:8] recharge of one band step in ladder codes (12) | RO |
 
 The state field reads 0 off, 1 bias, 2 start, 3 search, 4 calibration, 5
 reload, 6 track, 7 digitise, 8 stopping, 9 standby and 10 wake. M and the
-spread enable take effect at a start. The sequencer stops and restarts the
-divider once between calibration and lock to load them, with the filter back
-at mid-level, and standby keeps them.
+spread enable are taken once when a start-up begins and held to its end, so a
+write during a start-up takes effect at the next one (enable written 0, then
+1). Enable resets high, so the start-up after reset runs at M = 12.0. Between
+calibration and lock the sequencer stops the divider, loads M and the spread
+enable with the filter back at mid-level, and releases the divider, pump and
+detector on one reference edge. Standby keeps them. The wait after reset is
+3200 reference cycles (12.8 us), eight time constants of the ring feed's
+100 kHz low-pass. A request or acknowledge between the clock domains that
+waits more than 64 reference cycles sets the handshake time-out bit, and the
+sequencer carries on.
+
+A band step's recharge is computed after calibration as round(496 x S / D)
+ladder codes, clamped to 31, with S the band step read by the search and D
+the calibration difference. For a faster band the filter is recharged down by
+that amount and the bank switches the programmed delay later. For a slower
+band the bank switches first and the filter is then recharged up. Loss of lock
+is flagged when the running count of divider minus reference cycles since
+lock moves by two.
 
 The pump code is calibrated from the count difference D over 4096 reference
 cycles at the two window ends, with code c taken for B[c+1] < D <= B[c] and

@@ -85,7 +85,7 @@ plots: build
 BAND_CORNERS ?= tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
 band: build
 	for corner in $(BAND_CORNERS); do \
-	    signoff sim $(CONFIG) band_sweep --corner $$corner --at temp=-40,125 || exit 1; \
+	    signoff sim $(CONFIG) band -j 1 --corner $$corner --at temp=-40,125 || exit 1; \
 	done
 
 # Outside CI: the settling run with every block in transistors, timed.

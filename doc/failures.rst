@@ -1766,6 +1766,49 @@ Cause
 Fix
    Open.
 
+8.7 Band reads after an opening bank bit ran fast
+-------------------------------------------------
+
+Symptom
+   In the first run of the new bench form, with one chain a range and
+   window end stepping up from band 0, the ring read at range 4, band 31,
+   0.250 V gave 4.5834 GHz of half ring, while the held whole-deck lock run
+   of the same point gave 4.5449 GHz, 0.84 % lower (band bench through
+   signoff sim, tt, -40 C, schematic, run folder
+   build/signoff/gieclk.sim.band.m40first). The held points of that run ran
+   0.5 to 0.9 % under the chain at bands 15 to 31 and within 0.02 % at band
+   0. A held run of bias and ring alone at the same point came to 4.5490 GHz
+   after 6.5 ns, still rising by about 2e-4 a nanosecond, and the plate of
+   bank bit 4 of stage 1 sat at 0.71 to 0.75 V. In a chain through bands 0,
+   8, 16, 24, 28, 30 and 31 the same plate was at 0.31 V 0.5 ns after band
+   31 was set and at 0.48 V 4.5 ns later, with the half ring falling from
+   4.594 to 4.562 GHz (scratch decks, tt, -40 C, schematic).
+
+Cause
+   A bank switch that opens leaves its plate at ground, and the plate
+   recovers towards band_d through its bias resistor and the single-fin
+   band_d driver, which is shared by the three stages. For bit 4 the plate
+   rose as with a time constant of about 8 ns, and while it is low the ring
+   runs fast. A
+   chain stepping up from band 0 opens bit 4 at band 16 and bit 3 at bands
+   8 and 24, so most bands above 7 were read during a recovery. A held start
+   begins with every open plate at its DC level and drifts by about 0.2 %
+   over 5 ns at band 31 as the ring's swing moves the plates, so neither
+   form gives the settled value exactly. The slow ring drift of 8.6 after a
+   band step fits the same mechanism.
+
+Fix
+   The bench now runs two chains a range and window end, from band 31 down
+   through 16 and from band 15 down through 0, each from the held operating
+   point at its first band and on through a Gray code. Every step changes
+   one bit, bit 4 never opens inside a chain and bit 3 never opens again. In
+   a chain of all 32 bands in that order from band 31, bands 0, 16 and 31
+   came within 0.05, 0.05 and 0.2 % of held runs, and band 15, read after
+   bit 3 had opened again, stayed 0.57 % fast, which the split into two
+   chains removes (scratch decks, tt, -40 C, schematic). The recovery time
+   of the plates belongs to the ring and is left to its own design; it
+   moves every band read by up to about 0.2 %.
+
 9. Model bench
 ==============
 

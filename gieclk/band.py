@@ -1,36 +1,10 @@
 # ==============================================================================
-#  band.py - band bench: range search, coverage, gain, drift, tracking
+#  band.py - band bench: ring tuning curves, tracking and lock
 # ==============================================================================
-"""Band bench of the ring, divide-by-2, buffers and bias in transistors.
-
-Each transient holds one control voltage and steps the range and band codes
-through a list, every bit on one edge as the register drives them. Every code
-is held for a settling time and then read over one and a half periods of the
-slowest output its band can have, from its range's search frequency. The
-first code also carries the start-up from the enable.
-
-A step of one band bit settles in 0.5 ns, but after a step of two bits or
-more the divide-by-2 pulls in over 2 to 3 ns, so 15 of the 32 codes of a
-sweep are read from 2.5 ns on. A fresh transient for each code would add the
-operating point and 4 ns of start-up to every code, so codes are chained. A
-temperature simulates 8 search runs of 3.35 ns and, for each range kept, two
-sweeps of 69 to 77 ns and four check chains of 8 to 11 ns.
-
-At tt and -40 C, with ranges 1 to 4 kept, the bench read 312 codes in 752.6
-simulated ns and 229906 time points, which took 5377 CPU s of ngspice, or
-7.15 s a nanosecond (band bench through signoff sim, tt, -40 C, schematic).
-That is far over the budget of 600 s a temperature, and this method cannot
-meet it. The load of about 430 BSIM-CMG devices takes 90 % of the CPU time,
-3.1 ms a Newton iteration, and a run takes about 300 time points a
-nanosecond and 3.6 iterations a time point at reltol 1e-4. A step limit of
-8 ps in place of 4 ps gave 9 % fewer time points but took 23 % more CPU time
-on the same chain (scratch runs, tt, -40 C, schematic). The sweeps alone
-hold 64 codes for each range kept, at least 1 ns each, or about 1800 CPU s
-for four ranges.
-"""
 
 import concurrent.futures
 import dataclasses
+import math
 import os
 import pathlib
 import resource
@@ -38,8 +12,9 @@ import sys
 
 import numpy as np
 
-from . import decks
-from .decks import level
+from . import decks, loopgain, model
+from .decks import DeckError, code_bits, level
+from .model import BenchError, ShortRun
 from .ngspice import DONE, Runner, SimulationError
 from .waves import WaveError, edges, read_wrdata
 
@@ -56,192 +31,406 @@ RANGES       = range(8)
 BANDS        = range(32)
 TARGETS      = np.linspace(2.38e9, 3.2e9, 9)
 CHECK_BANDS  = (0, 15, 31)
-LADDER_CODE  = 16
+ROOM         = 25.0
 DRIFT_STEP   = 25.0
+LADDER_CODE  = 16
+PROCESSES    = 2
 
 # ------------------------------------------------------------------------------
 #  Run lengths
 # ------------------------------------------------------------------------------
-ENABLE       = 50e-12
+# Read from the waveforms of scratch decks of this bench (bias and ring with
+# the injection load, tt, -40 C, schematic, ranges 1, 3 and 4, bands 0, 15
+# and 31, both window ends). From an operating point with ring1 held low the
+# first edge comes 0.23 to 0.34 ns after release at full swing, and the
+# period is within 1e-3 of its value at 4 ns from 0.8 to 1.2 ns after the
+# first edge. After a step of bit 0 the period in which the bank switches is
+# off by 1 to 2 %, and the next is within 1e-3. A step of bit 1 or 2 took
+# up to one period more, and of bit 3 or 4 (8 or 16 codes) up to three
+# more. reltol 1e-3 cut the CPU time by a quarter but left a period noise of
+# up to 5e-3 in a chain, a tenth of the window's gain, so it is not used.
+# At 1e-4 the error control sets a step of about 3.7 ps, and a limit of 4, 6
+# or 8 ps gave the same count of points within 12 %. FIRST_EDGE leaves room
+# for a slower start at ss.
+RING_STEP    = 4e-12
+WHOLE_STEP   = 4e-12
+FIRST_EDGE   = 0.65e-9
+HELD_SETTLE  = 0.8e-9
+SETTLE_AFTER = {0: 1.2, 1: 1.5, 2: 2.0, 3: 3.0, 4: 4.0}
+READ_WINDOW  = 3
+READ_LEAST   = 2
+PERIOD_SLACK = 1.1
 EDGE         = 20e-12
-MAX_STEP     = 4e-12
-PROCESSES    = 2
 
-# Every output read holds one and a half periods. The bank floor is a lower
-# bound of a band's output, at the window's low end, over its range's search
-# frequency. Measured it runs from 0.737 at band 0 to 1.40 at band 31 at tt,
-# -40 C, alike in ranges 1 to 4 (failure log, 8.5).
-READ_PERIODS = 1.5
-BANK_FLOOR   = 0.6
-BANK_RISE    = 0.016
+# A band's ring frequency over its range's search frequency (band 15,
+# mid-window) at the window's low end was 0.737 at band 0 and 1.40 at band
+# 31 at tt (failure log 8.5). The line below runs through 0.737 and 1.37,
+# and each period estimate is PERIOD_SLACK above it. A chain whose reads
+# still come out short runs again with reads half as long again.
+BANK_FLOOR   = 0.737
+BANK_RISE    = 0.0205
 
-# A locked divide-by-2 runs at exactly half the ring, so a larger slip is a
-# beat and not edge interpolation.
-LOCK_TOLERANCE   = 2e-3
-PERIOD_TOLERANCE = 0.01
-MINIMUM_PERIODS  = 2
+# The search runs hold three periods of a 3.2 GHz ring, as range 0 ran at
+# ss (failure log 9.7), after a first edge up to 0.6 ns after release. A run
+# too short for its read is repeated as long as its own period needs
+# (model.ShortRun).
+SEARCH_STOP  = 2.6e-9
 
-
-@dataclasses.dataclass(frozen=True)
-class Timing:
-    """Start-up before the first code ends, dwell of each code after it, the
-    settling time before each read, and the time added to both for a step
-    that changes CARRY_FLIPS bits or more. Where reads holds one read length for
-    each code, a code lasts its settling time and its read instead of the
-    dwell."""
-
-    start: float
-    dwell: float
-    settle: float
-    carry: float = 0.0
-    reads: tuple = ()
-
-
-# The ring settles within 2 ns of its enable, the divide-by-2 within about
-# 4 ns. A step of one band bit settles within 0.5 ns. After a step of two
-# bits or more the divide-by-2 pulls its phase in over 2 to 3 ns, its output
-# periods still 0.2 % short 2.5 ns after band 15 to 16 (failure log, 8.5),
-# so those codes are read from 2.5 ns on. The large band steps of the chains
-# at bands 0, 15 and 31 settle within about 1 ns.
-CARRY_FLIPS  = 2
-RING         = Timing(start=2.0e-9, dwell=1.3e-9, settle=0.5e-9)
-SWEEP        = Timing(start=4.0e-9, dwell=1.3e-9, settle=0.5e-9, carry=2.0e-9)
-STEPPED      = Timing(start=4.0e-9, dwell=2.0e-9, settle=1.3e-9)
-RING_STEPPED = Timing(start=2.0e-9, dwell=2.0e-9, settle=1.3e-9)
+# The free-running divide-by-2 starts from phase i held low and comes within
+# 1e-3 of its period 1 ns after release at tt, its supply tail then moving
+# about 2e-4 a period. Lock reads follow model.LOCK_SETTLE.
+FREE_SETTLE  = 1.0e-9
+FREE_READS   = 3
+LOCK_READS   = model.READ_PERIODS
+RING_DRIFT   = 2e-3
 
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    """One code and control voltage."""
+    """One code and control voltage source level, at a temperature (None for
+    the corner's own)."""
 
     range_code: int
     band: int
     vctrl: float
+    temperature: float | None = None
 
 
-@dataclasses.dataclass
-class Reading:
-    """Ring and output frequency at one point, in Hz. The output is nan, with
-    the reason in note, where it was not read or could not be."""
-
-    ring: float
-    output: float = float("nan")
-    note: str = ""
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
 
 
-def flips(before, after):
-    """Range and band bits that change between two (range, band) codes."""
-    return bin(before[0] ^ after[0]).count("1") + bin(before[1] ^ after[1]).count("1")
+def window_end(index, vdd):
+    return round(WINDOW[index] * vdd, 5)
 
 
-def schedule(codes, timing):
-    """(set, read begin, read end) of each (range, band) code of a chain."""
-    if timing.reads and len(timing.reads) != len(codes):
-        raise ValueError(f"{len(timing.reads)} read lengths for {len(codes)} codes")
-    rows, boundary = [], ENABLE + timing.start
-    for number, code in enumerate(codes):
-        extra = timing.carry if number and flips(codes[number - 1], code) >= CARRY_FLIPS else 0.0
-        length = timing.settle + timing.reads[number] + EDGE if timing.reads else timing.dwell
-        end = boundary + length + extra
-        rows.append((boundary if number else 0.0, boundary + timing.settle + extra, end - EDGE))
-        boundary = end
+def room_reference(temp):
+    """Temperature the drift is taken towards: room, or a step above it at room."""
+    return ROOM + DRIFT_STEP if temp == ROOM else ROOM
+
+
+# ------------------------------------------------------------------------------
+#  Block wiring
+# ------------------------------------------------------------------------------
+# Every block is placed through wire(), by port name, so a port that appears
+# or moves needs only its net here.
+
+NETS = {
+    "bias": {"en": "en", "vss": "0", **{f"lvl{index}": f"lvl{index}" for index in range(5)}},
+    "vco":  {"en": "en_osc", "iring": "iring_vco", "vss": "0"},
+    "ilfd": {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba", "qb": "qba"},
+    "outbuf": {"en": "en_osc", "vss": "0"},
+}
+
+KNOWN = {"en", "en_osc", "vdd", "0", "vctrl", "inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba",
+         "i", "q", "ib", "qb", "clkdiv",
+         "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl",
+         *code_bits("band", 0), *code_bits("range", 0, 3), *code_bits("lvl", 0)}
+
+
+def wire(corner, label, cell, nets=None):
+    paths = decks.cell_paths(corner)
+    wiring = NETS.get(cell, {}) | (nets or {})
+    return decks.instance(label, cell, decks.subckt_ports(paths, cell), wiring, KNOWN | set(wiring.values()))
+
+
+def cell_text(corner, cell):
+    """Netlist text that defines cell, from the bench's netlists."""
+    for path in decks.cell_paths(corner):
+        text = pathlib.Path(path).read_text()
+        try:
+            loopgain.subckt_lines(text, cell)
+            return text
+        except loopgain.LoopError:
+            continue
+    raise DeckError(f"no .subckt {cell} in {', '.join(decks.cell_paths(corner))}")
+
+
+# ------------------------------------------------------------------------------
+#  Injection load
+# ------------------------------------------------------------------------------
+# The ring's own runs leave the divide-by-2 out and load inj_p and inj_n
+# with a copy of the devices that they drive inside it: the gate inverters,
+# the switches behind them and the paths that hold the switches' channels.
+# The cells' current is absent, so the tails rest at ground.
+
+LOAD_PORTS = ("inj_p", "inj_n", "en", "vdd", "vss")
+
+
+def injection_load(body):
+    """Subcircuit band_injection_load from the divide-by-2's subcircuit lines.
+
+    Takes the devices gated by inj_p and inj_n, the devices gated by their
+    outputs, and the devices that tie the channels of those to each other or
+    to a rail, with the wire loads of every net taken. A device taken that
+    reaches any other net fails, so a changed divide-by-2 cannot leave a load
+    half copied.
+    """
+    devices = [line.split() for line in body[1:-1] if line[0] in "Nn"]
+    if not devices:
+        raise DeckError("the divide-by-2 holds no transistors")
+    rails = {"vdd", "vss"}
+    gate_inputs = [words for words in devices if words[2] in ("inj_p", "inj_n")]
+    driven = {net for words in gate_inputs for net in (words[1], words[3])} - rails
+    switches = [words for words in devices if words[2] in driven]
+    channels = {net for words in switches for net in (words[1], words[3])} - rails
+    holders = [words for words in devices if words not in switches and words not in gate_inputs
+               and {words[1], words[3]} <= channels | rails and {words[1], words[3]} & channels]
+    if not gate_inputs or not switches:
+        raise DeckError("the divide-by-2 has no gates on inj_p and inj_n driving switches")
+    taken = driven | channels
+    chosen = gate_inputs + switches + holders
+    stray = sorted({net for words in chosen for net in words[1:5]} - taken - set(LOAD_PORTS))
+    if stray:
+        raise DeckError(f"the divide-by-2's injection devices reach nets {' '.join(stray)} outside the load")
+    wires = [line.split() for line in body[1:-1] if line[0] in "Cc"
+             and any(net in taken for net in line.split()[1:3])]
+    lines = [f".subckt band_injection_load {' '.join(LOAD_PORTS)}"]
+    lines += [" ".join(words) for words in chosen + wires]
+    lines.append(".ends band_injection_load")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+#  Decks
+# ------------------------------------------------------------------------------
+
+def sources(corner, point, bands=None):
+    """Code and control sources at a point, later points altering them, or
+    with band sources stepped by chain_sources when bands are given."""
+    values = code_bits("range", point.range_code, 3) | code_bits("lvl", LADDER_CODE) | {"en": 1, "en_osc": 1}
+    lines = bands or decks.statics(corner, code_bits("band", point.band))
+    lines = lines + decks.statics(corner, values)
+    lines += [f"Vvp vp 0 {point.vctrl:.5f}",
+              "R3 vp vctrl {6k*res_scale}",
+              "C3 vctrl 0 {0.25p*cap_scale}"]
+    return lines
+
+
+def bias_loads(corner, with_divider):
+    """Kit diodes for the bias outputs that no block of the deck takes."""
+    ports = decks.subckt_ports(decks.cell_paths(corner), "bias")
+    taken = with_divider and "iring" in decks.subckt_ports(decks.cell_paths(corner), "ilfd")
+    lines = ["Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
+             "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
+    if "iring_ilfd" in ports and not taken:
+        lines.append("Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=16")
+    return lines
+
+
+def point_runs(corner, points, prefix, stops, max_step, probes):
+    """Control lines: each point's codes, vctrl and temperature, then a transient and its data."""
+    run, temperature = [], None
+    for index, (point, stop) in enumerate(zip(points, stops)):
+        changes = code_bits("band", point.band) | code_bits("range", point.range_code, 3)
+        run += [f"alter V{name} dc={level(bit, corner)}" for name, bit in changes.items()]
+        run.append(f"alter Vvp dc={point.vctrl:.5f}")
+        if point.temperature != temperature:
+            if point.temperature is None:
+                raise DeckError("a deck's points at the corner's temperature must come first")
+            run.append(f"option temp={point.temperature:g}")
+            temperature = point.temperature
+        run += [f"tran 0.5p {stop:.4e} 0 {max_step:.3e}", f"wrdata {prefix}{index}.txt {probes}"]
+    return run
+
+
+def ring_lines(corner, point, bands=None):
+    """Bias and ring with the injection load, from an operating point with
+    ring1 held low (model.ring_deck)."""
+    lines = decks.preamble("band bench, bias and ring with the divide-by-2's injection load", corner)
+    lines += sources(corner, point, bands)
+    lines += injection_load(loopgain.subckt_lines(cell_text(corner, "ilfd"), "ilfd"))
+    lines += [wire(corner, "xbias", "bias"),
+              wire(corner, "xvco", "vco"),
+              "xload inj_p inj_n en_osc vdd 0 band_injection_load",
+              *bias_loads(corner, with_divider=False)]
+    nets = ["vp", "inj_p", "inj_n", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl"]
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
+    lines.append(f".ic v(xvco.{model.RING_HELD})=0")
+    return lines
+
+
+# model.ring_point reads three columns, the second only in a lock read
+RING_PROBES = "v(inj_p) v(inj_n) v(vctrl)"
+
+
+def ring_deck(corner, points, prefix, stops):
+    """One transient a point, each from the held operating point."""
+    run = point_runs(corner, points, prefix, stops, RING_STEP, RING_PROBES)
+    return "\n".join([*ring_lines(corner, points[0]), ".control", *run, f"echo {DONE}", ".endc", ".end"]) + "\n"
+
+
+def whole_deck(corner, points, prefix, stops, injection=True):
+    """Bias, ring, divide-by-2 and five buffers, one transient a point, each
+    from an operating point with ring1 held low.
+
+    With injection off, the divide-by-2's injection inputs are held low by
+    bench drivers and the ring drives the injection load, so the ring runs
+    as in its own runs and the divide-by-2 runs free. Its phase i is then
+    held low in the operating point too, so that it starts from one side.
+    """
+    lines = decks.preamble("band bench, ring, divide-by-2 and buffers", corner)
+    lines += sources(corner, points[0])
+    lines += [wire(corner, "xbias", "bias"), wire(corner, "xvco", "vco"), *bias_loads(corner, with_divider=True)]
+    held = []
+    if injection:
+        lines.append(wire(corner, "xilfd", "ilfd"))
+    else:
+        lines += injection_load(loopgain.subckt_lines(cell_text(corner, "ilfd"), "ilfd"))
+        lines += ["xload inj_p inj_n en_osc vdd 0 band_injection_load",
+                  "Vhold hold_src 0 0",
+                  "xhold_p hold_src inj_held_p vdd 0 bench_driver",
+                  "xhold_n hold_src inj_held_n vdd 0 bench_driver",
+                  wire(corner, "xilfd", "ilfd", {"inj_p": "inj_held_p", "inj_n": "inj_held_n"})]
+        held = ["inj_held_p", "inj_held_n"]
+    # Buffers, the fifth on phase i as the divider's
+    for label, phase, output in (("xbi", "ia", "i"), ("xbq", "qa", "q"), ("xbib", "iba", "ib"), ("xbqb", "qba", "qb"),
+                                 ("xbd", "ia", "clkdiv")):
+        lines.append(wire(corner, label, "outbuf", {"in": phase, "out": output}))
+    lines += [f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv")]
+    nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
+            "vlo", "vhi", "pre_lvl", *held]
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
+    lines.append(f".ic v(xvco.{model.RING_HELD})=0" + ("" if injection else " v(ia)=0"))
+    run = point_runs(corner, points, prefix, stops, WHOLE_STEP, "v(inj_p) v(ia) v(vctrl)")
+    lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  Sweep chains
+# ------------------------------------------------------------------------------
+# A chain holds one range and one window end, every bit of a step on one
+# edge as the register drives them. Two chains visit the bands, one from
+# band 31 through 16 and one from band 15 through 0, each from the held
+# operating point at its first band and on through a Gray code, so that
+# each step changes one bit and the larger bits open least often. A bank
+# plate that opens starts at ground and recovers through its bias resistor
+# and the weak band_d driver, about 8 ns for bit 4, and a band read after it
+# runs fast (failure log 8.7). In these chains bit 4 never opens and bit 3
+# never opens again.
+
+CHAIN_ORDERS = {f"b{top}": [top ^ (index ^ (index >> 1)) for index in range(16)] for top in (31, 15)}
+
+
+def settle_periods(before, after):
+    """Ring periods to wait after a band step, by the largest bit it changes."""
+    flipped = before ^ after
+    if flipped == 0:
+        raise ValueError(f"band {before} to {after} is no step")
+    return SETTLE_AFTER[flipped.bit_length() - 1]
+
+
+def period_estimates(search, bands):
+    """Upper bound of the ring period of each band, from the ring frequency
+    of its range at band 15, mid-window, in Hz."""
+    if not search > 0:
+        raise WaveError(f"no period estimate from a search frequency of {search}")
+    return [PERIOD_SLACK / ((BANK_FLOOR + BANK_RISE * band) * search) for band in bands]
+
+
+def chain_schedule(bands, periods):
+    """(switch, read begin, read end) of each band of a chain.
+
+    The first band is read from FIRST_EDGE + HELD_SETTLE after release. Each
+    later band is read from its settling time after its switch up to the next
+    switch. Every read spans READ_WINDOW periods of its estimate, so that at
+    least READ_LEAST whole periods fall inside it.
+    """
+    if len(bands) != len(periods) or not bands:
+        raise ValueError(f"{len(periods)} periods for {len(bands)} bands")
+    rows, switch = [], 0.0
+    for index, (band, period) in enumerate(zip(bands, periods)):
+        if index == 0:
+            begin = FIRST_EDGE + HELD_SETTLE
+        else:
+            begin = switch + settle_periods(bands[index - 1], band) * period
+        end = begin + READ_WINDOW * period
+        rows.append((switch, begin, end))
+        switch = end + EDGE
     return rows
 
 
-def read_length(search, band):
-    """Read window of a band, READ_PERIODS periods of the slowest output the
-    band can have in a range whose search frequency (half the ring at band
-    15, mid-window) is search, in Hz."""
-    if not search > 0 or band not in BANDS:
-        raise WaveError(f"no read length for band {band} at a search frequency of {search}")
-    return READ_PERIODS / ((BANK_FLOOR + BANK_RISE * band) * search)
+def chain_sources(corner, bands, switches):
+    """PWL band sources that take bands[k] from switches[k]."""
+    lines = []
+    for name in code_bits("band", 0):
+        bit = int(name[-1])
+        values = [(band >> bit) & 1 for band in bands]
+        pairs = [(0.0, values[0])]
+        for time, before, after in zip(switches[1:], values, values[1:]):
+            pairs += [(time, before), (time + EDGE, after)]
+        text = " ".join(f"{time:.6e} {level(value, corner)}" for time, value in pairs)
+        lines.append(f"V{name} {name} 0 pwl({text})")
+    return lines
 
 
-def code_starts(codes, timing):
-    return [row[0] for row in schedule(codes, timing)]
+def chain_deck(corner, range_code, vctrl, bands, periods, data):
+    """One transient through bands from the held operating point."""
+    rows = chain_schedule(bands, periods)
+    stepped = chain_sources(corner, bands, [row[0] for row in rows])
+    run = [f"tran 0.5p {rows[-1][2] + EDGE:.4e} 0 {RING_STEP:.3e}", f"wrdata {data} {RING_PROBES}"]
+    lines = ring_lines(corner, Point(range_code, bands[0], vctrl), stepped)
+    return "\n".join([*lines, ".control", *run, f"echo {DONE}", ".endc", ".end"]) + "\n"
 
 
-def windows(codes, timing):
-    return [row[1:] for row in schedule(codes, timing)]
+class ShortRead(WaveError):
+    """A read that held too few periods; period is the longest it can have had."""
+
+    def __init__(self, text, period):
+        super().__init__(text)
+        self.period = period
 
 
-def run_stop(codes, timing):
-    return schedule(codes, timing)[-1][2] + EDGE
-
-
-# ------------------------------------------------------------------------------
-#  Frequency in a window
-# ------------------------------------------------------------------------------
-
-def frequency(time, value, begin, end, low, high, least=MINIMUM_PERIODS):
-    """Mean frequency between begin and end, from the periods between full
-    rising edges and between full falling edges.
-
-    Both directions are used, so a window of one and a half periods holds at
-    least one whole period. Fails when fewer than least periods are found (no
-    oscillation) or when the periods spread by more than PERIOD_TOLERANCE
-    (not settled, or a beat).
-    """
+def period_read(time, value, begin, end, least=READ_LEAST):
+    """Mean period of the whole rising and falling periods of a full-swing
+    signal between begin and end, and the number of each found."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if len(time) < 2 or len(time) != len(value):
-        raise WaveError("time and value must be of equal length, at least 2")
-    if time[-1] < end or time[0] > begin:
-        raise WaveError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not the window {begin:.4g} to {end:.4g} s")
+    if time[0] > begin or time[-1] < end:
+        raise WaveError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not the read {begin:.4g} to {end:.4g} s")
     keep = (time >= begin) & (time <= end)
-    periods = []
+    if keep.sum() < 3:
+        raise WaveError(f"no samples from {begin:.4g} to {end:.4g} s")
+    bottom, top = np.percentile(value[keep], [2, 98])
+    if top - bottom < 0.3 * max(abs(top), abs(bottom), 1e-3):
+        raise WaveError(f"swing {top - bottom:.3g} V from {begin:.4g} to {end:.4g} s; it does not oscillate")
+    low, high = bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
+    means, counts = [], []
     for rising in (True, False):
-        found = np.diff(edges(time[keep], value[keep], low, high, rising))
-        if len(found) > 1:
-            middle = np.median(found)
-            spread = np.max(np.abs(found - middle)) / middle
-            if spread > PERIOD_TOLERANCE:
-                raise WaveError(f"periods spread by {spread:.2%} from {begin:.4g} to {end:.4g} s; not settled")
-        periods += list(found)
-    if len(periods) < least:
-        raise WaveError(f"{len(periods)} whole periods from {begin:.4g} to {end:.4g} s; it does not oscillate")
-    periods = np.array(periods)
-    if np.max(periods) - np.min(periods) > PERIOD_TOLERANCE * np.median(periods):
-        raise WaveError(f"rising and falling periods differ from {begin:.4g} to {end:.4g} s; not settled")
-    return 1 / np.mean(periods)
+        found = edges(time[keep], value[keep], low, high, rising)
+        counts.append(len(found) - 1)
+        if len(found) - 1 >= least:
+            means.append((found[-1] - found[0]) / (len(found) - 1))
+    if min(counts) < least:
+        raise ShortRead(f"{min(counts)} whole periods from {begin:.4g} to {end:.4g} s, fewer than {least}",
+                        (end - begin) / max(min(counts), 1))
+    return float(np.mean(means)), min(counts)
 
 
-def swing_levels(value, vdd, least=0.3):
-    """Edge thresholds at 30 and 70 % of the signal's own swing.
-
-    The injection outputs need not reach the rails at the top bands, so the
-    ring is read against its own swing, which must be at least least * vdd.
-    """
-    value = np.asarray(value, dtype=float)
-    if value.size < 2:
-        raise WaveError("a swing needs at least two samples")
-    bottom, top = np.percentile(value, [2, 98])
-    if top - bottom < least * vdd:
-        raise WaveError(f"swing {top - bottom:.3f} V is under {least * vdd:.3f} V; it does not oscillate")
-    return bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
-
-
-def read_chain(path, vdd, codes, timing, output=True):
-    """Readings of the codes of one chain, from a wrdata file of v(inj_p) and v(i).
-
-    A ring that does not oscillate fails the chain. An output that cannot be
-    read is left nan with the reason, so every other code is still reported.
-    """
-    waves = read_wrdata(path, ["inj_p", "i"])
+def read_chain(path, bands, periods):
+    """Half the ring at each band of a chain, with the first band read from
+    HELD_SETTLE after the ring's first edge. A band whose read held too few
+    periods raises ShortRead naming it."""
+    waves = read_wrdata(path, ["inj_p", "inj_n", "vctrl"])
+    time, value = waves["inj_p"]
+    started = edges(time, value, 0.3 * np.max(value), 0.7 * np.max(value))
+    if len(started) < 2:
+        raise WaveError(f"{path}: inj_p has {len(started)} edges; the ring does not start")
+    rows = chain_schedule(bands, periods)
+    if started[0] + HELD_SETTLE > rows[0][1]:
+        raise WaveError(f"{path}: the ring's first edge at {started[0] * 1e9:.3f} ns leaves band {bands[0]} no "
+                        f"settled read before {rows[0][1] * 1e9:.3f} ns")
     readings = []
-    for number, (begin, end) in enumerate(windows(codes, timing)):
-        time, value = waves["inj_p"]
+    for band, (_, begin, end) in zip(bands, rows):
+        if band == bands[0]:
+            begin = started[0] + HELD_SETTLE
         try:
-            inside = value[(time >= begin) & (time <= end)]
-            reading = Reading(frequency(time, value, begin, end, *swing_levels(inside, vdd)))
+            period, _ = period_read(time, value, begin, end)
+        except ShortRead as error:
+            raise ShortRead(f"{path}, band {band}: {error}", error.period) from None
         except WaveError as error:
-            raise WaveError(f"{path}, code {number}, ring: {error}") from None
-        if output:
-            time, value = waves["i"]
-            try:
-                reading.output = frequency(time, value, begin, end, 0.3 * vdd, 0.7 * vdd, least=1)
-            except WaveError as error:
-                reading.note = f"output: {error}"
-        readings.append(reading)
+            raise WaveError(f"{path}, band {band}: {error}") from None
+        readings.append(1 / period / 2)
     return readings
 
 
@@ -257,23 +446,22 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def pick_ranges(search, targets):
-    """{target: range} whose search frequency is nearest each target, as the
-    logic picks it. search is {range: output frequency at band 15, mid-window}."""
+def pick_ranges(search, targets=TARGETS):
+    """{target: range} as the logic's search picks it at each target output,
+    from {range: output at band 15, mid-window} (model.pick_range)."""
     if sorted(search) != list(RANGES):
         raise WaveError(f"the range search holds ranges {sorted(search)}, not 0 to 7")
-    codes = np.array(sorted(search))
-    found = np.array([search[code] for code in codes], dtype=float)
-    if not np.all(np.isfinite(found)) or np.any(found <= 0):
+    if not all(np.isfinite(value) and value > 0 for value in search.values()):
         raise WaveError("a range search frequency is not a positive number")
-    return {float(target): int(codes[np.argmin(np.abs(found - target))]) for target in targets}
+    return {float(target): model.pick_range(search, target / decks.FREF) for target in targets}
 
 
 def overlaps_pct(low, high):
     """Overlap of each band with the next one up, in percent of their mean.
 
-    low and high are one range's output frequencies at the window's low and
-    high ends, band 0 first. A negative overlap is a gap.
+    low and high are one range's frequencies at the window's low and high
+    ends, band 0 first: band k's high end against band k+1's low end. A
+    negative overlap is a gap.
     """
     low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
     if low.shape != high.shape or low.ndim != 1 or len(low) < 2:
@@ -296,248 +484,239 @@ def kvco_pct_per_volt(low, high, v_low, v_high):
     return (high - low) / (v_high - v_low) / ((high + low) / 2) * 100
 
 
-def drift_pct_per_25c(at_corner, near, corner_temp, near_temp):
-    """Frequency change from the corner temperature to the one nearer 25 C,
-    per 25 C, in percent of the corner's frequency. Signed, one per pair."""
-    if corner_temp == near_temp:
+def drift_pct_per_25c(at_temp, at_reference, temp, reference):
+    """Frequency change from temp towards the reference temperature, per
+    25 C, in percent of the frequency at temp. Signed, one per pair."""
+    if temp == reference:
         raise WaveError("drift needs two different temperatures")
-    at_corner, near = np.asarray(at_corner, dtype=float), np.asarray(near, dtype=float)
-    if at_corner.shape != near.shape or at_corner.size == 0:
+    at_temp, at_reference = np.asarray(at_temp, dtype=float), np.asarray(at_reference, dtype=float)
+    if at_temp.shape != at_reference.shape or at_temp.size == 0:
         raise WaveError("drift needs frequencies in pairs")
-    if np.any(at_corner <= 0) or np.any(near <= 0):
+    if not (np.all(at_temp > 0) and np.all(at_reference > 0)):
         raise WaveError("drift needs positive frequencies")
-    return (near - at_corner) / at_corner * 100 * DRIFT_STEP / abs(near_temp - corner_temp)
+    return (at_reference - at_temp) / at_temp * 100 * DRIFT_STEP / abs(reference - temp)
 
 
-def tracking_error_pct(free_output, ring):
+def tracking_error_pct(free_output, half_ring):
     """Free-running divide-by-2 against half the ring, in percent."""
-    free_output, ring = np.asarray(free_output, dtype=float), np.asarray(ring, dtype=float)
-    if free_output.shape != ring.shape or ring.size == 0:
+    free_output, half_ring = np.asarray(free_output, dtype=float), np.asarray(half_ring, dtype=float)
+    if free_output.shape != half_ring.shape or half_ring.size == 0:
         raise WaveError("tracking needs frequencies in pairs")
-    if np.any(ring <= 0) or np.any(free_output <= 0):
+    if not (np.all(half_ring > 0) and np.all(free_output > 0)):
         raise WaveError("tracking needs positive frequencies")
-    return (free_output / (ring / 2) - 1) * 100
+    return (free_output / half_ring - 1) * 100
 
 
-def near_temperature(temp):
-    """The temperature 25 C nearer to 25 C (25 C itself steps up)."""
-    if temp < 25:
-        return temp + DRIFT_STEP
-    return temp - DRIFT_STEP if temp > 25 else 25 + DRIFT_STEP
+def band_tables(sweep, code, ends):
+    """Half the ring of every band of one range at the window's low and high ends."""
+    try:
+        return [np.array([sweep[Point(code, band, volts)] for band in BANDS]) for volts in ends]
+    except KeyError as missing:
+        raise WaveError(f"the sweep holds no reading at {missing}") from None
 
 
-def window_end(index, vdd):
-    return round(WINDOW[index] * vdd, 5)
+def coverage(picked, sweep, ends):
+    """Figures of the tuning curves and the points that set them.
 
-
-# ------------------------------------------------------------------------------
-#  Decks
-# ------------------------------------------------------------------------------
-
-def code_source(name, corner, values, codes, timing):
-    """A logic level that takes values[k] for code k of a chain."""
-    times = code_starts(codes, timing)
-    pairs = [(0.0, values[0])]
-    for time, before, after in zip(times[1:], values, values[1:]):
-        pairs += [(time, before), (time + EDGE, after)]
-    text = " ".join(f"{time:.6e} {level(bit, corner)}" for time, bit in pairs)
-    return f"V{name} {name} 0 pwl({text})"
-
-
-def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, temperature=None):
-    """Bias, ring, divide-by-2 and five buffers, stepped through codes.
-
-    codes is a list of (range, band). With injection off, the divide-by-2's
-    injection gates are held low by a bench driver and the ring's injection
-    outputs carry only their wire load, so the divide-by-2 runs free.
+    picked is {target: range}, sweep {Point: half ring} over every range
+    kept, band and window end. Returns ({figure: value}, {label: [Point]})
+    with the lowest output in the range picked for the lowest target, the
+    highest in the range picked for the highest, and the smallest overlap
+    and the gain over every range kept.
     """
-    lines = decks.preamble("band bench, ring and divide-by-2 stepped through codes", corner)
+    kept = sorted(set(picked.values()))
+    tables = {code: band_tables(sweep, code, ends) for code in kept}
+    bottom, top = picked[min(picked)], picked[max(picked)]
+    lowest = int(np.argmin(tables[bottom][0]))
+    highest = int(np.argmax(tables[top][1]))
+    overlaps = {code: overlaps_pct(*tables[code]) for code in kept}
+    narrow = min(kept, key=lambda code: (overlaps[code].min(), code))
+    band = int(np.argmin(overlaps[narrow]))
+    gains = np.concatenate([kvco_pct_per_volt(*tables[code], *ends) for code in kept])
+    results = {"fout_min_ghz": tables[bottom][0][lowest] / 1e9,
+               "fout_max_ghz": tables[top][1][highest] / 1e9,
+               "overlap_min_pct": float(overlaps[narrow][band]),
+               "kvco_min_pct_per_v": float(gains.min()),
+               "kvco_max_pct_per_v": float(gains.max())}
+    places = {"lowest output": [Point(bottom, lowest, ends[0])],
+              "highest output": [Point(top, highest, ends[1])],
+              "smallest overlap": [Point(narrow, band, ends[1]), Point(narrow, band + 1, ends[0])]}
+    return results, places
 
-    # Codes, one edge for every bit
-    per_bit = {}
-    for range_code, band in codes:
-        for name, bit in (decks.code_bits("band", band) | decks.code_bits("range", range_code, 3)).items():
-            per_bit.setdefault(name, []).append(bit)
-    lines += [code_source(name, corner, values, codes, timing) for name, values in per_bit.items()]
-    lines += decks.statics(corner, decks.code_bits("lvl", LADDER_CODE) | {"en": 1, "en_buf": 1})
 
-    # The buffers are enabled from the start, because their AC-coupled
-    # input takes about 1.5 ns to self-bias after an enable.
-    lines.append(decks.step_source("en_osc", corner, ENABLE))
-
-    # Control voltage through the filter's R3 and C3
-    lines += [f"Vctl vp 0 {vctrl:.5f}",
-              "R3 vp vctrl {6k*res_scale}",
-              "C3 vctrl 0 {0.25p*cap_scale}"]
-
-    # Bias, with the pump's input diodes as its other loads
-    lines += ["xbias en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd 0 bias",
-              "Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
-              "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
-
-    # Ring and divide-by-2
-    bits = "band4 band3 band2 band1 band0 range2 range1 range0"
-    lines.append(f"xvco vctrl {bits} iring_vco en_osc inj_p inj_n vdd 0 vco")
-    held = []
-    if injection:
-        lines.append(f"xilfd inj_p inj_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd")
-    else:
-        lines += ["Vhold hold_src 0 0",
-                  "xhold_p hold_src inj_held_p vdd 0 bench_driver",
-                  "xhold_n hold_src inj_held_n vdd 0 bench_driver",
-                  f"xilfd inj_held_p inj_held_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd"]
-        held = ["inj_held_p", "inj_held_n"]
-
-    # Buffers, the fifth on phase i
-    lines += ["xbi  ia  i      en_buf vdd 0 outbuf",
-              "xbq  qa  q      en_buf vdd 0 outbuf",
-              "xbib iba ib     en_buf vdd 0 outbuf",
-              "xbqb qba qb     en_buf vdd 0 outbuf",
-              "xbd  ia  clkdiv en_buf vdd 0 outbuf",
-              *(f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv"))]
-
-    # Wire loads
-    nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
-            "vlo", "vhi", "pre_lvl", *held]
-    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
-
-    run = [f"option temp={temperature:g}"] if temperature is not None else []
-    run += [f"tran 0.5p {run_stop(codes, timing):.4e} 0 {MAX_STEP:.3e}", f"wrdata {data} v(inj_p) v(i)"]
-    lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def tracking_points(picked, ends):
+    """Bands 0, 15 and 31 at both window ends: band 0 in the range picked
+    for the lowest target, 15 for the middle one and 31 for the highest."""
+    targets = sorted(picked)
+    codes = (picked[targets[0]], picked[targets[len(targets) // 2]], picked[targets[-1]])
+    return [Point(code, band, volts) for code, band in zip(codes, CHECK_BANDS) for volts in ends]
 
 
 # ------------------------------------------------------------------------------
 #  Runs
 # ------------------------------------------------------------------------------
 
-@dataclasses.dataclass
-class Chain:
-    """Codes stepped at one control voltage, circuit and temperature."""
-
-    name: str
-    vctrl: float
-    codes: list
-    timing: Timing = SWEEP
-    injection: bool = True
-    temperature: float | None = None
-    output: bool = True
-
-
 class Bench:
-    """Writes, runs and reads the chains of one corner and temperature."""
+    """Runs decks PROCESSES at a time in one folder and keeps each run's
+    codes, time points and CPU seconds."""
 
     def __init__(self, runner, corner):
         self.runner, self.corner = runner, corner
-        self.spans = {}
+        self.codes = {}
 
-    def measure(self, chains):
-        """{chain name: {Point: Reading}}, chains run PROCESSES at a time."""
-        texts = {chain.name: chain_deck(self.corner, chain.codes, chain.vctrl, f"{chain.name}.txt", chain.timing,
-                                        chain.injection, chain.temperature) for chain in chains}
+    def run_all(self, decks_to_run):
+        """Run {name: (text, codes)}, the first given first."""
         with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
-            futures = [pool.submit(self.runner.run, name, text, 3) for name, text in texts.items()]
+            futures = [pool.submit(self.runner.run, name, text) for name, (text, _) in decks_to_run.items()]
             for future in concurrent.futures.as_completed(futures):
                 if future.exception():
                     pool.shutdown(cancel_futures=True)
                     raise future.exception()
-        found = {}
-        for chain in chains:
-            self.spans[chain.name] = run_stop(chain.codes, chain.timing)
-            readings = read_chain(self.runner.path(f"{chain.name}.txt"), self.corner.vdd, chain.codes,
-                                  chain.timing, chain.output)
-            found[chain.name] = {Point(code, band, chain.vctrl): reading
-                                 for (code, band), reading in zip(chain.codes, readings)}
-        return found
+        for name, (_, codes) in decks_to_run.items():
+            self.codes[name] = self.codes.get(name, 0) + codes
+
+    def held(self, kind, points, stops, read, whole=False, injection=True, share=2):
+        """held_decks() and read_held() of one kind, run on their own."""
+        batch = held_decks(self.corner, kind, points, stops, whole, injection, share)
+        self.run_all({name: (text, len(group)) for name, (text, group) in batch.items()})
+        return self.finish(kind, batch, read, whole, injection)
+
+    def finish(self, kind, batch, read, whole=False, injection=True):
+        """Readings of a held batch that has run. Points whose runs were too
+        short are run again alone, as long as their reads ask, once."""
+        found, longer = read_batch(self.runner, batch, read)
+        if not longer:
+            return found
+        print(f"note: {kind} runs too short for their reads, run again longer: "
+              + ", ".join(f"range {point.range_code} band {point.band} at {point.vctrl:.4f} V" for point, _ in longer),
+              flush=True)
+        again = held_decks(self.corner, f"{kind}_long", [point for point, _ in longer], [stop for _, stop in longer],
+                           whole, injection, 1)
+        self.run_all({name: (text, len(group)) for name, (text, group) in again.items()})
+        more, still = read_batch(self.runner, again, read)
+        if still:
+            raise BenchError(f"{kind} runs stayed too short for their reads")
+        return found | more
 
 
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+def held_decks(corner, kind, points, stops, whole=False, injection=True, share=2):
+    """{deck name: (text, [(Point, stop)])}, share points a deck."""
+    batch = {}
+    for start in range(0, len(points), share):
+        group, lengths = points[start:start + share], stops[start:start + share]
+        name = f"{kind}{start // share}"
+        text = (whole_deck(corner, group, f"{name}_", lengths, injection) if whole
+                else ring_deck(corner, group, f"{name}_", lengths))
+        batch[name] = (text, list(zip(group, lengths)))
+    return batch
 
 
-def summarise(picked, sweep, free, shifted, vdd, temp):
-    """Figures of one corner and temperature from the readings.
+def read_batch(runner, batch, read):
+    """({Point: reading}, [(Point, longer stop)]) of a held batch."""
+    found, longer = {}, []
+    for name, (_, group) in batch.items():
+        for index, (point, stop) in enumerate(group):
+            try:
+                found[point] = read(runner.path(f"{name}_{index}.txt"), point)
+            except ShortRun as error:
+                longer.append((point, math.ceil(error.stop / 0.1e-9) * 0.1e-9))
+            except ShortRead:
+                longer.append((point, 1.5 * stop))
+    return found, longer
 
-    Returns {figure: value, or the WaveError that kept it from being
-    computed}, the lines that say where each worst case lies, and the number
-    of sweep points at which the divide-by-2 is not locked to the ring.
-    """
-    kept = sorted(set(picked.values()))
-    ends = (window_end(0, vdd), window_end(1, vdd))
-    near = near_temperature(temp)
-    lines, results = [], {}
 
-    def table(code, volts, kind):
-        return np.array([getattr(sweep[Point(code, band, volts)], kind) for band in BANDS])
+def read_held(path, point):
+    """Half the ring from a held start, which must have settled within RING_DRIFT."""
+    half, _, moved, _ = model.ring_point(path, HELD_SETTLE)
+    if abs(moved) > RING_DRIFT:
+        raise BenchError(f"{path}: range {point.range_code}, band {point.band}, {point.vctrl:.4f} V: the ring moves "
+                         f"{moved:+.1e} over its read, more than {RING_DRIFT:g}; it has not settled")
+    return half
 
-    def measured(values, what):
-        if not np.all(np.isfinite(values)):
-            raise WaveError(f"{what} holds an output that was not read")
-        return values
 
-    def overlap():
-        found = {code: overlaps_pct(measured(table(code, ends[0], "output"), f"range {code}"),
-                                    table(code, ends[1], "output")) for code in kept}
-        for code, values in found.items():
-            lowest = int(np.argmin(values))
-            lines.append(f"range {code}: smallest overlap {values[lowest]:.3f} % between bands {lowest} and {lowest + 1}")
-        return min(values.min() for values in found.values())
+def read_free(path, point):
+    """(half the ring, free-running output) over the same span from FREE_SETTLE."""
+    waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
+    time = waves["inj_p"][0]
+    ring, _ = period_read(*waves["inj_p"], FREE_SETTLE, time[-1], least=FREE_READS)
+    try:
+        output, _ = period_read(*waves["ia"], FREE_SETTLE, time[-1], least=FREE_READS)
+    except ShortRead:
+        raise
+    except WaveError as error:
+        raise BenchError(f"{path}: the free-running divide-by-2 does not run at range {point.range_code}, band "
+                         f"{point.band}, {point.vctrl:.4f} V ({error})") from None
+    return 1 / ring / 2, 1 / output
 
-    # Coverage and overlap
-    bottom, top = picked[min(picked)], picked[max(picked)]
-    unlocked = sum(not abs(2 * reading.output / reading.ring - 1) <= LOCK_TOLERANCE for reading in sweep.values())
-    figures = {"fout_min_ghz": lambda: measured(table(bottom, ends[0], "output"), f"range {bottom}").min() / 1e9,
-               "fout_max_ghz": lambda: measured(table(top, ends[1], "output"), f"range {top}").max() / 1e9,
-               "overlap_min_pct": overlap}
 
-    # Ring gain, drift and tracking
-    checked = sorted(free, key=lambda point: (point.range_code, point.band, point.vctrl))
-    gains = np.concatenate([kvco_pct_per_volt(table(code, ends[0], "ring"), table(code, ends[1], "ring"), *ends)
-                            for code in kept])
-    drift = drift_pct_per_25c([sweep[point].ring for point in checked], [shifted[point].ring for point in checked],
-                              temp, near)
-    rings = np.array([free[point].ring for point in checked])
-    outputs = np.array([free[point].output for point in checked])
-    for point, change, output, ring in zip(checked, drift, outputs, rings):
-        lines.append(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: ring drift "
-                     f"{change:+.3f} % per 25 C towards {near:g} C, free divide-by-2 "
-                     f"{(2 * output / ring - 1) * 100:+.3f} % off half the ring {free[point].note}")
-    figures |= {"kvco_min_pct_per_v": gains.min,
-                "kvco_max_pct_per_v": gains.max,
-                "drift_pct_per_25c": lambda: abs(worst(drift)),
-                "tracking_error_pct": lambda: abs(worst(tracking_error_pct(
-                    measured(outputs, "the free-running divide-by-2"), rings))),
-                "range_bottom": lambda: bottom,
-                "range_top": lambda: top}
-    for name, compute in figures.items():
+def read_lock(path, point):
+    """Phase i locked to half the ring (model.ring_point), or BenchError."""
+    half, _, _, output = model.ring_point(path, HELD_SETTLE, lock=True)
+    return half, output
+
+
+def sweep_chains(search, kept, ends):
+    """{chain name: (range, vctrl, bands, period estimates)} of the ranges
+    kept at both window ends, from {range: half ring at band 15, mid-window}."""
+    chains = {}
+    for code in kept:
+        for side, volts in zip(("low", "high"), ends):
+            for label, bands in CHAIN_ORDERS.items():
+                chains[f"sweep_r{code}_{side}_{label}"] = (code, volts, bands, period_estimates(2 * search[code], bands))
+    return chains
+
+
+def chain_decks(corner, chains):
+    return {name: (chain_deck(corner, code, volts, bands, periods, f"{name}.txt"), len(bands))
+            for name, (code, volts, bands, periods) in chains.items()}
+
+
+def read_chains(bench, chains):
+    """{Point: half ring} of the chains; a chain with a short read runs again
+    once with every estimate half as long again."""
+    found, short = {}, {}
+    for name, (code, volts, bands, periods) in chains.items():
         try:
-            results[name] = float(compute())
-        except WaveError as error:
-            results[name] = error
-    return results, lines, unlocked
+            values = read_chain(bench.runner.path(f"{name}.txt"), bands, periods)
+        except ShortRead as error:
+            print(f"note: {error}; the chain runs again with longer reads", flush=True)
+            short[f"{name}_long"] = (code, volts, bands, [1.5 * period for period in periods])
+            continue
+        found |= {Point(code, band, volts): value for band, value in zip(bands, values)}
+    if short:
+        bench.run_all(chain_decks(bench.corner, short))
+        for name, (code, volts, bands, periods) in short.items():
+            values = read_chain(bench.runner.path(f"{name}.txt"), bands, periods)
+            found |= {Point(code, band, volts): value for band, value in zip(bands, values)}
+    return found
 
 
-def cost_lines(spans, cpu, points):
-    """CPU seconds, simulated ns and time points of each kind of chain.
+# ------------------------------------------------------------------------------
+#  Cost
+# ------------------------------------------------------------------------------
 
-    spans, cpu and points are {chain name: value}, the kind being the name
-    up to its first underscore. A chain without its CPU time or time points
-    fails, so a cost is never printed from part of the runs.
-    """
-    missing = sorted(set(spans) - set(cpu)) + sorted(set(spans) - set(points))
-    if not spans or missing:
-        raise ValueError(f"no CPU time or time points for chains {', '.join(missing) or 'at all'}")
-    kinds = {}
-    for name in spans:
-        kinds.setdefault(name.split("_")[0], []).append(name)
-    lines = ["kind     chains   simulated ns   time points   CPU s   CPU s a ns"]
-    for kind, names in [*kinds.items(), ("all", list(spans))]:
-        simulated = sum(spans[name] for name in names) * 1e9
-        seconds = sum(cpu[name] for name in names)
-        lines.append(f"{kind:8s} {len(names):6d}   {simulated:12.1f}   {sum(points[name] for name in names):11d}"
-                     f"   {seconds:5.0f}   {seconds / simulated:10.2f}")
+def cost_lines(codes, points, cpu):
+    """Codes, time points, CPU seconds and points a CPU second of each run,
+    then of all. codes, points and cpu are {run: value}; a run without its
+    time points or CPU time fails, so no cost is printed from part of the runs."""
+    missing = sorted(set(codes) - set(cpu)) + sorted(set(codes) - set(points))
+    if not codes or missing:
+        raise ValueError(f"no CPU time or time points for runs {', '.join(missing) or 'at all'}")
+    if any(cpu[name] <= 0 for name in codes):
+        raise ValueError("a run took no CPU time")
+    lines = ["run                  codes   time points    CPU s   points a CPU s"]
+    for name in [*codes, "all"]:
+        names = list(codes) if name == "all" else [name]
+        count = sum(points[item] for item in names)
+        seconds = sum(cpu[item] for item in names)
+        lines.append(f"{name:20s} {sum(codes[item] for item in names):5d}   {count:11d}   {seconds:6.1f}"
+                     f"   {count / seconds:14.1f}")
     return lines
 
+
+# ------------------------------------------------------------------------------
+#  Bench
+# ------------------------------------------------------------------------------
 
 def corner_from_environment():
     try:
@@ -549,75 +728,99 @@ def corner_from_environment():
         sys.exit(f"band bench: {missing} is not set; run it through signoff")
 
 
+def free_stop(half_ring, band):
+    """Run length of a free-running point: its settling and its reads of an
+    output up to a tenth slower than half the ring's lower bound."""
+    ring_period = period_estimates(2 * half_ring, [band])[0]
+    return FREE_SETTLE + (FREE_READS + 1.5) * 2 * ring_period * PERIOD_SLACK
+
+
+def lock_stop(half_ring, band):
+    ring_period = period_estimates(2 * half_ring, [band])[0]
+    return FIRST_EDGE + model.LOCK_SETTLE + (LOCK_READS + 1.5) * 2 * ring_period
+
+
 def main():
     corner, temp = corner_from_environment()
     vdd = corner.vdd
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "band"
     bench = Bench(Runner(work), corner)
     failures = []
-    print(f"band bench at {corner.name}, {vdd} V, {temp:g} C; runs in {work} (schematic)")
-
-    # Range search. The logic counts the divided output, which is exactly half
-    # the ring once the divide-by-2 is locked, so half the ring is compared
-    # here and the lock is checked in every band of the ranges kept. Each
-    # range starts from its own operating point, because a range step takes
-    # the ring over 2 ns to settle (failure log, 8.2).
-    middle = round(MIDDLE * vdd, 5)
-    found = bench.measure([Chain(f"search_r{code}", middle, [(code, SEARCH_BAND)], RING) for code in RANGES])
-    search = {point: reading for part in found.values() for point, reading in part.items()}
-    for code in RANGES:
-        reading = search[Point(code, SEARCH_BAND, middle)]
-        print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, half ring {reading.ring / 2e9:.4f} GHz, "
-              f"output {reading.output / 1e9:.4f} GHz {reading.note}")
-    picked = pick_ranges({code: search[Point(code, SEARCH_BAND, middle)].ring / 2 for code in RANGES}, TARGETS)
-    kept = sorted(set(picked.values()))
-    print("range kept per target: " + ", ".join(f"{target / 1e9:.3f} GHz {code}" for target, code in picked.items()))
-
-    # Bands, tracking and drift of the ranges kept. Each output read is sized
-    # from its range's search frequency.
     ends = (window_end(0, vdd), window_end(1, vdd))
-    near = near_temperature(temp)
-    chains = []
-    for code in kept:
-        rate = search[Point(code, SEARCH_BAND, middle)].ring / 2
-        sweep_timing = dataclasses.replace(SWEEP, reads=tuple(read_length(rate, band) for band in BANDS))
-        free_timing = dataclasses.replace(STEPPED, reads=tuple(read_length(rate, band) for band in CHECK_BANDS))
-        for side, volts in zip(("low", "high"), ends):
-            checks = [(code, band) for band in CHECK_BANDS]
-            chains += [Chain(f"sweep_r{code}_{side}", volts, [(code, band) for band in BANDS], sweep_timing),
-                       Chain(f"free_r{code}_{side}", volts, checks, free_timing, injection=False),
-                       Chain(f"drift_r{code}_{side}", volts, checks, RING_STEPPED, temperature=near, output=False)]
-    found = bench.measure(chains)
-    sweep, free, shifted = ({point: reading for name, part in found.items() if name.startswith(kind)
-                             for point, reading in part.items()} for kind in ("sweep", "free", "drift"))
+    middle = round(MIDDLE * vdd, 5)
+    reference = room_reference(temp)
+    print(f"band bench at {corner.name}, {vdd} V, {temp:g} C; runs in {work} (schematic)")
+    model.held_net(cell_text(corner, "vco"))
 
-    # Band table, lock and figures
-    print("range band  vctrl V   half ring GHz   output GHz   slip %")
-    for point in sorted(sweep, key=lambda point: (point.range_code, point.vctrl, point.band)):
-        reading = sweep[point]
-        slip = (2 * reading.output / reading.ring - 1) * 100
-        flag = "" if abs(slip) <= LOCK_TOLERANCE * 100 else f"  not locked {reading.note}"
-        print(f"{point.range_code:5d} {point.band:4d}  {point.vctrl:.4f}   {reading.ring / 2e9:13.4f}   "
-              f"{reading.output / 1e9:10.4f}   {slip:+6.3f}{flag}")
-    results, lines, unlocked = summarise(picked, sweep, free, shifted, vdd, temp)
-    print("\n".join(lines))
-    if unlocked:
-        failures.append(f"the divide-by-2 is not locked to the ring at {unlocked} of {len(sweep)} points")
+    # Range search
+    found = bench.held("search", [Point(code, SEARCH_BAND, middle) for code in RANGES], [SEARCH_STOP] * len(RANGES),
+                       read_held, share=4)
+    search = {point.range_code: half for point, half in found.items()}
+    for code in RANGES:
+        print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, half ring {search[code] / 1e9:.4f} GHz")
+    picked = pick_ranges(search)
+    kept = sorted(set(picked.values()))
+    print("range picked per target: " + ", ".join(f"{target / 1e9:.3f} GHz {code}" for target, code in picked.items()))
+
+    # Sweep chains, room-temperature points and free-running points in one pool
+    chains = sweep_chains(search, kept, ends)
+    room = held_decks(corner, "room", [Point(code, SEARCH_BAND, middle, reference) for code in kept],
+                      [SEARCH_STOP] * len(kept), share=4)
+    checks = tracking_points(picked, ends)
+    free = held_decks(corner, "free", checks, [free_stop(search[point.range_code], point.band) for point in checks],
+                      whole=True, injection=False, share=3)
+    bench.run_all(chain_decks(corner, chains) | {name: (text, len(group)) for name, (text, group) in free.items()}
+                  | {name: (text, len(group)) for name, (text, group) in room.items()})
+    swept = read_chains(bench, chains)
+    warm = bench.finish("room", room, read_held)
+    running = bench.finish("free", free, read_free, whole=True, injection=False)
+
+    # Band table
+    print("range band  vctrl V   half ring GHz")
+    for point in sorted(swept, key=lambda point: (point.range_code, point.vctrl, point.band)):
+        print(f"{point.range_code:5d} {point.band:4d}  {point.vctrl:.4f}   {swept[point] / 1e9:13.4f}")
+
+    # Figures of the tuning curves, drift and tracking
+    results, places = coverage(picked, swept, ends)
+    for label, points in places.items():
+        print(f"{label}: " + ", ".join(f"range {point.range_code} band {point.band} at {point.vctrl:.4f} V "
+                                      f"({swept[point] / 1e9:.4f} GHz)" for point in points))
+    drift = drift_pct_per_25c([search[code] for code in kept],
+                              [warm[Point(code, SEARCH_BAND, middle, reference)] for code in kept], temp, reference)
+    for code, change in zip(kept, drift):
+        print(f"range {code} band {SEARCH_BAND} at {middle:.4f} V: ring {change:+.3f} % per 25 C towards {reference:g} C")
+    errors = tracking_error_pct([running[point][1] for point in checks], [running[point][0] for point in checks])
+    for point, error in zip(checks, errors):
+        print(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: free-running divide-by-2 "
+              f"{running[point][1] / 1e9:.4f} GHz, {error:+.3f} % off half the ring ({running[point][0] / 1e9:.4f} GHz, "
+              f"{(running[point][0] / swept[point] - 1) * 100:+.3f} % off its own run)")
+    results |= {"drift_pct_per_25c": abs(worst(drift)), "tracking_error_pct": abs(worst(errors)),
+                "range_bottom": picked[min(picked)], "range_top": picked[max(picked)]}
     for name, value in results.items():
-        if isinstance(value, WaveError):
-            failures.append(f"{name}: {value}")
-        else:
-            figure(name, value)
+        figure(name, value)
+
+    # Feed current noise: feed_noise_per_root_hz will be printed here from
+    # gieclk.feednoise, a .noise of bias and ring at this temperature's
+    # operating point. No figure is printed until that module is in place.
+
+    # Lock at the points that set the lowest and highest output and the smallest overlap
+    targets = list(dict.fromkeys(point for points in places.values() for point in points))
+    try:
+        locked = bench.held("lock", targets, [lock_stop(search[point.range_code], point.band) for point in targets],
+                            read_lock, whole=True, share=2)
+        for point in targets:
+            half, output = locked[point]
+            print(f"lock: range {point.range_code} band {point.band} at {point.vctrl:.4f} V, phase i {output / 1e9:.4f} "
+                  f"GHz, {(output / half - 1) * 100:+.3f} % off half the ring, which runs "
+                  f"{(half / swept[point] - 1) * 100:+.3f} % off its own run with the injection load")
+    except BenchError as error:
+        failures.append(f"lock check: {error}")
 
     # Cost, the total with the operating points and any repeated runs
     runner = bench.runner
-    print("\n".join(cost_lines(bench.spans, runner.cpu, {name: rows for name, (rows, _) in runner.timings.items()})))
+    print("\n".join(cost_lines(bench.codes, {name: rows for name, (rows, _) in runner.timings.items()}, runner.cpu)))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = used.ru_utime + used.ru_stime
-    simulated = sum(bench.spans.values()) * 1e9
-    codes = len(RANGES) + sum(len(chain.codes) for chain in chains)
-    print(f"cost: {codes} codes, {simulated:.1f} ns simulated in {seconds:.1f} CPU s of ngspice, "
-          f"{seconds / simulated:.2f} s a nanosecond (schematic)")
+    figure("cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
     if failures:
         sys.exit("band bench: " + "; ".join(failures))
 
@@ -625,5 +828,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveError) as error:
+    except (SimulationError, WaveError, BenchError, DeckError) as error:
         sys.exit(f"band bench: {error}")

@@ -1,504 +1,513 @@
 # ==============================================================================
-#  test_band.py - band bench measurements and decks
+#  test_band.py - band bench measurements, chains and decks
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from gieclk import band
-from gieclk.decks import Corner
+from gieclk import band, loopgain
+from gieclk.decks import Corner, DeckError
+from gieclk.model import BenchError
 from gieclk.waves import WaveError
 
 VDD = 0.7
 CORNER = Corner("tt_0p70v_25c", VDD, "header.spice", "cells.spice", "/root")
+LOW, HIGH = band.window_end(0, VDD), band.window_end(1, VDD)
 
 
-def clock(frequency, span=4e-9, step=1e-12, swing=VDD, phase=0.0):
-    """A clock with 15 % of each period spent on each edge."""
+def wave(time, phase):
+    """A full-swing clock with 15 % of each period spent on each edge."""
+    return np.clip((np.abs(phase % 1.0 - 0.5) - 0.1) / 0.15, 0.0, 1.0) * VDD
+
+
+def clock(frequency, span=4e-9, step=1e-12):
     time = np.arange(0.0, span, step)
-    cycle = (time * frequency + phase) % 1.0
-    value = np.clip((np.abs(cycle - 0.5) - 0.1) / 0.15, 0.0, 1.0) * swing
-    return time, value
+    return time, wave(time, time * frequency)
 
 
-def chain_codes(count):
-    return [(2, number) for number in range(count)]
-
-
-def write_chain(path, rings, outputs, step=1e-12):
-    """wrdata file of a chain whose codes run at the given frequencies."""
-    codes = chain_codes(len(rings))
-    stop = band.run_stop(codes, band.SWEEP)
-    time = np.arange(0.0, stop + 10e-12, step)
-    starts = band.code_starts(codes, band.SWEEP)
-    columns = []
-    for frequencies in (rings, outputs):
-        rate = np.array(frequencies)[np.searchsorted(starts, time, side="right") - 1]
-        phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
-        cycle = phase % 1.0
-        columns.append(np.clip((np.abs(cycle - 0.5) - 0.1) / 0.15, 0.0, 1.0) * VDD)
-    table = np.column_stack([time, columns[0], time, columns[1]])
+def write_columns(path, time, columns):
+    table = np.column_stack([item for column in columns for item in (time, column)])
     np.savetxt(path, table, fmt="%.9e")
     return path
 
 
+def chain_file(path, bands, periods, rings, start=0.3e-9, step=1e-12):
+    """wrdata file of a chain whose ring runs at rings[k] from switch k on,
+    and is flat until start, as from a held operating point."""
+    rows = band.chain_schedule(bands, periods)
+    time = np.arange(0.0, rows[-1][2] + 2 * band.EDGE, step)
+    switches = np.array([row[0] for row in rows])
+    rate = np.array(rings)[np.searchsorted(switches, time, side="right") - 1]
+    rate[time < start] = 0.0
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))]) + 0.5
+    return write_columns(path, time, [wave(time, phase), wave(time, phase + 0.5), np.full_like(time, LOW)])
+
+
 # ------------------------------------------------------------------------------
-#  Frequency in a window
+#  Period reads
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rate", [2.38e9, 3.2e9, 6.4e9])
-def test_frequency_of_a_clock(rate):
-    time, value = clock(rate)
-    found = band.frequency(time, value, 1.0e-9, 1.85e-9, 0.3 * VDD, 0.7 * VDD)
-    assert found == pytest.approx(rate, rel=1e-5)
+@pytest.mark.parametrize("rate", [2.38e9, 4.8e9, 8.0e9])
+def test_period_of_a_clock(rate):
+    period, count = band.period_read(*clock(rate), 1.0e-9, 3.0e-9)
+    assert period == pytest.approx(1 / rate, rel=1e-5) and count >= 2
 
 
-def test_half_rate_clock_reads_half():
-    time, value = clock(2.5e9)
-    fast = band.frequency(*clock(5e9), 0.5e-9, 3e-9, 0.2, 0.5)
-    slow = band.frequency(time, value, 0.5e-9, 3e-9, 0.2, 0.5)
-    assert slow / fast == pytest.approx(0.5, rel=1e-5)
+def test_half_rate_clock_reads_twice_the_period():
+    fast, _ = band.period_read(*clock(5e9), 0.5e-9, 3e-9)
+    slow, _ = band.period_read(*clock(2.5e9), 0.5e-9, 3e-9)
+    assert slow / fast == pytest.approx(2.0, rel=1e-5)
 
 
-def test_window_under_a_period_fails():
-    time, value = clock(2.4e9)
-    with pytest.raises(WaveError, match="oscillate"):
-        band.frequency(time, value, 1e-9, 1.3e-9, 0.2, 0.5)
+def test_read_under_two_periods_is_short():
+    with pytest.raises(band.ShortRead):
+        band.period_read(*clock(2.4e9), 1e-9, 1.8e-9)
 
 
-def test_flat_signal_fails():
+def test_flat_signal_does_not_oscillate():
     time = np.arange(0.0, 4e-9, 1e-12)
     with pytest.raises(WaveError, match="oscillate"):
-        band.frequency(time, np.full_like(time, 0.35), 1e-9, 3e-9, 0.2, 0.5)
+        band.period_read(time, np.full_like(time, 0.35), 1e-9, 3e-9)
 
 
-def test_chirp_is_not_settled():
-    time = np.arange(0.0, 4e-9, 1e-12)
-    phase = 3e9 * time + 0.5 * 0.2e9 / 1e-9 * time ** 2
-    value = np.clip((np.abs(phase % 1.0 - 0.5) - 0.1) / 0.15, 0.0, 1.0) * VDD
-    with pytest.raises(WaveError, match="settled"):
-        band.frequency(time, value, 1e-9, 3e-9, 0.2, 0.5)
-
-
-def test_window_outside_the_run_fails():
-    time, value = clock(3e9, span=2e-9)
+def test_read_outside_the_run_fails():
     with pytest.raises(WaveError, match="covers"):
-        band.frequency(time, value, 1e-9, 2.5e-9, 0.2, 0.5)
-
-
-def test_small_swing_does_not_oscillate():
-    with pytest.raises(WaveError, match="swing"):
-        band.swing_levels(clock(5e9, swing=0.1)[1], VDD)
-
-
-def test_swing_levels_follow_the_signal():
-    low, high = band.swing_levels(clock(5e9, swing=0.5)[1] + 0.1, VDD)
-    assert low == pytest.approx(0.25, abs=1e-3) and high == pytest.approx(0.45, abs=1e-3)
+        band.period_read(*clock(3e9, span=2e-9), 1e-9, 2.5e-9)
 
 
 # ------------------------------------------------------------------------------
 #  Chains
 # ------------------------------------------------------------------------------
 
-def test_windows_start_after_settling_and_end_at_the_next_code():
-    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, carry=1e-9)
-    codes = [(1, 14), (1, 15), (1, 16)]
-    found = band.windows(codes, timing)
-    edges = [band.ENABLE + 3e-9 + 1.5e-9, band.ENABLE + 3e-9 + 3e-9]
-    assert band.code_starts(codes, timing) == pytest.approx([0.0] + edges)
-    assert found[1][0] == pytest.approx(edges[0] + 0.4e-9)
-    assert found[0][1] == pytest.approx(edges[0] - band.EDGE)
-    assert found[2][0] == pytest.approx(edges[1] + 1.4e-9)
-    assert band.run_stop(codes, timing) == pytest.approx(edges[1] + 2.5e-9)
-    assert found[2][1] == pytest.approx(band.run_stop(codes, timing) - band.EDGE)
+@pytest.mark.parametrize("before, after, periods", [(0, 1, 1.2), (31, 30, 1.2), (1, 2, 1.5), (30, 28, 1.5),
+                                                    (3, 4, 2.0), (24, 16, 3.0), (23, 7, 4.0), (15, 16, 4.0)])
+def test_settling_follows_the_largest_bit_a_step_changes(before, after, periods):
+    assert band.settle_periods(before, after) == periods
 
 
-def test_read_lengths_set_each_code():
-    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, carry=1e-9, reads=(0.9e-9, 0.5e-9, 0.7e-9))
-    codes = [(1, 14), (1, 15), (1, 16)]
-    first = band.ENABLE + 3e-9 + 0.4e-9 + 0.9e-9 + band.EDGE
-    second = first + 0.4e-9 + 0.5e-9 + band.EDGE
-    third = second + 0.4e-9 + 1e-9 + 0.7e-9 + band.EDGE
-    assert band.code_starts(codes, timing) == pytest.approx([0.0, first, second])
-    found = band.windows(codes, timing)
-    assert found[0] == pytest.approx((band.ENABLE + 3.4e-9, first - band.EDGE))
-    assert found[2][0] == pytest.approx(second + 1.4e-9)
-    assert found[1][1] - found[1][0] == pytest.approx(0.5e-9)
-    assert found[2][1] - found[2][0] == pytest.approx(0.7e-9)
-    assert band.run_stop(codes, timing) == pytest.approx(third)
-
-
-@pytest.mark.parametrize("codes, carried", [([(1, 5), (1, 6)], True), ([(1, 6), (1, 7)], False),
-                                             ([(1, 15), (1, 16)], True), ([(2, 7), (3, 7)], False)])
-def test_carry_follows_steps_of_two_bits_or_more(codes, carried):
-    timing = band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, carry=2e-9)
-    begin, end = band.windows(codes, timing)[1]
-    start = band.code_starts(codes, timing)[1]
-    assert begin - start == pytest.approx(2.4e-9 if carried else 0.4e-9)
-    assert end - begin == pytest.approx(1.1e-9 - band.EDGE)
-
-
-def test_read_lengths_must_match_the_codes():
+def test_no_step_has_no_settling():
     with pytest.raises(ValueError):
-        band.schedule([(1, 14), (1, 15)], band.Timing(start=3e-9, dwell=1.5e-9, settle=0.4e-9, reads=(1e-9,)))
+        band.settle_periods(7, 7)
 
 
-def test_read_length_holds_the_periods_of_the_slowest_band():
-    assert band.read_length(2.5e9, 0) == pytest.approx(1.5 / (0.6 * 2.5e9))
-    assert band.read_length(2.5e9, 31) == pytest.approx(1.5 / ((0.6 + 0.016 * 31) * 2.5e9))
-    assert band.read_length(2.5e9, 0) > band.read_length(2.5e9, 15) > band.read_length(2.5e9, 31)
-    assert band.read_length(5e9, 7) == pytest.approx(band.read_length(2.5e9, 7) / 2)
+def test_schedule_of_known_periods():
+    rows = band.chain_schedule([0, 1, 2, 3, 4], [200e-12, 190e-12, 180e-12, 170e-12, 160e-12])
+    first_end = band.FIRST_EDGE + band.HELD_SETTLE + 3 * 200e-12
+    assert rows[0] == pytest.approx((0.0, band.FIRST_EDGE + band.HELD_SETTLE, first_end))
+    assert rows[1][0] == pytest.approx(first_end + band.EDGE)
+    assert rows[1][1] - rows[1][0] == pytest.approx(1.2 * 190e-12)
+    assert rows[2][1] - rows[2][0] == pytest.approx(1.5 * 180e-12)
+    assert rows[4][1] - rows[4][0] == pytest.approx(2.0 * 160e-12)
+    assert all(end - begin == pytest.approx(3 * period) for (_, begin, end), period
+               in zip(rows, [200e-12, 190e-12, 180e-12, 170e-12, 160e-12]))
 
 
-@pytest.mark.parametrize("search, number", [(0.0, 3), (float("nan"), 3), (2.5e9, 32), (2.5e9, -1)])
-def test_read_length_refuses_bad_input(search, number):
+def test_schedule_needs_a_period_for_every_band():
+    with pytest.raises(ValueError):
+        band.chain_schedule([0, 1], [200e-12])
+
+
+def test_period_estimates_scale_with_the_search_and_fall_with_the_band():
+    found = band.period_estimates(5.0e9, [0, 15, 31])
+    assert found[0] == pytest.approx(band.PERIOD_SLACK / (band.BANK_FLOOR * 5.0e9))
+    assert found[0] > found[1] > found[2]
+    assert band.period_estimates(10e9, [7])[0] == pytest.approx(band.period_estimates(5e9, [7])[0] / 2)
+
+
+@pytest.mark.parametrize("search", [0.0, -1e9, float("nan")])
+def test_period_estimates_refuse_bad_input(search):
     with pytest.raises(WaveError):
-        band.read_length(search, number)
+        band.period_estimates(search, [3])
 
 
-def test_slowest_band_read_holds_one_and_a_half_periods(tmp_path):
-    rings = [2 * 0.62 * 2.4e9, 2 * 1.12 * 2.4e9]
-    codes = [(1, 0), (1, 31)]
-    timing = band.Timing(start=4e-9, dwell=1.3e-9, settle=0.5e-9,
-                         reads=tuple(band.read_length(2.4e9, number) for _, number in codes))
-    found = band.windows(codes, timing)
-    assert [(end - begin) * ring / 2 for (begin, end), ring in zip(found, rings)] == pytest.approx(
-        [1.5 * 0.62 / 0.6, 1.5 * 1.12 / (0.6 + 0.016 * 31)])
+def test_chain_sources_switch_every_bit_on_one_edge():
+    lines = band.chain_sources(CORNER, [15, 16], [0.0, 2e-9])
+    text = {line.split()[0]: line for line in lines}
+    assert "2.000000e-09 0.7000 2.020000e-09 0)" in text["Vband0"]
+    assert "2.000000e-09 0 2.020000e-09 0.7000)" in text["Vband4"]
+    assert set(text) == {f"Vband{bit}" for bit in range(5)}
 
 
-@pytest.mark.parametrize("before, after, count", [((0, 15), (0, 16), 5), ((3, 15), (4, 15), 3), ((2, 6), (2, 7), 1)])
-def test_flips_count_range_and_band_bits(before, after, count):
-    assert band.flips(before, after) == count
+def test_chains_visit_every_band_once_a_bit_a_step_from_band_31_and_15():
+    visited = [number for bands in band.CHAIN_ORDERS.values() for number in bands]
+    assert sorted(visited) == list(band.BANDS)
+    assert [bands[0] for bands in band.CHAIN_ORDERS.values()] == [31, 15]
+    for bands in band.CHAIN_ORDERS.values():
+        steps = [before ^ after for before, after in zip(bands, bands[1:])]
+        assert all(bin(step).count("1") == 1 for step in steps)
+        opened = [after & step for after, step in zip(bands[1:], steps)]
+        assert 8 not in opened and 16 not in opened
 
 
-def test_read_chain_gives_each_code_its_own_frequency(tmp_path):
-    rings, outputs = [5.2e9, 4.8e9, 6.1e9], [2.6e9, 2.4e9, 3.05e9]
-    path = write_chain(tmp_path / "chain.txt", rings, outputs)
-    found = band.read_chain(path, VDD, chain_codes(3), band.SWEEP)
-    assert [reading.ring for reading in found] == pytest.approx(rings, rel=1e-4)
-    assert [reading.output for reading in found] == pytest.approx(outputs, rel=1e-4)
+def test_read_chain_gives_each_band_its_own_frequency(tmp_path):
+    bands = list(range(6))
+    periods = [260e-12 - 10e-12 * band_code for band_code in bands]
+    rings = [1.1 / period for period in periods]
+    path = chain_file(tmp_path / "chain.txt", bands, periods, rings)
+    found = band.read_chain(path, bands, periods)
+    assert found == pytest.approx([ring / 2 for ring in rings], rel=1e-4)
 
 
-def test_read_chain_without_output(tmp_path):
-    path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
-    assert all(np.isnan(reading.output) for reading in band.read_chain(path, VDD, chain_codes(2), band.SWEEP, output=False))
+def test_read_chain_is_short_when_a_band_runs_slow(tmp_path):
+    bands = [0, 1, 2]
+    periods = [250e-12, 240e-12, 230e-12]
+    rings = [1 / 250e-12, 0.6 / 240e-12, 1 / 230e-12]
+    with pytest.raises(band.ShortRead, match="band 1"):
+        band.read_chain(chain_file(tmp_path / "chain.txt", bands, periods, rings), bands, periods)
 
 
-def test_unread_output_is_nan_with_its_reason(tmp_path):
-    path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 0.0])
-    found = band.read_chain(path, VDD, chain_codes(2), band.SWEEP)
-    assert found[0].output == pytest.approx(2.6e9, rel=1e-4)
-    assert np.isnan(found[1].output) and "oscillate" in found[1].note
+def test_read_chain_fails_when_the_ring_starts_late(tmp_path):
+    bands = [0, 1]
+    periods = [250e-12, 240e-12]
+    path = chain_file(tmp_path / "chain.txt", bands, periods, [4e9, 4.2e9], start=1.0e-9)
+    with pytest.raises(WaveError, match="first edge"):
+        band.read_chain(path, bands, periods)
 
 
-def test_stopped_ring_fails_the_chain(tmp_path):
-    path = write_chain(tmp_path / "chain.txt", [5.2e9, 0.0], [2.6e9, 2.4e9])
-    with pytest.raises(WaveError, match="ring"):
-        band.read_chain(path, VDD, chain_codes(2), band.SWEEP)
+def test_read_chain_fails_on_a_stopped_ring(tmp_path):
+    bands = [0, 1, 2]
+    periods = [250e-12, 240e-12, 230e-12]
+    with pytest.raises(WaveError, match="oscillate"):
+        band.read_chain(chain_file(tmp_path / "chain.txt", bands, periods, [4e9, 0.0, 4e9]), bands, periods)
 
 
-def test_chain_cut_short_fails(tmp_path):
-    path = write_chain(tmp_path / "chain.txt", [5.2e9, 4.8e9], [2.6e9, 2.4e9])
+def test_read_chain_fails_on_a_truncated_file(tmp_path):
+    bands = [0, 1, 2]
+    periods = [250e-12, 240e-12, 230e-12]
+    path = chain_file(tmp_path / "chain.txt", bands, periods, [4e9, 4.1e9, 4.2e9])
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[: len(rows) * 2 // 3]) + "\n")
+    with pytest.raises(WaveError, match="covers"):
+        band.read_chain(path, bands, periods)
+
+
+def test_read_chain_fails_on_a_garbled_file(tmp_path):
+    bands = [0, 1]
+    periods = [250e-12, 240e-12]
+    path = chain_file(tmp_path / "chain.txt", bands, periods, [4e9, 4.1e9])
+    rows = path.read_text().splitlines()
+    rows[100] = rows[100].replace("e", "x", 1)
+    path.write_text("\n".join(rows) + "\n")
     with pytest.raises(WaveError):
-        band.read_chain(path, VDD, chain_codes(3), band.SWEEP)
-
-
-@pytest.mark.parametrize("name", ["clock_truncated.txt", "clock_garbled.txt", "clock_nan.txt", "absent.txt",
-                                  "clock_good.txt"])
-def test_bad_chain_files_fail(cases, name):
-    with pytest.raises(WaveError):
-        band.read_chain(cases / name, VDD, chain_codes(2), band.SWEEP)
+        band.read_chain(path, bands, periods)
 
 
 # ------------------------------------------------------------------------------
-#  Range pick
+#  Held reads
 # ------------------------------------------------------------------------------
 
-def test_pick_takes_the_nearest_range():
-    search = {code: 2.0e9 + 0.2e9 * code for code in band.RANGES}
-    picked = band.pick_ranges(search, [2.38e9, 3.2e9, 2.75e9])
-    assert picked == {2.38e9: 2, 3.2e9: 6, 2.75e9: 4}
+def held_file(path, ring, output, span=4e-9, start=0.3e-9, step=1e-12):
+    time = np.arange(0.0, span, step)
+    ring_phase = np.where(time < start, 0.0, (time - start) * ring) + 0.5
+    return write_columns(path, time, [wave(time, ring_phase), wave(time, time * output), np.full_like(time, LOW)])
+
+
+def test_free_read_gives_ring_and_output(tmp_path):
+    half, output = band.read_free(held_file(tmp_path / "free.txt", 5.6e9, 3.0e9), band.Point(3, 0, LOW))
+    assert half == pytest.approx(2.8e9, rel=1e-4) and output == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_free_read_of_a_stopped_divider_fails(tmp_path):
+    path = held_file(tmp_path / "free.txt", 5.6e9, 0.0)
+    with pytest.raises(BenchError, match="does not run"):
+        band.read_free(path, band.Point(3, 0, LOW))
+
+
+def test_held_read_gives_half_the_ring(tmp_path):
+    assert band.read_held(held_file(tmp_path / "held.txt", 5.0e9, 2.5e9), band.Point(3, 15, 0.35)) \
+        == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_lock_read_fails_on_a_divider_off_half_the_ring(tmp_path):
+    with pytest.raises(BenchError, match="not in lock"):
+        band.read_lock(held_file(tmp_path / "lock.txt", 5.0e9, 2.6e9, span=5e-9), band.Point(3, 15, 0.35))
+
+
+def test_lock_read_of_a_locked_divider(tmp_path):
+    half, output = band.read_lock(held_file(tmp_path / "lock.txt", 5.0e9, 2.5e9, span=5e-9), band.Point(3, 15, 0.35))
+    assert output / half == pytest.approx(1.0, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+#  Figures
+# ------------------------------------------------------------------------------
+
+SEARCH = {code: (1.85 + 0.32 * code) * 1e9 for code in band.RANGES}
+
+
+def test_pick_takes_the_range_nearest_each_target():
+    picked = band.pick_ranges(SEARCH, [2.38e9, 2.8e9, 3.2e9])
+    assert picked == {2.38e9: 2, 2.8e9: 3, 3.2e9: 4}
 
 
 def test_pick_follows_frequency_not_code_order():
-    search = {code: 3.4e9 - 0.2e9 * code for code in band.RANGES}
-    picked = band.pick_ranges(search, [2.38e9, 3.2e9])
-    assert picked == {2.38e9: 5, 3.2e9: 1}
+    reversed_search = {code: SEARCH[7 - code] for code in band.RANGES}
+    assert band.pick_ranges(reversed_search, [2.38e9])[2.38e9] == 5
 
 
 def test_pick_needs_every_range():
     with pytest.raises(WaveError):
-        band.pick_ranges({code: 2e9 for code in range(7)}, [2.5e9])
+        band.pick_ranges({code: SEARCH[code] for code in range(7)}, [2.8e9])
 
 
 def test_pick_refuses_nan():
-    search = {code: 2e9 for code in band.RANGES} | {3: float("nan")}
     with pytest.raises(WaveError):
-        band.pick_ranges(search, [2.5e9])
+        band.pick_ranges(SEARCH | {4: float("nan")}, [2.8e9])
 
-
-# ------------------------------------------------------------------------------
-#  Overlap, gain, drift and tracking
-# ------------------------------------------------------------------------------
 
 def test_overlap_of_known_bands():
-    low = np.array([2.40, 2.50, 2.60])
-    high = np.array([2.55, 2.62, 2.70])
-    found = band.overlaps_pct(low, high)
-    assert found == pytest.approx([0.05 / 2.525 * 100, 0.02 / 2.61 * 100])
+    low, high = np.array([2.0, 2.1, 2.2]), np.array([2.15, 2.25, 2.35])
+    assert band.overlaps_pct(low, high) == pytest.approx([0.05 / 2.125 * 100, 0.05 / 2.225 * 100])
 
 
 def test_gap_reads_negative_and_swapped_ends_change_the_figure():
-    low, high = np.array([2.40, 2.60]), np.array([2.55, 2.75])
-    assert band.overlaps_pct(low, high)[0] == pytest.approx(-0.05 / 2.575 * 100)
-    assert band.overlaps_pct(high, low)[0] == pytest.approx(-0.35 / 2.575 * 100)
+    low, high = np.array([2.0, 2.2]), np.array([2.1, 2.3])
+    assert band.overlaps_pct(low, high)[0] == pytest.approx(-0.1 / 2.15 * 100)
+    assert band.overlaps_pct(high, low)[0] == pytest.approx((2.0 - 2.3) / 2.15 * 100)
 
 
 def test_overlap_refuses_unequal_tables():
     with pytest.raises(WaveError):
-        band.overlaps_pct([2.4, 2.5, 2.6], [2.5, 2.6])
+        band.overlaps_pct(np.ones(3), np.ones(4))
 
 
 def test_gain_of_known_line():
-    gain = band.kvco_pct_per_volt([5.0e9], [5.5e9], 0.25, 0.45)
-    assert gain[0] == pytest.approx(0.5 / 0.2 / 5.25 * 100)
+    assert band.kvco_pct_per_volt(2.0, 2.2, 0.25, 0.45) == pytest.approx(0.2 / 0.2 / 2.1 * 100)
 
 
 def test_falling_line_gives_negative_gain():
-    assert band.kvco_pct_per_volt([5.5e9], [5.0e9], 0.25, 0.45)[0] < 0
+    assert band.kvco_pct_per_volt(2.2, 2.0, 0.25, 0.45) < 0
 
 
 def test_gain_refuses_inverted_window():
     with pytest.raises(WaveError):
-        band.kvco_pct_per_volt([5.0e9], [5.5e9], 0.45, 0.25)
+        band.kvco_pct_per_volt(2.0, 2.2, 0.45, 0.25)
 
 
-def test_drift_per_25c():
-    found = band.drift_pct_per_25c([5.0e9, 4.0e9], [5.05e9, 3.9e9], -40, -15)
-    assert found == pytest.approx([1.0, -2.5])
-
-
-def test_drift_scales_to_25c():
-    assert band.drift_pct_per_25c([5.0e9], [5.1e9], 125, 75)[0] == pytest.approx(1.0)
+def test_drift_per_25c_towards_room():
+    assert band.drift_pct_per_25c([3.0], [3.0 * 1.026], -40, 25) == pytest.approx([1.0])
+    assert band.drift_pct_per_25c([3.0], [3.0 * 1.04], 125, 25) == pytest.approx([1.0])
+    assert band.drift_pct_per_25c([3.0], [3.0 * 0.98], 125, 25) == pytest.approx([-0.5])
 
 
 def test_drift_refuses_one_temperature():
     with pytest.raises(WaveError):
-        band.drift_pct_per_25c([5e9], [5e9], 25, 25)
+        band.drift_pct_per_25c([3.0], [3.1], 25, 25)
+
+
+def test_room_reference():
+    assert (band.room_reference(-40), band.room_reference(125), band.room_reference(25)) == (25, 25, 50)
 
 
 def test_tracking_sign():
-    found = band.tracking_error_pct([2.6e9, 2.4e9], [5.0e9, 5.0e9])
-    assert found == pytest.approx([4.0, -4.0])
+    assert band.tracking_error_pct([2.1e9, 1.9e9], [2.0e9, 2.0e9]) == pytest.approx([5.0, -5.0])
 
 
-@pytest.mark.parametrize("values", [[-3.0, 2.0, 1.0], [1.0, 2.0, -3.0]])
+@pytest.mark.parametrize("values", [[0.5, -3.0, 2.0], [2.0, -3.0, 0.5]])
 def test_worst_keeps_the_sign_in_either_order(values):
     assert band.worst(values) == -3.0
 
 
-@pytest.mark.parametrize("values", [[0.5, -0.2], [-0.2, 0.5]])
-def test_worst_positive_in_either_order(values):
-    assert band.worst(values) == 0.5
-
-
 def test_worst_refuses_empty_and_nan():
-    with pytest.raises(WaveError):
-        band.worst([])
-    with pytest.raises(WaveError):
-        band.worst([1.0, float("nan")])
+    for values in ([], [1.0, float("nan")]):
+        with pytest.raises(WaveError):
+            band.worst(values)
 
 
-@pytest.mark.parametrize("temp, near", [(-40, -15), (125, 100), (25, 50)])
-def test_near_temperature(temp, near):
-    assert band.near_temperature(temp) == near
+def half_ring(code, number, volts):
+    """2 % a band, 20 % a range, 30 %/V, in Hz."""
+    return (2.2 + 0.44 * code) * (1 + 0.02 * number) * (1 + 0.3 * (volts - 0.35)) * 1e9
+
+
+def sweep_of(codes, value=half_ring):
+    return {band.Point(code, number, volts): value(code, number, volts)
+            for code in codes for number in band.BANDS for volts in (LOW, HIGH)}
+
+
+def test_coverage_of_known_bands():
+    results, places = band.coverage({2.38e9: 0, 2.8e9: 2, 3.2e9: 2}, sweep_of([0, 2]), (LOW, HIGH))
+    assert results["fout_min_ghz"] == pytest.approx(half_ring(0, 0, LOW) / 1e9)
+    assert results["fout_max_ghz"] == pytest.approx(half_ring(2, 31, HIGH) / 1e9)
+    gain = 0.3 * (HIGH - LOW) / (HIGH - LOW) / (1 + 0.3 * ((LOW + HIGH) / 2 - 0.35)) * 100
+    assert results["kvco_min_pct_per_v"] == pytest.approx(gain)
+    assert results["kvco_max_pct_per_v"] == pytest.approx(gain)
+    expected = min((half_ring(0, number, HIGH) - half_ring(0, number + 1, LOW))
+                   / ((half_ring(0, number, HIGH) + half_ring(0, number + 1, LOW)) / 2) * 100 for number in range(31))
+    assert results["overlap_min_pct"] == pytest.approx(expected)
+    assert places["lowest output"] == [band.Point(0, 0, LOW)]
+    assert places["highest output"] == [band.Point(2, 31, HIGH)]
+
+
+def test_coverage_takes_the_bottom_and_top_from_their_own_ranges():
+    results, places = band.coverage({2.38e9: 3, 3.2e9: 0}, sweep_of([0, 3]), (LOW, HIGH))
+    assert results["fout_min_ghz"] == pytest.approx(half_ring(3, 0, LOW) / 1e9)
+    assert results["fout_max_ghz"] == pytest.approx(half_ring(0, 31, HIGH) / 1e9)
+    assert places["lowest output"] == [band.Point(3, 0, LOW)]
+
+
+@pytest.mark.parametrize("narrow, other", [(1, 4), (4, 1)])
+def test_coverage_finds_the_smallest_overlap_in_either_range(narrow, other):
+    sweep = sweep_of([1, 4])
+    sweep[band.Point(narrow, 21, LOW)] *= 1.01
+    sweep[band.Point(other, 9, LOW)] *= 1.005
+    results, places = band.coverage({2.38e9: 1, 3.2e9: 4}, sweep, (LOW, HIGH))
+    assert places["smallest overlap"] == [band.Point(narrow, 20, HIGH), band.Point(narrow, 21, LOW)]
+    upper, lower = sweep[band.Point(narrow, 20, HIGH)], sweep[band.Point(narrow, 21, LOW)]
+    assert results["overlap_min_pct"] == pytest.approx((upper - lower) / ((upper + lower) / 2) * 100)
+
+
+@pytest.mark.parametrize("slow, fast", [(5, 20), (20, 5)])
+def test_coverage_gain_extremes_in_either_order(slow, fast):
+    sweep = sweep_of([2])
+    sweep[band.Point(2, slow, HIGH)] = sweep[band.Point(2, slow, LOW)] * 1.04
+    sweep[band.Point(2, fast, HIGH)] = sweep[band.Point(2, fast, LOW)] * 1.10
+    results, _ = band.coverage({2.38e9: 2, 3.2e9: 2}, sweep, (LOW, HIGH))
+    assert results["kvco_min_pct_per_v"] == pytest.approx(0.04 / (HIGH - LOW) / 1.02 * 100)
+    assert results["kvco_max_pct_per_v"] == pytest.approx(0.10 / (HIGH - LOW) / 1.05 * 100)
+
+
+def test_coverage_fails_on_a_missing_band():
+    sweep = sweep_of([2])
+    del sweep[band.Point(2, 17, HIGH)]
+    with pytest.raises(WaveError):
+        band.coverage({2.38e9: 2, 3.2e9: 2}, sweep, (LOW, HIGH))
+
+
+def test_tracking_points_take_each_band_from_its_own_range():
+    picked = {target: code for target, code in zip(band.TARGETS, [1, 2, 2, 2, 3, 3, 3, 4, 4])}
+    points = band.tracking_points(picked, (LOW, HIGH))
+    assert points == [band.Point(1, 0, LOW), band.Point(1, 0, HIGH), band.Point(3, 15, LOW),
+                      band.Point(3, 15, HIGH), band.Point(4, 31, LOW), band.Point(4, 31, HIGH)]
 
 
 # ------------------------------------------------------------------------------
-#  Deck
+#  Decks
 # ------------------------------------------------------------------------------
 
-def instance(deck, name):
+def words_of(deck, name):
     return next(line.split() for line in deck.splitlines() if line.split() and line.split()[0] == name)
 
 
-def test_deck_wires_the_port_contract():
-    deck = band.chain_deck(CORNER, [(3, 0), (3, 1)], 0.25, "chain.txt")
-    assert len(instance(deck, "xvco")) == 1 + 15 + 1
-    assert len(instance(deck, "xilfd")) == 1 + 19 + 1
-    assert len(instance(deck, "xbias")) == 1 + 15 + 1
-    assert instance(deck, "xilfd")[1:3] == ["inj_p", "inj_n"]
-    assert "R3 vp vctrl {6k*res_scale}" in deck and "C3 vctrl 0 {0.25p*cap_scale}" in deck
-    assert "option temp" not in deck
+@pytest.fixture
+def blocks(cases):
+    return Corner("tt_0p70v_25c", VDD, "header.spice", str(cases / "band_ports_pbias.sp"), str(cases.parents[1]))
 
 
-def test_deck_steps_every_bit_on_one_edge():
-    deck = band.chain_deck(CORNER, [(3, 15), (4, 16)], 0.35, "chain.txt")
-    edge = band.ENABLE + band.SWEEP.start + band.SWEEP.dwell
-    for name, before, after in (("band4", "0", "0.7000"), ("band0", "0.7000", "0"),
-                                ("range2", "0", "0.7000"), ("range0", "0.7000", "0")):
-        words = instance(deck, f"V{name}")
-        assert f"{edge:.6e} {before}" in " ".join(words) and f"{edge + band.EDGE:.6e} {after})" in " ".join(words)
+def test_ring_deck_wires_blocks_by_port_name(blocks):
+    deck = band.ring_deck(blocks, [band.Point(3, 0, LOW), band.Point(3, 31, HIGH, 25.0)], "p", [2e-9, 2e-9])
+    assert words_of(deck, "xvco")[-4:] == ["pbias", "vdd", "0", "vco"]
+    assert words_of(deck, "xbias")[1:3] == ["en", "iring_vco"]
+    assert "xilfd" not in deck and "xload inj_p inj_n en_osc vdd 0 band_injection_load" in deck
+    assert ".ic v(xvco.ring1)=0" in deck
+    assert deck.index("wrdata p0.txt") < deck.index("option temp=25") < deck.index("wrdata p1.txt")
+    assert "alter Vband4 dc=0.7000" in deck
 
 
-def test_free_running_deck_holds_injection_low():
-    deck = band.chain_deck(CORNER, [(3, 0)], 0.25, "chain.txt", band.STEPPED, injection=False, temperature=-15)
-    assert instance(deck, "xilfd")[1:3] == ["inj_held_p", "inj_held_n"]
-    assert "option temp=-15" in deck
+def test_whole_deck_free_running_holds_injection_low(blocks):
+    deck = band.whole_deck(blocks, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
+    assert words_of(deck, "xilfd")[1:4] == ["inj_held_p", "inj_held_n", "pbias"]
+    assert "xload inj_p inj_n en_osc vdd 0 band_injection_load" in deck
+    assert "v(ia)=0" in deck
+
+
+def test_whole_deck_with_injection(blocks):
+    deck = band.whole_deck(blocks, [band.Point(3, 0, LOW)], "p", [3e-9])
+    assert words_of(deck, "xilfd")[1:3] == ["inj_p", "inj_n"] and "band_injection_load" not in deck
+    assert words_of(deck, "xbd") == ["xbd", "ia", "clkdiv", "en_osc", "vdd", "0", "outbuf"]
+    assert words_of(deck, "xbqb")[1:3] == ["qba", "qb"]
+
+
+def test_deck_refuses_an_unknown_port(tmp_path, cases):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((cases / "band_ports_pbias.sp").read_text().replace("inj_p inj_n pbias vdd vss",
+                                                                            "inj_p inj_n pbias vtune vdd vss"))
+    corner = Corner("tt_0p70v_25c", VDD, "header.spice", str(netlist), str(cases.parents[1]))
+    with pytest.raises(DeckError, match="vtune"):
+        band.ring_deck(corner, [band.Point(3, 0, LOW)], "p", [2e-9])
+
+
+def test_deck_points_at_the_corner_temperature_come_first(blocks):
+    with pytest.raises(DeckError):
+        band.ring_deck(blocks, [band.Point(3, 0, LOW, 25.0), band.Point(3, 1, LOW)], "p", [2e-9, 2e-9])
+
+
+def test_injection_load_copies_the_gates_and_switches(cases):
+    body = loopgain.subckt_lines((cases / "band_ports_pbias.sp").read_text(), "ilfd")
+    names = [line.split()[0] for line in band.injection_load(body)[1:-1]]
+    assert names[:9] == ["Nj1p_p", "Nj1p_n", "Nj1n_p", "Nj1n_n", "Ntj1", "Ntj2", "Nis", "Ntd1", "Ntd2"]
+    assert "Nf1a_n" not in names and "Cw_i" not in names and "Cw_tail1" in names
+
+
+def test_injection_load_refuses_a_stray_net(cases):
+    body = loopgain.subckt_lines((cases / "band_ilfd_stray.sp").read_text(), "ilfd")
+    with pytest.raises(DeckError, match="vbn"):
+        band.injection_load(body)
+
+
+def test_chain_deck_steps_bands_from_a_held_start(blocks):
+    deck = band.chain_deck(blocks, 3, LOW, [0, 1, 2], [250e-12, 240e-12, 230e-12], "chain.txt")
+    assert "Vband0 band0 0 pwl(" in deck and "alter" not in deck
+    assert deck.count("tran ") == 1 and "wrdata chain.txt" in deck
 
 
 # ------------------------------------------------------------------------------
-#  Runs
+#  Runs and cost
 # ------------------------------------------------------------------------------
 
 class FakeRunner:
-    """Writes each chain's file at set frequencies in place of running ngspice."""
+    """Writes each held point's file at a set ring frequency in place of ngspice."""
 
-    def __init__(self, folder, rings, fail=()):
-        self.folder, self.rings, self.fail, self.decks = folder, rings, fail, {}
+    def __init__(self, folder, ring, span, fail=()):
+        self.folder, self.ring, self.span, self.fail = folder, ring, span, fail
+        self.timings, self.cpu, self.decks = {}, {}, {}
 
-    def run(self, name, text, attempts):
+    def run(self, name, text):
         if name in self.fail:
             raise band.SimulationError(f"{name}: stopped")
         self.decks[name] = text
-        write_chain(self.folder / f"{name}.txt", self.rings[name], [ring / 2 for ring in self.rings[name]])
+        count = text.count("\ntran ")
+        for index in range(count):
+            held_file(self.folder / f"{name}_{index}.txt", self.ring, self.ring / 2, span=self.span(name))
+        self.timings[name], self.cpu[name] = (1000 * count, 1.0), 2.0 * count
 
     def path(self, name):
         return self.folder / name
 
 
-def test_bench_maps_each_code_to_its_point(tmp_path):
-    runner = FakeRunner(tmp_path, {"a": [4.8e9, 4.9e9], "b": [5.6e9, 5.7e9]})
-    bench = band.Bench(runner, CORNER)
-    found = bench.measure([band.Chain("a", 0.25, [(2, 0), (2, 1)]), band.Chain("b", 0.45, [(2, 0), (2, 1)])])
-    assert found["a"][band.Point(2, 1, 0.25)].ring == pytest.approx(4.9e9, rel=1e-4)
-    assert found["b"][band.Point(2, 0, 0.45)].output == pytest.approx(2.8e9, rel=1e-4)
-    assert "dc=" not in runner.decks["a"] and "Vctl vp 0 0.25000" in runner.decks["a"]
+def test_held_points_too_short_run_again_longer(tmp_path, blocks):
+    runner = FakeRunner(tmp_path, 3.0e9, lambda name: 3e-9 if "long" in name else 1.2e-9)
+    bench = band.Bench(runner, blocks)
+    points = [band.Point(code, 15, 0.35) for code in range(3)]
+    found = bench.held("search", points, [1.2e-9] * 3, band.read_held, share=2)
+    assert set(found) == set(points) and all(value == pytest.approx(1.5e9, rel=1e-4) for value in found.values())
+    assert {"search0", "search1", "search_long0", "search_long1", "search_long2"} <= set(runner.decks)
+    assert bench.codes == {"search0": 2, "search1": 1, "search_long0": 1, "search_long1": 1, "search_long2": 1}
 
 
-def test_bench_fails_when_a_run_fails(tmp_path):
-    bench = band.Bench(FakeRunner(tmp_path, {"a": [5e9], "b": [5e9]}, fail=("b",)), CORNER)
+def test_held_points_fail_when_a_run_fails(tmp_path, blocks):
+    bench = band.Bench(FakeRunner(tmp_path, 3.0e9, lambda name: 3e-9, fail=("search1",)), blocks)
     with pytest.raises(band.SimulationError):
-        bench.measure([band.Chain("a", 0.25, [(2, 0)]), band.Chain("b", 0.45, [(2, 0)])])
+        bench.held("search", [band.Point(code, 15, 0.35) for code in range(3)], [3e-9] * 3, band.read_held)
 
-
-# ------------------------------------------------------------------------------
-#  Figures of one corner
-# ------------------------------------------------------------------------------
-
-LOW, HIGH = band.window_end(0, VDD), band.window_end(1, VDD)
-
-
-def output_of(code, number, volts):
-    """Output in GHz: 2 % a band, 20 % a range, 30 %/V."""
-    return (2.2 + 0.44 * code) * (1 + 0.02 * number) * (1 + 0.3 * (volts - 0.35))
-
-
-def readings(codes, output=output_of):
-    return {band.Point(code, number, volts): band.Reading(2e9 * output(code, number, volts),
-                                                          1e9 * output(code, number, volts))
-            for code in codes for number in band.BANDS for volts in (LOW, HIGH)}
-
-
-def checks(sweep, free_ratio=lambda point: 1.0, drift=1.0):
-    points = [point for point in sweep if point.band in band.CHECK_BANDS]
-    free = {point: band.Reading(sweep[point].ring, sweep[point].ring / 2 * free_ratio(point)) for point in points}
-    shifted = {point: band.Reading(sweep[point].ring * drift) for point in points}
-    return free, shifted
-
-
-def test_summary_of_known_bands():
-    sweep = readings([0, 2])
-    free, shifted = checks(sweep, drift=1.01)
-    picked = {2.38e9: 0, 2.8e9: 2, 3.2e9: 2}
-    results, _, unlocked = band.summarise(picked, sweep, free, shifted, VDD, 125)
-    assert unlocked == 0
-    assert results["fout_min_ghz"] == pytest.approx(output_of(0, 0, LOW))
-    assert results["fout_max_ghz"] == pytest.approx(output_of(2, 31, HIGH))
-    assert results["overlap_min_pct"] > 0
-    assert results["kvco_min_pct_per_v"] > 0
-    assert results["drift_pct_per_25c"] == pytest.approx(1.0)
-    assert results["tracking_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert (results["range_bottom"], results["range_top"]) == (0, 2)
-
-
-def test_summary_overlap_and_gain_values():
-    sweep = readings([1])
-    free, shifted = checks(sweep)
-    results, _, _ = band.summarise({2.38e9: 1, 3.2e9: 1}, sweep, free, shifted, VDD, -40)
-    expected = min((output_of(1, number, HIGH) - output_of(1, number + 1, LOW))
-                   / ((output_of(1, number, HIGH) + output_of(1, number + 1, LOW)) / 2) * 100 for number in range(31))
-    assert results["overlap_min_pct"] == pytest.approx(expected)
-    gain = (1 + 0.3 * (HIGH - 0.35) - 1 - 0.3 * (LOW - 0.35)) / (HIGH - LOW) / (1 + 0.3 * ((LOW + HIGH) / 2 - 0.35)) * 100
-    assert results["kvco_min_pct_per_v"] == pytest.approx(gain)
-    assert results["kvco_max_pct_per_v"] == pytest.approx(gain)
-
-
-def test_summary_takes_the_bottom_and_top_from_their_own_ranges():
-    sweep = readings([0, 3])
-    free, shifted = checks(sweep)
-    results, _, _ = band.summarise({2.38e9: 3, 3.2e9: 0}, sweep, free, shifted, VDD, 125)
-    assert results["fout_min_ghz"] == pytest.approx(output_of(3, 0, LOW))
-    assert results["fout_max_ghz"] == pytest.approx(output_of(0, 31, HIGH))
-
-
-@pytest.mark.parametrize("first, second", [(1.05, 0.97), (0.97, 1.05)])
-def test_summary_tracking_worst_in_either_order(first, second):
-    sweep = readings([2])
-    ratios = {0: first, 31: second, 15: 1.0}
-    free, shifted = checks(sweep, lambda point: ratios[point.band])
-    results, _, _ = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, 125)
-    assert results["tracking_error_pct"] == pytest.approx(5.0)
-
-
-def test_summary_counts_unlocked_points_and_refuses_their_figures():
-    sweep = readings([2])
-    free, shifted = checks(sweep)
-    sweep[band.Point(2, 0, LOW)] = band.Reading(sweep[band.Point(2, 0, LOW)].ring, note="output: not settled")
-    sweep[band.Point(2, 7, HIGH)].output *= 1.01
-    results, _, unlocked = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, 125)
-    assert unlocked == 2
-    assert isinstance(results["fout_min_ghz"], WaveError)
-    assert isinstance(results["overlap_min_pct"], WaveError)
-    assert results["fout_max_ghz"] == pytest.approx(output_of(2, 31, HIGH))
-
-
-def test_summary_drift_sign_is_dropped_but_size_kept():
-    sweep = readings([2])
-    free, shifted = checks(sweep, drift=0.98)
-    results, _, _ = band.summarise({2.38e9: 2, 3.2e9: 2}, sweep, free, shifted, VDD, -40)
-    assert results["drift_pct_per_25c"] == pytest.approx(2.0)
-
-
-# ------------------------------------------------------------------------------
-#  Cost
-# ------------------------------------------------------------------------------
 
 def cost_rows(lines):
     return {line.split()[0]: [float(word) for word in line.split()[1:]] for line in lines[1:]}
 
 
-def test_cost_adds_each_kind_and_all():
-    spans = {"search_r0": 3e-9, "search_r1": 3e-9, "sweep_r1_low": 50e-9}
-    cpu = {"search_r0": 20.0, "search_r1": 10.0, "sweep_r1_low": 250.0}
-    points = {"search_r0": 900, "search_r1": 800, "sweep_r1_low": 14000}
-    rows = cost_rows(band.cost_lines(spans, cpu, points))
-    assert rows["search"] == pytest.approx([2, 6.0, 1700, 30.0, 5.0])
-    assert rows["sweep"] == pytest.approx([1, 50.0, 14000, 250.0, 5.0])
-    assert rows["all"] == pytest.approx([3, 56.0, 15700, 280.0, 5.0])
+def test_cost_gives_points_a_cpu_second_for_each_run_and_all():
+    rows = cost_rows(band.cost_lines({"search0": 4, "sweep_r1_low": 32}, {"search0": 900, "sweep_r1_low": 9000},
+                                     {"search0": 10.0, "sweep_r1_low": 90.0}))
+    assert rows["search0"] == pytest.approx([4, 900, 10.0, 90.0])
+    assert rows["sweep_r1_low"] == pytest.approx([32, 9000, 90.0, 100.0])
+    assert rows["all"] == pytest.approx([36, 9900, 100.0, 99.0])
 
 
-def test_cost_is_per_ns_not_per_second():
-    rows = cost_rows(band.cost_lines({"drift_r2_low": 8e-9}, {"drift_r2_low": 40.0}, {"drift_r2_low": 2300}))
-    assert rows["drift"][-1] == pytest.approx(5.0)
+@pytest.mark.parametrize("points, cpu", [({}, {"sweep_a": 1.0}), ({"sweep_a": 10}, {}), ({"sweep_a": 10}, {"sweep_a": 0.0})])
+def test_cost_refuses_a_run_without_its_record(points, cpu):
+    with pytest.raises(ValueError):
+        band.cost_lines({"sweep_a": 32}, points, cpu)
 
 
-@pytest.mark.parametrize("cpu, points", [({}, {"sweep_a": 10}), ({"sweep_a": 1.0}, {})])
-def test_cost_refuses_a_chain_without_its_record(cpu, points):
-    with pytest.raises(ValueError, match="sweep_a"):
-        band.cost_lines({"sweep_a": 1e-9}, cpu, points)
-
-
-def test_cost_refuses_no_chains():
+def test_cost_refuses_no_runs():
     with pytest.raises(ValueError):
         band.cost_lines({}, {}, {})

@@ -1,0 +1,34 @@
+* ==============================================================================
+*  band_ports_pbias.sp - test netlist, ring and divide-by-2 on a pbias line
+* ==============================================================================
+
+.subckt bias en iring_vco itail iunit vlo vhi vdd vss
+R1 iring_vco vss 1k
+.ends bias
+
+.subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
++ inj_p inj_n pbias vdd vss
+R1 pbias vss 1k
+.ends vco
+
+.subckt ilfd inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
++ i q ib qb vdd vss
+Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
+Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
+Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
+Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=160
+Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Nf1a_n    i        q        tail1    vss  nmos_slvt l=40n  nfin=240
+Nf2a_n    q        ib       tail2    vss  nmos_slvt l=40n  nfin=240
+Cw_ig_p   ig_p     vss  {0.15f*wire_scale}
+Cw_tail1  tail1    vss  {0.15f*wire_scale}
+Cw_i      i        vss  {0.15f*wire_scale}
+.ends ilfd
+
+.subckt outbuf in out en vdd vss
+R1 out vss 1k
+.ends outbuf

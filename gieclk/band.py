@@ -57,10 +57,16 @@ WHOLE_STEP   = 4e-12
 FIRST_EDGE   = 0.65e-9
 HELD_SETTLE  = 0.8e-9
 SETTLE_AFTER = {0: 1.2, 1: 1.5, 2: 2.0, 3: 3.0, 4: 4.0}
-READ_WINDOW  = 3
-READ_LEAST   = 2
-PERIOD_SLACK = 1.1
 EDGE         = 20e-12
+
+# A band is read over 2.5 periods of its estimate, which holds at least one
+# whole period between rising edges and one between falling edges, and
+# usually two of each. The periods inside the reads of the scratch chains
+# stayed within 1e-3 of each other, worth about 0.7 %/V of Kvco/f and 0.14 %
+# of overlap.
+READ_WINDOW  = 2.5
+READ_LEAST   = 1
+PERIOD_SLACK = 1.1
 
 # A band's ring frequency over its range's search frequency (band 15,
 # mid-window) at the window's low end was 0.737 at band 0 and 1.40 at band
@@ -74,7 +80,7 @@ BANK_RISE    = 0.0205
 # ss (failure log 9.7), after a first edge up to 0.6 ns after release. A run
 # too short for its read is repeated as long as its own period needs
 # (model.ShortRun).
-SEARCH_STOP  = 2.6e-9
+SEARCH_STOP  = 2.4e-9
 
 # The free-running divide-by-2 starts from phase i held low and comes within
 # 1e-3 of its period 1 ns after release at tt, its supply tail then moving
@@ -335,7 +341,7 @@ def chain_schedule(bands, periods):
     The first band is read from FIRST_EDGE + HELD_SETTLE after release. Each
     later band is read from its settling time after its switch up to the next
     switch. Every read spans READ_WINDOW periods of its estimate, so that at
-    least READ_LEAST whole periods fall inside it.
+    least READ_LEAST whole periods of each edge fall inside it.
     """
     if len(bands) != len(periods) or not bands:
         raise ValueError(f"{len(periods)} periods for {len(bands)} bands")

@@ -59,9 +59,11 @@ def test_half_rate_clock_reads_twice_the_period():
     assert slow / fast == pytest.approx(2.0, rel=1e-5)
 
 
-def test_read_under_two_periods_is_short():
+def test_read_under_the_least_periods_is_short():
     with pytest.raises(band.ShortRead):
-        band.period_read(*clock(2.4e9), 1e-9, 1.8e-9)
+        band.period_read(*clock(2.4e9), 1e-9, 1.8e-9, least=2)
+    with pytest.raises(band.ShortRead):
+        band.period_read(*clock(2.4e9), 1e-9, 1.4e-9, least=1)
 
 
 def test_flat_signal_does_not_oscillate():
@@ -92,13 +94,13 @@ def test_no_step_has_no_settling():
 
 def test_schedule_of_known_periods():
     rows = band.chain_schedule([0, 1, 2, 3, 4], [200e-12, 190e-12, 180e-12, 170e-12, 160e-12])
-    first_end = band.FIRST_EDGE + band.HELD_SETTLE + 3 * 200e-12
+    first_end = band.FIRST_EDGE + band.HELD_SETTLE + band.READ_WINDOW * 200e-12
     assert rows[0] == pytest.approx((0.0, band.FIRST_EDGE + band.HELD_SETTLE, first_end))
     assert rows[1][0] == pytest.approx(first_end + band.EDGE)
     assert rows[1][1] - rows[1][0] == pytest.approx(1.2 * 190e-12)
     assert rows[2][1] - rows[2][0] == pytest.approx(1.5 * 180e-12)
     assert rows[4][1] - rows[4][0] == pytest.approx(2.0 * 160e-12)
-    assert all(end - begin == pytest.approx(3 * period) for (_, begin, end), period
+    assert all(end - begin == pytest.approx(band.READ_WINDOW * period) for (_, begin, end), period
                in zip(rows, [200e-12, 190e-12, 180e-12, 170e-12, 160e-12]))
 
 
@@ -151,7 +153,7 @@ def test_read_chain_gives_each_band_its_own_frequency(tmp_path):
 def test_read_chain_is_short_when_a_band_runs_slow(tmp_path):
     bands = [0, 1, 2]
     periods = [250e-12, 240e-12, 230e-12]
-    rings = [1 / 250e-12, 0.6 / 240e-12, 1 / 230e-12]
+    rings = [1 / 250e-12, 0.3 / 240e-12, 1 / 230e-12]
     with pytest.raises(band.ShortRead, match="band 1"):
         band.read_chain(chain_file(tmp_path / "chain.txt", bands, periods, rings), bands, periods)
 

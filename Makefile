@@ -81,12 +81,15 @@ LOOP_RUN ?= build/signoff/gieclk.sim.loop/spec/loop/$(CORNER)/loop
 plots: build
 	$(PY) -m gieclk.plots $(LOOP_RUN) doc
 
-# Outside CI: the band bench at every corner and both temperature ends.
+# The band bench alone at every corner and both temperature ends, one
+# temperature at a time so that two ngspice processes run at once. Every
+# corner runs, into a folder of its own, before a missed row fails the target.
 BAND_CORNERS ?= tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
 band: build
-	for corner in $(BAND_CORNERS); do \
-	    signoff sim $(CONFIG) band -j 1 --corner $$corner --at temp=-40,125 || exit 1; \
-	done
+	status=0; for corner in $(BAND_CORNERS); do \
+	    signoff sim $(CONFIG) band -j 1 --corner $$corner --at temp=-40,125 --out build/signoff/band_$$corner \
+	        || status=1; \
+	done; exit $$status
 
 # Outside CI: the settling run with every block in transistors, timed.
 settle-transistors: build

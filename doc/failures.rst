@@ -1809,6 +1809,35 @@ Fix
    of the plates belongs to the ring and is left to its own design; it
    moves every band read by up to about 0.2 %.
 
+8.8 Band bench over its CPU budget (open)
+-----------------------------------------
+
+Symptom
+   With every band at both window ends in ranges 1 to 4, the bench took
+   16.7 CPU minutes at 125 C (82285 time points) and 22.6 at -40 C (95129)
+   against its budget of 10 a temperature (band bench through signoff sim,
+   tt, schematic, run folder build/signoff/band_tt). The sweep chains took
+   66 and 69 % of it and the whole-deck tracking and lock runs 23 %. With
+   reads of 2.5 periods in place of 3 the -40 C run had 87221 points, 8 %
+   fewer, and took 23.2 CPU minutes, its figures within 0.03 %/V of Kvco/f
+   and 0.004 % of overlap of the longer reads (run folder
+   build/signoff/band_tt_m40_trim).
+
+Cause
+   The deck runs at about 3.7 ps a step, set by the error control at
+   reltol 1e-4, and every band needs about four ring periods to settle and
+   be read. The points a CPU second of the sweep chains ranged from 56 to
+   136 between runs while other benches shared the machine, and a scratch
+   chain of 32 bands ran at 108 (8879 points in 82 CPU s). At 108 the
+   trimmed -40 C run would take 13.5 CPU minutes. The bias block still
+   holds the tap select, whose idle devices design review R40 puts at about
+   a quarter of the CPU time of such decks.
+
+Fix
+   Open. The bench prints the points, CPU seconds and points a CPU second
+   of every run and the total as cpu_minutes, so the cost can be judged
+   again once the tap select leaves the bias block.
+
 9. Model bench
 ==============
 

@@ -50,11 +50,12 @@ PROCESSES    = 2
 # more. reltol 1e-3 cut the CPU time by a quarter but left a period noise of
 # up to 5e-3 in a chain, a tenth of the window's gain, so it is not used.
 # At 1e-4 the error control sets a step of about 3.7 ps, and a limit of 4, 6
-# or 8 ps gave the same count of points within 12 %. FIRST_EDGE leaves room
-# for a slower start at ss.
+# or 8 ps gave the same count of points within 12 %. The first edge came
+# 0.37 to 0.62 ns after release at ss, 125 C, ranges 0 to 7 (run folder
+# build/signoff/band_ss_125).
 RING_STEP    = 4e-12
 WHOLE_STEP   = 4e-12
-FIRST_EDGE   = 0.65e-9
+FIRST_EDGE   = 0.75e-9
 HELD_SETTLE  = 0.8e-9
 SETTLE_AFTER = {0: 1.2, 1: 1.5, 2: 2.0, 3: 3.0, 4: 4.0}
 EDGE         = 20e-12
@@ -423,9 +424,9 @@ def read_chain(path, bands, periods):
     if len(started) < 2:
         raise WaveError(f"{path}: inj_p has {len(started)} edges; the ring does not start")
     rows = chain_schedule(bands, periods)
-    if started[0] + HELD_SETTLE > rows[0][1]:
-        raise WaveError(f"{path}: the ring's first edge at {started[0] * 1e9:.3f} ns leaves band {bands[0]} no "
-                        f"settled read before {rows[0][1] * 1e9:.3f} ns")
+    if started[0] + HELD_SETTLE >= rows[0][2]:
+        raise ShortRead(f"{path}: the ring's first edge at {started[0] * 1e9:.3f} ns leaves band {bands[0]} no "
+                        f"settled read before {rows[0][2] * 1e9:.3f} ns", periods[0])
     readings = []
     for band, (_, begin, end) in zip(bands, rows):
         if band == bands[0]:

@@ -158,11 +158,11 @@ def test_read_chain_is_short_when_a_band_runs_slow(tmp_path):
         band.read_chain(chain_file(tmp_path / "chain.txt", bands, periods, rings), bands, periods)
 
 
-def test_read_chain_fails_when_the_ring_starts_late(tmp_path):
+def test_read_chain_is_short_when_the_ring_starts_late(tmp_path):
     bands = [0, 1]
     periods = [250e-12, 240e-12]
-    path = chain_file(tmp_path / "chain.txt", bands, periods, [4e9, 4.2e9], start=1.0e-9)
-    with pytest.raises(WaveError, match="first edge"):
+    path = chain_file(tmp_path / "chain.txt", bands, periods, [4e9, 4.2e9], start=1.5e-9)
+    with pytest.raises(band.ShortRead, match="first edge"):
         band.read_chain(path, bands, periods)
 
 

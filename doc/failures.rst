@@ -1838,6 +1838,28 @@ Fix
    of every run and the total as cpu_minutes, so the cost can be judged
    again once the tap select leaves the bias block.
 
+8.9 Lock run found no operating point at ss, -40 C
+--------------------------------------------------
+
+Symptom
+   The lock run at range 3, band 0, 0.237 V, the point of the lowest
+   output, stopped with "Transient op failed, timestep too small" after
+   gmin and source stepping had failed, five times with step limits from 4
+   down to 1.64 ps, and the bench exited without its lock check (band bench
+   through signoff sim, ss, -40 C, schematic, run folder
+   build/signoff/band_ss_m40, deck lock0). The free-running run of the same
+   point, with phase i of the divide-by-2 held low in the operating point,
+   had converged.
+
+Cause
+   With the ring held still, the injected divide-by-2 has a symmetric
+   operating point that Newton's method did not reach from the held ring.
+   Cutting the step limit cannot help an operating point.
+
+Fix
+   The lock runs hold phase i low in the operating point as the
+   free-running runs do, so the divide-by-2 starts from one side.
+
 9. Model bench
 ==============
 

@@ -273,8 +273,9 @@ def whole_deck(corner, points, prefix, stops, injection=True):
 
     With injection off, the divide-by-2's injection inputs are held low by
     bench drivers and the ring drives the injection load, so the ring runs
-    as in its own runs and the divide-by-2 runs free. Its phase i is then
-    held low in the operating point too, so that it starts from one side.
+    as in its own runs and the divide-by-2 runs free. Phase i is held low
+    in the operating point too, so that the divide-by-2 starts from one side
+    (failure log 8.9).
     """
     lines = decks.preamble("band bench, ring, divide-by-2 and buffers", corner)
     lines += sources(corner, points[0])
@@ -298,7 +299,7 @@ def whole_deck(corner, points, prefix, stops, injection=True):
     nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
             "vlo", "vhi", "pre_lvl", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
-    lines.append(f".ic v(xvco.{model.RING_HELD})=0" + ("" if injection else " v(ia)=0"))
+    lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0")
     run = point_runs(corner, points, prefix, stops, WHOLE_STEP, "v(inj_p) v(ia) v(vctrl)")
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -415,6 +415,7 @@ def test_whole_deck_free_running_holds_injection_low(blocks):
 def test_whole_deck_with_injection(blocks):
     deck = band.whole_deck(blocks, [band.Point(3, 0, LOW)], "p", [3e-9])
     assert words_of(deck, "xilfd")[1:3] == ["inj_p", "inj_n"] and "band_injection_load" not in deck
+    assert ".ic v(xvco.ring1)=0 v(ia)=0" in deck
     assert words_of(deck, "xbd") == ["xbd", "ia", "clkdiv", "en_osc", "vdd", "0", "outbuf"]
     assert words_of(deck, "xbqb")[1:3] == ["qba", "qb"]
 

@@ -1858,7 +1858,11 @@ Cause
 
 Fix
    The lock runs hold phase i low in the operating point as the
-   free-running runs do, so the divide-by-2 starts from one side.
+   free-running runs do, so the divide-by-2 starts from one side. The four
+   lock points of that run then converged and locked, -0.004 to +0.081 %
+   off half the ring (scratch run of the bench's lock decks on the same
+   header and netlist, ss, -40 C, schematic). The whole bench has not been
+   run again at ss, -40 C.
 
 9. Model bench
 ==============

@@ -1814,6 +1814,104 @@ Cause
 Fix
    Open.
 
+8.7 Band reads after an opening bank bit ran fast
+-------------------------------------------------
+
+Symptom
+   In the first run of the new bench form, with one chain a range and
+   window end stepping up from band 0, the ring read at range 4, band 31,
+   0.250 V gave 4.5834 GHz of half ring, while the held whole-deck lock run
+   of the same point gave 4.5449 GHz, 0.84 % lower (band bench through
+   signoff sim, tt, -40 C, schematic, run folder
+   build/signoff/gieclk.sim.band.m40first). The held points of that run ran
+   0.5 to 0.9 % under the chain at bands 15 to 31 and within 0.02 % at band
+   0. A held run of bias and ring alone at the same point came to 4.5490 GHz
+   after 6.5 ns, still rising by about 2e-4 a nanosecond, and the plate of
+   bank bit 4 of stage 1 sat at 0.71 to 0.75 V. In a chain through bands 0,
+   8, 16, 24, 28, 30 and 31 the same plate was at 0.31 V 0.5 ns after band
+   31 was set and at 0.48 V 4.5 ns later, with the half ring falling from
+   4.594 to 4.562 GHz (scratch decks, tt, -40 C, schematic).
+
+Cause
+   A bank switch that opens leaves its plate at ground, and the plate
+   recovers towards band_d through its bias resistor and the single-fin
+   band_d driver, which is shared by the three stages. For bit 4 the plate
+   rose as with a time constant of about 8 ns, and while it is low the ring
+   runs fast. A
+   chain stepping up from band 0 opens bit 4 at band 16 and bit 3 at bands
+   8 and 24, so most bands above 7 were read during a recovery. A held start
+   begins with every open plate at its DC level and drifts by about 0.2 %
+   over 5 ns at band 31 as the ring's swing moves the plates, so neither
+   form gives the settled value exactly. The slow ring drift of 8.6 after a
+   band step fits the same mechanism.
+
+Fix
+   The bench now runs two chains a range and window end, from band 31 down
+   through 16 and from band 15 down through 0, each from the held operating
+   point at its first band and on through a Gray code. Every step changes
+   one bit, bit 4 never opens inside a chain and bit 3 never opens again. In
+   a chain of all 32 bands in that order from band 31, bands 0, 16 and 31
+   came within 0.05, 0.05 and 0.2 % of held runs, and band 15, read after
+   bit 3 had opened again, stayed 0.57 % fast, which the split into two
+   chains removes (scratch decks, tt, -40 C, schematic). The recovery time
+   of the plates belongs to the ring and is left to its own design; it
+   moves every band read by up to about 0.2 %.
+
+8.8 Band bench over its CPU budget (open)
+-----------------------------------------
+
+Symptom
+   With every band at both window ends in ranges 1 to 4, the bench took
+   16.7 CPU minutes at 125 C (82285 time points) and 22.6 at -40 C (95129)
+   against its budget of 10 a temperature (band bench through signoff sim,
+   tt, schematic, run folder build/signoff/band_tt). The sweep chains took
+   66 and 69 % of it and the whole-deck tracking and lock runs 23 %. With
+   reads of 2.5 periods in place of 3 the -40 C run had 87221 points, 8 %
+   fewer, and took 23.2 CPU minutes, its figures within 0.03 %/V of Kvco/f
+   and 0.004 % of overlap of the longer reads (run folder
+   build/signoff/band_tt_m40_trim).
+
+Cause
+   The deck runs at about 3.7 ps a step, set by the error control at
+   reltol 1e-4, and every band needs about four ring periods to settle and
+   be read. The points a CPU second of the sweep chains ranged from 56 to
+   136 between runs while other benches shared the machine, and a scratch
+   chain of 32 bands ran at 108 (8879 points in 82 CPU s). At 108 the
+   trimmed -40 C run would take 13.5 CPU minutes. The bias block still
+   holds the tap select, whose idle devices design review R40 puts at about
+   a quarter of the CPU time of such decks.
+
+Fix
+   Open. The bench prints the points, CPU seconds and points a CPU second
+   of every run and the total as cpu_minutes, so the cost can be judged
+   again once the tap select leaves the bias block.
+
+8.9 Lock run found no operating point at ss, -40 C
+--------------------------------------------------
+
+Symptom
+   The lock run at range 3, band 0, 0.237 V, the point of the lowest
+   output, stopped with "Transient op failed, timestep too small" after
+   gmin and source stepping had failed, five times with step limits from 4
+   down to 1.64 ps, and the bench exited without its lock check (band bench
+   through signoff sim, ss, -40 C, schematic, run folder
+   build/signoff/band_ss_m40, deck lock0). The free-running run of the same
+   point, with phase i of the divide-by-2 held low in the operating point,
+   had converged.
+
+Cause
+   With the ring held still, the injected divide-by-2 has a symmetric
+   operating point that Newton's method did not reach from the held ring.
+   Cutting the step limit cannot help an operating point.
+
+Fix
+   The lock runs hold phase i low in the operating point as the
+   free-running runs do, so the divide-by-2 starts from one side. The four
+   lock points of that run then converged and locked, -0.004 to +0.081 %
+   off half the ring (scratch run of the bench's lock decks on the same
+   header and netlist, ss, -40 C, schematic). The whole bench has not been
+   run again at ss, -40 C.
+
 9. Model bench
 ==============
 

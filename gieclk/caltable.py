@@ -8,6 +8,12 @@
 # apart), so the count difference D is 4096 * Kvco/f * 0.2857 VDD. The unit
 # current scales with VDD as D does, which leaves (12 + code) = 6553.6 / D at
 # every supply.
+#
+# The product holds for C1 at 30 pF. Above the zero the loop gain is set by
+# Icp R1, and C1 hardly enters at 3 MHz: with the filter's exact impedance
+# the current for 3.000 MHz is 9.985 uA over Kvco/f with 30 pF against
+# 9.988 uA with 50 pF, whatever Kvco/f and M, a change of 0.03 % against
+# table steps of 2.3 to 8.3 %. The phase margin there is 65.6 deg.
 
 CYCLES = 4096
 UNITS_OFFSET = 12

@@ -159,6 +159,25 @@ def test_figures_match_fracpll(cases, icp, kvco, modulus, res_scale, cap_scale):
     assert ours[1] == pytest.approx(theirs[1], abs=1e-4)
 
 
+# With C1 at 30 pF the checked case of 2.471 MHz and 70.90 deg at 50 pF reads
+# 2.488 MHz and 65.06 deg, recomputed here and in fracpll 0.7.0 alike.
+@pytest.mark.parametrize("icp, kvco, modulus, bandwidth, margin", [
+    (40e-6, 0.611e9, 12.0, 2.4875e6, 65.06),
+    (27.5e-6, 0.95e9, 9.55, 3.2653e6, 65.63),
+])
+def test_repository_filter_matches_fracpll(cases, icp, kvco, modulus, bandwidth, margin):
+    text = (cases.parents[1] / "analog" / "loopfilter.sp").read_text()
+    network = loopgain.read_filter(text, 1.0, 1.0)
+    assert network.value("C1") == pytest.approx(30e-12, rel=1e-12)
+    part = Filter(r1=PLAN.r1, c1=30e-12, c2=PLAN.c2, r3=PLAN.r3, c3=PLAN.c3)
+    ours = loopgain.bandwidth_and_margin(icp, kvco, modulus, network.transimpedance)
+    theirs = fracpll_figures(icp, kvco, modulus, part)
+    assert ours[0] == pytest.approx(theirs[0], rel=1e-6)
+    assert ours[1] == pytest.approx(theirs[1], abs=1e-4)
+    assert ours[0] == pytest.approx(bandwidth, abs=0.5e3)
+    assert ours[1] == pytest.approx(margin, abs=0.01)
+
+
 def test_higher_modulus_lowers_bandwidth(cases):
     network = plan_network(cases)
     low, _ = loopgain.bandwidth_and_margin(40e-6, 0.611e9, 9.55, network.transimpedance)

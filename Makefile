@@ -73,11 +73,32 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
+# The loop bench at the corner's own wire loads, its lines shown as it prints
+# them. Each row not met is printed with its figure and the pending key it
+# stands under, and only a row missed outside signoff/pending fails the target.
+LOOP_SIM := build/signoff/gieclk.sim.loop
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@rm -rf $(LOOP_SIM) && mkdir -p build
+	@signoff sim $(CONFIG) loop --corner $(CORNER) --at wire_scale=1 > build/loop_sim.log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && ! ls $(LOOP_SIM)/spec/loop/*/command.log > /dev/null 2>&1; do sleep 1; done; \
+	log=$$(ls $(LOOP_SIM)/spec/loop/*/command.log 2>/dev/null | head -n 1); \
+	if [ -n "$$log" ]; then tail --pid=$$sim -n +1 -f $$log; fi; \
+	wait $$sim; status=$$?; \
+	echo "---- signoff sim ----"; cat build/loop_sim.log; \
+	[ $$status -eq 0 ] && exit 0; \
+	missed=$$(sed -n 's/^row \([a-z0-9_]*\), \(missed\|not measured\).*/\1/p' build/loop_sim.log); \
+	[ -n "$$missed" ] || { echo "the loop bench failed with every row met; see its lines above"; exit 1; }; \
+	unlisted=0; \
+	for row in $$missed; do \
+	    key=$$(grep -o "^gieclk:spec:$$row\b" signoff/pending || true); \
+	    line=$$(grep "^row $$row," build/loop_sim.log | head -n 1); \
+	    if [ -n "$$key" ]; then echo "$$line; pending as $$key"; \
+	    else echo "$$line; not in signoff/pending"; unlisted=1; fi; \
+	done; \
+	exit $$unlisted
 
 # Datasheet plots from a loop bench run folder (default: the last make loop).
-LOOP_RUN ?= build/signoff/gieclk.sim.loop/spec/loop/$(CORNER)/loop
+LOOP_RUN ?= $(LOOP_SIM)/spec/loop/$(CORNER)_wire_scale_1.0/loop
 plots: build
 	$(PY) -m gieclk.plots $(LOOP_RUN) doc
 

@@ -164,66 +164,62 @@ def alter(name, values):
 
 
 # ------------------------------------------------------------------------------
-#  Ring and divide-by-2 bench
+#  Ring fit
 # ------------------------------------------------------------------------------
 
-RING_PROBES = ["inj_p", "i", "q", "vctrl"]
+RING_HELD = "ring1"
+RING_PROBES = ["inj_p", "ia", "vctrl"]
+RING_MAX_STEP = 2e-12
+TAPS = {f"taps{index}" for index in range(32)}
 
 
-def ring_points(corner, points, stop, data_prefix):
-    """Ring, divide-by-2, buffers and divider at fixed codes and vctrl.
+def ring_point(corner, point, stop, reltol, data):
+    """Bias, ring, divide-by-2 and buffers at one (range, band, vctrl), from an
+    operating point with the ring's net RING_HELD held low until time zero.
 
-    points is a list of (range, band, vctrl). vctrl is driven through a
-    resistor into the filter's own C3, as the filter would hold it. Where the
-    ring takes its current at an iring port, the bias block supplies it.
+    vctrl is held through the filter's own R3 and C3 from a source at vp. The
+    divider is left out, and a kit inverter of its clock gate's size loads
+    the divider buffer in its place. Bias outputs that no block here takes
+    end on their own loaded nets.
     """
     paths = cell_paths(corner)
-    vco_ports = subckt_ports(paths, "vco")
-    ilfd_ports = subckt_ports(paths, "ilfd")
-    ranged = "range2" in vco_ports
-    lines = preamble("ring and divide-by-2 at fixed codes", corner)
-    codes = code_bits("band", points[0][1]) | (code_bits("range", points[0][0], 3) if ranged else {})
-    lines += statics(corner, codes | {"p2": 1, "p1": 0, "p0": 0, "en": 1} | code_bits("lvl", 16))
-    lines += [f"Vctl vctl_src 0 {points[0][2]:.5f}",
-              "Rctl vctl_src vctrl 100",
-              "Cctl vctrl 0 {0.25p*cap_scale}",
-              step_source("en_osc", corner, 50e-12)]
-    known = {"vctrl", "inj_p", "inj_n", "en_osc", "vdd", "0", "ia", "qa", "iba", "qba",
-             "iring_vco", "iring_ilfd", *codes}
-    if "iring" in vco_ports or "iring" in ilfd_ports:
-        bias_ports = subckt_ports(paths, "bias")
-        # the pump's own tail diode loads itail here
-        lines += [instance("xbias", "bias", bias_ports, {"vss": "0"},
-                           {"en", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "vdd", "0",
-                            *code_bits("lvl", 0)}),
-                  "Nitail itail itail 0 0 nmos_lvt l=60n nfin=2",
-                  "Riunit iunit 0 1meg"]
-        lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("iring_vco", "iring_ilfd", "itail", "iunit",
-                                                                         "vlo", "vhi", "pre_lvl")]
-    lines += [instance("xvco", "vco", vco_ports, {"en": "en_osc", "iring": "iring_vco", "vss": "0"}, known),
-              instance("xilfd", "ilfd", ilfd_ports, {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia",
-                                                     "q": "qa", "ib": "iba", "qb": "qba"}, known),
-              "xbi  ia  i  en_osc vdd 0 outbuf",
+    range_code, band, vctrl = point
+    codes = code_bits("band", band) | code_bits("range", range_code, 3)
+    lines = preamble("ring and divide-by-2 at fixed codes, held start", corner, tolerances=f"reltol={reltol:g}")
+    lines += statics(corner, codes | {"en": 1, "en_osc": 1, "boost": 0} | code_bits("lvl", 0))
+    lines.append(f"Vvp vp 0 {vctrl:.5f}")
+    outputs = {"iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "pbias"} | TAPS
+    known = {"vp", "vc1", "vctrl", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "en", "en_osc", "boost", "vdd", "0",
+             *codes, *code_bits("lvl", 0)} | outputs
+    blocks = (("xbias", "bias", {"vss": "0"}),
+              ("xfilter", "loopfilter", {"vss": "0"}),
+              ("xvco", "vco", {"en": "en_osc", "iring": "iring_vco", "vss": "0"}),
+              ("xilfd", "ilfd", {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba",
+                                 "qb": "qba"}))
+    used = set()
+    for label, cell, nets in blocks:
+        ports = subckt_ports(paths, cell)
+        lines.append(instance(label, cell, ports, nets, known))
+        used |= {nets.get(port, port) for port in ports}
+    lines += ["xbi  ia  i  en_osc vdd 0 outbuf",
               "xbq  qa  q  en_osc vdd 0 outbuf",
               "xbib iba ib en_osc vdd 0 outbuf",
               "xbqb qba qb en_osc vdd 0 outbuf",
               "xbd  ia  clkdiv en_osc vdd 0 outbuf",
-              "xmmd clkdiv p2 p1 p0 en_osc fdiv vdd 0 mmd",
+              "Ngate_p clkin clkdiv vdd vdd pmos_lvt l=20n nfin=2",
+              "Ngate_n clkin clkdiv 0 0 nmos_lvt l=20n nfin=2",
               "Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f",
-              "Clf fdiv 0 2f",
-              *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv"))]
-    run = []
-    for index, (range_code, band, vctrl) in enumerate(points):
-        changes = code_bits("band", band) | (code_bits("range", range_code, 3) if ranged else {})
-        run += [f"alter V{name} dc={level(bit, corner)}" for name, bit in changes.items()]
-        run += [f"alter Vctl dc={vctrl:.5f}", f"tran 0.5p {stop:.4e} 0 2p",
-                f"wrdata {data_prefix}{index}.txt " + " ".join(f"v({probe})" for probe in RING_PROBES)]
-    lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
+              "* kit diodes take the pump's tail and unit currents",
+              "Nitail itail itail 0 0 nmos_lvt l=20n nfin=4",
+              "Niunit iunit iunit 0 0 nmos_lvt l=20n nfin=4"]
+    loaded = ["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "clkin", "vc1", "vctrl"]
+    loaded += sorted(net for net in outputs if net in used)
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in loaded]
+    lines.append(f".ic v(xvco.{RING_HELD})=0")
+    lines += [".control", f"tran 0.5p {stop:.4e} 0 {RING_MAX_STEP:.3e}",
+              f"wrdata {data} " + " ".join(f"v({probe})" for probe in RING_PROBES),
+              f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def has_range(corner):
-    return "range2" in subckt_ports(cell_paths(corner), "vco")
 
 
 # ------------------------------------------------------------------------------

@@ -7,11 +7,13 @@ import json
 import os
 import pathlib
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
-from . import decks, mash, measure
+from . import caltable, decks, mash, measure
+from . import model as model_bench
 from .decks import FREF, TREF, LoopSetup
 from .ngspice import Runner, SimulationError
 from .waves import WaveError, edges, read_wrdata
@@ -30,7 +32,7 @@ SETTLED_CYCLES = 40
 # that starts at edge k + 1.
 RESET_WORD = 8
 MASH_RESET = 1e-9
-WINDOW = (0.357, 0.643)
+WINDOW = model_bench.WINDOW
 
 
 class BenchFailure(Exception):
@@ -59,125 +61,115 @@ def series(label, values, scale, unit):
 # ------------------------------------------------------------------------------
 #  Ring fit
 # ------------------------------------------------------------------------------
+# The ring is fitted as the model bench fits it (gieclk/model.py): range
+# search on a curve through three ranges, band search on the band line, and
+# runs at both window ends and mid-window, each read as the model bench
+# reads it. Here every point is its own deck from a held operating point,
+# without the divider, and RING_DECKS decks run side by side.
 
-def ring_frequencies(path, vdd, start, output=True, pull_in=1.5e-9):
-    """Ring frequency from inj_p after start, and output frequency from i
-    after start + pull_in, once the divide-by-2 has pulled in."""
-    waves = read_wrdata(path, decks.RING_PROBES)
-    # Ring and output are read over the same span, so that a ring still
-    # settling does not read as a slip of the divide-by-2.
-    wanted = (("inj_p", False, start + pull_in), ("i", True, start + pull_in)) if output else (("inj_p", False, start),)
-    result = []
-    for name, full, begin in wanted:
-        time, value = waves[name]
-        keep = time >= begin
-        time, value = time[keep], value[keep]
-        low, high = (0.3 * vdd, 0.7 * vdd) if full else np.percentile(value, [5, 95])
-        if not full:
-            low, high = low + 0.3 * (high - low), low + 0.7 * (high - low)
-        found = edges(time, value, low, high)
-        if len(found) < 3:
-            raise BenchFailure(f"{path}: {name} has {len(found)} edges after {begin:g} s; it does not oscillate")
-        result.append((len(found) - 1) / (found[-1] - found[0]))
-    return result
+RING_DECKS = 3
 
 
-class RingFit:
-    """Range, band and vctrl sweep of the transistor ring and divide-by-2.
+class HeldRing:
+    """model.Ring's measure() and measure_kinds() on decks.ring_point decks."""
 
-    The range is chosen as the logic does: band 15 at mid-window, the range
-    whose output is nearest the target. The bank is binary-weighted, so the
-    period is close to linear in the band code. Band 15 and the end band on
-    the target's side give that line, and the band nearest the target is
-    swept across the window.
-    """
+    def __init__(self, runner, corner, width=RING_DECKS):
+        self.runner, self.corner, self.width = runner, corner, width
+        self.found, self.decks, self.names = {}, 0, []
 
-    SWEEP = np.array([0.30, 0.50, 0.70])
-    SEARCH_STOP = 4e-9
-    SEARCH_READ = 3e-9
-    # The divide-by-2 on the current-fed ring pulls in over about 3 ns, and
-    # read from 3.5 ns it was still 0.15 % off half the ring, so the sweep
-    # runs longer and reads it later.
-    SWEEP_STOP = 7.5e-9
-    SWEEP_PULL_IN = 3.5e-9
+    def measure(self, points, kind="search"):
+        return self.measure_kinds({kind: points})[kind]
 
-    def __init__(self, runner, corner, stop=5e-9, start=2e-9):
-        self.runner, self.corner, self.stop, self.start = runner, corner, stop, start
-        self.ranged = decks.has_range(corner)
-        self.middle = 0.5 * corner.vdd
-        self.band15 = {}
+    def measure_kinds(self, requests):
+        wanted = {}
+        for kind, points in requests.items():
+            for point in sorted(set(points)):
+                if (point, kind) not in self.found:
+                    wanted[f"ring_{kind}{self.decks}"] = (kind, point, model_bench.RUNS[kind]["stop"])
+                    self.decks += 1
+        short = self.run(wanted)
+        longer = {f"{name}_long": (kind, point, stop) for name, (kind, point, stop) in short.items()}
+        for name, (_, _, stop) in longer.items():
+            print(f"note: {name[:-5]} ran too short for its read; run again for {stop * 1e9:.2f} ns", flush=True)
+        if self.run(longer):
+            raise BenchFailure(f"a ring run stayed too short for its read at {', '.join(longer)}")
+        return {kind: {point: self.found[(point, kind)] for point in points} for kind, points in requests.items()}
 
-    def measure(self, named_points, stop=None, output=True, pull_in=1.5e-9, start=None):
-        """{name: [(range, band, vctrl), ...]} run side by side; {name: [(ring, output), ...]}."""
-        stop = stop or self.stop
-        start = start or min(self.start, stop / 2)
-        self.runner.run_all({name: decks.ring_points(self.corner, points, stop, f"{name}_")
-                             for name, points in named_points.items()})
-        return {name: [ring_frequencies(self.runner.path(f"{name}_{index}.txt"), self.corner.vdd, start, output,
-                                        pull_in)
-                       for index in range(len(points))]
-                for name, points in named_points.items()}
+    def run(self, wanted):
+        """Run {name: (kind, point, stop)}; {name: (kind, point, stop needed)} of the runs too short for their read."""
+        self.names += list(wanted)
+        texts = {name: decks.ring_point(self.corner, point, stop, model_bench.RUNS[kind]["reltol"], f"{name}.txt")
+                 for name, (kind, point, stop) in wanted.items()}
+        with ThreadPoolExecutor(self.width) as pool:
+            futures = [pool.submit(self.runner.run, name, text) for name, text in texts.items()]
+        for future in futures:
+            future.result()
+        short = {}
+        for name, (kind, point, _) in wanted.items():
+            settings = model_bench.RUNS[kind]
+            try:
+                found = model_bench.ring_point(self.runner.path(f"{name}.txt"), settings["settle"], lock=kind == "lock",
+                                         span=settings["span"])
+            except model_bench.ShortRun as error:
+                short[name] = (kind, point, np.ceil(error.stop / 0.1e-9) * 0.1e-9)
+                continue
+            self.found[(point, kind)] = found[:3]
+        return short
 
-    def ranges(self, targets):
-        """{target: range}; every target takes range 4 where the ring has no range port."""
-        if not self.ranged:
-            return {target: 4 for target in targets}
-        groups = {"range_a": [0, 3, 6], "range_b": [1, 4, 7], "range_c": [2, 5]}
-        # At ss the ring starts about 1.1 ns after en and settles over 2 ns more
-        # (failure log 1.20), so the search reads it from 3 ns.
-        found = self.measure({name: [(code, 15, self.middle) for code in codes] for name, codes in groups.items()},
-                             stop=self.SEARCH_STOP, output=False, start=self.SEARCH_READ)
-        for name, codes in groups.items():
-            for code, point in zip(codes, found[name]):
-                self.band15[code] = point[0] / 2
-        for code in sorted(self.band15):
-            print(f"range {code}, band 15, mid-window: output {self.band15[code] / 1e9:.4f} GHz (schematic)", flush=True)
-        codes = sorted(self.band15)
-        outputs = np.array([self.band15[code] for code in codes])
-        return {target: codes[int(np.argmin(np.abs(outputs - target)))] for target in targets}
 
-    def band(self, label, target, code):
-        """Band nearest the target in range code, from band 15 and the end band on its side."""
-        end = 31 if target > self.band15.get(code, 0.0) else 0
-        points = [(code, end, self.middle)] + ([] if code in self.band15 else [(code, 15, self.middle)])
-        found = self.measure({f"band_{label}": points})[f"band_{label}"]
-        middle = self.band15.get(code) or found[1][1]
-        far = found[0][1]
-        periods = 1 / middle + (1 / far - 1 / middle) * (np.arange(32) - 15) / (end - 15)
-        print(f"range {code}, output at mid-window: band 15 {middle / 1e9:.4f} GHz, band {end} {far / 1e9:.4f} GHz "
-              "(schematic)", flush=True)
-        return int(np.argmin(np.abs(1 / periods - target)))
+def pump_pick(polynomial, vdd, modulus):
+    """(count difference, pump code, cal_fail) that the calibration takes from
+    the fitted ring: divider cycles counted over caltable.CYCLES reference
+    cycles at each window end, as the logic precharges and counts them."""
+    levels = np.array(WINDOW) * vdd
+    ring = [ring_frequency(polynomial, level) for level in levels]
+    if not all(np.isfinite(value) and value > 0 for value in ring):
+        raise BenchFailure(f"the fitted ring gives {ring[0]:.4g} and {ring[1]:.4g} Hz at the window ends")
+    low, high = (model_bench.count(value / 2, modulus, caltable.CYCLES) for value in ring)
+    difference = high - low
+    if difference <= 0:
+        raise BenchFailure(f"the fitted ring counts {low} at the low window end and {high} at the high end, so "
+                           "its gain does not correct the loop")
+    code, failed = caltable.pump_code(difference)
+    return difference, code, failed
 
-    def sweep(self, label, code, band, decks_used=2):
-        """(model, volts, ring) with the ring fitted around mid-window. A
-        divide-by-2 whose output is not half the ring at any point stops the
-        bench."""
-        volts = self.SWEEP * self.corner.vdd
-        points = [(code, band, volt) for volt in volts]
-        split = {f"sweep_{label}_{index}": points[index::decks_used] for index in range(decks_used)}
-        found = self.measure(split, stop=self.SWEEP_STOP, pull_in=self.SWEEP_PULL_IN)
-        ordered = [None] * len(points)
-        for index in range(decks_used):
-            ordered[index::decks_used] = found[f"sweep_{label}_{index}"]
-        ring, output = np.array(ordered)[:, 0], np.array(ordered)[:, 1]
-        slip = np.max(np.abs(2 * output / ring - 1))
-        if slip > 1e-3:
-            raise BenchFailure(f"the divide-by-2 is not locked to the ring in range {code}, band {band}: its "
-                               f"output is off half the ring by up to {slip:.2%} (schematic)")
-        v0 = 0.5 * self.corner.vdd
-        c2, c1, c0 = np.polyfit(volts - v0, ring, 2)
-        return dict(c0=c0, c1=c1, c2=c2, c3=0.0, v0=v0, vmin=volts[0], vmax=volts[-1]), volts, ring
 
-    @staticmethod
-    def preset(model, volts, output_target):
-        """vctrl at which the fitted output frequency equals the target, or
-        None where no vctrl in the fitted range reaches it."""
-        coefficients = [model["c3"], model["c2"], model["c1"], model["c0"] - 2 * output_target]
-        roots = [root.real + model["v0"] for root in np.roots(coefficients) if abs(root.imag) < 1e-9]
-        inside = [root for root in roots if volts[0] <= root <= volts[-1]]
-        if inside:
-            return min(inside, key=lambda root: abs(root - model["v0"]))
-        return None
+def ring_frequency(polynomial, vctrl):
+    offset = vctrl - polynomial["v0"]
+    return polynomial["c0"] + offset * (polynomial["c1"] + offset * (polynomial["c2"] + offset * polynomial["c3"]))
+
+
+def fit_ring(runner, corner):
+    """{modulus: fit} for the settling and step moduli, with the ring
+    polynomial, the preset and the calibrated pump code."""
+    model_bench.held_net(pathlib.Path(corner.netlist).read_text())
+    ring = HeldRing(runner, corner)
+    fits = model_bench.fit_moduli(ring, corner, (SETTLE_MODULUS, STEP_MODULUS))
+    missed = model_bench.unreachable(fits)
+    if missed:
+        raise BenchFailure("; ".join(missed) + " (schematic); the loop cannot lock there")
+    found = {}
+    for fit in fits:
+        label = fit.label
+        polynomial = model_bench.ring_polynomial(fit)
+        vstar = model_bench.preset(polynomial, fit.modulus * FREF)
+        difference, code, failed = pump_pick(polynomial, corner.vdd, fit.modulus)
+        print(f"M = {fit.modulus}: range {fit.range_code}, band {fit.band}, output {fit.outputs[0] / 1e9:.4f} to "
+              f"{fit.outputs[-1] / 1e9:.4f} GHz over {fit.volts[0]:.4f} to {fit.volts[-1]:.4f} V, preset "
+              f"{vstar:.4f} V, count difference {difference}, pump code {code}"
+              + (" (cal_fail, clamped as the logic clamps it)" if failed else "") + " (schematic)", flush=True)
+        figure(f"fit_range_{label}", fit.range_code)
+        figure(f"fit_band_{label}", fit.band)
+        figure(f"fit_vctrl_{label}", vstar)
+        figure(f"fit_kvco_ghz_per_v_{label}", polynomial["c1"] / 2 / 1e9)
+        figure(f"fit_count_difference_{label}", difference)
+        figure(f"fit_pump_code_{label}", code)
+        found[fit.modulus] = dict(range_code=fit.range_code, band=fit.band, model=polynomial, vstar=vstar,
+                                  volts=list(fit.volts), ring=[2 * output for output in fit.outputs],
+                                  difference=difference, code=code, cal_fail=failed)
+    cpu = sum(runner.cpu.get(name, 0.0) for name in ring.names)
+    print(f"ring fit: {len(ring.names)} held decks, {cpu:.1f} CPU s", flush=True)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -247,62 +239,42 @@ def check_cosim(runner, label, div):
 # ------------------------------------------------------------------------------
 #  Settling run
 # ------------------------------------------------------------------------------
-# The follower holds the filter at the ladder code nearest the fitted preset
-# until release, with the pump on from the start (failure log, 1.11). The
-# operating point already holds vc1 and vctrl at the tap to 0.01 mV, so
-# release waits only for enough divider edges to place the reference
-# (1.26). A batch run up to SETTLE_PLACE gives the divider edges, which the
+# vp, vc1 and vctrl start at the fitted preset by initial condition, the pump
+# runs from the start at the calibrated code, and the detector waits for
+# release. A batch run up to SETTLE_PLACE gives the divider edges, which the
 # settling run repeats exactly, and the reference is written into the
-# settling deck so that fdiv trails it by SETTLE_OFFSET, with the detector and
-# the filter released 2 ns before that edge. Moving the reference by alter in a running session stopped the run
-# at later reference edges (failure log, 1.15). From SETTLE_FIRST after
-# release the run is checked every SETTLE_EVERY and stops once settled, or
-# once the loop no longer moves (the last 40 errors within 2 ps of each
-# other, a line through the last 20 moving by at most 0.5 ps, the same mean
-# change and frequency bounds). A static phase offset then stays in the
-# figures and fails the settled phase row, but running on would not change
-# it.
+# settling deck so that fdiv trails it by SETTLE_OFFSET, with the detector
+# released 2 ns before that edge. Moving the reference by alter in a running
+# session stopped the run at later reference edges (failure log, 1.15). From
+# SETTLE_FIRST after release the run is checked every SETTLE_EVERY, each
+# check 1 ns after a reference edge, and it stops once settled or at its hard
+# end.
 
-SETTLE_PLACE = 25e-9
-SETTLE_RELEASE = 40e-9
+SETTLE_PLACE = 17e-9
+SETTLE_RELEASE = 20e-9
 SETTLE_OFFSET = 120e-12
-SETTLE_FIRST = 250e-9
-SETTLE_EVERY = 50e-9
-# The run ends 0.6 us after release rather than at the planned 3 us, because
-# each microsecond costs about 50 CPU minutes at the 5 ps limit and CI could
-# not hold six runs of it. A run not settled by then prints its figures and
-# leaves the settled rows to judge them.
-SETTLE_END = SETTLE_RELEASE + 0.6e-6
+SETTLE_FIRST = 300e-9
+SETTLE_EVERY = 20e-9
+SETTLE_HARD_END = 3e-6
+# No settled row reads the doubled-wire runs (they read lock_phase, the
+# count and the sign), so there the run ends 0.6 us after release, when the
+# 20-cycle peak-to-peak error has long been within its row.
+SETTLE_HARD_END_WIDE = 0.6e-6
 # Limits of 10 to 25 ps stopped the run at reference edges (failure log, 1.14),
 # and tighter charge tolerances that let a 20 ps limit run through cost as many
 # points at the detector's edges once locked (1.23).
 SETTLE_MAX_STEP = 5e-12
 
 
-def ladder_code(vctrl, vdd):
-    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
-    return int(np.clip(round((vctrl - low) / (high - low) * 31), 0, 31))
+def hard_end(corner):
+    return SETTLE_HARD_END if corner.wire_scale == 1 else SETTLE_HARD_END_WIDE
 
 
-def settle_state(waves, vdd, release):
-    """(phase errors, divider edges up to the last reference cycle, settling
-    figures or None, reason) over the reference edges since release. The
-    errors are taken loosely, but the last SETTLED_CYCLES must each find a
-    divider edge within half a cycle or the loop is not locked."""
+def settle_state(waves, vdd, release, check):
+    """measure.settled_at over the reference edges since release."""
     ref = rising(waves, "ref", vdd, release)
     div = rising(waves, "fdiv", vdd, release - TREF / 2)
-    end = waves["fdiv"][0][-1]
-    ref = ref[ref < end - TREF / 2]
-    if len(ref) < SETTLED_CYCLES + 1:
-        raise WaveError(f"only {len(ref)} reference edges since release")
-    errors = measure.phase_errors(ref, div, TREF, strict=False)
-    last = div[np.argmin(np.abs(div - ref[-1]))]
-    div = div[div <= last]
-    try:
-        measure.phase_errors(ref[-SETTLED_CYCLES:], div, TREF)
-    except WaveError as error:
-        return errors, div, None, str(error)
-    return errors, div, measure.settling(errors, div, TREF, SETTLED_CYCLES), ""
+    return measure.settled_at(ref, div, TREF, check, SETTLED_CYCLES)
 
 
 def place_settle(waves, vdd):
@@ -312,47 +284,46 @@ def place_settle(waves, vdd):
     return reference, reference - 2e-9
 
 
-def settle(runner, corner, name, setup, model, max_step=SETTLE_MAX_STEP):
+def settle(runner, corner, name, setup, model_fit, max_step=SETTLE_MAX_STEP):
     """The settling run as a session; returns its figures and whether it settled."""
     vdd = corner.vdd
-    names, vectors = decks.loop_probes(model)
+    names, vectors = decks.loop_probes(model_fit)
     wanted = ["fdiv", "pa2", "pa1", "pa0"]
     control = [f"tran 0.5p {SETTLE_PLACE:.6e} 0 {max_step:.4e}",
                f"wrdata {name}_place.txt " + " ".join(vector for probe, vector in zip(names, vectors) if probe in wanted)]
-    runner.run(f"{name}_place", decks.loop_deck(corner, setup, model, control))
+    runner.run(f"{name}_place", decks.loop_deck(corner, setup, model_fit, control))
     reference, release = place_settle(read_wrdata(runner.path(f"{name}_place.txt"), wanted), vdd)
     first = reference - np.floor((reference - SETTLE_PLACE - 0.5e-9) / TREF) * TREF
     placed = dataclasses.replace(setup, first_ref=first, release=release)
-    text = decks.loop_deck(corner, placed, model)
+    text = decks.loop_deck(corner, placed, model_fit)
+    last = measure.check_time(first, TREF, release + hard_end(corner))
+    print(f"{name}: release at {release * 1e9:.3f} ns, reference {SETTLE_OFFSET * 1e12:.0f} ps ahead of fdiv, "
+          f"hard end {(last - release) * 1e6:.3f} us after release"
+          + ("" if corner.wire_scale == 1 else f" (wire_scale {corner.wire_scale:g}, where no settled row reads it)"),
+          flush=True)
     log = {}
 
     def procedure(session, step):
-        check = release + SETTLE_FIRST
-        session.command(f"stop when time > {check:.6e}", f"tran 0.5p {SETTLE_END:.6e} 0 {step:.4e}")
+        check = measure.check_time(first, TREF, release + SETTLE_FIRST)
+        session.command(f"stop when time > {check:.9e}", f"tran 0.5p {last + 0.2e-9:.9e} 0 {step:.4e}")
         while True:
-            waves = dump(session, model, name, ["ref", "fdiv"])
-            errors, div, state, why = settle_state(waves, vdd, release)
-            reached = waves["fdiv"][0][-1]
-            done = state is not None and (state.settled() or state.still())
-            print(f"{name} at {reached * 1e9:.0f} ns: " + (why if state is None else
-                  f"worst {state.worst * 1e12:.2f} ps, spread {state.spread * 1e12:.2f} ps, "
-                  f"mean change {state.mean_change * 1e12:.3f} ps, drift {state.drift * 1e12:.2f} ps, "
-                  f"{state.ppm:.2f} ppm"
-                  + (", settled" if state.settled() else ", still" if done else "")), flush=True)
-            if done or reached >= SETTLE_END * (1 - 1e-6):
+            waves = dump(session, model_fit, name, ["ref", "fdiv"])
+            _, _, state, why = settle_state(waves, vdd, release, check)
+            print(f"{name} at {(check - release) * 1e9:.0f} ns after release: " + (why if state is None else
+                  f"worst {state.worst * 1e12:.2f} ps, mean change {state.mean_change * 1e12:.3f} ps, "
+                  f"{state.ppm:.2f} ppm" + (", settled" if state.settled() else "")), flush=True)
+            if (state is not None and state.settled()) or check >= last:
                 break
-            check = min(check + SETTLE_EVERY, SETTLE_END)
-            if check >= SETTLE_END:
-                session.command("delete all", "resume")
-            else:
-                session.command("delete all", f"stop when time > {check:.6e}", "resume")
-        log.update(release=release, reached=reached, step=step)
-        return dump(session, model, name)
+            check = min(measure.check_time(first, TREF, check + SETTLE_EVERY), last)
+            session.command("delete all", f"stop when time > {check:.9e}", "resume")
+        log.update(check=check, step=step)
+        return dump(session, model_fit, name)
 
     waves = runner.drive(name, text, procedure, max_step)
-    errors, div, state, why = settle_state(waves, vdd, log["release"])
-    result = dict(errors=errors, state=state, why=why, release=log["release"], reached=log["reached"],
-                  step=log["step"], start_error=errors[0], vctrl=sample(waves, "vctrl", [log["reached"]])[0])
+    errors, div, state, why = settle_state(waves, vdd, release, log["check"])
+    result = dict(errors=errors, state=state, why=why, release=release, reached=log["check"], step=log["step"],
+                  start_error=errors[0], hard_end=last, vctrl=sample(waves, "vctrl", [log["check"]])[0],
+                  wire_scale=corner.wire_scale, icp_code=setup.icp_code)
     if state is not None:
         result["lock_phase"] = measure.lock_phase_pp(errors, LOCK_CYCLES)
         result["lock_ppm"] = measure.frequency_error_ppm(div, TREF, LOCK_CYCLES)
@@ -361,12 +332,13 @@ def settle(runner, corner, name, setup, model, max_step=SETTLE_MAX_STEP):
     check_words(name, read, SETTLE_MODULUS)
     result["words"] = len(read)
     result["cosim_warnings"] = check_cosim(runner, name, clock)
+    result["timing"] = runner.cpu.get(f"{name}_place", 0.0), runner.cpu.get(name, 0.0)
     return result
 
 
-def settle_setup(model, vstar, vdd, band=0, range_code=4):
-    return LoopSetup(band=band, range_code=range_code, modulus=SETTLE_MODULUS,
-                     precharge_code=ladder_code(vstar, vdd), phi0=0.25)
+def settle_setup(fit, band=0, range_code=4):
+    return LoopSetup(band=band, range_code=range_code, modulus=SETTLE_MODULUS, vctrl=fit["vstar"],
+                     icp_code=fit["code"], phi0=0.25)
 
 
 def report_settle(result, prefix=""):
@@ -374,8 +346,10 @@ def report_settle(result, prefix=""):
     series(f"{prefix}settling run, phase error of the last {SETTLED_CYCLES} cycles", result["errors"][-SETTLED_CYCLES:],
            1e12, "ps")
     figure(f"{prefix}settle_start_error_ps", result["start_error"] * 1e12)
-    figure(f"{prefix}settle_end_us", result["reached"] * 1e6)
+    figure(f"{prefix}settle_end_us", (result["reached"] - result["release"]) * 1e6)
+    figure(f"{prefix}settle_hard_end_us", (result["hard_end"] - result["release"]) * 1e6)
     figure(f"{prefix}settle_vctrl", result["vctrl"])
+    figure(f"{prefix}settle_pump_code", result["icp_code"])
     figure(f"{prefix}settle_max_step_ps", result["step"] * 1e12)
     figure(f"{prefix}settle_words_checked", result["words"])
     figure(f"{prefix}settle_cosim_warnings", result["cosim_warnings"][0])
@@ -384,43 +358,53 @@ def report_settle(result, prefix=""):
         failures.append(f"the settling run started only {result['start_error'] * 1e12:.1f} ps off")
     state = result["state"]
     if state is None:
-        failures.append(f"the settling run is not locked at {result['reached'] * 1e9:.0f} ns ({result['why']})")
+        failures.append(f"the settling run is not locked {(result['reached'] - result['release']) * 1e6:.3f} us "
+                        f"after release ({result['why']})")
         return failures
     figure(f"{prefix}lock_phase_ps", result["lock_phase"] * 1e12)
     figure(f"{prefix}lock_freq_ppm", result["lock_ppm"])
     figure(f"{prefix}lock_settled_phase_ps", state.worst * 1e12)
     figure(f"{prefix}lock_mean_change_ps", state.mean_change * 1e12)
     figure(f"{prefix}lock_settled_ppm", state.ppm)
-    figure(f"{prefix}lock_settled_spread_ps", state.spread * 1e12)
-    figure(f"{prefix}lock_settled_drift_ps", state.drift * 1e12)
-    if not state.settled():
-        print(f"note: the settling run is not settled at {result['reached'] * 1e9:.0f} ns"
-              + (" (it no longer moves; the largest error is its static offset)" if state.still() else "")
-              + "; the settled rows judge its figures", flush=True)
+    if state.settled():
+        return failures
+    reason = (f"the settling run reached its hard end {(result['hard_end'] - result['release']) * 1e6:.2f} us after "
+              f"release without settling (worst {state.worst * 1e12:.2f} ps, mean change "
+              f"{state.mean_change * 1e12:.3f} ps, {state.ppm:.2f} ppm)")
+    if result["wire_scale"] == 1:
+        failures.append(reason)
+    else:
+        print(f"note: {reason}; at wire_scale {result['wire_scale']:g} no settled row reads it", flush=True)
     return failures
 
 
 # ------------------------------------------------------------------------------
 #  Step runs
 # ------------------------------------------------------------------------------
-# The run starts with the pump on, the detector off and vctrl preset at the
-# fitted value. At STEP_PLACE the session fits the free divider edges,
-# carrying the MASH pattern, and places the reference STEP behind the
-# extrapolated divider edge k0, the first at or after STEP_FIRST_EDGE whose
-# index is a whole number of MASH periods, so that transistor and model runs
+# The run starts with the pump on at the calibrated code, the detector off
+# and vctrl preset at the fitted value. The session runs on until divider
+# edges STEP_FIT_EDGE to STEP_FIRST_EDGE - 1 and their words are in, fits
+# the free divider over them, carrying the MASH pattern, and places the
+# reference STEP behind the extrapolated divider edge k0, the first from
+# STEP_FIRST_EDGE on that leaves STEP_LEAD after the placement. The
+# transistor run picks k0 and the model run takes the same edge, so both
 # see the same word at the step. The detector is enabled 1 ns ahead of that
-# reference edge. The corrections are taken against the free divider fitted
+# reference edge, and the run ends 1 ns after the last reference edge that a
+# figure reads. The corrections are taken against the free divider fitted
 # again through edge k0, which the detector reaches first, so that the
 # extrapolation error of the placement does not enter them.
 
-STEP_PLACE = 22e-9
-STEP_FIRST_EDGE = 8
 # Edge 1 ends the reset word's cycle, and the model's word register switches
 # just after its edge, which left edge 1 about 1 ps late in the model and
 # its three-edge fit 5 ps off at k0 (failure log, 1.22). Both runs fit from
-# edge 2. The placement at 22 ns leaves three edges from edge 2 on even where
-# the divider starts last (edge 0 at 5.3 ns at ss with doubled wires).
+# edge 2.
 STEP_FIT_EDGE = 2
+STEP_FIRST_EDGE = STEP_FIT_EDGE + 3
+STEP_LEAD = 2e-9
+# The divider starts last at ss with doubled wires (edge 0 at 5.3 ns), so
+# edge 4 comes by about 22 ns everywhere.
+STEP_LOOK_FIRST = 14e-9
+STEP_LOOK_LAST = 40e-9
 STEP_MAX_STEP = 2e-12
 # A looser reltol made the transistor run 30 % cheaper, but at ss it stopped
 # where the session resumed after placing the reference (failure log, 1.24).
@@ -430,6 +414,9 @@ STEP_MAX_STEP = 2e-12
 MODEL_STEP_MAX_STEP = 10e-12
 MODEL_STEP_TOLERANCES = f"{decks.TOLERANCES} chgtol=1e-16 abstol=1e-13"
 RING_START = 2e-9
+# The model run waits for the transistor run's placement, about 20 ns of
+# the whole transistor loop.
+STEP_EDGE_WAIT = 3600.0
 
 
 def free_divider(waves, vdd, modulus, label, first_edge=0):
@@ -464,40 +451,115 @@ def free_through(div, moduli, first, k0, count):
     return start + period * counts[k0 - first:]
 
 
-def place_step(waves, vdd, label, k0=None):
-    """The step edge k0 with its extrapolated free-running edges; k0 is the
-    first whole MASH period at or after STEP_FIRST_EDGE that leaves 2 ns
-    after the placement, unless given."""
-    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label, STEP_FIT_EDGE)
+def next_look(div, end, wanted=STEP_FIRST_EDGE, settle=0.6e-9):
+    """None once divider edges 0 to wanted - 1 have come with their words
+    read (400 ps after each edge), else the time to look again: just after
+    the edge wanted - 1 that the last two edges predict, or 2 ns on."""
+    div = np.asarray(div, dtype=float)
+    whole = div[div < end - 400e-12]
+    if len(whole) >= wanted and np.count_nonzero(whole[STEP_FIT_EDGE:] >= RING_START) >= wanted - STEP_FIT_EDGE:
+        return None
+    if len(div) < 2:
+        return end + 2e-9
+    return max(div[-1] + (wanted - len(div)) * (div[-1] - div[-2]), div[-1]) + settle
+
+
+def step_edge(index, predicted, placed, k0=None):
+    """(k0, its predicted time): the first edge from STEP_FIRST_EDGE on that
+    leaves STEP_LEAD after the placement, or the given k0, which must."""
+    index, predicted = np.asarray(index), np.asarray(predicted)
     if k0 is None:
-        valid = (index >= STEP_FIRST_EDGE) & (index % MASH_PERIOD == 0) & (predicted >= STEP_PLACE + 2e-9)
+        valid = (index >= STEP_FIRST_EDGE) & (predicted >= placed + STEP_LEAD)
+        if not np.any(valid):
+            raise BenchFailure("no divider edge is predicted after the placement")
         k0 = int(index[valid][0])
-    elif predicted[index == k0][0] < waves["fdiv"][0][-1] + 2e-9:
-        raise BenchFailure(f"{label}: divider edge {k0} comes too soon after the placement")
+    chosen = predicted[index == k0]
+    if len(chosen) != 1 or chosen[0] < placed + STEP_LEAD:
+        raise BenchFailure(f"divider edge {k0} comes less than {STEP_LEAD * 1e9:g} ns after the placement at "
+                           f"{placed * 1e9:.3f} ns")
+    return k0, float(chosen[0])
+
+
+class StepEdge:
+    """The step edge, picked by the transistor run and followed by the model run."""
+
+    def __init__(self):
+        self.ready = threading.Event()
+        self.k0, self.reason = None, ""
+
+    def offer(self, k0):
+        if not self.ready.is_set():
+            self.k0 = k0
+            self.ready.set()
+        return self.k0
+
+    def abandon(self, reason):
+        if not self.ready.is_set():
+            self.reason = reason
+            self.ready.set()
+
+    def wait(self, label):
+        if not self.ready.wait(STEP_EDGE_WAIT):
+            raise BenchFailure(f"{label}: the transistor run gave no step edge within {STEP_EDGE_WAIT:.0f} s")
+        if self.k0 is None:
+            raise BenchFailure(f"{label}: no step edge, since the transistor run stopped ({self.reason})")
+        return self.k0
+
+
+def place_step(waves, vdd, label, k0=None):
+    """The step edge k0 with its extrapolated free-running edges, and the clock period."""
+    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label, STEP_FIT_EDGE)
+    placed = waves["fdiv"][0][-1]
+    try:
+        k0, _ = step_edge(index, predicted, placed, k0)
+    except BenchFailure as error:
+        raise BenchFailure(f"{label}: {error}") from None
     return k0, predicted[index >= k0][:STEP_CYCLES], period
 
 
-def step_run(runner, corner, name, setup, model):
-    """One step run as a session; returns its corrections and checks."""
+def step_run(runner, corner, name, setup, model, edge, leader):
+    """One step run as a session; returns its corrections and checks. The
+    leader picks the step edge; the other run waits for it."""
     vdd = corner.vdd
     text = decks.loop_deck(corner, setup, model, tolerances=MODEL_STEP_TOLERANCES if model else decks.TOLERANCES)
     max_step = MODEL_STEP_MAX_STEP if model else STEP_MAX_STEP
     log = {}
 
     def procedure(session, step):
-        session.command(f"stop when time > {STEP_PLACE:.6e}", f"tran 0.5p {STEP_PLACE + 80e-9:.6e} 0 {step:.4e}")
-        k0, predicted, period = place_step(dump(session, model, f"{name}_place"), vdd, name)
+        look = STEP_LOOK_FIRST
+        session.command(f"stop when time > {look:.9e}", f"tran 0.5p {STEP_LOOK_LAST + 60e-9:.6e} 0 {step:.4e}")
+        while True:
+            waves = dump(session, model, f"{name}_place")
+            placed = waves["fdiv"][0][-1]
+            look = next_look(divider_edges(waves, vdd), placed)
+            if look is None:
+                break
+            if look > STEP_LOOK_LAST:
+                raise BenchFailure(f"{name}: divider edges 0 to {STEP_FIRST_EDGE - 1} have not come by "
+                                   f"{placed * 1e9:.1f} ns")
+            session.command("delete all", f"stop when time > {look:.9e}", "resume")
+        chosen = (edge.k0 if edge.ready.is_set() else None) if leader else edge.wait(name)
+        k0, predicted, period = place_step(waves, vdd, name, chosen)
+        if leader:
+            edge.offer(k0)
         reference = predicted[0] + STEP
-        first = reference - np.floor((reference - STEP_PLACE - 0.3e-9) / TREF) * TREF
+        first = reference - np.floor((reference - placed - 0.3e-9) / TREF) * TREF
         end = reference + (STEP_CYCLES - 1) * TREF + 1e-9
+        print(f"{name}: placed at {placed * 1e9:.3f} ns, step at divider edge {k0}, reference edge at "
+              f"{reference * 1e9:.3f} ns, run ends at {end * 1e9:.3f} ns", flush=True)
         session.command("delete all",
                         decks.alter("ref", decks.pulse_train(corner, first)),
                         decks.alter("en_pfd", decks.level_step(corner, reference - 1e-9)),
                         f"stop when time > {end:.6e}", "resume")
-        log.update(k0=k0, predicted=predicted, period=period, reference=reference, step=step)
+        log.update(k0=k0, predicted=predicted, period=period, reference=reference, step=step, placed=placed)
         return dump(session, model, name)
 
-    waves = runner.drive(name, text, procedure, max_step)
+    try:
+        waves = runner.drive(name, text, procedure, max_step)
+    except (BenchFailure, WaveError, SimulationError) as error:
+        if leader:
+            edge.abandon(str(error))
+        raise
     return step_figures(runner, name, waves, model, log, vdd)
 
 
@@ -555,27 +617,6 @@ def ilfd_slip(waves, vdd):
 #  Bench
 # ------------------------------------------------------------------------------
 
-def fit_modulus(fit, modulus, code, decks_used):
-    """Band, fit and preset for one modulus in range code; stops the bench
-    where the ring cannot reach the target."""
-    label = f"m{int(modulus * 100)}"
-    target = modulus * FREF
-    band = fit.band(label, target, code)
-    model, volts, ring = fit.sweep(label, code, band, decks_used)
-    vstar = fit.preset(model, volts, target)
-    if vstar is None:
-        raise BenchFailure(f"the ring cannot reach M = {modulus} ({target / 1e9:.4f} GHz) in range {code}, band "
-                           f"{band}: {ring[0] / 2e9:.4f} to {ring[-1] / 2e9:.4f} GHz over {volts[0]:.3f} to "
-                           f"{volts[-1]:.3f} V (schematic); the loop cannot lock here")
-    print(f"M = {modulus}: range {code}, band {band}, ring {ring[0] / 1e9:.4f} to {ring[-1] / 1e9:.4f} GHz over "
-          f"{volts[0]:.3f} to {volts[-1]:.3f} V, preset {vstar:.4f} V (schematic)", flush=True)
-    figure(f"fit_range_{label}", code)
-    figure(f"fit_band_{label}", band)
-    figure(f"fit_vctrl_{label}", vstar)
-    figure(f"fit_kvco_ghz_per_v_{label}", model["c1"] / 2 / 1e9)
-    return dict(range_code=code, band=band, model=model, vstar=vstar, volts=list(volts), ring=list(ring))
-
-
 def report_timing(runner):
     for name, (points, seconds) in runner.timings.items():
         cpu = runner.cpu.get(name, 0.0)
@@ -584,22 +625,22 @@ def report_timing(runner):
     figure("cpu_minutes", sum(runner.cpu.values()) / 60)
 
 
-def settle_chain(runner, corner, fit, code):
-    fitted = fit_modulus(fit, SETTLE_MODULUS, code, decks_used=2)
-    setup = settle_setup(fitted["model"], fitted["vstar"], corner.vdd)
-    return fitted, settle(runner, corner, "settle", setup, fitted["model"])
+def settle_chain(runner, corner, fit):
+    setup = settle_setup(fit)
+    return fit, settle(runner, corner, "settle", setup, fit["model"])
 
 
-def step_chain(runner, corner, fit, code, with_model=True):
+def step_chain(runner, corner, fit, with_model=True):
     """Both step runs side by side. The model's is left out where no row
     reads the agreement (the doubled-wire runs)."""
-    fitted = fit_modulus(fit, STEP_MODULUS, code, decks_used=1)
-    setup = LoopSetup(band=fitted["band"], range_code=fitted["range_code"], modulus=STEP_MODULUS,
-                      vctrl=fitted["vstar"], phi0=0.5)
+    setup = LoopSetup(band=fit["band"], range_code=fit["range_code"], modulus=STEP_MODULUS, vctrl=fit["vstar"],
+                      icp_code=fit["code"], phi0=0.5)
+    edge = StepEdge()
     with ThreadPoolExecutor(2) as pool:
-        transistors = pool.submit(step_run, runner, corner, "step", setup, None)
-        model = pool.submit(step_run, runner, corner, "model_step", setup, fitted["model"]) if with_model else None
-        return fitted, transistors.result(), model.result() if model else None
+        transistors = pool.submit(step_run, runner, corner, "step", setup, None, edge, True)
+        model = pool.submit(step_run, runner, corner, "model_step", setup, fit["model"], edge, False) \
+            if with_model else None
+        return fit, transistors.result(), model.result() if model else None
 
 
 def report_step(step_fit, stepped, modelled):
@@ -637,27 +678,25 @@ def report_step(step_fit, stepped, modelled):
 
 
 def bench(runner, corner):
-    """The settling chain (fit at M = 12, then the settling run) and the step
-    chain (fit at M = 11.25, then both step runs) go side by side, at most
-    three ngspice processes at a time."""
+    """The ring fit at M = 12 and 11.25, then the settling run and both step
+    runs side by side, at most three ngspice processes at a time."""
     failures = []
-    fit = RingFit(runner, corner)
-    ranges = fit.ranges([SETTLE_MODULUS * FREF, STEP_MODULUS * FREF])
+    fits = fit_ring(runner, corner)
     chains = {}
     with ThreadPoolExecutor(2) as pool:
-        futures = {pool.submit(settle_chain, runner, corner, fit, ranges[SETTLE_MODULUS * FREF]): "settling",
-                   pool.submit(step_chain, runner, corner, fit, ranges[STEP_MODULUS * FREF],
-                               corner.wire_scale == 1): "step"}
+        futures = {pool.submit(settle_chain, runner, corner, fits[SETTLE_MODULUS]): "settling",
+                   pool.submit(step_chain, runner, corner, fits[STEP_MODULUS], corner.wire_scale == 1): "step"}
         for future in as_completed(futures):
             name = futures[future]
             try:
                 chains[name] = future.result()
                 failures += report_settle(chains[name][1]) if name == "settling" else report_step(*chains[name])
-            except (BenchFailure, WaveError, SimulationError) as error:
+            except (BenchFailure, WaveError, SimulationError, model_bench.BenchError) as error:
                 failures.append(f"{name} chain: {error}")
-    (runner.folder / "summary.json").write_text(json.dumps({"corner": corner.name, "vdd": corner.vdd, "fits": {
-        str(modulus): chains[name][0] for name, modulus in (("settling", SETTLE_MODULUS), ("step", STEP_MODULUS))
-        if name in chains}}, indent=1))
+    summary = {"corner": corner.name, "vdd": corner.vdd, "fits": {str(modulus): fit for modulus, fit in fits.items()}}
+    if "settling" in chains:
+        summary["release"] = chains["settling"][1]["release"]
+    (runner.folder / "summary.json").write_text(json.dumps(summary, indent=1))
     report_timing(runner)
     return failures
 
@@ -665,10 +704,8 @@ def bench(runner, corner):
 def transistor_settle(runner, corner):
     """The settling run with every block in transistors, timed. It is a make
     target outside CI; no row reads it."""
-    fit = RingFit(runner, corner)
-    code = fit.ranges([SETTLE_MODULUS * FREF])[SETTLE_MODULUS * FREF]
-    fitted = fit_modulus(fit, SETTLE_MODULUS, code, decks_used=3)
-    setup = settle_setup(fitted["model"], fitted["vstar"], corner.vdd, fitted["band"], fitted["range_code"])
+    fit = fit_ring(runner, corner)[SETTLE_MODULUS]
+    setup = settle_setup(fit, fit["band"], fit["range_code"])
     result = settle(runner, corner, "settle_transistors", setup, None, max_step=STEP_MAX_STEP)
     failures = report_settle(result, "transistor_")
     report_timing(runner)
@@ -676,13 +713,14 @@ def transistor_settle(runner, corner):
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     corner = corner_from_environment()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "loop"
     runner = Runner(work, osdi=[ROOT / "build" / "model" / "osc.osdi"])
     print(f"loop bench at {corner.name}, {corner.vdd} V; runs in {work}", flush=True)
     try:
         failures = (transistor_settle if "--transistor-settle" in sys.argv else bench)(runner, corner)
-    except (BenchFailure, WaveError, SimulationError) as error:
+    except (BenchFailure, WaveError, SimulationError, model_bench.BenchError) as error:
         report_timing(runner)
         sys.exit(f"loop bench: {error}")
     if failures:

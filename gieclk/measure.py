@@ -157,18 +157,9 @@ class Settling:
     worst: float        # largest |phase error|, s
     mean_change: float  # |mean of the last span - mean of the span before|, s
     ppm: float          # divider frequency against the reference
-    spread: float = 0.0  # largest minus smallest phase error, s
-    drift: float = 0.0   # move of a line fitted through the last span, s
 
     def settled(self, worst=2e-12, mean_change=0.5e-12, ppm=10.0):
         return self.worst <= worst and self.mean_change <= mean_change and self.ppm <= ppm
-
-    def still(self, spread=2e-12, mean_change=0.5e-12, ppm=10.0):
-        """The loop no longer moves, whatever its static phase offset. At a
-        turning point of a slow tail the two span means agree while the last
-        span still moves, so its drift is held to the mean-change bound too."""
-        return (self.spread <= spread and self.mean_change <= mean_change and self.drift <= mean_change
-                and self.ppm <= ppm)
 
 
 def settling(errors, div_edges, period, cycles=40):
@@ -179,12 +170,47 @@ def settling(errors, div_edges, period, cycles=40):
         raise WaveError("the settled span must be an even number of cycles")
     tail = _series(errors, "phase errors", cycles)[-cycles:]
     half = cycles // 2
-    slope = np.polyfit(np.arange(half), tail[half:], 1)[0]
     return Settling(worst=float(np.max(np.abs(tail))),
                     mean_change=float(abs(tail[half:].mean() - tail[:half].mean())),
-                    ppm=frequency_error_ppm(div_edges, period, cycles),
-                    spread=float(tail.max() - tail.min()),
-                    drift=float(abs(slope) * (half - 1)))
+                    ppm=frequency_error_ppm(div_edges, period, cycles))
+
+
+# A check stops the simulator between the reference's rising and falling
+# edges, since a run stopped and resumed on a reference edge can stall there.
+CHECK_DELAY = 1e-9
+
+
+def check_time(first_edge, period, after, delay=CHECK_DELAY):
+    """The first time at or after after that lies delay after a reference
+    edge, the edges being first_edge + k * period."""
+    if not (period > 0 and np.isfinite(first_edge) and np.isfinite(after)):
+        raise WaveError("a check time needs a finite first edge and a positive period")
+    cycles = max(0, int(np.ceil((after - delay - first_edge) / period - 1e-9)))
+    return float(first_edge + cycles * period + delay)
+
+
+def settled_at(ref_edges, div_edges, period, check, cycles=40, delay=CHECK_DELAY, slack=0.25e-9):
+    """(errors, divider edges, Settling or None, reason) of a run stopped at
+    check, over the reference edges up to it. The check must fall delay after
+    the last of them (within slack). Every reference edge takes the nearest
+    divider edge however far, but each of the last cycles must find one within
+    half a period, or the loop is not locked and no figures are given."""
+    ref = _series(ref_edges, "reference edges")
+    div = _series(div_edges, "divider edges")
+    ref = ref[ref <= check]
+    if len(ref) < cycles + 1:
+        raise WaveError(f"only {len(ref)} reference edges before the check at {check:.6g} s")
+    if abs(check - ref[-1] - delay) > slack:
+        raise WaveError(f"the check at {check:.6g} s lies {(check - ref[-1]) * 1e9:.3f} ns after the last reference "
+                        f"edge, not {delay * 1e9:.3f} ns")
+    errors = phase_errors(ref, div, period, strict=False)
+    last = div[np.argmin(np.abs(div - ref[-1]))]
+    div = div[div <= last]
+    try:
+        phase_errors(ref[-cycles:], div, period)
+    except WaveError as error:
+        return errors, div, None, str(error)
+    return errors, div, settling(errors, div, period, cycles), ""
 
 
 # ------------------------------------------------------------------------------

@@ -22,15 +22,17 @@ def lock_transient(folder, out):
     names, _ = decks.loop_probes(True)
     waves = read_wrdata(folder / "settle.txt", names)
     vdd = summary.get("vdd") or float(np.max(waves["ref"][1]))
-    ref = loop.rising(waves, "ref", vdd, loop.SETTLE_RELEASE)
-    div = loop.rising(waves, "fdiv", vdd, loop.SETTLE_RELEASE - TREF / 2)
+    release = summary.get("release", loop.SETTLE_RELEASE)
+    ref = loop.rising(waves, "ref", vdd, release)
+    div = loop.rising(waves, "fdiv", vdd, release - TREF / 2)
     ref = ref[ref < div[-1] - TREF / 2]
     errors = measure.phase_errors(ref, div, TREF, strict=False)
-    time, vctrl = waves["vctrl"]
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(time * 1e9, vctrl * 1e3, linewidth=0.8)
-    top.set_ylabel("vctrl (mV)")
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
+    for axis, name in ((top, "vctrl"), (middle, "vc1")):
+        time, value = waves[name]
+        axis.plot(time * 1e9, value * 1e3, linewidth=0.8)
+        axis.set_ylabel(f"{name} (mV)")
     bottom.plot(ref * 1e9, errors * 1e12, ".", markersize=3)
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")

@@ -1,11 +1,11 @@
 # ==============================================================================
-#  test_loop_step.py - free divider refit of the step runs
+#  test_loop_step.py - step placement and calibrated pump code
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from gieclk.loop import BenchFailure, free_through
+from gieclk.loop import BenchFailure, StepEdge, free_through, next_look, pump_pick, step_edge
 from gieclk.waves import WaveError
 
 CLOCK = 1 / 2.8125e9
@@ -68,3 +68,96 @@ def test_garbled_edges_fail():
     edges[3] = np.nan
     with pytest.raises(WaveError):
         free_through(edges, WORDS, 2, 8, 10)
+
+
+# ------------------------------------------------------------------------------
+#  Pump code from the fitted ring
+# ------------------------------------------------------------------------------
+# A ring fitted at 5.8 to 6.2 GHz across the window (0.25 to 0.45 V at
+# 0.7 V) counts 3959 and 4232 divider cycles at M = 12 over 4096 reference
+# cycles, so D = 273 and the table gives code 12.
+
+def ring(gain=2e9, centre=6e9):
+    return dict(c0=centre, c1=gain, c2=0.0, c3=0.0, v0=0.35, vmin=0.25, vmax=0.45)
+
+
+def test_pump_code_from_the_window_counts():
+    assert pump_pick(ring(), 0.7, 12.0) == (273, 12, False)
+
+
+def test_double_gain_doubles_the_difference():
+    difference, code, failed = pump_pick(ring(gain=4e9), 0.7, 12.0)
+    assert difference == 547 and code == 0 and not failed
+
+
+def test_window_ends_scale_with_the_supply():
+    # at 0.665 V the window is 0.2375 to 0.4275 V, 0.19 V wide
+    difference, _, _ = pump_pick(ring(), 0.665, 12.0)
+    assert difference in (259, 260)
+
+
+def test_gain_out_of_table_clamps_and_fails_calibration():
+    difference, code, failed = pump_pick(ring(gain=7e9), 0.7, 12.0)
+    assert difference == 955 and (code, failed) == (0, True)
+    _, code, failed = pump_pick(ring(gain=0.3e9), 0.7, 12.0)
+    assert (code, failed) == (31, True)
+
+
+def test_falling_gain_fails():
+    with pytest.raises(BenchFailure):
+        pump_pick(ring(gain=-2e9), 0.7, 12.0)
+
+
+def test_garbled_fit_fails():
+    with pytest.raises(BenchFailure):
+        pump_pick(ring(centre=float("nan")), 0.7, 12.0)
+
+
+# ------------------------------------------------------------------------------
+#  Placement of the step
+# ------------------------------------------------------------------------------
+
+def test_placement_waits_for_edge_four_and_its_word():
+    edges = free_edges()[:3]
+    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + 2 * (edges[2] - edges[1]) + 0.6e-9)
+    edges = free_edges()[:5]
+    assert next_look(edges, edges[-1] + 0.3e-9) == pytest.approx(edges[-1] + 0.6e-9)
+    assert next_look(edges, edges[-1] + 0.5e-9) is None
+
+
+def test_placement_looks_on_without_two_edges():
+    assert next_look([], 14e-9) == pytest.approx(16e-9)
+    assert next_look([13e-9], 14e-9) == pytest.approx(16e-9)
+
+
+def test_placement_skips_edges_before_the_ring_starts():
+    edges = free_edges(start=-9e-9)[:5]
+    assert next_look(edges, edges[-1] + 1e-9) is not None
+
+
+def test_step_edge_is_the_first_two_ns_after_the_placement():
+    edges = free_edges()
+    index = np.arange(2, len(edges))
+    assert step_edge(index, edges[2:], edges[4] + 0.6e-9) == (5, pytest.approx(edges[5]))
+    assert step_edge(index, edges[2:], edges[5] - 1.5e-9)[0] == 6
+    assert step_edge(index, edges[2:], edges[0] - 5e-9)[0] == 5
+
+
+def test_given_step_edge_is_kept_or_fails():
+    edges = free_edges()
+    index = np.arange(2, len(edges))
+    assert step_edge(index, edges[2:], edges[4] + 0.6e-9, k0=7)[0] == 7
+    with pytest.raises(BenchFailure):
+        step_edge(index, edges[2:], edges[5] - 1.5e-9, k0=5)
+    with pytest.raises(BenchFailure):
+        step_edge(index, edges[2:], edges[4], k0=60)
+
+
+def test_model_run_follows_the_transistor_edge():
+    edge = StepEdge()
+    assert edge.offer(6) == 6 and edge.offer(8) == 6
+    assert edge.wait("model_step") == 6
+    stopped = StepEdge()
+    stopped.abandon("timestep too small")
+    with pytest.raises(BenchFailure, match="timestep too small"):
+        stopped.wait("model_step")

@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from gieclk.measure import (correction_sign, cosim_warnings, count_errors, cycle_counts, divider_fit,
-                            frequency_error_ppm, lock_phase_pp, phase_errors, settling, step_agreement_pct,
-                            step_corrections, warnings_at_edges, word_departures)
+from gieclk.measure import (CHECK_DELAY, check_time, correction_sign, cosim_warnings, count_errors, cycle_counts,
+                            divider_fit, frequency_error_ppm, lock_phase_pp, phase_errors, settled_at, settling,
+                            step_agreement_pct, step_corrections, warnings_at_edges, word_departures)
 from gieclk.waves import WaveError
 
 PERIOD = 4e-9
@@ -290,48 +290,20 @@ def test_slow_tail_fails_on_frequency():
     assert state.worst <= 2e-12 and not state.settled()
 
 
-def test_static_offset_is_still_but_not_settled():
+def test_static_offset_is_not_settled():
     errors = np.concatenate([np.linspace(100e-12, -12e-12, 60), np.full(40, -12e-12)])
     errors[-30] = -13.5e-12
     state = settling(errors, locked(errors), PERIOD)
     assert state.worst == pytest.approx(13.5e-12)
-    assert state.spread == pytest.approx(1.5e-12)
-    assert state.still() and not state.settled()
+    assert state.ppm <= 10 and not state.settled()
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_spread_of_either_order(order):
-    errors = np.full(50, 5e-12)
-    errors[20], errors[40] = 5e-12 + order * 2.2e-12, 5e-12 - order * 0.4e-12
-    state = settling(errors, locked(errors), PERIOD)
-    assert state.spread == pytest.approx(2.6e-12)
-    assert not state.still()
-
-
-def test_moving_loop_is_not_still():
-    errors = np.linspace(1.0e-12, -0.9e-12, 41)
-    state = settling(errors, locked(errors), PERIOD)
-    assert state.spread < 2e-12 and state.ppm > 10
-    assert not state.still()
-
-
-def test_turning_point_of_a_tail_is_not_still():
-    # a slow tail through its turning point: equal span means, small spread
+def test_turning_point_of_a_tail_is_not_settled():
     cycles = np.arange(40)
-    errors = -8.7e-12 + 1.2e-12 * ((cycles - 20) / 20.0) ** 2
-    errors = np.concatenate([np.full(20, -8.0e-12), errors])
+    errors = np.concatenate([np.full(20, -8.0e-12), -8.7e-12 + 1.2e-12 * ((cycles - 20) / 20.0) ** 2])
     state = settling(errors, locked(errors), PERIOD)
-    assert state.spread <= 2e-12 and state.mean_change <= 0.5e-12 and state.ppm <= 10
-    assert state.drift == pytest.approx(1.2e-12 * 19 / 20, rel=0.02)
-    assert not state.still()
-
-
-@pytest.mark.parametrize("slope, still", [(0.02e-12, True), (-0.02e-12, True), (0.03e-12, False), (-0.03e-12, False)])
-def test_drift_of_either_sign(slope, still):
-    errors = np.concatenate([np.full(21, 3e-12), 3e-12 + slope * np.arange(20)])
-    state = settling(errors, locked(errors), PERIOD)
-    assert state.drift == pytest.approx(abs(slope) * 19)
-    assert state.still() == still
+    assert state.mean_change <= 0.5e-12 and state.ppm <= 10
+    assert not state.settled()
 
 
 def test_settling_fails_on_a_short_record():
@@ -345,6 +317,80 @@ def test_settling_fails_on_nan():
     errors[40] = np.nan
     with pytest.raises(WaveError):
         settling(errors, locked(np.zeros(45)), PERIOD)
+
+
+# ------------------------------------------------------------------------------
+#  Settled checks after a reference edge
+# ------------------------------------------------------------------------------
+
+FIRST = 20.5e-9
+
+
+def run_edges(errors, first=FIRST):
+    ref = first + np.arange(len(errors)) * PERIOD
+    return ref, ref + np.asarray(errors)
+
+
+@pytest.mark.parametrize("after, expected", [(0.0, 21.5e-9), (21.5e-9, 21.5e-9), (21.6e-9, 25.5e-9),
+                                             (25.4e-9, 25.5e-9), (301.7e-9, 301.5e-9 + 4e-9)])
+def test_check_falls_one_ns_after_a_reference_edge(after, expected):
+    check = check_time(FIRST, PERIOD, after)
+    assert check == pytest.approx(expected, abs=1e-15)
+    assert CHECK_DELAY == 1e-9
+
+
+def test_check_time_fails_on_garbled_input():
+    for first, period in ((np.nan, PERIOD), (FIRST, 0.0), (FIRST, -PERIOD)):
+        with pytest.raises(WaveError):
+            check_time(first, period, 100e-9)
+
+
+def test_settled_at_a_check_after_the_last_edge():
+    errors = np.concatenate([np.linspace(100e-12, 0.5e-12, 60), np.full(40, 0.5e-12)])
+    ref, div = run_edges(errors)
+    found, used, state, why = settled_at(ref, div, PERIOD, ref[-1] + 1e-9)
+    assert np.allclose(found, errors, rtol=0, atol=1e-18)
+    assert used[-1] == div[-1] and why == ""
+    assert state.worst == pytest.approx(0.5e-12) and state.settled()
+
+
+def test_edges_after_the_check_are_not_judged():
+    errors = np.concatenate([np.linspace(100e-12, 0.5e-12, 60), np.full(40, 0.5e-12), np.full(5, 30e-12)])
+    ref, div = run_edges(errors)
+    _, _, early, _ = settled_at(ref, div, PERIOD, ref[99] + 1e-9)
+    assert early.settled()
+    _, _, late, _ = settled_at(ref, div, PERIOD, ref[-1] + 1e-9)
+    assert late.worst == pytest.approx(30e-12) and not late.settled()
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.5e-9, 2e-9, 3.9e-9])
+def test_check_off_its_place_fails(offset):
+    ref, div = run_edges(np.zeros(50))
+    with pytest.raises(WaveError):
+        settled_at(ref, div, PERIOD, ref[-1] + offset)
+
+
+def test_divider_edge_not_yet_in_is_not_locked():
+    ref, div = run_edges(np.zeros(50))
+    _, _, state, why = settled_at(ref, div[:-1], PERIOD, ref[-1] + 1e-9)
+    assert state is None and "no divider edge" in why
+
+
+def test_late_divider_is_judged_with_its_sign():
+    errors = np.full(50, -3e-12)
+    ref, div = run_edges(errors)
+    found, _, state, _ = settled_at(ref, div, PERIOD, ref[-1] + 1e-9)
+    assert found[-1] == pytest.approx(-3e-12) and state.worst == pytest.approx(3e-12) and not state.settled()
+
+
+def test_settled_at_fails_on_truncated_or_garbled_edges():
+    ref, div = run_edges(np.zeros(30))
+    with pytest.raises(WaveError):
+        settled_at(ref, div, PERIOD, ref[-1] + 1e-9)
+    ref, div = run_edges(np.zeros(50))
+    div[45] = np.nan
+    with pytest.raises(WaveError):
+        settled_at(ref, div, PERIOD, ref[-1] + 1e-9)
 
 
 # ------------------------------------------------------------------------------

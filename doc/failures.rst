@@ -1526,6 +1526,40 @@ Fix
    been through a whole CI run, and tests/test_measure.py holds a turning
    point and drifts of both signs on either side of the bound.
 
+1.28 Settling run crept under 2 ps only at 1.38 us
+--------------------------------------------------
+
+Symptom
+   The rebuilt settling run at tt (exact preset by initial condition, pump
+   code 13 from the bench's own window fit, reference 116.7 ps off) met
+   the mean-change and frequency bounds 0.74 us after release (0.498 ps,
+   7.4 ppm) but settled only at 1.383 us, with every error of the last 40
+   cycles between -2.00 and -1.96 ps and a largest error of 1.998 ps
+   against the bound of 2. The error overshot to -19.3 ps at 186 ns, fell
+   to -2.94 ps at 0.64 us and -2.41 ps at 0.80 us, and then crept by about
+   0.01 ps every 20 ns, -2.19 ps at 0.94 us and -2.05 ps at 1.10 us. The
+   run took 287379 points and 4388 CPU s, 3.1 CPU s a simulated ns, so the
+   bench took 111.4 CPU minutes against the 82.1 of the run it replaces
+   (make loop, signoff sim at tt, wire_scale 1, run folder
+   build/signoff/gieclk.sim.loop/spec/loop/tt_0p70v_25c_wire_scale_1.0,
+   model).
+
+Cause
+   A static offset near -1.9 ps, which leaves the settled bound 0.1 ps or
+   less, so the run waits for the last tenths of a picosecond of a slow
+   creep. Known shares are the detector's -0.47 ps at code 20 (5.7) and the
+   fitted divider stand-in's edge, 0.5 to 1 ps (1.25). The filter loses
+   3.9 nA at 0.35 V with every pump switch off (pump deck of the model
+   bench at tt, same revision), worth about +0.5 ps at 30.6 uA, of the
+   other sign. vc1 moved 2.6 uV over the last 200 ns, about 0.4 nA into
+   C1, so the creep is not the filter's tail. Its cause was not found.
+
+Fix
+   None in this revision. The form of the run cannot shorten a static
+   offset, and a run that misses the bound by such an offset goes on to its
+   hard end at 3 us, about 150 CPU minutes. The levers are the offset of
+   the detector and pump and the stand-in's edge. ss and ff were not run.
+
 6. Divider-domain logic
 =======================
 

@@ -71,7 +71,8 @@ RING_DECKS = 3
 
 
 class HeldRing:
-    """model.Ring's measure() and measure_kinds() on decks.ring_point decks."""
+    """The model bench's Ring, measure() and measure_kinds(), on one
+    decks.ring_point deck a point."""
 
     def __init__(self, runner, corner, width=RING_DECKS):
         self.runner, self.corner, self.width = runner, corner, width
@@ -108,8 +109,8 @@ class HeldRing:
         for name, (kind, point, _) in wanted.items():
             settings = model_bench.RUNS[kind]
             try:
-                found = model_bench.ring_point(self.runner.path(f"{name}.txt"), settings["settle"], lock=kind == "lock",
-                                         span=settings["span"])
+                found = model_bench.ring_point(self.runner.path(f"{name}.txt"), settings["settle"],
+                                               lock=kind == "lock", span=settings["span"])
             except model_bench.ShortRun as error:
                 short[name] = (kind, point, np.ceil(error.stop / 0.1e-9) * 0.1e-9)
                 continue
@@ -139,12 +140,12 @@ def ring_frequency(polynomial, vctrl):
     return polynomial["c0"] + offset * (polynomial["c1"] + offset * (polynomial["c2"] + offset * polynomial["c3"]))
 
 
-def fit_ring(runner, corner):
-    """{modulus: fit} for the settling and step moduli, with the ring
-    polynomial, the preset and the calibrated pump code."""
+def fit_ring(runner, corner, moduli=(SETTLE_MODULUS, STEP_MODULUS)):
+    """{modulus: fit} with the ring polynomial, the preset and the
+    calibrated pump code."""
     model_bench.held_net(pathlib.Path(corner.netlist).read_text())
     ring = HeldRing(runner, corner)
-    fits = model_bench.fit_moduli(ring, corner, (SETTLE_MODULUS, STEP_MODULUS))
+    fits = model_bench.fit_moduli(ring, corner, moduli)
     missed = model_bench.unreachable(fits)
     if missed:
         raise BenchFailure("; ".join(missed) + " (schematic); the loop cannot lock there")
@@ -704,7 +705,7 @@ def bench(runner, corner):
 def transistor_settle(runner, corner):
     """The settling run with every block in transistors, timed. It is a make
     target outside CI; no row reads it."""
-    fit = fit_ring(runner, corner)[SETTLE_MODULUS]
+    fit = fit_ring(runner, corner, (SETTLE_MODULUS,))[SETTLE_MODULUS]
     setup = settle_setup(fit, fit["band"], fit["range_code"])
     result = settle(runner, corner, "settle_transistors", setup, None, max_step=STEP_MAX_STEP)
     failures = report_settle(result, "transistor_")

@@ -44,7 +44,7 @@ import tempfile
 import numpy as np
 from scipy import optimize
 
-from gieclk import band, caltable, decks, icarus
+from gieclk import caltable, decks, icarus, loop
 from gieclk import logic_deck as deck
 from gieclk.ngspice import Runner, SimulationError
 from gieclk.waves import WaveError, read_wrdata
@@ -138,7 +138,7 @@ def run_reset(rtl, folder):
 #  Ring fit
 # ------------------------------------------------------------------------------
 
-FIT_CELLS     = ("vco", "ilfd", "outbuf", "bias")
+FIT_CELLS     = ("vco", "ilfd", "outbuf", "bias", "loopfilter")
 FIT_RANGES    = [(0, 15), (3, 15), (7, 15)]
 FIT_BANDS     = [(3, 0), (3, 8), (3, 23), (3, 31)]
 FIT_NAMES     = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
@@ -146,23 +146,16 @@ FIT_NAMES     = ("r0", "r1", "r2", "r3", "b1", "b2", "b3", "s0", "s1", "q")
 FIT_TOLERANCE = 0.01
 SHARE_LIMITS  = (0.15, 0.55)
 
-# The ring took about 2 ns to settle after the range steps from 3 to 4 and
-# from 3 to 7 in fit runs on the ring as it was being redesigned (schematic,
-# tt), longer than the band bench's stepped dwell allows for. The fit reads
-# the ring alone, so its start is the ring's.
-RANGE_STEP    = band.Timing(start=2.0e-9, dwell=3.0e-9, settle=2.0e-9)
 V_MIDDLE      = 0.35
 
 
-def fit_chains():
-    """Band bench chains of the fit: every range mid-window, three ranges at
-    both window ends for the vctrl share, and the band shape at one end. Every
-    step is a range step or a large band step, so no chain gets the sweep's
-    short dwell."""
-    return [band.Chain("fit_middle", V_MIDDLE, [(code, 15) for code in range(8)], RANGE_STEP, output=False),
-            band.Chain("fit_low", 0.25, FIT_RANGES, RANGE_STEP, output=False),
-            band.Chain("fit_high", 0.45, FIT_RANGES, RANGE_STEP, output=False),
-            band.Chain("fit_bands", 0.25, FIT_BANDS, band.RING_STEPPED, output=False)]
+def fit_points():
+    """Every range mid-window, three ranges at both window ends for the vctrl
+    share, and the band shape at one end."""
+    points = [(code, 15, V_MIDDLE) for code in range(8)]
+    points += [(code, band, volts) for volts in (0.25, 0.45) for code, band in FIT_RANGES]
+    points += [(code, band, 0.25) for code, band in FIT_BANDS]
+    return points
 
 
 def model_output(fit, range_code, band_code, vctrl, gain=1.0):
@@ -234,11 +227,12 @@ def netlist_corner(folder):
 
 
 def measure_ring(folder):
-    """[(range, band, vctrl, output Hz)] from the transistor chains."""
-    bench = band.Bench(Runner(pathlib.Path(folder) / "fit"), netlist_corner(folder))
-    found = bench.measure(fit_chains())
-    return [(point.range_code, point.band, point.vctrl, reading.ring / 2)
-            for chain in found.values() for point, reading in chain.items()]
+    """[(range, band, vctrl, output Hz)] from held-start ring runs, one point a
+    deck, as the loop bench fits its ring."""
+    ring = loop.HeldRing(Runner(pathlib.Path(folder) / "fit"), netlist_corner(folder))
+    points = fit_points()
+    found = ring.measure(points, kind="window")
+    return [(code, band, volts, found[(code, band, volts)][0]) for code, band, volts in points]
 
 
 # ------------------------------------------------------------------------------
@@ -1080,7 +1074,7 @@ def main(argv=None):
 
         try:
             failures, figures = loop_bench(folder / "loop")
-        except (BenchError, SimulationError, WaveError) as error:
+        except (BenchError, loop.BenchFailure, loop.model_bench.BenchError, SimulationError, WaveError) as error:
             print(f"logic bench failed: {error}", file=sys.stderr)
             return 1
         for name, value in figures.items():

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from gieclk.loop import BenchFailure, StepEdge, free_through, next_look, pump_pick, step_edge
+from gieclk.decks import Corner
+from gieclk.loop import BenchFailure, StepEdge, free_through, hard_end, next_look, pump_pick, report_settle, step_edge
 from gieclk.waves import WaveError
 
 CLOCK = 1 / 2.8125e9
@@ -161,3 +162,38 @@ def test_model_run_follows_the_transistor_edge():
     stopped.abandon("timestep too small")
     with pytest.raises(BenchFailure, match="timestep too small"):
         stopped.wait("model_step")
+
+
+# ------------------------------------------------------------------------------
+#  Settling run ends
+# ------------------------------------------------------------------------------
+
+def corner_at(wire_scale):
+    return Corner(name="tt", vdd=0.7, header="", netlist="", root="", wire_scale=wire_scale)
+
+
+def test_settling_ends_by_wire_scale_and_run():
+    assert hard_end(corner_at(1)) == pytest.approx(3e-6)
+    assert hard_end(corner_at(1), ci=True) == pytest.approx(0.8e-6)
+    assert hard_end(corner_at(2)) == pytest.approx(0.6e-6)
+    assert hard_end(corner_at(2), ci=True) == pytest.approx(0.6e-6)
+
+
+class Unsettled:
+    worst, mean_change, ppm = 2.5e-12, 0.1e-12, 1.0
+
+    def settled(self):
+        return False
+
+
+def unsettled_result(wire_scale, ci_end):
+    return dict(errors=np.full(40, -2.5e-12), state=Unsettled(), why="", release=20e-9, reached=0.82e-6,
+                hard_end=0.82e-6, step=5e-12, start_error=-120e-12, vctrl=0.35, words=200,
+                cosim_warnings=(0, 0), wire_scale=wire_scale, icp_code=13, lock_phase=0.1e-12, lock_ppm=0.5,
+                timing=(1.0, 1.0), ci_end=ci_end)
+
+
+def test_unsettled_run_fails_only_at_the_hard_end():
+    assert report_settle(unsettled_result(1, False))
+    assert not report_settle(unsettled_result(1, True))
+    assert not report_settle(unsettled_result(2, False))

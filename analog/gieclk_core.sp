@@ -10,8 +10,12 @@
 * ------------------------------------------------------------------------------
 *  Bias and reference levels
 * ------------------------------------------------------------------------------
-xbias   en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd vss
-+       bias
+xbias   en iring_vco iring_ilfd itail iunit vlo vhi
++       tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++       vdd vss  bias
+xtapsel lvl4 lvl3 lvl2 lvl1 lvl0 vhi
++       tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++       vlo pre_lvl en vdd vss  tapsel
 
 * ------------------------------------------------------------------------------
 *  Detector, pump and filter

@@ -78,7 +78,9 @@ Nen2_n     en        en_mid 0     0     nmos_lvt  l=20n  nfin=12
 * ------------------------------------------------------------------------------
 
 * pump inputs are diodes, as in the core
-Xbias      vdrv 0 0 0 0 0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdrv 0  bias
+Xbias      vdrv iring_vco iring_ilfd itail iunit vlo vhi
++          tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++          vdrv 0  bias
 Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
 Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
 

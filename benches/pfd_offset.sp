@@ -29,6 +29,7 @@ pfd_offset - net pump charge per reference cycle against detector input skew, st
 .include analog/pfd.sp
 .include analog/loopfilter.sp
 .include analog/bias.sp
+.include analog/tapsel.sp
 .include analog/chargepump.sp
 
 * skew = fdiv edge minus ref edge, so a positive skew means ref leads
@@ -86,7 +87,12 @@ Vlvl2    lvl2     0  0
 Vlvl1    lvl1     0  {vdd}
 Vlvl0    lvl0     0  {vdd}
 Xpfd     ref fdiv up upb dn dnb en_pfd vdd 0  pfd
-Xbias    en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd 0 bias
+Xbias    en iring_vco iring_ilfd itail iunit vlo vhi
++        tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++        vdd 0 bias
+Xtapsel  lvl4 lvl3 lvl2 lvl1 lvl0 vhi
++        tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++        vlo pre_lvl en vdd 0 tapsel
 Xcp      up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl pre_en pre_lvl
 +        cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en vdd 0 chargepump
 Xlf      vp vc1 vctrl 0 loopfilter

@@ -31,6 +31,7 @@ precharge_step - 100 mV precharge step into the filter, release and kicks; run f
 
 .include analog/loopfilter.sp
 .include analog/bias.sp
+.include analog/tapsel.sp
 .include analog/chargepump.sp
 
 * ------------------------------------------------------------------------------
@@ -97,7 +98,12 @@ Vicp0    icp0     0  0
 * ------------------------------------------------------------------------------
 *  Blocks
 * ------------------------------------------------------------------------------
-Xbias  en lvl4 0 0 0 0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd_bs 0 bias
+Xbias  en iring_vco iring_ilfd itail iunit vlo vhi
++      tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++      vdd_bs 0 bias
+Xtapsel lvl4 0 0 0 0 vhi
++      tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
++      vlo pre_lvl en vdd_bs 0 tapsel
 Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl pre_en pre_lvl
 +      cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en vdd_cp 0 chargepump
 Xlf    vp vc1 vctrl 0 loopfilter

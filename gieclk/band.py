@@ -56,7 +56,6 @@ RANGES       = range(8)
 BANDS        = range(32)
 TARGETS      = np.linspace(2.38e9, 3.2e9, 9)
 CHECK_BANDS  = (0, 15, 31)
-LADDER_CODE  = 16
 DRIFT_STEP   = 25.0
 
 # ------------------------------------------------------------------------------
@@ -359,7 +358,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
         for name, bit in (decks.code_bits("band", band) | decks.code_bits("range", range_code, 3)).items():
             per_bit.setdefault(name, []).append(bit)
     lines += [code_source(name, corner, values, codes, timing) for name, values in per_bit.items()]
-    lines += decks.statics(corner, decks.code_bits("lvl", LADDER_CODE) | {"en": 1, "en_buf": 1})
+    lines += decks.statics(corner, {"en": 1, "en_buf": 1})
 
     # The buffers are enabled from the start, because their AC-coupled
     # input takes about 1.5 ns to self-bias after an enable.
@@ -371,7 +370,8 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
               "C3 vctrl 0 {0.25p*cap_scale}"]
 
     # Bias, with the pump's input diodes as its other loads
-    lines += ["xbias en lvl4 lvl3 lvl2 lvl1 lvl0 iring_vco iring_ilfd itail iunit vlo vhi pre_lvl vdd 0 bias",
+    lines += ["xbias en iring_vco iring_ilfd itail iunit vlo vhi " + " ".join(f"tap{index}" for index in range(30, 0, -1))
+              + " vdd 0 bias",
               "Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
               "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
 
@@ -398,7 +398,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
 
     # Wire loads
     nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
-            "vlo", "vhi", "pre_lvl", *held]
+            "vlo", "vhi", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
 
     run = [f"option temp={temperature:g}"] if temperature is not None else []

@@ -69,6 +69,10 @@ def instance(name, cell, ports, nets, known):
     return f"{name} {' '.join(wired)} {cell}"
 
 
+# ladder taps between vlo and vhi, which the bias brings out for the tap select
+TAPS = [f"tap{index}" for index in range(1, 31)]
+
+
 def cell_paths(corner):
     return [corner.netlist, f"{corner.root}/analog/gieclk_core.sp"]
 
@@ -183,7 +187,7 @@ def ring_points(corner, points, stop, data_prefix):
     ranged = "range2" in vco_ports
     lines = preamble("ring and divide-by-2 at fixed codes", corner)
     codes = code_bits("band", points[0][1]) | (code_bits("range", points[0][0], 3) if ranged else {})
-    lines += statics(corner, codes | {"p2": 1, "p1": 0, "p0": 0, "en": 1} | code_bits("lvl", 16))
+    lines += statics(corner, codes | {"p2": 1, "p1": 0, "p0": 0, "en": 1})
     lines += [f"Vctl vctl_src 0 {points[0][2]:.5f}",
               "Rctl vctl_src vctrl 100",
               "Cctl vctrl 0 {0.25p*cap_scale}",
@@ -194,12 +198,11 @@ def ring_points(corner, points, stop, data_prefix):
         bias_ports = subckt_ports(paths, "bias")
         # the pump's own tail diode loads itail here
         lines += [instance("xbias", "bias", bias_ports, {"vss": "0"},
-                           {"en", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "vdd", "0",
-                            *code_bits("lvl", 0)}),
+                           {"en", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", *TAPS, "vdd", "0"}),
                   "Nitail itail itail 0 0 nmos_lvt l=60n nfin=2",
                   "Riunit iunit 0 1meg"]
         lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("iring_vco", "iring_ilfd", "itail", "iunit",
-                                                                         "vlo", "vhi", "pre_lvl")]
+                                                                         "vlo", "vhi")]
     lines += [instance("xvco", "vco", vco_ports, {"en": "en_osc", "iring": "iring_vco", "vss": "0"}, known),
               instance("xilfd", "ilfd", ilfd_ports, {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia",
                                                      "q": "qa", "ib": "iba", "qb": "qba"}, known),
@@ -258,10 +261,11 @@ def settle_core(corner):
                 "vlo", "vhi", "pre_lvl", "vss"}
     outer = ["ref", "p2", "p1", "p0", *code_bits("icp", 0), *code_bits("lvl", 0), "en", "en_pump", "en_pfd",
              "pre_en", "cmp_clk", "boost", "win_hi", "win_lo", "cmp_out", "fdiv", "vdd", "vss"]
-    known = internal | set(outer)
+    known = internal | set(outer) | set(TAPS)
     pump_ports = subckt_ports(paths, "chargepump")
     lines = [f".subckt gieclk_settle_core {' '.join(outer)}",
              instance("xbias", "bias", subckt_ports(paths, "bias"), {}, known),
+             instance("xtapsel", "tapsel", subckt_ports(paths, "tapsel"), {"tap0": "vlo", "tap31": "vhi"}, known),
              instance("xpfd", "pfd", subckt_ports(paths, "pfd"), {"en": "en_pfd"}, known),
              instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
              instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),

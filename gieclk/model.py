@@ -176,11 +176,11 @@ RING_NETS = {
     "en": "en_osc", "inj_p": "inj_p", "inj_n": "inj_n",
     "i": "ia", "q": "qa", "ib": "iba", "qb": "qba",
     "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd", "itail": "itail", "iunit": "iunit",
-    "vlo": "vlo", "vhi": "vhi", "pre_lvl": "pre_lvl",
+    "vlo": "vlo", "vhi": "vhi",
     "vdd": "vdd", "vss": "0",
     **{f"band{index}": f"band{index}" for index in range(BAND_BITS)},
     **{f"range{index}": f"range{index}" for index in range(3)},
-    **{f"lvl{index}": "0" for index in range(5)},
+    **{f"tap{index}": f"tap{index}" for index in range(1, 31)},
 }
 
 
@@ -224,7 +224,7 @@ def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None, span=Non
               "Niunit iunit iunit 0 0 nmos_lvt l=20n nfin=4"]
     lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f", "Clf fdiv 0 2f"]
     lines += wires(["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "iring_vco", "iring_ilfd",
-                    "itail", "iunit", "vlo", "vhi", "pre_lvl"])
+                    "itail", "iunit", "vlo", "vhi"])
     # Operating point with ring1 held low, released at time zero
     lines.append(f".ic v(xvco.{RING_HELD})=0")
     run = []
@@ -533,15 +533,17 @@ def calibration(low, high, modulus, cycles=caltable.CYCLES):
 #  Pump current
 # ------------------------------------------------------------------------------
 
+# The pump never precharges here, so its level input takes tap 16 straight
+# from the ladder and the tap select stays out of the deck.
 PUMP_NETS = {
     "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
     "iunit": "iunit", "itail": "itail", "vp": "vp", "vc1": "vc1", "vctrl": "vctrl", "boost": "0",
-    "pre_en": "0", "pre_lvl": "pre_lvl", "cmp_clk": "0", "cmp_ref": "pre_lvl",
+    "pre_en": "0", "pre_lvl": "tap16", "cmp_clk": "0", "cmp_ref": "tap16",
     "vlo": "vlo", "vhi": "vhi", "win_hi": "win_hi", "win_lo": "win_lo", "cmp_out": "cmp_out",
     "en": "en", "vdd": "vdd", "vss": "0",
     "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd",
     **{f"icp{index}": f"icp{index}" for index in range(5)},
-    **{f"lvl{index}": "0" for index in range(5)},
+    **{f"tap{index}": f"tap{index}" for index in range(1, 31)},
 }
 
 
@@ -560,7 +562,7 @@ def pump_deck(corner, ports, codes, volts, data):
     # Kit diodes take the ring currents, which the pump does not use.
     lines += ["Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=40n nfin=16",
               "Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=40n nfin=16"]
-    lines += wires(["up", "upb", "dn", "dnb", "iunit", "itail", "vlo", "vhi", "pre_lvl", "iring_vco", "iring_ilfd"])
+    lines += wires(["up", "upb", "dn", "dnb", "iunit", "itail", "vlo", "vhi", "iring_vco", "iring_ilfd"])
     # The source holds vp; its current is the pump output.
     lines.append(f"Vhold vp 0 {volts[0]:.5f}")
     low, high = min(volts), max(volts)

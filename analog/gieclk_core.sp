@@ -33,7 +33,7 @@ xfilter vp vc1 vctrl vss  loopfilter
 *  Ring and tracking divide-by-2
 * ------------------------------------------------------------------------------
 xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_vco en_osc inj_p inj_n
-+       vdd vss  vco
++       pbias vdd vss  vco
 xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en_osc
 +       ia qa iba qba vdd vss  ilfd
 
@@ -65,6 +65,7 @@ Cw_vp      vp      vss {0.15f*wire_scale}
 Cw_vc1     vc1     vss {0.15f*wire_scale}
 Cw_vctrl   vctrl   vss {0.15f*wire_scale}
 Cw_inj_p   inj_p   vss {0.15f*wire_scale}
+Cw_pbias   pbias   vss {0.15f*wire_scale}
 Cw_inj_n   inj_n   vss {0.15f*wire_scale}
 Cw_ia      ia      vss {0.15f*wire_scale}
 Cw_qa      qa      vss {0.15f*wire_scale}

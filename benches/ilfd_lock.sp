@@ -85,7 +85,8 @@ Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
 Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
 
 Xvco       vctrl rband4 rband3 rband2 rband1 rband0 range2 range1 range0 iring_vco en
-+          inj_p inj_n vdd_ring 0  vco
++          inj_p inj_n pbias vdd_ring 0  vco
+Cw_pbias   pbias      0  {0.15f*wire_scale}
 
 * The ring's injection outputs pass through kit AND gates, so that the
 * divider's inputs can be held low while the ring runs.

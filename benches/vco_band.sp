@@ -85,7 +85,8 @@ Cw_en     en       0        {0.15f*wire_scale}
 * ------------------------------------------------------------------------------
 
 Xvco      vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n
-+         vdd 0  vco
++         pbias vdd 0  vco
+Cw_pbias  pbias    0        {0.15f*wire_scale}
 
 * ------------------------------------------------------------------------------
 *  Divide-by-2 tail injection gates

@@ -377,7 +377,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
 
     # Ring and divide-by-2
     bits = "band4 band3 band2 band1 band0 range2 range1 range0"
-    lines.append(f"xvco vctrl {bits} iring_vco en_osc inj_p inj_n vdd 0 vco")
+    lines.append(f"xvco vctrl {bits} iring_vco en_osc inj_p inj_n pbias vdd 0 vco")
     held = []
     if injection:
         lines.append(f"xilfd inj_p inj_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd")
@@ -397,7 +397,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
               *(f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv"))]
 
     # Wire loads
-    nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
+    nets = ["vp", "inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
             "vlo", "vhi", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
 

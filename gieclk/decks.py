@@ -192,7 +192,7 @@ def ring_points(corner, points, stop, data_prefix):
               "Rctl vctl_src vctrl 100",
               "Cctl vctrl 0 {0.25p*cap_scale}",
               step_source("en_osc", corner, 50e-12)]
-    known = {"vctrl", "inj_p", "inj_n", "en_osc", "vdd", "0", "ia", "qa", "iba", "qba",
+    known = {"vctrl", "inj_p", "inj_n", "pbias", "en_osc", "vdd", "0", "ia", "qa", "iba", "qba",
              "iring_vco", "iring_ilfd", *codes}
     if "iring" in vco_ports or "iring" in ilfd_ports:
         bias_ports = subckt_ports(paths, "bias")
@@ -214,7 +214,8 @@ def ring_points(corner, points, stop, data_prefix):
               "xmmd clkdiv p2 p1 p0 en_osc fdiv vdd 0 mmd",
               "Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f",
               "Clf fdiv 0 2f",
-              *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv"))]
+              *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba",
+                                                                 "clkdiv"))]
     run = []
     for index, (range_code, band, vctrl) in enumerate(points):
         changes = code_bits("band", band) | (code_bits("range", range_code, 3) if ranged else {})

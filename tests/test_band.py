@@ -324,7 +324,7 @@ def instance(deck, name):
 
 def test_deck_wires_the_port_contract():
     deck = band.chain_deck(CORNER, [(3, 0), (3, 1)], 0.25, "chain.txt")
-    assert len(instance(deck, "xvco")) == 1 + 15 + 1
+    assert len(instance(deck, "xvco")) == 1 + 16 + 1
     assert len(instance(deck, "xilfd")) == 1 + 19 + 1
     assert len(instance(deck, "xbias")) == 1 + 39 + 1
     assert instance(deck, "xilfd")[1:3] == ["inj_p", "inj_n"]

@@ -813,6 +813,82 @@ Fix
    error past the band bench's 9 % row at ff. Against the specification's
    margin of 3 % on each side, the measured edges leave 11.4 and 18.4 %.
 
+3.23 Divide-by-2 slow to lock after the ring feed changed
+--------------------------------------------------------
+
+Symptom
+   The model bench stopped at its first lock run at tt: "the divide-by-2
+   runs at 2.4263 GHz, +0.74 % off half the ring (2.4085 GHz) from 2.19 ns;
+   it is not in lock" (signoff sim model, tt, first lock point). Read edge
+   by edge, phase I started 12 % above half the ring and was still pulling
+   in 3.4 ns after the ring started.
+
+Cause
+   The divide-by-2 still fed itself from its own copy of the first ring
+   feed, while the ring's feed had been degenerated and its diode doubled
+   (2.12). The two currents no longer kept their ratio, and the
+   free-running divider sat near the upper edge of its lock range.
+
+Fix
+   The divide-by-2's output array hangs on the ring's pbias line (R31), so
+   both arrays take one gate voltage. The same bench then ran through with
+   a bandwidth of 2.880 to 2.999 MHz and a phase margin of 70.49 deg at tt.
+
+3.24 Upper lock edge at +8.9 % on the ring's pbias line (open)
+-------------------------------------------------------------
+
+Symptom
+   With its output array of 50-fin units on the ring's pbias line, the
+   divide-by-2 ran +3.4 to +5.2 % above half the ring at tt (range 3,
+   bands 0, 15 and 31, vctrl 0.25 and 0.45 V), +0.6 to +0.8 % at ss and
+   +4.0 to +4.3 % at ff (band 15, both window ends). At tt it locked from
+   -19.8 % (the end of the search) to +8.9 % and not at +11.4 %, and the
+   bench ended with "FAIL lock range short of +12 %" (benches/ilfd_lock.sp
+   with the middle range only, tt, ss and ff, schematic).
+
+Cause
+   The shared pbias line removed the offset that the divider's own feed
+   copy had added, so the free-running divider moved 2 to 3 % closer to
+   half the ring. Its lock range lies mostly below the free-running
+   frequency (3.22), so the upper edge fell with it.
+
+Fix tried
+   Units of 53 fins, 6 % over half the ring's unit, raised the free-running
+   divider by about 4 %: +7.7 to +9.3 % at tt, past the band bench's 9 %
+   row at band 0, +3.8 to +4.2 % at ss and +8.6 to +8.8 % at ff. At tt it
+   locked from -18.4 to at least +13.9 %, at ff from at least -14.6 to at
+   least +14.7 %, and at ss from -21.0 % to below +11.8 %.
+
+   Units of 52 fins are kept: +6.3 to +7.9 % at tt, +2.7 to +3.1 % at ss
+   and +7.3 % at ff (upper window end only, 3.25). At tt the divider locks
+   from -19.8 to +11.4 % and not at -21.1 or +13.9 %, and at ss from
+   -22.6 to +8.6 % and not at -24.2 or +11.8 %, so the bench still ends
+   with "FAIL lock range short of +12 %" at both corners. The margin
+   against the ring's own band is at least 8.6 % on each side, but the
+   spread of the tracking error over corners (about 5 %) is wider than the
+   room between the 9 % tracking row and a centred lock range, which asks
+   for a divider whose frequency follows the ring more closely over
+   process (3.21).
+
+3.25 Divide-by-2 bench stopped at ff on 52-fin units (open)
+----------------------------------------------------------
+
+Symptom
+   At ff and -40 C the free-running run at range 2, band 15 and vctrl
+   0.2625 V was aborted by the simulator after 3263 time points, and the
+   lock run with the ring at band 10 found no operating point ("Transient
+   op failed, timestep too small", trouble with node vctrl, after gmin and
+   source stepping failed on the divider's load capacitors). The bench
+   ended with "FAIL divider not running with the ring at band 10"
+   (benches/ilfd_lock.sp with the middle range only, ff, schematic).
+
+Cause
+   Not found. The same deck with 53-fin units ran every point at ff, and
+   tt and ss ran through with 52-fin units.
+
+Fix
+   None yet. The lock edges at ff with 52-fin units stay to be measured.
+
 4. Pump and bias
 ================
 

@@ -370,7 +370,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
               "C3 vctrl 0 {0.25p*cap_scale}"]
 
     # Bias, with the pump's input diodes as its other loads
-    lines += ["xbias en iring_vco iring_ilfd itail iunit vlo vhi " + " ".join(f"tap{index}" for index in range(30, 0, -1))
+    lines += ["xbias en iring_vco itail iunit vlo vhi " + " ".join(f"tap{index}" for index in range(30, 0, -1))
               + " vdd 0 bias",
               "Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
               "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
@@ -380,12 +380,12 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
     lines.append(f"xvco vctrl {bits} iring_vco en_osc inj_p inj_n pbias vdd 0 vco")
     held = []
     if injection:
-        lines.append(f"xilfd inj_p inj_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd")
+        lines.append(f"xilfd inj_p inj_n pbias {bits} en_osc ia qa iba qba vdd 0 ilfd")
     else:
         lines += ["Vhold hold_src 0 0",
                   "xhold_p hold_src inj_held_p vdd 0 bench_driver",
                   "xhold_n hold_src inj_held_n vdd 0 bench_driver",
-                  f"xilfd inj_held_p inj_held_n vctrl {bits} iring_ilfd en_osc ia qa iba qba vdd 0 ilfd"]
+                  f"xilfd inj_held_p inj_held_n pbias {bits} en_osc ia qa iba qba vdd 0 ilfd"]
         held = ["inj_held_p", "inj_held_n"]
 
     # Buffers, the fifth on phase i
@@ -397,7 +397,7 @@ def chain_deck(corner, codes, vctrl, data, timing=SWEEP, injection=True, tempera
               *(f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv"))]
 
     # Wire loads
-    nets = ["vp", "inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
+    nets = ["vp", "inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba", "iring_vco", "itail", "iunit",
             "vlo", "vhi", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
 

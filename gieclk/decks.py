@@ -193,18 +193,18 @@ def ring_points(corner, points, stop, data_prefix):
               "Cctl vctrl 0 {0.25p*cap_scale}",
               step_source("en_osc", corner, 50e-12)]
     known = {"vctrl", "inj_p", "inj_n", "pbias", "en_osc", "vdd", "0", "ia", "qa", "iba", "qba",
-             "iring_vco", "iring_ilfd", *codes}
-    if "iring" in vco_ports or "iring" in ilfd_ports:
+             "iring", *codes}
+    if "iring" in vco_ports:
         bias_ports = subckt_ports(paths, "bias")
         # the pump's own tail diode loads itail here
         lines += [instance("xbias", "bias", bias_ports, {"vss": "0"},
-                           {"en", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", *TAPS, "vdd", "0"}),
+                           {"en", "iring", "itail", "iunit", "vlo", "vhi", *TAPS, "vdd", "0"}),
                   "Nitail itail itail 0 0 nmos_lvt l=60n nfin=2",
                   "Riunit iunit 0 1meg"]
-        lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("iring_vco", "iring_ilfd", "itail", "iunit",
+        lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("iring", "itail", "iunit",
                                                                          "vlo", "vhi")]
-    lines += [instance("xvco", "vco", vco_ports, {"en": "en_osc", "iring": "iring_vco", "vss": "0"}, known),
-              instance("xilfd", "ilfd", ilfd_ports, {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia",
+    lines += [instance("xvco", "vco", vco_ports, {"en": "en_osc", "vss": "0"}, known),
+              instance("xilfd", "ilfd", ilfd_ports, {"en": "en_osc", "vss": "0", "i": "ia",
                                                      "q": "qa", "ib": "iba", "qb": "qba"}, known),
               "xbi  ia  i  en_osc vdd 0 outbuf",
               "xbq  qa  q  en_osc vdd 0 outbuf",
@@ -258,7 +258,7 @@ def settle_core(corner):
     """Detector, pump, filter and bias in transistors around the fitted
     oscillator of model/settle_core.sp, wired by port name."""
     paths = cell_paths(corner)
-    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring_vco", "iring_ilfd",
+    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring",
                 "vlo", "vhi", "pre_lvl", "vss"}
     outer = ["ref", "p2", "p1", "p0", *code_bits("icp", 0), *code_bits("lvl", 0), "en", "en_pump", "en_pfd",
              "pre_en", "cmp_clk", "boost", "win_hi", "win_lo", "cmp_out", "fdiv", "vdd", "vss"]
@@ -271,12 +271,11 @@ def settle_core(corner):
              instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
              instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),
              "xosc vctrl p2 p1 p0 fdiv vdd vss gieclk_model_divider",
-             "* ring and divide-by-2 current inputs, each an NMOS diode as in the blocks",
-             "Nring_vco  iring_vco  iring_vco  vss vss nmos_lvt l=60n nfin=8",
-             "Nring_ilfd iring_ilfd iring_ilfd vss vss nmos_lvt l=60n nfin=8"]
+             "* ring current input, an NMOS diode as in the ring",
+             "Nring iring iring vss vss nmos_lvt l=60n nfin=8"]
     if "itail" not in pump_ports:
         lines.append("Ntail itail itail vss vss nmos_lvt l=60n nfin=2")
-    wired = ("iunit", "itail", "iring_vco", "iring_ilfd", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
+    wired = ("iunit", "itail", "iring", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
              "vp", "vc1", "vctrl")
     lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in wired]
     lines.append(".ends gieclk_settle_core")

@@ -49,26 +49,25 @@ def noise_deck(corner, range_code, band, vctrl, data, temperature=None):
     lines += decks.statics(corner, codes | {"en": 1})
     lines.append(f"Vctl vctrl 0 dc {vctrl:.5f} ac 1")
 
-    # Bias, with the pump's input diodes and the divide-by-2's as its loads
-    known = {"en", "vdd", "0", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", *decks.TAPS}
+    # Bias, with the pump's input diodes as its other loads
+    known = {"en", "vdd", "0", "iring", "itail", "iunit", "vlo", "vhi", *decks.TAPS}
     lines.append(decks.instance("xbias", "bias", bias_ports, {"vss": "0"}, known))
     lines += ["Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
               "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=2"]
-    loads = ["iring_vco", "itail", "iunit", "vlo", "vhi"]
-    if "iring_ilfd" in bias_ports:
-        lines.append("Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=8")
-        loads.append("iring_ilfd")
+    loads = ["iring", "itail", "iunit", "vlo", "vhi"]
 
     # Ring, its injection outputs on the divide-by-2's injection gates
-    known = {"vctrl", "iring_vco", "en", "inj_p", "inj_n", "pbias", "vdd", "0", *codes}
-    lines.append(decks.instance("xvco", "vco", vco_ports, {"iring": "iring_vco", "vss": "0"}, known))
+    known = {"vctrl", "iring", "en", "inj_p", "inj_n", "pbias", "vdd", "0", *codes}
+    lines.append(decks.instance("xvco", "vco", vco_ports, {"vss": "0"}, known))
     lines += ["Ninj_p 0 inj_p 0 0 nmos_lvt l=20n nfin=8",
               "Ninj_n 0 inj_n 0 0 nmos_lvt l=20n nfin=8"]
     loads += ["inj_p", "inj_n"] + (["pbias"] if "pbias" in vco_ports else [])
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in loads]
 
     # Ring held, feed current sensed
-    lines += ["Vhold xvco.ring1 0 0",
+    lines += ["* ring1 held at ground, so stage 1 carries the whole feed and the operating",
+              "* point is static; the feed current is read through Vhold as v(sense)",
+              "Vhold xvco.ring1 0 0",
               "Hsense sense 0 Vhold 1"]
 
     run = ["op", f"echo \"{DC_TAG} = $&i(Vhold)\"",

@@ -325,8 +325,8 @@ def instance(deck, name):
 def test_deck_wires_the_port_contract():
     deck = band.chain_deck(CORNER, [(3, 0), (3, 1)], 0.25, "chain.txt")
     assert len(instance(deck, "xvco")) == 1 + 16 + 1
-    assert len(instance(deck, "xilfd")) == 1 + 19 + 1
-    assert len(instance(deck, "xbias")) == 1 + 39 + 1
+    assert len(instance(deck, "xilfd")) == 1 + 18 + 1
+    assert len(instance(deck, "xbias")) == 1 + 38 + 1
     assert instance(deck, "xilfd")[1:3] == ["inj_p", "inj_n"]
     assert "R3 vp vctrl {6k*res_scale}" in deck and "C3 vctrl 0 {0.25p*cap_scale}" in deck
     assert "option temp" not in deck

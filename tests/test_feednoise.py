@@ -129,7 +129,7 @@ def test_current_is_read_once_and_positive():
 #  Deck
 # ------------------------------------------------------------------------------
 
-PORTS = """.subckt bias en iring_vco itail iunit vlo vhi tap30 tap1 vdd vss
+PORTS = """.subckt bias en iring itail iunit vlo vhi tap30 tap1 vdd vss
 .ends bias
 .subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n pbias
 + vdd vss

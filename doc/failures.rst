@@ -984,8 +984,8 @@ Fix
    the ideal tap at tt, ss and ff, and comes within 1 mV of pre_lvl in 45,
    65 and 32 ns (benches/precharge_step.sp, schematic).
 
-4.7 Bias enable at full supply stopped the simulator (open)
------------------------------------------------------------
+4.7 Bias enable at full supply stopped the simulator
+---------------------------------------------------
 
 Symptom
    With vdd already at 0.665 V, raising the bias en stopped the transient
@@ -996,13 +996,28 @@ Symptom
    100 ns edges, and with gear integration. Without the bias block the
    driver alone ran through.
 
+   Scratch decks of the bias alone at ss 125 C with the divide-by-2's ring
+   current gone and the tap select moved out showed the same stop 70 ps
+   after a 20 ps enable edge, after a 10 us supply ramp (step limit 2 ns and
+   100 ps), after a 30 ns ramp (100 ps), and from an operating point at
+   full supply with en held for 12 us (2 ns). The bias of the previous
+   revision stopped at the same time point. At the stop the start-up device
+   was pulling pcg down and the amplifier's tail node, which floats while
+   the block is off, sat at 0.34 V. An off-state pull-down on that node did
+   not help.
+
 Cause
-   Not found. The same driver raises en on a slow supply ramp without
-   trouble at ss, tt and ff.
+   Not found. The stop follows the simulator's step control rather than the
+   circuit: the same 30 ns ramp ran through with a step limit of 20 ps or
+   5 ps, and benches/bias_wake.sp, which differs from the stopping deck only
+   in its current probes and wire loads, ran through at 100 ps as well.
 
 Fix
-   None yet. benches/bias_startup.sp keeps the supply ramp alone. A wake of
-   the bias from its held state with vdd up stays to be shown.
+   benches/bias_wake.sp raises en 20 ns after a 30 ns supply ramp with a
+   step limit of 20 ps and exits 1 unless the core is up within the window.
+   At ss 125 C itail is 10.09 uA and iring 36.0 uA 200 to 250 ns after the
+   edge, at tt 9.98 and 43.8 uA, and at ff -40 C 10.12 and 64.9 uA, with
+   itail past 5 uA within 0.1 ns of the edge at every corner (schematic).
 
 4.8 Pump charge not straight in skew at ff (open)
 -------------------------------------------------

@@ -886,6 +886,11 @@ Cause
    Not found. The same deck with 53-fin units ran every point at ff, and
    tt and ss ran through with 52-fin units.
 
+   Neither raising the operating-point iteration limits (itl1 400, itl6
+   200) nor leaving out the free-running point at 0.2625 V and the ring at
+   band 10 helped: the lock run with the ring at band 8 was then aborted
+   the same way, after the one at band 9 (-7.9 %) had locked.
+
 Fix
    None yet. The lock edges at ff with 52-fin units stay to be measured.
 

@@ -15,6 +15,7 @@ START = 10e3
 STOP = 1e9
 POINTS_PER_DECADE = 20
 FROM_HZ = 100e3
+ILFD_UNIT_FINS = 52
 DC_TAG = "feed_dc_a"
 DC_LINE = re.compile(rf"^{DC_TAG}\s*=\s*(\S+)\s*$", re.M)
 
@@ -61,7 +62,11 @@ def noise_deck(corner, range_code, band, vctrl, data, temperature=None):
     lines.append(decks.instance("xvco", "vco", vco_ports, {"vss": "0"}, known))
     lines += ["Ninj_p 0 inj_p 0 0 nmos_lvt l=20n nfin=8",
               "Ninj_n 0 inj_n 0 0 nmos_lvt l=20n nfin=8"]
-    loads += ["inj_p", "inj_n"] + (["pbias"] if "pbias" in vco_ports else [])
+    loads += ["inj_p", "inj_n"]
+    if "pbias" in vco_ports:
+        lines.append(f"* the divide-by-2's output array gates, {7 + 2 * range_code} units of {ILFD_UNIT_FINS} fins")
+        lines.append(f"Npbias_ld vdd pbias vdd vdd pmos_lvt l=60n nfin={ILFD_UNIT_FINS * (7 + 2 * range_code)}")
+        loads.append("pbias")
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in loads]
 
     # Ring held, feed current sensed

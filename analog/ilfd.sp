@@ -60,14 +60,14 @@ Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 * two output arrays mismatch (R31). With en low the ring pulls pbias to vdd,
 * which turns this array off as well.
 
-* Output array of 7 + 2*range units of 52 fins into vtop, switched at the
-* gate like the ring's, so the output carries no series switch. 4 % over
-* half the ring's unit raises the free-running divider towards the centre
-* of its lock range, and 6 % took it past 9 % at tt (3.24).
-Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=364
-Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=104
-Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=208
-Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=416
+* Output array of 7 + 2*range units of 50 fins into vtop, half the ring's
+* unit, switched at the gate like the ring's, so the output carries no
+* series switch. Larger units centre the lock range better but take the
+* free-running divider past the 9 % tracking row at ff (3.24).
+Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=350
+Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=100
+Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=200
+Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=400
 Nrg0_n    rg0      range0   pbias    vss  nmos_lvt  l=20n  nfin=2
 Nrg0_p    rg0      range_n0 pbias    vdd  pmos_lvt  l=20n  nfin=2
 Nrg0_off  rg0      range0   vdd      vdd  pmos_lvt  l=20n  nfin=2

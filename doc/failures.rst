@@ -859,19 +859,24 @@ Fix tried
    locked from -18.4 to at least +13.9 %, at ff from at least -14.6 to at
    least +14.7 %, and at ss from -21.0 % to below +11.8 %.
 
-   Units of 52 fins are kept: +6.3 to +7.9 % at tt, +2.7 to +3.1 % at ss
-   and +7.3 % at ff (upper window end only, 3.25). At tt the divider locks
-   from -19.8 to +11.4 % and not at -21.1 or +13.9 %, and at ss from
-   -22.6 to +8.6 % and not at -24.2 or +11.8 %, so the bench still ends
-   with "FAIL lock range short of +12 %" at both corners. The margin
-   against the ring's own band is at least 8.6 % on each side, but the
-   spread of the tracking error over corners (about 5 %) is wider than the
-   room between the 9 % tracking row and a centred lock range, which asks
-   for a divider whose frequency follows the ring more closely over
-   process (3.21).
+   Units of 52 fins gave +5.3 to +8.1 % at tt over ranges 2 to 4, bands 0,
+   15 and 31 and both window ends, +2.7 to +5.7 % at ss and +4.7 to +9.6 %
+   at ff (ranges 4 and 2, the same bands and ends but band 15 at the lower
+   end at ff, 3.25). At tt the divider locked from -19.8 to +11.4 % and
+   not at -21.1 or +13.9 %, and at ss from -22.6 to +8.6 % and not at
+   -24.2 or +11.8 %.
 
-3.25 Divide-by-2 bench stopped at ff on 52-fin units (open)
-----------------------------------------------------------
+   The 50-fin units are kept, because 52 fins put ff band 0 at +9.6 %,
+   past the 9 % tracking row, and still left the upper edge short of +12 %
+   at tt and ss. The bench ends with "FAIL lock range short of +12 %". The
+   margin against the ring's own band is at least 8.6 % on each side where
+   it was measured, but the spread of the tracking error over corners and
+   bands (about 5 %) is wider than the room between the 9 % tracking row
+   and a centred lock range, which asks for a divider whose frequency
+   follows the ring more closely over process (3.21).
+
+3.25 Divide-by-2 bench stopped at ff on 52-fin units
+---------------------------------------------------
 
 Symptom
    At ff and -40 C the free-running run at range 2, band 15 and vctrl
@@ -892,7 +897,7 @@ Cause
    the same way, after the one at band 9 (-7.9 %) had locked.
 
 Fix
-   None yet. The lock edges at ff with 52-fin units stay to be measured.
+   None. The 52-fin units are not kept (3.24).
 
 4. Pump and bias
 ================

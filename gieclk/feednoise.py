@@ -15,7 +15,7 @@ START = 10e3
 STOP = 1e9
 POINTS_PER_DECADE = 20
 FROM_HZ = 100e3
-ILFD_UNIT_FINS = 52
+ILFD_UNIT_FINS = 50
 DC_TAG = "feed_dc_a"
 DC_LINE = re.compile(rf"^{DC_TAG}\s*=\s*(\S+)\s*$", re.M)
 

@@ -157,4 +157,4 @@ def test_deck_holds_the_ring_and_senses_its_feed(tmp_path):
     assert [levels[f"Vband{index}"] for index in range(4, -1, -1)] == ["0.7000", "0", "0", "0.7000", "0"]
     assert [levels[f"Vrange{index}"] for index in range(2, -1, -1)] == ["0.7000", "0", "0.7000"]
     assert not any(line.startswith(("xtapsel", "xilfd")) for line in lines)
-    assert "Npbias_ld vdd pbias vdd vdd pmos_lvt l=60n nfin=884" in lines
+    assert "Npbias_ld vdd pbias vdd vdd pmos_lvt l=60n nfin=850" in lines

@@ -868,19 +868,23 @@ Fix tried
 
    The 50-fin units are kept, because 52 fins put ff band 0 at +9.6 %,
    past the 9 % tracking row, and still left the upper edge short of +12 %
-   at tt and ss. The bench ends with "FAIL lock range short of +12 %". The
-   margin against the ring's own band is at least 8.6 % on each side where
-   it was measured, but the spread of the tracking error over corners and
-   bands (about 5 %) is wider than the room between the 9 % tracking row
+   at tt and ss. With them the divider runs +1.6 to +6.6 % above half the
+   ring at ff (range 2, bands 0, 15 and 31, both window ends), locks at ss
+   from -22.6 to +5.6 % and not at -24.2 or +8.7 %, and at ff from at
+   least -14.6 to +9.3 % and not at +11.1 % (3.25). The bench ends with
+   "FAIL lock range short of +12 %". The upper margin against the ring's
+   own band is 8.9 % at tt, 5.6 % at ss and 9.3 % at ff, and the spread
+   of the tracking error over corners and
+   bands (about 6 %) is wider than the room between the 9 % tracking row
    and a centred lock range, which asks for a divider whose frequency
    follows the ring more closely over process (3.21).
 
-3.25 Divide-by-2 bench stopped at ff on 52-fin units
----------------------------------------------------
+3.25 Divide-by-2 bench stopped at ff (open)
+------------------------------------------
 
 Symptom
-   At ff and -40 C the free-running run at range 2, band 15 and vctrl
-   0.2625 V was aborted by the simulator after 3263 time points, and the
+   With 52-fin output units at ff and -40 C, the free-running run at range
+   2, band 15 and vctrl 0.2625 V was aborted after 3263 time points, and the
    lock run with the ring at band 10 found no operating point ("Transient
    op failed, timestep too small", trouble with node vctrl, after gmin and
    source stepping failed on the divider's load capacitors). The bench
@@ -896,8 +900,12 @@ Cause
    band 10 helped: the lock run with the ring at band 8 was then aborted
    the same way, after the one at band 9 (-7.9 %) had locked.
 
+   With the 50-fin units kept, the lock run with the ring at band 2 was
+   aborted the same way after the one at band 3 (-14.6 %) had locked.
+
 Fix
-   None. The 52-fin units are not kept (3.24).
+   None yet. The 52-fin units are not kept (3.24). The upper lock edge at
+   ff comes from a run of the upper side alone.
 
 4. Pump and bias
 ================

@@ -874,10 +874,10 @@ Fix tried
    least -14.6 to +9.3 % and not at +11.1 % (3.25). The bench ends with
    "FAIL lock range short of +12 %". The upper margin against the ring's
    own band is 8.9 % at tt, 5.6 % at ss and 9.3 % at ff, and the spread
-   of the tracking error over corners and
-   bands (about 6 %) is wider than the room between the 9 % tracking row
-   and a centred lock range, which asks for a divider whose frequency
-   follows the ring more closely over process (3.21).
+   of the tracking error over corners and bands (about 6 %) is wider than
+   the room between the 9 % tracking row and a centred lock range, which
+   asks for a divider whose frequency follows the ring more closely over
+   process (3.21).
 
 3.25 Divide-by-2 bench stopped at ff (open)
 ------------------------------------------

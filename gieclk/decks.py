@@ -69,6 +69,10 @@ def instance(name, cell, ports, nets, known):
     return f"{name} {' '.join(wired)} {cell}"
 
 
+# ladder taps between vlo and vhi, which the bias brings out for the tap select
+TAPS = [f"tap{index}" for index in range(1, 31)]
+
+
 def cell_paths(corner):
     return [corner.netlist, f"{corner.root}/analog/gieclk_core.sp"]
 
@@ -170,7 +174,6 @@ def alter(name, values):
 RING_HELD = "ring1"
 RING_PROBES = ["inj_p", "ia", "vctrl"]
 RING_MAX_STEP = 2e-12
-TAPS = {f"taps{index}" for index in range(32)}
 
 
 def ring_point(corner, point, stop, reltol, data):
@@ -188,10 +191,10 @@ def ring_point(corner, point, stop, reltol, data):
     lines = preamble("ring and divide-by-2 at fixed codes, held start", corner, tolerances=f"reltol={reltol:g}")
     lines += statics(corner, codes | {"en": 1, "en_osc": 1, "boost": 0} | code_bits("lvl", 0))
     lines.append(f"Vvp vp 0 {vctrl:.5f}")
-    outputs = {"iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "pbias"} | TAPS
+    outputs = {"iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "pbias"} | set(TAPS)
     known = {"vp", "vc1", "vctrl", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "en", "en_osc", "boost", "vdd", "0",
              *codes, *code_bits("lvl", 0)} | outputs
-    blocks = (("xbias", "bias", {"vss": "0"}),
+    blocks = (("xbias", "bias", {"vss": "0", "iring": "iring_vco"}),
               ("xfilter", "loopfilter", {"vss": "0"}),
               ("xvco", "vco", {"en": "en_osc", "iring": "iring_vco", "vss": "0"}),
               ("xilfd", "ilfd", {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba",
@@ -250,24 +253,24 @@ def settle_core(corner):
     """Detector, pump, filter and bias in transistors around the fitted
     oscillator of model/settle_core.sp, wired by port name."""
     paths = cell_paths(corner)
-    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring_vco", "iring_ilfd",
+    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring",
                 "vlo", "vhi", "pre_lvl", "vss"}
     outer = ["ref", "p2", "p1", "p0", *code_bits("icp", 0), *code_bits("lvl", 0), "en", "en_pump", "en_pfd",
              "pre_en", "cmp_clk", "boost", "win_hi", "win_lo", "cmp_out", "fdiv", "vdd", "vss"]
-    known = internal | set(outer)
+    known = internal | set(outer) | set(TAPS)
     pump_ports = subckt_ports(paths, "chargepump")
     lines = [f".subckt gieclk_settle_core {' '.join(outer)}",
              instance("xbias", "bias", subckt_ports(paths, "bias"), {}, known),
+             instance("xtapsel", "tapsel", subckt_ports(paths, "tapsel"), {"tap0": "vlo", "tap31": "vhi"}, known),
              instance("xpfd", "pfd", subckt_ports(paths, "pfd"), {"en": "en_pfd"}, known),
              instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
              instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),
              "xosc vctrl p2 p1 p0 fdiv vdd vss gieclk_model_divider",
-             "* ring and divide-by-2 current inputs, each an NMOS diode as in the blocks",
-             "Nring_vco  iring_vco  iring_vco  vss vss nmos_lvt l=60n nfin=8",
-             "Nring_ilfd iring_ilfd iring_ilfd vss vss nmos_lvt l=60n nfin=8"]
+             "* ring current input, an NMOS diode as in the ring",
+             "Nring iring iring vss vss nmos_lvt l=60n nfin=8"]
     if "itail" not in pump_ports:
         lines.append("Ntail itail itail vss vss nmos_lvt l=60n nfin=2")
-    wired = ("iunit", "itail", "iring_vco", "iring_ilfd", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
+    wired = ("iunit", "itail", "iring", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
              "vp", "vc1", "vctrl")
     lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in wired]
     lines.append(".ends gieclk_settle_core")

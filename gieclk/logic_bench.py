@@ -231,7 +231,7 @@ def measure_ring(folder):
     deck, as the loop bench fits its ring."""
     ring = loop.HeldRing(Runner(pathlib.Path(folder) / "fit"), netlist_corner(folder))
     points = fit_points()
-    found = ring.measure(points, kind="window")
+    found = ring.measure(points, kind="slow")
     return [(code, band, volts, found[(code, band, volts)][0]) for code, band, volts in points]
 
 

@@ -123,7 +123,7 @@ def room_reference(temp):
 # or moves needs only its net here.
 
 NETS = {
-    "bias": {"en": "en", "vss": "0", **{f"lvl{index}": f"lvl{index}" for index in range(5)}},
+    "bias": {"en": "en", "iring": "iring_vco", "vss": "0", **{f"lvl{index}": f"lvl{index}" for index in range(5)}},
     "vco":  {"en": "en_osc", "iring": "iring_vco", "vss": "0"},
     "ilfd": {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba", "qb": "qba"},
     "outbuf": {"en": "en_osc", "vss": "0"},
@@ -131,7 +131,7 @@ NETS = {
 
 KNOWN = {"en", "en_osc", "vdd", "0", "vctrl", "inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba",
          "i", "q", "ib", "qb", "clkdiv",
-         "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl",
+         "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", *decks.TAPS,
          *code_bits("band", 0), *code_bits("range", 0, 3), *code_bits("lvl", 0)}
 
 

@@ -271,3 +271,158 @@ not built yet the entry says so, and the part stands in signoff/pending.
        divide-by-2.
      - analog/vco.sp and analog/ilfd.sp scale the vctrl share with the range
        code. Own rows band_kvco_min and band_kvco_max (pending).
+   * - R30
+     - Noise on the ring's 3.84 mA feed, a 2.5 uA reference multiplied about
+       1500 times with no filter, is worth 10 to 15 ps through a 3 MHz loop.
+     - Serious
+     - The fixed share reaches the output array through an RC low-pass at its
+       mirror gate (corner 100 kHz), and the mirrors, PMOS diode and tuning copy
+       are long and degenerated.
+     - analog/vco.sp takes a 16 kohm and 100 pF low-pass at the fixed share's
+       mirror gate and degenerated mirrors, and gieclk/feednoise.py computes the
+       feed's relative noise from a .noise of bias and ring. Scratch runs of it
+       read 1.0 to 1.8e-7 per root hertz at 100 kHz over tt, ss and ff and both
+       temperature ends, against 1.5e-8 (schematic, failure log 2.12). The band
+       bench's feed-noise row is not in the configuration yet, and the feed's
+       share of the jitter estimate goes with the jitter row (pending).
+   * - R31
+     - The divide-by-2 follows the ring through mirror chains of its own, which
+       threshold mismatch moves by about 7 % in frequency.
+     - Serious
+     - The divide-by-2's output array hangs on the ring's own pbias line, so
+       only the two output arrays mismatch.
+     - analog/ilfd.sp hangs its output array on the ring's pbias.
+       benches/ilfd_lock.sp at tt reads a tracking error of +3.4 to +5.2 % and
+       lock edges of -19.8 and +8.9 % (schematic, failure log 3.24). The ilfd
+       rows over five seeds come with the divide-by-2 bench (pending), and the
+       band bench's tracking row judges the free-running error.
+   * - R32
+     - The pump's unit current passes 2 to 4-fin devices in the constant-gm core
+       and its output, about 50 % sigma against 3 %.
+     - Serious
+     - The 3 % sizing applies to the whole unit path from the constant-gm core
+       to the pump's arrays.
+     - Not built yet. It goes with the pump bench over seeded draws and the
+       bandwidth rows rerun with its spread (pending pump_mismatch).
+   * - R33
+     - M written to 10 during a search at 12 gave band 19, and drift tracking
+       then walked the band to 10 over 10 us.
+     - Serious
+     - M and the spread enable are taken once when a start-up begins and held to
+       its end.
+     - rtl/gieclk_sequencer.sv holds both from the start of a start-up. Logic
+       bench case m_write (row logic_bench, model).
+   * - R34
+     - The divider free-runs through the divide-by-2's start, so the detector is
+       enabled up to 4 ns off, and the model always starts at zero error.
+     - Serious
+     - The divider has its own enable, released on a reference edge once the
+       divide-by-2 runs, with the detector enabled on that edge, and the model
+       starts its divider phase where the transistors' would be.
+     - rtl/gieclk_sequencer.sv releases the divider (en_div), pump and detector
+       on one reference edge. The logic bench's loop model starts the divider
+       7.83 of 8 cycles after release, the latency of the divider bench (row
+       logic_bench, model). The relock row is not built yet (pending).
+   * - R35
+     - A fixed recharge of 12 ladder codes is 1.6 to 4.2 % of frequency, so the
+       loop catches up by running fast (+1.30 to +1.41 %).
+     - Serious
+     - The recharge step is computed from the calibrated gain and the band step
+       measured by the search.
+     - rtl/gieclk_recharge.sv, checked bit for bit against a Python reference in
+       tests/test_logic.py, and the logic bench's cold starts (recharge of 9 to
+       11 codes against 9.3 to 10.2 from the model).
+   * - R36
+     - End of bank at band 31 stops tracking both ways, so vctrl rails when the
+       die cools.
+     - Moderate
+     - Only the exhausted direction is blocked, and the flag clears once vctrl
+       is back in the window.
+     - rtl/gieclk_drift.sv and logic bench case bank_end, which reaches band 31
+       and leaves it (row logic_bench, model).
+   * - R37
+     - One slip per 256-cycle window (0.39 %) keeps the lock flag high.
+     - Moderate
+     - A running count of divider minus reference cycles since lock, flagged
+       when it moves by two.
+     - rtl/gieclk_lock_detect.sv, logic bench case slip (a 0.4 % slip flagged
+       after 2.02 slipped cycles, model) and the planted test bug
+       tests/cases/lock_slip_ignored.patch, which tests/test_logic.py catches.
+   * - R38
+     - The settling run ended 0.64 us after release, from the nearest ladder
+       tap, at pump code 20 where the calibration picks 10 to 19, and a linear
+       model needs 0.74 to 1.20 us.
+     - Serious
+     - vp, vc1 and vctrl preset exactly by .ic, the calibrated pump code, C1
+       down to 30 pF, checks 1 ns after a reference edge, no still criterion, a
+       hard end at 3 us.
+     - C1 is 30 pF in analog/loopfilter.sp, with the fracpll cross-check in
+       tests/test_model.py. gieclk/loop.py presets by initial condition at the
+       calibrated code, checks 1 ns after a reference edge and has no still
+       criterion. To settled or the 3 us hard end (make loop-full) the run
+       settled 1.383 us after release at tt (failure log 1.28, model). The sign-
+       off run ends it 0.8 us after release for CI time, so the settled rows
+       stay pending.
+   * - R39
+     - The band bench read the output through the divide-by-2 in long chains, 90
+       CPU minutes a temperature.
+     - Serious
+     - Tuning curves from bias and ring with the divide-by-2's injection devices
+       as load, the whole deck only for tracking and lock at the extreme points.
+     - gieclk/band.py, declared as the band bench. It takes 17 to 23 CPU minutes
+       a temperature against 10 (failure log 8.8, pending band_bench_time).
+   * - R40
+     - The 134 devices of the tap select sat in every deck, about a quarter of
+       their CPU, and the ring fit carried the divider.
+     - Moderate
+     - The tap select becomes its own block (tapsel), and ring fits use held
+       starts without the divider.
+     - analog/tapsel.sp. The ring fits of the loop, model, logic and band
+       benches leave it out, and both whole-loop runs keep it.
+   * - R41
+     - Through the loop's own error transfer the feed's noise gives 22.9 ps, and
+       a 3e-8 per root hertz budget still 4.4 ps at the low-bandwidth corner.
+     - Serious
+     - Low-pass corner at 100 kHz and feed noise at most 1.5e-8 per root hertz
+       relative from 100 kHz up.
+     - As R30: the low-pass corner is 100 kHz, and the feed reads 1.0 to 1.8e-7
+       per root hertz at 100 kHz against 1.5e-8 (failure log 2.12, pending
+       feed_noise).
+   * - R42
+     - With the bleed not boosted, the loop must move 360 ps when boost falls, a
+       relock of 1.15 to 1.4 us.
+     - Serious
+     - The bleed is drawn from the pump's unit array and boosted with it, and
+       the relock run judges the 1 MHz row after boost falls.
+     - Not built yet. The bleed goes with the pump bench, and the run past the
+       end of boost with the relock row (pending pump_mismatch, filter_boost,
+       gieclk:spec:relock).
+   * - R43
+     - A tuning amplifier scaled with the range on top of the scaled output
+       array would give 15.5 to 17.2 %/V at range 0.
+     - Serious
+     - The tuning amplifier has a fixed size and the output array scales both
+       shares once.
+     - analog/vco.sp has a fixed tuning pair at l=40n and one output array for
+       both shares. benches/vco_band.sp reads Kvco/f of 23.0 to 33.7 %/V over
+       tt, ss and ff (schematic), and the band bench's Kvco rows judge every
+       range kept.
+   * - R44
+     - The 33 ns band-step wait belonged to a 51 pF C1. With 31 pF the
+       overshoot reached 1.46 to 1.78 %.
+     - Serious
+     - The bank switches 5 reference cycles after the recharge starts, and the
+       logic bench judges the overshoot with 20 % more gain and the largest bank
+       step.
+     - The reset value of the band switch delay is 5 reference cycles, latched
+       when a step starts (rtl/gieclk_drift.sv). The logic bench's own row
+       logic_band_step_overshoot judges the peak with the gain raised 20 % and
+       the largest bank step.
+   * - R45
+     - The transistor step run costs about 22 CPU s a simulated nanosecond, and
+       one run's CPU time moved 1.6 to 1.8 times between two CI runs.
+     - Serious
+     - Loop bench budget of 45 minutes a run, the pump bench in the table,
+       budgets as points times a cost per point renewed from each CI.
+     - The README's timing table, renewed from the whole CI, and the pending
+       rows ci_time and loop_bench_cpu.

@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 *  Bias and reference levels
 * ------------------------------------------------------------------------------
-xbias   en iring itail iunit vlo vhi
+xbias   en iring_vco iring_ilfd itail iunit vlo vhi
 +       tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +       vdd vss  bias
 xtapsel lvl4 lvl3 lvl2 lvl1 lvl0 vhi
@@ -32,9 +32,9 @@ xfilter vp vc1 vctrl vss  loopfilter
 * ------------------------------------------------------------------------------
 *  Ring and tracking divide-by-2
 * ------------------------------------------------------------------------------
-xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en_osc inj_p inj_n
-+       pbias vdd vss  vco
-xilfd   inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en_osc
+xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_vco en_osc inj_p inj_n
++       vdd vss  vco
+xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en_osc
 +       ia qa iba qba vdd vss  ilfd
 
 * ------------------------------------------------------------------------------
@@ -51,7 +51,8 @@ xmmd    clkdiv p2 p1 p0 en_osc fdiv vdd vss  mmd
 *  Wire loads
 * ------------------------------------------------------------------------------
 Cw_iunit   iunit   vss {0.15f*wire_scale}
-Cw_iring   iring   vss {0.15f*wire_scale}
+Cw_iring_vco  iring_vco  vss {0.15f*wire_scale}
+Cw_iring_ilfd iring_ilfd vss {0.15f*wire_scale}
 Cw_itail   itail   vss {0.15f*wire_scale}
 Cw_vlo     vlo     vss {0.15f*wire_scale}
 Cw_vhi     vhi     vss {0.15f*wire_scale}
@@ -64,7 +65,6 @@ Cw_vp      vp      vss {0.15f*wire_scale}
 Cw_vc1     vc1     vss {0.15f*wire_scale}
 Cw_vctrl   vctrl   vss {0.15f*wire_scale}
 Cw_inj_p   inj_p   vss {0.15f*wire_scale}
-Cw_pbias   pbias   vss {0.15f*wire_scale}
 Cw_inj_n   inj_n   vss {0.15f*wire_scale}
 Cw_ia      ia      vss {0.15f*wire_scale}
 Cw_qa      qa      vss {0.15f*wire_scale}

@@ -3,15 +3,15 @@
 * ==============================================================================
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
-* from the ring's own inverters (slvt, 40 nm) and fed from the top by an
-* output array on the ring's pbias line at half its current. The cells run at the
+* from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
+* of the ring's current mirror at half its current. The cells run at the
 * ring's current density, so their supply vtop settles where vring does and
 * the frequency follows current over capacitance and swing as the ring's
 * does (failure log 3.21). The fixed load is MOS gate capacitance in the
 * ring's form, and the bank has the ring's ratio of bank to fixed load, so
 * band steps move both alike.
 
-.subckt ilfd inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+.subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
 + i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
@@ -53,17 +53,40 @@ Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Output array on the ring's pbias
+*  Current feed, the ring's mirror at half its current
 * ------------------------------------------------------------------------------
 
-* The ring's diode, tuning amplifier and fixed share set pbias, so only the
-* two output arrays mismatch (R31). With en low the ring pulls pbias to vdd,
-* which turns this array off as well.
+* input diode, 16 fins for matching, the ring's 8-fin diode doubled
+Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
 
-* Output array of 7 + 2*range units of 50 fins into vtop, half the ring's
-* unit, switched at the gate like the ring's, so the output carries no
-* series switch. Larger units centre the lock range better but take the
-* free-running divider past the 9 % tracking row at ff (3.24).
+* fixed share into the PMOS diode, 2.9 times iring as in the ring
+Nmb       nmb      iring    vss      vss  nmos_lvt  l=60n  nfin=46
+Nmb_sw    pbias    en       nmb      vss  nmos_lvt  l=20n  nfin=8
+
+* Tuning share, the ring's circuit at the ring's sizes: the amplifier forces
+* vctrl across Rvc and 3.25 times that current joins the PMOS diode, so the
+* share scales with the range code through the output array (R29).
+Nvt       vta      iring    vss      vss  nmos_lvt  l=60n  nfin=4
+Nvt_sw    vtail    en       vta      vss  nmos_lvt  l=20n  nfin=2
+Nva_1     vomir    vcs      vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_2     gvc      vctrl    vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_3     vomir    vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Nva_4     gvc      vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Cvc       gvc      vdd      {10f*cap_scale}
+Ngvc_off  gvc      en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nvp       vcs      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Rvc       vcs      vcb      {38k*res_scale}
+Nvc_sw    vcb      en       vss      vss  nmos_lvt  l=20n  nfin=2
+Nvp_c     vcn      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Nvd       vcn      vcn      vss      vss  nmos_lvt  l=60n  nfin=4
+Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
+
+* PMOS diode as the ring's, so a unit of 50 fins is half the ring's unit
+Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
+Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+
+* Output array of 7 + 2*range units of 50 fins into vtop, switched at the
+* gate like the ring's, so the output carries no series switch.
 Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=350
 Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=100
 Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=200
@@ -242,6 +265,15 @@ Cw_band_d3    band_d3    vss  {0.15f*wire_scale}
 Cw_band_d2    band_d2    vss  {0.15f*wire_scale}
 Cw_band_d1    band_d1    vss  {0.15f*wire_scale}
 Cw_band_d0    band_d0    vss  {0.15f*wire_scale}
+Cw_nmb        nmb        vss  {0.15f*wire_scale}
+Cw_pbias      pbias      vss  {0.15f*wire_scale}
+Cw_vta        vta        vss  {0.15f*wire_scale}
+Cw_vtail      vtail      vss  {0.15f*wire_scale}
+Cw_vomir      vomir      vss  {0.15f*wire_scale}
+Cw_gvc        gvc        vss  {0.15f*wire_scale}
+Cw_vcs        vcs        vss  {0.15f*wire_scale}
+Cw_vcb        vcb        vss  {0.15f*wire_scale}
+Cw_vcn        vcn        vss  {0.15f*wire_scale}
 Cw_rg0        rg0        vss  {0.15f*wire_scale}
 Cw_rg1        rg1        vss  {0.15f*wire_scale}
 Cw_rg2        rg2        vss  {0.15f*wire_scale}

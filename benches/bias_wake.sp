@@ -36,17 +36,19 @@ Cw_en     en       0        {0.15f*wire_scale}
 *  Device under test and its loads
 * ------------------------------------------------------------------------------
 
-* diodes stand for the ring input, pump tails and pump unit
-Xbias     en iring itail iunit vlo vhi
+* diodes stand for the ring and divide-by-2 inputs, pump tails and pump unit
+Xbias     en iring iring_ilfd itail iunit vlo vhi
 +         tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +         vdd 0  bias
 vm_ring   iring    ld_ring  0
 Nld_ring  ld_ring  ld_ring  0     0    nmos_lvt  l=60n  nfin=8
+Nld_ilfd  iring_ilfd iring_ilfd 0 0  nmos_lvt  l=60n  nfin=8
 vm_tail   itail    ld_tail  0
 Nld_tail  ld_tail  ld_tail  0     0    nmos_lvt  l=60n  nfin=4
 vm_unit   iunit    ld_unit  0
 Nld_unit  ld_unit  ld_unit  0     0    nmos_lvt  l=60n  nfin=2
 Cw_iring  iring    0        {0.15f*wire_scale}
+Cw_ilfd   iring_ilfd 0      {0.15f*wire_scale}
 Cw_itail  itail    0        {0.15f*wire_scale}
 Cw_iunit  iunit    0        {0.15f*wire_scale}
 

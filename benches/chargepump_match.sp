@@ -73,7 +73,7 @@ Vclk     cmp_clk  0  0
 * ------------------------------------------------------------------------------
 *  Blocks
 * ------------------------------------------------------------------------------
-Xbias  en iring_vco itail iunit vlo vhi
+Xbias  en iring_vco iring_ilfd itail iunit vlo vhi
 +      tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +      vdd_bs 0 bias
 Xtapsel 0 0 0 0 0 vhi
@@ -83,8 +83,9 @@ Xcp    up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl pre_en pr
 +      cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en vdd_cp 0 chargepump
 Xlf    vp vc1 vctrl 0 loopfilter
 
-* ring current input, an NMOS diode
+* ring and divide-by-2 current inputs, an NMOS diode each
 Nring_vco  iring_vco  iring_vco  0 0 nmos_lvt l=60n nfin=8
+Nring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=8
 
 * ------------------------------------------------------------------------------
 *  Wire loads
@@ -99,6 +100,7 @@ Cw_vlo   vlo      0  {0.15f*wire_scale}
 Cw_vhi   vhi      0  {0.15f*wire_scale}
 Cw_lvl   pre_lvl  0  {0.15f*wire_scale}
 Cw_irv   iring_vco  0 {0.15f*wire_scale}
+Cw_iri   iring_ilfd 0 {0.15f*wire_scale}
 
 * strong source holding vp, this bench only; its current is the pump output
 Vhold  vp 0 0.35

@@ -78,15 +78,14 @@ Nen2_n     en        en_mid 0     0     nmos_lvt  l=20n  nfin=12
 * ------------------------------------------------------------------------------
 
 * pump inputs are diodes, as in the core
-Xbias      vdrv iring_vco itail iunit vlo vhi
+Xbias      vdrv iring_vco iring_ilfd itail iunit vlo vhi
 +          tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +          vdrv 0  bias
 Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
 Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
 
 Xvco       vctrl rband4 rband3 rband2 rband1 rband0 range2 range1 range0 iring_vco en
-+          inj_p inj_n pbias vdd_ring 0  vco
-Cw_pbias   pbias      0  {0.15f*wire_scale}
++          inj_p inj_n vdd_ring 0  vco
 
 * The ring's injection outputs pass through kit AND gates, so that the
 * divider's inputs can be held low while the ring runs.
@@ -103,7 +102,7 @@ Ndp_n      dinj_p    ga_p   0     0     nmos_lvt  l=20n  nfin=3
 Ndn_p      dinj_n    ga_n   vdrv  vdrv  pmos_lvt  l=20n  nfin=4
 Ndn_n      dinj_n    ga_n   0     0     nmos_lvt  l=20n  nfin=3
 
-Xilfd      dinj_p dinj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+Xilfd      dinj_p dinj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en
 +          i q ib qb vdd_ilfd 0  ilfd
 
 * ------------------------------------------------------------------------------
@@ -135,6 +134,7 @@ Cw_ga_ns      ga_ns      0  {0.15f*wire_scale}
 Cw_dinj_p     dinj_p     0  {0.15f*wire_scale}
 Cw_dinj_n     dinj_n     0  {0.15f*wire_scale}
 Cw_iring_vco  iring_vco  0  {0.15f*wire_scale}
+Cw_iring_ilfd iring_ilfd 0  {0.15f*wire_scale}
 Cw_itail      itail      0  {0.15f*wire_scale}
 Cw_iunit      iunit      0  {0.15f*wire_scale}
 Cw_en_mid     en_mid     0  {0.15f*wire_scale}
@@ -259,10 +259,10 @@ echo "track_err_min_pct = $worst_lo"
 echo "track_err_max_pct = $worst_hi"
 
 * ---- lock to the ring and lock edges, band 15, middle range -----------------
-* The divider stays at band 15 while the ring steps one band at a time,
-* down from four bands below and up from the next band, until the divider
-* no longer locks. Edges are given as the ring frequency against its band
-* 15 frequency.
+* The divider stays at band 15 while the ring steps one band at a time to
+* each side from four bands out (about 10 %), until the divider no longer
+* locks. Edges are given as the ring frequency against its band 15
+* frequency.
 alterparam range = $pick1
 alterparam band = 15
 alterparam vc = 0.35
@@ -271,7 +271,7 @@ set f_centre = 0
 set edge_lo = 0
 set edge_hi = 0
 echo "band_ring f_ring_hz step_pct f_ilfd_hz slip_deg locked"
-foreach br 15 11 10 9 8 7 6 5 4 3 2 1 16 17 18 19 20 21 22 23 24 25 26 27
+foreach br 15 11 10 9 8 7 6 5 4 3 19 20 21 22 23 24 25 26 27
   set go = 1
   if $br lt 15
     set go = $open_lo

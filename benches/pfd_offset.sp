@@ -87,7 +87,7 @@ Vlvl2    lvl2     0  0
 Vlvl1    lvl1     0  {vdd}
 Vlvl0    lvl0     0  {vdd}
 Xpfd     ref fdiv up upb dn dnb en_pfd vdd 0  pfd
-Xbias    en iring_vco itail iunit vlo vhi
+Xbias    en iring_vco iring_ilfd itail iunit vlo vhi
 +        tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +        vdd 0 bias
 Xtapsel  lvl4 lvl3 lvl2 lvl1 lvl0 vhi
@@ -97,6 +97,7 @@ Xcp      up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl pre_en 
 +        cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out en vdd 0 chargepump
 Xlf      vp vc1 vctrl 0 loopfilter
 Nring_vco  iring_vco  iring_vco  0 0 nmos_lvt l=60n nfin=8
+Nring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=8
 
 * Holds vc1 at the locked level through the sweep. The charge of each cycle
 * is read from the R1 and R3 currents and the change on C2 and C3, which
@@ -123,6 +124,7 @@ Cw_vlo   vlo      0  {0.15f*wire_scale}
 Cw_vhi   vhi      0  {0.15f*wire_scale}
 Cw_lvl   pre_lvl  0  {0.15f*wire_scale}
 Cw_irv   iring_vco  0 {0.15f*wire_scale}
+Cw_iri   iring_ilfd 0 {0.15f*wire_scale}
 
 .control
 set num_threads=1

@@ -85,7 +85,7 @@ Vicp0    icp0     0  0
 Vpre_en  pre_en   0  0
 Vclk     cmp_clk  0  0
 Vcp_en   cp_en    0  {vdd}
-Xbias    cp_en iring_vco itail iunit vlo vhi
+Xbias    cp_en iring_vco iring_ilfd itail iunit vlo vhi
 +        tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +        vdd_cp 0 bias
 Xtapsel  0 0 0 0 0 vhi
@@ -95,6 +95,7 @@ Xcp      up upb dn dnb icp4 icp3 icp2 icp1 icp0 iunit itail vp vc1 vctrl pre_en 
 +        cmp_clk pre_lvl vlo vhi win_hi win_lo cmp_out cp_en vdd_cp 0 chargepump
 Xlf      vp vc1 vctrl 0 loopfilter
 Nring_vco  iring_vco  iring_vco  0 0 nmos_lvt l=60n nfin=8
+Nring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=8
 .ic v(vp)=0.35 v(vc1)=0.35 v(vctrl)=0.35
 
 * ------------------------------------------------------------------------------
@@ -113,6 +114,7 @@ Cw_vlo   vlo      0  {0.15f*wire_scale}
 Cw_vhi   vhi      0  {0.15f*wire_scale}
 Cw_lvl   pre_lvl  0  {0.15f*wire_scale}
 Cw_irv   iring_vco  0 {0.15f*wire_scale}
+Cw_iri   iring_ilfd 0 {0.15f*wire_scale}
 
 .control
 set wr_singlescale

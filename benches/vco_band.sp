@@ -48,10 +48,11 @@ vrange0   range0   0        {vdd*(floor(range)-2*floor(range/2))}
 *  Bias and its other loads
 * ------------------------------------------------------------------------------
 
-* diodes stand for the pump tails and the pump unit
-Xbias     vdrv iring itail iunit vlo vhi
+* diodes stand for the divide-by-2 input, the pump tails and the pump unit
+Xbias     vdrv iring iring_ilfd itail iunit vlo vhi
 +         tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +         vdrv 0  bias
+Nld_ilfd  iring_ilfd iring_ilfd 0 0  nmos_lvt  l=60n  nfin=8
 Nld_tail  itail    itail    0     0    nmos_lvt  l=60n  nfin=4
 Nld_unit  iunit    iunit    0     0    nmos_lvt  l=60n  nfin=2
 Cw_iring  iring    0        {0.15f*wire_scale}
@@ -84,11 +85,7 @@ Cw_en     en       0        {0.15f*wire_scale}
 * ------------------------------------------------------------------------------
 
 Xvco      vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n
-+         pbias vdd 0  vco
-Cw_pbias  pbias    0        {0.15f*wire_scale}
-
-* the divide-by-2's output array gates, 7 + 2*range units of 50 fins
-Nld_pb    vdd      pbias    vdd   vdd  pmos_lvt  l=60n  nfin={50*(7+2*range)}
++         vdd 0  vco
 
 * ------------------------------------------------------------------------------
 *  Divide-by-2 tail injection gates

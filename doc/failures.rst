@@ -907,6 +907,33 @@ Fix
    None yet. The 52-fin units are not kept (3.24). The upper lock edge at
    ff comes from a run of the upper side alone.
 
+
+3.26 Divide-by-2 on the ring's pbias line not in lock at ss (taken back)
+------------------------------------------------------------------------
+
+Symptom
+   With the filtered ring feed (2.12, 2.13) and the divide-by-2 hung on the
+   ring's pbias line (3.23 to 3.25) the model bench stopped at ss 125 C in
+   its lock run at range 6, M = 12.8: the divide-by-2 ran at 3.2528 GHz,
+   0.42 % off half the ring (3.2394 GHz), past the bench's 0.3 % from
+   2.48 ns on (signoff sim model, ss, run folder
+   build/signoff/check_model_ss_0p665v_125c, schematic). ff -40 C ran
+   through. The divide-by-2's upper lock edge on that line was +5.6 % at ss,
+   band 15 (3.24), and no run had checked range 6 there.
+
+Cause
+   The output units of 50 fins that centred tracking at tt (3.24) leave the
+   divide-by-2 fast enough at ss range 6 that it either pulls in over more
+   than the lock run's 2 ns or does not lock. Which of the two was not
+   found before this revision closed.
+
+Fix
+   The ring feed and the divide-by-2 on pbias are taken back from this
+   revision, and the blocks are those of 3.22 with the tap select of R40
+   moved out. The taken-back design is in the history (commits 1f93776 to
+   1ffaf80), to come back with a lock run over every range kept at ss and
+   ff.
+
 4. Pump and bias
 ================
 
@@ -1035,7 +1062,11 @@ Fix
    step limit of 20 ps and exits 1 unless the core is up within the window.
    At ss 125 C itail is 10.09 uA and iring 36.0 uA 200 to 250 ns after the
    edge, at tt 9.98 and 43.8 uA, and at ff -40 C 10.12 and 64.9 uA, with
-   itail past 5 uA within 0.1 ns of the edge at every corner (schematic).
+   itail past 5 uA within 0.1 ns of the edge at every corner (schematic,
+   on the bias without its divide-by-2 output, which was taken back by
+   3.26). On the bias of this revision, with both ring outputs loaded, the
+   bench reads 10.09 and 35.9 uA at ss 125 C (make bench-bias_wake,
+   schematic); tt and ff were not rerun on it.
 
 4.8 Pump charge not straight in skew at ff (open)
 -------------------------------------------------

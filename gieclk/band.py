@@ -123,7 +123,7 @@ def room_reference(temp):
 # or moves needs only its net here.
 
 NETS = {
-    "bias": {"en": "en", "iring": "iring_vco", "vss": "0", **{f"lvl{index}": f"lvl{index}" for index in range(5)}},
+    "bias": {"en": "en", "vss": "0", **{f"lvl{index}": f"lvl{index}" for index in range(5)}},
     "vco":  {"en": "en_osc", "iring": "iring_vco", "vss": "0"},
     "ilfd": {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba", "qb": "qba"},
     "outbuf": {"en": "en_osc", "vss": "0"},
@@ -807,9 +807,8 @@ def main():
     for name, value in results.items():
         figure(name, value)
 
-    # Feed current noise: feed_noise_per_root_hz will be printed here from
-    # gieclk.feednoise, a .noise of bias and ring at this temperature's
-    # operating point. No figure is printed until that module is in place.
+    # The feed's current noise (feed_noise_per_root_hz), from a .noise of bias
+    # and ring at this temperature's operating point, is not measured yet.
 
     # Lock at the points that set the lowest and highest output and the smallest overlap
     targets = list(dict.fromkeys(point for points in places.values() for point in points))

@@ -194,7 +194,7 @@ def ring_point(corner, point, stop, reltol, data):
     outputs = {"iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "pbias"} | set(TAPS)
     known = {"vp", "vc1", "vctrl", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "en", "en_osc", "boost", "vdd", "0",
              *codes, *code_bits("lvl", 0)} | outputs
-    blocks = (("xbias", "bias", {"vss": "0", "iring": "iring_vco"}),
+    blocks = (("xbias", "bias", {"vss": "0"}),
               ("xfilter", "loopfilter", {"vss": "0"}),
               ("xvco", "vco", {"en": "en_osc", "iring": "iring_vco", "vss": "0"}),
               ("xilfd", "ilfd", {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba",
@@ -253,7 +253,7 @@ def settle_core(corner):
     """Detector, pump, filter and bias in transistors around the fitted
     oscillator of model/settle_core.sp, wired by port name."""
     paths = cell_paths(corner)
-    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring",
+    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring_vco", "iring_ilfd",
                 "vlo", "vhi", "pre_lvl", "vss"}
     outer = ["ref", "p2", "p1", "p0", *code_bits("icp", 0), *code_bits("lvl", 0), "en", "en_pump", "en_pfd",
              "pre_en", "cmp_clk", "boost", "win_hi", "win_lo", "cmp_out", "fdiv", "vdd", "vss"]
@@ -266,11 +266,12 @@ def settle_core(corner):
              instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
              instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),
              "xosc vctrl p2 p1 p0 fdiv vdd vss gieclk_model_divider",
-             "* ring current input, an NMOS diode as in the ring",
-             "Nring iring iring vss vss nmos_lvt l=60n nfin=8"]
+             "* ring and divide-by-2 current inputs, each an NMOS diode as in the blocks",
+             "Nring_vco  iring_vco  iring_vco  vss vss nmos_lvt l=60n nfin=8",
+             "Nring_ilfd iring_ilfd iring_ilfd vss vss nmos_lvt l=60n nfin=8"]
     if "itail" not in pump_ports:
         lines.append("Ntail itail itail vss vss nmos_lvt l=60n nfin=2")
-    wired = ("iunit", "itail", "iring", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
+    wired = ("iunit", "itail", "iring_vco", "iring_ilfd", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
              "vp", "vc1", "vctrl")
     lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in wired]
     lines.append(".ends gieclk_settle_core")

@@ -165,10 +165,21 @@ make setup loop
 bash .ci/run
 ```
 
+`make loop` runs the loop bench at tt with the corner's own wire loads, and
+prints the bench's lines as it goes: the ring fit, then the settling run's
+check every 20 ns and the step runs' placement. The settling run ends once
+settled or 0.8 us after release, as in the sign-off, and the whole target
+takes about an hour on an idle machine. At its end each row that is not met
+is printed with its figure and the key under which it stands in
+signoff/pending, and the target fails only on a missed row that is not
+listed there. `make loop-full` runs the same bench with the settling run to
+settled or to its 3 us hard end, which took 1 hour 18 minutes at tt.
+
 `make test` runs pytest on the measurement code, prints signoff/pending and
-then runs `signoff run signoff/gieclk.toml` whole. The hand benches of each
-block are plain ngspice decks in benches/; the first line of each says how to
-run it.
+then runs `signoff run signoff/gieclk.toml` whole. `make band` runs the band
+bench at the three corners and both temperature ends outside the sign-off.
+The hand benches of each block are plain ngspice decks in benches/; the first
+line of each says how to run it.
 
 ## 3. Sign-off
 

@@ -278,24 +278,24 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - The fixed share reaches the output array through an RC low-pass at its
        mirror gate (corner 100 kHz), and the mirrors, PMOS diode and tuning copy
        are long and degenerated.
-     - analog/vco.sp takes a 16 kohm and 100 pF low-pass at the fixed share's
-       mirror gate and degenerated mirrors, and gieclk/feednoise.py computes the
-       feed's relative noise from a .noise of bias and ring. Scratch runs of it
-       read 1.0 to 1.8e-7 per root hertz at 100 kHz over tt, ss and ff and both
-       temperature ends, against 1.5e-8 (schematic, failure log 2.12). The band
-       bench's feed-noise row is not in the configuration yet, and the feed's
-       share of the jitter estimate goes with the jitter row (pending).
+     - Not in this revision. A 16 kohm and 100 pF low-pass with degenerated
+       mirrors read 1.0 to 1.8e-7 per root hertz at 100 kHz against 1.5e-8 over
+       tt, ss and ff (scratch .noise runs, schematic, failure log 2.12), and it
+       was taken back with the divide-by-2 on pbias (3.26). The band bench's
+       feed-noise row and the feed's share of the jitter estimate are not built
+       (pending feed_noise, gieclk:spec:jitter).
    * - R31
      - The divide-by-2 follows the ring through mirror chains of its own, which
        threshold mismatch moves by about 7 % in frequency.
      - Serious
      - The divide-by-2's output array hangs on the ring's own pbias line, so
        only the two output arrays mismatch.
-     - analog/ilfd.sp hangs its output array on the ring's pbias.
-       benches/ilfd_lock.sp at tt reads a tracking error of +3.4 to +5.2 % and
-       lock edges of -19.8 and +8.9 % (schematic, failure log 3.24). The ilfd
-       rows over five seeds come with the divide-by-2 bench (pending), and the
-       band bench's tracking row judges the free-running error.
+     - Not in this revision. On the ring's pbias line the divide-by-2 tracked
+       within +3.4 to +5.2 % at tt with lock edges of -19.8 and +8.9 %
+       (benches/ilfd_lock.sp, schematic, 3.24), but it fell out of lock at ss
+       range 6 in the model bench and was taken back (3.26, pending
+       ilfd_pbias_line). The ilfd rows over five seeds come with the divide-by-2
+       bench (pending).
    * - R32
      - The pump's unit current passes 2 to 4-fin devices in the constant-gm core
        and its output, about 50 % sigma against 3 %.
@@ -385,9 +385,7 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - Low-pass corner at 100 kHz and feed noise at most 1.5e-8 per root hertz
        relative from 100 kHz up.
-     - As R30: the low-pass corner is 100 kHz, and the feed reads 1.0 to 1.8e-7
-       per root hertz at 100 kHz against 1.5e-8 (failure log 2.12, pending
-       feed_noise).
+     - As R30 (pending feed_noise).
    * - R42
      - With the bleed not boosted, the loop must move 360 ps when boost falls, a
        relock of 1.15 to 1.4 us.
@@ -403,10 +401,10 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - The tuning amplifier has a fixed size and the output array scales both
        shares once.
-     - analog/vco.sp has a fixed tuning pair at l=40n and one output array for
-       both shares. benches/vco_band.sp reads Kvco/f of 23.0 to 33.7 %/V over
-       tt, ss and ff (schematic), and the band bench's Kvco rows judge every
-       range kept.
+     - analog/vco.sp scales both shares once in its output array.
+       benches/vco_band.sp reads Kvco/f of 26.6 to 36.7 %/V over tt, ss and ff
+       (schematic, README block figures), and the band bench's Kvco rows judge
+       every range kept.
    * - R44
      - The 33 ns band-step wait belonged to a 51 pF C1. With 31 pF the
        overshoot reached 1.46 to 1.78 %.

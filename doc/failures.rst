@@ -1757,6 +1757,32 @@ Fix
    hard end at 3 us, about 150 CPU minutes. The levers are the offset of
    the detector and pump and the stand-in's edge. ss and ff were not run.
 
+1.29 Divide-by-2 read before its first edges at ss with doubled wires
+--------------------------------------------------------------------
+
+Symptom
+   In the whole CI run of b9a1690 the loop bench at ss with doubled wires
+   stopped in its ring fit: the lock run at range 6, band 16, 0.3325 V read
+   phase I 1.16 % above half the ring from 2.52 ns, and the bench exited
+   before its settling and step runs, so the doubled-wire loop rows at ss
+   had no figure (loop bench log of that run, schematic).
+
+Cause
+   From the held start the ring's first edge came at 0.52 ns, and phase I's
+   first edge only at 2.93 ns. Its first periods were 326.1, 328.3 and
+   329.1 ps against 329.7 ps for twice the ring, and the run ended at 4 ns,
+   so the read held three short periods. The same deck run to 9 ns read
+   phase I within 0.003 % from 4 ns after the ring's first edge (scratch
+   run of that deck, schematic). The model bench's lock read from 2 ns
+   suits its decks, which carry no doubled wires.
+
+Fix
+   The loop bench's lock runs last 7 ns and read phase I from 4 ns after the
+   ring's first edge (loop.LOCK_STOP, loop.LOCK_READ). On the 9 ns run of
+   the failing deck that read gives 3.0330 GHz against half the ring at
+   3.0319 GHz. The whole loop bench was not rerun at ss with doubled wires
+   before this revision closed.
+
 6. Divider-domain logic
 =======================
 

@@ -68,6 +68,12 @@ def series(label, values, scale, unit):
 # without the divider, and RING_DECKS decks run side by side.
 
 RING_DECKS = 3
+# At ss with doubled wires the divide-by-2's first output edge came 2.4 ns
+# after the ring's from a held start, so the model bench's lock read from
+# 2 ns found it still short (failure log 1.29). The loop bench's lock runs
+# read it from LOCK_READ after the ring's first edge.
+LOCK_STOP = 7.0e-9
+LOCK_READ = 4.0e-9
 
 
 class HeldRing:
@@ -86,7 +92,8 @@ class HeldRing:
         for kind, points in requests.items():
             for point in sorted(set(points)):
                 if (point, kind) not in self.found:
-                    wanted[f"ring_{kind}{self.decks}"] = (kind, point, model_bench.RUNS[kind]["stop"])
+                    stop = LOCK_STOP if kind == "lock" else model_bench.RUNS[kind]["stop"]
+                    wanted[f"ring_{kind}{self.decks}"] = (kind, point, stop)
                     self.decks += 1
         short = self.run(wanted)
         longer = {f"{name}_long": (kind, point, stop) for name, (kind, point, stop) in short.items()}
@@ -110,7 +117,7 @@ class HeldRing:
             settings = model_bench.RUNS[kind]
             try:
                 found = model_bench.ring_point(self.runner.path(f"{name}.txt"), settings["settle"],
-                                               lock=kind == "lock", span=settings["span"])
+                                               lock=kind == "lock", span=settings["span"], lock_settle=LOCK_READ)
             except model_bench.ShortRun as error:
                 short[name] = (kind, point, np.ceil(error.stop / 0.1e-9) * 0.1e-9)
                 continue

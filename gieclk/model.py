@@ -282,13 +282,13 @@ class ShortRun(WaveError):
         self.stop = stop
 
 
-def ring_point(path, settle, lock=False, span=None):
+def ring_point(path, settle, lock=False, span=None, lock_settle=LOCK_SETTLE):
     """(output, vctrl, drift, divide-by-2) of one ring run. The output is
     half the ring, read from settle after its first edge for span, or to the
     end of the run, with drift() of the same edges, and vctrl is its mean
     over that span, a little below the source because the ring kicks charge
     back through R3. With lock, phase I of the divide-by-2 and the ring are
-    read from LOCK_SETTLE after the first edge to the end, and phase I must
+    read from lock_settle after the first edge to the end, and phase I must
     run within LOCK_SLIP of half the ring.
 
     Each read must hold READ_PERIODS periods of the ring, or of the output
@@ -308,7 +308,7 @@ def ring_point(path, settle, lock=False, span=None):
     needs = [(start + span, start + span + period) if span is not None
              else (start + READ_PERIODS * period, start + (READ_PERIODS + 1) * period)]
     if lock:
-        begin = started[0] + LOCK_SETTLE
+        begin = started[0] + lock_settle
         needs.append((begin + READ_PERIODS * 2 * period, begin + (READ_PERIODS + 1) * 2 * period))
     if any(time[-1] < end for end, _ in needs):
         raise ShortRun(f"{path} ends at {time[-1] * 1e9:.3f} ns, before its reads of ring periods of "
@@ -321,7 +321,7 @@ def ring_point(path, settle, lock=False, span=None):
     vctrl = float(np.mean(vctrl[(time >= start) & (time <= stop)]))
     if not lock:
         return output, vctrl, drift(found), None
-    begin = started[0] + LOCK_SETTLE
+    begin = started[0] + lock_settle
     half = frequency(*waves["inj_p"], begin, name=f"{path} inj_p") / 2
     try:
         divided = frequency(*waves["ia"], begin, name=f"{path} ia")

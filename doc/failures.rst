@@ -1908,7 +1908,7 @@ Fix
    to it through the enable). The same 3 us cut then took 1.4 s at both
    gains.
 
-7.6 Band-step overshoot over 1.5 % with C1 at 50 pF (open)
+7.6 Band-step overshoot over 1.5 % with C1 at 50 pF (closed)
 -----------------------------------------------------------
 
 Symptom
@@ -1932,8 +1932,10 @@ Cause
 Fix
    None in the logic. The same decks with C1 at 30 pF (a scratch copy of
    the filter) peaked 1.120 to 1.126 % after the faster steps of the
-   band_overshoot run and 0.85 to 0.94 % in cold_12. The row stands in
-   signoff/pending until C1 is 30 pF in analog/loopfilter.sp.
+   band_overshoot run and 0.85 to 0.94 % in cold_12. With C1 at 30 pF in
+   analog/loopfilter.sp the logic bench of the CI run of b9a1690 read a
+   peak of 1.189 % in band_overshoot and 0.81 to 0.92 % after the faster
+   steps of cold_12 (model).
 
 8. Band bench
 =============

@@ -36,40 +36,48 @@ reasons.
 ### 1.1 Sign-off rows
 
 The sign-off figures below come from the whole `signoff run` of .ci/run on a
-clean clone of commit 9440374 (run folder build/signoff/gieclk), which ended
-SIGNOFF OPEN with 21 of 46 items met. The settling runs use the ring, the
-divide-by-2 and the divider fitted at the corner, with the detector, pump,
-filter and bias in transistors (model). The step runs are every block in
-transistors (schematic).
+clean clone of commit b9a1690 (run folder build/signoff/gieclk). The settling
+runs use the ring, the divide-by-2 and the divider fitted at the corner, with
+the detector, pump, filter, bias and tap select in transistors (model), and
+the sign-off ends them 0.8 us after release (0.6 us with doubled wires). The
+step runs are every block in transistors (schematic). The band bench reads
+the ring alone at both temperature ends of each corner, and the whole deck
+of ring, divide-by-2 and buffers for tracking and lock (schematic). In that
+run the loop bench at ss with doubled wires stopped in its ring fit (failure
+log 1.29). Its figures here come from the same bench after the mend, run
+alone through `signoff sim` on commit bb34e4b (run folder
+build/signoff/check_loop_ss_w2).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Peak-to-peak phase error, last 20 reference cycles | 0.658 ps | 2.30 ps | 0.294 ps | at most 10 ps | model |
-| Same, every wire load doubled | 0.606 ps | 0.020 ps | 1.91 ps | at most 10 ps | model |
-| Output frequency error, last 20 reference cycles | 8.24 ppm | 30.3 ppm | 3.85 ppm | at most 100 ppm | model |
-| Largest phase error of the last 40 cycles | 8.72 ps | 21.30 ps | 3.81 ps | at most 2 ps | model |
-| Change of the 20-cycle mean, frequency, last 40 cycles | 0.465 ps, 1.12 ppm | 2.60 ps, 33.0 ppm | 0.364 ps, 5.41 ppm | 0.5 ps, 10 ppm | model |
-| Settling run end | 0.343 us (called still at a turning point, failure log 1.27) | 0.64 us | 0.64 us | hard end 0.64 us | model |
-| Divider cycles of the wrong length, transistor step run, both wire scales | 0 of 16 | 0 of 16 | 0 of 16 | 0 | schematic |
+| Lowest output, slowest band at the window's low end, -40 / 125 C | 1.641 / 1.757 GHz | 1.622 / 1.648 GHz | 1.729 / 1.913 GHz | at most 2.38 GHz | schematic |
+| Highest output, fastest band at the window's high end, -40 / 125 C | 4.860 / 4.841 GHz | 5.692 / 5.301 GHz | 4.053 / 4.232 GHz | at least 3.2 GHz | schematic |
+| Smallest overlap of adjacent bands, -40 / 125 C | 3.79 / 2.62 % | 2.36 / 0.886 % | 5.13 / 3.91 % | at least 0.5 % | schematic |
+| Kvco/f across the window, every range kept and band, -40 / 125 C | 33.80 to 37.64 / 27.14 to 31.47 %/V | 33.59 to 37.85 / 24.67 to 31.11 %/V | 33.79 to 36.71 / 27.71 to 30.80 %/V | 21 to 54 %/V | schematic |
+| Ring drift per 25 C at fixed codes, -40 / 125 C | 0.867 / 1.005 % | 1.030 / 0.554 % | 1.491 / 1.452 % | at most 1.5 % | schematic |
+| Free-running divide-by-2 against half the ring, -40 / 125 C | 10.20 / 5.86 % | 12.03 / 7.38 % | 8.34 / 4.01 % | at most 9 % | schematic |
+| Peak-to-peak phase error, last 20 reference cycles | 0.164 ps | 0.639 ps | 0.041 ps | at most 10 ps | model |
+| Same, every wire load doubled | 1.287 ps | 1.021 ps | 0.615 ps | at most 10 ps | model |
+| Output frequency error, last 20 reference cycles | 2.17 ppm | 8.40 ppm | 0.51 ppm | at most 100 ppm | model |
+| Largest phase error of the last 40 cycles | 2.89 ps | 6.06 ps | 1.99 ps | at most 2 ps | model |
+| Change of the 20-cycle mean, frequency, last 40 cycles | 0.214 ps, 3.24 ppm | 0.673 ps, 8.58 ppm | 0.049 ps, 1.24 ppm | 0.5 ps, 10 ppm | model |
+| Settling run end after release, start error, pump code | 0.803 us, 116.7 ps, 13 | 0.803 us, 113.1 ps, 19 | 0.723 us (settled), 116.6 ps, 10 | settled or 0.8 us | model |
+| Divider cycles of the wrong length, transistor step run, both wire scales | 0 of 13 | 0 of 13 | 0 of 13 | 0 | schematic |
 | Sign of the correction of a 100 ps step, both wire scales | +1 | +1 | +1 | +1 | schematic |
-| Step response, least-squares distance of the transistor correction from the model's | 1.24 % | 1.95 % | 0.715 % | at most 20 % | model and schematic |
-| Divide-by-2 off half the ring in the transistor step run | 0.0016 % | 0.024 % | 0.0014 % | locked | schematic |
-| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.73 to 3.21 MHz | 2.60 to 3.05 MHz | 2.84 to 3.21 MHz | 2.25 to 3.75 MHz | model |
-| Phase margin | 70.19 deg | 67.66 deg | 70.17 deg | at least 55 deg | model |
-| Spread depth and rate | 0.5001 %, 32.007 kHz | 0.5005 %, 32.009 kHz | 0.5001 %, 32.004 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
-| Logic bench failures, reset unknowns | 0, 0 | | | 0, 0 | model, RTL |
+| Step response, least-squares distance of the transistor correction from the model's | 1.92 % | 8.67 % | 4.20 % | at most 20 % | model and schematic |
+| Divide-by-2 off half the ring in the transistor step run | 0.0043 % | 0.031 % | 0.0012 % | locked | schematic |
+| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.74 to 3.21 MHz | 2.63 to 3.03 MHz | 2.89 to 3.26 MHz | 2.25 to 3.75 MHz | model |
+| Phase margin | 65.45 deg | 64.44 deg | 62.60 deg | at least 55 deg | model |
+| Spread depth and rate | 0.5001 %, 32.004 kHz | 0.5001 %, 32.002 kHz | 0.5000 %, 32.012 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
+| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.189 % | | | 0, 0, at most 1.5 % | model, RTL |
 | Buffer output and supply in standby, worst | 5.6e-05 V, 0.186 uA | | | 0.035 V, 1 uA | schematic |
 
-The settling runs end 0.6 us after release. At ss the loop is still in the
-tail of a type-II loop (doc/failures.rst 1.21), and at ff it is still
-decaying from 3.8 ps. The tt run was called still at a turning point of the
-same tail, so its figures are those of 343 ns. The still criterion now also
-bounds the drift of the last 20 errors (1.27), which has not yet been through
-a whole CI run. The detector's share
-of the earlier static offset at tt is mended (5.7, 1.25). The band bench runs
-outside CI. doc/lock_transient.png and doc/tuning_fit.png are generated by
-gieclk/plots.py (`make plots LOOP_RUN=...`) from the tt loop run folder of the
-same run.
+At tt the settling run settled 1.383 us after release when run with the 3 us
+hard end alone (make loop on commit ed4bcad, before the sign-off end, model),
+on a static offset of
+-1.96 ps (failure log 1.28), so the 0.8 us end of the sign-off leaves the
+largest-error row unmet. doc/lock_transient.png and doc/tuning_fit.png are
+generated by gieclk/plots.py (`make plots LOOP_RUN=...`) from that tt run.
 
 ### 1.2 Block figures
 
@@ -89,7 +97,6 @@ revision's blocks, each named.
 | Divide-by-2 free-running against half the ring | +5.5 to +8.4 % at ranges 2 to 4, bands 0, 15 and 31, both window ends (tt); +0.8 to +8.7 % over tt, ss and ff, bands 0, 15 and 31, vctrl 0.25 and 0.45, -40 and 125 C (11 points) | benches/ilfd_lock.sp at tt; scratch decks of failure log 3.21 | schematic |
 | Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35 | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
-| Band bench at tt, -40 C, on the rebuilt divide-by-2 (ranges 1 to 4 kept) | output 1.641 to 4.875 GHz, smallest band overlap 3.87 %, Kvco/f 33.70 to 37.52 %/V, drift 1.75 % per 25 C, free-running divide-by-2 +5.5 to +10.16 % off half the ring (range 1, band 0, 0.25 V), every one of 256 sweep points locked within 0.12 % | band bench through signoff sim (make band), run folder build/work/band/runs/fix_tt_m40; at tt 125 C the run stopped on a ring period read (failure log 8.6) | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +198.0 / -202.1 ps, 71.2 / 73.3 ps (tt); ss and ff not rerun on this detector | benches/pfd_phase.sp loaded by the pump, tt | schematic |
 | Static phase offset of detector and pump, equal kit drivers, code 20 | -0.47 (tt), -0.25 (ss), -0.010 ps (ff); slope 42.8, 34.5 and 57.3 uA; at ff the charge is 0.053 fC off a straight line in skew and the bench fails its own 0.04 fC check (failure log 4.8, open) | benches/pfd_offset.sp, each corner | schematic |
@@ -98,18 +105,13 @@ revision's blocks, each named.
 | Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
 | MASH 1-1 words against the bit-true reference and fracpll | equal at M = 9 and 11 with fractions 0.25, 0.371, 0.5 and 0.8, 400 cycles each | tests/test_mash.py (Icarus) | RTL |
 | Spread profile at M = 10, 12 and 11.25 | period 7812 divider cycles (32.002 kHz), depth 0.5 % of M within one LSB, no wrap at integer M | tests/test_spread.py (Icarus) | RTL |
-| Logic reset test, 16000 samples of every output bit | 0 unknown | logic bench of the CI run of this revision (build/signoff/gieclk/spec/logic), Icarus | RTL |
-| Logic cold starts at M = 9.55, 10.000, 12.000 and 12.8 | ranges 1, 2, 3, 4; bands 17, 13, 16, 15; pump codes 12, 12, 13, 14; lock flagged at cycle 13193; output within 0.9 ppm of M x 250 MHz | logic bench of the CI run of this revision (build/signoff/gieclk/spec/logic) | model (ring fitted to the transistors at tt) |
-| Calibration out of table (vctrl gain x 3.5) | difference 918, cal_fail set, code clamped to 0, loop locked | same | model |
-| Peak output overshoot after a band step | +1.30 to +1.41 % (faster, recharge 8 cycles before the switch), +0.31 to +0.40 % (slower, switch first) | same | model |
-| Standby and wake | codes held, within 1 MHz 0.01 us and lock flagged 5.19 us after wake | same | model |
-| Spread from M = 11.000 | integer part drops to 10, mean output -4360 ppm over the last 8 us of the run | same | model |
-
-The model bench of the same CI run (ring, pump and filter fitted to the
-transistors, loop in the model) gave a bandwidth of 2.731 to 3.205 MHz (tt),
-2.604 to 3.050 MHz (ss) and 2.842 to 3.214 MHz (ff) over M = 9.55, 12 and 12.8
-at both window ends, a phase margin of 70.19, 67.66 and 70.17 deg, and a
-spread of 0.5001, 0.5005 and 0.5001 % at 32.007, 32.009 and 32.004 kHz.
+| Logic reset test, 19000 samples of every output bit | 0 unknown | logic bench of the CI run of b9a1690 (build/signoff/gieclk/spec/logic), Icarus | RTL |
+| Logic cold starts at M = 9.55, 10.000, 12.000 and 12.8 | ranges 1, 2, 3, 4; bands 17, 13, 16, 15; pump codes 11, 12, 12, 13; band-step recharge 9, 9, 11, 9 ladder codes (model 9.5, 9.0, 9.8, 9.9); lock flagged at cycle 16459; output within 3.1 ppm of M x 250 MHz | logic bench of the CI run of b9a1690 | model (ring fitted to the transistors at tt) |
+| Calibration out of table (vctrl gain x 3.5) | difference 941, cal_fail set, code clamped to 0, loop locked | same | model |
+| Peak output overshoot after a band step | +0.81 to +0.92 % (faster, recharge 5 cycles before the switch), +0.23 to +0.32 % (slower, switch first) at the fitted gain; 1.189 % with the vctrl share raised 20 % and the largest band step (2.89 %) everywhere, against the own row's 1.5 % | same | model |
+| Standby and wake | codes held, within 1 MHz 0.12 us and lock flagged 5.19 us after wake; at M = 10.37 with spread on, held state and codes kept and lock flagged 5.19 us after wake | same | model |
+| Spread from M = 11.000 | integer part drops to 10, mean output -4356 ppm over the last 8 us of the run | same | model |
+| M written during the search, end of bank, slow slip | start-up kept at M = 12, the next start at 10; band 31 reached, end-of-bank flag set and cleared, band 30 taken again; a 0.4 % slip flagged as loss of lock after 2.02 slipped cycles | same | model |
 
 ### 1.3 Register map
 
@@ -193,37 +195,34 @@ and every part of the specification not yet built, stands in that file.
 
 ## 4. Bench timing
 
-The table below gives the CPU time of each bench at the typical corner on one
-core of this machine, from the runs named, with other benches running beside
-them. Each budget is the bench's simulated points times its measured cost per
-point.
+The table below gives the CPU time of each bench on one core of this
+machine, from the whole CI run of b9a1690 (run folder build/signoff/gieclk),
+with up to eight benches running beside each other. Each budget is the
+bench's simulated points times its measured cost per point.
 
-| Bench or run | CPU time at tt | Points and cost | Run |
+| Bench or run | CPU time | Points and cost | Budget |
 |---|---|---|---|
-| loop bench, ring fit (range search of 4 ns, band, sweep; 8 runs) | 16.2 min (971.5 s) | 41 to 46 points per CPU second | loop bench of the CI run of 9440374, tt |
-| loop bench, settling run to 0.6 us after release, 5 ps step limit | 20.9 min at tt, stopped at 343 ns (79 s placing run to 25 ns, 1253 s session); 36.8 min at ss to 640 ns (78 s and 2131 s) | 5041 and 130391 points at ss, 61 to 65 per CPU second | same, tt and ss |
-| loop bench, transistor step run (ten cycles after the step at divider edge 8, 2 ps limit) | 37.9 min (2276 s); 28.0 min at ss | 43808 and 37211 points, 19 to 22 per CPU second | same, tt and ss |
-| loop bench, model step run (10 ps limit, tight charge tolerance, left out at wire_scale 2) | 5.7 min (345 s); 4.7 min at ss, 7.7 min at ff after two repeats | 11336 to 16355 points, 35 to 40 per CPU second | same |
-| loop bench, whole, one corner | 82.1 CPU min at tt; 66.0 to 117.3 over the six benches | | same |
-| band bench, one temperature (four ranges kept, 753 ns of chained runs, 312 codes) | 90 min (5377 CPU s at tt, -40 C) | 229906 time points, 7.15 CPU s a simulated ns | band bench through signoff sim, tt, -40 C |
-| model bench | 8.2 min (492 s of ngspice CPU at tt in the CI run of 9440374); 9.0 min (541 s) through signoff sim on commit bcde9d0 | 24 to 43 CPU s a ring point, 5.3 s a pump code, 28.5 s for the spread run | model bench, tt |
-| logic bench (Icarus reset test, ring fit, six model runs) | 9.3 min (555 s in the previous CI run) | 370 s of it is the transistor ring fit | logic bench through signoff sim |
-| outbuf bench | under 1 min | | signoff sim outbuf, tt |
-| hand benches | vco_band.sp 7.7 min, precharge_step.sp 16 min, pfd_phase.sp 15 min, pfd_offset.sp 3.3 min, mmd_count.sp 20.5 min, bias_startup.sp 17 s, ilfd_lock.sp about 45 min of wall time | | each at tt |
+| loop bench, ring fit (13 held points, three at a time) | 3.3 to 3.6 min a corner | 910 to 2020 points a deck, 52 to 94 points per CPU second | 3 min |
+| loop bench, settling run to 0.8 us after release (0.6 us with doubled wires), 5 ps step limit | 44.8 min at tt (168771 points), 44.1 at ss, 48.9 at ff (189879 points, repeated at a 4 ps limit, settled at 0.723 us); 34.1 and 36.4 min with doubled wires at tt and ff | 60 to 65 points per CPU second, about 3.3 CPU s a simulated ns | 25 min |
+| loop bench, transistor step run (step at divider edge 5, run to 57 ns) | 31.5 min at tt (36514 points), 22.5 at ss, 38.7 at ff | 18 to 25 points per CPU second | 15 min |
+| loop bench, model step run | 4.6 min at tt, 3.8 at ss, 5.6 at ff | 9717 to 11072 points, 33 to 43 per CPU second | 2 min |
+| loop bench, whole, one corner | 85.1 (tt), 74.8 (ss), 98.3 (ff); 67.2 and 76.8 with doubled wires at tt and ff; 59.0 at ss with doubled wires (signoff sim on bb34e4b, after failure log 1.29) | | 45 min |
+| band bench, one temperature | 9.5 and 12.5 min at tt (125 and -40 C), 11.5 and 14.4 at ss, 8.5 and 11.3 at ff | printed by each run | 10 min |
+| model bench | 8.1, 6.9 and 7.5 min at tt, ss and ff | sum of its ngspice runs | 10 min |
+| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 14.0 min | | 15 min with the flow |
+| outbuf bench | under 1 min a corner | | |
 
-The whole .ci/run on a clean clone of commit 9440374 took 85 minutes of wall
-time (5104 s) on eight cores, over both the bound of 45 minutes and the ceiling
-of 60. Its six loop benches took 543 CPU minutes between them (66.0 to 117.3
-each, 1.3 to 1.6 times that in wall time beside each other) and set that time.
-The settling runs and the transistor step runs are two thirds of it. Attempts
-to cut them are in doc/failures.rst: longer steps and tighter tolerances for
-the settling run (1.14, 1.23), a looser tolerance for the transistor step run
-(1.24), and an earlier release (1.26). The runs of the kit's transistors stop
-on "timestep too small" at points that move with any change of the deck, and
-each stop repeats the run at a smaller step limit, so a run's cost varies by
-up to a quarter between revisions. The band bench, at about 90 CPU minutes
-for each of its six temperature points, is left out of CI (make band) until
-it fits its budget.
+The whole .ci/run on a clean clone of commit b9a1690 took 84.5 minutes of
+wall time on eight cores (513 CPU minutes of the whole run), over the
+60-minute ceiling. In that run the loop bench at ss with doubled wires
+stopped after 3.3 CPU minutes in its ring fit (failure log 1.29). Run alone
+after the mend it took 59.0 CPU minutes, which the next whole run adds. The
+settling runs and transistor step runs are about three quarters of the CPU
+time, and the runs of ff and tt set the wall time. signoff starts the benches
+in the order of the rows, so the six band benches and the three model
+benches ran first and the loop benches started up to 15 minutes after the
+start. Attempts to cut the settling and step runs are in doc/failures.rst
+(1.14, 1.23, 1.24, 1.26, 1.28).
 
 The whole settling run in transistors would take hours, so the loop bench uses
 the two-run form, and `make settle-transistors` runs it outside CI. It was not

@@ -359,18 +359,21 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - C1 is 30 pF in analog/loopfilter.sp, with the fracpll cross-check in
        tests/test_model.py. gieclk/loop.py presets by initial condition at the
        calibrated code, checks 1 ns after a reference edge and has no still
-       criterion. To settled or the 3 us hard end (make loop-full) the run
+       criterion. Run to settled or its 3 us hard end (make loop-full) it
        settled 1.383 us after release at tt (failure log 1.28, model). The sign-
-       off run ends it 0.8 us after release for CI time, so the settled rows
-       stay pending.
+       off ends it 0.8 us after release for CI time: in the CI run of b9a1690 ff
+       settled at 0.723 us, and tt and ss read 2.89 and 6.06 ps, so the settled
+       rows stay pending.
    * - R39
      - The band bench read the output through the divide-by-2 in long chains, 90
        CPU minutes a temperature.
      - Serious
      - Tuning curves from bias and ring with the divide-by-2's injection devices
        as load, the whole deck only for tracking and lock at the extreme points.
-     - gieclk/band.py, declared as the band bench. It takes 17 to 23 CPU minutes
-       a temperature against 10 (failure log 8.8, pending band_bench_time).
+     - gieclk/band.py, declared as the band bench. In the CI run of b9a1690 it
+       took 8.5 to 14.4 CPU minutes a temperature against 10, and every band row
+       but tracking was met at every corner and both temperature ends (pending
+       band_tracking, band_bench_time).
    * - R40
      - The 134 devices of the tap select sat in every deck, about a quarter of
        their CPU, and the ring fit carried the divider.
@@ -414,13 +417,14 @@ not built yet the entry says so, and the part stands in signoff/pending.
        step.
      - The reset value of the band switch delay is 5 reference cycles, latched
        when a step starts (rtl/gieclk_drift.sv). The logic bench's own row
-       logic_band_step_overshoot judges the peak with the gain raised 20 % and
-       the largest bank step.
+       logic_band_step_overshoot read 1.189 % with the gain raised 20 % and the
+       largest bank step (CI run of b9a1690, model).
    * - R45
      - The transistor step run costs about 22 CPU s a simulated nanosecond, and
        one run's CPU time moved 1.6 to 1.8 times between two CI runs.
      - Serious
      - Loop bench budget of 45 minutes a run, the pump bench in the table,
        budgets as points times a cost per point renewed from each CI.
-     - The README's timing table, renewed from the whole CI, and the pending
-       rows ci_time and loop_bench_cpu.
+     - The README's timing table from the CI run of b9a1690: 67 to 98 CPU
+       minutes a loop bench against 45, and 84.5 minutes of wall time (pending
+       ci_time, loop_bench_cpu).

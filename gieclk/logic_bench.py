@@ -5,8 +5,9 @@
 loops closed around the loop model in ngspice.
 
 The model's ring is fitted in the same bench from short transistor runs of the
-ring with the bias, the divide-by-2 and the buffers as load (the band bench's
-chains), and its filter is read from analog/loopfilter.sp. Every case below is
+ring with the bias, the divide-by-2 and the buffers as load, each from a held
+start as the loop bench fits its ring, and its filter is read from
+analog/loopfilter.sp. Every case below is
 checked against its expected result, and each failed check adds one to
 `failures` and is printed with its reason.
 

@@ -1,0 +1,180 @@
+# ==============================================================================
+#  test_feednoise.py - ring feed noise deck and reading
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from gieclk import decks, feednoise
+from gieclk.feednoise import NoiseError
+
+CURRENT = 4e-3
+
+
+def write_spectrum(path, frequency, noise):
+    path.write_text("".join(f" {f:.10e}  {n:.10e} \n" for f, n in zip(frequency, noise)))
+    return path
+
+
+def grid():
+    return np.logspace(4, 9, 5 * feednoise.POINTS_PER_DECADE + 1)
+
+
+# ------------------------------------------------------------------------------
+#  Worst relative noise
+# ------------------------------------------------------------------------------
+
+def test_flat_spectrum_gives_its_level(tmp_path):
+    frequency = grid()
+    path = write_spectrum(tmp_path / "flat.txt", frequency, np.full(frequency.size, 6e-11))
+    worst, at = feednoise.worst_relative(*feednoise.read_spectrum(path), CURRENT)
+    assert worst == pytest.approx(1.5e-8, rel=1e-6)
+    assert at == pytest.approx(1e5, rel=1e-6)
+
+
+def test_peak_above_start_is_found_in_both_orders(tmp_path):
+    frequency = grid()
+    for peak_hz, other_hz in ((3e6, 3e7), (3e7, 3e6)):
+        noise = np.full(frequency.size, 2e-11)
+        noise[np.argmin(abs(frequency - peak_hz))] = 8e-11
+        noise[np.argmin(abs(frequency - other_hz))] = 4e-11
+        path = write_spectrum(tmp_path / "peak.txt", frequency, noise)
+        worst, at = feednoise.worst_relative(*feednoise.read_spectrum(path), CURRENT)
+        assert worst == pytest.approx(2e-8, rel=1e-6)
+        assert at == pytest.approx(peak_hz, rel=0.07)
+
+
+def test_noise_below_start_is_left_out(tmp_path):
+    frequency = grid()
+    noise = 6e-11 * np.sqrt(1e5 / frequency)
+    path = write_spectrum(tmp_path / "flicker.txt", frequency, noise)
+    worst, at = feednoise.worst_relative(*feednoise.read_spectrum(path), CURRENT)
+    assert worst == pytest.approx(1.5e-8, rel=1e-6)
+    assert at == pytest.approx(1e5, rel=1e-6)
+
+
+def test_factor_of_two_in_current_is_seen(tmp_path):
+    frequency = grid()
+    path = write_spectrum(tmp_path / "flat.txt", frequency, np.full(frequency.size, 6e-11))
+    spectrum = feednoise.read_spectrum(path)
+    low, _ = feednoise.worst_relative(*spectrum, 2 * CURRENT)
+    high, _ = feednoise.worst_relative(*spectrum, CURRENT)
+    assert high / low == pytest.approx(2, rel=1e-6)
+
+
+def test_spectrum_starting_above_100_khz_fails(tmp_path):
+    frequency = np.logspace(5.5, 9, 71)
+    path = write_spectrum(tmp_path / "late.txt", frequency, np.full(frequency.size, 6e-11))
+    with pytest.raises(NoiseError, match="starts at"):
+        feednoise.worst_relative(*feednoise.read_spectrum(path), CURRENT)
+
+
+# ------------------------------------------------------------------------------
+#  Bad input
+# ------------------------------------------------------------------------------
+
+def test_truncated_spectrum_fails(tmp_path):
+    frequency = grid()[:60]
+    path = write_spectrum(tmp_path / "short.txt", frequency, np.full(frequency.size, 6e-11))
+    with pytest.raises(NoiseError, match="short of"):
+        feednoise.read_spectrum(path)
+
+
+def test_garbled_line_fails(tmp_path):
+    frequency = grid()
+    path = write_spectrum(tmp_path / "garbled.txt", frequency, np.full(frequency.size, 6e-11))
+    lines = path.read_text().splitlines()
+    lines[40] = " 1.0e+06  nan-ish"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NoiseError, match="not a number"):
+        feednoise.read_spectrum(path)
+
+
+def test_extra_column_fails(tmp_path):
+    frequency = grid()
+    path = write_spectrum(tmp_path / "wide.txt", frequency, np.full(frequency.size, 6e-11))
+    lines = path.read_text().splitlines()
+    lines[3] += " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(NoiseError, match="3 columns"):
+        feednoise.read_spectrum(path)
+
+
+def test_falling_frequency_fails(tmp_path):
+    frequency = grid()
+    frequency[10], frequency[11] = frequency[11], frequency[10]
+    path = write_spectrum(tmp_path / "order.txt", frequency, np.full(frequency.size, 6e-11))
+    with pytest.raises(NoiseError, match="do not rise"):
+        feednoise.read_spectrum(path)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(NoiseError, match="no spectrum"):
+        feednoise.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_current_is_read_once_and_positive():
+    assert feednoise.read_dc("x\nfeed_dc_a = -0.00416685\ny\n") == pytest.approx(4.16685e-3)
+    with pytest.raises(NoiseError, match="0 lines"):
+        feednoise.read_dc("feed current lost\n")
+    with pytest.raises(NoiseError, match="2 lines"):
+        feednoise.read_dc("feed_dc_a = 1e-3\nfeed_dc_a = 2e-3\n")
+    with pytest.raises(NoiseError, match="not a number"):
+        feednoise.read_dc("feed_dc_a = 1e-3x\n")
+    with pytest.raises(NoiseError, match="feed current 0"):
+        feednoise.read_dc("feed_dc_a = 0\n")
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+PORTS = """.subckt bias en iring_vco iring_ilfd itail iunit vlo vhi tap30 tap1 vdd vss
+.ends bias
+.subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n
++ vdd vss
+.ends vco
+"""
+
+
+def test_deck_holds_the_ring_and_senses_its_feed(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(PORTS)
+    corner = decks.Corner(name="tt", vdd=0.7, header="header.sp", netlist=str(netlist), root=str(tmp_path))
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "gieclk_core.sp").write_text("")
+    text = feednoise.noise_deck(corner, 5, 18, 0.3, "out.txt", temperature=-40)
+    lines = text.splitlines()
+    assert "Vhold xvco.ring1 0 0" in lines
+    assert "Hsense sense 0 Vhold 1" in lines
+    assert ".temp -40" in lines
+    assert any(line.startswith("noise v(sense) Vctl dec") for line in lines)
+    assert "klu" not in text.lower()
+    vco = next(line for line in lines if line.startswith("xvco ")).split()
+    assert vco[1:11] == ["vctrl", "band4", "band3", "band2", "band1", "band0", "range2", "range1", "range0",
+                         "iring_vco"]
+    bias = next(line for line in lines if line.startswith("xbias ")).split()
+    assert bias[2:4] == ["iring_vco", "iring_ilfd"]
+    levels = {line.split()[0]: line.split()[-1] for line in lines if line.startswith(("Vband", "Vrange"))}
+    assert [levels[f"Vband{index}"] for index in range(4, -1, -1)] == ["0.7000", "0", "0", "0.7000", "0"]
+    assert [levels[f"Vrange{index}"] for index in range(2, -1, -1)] == ["0.7000", "0", "0.7000"]
+    assert not any(line.startswith(("xtapsel", "xilfd")) for line in lines)
+
+
+def test_deck_with_an_unwired_port_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(PORTS.replace("inj_n\n+ vdd", "inj_n pbias\n+ vdd"))
+    corner = decks.Corner(name="tt", vdd=0.7, header="header.sp", netlist=str(netlist), root=str(tmp_path))
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "gieclk_core.sp").write_text("")
+    with pytest.raises(decks.DeckError, match="pbias"):
+        feednoise.noise_deck(corner, 3, 15, 0.3, "out.txt")
+
+
+def test_relative_level_at_one_frequency(tmp_path):
+    frequency = grid()
+    noise = 6e-11 * np.sqrt(1e6 / frequency)
+    path = write_spectrum(tmp_path / "slope.txt", frequency, noise)
+    spectrum = feednoise.read_spectrum(path)
+    assert feednoise.relative_at(*spectrum, CURRENT, 1e6) == pytest.approx(1.5e-8, rel=1e-6)
+    assert feednoise.relative_at(*spectrum, CURRENT, 1e8) == pytest.approx(1.5e-9, rel=1e-6)

@@ -381,6 +381,22 @@ Open
    ring's own current, or a corner well under 100 kHz, which is a change
    to the plan's power and start-up time.
 
+Measured again
+   The ring feed as it stands (no low-pass, fixed and tuning shares into
+   one PMOS diode) reads 1.80e-7 to 2.60e-7 per root hertz, worst at
+   100 kHz at every point, and 1.43e-7 to 2.09e-7 at 1 MHz
+   (gieclk/feednoise.py at tt range 3, ss range 6, ff range 1, band 15,
+   both window ends, and tt at -40 and 125 C, run folder
+   /work/runs/feed/present, schematic). The bias block carries 1.6e-7 to
+   2.0e-7 of it at every offset, the vco's mirror stages and PMOS diode
+   1.0e-7 to 1.1e-7 at 100 kHz, and the range segments' 2-fin
+   gate switches 1.8e-8 to 2.9e-8 of white noise. Through the plan's loop
+   at 3.0 and 2.37 MHz (65.6 and 64.8 deg) this is worth 13.6 to 15.3 ps
+   rms from 10 kHz to 125 MHz, by hand estimate from those spectra with a
+   ring sensitivity of 0.53 (Kvco/f of 27.5 %/V over the feed's own
+   51.7 %/V at tt). A flat 1.5e-8 is worth 1.03 to 1.15 ps by the same
+   estimate.
+
 2.13 Tuning gain halved at the top of the window
 -----------------------------------------------
 
@@ -400,6 +416,105 @@ Fix
    Both PMOS devices are no longer degenerated. The held ring's feed
    current now rises 4.5 % over the lower half of the window and 4.4 %
    over the upper half at tt (gieclk/feednoise.py deck, range 3, band 15).
+
+2.14 Feed noise with the low-pass on the array gates (open)
+-----------------------------------------------------------
+
+Symptom
+   With the low-pass moved to the fixed share's output array gates at a
+   100 kHz corner, the feed reads 5.1e-8 to 1.08e-7 at 100 kHz, 1.16e-8 to
+   1.79e-8 at 1 MHz and 0.80e-8 to 1.07e-8 from 3 to 100 MHz against
+   1.5e-8. It stays within 1.5e-8 from 0.45 to 1.26 MHz up, depending on
+   the point (same points and measurement as 2.12, run folder
+   /work/runs/feed/a2, hand bench on a scratch variant of the vco and bias
+   netlists kept in that folder).
+
+Cause
+   A stage of current I whose gate voltage is set with an effective drive
+   Veff (I/gm) adds a relative noise of about sqrt(4kT*2/(I*Veff)) in
+   thermal noise alone, about 5e-8 for 145 uA at 0.1 V. A gate voltage
+   noise vn moves the array current by vn/Veff, and the array runs at
+   gm/I of 10.7 per volt (tt), so 1.5e-8 allows 1.4 nV/sqrt(Hz) on its
+   gates. The budget at 100 kHz and tt, window bottom, was then:
+
+   - output arrays, 1.0e-8 (flicker at l=60n), unfiltered
+   - tuning path, 8e-9 (its output device, Rvc and amplifier)
+   - range gate switches, 4e-9 at 48 to 192 fins a device
+   - the filter's own thermal term, sqrt(2kTR)/Veff at the corner, 8.7e-9
+     for the 100 ohm resistor alone and more with the diode's 1/gm
+   - the chain before the filter (bias, iring, input diode, fixed mirror,
+     fixed diode) times 0.71 at 100 kHz
+
+   The last term is 7.5e-8 to 8.8e-8 from the vco's chain and 4.9e-8 to
+   6.0e-8 from the bias at 100 kHz (tt and ff -40 C, window bottom), mostly
+   flicker, and the whole feed still reads 1.8e-8 to 5.0e-8 at 300 kHz. A
+   corner at 100 kHz cannot meet the budget at 100 kHz unless everything
+   before it is under about 1.6e-8 there.
+
+Fix tried
+   The fixed share takes its own PMOS diode (40 fins, 126 uA) and reaches
+   its own output array (85.5 fins a unit) through 100 ohm with 1.9 nF to
+   vdd on the array gates, a 100 kHz corner with the diode's 0.74 kohm.
+   The tuning share drives its own output array (23 fins a unit) straight
+   from the tuning amplifier's gate line, with no copy stage. Its output
+   device has 64 fins and Rvc is 2.4 kohm (104 to 188 uA across the
+   window), and the amplifier runs at 100 uA with a 32-fin input pair and
+   32-fin loads. Both arrays scale with the range code, and the range gate
+   switches are 24 to 96 times wider. The bias reference runs at 100 uA (Ri
+   2.5 kohm, core device 160 fins) with its amplifier at 8 times the
+   current. The held feed stays within 0.6 % of the present one at every
+   point but tt 125 C (1.0 % low), the tuning pole lies at 1.26 to
+   4.0 GHz, and the bias and ring draw 0.21 to 0.31 mA more at tt
+   (0.15 to 0.22 mW). By the estimate of 2.12 the feed is worth 0.87 to
+   1.06 ps. With 500 pF or 200 pF in place of 1.9 nF it is worth 1.86 to
+   2.34 ps or 2.94 to 3.61 ps, within 1.5e-8 only from 5.0 or 11.2 MHz up
+   (run folders /work/runs/feed/a2_cf500p and a2_cf200p, hand bench).
+
+2.15 Feed noise with the chain before the filter at four times the current (open)
+---------------------------------------------------------------------------------
+
+Symptom
+   With the chain that 2.14 showed to dominate made quieter, the feed
+   reads 2.8e-8 to 5.9e-8 at 100 kHz, 1.08e-8 to 1.45e-8 at 1 MHz and
+   0.80e-8 to 1.04e-8 from 3 to 100 MHz. It stays within 1.5e-8 from 0.28
+   to 1.0 MHz up (same points, run folder /work/runs/feed/a3, hand bench).
+
+Cause
+   At 100 kHz the bias now dominates (4.3e-8 at tt and 5.2e-8 at ff
+   -40 C): the 100 uA core device and Ri, the core's amplifier, and the
+   constant-gm share, whose 10 uA core carries a high relative noise into
+   12 % of iring. The fixed diode's own noise still reads 0.96e-8 to
+   1.05e-8 at 100 kHz, because its 1/gm of 176 ohm is the filter's
+   resistance and the corner passes 0.71 of it, and the corner takes 9 nF.
+
+   A lower corner with a large resistor is ruled out by gate leakage of
+   the fixed array. Its gates draw 21 nA at tt 25 C, 0.29 uA at ss 125 C
+   and 1.09 uA at tt 125 C (1 kohm in series, run folder
+   /work/runs/feed/a3_leak1k, hand bench). With 330 kohm and 1 nF (a
+   480 Hz corner) the feed reads 1.36e-8 to 1.61e-8 at 25 and -40 C, but
+   falls to 0.49 mA at tt 125 C and 2.0 mA at ss 125 C (run folder
+   /work/runs/feed/a3_leak330k). A series resistance of about 100 ohm keeps
+   that error near 0.1 %. At the 176 ohm node the budget at 100 kHz then
+   needs a corner near 14 kHz, about 65 nF.
+
+Fix tried
+   On the design of 2.14: iring to the ring at 200 uA (bias output mirror
+   296 and 12 fins), the vco's input diode at 96 fins and its fixed mirror
+   at 278 fins, both at l=200n, the fixed share at about 520 uA through a 480-fin
+   l=200n diode, and 9 nF on the array gates for a 100 kHz corner. The
+   held feed stays within 2.3 % of the present one, but its drift moves
+   from -0.1 % to +1.0 % between -40 and 25 C at tt, so the ring current's
+   blend would need setting again with the band bench. The bias and ring
+   draw 0.83 to 0.93 mA more at tt (0.58 to 0.65 mW). By the estimate of
+   2.12 the feed is worth 0.74 to 0.88 ps.
+
+Open
+   No attempt meets 1.5e-8 at 100 kHz. Meeting it at a 100 kHz corner
+   needs the whole chain before the filter under about 1.6e-8 there, and a
+   lower corner needs tens of nF on the array gates because their leakage
+   bounds the resistor. Both designs meet 1.5e-8 from about 1.3 MHz up and
+   cut the feed's jitter share from about 14 ps to about 1 ps. The product
+   keeps the present feed.
 
 3. Divide-by-2
 ==============

@@ -513,8 +513,10 @@ Open
    needs the whole chain before the filter under about 1.6e-8 there, and a
    lower corner needs tens of nF on the array gates because their leakage
    bounds the resistor. Both designs meet 1.5e-8 from about 1.3 MHz up and
-   cut the feed's jitter share from about 14 ps to about 1 ps. The product
-   keeps the present feed.
+   cut the feed's jitter share from about 14 ps to about 1 ps. A slow
+   servo that supplies the array gates' leakage, so that the filter
+   resistor can be large, was not tried. The product keeps the present
+   feed.
 
 3. Divide-by-2
 ==============

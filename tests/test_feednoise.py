@@ -178,3 +178,46 @@ def test_relative_level_at_one_frequency(tmp_path):
     spectrum = feednoise.read_spectrum(path)
     assert feednoise.relative_at(*spectrum, CURRENT, 1e6) == pytest.approx(1.5e-8, rel=1e-6)
     assert feednoise.relative_at(*spectrum, CURRENT, 1e8) == pytest.approx(1.5e-9, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+#  Entry point
+# ------------------------------------------------------------------------------
+
+class FakeRunner:
+    """Writes a given spectrum and log in place of an ngspice run."""
+
+    def __init__(self, folder, noise, log):
+        self.folder, self.noise, self.log = folder, noise, log
+        self.decks = []
+
+    def run(self, name, text, attempts=5):
+        self.decks.append((name, text))
+        frequency = grid()
+        write_spectrum(self.folder / f"{name}.txt", frequency, self.noise(frequency))
+        return self.log
+
+    def path(self, name):
+        return self.folder / name
+
+
+def fake_corner(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(PORTS)
+    (tmp_path / "analog").mkdir(exist_ok=True)
+    (tmp_path / "analog" / "gieclk_core.sp").write_text("")
+    return decks.Corner(name="tt", vdd=0.7, header="header.sp", netlist=str(netlist), root=str(tmp_path))
+
+
+def test_relative_noise_reads_its_own_run(tmp_path):
+    runner = FakeRunner(tmp_path, lambda f: 1.2e-10 * np.sqrt(1e5 / f) + 2e-11, "feed_dc_a = -0.004\n")
+    worst, at = feednoise.relative_noise(runner, fake_corner(tmp_path), 3, 15, 0.2499)
+    assert worst == pytest.approx((1.2e-10 + 2e-11) / 4e-3, rel=1e-6)
+    assert at == pytest.approx(1e5, rel=1e-6)
+    assert runner.decks[0][0] == "feednoise_r3_b15_v250"
+
+
+def test_relative_noise_without_its_current_fails(tmp_path):
+    runner = FakeRunner(tmp_path, lambda f: np.full(f.size, 6e-11), "no operating point\n")
+    with pytest.raises(NoiseError, match="0 lines"):
+        feednoise.relative_noise(runner, fake_corner(tmp_path), 3, 15, 0.2499)

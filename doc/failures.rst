@@ -391,11 +391,11 @@ Measured again
    2.0e-7 of it at every offset, the vco's mirror stages and PMOS diode
    1.0e-7 to 1.1e-7 at 100 kHz, and the range segments' 2-fin
    gate switches 1.8e-8 to 2.9e-8 of white noise. Through the plan's loop
-   at 3.0 and 2.37 MHz (65.6 and 64.8 deg) this is worth 13.6 to 15.3 ps
+   at 3.0 and 2.37 MHz (65.6 and 64.8 deg) this is worth 13.6 to 20.2 ps
    rms from 10 kHz to 125 MHz, by hand estimate from those spectra with a
-   ring sensitivity of 0.53 (Kvco/f of 27.5 %/V over the feed's own
-   51.7 %/V at tt). A flat 1.5e-8 is worth 1.03 to 1.15 ps by the same
-   estimate.
+   ring sensitivity d(ln f)/d(ln I) of 0.53 to 0.70 (Kvco/f of 27.5 to
+   36.0 %/V over the held feed's own 51.7 %/V at tt). A flat 1.5e-8 is
+   worth 1.03 to 1.52 ps by the same estimate.
 
 2.13 Tuning gain halved at the top of the window
 -----------------------------------------------
@@ -466,8 +466,8 @@ Fix tried
    point but tt 125 C (1.0 % low), the tuning pole lies at 1.26 to
    4.0 GHz, and the bias and ring draw 0.21 to 0.31 mA more at tt
    (0.15 to 0.22 mW). By the estimate of 2.12 the feed is worth 0.87 to
-   1.06 ps. With 500 pF or 200 pF in place of 1.9 nF it is worth 1.86 to
-   2.34 ps or 2.94 to 3.61 ps, within 1.5e-8 only from 5.0 or 11.2 MHz up
+   1.40 ps. With 500 pF or 200 pF in place of 1.9 nF it is worth 1.86 to
+   3.09 ps or 2.94 to 4.77 ps, within 1.5e-8 only from 5.0 or 11.2 MHz up
    (run folders /work/runs/feed/a2_cf500p and a2_cf200p, hand bench).
 
 2.15 Feed noise with the chain before the filter at four times the current (open)
@@ -506,14 +506,14 @@ Fix tried
    from -0.1 % to +1.0 % between -40 and 25 C at tt, so the ring current's
    blend would need setting again with the band bench. The bias and ring
    draw 0.83 to 0.93 mA more at tt (0.58 to 0.65 mW). By the estimate of
-   2.12 the feed is worth 0.74 to 0.88 ps.
+   2.12 the feed is worth 0.74 to 1.16 ps.
 
 Open
    No attempt meets 1.5e-8 at 100 kHz. Meeting it at a 100 kHz corner
    needs the whole chain before the filter under about 1.6e-8 there, and a
    lower corner needs tens of nF on the array gates because their leakage
    bounds the resistor. Both designs meet 1.5e-8 from about 1.3 MHz up and
-   cut the feed's jitter share from about 14 ps to about 1 ps. A slow
+   cut the feed's jitter share from 14 to 20 ps to about 1 ps. A slow
    servo that supplies the array gates' leakage, so that the filter
    resistor can be large, was not tried. The product keeps the present
    feed.

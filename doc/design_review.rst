@@ -278,12 +278,17 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - The fixed share reaches the output array through an RC low-pass at its
        mirror gate (corner 100 kHz), and the mirrors, PMOS diode and tuning copy
        are long and degenerated.
-     - Not in this revision. A 16 kohm and 100 pF low-pass with degenerated
-       mirrors read 1.0 to 1.8e-7 per root hertz at 100 kHz against 1.5e-8 over
-       tt, ss and ff (scratch .noise runs, schematic, failure log 2.12), and it
-       was taken back with the divide-by-2 on pbias (3.26). The band bench's
-       feed-noise row and the feed's share of the jitter estimate are not built
-       (pending feed_noise, gieclk:spec:jitter).
+     - Not in this revision, unmet after three recorded attempts. The present
+       feed reads 1.80e-7 to 2.60e-7 per root hertz at 100 kHz (gieclk/feednoise.py,
+       schematic). A 16 kohm and 100 pF low-pass with degenerated mirrors read
+       1.0 to 1.8e-7 (2.12) and was taken back with the divide-by-2 on pbias
+       (3.26). The low-pass on the array gates with a 100 uA reference read
+       5.1e-8 to 1.08e-7, and the chain before it at four times the current
+       2.8e-8 to 5.9e-8, both within 1.5e-8 from about 1.3 MHz up but with 1.9
+       and 9 nF on the array gates (2.14, 2.15, hand bench). Gate leakage of the
+       array bounds the filter resistor, so a 100 kHz corner cannot pass the
+       chain before it quietly enough. The feed's share of the jitter estimate
+       is not built (pending feed_noise, gieclk:spec:jitter).
    * - R31
      - The divide-by-2 follows the ring through mirror chains of its own, which
        threshold mismatch moves by about 7 % in frequency.

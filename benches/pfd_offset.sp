@@ -7,10 +7,9 @@ pfd_offset - net pump charge per reference cycle against detector input skew, st
 *  Corner
 * ------------------------------------------------------------------------------
 * corner 0 is tt 0.70 V 25 C, 1 is ss 0.665 V 125 C, 2 is ff 0.735 V -40 C.
-* Edit the value below to run another corner, and tempend to run it at the
-* other end of the temperature range (tt at -40 C, ss at -40 C, ff at 125 C).
+* Edit the value below to run another corner, and temp_c to run it at
+* another temperature.
 .param corner=0
-.param tempend=0
 .if (corner == 1)
 .include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
 .elseif (corner == 2)
@@ -19,7 +18,7 @@ pfd_offset - net pump charge per reference cycle against detector input skew, st
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .endif
 .param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.7}
-.param temp_c={tempend == 1 ? (corner == 2 ? 125 : -40) : corner == 1 ? 125 : corner == 2 ? -40 : 25}
+.param temp_c={corner == 1 ? 125 : corner == 2 ? -40 : 25}
 .param res_scale={corner == 1 ? 1.2 : corner == 2 ? 0.8 : 1}
 .param cap_scale={res_scale}
 .param wire_scale=1

@@ -187,6 +187,11 @@ Nsw_upd         dummy         up        psrc          vdd  pmos_rvt   l=20n  nfi
 Nsw_dn          vp            dn        nsrc          vss  nmos_rvt   l=20n  nfin=8
 Nsw_dnd         dummy         dnb       nsrc          vss  nmos_rvt   l=20n  nfin=8
 
+* 0.5 fF on nsrc slows its fall while both down switches are off at an edge,
+* which trims the kick into the down-array gates. Sized to centre the offset
+* over corners and temperature (failure log 4.9).
+Cnsrc           nsrc          vss       {0.5f*cap_scale}
+
 * replica copies of the closed switches, half size
 Nrsw_p          rep           vss       rpsrc         vdd  pmos_rvt   l=20n  nfin=4
 Nrsw_n          rep           vdd       rnsrc         vss  nmos_rvt   l=20n  nfin=4

@@ -1068,8 +1068,8 @@ Fix
    bench reads 10.09 and 35.9 uA at ss 125 C (make bench-bias_wake,
    schematic); tt and ff were not rerun on it.
 
-4.8 Pump charge not straight in skew at ff (open)
--------------------------------------------------
+4.8 Pump charge not straight in skew at ff (closed)
+---------------------------------------------------
 
 Symptom
    benches/pfd_offset.sp failed at ff: the charge a cycle was -0.625 fC at
@@ -1080,13 +1080,35 @@ Symptom
    offset itself is -0.010 ps (schematic).
 
 Cause
-   Not found. The currents agree while both switches are on, because the
-   zero-skew charge is 0.0006 fC through a 55 ps overlap. The difference
-   lies in the part of a pulse that runs alone.
+   The 5 ps step limit of the bench, not the circuit. At the pump's DC
+   operating point up and down agree within 0.005 % over vp 0.25 to 0.45 V
+   at ff (benches/chargepump_match.sp, /work/runs/pump/match_ff,
+   schematic). A scratch deck that gives fdiv a new skew each cycle read
+   the same bend at the 5 ps limit (0.060 fC, /work/runs/pump/ms_ff_base)
+   and showed the switch gate edges moving with skew by up to 1.7 ps where
+   the flops moved by 0.16 ps. The same deck at a 1 ps limit read -0.483,
+   +0.037 and +0.562 fC at -10, 0 and +10 ps, and at 0.5 ps -0.483, +0.038
+   and +0.562 fC, a bend of -0.002 fC and a slope of 52.3 uA on both sides
+   (/work/runs/pump/s_ff_e1 and c_ff_s05p, schematic). The edges at mid
+   swing moved by 0.9 to 3.7 ps between the 5 ps and 1 ps limits. A 2 ps limit
+   stopped on "timestep too small" at 7.3 ns (/work/runs/pump/c_ff_s2p).
+
+   The figures of 5.7 were made at the 5 ps limit as well, so the offsets
+   of -0.47, -0.25 and -0.010 ps given there are off by up to 0.73 ps.
 
 Fix
-   None yet. The static offset does not depend on it, but the loop's gain
-   does, by about 20 % between the two signs of phase error at ff.
+   The bench keeps its 5 ps limit and adds a grid source with a corner every
+   2 ps from 20 ps before each reference edge to 300 ps after it, which
+   holds the step under 1 ps while the detector and switches move. On the
+   scratch deck the grid gave +0.039, -0.483 and +0.564 fC at ff, within
+   0.0015 fC of the 0.5 ps limit at a fifth of its CPU time, and at tt it
+   agreed with the 1 ps limit within 0.0013 fC (/work/runs/pump/g_ff_grid2,
+   g_tt_grid, c_tt_s1p). The bench now runs the three skews in one
+   transient, each twice after two cycles at zero skew, and adds the charge
+   of C2 but no longer that of C3, which the R3 current already holds. It
+   passes at ff with a bend of -0.0021 fC, a slope of 52.33 uA and an
+   offset of -0.74 ps (/work/runs/pump/bench_ff_v1, schematic). The pump
+   and detector are unchanged.
 
 5. Detector, divider and buffers
 ================================

@@ -1110,6 +1110,89 @@ Fix
    offset of -0.74 ps (/work/runs/pump/bench_ff_v1, schematic). The pump
    and detector are unchanged.
 
+4.9 Detector offset past 1 ps at ss -40 C
+-----------------------------------------
+
+Symptom
+   With the step grid of 4.8 the zero-skew charge at code 20 was +0.0133,
+   +0.0114 and +0.0387 fC at tt, ss and ff, an offset of -0.33, -0.36 and
+   -0.74 ps (/work/runs/pump/bench_tt_v1, bench_ss_v1, bench_ff_v1). At the
+   other temperature ends it was +0.0255 fC (-0.64 ps) at tt -40 C,
+   -0.0131 fC (+0.33 ps) at tt 125 C, +0.0358 fC (-1.13 ps) at ss -40 C and
+   +0.0035 fC (-0.07 ps) at ff 125 C, so the bench failed its own 1 ps
+   bound at ss -40 C (bench_tt_m40, bench_tt_125, bench_ss_m40,
+   bench_ff_125, benches/pfd_offset.sp with temp_c edited, schematic).
+
+Cause
+   Two parts of opposite sign. While both switches of a pair are off at an
+   edge, the source node of the pair runs away (nsrc from 0.30 to 0.17 V at
+   ff) and kicks the gates of the arrays through their gate-drain
+   capacitance. The down gates hang on a diode of 1.25 uA behind one-fin leg
+   switches, and nbias dipped 15 mV. The up gates sit behind the same
+   switches on pbias, and gp4 rose 18 mV (scratch deck with probes in the
+   switch legs, /work/runs/pump/p_ff_i). 10 pF on every down-array gate
+   node moved the zero-skew charge by -0.072 fC at tt, -0.076 fC at ff,
+   -0.074 fC at ss -40 C and -0.074 fC at tt 125 C, so the down-gate kick
+   costs the same charge at every point. The same on the up-array gates
+   moved it by +0.019 fC at ff (z_tt_stiffn, z_ff_stiffn, z_ssm40_stiffn,
+   z_tt125_stiffn, z_ff_stiffp, scratch zero-skew decks on the grid,
+   schematic). What is left with the down gates held, -0.037 fC at ff and
+   ss -40 C, -0.059 fC at tt and -0.086 fC at tt 125 C, comes from the
+   switch edges and carries the spread over temperature.
+
+Fix
+   Stiff gates were tried first. On both sides they left -0.037 fC at ff
+   and -0.067 fC at tt (+0.71 and +1.66 ps, z_ff_stiff, z_tt_stiff), and on
+   the down side alone up to -0.086 fC (+2.16 ps at tt 125 C), so neither
+   was taken. A capacitor on nsrc slows its fall in the gap and trims the
+   down-gate kick by a nearly constant charge. At tt 25 C, 1 fF moved the charge by -0.028 fC and
+   3 fF by -0.049 fC (z_tt_cn1f, z_tt_cn3f). 0.5 fF moved it by -0.016,
+   -0.013, -0.017 and -0.012 fC at tt, ss -40 C, tt 125 C and ff
+   (z_tt_cn05, z_ssm40_cn05, z_tt125_cn05, z_ffm40_cn05), which balances
+   the two ends, and Cnsrc is that size. The bench then passes at every
+   point. The table gives the zero-skew charge and offset at code 20 with
+   Cnsrc (/work/runs/pump/bench_cn_tt, bench_cn_ss, bench_cn_ff,
+   bench_cn_tt_m40, bench_cn_tt_125, bench_cn_ss_m40, bench_cn_ff_125,
+   schematic).
+
+   ==========  ===========  ===========  ==========  =========
+   Point       Charge (fC)  Offset (ps)  Slope (uA)  Bend (fC)
+   ==========  ===========  ===========  ==========  =========
+   tt 25 C     -0.0030      +0.07        40.13       -0.0013
+   tt -40 C    +0.0095      -0.24        39.88       -0.0010
+   tt 125 C    -0.0302      +0.76        39.94       -0.0010
+   ss 125 C    -0.0015      +0.05        31.48       -0.0005
+   ss -40 C    +0.0233      -0.74        31.69       -0.0012
+   ff -40 C    +0.0266      -0.51        52.35       -0.0019
+   ff 125 C    -0.0102      +0.20        52.26       -0.0015
+   ==========  ===========  ===========  ==========  =========
+
+   The spread of 1.5 ps over temperature is the edge part above and is
+   left. The pump's DC currents and code steps are unchanged.
+
+4.10 Filter leakage with the pump idle is the simulator's shunt
+---------------------------------------------------------------
+
+Symptom
+   With every pump switch off, 3.9 nA left the filter at vp 0.35 V at tt
+   (pump deck of the model bench), worth about +0.5 ps of static offset in
+   the settling run (1.28).
+
+Cause
+   The 1 Gohm shunt that rshunt=1e9 puts on every node. The pump and filter
+   with vp held at 0.35 V and both switches steered away drew 3.89, 3.78
+   and 3.90 nA at tt, ss 125 C and ff with rshunt=1e9, and 0.04, 0.08 and
+   0.05 nA without it (operating points of
+   benches/chargepump_match.sp with the switches off,
+   /work/runs/pump/leak_tt, schematic). The circuit's own leakage is under
+   0.1 nA, about 0.01 ps at 40 uA.
+
+Fix
+   None in the circuit, since no device leaks enough to be worth a change.
+   The shunts stay, because the divider's dynamic nodes need a DC path (1.8,
+   5.6), so the filter's loss in the settling run is set by rshunt and not
+   by the pump.
+
 5. Detector, divider and buffers
 ================================
 

@@ -190,14 +190,14 @@ let cycle = 2
 while cycle < 8
   let ta = tread + (cycle - 0.5)*tcycle
   let tb = ta + tcycle
-  let qi = 0
+  let qi = 1
   let pa = -1
   let pb = -1
   meas tran qi integ ir from=$&ta to=$&tb
   meas tran pa find v(vp) at=$&ta
   meas tran pb find v(vp) at=$&tb
-  if (pa < 0) | (pb < 0)
-    echo FAIL: cycle $&cycle, vp was not read
+  if (qi > 1e-12) | (pa < 0) | (pb < 0)
+    echo FAIL: cycle $&cycle, the filter current or vp was not read
     let fails = fails + 1
   end
   let qcycle[cycle] = (qi + cvp*(pb-pa))*1e15

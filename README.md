@@ -99,7 +99,9 @@ revision's blocks, each named.
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +198.0 / -202.1 ps, 71.2 / 73.3 ps (tt); ss and ff not rerun on this detector | benches/pfd_phase.sp loaded by the pump, tt | schematic |
-| Static phase offset of detector and pump, equal kit drivers, code 20 | -0.47 (tt), -0.25 (ss), -0.010 ps (ff); slope 42.8, 34.5 and 57.3 uA; at ff the charge is 0.053 fC off a straight line in skew and the bench fails its own 0.04 fC check (failure log 4.8, open) | benches/pfd_offset.sp, each corner | schematic |
+| Static phase offset of detector and pump, equal kit drivers, code 20 | +0.07 (tt), +0.05 (ss), -0.51 ps (ff); at the other temperature ends -0.24 and +0.76 ps (tt -40 and 125 C), -0.74 ps (ss -40 C), +0.20 ps (ff 125 C); slope 40.13, 31.48 and 52.35 uA; at most 0.0019 fC off a straight line in skew (failure log 4.8, 4.9) | benches/pfd_offset.sp, each corner and both temperature ends | schematic |
+| Filter loss with the pump idle, vp 0.35 V | 0.04 (tt), 0.08 (ss 125 C), 0.05 nA (ff) without the simulator's 1 Gohm shunts, 3.89, 3.78 and 3.90 nA with them (failure log 4.10) | operating point of benches/chargepump_match.sp with the switches off | schematic |
+| Ring feed current noise relative to its current, range 3/6/1 at tt/ss/ff, band 15, both window ends, tt also at -40 and 125 C | 1.80e-7 to 2.60e-7 per root hertz at 100 kHz, 1.43e-7 to 2.09e-7 at 1 MHz, against 1.5e-8 (failure log 2.12, 2.14, 2.15) | gieclk/feednoise.py | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
 | Divider counts every modulus 8 to 15 | up to 14 GHz | benches/mmd_count.sp, tt | schematic |
 | Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |

@@ -77,15 +77,16 @@ Nen2_n     en        en_mid 0     0     nmos_lvt  l=20n  nfin=12
 *  Bias, ring and divider
 * ------------------------------------------------------------------------------
 
-* pump inputs are diodes, as in the core
+* pump inputs and the unused iring_ilfd leg end on diodes
 Xbias      vdrv iring_vco iring_ilfd itail iunit vlo vhi
 +          tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +          vdrv 0  bias
 Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
 Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
+Niilfd     iring_ilfd iring_ilfd 0 0  nmos_lvt  l=60n  nfin=16
 
 Xvco       vctrl rband4 rband3 rband2 rband1 rband0 range2 range1 range0 iring_vco en
-+          inj_p inj_n vdd_ring 0  vco
++          inj_p inj_n pbias vdd_ring 0  vco
 
 * The ring's injection outputs pass through kit AND gates, so that the
 * divider's inputs can be held low while the ring runs.
@@ -102,7 +103,7 @@ Ndp_n      dinj_p    ga_p   0     0     nmos_lvt  l=20n  nfin=3
 Ndn_p      dinj_n    ga_n   vdrv  vdrv  pmos_lvt  l=20n  nfin=4
 Ndn_n      dinj_n    ga_n   0     0     nmos_lvt  l=20n  nfin=3
 
-Xilfd      dinj_p dinj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en
+Xilfd      dinj_p dinj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
 +          i q ib qb vdd_ilfd 0  ilfd
 
 * ------------------------------------------------------------------------------
@@ -157,7 +158,8 @@ Cw_qb         qb         0  {0.15f*wire_scale}
 .control
 set num_threads=1
 
-* 3 runs the tracking at all three ranges picked, 1 at the middle one only.
+* 3 runs tracking and lock edges at all three ranges picked, 1 at the middle
+* one only.
 * Results that outlive a run are shell variables, because each run's
 * vectors are destroyed with it.
 set n_range = 3
@@ -258,102 +260,114 @@ end
 echo "track_err_min_pct = $worst_lo"
 echo "track_err_max_pct = $worst_hi"
 
-* ---- lock to the ring and lock edges, band 15, middle range -----------------
+* ---- lock to the ring and lock edges, band 15, every range picked --------
 * The divider stays at band 15 while the ring steps one band at a time to
 * each side from four bands out (about 10 %), until the divider no longer
 * locks. Edges are given as the ring frequency against its band 15
-* frequency.
-alterparam range = $pick1
-alterparam band = 15
-alterparam vc = 0.35
-alterparam inject = 1
-set f_centre = 0
-set edge_lo = 0
-set edge_hi = 0
-echo "band_ring f_ring_hz step_pct f_ilfd_hz slip_deg locked"
-foreach br 15 11 10 9 8 7 6 5 4 3 19 20 21 22 23 24 25 26 27
-  set go = 1
-  if $br lt 15
-    set go = $open_lo
-  end
-  if $br gt 15
-    set go = $open_hi
-  end
-  if $br eq 15
-    set open_lo = 1
-    set open_hi = 1
-  end
-  if $go
-    alterparam band_ring = $br
-    reset
-    tran 2p 7.5n 0 2p
-    let d_ilfd  = v(i)-v(ib)
-    let d_ilfdq = v(q)-v(qb)
-    let l_1  = -1
-    let l_6  = -1
-    let q_1  = -1
-    let j_1  = -1
-    let j_11 = -1
-    meas tran l_1  when d_ilfd=0 rise=1 td=4n
-    meas tran l_6  when d_ilfd=0 rise=6 td=4n
-    meas tran q_1  when d_ilfdq=0 rise=1 td=4n
-    meas tran j_1  when v(dinj_p)=0.35 rise=1 td=$&l_1
-    meas tran j_11 when v(dinj_p)=0.35 rise=11 td=$&l_1
-    if l_1 le 0
-      echo "FAIL divider not running with the ring at band $br"
-      quit 2
+* frequency, and the narrowest edges over the ranges are judged.
+set worst_edge_lo = -100
+set worst_edge_hi = 100
+foreach r $ranges
+  alterparam range = $r
+  alterparam band = 15
+  alterparam vc = 0.35
+  alterparam inject = 1
+  set f_centre = 0
+  set edge_lo = 0
+  set edge_hi = 0
+  echo "range $r: band_ring f_ring_hz step_pct f_ilfd_hz slip_deg locked"
+  foreach br 15 11 10 9 8 7 6 5 4 3 19 20 21 22 23 24 25 26 27
+    set go = 1
+    if $br lt 15
+      set go = $open_lo
     end
-    if j_11 le 0
-      echo "FAIL no injection from the ring at band $br"
-      quit 2
+    if $br gt 15
+      set go = $open_hi
     end
-    let f_ring = 10/(j_11-j_1)
-    let per    = (l_6-l_1)/5
-    let f_ilfd = 1/per
-    let slip   = ((l_6-l_1)-(j_11-j_1))/per*360
-    let locked = (abs(slip) lt 3) & (l_6 gt 0)
     if $br eq 15
-      set f_centre = "$&f_ring"
-      let ph_q = (q_1-l_1)/per*360
-      let ph_q = ph_q-360*floor(ph_q/360)
-      meas tran i_ilfd avg i(vsup_ilfd) from=$&l_1 to=$&l_6
-      let p_lock = -i_ilfd*v(vdd_ilfd)[0]*1e3
-      echo "lock_slip_deg = $&slip"
-      echo "lock_phase_q_deg = $&ph_q"
-      echo "lock_power_mw = $&p_lock"
-      if locked eq 0
-        echo "FAIL divider not locked to the ring at band 15"
-        quit 1
+      set open_lo = 1
+      set open_hi = 1
+    end
+    if $go
+      alterparam band_ring = $br
+      reset
+      tran 2p 7.5n 0 2p
+      let d_ilfd  = v(i)-v(ib)
+      let d_ilfdq = v(q)-v(qb)
+      let l_1  = -1
+      let l_6  = -1
+      let q_1  = -1
+      let j_1  = -1
+      let j_11 = -1
+      meas tran l_1  when d_ilfd=0 rise=1 td=4n
+      meas tran l_6  when d_ilfd=0 rise=6 td=4n
+      meas tran q_1  when d_ilfdq=0 rise=1 td=4n
+      meas tran j_1  when v(dinj_p)=0.35 rise=1 td=$&l_1
+      meas tran j_11 when v(dinj_p)=0.35 rise=11 td=$&l_1
+      if l_1 le 0
+        echo "FAIL divider not running at range $r with the ring at band $br"
+        quit 2
       end
-    else
-      let f_c    = $f_centre
-      let offset = (f_ring/f_c-1)*100
-      echo "$br $&f_ring $&offset $&f_ilfd $&slip $&locked"
-      if locked
-        if $br lt 15
-          set edge_lo = "$&offset"
-        else
-          set edge_hi = "$&offset"
+      if j_11 le 0
+        echo "FAIL no injection from the ring at range $r, band $br"
+        quit 2
+      end
+      let f_ring = 10/(j_11-j_1)
+      let per    = (l_6-l_1)/5
+      let f_ilfd = 1/per
+      let slip   = ((l_6-l_1)-(j_11-j_1))/per*360
+      let locked = (abs(slip) lt 3) & (l_6 gt 0)
+      if $br eq 15
+        set f_centre = "$&f_ring"
+        let ph_q = (q_1-l_1)/per*360
+        let ph_q = ph_q-360*floor(ph_q/360)
+        meas tran i_ilfd avg i(vsup_ilfd) from=$&l_1 to=$&l_6
+        let p_lock = -i_ilfd*v(vdd_ilfd)[0]*1e3
+        echo "range $r: lock_slip_deg = $&slip"
+        echo "range $r: lock_phase_q_deg = $&ph_q"
+        echo "range $r: lock_power_mw = $&p_lock"
+        if locked eq 0
+          echo "FAIL divider not locked to the ring at range $r, band 15"
+          quit 1
         end
       else
-        if $br lt 15
-          set open_lo = 0
+        let f_c    = $f_centre
+        let offset = (f_ring/f_c-1)*100
+        echo "$br $&f_ring $&offset $&f_ilfd $&slip $&locked"
+        if locked
+          if $br lt 15
+            set edge_lo = "$&offset"
+          else
+            set edge_hi = "$&offset"
+          end
         else
-          set open_hi = 0
+          if $br lt 15
+            set open_lo = 0
+          else
+            set open_hi = 0
+          end
         end
       end
+      destroy all
     end
-    destroy all
+  end
+  echo "range $r: lock_edge_low_pct = $edge_lo"
+  echo "range $r: lock_edge_high_pct = $edge_hi"
+  if $edge_lo gt $worst_edge_lo
+    set worst_edge_lo = "$edge_lo"
+  end
+  if $edge_hi lt $worst_edge_hi
+    set worst_edge_hi = "$edge_hi"
   end
 end
-echo "lock_edge_low_pct = $edge_lo"
-echo "lock_edge_high_pct = $edge_hi"
-if $edge_lo gt -12
+echo "lock_edge_low_pct = $worst_edge_lo"
+echo "lock_edge_high_pct = $worst_edge_hi"
+if $worst_edge_lo gt -12
   echo "FAIL lock range short of -12 %"
   let n_fail = $failed + 1
   set failed = "$&n_fail"
 end
-if $edge_hi lt 12
+if $worst_edge_hi lt 12
   echo "FAIL lock range short of +12 %"
   let n_fail = $failed + 1
   set failed = "$&n_fail"

@@ -1051,6 +1051,97 @@ Fix
    1ffaf80), to come back with a lock run over every range kept at ss and
    ff.
 
+Second attempt
+~~~~~~~~~~~~~~
+
+Cause of the low lock range
+   The first attempt injected at the tails. With the inputs held low both
+   tail switches are closed and both tails rest on the shared 160-fin
+   sink, which is the state in which the free-running divider is measured.
+   Under injection each tail has the sink for half of every injection
+   cycle and only its own 20-fin path for the other half, where the tail
+   rises and the cell's falling output slows. The injection can therefore
+   only take pull-down away from the free-running state. Its average lowers
+   the divider's frequency under injection, and the lock range is centred
+   on that lower frequency, about 9 % below the free-running divider at tt
+   in 3.24. The cells are inverter latches without a resonator, so their Q
+   is low and the range is wide, but the same low Q lets that average move
+   the frequency almost one for one. A larger output array moves the
+   free-running divider with the range (3.24), so the tracking row and a
+   centred range could not both be met that way.
+
+Tail changes tried
+   At tt, range 3, band 15 and vctrl 0.35 V, with the ring at band 21
+   (+13.95 %) and band 8 (-12.54 %):
+
+   - weak paths of 40 fins and a 240-fin sink locked at neither point
+     (run v1_tt);
+   - a 320-fin sink locked at -12.54 % only (v2_tt);
+   - gate inverters skewed to 6 NMOS fins, so that both tail switches
+     overlap, locked at -12.54 % only (v3_tt).
+
+   None moved the free-running divider by more than 0.1 % (+3.67 to
+   +3.76 %, against +3.75 % unchanged in t0_tt).
+
+Shunt injection
+   A shunt NMOS across each cell's outputs (i to ib, q to qb) is closed at
+   twice the output frequency through a second inversion of the ring's
+   injection signals, the i shunt while inj_p is high and the q shunt while
+   inj_n is high. It pulls a cell's two outputs together around the cell's
+   crossing, which can advance the crossing as well as delay it. With the
+   inputs held low both shunts are open, so the free-running divider does
+   not change.
+
+   - 24 fins beside the tail injection locked at +13.95 and -12.54 % at tt
+     (sB24_tt), and with the two gates swapped at neither (sA24_tt). At ss
+     range 6 it did not lock with the ring at +11.7 %, where the divider
+     ran at 2.72 GHz, below its free-running 2.96 GHz (B24_ss_try2, stopped
+     after five points).
+   - 48 and 96 fins beside the tail injection made the divider run at the
+     ring's own frequency at ss with the ring at +11.7 % (B48_ss, B96_ss).
+   - Shunts alone, with both tails kept on the enable sink at their former
+     sizes: 24 fins locked at +11.77 and -13.68 % at ss range 6 but slipped
+     2.38 degrees at the lower point, close to the 3-degree criterion
+     (S24_ss). 36 fins locked at both with at most 0.39 degrees (S36_ss).
+
+Figures with 36-fin shunts alone
+   The output array is on the ring's pbias line with 50-fin units, as in
+   3.24. The ring steps by bands against the divider's band, and the
+   offset is the ring's frequency against its own frequency at the
+   divider's band. Lock is a slip under 3 degrees over five output periods
+   from 4 ns. Every lock point in the table locked, with at most 0.39
+   degrees of slip.
+
+   The table gives the free-running tracking error and the lock points at
+   band 15, vctrl 0.35 V, over the ranges named (hand bench decks in the
+   form of benches/ilfd_lock.sp, schematic).
+
+   ===== ========== ================ ================== ================== =======
+   Point Ranges     Tracking         Locked, ring up    Locked, ring down  Run
+   ===== ========== ================ ================== ================== =======
+   tt    1, 3, 4    +2.78 to +3.85 % +13.88 to +14.14 % -12.50 to -12.63 % S36w_tt
+   ss    3, 5, 6, 7 -0.57 to +0.72 % +11.75 to +11.84 % -13.66 to -13.74 % S36w_ss
+   ff    0, 1, 2    +1.81 to +3.96 % +12.85 to +13.05 % -12.48 to -12.53 % S36x_ff
+   ===== ========== ================ ================== ================== =======
+
+   Over bands 0 and 31 of the middle range (3 at tt, 6 at ss, 1 at ff) at
+   vctrl 0.25 and 0.45 V the tracking error was +3.12 to +5.15 % at tt,
+   -0.23 to +3.70 % at ss and -0.34 to +6.32 % at ff. With the divider at
+   band 0 it locked to the ring at +14.44 % (tt, ring at band 8), +15.50 %
+   (ss, band 7) and +11.82 % (ff, band 9, S36w_ff_try1), and with the
+   divider at band 31 at -12.65 % (tt, band 26), -13.65 % (ss, band 27) and
+   -12.88 % (ff, band 23). The band codes do not reach the other side of
+   bands 0 and 31. The divider drew 1.40 to 2.29 mA, the same as with tail
+   injection at the same points, because the shunts carry no standing
+   current.
+
+   At ff the lock runs with the ring at band 22 found no operating point at
+   ranges 1 and 2 ("Transient op failed, timestep too small" after gmin and
+   source stepping, S36w_ff_try1), as in 3.25. Bands 21 and 23 ran, and the
+   ff lock points above use band 23. Every run of these decks stops with
+   "Timestep too small" at its own end time (6.5 or 7.5 ns), after every
+   measured edge.
+
 4. Pump and bias
 ================
 

@@ -124,15 +124,11 @@ Ntj1      tail1    en       inj_s    vss  nmos_lvt  l=20n  nfin=240
 Ntj2      tail2    en       inj_s    vss  nmos_lvt  l=20n  nfin=240
 Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=160
 
-* Injection is a shunt switch across each cell's outputs, closed at twice
-* the output frequency. Injection at the tails could only take pull-down
-* away from a cell, so it slowed the divider and left the lock range below
-* the free-running frequency (failure log 3.22, 3.24). The shunt pulls a
-* cell's two outputs together around its crossing and can advance or delay
-* it, which centres the lock range. Open, it leaves the free-running
-* divider as it was. 24 fins came within 0.6 degrees of the lock criterion
-* at ss, and 48 fins beside the old tail injection made the divider follow
-* the ring at the ring's own frequency (3.26).
+* Injection is a shunt across each cell's outputs, closed at twice the
+* output frequency. Tail injection could only take pull-down away, which
+* left the lock range below the free-running frequency, whereas the shunt
+* can advance a crossing as well as delay it (failure log 3.26). 36 fins,
+* because 24 came within 0.6 degrees of the lock criterion at ss.
 Nsh_i     i        sg_p     ib       vss  nmos_lvt  l=20n  nfin=36
 Nsh_q     q        sg_n     qb       vss  nmos_lvt  l=20n  nfin=36
 

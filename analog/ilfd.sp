@@ -3,15 +3,15 @@
 * ==============================================================================
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
-* from the ring's own inverters (slvt, 40 nm) and fed from the top by an
-* output array on the ring's pbias line at half the ring's unit. The cells
-* run at the ring's current density, so their supply vtop settles where
-* vring does and the frequency follows current over capacitance and swing
-* as the ring's does (failure log 3.21). The fixed load is MOS gate
-* capacitance in the ring's form, and the bank has the ring's ratio of bank
-* to fixed load, so band steps move both alike.
+* from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
+* of the ring's current mirror at half its current. The cells run at the
+* ring's current density, so their supply vtop settles where vring does and
+* the frequency follows current over capacitance and swing as the ring's
+* does (failure log 3.21). The fixed load is MOS gate capacitance in the
+* ring's form, and the bank has the ring's ratio of bank to fixed load, so
+* band steps move both alike.
 
-.subckt ilfd inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+.subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
 + i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
@@ -53,17 +53,40 @@ Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Output array on the ring's pbias
+*  Current feed, the ring's mirror at half its current
 * ------------------------------------------------------------------------------
 
-* The ring's diode, tuning amplifier and fixed share set pbias, so only the
-* two output arrays mismatch (R31). With en low the ring pulls pbias to vdd,
-* which turns this array off as well.
+* input diode, 16 fins for matching, the ring's 8-fin diode doubled
+Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
 
-* Output array of 7 + 2*range units of 50 fins into vtop, half the ring's
-* unit, switched at the gate like the ring's, so the output carries no
-* series switch. 52-fin units took the free-running divider past the 9 %
-* tracking row at ff (3.24).
+* fixed share into the PMOS diode, 2.9 times iring as in the ring
+Nmb       nmb      iring    vss      vss  nmos_lvt  l=60n  nfin=46
+Nmb_sw    pbias    en       nmb      vss  nmos_lvt  l=20n  nfin=8
+
+* Tuning share, the ring's circuit at the ring's sizes: the amplifier forces
+* vctrl across Rvc and 3.25 times that current joins the PMOS diode, so the
+* share scales with the range code through the output array (R29).
+Nvt       vta      iring    vss      vss  nmos_lvt  l=60n  nfin=4
+Nvt_sw    vtail    en       vta      vss  nmos_lvt  l=20n  nfin=2
+Nva_1     vomir    vcs      vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_2     gvc      vctrl    vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_3     vomir    vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Nva_4     gvc      vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Cvc       gvc      vdd      {10f*cap_scale}
+Ngvc_off  gvc      en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nvp       vcs      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Rvc       vcs      vcb      {38k*res_scale}
+Nvc_sw    vcb      en       vss      vss  nmos_lvt  l=20n  nfin=2
+Nvp_c     vcn      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Nvd       vcn      vcn      vss      vss  nmos_lvt  l=60n  nfin=4
+Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
+
+* PMOS diode as the ring's, so a unit of 50 fins is half the ring's unit
+Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
+Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+
+* Output array of 7 + 2*range units of 50 fins into vtop, switched at the
+* gate like the ring's, so the output carries no series switch.
 Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=350
 Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=100
 Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=200
@@ -114,36 +137,26 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 *  Tails and injection
 * ------------------------------------------------------------------------------
 
-* Both tails are joined through their switches onto the enable sink, so the
-* cells see the same pull-down whether the ring injects or not. The sizes
-* are those of the former tail injection, which keeps the free-running
-* divider where it was.
+* Each tail reaches ground through a weak 20-fin path of its own and, while
+* its injection switch is on, through the shared 160-fin sink. The ring's
+* antiphase outputs give the sink to one cell at a time, at twice the output
+* frequency, so each cell pulls down hard only in its half of the injection
+* cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
+* Divider for a 5 GHz Wireless LAN Receiver, Tracking ILFD). The weak path
+* keeps a cell from floating high while its switch is off. At tt the lock
+* range spans about -20 to +11 % of the ring against its own band (3.21).
 Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
-Ntj1      tail1    en       inj_s    vss  nmos_lvt  l=20n  nfin=240
-Ntj2      tail2    en       inj_s    vss  nmos_lvt  l=20n  nfin=240
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=240
 Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=160
 
-* Injection is a shunt across each cell's outputs, closed at twice the
-* output frequency. Tail injection could only take pull-down away, which
-* left the lock range below the free-running frequency, whereas the shunt
-* can advance a crossing as well as delay it (failure log 3.26). 36 fins,
-* because 24 came within 0.6 degrees of the lock criterion at ss.
-Nsh_i     i        sg_p     ib       vss  nmos_lvt  l=20n  nfin=36
-Nsh_q     q        sg_n     qb       vss  nmos_lvt  l=20n  nfin=36
-
-* Two inversions from the ring's drivers to the shunt gates. The first
-* keeps the ring's injection load of 16 fins a side, the second drives the
-* shunt at a fanout of about 4.5. Inputs held low open both shunts, the
-* divider's rest state.
+* One inversion from the ring's drivers to the 240-fin switch gates, fanout
+* of about 15. Inputs held low close both switches, the divider's rest state.
 Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
 Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
-Nsg_p_p   sg_p     ig_p     vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nsg_p_n   sg_p     ig_p     vss      vss  nmos_lvt  l=20n  nfin=8
-Nsg_n_p   sg_n     ig_n     vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nsg_n_n   sg_n     ig_n     vss      vss  nmos_lvt  l=20n  nfin=8
 
 * ------------------------------------------------------------------------------
 *  Hold state
@@ -252,6 +265,15 @@ Cw_band_d3    band_d3    vss  {0.15f*wire_scale}
 Cw_band_d2    band_d2    vss  {0.15f*wire_scale}
 Cw_band_d1    band_d1    vss  {0.15f*wire_scale}
 Cw_band_d0    band_d0    vss  {0.15f*wire_scale}
+Cw_nmb        nmb        vss  {0.15f*wire_scale}
+Cw_pbias      pbias      vss  {0.15f*wire_scale}
+Cw_vta        vta        vss  {0.15f*wire_scale}
+Cw_vtail      vtail      vss  {0.15f*wire_scale}
+Cw_vomir      vomir      vss  {0.15f*wire_scale}
+Cw_gvc        gvc        vss  {0.15f*wire_scale}
+Cw_vcs        vcs        vss  {0.15f*wire_scale}
+Cw_vcb        vcb        vss  {0.15f*wire_scale}
+Cw_vcn        vcn        vss  {0.15f*wire_scale}
 Cw_rg0        rg0        vss  {0.15f*wire_scale}
 Cw_rg1        rg1        vss  {0.15f*wire_scale}
 Cw_rg2        rg2        vss  {0.15f*wire_scale}
@@ -261,8 +283,6 @@ Cw_tail2      tail2      vss  {0.15f*wire_scale}
 Cw_inj_s      inj_s      vss  {0.15f*wire_scale}
 Cw_ig_p       ig_p       vss  {0.15f*wire_scale}
 Cw_ig_n       ig_n       vss  {0.15f*wire_scale}
-Cw_sg_p       sg_p       vss  {0.15f*wire_scale}
-Cw_sg_n       sg_n       vss  {0.15f*wire_scale}
 Cw_bank_i4    bank_i4    vss  {0.15f*wire_scale}
 Cw_bank_i3    bank_i3    vss  {0.15f*wire_scale}
 Cw_bank_i2    bank_i2    vss  {0.15f*wire_scale}

@@ -1054,6 +1054,10 @@ Fix
 Second attempt
 ~~~~~~~~~~~~~~
 
+The runs named here are scratch run folders under runs/pbias. All but the
+model bench are hand bench decks on the schematic, with the ring of this
+revision and the divide-by-2 on its pbias line.
+
 Cause of the low lock range
    The first attempt injected at the tails. With the inputs held low both
    tail switches are closed and both tails rest on the shared 160-fin
@@ -1141,6 +1145,26 @@ Figures with 36-fin shunts alone
    ff lock points above use band 23. Every run of these decks stops with
    "Timestep too small" at its own end time (6.5 or 7.5 ns), after every
    measured edge.
+
+Model bench at ss
+   With the 36-fin shunts alone and the output array on pbias, the model
+   bench stopped at ss 125 C: "the divide-by-2 is not in lock with a ring
+   at 4.7558 GHz (lock4a_0.txt ia swings 0.00452 V after 2.4404e-09 s; it
+   does not oscillate)" (signoff sim model, ss, run folder
+   runs/pbias/model_ss, 5.3 CPU minutes, schematic). Its lock runs start
+   from an operating point with the divider enabled, so the two cells sit
+   at their balanced point. A shunt closed across a cell removes that
+   cell's differential signal, so the injection holds the balanced state
+   instead of starting the divider. The hand bench decks start the divider
+   from the hold of i on the enable edge and never met this state.
+
+Fix
+   Not fixed in this revision, and the blocks are those of 3.26 again. The
+   shunt design is in the history (commits 5fbbcad to 74f8a8a). It needs a
+   start that the shunts cannot hold, for instance shunts that close only
+   once the divider swings, then a lock run from the enabled operating
+   point at every corner. benches/ilfd_lock.sp now judges the lock edges at
+   every range that it picks, not at the middle one only.
 
 4. Pump and bias
 ================

@@ -1164,7 +1164,10 @@ Fix
    start that the shunts cannot hold, for instance shunts that close only
    once the divider swings, then a lock run from the enabled operating
    point at every corner. benches/ilfd_lock.sp now judges the lock edges at
-   every range that it picks, not at the middle one only.
+   every range that it picks, not at the middle one only. Run at tt with
+   one range and band 15 only, on the blocks of this revision, it gave
+   edges of -18.43 and +11.39 % as in 3.22 and ended with "FAIL lock range
+   short of +12 %" (runs/pbias/bench_check, 12.3 CPU minutes).
 
 4. Pump and bias
 ================

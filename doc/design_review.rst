@@ -295,12 +295,16 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - The divide-by-2's output array hangs on the ring's own pbias line, so
        only the two output arrays mismatch.
-     - Not in this revision. On the ring's pbias line the divide-by-2 tracked
-       within +3.4 to +5.2 % at tt with lock edges of -19.8 and +8.9 %
-       (benches/ilfd_lock.sp, schematic, 3.24), but it fell out of lock at ss
-       range 6 in the model bench and was taken back (3.26, pending
-       ilfd_pbias_line). The ilfd rows over five seeds come with the divide-by-2
-       bench (pending).
+     - Not in this revision, taken back twice. With tail injection on the ring's
+       pbias line the divide-by-2 tracked within +3.4 to +5.2 % at tt with lock
+       edges of -19.8 and +8.9 % (3.24) and fell out of lock at ss range 6 in the
+       model bench (3.26). Tail injection only takes pull-down away, so it slows
+       the divider and centres its lock range below the free-running frequency.
+       A shunt across each cell locked from about -12.5 to +11.8 % or more at
+       tt, ss and ff in benches/ilfd_lock.sp (schematic), but it held the cells
+       at their balanced point from an enabled start, so the model bench at ss
+       found no oscillation (3.26, second attempt). Pending ilfd_pbias_line.
+       The ilfd rows over five seeds come with the divide-by-2 bench (pending).
    * - R32
      - The pump's unit current passes 2 to 4-fin devices in the constant-gm core
        and its output, about 50 % sigma against 3 %.

@@ -4,8 +4,8 @@
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
 * from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
-* of the ring's current mirror at half its current. The cells run at the
-* ring's current density, so their supply vtop settles where vring does and
+* of the ring's current mirror at 0.475 of its current. The cells run near
+* the ring's current density, so their supply vtop settles where vring does and
 * the frequency follows current over capacitance and swing as the ring's
 * does (failure log 3.21). The fixed load is MOS gate capacitance in the
 * ring's form, and the bank has the ring's ratio of bank to fixed load, so
@@ -53,7 +53,7 @@ Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Current feed, the ring's mirror at half its current
+*  Current feed, the ring's mirror at 0.475 of its current
 * ------------------------------------------------------------------------------
 
 * input diode, 16 fins for matching, the ring's 8-fin diode doubled
@@ -81,16 +81,18 @@ Nvp_c     vcn      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
 Nvd       vcn      vcn      vss      vss  nmos_lvt  l=60n  nfin=4
 Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
 
-* PMOS diode as the ring's, so a unit of 50 fins is half the ring's unit
+* PMOS diode as the ring's, so a unit of 50 fins would be half the ring's unit
 Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
 Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 
-* Output array of 7 + 2*range units of 50 fins into vtop, switched at the
-* gate like the ring's, so the output carries no series switch.
-Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=350
-Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=100
-Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=200
-Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=400
+* Output array of 7 + 2*range units of 47.5 fins into vtop, switched at the
+* gate like the ring's, so the output carries no series switch. Units of 50
+* fins ran 1 to 2 % faster than needed to centre the tracking error once the
+* sink was doubled (failure log 3.27).
+Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=333
+Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=95
+Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=190
+Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=380
 Nrg0_n    rg0      range0   pbias    vss  nmos_lvt  l=20n  nfin=2
 Nrg0_p    rg0      range_n0 pbias    vdd  pmos_lvt  l=20n  nfin=2
 Nrg0_off  rg0      range0   vdd      vdd  pmos_lvt  l=20n  nfin=2
@@ -138,25 +140,31 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * ------------------------------------------------------------------------------
 
 * Each tail reaches ground through a weak 20-fin path of its own and, while
-* its injection switch is on, through the shared 160-fin sink. The ring's
+* its injection switch is on, through the shared 320-fin sink. The ring's
 * antiphase outputs give the sink to one cell at a time, at twice the output
 * frequency, so each cell pulls down hard only in its half of the injection
 * cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
 * Divider for a 5 GHz Wireless LAN Receiver, Tracking ILFD). The weak path
-* keeps a cell from floating high while its switch is off. At tt the lock
-* range spans about -20 to +11 % of the ring against its own band (3.21).
+* keeps a cell from floating high while its switch is off.
+*
+* The ring's NMOS sit on ground, while the cells see the switch and the sink
+* in series. Their resistance rises with temperature, which lifted the tails
+* by about 20 mV from -40 to 125 C and slowed the divider against the ring by
+* about 5 % over that span. Switches of 480 fins and a sink of 320 take the
+* tails down by about 40 % and the drift to about 3 %, and the weak path
+* stays at 20 fins so that the injection depth is kept (failure log 3.27).
 Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
-Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=240
-Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=240
-Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=160
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=480
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=480
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=320
 
-* One inversion from the ring's drivers to the 240-fin switch gates, fanout
+* One inversion from the ring's drivers to the 480-fin switch gates, fanout
 * of about 15. Inputs held low close both switches, the divider's rest state.
-Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
-Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
-Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
-Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
+Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=32
+Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=32
+Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=32
+Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=32
 
 * ------------------------------------------------------------------------------
 *  Hold state
@@ -171,8 +179,9 @@ Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 * ------------------------------------------------------------------------------
 
 * Inverted MOS capacitors to vdd in the ring's form, so the load follows the
-* ring's over corners. 810 fins a node set the free-running frequency about
-* 1 to 9 % above half the ring, where the lock range is centred (3.21).
+* ring's over corners. The lock range lies mostly below the free-running
+* frequency (3.21), so the divider is set to run a few percent above half
+* the ring.
 Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=810
 Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=810
 Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=810

@@ -49,23 +49,31 @@ PROCESSES    = 2
 # up to one period more, and of bit 3 or 4 (8 or 16 codes) up to three
 # more. reltol 1e-3 cut the CPU time by a quarter but left a period noise of
 # up to 5e-3 in a chain, a tenth of the window's gain, so it is not used.
-# At 1e-4 the error control sets a step of about 3.7 ps, and a limit of 4, 6
-# or 8 ps gave the same count of points within 12 %. The first edge came
-# 0.37 to 0.62 ns after release at ss, 125 C, ranges 0 to 7 (run folder
+# At 1e-4 the error control sets a step of about 3.5 ps in the fastest
+# chains, but in a chain of slow bands the 4 ps limit set it: at ss, 125 C,
+# range 3, bands 0 to 15 at the window's low end, limits of 4, 6 and 8 ps
+# gave 4705, 3300 and 2853 points, with every band read 0.12 and 0.25 %
+# below the 4 ps chain, while the fastest chain (range 7, bands 16 to 31,
+# -40 C) kept its points at 6 ps and moved by 0.03 % (scratch chain decks,
+# schematic, failure log 8.8). A chain's limit is therefore about a fiftieth
+# of its shortest ring period, and never below RING_STEP. The first edge came 0.37
+# to 0.62 ns after release at ss, 125 C, ranges 0 to 7 (run folder
 # build/signoff/band_ss_125).
 RING_STEP    = 4e-12
+STEPS_A_RING = 50
 WHOLE_STEP   = 4e-12
 FIRST_EDGE   = 0.75e-9
 HELD_SETTLE  = 0.8e-9
-SETTLE_AFTER = {0: 1.2, 1: 1.5, 2: 2.0, 3: 3.0, 4: 4.0}
+SETTLE_AFTER = {0: 1.0, 1: 1.5, 2: 2.0, 3: 3.0, 4: 4.0}
 EDGE         = 20e-12
 
-# A band is read over 2.5 periods of its estimate, which holds at least one
-# whole period between rising edges and one between falling edges, and
-# usually two of each. The periods inside the reads of the scratch chains
+# A band is read over 1.6 periods of its estimate, at least 1.76 of its own
+# period. That holds three whole edges, and so one whole period between
+# rising or between falling edges, for edges of up to a fifth of a period. The periods inside the reads of the scratch chains
 # stayed within 1e-3 of each other, worth about 0.7 %/V of Kvco/f and 0.14 %
-# of overlap.
-READ_WINDOW  = 2.5
+# of overlap. A bit-0 step is read one estimated period after the switch,
+# which is past the period in which the bank switched.
+READ_WINDOW  = 1.6
 READ_LEAST   = 1
 PERIOD_SLACK = 1.1
 
@@ -214,14 +222,17 @@ def sources(corner, point, bands=None):
     return lines
 
 
-def bias_loads(corner, with_divider):
-    """Kit diodes for the bias outputs that no block of the deck takes."""
+def bias_loads(corner, with_divider, with_ring=True):
+    """Kit diodes for the bias outputs that no block of the deck takes, each
+    of the size of the input diode that would take it."""
     ports = decks.subckt_ports(decks.cell_paths(corner), "bias")
     taken = with_divider and "iring" in decks.subckt_ports(decks.cell_paths(corner), "ilfd")
     lines = ["Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
              "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
     if "iring_ilfd" in ports and not taken:
         lines.append("Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=16")
+    if not with_ring:
+        lines.append("Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=60n nfin=8")
     return lines
 
 
@@ -267,40 +278,57 @@ def ring_deck(corner, points, prefix, stops):
     return "\n".join([*ring_lines(corner, points[0]), ".control", *run, f"echo {DONE}", ".endc", ".end"]) + "\n"
 
 
+def own_feed(corner):
+    """True when the divide-by-2 takes its own iring, False when it hangs on
+    the ring's pbias line and so cannot run without the ring."""
+    ports = decks.subckt_ports(decks.cell_paths(corner), "ilfd")
+    if ("iring" in ports) == ("pbias" in ports):
+        raise DeckError("the divide-by-2 must take either iring or pbias")
+    return "iring" in ports
+
+
 def whole_deck(corner, points, prefix, stops, injection=True):
     """Bias, ring, divide-by-2 and five buffers, one transient a point, each
-    from an operating point with ring1 held low.
+    from an operating point with ring1 and phase i held low.
 
     With injection off, the divide-by-2's injection inputs are held low by
-    bench drivers and the ring drives the injection load, so the ring runs
-    as in its own runs and the divide-by-2 runs free. Phase i is held low
-    in the operating point too, so that the divide-by-2 starts from one side
-    (failure log 8.9).
+    bench drivers and it runs free. Its tracking is taken against the ring's
+    own chain at the same codes, so the ring is left out of the deck unless
+    the divide-by-2 hangs on its pbias line, and then it drives the
+    injection load as in its own runs. Phase i is held low in the operating
+    point so that the divide-by-2 starts from one side (failure log 8.9).
     """
-    lines = decks.preamble("band bench, ring, divide-by-2 and buffers", corner)
+    with_ring = injection or not own_feed(corner)
+    lines = decks.preamble("band bench, ring, divide-by-2 and buffers" if with_ring
+                           else "band bench, free-running divide-by-2 and buffers", corner)
     lines += sources(corner, points[0])
-    lines += [wire(corner, "xbias", "bias"), wire(corner, "xvco", "vco"), *bias_loads(corner, with_divider=True)]
+    lines += [wire(corner, "xbias", "bias"), *bias_loads(corner, with_divider=True, with_ring=with_ring)]
+    if with_ring:
+        lines.append(wire(corner, "xvco", "vco"))
     held = []
     if injection:
         lines.append(wire(corner, "xilfd", "ilfd"))
     else:
-        lines += injection_load(loopgain.subckt_lines(cell_text(corner, "ilfd"), "ilfd"))
-        lines += ["xload inj_p inj_n en_osc vdd 0 band_injection_load",
-                  "Vhold hold_src 0 0",
+        if with_ring:
+            lines += injection_load(loopgain.subckt_lines(cell_text(corner, "ilfd"), "ilfd"))
+            lines.append("xload inj_p inj_n en_osc vdd 0 band_injection_load")
+        lines += ["Vhold hold_src 0 0",
                   "xhold_p hold_src inj_held_p vdd 0 bench_driver",
                   "xhold_n hold_src inj_held_n vdd 0 bench_driver",
                   wire(corner, "xilfd", "ilfd", {"inj_p": "inj_held_p", "inj_n": "inj_held_n"})]
         held = ["inj_held_p", "inj_held_n"]
+
     # Buffers, the fifth on phase i as the divider's
     for label, phase, output in (("xbi", "ia", "i"), ("xbq", "qa", "q"), ("xbib", "iba", "ib"), ("xbqb", "qba", "qb"),
                                  ("xbd", "ia", "clkdiv")):
         lines.append(wire(corner, label, "outbuf", {"in": phase, "out": output}))
     lines += [f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv")]
-    nets = ["vp", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd", "itail", "iunit",
-            "vlo", "vhi", "pre_lvl", *held]
+    nets = ["vp", *(["inj_p", "inj_n"] if with_ring else []), "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd",
+            "itail", "iunit", "vlo", "vhi", "pre_lvl", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
-    lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0")
-    run = point_runs(corner, points, prefix, stops, WHOLE_STEP, "v(inj_p) v(ia) v(vctrl)")
+    lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0" if with_ring else ".ic v(ia)=0")
+    probes = "v(inj_p) v(ia) v(vctrl)" if with_ring else "v(ia) v(vctrl)"
+    run = point_runs(corner, points, prefix, stops, WHOLE_STEP, probes)
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -343,7 +371,7 @@ def chain_schedule(bands, periods):
     The first band is read from FIRST_EDGE + HELD_SETTLE after release. Each
     later band is read from its settling time after its switch up to the next
     switch. Every read spans READ_WINDOW periods of its estimate, so that at
-    least READ_LEAST whole periods of each edge fall inside it.
+    least READ_LEAST whole periods of one kind of edge fall inside it.
     """
     if len(bands) != len(periods) or not bands:
         raise ValueError(f"{len(periods)} periods for {len(bands)} bands")
@@ -373,11 +401,19 @@ def chain_sources(corner, bands, switches):
     return lines
 
 
+def chain_step(periods):
+    """Step limit of a chain: STEPS_A_RING a ring period at its fastest band,
+    from the period estimates, and never below RING_STEP."""
+    if not periods or min(periods) <= 0:
+        raise ValueError("a chain's step needs positive period estimates")
+    return max(RING_STEP, min(periods) / PERIOD_SLACK / STEPS_A_RING)
+
+
 def chain_deck(corner, range_code, vctrl, bands, periods, data):
     """One transient through bands from the held operating point."""
     rows = chain_schedule(bands, periods)
     stepped = chain_sources(corner, bands, [row[0] for row in rows])
-    run = [f"tran 0.5p {rows[-1][2] + EDGE:.4e} 0 {RING_STEP:.3e}", f"wrdata {data} {RING_PROBES}"]
+    run = [f"tran 0.5p {rows[-1][2] + EDGE:.4e} 0 {chain_step(periods):.3e}", f"wrdata {data} {RING_PROBES}"]
     lines = ring_lines(corner, Point(range_code, bands[0], vctrl), stepped)
     return "\n".join([*lines, ".control", *run, f"echo {DONE}", ".endc", ".end"]) + "\n"
 
@@ -390,9 +426,11 @@ class ShortRead(WaveError):
         self.period = period
 
 
-def period_read(time, value, begin, end, least=READ_LEAST):
+def period_read(time, value, begin, end, least=READ_LEAST, both=True):
     """Mean period of the whole rising and falling periods of a full-swing
-    signal between begin and end, and the number of each found."""
+    signal between begin and end, and the number found. With both, each kind
+    of edge must give least whole periods and the number is the smaller;
+    otherwise the kinds that give any are used and their sum must reach least."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if time[0] > begin or time[-1] < end:
         raise WaveError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not the read {begin:.4g} to {end:.4g} s")
@@ -407,12 +445,13 @@ def period_read(time, value, begin, end, least=READ_LEAST):
     for rising in (True, False):
         found = edges(time[keep], value[keep], low, high, rising)
         counts.append(len(found) - 1)
-        if len(found) - 1 >= least:
+        if len(found) - 1 >= (least if both else 1):
             means.append((found[-1] - found[0]) / (len(found) - 1))
-    if min(counts) < least:
-        raise ShortRead(f"{min(counts)} whole periods from {begin:.4g} to {end:.4g} s, fewer than {least}",
+    count = min(counts) if both else sum(max(number, 0) for number in counts)
+    if count < least or not means:
+        raise ShortRead(f"{count} whole periods from {begin:.4g} to {end:.4g} s, fewer than {least}",
                         (end - begin) / max(min(counts), 1))
-    return float(np.mean(means)), min(counts)
+    return float(np.mean(means)), count
 
 
 def read_chain(path, bands, periods):
@@ -433,7 +472,7 @@ def read_chain(path, bands, periods):
         if band == bands[0]:
             begin = started[0] + HELD_SETTLE
         try:
-            period, _ = period_read(time, value, begin, end)
+            period, _ = period_read(time, value, begin, end, both=False)
         except ShortRead as error:
             raise ShortRead(f"{path}, band {band}: {error}", error.period) from None
         except WaveError as error:
@@ -643,10 +682,10 @@ def read_held(path, point):
 
 
 def read_free(path, point):
-    """(half the ring, free-running output) over the same span from FREE_SETTLE."""
-    waves = read_wrdata(path, ["inj_p", "ia", "vctrl"])
-    time = waves["inj_p"][0]
-    ring, _ = period_read(*waves["inj_p"], FREE_SETTLE, time[-1], least=FREE_READS)
+    """Free-running output from FREE_SETTLE to the end of the run, from phase
+    i and vctrl with or without the ring's inj_p before them."""
+    waves = read_wrdata(path, free_columns(path))
+    time = waves["ia"][0]
     try:
         output, _ = period_read(*waves["ia"], FREE_SETTLE, time[-1], least=FREE_READS)
     except ShortRead:
@@ -654,7 +693,17 @@ def read_free(path, point):
     except WaveError as error:
         raise BenchError(f"{path}: the free-running divide-by-2 does not run at range {point.range_code}, band "
                          f"{point.band}, {point.vctrl:.4f} V ({error})") from None
-    return 1 / ring / 2, 1 / output
+    return 1 / output
+
+
+def free_columns(path):
+    """Names of a free-running file's vectors, by its width."""
+    try:
+        with open(path) as data:
+            width = len(next((line for line in data if line.strip()), "").split())
+    except OSError as error:
+        raise WaveError(f"{path}: {error}") from None
+    return ["inj_p", "ia", "vctrl"] if width == 6 else ["ia", "vctrl"]
 
 
 def read_lock(path, point):
@@ -797,11 +846,14 @@ def main():
                               [warm[Point(code, SEARCH_BAND, middle, reference)] for code in kept], temp, reference)
     for code, change in zip(kept, drift):
         print(f"range {code} band {SEARCH_BAND} at {middle:.4f} V: ring {change:+.3f} % per 25 C towards {reference:g} C")
-    errors = tracking_error_pct([running[point][1] for point in checks], [running[point][0] for point in checks])
+    missing = [point for point in checks if point not in swept]
+    if missing:
+        raise BenchError("no chain reading of the ring at the tracking points "
+                         + ", ".join(f"range {point.range_code} band {point.band} at {point.vctrl:.4f} V" for point in missing))
+    errors = tracking_error_pct([running[point] for point in checks], [swept[point] for point in checks])
     for point, error in zip(checks, errors):
         print(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: free-running divide-by-2 "
-              f"{running[point][1] / 1e9:.4f} GHz, {error:+.3f} % off half the ring ({running[point][0] / 1e9:.4f} GHz, "
-              f"{(running[point][0] / swept[point] - 1) * 100:+.3f} % off its own run)")
+              f"{running[point] / 1e9:.4f} GHz, {error:+.3f} % off half the ring of its chain ({swept[point] / 1e9:.4f} GHz)")
     results |= {"drift_pct_per_25c": abs(worst(drift)), "tracking_error_pct": abs(worst(errors)),
                 "range_bottom": picked[min(picked)], "range_top": picked[max(picked)]}
     for name, value in results.items():

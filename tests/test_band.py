@@ -66,6 +66,28 @@ def test_read_under_the_least_periods_is_short():
         band.period_read(*clock(2.4e9), 1e-9, 1.4e-9, least=1)
 
 
+@pytest.mark.parametrize("offset", np.linspace(0.0, 1.0, 11))
+def test_either_edge_read_of_the_shortest_window(offset):
+    rate = 4.0e9
+    begin = 1.0e-9 + offset / rate
+    span = band.READ_WINDOW * band.PERIOD_SLACK / rate
+    period, count = band.period_read(*clock(rate), begin, begin + span, both=False)
+    assert period == pytest.approx(1 / rate, rel=1e-5) and count >= 1
+
+
+def test_both_edges_need_longer_than_either():
+    rate = 4.0e9
+    begin = 1.0e-9 + 0.45 / rate
+    with pytest.raises(band.ShortRead):
+        band.period_read(*clock(rate), begin, begin + 1.5 / rate)
+    assert band.period_read(*clock(rate), begin, begin + 1.5 / rate, both=False)[0] == pytest.approx(1 / rate, rel=1e-5)
+
+
+def test_either_edge_read_under_a_period_is_short():
+    with pytest.raises(band.ShortRead):
+        band.period_read(*clock(2.4e9), 1e-9, 1.4e-9, both=False)
+
+
 def test_flat_signal_does_not_oscillate():
     time = np.arange(0.0, 4e-9, 1e-12)
     with pytest.raises(WaveError, match="oscillate"):
@@ -81,7 +103,7 @@ def test_read_outside_the_run_fails():
 #  Chains
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("before, after, periods", [(0, 1, 1.2), (31, 30, 1.2), (1, 2, 1.5), (30, 28, 1.5),
+@pytest.mark.parametrize("before, after, periods", [(0, 1, 1.0), (31, 30, 1.0), (1, 2, 1.5), (30, 28, 1.5),
                                                     (3, 4, 2.0), (24, 16, 3.0), (23, 7, 4.0), (15, 16, 4.0)])
 def test_settling_follows_the_largest_bit_a_step_changes(before, after, periods):
     assert band.settle_periods(before, after) == periods
@@ -97,11 +119,22 @@ def test_schedule_of_known_periods():
     first_end = band.FIRST_EDGE + band.HELD_SETTLE + band.READ_WINDOW * 200e-12
     assert rows[0] == pytest.approx((0.0, band.FIRST_EDGE + band.HELD_SETTLE, first_end))
     assert rows[1][0] == pytest.approx(first_end + band.EDGE)
-    assert rows[1][1] - rows[1][0] == pytest.approx(1.2 * 190e-12)
+    assert rows[1][1] - rows[1][0] == pytest.approx(1.0 * 190e-12)
     assert rows[2][1] - rows[2][0] == pytest.approx(1.5 * 180e-12)
     assert rows[4][1] - rows[4][0] == pytest.approx(2.0 * 160e-12)
     assert all(end - begin == pytest.approx(band.READ_WINDOW * period) for (_, begin, end), period
                in zip(rows, [200e-12, 190e-12, 180e-12, 170e-12, 160e-12]))
+
+
+def test_chain_step_is_a_fiftieth_of_the_fastest_ring_period():
+    assert band.chain_step([400e-12, 330e-12, 360e-12]) == pytest.approx(330e-12 / band.PERIOD_SLACK / 50)
+    assert band.chain_step([150e-12, 120e-12]) == band.RING_STEP
+
+
+@pytest.mark.parametrize("periods", [[], [200e-12, 0.0], [-1e-12]])
+def test_chain_step_refuses_bad_periods(periods):
+    with pytest.raises(ValueError):
+        band.chain_step(periods)
 
 
 def test_schedule_needs_a_period_for_every_band():
@@ -204,9 +237,23 @@ def held_file(path, ring, output, span=4e-9, start=0.3e-9, step=1e-12):
     return write_columns(path, time, [wave(time, ring_phase), wave(time, time * output), np.full_like(time, LOW)])
 
 
-def test_free_read_gives_ring_and_output(tmp_path):
-    half, output = band.read_free(held_file(tmp_path / "free.txt", 5.6e9, 3.0e9), band.Point(3, 0, LOW))
-    assert half == pytest.approx(2.8e9, rel=1e-4) and output == pytest.approx(3.0e9, rel=1e-4)
+def test_free_read_gives_the_output_with_the_ring(tmp_path):
+    output = band.read_free(held_file(tmp_path / "free.txt", 5.6e9, 3.0e9), band.Point(3, 0, LOW))
+    assert output == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_free_read_gives_the_output_without_the_ring(tmp_path):
+    time = np.arange(0.0, 4e-9, 1e-12)
+    path = write_columns(tmp_path / "free.txt", time, [wave(time, time * 2.7e9), np.full_like(time, LOW)])
+    assert band.read_free(path, band.Point(3, 0, LOW)) == pytest.approx(2.7e9, rel=1e-4)
+
+
+def test_free_read_of_a_truncated_file_fails(tmp_path):
+    path = held_file(tmp_path / "free.txt", 5.6e9, 3.0e9)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:3])]) + "\n")
+    with pytest.raises(WaveError):
+        band.read_free(path, band.Point(3, 0, LOW))
 
 
 def test_free_read_of_a_stopped_divider_fails(tmp_path):
@@ -410,6 +457,40 @@ def test_whole_deck_free_running_holds_injection_low(blocks):
     assert words_of(deck, "xilfd")[1:4] == ["inj_held_p", "inj_held_n", "pbias"]
     assert "xload inj_p inj_n en_osc vdd 0 band_injection_load" in deck
     assert "v(ia)=0" in deck
+
+
+def own_feed_corner(tmp_path, cases):
+    text = (cases / "band_ports_pbias.sp").read_text()
+    text = text.replace(".subckt bias en iring_vco itail", ".subckt bias en iring_vco iring_ilfd itail")
+    text = text.replace(".subckt ilfd inj_p inj_n pbias band4", ".subckt ilfd inj_p inj_n vctrl band4")
+    text = text.replace("range1 range0 en\n+ i q ib qb", "range1 range0 iring en\n+ i q ib qb")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return Corner("tt_0p70v_25c", VDD, "header.spice", str(netlist), str(cases.parents[1]))
+
+
+def test_free_running_deck_leaves_out_the_ring_when_the_divider_has_its_own_feed(tmp_path, cases):
+    corner = own_feed_corner(tmp_path, cases)
+    deck = band.whole_deck(corner, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
+    assert "xvco" not in deck and "band_injection_load" not in deck
+    assert words_of(deck, "xilfd")[1:4] == ["inj_held_p", "inj_held_n", "vctrl"]
+    assert words_of(deck, "xilfd")[-9] == "iring_ilfd"
+    assert "Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=60n nfin=8" in deck
+    assert ".ic v(ia)=0" in deck and "wrdata p0.txt v(ia) v(vctrl)" in deck
+
+
+def test_injected_deck_keeps_the_ring_with_its_own_feed(tmp_path, cases):
+    deck = band.whole_deck(own_feed_corner(tmp_path, cases), [band.Point(3, 0, LOW)], "p", [3e-9])
+    assert words_of(deck, "xvco")[0] == "xvco" and "Niring_vco" not in deck
+    assert "wrdata p0.txt v(inj_p) v(ia) v(vctrl)" in deck
+
+
+def test_divider_with_both_feeds_is_refused(tmp_path, cases):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((cases / "band_ports_pbias.sp").read_text().replace("inj_n pbias band4", "inj_n pbias iring band4"))
+    corner = Corner("tt_0p70v_25c", VDD, "header.spice", str(netlist), str(cases.parents[1]))
+    with pytest.raises(DeckError, match="either"):
+        band.whole_deck(corner, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
 
 
 def test_whole_deck_with_injection(blocks):

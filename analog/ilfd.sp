@@ -140,7 +140,7 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * ------------------------------------------------------------------------------
 
 * Each tail reaches ground through a weak 20-fin path of its own and, while
-* its injection switch is on, through the shared 320-fin sink. The ring's
+* its injection switch is on, through the shared 480-fin sink. The ring's
 * antiphase outputs give the sink to one cell at a time, at twice the output
 * frequency, so each cell pulls down hard only in its half of the injection
 * cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
@@ -150,21 +150,24 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * The ring's NMOS sit on ground, while the cells see the switch and the sink
 * in series. Their resistance rises with temperature, which lifted the tails
 * by about 20 mV from -40 to 125 C and slowed the divider against the ring by
-* about 5 % over that span. Switches of 480 fins and a sink of 320 take the
-* tails down by about 40 % and the drift to about 3 %, and the weak path
-* stays at 20 fins so that the injection depth is kept (failure log 3.27).
+* about 5 % over that span. A sink of 480 fins in place of 160 halves the
+* tail resistance and brings the drift to about 3 %. Doubling the switches
+* instead did the same when free-running, but the stronger injection held
+* the cells in their common-mode state for 2 ns after release at ss, 125 C,
+* band 31, so the switches and the weak paths keep their sizes
+* (failure log 3.27).
 Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
-Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=480
-Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=480
-Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=320
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=240
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=480
 
-* One inversion from the ring's drivers to the 480-fin switch gates, fanout
+* One inversion from the ring's drivers to the 240-fin switch gates, fanout
 * of about 15. Inputs held low close both switches, the divider's rest state.
-Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=32
-Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=32
-Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=32
-Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=32
+Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
+Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
+Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
+Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
 
 * ------------------------------------------------------------------------------
 *  Hold state

@@ -236,10 +236,13 @@ def bias_loads(corner, with_divider, with_ring=True):
     return lines
 
 
-def point_runs(corner, points, prefix, stops, max_step, probes):
-    """Control lines: each point's codes, vctrl and temperature, then a transient and its data."""
+def point_runs(corner, points, prefix, stops, steps, probes):
+    """Control lines: each point's codes, vctrl and temperature, then a
+    transient with its own step limit and its data."""
+    if len(steps) != len(points):
+        raise DeckError(f"{len(steps)} step limits for {len(points)} points")
     run, temperature = [], None
-    for index, (point, stop) in enumerate(zip(points, stops)):
+    for index, (point, stop, max_step) in enumerate(zip(points, stops, steps)):
         changes = code_bits("band", point.band) | code_bits("range", point.range_code, 3)
         run += [f"alter V{name} dc={level(bit, corner)}" for name, bit in changes.items()]
         run.append(f"alter Vvp dc={point.vctrl:.5f}")
@@ -272,9 +275,9 @@ def ring_lines(corner, point, bands=None):
 RING_PROBES = "v(inj_p) v(inj_n) v(vctrl)"
 
 
-def ring_deck(corner, points, prefix, stops):
+def ring_deck(corner, points, prefix, stops, steps=None):
     """One transient a point, each from the held operating point."""
-    run = point_runs(corner, points, prefix, stops, RING_STEP, RING_PROBES)
+    run = point_runs(corner, points, prefix, stops, steps or [RING_STEP] * len(points), RING_PROBES)
     return "\n".join([*ring_lines(corner, points[0]), ".control", *run, f"echo {DONE}", ".endc", ".end"]) + "\n"
 
 
@@ -287,7 +290,7 @@ def own_feed(corner):
     return "iring" in ports
 
 
-def whole_deck(corner, points, prefix, stops, injection=True):
+def whole_deck(corner, points, prefix, stops, injection=True, steps=None):
     """Bias, ring, divide-by-2 and five buffers, one transient a point, each
     from an operating point with ring1 and phase i held low.
 
@@ -328,7 +331,7 @@ def whole_deck(corner, points, prefix, stops, injection=True):
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
     lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0" if with_ring else ".ic v(ia)=0")
     probes = "v(inj_p) v(ia) v(vctrl)" if with_ring else "v(ia) v(vctrl)"
-    run = point_runs(corner, points, prefix, stops, WHOLE_STEP, probes)
+    run = point_runs(corner, points, prefix, stops, steps or [WHOLE_STEP] * len(points), probes)
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -399,6 +402,12 @@ def chain_sources(corner, bands, switches):
         text = " ".join(f"{time:.6e} {level(value, corner)}" for time, value in pairs)
         lines.append(f"V{name} {name} 0 pwl({text})")
     return lines
+
+
+def point_step(search, point):
+    """Step limit of a held point, as chain_step() of its band's estimate,
+    from {range: half ring at band 15, mid-window}."""
+    return chain_step(period_estimates(2 * search[point.range_code], [point.band]))
 
 
 def chain_step(periods):
@@ -610,6 +619,7 @@ class Bench:
     def __init__(self, runner, corner):
         self.runner, self.corner = runner, corner
         self.codes = {}
+        self.search = None
 
     def run_all(self, decks_to_run):
         """Run {name: (text, codes)}, the first given first."""
@@ -624,7 +634,7 @@ class Bench:
 
     def held(self, kind, points, stops, read, whole=False, injection=True, share=2):
         """held_decks() and read_held() of one kind, run on their own."""
-        batch = held_decks(self.corner, kind, points, stops, whole, injection, share)
+        batch = held_decks(self.corner, kind, points, stops, whole, injection, share, self.search)
         self.run_all({name: (text, len(group)) for name, (text, group) in batch.items()})
         return self.finish(kind, batch, read, whole, injection)
 
@@ -638,7 +648,7 @@ class Bench:
               + ", ".join(f"range {point.range_code} band {point.band} at {point.vctrl:.4f} V" for point, _ in longer),
               flush=True)
         again = held_decks(self.corner, f"{kind}_long", [point for point, _ in longer], [stop for _, stop in longer],
-                           whole, injection, 1)
+                           whole, injection, 1, self.search)
         self.run_all({name: (text, len(group)) for name, (text, group) in again.items()})
         more, still = read_batch(self.runner, again, read)
         if still:
@@ -646,14 +656,17 @@ class Bench:
         return found | more
 
 
-def held_decks(corner, kind, points, stops, whole=False, injection=True, share=2):
-    """{deck name: (text, [(Point, stop)])}, share points a deck."""
+def held_decks(corner, kind, points, stops, whole=False, injection=True, share=2, search=None):
+    """{deck name: (text, [(Point, stop)])}, share points a deck. With the
+    search's frequencies, each point's step limit follows its ring period
+    (point_step)."""
     batch = {}
     for start in range(0, len(points), share):
         group, lengths = points[start:start + share], stops[start:start + share]
+        steps = [point_step(search, point) for point in group] if search else None
         name = f"{kind}{start // share}"
-        text = (whole_deck(corner, group, f"{name}_", lengths, injection) if whole
-                else ring_deck(corner, group, f"{name}_", lengths))
+        text = (whole_deck(corner, group, f"{name}_", lengths, injection, steps) if whole
+                else ring_deck(corner, group, f"{name}_", lengths, steps))
         batch[name] = (text, list(zip(group, lengths)))
     return batch
 
@@ -813,6 +826,7 @@ def main():
     found = bench.held("search", [Point(code, SEARCH_BAND, middle) for code in RANGES], [SEARCH_STOP] * len(RANGES),
                        read_held, share=4)
     search = {point.range_code: half for point, half in found.items()}
+    bench.search = search
     for code in RANGES:
         print(f"range {code}: band {SEARCH_BAND} at {middle:.4f} V, half ring {search[code] / 1e9:.4f} GHz")
     picked = pick_ranges(search)
@@ -822,10 +836,10 @@ def main():
     # Sweep chains, room-temperature points and free-running points in one pool
     chains = sweep_chains(search, kept, ends)
     room = held_decks(corner, "room", [Point(code, SEARCH_BAND, middle, reference) for code in kept],
-                      [SEARCH_STOP] * len(kept), share=4)
+                      [SEARCH_STOP] * len(kept), share=4, search=search)
     checks = tracking_points(picked, ends)
     free = held_decks(corner, "free", checks, [free_stop(search[point.range_code], point.band) for point in checks],
-                      whole=True, injection=False, share=3)
+                      whole=True, injection=False, share=3, search=search)
     bench.run_all(chain_decks(corner, chains) | {name: (text, len(group)) for name, (text, group) in free.items()}
                   | {name: (text, len(group)) for name, (text, group) in room.items()})
     swept = read_chains(bench, chains)

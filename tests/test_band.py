@@ -510,6 +510,17 @@ def test_deck_refuses_an_unknown_port(tmp_path, cases):
         band.ring_deck(corner, [band.Point(3, 0, LOW)], "p", [2e-9])
 
 
+def test_held_points_take_the_step_of_their_own_ring_period(blocks):
+    points = [band.Point(3, 0, LOW), band.Point(3, 31, HIGH)]
+    batch = band.held_decks(blocks, "lock", points, [3e-9, 3e-9], whole=True, search={3: 2.0e9})
+    limits = [float(line.split()[-1]) for line in batch["lock0"][0].splitlines() if line.startswith("tran ")]
+    assert limits[0] == pytest.approx(1 / (band.BANK_FLOOR * 4.0e9) / 50, rel=1e-3)
+    assert limits[1] == pytest.approx(band.RING_STEP)
+    plain = band.held_decks(blocks, "lock", points, [3e-9, 3e-9], whole=True)
+    assert [float(line.split()[-1]) for line in plain["lock0"][0].splitlines()
+            if line.startswith("tran ")] == pytest.approx([band.WHOLE_STEP] * 2)
+
+
 def test_deck_points_at_the_corner_temperature_come_first(blocks):
     with pytest.raises(DeckError):
         band.ring_deck(blocks, [band.Point(3, 0, LOW, 25.0), band.Point(3, 1, LOW)], "p", [2e-9, 2e-9])

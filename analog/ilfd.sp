@@ -4,7 +4,7 @@
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
 * from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
-* of the ring's current mirror at 0.475 of its current. The cells run near
+* of the ring's current mirror at 0.485 of its current. The cells run near
 * the ring's current density, so their supply vtop settles where vring does and
 * the frequency follows current over capacitance and swing as the ring's
 * does (failure log 3.21). The fixed load is MOS gate capacitance in the
@@ -53,7 +53,7 @@ Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Current feed, the ring's mirror at 0.475 of its current
+*  Current feed, the ring's mirror at 0.485 of its current
 * ------------------------------------------------------------------------------
 
 * input diode, 16 fins for matching, the ring's 8-fin diode doubled
@@ -85,14 +85,14 @@ Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
 Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
 Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 
-* Output array of 7 + 2*range units of 47.5 fins into vtop, switched at the
+* Output array of 7 + 2*range units of 48.5 fins into vtop, switched at the
 * gate like the ring's, so the output carries no series switch. Units of 50
-* fins ran 1 to 2 % faster than needed to centre the tracking error once the
-* sink was doubled (failure log 3.27).
-Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=333
-Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=95
-Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=190
-Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=380
+* fins ran about 1.5 % faster than needed to centre the tracking error once
+* the tail resistance was cut (failure log 3.27 to 3.29).
+Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=340
+Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=97
+Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=194
+Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=388
 Nrg0_n    rg0      range0   pbias    vss  nmos_lvt  l=20n  nfin=2
 Nrg0_p    rg0      range_n0 pbias    vdd  pmos_lvt  l=20n  nfin=2
 Nrg0_off  rg0      range0   vdd      vdd  pmos_lvt  l=20n  nfin=2
@@ -140,7 +140,7 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * ------------------------------------------------------------------------------
 
 * Each tail reaches ground through a weak 20-fin path of its own and, while
-* its injection switch is on, through the shared 480-fin sink. The ring's
+* its injection switch is on, through the shared 640-fin sink. The ring's
 * antiphase outputs give the sink to one cell at a time, at twice the output
 * frequency, so each cell pulls down hard only in its half of the injection
 * cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
@@ -150,20 +150,22 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * The ring's NMOS sit on ground, while the cells see the switch and the sink
 * in series. Their resistance rises with temperature, which lifted the tails
 * by about 20 mV from -40 to 125 C and slowed the divider against the ring by
-* about 5 % over that span. A sink of 480 fins in place of 160 halves the
-* tail resistance and brings the drift to about 3 %. Doubling the switches
-* instead did the same when free-running, but the stronger injection held
-* the cells in their common-mode state for 2 ns after release at ss, 125 C,
-* band 31, so the switches and the weak paths keep their sizes
-* (failure log 3.27).
+* about 5 % over that span. Switches of 120 fins into a sink of 640 give a
+* switched path as strong as 240 into 160 did, so the injection keeps its
+* depth, while with both switches on the tail resistance falls by a third
+* and the drift with it. Stronger switched paths cut the drift further but
+* held the cells in their common-mode state for up to 2 ns after release at
+* ss, 125 C, bands 28 to 31 (failure log 3.27 to 3.29).
 Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
-Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=240
-Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=240
-Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=480
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=120
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=120
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=640
 
-* One inversion from the ring's drivers to the 240-fin switch gates, fanout
-* of about 15. Inputs held low close both switches, the divider's rest state.
+* One inversion from the ring's drivers to the 120-fin switch gates. The
+* inverters keep their 16 fins, so the switch gates see the edges they saw
+* at 240 fins or faster. Inputs held low close both switches, the divider's
+* rest state.
 Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
 Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16

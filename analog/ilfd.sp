@@ -88,7 +88,7 @@ Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 * Output array of 7 + 2*range units of 48.5 fins into vtop, switched at the
 * gate like the ring's, so the output carries no series switch. Units of 50
 * fins ran about 1.5 % faster than needed to centre the tracking error once
-* the tail resistance was cut (failure log 3.27 to 3.29).
+* the tail resistance was cut (failure log 3.27 to 3.30).
 Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=340
 Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=97
 Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=194
@@ -140,7 +140,7 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * ------------------------------------------------------------------------------
 
 * Each tail reaches ground through a weak 20-fin path of its own and, while
-* its injection switch is on, through the shared 640-fin sink. The ring's
+* its injection switch is on, through the shared 480-fin sink. The ring's
 * antiphase outputs give the sink to one cell at a time, at twice the output
 * frequency, so each cell pulls down hard only in its half of the injection
 * cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
@@ -150,17 +150,18 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * The ring's NMOS sit on ground, while the cells see the switch and the sink
 * in series. Their resistance rises with temperature, which lifted the tails
 * by about 20 mV from -40 to 125 C and slowed the divider against the ring by
-* about 5 % over that span. Switches of 120 fins into a sink of 640 give a
+* about 5 % over that span. Switches of 120 fins into a sink of 480 give a
 * switched path as strong as 240 into 160 did, so the injection keeps its
-* depth, while with both switches on the tail resistance falls by a third
-* and the drift with it. Stronger switched paths cut the drift further but
-* held the cells in their common-mode state for up to 2 ns after release at
-* ss, 125 C, bands 28 to 31 (failure log 3.27 to 3.29).
+* depth, while with both switches on the tail resistance falls by a quarter
+* and the drift with it. Stronger switched paths and a larger sink cut the
+* drift further, but the cells then sat in their common-mode state for up
+* to 2 ns after release at ss, 125 C, in the fastest bands, and pulled in
+* too late for the lock runs (failure log 3.27 to 3.30).
 Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=120
 Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=120
-Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=640
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=480
 
 * One inversion from the ring's drivers to the 120-fin switch gates. The
 * inverters keep their 16 fins, so the switch gates see the edges they saw

@@ -934,6 +934,114 @@ Fix
    1ffaf80), to come back with a lock run over every range kept at ss and
    ff.
 
+3.27 Divide-by-2 fast of half the ring at -40 C
+-----------------------------------------------
+
+Symptom
+   The band bench at ss gave a tracking error of +8.48 to +12.03 % at
+   -40 C and +3.09 to +7.38 % at 125 C (ranges 3, 5 and 7, bands 0, 15 and
+   31, both window ends) against the 9 % row (band bench through signoff
+   sim, ss, run folder /work/runs/band/ss_0, schematic). The divide-by-2 ran fast
+   of half the ring at every point. From 125 to -40 C it gained 4.6 to 5.6 %
+   on the ring at every band and window end, and the window's low end sat
+   0.2 to 0.9 % above the high end.
+
+Cause
+   Scratch decks of the bench's free-running runs with internal probes
+   (ss, -40 and 125 C, ranges 3, 5 and 7, bands 0, 15 and 31, low end,
+   run folders /work/runs/band/scratch/base_ss_m40 and base_ss_125, schematic)
+   showed the cells' tails at 57 to 89 mV at -40 C and 71 to 106 mV at
+   125 C, while the ring's NMOS sit on ground. The tails reach ground
+   through the 240-fin injection switches and the shared 160-fin sink,
+   whose triode resistance rises with temperature, so the cells' pull-down
+   slows more at 125 C than the ring's does. Three changes were made one at
+   a time. Against a gain of +5.0, +4.7 and +5.5 % from 125 to -40 C at
+   bands 15, 31 and 0 for the committed divider, they gave:
+
+   - the MOS load's gates 50 mV above vdd (a bench source, as a probe
+     only): +4.3, +2.6 and +5.2 %, so the MOS load's loss of inversion
+     near the top of the swing takes part only at band 31 (exp1_ss_m40,
+     exp1_ss_125);
+   - both tails tied to ground (probe only): +1.8, -0.3 and +2.8 %
+     (e2_ss_-40, e2_ss_125);
+   - switches of 480 fins, a sink of 320 and gate inverters of 32 fins,
+     the weak paths kept at 20 fins: tails of 32 to 62 mV and +3.5, +2.1
+     and +4.3 % (f_ss_-40, f_ss_125).
+
+   A latch of 120 fins in place of 168 stopped the divider at ss, 125 C
+   (e3_ss_125), so the latch ratio was kept.
+
+Fix tried
+   The doubled switches and sink of the third case, and output units of
+   47.5 fins in place of 50 to take back the 1 to 2 % that the lower tails
+   added. With 47-fin units the scratch decks gave +2.4 to +6.8 % at ss,
+   +1.4 to +5.0 % at tt and -1.4 to +3.3 % at ff over both temperature
+   ends (g_*), and 48-fin units gave +6.5 to +8.4 % at ss, -40 C (h_*).
+   The band bench at ss on 47.5-fin units then gave +5.66 to +7.59 % at
+   -40 C and +2.94 to +6.05 % at 125 C, but its lock check failed at
+   125 C (3.28, run folder /work/runs/band/ss_1, schematic).
+
+3.28 Divide-by-2 held in its common-mode state at ss, 125 C
+-----------------------------------------------------------
+
+Symptom
+   With the doubled switches of 3.27 the band bench stopped at ss, 125 C:
+   "the divide-by-2 runs at 5.4339 GHz, +2.31% off half the ring
+   (5.3110 GHz) from 2.51 ns; it is not in lock" at range 7, band 31,
+   0.428 V (band bench through signoff sim, ss, run folder /work/runs/band/ss_1,
+   deck lock0, schematic). Phase i sat between 0.13 and 0.23 V for 2 ns
+   after release, and its first full edge came at 2.46 ns, where that of
+   the divider before 3.27 came at 1.2 ns.
+
+Cause
+   The stronger injection held both cells in the common-mode state that
+   3.21 met with a weak latch. The pull-down that each switch gives its
+   cell had doubled, and the gate inverters had doubled with it.
+
+Fix tried
+   The switches and their gate inverters back at 240 and 16 fins, and only
+   the shared sink grown, to 480 fins, which halves the free-running tail
+   resistance as in 3.27 with a switched path a third stronger than before
+   3.27. The band bench at ss then gave +5.07 to +7.50 % at -40 C and
+   +2.12 to +5.08 % at 125 C, and every lock point locked at -40 C, but at
+   125 C the lock run at range 7, band 28, 0.428 V read +0.46 % off half the
+   ring from 2.43 ns, past the bench's 0.3 % (run folder /work/runs/band/ss_2,
+   deck lock1, schematic). Phase i sat in the common-mode state for about
+   1.5 ns after release there, and at band 31 for about 1.7 ns, and both
+   were within 0.1 % of half the ring by 3.5 ns. A sink of 360 fins failed
+   the same read in a scratch deck (+0.39 %, /work/runs/band/scratch/l_n360).
+
+3.29 Switched path of the first divider, lower tail resistance
+--------------------------------------------------------------
+
+Symptom
+   As 3.28. Every cut of the tail resistance tried there also made the
+   path that a switch gives its cell stronger, and the start at ss,
+   125 C, bands 28 to 31 then took longer than the lock runs allow.
+
+Cause
+   The free-running tail resistance is half a switch in series with the
+   sink, while the injected cell sees a whole switch in series with it.
+   Only the second sets how strongly the injection pulls a cell down.
+
+Fix
+   Switches of 120 fins into a sink of 640 give a switched path within 5 %
+   of the 240 into 160 of the divider before 3.27, and a free-running tail
+   resistance a third lower. Run on the bench's own lock decks of 3.28
+   (ss, 125 C, ranges 3 and 7), every lock point read +0.18 to +0.22 % or
+   less off half the ring (/work/runs/band/locktest/p, schematic), and in
+   scratch decks the free-running error came to +4.0 to +6.6 % at ss,
+   -40 C, +0.2 to +3.4 % at ss, 125 C, +2.0 to +5.9 % at tt, -40 C, +0.2 to
+   +1.4 % at tt, 125 C, -1.4 to +4.3 % at ff, -40 C and -1.7 to +0.1 % at
+   ff, 125 C with 47.5-fin units (/work/runs/band/scratch/p_*). The output units
+   were then raised to 48.5 fins, about 1 % faster, so that the error sits
+   above zero at ff, 125 C.
+
+   The band bench at ss then gave +5.10 to +8.11 % at -40 C and +1.39 to
+   +4.67 % at 125 C, with every lock point in lock, the largest read
+   +0.19 % off half the ring (band bench through signoff sim, ss, run
+   folder /work/runs/band/ss_3, schematic). RESULTS_TT_FF
+
 4. Pump and bias
 ================
 
@@ -2140,10 +2248,43 @@ Cause
    holds the tap select, whose idle devices design review R40 puts at about
    a quarter of the CPU time of such decks.
 
+   In the whole CI run of b9a1690 the bench took 9.5 and 12.5 CPU minutes
+   at tt (125 and -40 C), 11.5 and 14.4 at ss and 8.5 and 11.3 at ff (run
+   folder build/signoff/gieclk). Run alone at ss on the same blocks it took
+   10.8 and 13.6 minutes for 92593 and 101332 points (band bench through
+   signoff sim, run folder /work/runs/band/ss_0, schematic). At ss, -40 C
+   the sweep chains held 80 % of the points and 67 % of the CPU time, and
+   the whole-deck free-running and lock runs 12 % of the points but 26 % of
+   the CPU time, at about 55 points a CPU second against 150 in the ring's
+   own decks.
+
 Fix
-   Open. The bench prints the points, CPU seconds and points a CPU second
-   of every run and the total as cpu_minutes, so the cost can be judged
-   again once the tap select leaves the bias block.
+   The bench prints the points, CPU seconds and points a CPU second of
+   every run and the total as cpu_minutes. What changed:
+
+   - A chain reads each band over 1.6 estimated periods, on whichever kind
+     of edge gives a whole period, in place of 2.5 periods that had to
+     hold one whole period of each kind. A bit-0 step is read 1.0
+     estimated period after the switch in place of 1.2.
+   - Each chain and each held point after the search takes a step limit
+     of a fiftieth of its ring period estimate, never below 4 ps. In the
+     slowest chain at ss, 125 C, limits of 4, 6 and 8 ps gave 4705, 3300
+     and 2853 points, and the reads moved by 0.12 and 0.25 %, while the
+     fastest chain at -40 C kept its points at 6 ps (scratch chain decks,
+     /work/runs/band/steptest, schematic).
+   - The free-running runs leave out the ring when the divide-by-2 has a
+     feed of its own, and the tracking error is taken against the chain's
+     reading at the same codes. The ring's reading in the old free-running
+     runs had agreed with its chain within 0.06 % (/work/runs/band/ss_0).
+     These runs fell from 107 to 26 CPU seconds at ss, -40 C.
+
+   A truncation-error tolerance of 15 in place of 7 cut the fastest chain's
+   points by 22 % but raised its CPU time from 22.2 to 29.0 s (same
+   folder), so it is not used.
+
+   On the final blocks the bench took 7.93 and 6.71 CPU minutes at ss,
+   -40 and 125 C, for 82070 and 75555 points (/work/runs/band/ss_3).
+   RESULTS_COST
 
 8.9 Lock run found no operating point at ss, -40 C
 --------------------------------------------------

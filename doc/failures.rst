@@ -1024,7 +1024,7 @@ Cause
    sink, while the injected cell sees a whole switch in series with it.
    Only the second sets how strongly the injection pulls a cell down.
 
-Fix
+Fix tried
    Switches of 120 fins into a sink of 640 give a switched path within 5 %
    of the 240 into 160 of the divider before 3.27, and a free-running tail
    resistance a third lower. Run on the bench's own lock decks of 3.28
@@ -1040,7 +1040,36 @@ Fix
    The band bench at ss then gave +5.10 to +8.11 % at -40 C and +1.39 to
    +4.67 % at 125 C, with every lock point in lock, the largest read
    +0.19 % off half the ring (band bench through signoff sim, ss, run
-   folder /work/runs/band/ss_3, schematic). RESULTS_TT_FF
+   folder /work/runs/band/ss_3, schematic). The model bench at ss then
+   stopped in a lock run (3.30).
+
+3.30 Model bench lock run late at ss after the sink grew
+--------------------------------------------------------
+
+Symptom
+   With the divider of 3.29 the model bench stopped at ss: "the
+   divide-by-2 runs at 3.2101 GHz, +0.31% off half the ring (3.2001 GHz)
+   from 2.49 ns; it is not in lock" (signoff sim model, ss, run folder
+   /work/runs/band/model_ss, deck lock4a, schematic). Phase i sat between
+   0.18 and 0.26 V from 0.4 to 1.6 ns and was 0.07 % off half the ring at
+   3.8 ns, so the divider locked, but later than the read allows.
+
+Cause
+   The same slow start from the common-mode state as in 3.28, which the
+   larger sink made longer. The same lock deck run with the switches and
+   sink changed alone (scratch copies of the bench's deck and netlist,
+   /work/runs/band/modellock, schematic) read +0.241 % with 240 into 160
+   fins and 50-fin units (the divider before 3.27), +0.291 % with 120 into
+   480, +0.30 % (failed) with 120 into 560, +0.31 % (failed) with 120 into
+   640, and +0.34 and +0.47 % (both points failed) with 160 into 320. No
+   size tried reached the margin of the divider before 3.27 with a lower
+   tail resistance.
+
+Fix
+   A sink of 480 fins with the 120-fin switches, which passed that read and
+   keeps a quarter of the cut in tail resistance. The free-running error in
+   scratch decks came to +5.5 to +8.1 % at ss, -40 C and -0.3 to +1.5 % at
+   ff, 125 C (/work/runs/band/scratch/q2_*). RESULTS_Q2
 
 4. Pump and bias
 ================

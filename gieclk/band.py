@@ -835,8 +835,10 @@ def main():
 
     # Sweep chains, room-temperature points and free-running points in one pool
     chains = sweep_chains(search, kept, ends)
+    # The room points keep the search's step limit, because the drift is
+    # their difference from the search and a coarser step reads a ring slow.
     room = held_decks(corner, "room", [Point(code, SEARCH_BAND, middle, reference) for code in kept],
-                      [SEARCH_STOP] * len(kept), share=4, search=search)
+                      [SEARCH_STOP] * len(kept), share=4)
     checks = tracking_points(picked, ends)
     free = held_decks(corner, "free", checks, [free_stop(search[point.range_code], point.band) for point in checks],
                       whole=True, injection=False, share=3, search=search)

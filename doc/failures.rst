@@ -1069,7 +1069,27 @@ Fix
    A sink of 480 fins with the 120-fin switches, which passed that read and
    keeps a quarter of the cut in tail resistance. The free-running error in
    scratch decks came to +5.5 to +8.1 % at ss, -40 C and -0.3 to +1.5 % at
-   ff, 125 C (/work/runs/band/scratch/q2_*). RESULTS_Q2
+   ff, 125 C (/work/runs/band/scratch/q2_*).
+
+   The model bench at ss then ran through its lock runs, with a bandwidth
+   of 2.609 to 3.015 MHz, a phase margin of 64.48 deg and a spread of
+   0.5002 % at 32.002 kHz (signoff sim model, ss, run folder
+   /work/runs/band/model_ss_2, model). The band bench gave the tracking
+   errors below, every lock point in lock within 0.22 % of half the ring
+   (band bench through signoff sim, schematic, run folders
+   /work/runs/band/ss_4, tt_4 and ff_4).
+
+   ====== ================= ================= ============================
+   Corner -40 C              125 C             Largest error
+   ====== ================= ================= ============================
+   ss     +5.06 to +8.07 %  +1.19 to +4.59 %  range 3 band 0 at 0.237 V
+   tt     +3.59 to +7.51 %  +1.18 to +2.61 %  range 1 band 0 at 0.250 V
+   ff     +0.14 to +5.93 %  -0.65 to +1.13 %  range 0 band 0 at 0.262 V
+   ====== ================= ================= ============================
+
+   The error is largest at band 0 at the window's low end at every corner
+   and now moves by 3.5 to 5 % from 125 to -40 C, against 4.6 to 5.6 %
+   before 3.27. The lock edges were not measured on this divider.
 
 4. Pump and bias
 ================
@@ -2295,8 +2315,9 @@ Fix
      of edge gives a whole period, in place of 2.5 periods that had to
      hold one whole period of each kind. A bit-0 step is read 1.0
      estimated period after the switch in place of 1.2.
-   - Each chain and each held point after the search takes a step limit
-     of a fiftieth of its ring period estimate, never below 4 ps. In the
+   - Each chain and each held point after the search but the room points
+     (8.10) takes a step limit of a fiftieth of its ring period estimate,
+     never below 4 ps. In the
      slowest chain at ss, 125 C, limits of 4, 6 and 8 ps gave 4705, 3300
      and 2853 points, and the reads moved by 0.12 and 0.25 %, while the
      fastest chain at -40 C kept its points at 6 ps (scratch chain decks,
@@ -2311,9 +2332,28 @@ Fix
    points by 22 % but raised its CPU time from 22.2 to 29.0 s (same
    folder), so it is not used.
 
-   On the final blocks the bench took 7.93 and 6.71 CPU minutes at ss,
-   -40 and 125 C, for 82070 and 75555 points (/work/runs/band/ss_3).
-   RESULTS_COST
+   On the divider of 3.30 the bench took the CPU time below (band bench
+   through signoff sim, schematic, run folders /work/runs/band/ss_4, tt_4
+   and ff_4, while five to eight other ngspice runs shared the machine).
+
+   ====== ============ =============== ===============================
+   Corner Temperature  Time points     CPU minutes (points a CPU s)
+   ====== ============ =============== ===============================
+   ss     -40 C        82478           10.94 (126)
+   ss     125 C        75563           8.25 (153)
+   tt     -40 C        70928           7.38 (160)
+   tt     125 C        63158           7.43 (142)
+   ff     -40 C        61614           6.50 (158)
+   ff     125 C        53452           6.13 (145)
+   ====== ============ =============== ===============================
+
+   The points at ss fell by 19 and 18 % from the run of the old blocks. The
+   same ss points of 3.29 took 7.93 and 6.71 minutes on a quieter machine
+   (172 and 188 points a CPU second, /work/runs/band/ss_3), so ss, -40 C is
+   under the budget only at 137 points a CPU second or more. The lock runs
+   are now the dearest part at about 50 points a CPU second, 21 % of the CPU
+   time at ss, -40 C for 8 % of the points. The row stays open for ss,
+   -40 C until a whole CI gives its cost per point.
 
 8.9 Lock run found no operating point at ss, -40 C
 --------------------------------------------------
@@ -2340,6 +2380,24 @@ Fix
    off half the ring (scratch run of the bench's lock decks on the same
    header and netlist, ss, -40 C, schematic). The whole bench has not been
    run again at ss, -40 C.
+
+8.10 Drift read against a coarser step at ff, -40 C
+---------------------------------------------------
+
+Symptom
+   The band bench at ff gave a drift of +1.504 % per 25 C at range 0,
+   band 15, -40 C, against the 1.5 % row (band bench through signoff sim,
+   ff, run folder /work/runs/band/ff_4, schematic). The whole CI of
+   b9a1690 had read 1.491 % there.
+
+Cause
+   The room-temperature point took the step limit of its own ring period
+   (4.395 ps, 8.8), while the search point that it is compared with ran at
+   4 ps. A coarser step reads a ring slow by up to 0.1 %, which enters the
+   drift directly.
+
+Fix
+   The room points keep the search's step limit. RESULTS_DRIFT
 
 9. Model bench
 ==============

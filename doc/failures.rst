@@ -2353,7 +2353,10 @@ Fix
    under the budget only at 137 points a CPU second or more. The lock runs
    are now the dearest part at about 50 points a CPU second, 21 % of the CPU
    time at ss, -40 C for 8 % of the points. The row stays open for ss,
-   -40 C until a whole CI gives its cost per point.
+   -40 C until a whole CI gives its cost per point. After 8.10 the ff
+   bench took 9.31 and 7.46 minutes for 61658 and 53452 points, at 110 and
+   119 points a CPU second while the machine was busier
+   (/work/runs/band/ff_5).
 
 8.9 Lock run found no operating point at ss, -40 C
 --------------------------------------------------
@@ -2397,7 +2400,15 @@ Cause
    drift directly.
 
 Fix
-   The room points keep the search's step limit. RESULTS_DRIFT
+   The room points keep the search's step limit. The bench at ff then read
+   +1.499 % at range 0, -40 C and 1.453 % at 125 C, and met every row at
+   both ends (band bench through signoff sim, ff, run folder
+   /work/runs/band/ff_5, schematic). The margin at ff, -40 C is 0.001 %.
+   The ring is not changed here; its drift moved from the 1.491 % of the
+   whole CI with the lighter injection load of 3.29. The ss and tt runs of
+   8.8 and 3.30 were made before this fix, with room points at step limits
+   of up to 4.1 ps, and their drift figures may read up to about 0.05 %
+   high.
 
 9. Model bench
 ==============

@@ -2407,8 +2407,8 @@ Fix
    The ring is not changed here; its drift moved from the 1.491 % of the
    whole CI with the lighter injection load of 3.29. The ss and tt runs of
    8.8 and 3.30 were made before this fix, with room points at step limits
-   of up to 4.1 ps, and their drift figures may read up to about 0.05 %
-   high.
+   of up to 4.3 ps. Their largest drift figures, 1.035 % at ss and 1.003 %
+   at tt, lie about 0.5 % inside the row.
 
 9. Model bench
 ==============

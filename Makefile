@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CORNER  ?= tt_0p70v_25c
 CONFIG  := signoff/gieclk.toml
 
-.PHONY: all setup build test pytest signoff loop loop-full band plots settle-transistors pending clean
+.PHONY: all setup build test pytest signoff loop band plots settle-transistors pending clean
 
 all: build
 
@@ -20,7 +20,7 @@ setup:
 	bash .ci/install
 
 build: $(VENV)/.done build/cosim/mash_cosim.so build/logic_cosim/logic_cosim.so build/model/osc.osdi \
-       build/model/loop_model.osdi build/spread_cosim/spread_cosim.so
+       build/model/osc_edge.osdi build/model/loop_model.osdi build/spread_cosim/spread_cosim.so
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -111,11 +111,6 @@ band: build
 	    signoff sim $(CONFIG) band -j 1 --corner $$corner --at temp=-40,125 --out build/signoff/band_$$corner \
 	        || status=1; \
 	done; exit $$status
-
-# Outside CI: the loop bench with its settling run to settled or to the 3 us
-# hard end, at the corner's own wire loads.
-loop-full: build
-	signoff sim $(CONFIG) loop_full --corner $(CORNER) --at wire_scale=1
 
 # Outside CI: the settling run with every block in transistors, timed.
 settle-transistors: build

@@ -294,8 +294,8 @@ def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES):
         core, outer = settle_core(corner)
         lines += core
         lines += statics(corner, controls)
-        lines.append(".model gieclk_osc_fit gieclk_osc " + " ".join(f"{key}={value:.8g}" for key, value in model.items())
-                     + f" vdd={corner.vdd:.4f} phi0={setup.phi0:.6f}")
+        lines.append(".model gieclk_osc_fit gieclk_osc_edge " + " ".join(f"{key}={value:.8g}" for key, value in model.items())
+                     + f" vdd={corner.vdd:.4f} phi0={setup.phi0:.6f} fcentre={FREF:.6g}")
         lines.append("xcore " + " ".join("0" if port == "vss" else port for port in outer) + " gieclk_settle_core")
     else:
         ports = subckt_ports(cell_paths(corner), "gieclk_core")

@@ -268,24 +268,16 @@ SETTLE_HARD_END = 3e-6
 # count and the sign), so there the run ends 0.6 us after release, when the
 # 20-cycle peak-to-peak error has long been within its row.
 SETTLE_HARD_END_WIDE = 0.6e-6
-# Limits of 10 to 25 ps stopped the run at reference edges (failure log, 1.14),
-# and tighter charge tolerances that let a 20 ps limit run through cost as many
-# points at the detector's edges once locked (1.23).
-SETTLE_MAX_STEP = 5e-12
+# The fitted divider bounds the step to 2 ps at its edges and to 5 ps from
+# 200 ps before a rising edge to 300 ps after it, where the detector and pump
+# switch (model/osc_edge.va). This limit holds only between those windows.
+# A uniform 10 to 25 ps limit stopped the run at kit gates (failure log 1.14,
+# 1.23), and 100 ps stopped it after the first rising edge (1.30).
+SETTLE_MAX_STEP = 50e-12
 
 
-# The sign-off run ends the settling run at SETTLE_CI_END (--ci-end) to hold
-# CI within its time. At tt the run settled only 1.38 us after release on a
-# static offset of -1.96 ps (failure log 1.28), about 75 CPU minutes, and a
-# corner whose offset passes 2 ps would run to the 3 us hard end. make
-# loop-full runs the same bench to settled or the hard end.
-SETTLE_CI_END = 0.8e-6
-
-
-def hard_end(corner, ci=False):
-    if corner.wire_scale != 1:
-        return SETTLE_HARD_END_WIDE
-    return SETTLE_CI_END if ci else SETTLE_HARD_END
+def hard_end(corner):
+    return SETTLE_HARD_END if corner.wire_scale == 1 else SETTLE_HARD_END_WIDE
 
 
 def settle_state(waves, vdd, release, check):
@@ -302,7 +294,7 @@ def place_settle(waves, vdd):
     return reference, reference - 2e-9
 
 
-def settle(runner, corner, name, setup, model_fit, max_step=SETTLE_MAX_STEP, ci=False):
+def settle(runner, corner, name, setup, model_fit, max_step=SETTLE_MAX_STEP):
     """The settling run as a session; returns its figures and whether it settled."""
     vdd = corner.vdd
     names, vectors = decks.loop_probes(model_fit)
@@ -314,12 +306,10 @@ def settle(runner, corner, name, setup, model_fit, max_step=SETTLE_MAX_STEP, ci=
     first = reference - np.floor((reference - SETTLE_PLACE - 0.5e-9) / TREF) * TREF
     placed = dataclasses.replace(setup, first_ref=first, release=release)
     text = decks.loop_deck(corner, placed, model_fit)
-    last = measure.check_time(first, TREF, release + hard_end(corner, ci))
+    last = measure.check_time(first, TREF, release + hard_end(corner))
     print(f"{name}: release at {release * 1e9:.3f} ns, reference {SETTLE_OFFSET * 1e12:.0f} ps ahead of fdiv, "
           f"hard end {(last - release) * 1e6:.3f} us after release"
-          + ("" if corner.wire_scale == 1 and not ci else
-             f" (wire_scale {corner.wire_scale:g}, where no settled row reads it)" if corner.wire_scale != 1 else
-             " (the sign-off run's end, not the 3 us hard end)"),
+          + ("" if corner.wire_scale == 1 else f" (wire_scale {corner.wire_scale:g}, where no settled row reads it)"),
           flush=True)
     log = {}
 
@@ -343,7 +333,7 @@ def settle(runner, corner, name, setup, model_fit, max_step=SETTLE_MAX_STEP, ci=
     errors, div, state, why = settle_state(waves, vdd, release, log["check"])
     result = dict(errors=errors, state=state, why=why, release=release, reached=log["check"], step=log["step"],
                   start_error=errors[0], hard_end=last, vctrl=sample(waves, "vctrl", [log["check"]])[0],
-                  wire_scale=corner.wire_scale, icp_code=setup.icp_code, ci_end=ci)
+                  wire_scale=corner.wire_scale, icp_code=setup.icp_code)
     if state is not None:
         result["lock_phase"] = measure.lock_phase_pp(errors, LOCK_CYCLES)
         result["lock_ppm"] = measure.frequency_error_ppm(div, TREF, LOCK_CYCLES)
@@ -393,8 +383,6 @@ def report_settle(result, prefix=""):
               f"{state.mean_change * 1e12:.3f} ps, {state.ppm:.2f} ppm)")
     if result["wire_scale"] != 1:
         print(f"note: {reason}; at wire_scale {result['wire_scale']:g} no settled row reads it", flush=True)
-    elif result.get("ci_end"):
-        print(f"note: {reason}; this is the sign-off run's end, so the settled rows judge its figures", flush=True)
     else:
         failures.append(reason)
     return failures
@@ -647,9 +635,9 @@ def report_timing(runner):
     figure("cpu_minutes", sum(runner.cpu.values()) / 60)
 
 
-def settle_chain(runner, corner, fit, ci=False):
+def settle_chain(runner, corner, fit):
     setup = settle_setup(fit)
-    return fit, settle(runner, corner, "settle", setup, fit["model"], ci=ci)
+    return fit, settle(runner, corner, "settle", setup, fit["model"])
 
 
 def step_chain(runner, corner, fit, with_model=True):
@@ -699,14 +687,14 @@ def report_step(step_fit, stepped, modelled):
     return []
 
 
-def bench(runner, corner, ci=False):
+def bench(runner, corner):
     """The ring fit at M = 12 and 11.25, then the settling run and both step
     runs side by side, at most three ngspice processes at a time."""
     failures = []
     fits = fit_ring(runner, corner)
     chains = {}
     with ThreadPoolExecutor(2) as pool:
-        futures = {pool.submit(settle_chain, runner, corner, fits[SETTLE_MODULUS], ci): "settling",
+        futures = {pool.submit(settle_chain, runner, corner, fits[SETTLE_MODULUS]): "settling",
                    pool.submit(step_chain, runner, corner, fits[STEP_MODULUS], corner.wire_scale == 1): "step"}
         for future in as_completed(futures):
             name = futures[future]
@@ -738,13 +726,13 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = corner_from_environment()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "loop"
-    runner = Runner(work, osdi=[ROOT / "build" / "model" / "osc.osdi"])
+    runner = Runner(work, osdi=[ROOT / "build" / "model" / "osc_edge.osdi"])
     print(f"loop bench at {corner.name}, {corner.vdd} V; runs in {work}", flush=True)
     try:
         if "--transistor-settle" in sys.argv:
             failures = transistor_settle(runner, corner)
         else:
-            failures = bench(runner, corner, ci="--ci-end" in sys.argv)
+            failures = bench(runner, corner)
     except (BenchFailure, WaveError, SimulationError, model_bench.BenchError) as error:
         report_timing(runner)
         sys.exit(f"loop bench: {error}")

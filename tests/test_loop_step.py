@@ -172,11 +172,9 @@ def corner_at(wire_scale):
     return Corner(name="tt", vdd=0.7, header="", netlist="", root="", wire_scale=wire_scale)
 
 
-def test_settling_ends_by_wire_scale_and_run():
+def test_settling_ends_by_wire_scale():
     assert hard_end(corner_at(1)) == pytest.approx(3e-6)
-    assert hard_end(corner_at(1), ci=True) == pytest.approx(0.8e-6)
     assert hard_end(corner_at(2)) == pytest.approx(0.6e-6)
-    assert hard_end(corner_at(2), ci=True) == pytest.approx(0.6e-6)
 
 
 class Unsettled:
@@ -186,14 +184,13 @@ class Unsettled:
         return False
 
 
-def unsettled_result(wire_scale, ci_end):
-    return dict(errors=np.full(40, -2.5e-12), state=Unsettled(), why="", release=20e-9, reached=0.82e-6,
-                hard_end=0.82e-6, step=5e-12, start_error=-120e-12, vctrl=0.35, words=200,
+def unsettled_result(wire_scale):
+    return dict(errors=np.full(40, -2.5e-12), state=Unsettled(), why="", release=20e-9, reached=3.02e-6,
+                hard_end=3.02e-6, step=50e-12, start_error=-120e-12, vctrl=0.35, words=750,
                 cosim_warnings=(0, 0), wire_scale=wire_scale, icp_code=13, lock_phase=0.1e-12, lock_ppm=0.5,
-                timing=(1.0, 1.0), ci_end=ci_end)
+                timing=(1.0, 1.0))
 
 
-def test_unsettled_run_fails_only_at_the_hard_end():
-    assert report_settle(unsettled_result(1, False))
-    assert not report_settle(unsettled_result(1, True))
-    assert not report_settle(unsettled_result(2, False))
+def test_unsettled_run_fails_only_at_the_corner_wire_scale():
+    assert report_settle(unsettled_result(1))
+    assert not report_settle(unsettled_result(2))

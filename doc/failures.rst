@@ -1783,6 +1783,81 @@ Fix
    3.0319 GHz. The whole loop bench was not rerun at ss with doubled wires
    before this revision closed.
 
+1.30 Settling run held at its 5 ps limit over the whole cycle
+-------------------------------------------------------------
+
+Symptom
+   The settling run costs about 3.3 CPU s a simulated nanosecond. In a batch
+   run of the settling deck of the loop bench at tt to 40 ns after release
+   it took 819 points a reference cycle, 205 a nanosecond, with a median
+   step of 5.00 ps and about 50 points within 100 ps of each edge of ref and
+   fdiv, so only a quarter of the points served the edges. 12787 points
+   took 199.7 CPU s, 15.6 ms a point at 2.4 Newton iterations (run folder
+   /work/runs/loop/bound/base, model).
+
+Cause
+   The 5 ps limit binds everywhere, not only at the edges (1.14). A uniform
+   longer limit stops the run, because the kit's devices put no charge
+   tolerance in force at the default chgtol and ngspice steps over fast
+   nodes until Newton fails (1.6, 1.23).
+
+Fix
+   The fitted divider (model/osc_edge.va) bounds the step itself: 2 ps
+   within 30 ps of each of its edges, 5 ps from 200 ps before to 300 ps
+   after a rising edge, where the detector and pump act, and 5 ps over the
+   first 2 ns. Between those windows the tran limit is 50 ps. Attempts on
+   the same deck to 40 ns after release, each a scratch batch run in
+   /work/runs/loop/bound (model):
+
+   ============================================  ===========================================
+   Attempt                                       Result
+   ============================================  ===========================================
+   edge bounds only, 50 ps (new50)               stopped at 0.62 ns, trouble with node ref
+   chgtol 1e-15, 20 ps (c15)                     stopped at 0.19 ns
+   chgtol 1e-16, 20 ps (c16)                     ran, 189 points a ns, median step 0.91 ps
+   first 2 ns at 5 ps, 50 ps (n50)               ran, 65 points a ns, 91.8 CPU s in all
+   the same at 25 ps (n25)                       ran, 80 points a ns, 99.7 CPU s
+   the same at 100 ps (m100)                     stopped at 3.34 ns, 340 ps after a rising edge
+   5 ps instead of 2 ps at falling edges (m50)   stopped at 38.66 ns at a falling fdiv edge
+   ============================================  ===========================================
+
+   The early stops came from the pump's three comparator latches, which
+   leave their balanced operating point of 0.32 V within the first
+   nanosecond at up to 54 V/ns (a 2 ns dump of every node, run folder
+   /work/runs/loop/bound/early, model). n50 is the form taken. After
+   release it costs about 20 ms a point at 2.7 iterations, about 1.3 CPU s
+   a simulated nanosecond.
+
+   The divider phase could no longer be a phasor turned by the trapezoidal
+   rule, which lags by (w h)^2/12, about 500 ppm at a 50 ps step. The
+   phasor of model/osc.va alone at a constant control fell 2.09 ps a cycle
+   behind the ideal phase at a 50 ps limit (run folder
+   /work/runs/loop/phasor, model). The new model integrates only the
+   departure of the divider frequency from 250 MHz, so a constant frequency
+   is integrated exactly at any step, and tests/test_osc_edge.py holds its
+   edges within 0.1 ps of the ideal phase at a constant control and within
+   0.3 ps on a control ramp.
+
+1.31 Stand-in edge of 13.5 ps against 2.7 ps for the reference
+--------------------------------------------------------------
+
+Symptom
+   In the same batch run the fdiv edge from the fitted divider took 13.35 to
+   13.48 ps from 20 to 80 %, against 2.92 ps for ref, so the detector saw
+   unequal edges, worth 0.5 to 1 ps of static offset (1.25, 1.28) (run
+   folder /work/runs/loop/bound/base, model).
+
+Cause
+   The stand-in turned a sine of 0.44 mV/ps into the edge through a two-fin
+   and a four-fin inverter.
+
+Fix
+   The model now gives its edge the shape of the reference source (a tanh
+   of the divider phase, 9 ps from 20 to 80 %, through 1 kohm), and it
+   leaves through inverters of the reference driver's size (four and eight
+   fins). In run n50 fdiv took 2.67 to 2.71 ps from 20 to 80 %, against
+   2.92 ps for ref (model).
+
 6. Divider-domain logic
 =======================
 

@@ -1858,6 +1858,35 @@ Fix
    fins). In run n50 fdiv took 2.67 to 2.71 ps from 20 to 80 %, against
    2.92 ps for ref (model).
 
+1.32 Slow creep at tt is the loop's slowest pole
+-----------------------------------------------
+
+Symptom
+   The creep of 1.28 (about 0.01 ps every 20 ns at 1.1 us) had no known
+   cause, and 1.28 ruled out the filter's tail from the 0.4 nA into C1.
+
+Cause
+   It is the tail of the loop's slowest closed-loop pole, which sits near the
+   filter zero (R1*C1 = 234 ns). The linear loop with the tt fit (31.25 uA
+   at pump code 13, 0.994 GHz/V at the preset, M = 12, the filter of
+   analog/loopfilter.sp) has its poles at 166, 54, 13 and 1.2 ns, all real.
+   In the loop bench at tt on the mended stand-in (1.30, 1.31) the error
+   overshot to -16.8 ps at 186 ns after release and then decayed with a time
+   constant of 130 to 175 ns to a static offset of -0.55 ps, while vc1 fell
+   in step from 370.741 mV at 500 ns to 370.587 mV at 880 ns (signoff sim at
+   tt, wire_scale 1, run folder /work/runs/loop/tt_ws1, model). 1.28 read
+   the charge wrongly: 0.4 nA into C1 is 1.6 aC a reference cycle, or
+   0.05 ps of phase error at 31 uA, which is the size of the creep that was
+   left.
+
+Fix
+   None is needed in the loop. With the static offset at -0.55 ps instead
+   of about -1.9 ps, the run settled 0.883 us after release (worst 1.29 ps,
+   mean change 0.409 ps, 4.73 ppm). The last 40 errors fell by about
+   0.035 ps a cycle to -0.54 ps and then held within 0.03 ps. The change of
+   slope at about 810 ns is sharper than a single pole gives, and its cause
+   was not found.
+
 6. Divider-domain logic
 =======================
 

@@ -407,12 +407,14 @@ def report_settle(result, prefix=""):
 # Edge 1 ends the reset word's cycle, and the model's word register switches
 # just after its edge, which left edge 1 about 1 ps late in the model and
 # its three-edge fit 5 ps off at k0 (failure log, 1.22). Both runs fit from
-# edge 2.
+# edge 2. The placement takes edges 2 and 3 alone, since the corrections
+# are fitted again through k0, so no divider cycle runs only for the
+# placement (1.33).
 STEP_FIT_EDGE = 2
-STEP_FIRST_EDGE = STEP_FIT_EDGE + 3
+STEP_FIRST_EDGE = STEP_FIT_EDGE + 2
 STEP_LEAD = 2e-9
 # The divider starts last at ss with doubled wires (edge 0 at 5.3 ns), so
-# edge 4 comes by about 22 ns everywhere.
+# edge 3 comes by about 18 ns everywhere.
 STEP_LOOK_FIRST = 14e-9
 STEP_LOOK_LAST = 40e-9
 STEP_MAX_STEP = 2e-12
@@ -429,7 +431,7 @@ RING_START = 2e-9
 STEP_EDGE_WAIT = 3600.0
 
 
-def free_divider(waves, vdd, modulus, label, first_edge=0):
+def free_divider(waves, vdd, modulus, label, first_edge=0, least=3):
     """(edge index, time) of the coming divider edges, extrapolated from the
     free-running edges so far, from first_edge on, with the reference MASH
     words and the divider's latency, and the fitted clock period."""
@@ -437,11 +439,11 @@ def free_divider(waves, vdd, modulus, label, first_edge=0):
     read = words_read(waves, div[div < waves["fdiv"][0][-1] - 400e-12], vdd)
     moduli = cycle_moduli(read)
     usable = np.nonzero((div >= RING_START) & (np.arange(len(div)) >= first_edge))[0]
-    if len(usable) < 3 or len(moduli) < usable[-1]:
+    if len(usable) < least or len(moduli) < usable[-1]:
         raise BenchFailure(f"{label}: {len(usable)} divider edges before {waves['fdiv'][0][-1]:g} s, too few to "
                            "place the reference")
     first = usable[0]
-    start, period = measure.divider_fit(div[first:usable[-1] + 1], moduli[first:usable[-1]])
+    start, period = measure.divider_fit(div[first:usable[-1] + 1], moduli[first:usable[-1]], least)
     integer, fraction = mash.split(modulus)
     words = cycle_moduli(mash.words(integer, fraction, 1024))
     predicted = start + period * np.concatenate([[0.0], np.cumsum(words[first:])])
@@ -518,7 +520,7 @@ class StepEdge:
 
 def place_step(waves, vdd, label, k0=None):
     """The step edge k0 with its extrapolated free-running edges, and the clock period."""
-    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label, STEP_FIT_EDGE)
+    index, predicted, period = free_divider(waves, vdd, STEP_MODULUS, label, STEP_FIT_EDGE, STEP_FIRST_EDGE - STEP_FIT_EDGE)
     placed = waves["fdiv"][0][-1]
     try:
         k0, _ = step_edge(index, predicted, placed, k0)

@@ -103,14 +103,17 @@ def correction_sign(delta_vctrl, step, kvco):
     return 1 if np.sign(moved) == -np.sign(step) * np.sign(kvco) else -1
 
 
-def divider_fit(edges, moduli):
+def divider_fit(edges, moduli, least=3):
     """(start, clock period) of a free-running divider, fitted by least
     squares to edges[k] = start + period * (moduli[0] + ... + moduli[k-1]).
 
     moduli[k] is the length of the cycle from edges[k] to edges[k + 1], so the
-    MASH pattern is carried into the extrapolation.
+    MASH pattern is carried into the extrapolation. With least = 2 two edges
+    give the line exactly.
     """
-    edges = _series(edges, "divider edges", 3)
+    if least < 2:
+        raise WaveError("a divider line needs at least two edges")
+    edges = _series(edges, "divider edges", least)
     moduli = _series(moduli, "moduli", len(edges) - 1)[:len(edges) - 1]
     counts = np.concatenate([[0.0], np.cumsum(moduli)])
     period, start = np.polyfit(counts, edges, 1)

@@ -118,10 +118,12 @@ def test_garbled_fit_fails():
 #  Placement of the step
 # ------------------------------------------------------------------------------
 
-def test_placement_waits_for_edge_four_and_its_word():
+def test_placement_waits_for_edge_three_and_its_word():
+    edges = free_edges()[:2]
+    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + 2 * (edges[1] - edges[0]) + 0.6e-9)
     edges = free_edges()[:3]
-    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + 2 * (edges[2] - edges[1]) + 0.6e-9)
-    edges = free_edges()[:5]
+    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + (edges[2] - edges[1]) + 0.6e-9)
+    edges = free_edges()[:4]
     assert next_look(edges, edges[-1] + 0.3e-9) == pytest.approx(edges[-1] + 0.6e-9)
     assert next_look(edges, edges[-1] + 0.5e-9) is None
 
@@ -132,24 +134,24 @@ def test_placement_looks_on_without_two_edges():
 
 
 def test_placement_skips_edges_before_the_ring_starts():
-    edges = free_edges(start=-9e-9)[:5]
+    edges = free_edges(start=-9e-9)[:4]
     assert next_look(edges, edges[-1] + 1e-9) is not None
 
 
 def test_step_edge_is_the_first_two_ns_after_the_placement():
     edges = free_edges()
     index = np.arange(2, len(edges))
-    assert step_edge(index, edges[2:], edges[4] + 0.6e-9) == (5, pytest.approx(edges[5]))
-    assert step_edge(index, edges[2:], edges[5] - 1.5e-9)[0] == 6
-    assert step_edge(index, edges[2:], edges[0] - 5e-9)[0] == 5
+    assert step_edge(index, edges[2:], edges[3] + 0.6e-9) == (4, pytest.approx(edges[4]))
+    assert step_edge(index, edges[2:], edges[4] - 1.5e-9)[0] == 5
+    assert step_edge(index, edges[2:], edges[0] - 5e-9)[0] == 4
 
 
 def test_given_step_edge_is_kept_or_fails():
     edges = free_edges()
     index = np.arange(2, len(edges))
-    assert step_edge(index, edges[2:], edges[4] + 0.6e-9, k0=7)[0] == 7
+    assert step_edge(index, edges[2:], edges[3] + 0.6e-9, k0=7)[0] == 7
     with pytest.raises(BenchFailure):
-        step_edge(index, edges[2:], edges[5] - 1.5e-9, k0=5)
+        step_edge(index, edges[2:], edges[4] - 1.5e-9, k0=4)
     with pytest.raises(BenchFailure):
         step_edge(index, edges[2:], edges[4], k0=60)
 

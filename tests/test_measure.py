@@ -224,6 +224,24 @@ def test_divider_fit_fails_on_two_edges():
         divider_fit([0.0, 4e-9], [12])
 
 
+def test_two_edge_line_is_exact_across_a_long_cycle():
+    clock = 1 / 2.8e9
+    start, period = divider_fit([3e-9, 3e-9 + 12 * clock], [12, 11], least=2)
+    assert period == pytest.approx(clock, rel=1e-9)
+    assert start == pytest.approx(3e-9, abs=1e-16)
+    with pytest.raises(WaveError):
+        divider_fit([3e-9, 3e-9 - 12 * clock], [12], least=2)
+
+
+def test_two_edge_line_fails_on_one_edge_or_a_garbled_one():
+    with pytest.raises(WaveError):
+        divider_fit([3e-9], [12], least=2)
+    with pytest.raises(WaveError):
+        divider_fit([3e-9, float("nan")], [12], least=2)
+    with pytest.raises(WaveError):
+        divider_fit([3e-9, 4e-9, 5e-9], [12, 12], least=1)
+
+
 def test_divider_fit_fails_on_missing_moduli():
     with pytest.raises(WaveError):
         divider_fit([0.0, 4e-9, 8e-9, 12e-9], [12, 12])

@@ -1887,6 +1887,76 @@ Fix
    slope at about 810 ns is sharper than a single pole gives, and its cause
    was not found.
 
+1.33 Model step response 21.7 % off the transistors at ss with the edge model
+-----------------------------------------------------------------------------
+
+Symptom
+   With the edge model of 1.30 and 1.31 in both model runs, the loop bench
+   at ss read a step agreement of 21.70 % against 20 (model corrections
+   0.11 to 39.95 ps over cycles 0 to 9, transistors -0.07 to 32.73 ps),
+   where the CI run of b9a1690 read 8.67 %. At tt it read 6.32 % against
+   1.92 % (signoff sim, wire_scale 1, run folders /work/runs/loop/ss_ws1 and
+   /work/runs/loop/tt_ws1, model and schematic).
+
+Cause
+   Not found. The model step run was repeated alone from the saved ss fit
+   at the same step edge, against the transistor corrections of that bench
+   (scratch runs in /work/runs/loop/agree, model):
+
+   ==========================================================  =========
+   Fitted divider in the model step run                        Agreement
+   ==========================================================  =========
+   edge model, as in the bench (new)                           21.94 %
+   edge model without its step bounds (nobound)                21.70 %
+   edge model into the former two- and four-fin pair (stage)   21.03 %
+   edge width scaled with the modulus (fixed_ss)               21.09 %
+   phasor and sine into the four- and eight-fin pair (sine)    12.18 %
+   phasor and sine into the two- and four-fin pair (old)       9.11 %
+   ==========================================================  =========
+
+   The step bounds and the edge's dependence on the modulus are not the
+   cause, and the output stage moves it by about 3 %. The rest lies between
+   the phasor with its sine and the integrated departure with its tanh
+   edge. The difference from the sine model grows by about 0.5 ps a cycle,
+   as a biased fit of the free divider before the step would.
+
+Fix
+   The model step run keeps the sine stand-in (gieclk_model_divider_sine
+   in model/settle_core.sp, on model/osc.va), and only the settling run,
+   which is at a fixed modulus of 12, takes the edge model. With the
+   bench's code the model step run repeated alone from each bench's saved
+   fit and step edge read 2.30 % at tt, 9.11 % at ss and 0.43 % at ff
+   against that bench's transistor corrections (run folders
+   /work/runs/loop/agree/final_tt, final_ss and final_ff, model). The whole
+   loop bench was not run again with this change.
+
+1.34 Transistor step run held one divider cycle for the placement
+-----------------------------------------------------------------
+
+Symptom
+   The transistor step run took 29.1 and 20.2 CPU minutes at tt and ss
+   (36514 and 31062 points, step at divider edge 5, run to 60.4 ns at tt),
+   against a budget of 15 (run folders /work/runs/loop/tt_ws1 and ss_ws1,
+   schematic).
+
+Cause
+   Edge 4 was simulated only so that the placement had three edges to fit.
+   The corrections are fitted again through the step edge, so the
+   placement needs only a line through edges 2 and 3. Every other cycle is
+   read by a figure: the start of the ring and divider up to edge 2, the
+   fit edges, and cycles 0 to 9 after the step for the agreement and the
+   sign.
+
+Fix
+   The placement fits edges 2 and 3 (measure.divider_fit with least=2), and
+   the step falls at edge 4 in both step runs. At ff the transistor run was
+   placed at 15.100 ns, stepped at 18.864 ns and ended at 55.864 ns, about
+   4 ns sooner, with its free edge 0.32 ps off the placement (model 0.16
+   ps), and the agreement read 1.41 % (signoff sim at ff, wire_scale 1, run
+   folder /work/runs/loop/ff_ws1, model and schematic). The run still took
+   28.7 CPU minutes (39522 points), so the step run stays over its budget.
+   tt and ss were run before this change.
+
 6. Divider-domain logic
 =======================
 

@@ -249,7 +249,7 @@ CORE_NETS = {"ref", "p2", "p1", "p0", "en", "en_osc", "en_pump", "en_pfd", "pre_
              "cmp_out", "fdiv", "i", "q", "ib", "qb", "vdd", "0", "boost"}
 
 
-def settle_core(corner):
+def settle_core(corner, divider="gieclk_model_divider"):
     """Detector, pump, filter and bias in transistors around the fitted
     oscillator of model/settle_core.sp, wired by port name."""
     paths = cell_paths(corner)
@@ -265,7 +265,7 @@ def settle_core(corner):
              instance("xpfd", "pfd", subckt_ports(paths, "pfd"), {"en": "en_pfd"}, known),
              instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
              instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),
-             "xosc vctrl p2 p1 p0 fdiv vdd vss gieclk_model_divider",
+             f"xosc vctrl p2 p1 p0 fdiv vdd vss {divider}",
              "* ring and divide-by-2 current inputs, each an NMOS diode as in the blocks",
              "Nring_vco  iring_vco  iring_vco  vss vss nmos_lvt l=60n nfin=8",
              "Nring_ilfd iring_ilfd iring_ilfd vss vss nmos_lvt l=60n nfin=8"]
@@ -278,10 +278,11 @@ def settle_core(corner):
     return lines, outer
 
 
-def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES):
+def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES, sine=False):
     """The loop with every block in transistors, or with the fitted ring and
     dividers when model holds the ring polynomial (c0..c3 around v0). Without
-    control lines the deck has no control block, and a session runs it."""
+    control lines the deck has no control block, and a session runs it. sine
+    takes the sine stand-in of model/settle_core.sp for the fitted divider."""
     title = "loop, fitted ring and dividers" if model else "loop, every block in transistors"
     lines = preamble(title, corner, model=bool(model), tolerances=tolerances)
     controls = code_bits("icp", setup.icp_code) | code_bits("lvl", max(setup.precharge_code, 0))
@@ -291,11 +292,14 @@ def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES):
     lines.append(step_source("en_pfd", corner, setup.release))
     lines += reference(corner, setup.first_ref)
     if model:
-        core, outer = settle_core(corner)
+        core, outer = settle_core(corner, "gieclk_model_divider_sine" if sine else "gieclk_model_divider")
         lines += core
         lines += statics(corner, controls)
-        lines.append(".model gieclk_osc_fit gieclk_osc_edge " + " ".join(f"{key}={value:.8g}" for key, value in model.items())
-                     + f" vdd={corner.vdd:.4f} phi0={setup.phi0:.6f} fcentre={FREF:.6g}")
+        card = " ".join(f"{key}={value:.8g}" for key, value in model.items()) + f" vdd={corner.vdd:.4f} phi0={setup.phi0:.6f}"
+        if sine:
+            lines.append(f".model gieclk_osc_sine_fit gieclk_osc {card}")
+        else:
+            lines.append(f".model gieclk_osc_fit gieclk_osc_edge {card} fcentre={FREF:.6g}")
         lines.append("xcore " + " ".join("0" if port == "vss" else port for port in outer) + " gieclk_settle_core")
     else:
         ports = subckt_ports(cell_paths(corner), "gieclk_core")

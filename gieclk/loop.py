@@ -533,7 +533,8 @@ def step_run(runner, corner, name, setup, model, edge, leader):
     """One step run as a session; returns its corrections and checks. The
     leader picks the step edge; the other run waits for it."""
     vdd = corner.vdd
-    text = decks.loop_deck(corner, setup, model, tolerances=MODEL_STEP_TOLERANCES if model else decks.TOLERANCES)
+    text = decks.loop_deck(corner, setup, model, tolerances=MODEL_STEP_TOLERANCES if model else decks.TOLERANCES,
+                           sine=bool(model))
     max_step = MODEL_STEP_MAX_STEP if model else STEP_MAX_STEP
     log = {}
 
@@ -728,7 +729,7 @@ def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = corner_from_environment()
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "loop"
-    runner = Runner(work, osdi=[ROOT / "build" / "model" / "osc_edge.osdi"])
+    runner = Runner(work, osdi=[ROOT / "build" / "model" / "osc_edge.osdi", ROOT / "build" / "model" / "osc.osdi"])
     print(f"loop bench at {corner.name}, {corner.vdd} V; runs in {work}", flush=True)
     try:
         if "--transistor-settle" in sys.argv:

@@ -4,7 +4,8 @@
 
 import pytest
 
-from gieclk.decks import DeckError, instance, subckt_ports
+from conftest import ROOT
+from gieclk.decks import Corner, DeckError, LoopSetup, instance, loop_deck, subckt_ports
 
 
 def test_ports_across_continuation_lines(cases):
@@ -38,3 +39,30 @@ def test_instance_follows_the_port_order():
 def test_new_port_is_never_left_open():
     with pytest.raises(DeckError, match="itail"):
         instance("xpump", "pump", ["up", "itail", "vdd"], {}, {"up", "vdd"})
+
+
+# ------------------------------------------------------------------------------
+#  Fitted divider of the model runs
+# ------------------------------------------------------------------------------
+
+def model_deck(folder, sine):
+    cells = folder / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.sp"))))
+    corner = Corner(name="tt", vdd=0.7, header="header.spice", netlist=str(cells), root=str(ROOT), wire_scale=1.0)
+    setup = LoopSetup(band=16, modulus=12.0, range_code=3, vctrl=0.37, icp_code=13, phi0=0.25)
+    ring = dict(c0=6e9, c1=2e9, c2=0.7e9, c3=0.0, v0=0.35, vmin=0.25, vmax=0.45)
+    return loop_deck(corner, setup, ring, sine=sine)
+
+
+def test_settling_deck_takes_the_edge_model(tmp_path):
+    deck = model_deck(tmp_path, False)
+    assert "vdd vss gieclk_model_divider\n" in deck
+    assert ".model gieclk_osc_fit gieclk_osc_edge " in deck and "fcentre=2.5e+08" in deck
+    assert "gieclk_osc_sine_fit" not in deck
+
+
+def test_model_step_deck_takes_the_sine_stand_in(tmp_path):
+    deck = model_deck(tmp_path, True)
+    assert "vdd vss gieclk_model_divider_sine\n" in deck
+    assert ".model gieclk_osc_sine_fit gieclk_osc " in deck and "fcentre" not in deck
+    assert "gieclk_osc_edge" not in deck

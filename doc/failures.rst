@@ -1928,7 +1928,9 @@ Fix
    fit and step edge read 2.30 % at tt, 9.11 % at ss and 0.43 % at ff
    against that bench's transistor corrections (run folders
    /work/runs/loop/agree/final_tt, final_ss and final_ff, model). The whole
-   loop bench was not run again with this change.
+   loop bench at tt on this revision read 5.12 % with the step at edge 4
+   (run folder /work/runs/loop/tt_ws1_final, model and schematic). ss and
+   ff were not run whole again.
 
 1.34 Transistor step run held one divider cycle for the placement
 -----------------------------------------------------------------
@@ -1955,7 +1957,9 @@ Fix
    ps), and the agreement read 1.41 % (signoff sim at ff, wire_scale 1, run
    folder /work/runs/loop/ff_ws1, model and schematic). The run still took
    28.7 CPU minutes (39522 points), so the step run stays over its budget.
-   tt and ss were run before this change.
+   At tt it ended at 56.444 ns instead of 60.355 ns and took 34134 points
+   against 36514, 1638.6 CPU s (run folder /work/runs/loop/tt_ws1_final,
+   schematic). ss was not run with this change.
 
 6. Divider-domain logic
 =======================

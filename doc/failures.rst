@@ -2280,6 +2280,184 @@ Fix
    3.0319 GHz. The whole loop bench was not rerun at ss with doubled wires
    before this revision closed.
 
+1.30 Settling run held at its 5 ps limit over the whole cycle
+-------------------------------------------------------------
+
+Symptom
+   The settling run costs about 3.3 CPU s a simulated nanosecond. In a batch
+   run of the settling deck of the loop bench at tt to 40 ns after release
+   it took 819 points a reference cycle, 205 a nanosecond, with a median
+   step of 5.00 ps and about 50 points within 100 ps of each edge of ref and
+   fdiv, so only a quarter of the points served the edges. 12787 points
+   took 199.7 CPU s, 15.6 ms a point at 2.4 Newton iterations (run folder
+   /work/runs/loop/bound/base, model).
+
+Cause
+   The 5 ps limit binds everywhere, not only at the edges (1.14). A uniform
+   longer limit stops the run, because the kit's devices put no charge
+   tolerance in force at the default chgtol and ngspice steps over fast
+   nodes until Newton fails (1.6, 1.23).
+
+Fix
+   The fitted divider (model/osc_edge.va) bounds the step itself: 2 ps
+   within 30 ps of each of its edges, 5 ps from 200 ps before to 300 ps
+   after a rising edge, where the detector and pump act, and 5 ps over the
+   first 2 ns. Between those windows the tran limit is 50 ps. Attempts on
+   the same deck to 40 ns after release, each a scratch batch run in
+   /work/runs/loop/bound (model):
+
+   ============================================  ===========================================
+   Attempt                                       Result
+   ============================================  ===========================================
+   edge bounds only, 50 ps (new50)               stopped at 0.62 ns, trouble with node ref
+   chgtol 1e-15, 20 ps (c15)                     stopped at 0.19 ns
+   chgtol 1e-16, 20 ps (c16)                     ran, 189 points a ns, median step 0.91 ps
+   first 2 ns at 5 ps, 50 ps (n50)               ran, 65 points a ns, 91.8 CPU s in all
+   the same at 25 ps (n25)                       ran, 80 points a ns, 99.7 CPU s
+   the same at 100 ps (m100)                     stopped at 3.34 ns, 340 ps after a rising edge
+   5 ps instead of 2 ps at falling edges (m50)   stopped at 38.66 ns at a falling fdiv edge
+   ============================================  ===========================================
+
+   The early stops came from the pump's three comparator latches, which
+   leave their balanced operating point of 0.32 V within the first
+   nanosecond at up to 54 V/ns (a 2 ns dump of every node, run folder
+   /work/runs/loop/bound/early, model). n50 is the form taken. After
+   release it costs about 20 ms a point at 2.7 iterations, about 1.3 CPU s
+   a simulated nanosecond.
+
+   The divider phase could no longer be a phasor turned by the trapezoidal
+   rule, which lags by (w h)^2/12, about 500 ppm at a 50 ps step. The
+   phasor of model/osc.va alone at a constant control fell 2.09 ps a cycle
+   behind the ideal phase at a 50 ps limit (run folder
+   /work/runs/loop/phasor, model). The new model integrates only the
+   departure of the divider frequency from 250 MHz, so a constant frequency
+   is integrated exactly at any step, and tests/test_osc_edge.py holds its
+   edges within 0.1 ps of the ideal phase at a constant control and within
+   0.3 ps on a control ramp.
+
+1.31 Stand-in edge of 13.5 ps against 2.7 ps for the reference
+--------------------------------------------------------------
+
+Symptom
+   In the same batch run the fdiv edge from the fitted divider took 13.35 to
+   13.48 ps from 20 to 80 %, against 2.92 ps for ref, so the detector saw
+   unequal edges, worth 0.5 to 1 ps of static offset (1.25, 1.28) (run
+   folder /work/runs/loop/bound/base, model).
+
+Cause
+   The stand-in turned a sine of 0.44 mV/ps into the edge through a two-fin
+   and a four-fin inverter.
+
+Fix
+   The model now gives its edge the shape of the reference source (a tanh
+   of the divider phase, 9 ps from 20 to 80 %, through 1 kohm), and it
+   leaves through inverters of the reference driver's size (four and eight
+   fins). In run n50 fdiv took 2.67 to 2.71 ps from 20 to 80 %, against
+   2.92 ps for ref (model).
+
+1.32 Slow creep at tt is the loop's slowest pole
+-----------------------------------------------
+
+Symptom
+   The creep of 1.28 (about 0.01 ps every 20 ns at 1.1 us) had no known
+   cause, and 1.28 ruled out the filter's tail from the 0.4 nA into C1.
+
+Cause
+   It is the tail of the loop's slowest closed-loop pole, which sits near the
+   filter zero (R1*C1 = 234 ns). The linear loop with the tt fit (31.25 uA
+   at pump code 13, 0.994 GHz/V at the preset, M = 12, the filter of
+   analog/loopfilter.sp) has its poles at 166, 54, 13 and 1.2 ns, all real.
+   In the loop bench at tt on the mended stand-in (1.30, 1.31) the error
+   overshot to -16.8 ps at 186 ns after release and then decayed with a time
+   constant of 130 to 175 ns to a static offset of -0.55 ps, while vc1 fell
+   in step from 370.741 mV at 500 ns to 370.587 mV at 880 ns (signoff sim at
+   tt, wire_scale 1, run folder /work/runs/loop/tt_ws1, model). 1.28 read
+   the charge wrongly: 0.4 nA into C1 is 1.6 aC a reference cycle, or
+   0.05 ps of phase error at 31 uA, which is the size of the creep that was
+   left.
+
+Fix
+   None is needed in the loop. With the static offset at -0.55 ps instead
+   of about -1.9 ps, the run settled 0.883 us after release (worst 1.29 ps,
+   mean change 0.409 ps, 4.73 ppm). The last 40 errors fell by about
+   0.035 ps a cycle to -0.54 ps and then held within 0.03 ps. The change of
+   slope at about 810 ns is sharper than a single pole gives, and its cause
+   was not found.
+
+1.33 Model step response 21.7 % off the transistors at ss with the edge model
+-----------------------------------------------------------------------------
+
+Symptom
+   With the edge model of 1.30 and 1.31 in both model runs, the loop bench
+   at ss read a step agreement of 21.70 % against 20 (model corrections
+   0.11 to 39.95 ps over cycles 0 to 9, transistors -0.07 to 32.73 ps),
+   where the CI run of b9a1690 read 8.67 %. At tt it read 6.32 % against
+   1.92 % (signoff sim, wire_scale 1, run folders /work/runs/loop/ss_ws1 and
+   /work/runs/loop/tt_ws1, model and schematic).
+
+Cause
+   Not found. The model step run was repeated alone from the saved ss fit
+   at the same step edge, against the transistor corrections of that bench
+   (scratch runs in /work/runs/loop/agree, model):
+
+   ==========================================================  =========
+   Fitted divider in the model step run                        Agreement
+   ==========================================================  =========
+   edge model, as in the bench (new)                           21.94 %
+   edge model without its step bounds (nobound)                21.70 %
+   edge model into the former two- and four-fin pair (stage)   21.03 %
+   edge width scaled with the modulus (fixed_ss)               21.09 %
+   phasor and sine into the four- and eight-fin pair (sine)    12.18 %
+   phasor and sine into the two- and four-fin pair (old)       9.11 %
+   ==========================================================  =========
+
+   The step bounds and the edge's dependence on the modulus are not the
+   cause, and the output stage moves it by about 3 %. The rest lies between
+   the phasor with its sine and the integrated departure with its tanh
+   edge. The difference from the sine model grows by about 0.5 ps a cycle,
+   as a biased fit of the free divider before the step would.
+
+Fix
+   The model step run keeps the sine stand-in (gieclk_model_divider_sine
+   in model/settle_core.sp, on model/osc.va), and only the settling run,
+   which is at a fixed modulus of 12, takes the edge model. With the
+   bench's code the model step run repeated alone from each bench's saved
+   fit and step edge read 2.30 % at tt, 9.11 % at ss and 0.43 % at ff
+   against that bench's transistor corrections (run folders
+   /work/runs/loop/agree/final_tt, final_ss and final_ff, model). The whole
+   loop bench at tt on this revision read 5.12 % with the step at edge 4
+   (run folder /work/runs/loop/tt_ws1_final, model and schematic). ss and
+   ff were not run whole again.
+
+1.34 Transistor step run held one divider cycle for the placement
+-----------------------------------------------------------------
+
+Symptom
+   The transistor step run took 29.1 and 20.2 CPU minutes at tt and ss
+   (36514 and 31062 points, step at divider edge 5, run to 60.4 ns at tt),
+   against a budget of 15 (run folders /work/runs/loop/tt_ws1 and ss_ws1,
+   schematic).
+
+Cause
+   Edge 4 was simulated only so that the placement had three edges to fit.
+   The corrections are fitted again through the step edge, so the
+   placement needs only a line through edges 2 and 3. Every other cycle is
+   read by a figure: the start of the ring and divider up to edge 2, the
+   fit edges, and cycles 0 to 9 after the step for the agreement and the
+   sign.
+
+Fix
+   The placement fits edges 2 and 3 (measure.divider_fit with least=2), and
+   the step falls at edge 4 in both step runs. At ff the transistor run was
+   placed at 15.100 ns, stepped at 18.864 ns and ended at 55.864 ns, about
+   4 ns sooner, with its free edge 0.32 ps off the placement (model 0.16
+   ps), and the agreement read 1.41 % (signoff sim at ff, wire_scale 1, run
+   folder /work/runs/loop/ff_ws1, model and schematic). The run still took
+   28.7 CPU minutes (39522 points), so the step run stays over its budget.
+   At tt it ended at 56.444 ns instead of 60.355 ns and took 34134 points
+   against 36514, 1638.6 CPU s (run folder /work/runs/loop/tt_ws1_final,
+   schematic). ss was not run with this change.
+
 6. Divider-domain logic
 =======================
 

@@ -118,10 +118,12 @@ def test_garbled_fit_fails():
 #  Placement of the step
 # ------------------------------------------------------------------------------
 
-def test_placement_waits_for_edge_four_and_its_word():
+def test_placement_waits_for_edge_three_and_its_word():
+    edges = free_edges()[:2]
+    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + 2 * (edges[1] - edges[0]) + 0.6e-9)
     edges = free_edges()[:3]
-    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + 2 * (edges[2] - edges[1]) + 0.6e-9)
-    edges = free_edges()[:5]
+    assert next_look(edges, edges[-1] + 1e-9) == pytest.approx(edges[-1] + (edges[2] - edges[1]) + 0.6e-9)
+    edges = free_edges()[:4]
     assert next_look(edges, edges[-1] + 0.3e-9) == pytest.approx(edges[-1] + 0.6e-9)
     assert next_look(edges, edges[-1] + 0.5e-9) is None
 
@@ -132,24 +134,24 @@ def test_placement_looks_on_without_two_edges():
 
 
 def test_placement_skips_edges_before_the_ring_starts():
-    edges = free_edges(start=-9e-9)[:5]
+    edges = free_edges(start=-9e-9)[:4]
     assert next_look(edges, edges[-1] + 1e-9) is not None
 
 
 def test_step_edge_is_the_first_two_ns_after_the_placement():
     edges = free_edges()
     index = np.arange(2, len(edges))
-    assert step_edge(index, edges[2:], edges[4] + 0.6e-9) == (5, pytest.approx(edges[5]))
-    assert step_edge(index, edges[2:], edges[5] - 1.5e-9)[0] == 6
-    assert step_edge(index, edges[2:], edges[0] - 5e-9)[0] == 5
+    assert step_edge(index, edges[2:], edges[3] + 0.6e-9) == (4, pytest.approx(edges[4]))
+    assert step_edge(index, edges[2:], edges[4] - 1.5e-9)[0] == 5
+    assert step_edge(index, edges[2:], edges[0] - 5e-9)[0] == 4
 
 
 def test_given_step_edge_is_kept_or_fails():
     edges = free_edges()
     index = np.arange(2, len(edges))
-    assert step_edge(index, edges[2:], edges[4] + 0.6e-9, k0=7)[0] == 7
+    assert step_edge(index, edges[2:], edges[3] + 0.6e-9, k0=7)[0] == 7
     with pytest.raises(BenchFailure):
-        step_edge(index, edges[2:], edges[5] - 1.5e-9, k0=5)
+        step_edge(index, edges[2:], edges[4] - 1.5e-9, k0=4)
     with pytest.raises(BenchFailure):
         step_edge(index, edges[2:], edges[4], k0=60)
 
@@ -172,11 +174,9 @@ def corner_at(wire_scale):
     return Corner(name="tt", vdd=0.7, header="", netlist="", root="", wire_scale=wire_scale)
 
 
-def test_settling_ends_by_wire_scale_and_run():
+def test_settling_ends_by_wire_scale():
     assert hard_end(corner_at(1)) == pytest.approx(3e-6)
-    assert hard_end(corner_at(1), ci=True) == pytest.approx(0.8e-6)
     assert hard_end(corner_at(2)) == pytest.approx(0.6e-6)
-    assert hard_end(corner_at(2), ci=True) == pytest.approx(0.6e-6)
 
 
 class Unsettled:
@@ -186,14 +186,13 @@ class Unsettled:
         return False
 
 
-def unsettled_result(wire_scale, ci_end):
-    return dict(errors=np.full(40, -2.5e-12), state=Unsettled(), why="", release=20e-9, reached=0.82e-6,
-                hard_end=0.82e-6, step=5e-12, start_error=-120e-12, vctrl=0.35, words=200,
+def unsettled_result(wire_scale):
+    return dict(errors=np.full(40, -2.5e-12), state=Unsettled(), why="", release=20e-9, reached=3.02e-6,
+                hard_end=3.02e-6, step=50e-12, start_error=-120e-12, vctrl=0.35, words=750,
                 cosim_warnings=(0, 0), wire_scale=wire_scale, icp_code=13, lock_phase=0.1e-12, lock_ppm=0.5,
-                timing=(1.0, 1.0), ci_end=ci_end)
+                timing=(1.0, 1.0))
 
 
-def test_unsettled_run_fails_only_at_the_hard_end():
-    assert report_settle(unsettled_result(1, False))
-    assert not report_settle(unsettled_result(1, True))
-    assert not report_settle(unsettled_result(2, False))
+def test_unsettled_run_fails_only_at_the_corner_wire_scale():
+    assert report_settle(unsettled_result(1))
+    assert not report_settle(unsettled_result(2))

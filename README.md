@@ -94,8 +94,8 @@ revision's blocks, each named.
 | Ring supply power at the 5.6 GHz pick | 2.95 (tt), 2.76 (ss), 3.00 mW (ff) | same | schematic |
 | Ring drift at band 15, mid-window, -40 to 125 C | 0.43 (tt), 0.94 (ss), 1.13 % (ff) per 25 C | same | schematic |
 | Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
-| Divide-by-2 free-running against half the ring | +5.5 to +8.4 % at ranges 2 to 4, bands 0, 15 and 31, both window ends (tt); +0.8 to +8.7 % over tt, ss and ff, bands 0, 15 and 31, vctrl 0.25 and 0.45, -40 and 125 C (11 points) | benches/ilfd_lock.sp at tt; scratch decks of failure log 3.21 | schematic |
-| Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35 | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
+| Divide-by-2 free-running against half the ring | +5.06 to +8.07 % (ss -40 C), +1.19 to +4.59 % (ss 125 C), +3.59 to +7.51 % (tt -40 C), +1.18 to +2.61 % (tt 125 C), +0.14 to +5.93 % (ff -40 C), -0.65 to +1.13 % (ff 125 C), bands 0, 15 and 31 at both window ends of the ranges kept | band bench through signoff sim, failure log 3.30 | schematic |
+| Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35, on the divide-by-2 before failure log 3.30 (not rerun on the present one) | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +198.0 / -202.1 ps, 71.2 / 73.3 ps (tt); ss and ff not rerun on this detector | benches/pfd_phase.sp loaded by the pump, tt | schematic |
@@ -172,12 +172,11 @@ bash .ci/run
 `make loop` runs the loop bench at tt with the corner's own wire loads, and
 prints the bench's lines as it goes: the ring fit, then the settling run's
 check every 20 ns and the step runs' placement. The settling run ends once
-settled or 0.8 us after release, as in the sign-off, and the whole target
-takes about an hour on an idle machine. At its end each row that is not met
-is printed with its figure and the key under which it stands in
-signoff/pending, and the target fails only on a missed row that is not
-listed there. `make loop-full` runs the same bench with the settling run to
-settled or to its 3 us hard end, which took 1 hour 18 minutes at tt.
+settled or at its 3 us hard end, as in the sign-off. The transistor step run,
+27 CPU minutes at tt, sets the target's time of about half an hour on an idle
+machine. At its end each row that is not met is printed with its figure and
+the key under which it stands in signoff/pending, and the target fails only on
+a missed row that is not listed there.
 
 `make test` runs pytest on the measurement code, prints signoff/pending and
 then runs `signoff run signoff/gieclk.toml` whole. `make band` runs the band

@@ -2458,6 +2458,38 @@ Fix
    against 36514, 1638.6 CPU s (run folder /work/runs/loop/tt_ws1_final,
    schematic). ss was not run with this change.
 
+1.35 Transistor step run found no operating point at ff
+-------------------------------------------------------
+
+Symptom
+   In the whole CI run of 8dedbbf the loop bench at ff, wire_scale 1,
+   stopped in its transistor step run: the transient operating point with
+   vp, vc1 and vctrl held at 0.356484 V by initial condition failed after
+   dynamic gmin, true gmin and source stepping, with every node at NaN, in
+   all five tries of the runner (loop bench log of that run, ff,
+   schematic). The same deck with doubled wires found its point by dynamic
+   gmin stepping, and a plain operating point of the failing deck, without
+   the initial condition, converged as well.
+
+Cause
+   The divide-by-2 of 3.30. With the blocks of b5bcec1 for the divide-by-2
+   and the rest unchanged the same transient operating point converged by
+   dynamic gmin stepping, and with the pump's new 0.5 fF capacitor taken
+   out it still failed (scratch batch runs of that deck to 20 ps, ff,
+   schematic). With the oscillator held off the divide-by-2's cells have
+   no tail current, so their nodes are set only by leakage, and the
+   operating point is near singular, as in 3.25. gminsteps and srcsteps of
+   100 and a gmin of 1e-13 failed the same way.
+
+Fix
+   The transistor deck gives the preset as a nodeset as well as an initial
+   condition, so that Newton starts from it. The failing deck then found its
+   point by dynamic gmin stepping, with vc1 and vctrl at 0.356484 V, and the
+   tt deck of the same run found the same point with and without the
+   nodeset (phase I at 1.17 uV in both, 3e-15 V apart, scratch
+   batch runs to 20 ps, schematic). The model decks keep the initial
+   condition alone.
+
 6. Divider-domain logic
 =======================
 

@@ -314,7 +314,13 @@ def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES, sine
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("p2", "p1", "p0")]
     lines += mash(corner, setup.modulus, "fdiv", reset_release=1e-9)
     if not precharge:
-        lines.append(f".ic v(xcore.vp)={setup.vctrl:.6f} v(xcore.vc1)={setup.vctrl:.6f} v(xcore.vctrl)={setup.vctrl:.6f}")
+        preset = f"v(xcore.vp)={setup.vctrl:.6f} v(xcore.vc1)={setup.vctrl:.6f} v(xcore.vctrl)={setup.vctrl:.6f}"
+        # The held divide-by-2 leaves the transistor deck's operating point
+        # near singular at ff, and the held preset alone did not converge
+        # there. The same values as a nodeset start Newton from them.
+        if not model:
+            lines.append(f".nodeset {preset}")
+        lines.append(f".ic {preset}")
     if control:
         lines += [".control", *control, f"echo {DONE}", ".endc"]
     lines.append(".end")

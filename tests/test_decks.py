@@ -45,13 +45,13 @@ def test_new_port_is_never_left_open():
 #  Fitted divider of the model runs
 # ------------------------------------------------------------------------------
 
-def model_deck(folder, sine):
+def model_deck(folder, sine, ring=True):
     cells = folder / "cells.spice"
     cells.write_text("".join(path.read_text() for path in sorted((ROOT / "analog").glob("*.sp"))))
     corner = Corner(name="tt", vdd=0.7, header="header.spice", netlist=str(cells), root=str(ROOT), wire_scale=1.0)
     setup = LoopSetup(band=16, modulus=12.0, range_code=3, vctrl=0.37, icp_code=13, phi0=0.25)
-    ring = dict(c0=6e9, c1=2e9, c2=0.7e9, c3=0.0, v0=0.35, vmin=0.25, vmax=0.45)
-    return loop_deck(corner, setup, ring, sine=sine)
+    fit = dict(c0=6e9, c1=2e9, c2=0.7e9, c3=0.0, v0=0.35, vmin=0.25, vmax=0.45) if ring else None
+    return loop_deck(corner, setup, fit, sine=sine)
 
 
 def test_settling_deck_takes_the_edge_model(tmp_path):
@@ -66,3 +66,25 @@ def test_model_step_deck_takes_the_sine_stand_in(tmp_path):
     assert "vdd vss gieclk_model_divider_sine\n" in deck
     assert ".model gieclk_osc_sine_fit gieclk_osc " in deck and "fcentre" not in deck
     assert "gieclk_osc_edge" not in deck
+
+
+# ------------------------------------------------------------------------------
+#  Preset of the filter
+# ------------------------------------------------------------------------------
+
+def preset_lines(deck, card):
+    return [line for line in deck.splitlines() if line.startswith(card)]
+
+
+def test_transistor_deck_starts_newton_at_its_preset(tmp_path):
+    deck = model_deck(tmp_path, False, ring=False)
+    preset = "v(xcore.vp)=0.370000 v(xcore.vc1)=0.370000 v(xcore.vctrl)=0.370000"
+    assert preset_lines(deck, ".nodeset") == [f".nodeset {preset}"]
+    assert preset_lines(deck, ".ic") == [f".ic {preset}"]
+    assert deck.index(".nodeset") < deck.index(".ic ")
+
+
+def test_model_deck_holds_its_preset_alone(tmp_path):
+    deck = model_deck(tmp_path, False)
+    assert preset_lines(deck, ".nodeset") == []
+    assert len(preset_lines(deck, ".ic")) == 1

@@ -80,23 +80,17 @@ def test_truncated_spectrum_fails(tmp_path):
         feednoise.read_spectrum(path)
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("row, edit, message", [
+    (40, lambda line: " 1.0e+06  nan-ish", "not a number"),
+    (3, lambda line: line + " 1.0", "3 columns"),
+])
+def test_damaged_line_fails(tmp_path, row, edit, message):
     frequency = grid()
-    path = write_spectrum(tmp_path / "garbled.txt", frequency, np.full(frequency.size, 6e-11))
+    path = write_spectrum(tmp_path / "damaged.txt", frequency, np.full(frequency.size, 6e-11))
     lines = path.read_text().splitlines()
-    lines[40] = " 1.0e+06  nan-ish"
+    lines[row] = edit(lines[row])
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(NoiseError, match="not a number"):
-        feednoise.read_spectrum(path)
-
-
-def test_extra_column_fails(tmp_path):
-    frequency = grid()
-    path = write_spectrum(tmp_path / "wide.txt", frequency, np.full(frequency.size, 6e-11))
-    lines = path.read_text().splitlines()
-    lines[3] += " 1.0"
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(NoiseError, match="3 columns"):
+    with pytest.raises(NoiseError, match=message):
         feednoise.read_spectrum(path)
 
 

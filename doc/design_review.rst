@@ -147,9 +147,11 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - analog/ilfd.sp takes iring, range, band and vctrl. Scratch decks of
        3.21: +0.8 to +8.7 % free-running against half the ring and locked
        at every point tried over tt, ss, ff, bands 0, 15 and 31, both window
-       ends and -40 and 125 C (schematic). Own row band_tracking and the
-       ilfd rows: pending (the band bench is outside CI and the ilfd bench
-       is not built yet).
+       ends and -40 and 125 C (schematic). Own row band_tracking, met at
+       every corner and both temperature ends in the band bench of the CI
+       run of 831ccf1 after the tails' pull-down was strengthened (failure
+       log 3.27 to 3.30). The ilfd rows are pending, because the ilfd bench
+       is not built yet.
    * - R15
      - The pump's unit path near threshold (35 to 45 % sigma), replicas not
        1:1, and no bleed.
@@ -200,10 +202,11 @@ not built yet the entry says so, and the part stands in signoff/pending.
        failure stops the bench.
      - Own rows lock_settled_phase, lock_mean_change and lock_settled_freq,
        tests/test_measure.py, and bench exits on failure. The run stops once
-       settled or once the loop no longer moves. The detector's share of the
-       static offset at tt is mended and benches/pfd_offset.sp reads it
-       (failure log 5.7 and 1.25). Pending: the tail of 1.21 is still moving
-       when the run ends 0.6 us after release, kept for CI time.
+       settled or at its 3 us hard end, and one that reaches the hard end
+       fails its rows. The detector's offset is within 0.76 ps at every
+       corner and temperature end (benches/pfd_offset.sp, failure log 4.9),
+       and the settled rows are met at every corner in the CI run of 831ccf1
+       (model).
    * - R22
      - Pending keys that covered every corner hid a failure at tt and met
        doubled-wire rows.
@@ -368,21 +371,23 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - C1 is 30 pF in analog/loopfilter.sp, with the fracpll cross-check in
        tests/test_model.py. gieclk/loop.py presets by initial condition at the
        calibrated code, checks 1 ns after a reference edge and has no still
-       criterion. Run to settled or its 3 us hard end (make loop-full) it
-       settled 1.383 us after release at tt (failure log 1.28, model). The sign-
-       off ends it 0.8 us after release for CI time: in the CI run of b9a1690 ff
-       settled at 0.723 us, and tt and ss read 2.89 and 6.06 ps, so the settled
-       rows stay pending.
+       criterion, and the sign-off runs it to settled or its 3 us hard end. The
+       fitted divider of model/osc_edge.va gives fdiv an edge shaped like the
+       reference's and bounds the step only near its edges (failure log 1.30,
+       1.31). In the CI run of 831ccf1 the settling run settled 0.843, 0.883 and
+       0.683 us after release at tt, ss and ff (model), and the settled rows
+       are met at every corner.
    * - R39
      - The band bench read the output through the divide-by-2 in long chains, 90
        CPU minutes a temperature.
      - Serious
      - Tuning curves from bias and ring with the divide-by-2's injection devices
        as load, the whole deck only for tracking and lock at the extreme points.
-     - gieclk/band.py, declared as the band bench. In the CI run of b9a1690 it
-       took 8.5 to 14.4 CPU minutes a temperature against 10, and every band row
-       but tracking was met at every corner and both temperature ends (pending
-       band_tracking, band_bench_time).
+     - gieclk/band.py, declared as the band bench. In the CI run of 831ccf1
+       every band row, tracking included, was met at every corner and both
+       temperature ends on the divide-by-2 of failure log 3.30, and the bench
+       took 7.9 to 12.8 CPU minutes a temperature against 10 (pending
+       band_bench_time).
    * - R40
      - The 134 devices of the tap select sat in every deck, about a quarter of
        their CPU, and the ring fit carried the divider.

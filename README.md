@@ -36,48 +36,47 @@ reasons.
 ### 1.1 Sign-off rows
 
 The sign-off figures below come from the whole `signoff run` of .ci/run on a
-clean clone of commit b9a1690 (run folder build/signoff/gieclk). The settling
+clean clone of commit 831ccf1 (run folder build/signoff/gieclk). The settling
 runs use the ring, the divide-by-2 and the divider fitted at the corner, with
-the detector, pump, filter, bias and tap select in transistors (model), and
-the sign-off ends them 0.8 us after release (0.6 us with doubled wires). The
-step runs are every block in transistors (schematic). The band bench reads
-the ring alone at both temperature ends of each corner, and the whole deck
-of ring, divide-by-2 and buffers for tracking and lock (schematic). In that
-run the loop bench at ss with doubled wires stopped in its ring fit (failure
-log 1.29). Its figures here come from the same bench after the mend, run
-alone through `signoff sim` on commit bb34e4b (run folder
-build/signoff/check_loop_ss_w2).
+the detector, pump, filter, bias and tap select in transistors (model). They
+run until settled or to their 3 us hard end, and to 0.6 us with doubled
+wires, where no settled row reads them. The step runs are every block in
+transistors (schematic). The band bench reads the ring alone at both
+temperature ends of each corner, and the whole deck of ring, divide-by-2 and
+buffers for tracking and lock (schematic).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest output, slowest band at the window's low end, -40 / 125 C | 1.641 / 1.757 GHz | 1.622 / 1.648 GHz | 1.729 / 1.913 GHz | at most 2.38 GHz | schematic |
-| Highest output, fastest band at the window's high end, -40 / 125 C | 4.860 / 4.841 GHz | 5.692 / 5.301 GHz | 4.053 / 4.232 GHz | at least 3.2 GHz | schematic |
-| Smallest overlap of adjacent bands, -40 / 125 C | 3.79 / 2.62 % | 2.36 / 0.886 % | 5.13 / 3.91 % | at least 0.5 % | schematic |
-| Kvco/f across the window, every range kept and band, -40 / 125 C | 33.80 to 37.64 / 27.14 to 31.47 %/V | 33.59 to 37.85 / 24.67 to 31.11 %/V | 33.79 to 36.71 / 27.71 to 30.80 %/V | 21 to 54 %/V | schematic |
-| Ring drift per 25 C at fixed codes, -40 / 125 C | 0.867 / 1.005 % | 1.030 / 0.554 % | 1.491 / 1.452 % | at most 1.5 % | schematic |
-| Free-running divide-by-2 against half the ring, -40 / 125 C | 10.20 / 5.86 % | 12.03 / 7.38 % | 8.34 / 4.01 % | at most 9 % | schematic |
-| Peak-to-peak phase error, last 20 reference cycles | 0.164 ps | 0.639 ps | 0.041 ps | at most 10 ps | model |
-| Same, every wire load doubled | 1.287 ps | 1.021 ps | 0.615 ps | at most 10 ps | model |
-| Output frequency error, last 20 reference cycles | 2.17 ppm | 8.40 ppm | 0.51 ppm | at most 100 ppm | model |
-| Largest phase error of the last 40 cycles | 2.89 ps | 6.06 ps | 1.99 ps | at most 2 ps | model |
-| Change of the 20-cycle mean, frequency, last 40 cycles | 0.214 ps, 3.24 ppm | 0.673 ps, 8.58 ppm | 0.049 ps, 1.24 ppm | 0.5 ps, 10 ppm | model |
-| Settling run end after release, start error, pump code | 0.803 us, 116.7 ps, 13 | 0.803 us, 113.1 ps, 19 | 0.723 us (settled), 116.6 ps, 10 | settled or 0.8 us | model |
-| Divider cycles of the wrong length, transistor step run, both wire scales | 0 of 13 | 0 of 13 | 0 of 13 | 0 | schematic |
+| Lowest output, slowest band at the window's low end, -40 / 125 C | 1.641 / 1.757 GHz | 1.622 / 1.647 GHz | 1.729 / 1.912 GHz | at most 2.38 GHz | schematic |
+| Highest output, fastest band at the window's high end, -40 / 125 C | 4.859 / 4.841 GHz | 5.690 / 5.300 GHz | 4.053 / 4.232 GHz | at least 3.2 GHz | schematic |
+| Smallest overlap of adjacent bands, -40 / 125 C | 3.80 / 2.45 % | 2.30 / 0.818 % | 5.00 / 3.77 % | at least 0.5 % | schematic |
+| Kvco/f across the window, every range kept and band, -40 / 125 C | 33.82 to 38.13 / 26.82 to 31.81 %/V | 33.31 to 38.75 / 24.38 to 32.31 %/V | 32.81 to 37.07 / 27.49 to 31.21 %/V | 21 to 54 %/V | schematic |
+| Ring drift per 25 C at fixed codes, -40 / 125 C | 0.871 / 1.003 % | 1.035 / 0.555 % | 1.499 / 1.453 % | at most 1.5 % | schematic |
+| Free-running divide-by-2 against half the ring, -40 / 125 C | 7.51 / 2.61 % | 8.07 / 4.59 % | 5.93 / 1.13 % | at most 9 % | schematic |
+| Peak-to-peak phase error, last 20 reference cycles | 0.094 ps | 0.251 ps | 0.084 ps | at most 10 ps | model |
+| Same, every wire load doubled | 1.336 ps | 1.213 ps | 0.433 ps | at most 10 ps | model |
+| Output frequency error, last 20 reference cycles | 0.83 ppm | 3.38 ppm | 0.90 ppm | at most 100 ppm | model |
+| Largest phase error of the last 40 cycles | 1.299 ps | 1.926 ps | 0.481 ps | at most 2 ps | model |
+| Change of the 20-cycle mean, frequency, last 40 cycles | 0.452 ps, 4.80 ppm | 0.450 ps, 5.80 ppm | 0.487 ps, 4.29 ppm | 0.5 ps, 10 ppm | model |
+| Settling run end after release, start error, pump code | 0.843 us (settled), 114.2 ps, 13 | 0.883 us (settled), 112.8 ps, 19 | 0.683 us (settled), 115.6 ps, 10 | settled, 3 us hard end | model |
+| Divider cycles of the wrong length, transistor step run, both wire scales | 0 of 12 | 0 of 12 | 0 of 12 | 0 | schematic |
 | Sign of the correction of a 100 ps step, both wire scales | +1 | +1 | +1 | +1 | schematic |
-| Step response, least-squares distance of the transistor correction from the model's | 1.92 % | 8.67 % | 4.20 % | at most 20 % | model and schematic |
-| Divide-by-2 off half the ring in the transistor step run | 0.0043 % | 0.031 % | 0.0012 % | locked | schematic |
-| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.74 to 3.21 MHz | 2.63 to 3.03 MHz | 2.89 to 3.26 MHz | 2.25 to 3.75 MHz | model |
-| Phase margin | 65.45 deg | 64.44 deg | 62.60 deg | at least 55 deg | model |
-| Spread depth and rate | 0.5001 %, 32.004 kHz | 0.5001 %, 32.002 kHz | 0.5000 %, 32.012 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
-| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.189 % | | | 0, 0, at most 1.5 % | model, RTL |
+| Step response, least-squares distance of the transistor correction from the model's | 4.17 % | 10.94 % | 1.10 % | at most 20 % | model and schematic |
+| Divide-by-2 off half the ring in the transistor step run | 0.0018 % | 0.028 % | 0.0017 % | locked | schematic |
+| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.74 to 3.21 MHz | 2.61 to 3.02 MHz | 2.89 to 3.26 MHz | 2.25 to 3.75 MHz | model |
+| Phase margin | 65.44 deg | 64.48 deg | 62.62 deg | at least 55 deg | model |
+| Spread depth and rate | 0.5000 %, 32.004 kHz | 0.5002 %, 32.002 kHz | 0.5000 %, 32.005 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
+| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.188 % | | | 0, 0, at most 1.5 % | model, RTL |
 | Buffer output and supply in standby, worst | 5.6e-05 V, 0.186 uA | | | 0.035 V, 1 uA | schematic |
 
-At tt the settling run settled 1.383 us after release when run with the 3 us
-hard end alone (make loop on commit ed4bcad, before the sign-off end, model),
-on a static offset of
--1.96 ps (failure log 1.28), so the 0.8 us end of the sign-off leaves the
-largest-error row unmet. doc/lock_transient.png and doc/tuning_fit.png are
-generated by gieclk/plots.py (`make plots LOOP_RUN=...`) from that tt run.
+The settling error falls to a static offset of about -0.5 ps at tt with the
+time constant of the loop's slowest pole, near the filter zero (failure log
+1.32). The settled bound is judged at checks every 20 ns, and the run stops at
+the first check that meets it, so its largest error and mean change sit just
+under their bounds by construction. doc/lock_transient.png and
+doc/tuning_fit.png are generated by gieclk/plots.py (`make plots
+LOOP_RUN=...`) from an earlier tt run, before the fitted divider of
+failure log 1.30, and were not made again for this revision.
 
 ### 1.2 Block figures
 
@@ -197,33 +196,30 @@ and every part of the specification not yet built, stands in that file.
 ## 4. Bench timing
 
 The table below gives the CPU time of each bench on one core of this
-machine, from the whole CI run of b9a1690 (run folder build/signoff/gieclk),
+machine, from the whole CI run of 831ccf1 (run folder build/signoff/gieclk),
 with up to eight benches running beside each other. Each budget is the
 bench's simulated points times its measured cost per point.
 
 | Bench or run | CPU time | Points and cost | Budget |
 |---|---|---|---|
-| loop bench, ring fit (13 held points, three at a time) | 3.3 to 3.6 min a corner | 910 to 2020 points a deck, 52 to 94 points per CPU second | 3 min |
-| loop bench, settling run to 0.8 us after release (0.6 us with doubled wires), 5 ps step limit | 44.8 min at tt (168771 points), 44.1 at ss, 48.9 at ff (189879 points, repeated at a 4 ps limit, settled at 0.723 us); 34.1 and 36.4 min with doubled wires at tt and ff | 60 to 65 points per CPU second, about 3.3 CPU s a simulated ns | 25 min |
-| loop bench, transistor step run (step at divider edge 5, run to 57 ns) | 31.5 min at tt (36514 points), 22.5 at ss, 38.7 at ff | 18 to 25 points per CPU second | 15 min |
-| loop bench, model step run | 4.6 min at tt, 3.8 at ss, 5.6 at ff | 9717 to 11072 points, 33 to 43 per CPU second | 2 min |
-| loop bench, whole, one corner | 85.1 (tt), 74.8 (ss), 98.3 (ff); 67.2 and 76.8 with doubled wires at tt and ff; 59.0 at ss with doubled wires (signoff sim on bb34e4b, after failure log 1.29) | | 45 min |
-| band bench, one temperature | 9.5 and 12.5 min at tt (125 and -40 C), 11.5 and 14.4 at ss, 8.5 and 11.3 at ff | printed by each run | 10 min |
-| model bench | 8.1, 6.9 and 7.5 min at tt, ss and ff | sum of its ngspice runs | 10 min |
-| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 14.0 min | | 15 min with the flow |
+| loop bench, ring fit (11 to 13 held points, three at a time) | 3.9 to 4.8 min a corner | 910 to 3530 points a deck | 3 min |
+| loop bench, settling run to settled (0.6 us with doubled wires), 50 ps step limit between the fitted divider's edge windows | 19.5 min at tt (55709 points, settled 0.843 us), 20.2 at ss (57686, 0.883 us), 16.0 at ff (46078, 0.683 us); 14.8, 14.7 and 15.3 min with doubled wires at tt, ss and ff | 46 to 48 points per CPU second, about 1.4 CPU s a simulated ns | 25 min |
+| loop bench, transistor step run (step at divider edge 4) | 26.1 min at tt (33442 points), 21.7 at ss (29484), 29.3 at ff (38847); 25.4, 20.9 and 28.3 with doubled wires | 21 to 23 points per CPU second | 15 min |
+| loop bench, model step run | 4.9 min at tt, 4.8 at ss, 6.2 at ff | 9354 to 13339 points, 33 to 36 per CPU second | 2 min |
+| loop bench, whole, one corner | 54.9 (tt), 51.4 (ss), 56.8 (ff); 44.6, 40.3 and 48.7 with doubled wires at tt, ss and ff | | 45 min |
+| band bench, one temperature | 9.7 and 7.8 min at tt (-40 and 125 C), 11.0 and 8.9 at ss, 8.4 and 6.4 at ff | 82488 points at ss -40 C, 125 points per CPU second over the whole run; the lock runs take about 45 | 10 min |
+| model bench | 7.0, 6.7 and 8.4 min at tt, ss and ff | sum of its ngspice runs | 10 min |
+| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 15.0 min | | 15 min with the flow |
 | outbuf bench | under 1 min a corner | | |
 
-The whole .ci/run on a clean clone of commit b9a1690 took 84.5 minutes of
-wall time on eight cores (513 CPU minutes of the whole run), over the
-60-minute ceiling. In that run the loop bench at ss with doubled wires
-stopped after 3.3 CPU minutes in its ring fit (failure log 1.29). Run alone
-after the mend it took 59.0 CPU minutes, which the next whole run adds. The
-settling runs and transistor step runs are about three quarters of the CPU
-time, and the runs of ff and tt set the wall time. signoff starts the benches
-in the order of the rows, so the six band benches and the three model
-benches ran first and the loop benches started up to 15 minutes after the
-start. Attempts to cut the settling and step runs are in doc/failures.rst
-(1.14, 1.23, 1.24, 1.26, 1.28).
+The whole .ci/run on a clean clone of commit 831ccf1 took 56 minutes of wall
+time on eight cores, within the 60-minute ceiling but over the aim of 45, and
+its benches took about 390 CPU minutes. signoff starts the benches in the order of the rows, so
+the six band benches and the three model benches ran first, and the loop
+benches at ff, whose transistor step runs are the longest, set the wall time.
+The loop bench is over its budget of 45 CPU minutes at every corner at
+wire_scale 1, because the transistor step run alone takes 21 to 29 of them
+(failure log 1.34). The band bench is over 10 CPU minutes at ss -40 C.
 
 The whole settling run in transistors would take hours, so the loop bench uses
 the two-run form, and `make settle-transistors` runs it outside CI. It was not

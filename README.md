@@ -210,6 +210,7 @@ bench's simulated points times its measured cost per point.
 | model bench | 7.0, 6.7 and 8.4 min at tt, ss and ff | sum of its ngspice runs | 10 min |
 | logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 15.0 min | | 15 min with the flow |
 | outbuf bench | under 1 min a corner | | |
+| whole .ci/run on a clean clone, eight cores | 56 min of wall time, about 390 CPU minutes of benches | | 60 min wall |
 
 The whole .ci/run on a clean clone of commit 831ccf1 took 56 minutes of wall
 time on eight cores, within the 60-minute ceiling but over the aim of 45, and

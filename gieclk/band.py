@@ -99,6 +99,13 @@ FREE_READS   = 3
 LOCK_READS   = model.READ_PERIODS
 RING_DRIFT   = 2e-3
 
+# A lock run is as long as its point's chain reading needs, not its period
+# estimate, which runs up to 1.4 times long at the fast bands at ss. The
+# ring of the lock decks ran 0.03 to 0.35 % faster than its chain at ss, -40 C
+# (run folder /work/runs/bandtime/ss_m40_0), and the first edge came
+# 0.15 to 0.59 ns after release at every corner, inside FIRST_EDGE.
+LOCK_SLACK   = 1.02
+
 
 @dataclasses.dataclass(frozen=True)
 class Point:
@@ -330,7 +337,10 @@ def whole_deck(corner, points, prefix, stops, injection=True, steps=None):
             "itail", "iunit", "vlo", "vhi", "pre_lvl", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
     lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0" if with_ring else ".ic v(ia)=0")
-    probes = "v(inj_p) v(ia) v(vctrl)" if with_ring else "v(ia) v(vctrl)"
+    if injection:
+        probes = "v(inj_p) v(ia) v(vctrl)"
+    else:
+        probes = " ".join(f"v({name})" for name in free_columns(with_ring))
     run = point_runs(corner, points, prefix, stops, steps or [WHOLE_STEP] * len(points), probes)
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -694,10 +704,11 @@ def read_held(path, point):
     return half
 
 
-def read_free(path, point):
+def read_free(path, point, with_ring):
     """Free-running output from FREE_SETTLE to the end of the run, from phase
-    i and vctrl with or without the ring's inj_p before them."""
-    waves = read_wrdata(path, free_columns(path))
+    i and vctrl, with the ring's inj_p before them when the deck holds the
+    ring (free_columns)."""
+    waves = read_wrdata(path, free_columns(with_ring))
     time = waves["ia"][0]
     try:
         output, _ = period_read(*waves["ia"], FREE_SETTLE, time[-1], least=FREE_READS)
@@ -709,14 +720,16 @@ def read_free(path, point):
     return 1 / output
 
 
-def free_columns(path):
-    """Names of a free-running file's vectors, by its width."""
-    try:
-        with open(path) as data:
-            width = len(next((line for line in data if line.strip()), "").split())
-    except OSError as error:
-        raise WaveError(f"{path}: {error}") from None
-    return ["inj_p", "ia", "vctrl"] if width == 6 else ["ia", "vctrl"]
+def free_columns(with_ring):
+    """Names of a free-running file's vectors, as whole_deck() writes them."""
+    return ["inj_p", "ia", "vctrl"] if with_ring else ["ia", "vctrl"]
+
+
+def free_reader(corner):
+    """read_free() for the corner's free-running decks, which carry the ring
+    only when the divide-by-2 hangs on its pbias line (own_feed)."""
+    with_ring = not own_feed(corner)
+    return lambda path, point: read_free(path, point, with_ring)
 
 
 def read_lock(path, point):
@@ -805,9 +818,13 @@ def free_stop(half_ring, band):
     return FREE_SETTLE + (FREE_READS + 1.5) * 2 * ring_period * PERIOD_SLACK
 
 
-def lock_stop(half_ring, band):
-    ring_period = period_estimates(2 * half_ring, [band])[0]
-    return FIRST_EDGE + model.LOCK_SETTLE + (LOCK_READS + 1.5) * 2 * ring_period
+def lock_stop(half_ring):
+    """Run length of a lock point from its chain's half ring in Hz: the
+    reserve for the first edge, the pull-in and LOCK_READS output periods,
+    with half a period and LOCK_SLACK to spare."""
+    if not (np.isfinite(half_ring) and half_ring > 0):
+        raise WaveError(f"no lock run length from a half ring of {half_ring}")
+    return FIRST_EDGE + model.LOCK_SETTLE + (LOCK_READS + 1.5) * LOCK_SLACK / half_ring
 
 
 def main():
@@ -846,7 +863,7 @@ def main():
                   | {name: (text, len(group)) for name, (text, group) in room.items()})
     swept = read_chains(bench, chains)
     warm = bench.finish("room", room, read_held)
-    running = bench.finish("free", free, read_free, whole=True, injection=False)
+    running = bench.finish("free", free, free_reader(corner), whole=True, injection=False)
 
     # Band table
     print("range band  vctrl V   half ring GHz")
@@ -881,7 +898,7 @@ def main():
     # Lock at the points that set the lowest and highest output and the smallest overlap
     targets = list(dict.fromkeys(point for points in places.values() for point in points))
     try:
-        locked = bench.held("lock", targets, [lock_stop(search[point.range_code], point.band) for point in targets],
+        locked = bench.held("lock", targets, [lock_stop(swept[point]) for point in targets],
                             read_lock, whole=True, share=2)
         for point in targets:
             half, output = locked[point]

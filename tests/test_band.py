@@ -237,15 +237,28 @@ def held_file(path, ring, output, span=4e-9, start=0.3e-9, step=1e-12):
     return write_columns(path, time, [wave(time, ring_phase), wave(time, time * output), np.full_like(time, LOW)])
 
 
+def free_file(path, output, span=4e-9, step=1e-12):
+    """A free-running file without the ring: phase i and vctrl."""
+    time = np.arange(0.0, span, step)
+    return write_columns(path, time, [wave(time, time * output), np.full_like(time, LOW)])
+
+
 def test_free_read_gives_the_output_with_the_ring(tmp_path):
-    output = band.read_free(held_file(tmp_path / "free.txt", 5.6e9, 3.0e9), band.Point(3, 0, LOW))
+    output = band.read_free(held_file(tmp_path / "free.txt", 5.6e9, 3.0e9), band.Point(3, 0, LOW), True)
     assert output == pytest.approx(3.0e9, rel=1e-4)
 
 
 def test_free_read_gives_the_output_without_the_ring(tmp_path):
-    time = np.arange(0.0, 4e-9, 1e-12)
-    path = write_columns(tmp_path / "free.txt", time, [wave(time, time * 2.7e9), np.full_like(time, LOW)])
-    assert band.read_free(path, band.Point(3, 0, LOW)) == pytest.approx(2.7e9, rel=1e-4)
+    assert band.read_free(free_file(tmp_path / "free.txt", 2.7e9), band.Point(3, 0, LOW), False) \
+        == pytest.approx(2.7e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("with_ring", [True, False])
+def test_free_read_refuses_a_file_of_the_other_deck(tmp_path, with_ring):
+    path = (free_file(tmp_path / "free.txt", 2.7e9) if with_ring
+            else held_file(tmp_path / "free.txt", 5.6e9, 3.0e9))
+    with pytest.raises(WaveError, match="columns"):
+        band.read_free(path, band.Point(3, 0, LOW), with_ring)
 
 
 def test_free_read_of_a_truncated_file_fails(tmp_path):
@@ -253,13 +266,22 @@ def test_free_read_of_a_truncated_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:3])]) + "\n")
     with pytest.raises(WaveError):
-        band.read_free(path, band.Point(3, 0, LOW))
+        band.read_free(path, band.Point(3, 0, LOW), True)
+
+
+def test_free_read_of_a_garbled_file_fails(tmp_path):
+    path = free_file(tmp_path / "free.txt", 2.7e9)
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        band.read_free(path, band.Point(3, 0, LOW), False)
 
 
 def test_free_read_of_a_stopped_divider_fails(tmp_path):
     path = held_file(tmp_path / "free.txt", 5.6e9, 0.0)
     with pytest.raises(BenchError, match="does not run"):
-        band.read_free(path, band.Point(3, 0, LOW))
+        band.read_free(path, band.Point(3, 0, LOW), True)
 
 
 def test_held_read_gives_half_the_ring(tmp_path):
@@ -282,6 +304,19 @@ def test_lock_read_of_a_locked_divider(tmp_path):
 # ------------------------------------------------------------------------------
 
 SEARCH = {code: (1.85 + 0.32 * code) * 1e9 for code in band.RANGES}
+
+
+def test_lock_run_holds_its_reads_after_the_reserve_and_pull_in():
+    stop = band.lock_stop(2.5e9)
+    reads = (band.LOCK_READS + 1.5) * band.LOCK_SLACK * 0.4e-9
+    assert stop == pytest.approx(band.FIRST_EDGE + band.model.LOCK_SETTLE + reads, rel=1e-9)
+    assert band.lock_stop(1.25e9) - stop == pytest.approx(reads, rel=1e-9)
+
+
+@pytest.mark.parametrize("half_ring", [0.0, -2.5e9, float("nan")])
+def test_lock_run_refuses_a_bad_half_ring(half_ring):
+    with pytest.raises(WaveError):
+        band.lock_stop(half_ring)
 
 
 def test_pick_takes_the_range_nearest_each_target():
@@ -483,6 +518,24 @@ def test_injected_deck_keeps_the_ring_with_its_own_feed(tmp_path, cases):
     deck = band.whole_deck(own_feed_corner(tmp_path, cases), [band.Point(3, 0, LOW)], "p", [3e-9])
     assert words_of(deck, "xvco")[0] == "xvco" and "Niring_vco" not in deck
     assert "wrdata p0.txt v(inj_p) v(ia) v(vctrl)" in deck
+
+
+def wrdata_vectors(deck):
+    return [word[2:-1] for word in words_of(deck, "wrdata")[2:]]
+
+
+@pytest.mark.parametrize("feed", ["pbias", "own"])
+def test_free_reader_takes_the_vectors_its_deck_writes(tmp_path, cases, feed):
+    corner = own_feed_corner(tmp_path, cases) if feed == "own" else Corner(
+        "tt_0p70v_25c", VDD, "header.spice", str(cases / "band_ports_pbias.sp"), str(cases.parents[1]))
+    deck = band.whole_deck(corner, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
+    with_ring = feed == "pbias"
+    assert wrdata_vectors(deck) == band.free_columns(with_ring)
+    path = held_file(tmp_path / "free.txt", 5.6e9, 3.0e9) if with_ring else free_file(tmp_path / "free.txt", 3.0e9)
+    assert band.free_reader(corner)(path, band.Point(3, 0, LOW)) == pytest.approx(3.0e9, rel=1e-4)
+    other = free_file(tmp_path / "other.txt", 3.0e9) if with_ring else held_file(tmp_path / "other.txt", 5.6e9, 3.0e9)
+    with pytest.raises(WaveError, match="columns"):
+        band.free_reader(corner)(other, band.Point(3, 0, LOW))
 
 
 def test_divider_with_both_feeds_is_refused(tmp_path, cases):

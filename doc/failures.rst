@@ -2908,6 +2908,92 @@ Fix
    119 points a CPU second while the machine was busier
    (/work/runs/band/ff_5).
 
+   The table below gives where the points go at ss, -40 C (band bench
+   through signoff sim, schematic, run folder /work/runs/bandtime/ss_m40_0,
+   82488 points in 346 CPU s on a quiet machine).
+
+   ============================ ======== ======= ================
+   Runs                         Points   CPU s   Points a CPU s
+   ============================ ======== ======= ================
+   Sweep chains, 20             63661    230.2   277
+   Lock, 4 points               6397     63.0    102
+   Range search, 8 points       5086     20.8    245
+   Free-running, 6 points       4231     20.8    203
+   Room temperature, 5 points   3113     11.0    283
+   ============================ ======== ======= ================
+
+   Inside the chains 16.0 % of the points fall between release and the
+   first read, 37.9 % in the settling after each step, 42.9 % in the reads
+   and 3.1 % on the switching edges. The 43 operating points take 0.4 to
+   1.2 CPU s each, about 30 CPU s or 9 % of the bench.
+
+   The lock runs now take their length from the chain's reading at the same
+   point in place of the period estimate, which runs up to 1.4 times long at
+   the fast bands at ss. At ss, -40 C the lock runs fell from 6397 to 6012
+   points, with every other run and every figure unchanged (run folder
+   /work/runs/bandtime/ss_m40_1). The shorter lock reads hold less of the
+   pull-in tail, so at ss, 125 C the three fast lock points read +0.188,
+   +0.248 and +0.217 % off half the ring against +0.168, +0.216 and
+   +0.197 % before (/work/runs/band/ss_4), inside the 0.3 % of the check.
+
+   The other ways to leave points out were measured and give little:
+
+   - Read windows. At band 31 at ss the period estimate is up to 1.41
+     times the true period. Estimates 2 % above the true periods would
+     shorten the chains by 5.2 % of their simulated time (computed from the
+     chain readings of ss_m40_0), and the settling in true periods would
+     shrink with them.
+   - Settling. Against the last whole period before the next switch, the
+     first whole period after a switch was off by up to 1.8, 3.7, 11.4 and
+     23.3 % after steps of bits 0 to 3, and the second by up to 0.45 %
+     after a bit-0 step (ss_m40_0, every chain). The read after the bit-1
+     step to band 12 in range 3 at the low end still lay 0.3 % from the
+     period after it, so the settling cannot be cut without moving the
+     band reads.
+   - Start. After release the ring period creeps by 2 to 6 % in the first
+     nanosecond and was still 0.25 % short 0.76 ns after the first edge in
+     range 3, band 31, at the window's low end. The splitter's self-bias
+     (tap_in, 0.388 down to 0.33 V) and the open bank plates (0.665 up to
+     about 0.70 V) move over the same time (scratch deck
+     /work/runs/bandtime/chainexp/creep.sp, schematic). Every range and
+     window end needs two held starts, because bits 3 and 4 must never open
+     inside a chain (8.7).
+   - Lock pull-in. Read from 1.5 ns after the ring's first edge in place of
+     2.0 ns, the fast lock points of /work/runs/band/ss_4 at 125 C came up
+     to 2.0 % off half the ring, against the 0.3 % of the lock check.
+   - Blocks. With the five buffers cut to their input stage (no N2, N3 or
+     20 fF load) a lock run at range 7, band 31 kept 1826 of its 1827
+     points for 8 % less CPU time, and two free-running runs took 25 % less,
+     but the free-running output moved by -0.03 and -0.08 % (hand bench,
+     /work/runs/bandtime/lockexp, ss, -40 C). The buffers stay whole as the
+     divide-by-2's load.
+   - Operating points. ngspice's noopiter cut the four operating points of
+     a search deck from 2.14 to 1.42 s and one chain's from 0.85 to 0.42 s,
+     but took another chain's from 0.72 to 3.28 s and a lock deck's from
+     2.17 to 2.52 s (/work/runs/bandtime/chainexp), so it is not used.
+
+   The bench therefore stands within about 5 % of the points that its reads
+   need. With the lock runs above it took the CPU time below (band bench
+   through signoff sim, schematic, run folders /work/runs/bandtime/final_ss,
+   final_tt and final_ff, two ngspice runs at a time while other runs
+   shared the machine).
+
+   ====== ============ =============== =============================== ==========
+   Corner Temperature  Time points     CPU minutes (points a CPU s)    Wall
+   ====== ============ =============== =============================== ==========
+   ss     -40 C        82103           6.99 (196)                      216 s
+   ss     125 C        75286           4.71 (266)                      145 s
+   tt     -40 C        70741           6.90 (171)                      214 s
+   tt     125 C        62991           4.81 (218)                      157 s
+   ff     -40 C        61517           5.09 (202)                      160 s
+   ff     125 C        53333           4.50 (198)                      139 s
+   ====== ============ =============== =============================== ==========
+
+   At the 125 points a CPU second of the whole CI of 831ccf1 the ss,
+   -40 C run would take 10.9 CPU minutes. It is under its budget at 137
+   points a CPU second or more, and it reaches 8 minutes only at 171. The
+   row stays open until a whole CI gives its cost per point.
+
 8.9 Lock run found no operating point at ss, -40 C
 --------------------------------------------------
 

@@ -2927,14 +2927,16 @@ Fix
    and 3.1 % on the switching edges. The 43 operating points take 0.4 to
    1.2 CPU s each, about 30 CPU s or 9 % of the bench.
 
-   The lock runs now take their length from the chain's reading at the same
-   point in place of the period estimate, which runs up to 1.4 times long at
-   the fast bands at ss. At ss, -40 C the lock runs fell from 6397 to 6012
-   points, with every other run and every figure unchanged (run folder
-   /work/runs/bandtime/ss_m40_1). The shorter lock reads hold less of the
+   Lock runs with their length from the chain's reading at the same point,
+   in place of the period estimate that runs up to 1.4 times long at the
+   fast bands at ss, fell from 6397 to 6012 points at ss, -40 C, with every
+   other run and every figure unchanged (run folder
+   /work/runs/bandtime/ss_m40_1). The shorter reads hold more of the
    pull-in tail, so at ss, 125 C the three fast lock points read +0.188,
    +0.248 and +0.217 % off half the ring against +0.168, +0.216 and
-   +0.197 % before (/work/runs/band/ss_4), inside the 0.3 % of the check.
+   +0.197 % before (/work/runs/band/ss_4). For about 4 CPU s that narrows
+   the lock check's margin to its 0.3 % from 0.08 to 0.05 %, so the lock
+   runs keep the period estimate.
 
    The other ways to leave points out were measured and give little:
 
@@ -2973,7 +2975,7 @@ Fix
      2.17 to 2.52 s (/work/runs/bandtime/chainexp), so it is not used.
 
    The bench therefore stands within about 5 % of the points that its reads
-   need. With the lock runs above it took the CPU time below (band bench
+   need. With the shorter lock runs it took the CPU time below (band bench
    through signoff sim, schematic, run folders /work/runs/bandtime/final_ss,
    final_tt and final_ff, two ngspice runs at a time while other runs
    shared the machine).

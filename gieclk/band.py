@@ -99,13 +99,6 @@ FREE_READS   = 3
 LOCK_READS   = model.READ_PERIODS
 RING_DRIFT   = 2e-3
 
-# A lock run is as long as its point's chain reading needs, not its period
-# estimate, which runs up to 1.4 times long at the fast bands at ss. The
-# ring of the lock decks ran 0.03 to 0.35 % faster than its chain at ss, -40 C
-# (run folder /work/runs/bandtime/ss_m40_0), and the first edge came
-# 0.15 to 0.59 ns after release at every corner, inside FIRST_EDGE.
-LOCK_SLACK   = 1.02
-
 
 @dataclasses.dataclass(frozen=True)
 class Point:
@@ -818,13 +811,12 @@ def free_stop(half_ring, band):
     return FREE_SETTLE + (FREE_READS + 1.5) * 2 * ring_period * PERIOD_SLACK
 
 
-def lock_stop(half_ring):
-    """Run length of a lock point from its chain's half ring in Hz: the
-    reserve for the first edge, the pull-in and LOCK_READS output periods,
-    with half a period and LOCK_SLACK to spare."""
-    if not (np.isfinite(half_ring) and half_ring > 0):
-        raise WaveError(f"no lock run length from a half ring of {half_ring}")
-    return FIRST_EDGE + model.LOCK_SETTLE + (LOCK_READS + 1.5) * LOCK_SLACK / half_ring
+def lock_stop(half_ring, band):
+    """Run length of a lock point from its range's search frequency in Hz:
+    the reserve for the first edge, the pull-in and LOCK_READS output periods
+    of the band's period estimate, with half a period to spare."""
+    ring_period = period_estimates(2 * half_ring, [band])[0]
+    return FIRST_EDGE + model.LOCK_SETTLE + (LOCK_READS + 1.5) * 2 * ring_period
 
 
 def main():
@@ -898,7 +890,7 @@ def main():
     # Lock at the points that set the lowest and highest output and the smallest overlap
     targets = list(dict.fromkeys(point for points in places.values() for point in points))
     try:
-        locked = bench.held("lock", targets, [lock_stop(swept[point]) for point in targets],
+        locked = bench.held("lock", targets, [lock_stop(search[point.range_code], point.band) for point in targets],
                             read_lock, whole=True, share=2)
         for point in targets:
             half, output = locked[point]

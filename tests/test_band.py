@@ -307,16 +307,18 @@ SEARCH = {code: (1.85 + 0.32 * code) * 1e9 for code in band.RANGES}
 
 
 def test_lock_run_holds_its_reads_after_the_reserve_and_pull_in():
-    stop = band.lock_stop(2.5e9)
-    reads = (band.LOCK_READS + 1.5) * band.LOCK_SLACK * 0.4e-9
+    period = band.period_estimates(5e9, [15])[0]
+    stop = band.lock_stop(2.5e9, 15)
+    reads = (band.LOCK_READS + 1.5) * 2 * period
     assert stop == pytest.approx(band.FIRST_EDGE + band.model.LOCK_SETTLE + reads, rel=1e-9)
-    assert band.lock_stop(1.25e9) - stop == pytest.approx(reads, rel=1e-9)
+    assert band.lock_stop(1.25e9, 15) - stop == pytest.approx(reads, rel=1e-9)
+    assert band.lock_stop(2.5e9, 0) > stop > band.lock_stop(2.5e9, 31)
 
 
 @pytest.mark.parametrize("half_ring", [0.0, -2.5e9, float("nan")])
 def test_lock_run_refuses_a_bad_half_ring(half_ring):
     with pytest.raises(WaveError):
-        band.lock_stop(half_ring)
+        band.lock_stop(half_ring, 15)
 
 
 def test_pick_takes_the_range_nearest_each_target():

@@ -52,7 +52,7 @@ build/spread_cosim/spread_cosim.so: model/spread_cosim.v $(SPREAD_SOURCES)
 	test -f $@ || { cat build/spread_cosim/vlnggen.log; exit 1; }
 
 # Written aside and renamed, so that a run holding the old library keeps it.
-build/model/%.osdi: model/%.va
+build/model/%.osdi: model/%.va model/osc_fit.vams
 	mkdir -p build/model
 	openvaf $< -o $@.new
 	mv $@.new $@

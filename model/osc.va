@@ -4,22 +4,15 @@
 
 `include "constants.vams"
 `include "disciplines.vams"
+`include "osc_fit.vams"
 
 module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
     input vctrl, p2, p1, p0;
     output fdiv, fout;
     electrical vctrl, p2, p1, p0, fdiv, fout, cosine, sine;
 
-    // Ring frequency around v0, fitted from the ring bench
-    parameter real c0    = 6.0e9;
-    parameter real c1    = 1.5e9;
-    parameter real c2    = 0.0;
-    parameter real c3    = 0.0;
-    parameter real v0    = 0.35;
-    parameter real vmin  = -1.0;    // fitted range of vctrl; the frequency
-    parameter real vmax  = 2.0;     // is held at its ends outside it
+    `GIECLK_RING_PARAMETERS
 
-    parameter real vdd   = 0.7;
     parameter real phi0  = 0.0;     // divider phase at time zero, in cycles
     parameter real swing = 0.4;     // fdiv is a sine of this amplitude, in parts of vdd,
     parameter real mswing = 12.0;   // at this modulus
@@ -28,13 +21,7 @@ module gieclk_osc(vctrl, p2, p1, p0, fdiv, fout);
     real x, fring, modulus, omega, radius;
 
     analog begin
-        x     = min(max(V(vctrl), vmin), vmax) - v0;
-        fring = c0 + x * (c1 + x * (c2 + x * c3));
-
-        // Smooth bit decisions keep the equations continuous between edges
-        modulus = 8.0 + 4.0 * 0.5 * (1.0 + tanh(40.0 * (V(p2) - vdd / 2.0)))
-                      + 2.0 * 0.5 * (1.0 + tanh(40.0 * (V(p1) - vdd / 2.0)))
-                      + 1.0 * 0.5 * (1.0 + tanh(40.0 * (V(p0) - vdd / 2.0)));
+        `GIECLK_RING_AND_MODULUS
         omega = 2.0 * `M_PI * fring / 2.0 / modulus;
 
         // The divider phase is carried as a unit phasor rather than a growing

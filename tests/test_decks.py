@@ -68,6 +68,54 @@ def test_model_step_deck_takes_the_sine_stand_in(tmp_path):
     assert "gieclk_osc_edge" not in deck
 
 
+def subckt_bodies(text):
+    """{name: (header words, body lines)} of every .subckt in a SPICE text."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = (words, [])
+        elif words and words[0].lower() == ".ends":
+            name = None
+        elif name and words and not line.startswith("*"):
+            found[name][1].append(line)
+    return found
+
+
+def stand_in_stages(text):
+    """{stand-in: (first, second) fins of the shared retiming stage}."""
+    bodies = subckt_bodies(text)
+    if "gieclk_model_retime" not in bodies:
+        raise DeckError("no gieclk_model_retime")
+    stages = {}
+    for name in ("gieclk_model_divider", "gieclk_model_divider_sine"):
+        calls = [line.split() for line in bodies[name][1] if line.split()[-3:-2] == ["gieclk_model_retime"]]
+        if len(calls) != 1:
+            raise DeckError(f"{name} holds {len(calls)} retiming blocks")
+        values = dict(word.split("=") for word in calls[0][-2:])
+        stages[name] = (int(values["first"]), int(values["second"]))
+    return stages
+
+
+def test_stand_ins_share_one_register_and_output_stage():
+    text = (ROOT / "model" / "settle_core.sp").read_text()
+    bodies = subckt_bodies(text)
+    holders = [name for name, (_, body) in bodies.items() if any("d_dff" in line for line in body)]
+    assert holders == ["gieclk_model_retime"]
+    assert stand_in_stages(text) == {"gieclk_model_divider": (4, 8), "gieclk_model_divider_sine": (2, 4)}
+
+
+def test_swapped_or_missing_stage_is_caught():
+    text = (ROOT / "model" / "settle_core.sp").read_text()
+    swapped = text.replace("gieclk_model_retime first=4 second=8", "gieclk_model_retime first=2 second=4", 1)
+    assert stand_in_stages(swapped)["gieclk_model_divider"] == (2, 4)
+    with pytest.raises(DeckError):
+        stand_in_stages(text.replace(".subckt gieclk_model_retime", ".subckt gieclk_model_word"))
+    with pytest.raises(DeckError):
+        stand_in_stages(text.replace("  gieclk_model_retime first=2 second=4", "  gieclk_model_other first=2 second=4"))
+
+
 # ------------------------------------------------------------------------------
 #  Preset of the filter
 # ------------------------------------------------------------------------------

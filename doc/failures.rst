@@ -2490,6 +2490,53 @@ Fix
    batch runs to 20 ps, schematic). The model decks keep the initial
    condition alone.
 
+1.36 Transistor step run over its budget at any step limit
+----------------------------------------------------------
+
+Symptom
+   The transistor step run took 21.7 to 29.3 CPU minutes against its
+   budget of 15 in the whole CI run of 831ccf1, at a 2 ps step limit over
+   its whole length (loop bench logs of that run, schematic).
+
+Cause
+   The ring, not the limit or the detector, sets the step. In the step
+   deck of the loop bench at tt, run in batch to 8 ns with the fitted codes
+   of this revision, the points fell evenly, 596 a nanosecond within
+   300 ps of an fdiv edge and 598 elsewhere, and the ring ran from 0.7 ns
+   with no reference edge at all. 47 % of the steps sat at the 2 ps limit,
+   but with the limit at 4 ps only 0.03 % reached it, at a median step of
+   1.74 ps. The load of the kit's devices took 58.5 of the 65.9 s of a 4 ns
+   run, so the cost follows Newton iterations, not points. Scratch batch
+   runs in /work/runs/step/lever_tt (8 ns) and lever2_tt to lever4_tt
+   (4 ns), tt, schematic:
+
+   ========================================  ======  ========  ==========  ======
+   Setting                                   Points  Rejected  Iterations  CPU s
+   ========================================  ======  ========  ==========  ======
+   2 ps limit, 8 ns (s2)                     4718                          134.2
+   4 ps limit, 8 ns (s4)                     4296                          143.6
+   10 ps limit, 8 ns (s10)                   4203                          140.3
+   2 ps limit, 4 ns (a2)                     2325    427       9399        72.9
+   10 ps limit, 4 ns (a10)                   1930    733       9276        70.3
+   10 ps, trtol 1 or 25 (t1, t25)            1930    733       9276        70.8
+   10 ps, ltereltol 2e-3 or 4e-3 (lr2, lr4)  1930    733       9276        69.1
+   10 ps, reltol 1e-3 (r3)                   stopped at 84 ps, timestep too small
+   ========================================  ======  ========  ==========  ======
+
+   A longer limit takes fewer points but rejects more, and the iterations
+   stay the same. The truncation tolerances do not move a single point, so
+   neither a step governor in windows around the reference edges nor a
+   looser error control between them has steps to take away. The clock of
+   the divider ran 63 ppm faster at 4 ps than at 2 ps (355.600 against
+   355.578 ps a ring cycle over 4 to 8 ns), which a limit that changes
+   between the fit edges and the step would carry into the corrections.
+
+Fix
+   None in the step control. The transistor step run keeps its 2 ps limit
+   and reltol 1e-4. Its length is set by the figures (divider edges 2 and
+   3 for the placement, the step at edge 4, and nine reference cycles after
+   it for the agreement and the sign), so the run stays over its budget.
+
 6. Divider-domain logic
 =======================
 

@@ -2537,6 +2537,47 @@ Fix
    3 for the placement, the step at edge 4, and nine reference cycles after
    it for the agreement and the sign), so the run stays over its budget.
 
+1.37 Model step run over its budget of 2 CPU minutes
+----------------------------------------------------
+
+Symptom
+   The model step run took 4.8 to 6.2 CPU minutes in the whole CI run of
+   831ccf1 against a budget of 2 (loop bench logs of that run, model). Run
+   alone from the fit of this revision at tt, stepped at divider edge 4, it
+   took 164.3 CPU s for 9973 points (scratch run
+   /work/runs/step/model_base_tt, model).
+
+Cause
+   In the model step run of the loop bench at tt of 1.33 (run folder
+   /work/runs/loop/tt_ws1_final, model) a reference cycle after the step
+   held about 800 points. About 290 fell in the 300 ps after the reference
+   edge, where the transistor detector and pump switch under the run's
+   tight charge tolerance, about 100 at the fdiv edge, and about 400 sat at
+   the 10 ps limit between the edges. Before the step 78 % of the points
+   sat at the limit.
+
+Fix
+   None. The 10 ps limit and chgtol 1e-16 with abstol 1e-13 stay. Attempts
+   from the same fit and step edge, each a scratch run in /work/runs/step
+   (model):
+
+   ===============================================================  ================================================
+   Attempt                                                          Result
+   ===============================================================  ================================================
+   default tolerances, 10 ps (model_deftol_tt)                      stopped at 73 and 85 ps at 10 and 8 ps, and at
+                                                                    16.48 ns at 6.4 ps, as in 1.10 (the 5.12 ps
+                                                                    repeat was not run to its end)
+   10 ps in windows around the sine's crossings, 20 ps between      stopped at 15.47 ns, on the detector enable
+   (gov20_tt, model/osc.va with $bound_step)
+   the same at 16 ps between                                        stopped at 38.46 ns, on a falling reference edge
+   the same at 12.8 ps between                                      ran, 9079 points and 154.3 CPU s, corrections
+                                                                    within 0.87 ps of the 10 ps run's
+   ===============================================================  ================================================
+
+   A governed run saves about 6 % where it runs through, and the windows
+   would have to cover the reference's falling edges and the detector
+   enable as well. The model step run is left over its budget.
+
 6. Divider-domain logic
 =======================
 

@@ -417,6 +417,10 @@ STEP_LEAD = 2e-9
 # edge 3 comes by about 18 ns everywhere.
 STEP_LOOK_FIRST = 14e-9
 STEP_LOOK_LAST = 40e-9
+# The ring's own edges set the transistor run's step, about 1.7 ps, from its
+# start to its end. A 4 or 10 ps limit took 9 to 11 % fewer points but no
+# less CPU time, and the truncation tolerances moved no point (failure log
+# 1.36).
 STEP_MAX_STEP = 2e-12
 # A looser reltol made the transistor run 30 % cheaper, but at ss it stopped
 # where the session resumed after placing the reference (failure log, 1.24).

@@ -2496,14 +2496,20 @@ Fix
 Symptom
    The transistor step run took 21.7 to 29.3 CPU minutes against its
    budget of 15 in the whole CI run of 831ccf1, at a 2 ps step limit over
-   its whole length (loop bench logs of that run, schematic).
+   its whole length (loop bench logs of that run, schematic). In the loop
+   bench at tt on this revision, run through signoff sim, it took the same
+   33442 points as in that CI run and 18.9 CPU minutes (run folder
+   /work/runs/step/tt_ws1, schematic), so the cost of a point moved with
+   the load of the machine while the points stayed.
 
 Cause
-   The ring, not the limit or the detector, sets the step. In the step
-   deck of the loop bench at tt, run in batch to 8 ns with the fitted codes
-   of this revision, the points fell evenly, 596 a nanosecond within
-   300 ps of an fdiv edge and 598 elsewhere, and the ring ran from 0.7 ns
-   with no reference edge at all. 47 % of the steps sat at the 2 ps limit,
+   The ring, not the limit or the detector, sets the step. In that bench
+   run the transistor step run took 595 points a nanosecond before the
+   step, and after it 600 within 300 ps of a ref or fdiv edge and 596
+   elsewhere. In the step deck of the same bench, run in batch to 8 ns with
+   the same fit, the points fell as evenly (596 a nanosecond near fdiv
+   edges, 598 elsewhere), with the ring running from 0.7 ns and no
+   reference edge at all. 47 % of the steps sat at the 2 ps limit,
    but with the limit at 4 ps only 0.03 % reached it, at a median step of
    1.74 ps. The load of the kit's devices took 58.5 of the 65.9 s of a 4 ns
    run, so the cost follows Newton iterations, not points. Scratch batch
@@ -2545,10 +2551,15 @@ Symptom
    831ccf1 against a budget of 2 (loop bench logs of that run, model). Run
    alone from the fit of this revision at tt, stepped at divider edge 4, it
    took 164.3 CPU s for 9973 points (scratch run
-   /work/runs/step/model_base_tt, model).
+   /work/runs/step/model_base_tt, model), and 166.6 CPU s for the same
+   points in the loop bench at tt (run folder /work/runs/step/tt_ws1,
+   model).
 
 Cause
-   In the model step run of the loop bench at tt of 1.33 (run folder
+   In the loop bench at tt on this revision the model step run took 129
+   points a nanosecond before the step, and after it 518 within 300 ps of a
+   ref or fdiv edge and 134 elsewhere (run folder /work/runs/step/tt_ws1,
+   model). In the model step run of 1.33 (run folder
    /work/runs/loop/tt_ws1_final, model) a reference cycle after the step
    held about 800 points. About 290 fell in the 300 ps after the reference
    edge, where the transistor detector and pump switch under the run's

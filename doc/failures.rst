@@ -2542,6 +2542,12 @@ Fix
    and reltol 1e-4. Its length is set by the figures (divider edges 2 and
    3 for the placement, the step at edge 4, and nine reference cycles after
    it for the agreement and the sign), so the run stays over its budget.
+   The one cycle left to take out is the placement's: a step at edge 3,
+   placed from edges 1 and 2, would save about 3.9 of its 56 ns, 7 %, but
+   the model's edge 1 comes about 1 ps late after the reset word (1.22),
+   which would enter the model's free divider. The budget of 15 CPU
+   minutes holds the 33442 points of tt only at 27 ms a point, against
+   34 ms in the bench run above and 47 ms in the CI run of 831ccf1.
 
 1.37 Model step run over its budget of 2 CPU minutes
 ----------------------------------------------------

@@ -2524,6 +2524,7 @@ Cause
    10 ps limit, 8 ns (s10)                   4203                          140.3
    2 ps limit, 4 ns (a2)                     2325    427       9399        72.9
    10 ps limit, 4 ns (a10)                   1930    733       9276        70.3
+   2 ps, bypass=1, 4 ns (a2bypass)           2325    427       9399        71.6
    10 ps, trtol 1 or 25 (t1, t25)            1930    733       9276        70.8
    10 ps, ltereltol 2e-3 or 4e-3 (lr2, lr4)  1930    733       9276        69.1
    10 ps, reltol 1e-3 (r3)                   stopped at 84 ps, timestep too small
@@ -2532,10 +2533,10 @@ Cause
    A longer limit takes fewer points but rejects more, and the iterations
    stay the same. The truncation tolerances do not move a single point, so
    neither a step governor in windows around the reference edges nor a
-   looser error control between them has steps to take away. The clock of
-   the divider ran 63 ppm faster at 4 ps than at 2 ps (355.600 against
-   355.578 ps a ring cycle over 4 to 8 ns), which a limit that changes
-   between the fit edges and the step would carry into the corrections.
+   looser error control between them has steps to take away. The divider's
+   clock ran 63 ppm slower at 4 ps than at 2 ps (a period of 355.600
+   against 355.578 ps over 4 to 8 ns), which a limit that changes between
+   the fit edges and the step would carry into the corrections.
 
 Fix
    None in the step control. The transistor step run keeps its 2 ps limit

@@ -2490,6 +2490,112 @@ Fix
    batch runs to 20 ps, schematic). The model decks keep the initial
    condition alone.
 
+1.36 Transistor step run over its budget at any step limit
+----------------------------------------------------------
+
+Symptom
+   The transistor step run took 21.7 to 29.3 CPU minutes against its
+   budget of 15 in the whole CI run of 831ccf1, at a 2 ps step limit over
+   its whole length (loop bench logs of that run, schematic). In the loop
+   bench at tt on this revision, run through signoff sim, it took the same
+   33442 points as in that CI run and 18.9 CPU minutes (run folder
+   /work/runs/step/tt_ws1, schematic), so the cost of a point moved with
+   the load of the machine while the points stayed.
+
+Cause
+   The ring, not the limit or the detector, sets the step. In that bench
+   run the transistor step run took 595 points a nanosecond before the
+   step, and after it 600 within 300 ps of a ref or fdiv edge and 596
+   elsewhere. In the step deck of the same bench, run in batch to 8 ns with
+   the same fit, the points fell as evenly (596 a nanosecond near fdiv
+   edges, 598 elsewhere), with the ring running from 0.7 ns and no
+   reference edge at all. 47 % of the steps sat at the 2 ps limit,
+   but with the limit at 4 ps only 0.03 % reached it, at a median step of
+   1.74 ps. The load of the kit's devices took 58.5 of the 65.9 s of a 4 ns
+   run, so the cost follows Newton iterations, not points. Scratch batch
+   runs in /work/runs/step/lever_tt (8 ns) and lever2_tt to lever4_tt
+   (4 ns), tt, schematic:
+
+   ========================================  ======  ========  ==========  ======
+   Setting                                   Points  Rejected  Iterations  CPU s
+   ========================================  ======  ========  ==========  ======
+   2 ps limit, 8 ns (s2)                     4718                          134.2
+   4 ps limit, 8 ns (s4)                     4296                          143.6
+   10 ps limit, 8 ns (s10)                   4203                          140.3
+   2 ps limit, 4 ns (a2)                     2325    427       9399        72.9
+   10 ps limit, 4 ns (a10)                   1930    733       9276        70.3
+   2 ps, bypass=1, 4 ns (a2bypass)           2325    427       9399        71.6
+   10 ps, trtol 1 or 25 (t1, t25)            1930    733       9276        70.8
+   10 ps, ltereltol 2e-3 or 4e-3 (lr2, lr4)  1930    733       9276        69.1
+   10 ps, reltol 1e-3 (r3)                   stopped at 84 ps, timestep too small
+   ========================================  ======  ========  ==========  ======
+
+   A longer limit takes fewer points but rejects more, and the iterations
+   stay the same. The truncation tolerances do not move a single point, so
+   neither a step governor in windows around the reference edges nor a
+   looser error control between them has steps to take away. The divider's
+   clock ran 63 ppm slower at 4 ps than at 2 ps (a period of 355.600
+   against 355.578 ps over 4 to 8 ns), which a limit that changes between
+   the fit edges and the step would carry into the corrections.
+
+Fix
+   None in the step control. The transistor step run keeps its 2 ps limit
+   and reltol 1e-4. Its length is set by the figures (divider edges 2 and
+   3 for the placement, the step at edge 4, and nine reference cycles after
+   it for the agreement and the sign), so the run stays over its budget.
+   The one cycle left to take out is the placement's: a step at edge 3,
+   placed from edges 1 and 2, would save about 3.9 of its 56 ns, 7 %, but
+   the model's edge 1 comes about 1 ps late after the reset word (1.22),
+   which would enter the model's free divider. The budget of 15 CPU
+   minutes holds the 33442 points of tt only at 27 ms a point, against
+   34 ms in the bench run above and 47 ms in the CI run of 831ccf1.
+
+1.37 Model step run over its budget of 2 CPU minutes
+----------------------------------------------------
+
+Symptom
+   The model step run took 4.8 to 6.2 CPU minutes in the whole CI run of
+   831ccf1 against a budget of 2 (loop bench logs of that run, model). Run
+   alone from the fit of this revision at tt, stepped at divider edge 4, it
+   took 164.3 CPU s for 9973 points (scratch run
+   /work/runs/step/model_base_tt, model), and 166.6 CPU s for the same
+   points in the loop bench at tt (run folder /work/runs/step/tt_ws1,
+   model).
+
+Cause
+   In the loop bench at tt on this revision the model step run took 129
+   points a nanosecond before the step, and after it 518 within 300 ps of a
+   ref or fdiv edge and 134 elsewhere (run folder /work/runs/step/tt_ws1,
+   model). In the model step run of 1.33 (run folder
+   /work/runs/loop/tt_ws1_final, model) a reference cycle after the step
+   held about 800 points. About 290 fell in the 300 ps after the reference
+   edge, where the transistor detector and pump switch under the run's
+   tight charge tolerance, about 100 at the fdiv edge, and about 400 sat at
+   the 10 ps limit between the edges. Before the step 78 % of the points
+   sat at the limit.
+
+Fix
+   None. The 10 ps limit and chgtol 1e-16 with abstol 1e-13 stay. Attempts
+   from the same fit and step edge, each a scratch run in /work/runs/step
+   (model):
+
+   ===============================================================  ================================================
+   Attempt                                                          Result
+   ===============================================================  ================================================
+   default tolerances, 10 ps (model_deftol_tt)                      stopped at 73 and 85 ps at 10 and 8 ps, and at
+                                                                    16.48 ns at 6.4 ps, as in 1.10 (the 5.12 ps
+                                                                    repeat was not run to its end)
+   10 ps in windows around the sine's crossings, 20 ps between      stopped at 15.47 ns, on the detector enable
+   (gov20_tt, model/osc.va with $bound_step)
+   the same at 16 ps between                                        stopped at 38.46 ns, on a falling reference edge
+   the same at 12.8 ps between                                      ran, 9079 points and 154.3 CPU s, corrections
+                                                                    within 0.87 ps of the 10 ps run's
+   ===============================================================  ================================================
+
+   A governed run saves about 6 % where it runs through, and the windows
+   would have to cover the reference's falling edges and the detector
+   enable as well. The model step run is left over its budget.
+
 6. Divider-domain logic
 =======================
 

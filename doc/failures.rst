@@ -1169,6 +1169,45 @@ Fix
    edges of -18.43 and +11.39 % as in 3.22 and ended with "FAIL lock range
    short of +12 %" (runs/pbias/bench_check, 12.3 CPU minutes).
 
+Third attempt
+~~~~~~~~~~~~~
+
+The runs named here are scratch run folders under /work/runs/pbias3.
+
+Start
+   The shunt design of the second attempt was brought back with a start
+   that the shunts cannot hold. Until the divider swings, the ring's inj_p
+   pulls phase i alone to ground through an 8-fin kick device, and the
+   shunt gates are held low. A swing detector on cell 1 (two 4-fin slvt
+   devices, each gated by one output with its source on the other) pulls a
+   node low on every half cycle of a full swing, which charges a 10 fF node
+   against a weak leak, and the resulting run signal hands the injection
+   from the kick to the shunts through transmission gates. At the balanced
+   point both detector devices are off, so the operating point is defined
+   without a flop. Each tail now has its own 480-fin enable switch to
+   ground, since no injection passes the tails.
+
+   A first detector of 1-fin lvt devices never handed over: at ss, 125 C
+   the divider swung from 0.03 to 0.37 V under vtop at 0.40 V, and the
+   detector node fell only to 0.48 V (o1_ss, hand bench from the enabled
+   operating point, schematic). With 4-fin slvt devices run rose 0.58 ns
+   after the ring was released and the divider locked with a slip of
+   0.17 degrees (o2v1_ss).
+
+Model bench at ff
+   The model bench stopped at ff, -40 C: "M 9.55: the window run at vp
+   0.3675 V drifts -4.08e-03 over its read, more than 0.001; it has not
+   settled" (signoff sim model, ff, run folder /work/runs/pbias3/model_ff,
+   schematic). The run is the lock run at range 0, band 21. Its read of
+   0.7 ns holds three ring edges, and the ring's periods alternate by about
+   0.5 ps in 209 ps (208.8 and 209.7 ps in the read) while the divider is
+   locked, which is a modulation at the divider's frequency. The divider
+   reaches the ring's current only through the shared pbias line, where the
+   output array's gate to drain capacitance couples the ripple of vtop.
+   The lock reads of the same bench were within 0.14 % of half the ring at
+   ff, 0.07 % at tt and 0.04 % at ss, and tt and ss ran through
+   (/work/runs/pbias3/model_tt and model_ss).
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

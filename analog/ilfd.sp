@@ -167,17 +167,23 @@ Nkick_off kick     run      vss      vss  nmos_lvt  l=20n  nfin=1
 * balance. A swing detector then hands the injection to the shunts.
 Nkick     i        kick     vss      vss  nmos_lvt  l=20n  nfin=8
 
-* Swing detector. Each detector device conducts only while one output of
-* cell 1 stands a threshold above the other, so sw stays high at the
-* balanced point and falls on every half cycle of a full swing. run rises
-* once sw pulls go up faster than its leak discharges it, and falls again
-* through the leak when the divider stops.
-Nsd_a     sw       i        ib       vss  nmos_slvt l=20n  nfin=4
-Nsd_b     sw       ib       i        vss  nmos_slvt l=20n  nfin=4
+* Swing detector. Each detector device conducts only while one output of a
+* cell stands a threshold above the other, so sw stays high at the balanced
+* point and falls on every quarter cycle of a full swing. 8-fin slvt
+* devices on both cells, because smaller ones on cell 1 alone lost the
+* locked swing at ff, range 0, where the shunts narrow it. The leak's time
+* constant of 2 ns holds run high across the longest half period, where a
+* faster leak let run fall every cycle at ff, range 0, and the kick then
+* locked the divider alone. en low clears go.
+Nsd_a     sw       i        ib       vss  nmos_slvt l=20n  nfin=8
+Nsd_b     sw       ib       i        vss  nmos_slvt l=20n  nfin=8
+Nsd_c     sw       q        qb       vss  nmos_slvt l=20n  nfin=8
+Nsd_d     sw       qb       q        vss  nmos_slvt l=20n  nfin=8
 Nsw_up    sw       vss      vdd      vdd  pmos_lvt  l=100n nfin=1
 Ngo_up    go       sw       vdd      vdd  pmos_lvt  l=20n  nfin=4
-Ngo_leak  go       vdd      vss      vss  nmos_lvt  l=100n nfin=1
-Cgo       go       vss      {10f*cap_scale}
+Rgo_leak  go       vss      {100k*res_scale}
+Cgo       go       vss      {20f*cap_scale}
+Ngo_off   go       enb      vss      vss  nmos_lvt  l=20n  nfin=2
 Nrun_n_p  run_n    go       vdd      vdd  pmos_lvt  l=20n  nfin=2
 Nrun_n_n  run_n    go       vss      vss  nmos_lvt  l=20n  nfin=2
 Nrun_p    run      run_n    vdd      vdd  pmos_lvt  l=20n  nfin=8

@@ -1208,6 +1208,28 @@ Model bench at ff
    ff, 0.07 % at tt and 0.04 % at ss, and tt and ss ran through
    (/work/runs/pbias3/model_tt and model_ss).
 
+   The same point in a hand bench deck from the enabled operating point
+   (det0_ff, schematic) showed the cause. The locked swing of cell 1 at ff,
+   range 0, band 21 reached only 0.3 V, the detector pulled sw low on few
+   half cycles, and the 10 fF node with its 1-fin leak fell from 0.67 to
+   0.01 V between them, so run fell in every cycle and the kick on phase i
+   alone took part in the lock. That asymmetric pull is the modulation at
+   the divider's frequency. An RC filter of 10 kohm and 100 fF between
+   pbias and the divider's array gates cut the alternation from about
+   0.5 to 0.1 ps but left run toggling (alt1b_ff), so it was not kept.
+
+   Changes tried at that point, each from the enabled operating point:
+
+   - a leak of 100 kohm on 20 fF (2 ns) and en clearing go: run still fell
+     in most cycles, go between 0.28 and 0.61 V, and the divider slipped
+     19.3 degrees over five periods, not in lock (det2_ff); at ss, range 6,
+     band 15 run rose at 0.74 ns and stayed high, slip 0.16 degrees
+     (det2_ss);
+   - 8-fin detector devices on both cells with that leak: at ss, range 6,
+     run rose at 0.42 ns, slip 0.12 degrees (det3_ss); at ff the hand deck
+     found no operating point ("Transient op failed, timestep too small",
+     det3_ff), as in 3.25.
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

@@ -174,7 +174,10 @@ Nkick     i        kick     vss      vss  nmos_lvt  l=20n  nfin=8
 * locked swing at ff, range 0, where the shunts narrow it. The leak's time
 * constant of 2 ns holds run high across the longest half period, where a
 * faster leak let run fall every cycle at ff, range 0, and the kick then
-* locked the divider alone. en low clears go.
+* locked the divider alone. Once run is high, go holds itself high, so the
+* hand-over is made once an enable, because the shunts narrow the swing
+* that the detector sees at ff, range 0. en low clears go. In the operating
+* point sw is high and go rests on the leak, and the hold is off.
 Nsd_a     sw       i        ib       vss  nmos_slvt l=20n  nfin=8
 Nsd_b     sw       ib       i        vss  nmos_slvt l=20n  nfin=8
 Nsd_c     sw       q        qb       vss  nmos_slvt l=20n  nfin=8
@@ -184,6 +187,7 @@ Ngo_up    go       sw       vdd      vdd  pmos_lvt  l=20n  nfin=4
 Rgo_leak  go       vss      {100k*res_scale}
 Cgo       go       vss      {20f*cap_scale}
 Ngo_off   go       enb      vss      vss  nmos_lvt  l=20n  nfin=2
+Ngo_hold  go       run_n    vdd      vdd  pmos_lvt  l=100n nfin=1
 Nrun_n_p  run_n    go       vdd      vdd  pmos_lvt  l=20n  nfin=2
 Nrun_n_n  run_n    go       vss      vss  nmos_lvt  l=20n  nfin=2
 Nrun_p    run      run_n    vdd      vdd  pmos_lvt  l=20n  nfin=8

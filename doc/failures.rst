@@ -1230,6 +1230,15 @@ Model bench at ff
      found no operating point ("Transient op failed, timestep too small",
      det3_ff), as in 3.25.
 
+   With the second of these the model bench at ff stopped in the same lock
+   run: "the divide-by-2 runs at 2.3946 GHz, +0.32% off half the ring
+   (2.3871 GHz) from 2.17 ns; it is not in lock" (signoff sim model, ff,
+   /work/runs/pbias3/model_ff_2, schematic). Phase i's periods still moved
+   between 414.7 and 422.4 ps against 419 ps for two ring periods, so run
+   still fell under the narrowed swing. go was then given a hold of its
+   own: once run is high a 1-fin PMOS keeps go high until en falls, so the
+   hand-over is made once an enable.
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

@@ -172,22 +172,20 @@ Nkick     i        kick     vss      vss  nmos_lvt  l=20n  nfin=8
 * point and falls on every quarter cycle of a full swing. 8-fin slvt
 * devices on both cells, because smaller ones on cell 1 alone lost the
 * locked swing at ff, range 0, where the shunts narrow it. The leak's time
-* constant of 2 ns holds run high across the longest half period, where a
-* faster leak let run fall every cycle at ff, range 0, and the kick then
-* locked the divider alone. Once run is high, go holds itself high, so the
-* hand-over is made once an enable, because the shunts narrow the swing
-* that the detector sees at ff, range 0. en low clears go. In the operating
-* point sw is high and go rests on the leak, and the hold is off.
+* constant of about 20 ns holds run high between the detector's pulses,
+* where a 1-fin leak let run fall every cycle at ff, range 0, and the kick
+* then took part in the lock. A hold of go by run was tried and left out,
+* because it gives go two states at en high and the operating point at ss
+* took the one with the shunts on. en low clears go.
 Nsd_a     sw       i        ib       vss  nmos_slvt l=20n  nfin=8
 Nsd_b     sw       ib       i        vss  nmos_slvt l=20n  nfin=8
 Nsd_c     sw       q        qb       vss  nmos_slvt l=20n  nfin=8
 Nsd_d     sw       qb       q        vss  nmos_slvt l=20n  nfin=8
 Nsw_up    sw       vss      vdd      vdd  pmos_lvt  l=100n nfin=1
 Ngo_up    go       sw       vdd      vdd  pmos_lvt  l=20n  nfin=4
-Rgo_leak  go       vss      {100k*res_scale}
+Rgo_leak  go       vss      {1meg*res_scale}
 Cgo       go       vss      {20f*cap_scale}
 Ngo_off   go       enb      vss      vss  nmos_lvt  l=20n  nfin=2
-Ngo_hold  go       run_n    vdd      vdd  pmos_lvt  l=100n nfin=1
 Nrun_n_p  run_n    go       vdd      vdd  pmos_lvt  l=20n  nfin=2
 Nrun_n_n  run_n    go       vss      vss  nmos_lvt  l=20n  nfin=2
 Nrun_p    run      run_n    vdd      vdd  pmos_lvt  l=20n  nfin=8

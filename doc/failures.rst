@@ -1239,6 +1239,16 @@ Model bench at ff
    own: once run is high a 1-fin PMOS keeps go high until en falls, so the
    hand-over is made once an enable.
 
+   The model bench at ff then ran through, with every lock read within
+   -0.21 % of half the ring (/work/runs/pbias3/model_ff_3, schematic), but
+   at ss it stopped again with "the divide-by-2 is not in lock with a ring
+   at 4.7558 GHz (lock4a_0.txt ia swings 0.00154 V after 2.44042e-09 s; it
+   does not oscillate)" (/work/runs/pbias3/model_ss_2, schematic). With
+   the hold, go has two stable states at en high, and the operating point
+   at ss took the one with run high, so the shunts held the balanced cells
+   as in the second attempt. Phase i stood at 0.26 V through the whole
+   run. The hold was taken out again.
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

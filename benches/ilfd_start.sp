@@ -170,7 +170,7 @@ while $picked lt 2
       alterparam band_ring = $br
       save v(i) v(ib) v(dinj_p) v(xvco.ring1) v(xilfd.run)
       reset
-      tran 2p 4.8n 0 2p
+      tran 2p 5.4n 0 2p
       let d_ilfd = v(i)-v(ib)
       let l_1  = -1
       let l_6  = -1

@@ -1178,14 +1178,16 @@ Start
    The shunt design of the second attempt was brought back with a start
    that the shunts cannot hold. Until the divider swings, the ring's inj_p
    pulls phase i alone to ground through an 8-fin kick device, and the
-   shunt gates are held low. A swing detector on cell 1 (two 4-fin slvt
-   devices, each gated by one output with its source on the other) pulls a
-   node low on every half cycle of a full swing, which charges a 10 fF node
-   against a weak leak, and the resulting run signal hands the injection
-   from the kick to the shunts through transmission gates. At the balanced
-   point both detector devices are off, so the operating point is defined
-   without a flop. Each tail now has its own 480-fin enable switch to
-   ground, since no injection passes the tails.
+   shunt gates are held low. A swing detector (slvt devices, each gated by
+   one output of a cell with its source on the other) pulls a node low
+   whenever the outputs stand apart by a threshold, which charges a node
+   against a leak, and the resulting run signal hands the injection from
+   the kick to the shunts through transmission gates. At the balanced point
+   every detector device is off, so the operating point is defined without
+   a flop. Each tail now has its own 480-fin enable switch to ground,
+   since no injection passes the tails. The sizes below are those of the
+   first form, 4-fin devices on cell 1 into 10 fF with a 1-fin leak; the
+   form kept is given at the end of this attempt.
 
    A first detector of 1-fin lvt devices never handed over: at ss, 125 C
    the divider swung from 0.03 to 0.37 V under vtop at 0.40 V, and the
@@ -1248,6 +1250,26 @@ Model bench at ff
    at ss took the one with run high, so the shunts held the balanced cells
    as in the second attempt. Phase i stood at 0.26 V through the whole
    run. The hold was taken out again.
+
+   In its place the leak became 1 Mohm on 20 fF, about 20 ns, which holds
+   run between the detector's pulses while go still rests on the leak in
+   the operating point, and en low clears go. The table gives the model
+   bench on that divider (signoff sim model, schematic). The lock read is
+   phase i against half the ring from 2 ns after the ring's first edge,
+   against the bench's 0.3 %.
+
+   ====== ======================== ================== ========= ======= ============================
+   Corner Lock reads               Bandwidth          Margin    CPU     Run folder
+   ====== ======================== ================== ========= ======= ============================
+   tt     -0.250, +0.048, -0.005 % 2.669 to 3.123 MHz 65.36 deg 6.4 min /work/runs/pbias3/model_tt_3
+   ss     -0.085, +0.035, +0.001 % 2.606 to 3.011 MHz 64.49 deg 6.0 min /work/runs/pbias3/model_ss_3
+   ff     +0.065, +0.204, +0.152 % 2.846 to 3.260 MHz 62.44 deg 6.6 min /work/runs/pbias3/model_ff_4
+   ====== ======================== ================== ========= ======= ============================
+
+   The spread run gave 0.5000 to 0.5002 % at 31.998 to 32.006 kHz. The
+   read at tt, range 3 (-0.250 %) is the closest to the bench's limit, and
+   the lock reads of the divider with tail injection on its own feed were
+   within 0.22 % (3.30).
 
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------

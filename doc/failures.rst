@@ -1271,6 +1271,47 @@ Model bench at ff
    the lock reads of the divider with tail injection on its own feed were
    within 0.22 % (3.30).
 
+Band bench
+   The table gives the band bench on the same divider (signoff sim band at
+   -40 and 125 C, schematic), with the free-running divider against half
+   the ring at bands 0, 15 and 31 of the ranges kept, both window ends,
+   and the largest offset of its lock checks.
+
+   =================== ================ ================= ======== =========================
+   Corner, temperature Tracking         Largest lock read CPU      Run folder
+   =================== ================ ================= ======== =========================
+   ss, -40 C           +5.91 to +8.17 % +0.061 %          17.5 min /work/runs/pbias3/band_ss
+   ss, 125 C           +2.80 to +5.45 % +0.095 %          12.7 min /work/runs/pbias3/band_ss
+   ff, -40 C           not reached      not reached       stopped  /work/runs/pbias3/band_ff
+   ff, 125 C           -1.43 to +0.98 % +0.32 %, failed   9.8 min  /work/runs/pbias3/band_ff
+   =================== ================ ================= ======== =========================
+
+   The band bench at ff stopped at both temperatures (signoff sim band,
+   ff, run folder /work/runs/pbias3/band_ff, schematic). At 125 C the lock
+   check at range 0, band 0, 0.2624 V read "the divide-by-2 runs at
+   1.9182 GHz, +0.32% off half the ring (1.9121 GHz) from 2.22 ns; it is
+   not in lock", so range 0 at ff is again the slowest to lock, as in the
+   model bench runs above. At -40 C the first ring-only range search
+   stopped on "Timestep too small" at 0.93 ns with trouble at node
+   xbias.enb, and again at 0.16 ns with a 1.64 ps step limit (trouble at
+   vctrl). That deck holds the bias and ring with the divide-by-2's
+   injection load, which is now two inverter levels instead of an inverter
+   and the tail switches. Its cause was not found in this attempt.
+
+Outcome
+   Not fixed. The divider of this attempt met the model bench at tt, ss
+   and ff and the band bench at ss, but it did not lock in time at ff,
+   125 C, range 0, and the band bench at ff, -40 C did not run. The blocks
+   stay those of 3.30, with the divide-by-2 on its own feed, and R31 stays
+   open after three attempts (3.24, the second attempt above and this
+   one). The design of this attempt is in the history of its branch. What
+   the start needs next is a hand-over that holds at ff, range 0, where the
+   closed shunts narrow the swing that the detector sees, without a second
+   stable state at en high. benches/ilfd_start.sp is kept: it starts the
+   divide-by-2 from the enabled operating point under injection at the
+   ranges that ilfd_lock.sp picks, which is how the model bench starts its
+   lock runs.
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

@@ -33,8 +33,8 @@ xfilter vp vc1 vctrl vss  loopfilter
 *  Ring and tracking divide-by-2
 * ------------------------------------------------------------------------------
 xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_vco en_osc inj_p inj_n
-+       pbias vdd vss  vco
-xilfd   inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en_osc
++       vdd vss  vco
+xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en_osc
 +       ia qa iba qba vdd vss  ilfd
 
 * ------------------------------------------------------------------------------

@@ -3,15 +3,15 @@
 * ==============================================================================
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
-* from the ring's own inverters (slvt, 40 nm) and fed from the top by an
-* output array on the ring's pbias line at half the ring's unit. The cells
-* run at the ring's current density, so their supply vtop settles where
-* vring does and the frequency follows current over capacitance and swing
-* as the ring's does (failure log 3.21). The fixed load is MOS gate
-* capacitance in the ring's form, and the bank has the ring's ratio of bank
-* to fixed load, so band steps move both alike.
+* from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
+* of the ring's current mirror at 0.485 of its current. The cells run near
+* the ring's current density, so their supply vtop settles where vring does and
+* the frequency follows current over capacitance and swing as the ring's
+* does (failure log 3.21). The fixed load is MOS gate capacitance in the
+* ring's form, and the bank has the ring's ratio of bank to fixed load, so
+* band steps move both alike.
 
-.subckt ilfd inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+.subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
 + i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
@@ -53,20 +53,46 @@ Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Output array on the ring's pbias
+*  Current feed, the ring's mirror at 0.485 of its current
 * ------------------------------------------------------------------------------
 
-* The ring's diode, tuning amplifier and fixed share set pbias, so only the
-* two output arrays mismatch (R31). With en low the ring pulls pbias to vdd,
-* which turns this array off as well.
+* input diode, 16 fins for matching, the ring's 8-fin diode doubled
+Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
 
-* Output array of 7 + 2*range units of 50 fins into vtop, half the ring's
-* unit, switched at the gate like the ring's, so the output carries no
-* series switch.
-Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=350
-Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=100
-Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=200
-Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=400
+* fixed share into the PMOS diode, 2.9 times iring as in the ring
+Nmb       nmb      iring    vss      vss  nmos_lvt  l=60n  nfin=46
+Nmb_sw    pbias    en       nmb      vss  nmos_lvt  l=20n  nfin=8
+
+* Tuning share, the ring's circuit at the ring's sizes: the amplifier forces
+* vctrl across Rvc and 3.25 times that current joins the PMOS diode, so the
+* share scales with the range code through the output array (R29).
+Nvt       vta      iring    vss      vss  nmos_lvt  l=60n  nfin=4
+Nvt_sw    vtail    en       vta      vss  nmos_lvt  l=20n  nfin=2
+Nva_1     vomir    vcs      vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_2     gvc      vctrl    vtail    vss  nmos_slvt l=20n  nfin=4
+Nva_3     vomir    vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Nva_4     gvc      vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
+Cvc       gvc      vdd      {10f*cap_scale}
+Ngvc_off  gvc      en       vdd      vdd  pmos_lvt  l=20n  nfin=1
+Nvp       vcs      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Rvc       vcs      vcb      {38k*res_scale}
+Nvc_sw    vcb      en       vss      vss  nmos_lvt  l=20n  nfin=2
+Nvp_c     vcn      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
+Nvd       vcn      vcn      vss      vss  nmos_lvt  l=60n  nfin=4
+Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
+
+* PMOS diode as the ring's, so a unit of 50 fins would be half the ring's unit
+Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
+Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+
+* Output array of 7 + 2*range units of 48.5 fins into vtop, switched at the
+* gate like the ring's, so the output carries no series switch. Units of 50
+* fins ran about 1.5 % faster than needed to centre the tracking error once
+* the tail resistance was cut (failure log 3.27 to 3.30).
+Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=340
+Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=97
+Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=194
+Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=388
 Nrg0_n    rg0      range0   pbias    vss  nmos_lvt  l=20n  nfin=2
 Nrg0_p    rg0      range_n0 pbias    vdd  pmos_lvt  l=20n  nfin=2
 Nrg0_off  rg0      range0   vdd      vdd  pmos_lvt  l=20n  nfin=2
@@ -110,86 +136,41 @@ Nl2b_p    qb       q        vtop     vdd  pmos_slvt l=40n  nfin=168
 Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 
 * ------------------------------------------------------------------------------
-*  Tails
+*  Tails and injection
 * ------------------------------------------------------------------------------
 
-* Each tail has its own enable switch to ground. No injection passes the
-* tails, so they can sit as low as the ring's NMOS sources, which keeps the
-* pull-down's drift over temperature close to the ring's (failure log 3.27).
-Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=480
-Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=480
+* Each tail reaches ground through a weak 20-fin path of its own and, while
+* its injection switch is on, through the shared 480-fin sink. The ring's
+* antiphase outputs give the sink to one cell at a time, at twice the output
+* frequency, so each cell pulls down hard only in its half of the injection
+* cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
+* Divider for a 5 GHz Wireless LAN Receiver, Tracking ILFD). The weak path
+* keeps a cell from floating high while its switch is off.
+*
+* The ring's NMOS sit on ground, while the cells see the switch and the sink
+* in series. Their resistance rises with temperature, which lifted the tails
+* by about 20 mV from -40 to 125 C and slowed the divider against the ring by
+* about 5 % over that span. Switches of 120 fins into a sink of 480 give a
+* switched path as strong as 240 into 160 did, so the injection keeps its
+* depth, while with both switches on the tail resistance falls by a quarter
+* and the drift with it. Stronger switched paths and a larger sink cut the
+* drift further, but the cells then sat in their common-mode state for up
+* to 2 ns after release at ss, 125 C, in the fastest bands, and pulled in
+* too late for the lock runs (failure log 3.27 to 3.30).
+Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=120
+Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=120
+Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=480
 
-* ------------------------------------------------------------------------------
-*  Injection
-* ------------------------------------------------------------------------------
-
-* Injection is a shunt across each cell's outputs, closed at twice the
-* output frequency. Tail injection could only take pull-down away, which
-* left the lock range below the free-running frequency, whereas the shunt
-* can advance a crossing as well as delay it (failure log 3.26). 36 fins,
-* because 24 came within 0.6 degrees of the lock criterion at ss.
-Nsh_i     i        sg_p     ib       vss  nmos_lvt  l=20n  nfin=36
-Nsh_q     q        sg_n     qb       vss  nmos_lvt  l=20n  nfin=36
-
-* Two inversions from the ring's drivers. The first keeps the ring's
-* injection load of 16 fins a side, the second drives a shunt gate at a
-* fanout of about 4.5. Inputs held low open both shunts.
+* One inversion from the ring's drivers to the 120-fin switch gates. The
+* inverters keep their 16 fins, so the switch gates see the edges they saw
+* at 240 fins or faster. Inputs held low close both switches, the divider's
+* rest state.
 Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16
 Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
-Nj2p_p    sj_p     ig_p     vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nj2p_n    sj_p     ig_p     vss      vss  nmos_lvt  l=20n  nfin=8
-Nj2n_p    sj_n     ig_n     vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nj2n_n    sj_n     ig_n     vss      vss  nmos_lvt  l=20n  nfin=8
-
-* Transmission gates pass the injection to the shunts once the divider
-* swings (run high) and to the start kick before that. The gate that is
-* off has its output held low.
-Ntg_sp_n  sj_p     run      sg_p     vss  nmos_lvt  l=20n  nfin=8
-Ntg_sp_p  sj_p     run_n    sg_p     vdd  pmos_lvt  l=20n  nfin=8
-Ntg_sn_n  sj_n     run      sg_n     vss  nmos_lvt  l=20n  nfin=8
-Ntg_sn_p  sj_n     run_n    sg_n     vdd  pmos_lvt  l=20n  nfin=8
-Nsg_p_off sg_p     run_n    vss      vss  nmos_lvt  l=20n  nfin=2
-Nsg_n_off sg_n     run_n    vss      vss  nmos_lvt  l=20n  nfin=2
-Ntg_k_n   sj_p     run_n    kick     vss  nmos_lvt  l=20n  nfin=2
-Ntg_k_p   sj_p     run      kick     vdd  pmos_lvt  l=20n  nfin=2
-Nkick_off kick     run      vss      vss  nmos_lvt  l=20n  nfin=1
-
-* ------------------------------------------------------------------------------
-*  Start
-* ------------------------------------------------------------------------------
-
-* A closed shunt keeps a balanced cell balanced, so from an operating point
-* with en high the shunts alone would hold the divider at rest (failure log
-* 3.26). Until the divider swings, the ring's inj_p instead pulls phase i
-* alone to ground through the kick device, which drives the cells out of
-* balance. A swing detector then hands the injection to the shunts.
-Nkick     i        kick     vss      vss  nmos_lvt  l=20n  nfin=8
-
-* Swing detector. Each detector device conducts only while one output of a
-* cell stands a threshold above the other, so sw stays high at the balanced
-* point and falls on every quarter cycle of a full swing. 8-fin slvt
-* devices on both cells, because smaller ones on cell 1 alone lost the
-* locked swing at ff, range 0, where the shunts narrow it. The leak's time
-* constant of about 20 ns holds run high between the detector's pulses,
-* where a 1-fin leak let run fall every cycle at ff, range 0, and the kick
-* then took part in the lock. A hold of go by run was tried and left out,
-* because it gives go two states at en high and the operating point at ss
-* took the one with the shunts on. en low clears go.
-Nsd_a     sw       i        ib       vss  nmos_slvt l=20n  nfin=8
-Nsd_b     sw       ib       i        vss  nmos_slvt l=20n  nfin=8
-Nsd_c     sw       q        qb       vss  nmos_slvt l=20n  nfin=8
-Nsd_d     sw       qb       q        vss  nmos_slvt l=20n  nfin=8
-Nsw_up    sw       vss      vdd      vdd  pmos_lvt  l=100n nfin=1
-Ngo_up    go       sw       vdd      vdd  pmos_lvt  l=20n  nfin=4
-Rgo_leak  go       vss      {1meg*res_scale}
-Cgo       go       vss      {20f*cap_scale}
-Ngo_off   go       enb      vss      vss  nmos_lvt  l=20n  nfin=2
-Nrun_n_p  run_n    go       vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nrun_n_n  run_n    go       vss      vss  nmos_lvt  l=20n  nfin=2
-Nrun_p    run      run_n    vdd      vdd  pmos_lvt  l=20n  nfin=8
-Nrun_n    run      run_n    vss      vss  nmos_lvt  l=20n  nfin=8
 
 * ------------------------------------------------------------------------------
 *  Hold state
@@ -204,8 +185,9 @@ Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 * ------------------------------------------------------------------------------
 
 * Inverted MOS capacitors to vdd in the ring's form, so the load follows the
-* ring's over corners. 810 fins a node set the free-running frequency a few
-* percent above half the ring.
+* ring's over corners. The lock range lies mostly below the free-running
+* frequency (3.21), so the divider is set to run a few percent above half
+* the ring.
 Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=810
 Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=810
 Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=810
@@ -298,23 +280,24 @@ Cw_band_d3    band_d3    vss  {0.15f*wire_scale}
 Cw_band_d2    band_d2    vss  {0.15f*wire_scale}
 Cw_band_d1    band_d1    vss  {0.15f*wire_scale}
 Cw_band_d0    band_d0    vss  {0.15f*wire_scale}
+Cw_nmb        nmb        vss  {0.15f*wire_scale}
+Cw_pbias      pbias      vss  {0.15f*wire_scale}
+Cw_vta        vta        vss  {0.15f*wire_scale}
+Cw_vtail      vtail      vss  {0.15f*wire_scale}
+Cw_vomir      vomir      vss  {0.15f*wire_scale}
+Cw_gvc        gvc        vss  {0.15f*wire_scale}
+Cw_vcs        vcs        vss  {0.15f*wire_scale}
+Cw_vcb        vcb        vss  {0.15f*wire_scale}
+Cw_vcn        vcn        vss  {0.15f*wire_scale}
 Cw_rg0        rg0        vss  {0.15f*wire_scale}
 Cw_rg1        rg1        vss  {0.15f*wire_scale}
 Cw_rg2        rg2        vss  {0.15f*wire_scale}
 Cw_vtop       vtop       vss  {0.15f*wire_scale}
 Cw_tail1      tail1      vss  {0.15f*wire_scale}
 Cw_tail2      tail2      vss  {0.15f*wire_scale}
+Cw_inj_s      inj_s      vss  {0.15f*wire_scale}
 Cw_ig_p       ig_p       vss  {0.15f*wire_scale}
 Cw_ig_n       ig_n       vss  {0.15f*wire_scale}
-Cw_sg_p       sg_p       vss  {0.15f*wire_scale}
-Cw_sg_n       sg_n       vss  {0.15f*wire_scale}
-Cw_sj_p       sj_p       vss  {0.15f*wire_scale}
-Cw_sj_n       sj_n       vss  {0.15f*wire_scale}
-Cw_kick       kick       vss  {0.15f*wire_scale}
-Cw_sw         sw         vss  {0.15f*wire_scale}
-Cw_go         go         vss  {0.15f*wire_scale}
-Cw_run_n      run_n      vss  {0.15f*wire_scale}
-Cw_run        run        vss  {0.15f*wire_scale}
 Cw_bank_i4    bank_i4    vss  {0.15f*wire_scale}
 Cw_bank_i3    bank_i3    vss  {0.15f*wire_scale}
 Cw_bank_i2    bank_i2    vss  {0.15f*wire_scale}

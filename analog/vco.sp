@@ -2,8 +2,7 @@
 *  vco.sp - three-stage current-fed ring, range mirror, band bank
 * ==============================================================================
 
-.subckt vco   vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n pbias
-+ vdd vss
+.subckt vco   vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n vdd vss
 
 * ------------------------------------------------------------------------------
 *  Enable and band decode
@@ -85,8 +84,7 @@ Nvd       vcn      vcn      vss   vss  nmos_lvt  l=60n  nfin=4
 Nvm       pbias    vcn      vss   vss  nmos_lvt  l=60n  nfin=13
 
 * PMOS diode, about 3 uA a fin like the outputs, so the output array stays
-* in saturation with 0.15 V across it at ss. pbias is a port, because the
-* divide-by-2's output array hangs on it.
+* in saturation with 0.15 V across it at ss
 Npd       pbias    pbias    vdd   vdd  pmos_lvt  l=60n  nfin=48
 Npd_off   pbias    en       vdd   vdd  pmos_lvt  l=20n  nfin=2
 

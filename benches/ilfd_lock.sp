@@ -77,16 +77,15 @@ Nen2_n     en        en_mid 0     0     nmos_lvt  l=20n  nfin=12
 *  Bias, ring and divider
 * ------------------------------------------------------------------------------
 
-* pump inputs and the unused iring_ilfd leg end on diodes
+* pump inputs are diodes, as in the core
 Xbias      vdrv iring_vco iring_ilfd itail iunit vlo vhi
 +          tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +          vdrv 0  bias
 Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
 Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
-Niilfd     iring_ilfd iring_ilfd 0 0  nmos_lvt  l=60n  nfin=16
 
 Xvco       vctrl rband4 rband3 rband2 rband1 rband0 range2 range1 range0 iring_vco en
-+          inj_p inj_n pbias vdd_ring 0  vco
++          inj_p inj_n vdd_ring 0  vco
 
 * The ring's injection outputs pass through kit AND gates, so that the
 * divider's inputs can be held low while the ring runs.
@@ -103,7 +102,7 @@ Ndp_n      dinj_p    ga_p   0     0     nmos_lvt  l=20n  nfin=3
 Ndn_p      dinj_n    ga_n   vdrv  vdrv  pmos_lvt  l=20n  nfin=4
 Ndn_n      dinj_n    ga_n   0     0     nmos_lvt  l=20n  nfin=3
 
-Xilfd      dinj_p dinj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+Xilfd      dinj_p dinj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en
 +          i q ib qb vdd_ilfd 0  ilfd
 
 * ------------------------------------------------------------------------------

@@ -78,16 +78,15 @@ Nen2_n     en        en_mid 0     0     nmos_lvt  l=20n  nfin=12
 *  Bias, ring and divider
 * ------------------------------------------------------------------------------
 
-* pump inputs and the unused iring_ilfd leg end on diodes
+* pump inputs are diodes, as in the core
 Xbias      vdrv iring_vco iring_ilfd itail iunit vlo vhi
 +          tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +          vdrv 0  bias
 Nitail     itail     itail     0  0  nmos_lvt  l=60n  nfin=4
 Niunit     iunit     iunit     0  0  nmos_lvt  l=60n  nfin=4
-Niilfd     iring_ilfd iring_ilfd 0 0  nmos_lvt  l=60n  nfin=16
 
 Xvco       vctrl rband4 rband3 rband2 rband1 rband0 range2 range1 range0 iring_vco en
-+          inj_p inj_n pbias vdd_ring 0  vco
++          inj_p inj_n vdd_ring 0  vco
 
 * The ring's injection outputs pass through kit AND gates, so that the
 * divider's inputs can be held low while the ring runs.
@@ -104,7 +103,7 @@ Ndp_n      dinj_p    ga_p   0     0     nmos_lvt  l=20n  nfin=3
 Ndn_p      dinj_n    ga_n   vdrv  vdrv  pmos_lvt  l=20n  nfin=4
 Ndn_n      dinj_n    ga_n   0     0     nmos_lvt  l=20n  nfin=3
 
-Xilfd      dinj_p dinj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+Xilfd      dinj_p dinj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en
 +          i q ib qb vdd_ilfd 0  ilfd
 
 * ------------------------------------------------------------------------------
@@ -162,13 +161,13 @@ let vhalf = 0.2
 set failed = 0
 set ranges = ( 3 )
 set picked = 0
-echo "range band_ring f_ring_hz f_ilfd_hz slip_deg run_rise_s locked"
+echo "range band_ring f_ring_hz f_ilfd_hz slip_deg locked"
 while $picked lt 2
   foreach r $ranges
     foreach br 15 11 19
       alterparam range = $r
       alterparam band_ring = $br
-      save v(i) v(ib) v(dinj_p) v(xvco.ring1) v(xilfd.run)
+      save v(i) v(ib) v(dinj_p) v(xvco.ring1)
       reset
       tran 2p 5.4n 0 2p
       let d_ilfd = v(i)-v(ib)
@@ -178,14 +177,12 @@ while $picked lt 2
       let j_11 = -1
       let r_1  = -1
       let r_11 = -1
-      let t_run = -1
       meas tran l_1  when d_ilfd=0 rise=1 td=2.2n
       meas tran l_6  when d_ilfd=0 rise=6 td=2.2n
       meas tran j_1  when v(dinj_p)=0.35 rise=1 td=2.2n
       meas tran j_11 when v(dinj_p)=0.35 rise=11 td=2.2n
       meas tran r_1  when v(xvco.ring1)=vhalf rise=1 td=2.2n
       meas tran r_11 when v(xvco.ring1)=vhalf rise=11 td=2.2n
-      meas tran t_run when v(xilfd.run)=0.35 rise=1
       if r_11 le 0
         echo "FAIL ring not running at range $r, band $br"
         quit 2
@@ -209,7 +206,7 @@ while $picked lt 2
         let f_ilfd = 1/per
         let slip   = ((l_6-l_1)-(j_11-j_1))/per*360
         let locked = abs(slip) lt 3
-        echo "$r $br $&f_ring $&f_ilfd $&slip $&t_run $&locked"
+        echo "$r $br $&f_ring $&f_ilfd $&slip $&locked"
         if locked eq 0
           echo "FAIL divider not locked at range $r with the ring at band $br"
           let n_fail = $failed + 1

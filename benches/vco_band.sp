@@ -85,14 +85,10 @@ Cw_en     en       0        {0.15f*wire_scale}
 * ------------------------------------------------------------------------------
 
 Xvco      vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n
-+         pbias vdd 0  vco
-Cw_pbias  pbias    0        {0.15f*wire_scale}
-
-* the divide-by-2's output array gates, 7 + 2*range units of 50 fins
-Nld_pb    vdd      pbias    vdd   vdd  pmos_lvt  l=60n  nfin={50*(7+2*range)}
++         vdd 0  vco
 
 * ------------------------------------------------------------------------------
-*  Divide-by-2 injection gates
+*  Divide-by-2 tail injection gates
 * ------------------------------------------------------------------------------
 
 Ninj_p    0        inj_p    0     0    nmos_lvt  l=20n  nfin=8

@@ -57,11 +57,11 @@ def noise_deck(corner, range_code, band, vctrl, data, temperature=None):
     loads = ["iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi"]
 
     # ring, injection outputs on the divide-by-2's gates
-    known = {"vctrl", "iring_vco", "en", "inj_p", "inj_n", "pbias", "vdd", "0", *codes}
+    known = {"vctrl", "iring_vco", "en", "inj_p", "inj_n", "vdd", "0", *codes}
     lines.append(decks.instance("xvco", "vco", vco_ports, {"vss": "0", "iring": "iring_vco"}, known))
     lines += ["Ninj_p 0 inj_p 0 0 nmos_lvt l=20n nfin=8",
               "Ninj_n 0 inj_n 0 0 nmos_lvt l=20n nfin=8"]
-    loads += ["inj_p", "inj_n"] + (["pbias"] if "pbias" in vco_ports else [])
+    loads += ["inj_p", "inj_n"]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in loads]
 
     # ring held, feed sensed

@@ -173,7 +173,7 @@ def wires(nets):
 
 RING_NETS = {
     "vp": "vp", "vc1": "vc1", "vctrl": "vctrl", "boost": "0",
-    "en": "en_osc", "inj_p": "inj_p", "inj_n": "inj_n", "pbias": "pbias",
+    "en": "en_osc", "inj_p": "inj_p", "inj_n": "inj_n",
     "i": "ia", "q": "qa", "ib": "iba", "qb": "qba",
     "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd", "itail": "itail", "iunit": "iunit",
     "vlo": "vlo", "vhi": "vhi",
@@ -223,7 +223,7 @@ def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None, span=Non
     lines += ["Nitail itail itail 0 0 nmos_lvt l=20n nfin=4",
               "Niunit iunit iunit 0 0 nmos_lvt l=20n nfin=4"]
     lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f", "Clf fdiv 0 2f"]
-    lines += wires(["inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba", "clkdiv", "iring_vco", "iring_ilfd",
+    lines += wires(["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "iring_vco", "iring_ilfd",
                     "itail", "iunit", "vlo", "vhi"])
     # Operating point with ring1 held low, released at time zero
     lines.append(f".ic v(xvco.{RING_HELD})=0")

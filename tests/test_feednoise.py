@@ -155,25 +155,13 @@ def test_deck_holds_the_ring_and_senses_its_feed(tmp_path):
     assert not any(line.startswith(("xtapsel", "xilfd")) for line in lines)
 
 
-def test_deck_wires_and_loads_the_pbias_port(tmp_path):
+def test_deck_with_an_unwired_port_fails(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(PORTS.replace("inj_n\n+ vdd", "inj_n pbias\n+ vdd"))
     corner = decks.Corner(name="tt", vdd=0.7, header="header.sp", netlist=str(netlist), root=str(tmp_path))
     (tmp_path / "analog").mkdir()
     (tmp_path / "analog" / "gieclk_core.sp").write_text("")
-    lines = feednoise.noise_deck(corner, 3, 15, 0.3, "out.txt").splitlines()
-    vco = next(line for line in lines if line.startswith("xvco ")).split()
-    assert vco[-4:] == ["pbias", "vdd", "0", "vco"]
-    assert "Cw_pbias pbias 0 {0.15f*wire_scale}" in lines
-
-
-def test_deck_with_an_unwired_port_fails(tmp_path):
-    netlist = tmp_path / "cells.sp"
-    netlist.write_text(PORTS.replace("inj_n\n+ vdd", "inj_n vtrim\n+ vdd"))
-    corner = decks.Corner(name="tt", vdd=0.7, header="header.sp", netlist=str(netlist), root=str(tmp_path))
-    (tmp_path / "analog").mkdir()
-    (tmp_path / "analog" / "gieclk_core.sp").write_text("")
-    with pytest.raises(decks.DeckError, match="vtrim"):
+    with pytest.raises(decks.DeckError, match="pbias"):
         feednoise.noise_deck(corner, 3, 15, 0.3, "out.txt")
 
 

@@ -26,18 +26,11 @@ Bring ring1 0 v=0.35+0.35*sin(2*pi*{f_ring}*time)
 Rout  ring1 out 1k
 .ends vco
 
-.subckt ilfd out
-Vrun run 0 pwl(0 0 0.5n 0 0.52n 0.7)
-Rout run out 1k
-.ends ilfd
-
 xvco  ring_out vco
-xilfd run_out  ilfd
 Bdinj dinj_p 0 v=0.35+0.35*sin(2*pi*{f_ring}*time)
 Bi    i      0 v=0.35+0.35*sin(2*pi*{f_div}*time)*(time < {t_stop})
 Bib   ib     0 v=0.35-0.35*sin(2*pi*{f_div}*time)*(time < {t_stop})
 Cl1   ring_out 0 1f
-Cl2   run_out  0 1f
 
 .options method=trap
 """
@@ -64,8 +57,8 @@ def rows(output):
     found = []
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 7 and words[0].isdigit():
-            found.append((int(words[0]), int(words[1]), float(words[4]), int(float(words[6]))))
+        if len(words) == 6 and words[0].isdigit():
+            found.append((int(words[0]), int(words[1]), float(words[4]), int(float(words[5]))))
     return found
 
 

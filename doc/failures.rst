@@ -1196,6 +1196,30 @@ Start
    after the ring was released and the divider locked with a slip of
    0.17 degrees (o2v1_ss).
 
+Hand bench
+   The table gives the free-running tracking error (bands 0, 15 and 31 and
+   both window ends at the middle range, band 15 at the others) and the
+   lock points of the ring stepped against the divider's band 15, with
+   this start and 50-fin output units (hand bench decks in the form of
+   benches/ilfd_lock.sp, schematic, with 4-fin detector devices on cell 1).
+   Lock is a slip under 3 degrees over five output periods from 4 ns.
+
+   ========= ======= ================ ======================= =============================== ========
+   Point     Ranges  Tracking         Locked, ring up         Locked, ring down               Run
+   ========= ======= ================ ======================= =============================== ========
+   tt        1, 3, 4 +2.60 to +5.82 % +13.89 to +14.14 %      -12.50 to -12.63 %              b1_tt
+   ss        3, 6, 7 +2.33 to +5.03 % +11.73 to +11.84 %      -13.67 to -13.74 %              b1_ss
+   ss, -40 C 3, 7    +4.45 to +8.38 % not run                 not run                         t1m40_ss
+   ff        0, 1, 2 -0.88 to +5.92 % +11.1 % at range 2 only -11.4 to -11.5 % at ranges 1, 2 b1_ff
+   ========= ======= ================ ======================= =============================== ========
+
+   At ff, range 1 the divider did not lock with the ring at band 22, about
+   +11.1 % (slip 3.86 degrees), where the second attempt had locked at
+   +12.9 %. The runs at ff, range 0 (lock) and range 1 (free-running), and
+   at ss, -40 C, range 6, found no operating point, as in 3.25. The
+   divider drew the same power as before, because neither the kick nor
+   the shunts carry a standing current.
+
 Model bench at ff
    The model bench stopped at ff, -40 C: "M 9.55: the window run at vp
    0.3675 V drifts -4.08e-03 over its read, more than 0.001; it has not
@@ -1293,8 +1317,8 @@ Band bench
    not in lock", so range 0 at ff is again the slowest to lock, as in the
    model bench runs above. At -40 C the first ring-only range search
    stopped on "Timestep too small" at 0.93 ns with trouble at node
-   xbias.enb, and again at 0.16 ns with a 1.64 ps step limit (trouble at
-   vctrl). That deck holds the bias and ring with the divide-by-2's
+   xbias.enb, and again on its repeat with a 1.64 ps step limit (trouble
+   at vctrl). That deck holds the bias and ring with the divide-by-2's
    injection load, which is now two inverter levels instead of an inverter
    and the tail switches. Its cause was not found in this attempt.
 
@@ -1304,7 +1328,10 @@ Outcome
    125 C, range 0, and the band bench at ff, -40 C did not run. The blocks
    stay those of 3.30, with the divide-by-2 on its own feed, and R31 stays
    open after three attempts (3.24, the second attempt above and this
-   one). The design of this attempt is in the history of its branch. What
+   one). The last form of this attempt (commit 58ae031) had 8-fin slvt
+   detector devices on both cells into 20 fF with a 1 Mohm leak, an 8-fin
+   kick on phase i, 36-fin shunts, 480-fin tail switches and 50-fin output
+   units on pbias. What
    the start needs next is a hand-over that holds at ff, range 0, where the
    closed shunts narrow the swing that the detector sees, without a second
    stable state at en high. benches/ilfd_start.sp is kept: it starts the

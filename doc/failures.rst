@@ -1217,8 +1217,9 @@ Hand bench
    +11.1 % (slip 3.86 degrees), where the second attempt had locked at
    +12.9 %. The runs at ff, range 0 (lock) and range 1 (free-running), and
    at ss, -40 C, range 6, found no operating point, as in 3.25. The
-   divider drew the same power as before, because neither the kick nor
-   the shunts carry a standing current.
+   divider drew 1.45 to 2.36 mA free-running at tt and ss (b1_tt, b1_ss),
+   against 1.40 to 2.29 mA in the second attempt, since neither the kick
+   nor the shunts carry a standing current.
 
 Model bench at ff
    The model bench stopped at ff, -40 C: "M 9.55: the window run at vp

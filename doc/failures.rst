@@ -1340,6 +1340,16 @@ Outcome
    ranges that ilfd_lock.sp picks, which is how the model bench starts its
    lock runs.
 
+   Run on the divider of 3.30 with the ring at its own band and four bands
+   to either side, it locked at every point at tt (ring from -7.6 to
+   +9.0 %, slips of 2.0 degrees or less, start_main_tt) and at ff (-5.4 to
+   +6.1 %, at most 1.4 degrees, start_main_ff). At ss it ended with "FAIL 3
+   checks failed": with the ring four bands up (+11.8 %) it did not lock at
+   ranges 3, 4 and 5 (slips of 145 to 189 degrees), which is the upper lock
+   edge short of +12 % of 3.24, and at the ring's own band range 5 slipped
+   2.3 degrees, close to the 3-degree criterion (start_main_ss). These are
+   hand bench decks on the schematic, 3.0 to 3.2 CPU minutes each.
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

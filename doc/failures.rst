@@ -1169,6 +1169,187 @@ Fix
    edges of -18.43 and +11.39 % as in 3.22 and ended with "FAIL lock range
    short of +12 %" (runs/pbias/bench_check, 12.3 CPU minutes).
 
+Third attempt
+~~~~~~~~~~~~~
+
+The runs named here are scratch run folders under /work/runs/pbias3.
+
+Start
+   The shunt design of the second attempt was brought back with a start
+   that the shunts cannot hold. Until the divider swings, the ring's inj_p
+   pulls phase i alone to ground through an 8-fin kick device, and the
+   shunt gates are held low. A swing detector (slvt devices, each gated by
+   one output of a cell with its source on the other) pulls a node low
+   whenever the outputs stand apart by a threshold, which charges a node
+   against a leak, and the resulting run signal hands the injection from
+   the kick to the shunts through transmission gates. At the balanced point
+   every detector device is off, so the operating point is defined without
+   a flop. Each tail now has its own 480-fin enable switch to ground,
+   since no injection passes the tails. The sizes below are those of the
+   first form, 4-fin devices on cell 1 into 10 fF with a 1-fin leak; the
+   form kept is given at the end of this attempt.
+
+   A first detector of 1-fin lvt devices never handed over: at ss, 125 C
+   the divider swung from 0.03 to 0.37 V under vtop at 0.40 V, and the
+   detector node fell only to 0.48 V (o1_ss, hand bench from the enabled
+   operating point, schematic). With 4-fin slvt devices run rose 0.58 ns
+   after the ring was released and the divider locked with a slip of
+   0.17 degrees (o2v1_ss).
+
+Hand bench
+   The table gives the free-running tracking error (bands 0, 15 and 31 and
+   both window ends at the middle range, band 15 at the others) and the
+   lock points of the ring stepped against the divider's band 15, with
+   this start and 50-fin output units (hand bench decks in the form of
+   benches/ilfd_lock.sp, schematic, with 4-fin detector devices on cell 1).
+   Lock is a slip under 3 degrees over five output periods from 4 ns.
+
+   ========= ======= ================ ======================= =============================== ========
+   Point     Ranges  Tracking         Locked, ring up         Locked, ring down               Run
+   ========= ======= ================ ======================= =============================== ========
+   tt        1, 3, 4 +2.60 to +5.82 % +13.89 to +14.14 %      -12.50 to -12.63 %              b1_tt
+   ss        3, 6, 7 +2.33 to +5.03 % +11.73 to +11.84 %      -13.67 to -13.74 %              b1_ss
+   ss, -40 C 3, 7    +4.45 to +8.38 % not run                 not run                         t1m40_ss
+   ff        0, 1, 2 -0.88 to +5.92 % +11.1 % at range 2 only -11.4 to -11.5 % at ranges 1, 2 b1_ff
+   ========= ======= ================ ======================= =============================== ========
+
+   At ff, range 1 the divider did not lock with the ring at band 22, about
+   +11.1 % (slip 3.86 degrees), where the second attempt had locked at
+   +12.9 %. The runs at ff, range 0 (lock) and range 1 (free-running), and
+   at ss, -40 C, range 6, found no operating point, as in 3.25. The
+   divider drew 1.45 to 2.36 mA free-running at tt and ss (b1_tt, b1_ss),
+   against 1.40 to 2.29 mA in the second attempt, since neither the kick
+   nor the shunts carry a standing current.
+
+Model bench at ff
+   The model bench stopped at ff, -40 C: "M 9.55: the window run at vp
+   0.3675 V drifts -4.08e-03 over its read, more than 0.001; it has not
+   settled" (signoff sim model, ff, run folder /work/runs/pbias3/model_ff,
+   schematic). The run is the lock run at range 0, band 21. Its read of
+   0.7 ns holds three ring edges, and the ring's periods alternate by about
+   0.5 ps in 209 ps (208.8 and 209.7 ps in the read) while the divider is
+   locked, which is a modulation at the divider's frequency. The divider
+   reaches the ring's current only through the shared pbias line, where the
+   output array's gate to drain capacitance couples the ripple of vtop.
+   The lock reads of the same bench were within 0.14 % of half the ring at
+   ff, 0.07 % at tt and 0.04 % at ss, and tt and ss ran through
+   (/work/runs/pbias3/model_tt and model_ss).
+
+   The same point in a hand bench deck from the enabled operating point
+   (det0_ff, schematic) showed the cause. The locked swing of cell 1 at ff,
+   range 0, band 21 reached only 0.3 V, the detector pulled sw low on few
+   half cycles, and the 10 fF node with its 1-fin leak fell from 0.67 to
+   0.01 V between them, so run fell in every cycle and the kick on phase i
+   alone took part in the lock. That asymmetric pull is the modulation at
+   the divider's frequency. An RC filter of 10 kohm and 100 fF between
+   pbias and the divider's array gates cut the alternation from about
+   0.5 to 0.1 ps but left run toggling (alt1b_ff), so it was not kept.
+
+   Changes tried at that point, each from the enabled operating point:
+
+   - a leak of 100 kohm on 20 fF (2 ns) and en clearing go: run still fell
+     in most cycles, go between 0.28 and 0.61 V, and the divider slipped
+     19.3 degrees over five periods, not in lock (det2_ff); at ss, range 6,
+     band 15 run rose at 0.74 ns and stayed high, slip 0.16 degrees
+     (det2_ss);
+   - 8-fin detector devices on both cells with that leak: at ss, range 6,
+     run rose at 0.42 ns, slip 0.12 degrees (det3_ss); at ff the hand deck
+     found no operating point ("Transient op failed, timestep too small",
+     det3_ff), as in 3.25.
+
+   With the second of these the model bench at ff stopped in the same lock
+   run: "the divide-by-2 runs at 2.3946 GHz, +0.32% off half the ring
+   (2.3871 GHz) from 2.17 ns; it is not in lock" (signoff sim model, ff,
+   /work/runs/pbias3/model_ff_2, schematic). Phase i's periods still moved
+   between 414.7 and 422.4 ps against 419 ps for two ring periods, so run
+   still fell under the narrowed swing. go was then given a hold of its
+   own: once run is high a 1-fin PMOS keeps go high until en falls, so the
+   hand-over is made once an enable.
+
+   The model bench at ff then ran through, with every lock read within
+   -0.21 % of half the ring (/work/runs/pbias3/model_ff_3, schematic), but
+   at ss it stopped again with "the divide-by-2 is not in lock with a ring
+   at 4.7558 GHz (lock4a_0.txt ia swings 0.00154 V after 2.44042e-09 s; it
+   does not oscillate)" (/work/runs/pbias3/model_ss_2, schematic). With
+   the hold, go has two stable states at en high, and the operating point
+   at ss took the one with run high, so the shunts held the balanced cells
+   as in the second attempt. Phase i stood at 0.26 V through the whole
+   run. The hold was taken out again.
+
+   In its place the leak became 1 Mohm on 20 fF, about 20 ns, which holds
+   run between the detector's pulses while go still rests on the leak in
+   the operating point, and en low clears go. The table gives the model
+   bench on that divider (signoff sim model, schematic). The lock read is
+   phase i against half the ring from 2 ns after the ring's first edge,
+   against the bench's 0.3 %.
+
+   ====== ======================== ================== ========= ======= ============================
+   Corner Lock reads               Bandwidth          Margin    CPU     Run folder
+   ====== ======================== ================== ========= ======= ============================
+   tt     -0.250, +0.048, -0.005 % 2.669 to 3.123 MHz 65.36 deg 6.4 min /work/runs/pbias3/model_tt_3
+   ss     -0.085, +0.035, +0.001 % 2.606 to 3.011 MHz 64.49 deg 6.0 min /work/runs/pbias3/model_ss_3
+   ff     +0.065, +0.204, +0.152 % 2.846 to 3.260 MHz 62.44 deg 6.6 min /work/runs/pbias3/model_ff_4
+   ====== ======================== ================== ========= ======= ============================
+
+   The spread run gave 0.5000 to 0.5002 % at 31.998 to 32.006 kHz. The
+   read at tt, range 3 (-0.250 %) is the closest to the bench's limit, and
+   the lock reads of the divider with tail injection on its own feed were
+   within 0.22 % (3.30).
+
+Band bench
+   The table gives the band bench on the same divider (signoff sim band at
+   -40 and 125 C, schematic), with the free-running divider against half
+   the ring at bands 0, 15 and 31 of the ranges kept, both window ends,
+   and the largest offset of its lock checks.
+
+   =================== ================ ================= ======== =========================
+   Corner, temperature Tracking         Largest lock read CPU      Run folder
+   =================== ================ ================= ======== =========================
+   ss, -40 C           +5.91 to +8.17 % +0.061 %          17.5 min /work/runs/pbias3/band_ss
+   ss, 125 C           +2.80 to +5.45 % +0.095 %          12.7 min /work/runs/pbias3/band_ss
+   ff, -40 C           not reached      not reached       stopped  /work/runs/pbias3/band_ff
+   ff, 125 C           -1.43 to +0.98 % +0.32 %, failed   9.8 min  /work/runs/pbias3/band_ff
+   =================== ================ ================= ======== =========================
+
+   The band bench at ff stopped at both temperatures (signoff sim band,
+   ff, run folder /work/runs/pbias3/band_ff, schematic). At 125 C the lock
+   check at range 0, band 0, 0.2624 V read "the divide-by-2 runs at
+   1.9182 GHz, +0.32% off half the ring (1.9121 GHz) from 2.22 ns; it is
+   not in lock", so range 0 at ff is again the slowest to lock, as in the
+   model bench runs above. At -40 C the first ring-only range search
+   stopped on "Timestep too small" at 0.93 ns with trouble at node
+   xbias.enb, and again on its repeat with a 1.64 ps step limit (trouble
+   at vctrl). That deck holds the bias and ring with the divide-by-2's
+   injection load, which is now two inverter levels instead of an inverter
+   and the tail switches. Its cause was not found in this attempt.
+
+Outcome
+   Not fixed. The divider of this attempt met the model bench at tt, ss
+   and ff and the band bench at ss, but it did not lock in time at ff,
+   125 C, range 0, and the band bench at ff, -40 C did not run. The blocks
+   stay those of 3.30, with the divide-by-2 on its own feed, and R31 stays
+   open after three attempts (3.24, the second attempt above and this
+   one). The last form of this attempt (commit 58ae031) had 8-fin slvt
+   detector devices on both cells into 20 fF with a 1 Mohm leak, an 8-fin
+   kick on phase i, 36-fin shunts, 480-fin tail switches and 50-fin output
+   units on pbias. What
+   the start needs next is a hand-over that holds at ff, range 0, where the
+   closed shunts narrow the swing that the detector sees, without a second
+   stable state at en high. benches/ilfd_start.sp is kept: it starts the
+   divide-by-2 from the enabled operating point under injection at the
+   ranges that ilfd_lock.sp picks, which is how the model bench starts its
+   lock runs.
+
+   Run on the divider of 3.30 with the ring at its own band and four bands
+   to either side, it locked at every point at tt (ring from -7.6 to
+   +9.0 %, slips of 2.0 degrees or less, start_main_tt) and at ff (-5.4 to
+   +6.1 %, at most 1.4 degrees, start_main_ff). At ss it ended with "FAIL 3
+   checks failed": with the ring four bands up (+11.8 %) it did not lock at
+   ranges 3, 4 and 5 (slips of 145 to 189 degrees), which is the upper lock
+   edge short of +12 % of 3.24, and at the ring's own band range 5 slipped
+   2.3 degrees, close to the 3-degree criterion (start_main_ss). These are
+   hand bench decks on the schematic, 3.0 to 3.2 CPU minutes each.
+
 3.27 Divide-by-2 fast of half the ring at -40 C
 -----------------------------------------------
 

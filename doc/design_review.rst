@@ -298,16 +298,23 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - The divide-by-2's output array hangs on the ring's own pbias line, so
        only the two output arrays mismatch.
-     - Not in this revision, taken back twice. With tail injection on the ring's
-       pbias line the divide-by-2 tracked within +3.4 to +5.2 % at tt with lock
-       edges of -19.8 and +8.9 % (3.24) and fell out of lock at ss range 6 in the
-       model bench (3.26). Tail injection only takes pull-down away, so it slows
-       the divider and centres its lock range below the free-running frequency.
-       A shunt across each cell locked from about -12.5 to +11.8 % or more at
-       tt, ss and ff in benches/ilfd_lock.sp (schematic), but it held the cells
-       at their balanced point from an enabled start, so the model bench at ss
-       found no oscillation (3.26, second attempt). Pending ilfd_pbias_line.
-       The ilfd rows over five seeds come with the divide-by-2 bench (pending).
+     - Not in this revision, unmet after three recorded attempts. With tail
+       injection on the ring's pbias line the divide-by-2 tracked within +3.4
+       to +5.2 % at tt with lock edges of -19.8 and +8.9 % (3.24) and fell out
+       of lock at ss range 6 in the model bench (3.26). Tail injection only
+       takes pull-down away, so it slows the divider and centres its lock
+       range below the free-running frequency. A shunt across each cell locked
+       from about -12.5 to +11.8 % or more at tt, ss and ff in
+       benches/ilfd_lock.sp (schematic), but it held the cells at their
+       balanced point from an enabled start, so the model bench at ss found no
+       oscillation (3.26, second attempt). A start kick on phase i, handed to
+       the shunts by a swing detector, met the model bench at every corner
+       and the band bench at ss, but at ff range 0 the narrowed swing gave the
+       kick back, and a lock check at 125 C read +0.32 % off half the ring
+       (3.26, third attempt). benches/ilfd_start.sp starts the divide-by-2
+       from the enabled operating point, as the model bench does. Pending
+       ilfd_pbias_line. The ilfd rows over five seeds come with the
+       divide-by-2 bench (pending).
    * - R32
      - The pump's unit current passes 2 to 4-fin devices in the constant-gm core
        and its output, about 50 % sigma against 3 %.
@@ -386,8 +393,9 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - gieclk/band.py, declared as the band bench. In the CI run of 831ccf1
        every band row, tracking included, was met at every corner and both
        temperature ends on the divide-by-2 of failure log 3.30, and the bench
-       took 7.9 to 12.8 CPU minutes a temperature against 10 (pending
-       band_bench_time).
+       took 6.4 to 11.0 CPU minutes a temperature against 10. Run alone it
+       took 4.5 to 7.0, and it stands within about 5 % of the points that
+       its reads need (8.8, pending band_bench_time).
    * - R40
      - The 134 devices of the tap select sat in every deck, about a quarter of
        their CPU, and the ring fit carried the divider.

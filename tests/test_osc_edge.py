@@ -5,14 +5,11 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from gieclk.ngspice import DONE, Runner
+from conftest import ROOT, VDD, oscillator_deck, ring
+from gieclk.ngspice import Runner
 from gieclk.waves import WaveError, edges, read_wrdata
 
 LIBRARY = ROOT / "build" / "model" / "osc_edge.osdi"
-VDD = 0.7
-# ring frequency around v0 as the loop bench passes it
-RING = dict(c0=6.0e9, c1=2.0e9, c2=0.7e9, c3=0.0, v0=0.35, vmin=0.25, vmax=0.45)
 PHI0 = 0.25
 STOP = 80e-9
 
@@ -21,27 +18,11 @@ def run(folder, vctrl, bits=(1, 0, 0), max_step=50e-12):
     """Rising edges and time points of fdiv from the model alone."""
     if not LIBRARY.exists():
         pytest.fail(f"{LIBRARY} is not built; run make build")
-    levels = [f"Vp{2 - index} p{2 - index} 0 {VDD * bit}" for index, bit in enumerate(bits)]
-    card = " ".join(f"{key}={value:.8g}" for key, value in RING.items())
-    deck = "\n".join([
-        "* fitted divider edge test",
-        f".model fit gieclk_osc_edge {card} vdd={VDD} phi0={PHI0} fcentre=250e6",
-        "Nosc vctrl p2 p1 p0 fdiv fout fit",
-        f"Vctrl vctrl 0 {vctrl}",
-        *levels,
-        ".options method=trap reltol=1e-4",
-        ".control",
-        f"tran 0.5p {STOP:.4e} 0 {max_step:.4e}",
-        "wrdata fdiv.txt v(fdiv)",
-        f"echo {DONE}", ".endc", ".end", ""])
+    deck = oscillator_deck("fitted divider edge test", "gieclk_osc_edge", f"phi0={PHI0} fcentre=250e6",
+                           vctrl, bits, STOP, max_step, "v(fdiv)")
     Runner(folder, osdi=[LIBRARY]).run("edge", deck, attempts=1)
     time, value = read_wrdata(folder / "fdiv.txt", ["fdiv"])["fdiv"]
     return edges(time, value, 0.3 * VDD, 0.7 * VDD), time, value
-
-
-def ring(vctrl):
-    x = np.clip(vctrl, RING["vmin"], RING["vmax"]) - RING["v0"]
-    return RING["c0"] + x * (RING["c1"] + x * RING["c2"])
 
 
 def ideal_edges(frequency, modulus):

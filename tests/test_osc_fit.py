@@ -5,18 +5,11 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from gieclk.ngspice import DONE, Runner
+from conftest import ROOT, VDD, oscillator_deck, ring
+from gieclk.ngspice import Runner
 from gieclk.waves import WaveError, edges, read_wrdata
 
-VDD = 0.7
-RING = dict(c0=6.0e9, c1=2.0e9, c2=0.7e9, c3=0.0, v0=0.35, vmin=0.25, vmax=0.45)
 STOP = 40e-9
-
-
-def ring(vctrl):
-    x = np.clip(vctrl, RING["vmin"], RING["vmax"]) - RING["v0"]
-    return RING["c0"] + x * (RING["c1"] + x * RING["c2"])
 
 
 def run(folder, module, vctrl, bits):
@@ -24,19 +17,8 @@ def run(folder, module, vctrl, bits):
     library = ROOT / "build" / "model" / f"{'osc' if module == 'gieclk_osc' else 'osc_edge'}.osdi"
     if not library.exists():
         pytest.fail(f"{library} is not built; run make build")
-    card = " ".join(f"{key}={value:.8g}" for key, value in RING.items())
-    levels = [f"Vp{2 - index} p{2 - index} 0 {VDD * bit}" for index, bit in enumerate(bits)]
-    deck = "\n".join([
-        "* shared decode test",
-        f".model fit {module} {card} vdd={VDD} phi0=0.25",
-        "Nosc vctrl p2 p1 p0 fdiv fout fit",
-        f"Vctrl vctrl 0 {vctrl}",
-        *levels,
-        ".options method=trap reltol=1e-4",
-        ".control",
-        f"tran 0.5p {STOP:.4e} 0 2e-12",
-        "wrdata fdiv.txt v(fdiv) v(fout)",
-        f"echo {DONE}", ".endc", ".end", ""])
+    deck = oscillator_deck("shared decode test", module, "phi0=0.25", vctrl, bits, STOP, 2e-12,
+                           "v(fdiv) v(fout)")
     Runner(folder, osdi=[library]).run("decode", deck, attempts=1)
     waves = read_wrdata(folder / "fdiv.txt", ["fdiv", "fout"])
     time, value = waves["fdiv"]

@@ -3280,8 +3280,14 @@ Fix
 
    At the 125 points a CPU second of the whole CI of 831ccf1 the ss,
    -40 C run would take 10.9 CPU minutes. It is under its budget at 137
-   points a CPU second or more, and it reaches 8 minutes only at 171. The
-   row stays open until a whole CI gives its cost per point.
+   points a CPU second or more, and it reaches 8 minutes only at 171.
+
+   In the whole CI run of d7ec60b, on the lock runs of the period estimate,
+   the bench took 9.79 CPU minutes at ss, -40 C for 82488 points at 140
+   points a CPU second, and 5.84 to 7.58 at the other five temperature ends
+   (band bench in the whole signoff run, schematic, run folder
+   build/signoff/gieclk/spec/band). Every temperature met its budget, ss,
+   -40 C by 0.2 minutes.
 
 8.9 Lock run found no operating point at ss, -40 C
 --------------------------------------------------

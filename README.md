@@ -36,7 +36,8 @@ reasons.
 ### 1.1 Sign-off rows
 
 The sign-off figures below come from the whole `signoff run` of .ci/run on a
-clean clone of commit 831ccf1 (run folder build/signoff/gieclk). The settling
+clean clone of commit d7ec60b (run folder build/signoff/gieclk). The CI run of
+831ccf1 gave every figure the same. The settling
 runs use the ring, the divide-by-2 and the divider fitted at the corner, with
 the detector, pump, filter, bias and tap select in transistors (model). They
 run until settled or to their 3 us hard end, and to 0.6 us with doubled
@@ -94,6 +95,7 @@ revision's blocks, each named.
 | Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
 | Divide-by-2 free-running against half the ring | +5.06 to +8.07 % (ss -40 C), +1.19 to +4.59 % (ss 125 C), +3.59 to +7.51 % (tt -40 C), +1.18 to +2.61 % (tt 125 C), +0.14 to +5.93 % (ff -40 C), -0.65 to +1.13 % (ff 125 C), bands 0, 15 and 31 at both window ends of the ranges kept | band bench through signoff sim, failure log 3.30 | schematic |
 | Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35, on the divide-by-2 before failure log 3.30 (not rerun on the present one) | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
+| Divide-by-2 start from the enabled operating point under injection, ring at its own band and four bands to either side | locked at tt (-7.6 to +9.0 %, slip at most 2.0 deg) and ff (-5.4 to +6.1 %, at most 1.4 deg); at ss not locked with the ring at +11.8 % at ranges 3 to 5, the upper lock edge of failure log 3.24 | benches/ilfd_start.sp, each corner (failure log 3.26, third attempt) | schematic |
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +198.0 / -202.1 ps, 71.2 / 73.3 ps (tt); ss and ff not rerun on this detector | benches/pfd_phase.sp loaded by the pump, tt | schematic |
@@ -171,8 +173,8 @@ bash .ci/run
 prints the bench's lines as it goes: the ring fit, then the settling run's
 check every 20 ns and the step runs' placement. The settling run ends once
 settled or at its 3 us hard end, as in the sign-off. The transistor step run,
-27 CPU minutes at tt, sets the target's time of about half an hour on an idle
-machine. At its end each row that is not met is printed with its figure and
+19 CPU minutes at tt run alone, sets the target's time of about 22 minutes on an
+idle machine. At its end each row that is not met is printed with its figure and
 the key under which it stands in signoff/pending, and the target fails only on
 a missed row that is not listed there.
 
@@ -195,31 +197,41 @@ and every part of the specification not yet built, stands in that file.
 ## 4. Bench timing
 
 The table below gives the CPU time of each bench on one core of this
-machine, from the whole CI run of 831ccf1 (run folder build/signoff/gieclk),
+machine, from the whole CI run of d7ec60b (run folder build/signoff/gieclk),
 with up to eight benches running beside each other. Each budget is the
 bench's simulated points times its measured cost per point.
 
 | Bench or run | CPU time | Points and cost | Budget |
 |---|---|---|---|
-| loop bench, ring fit (11 to 13 held points, three at a time) | 3.9 to 4.8 min a corner | 910 to 3530 points a deck | 3 min |
-| loop bench, settling run to settled (0.6 us with doubled wires), 50 ps step limit between the fitted divider's edge windows | 19.5 min at tt (55709 points, settled 0.843 us), 20.2 at ss (57686, 0.883 us), 16.0 at ff (46078, 0.683 us); 14.8, 14.7 and 15.3 min with doubled wires at tt, ss and ff | 46 to 48 points per CPU second, about 1.4 CPU s a simulated ns | 25 min |
-| loop bench, transistor step run (step at divider edge 4) | 26.1 min at tt (33442 points), 21.7 at ss (29484), 29.3 at ff (38847); 25.4, 20.9 and 28.3 with doubled wires | 21 to 23 points per CPU second | 15 min |
-| loop bench, model step run | 4.9 min at tt, 4.8 at ss, 6.2 at ff | 9354 to 13339 points, 33 to 36 per CPU second | 2 min |
-| loop bench, whole, one corner | 54.9 (tt), 51.4 (ss), 56.8 (ff); 44.6, 40.3 and 48.7 with doubled wires at tt, ss and ff | | 45 min |
-| band bench, one temperature | 9.7 and 7.8 min at tt (-40 and 125 C), 11.0 and 8.9 at ss, 8.4 and 6.4 at ff | 82488 points at ss -40 C, 125 points per CPU second over the whole run; the lock runs take about 45 | 10 min |
-| model bench | 7.0, 6.7 and 8.4 min at tt, ss and ff | sum of its ngspice runs | 10 min |
-| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 15.0 min | | 15 min with the flow |
+| loop bench, ring fit (11 to 13 held points, three at a time) | 3.3 to 4.2 min a corner | 1110 to 3530 points a deck | 3 min |
+| loop bench, settling run to settled (0.6 us with doubled wires), with its placement run | 16.1 min at tt (55709 points, settled 0.843 us), 16.8 at ss (57686, 0.883 us), 13.6 at ff (46078, 0.683 us); 13.6, 12.4 and 12.9 min with doubled wires at tt, ss and ff | 52 to 59 points per CPU second, about 1.1 CPU s a simulated ns | 25 min |
+| loop bench, transistor step run (step at divider edge 4) | 22.8 min at tt (33442 points), 18.2 at ss (29484), 27.4 at ff (38847); 23.1, 18.6 and 26.8 with doubled wires | 24 to 27 points per CPU second | 15 min |
+| loop bench, model step run | 3.9 min at tt, 3.5 at ss, 5.4 at ff | 9354 to 13339 points, 41 to 44 per CPU second | 2 min |
+| loop bench, whole, one corner | 46.1 (tt), 42.2 (ss), 50.6 (ff); 40.2, 34.6 and 43.7 with doubled wires at tt, ss and ff | | 45 min |
+| band bench, one temperature | 7.4 and 6.6 min at tt (-40 and 125 C), 9.8 and 7.6 at ss, 7.2 and 5.8 at ff | 82488 points at ss -40 C, 140 to 166 points per CPU second over the whole run; the lock runs take about 54 | 10 min |
+| model bench | 6.4, 6.6 and 7.0 min at tt, ss and ff | sum of its ngspice runs | 10 min |
+| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 12.2 min | | 15 min with the flow |
 | outbuf bench | under 1 min a corner | | |
-| whole .ci/run on a clean clone, eight cores | 56 min of wall time, about 390 CPU minutes of benches | | 60 min wall |
+| whole .ci/run on a clean clone, eight cores | 50 min of wall time, about 335 CPU minutes of benches | | 60 min wall |
 
-The whole .ci/run on a clean clone of commit 831ccf1 took 56 minutes of wall
+The whole .ci/run on a clean clone of commit d7ec60b took 50 minutes of wall
 time on eight cores, within the 60-minute ceiling but over the aim of 45, and
-its benches took about 390 CPU minutes. signoff starts the benches in the order of the rows, so
-the six band benches and the three model benches ran first, and the loop
-benches at ff, whose transistor step runs are the longest, set the wall time.
-The loop bench is over its budget of 45 CPU minutes at every corner at
-wire_scale 1, because the transistor step run alone takes 21 to 29 of them
-(failure log 1.34). The band bench is over 10 CPU minutes at ss -40 C.
+its benches took about 335 CPU minutes. Every run simulated the same points as
+in the CI run of 831ccf1 (56 minutes), and the time fell with the cost of a
+point. signoff starts the benches in the order of the rows, so the six band
+benches and the three model benches ran first, and the loop benches at ff,
+whose transistor step runs are the longest, set the wall time. The band bench
+at ss, -40 C came within 0.2 CPU minutes of its budget.
+
+Run alone through signoff sim on the same points, the loop bench took 36.9,
+36.4 and 47.2 CPU minutes at tt, ss and ff at wire_scale 1 (scratch run
+folders /work/runs/step/tt_ws1, ss_ws1 and ff_ws1, model and schematic), its
+transistor step runs 18.9, 15.9 and 25.1, and the band bench 4.5 to 7.0 a
+temperature (/work/runs/bandtime/final_ss, final_tt and final_ff,
+schematic). A point costs 1.3 to 1.8 times as much in the whole CI, where up
+to eight benches with two or three ngspice runs each share the machine. The ring sets the transistor step
+run's step at every step limit and truncation tolerance tried (failure log
+1.36), so that run and the loop bench stay over their budgets.
 
 The whole settling run in transistors would take hours, so the loop bench uses
 the two-run form, and `make settle-transistors` runs it outside CI. It was not

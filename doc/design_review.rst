@@ -390,11 +390,11 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - Tuning curves from bias and ring with the divide-by-2's injection devices
        as load, the whole deck only for tracking and lock at the extreme points.
-     - gieclk/band.py, declared as the band bench. In the CI runs of 831ccf1
-       and d7ec60b every band row, tracking included, was met at every corner and both
-       temperature ends on the divide-by-2 of failure log 3.30. In the CI run
-       of d7ec60b the bench took 5.8 to 9.8 CPU minutes a temperature against
-       10, and run alone 4.5 to 7.0. It stands within about 5 % of the points
+     - gieclk/band.py, declared as the band bench. In the CI runs of 831ccf1,
+       d7ec60b and 61c6ca5 every band row, tracking included, was met at every corner and both
+       temperature ends on the divide-by-2 of failure log 3.30. In the CI runs
+       of d7ec60b and 61c6ca5 the bench took 5.8 to 9.8 CPU minutes a
+       temperature against 10, and run alone 4.5 to 7.0. It stands within about 5 % of the points
        that its reads need (8.8).
    * - R40
      - The 134 devices of the tap select sat in every deck, about a quarter of

@@ -2777,6 +2777,33 @@ Fix
    would have to cover the reference's falling edges and the detector
    enable as well. The model step run is left over its budget.
 
+1.38 Whole CI over 60 minutes on the same points (open)
+-------------------------------------------------------
+
+Symptom
+   The whole .ci/run on a clean clone of 61c6ca5 passed (SIGNOFF OPEN, 32
+   of 47 items) but took 63 minutes of wall time on eight cores, against 50
+   for d7ec60b and 56 for 831ccf1. The two later commits differ from
+   d7ec60b only in tests and documents. The loop and band benches
+   simulated the same points, and every figure was the same (run folder
+   build/signoff/gieclk of each CI run, model and schematic).
+
+Cause
+   The cost of a point rose by about a quarter for every bench at once:
+   the benches took about 420 CPU minutes against about 335, the
+   transistor step run at ff 35.5 CPU minutes against 27.4 for the same
+   38847 points, and the band bench at ff, -40 C 8.3 against 7.2 for the
+   same 61658 points. At 420 CPU minutes eight cores need 52 minutes even
+   when perfectly packed. The step run at ff sets the end. With 15 ngspice
+   runs counted at once on the eight cores 30 minutes into the run, it had
+   about three quarters of a core and took 48 minutes of wall time.
+
+Fix
+   None in this revision. The CI stays within 60 minutes only while a point
+   costs no more than in the run of d7ec60b, so the bound needs a cut in
+   CPU time, most of all in the loop bench with doubled wires (118 and 153
+   CPU minutes over its three corners in the two runs). Pending ci_time.
+
 6. Divider-domain logic
 =======================
 
@@ -3286,8 +3313,10 @@ Fix
    the bench took 9.79 CPU minutes at ss, -40 C for 82488 points at 140
    points a CPU second, and 5.84 to 7.58 at the other five temperature ends
    (band bench in the whole signoff run, schematic, run folder
-   build/signoff/gieclk/spec/band). Every temperature met its budget, ss,
-   -40 C by 0.2 minutes.
+   build/signoff/gieclk/spec/band). In that of 61c6ca5, where every bench's
+   point cost about a quarter more (1.38), it took 9.34 at ss, -40 C and
+   6.58 to 8.61 at the others. Every temperature met its budget in both, ss,
+   -40 C by 0.2 and 0.7 minutes.
 
 8.9 Lock run found no operating point at ss, -40 C
 --------------------------------------------------

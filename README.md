@@ -36,8 +36,8 @@ reasons.
 ### 1.1 Sign-off rows
 
 The sign-off figures below come from the whole `signoff run` of .ci/run on a
-clean clone of commit d7ec60b (run folder build/signoff/gieclk). The CI run of
-831ccf1 gave every figure the same. The settling
+clean clone of commit 61c6ca5 (run folder build/signoff/gieclk). The CI runs
+of 831ccf1 and d7ec60b gave every figure the same. The settling
 runs use the ring, the divide-by-2 and the divider fitted at the corner, with
 the detector, pump, filter, bias and tap select in transistors (model). They
 run until settled or to their 3 us hard end, and to 0.6 us with doubled
@@ -197,41 +197,45 @@ and every part of the specification not yet built, stands in that file.
 ## 4. Bench timing
 
 The table below gives the CPU time of each bench on one core of this
-machine, from the whole CI run of d7ec60b (run folder build/signoff/gieclk),
+machine, from the whole CI run of 61c6ca5 (run folder build/signoff/gieclk),
 with up to eight benches running beside each other. Each budget is the
 bench's simulated points times its measured cost per point.
 
 | Bench or run | CPU time | Points and cost | Budget |
 |---|---|---|---|
-| loop bench, ring fit (11 to 13 held points, three at a time) | 3.3 to 4.2 min a corner | 1110 to 3530 points a deck | 3 min |
-| loop bench, settling run to settled (0.6 us with doubled wires), with its placement run | 16.1 min at tt (55709 points, settled 0.843 us), 16.8 at ss (57686, 0.883 us), 13.6 at ff (46078, 0.683 us); 13.6, 12.4 and 12.9 min with doubled wires at tt, ss and ff | 52 to 59 points per CPU second, about 1.1 CPU s a simulated ns | 25 min |
-| loop bench, transistor step run (step at divider edge 4) | 22.8 min at tt (33442 points), 18.2 at ss (29484), 27.4 at ff (38847); 23.1, 18.6 and 26.8 with doubled wires | 24 to 27 points per CPU second | 15 min |
-| loop bench, model step run | 3.9 min at tt, 3.5 at ss, 5.4 at ff | 9354 to 13339 points, 41 to 44 per CPU second | 2 min |
-| loop bench, whole, one corner | 46.1 (tt), 42.2 (ss), 50.6 (ff); 40.2, 34.6 and 43.7 with doubled wires at tt, ss and ff | | 45 min |
-| band bench, one temperature | 7.4 and 6.6 min at tt (-40 and 125 C), 9.8 and 7.6 at ss, 7.2 and 5.8 at ff | 82488 points at ss -40 C, 140 to 166 points per CPU second over the whole run; the lock runs take about 54 | 10 min |
-| model bench | 6.4, 6.6 and 7.0 min at tt, ss and ff | sum of its ngspice runs | 10 min |
-| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 12.2 min | | 15 min with the flow |
+| loop bench, ring fit (11 to 13 held points, three at a time) | 3.1 to 3.8 min a corner | 1110 to 3530 points a deck | 3 min |
+| loop bench, settling run to settled (0.6 us with doubled wires), with its placement run | 22.1 min at tt (55709 points, settled 0.843 us), 24.0 at ss (57686, 0.883 us), 18.9 at ff (46078, 0.683 us); 17.5, 16.9 and 18.1 min with doubled wires at tt, ss and ff | 40 to 43 points per CPU second, about 1.5 CPU s a simulated ns | 25 min |
+| loop bench, transistor step run (step at divider edge 4) | 30.6 min at tt (33442 points), 24.3 at ss (29484), 35.5 at ff (38847); 29.9, 24.0 and 36.4 with doubled wires | 18 to 20 points per CPU second | 15 min |
+| loop bench, model step run | 5.6 min at tt, 5.4 at ss, 7.4 at ff | 9354 to 13339 points, 29 to 30 per CPU second | 2 min |
+| loop bench, whole, one corner | 61.5 (tt), 57.3 (ss), 65.6 (ff); 50.5, 44.3 and 58.3 with doubled wires at tt, ss and ff | | 45 min |
+| band bench, one temperature | 8.0 and 7.2 min at tt (-40 and 125 C), 9.3 and 8.6 at ss, 8.3 and 6.6 at ff | 82488 points at ss -40 C, 124 to 148 points per CPU second over the whole run; the lock runs take about 59 | 10 min |
+| model bench | 6.9, 6.9 and 7.3 min at tt, ss and ff | sum of its ngspice runs | 10 min |
+| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 14.1 min | | 15 min with the flow |
 | outbuf bench | under 1 min a corner | | |
-| whole .ci/run on a clean clone, eight cores | 50 min of wall time, about 335 CPU minutes of benches | | 60 min wall |
+| whole .ci/run on a clean clone, eight cores | 63 min of wall time, about 420 CPU minutes of benches | | 60 min wall |
 
-The whole .ci/run on a clean clone of commit d7ec60b took 50 minutes of wall
-time on eight cores, within the 60-minute ceiling but over the aim of 45, and
-its benches took about 335 CPU minutes. Every run simulated the same points as
-in the CI run of 831ccf1 (56 minutes), and the time fell with the cost of a
-point. signoff starts the benches in the order of the rows, so the six band
-benches and the three model benches ran first, and the loop benches at ff,
-whose transistor step runs are the longest, set the wall time. The band bench
-at ss, -40 C came within 0.2 CPU minutes of its budget.
+The whole .ci/run on a clean clone of commit 61c6ca5 passed but took 63
+minutes of wall time on eight cores, over the 60-minute ceiling (pending
+ci_time, failure log 1.38). Its benches took about 420 CPU minutes. The CI
+run of d7ec60b, which differs only in tests and documents, simulated the
+same points in 50 minutes and about 335 CPU minutes, and that of 831ccf1 in
+56 minutes. A point cost about a quarter more in the latest run for every
+bench at once. signoff starts the benches in the order of the rows, so the
+six band benches and the three model benches ran first, and the loop
+benches at ff, whose transistor step runs are the longest, set the wall
+time. The band bench met its budget at every temperature in both of the
+later runs, ss, -40 C by 0.2 and 0.7 CPU minutes.
 
 Run alone through signoff sim on the same points, the loop bench took 36.9,
 36.4 and 47.2 CPU minutes at tt, ss and ff at wire_scale 1 (scratch run
 folders /work/runs/step/tt_ws1, ss_ws1 and ff_ws1, model and schematic), its
 transistor step runs 18.9, 15.9 and 25.1, and the band bench 4.5 to 7.0 a
 temperature (/work/runs/bandtime/final_ss, final_tt and final_ff,
-schematic). A point costs 1.3 to 1.8 times as much in the whole CI, where up
-to eight benches with two or three ngspice runs each share the machine. The ring sets the transistor step
-run's step at every step limit and truncation tolerance tried (failure log
-1.36), so that run and the loop bench stay over their budgets.
+schematic). A point cost 1.1 to 1.7 times as much in the two later CI runs,
+where up to eight benches with two or three ngspice runs each share the
+machine. The ring sets the transistor step run's step at every step limit
+and truncation tolerance tried (failure log 1.36), so that run and the loop
+bench stay over their budgets.
 
 The whole settling run in transistors would take hours, so the loop bench uses
 the two-run form, and `make settle-transistors` runs it outside CI. It was not

@@ -290,6 +290,12 @@ def own_feed(corner):
     return "iring" in ports
 
 
+def holds_ring(corner, injection):
+    """True when a whole deck carries the ring: always under injection, and
+    free-running only when the divide-by-2 has no feed of its own."""
+    return injection or not own_feed(corner)
+
+
 def whole_deck(corner, points, prefix, stops, injection=True, steps=None):
     """Bias, ring, divide-by-2 and five buffers, one transient a point, each
     from an operating point with ring1 and phase i held low.
@@ -301,7 +307,7 @@ def whole_deck(corner, points, prefix, stops, injection=True, steps=None):
     injection load as in its own runs. Phase i is held low in the operating
     point so that the divide-by-2 starts from one side (failure log 8.9).
     """
-    with_ring = injection or not own_feed(corner)
+    with_ring = holds_ring(corner, injection)
     lines = decks.preamble("band bench, ring, divide-by-2 and buffers" if with_ring
                            else "band bench, free-running divide-by-2 and buffers", corner)
     lines += sources(corner, points[0])
@@ -330,10 +336,7 @@ def whole_deck(corner, points, prefix, stops, injection=True, steps=None):
             "itail", "iunit", "vlo", "vhi", "pre_lvl", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
     lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0" if with_ring else ".ic v(ia)=0")
-    if injection:
-        probes = "v(inj_p) v(ia) v(vctrl)"
-    else:
-        probes = " ".join(f"v({name})" for name in free_columns(with_ring))
+    probes = " ".join(f"v({name})" for name in free_columns(with_ring))
     run = point_runs(corner, points, prefix, stops, steps or [WHOLE_STEP] * len(points), probes)
     lines += [".control", *run, f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -714,14 +717,13 @@ def read_free(path, point, with_ring):
 
 
 def free_columns(with_ring):
-    """Names of a free-running file's vectors, as whole_deck() writes them."""
+    """Names of a whole deck's vectors, as whole_deck() writes them."""
     return ["inj_p", "ia", "vctrl"] if with_ring else ["ia", "vctrl"]
 
 
 def free_reader(corner):
-    """read_free() for the corner's free-running decks, which carry the ring
-    only when the divide-by-2 hangs on its pbias line (own_feed)."""
-    with_ring = not own_feed(corner)
+    """read_free() for the corner's free-running decks (holds_ring)."""
+    with_ring = holds_ring(corner, injection=False)
     return lambda path, point: read_free(path, point, with_ring)
 
 

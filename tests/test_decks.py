@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from gieclk.decks import Corner, DeckError, LoopSetup, instance, loop_deck, subckt_ports
+from gieclk.loopgain import LoopError, subckt_lines
 
 
 def test_ports_across_continuation_lines(cases):
@@ -68,29 +69,20 @@ def test_model_step_deck_takes_the_sine_stand_in(tmp_path):
     assert "gieclk_osc_edge" not in deck
 
 
-def subckt_bodies(text):
-    """{name: (header words, body lines)} of every .subckt in a SPICE text."""
-    found, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name = words[1]
-            found[name] = (words, [])
-        elif words and words[0].lower() == ".ends":
-            name = None
-        elif name and words and not line.startswith("*"):
-            found[name][1].append(line)
-    return found
+def subckt_names(text):
+    return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
 
 
 def stand_in_stages(text):
     """{stand-in: (first, second) fins of the shared retiming stage}."""
-    bodies = subckt_bodies(text)
-    if "gieclk_model_retime" not in bodies:
-        raise DeckError("no gieclk_model_retime")
+    try:
+        subckt_lines(text, "gieclk_model_retime")
+    except LoopError as error:
+        raise DeckError(str(error)) from None
     stages = {}
     for name in ("gieclk_model_divider", "gieclk_model_divider_sine"):
-        calls = [line.split() for line in bodies[name][1] if line.split()[-3:-2] == ["gieclk_model_retime"]]
+        calls = [line.split() for line in subckt_lines(text, name)[1:-1]
+                 if line.split()[-3:-2] == ["gieclk_model_retime"]]
         if len(calls) != 1:
             raise DeckError(f"{name} holds {len(calls)} retiming blocks")
         values = dict(word.split("=") for word in calls[0][-2:])
@@ -100,8 +92,7 @@ def stand_in_stages(text):
 
 def test_stand_ins_share_one_register_and_output_stage():
     text = (ROOT / "model" / "settle_core.sp").read_text()
-    bodies = subckt_bodies(text)
-    holders = [name for name, (_, body) in bodies.items() if any("d_dff" in line for line in body)]
+    holders = [name for name in subckt_names(text) if any("d_dff" in line for line in subckt_lines(text, name))]
     assert holders == ["gieclk_model_retime"]
     assert stand_in_stages(text) == {"gieclk_model_divider": (4, 8), "gieclk_model_divider_sine": (2, 4)}
 

@@ -1507,6 +1507,29 @@ Fix
    and now moves by 3.5 to 5 % from 125 to -40 C, against 4.6 to 5.6 %
    before 3.27. The lock edges were not measured on this divider.
 
+3.31 Upper lock edge short of +12 % on the divider of 3.30 (open)
+-----------------------------------------------------------------
+
+Symptom
+   benches/ilfd_lock.sp at tt on the divide-by-2 of 3.30 ended with "FAIL
+   lock range short of +12 %". At band 15, vctrl 0.35 V the lock edges were
+   -19.84 and +8.95 % at range 2, -19.80 and +8.90 % at range 3 and -19.75
+   and +11.34 % at range 4, and the free-running divider ran +2.74 to
+   +5.18 % off half the ring (hand bench, schematic, scratch folders
+   /work/runs/refactor/before and after, the same deck before and after
+   its circuit moved into benches/ilfd_circuit.inc).
+
+Cause
+   As in 3.24, injection at the tails only takes pull-down away, so the
+   lock range lies mostly below the free-running frequency. The divider of
+   3.30 met tracking, and its lock range was not measured before this run.
+
+Fix
+   None in this revision. The lock-range rows over seeds come with the
+   divide-by-2 bench (pending ilfd_margin_low and ilfd_margin_high), and
+   the divider on the ring's pbias line that would move the range is
+   pending after three attempts (3.26).
+
 4. Pump and bias
 ================
 

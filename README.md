@@ -94,7 +94,7 @@ revision's blocks, each named.
 | Ring drift at band 15, mid-window, -40 to 125 C | 0.43 (tt), 0.94 (ss), 1.13 % (ff) per 25 C | same | schematic |
 | Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
 | Divide-by-2 free-running against half the ring | +5.06 to +8.07 % (ss -40 C), +1.19 to +4.59 % (ss 125 C), +3.59 to +7.51 % (tt -40 C), +1.18 to +2.61 % (tt 125 C), +0.14 to +5.93 % (ff -40 C), -0.65 to +1.13 % (ff 125 C), bands 0, 15 and 31 at both window ends of the ranges kept | band bench through signoff sim, failure log 3.30 | schematic |
-| Divide-by-2 lock edges, ring stepped by bands against band 15, range 3, vctrl 0.35, on the divide-by-2 before failure log 3.30 (not rerun on the present one) | -18.4 % and +11.4 % locked, -19.8 % and +13.9 % not (tt); ss range 6 locked at -11.7 %, ff range 1 at -6.7 and +7.8 % | benches/ilfd_lock.sp at tt; scratch decks of 3.21 | schematic |
+| Divide-by-2 lock edges, ring stepped by bands against band 15, vctrl 0.35 V, ranges 2, 3 and 4 | -19.84 and +8.95 % (range 2), -19.80 and +8.90 % (range 3), -19.75 and +11.34 % (range 4) at tt, short of +12 % (failure log 3.31); ss and ff not run on this divider | benches/ilfd_lock.sp at tt, scratch folder /work/runs/refactor/after | schematic |
 | Divide-by-2 start from the enabled operating point under injection, ring at its own band and four bands to either side | locked at tt (-7.6 to +9.0 %, slip at most 2.0 deg) and ff (-5.4 to +6.1 %, at most 1.4 deg); at ss not locked with the ring at +11.8 % at ranges 3 to 5, the upper lock edge of failure log 3.24 | benches/ilfd_start.sp, each corner (failure log 3.26, third attempt) | schematic |
 | Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |

@@ -2,7 +2,7 @@
 *  bias.sp - ring and tail currents, pump unit, ladder
 * ==============================================================================
 
-.subckt bias  en iring_vco iring_ilfd itail iunit vlo vhi
+.subckt bias  en iring itail iunit vlo vhi
 + tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 + vdd vss
 
@@ -74,10 +74,8 @@ Nout    iunit   gp      vdd     vdd     pmos_lvt  l=60n  nfin=2
 * runs in weak inversion, so its share rises with absolute temperature and
 * offsets the ring's fall at fixed current. The split sets the drift, so
 * move it only with the band bench's drift figure at hand.
-Nrv_r   iring_vco   gp   vdd    vdd     pmos_lvt  l=60n  nfin=74
-Nrv_g   iring_vco   pcg  vdd    vdd     pmos_lvt  l=100n nfin=3
-Nri_r   iring_ilfd  gp   vdd    vdd     pmos_lvt  l=60n  nfin=74
-Nri_g   iring_ilfd  pcg  vdd    vdd     pmos_lvt  l=100n nfin=3
+Nrv_r   iring   gp      vdd     vdd     pmos_lvt  l=60n  nfin=74
+Nrv_g   iring   pcg     vdd     vdd     pmos_lvt  l=100n nfin=3
 
 * pump amplifier and comparator tails, 1:1 with the core
 Ntail   itail   pcg     vdd     vdd     pmos_lvt  l=100n nfin=5

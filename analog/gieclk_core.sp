@@ -4,13 +4,13 @@
 
 .subckt gieclk_core ref p2 p1 p0 band4 band3 band2 band1 band0 range2 range1 range0
 + icp4 icp3 icp2 icp1 icp0 lvl4 lvl3 lvl2 lvl1 lvl0
-+ en en_osc en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out
++ en en_osc byp en_pump en_pfd pre_en cmp_clk win_hi win_lo cmp_out
 + fdiv i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
 *  Bias and reference levels
 * ------------------------------------------------------------------------------
-xbias   en iring_vco iring_ilfd itail iunit vlo vhi
+xbias   en iring itail iunit vlo vhi
 +       tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +       vdd vss  bias
 xtapsel lvl4 lvl3 lvl2 lvl1 lvl0 vhi
@@ -32,9 +32,10 @@ xfilter vp vc1 vctrl vss  loopfilter
 * ------------------------------------------------------------------------------
 *  Ring and tracking divide-by-2
 * ------------------------------------------------------------------------------
-xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_vco en_osc inj_p inj_n
-+       vdd vss  vco
-xilfd   inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring_ilfd en_osc
+* The divide-by-2's arrays hang on the ring's gate lines.
+xvco    vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en_osc byp inj_p inj_n
++       pfix ptune vdd vss  vco
+xilfd   inj_p inj_n pfix ptune band4 band3 band2 band1 band0 range2 range1 range0 en_osc
 +       ia qa iba qba vdd vss  ilfd
 
 * ------------------------------------------------------------------------------
@@ -51,8 +52,9 @@ xmmd    clkdiv p2 p1 p0 en_osc fdiv vdd vss  mmd
 *  Wire loads
 * ------------------------------------------------------------------------------
 Cw_iunit   iunit   vss {0.15f*wire_scale}
-Cw_iring_vco  iring_vco  vss {0.15f*wire_scale}
-Cw_iring_ilfd iring_ilfd vss {0.15f*wire_scale}
+Cw_iring   iring   vss {0.15f*wire_scale}
+Cw_pfix    pfix    vss {0.15f*wire_scale}
+Cw_ptune   ptune   vss {0.15f*wire_scale}
 Cw_itail   itail   vss {0.15f*wire_scale}
 Cw_vlo     vlo     vss {0.15f*wire_scale}
 Cw_vhi     vhi     vss {0.15f*wire_scale}

@@ -3,30 +3,23 @@
 * ==============================================================================
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
-* from the ring's own inverters (slvt, 40 nm) and fed from the top by a copy
-* of the ring's current mirror at 0.485 of its current. The cells run near
+* from the ring's own inverters (slvt, 40 nm) and fed from the top by output
+* arrays on the ring's own gate lines at 0.485 of its current. The cells run near
 * the ring's current density, so their supply vtop settles where vring does and
 * the frequency follows current over capacitance and swing as the ring's
 * does (failure log 3.21). The fixed load is MOS gate capacitance in the
 * ring's form, and the bank has the ring's ratio of bank to fixed load, so
 * band steps move both alike.
 
-.subckt ilfd inj_p inj_n vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
+.subckt ilfd inj_p inj_n pfix ptune band4 band3 band2 band1 band0 range2 range1 range0 en
 + i q ib qb vdd vss
 
 * ------------------------------------------------------------------------------
-*  Enable, range and band decode
+*  Enable and band decode
 * ------------------------------------------------------------------------------
 
 Nenb_p    enb      en       vdd      vdd  pmos_lvt  l=20n  nfin=2
 Nenb_n    enb      en       vss      vss  nmos_lvt  l=20n  nfin=2
-
-Nrn2_p    range_n2 range2   vdd      vdd  pmos_lvt  l=20n  nfin=1
-Nrn2_n    range_n2 range2   vss      vss  nmos_lvt  l=20n  nfin=1
-Nrn1_p    range_n1 range1   vdd      vdd  pmos_lvt  l=20n  nfin=1
-Nrn1_n    range_n1 range1   vss      vss  nmos_lvt  l=20n  nfin=1
-Nrn0_p    range_n0 range0   vdd      vdd  pmos_lvt  l=20n  nfin=1
-Nrn0_n    range_n0 range0   vss      vss  nmos_lvt  l=20n  nfin=1
 
 * band_n closes the bank switches (bit low puts its capacitors in)
 Nbn4_p    band_n4  band4    vdd      vdd  pmos_lvt  l=20n  nfin=2
@@ -52,56 +45,41 @@ Nbd1_n    band_d1  band_n1  vss      vss  nmos_lvt  l=20n  nfin=1
 Nbd0_p    band_d0  band_n0  vdd      vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss      vss  nmos_lvt  l=20n  nfin=1
 
+* drain switch gates, low while en and the segment's range bit are high
+Nswb_p    sw_b     en       vdd      vdd  pmos_lvt  l=20n  nfin=4
+Nswb_n    sw_b     en       vss      vss  nmos_lvt  l=20n  nfin=4
+Ns0_pa    sw_0     en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+Ns0_pb    sw_0     range0   vdd      vdd  pmos_lvt  l=20n  nfin=2
+Ns0_na    sw_0     en       sw_0s    vss  nmos_lvt  l=20n  nfin=4
+Ns0_nb    sw_0s    range0   vss      vss  nmos_lvt  l=20n  nfin=4
+Ns1_pa    sw_1     en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+Ns1_pb    sw_1     range1   vdd      vdd  pmos_lvt  l=20n  nfin=2
+Ns1_na    sw_1     en       sw_1s    vss  nmos_lvt  l=20n  nfin=4
+Ns1_nb    sw_1s    range1   vss      vss  nmos_lvt  l=20n  nfin=4
+Ns2_pa    sw_2     en       vdd      vdd  pmos_lvt  l=20n  nfin=2
+Ns2_pb    sw_2     range2   vdd      vdd  pmos_lvt  l=20n  nfin=2
+Ns2_na    sw_2     en       sw_2s    vss  nmos_lvt  l=20n  nfin=4
+Ns2_nb    sw_2s    range2   vss      vss  nmos_lvt  l=20n  nfin=4
+
 * ------------------------------------------------------------------------------
-*  Current feed, the ring's mirror at 0.485 of its current
+*  Output arrays on the ring's gate lines
 * ------------------------------------------------------------------------------
+* 7 + 2*range units of 48.5 fins on pfix and 12.5 on ptune, 0.485 of the
+* ring's unit, so only the arrays themselves mismatch against the ring.
+* Drain switches at about twice the fins, as in the ring.
+Nrf_b     drn_b    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=340
+Nrt_b     drn_b    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=85
+Nrf_0     drn_0    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=97
+Nrt_0     drn_0    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=24
+Nrf_1     drn_1    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=194
+Nrt_1     drn_1    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=49
+Nrf_2     drn_2    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=388
+Nrt_2     drn_2    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=97
 
-* input diode, 16 fins for matching, the ring's 8-fin diode doubled
-Niring_d  iring    iring    vss      vss  nmos_lvt  l=60n  nfin=16
-
-* fixed share into the PMOS diode, 2.9 times iring as in the ring
-Nmb       nmb      iring    vss      vss  nmos_lvt  l=60n  nfin=46
-Nmb_sw    pbias    en       nmb      vss  nmos_lvt  l=20n  nfin=8
-
-* Tuning share, the ring's circuit at the ring's sizes: the amplifier forces
-* vctrl across Rvc and 3.25 times that current joins the PMOS diode, so the
-* share scales with the range code through the output array (R29).
-Nvt       vta      iring    vss      vss  nmos_lvt  l=60n  nfin=4
-Nvt_sw    vtail    en       vta      vss  nmos_lvt  l=20n  nfin=2
-Nva_1     vomir    vcs      vtail    vss  nmos_slvt l=20n  nfin=4
-Nva_2     gvc      vctrl    vtail    vss  nmos_slvt l=20n  nfin=4
-Nva_3     vomir    vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
-Nva_4     gvc      vomir    vdd      vdd  pmos_lvt  l=60n  nfin=2
-Cvc       gvc      vdd      {10f*cap_scale}
-Ngvc_off  gvc      en       vdd      vdd  pmos_lvt  l=20n  nfin=1
-Nvp       vcs      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
-Rvc       vcs      vcb      {38k*res_scale}
-Nvc_sw    vcb      en       vss      vss  nmos_lvt  l=20n  nfin=2
-Nvp_c     vcn      gvc      vdd      vdd  pmos_lvt  l=60n  nfin=4
-Nvd       vcn      vcn      vss      vss  nmos_lvt  l=60n  nfin=4
-Nvm       pbias    vcn      vss      vss  nmos_lvt  l=60n  nfin=13
-
-* PMOS diode as the ring's, so a unit of 50 fins would be half the ring's unit
-Npd       pbias    pbias    vdd      vdd  pmos_lvt  l=60n  nfin=48
-Npd_off   pbias    en       vdd      vdd  pmos_lvt  l=20n  nfin=2
-
-* Output array of 7 + 2*range units of 48.5 fins into vtop, switched at the
-* gate like the ring's, so the output carries no series switch. Units of 50
-* fins ran about 1.5 % faster than needed to centre the tracking error once
-* the tail resistance was cut (failure log 3.27 to 3.30).
-Nrs_base  vtop     pbias    vdd      vdd  pmos_lvt  l=60n  nfin=340
-Nrs_0     vtop     rg0      vdd      vdd  pmos_lvt  l=60n  nfin=97
-Nrs_1     vtop     rg1      vdd      vdd  pmos_lvt  l=60n  nfin=194
-Nrs_2     vtop     rg2      vdd      vdd  pmos_lvt  l=60n  nfin=388
-Nrg0_n    rg0      range0   pbias    vss  nmos_lvt  l=20n  nfin=2
-Nrg0_p    rg0      range_n0 pbias    vdd  pmos_lvt  l=20n  nfin=2
-Nrg0_off  rg0      range0   vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nrg1_n    rg1      range1   pbias    vss  nmos_lvt  l=20n  nfin=2
-Nrg1_p    rg1      range_n1 pbias    vdd  pmos_lvt  l=20n  nfin=2
-Nrg1_off  rg1      range1   vdd      vdd  pmos_lvt  l=20n  nfin=2
-Nrg2_n    rg2      range2   pbias    vss  nmos_lvt  l=20n  nfin=2
-Nrg2_p    rg2      range_n2 pbias    vdd  pmos_lvt  l=20n  nfin=2
-Nrg2_off  rg2      range2   vdd      vdd  pmos_lvt  l=20n  nfin=2
+Nds_b     vtop     sw_b     drn_b    vdd  pmos_slvt l=20n  nfin=850
+Nds_0     vtop     sw_0     drn_0    vdd  pmos_slvt l=20n  nfin=242
+Nds_1     vtop     sw_1     drn_1    vdd  pmos_slvt l=20n  nfin=484
+Nds_2     vtop     sw_2     drn_2    vdd  pmos_slvt l=20n  nfin=970
 
 * supply decoupling, half the ring's for half the current
 Cdec      vtop     vss      {1p*cap_scale}
@@ -266,57 +244,53 @@ Rbias_qb0  bank_qb0    band_d0  {41k*res_scale}
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_enb        enb        vss  {0.15f*wire_scale}
-Cw_range_n2   range_n2   vss  {0.15f*wire_scale}
-Cw_range_n1   range_n1   vss  {0.15f*wire_scale}
-Cw_range_n0   range_n0   vss  {0.15f*wire_scale}
-Cw_band_n4    band_n4    vss  {0.15f*wire_scale}
-Cw_band_n3    band_n3    vss  {0.15f*wire_scale}
-Cw_band_n2    band_n2    vss  {0.15f*wire_scale}
-Cw_band_n1    band_n1    vss  {0.15f*wire_scale}
-Cw_band_n0    band_n0    vss  {0.15f*wire_scale}
-Cw_band_d4    band_d4    vss  {0.15f*wire_scale}
-Cw_band_d3    band_d3    vss  {0.15f*wire_scale}
-Cw_band_d2    band_d2    vss  {0.15f*wire_scale}
-Cw_band_d1    band_d1    vss  {0.15f*wire_scale}
-Cw_band_d0    band_d0    vss  {0.15f*wire_scale}
-Cw_nmb        nmb        vss  {0.15f*wire_scale}
-Cw_pbias      pbias      vss  {0.15f*wire_scale}
-Cw_vta        vta        vss  {0.15f*wire_scale}
-Cw_vtail      vtail      vss  {0.15f*wire_scale}
-Cw_vomir      vomir      vss  {0.15f*wire_scale}
-Cw_gvc        gvc        vss  {0.15f*wire_scale}
-Cw_vcs        vcs        vss  {0.15f*wire_scale}
-Cw_vcb        vcb        vss  {0.15f*wire_scale}
-Cw_vcn        vcn        vss  {0.15f*wire_scale}
-Cw_rg0        rg0        vss  {0.15f*wire_scale}
-Cw_rg1        rg1        vss  {0.15f*wire_scale}
-Cw_rg2        rg2        vss  {0.15f*wire_scale}
-Cw_vtop       vtop       vss  {0.15f*wire_scale}
-Cw_tail1      tail1      vss  {0.15f*wire_scale}
-Cw_tail2      tail2      vss  {0.15f*wire_scale}
-Cw_inj_s      inj_s      vss  {0.15f*wire_scale}
-Cw_ig_p       ig_p       vss  {0.15f*wire_scale}
-Cw_ig_n       ig_n       vss  {0.15f*wire_scale}
-Cw_bank_i4    bank_i4    vss  {0.15f*wire_scale}
-Cw_bank_i3    bank_i3    vss  {0.15f*wire_scale}
-Cw_bank_i2    bank_i2    vss  {0.15f*wire_scale}
-Cw_bank_i1    bank_i1    vss  {0.15f*wire_scale}
-Cw_bank_i0    bank_i0    vss  {0.15f*wire_scale}
-Cw_bank_ib4   bank_ib4   vss  {0.15f*wire_scale}
-Cw_bank_ib3   bank_ib3   vss  {0.15f*wire_scale}
-Cw_bank_ib2   bank_ib2   vss  {0.15f*wire_scale}
-Cw_bank_ib1   bank_ib1   vss  {0.15f*wire_scale}
-Cw_bank_ib0   bank_ib0   vss  {0.15f*wire_scale}
-Cw_bank_q4    bank_q4    vss  {0.15f*wire_scale}
-Cw_bank_q3    bank_q3    vss  {0.15f*wire_scale}
-Cw_bank_q2    bank_q2    vss  {0.15f*wire_scale}
-Cw_bank_q1    bank_q1    vss  {0.15f*wire_scale}
-Cw_bank_q0    bank_q0    vss  {0.15f*wire_scale}
-Cw_bank_qb4   bank_qb4   vss  {0.15f*wire_scale}
-Cw_bank_qb3   bank_qb3   vss  {0.15f*wire_scale}
-Cw_bank_qb2   bank_qb2   vss  {0.15f*wire_scale}
-Cw_bank_qb1   bank_qb1   vss  {0.15f*wire_scale}
-Cw_bank_qb0   bank_qb0   vss  {0.15f*wire_scale}
+Cw_enb          enb       vss  {0.15f*wire_scale}
+Cw_band_n4      band_n4   vss  {0.15f*wire_scale}
+Cw_band_n3      band_n3   vss  {0.15f*wire_scale}
+Cw_band_n2      band_n2   vss  {0.15f*wire_scale}
+Cw_band_n1      band_n1   vss  {0.15f*wire_scale}
+Cw_band_n0      band_n0   vss  {0.15f*wire_scale}
+Cw_band_d4      band_d4   vss  {0.15f*wire_scale}
+Cw_band_d3      band_d3   vss  {0.15f*wire_scale}
+Cw_band_d2      band_d2   vss  {0.15f*wire_scale}
+Cw_band_d1      band_d1   vss  {0.15f*wire_scale}
+Cw_band_d0      band_d0   vss  {0.15f*wire_scale}
+Cw_sw_b         sw_b      vss  {0.15f*wire_scale}
+Cw_sw_0         sw_0      vss  {0.15f*wire_scale}
+Cw_sw_1         sw_1      vss  {0.15f*wire_scale}
+Cw_sw_2         sw_2      vss  {0.15f*wire_scale}
+Cw_sw_0s        sw_0s     vss  {0.15f*wire_scale}
+Cw_sw_1s        sw_1s     vss  {0.15f*wire_scale}
+Cw_sw_2s        sw_2s     vss  {0.15f*wire_scale}
+Cw_drn_b        drn_b     vss  {0.15f*wire_scale}
+Cw_drn_0        drn_0     vss  {0.15f*wire_scale}
+Cw_drn_1        drn_1     vss  {0.15f*wire_scale}
+Cw_drn_2        drn_2     vss  {0.15f*wire_scale}
+Cw_vtop         vtop      vss  {0.15f*wire_scale}
+Cw_tail1        tail1     vss  {0.15f*wire_scale}
+Cw_tail2        tail2     vss  {0.15f*wire_scale}
+Cw_inj_s        inj_s     vss  {0.15f*wire_scale}
+Cw_ig_p         ig_p      vss  {0.15f*wire_scale}
+Cw_ig_n         ig_n      vss  {0.15f*wire_scale}
+Cw_bank_i4      bank_i4   vss  {0.15f*wire_scale}
+Cw_bank_i3      bank_i3   vss  {0.15f*wire_scale}
+Cw_bank_i2      bank_i2   vss  {0.15f*wire_scale}
+Cw_bank_i1      bank_i1   vss  {0.15f*wire_scale}
+Cw_bank_i0      bank_i0   vss  {0.15f*wire_scale}
+Cw_bank_ib4     bank_ib4  vss  {0.15f*wire_scale}
+Cw_bank_ib3     bank_ib3  vss  {0.15f*wire_scale}
+Cw_bank_ib2     bank_ib2  vss  {0.15f*wire_scale}
+Cw_bank_ib1     bank_ib1  vss  {0.15f*wire_scale}
+Cw_bank_ib0     bank_ib0  vss  {0.15f*wire_scale}
+Cw_bank_q4      bank_q4   vss  {0.15f*wire_scale}
+Cw_bank_q3      bank_q3   vss  {0.15f*wire_scale}
+Cw_bank_q2      bank_q2   vss  {0.15f*wire_scale}
+Cw_bank_q1      bank_q1   vss  {0.15f*wire_scale}
+Cw_bank_q0      bank_q0   vss  {0.15f*wire_scale}
+Cw_bank_qb4     bank_qb4  vss  {0.15f*wire_scale}
+Cw_bank_qb3     bank_qb3  vss  {0.15f*wire_scale}
+Cw_bank_qb2     bank_qb2  vss  {0.15f*wire_scale}
+Cw_bank_qb1     bank_qb1  vss  {0.15f*wire_scale}
+Cw_bank_qb0     bank_qb0  vss  {0.15f*wire_scale}
 
 .ends ilfd

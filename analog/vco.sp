@@ -2,7 +2,8 @@
 *  vco.sp - three-stage current-fed ring, range mirror, band bank
 * ==============================================================================
 
-.subckt vco   vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n vdd vss
+.subckt vco   vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en byp inj_p inj_n
++ pfix ptune vdd vss
 
 * ------------------------------------------------------------------------------
 *  Enable and band decode
@@ -38,73 +39,96 @@ Nbd1_n    band_d1  band_n1  vss   vss  nmos_lvt  l=20n  nfin=1
 Nbd0_p    band_d0  band_n0  vdd   vdd  pmos_lvt  l=20n  nfin=1
 Nbd0_n    band_d0  band_n0  vss   vss  nmos_lvt  l=20n  nfin=1
 
-* range_n drives the pull-ups of the off segments
-Nrn2_p    range_n2 range2   vdd   vdd  pmos_lvt  l=20n  nfin=1
-Nrn2_n    range_n2 range2   vss   vss  nmos_lvt  l=20n  nfin=1
-Nrn1_p    range_n1 range1   vdd   vdd  pmos_lvt  l=20n  nfin=1
-Nrn1_n    range_n1 range1   vss   vss  nmos_lvt  l=20n  nfin=1
-Nrn0_p    range_n0 range0   vdd   vdd  pmos_lvt  l=20n  nfin=1
-Nrn0_n    range_n0 range0   vss   vss  nmos_lvt  l=20n  nfin=1
+* drain switch gates, low while en and the segment's range bit are high
+Nswb_p    sw_b     en       vdd   vdd  pmos_lvt  l=20n  nfin=8
+Nswb_n    sw_b     en       vss   vss  nmos_lvt  l=20n  nfin=8
+Ns0_pa    sw_0     en       vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ns0_pb    sw_0     range0   vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ns0_na    sw_0     en       sw_0s vss  nmos_lvt  l=20n  nfin=8
+Ns0_nb    sw_0s    range0   vss   vss  nmos_lvt  l=20n  nfin=8
+Ns1_pa    sw_1     en       vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ns1_pb    sw_1     range1   vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ns1_na    sw_1     en       sw_1s vss  nmos_lvt  l=20n  nfin=8
+Ns1_nb    sw_1s    range1   vss   vss  nmos_lvt  l=20n  nfin=8
+Ns2_pa    sw_2     en       vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ns2_pb    sw_2     range2   vdd   vdd  pmos_lvt  l=20n  nfin=4
+Ns2_na    sw_2     en       sw_2s vss  nmos_lvt  l=20n  nfin=8
+Ns2_nb    sw_2s    range2   vss   vss  nmos_lvt  l=20n  nfin=8
+
+* bypass gate for the PMOS side of the bias filter switch
+Nbyn_p    byp_n    byp      vdd   vdd  pmos_lvt  l=20n  nfin=1
+Nbyn_n    byp_n    byp      vss   vss  nmos_lvt  l=20n  nfin=1
 
 * ------------------------------------------------------------------------------
-*  Ring current mirror
+*  Fixed share
 * ------------------------------------------------------------------------------
+* The feed carries no enable. It stays biased through standby, so that a
+* wake never waits for its filters, and only the drain switches stop the ring.
 
 * input diode, 50 uA at 6 uA a fin
 Nird      iring    iring    vss   vss  nmos_lvt  l=60n  nfin=8
 
-* fixed share into the PMOS diode, 2.9 times iring
-Nmb       nmb      iring    vss   vss  nmos_lvt  l=60n  nfin=23
-Nmb_sw    pbias    en       nmb   vss  nmos_lvt  l=20n  nfin=8
+* The bias's noise is filtered at the small gate of the fixed mirror, whose
+* leakage is a few pA, so megaohms serve. The bypass shorts it while the
+* bias settles.
+Rbf       iring    gmb      {5Meg*res_scale}
+Cbf       gmb      vss      {20p*cap_scale}
+Nbf_n     iring    byp      gmb   vss  nmos_lvt  l=20n  nfin=1
+Nbf_p     iring    byp_n    gmb   vdd  pmos_lvt  l=20n  nfin=1
+
+* 2.5 times iring into the fixed diode
+Nmb       pdiode   gmb      vss   vss  nmos_lvt  l=60n  nfin=22
+
+* fixed diode at the old pbias density, 3 uA a fin
+Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=48
+
+* Array-gate filter. R*C^2 of 1e-15 keeps the resistor's own noise under the
+* budget from 1 MHz up. Nothing that switches hangs on pfix, so its leakage
+* is the arrays' gates alone.
+Rpf       pdiode   pfix     {25k*res_scale}
+Cpf       pfix     vdd      {200p*cap_scale}
+Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
 
 * ------------------------------------------------------------------------------
 *  Tuning share
 * ------------------------------------------------------------------------------
 
 * The amplifier forces vctrl across Rvc, so the share is vctrl/R against a
-* base share of VDD/R, and Kvco/f holds over corners and ranges. 3.25 times
-* the Rvc current is added to the PMOS diode.
-Nvt       vta      iring    vss   vss  nmos_lvt  l=60n  nfin=2
-Nvt_sw    vtail    en       vta   vss  nmos_lvt  l=20n  nfin=2
+* base share of VDD/R, and Kvco/f holds over corners and ranges. Its gate
+* line is ptune, which drives the tuning arrays straight, so the share
+* scales with the range code through the arrays alone (R43).
+Nvt       vtail    iring    vss   vss  nmos_lvt  l=60n  nfin=2
 Nva_1     vomir    vcs      vtail vss  nmos_slvt l=20n  nfin=4
-Nva_2     gvc      vctrl    vtail vss  nmos_slvt l=20n  nfin=4
+Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=20n  nfin=4
 Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
-Nva_4     gvc      vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
-Cvc       gvc      vdd      {10f*cap_scale}
-Ngvc_off  gvc      en       vdd   vdd  pmos_lvt  l=20n  nfin=1
+Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
+Cvc       ptune    vdd      {10f*cap_scale}
 
 * 9 uA at mid-window
-Nvp       vcs      gvc      vdd   vdd  pmos_lvt  l=60n  nfin=4
-Rvc       vcs      vcb      {38k*res_scale}
-Nvc_sw    vcb      en       vss   vss  nmos_lvt  l=20n  nfin=2
+Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=4
+Rvc       vcs      vss      {38k*res_scale}
 
-* copy into an NMOS diode, then 3.25x into the PMOS diode
-Nvp_c     vcn      gvc      vdd   vdd  pmos_lvt  l=60n  nfin=4
-Nvd       vcn      vcn      vss   vss  nmos_lvt  l=60n  nfin=4
-Nvm       pbias    vcn      vss   vss  nmos_lvt  l=60n  nfin=13
+* ------------------------------------------------------------------------------
+*  Output arrays
+* ------------------------------------------------------------------------------
+* 7 + 2*range units, each 100 fins on pfix and 25 on ptune, so the tuning
+* share keeps its old ratio to the fixed share. Each segment reaches vring
+* through its own drain switch at about twice its fins, about 15 mV at
+* range 7. Switching in the drains keeps the filtered gate line free of
+* switch noise and leakage.
+Nrf_b     drn_b    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=700
+Nrt_b     drn_b    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=175
+Nrf_0     drn_0    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=200
+Nrt_0     drn_0    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=50
+Nrf_1     drn_1    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=400
+Nrt_1     drn_1    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=100
+Nrf_2     drn_2    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=800
+Nrt_2     drn_2    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=200
 
-* PMOS diode, about 3 uA a fin like the outputs, so the output array stays
-* in saturation with 0.15 V across it at ss
-Npd       pbias    pbias    vdd   vdd  pmos_lvt  l=60n  nfin=48
-Npd_off   pbias    en       vdd   vdd  pmos_lvt  l=20n  nfin=2
-
-* Output array of 7 + 2*range units of 100 fins into vring. The range
-* segments switch at the gate, so the output carries no series switch.
-Nrs_base  vring    pbias    vdd   vdd  pmos_lvt  l=60n  nfin=700
-Nrs_0     vring    rg0      vdd   vdd  pmos_lvt  l=60n  nfin=200
-Nrs_1     vring    rg1      vdd   vdd  pmos_lvt  l=60n  nfin=400
-Nrs_2     vring    rg2      vdd   vdd  pmos_lvt  l=60n  nfin=800
-
-* segment gate switches
-Nrg0_n    rg0      range0   pbias vss  nmos_lvt  l=20n  nfin=2
-Nrg0_p    rg0      range_n0 pbias vdd  pmos_lvt  l=20n  nfin=2
-Nrg0_off  rg0      range0   vdd   vdd  pmos_lvt  l=20n  nfin=2
-Nrg1_n    rg1      range1   pbias vss  nmos_lvt  l=20n  nfin=2
-Nrg1_p    rg1      range_n1 pbias vdd  pmos_lvt  l=20n  nfin=2
-Nrg1_off  rg1      range1   vdd   vdd  pmos_lvt  l=20n  nfin=2
-Nrg2_n    rg2      range2   pbias vss  nmos_lvt  l=20n  nfin=2
-Nrg2_p    rg2      range_n2 pbias vdd  pmos_lvt  l=20n  nfin=2
-Nrg2_off  rg2      range2   vdd   vdd  pmos_lvt  l=20n  nfin=2
+Nds_b     vring    sw_b     drn_b vdd  pmos_slvt l=20n  nfin=1800
+Nds_0     vring    sw_0     drn_0 vdd  pmos_slvt l=20n  nfin=512
+Nds_1     vring    sw_1     drn_1 vdd  pmos_slvt l=20n  nfin=1024
+Nds_2     vring    sw_2     drn_2 vdd  pmos_slvt l=20n  nfin=2048
 
 * ring supply decoupling, vring pole near 1 GHz by estimate
 Cdec      vring    vss      {2p*cap_scale}
@@ -237,57 +261,61 @@ Ninjn_n   inj_n    phase_b  vss   vss  nmos_lvt  l=20n  nfin=3
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_enb       enb      vss  {0.15f*wire_scale}
-Cw_iring     iring    vss  {0.15f*wire_scale}
-Cw_range_n2  range_n2 vss  {0.15f*wire_scale}
-Cw_range_n1  range_n1 vss  {0.15f*wire_scale}
-Cw_range_n0  range_n0 vss  {0.15f*wire_scale}
-Cw_band_n4   band_n4  vss  {0.15f*wire_scale}
-Cw_band_n3   band_n3  vss  {0.15f*wire_scale}
-Cw_band_n2   band_n2  vss  {0.15f*wire_scale}
-Cw_band_n1   band_n1  vss  {0.15f*wire_scale}
-Cw_band_n0   band_n0  vss  {0.15f*wire_scale}
-Cw_band_d4   band_d4  vss  {0.15f*wire_scale}
-Cw_band_d3   band_d3  vss  {0.15f*wire_scale}
-Cw_band_d2   band_d2  vss  {0.15f*wire_scale}
-Cw_band_d1   band_d1  vss  {0.15f*wire_scale}
-Cw_band_d0   band_d0  vss  {0.15f*wire_scale}
-Cw_nmb       nmb      vss  {0.15f*wire_scale}
-Cw_vcs       vcs      vss  {0.15f*wire_scale}
-Cw_vcb       vcb      vss  {0.15f*wire_scale}
-Cw_vta       vta      vss  {0.15f*wire_scale}
-Cw_vtail     vtail    vss  {0.15f*wire_scale}
-Cw_vomir     vomir    vss  {0.15f*wire_scale}
-Cw_gvc       gvc      vss  {0.15f*wire_scale}
-Cw_vcn       vcn      vss  {0.15f*wire_scale}
-Cw_pbias     pbias    vss  {0.15f*wire_scale}
-Cw_rg0       rg0      vss  {0.15f*wire_scale}
-Cw_rg1       rg1      vss  {0.15f*wire_scale}
-Cw_rg2       rg2      vss  {0.15f*wire_scale}
-Cw_vring     vring    vss  {0.15f*wire_scale}
-Cw_ring1     ring1    vss  {0.15f*wire_scale}
-Cw_ring2     ring2    vss  {0.15f*wire_scale}
-Cw_ring3     ring3    vss  {0.15f*wire_scale}
-Cw_hold      hold     vss  {0.15f*wire_scale}
-Cw_bank1_4   bank1_4  vss  {0.15f*wire_scale}
-Cw_bank1_3   bank1_3  vss  {0.15f*wire_scale}
-Cw_bank1_2   bank1_2  vss  {0.15f*wire_scale}
-Cw_bank1_1   bank1_1  vss  {0.15f*wire_scale}
-Cw_bank1_0   bank1_0  vss  {0.15f*wire_scale}
-Cw_bank2_4   bank2_4  vss  {0.15f*wire_scale}
-Cw_bank2_3   bank2_3  vss  {0.15f*wire_scale}
-Cw_bank2_2   bank2_2  vss  {0.15f*wire_scale}
-Cw_bank2_1   bank2_1  vss  {0.15f*wire_scale}
-Cw_bank2_0   bank2_0  vss  {0.15f*wire_scale}
-Cw_bank3_4   bank3_4  vss  {0.15f*wire_scale}
-Cw_bank3_3   bank3_3  vss  {0.15f*wire_scale}
-Cw_bank3_2   bank3_2  vss  {0.15f*wire_scale}
-Cw_bank3_1   bank3_1  vss  {0.15f*wire_scale}
-Cw_bank3_0   bank3_0  vss  {0.15f*wire_scale}
-Cw_tap_in    tap_in   vss  {0.15f*wire_scale}
-Cw_tap_fb    tap_fb   vss  {0.15f*wire_scale}
-Cw_split     split    vss  {0.15f*wire_scale}
-Cw_phase_a   phase_a  vss  {0.15f*wire_scale}
-Cw_phase_b   phase_b  vss  {0.15f*wire_scale}
+Cw_enb         enb      vss  {0.15f*wire_scale}
+Cw_iring       iring    vss  {0.15f*wire_scale}
+Cw_gmb         gmb      vss  {0.15f*wire_scale}
+Cw_pdiode      pdiode   vss  {0.15f*wire_scale}
+Cw_pfix        pfix     vss  {0.15f*wire_scale}
+Cw_ptune       ptune    vss  {0.15f*wire_scale}
+Cw_sw_b        sw_b     vss  {0.15f*wire_scale}
+Cw_sw_0        sw_0     vss  {0.15f*wire_scale}
+Cw_sw_1        sw_1     vss  {0.15f*wire_scale}
+Cw_sw_2        sw_2     vss  {0.15f*wire_scale}
+Cw_sw_0s       sw_0s    vss  {0.15f*wire_scale}
+Cw_sw_1s       sw_1s    vss  {0.15f*wire_scale}
+Cw_sw_2s       sw_2s    vss  {0.15f*wire_scale}
+Cw_byp_n       byp_n    vss  {0.15f*wire_scale}
+Cw_drn_b       drn_b    vss  {0.15f*wire_scale}
+Cw_drn_0       drn_0    vss  {0.15f*wire_scale}
+Cw_drn_1       drn_1    vss  {0.15f*wire_scale}
+Cw_drn_2       drn_2    vss  {0.15f*wire_scale}
+Cw_band_n4     band_n4  vss  {0.15f*wire_scale}
+Cw_band_n3     band_n3  vss  {0.15f*wire_scale}
+Cw_band_n2     band_n2  vss  {0.15f*wire_scale}
+Cw_band_n1     band_n1  vss  {0.15f*wire_scale}
+Cw_band_n0     band_n0  vss  {0.15f*wire_scale}
+Cw_band_d4     band_d4  vss  {0.15f*wire_scale}
+Cw_band_d3     band_d3  vss  {0.15f*wire_scale}
+Cw_band_d2     band_d2  vss  {0.15f*wire_scale}
+Cw_band_d1     band_d1  vss  {0.15f*wire_scale}
+Cw_band_d0     band_d0  vss  {0.15f*wire_scale}
+Cw_vcs         vcs      vss  {0.15f*wire_scale}
+Cw_vtail       vtail    vss  {0.15f*wire_scale}
+Cw_vomir       vomir    vss  {0.15f*wire_scale}
+Cw_vring       vring    vss  {0.15f*wire_scale}
+Cw_ring1       ring1    vss  {0.15f*wire_scale}
+Cw_ring2       ring2    vss  {0.15f*wire_scale}
+Cw_ring3       ring3    vss  {0.15f*wire_scale}
+Cw_hold        hold     vss  {0.15f*wire_scale}
+Cw_bank1_4     bank1_4  vss  {0.15f*wire_scale}
+Cw_bank1_3     bank1_3  vss  {0.15f*wire_scale}
+Cw_bank1_2     bank1_2  vss  {0.15f*wire_scale}
+Cw_bank1_1     bank1_1  vss  {0.15f*wire_scale}
+Cw_bank1_0     bank1_0  vss  {0.15f*wire_scale}
+Cw_bank2_4     bank2_4  vss  {0.15f*wire_scale}
+Cw_bank2_3     bank2_3  vss  {0.15f*wire_scale}
+Cw_bank2_2     bank2_2  vss  {0.15f*wire_scale}
+Cw_bank2_1     bank2_1  vss  {0.15f*wire_scale}
+Cw_bank2_0     bank2_0  vss  {0.15f*wire_scale}
+Cw_bank3_4     bank3_4  vss  {0.15f*wire_scale}
+Cw_bank3_3     bank3_3  vss  {0.15f*wire_scale}
+Cw_bank3_2     bank3_2  vss  {0.15f*wire_scale}
+Cw_bank3_1     bank3_1  vss  {0.15f*wire_scale}
+Cw_bank3_0     bank3_0  vss  {0.15f*wire_scale}
+Cw_tap_in      tap_in   vss  {0.15f*wire_scale}
+Cw_tap_fb      tap_fb   vss  {0.15f*wire_scale}
+Cw_split       split    vss  {0.15f*wire_scale}
+Cw_phase_a     phase_a  vss  {0.15f*wire_scale}
+Cw_phase_b     phase_b  vss  {0.15f*wire_scale}
 
 .ends vco

@@ -27,6 +27,17 @@ class NoiseError(Exception):
 #  Deck
 # ------------------------------------------------------------------------------
 
+# The divide-by-2's arrays on the ring's gate lines, fins a unit, so that
+# their gates load pfix and ptune as in the core. Their drains are off.
+DIVIDER_UNIT = {"pfix": 48.5, "ptune": 12.5}
+
+
+def divider_arrays(range_code):
+    units = 7 + 2 * range_code
+    return [f"Nilfd_{line} ilfd_off {line} vdd vdd pmos_lvt l=60n nfin={round(DIVIDER_UNIT[line] * units)}"
+            for line in DIVIDER_UNIT] + ["Rilfd_off ilfd_off vdd 1"]
+
+
 def noise_deck(corner, range_code, band, vctrl, data, temperature=None):
     """Bias and ring at fixed codes and vctrl, with .noise of the ring's feed.
 
@@ -49,19 +60,20 @@ def noise_deck(corner, range_code, band, vctrl, data, temperature=None):
     lines.append(f"Vctl vctrl 0 dc {vctrl:.5f} ac 1")
 
     # bias and its other loads
-    known = {"en", "vdd", "0", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", *decks.TAPS}
+    known = {"en", "vdd", "0", "iring", "itail", "iunit", "vlo", "vhi", *decks.TAPS}
     lines.append(decks.instance("xbias", "bias", bias_ports, {"vss": "0"}, known))
     lines += ["Nitail_d itail itail 0 0 nmos_lvt l=60n nfin=4",
-              "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4",
-              "Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=16"]
-    loads = ["iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi"]
+              "Niunit_d iunit iunit 0 0 nmos_lvt l=60n nfin=4"]
+    loads = ["iring", "itail", "iunit", "vlo", "vhi"]
 
-    # ring, injection outputs on the divide-by-2's gates
-    known = {"vctrl", "iring_vco", "en", "inj_p", "inj_n", "vdd", "0", *codes}
-    lines.append(decks.instance("xvco", "vco", vco_ports, {"vss": "0", "iring": "iring_vco"}, known))
-    lines += ["Ninj_p 0 inj_p 0 0 nmos_lvt l=20n nfin=8",
+    # ring with its filters in, injection outputs on the divide-by-2's gates
+    known = {"vctrl", "iring", "en", "byp", "inj_p", "inj_n", "pfix", "ptune", "vdd", "0", *codes}
+    lines.append(decks.instance("xvco", "vco", vco_ports, {"vss": "0"}, known))
+    lines += ["Vbyp byp 0 0",
+              "Ninj_p 0 inj_p 0 0 nmos_lvt l=20n nfin=8",
               "Ninj_n 0 inj_n 0 0 nmos_lvt l=20n nfin=8"]
-    loads += ["inj_p", "inj_n"]
+    lines += divider_arrays(range_code)
+    loads += ["inj_p", "inj_n", "pfix", "ptune"]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in loads]
 
     # ring held, feed sensed

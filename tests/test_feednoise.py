@@ -123,10 +123,10 @@ def test_current_is_read_once_and_positive():
 #  Deck
 # ------------------------------------------------------------------------------
 
-PORTS = """.subckt bias en iring_vco iring_ilfd itail iunit vlo vhi tap30 tap1 vdd vss
+PORTS = """.subckt bias en iring itail iunit vlo vhi tap30 tap1 vdd vss
 .ends bias
-.subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en inj_p inj_n
-+ vdd vss
+.subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en byp inj_p inj_n
++ pfix ptune vdd vss
 .ends vco
 """
 
@@ -145,10 +145,13 @@ def test_deck_holds_the_ring_and_senses_its_feed(tmp_path):
     assert any(line.startswith("noise v(sense) Vctl dec") for line in lines)
     assert "klu" not in text.lower()
     vco = next(line for line in lines if line.startswith("xvco ")).split()
-    assert vco[1:11] == ["vctrl", "band4", "band3", "band2", "band1", "band0", "range2", "range1", "range0",
-                         "iring_vco"]
+    assert vco[1:16] == ["vctrl", "band4", "band3", "band2", "band1", "band0", "range2", "range1", "range0",
+                         "iring", "en", "byp", "inj_p", "inj_n", "pfix"]
+    assert "Vbyp byp 0 0" in lines
     bias = next(line for line in lines if line.startswith("xbias ")).split()
-    assert bias[2:4] == ["iring_vco", "iring_ilfd"]
+    assert bias[2] == "iring"
+    arrays = {line.split()[2]: line.split()[-1] for line in lines if line.startswith("Nilfd_")}
+    assert arrays == {"pfix": "nfin=824", "ptune": "nfin=212"}
     levels = {line.split()[0]: line.split()[-1] for line in lines if line.startswith(("Vband", "Vrange"))}
     assert [levels[f"Vband{index}"] for index in range(4, -1, -1)] == ["0.7000", "0", "0", "0.7000", "0"]
     assert [levels[f"Vrange{index}"] for index in range(2, -1, -1)] == ["0.7000", "0", "0.7000"]
@@ -157,7 +160,7 @@ def test_deck_holds_the_ring_and_senses_its_feed(tmp_path):
 
 def test_deck_with_an_unwired_port_fails(tmp_path):
     netlist = tmp_path / "cells.sp"
-    netlist.write_text(PORTS.replace("inj_n\n+ vdd", "inj_n pbias\n+ vdd"))
+    netlist.write_text(PORTS.replace("ptune vdd", "ptune pbias vdd"))
     corner = decks.Corner(name="tt", vdd=0.7, header="header.sp", netlist=str(netlist), root=str(tmp_path))
     (tmp_path / "analog").mkdir()
     (tmp_path / "analog" / "gieclk_core.sp").write_text("")

@@ -132,14 +132,14 @@ def room_reference(temp):
 
 NETS = {
     "bias": {"en": "en", "vss": "0", **{f"lvl{index}": f"lvl{index}" for index in range(5)}},
-    "vco":  {"en": "en_osc", "iring": "iring_vco", "vss": "0"},
+    "vco":  {"en": "en_osc", "vss": "0"},
     "ilfd": {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba", "qb": "qba"},
     "outbuf": {"en": "en_osc", "vss": "0"},
 }
 
-KNOWN = {"en", "en_osc", "vdd", "0", "vctrl", "inj_p", "inj_n", "pbias", "ia", "qa", "iba", "qba",
+KNOWN = {"en", "en_osc", "byp", "vdd", "0", "vctrl", "inj_p", "inj_n", "pfix", "ptune", "ia", "qa", "iba", "qba",
          "i", "q", "ib", "qb", "clkdiv",
-         "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", *decks.TAPS,
+         "iring", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", *decks.TAPS,
          *code_bits("band", 0), *code_bits("range", 0, 3), *code_bits("lvl", 0)}
 
 
@@ -213,7 +213,7 @@ def injection_load(body):
 def sources(corner, point, bands=None):
     """Code and control sources at a point, later points altering them, or
     with band sources stepped by chain_sources when bands are given."""
-    values = code_bits("range", point.range_code, 3) | code_bits("lvl", LADDER_CODE) | {"en": 1, "en_osc": 1}
+    values = code_bits("range", point.range_code, 3) | code_bits("lvl", LADDER_CODE) | {"en": 1, "en_osc": 1, "byp": 0}
     lines = bands or decks.statics(corner, code_bits("band", point.band))
     lines = lines + decks.statics(corner, values)
     lines += [f"Vvp vp 0 {point.vctrl:.5f}",
@@ -232,7 +232,7 @@ def bias_loads(corner, with_divider, with_ring=True):
     if "iring_ilfd" in ports and not taken:
         lines.append("Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=60n nfin=16")
     if not with_ring:
-        lines.append("Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=60n nfin=8")
+        lines.append("Niring_d iring iring 0 0 nmos_lvt l=60n nfin=8")
     return lines
 
 
@@ -265,7 +265,7 @@ def ring_lines(corner, point, bands=None):
               wire(corner, "xvco", "vco"),
               "xload inj_p inj_n en_osc vdd 0 band_injection_load",
               *bias_loads(corner, with_divider=False)]
-    nets = ["vp", "inj_p", "inj_n", "iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl"]
+    nets = ["vp", "inj_p", "inj_n", "iring", "pfix", "ptune", "itail", "iunit", "vlo", "vhi", "pre_lvl"]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
     lines.append(f".ic v(xvco.{model.RING_HELD})=0")
     return lines
@@ -283,10 +283,11 @@ def ring_deck(corner, points, prefix, stops, steps=None):
 
 def own_feed(corner):
     """True when the divide-by-2 takes its own iring, False when it hangs on
-    the ring's pbias line and so cannot run without the ring."""
+    the ring's gate lines and so cannot run without the ring."""
     ports = decks.subckt_ports(decks.cell_paths(corner), "ilfd")
-    if ("iring" in ports) == ("pbias" in ports):
-        raise DeckError("the divide-by-2 must take either iring or pbias")
+    lines = "pfix" in ports or "pbias" in ports
+    if ("iring" in ports) == lines:
+        raise DeckError("the divide-by-2 must take either iring or the ring's gate lines")
     return "iring" in ports
 
 
@@ -332,7 +333,7 @@ def whole_deck(corner, points, prefix, stops, injection=True, steps=None):
                                  ("xbd", "ia", "clkdiv")):
         lines.append(wire(corner, label, "outbuf", {"in": phase, "out": output}))
     lines += [f"Cl_{net} {net} 0 20f" for net in ("i", "q", "ib", "qb", "clkdiv")]
-    nets = ["vp", *(["inj_p", "inj_n"] if with_ring else []), "ia", "qa", "iba", "qba", "iring_vco", "iring_ilfd",
+    nets = ["vp", *(["inj_p", "inj_n", "pfix", "ptune"] if with_ring else []), "ia", "qa", "iba", "qba", "iring",
             "itail", "iunit", "vlo", "vhi", "pre_lvl", *held]
     lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
     lines.append(f".ic v(xvco.{model.RING_HELD})=0 v(ia)=0" if with_ring else ".ic v(ia)=0")

@@ -189,16 +189,15 @@ def ring_point(corner, point, stop, reltol, data):
     range_code, band, vctrl = point
     codes = code_bits("band", band) | code_bits("range", range_code, 3)
     lines = preamble("ring and divide-by-2 at fixed codes, held start", corner, tolerances=f"reltol={reltol:g}")
-    lines += statics(corner, codes | {"en": 1, "en_osc": 1, "boost": 0} | code_bits("lvl", 0))
+    lines += statics(corner, codes | {"en": 1, "en_osc": 1, "boost": 0, "byp": 0} | code_bits("lvl", 0))
     lines.append(f"Vvp vp 0 {vctrl:.5f}")
-    outputs = {"iring_vco", "iring_ilfd", "itail", "iunit", "vlo", "vhi", "pre_lvl", "pbias"} | set(TAPS)
-    known = {"vp", "vc1", "vctrl", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "en", "en_osc", "boost", "vdd", "0",
-             *codes, *code_bits("lvl", 0)} | outputs
+    outputs = {"iring", "itail", "iunit", "vlo", "vhi", "pre_lvl", "pfix", "ptune"} | set(TAPS)
+    known = {"vp", "vc1", "vctrl", "inj_p", "inj_n", "ia", "qa", "iba", "qba", "en", "en_osc", "boost", "byp", "vdd",
+             "0", *codes, *code_bits("lvl", 0)} | outputs
     blocks = (("xbias", "bias", {"vss": "0"}),
               ("xfilter", "loopfilter", {"vss": "0"}),
-              ("xvco", "vco", {"en": "en_osc", "iring": "iring_vco", "vss": "0"}),
-              ("xilfd", "ilfd", {"en": "en_osc", "iring": "iring_ilfd", "vss": "0", "i": "ia", "q": "qa", "ib": "iba",
-                                 "qb": "qba"}))
+              ("xvco", "vco", {"en": "en_osc", "vss": "0"}),
+              ("xilfd", "ilfd", {"en": "en_osc", "vss": "0", "i": "ia", "q": "qa", "ib": "iba", "qb": "qba"}))
     used = set()
     for label, cell, nets in blocks:
         ports = subckt_ports(paths, cell)
@@ -245,7 +244,7 @@ class LoopSetup:
     release: float = NEVER       # detector enable and precharge end
 
 
-CORE_NETS = {"ref", "p2", "p1", "p0", "en", "en_osc", "en_pump", "en_pfd", "pre_en", "cmp_clk", "win_hi", "win_lo",
+CORE_NETS = {"ref", "p2", "p1", "p0", "en", "en_osc", "byp", "en_pump", "en_pfd", "pre_en", "cmp_clk", "win_hi", "win_lo",
              "cmp_out", "fdiv", "i", "q", "ib", "qb", "vdd", "0", "boost"}
 
 
@@ -253,8 +252,8 @@ def settle_core(corner, divider="gieclk_model_divider"):
     """Detector, pump, filter and bias in transistors around the fitted
     oscillator of model/settle_core.sp, wired by port name."""
     paths = cell_paths(corner)
-    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring_vco", "iring_ilfd",
-                "vlo", "vhi", "pre_lvl", "vss"}
+    internal = {"up", "upb", "dn", "dnb", "vp", "vc1", "vctrl", "iunit", "itail", "iring", "vlo", "vhi", "pre_lvl",
+                "vss"}
     outer = ["ref", "p2", "p1", "p0", *code_bits("icp", 0), *code_bits("lvl", 0), "en", "en_pump", "en_pfd",
              "pre_en", "cmp_clk", "boost", "win_hi", "win_lo", "cmp_out", "fdiv", "vdd", "vss"]
     known = internal | set(outer) | set(TAPS)
@@ -266,12 +265,11 @@ def settle_core(corner, divider="gieclk_model_divider"):
              instance("xpump", "chargepump", pump_ports, {"en": "en_pump", "cmp_ref": "pre_lvl"}, known),
              instance("xfilter", "loopfilter", subckt_ports(paths, "loopfilter"), {}, known),
              f"xosc vctrl p2 p1 p0 fdiv vdd vss {divider}",
-             "* ring and divide-by-2 current inputs, each an NMOS diode as in the blocks",
-             "Nring_vco  iring_vco  iring_vco  vss vss nmos_lvt l=60n nfin=8",
-             "Nring_ilfd iring_ilfd iring_ilfd vss vss nmos_lvt l=60n nfin=8"]
+             "* the ring's current input, an NMOS diode as in the ring",
+             "Nring iring iring vss vss nmos_lvt l=60n nfin=8"]
     if "itail" not in pump_ports:
         lines.append("Ntail itail itail vss vss nmos_lvt l=60n nfin=2")
-    wired = ("iunit", "itail", "iring_vco", "iring_ilfd", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
+    wired = ("iunit", "itail", "iring", "vlo", "vhi", "pre_lvl", "up", "upb", "dn", "dnb",
              "vp", "vc1", "vctrl")
     lines += [f"Cw_{net} {net} vss {{0.15f*wire_scale}}" for net in wired]
     lines.append(".ends gieclk_settle_core")
@@ -287,6 +285,8 @@ def loop_deck(corner, setup, model=None, control=(), tolerances=TOLERANCES, sine
     lines = preamble(title, corner, model=bool(model), tolerances=tolerances)
     controls = code_bits("icp", setup.icp_code) | code_bits("lvl", max(setup.precharge_code, 0))
     controls |= {"en": 1, "cmp_clk": 0, "en_pump": 1, "boost": 0}
+    if not model:
+        controls["byp"] = 0
     precharge = setup.precharge_code >= 0
     lines.append(step_source("pre_en", corner, setup.release, falling=True) if precharge else "Vpre_en pre_en 0 0")
     lines.append(step_source("en_pfd", corner, setup.release))

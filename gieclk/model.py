@@ -175,7 +175,7 @@ RING_NETS = {
     "vp": "vp", "vc1": "vc1", "vctrl": "vctrl", "boost": "0",
     "en": "en_osc", "inj_p": "inj_p", "inj_n": "inj_n",
     "i": "ia", "q": "qa", "ib": "iba", "qb": "qba",
-    "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd", "itail": "itail", "iunit": "iunit",
+    "iring": "iring", "itail": "itail", "iunit": "iunit", "byp": "0", "pfix": "pfix", "ptune": "ptune",
     "vlo": "vlo", "vhi": "vhi",
     "vdd": "vdd", "vss": "0",
     **{f"band{index}": f"band{index}" for index in range(BAND_BITS)},
@@ -212,8 +212,8 @@ def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None, span=Non
     nets = dict(RING_NETS)
     lines += [instance("bias", "bias", ports, nets | {"en": "en"}),
               instance("filter", "loopfilter", ports, nets),
-              instance("vco", "vco", ports, nets | {"iring": "iring_vco"}),
-              instance("ilfd", "ilfd", ports, nets | {"iring": "iring_ilfd"})]
+              instance("vco", "vco", ports, nets),
+              instance("ilfd", "ilfd", ports, nets)]
     for label, source, output in (("bi", "ia", "i"), ("bq", "qa", "q"), ("bib", "iba", "ib"),
                                   ("bqb", "qba", "qb"), ("bd", "ia", "clkdiv")):
         lines.append(instance(label, "outbuf", ports, {"in": source, "out": output, "en": "en_osc", "vdd": "vdd", "vss": "0"}))
@@ -223,7 +223,7 @@ def ring_deck(corner, ports, points, prefix, stop, reltol, settle=None, span=Non
     lines += ["Nitail itail itail 0 0 nmos_lvt l=20n nfin=4",
               "Niunit iunit iunit 0 0 nmos_lvt l=20n nfin=4"]
     lines += ["Cli i 0 20f", "Clq q 0 20f", "Clib ib 0 20f", "Clqb qb 0 20f", "Clf fdiv 0 2f"]
-    lines += wires(["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "iring_vco", "iring_ilfd",
+    lines += wires(["inj_p", "inj_n", "ia", "qa", "iba", "qba", "clkdiv", "iring", "pfix", "ptune",
                     "itail", "iunit", "vlo", "vhi"])
     # Operating point with ring1 held low, released at time zero
     lines.append(f".ic v(xvco.{RING_HELD})=0")
@@ -541,7 +541,7 @@ PUMP_NETS = {
     "pre_en": "0", "pre_lvl": "tap16", "cmp_clk": "0", "cmp_ref": "tap16",
     "vlo": "vlo", "vhi": "vhi", "win_hi": "win_hi", "win_lo": "win_lo", "cmp_out": "cmp_out",
     "en": "en", "vdd": "vdd", "vss": "0",
-    "iring_vco": "iring_vco", "iring_ilfd": "iring_ilfd",
+    "iring": "iring",
     **{f"icp{index}": f"icp{index}" for index in range(5)},
     **{f"tap{index}": f"tap{index}" for index in range(1, 31)},
 }
@@ -559,10 +559,9 @@ def pump_deck(corner, ports, codes, volts, data):
     lines += [f"Vicp{index} icp{index} 0 0" for index in range(5)]
     lines += [instance("bias", "bias", ports, PUMP_NETS), instance("pump", "chargepump", ports, PUMP_NETS),
               instance("filter", "loopfilter", ports, PUMP_NETS)]
-    # Kit diodes take the ring currents, which the pump does not use.
-    lines += ["Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=40n nfin=16",
-              "Niring_ilfd iring_ilfd iring_ilfd 0 0 nmos_lvt l=40n nfin=16"]
-    lines += wires(["up", "upb", "dn", "dnb", "iunit", "itail", "vlo", "vhi", "iring_vco", "iring_ilfd"])
+    # A kit diode takes the ring current, which the pump does not use.
+    lines += ["Niring iring iring 0 0 nmos_lvt l=60n nfin=8"]
+    lines += wires(["up", "upb", "dn", "dnb", "iunit", "itail", "vlo", "vhi", "iring"])
     # The source holds vp; its current is the pump output.
     lines.append(f"Vhold vp 0 {volts[0]:.5f}")
     low, high = min(volts), max(volts)

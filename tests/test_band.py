@@ -476,13 +476,14 @@ def words_of(deck, name):
 
 @pytest.fixture
 def blocks(cases):
-    return Corner("tt_0p70v_25c", VDD, "header.spice", str(cases / "band_ports_pbias.sp"), str(cases.parents[1]))
+    return Corner("tt_0p70v_25c", VDD, "header.spice", str(cases / "band_ports_lines.sp"), str(cases.parents[1]))
 
 
 def test_ring_deck_wires_blocks_by_port_name(blocks):
     deck = band.ring_deck(blocks, [band.Point(3, 0, LOW), band.Point(3, 31, HIGH, 25.0)], "p", [2e-9, 2e-9])
-    assert words_of(deck, "xvco")[-4:] == ["pbias", "vdd", "0", "vco"]
-    assert words_of(deck, "xbias")[1:3] == ["en", "iring_vco"]
+    assert words_of(deck, "xvco")[-5:] == ["pfix", "ptune", "vdd", "0", "vco"]
+    assert words_of(deck, "xvco")[10:13] == ["iring", "en_osc", "byp"] and "Vbyp byp 0 0" in deck
+    assert words_of(deck, "xbias")[1:3] == ["en", "iring"]
     assert "xilfd" not in deck and "xload inj_p inj_n en_osc vdd 0 band_injection_load" in deck
     assert ".ic v(xvco.ring1)=0" in deck
     assert deck.index("wrdata p0.txt") < deck.index("option temp=25") < deck.index("wrdata p1.txt")
@@ -491,15 +492,15 @@ def test_ring_deck_wires_blocks_by_port_name(blocks):
 
 def test_whole_deck_free_running_holds_injection_low(blocks):
     deck = band.whole_deck(blocks, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
-    assert words_of(deck, "xilfd")[1:4] == ["inj_held_p", "inj_held_n", "pbias"]
+    assert words_of(deck, "xilfd")[1:5] == ["inj_held_p", "inj_held_n", "pfix", "ptune"]
     assert "xload inj_p inj_n en_osc vdd 0 band_injection_load" in deck
     assert "v(ia)=0" in deck
 
 
 def own_feed_corner(tmp_path, cases):
-    text = (cases / "band_ports_pbias.sp").read_text()
-    text = text.replace(".subckt bias en iring_vco itail", ".subckt bias en iring_vco iring_ilfd itail")
-    text = text.replace(".subckt ilfd inj_p inj_n pbias band4", ".subckt ilfd inj_p inj_n vctrl band4")
+    text = (cases / "band_ports_lines.sp").read_text()
+    text = text.replace(".subckt bias en iring itail", ".subckt bias en iring iring_ilfd itail")
+    text = text.replace(".subckt ilfd inj_p inj_n pfix ptune band4", ".subckt ilfd inj_p inj_n vctrl band4")
     text = text.replace("range1 range0 en\n+ i q ib qb", "range1 range0 iring en\n+ i q ib qb")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
@@ -512,13 +513,13 @@ def test_free_running_deck_leaves_out_the_ring_when_the_divider_has_its_own_feed
     assert "xvco" not in deck and "band_injection_load" not in deck
     assert words_of(deck, "xilfd")[1:4] == ["inj_held_p", "inj_held_n", "vctrl"]
     assert words_of(deck, "xilfd")[-9] == "iring_ilfd"
-    assert "Niring_vco iring_vco iring_vco 0 0 nmos_lvt l=60n nfin=8" in deck
+    assert "Niring_d iring iring 0 0 nmos_lvt l=60n nfin=8" in deck
     assert ".ic v(ia)=0" in deck and "wrdata p0.txt v(ia) v(vctrl)" in deck
 
 
 def test_injected_deck_keeps_the_ring_with_its_own_feed(tmp_path, cases):
     deck = band.whole_deck(own_feed_corner(tmp_path, cases), [band.Point(3, 0, LOW)], "p", [3e-9])
-    assert words_of(deck, "xvco")[0] == "xvco" and "Niring_vco" not in deck
+    assert words_of(deck, "xvco")[0] == "xvco" and "Niring_d" not in deck
     assert "wrdata p0.txt v(inj_p) v(ia) v(vctrl)" in deck
 
 
@@ -526,12 +527,12 @@ def wrdata_vectors(deck):
     return [word[2:-1] for word in words_of(deck, "wrdata")[2:]]
 
 
-@pytest.mark.parametrize("feed", ["pbias", "own"])
+@pytest.mark.parametrize("feed", ["lines", "own"])
 def test_free_reader_takes_the_vectors_its_deck_writes(tmp_path, cases, feed):
     corner = own_feed_corner(tmp_path, cases) if feed == "own" else Corner(
-        "tt_0p70v_25c", VDD, "header.spice", str(cases / "band_ports_pbias.sp"), str(cases.parents[1]))
+        "tt_0p70v_25c", VDD, "header.spice", str(cases / "band_ports_lines.sp"), str(cases.parents[1]))
     deck = band.whole_deck(corner, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
-    with_ring = feed == "pbias"
+    with_ring = feed == "lines"
     assert wrdata_vectors(deck) == band.free_columns(with_ring)
     path = held_file(tmp_path / "free.txt", 5.6e9, 3.0e9) if with_ring else free_file(tmp_path / "free.txt", 3.0e9)
     assert band.free_reader(corner)(path, band.Point(3, 0, LOW)) == pytest.approx(3.0e9, rel=1e-4)
@@ -542,7 +543,7 @@ def test_free_reader_takes_the_vectors_its_deck_writes(tmp_path, cases, feed):
 
 def test_divider_with_both_feeds_is_refused(tmp_path, cases):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((cases / "band_ports_pbias.sp").read_text().replace("inj_n pbias band4", "inj_n pbias iring band4"))
+    netlist.write_text((cases / "band_ports_lines.sp").read_text().replace("inj_n pfix ptune band4", "inj_n pfix ptune iring band4"))
     corner = Corner("tt_0p70v_25c", VDD, "header.spice", str(netlist), str(cases.parents[1]))
     with pytest.raises(DeckError, match="either"):
         band.whole_deck(corner, [band.Point(3, 0, LOW)], "p", [3e-9], injection=False)
@@ -558,8 +559,8 @@ def test_whole_deck_with_injection(blocks):
 
 def test_deck_refuses_an_unknown_port(tmp_path, cases):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((cases / "band_ports_pbias.sp").read_text().replace("inj_p inj_n pbias vdd vss",
-                                                                            "inj_p inj_n pbias vtune vdd vss"))
+    netlist.write_text((cases / "band_ports_lines.sp").read_text().replace("inj_p inj_n pfix ptune vdd vss",
+                                                                           "inj_p inj_n pfix ptune vtune vdd vss"))
     corner = Corner("tt_0p70v_25c", VDD, "header.spice", str(netlist), str(cases.parents[1]))
     with pytest.raises(DeckError, match="vtune"):
         band.ring_deck(corner, [band.Point(3, 0, LOW)], "p", [2e-9])
@@ -582,7 +583,7 @@ def test_deck_points_at_the_corner_temperature_come_first(blocks):
 
 
 def test_injection_load_copies_the_gates_and_switches(cases):
-    body = loopgain.subckt_lines((cases / "band_ports_pbias.sp").read_text(), "ilfd")
+    body = loopgain.subckt_lines((cases / "band_ports_lines.sp").read_text(), "ilfd")
     names = [line.split()[0] for line in band.injection_load(body)[1:-1]]
     assert names[:9] == ["Nj1p_p", "Nj1p_n", "Nj1n_p", "Nj1n_n", "Ntj1", "Ntj2", "Nis", "Ntd1", "Ntd2"]
     assert "Nf1a_n" not in names and "Cw_i" not in names and "Cw_tail1" in names

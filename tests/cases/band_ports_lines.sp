@@ -1,17 +1,18 @@
 * ==============================================================================
-*  band_ports_pbias.sp - test netlist, ring and divide-by-2 on a pbias line
+*  band_ports_lines.sp - test netlist, divide-by-2 on the ring's gate lines
 * ==============================================================================
 
-.subckt bias en iring_vco itail iunit vlo vhi vdd vss
-R1 iring_vco vss 1k
+.subckt bias en iring itail iunit vlo vhi vdd vss
+R1 iring vss 1k
 .ends bias
 
-.subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en
-+ inj_p inj_n pbias vdd vss
-R1 pbias vss 1k
+.subckt vco vctrl band4 band3 band2 band1 band0 range2 range1 range0 iring en byp
++ inj_p inj_n pfix ptune vdd vss
+R1 pfix vss 1k
+R2 ptune vss 1k
 .ends vco
 
-.subckt ilfd inj_p inj_n pbias band4 band3 band2 band1 band0 range2 range1 range0 en
+.subckt ilfd inj_p inj_n pfix ptune band4 band3 band2 band1 band0 range2 range1 range0 en
 + i q ib qb vdd vss
 Nj1p_p    ig_p     inj_p    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1p_n    ig_p     inj_p    vss      vss  nmos_lvt  l=20n  nfin=16

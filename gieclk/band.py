@@ -882,7 +882,8 @@ def main():
     for point, error in zip(checks, errors):
         print(f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V: free-running divide-by-2 "
               f"{running[point] / 1e9:.4f} GHz, {error:+.3f} % off half the ring of its chain ({swept[point] / 1e9:.4f} GHz)")
-    results |= {"drift_pct_per_25c": abs(worst(drift)), "tracking_error_pct": abs(worst(errors)),
+    results |= {"drift_pct_per_25c": abs(worst(drift)), "tracking_error_pct": max(errors),
+                "tracking_min_pct": min(errors),
                 "range_bottom": picked[min(picked)], "range_top": picked[max(picked)]}
     for name, value in results.items():
         figure(name, value)

@@ -30,7 +30,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import caltable, loopgain, spread, spreadfit
+from . import caltable, decks, feedjitter, loopgain, spread, spreadfit
+from .feednoise import NoiseError
 from .loopgain import FREF
 from .ngspice import DONE, Runner, SimulationError
 from .waves import WaveError, edges, read_wrdata
@@ -806,6 +807,13 @@ def preset(model, output):
     return min(inside, key=lambda root: abs(root - model["v0"]))
 
 
+def output_gain(model, vctrl):
+    """Output gain in Hz/V of the fitted ring at vctrl, half the ring's."""
+    if not model["vmin"] <= vctrl <= model["vmax"]:
+        raise BenchError(f"vctrl {vctrl:.4f} V lies outside the fitted window")
+    return (model["c1"] + 2 * model["c2"] * (vctrl - model["v0"])) / 2
+
+
 def spread_deck(corner, ports, model, icp, vctrl, library, data):
     vdd = corner.vdd
     integer = int(SPREAD_MODULUS)
@@ -969,6 +977,38 @@ def main():
           f"{runner.cpu['spread']:.1f} CPU s (model)")
     figure("spread_depth_pct", depth)
     figure("spread_khz", rate)
+
+    # Feed jitter share at M = 12, where the search and the loop put 3.0 GHz
+    try:
+        fit = next((fit for fit in fits if fit.modulus == feedjitter.MODULUS), None)
+        if fit is None:
+            raise BenchError(f"no fit at M = {feedjitter.MODULUS:g}")
+        model = ring_polynomial(fit)
+        vctrl = preset(model, feedjitter.OUTPUT)
+        swept, current = currents[fit.code]
+        icp = float(np.interp(vctrl, swept, current))
+        kvco = output_gain(model, vctrl)
+        share = feedjitter.measure(runner, decks.Corner(name=corner.name, vdd=corner.vdd, header=corner.header,
+                                                        netlist=corner.netlist, root=str(ROOT),
+                                                        wire_scale=corner.wire_scale),
+                                   fit.range_code, fit.band, vctrl, icp, kvco, network.transimpedance,
+                                   netlist_text=netlist)
+    except (feedjitter.FeedError, NoiseError, WaveError, SimulationError, decks.DeckError, loopgain.LoopError,
+            BenchError) as error:
+        sys.exit(f"model bench: feed jitter: {error}")
+    for name in share.runs:
+        rows, seconds = runner.timings[name]
+        print(f"run {name}: {rows} time points in {seconds:.1f} s, {runner.cpu[name]:.1f} CPU s")
+    print(f"feed at range {fit.range_code}, band {fit.band}, vctrl {vctrl:.4f} V: held current "
+          f"{share.current * 1e3:.4f} mA, ring at the feed and +-{feedjitter.STEP:.0%} of it "
+          + ", ".join(f"{found / 1e9:.4f}" for found in share.frequencies) + " GHz, reads drift "
+          + ", ".join(f"{moved:+.1e}" for moved in share.drifts)
+          + f"; sensitivity {share.sensitivity:.4f} ({share.upper:.4f} above, {share.lower:.4f} below) (schematic)")
+    print(f"feed through the loop at M = {feedjitter.MODULUS:g}: Kvco {kvco / 1e9:.4f} GHz/V, pump {icp * 1e6:.2f} uA, "
+          f"{feedjitter.START / 1e3:g} kHz to {feedjitter.STOP / 1e6:g} MHz (estimate, model loop)")
+    figure("feed_jitter_ps", share.jitter * 1e12)
+    figure("feed_noise_1mhz", share.noise_1mhz)
+    figure("feed_noise_3mhz", share.noise_3mhz)
 
 
 if __name__ == "__main__":

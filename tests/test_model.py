@@ -11,7 +11,8 @@ import pytest
 from gieclk import caltable, loopgain, spreadfit
 from gieclk.loopgain import Filter, LoopError
 from gieclk.model import (BenchError, Fit, Point, band_line, band_residual, band_search, bits, calibration, count,
-                          drift, frequency, held_net, instance, loop_points, pick_range, preset, range_curve,
+                          drift, frequency, held_net, instance, loop_points, output_gain, pick_range, preset,
+                          range_curve,
                           range_pick_holds,
                           ShortRun, ring_point, ring_polynomial, search_step, subckt_ports, unreachable, up_current,
                           window_gain, worst)
@@ -719,6 +720,18 @@ def test_ring_polynomial_and_preset():
     assert 0.25 < preset(model, 2.95e9) < 0.35
     with pytest.raises(BenchError):
         preset(model, 3.2e9)
+
+
+def test_output_gain_is_half_the_ring_slope():
+    # A parabola's chord slope is its slope at the chord's middle, so 1.0 GHz/V
+    # at 0.30 V and 0.8 at 0.40 V.
+    fit = Fit(12.0, 3, 17, [0.25, 0.35, 0.45], [2.9e9, 3.0e9, 3.08e9], 273, 12, False)
+    model = ring_polynomial(fit)
+    assert output_gain(model, 0.35) == pytest.approx(0.9e9, rel=1e-9)
+    assert output_gain(model, 0.30) == pytest.approx(1.0e9, rel=1e-9)
+    assert output_gain(model, 0.40) == pytest.approx(0.8e9, rel=1e-9)
+    with pytest.raises(BenchError, match="outside"):
+        output_gain(model, 0.5)
 
 
 # ------------------------------------------------------------------------------

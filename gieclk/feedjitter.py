@@ -20,8 +20,8 @@ GRID     = 4001
 
 # Sensitivity runs
 STEP          = 0.05
-SENSE_STOP    = 2.0e-9
-SENSE_SETTLE  = 0.6e-9
+SENSE_STOP    = 2.4e-9
+SENSE_SETTLE  = 0.8e-9
 SENSE_STEP    = 0.5e-12
 SENSE_LIMIT   = 2e-12
 READ_PERIODS  = 5

@@ -988,6 +988,7 @@ def main():
         swept, current = currents[fit.code]
         icp = float(np.interp(vctrl, swept, current))
         kvco = output_gain(model, vctrl)
+        bandwidth, margin = loopgain.bandwidth_and_margin(icp, kvco, feedjitter.MODULUS, network.transimpedance)
         share = feedjitter.measure(runner, decks.Corner(name=corner.name, vdd=corner.vdd, header=corner.header,
                                                         netlist=corner.netlist, root=str(ROOT),
                                                         wire_scale=corner.wire_scale),
@@ -1005,7 +1006,8 @@ def main():
           + ", ".join(f"{moved:+.1e}" for moved in share.drifts)
           + f"; sensitivity {share.sensitivity:.4f} ({share.upper:.4f} above, {share.lower:.4f} below) (schematic)")
     print(f"feed through the loop at M = {feedjitter.MODULUS:g}: Kvco {kvco / 1e9:.4f} GHz/V, pump {icp * 1e6:.2f} uA, "
-          f"{feedjitter.START / 1e3:g} kHz to {feedjitter.STOP / 1e6:g} MHz (estimate, model loop)")
+          f"bandwidth {bandwidth / 1e6:.3f} MHz, margin {margin:.2f} deg, {feedjitter.START / 1e3:g} kHz to "
+          f"{feedjitter.STOP / 1e6:g} MHz (estimate, model loop)")
     figure("feed_jitter_ps", share.jitter * 1e12)
     figure("feed_noise_1mhz", share.noise_1mhz)
     figure("feed_noise_3mhz", share.noise_3mhz)

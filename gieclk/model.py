@@ -18,6 +18,9 @@ scratch run r1 of the form before it, which stopped after its lock runs
 
 The whole bench took 541 CPU s, 5.7 minutes on two cores (1138 CPU s up to
 the stop in r1).
+
+The feed's noise run and its three sensitivity runs of 2.4 ns, bias and
+ring alone, took 0.4 and 6.5 CPU s at tt on commit f7cebb5.
 """
 
 import dataclasses

@@ -22,7 +22,7 @@ GRID     = 4001
 STEP          = 0.05
 SENSE_STOP    = 2.4e-9
 SENSE_SETTLE  = 0.8e-9
-SENSE_STEP    = 0.5e-12
+SENSE_PRINT   = 0.5e-12
 SENSE_LIMIT   = 2e-12
 READ_PERIODS  = 5
 SETTLED       = 2e-3
@@ -129,18 +129,17 @@ def integrated_jitter(frequency, relative, sensitivity, open_loop, output=OUTPUT
 # ------------------------------------------------------------------------------
 #  Sensitivity
 # ------------------------------------------------------------------------------
-# The ring is moved by a current source from vdd into vring, beside the
-# output array, at 0 and +-STEP of the held feed current, in three runs from
-# the same held start. This is sound because every noise of the feed reaches
-# the ring as a current at the array's output: the array's own devices as a
-# current in parallel with it, and the bias, diode and filters through its
-# gates, which ends the same way. The probe's current splits between the
-# ring and the array's output conductance exactly as the noise does, so no
-# correction for that split is needed. s and the relative noise are both
-# taken against the held feed current, which drops out of their product.
-# The runs share their start, so the settling they have in common cancels
-# in the ratio. The response is quasi-static, which holds for offsets far
-# under the ring frequency and the vring pole near 1 GHz.
+# The ring's response to its feed is read with a probe current from vdd
+# into vring, beside the output array, at 0 and +-STEP of the held feed
+# current, in three runs from the same held start. Every noise of the feed
+# reaches vring as a current at the array's output, whether it arises in
+# the array or comes through its gates from the bias, diode and filters,
+# and the probe's current divides between the ring and the array's output
+# conductance exactly as that noise does. s and the relative noise are both
+# taken against the held current, which drops out of their product, and
+# the settling common to the three runs cancels in the ratio. The response
+# is quasi-static, which holds far under the ring frequency and the vring
+# pole near 1 GHz.
 
 def vco_nets(text):
     """Net names of the vco subcircuit in netlist text."""
@@ -171,7 +170,7 @@ def sensitivity_deck(noise_text, current, prefix, step=STEP, stop=SENSE_STOP):
     run = []
     for index, fraction in enumerate((0.0, step, -step)):
         run += [f"alter {PROBE} dc={fraction * current:.6e}",
-                f"tran {SENSE_STEP:.3g} {stop:.4e} 0 {SENSE_LIMIT:.3e}",
+                f"tran {SENSE_PRINT:.3g} {stop:.4e} 0 {SENSE_LIMIT:.3e}",
                 f"wrdata {prefix}{index}.txt v(xvco.ring1)"]
     body += [".control", *run, f"echo {feednoise.DONE}", ".endc", ".end"]
     return "\n".join(body) + "\n"

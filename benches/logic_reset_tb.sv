@@ -7,10 +7,10 @@
 module logic_reset_tb;
 
     localparam int RESET_CYCLES   = 20;
-    localparam int RUN_CYCLES     = 19000;
-    localparam int STANDBY_CYCLE  = 16000;
-    localparam int WAKE_CYCLE     = 17000;
-    localparam int SIGNALS        = 21;
+    localparam int RUN_CYCLES     = 33400;
+    localparam int STANDBY_CYCLE  = 30400;
+    localparam int WAKE_CYCLE     = 31400;
+    localparam int SIGNALS        = 22;
 
     // ------------------------------------------------------------------------
     //  Clocks and stimulus
@@ -36,7 +36,7 @@ module logic_reset_tb;
     logic        pready, pslverr;
     logic [4:0]  band, icp, lvl;
     logic [2:0]  range, p;
-    logic        en_bias, en_osc, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
+    logic        en_bias, en_osc, byp, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
     logic        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
 
     gieclk_logic dut (
@@ -60,6 +60,7 @@ module logic_reset_tb;
         .lvl               (lvl),
         .en_bias           (en_bias),
         .en_osc            (en_osc),
+        .byp               (byp),
         .en_div            (en_div),
         .en_pump           (en_pump),
         .en_pfd            (en_pfd),
@@ -111,6 +112,7 @@ module logic_reset_tb;
         check(18, "end_of_bank",       32'(end_of_bank),        1);
         check(19, "en_div",            32'(en_div),             1);
         check(20, "handshake_timeout", 32'(handshake_timeout),  1);
+        check(21, "byp",               32'(byp),                1);
         samples++;
     endtask
 

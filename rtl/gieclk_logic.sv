@@ -3,7 +3,8 @@
 // ==============================================================================
 
 module gieclk_logic #(
-    parameter int BIAS_CYCLES = 3200
+    parameter int BIAS_CYCLES   = 3200,
+    parameter int FILTER_CYCLES = 14400
 ) (
     input  logic        ref_clk,
     input  logic        fdiv,
@@ -31,6 +32,7 @@ module gieclk_logic #(
     output logic [4:0]  lvl,
     output logic        en_bias,
     output logic        en_osc,
+    output logic        byp,
     output logic        en_div,
     output logic        en_pump,
     output logic        en_pfd,
@@ -202,7 +204,7 @@ module gieclk_logic #(
     // ------------------------------------------------------------------------
     //  Search, calibration, lock, drift and digitiser
     // ------------------------------------------------------------------------
-    logic       search_start, search_done;
+    logic       search_start, search_done, search_ranging;
     logic [2:0] search_range;
     logic [4:0] search_band;
 
@@ -212,6 +214,7 @@ module gieclk_logic #(
         .start      (search_start),
         .div_step   (div_step),
         .done       (search_done),
+        .ranging    (search_ranging),
         .range_code (search_range),
         .band_code  (search_band),
         .band_step  (band_step)
@@ -291,17 +294,21 @@ module gieclk_logic #(
     // ------------------------------------------------------------------------
     //  Sequencer
     // ------------------------------------------------------------------------
-    logic       seq_bias, seq_osc, seq_div, seq_pump, seq_pfd, seq_pre_en, seq_boost;
+    logic       seq_bias, seq_osc, seq_byp, seq_div, seq_pump, seq_pfd, seq_pre_en, seq_boost;
     logic [4:0] seq_lvl;
     logic       use_drift_band, take_settings, load_settings, spread_allowed;
 
-    gieclk_sequencer #(.BIAS_CYCLES(BIAS_CYCLES)) u_sequencer (
+    gieclk_sequencer #(
+        .BIAS_CYCLES   (BIAS_CYCLES),
+        .FILTER_CYCLES (FILTER_CYCLES)
+    ) u_sequencer (
         .clk            (ref_clk),
         .rst_n          (ref_rst_n),
         .enable         (enable),
         .standby        (standby),
         .stop_ack       (stop_ack_ref),
         .search_done    (search_done),
+        .ranging        (search_ranging),
         .cal_done       (cal_done),
         .cal_level_high (cal_level_high),
         .digitise_done  (digitise_done),
@@ -313,6 +320,7 @@ module gieclk_logic #(
         .lock_clean     (lock_clean),
         .en_bias        (seq_bias),
         .en_osc         (seq_osc),
+        .byp            (seq_byp),
         .en_div         (seq_div),
         .en_pump        (seq_pump),
         .en_pfd         (seq_pfd),
@@ -386,6 +394,7 @@ module gieclk_logic #(
             lvl         <= 5'd16;
             en_bias     <= 1'b0;
             en_osc      <= 1'b0;
+            byp         <= 1'b1;
             en_div      <= 1'b0;
             en_pump     <= 1'b0;
             en_pfd      <= 1'b0;
@@ -403,6 +412,7 @@ module gieclk_logic #(
             lvl         <= seq_lvl;
             en_bias     <= seq_bias;
             en_osc      <= seq_osc;
+            byp         <= seq_byp;
             en_div      <= seq_div;
             en_pump     <= seq_pump;
             en_pfd      <= seq_pfd;

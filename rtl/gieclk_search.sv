@@ -11,6 +11,7 @@ module gieclk_search #(
     input  logic       start,
     input  logic [3:0] div_step,    // divider cycles seen in the last reference cycle
     output logic       done,
+    output logic       ranging,
     output logic [2:0] range_code,
     output logic [4:0] band_code,
     output logic [5:0] band_step    // count between the last two trials, adjacent bands
@@ -38,6 +39,7 @@ module gieclk_search #(
     //  Count against the window
     // ------------------------------------------------------------------------
     assign window_end = (cycle == 10'(SETTLE_CYCLES + WINDOW_CYCLES - 1));
+    assign ranging    = (phase == RANGE);
     assign total      = count + 16'(div_step);
 
     assign step = (total >= last_total) ? total - last_total : last_total - total;

@@ -4,6 +4,7 @@
 
 module gieclk_sequencer #(
     parameter int BIAS_CYCLES      = 3200,
+    parameter int FILTER_CYCLES    = 14400,
     parameter int OSC_CYCLES       = 16,
     parameter int RELOAD_CYCLES    = 32,
     parameter int WAKE_CYCLES      = 16,
@@ -17,6 +18,7 @@ module gieclk_sequencer #(
     input  logic       standby,
     input  logic       stop_ack,          // synchronised
     input  logic       search_done,
+    input  logic       ranging,           // range trials under way
     input  logic       cal_done,
     input  logic       cal_level_high,
     input  logic       digitise_done,
@@ -30,6 +32,7 @@ module gieclk_sequencer #(
     // analog controls, before the output register
     output logic       en_bias,
     output logic       en_osc,
+    output logic       byp,
     output logic       en_div,
     output logic       en_pump,
     output logic       en_pfd,
@@ -68,6 +71,7 @@ module gieclk_sequencer #(
     localparam logic [3:0] STOPPING = 4'd8;
     localparam logic [3:0] STANDBY  = 4'd9;
     localparam logic [3:0] WAKE     = 4'd10;
+    localparam logic [3:0] FILTER   = 4'd11;
 
     localparam logic [4:0] LEVEL_MID = 5'd16;
 
@@ -84,17 +88,22 @@ module gieclk_sequencer #(
     // The divider, pump and detector are released together on one edge, so
     // the first phase error is set by the divider's start and not by chance.
     assign en_bias = (state != OFF);
-    assign en_osc  = (state >= START) && (state != STANDBY);
+    assign en_osc  = (state >= START) && (state <= WAKE) && (state != STANDBY);
     assign en_div  = (state == SEARCH) || (state == CAL) || (state == RELOAD && !stopped)
                   || (state == TRACK) || (state == DIGITISE) || (state == STOPPING);
     assign en_pump = (state == TRACK) || (state == DIGITISE) || (state == STOPPING);
     assign en_pfd  = en_pump;
 
+    // The feed's filters are shorted while the bias starts and while the
+    // range trials change the ring's current, and are left alone from the
+    // range's choice on, so that standby and wake do not wait for them.
+    assign byp = (state == OFF) || (state == BIAS) || (state == SEARCH && ranging);
+
     always_comb begin
         pre_en = 1'b0;
         lvl    = LEVEL_MID;
         case (state)
-            BIAS, START, SEARCH, RELOAD: pre_en = 1'b1;
+            BIAS, FILTER, START, SEARCH, RELOAD: pre_en = 1'b1;
             CAL: begin
                 pre_en = 1'b1;
                 lvl    = cal_level_high ? 5'd31 : 5'd0;
@@ -115,14 +124,14 @@ module gieclk_sequencer #(
 
     assign lock_enable    = (state == TRACK) || (state == DIGITISE);
     assign drift_enable   = (state == TRACK);
-    assign use_drift_band = (state >= RELOAD);
+    assign use_drift_band = (state >= RELOAD) && (state <= WAKE);
     assign spread_allowed = (state == RELOAD);
 
     // M and the spread enable are taken from the registers in OFF alone, so a
     // write during a start-up waits for the next one. Static settings cross
     // into the divider domain only while it is stopped.
     assign take_settings = (state == OFF);
-    assign load_settings = (state <= START) || (state == RELOAD && stopped && stop_ack);
+    assign load_settings = (state <= START) || (state == FILTER) || (state == RELOAD && stopped && stop_ack);
 
     // ------------------------------------------------------------------------
     //  Handshake time-out
@@ -185,10 +194,20 @@ module gieclk_sequencer #(
                         cycle <= '0;
                     end
 
-                    // The wait covers eight time constants of the ring feed's
-                    // 100 kHz low-pass, so the range search counts a settled ring.
+                    // The bias starts with the feed's filters shorted, so they
+                    // follow it. The wait leaves room for the constant-gm start on
+                    // a slow supply (half current 6.3 us into a 10 us ramp).
                     BIAS:
                         if (cycle == 16'(BIAS_CYCLES - 1)) begin
+                            state <= FILTER;
+                            cycle <= '0;
+                        end
+
+                    // Eight time constants of the array-gate filter with its
+                    // resistor and capacitor both 20 % high (7.2 us), so the
+                    // fixed current has settled when the ring starts.
+                    FILTER:
+                        if (cycle == 16'(FILTER_CYCLES - 1)) begin
                             state <= START;
                             cycle <= '0;
                         end

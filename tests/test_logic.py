@@ -2,6 +2,7 @@
 #  test_logic.py - reference-domain logic against small references
 # ==============================================================================
 
+import pathlib
 import shutil
 import subprocess
 
@@ -612,20 +613,28 @@ def ring_ratio(range_code, band, control, drift=1.0):
     return drift * RANGE_SCALE[range_code] * (1 + 0.02 * (band - 15)) * (1 + 0.05 * (control - 0.5))
 
 
-@pytest.fixture(scope="module")
-def loop_rows(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("logic_loop")
-    sources = sorted(icarus.RTL.glob("*.sv"))
+def run_logic_loop(rtl, folder, plusargs=None):
+    sources = sorted(pathlib.Path(rtl).glob("*.sv"))
     bench = compile_with_include(icarus.ROOT / "tests" / "cases" / "tb_logic_loop.sv", sources, folder)
     rows = {}
-    for tag, values in icarus.read_rows(icarus.run_bench(bench, {}), 2):
+    for tag, values in icarus.read_rows(icarus.run_bench(bench, plusargs or {}), 2):
         rows.setdefault(tag, []).append(values)
     return rows
 
 
+@pytest.fixture(scope="module")
+def loop_rows(tmp_path_factory):
+    return run_logic_loop(icarus.RTL, tmp_path_factory.mktemp("logic_loop"))
+
+
+@pytest.fixture(scope="module")
+def restart_rows(tmp_path_factory):
+    return run_logic_loop(icarus.RTL, tmp_path_factory.mktemp("logic_restart"), {"restart": 1})
+
+
 def test_loop_goes_through_every_state(loop_rows):
     states = [state for _, state in loop_rows["state"]]
-    assert states == [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 6]
+    assert states == [1, 11, 2, 3, 4, 5, 6, 7, 8, 9, 10, 6]
 
 
 def test_loop_band_codes_follow_the_search_and_one_drift_step(loop_rows):
@@ -687,6 +696,70 @@ def test_loop_boost_only_after_wake(loop_rows):
 
 
 # ------------------------------------------------------------------------------
+#  Feed bypass
+# ------------------------------------------------------------------------------
+
+def bypass_against_reference(rows):
+    """(bypass changes of the bench, the reference's on the bench's own
+    enable writes over the same edges). A write is taken on its edge, so the
+    sequencer acts on it one edge later."""
+    enable, changes = 1, []
+    for edge, value in rows["enable"]:
+        if value != enable:
+            changes.append((edge + 1, value))
+            enable = value
+    (last, _), = rows["end"]
+    found = [tuple(values) for values in rows["byp"]]
+    return found, logic_bench.bypass_reference(changes, last)
+
+
+def test_bypass_follows_the_reference_through_a_restart(restart_rows):
+    found, expected = bypass_against_reference(restart_rows)
+    assert found == expected
+
+
+def test_bypass_known_edges(restart_rows):
+    found, _ = bypass_against_reference(restart_rows)
+
+    # the sequencer starts on edge 2: 3200 bias cycles, then 14400 with the
+    # bypass low and 16 for the ring, then 8 range trials of 272 cycles
+    assert found[:4] == [(0, 1), (3203, 0), (17620, 1), (19796, 0)]
+
+    # low through calibration, track, standby and wake, then high again from
+    # the edge after the sequencer sees enable low, through the bias wait
+    (off,) = [edge for edge, value in restart_rows["enable"] if value == 0]
+    on = min(edge for edge, value in restart_rows["enable"] if value == 1 and edge > off)
+    assert found[4:] == [(off + 2, 1), (on + 1 + 3200 + 1, 0), (on + 1 + 17616 + 2, 1),
+                         (on + 1 + 17616 + 2 + 2176, 0)]
+
+
+def test_bypass_test_catches_a_bypass_held_through_the_band_search(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(icarus.RTL, rtl)
+    patch = icarus.ROOT / "tests" / "cases" / "bypass_held_through_search.patch"
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], check=True, capture_output=True)
+    found, expected = bypass_against_reference(run_logic_loop(rtl, tmp_path / "build", {"restart": 1}))
+
+    # the bias wait ends on time, but the fall waits for the band search
+    assert found[:2] == expected[:2] and found != expected
+    assert found[2] == (expected[2][0] - 1, 1) and found[3][0] > expected[3][0] + 5 * 272
+
+
+def test_search_ranges_in_eight_trials_and_stops_with_the_range_chosen(search_bench, tmp_path):
+    flat = [count for table in SEARCH_CASES["typical"] for count in table]
+    text = icarus.run_bench(search_bench, {"table": write_memh(tmp_path / "counts.memh", flat)})
+    rows = icarus.read_rows(text, 2)
+    ranging = [values for tag, values in rows if tag == "ranging"]
+
+    # from the edge after the start for eight windows of 16 + 256 edges
+    assert ranging == [[1, 1], [1 + 8 * 272, 0]]
+
+    # it falls with the codes set to the chosen range and the first band trial
+    fall = rows.index(("ranging", [1 + 8 * 272, 0]))
+    assert rows[fall - 1] == ("code", [4, 16])
+
+
+# ------------------------------------------------------------------------------
 #  Lint and synthesis
 # ------------------------------------------------------------------------------
 
@@ -727,12 +800,12 @@ def test_dead_divider_times_out_instead_of_hanging(tmp_path):
     status = [values for tag, values in rows if tag == "status"]
 
     # every state is passed, and the bit rises with reload's wait given up
-    assert [state for state, _, _ in states] == [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 6]
-    reload, track = states[4][2], states[5][2]
-    assert track - reload >= 64 and states[4][1] == 0 and states[5][1] == 1
+    assert [state for state, _, _ in states] == [1, 11, 2, 3, 4, 5, 6, 7, 8, 9, 10, 6]
+    reload, track = states[5][2], states[6][2]
+    assert track - reload >= 64 and states[5][1] == 0 and states[6][1] == 1
 
     # set in track, cleared by a write of one, set again by stopping
     assert [bit for bit, _, _ in status] == [1, 0, 1, 1]
     assert [state for _, state, _ in status] == [6, 6, 9, 6]
-    stopping, standby = states[7][2], states[8][2]
+    stopping, standby = states[8][2], states[9][2]
     assert standby - stopping >= 64

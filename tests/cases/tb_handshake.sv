@@ -18,12 +18,12 @@ module tb_handshake;
     logic        pready, pslverr;
     logic [4:0]  band, icp, lvl;
     logic [2:0]  range, p;
-    logic        en_bias, en_osc, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
+    logic        en_bias, en_osc, byp, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
     logic        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
     logic [3:0]  last_state = '0;
     int          rows = 0;
 
-    gieclk_logic #(.BIAS_CYCLES(8)) dut (
+    gieclk_logic #(.BIAS_CYCLES(8), .FILTER_CYCLES(8)) dut (
         .win_hi  (1'b0),
         .win_lo  (1'b0),
         .cmp_out (1'b0),

@@ -21,7 +21,7 @@ module tb_logic_loop;
     logic        cmp_out = 1'b0;
     logic [4:0]  band, icp, lvl;
     logic [2:0]  range, p;
-    logic        en_bias, en_osc, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
+    logic        en_bias, en_osc, byp, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
     logic        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
     int          rows = 0;
 
@@ -91,6 +91,27 @@ module tb_logic_loop;
         rows++;
     end
 
+    // Bypass after each reference edge and enable writes on the edge that
+    // takes them, edges counted from the reset release
+    int   edge_count  = -1;
+    logic bypass_last = 1'bx;
+
+    always @(posedge ref_clk)
+        if (rst_n) begin
+            edge_count = edge_count + 1;
+            if (psel && penable && pwrite && paddr == 8'h00) begin
+                $display("ROW enable %0d %0d", edge_count, pwdata[0]);
+                rows++;
+            end
+        end
+
+    always @(negedge ref_clk)
+        if (edge_count >= 0 && byp !== bypass_last) begin
+            $display("ROW byp %0d %0d", edge_count, byp);
+            rows++;
+            bypass_last = byp;
+        end
+
     task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data);
         @(negedge ref_clk);
         psel   = 1'b1;
@@ -115,9 +136,10 @@ module tb_logic_loop;
     //  Cold start, drift, standby and wake
     // ------------------------------------------------------------------------
     // M_INT is written to 10 during the search; the start-up keeps 12.
+    // Reset is released between edges, so that the first edge is certain.
     initial begin
-        #10 rst_n = 1'b1;
-        repeat (5000) @(negedge ref_clk);
+        #11 rst_n = 1'b1;
+        repeat (19400) @(negedge ref_clk);
         apb(1'b1, 8'h04, 32'd10);
         $display("ROW mdiv %0d %0d", dut.state, dut.m_int_div);
         rows++;
@@ -147,6 +169,16 @@ module tb_logic_loop;
         repeat (3000) @(negedge ref_clk);
         report("status", 8'h14);
 
+        // enable written 0 then 1, on to the band search
+        if ($test$plusargs("restart")) begin
+            apb(1'b1, 8'h00, 32'h0);
+            repeat (20) @(negedge ref_clk);
+            apb(1'b1, 8'h00, 32'h1);
+            repeat (20200) @(negedge ref_clk);
+        end
+
+        $display("ROW end %0d %0d", edge_count, byp);
+        rows++;
         $display("DONE %0d", rows);
         $finish;
     end

@@ -11,6 +11,7 @@ module tb_search;
     logic        start = 1'b0;
     logic [3:0]  div_step = '0;
     logic        done;
+    logic        ranging;
     logic [2:0]  range_code;
     logic [4:0]  band_code;
     logic [5:0]  band_step;
@@ -18,6 +19,7 @@ module tb_search;
     string       table_path;
     int          rows = 0;
     int          phase = 0;
+    int          start_edge;
 
     gieclk_search dut (
         .clk        (clk),
@@ -25,12 +27,25 @@ module tb_search;
         .start      (start),
         .div_step   (div_step),
         .done       (done),
+        .ranging    (ranging),
         .range_code (range_code),
         .band_code  (band_code),
         .band_step  (band_step)
     );
 
     always #5 clk = ~clk;
+
+    // Range trials, by clock edges from the start request
+    int edge_count = 0;
+
+    always @(posedge clk)
+        edge_count = edge_count + 1;
+
+    always @(ranging)
+        if (rst_n) begin
+            #2 $display("ROW ranging %0d %0d", edge_count - start_edge, ranging);
+            rows++;
+        end
 
     // Oscillator: counts[range * 32 + band] divider cycles every 256 reference
     // cycles, spread evenly, so any 256-cycle window sees exactly that count.
@@ -50,7 +65,8 @@ module tb_search;
         @(negedge clk);
         $display("ROW code %0d %0d", range_code, band_code);
         rows++;
-        start = 1'b1;
+        start      = 1'b1;
+        start_edge = edge_count;
         @(negedge clk);
         start = 1'b0;
 

@@ -25,6 +25,8 @@ checked against its expected result, and each failed check adds one to
 | bank_end | cold start at M = 12, ring slowed until band 31 cannot hold, then sped up | end of bank flagged at band 31, cleared with vctrl back in the window at band 31, band steps down after |
 | slip | bank_end, band 31 held with the output 0.4 % low | loss of lock flagged after 2 +- 1 slipped cycles since lock |
 | band_overshoot | cold start at M = 12, the bank's largest step everywhere, vctrl share raised 20 % after the calibration, ring slowed and sped up | steps in order; the peak overshoot after every step is the figure band_step_overshoot_pct |
+| bypass | cold_12 | feed bypass equal cycle for cycle to the reference on the run's writes (high while enable is low, through each bias wait and the eight range trials, low otherwise), every filter wait 14400 cycles with the ring off, the analog bypass line falling within 0.4 ns of the logged edges |
+| bypass_restart | m_write, a restart after lock | the same, the restart taking the bypass high again through its bias wait |
 
 A case whose run is not built still counts as a failure with the reason
 "not built". The bench also fails on any "XSPICE time is behind" warning of
@@ -230,7 +232,7 @@ def netlist_corner(folder):
 def measure_ring(folder):
     """[(range, band, vctrl, output Hz)] from held-start ring runs, one point a
     deck, as the loop bench fits its ring."""
-    ring = loop.HeldRing(Runner(pathlib.Path(folder) / "fit"), netlist_corner(folder))
+    ring = loop.HeldRing(Runner(pathlib.Path(folder) / "fit"), netlist_corner(folder), processes(loop.RING_DECKS))
     points = fit_points()
     found = ring.measure(points, kind="slow")
     return [(code, band, volts, found[(code, band, volts)][0]) for code, band, volts in points]
@@ -351,6 +353,7 @@ EVENT   = re.compile(r"(STATUS|HOLD|SPREAD|APBERROR) (\d+)((?: [a-z_0-9]+ -?\d+)
 KEYWORD = re.compile(r"\b(STATUS|HOLD|SPREAD|APBERROR)\b")
 BEHIND  = re.compile(r"XSPICE time is behind", re.I)
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s+from=", re.M)
+FALL    = re.compile(r"^byp_fall(\d+)\s*=\s*(\S+)\s*$", re.M)
 
 
 @dataclasses.dataclass
@@ -409,6 +412,26 @@ def read_measures(text, names):
     if missing:
         raise BenchError(f"averages missing from the log: {', '.join(missing)}")
     return {name: found[name.lower()] for name in names}
+
+
+def read_falls(text, count):
+    """Times of the first count falls of the analog bypass line, in order;
+    a missing, repeated or unreadable one fails."""
+    found = {}
+    for number, value in FALL.findall(text):
+        try:
+            time = float(value)
+        except ValueError:
+            raise BenchError(f"bypass fall {number} reads {value!r}") from None
+        if int(number) in found or not np.isfinite(time):
+            raise BenchError(f"bypass fall {number} read twice or not finite")
+        found[int(number)] = time
+    times = [found.get(number) for number in range(1, count + 1)]
+    if None in times:
+        raise BenchError(f"{sum(time is not None for time in times)} of {count} bypass falls in the log")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("bypass falls out of order")
+    return times
 
 
 def cycle_of(time):
@@ -513,42 +536,194 @@ def settle_time(time, output, target, start, tolerance):
 
 
 # ------------------------------------------------------------------------------
+#  Feed bypass
+# ------------------------------------------------------------------------------
+# Edges are reference edges numbered as the log's cycles (edge 0 at
+# deck.CYCLE_ZERO). A log line at cycle n shows the outputs as the edge
+# before it left them.
+
+BIAS_CYCLES   = 3200
+FILTER_CYCLES = 14400
+OSC_CYCLES    = 16
+RANGE_TRIALS  = 8
+TRIAL_CYCLES  = 16 + SEARCH_WINDOW
+BIAS_STATE    = 1
+START_STATE   = 2
+FILTER_STATE  = 11
+
+# The sequencer first acts on the third edge, after the reset synchroniser.
+RESET_EDGES   = 2
+
+# The wrapper samples a write request on the first edge after it rises,
+# starts the APB write on the next, and the register takes it two edges
+# later; the sequencer acts on the new value one edge after that.
+WRITE_EDGES   = 4
+
+# Latest time of an analog bypass edge after the reference edge that set it
+BRIDGE_DELAY  = 0.1 * decks.TREF
+
+
+def enable_edges(writes):
+    """[(edge, enable)] of every change of the enable bit written to CONTROL,
+    at the edge on which the sequencer first acts on it. Enable resets high."""
+    enable, changes = 1, []
+    for time, index, data in sorted(writes):
+        if index != deck.CONTROL or data & deck.ENABLE == enable:
+            continue
+        position = (time + deck.WRITE_SETUP - deck.CYCLE_ZERO) / decks.TREF
+        if position < 0 or abs(position - round(position)) < 0.01:
+            raise BenchError(f"write request at {time + deck.WRITE_SETUP:.4e} s lies on or before a reference edge")
+        enable = data & deck.ENABLE
+        changes.append((int(np.floor(position)) + 1 + WRITE_EDGES, 1 if enable else 0))
+    return changes
+
+
+def bypass_reference(enables, last, bias=BIAS_CYCLES, filter_cycles=FILTER_CYCLES):
+    """[(edge, value)] changes of the registered bypass over edges 0 to last,
+    from (0, 1). It is high in reset, while enable is low, through each bias
+    wait and through the eight range trials, which start one edge after the
+    sequencer enters the search, and low otherwise."""
+    events = [(RESET_EDGES, 1)] + list(enables)
+    if any(later[0] <= earlier[0] for earlier, later in zip(events, events[1:])):
+        raise BenchError(f"enable changes at edges {[edge for edge, _ in events]} are not in order after reset")
+    high = [(0, RESET_EDGES)]
+    for (edge, value), (end, _) in zip(events, events[1:] + [(last + 1, None)]):
+        if not value:
+            high.append((edge, end))
+            continue
+        search = edge + bias + filter_cycles + OSC_CYCLES
+        trials = (search + 1, search + 1 + RANGE_TRIALS * TRIAL_CYCLES)
+        high.append((edge, min(edge + bias, end)))
+        if trials[0] < end:
+            high.append((trials[0], min(trials[1], end)))
+
+    # the decode after edge n reaches the output on edge n + 1
+    level = np.zeros(last + 1, dtype=int)
+    level[0] = 1
+    for begin, end in high:
+        level[min(begin + 1, last + 1):min(end + 1, last + 1)] = 1
+    changes = [(0, int(level[0]))]
+    changes += [(int(edge), int(level[edge])) for edge in np.nonzero(np.diff(level))[0] + 1]
+    return changes
+
+
+def rows_in(log, first, last):
+    """Status rows in force over cycles first to last."""
+    return [log.at(first)] + log.between(first + 1, last)
+
+
+def change_text(changes):
+    return ", ".join(f"{value} at {cycle}" for cycle, value in changes[:3]) or "none"
+
+
+def logged_changes(log, key, last):
+    """[(cycle, value)] of one field over cycles 0 to last, from its value at cycle 0."""
+    rows = [row for row in log.status if row["cycle"] <= last]
+    changes = [(rows[0]["cycle"], rows[0][key])]
+    for row in rows[1:]:
+        if row[key] != changes[-1][1]:
+            changes.append((row["cycle"], row[key]))
+    return changes
+
+
+def bypass_reasons(log, writes, last, falls=None):
+    """Why the logged bypass is not the reference's, bit for bit over cycles
+    0 to last on the run's own writes, or a filter wait was not held as
+    FILTER_CYCLES cycles with the ring off and the bypass low. falls holds
+    the times of the analog bypass line's falls, which must follow the log's
+    within BRIDGE_DELAY."""
+    reference = bypass_reference(enable_edges(writes), last - 1)
+    expected = reference[:1] + [(edge + 1, value) for edge, value in reference[1:]]
+    found = logged_changes(log, "byp", last)
+    reasons = []
+    if found != expected:
+        first = next(index for index in range(len(found) + 1)
+                     if index == len(found) or index == len(expected) or found[index] != expected[index])
+        reasons.append(f"bypass changes {change_text(found[first:])}, the reference {change_text(expected[first:])}")
+
+    entries = [row["cycle"] for before, row in zip(log.status, log.status[1:])
+               if row["state"] == FILTER_STATE and before["state"] != FILTER_STATE and row["cycle"] <= last]
+    if not entries:
+        reasons.append("no filter wait")
+    for entry in entries:
+        leave = [row for row in log.status if entry < row["cycle"] <= last and row["state"] != FILTER_STATE]
+        if not leave:
+            if entry + FILTER_CYCLES <= last:
+                reasons.append(f"the filter wait from cycle {entry} never ends")
+            continue
+        held = leave[0]["cycle"] - entry
+        if held != FILTER_CYCLES or leave[0]["state"] != START_STATE or log.at(entry - 1)["state"] != BIAS_STATE:
+            reasons.append(f"filter wait of {held} cycles from cycle {entry}, from state {log.at(entry - 1)['state']} "
+                           f"to {leave[0]['state']}, not {FILTER_CYCLES} from bias to start")
+        # the outputs lag the state by one edge
+        if any(row["en_osc"] or not row["pre_en"] or not row["en_bias"]
+               for row in rows_in(log, entry, leave[0]["cycle"] - 1)):
+            reasons.append(f"ring enabled, bias off or filter released during the filter wait from cycle {entry}")
+        if any(row["byp"] for row in rows_in(log, entry + 1, leave[0]["cycle"])):
+            reasons.append(f"bypass high during the filter wait from cycle {entry}")
+
+    if falls is not None:
+        logged = [cycle for cycle, value in found[1:] if not value]
+        if len(falls) != len(logged):
+            reasons.append(f"{len(falls)} falls of the analog bypass, {len(logged)} in the log")
+        for time, cycle in zip(falls, logged):
+            late = time - deck.cycle_time(cycle - 1)
+            if not 0 < late < BRIDGE_DELAY:
+                reasons.append(f"analog bypass falls {late * 1e9:+.3f} ns from the edge before log cycle {cycle}")
+    return reasons
+
+
+def bypass_summary(log, last):
+    """One line of the bypass's high spans and filter waits, in cycles."""
+    found = logged_changes(log, "byp", last)
+    spans = [(cycle, next((later for later, value in found if later > cycle and not value), None))
+             for cycle, value in found if value]
+    waits = [row["cycle"] for before, row in zip(log.status, log.status[1:])
+             if row["state"] == FILTER_STATE and before["state"] != FILTER_STATE]
+    return ("bypass high over cycles " + ", ".join(f"{begin} to {end}" for begin, end in spans)
+            + "; filter waits from cycles " + ", ".join(str(cycle) for cycle in waits))
+
+
+# ------------------------------------------------------------------------------
 #  Runs and cases
 # ------------------------------------------------------------------------------
 
+# Every time after a start-up's filter wait is moved by the wait.
+FILTER_WAIT  = FILTER_CYCLES * decks.TREF
+
 COLD         = {"cold_9p55": 9.55, "cold_10": 10.0, "cold_12": 12.0, "cold_12p8": 12.8}
-CHECK_TIME   = 69e-6
+CHECK_TIME   = 69e-6 + FILTER_WAIT
 AVERAGE      = 2e-6
 CAL_GAIN     = 3.5
 SPREAD_M     = 11.0
-SPREAD_STOP  = 80e-6
+SPREAD_STOP  = 80e-6 + FILTER_WAIT
 SPREAD_DEPTH = (-5500.0, -500.0)
 
 # cold_12 continues with the band steps, standby and wake
-RAMP_DOWN    = (74e-6, 92e-6)
-RAMP_UP      = (100e-6, 118e-6)
-STANDBY_TIME = 126e-6
-WAKE_TIME    = 128e-6
-STEPPED_STOP = 142e-6
+RAMP_DOWN    = (74e-6 + FILTER_WAIT, 92e-6 + FILTER_WAIT)
+RAMP_UP      = (100e-6 + FILTER_WAIT, 118e-6 + FILTER_WAIT)
+STANDBY_TIME = 126e-6 + FILTER_WAIT
+WAKE_TIME    = 128e-6 + FILTER_WAIT
+STEPPED_STOP = 142e-6 + FILTER_WAIT
 
 # M written during the search of the start-up that follows reset at M = 12,
 # then a new start at the written M
 WRITTEN_M    = 10.0
-WRITE_TIME   = 20e-6
-RESTART_TIME = 72e-6
+WRITE_TIME   = 20e-6 + FILTER_WAIT
+RESTART_TIME = 72e-6 + FILTER_WAIT
 RESTART_STOP = RESTART_TIME + CHECK_TIME
 
 # Standby and wake at a fractional M with spread
 HELD_M       = 10.37
-HELD_STANDBY = 84e-6
-HELD_WAKE    = 86e-6
-HELD_STOP    = 100e-6
+HELD_STANDBY = 84e-6 + FILTER_WAIT
+HELD_WAKE    = 86e-6 + FILTER_WAIT
+HELD_STOP    = 100e-6 + FILTER_WAIT
 
 # End of the bank: the ring slows until band 31 cannot hold the output, holds
 # there with the output SLIP under M x 250 MHz, and speeds up until the band
 # steps back down
 BANK_M       = 12.0
-BANK_START   = 72e-6
+BANK_START   = 72e-6 + FILTER_WAIT
 BANK_RATE    = 0.015e6        # drift per second
 SLIP         = 0.004
 SLIP_HOLD    = 10e-6
@@ -560,8 +735,8 @@ LEFT_MARGIN  = 0.01
 # raised by STRAY after the calibration
 OVERSHOOT_M    = 12.0
 STRAY          = 1.2
-STRAY_RAMP     = (70e-6, 71e-6)
-OVERSHOOT_STOP = 122e-6
+STRAY_RAMP     = (70e-6 + FILTER_WAIT, 71e-6 + FILTER_WAIT)
+OVERSHOOT_STOP = 122e-6 + FILTER_WAIT
 
 
 def drift_depth(fit):
@@ -635,6 +810,10 @@ def plan(fit):
         drift=[(0.0, 1.0), (RAMP_DOWN[0], 1.0), (RAMP_DOWN[1], 1.0 - depth), (RAMP_UP[0], 1.0 - depth),
                (RAMP_UP[1], 1.0)],
         stray=[(0.0, 1.0), (STRAY_RAMP[0], 1.0), (STRAY_RAMP[1], STRAY)])
+
+    for run in runs.values():
+        changes = bypass_reference(enable_edges(run.writes), cycle_of(run.stop) - 1)
+        run.bypass_falls = sum(1 for _, value in changes[1:] if not value)
     return runs
 
 
@@ -651,6 +830,7 @@ class Result:
     measures: dict
     time: np.ndarray
     output: np.ndarray
+    falls: list = None               # times of the analog bypass line's falls
 
 
 def lock_reasons(log, last, after=0):
@@ -928,6 +1108,13 @@ def overshoot_reasons(result, steep, figures):
     return reasons
 
 
+def bypass_check(name, result, run):
+    """The bypass of one run against the reference on the run's own writes."""
+    last = cycle_of(run.stop) - 1
+    print(f"{name}: {bypass_summary(result.log, last)} (RTL in d_cosim)")
+    return bypass_reasons(result.log, run.writes, last, result.falls)
+
+
 def cases(results, fit, figures=None):
     """{case: reasons}, a case whose run is missing reading "not built"."""
     figures = {} if figures is None else figures
@@ -949,6 +1136,8 @@ def cases(results, fit, figures=None):
         "bank_end": ("bank_end", lambda result: bank_end_reasons(result, fit)),
         "slip": ("bank_end", lambda result: slip_reasons(result, fit)),
         "band_overshoot": ("overshoot", lambda result: overshoot_reasons(result, steep, figures)),
+        "bypass": ("cold_12", lambda result: bypass_check("bypass", result, plan(fit)["cold_12"])),
+        "bypass_restart": ("m_write", lambda result: bypass_check("bypass_restart", result, plan(fit)["m_write"])),
     }
     found = {}
     for case, (run_name, check) in checks.items():
@@ -973,6 +1162,16 @@ def cases(results, fit, figures=None):
 PROCESSES = 2
 
 
+def processes(default):
+    """Runs at once: $GIECLK_LOGIC_PROCESSES when set, else default."""
+    value = os.environ.get("GIECLK_LOGIC_PROCESSES")
+    if value is None:
+        return default
+    if not value.isdigit() or int(value) < 1:
+        raise BenchError(f"GIECLK_LOGIC_PROCESSES reads {value!r}, not a whole number of runs")
+    return int(value)
+
+
 def simulate(run_plan, fit, folder, run_fits=None):
     """Run every deck, two at a time, and read it. {run: Result, or the reason
     it failed}. run_fits gives a run its own ring parameters."""
@@ -992,14 +1191,15 @@ def simulate(run_plan, fit, folder, run_fits=None):
         if log.apb_errors:
             raise BenchError(f"a register write was refused at cycle {log.apb_errors[0]['cycle']}")
         measures = read_measures(text, list(plan_run.averages))
+        falls = read_falls(text, plan_run.bypass_falls)
         waves = read_wrdata(runner.path(f"{name}.txt"), ["fout", "vctrl"])
         time, output = waves["fout"]
         if time[-1] < plan_run.stop * 0.999:
             raise BenchError(f"the waveform ends at {time[-1]:.4g} s")
-        return Result(log, measures, time, output)
+        return Result(log, measures, time, output, falls)
 
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+    with concurrent.futures.ThreadPoolExecutor(processes(PROCESSES)) as pool:
         futures = {name: pool.submit(one, name, plan_run) for name, plan_run in run_plan.items()}
         for name, future in futures.items():
             try:

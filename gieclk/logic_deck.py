@@ -28,7 +28,7 @@ COSIM_INPUTS = ([f"s_data{index}" for index in range(19, -1, -1)] + ["s_index2",
                 + ["d_cmp", "d_winlo", "d_winhi", "d_rstn", "d_fdiv", "d_ref"])
 CODE_NAMES = (["band4", "band3", "band2", "band1", "band0", "range2", "range1", "range0"]
               + ["icp4", "icp3", "icp2", "icp1", "icp0", "lvl4", "lvl3", "lvl2", "lvl1", "lvl0"]
-              + ["en_osc", "en_div", "en_pfd", "pre_en", "boost"])
+              + ["en_osc", "byp", "en_div", "en_pfd", "pre_en", "boost"])
 COSIM_OUTPUTS = [f"d_{name}" for name in CODE_NAMES] + ["d_p2", "d_p1", "d_p0"]
 
 # Register write slot: the request rises after the data and falls well
@@ -72,6 +72,7 @@ class Run:
     stray: list = dataclasses.field(default_factory=lambda: [(0.0, 1.0)])   # vctrl share after calibration
     native: bool = False             # waveform at the simulator's own time points
     start: float = None              # divider release to first edge past a whole cycle, s
+    bypass_falls: int = 2            # falls of the analog bypass line to time
 
 
 def start_delay(modulus):
@@ -204,10 +205,15 @@ def deck_text(run, fit, cosim, data, parts=None):
         f"C3 vctrl 0 {{{parts['C3']:.6g}*cap_scale}}",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("vp", "vc1", "vctrl", "r1mid")),
         "",
+        "* The loop model has no feed filter, so the bypass drives its wire alone",
+        "Cw_byp byp 0 {0.15f*wire_scale}",
+        "",
         ".control",
-        "save v(fout) v(vctrl)",
+        "save v(fout) v(vctrl) v(byp)",
         f"tran {PRINT_STEP:.3e} {run.stop:.6e} 0 {MAX_STEP:.3e}",
     ]
+    for number in range(1, run.bypass_falls + 1):
+        lines.append(f"meas tran byp_fall{number} when v(byp)={half} fall={number}")
     for name, (node, begin, end) in run.averages.items():
         lines.append(f"meas tran {name} avg v({node}) from={begin:.6e} to={end:.6e}")
     if not run.native:

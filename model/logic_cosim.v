@@ -6,7 +6,7 @@
 
 module logic_cosim (
     input  wire [29:0] din,   // {data[19:0], index[2:0], write, cmp_out, win_lo, win_hi, rst_n, fdiv, ref_clk}
-    output wire [25:0] dout   // {band[4:0], range[2:0], icp[4:0], lvl[4:0], en_osc, en_div, en_pfd, pre_en, boost, p[2:0]}
+    output wire [26:0] dout   // {band[4:0], range[2:0], icp[4:0], lvl[4:0], en_osc, byp, en_div, en_pfd, pre_en, boost, p[2:0]}
 );
 
     wire        ref_clk = din[0];
@@ -58,7 +58,7 @@ module logic_cosim (
     wire        pready, pslverr;
     wire [4:0]  band, icp, lvl;
     wire [2:0]  range, p;
-    wire        en_bias, en_osc, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
+    wire        en_bias, en_osc, byp, en_div, en_pump, en_pfd, pre_en, cmp_clk, boost;
     wire        locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout;
 
     gieclk_logic logic_top (
@@ -82,6 +82,7 @@ module logic_cosim (
         .lvl               (lvl),
         .en_bias           (en_bias),
         .en_osc            (en_osc),
+        .byp               (byp),
         .en_div            (en_div),
         .en_pump           (en_pump),
         .en_pfd            (en_pfd),
@@ -96,7 +97,7 @@ module logic_cosim (
         .handshake_timeout (handshake_timeout)
     );
 
-    assign dout = {band, range, icp, lvl, en_osc, en_div, en_pfd, pre_en, boost, p};
+    assign dout = {band, range, icp, lvl, en_osc, byp, en_div, en_pfd, pre_en, boost, p};
 
     // --------------------------------------------------------------------------
     //  Event log
@@ -108,17 +109,17 @@ module logic_cosim (
     // since the vlnggen shim frees the Verilator context after set-up and
     // file output then crashes ngspice at exit.
     reg  [31:0] cycle;
-    reg  [34:0] status_last;
+    reg  [35:0] status_last;
     reg  [3:0]  spread_last;
     reg         write_error;
-    wire [34:0] status = {logic_top.state, band, range, icp, lvl, en_bias, en_osc, en_div, en_pump, en_pfd, pre_en,
+    wire [35:0] status = {logic_top.state, band, range, icp, lvl, en_bias, en_osc, byp, en_div, en_pump, en_pfd, pre_en,
                           boost, locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout, pslverr};
     wire [3:0]  spread_int = logic_top.u_divider.spread_int;
 
     always @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             cycle       <= 32'd0;
-            status_last <= 35'd0;
+            status_last <= 36'd0;
             spread_last <= 4'd0;
             write_error <= 1'b0;
         end else begin
@@ -126,8 +127,8 @@ module logic_cosim (
 
             if (status != status_last || cycle == 32'd0) begin
                 status_last <= status;
-                $display("STATUS %0d state %0d band %0d range %0d icp %0d lvl %0d en_bias %0d en_osc %0d en_div %0d en_pump %0d en_pfd %0d pre_en %0d boost %0d locked %0d loss %0d cal_fail %0d end_of_bank %0d handshake %0d cal_difference %0d vctrl_code %0d band_step %0d recharge %0d m_int %0d m_frac %0d",
-                         cycle, logic_top.state, band, range, icp, lvl, en_bias, en_osc, en_div, en_pump, en_pfd, pre_en,
+                $display("STATUS %0d state %0d band %0d range %0d icp %0d lvl %0d en_bias %0d en_osc %0d byp %0d en_div %0d en_pump %0d en_pfd %0d pre_en %0d boost %0d locked %0d loss %0d cal_fail %0d end_of_bank %0d handshake %0d cal_difference %0d vctrl_code %0d band_step %0d recharge %0d m_int %0d m_frac %0d",
+                         cycle, logic_top.state, band, range, icp, lvl, en_bias, en_osc, byp, en_div, en_pump, en_pfd, pre_en,
                          boost, locked, loss_of_lock, cal_fail, end_of_bank, handshake_timeout,
                          $signed(logic_top.cal_difference), logic_top.vctrl_code, logic_top.band_step,
                          logic_top.recharge, logic_top.m_int_div, logic_top.m_frac_div);

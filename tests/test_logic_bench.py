@@ -377,9 +377,10 @@ def test_cases_without_a_run_are_not_built():
     assert found["cold_12"] == ["not built"]
     assert found["band_faster"] == ["not built"] and found["spread"] == ["not built"]
     assert found["slip"] == ["not built"] and found["band_overshoot"] == ["not built"]
+    assert found["bypass"] == ["not built"] and found["bypass_restart"] == ["not built"]
     assert set(found) == set(bench.COLD) | {"cal_fail", "band_faster", "band_slower", "standby_glitch",
                                              "standby_wake", "spread", "m_write", "standby_spread", "bank_end",
-                                             "slip", "band_overshoot"}
+                                             "slip", "band_overshoot", "bypass", "bypass_restart"}
 
 
 # ------------------------------------------------------------------------------
@@ -465,6 +466,8 @@ def test_vectors_match_the_wrapper():
     assert widths == {"din": len(deck.COSIM_INPUTS), "dout": len(deck.COSIM_OUTPUTS)}
     assert deck.COSIM_INPUTS[-1] == "d_ref" and deck.COSIM_INPUTS[0] == "s_data19"
     assert deck.COSIM_OUTPUTS[0] == "d_band4" and deck.COSIM_OUTPUTS[-1] == "d_p0"
+    assert re.search(r"assign dout = \{band, range, icp, lvl, en_osc, byp, en_div, en_pfd, pre_en, boost, p\};", text)
+    assert deck.COSIM_OUTPUTS[18:20] == ["d_en_osc", "d_byp"]
 
 
 def test_deck_holds_the_run():
@@ -481,3 +484,149 @@ def test_deck_holds_the_run():
     assert f"C1 vc1 0 {{{parts['C1']:.6g}*cap_scale}}" in text
     native = deck.deck_text(deck.Run("trial", 60e-6, [], native=True), KNOWN, "/nowhere/logic_cosim.so", "t.txt")
     assert "linearize" not in native
+
+
+# ------------------------------------------------------------------------------
+#  Feed bypass
+# ------------------------------------------------------------------------------
+
+RESTART = deck.start_writes(12.0) + [(100e-6, deck.CONTROL, 0), (100e-6 + deck.WRITE_SLOT, deck.CONTROL, deck.ENABLE)]
+
+
+def bypass_rows(wait=bench.FILTER_CYCLES, fall=3264, rise=None, restart=True):
+    """Status rows of a start at M = 12 from the writes of RESTART, as the
+    wrapper logs them; rise moves the range trials, restart=False leaves the
+    restart out of the log."""
+    rise = 17681 if rise is None else rise
+    quiet = {"en_bias": 1, "en_osc": 0, "pre_en": 1}
+    rows = [status(0, state=0, byp=1, en_bias=0, en_osc=0, pre_en=0), status(3, state=1, byp=1, **quiet),
+            status(15, state=0, byp=1, en_bias=0, en_osc=0, pre_en=0), status(63, state=1, byp=1, **quiet),
+            status(3263, state=11, byp=1, **quiet), status(fall, state=11, byp=0, **quiet),
+            status(3263 + wait, state=2, byp=0, **quiet), status(3264 + wait, state=2, byp=0, en_osc=1),
+            status(3279 + wait, state=3, byp=0, en_osc=1), status(rise, state=3, byp=1, en_osc=1),
+            status(rise + 2176, state=3, byp=0, en_osc=1), status(21000, state=6, byp=0, en_osc=1)]
+    if restart:
+        rows += [status(25005, state=0, byp=0, en_bias=0, en_osc=1, pre_en=0),
+                 status(25006, state=0, byp=1, en_bias=0, en_osc=0, pre_en=0),
+                 status(25021, state=1, byp=1, **quiet), status(28221, state=11, byp=1, **quiet),
+                 status(28222, state=11, byp=0, **quiet)]
+    return bench.Log(rows, [], [], [])
+
+
+def fall_times(cycles, late=12e-12):
+    return [deck.cycle_time(cycle - 1) + late for cycle in cycles]
+
+
+def test_enable_edges_from_the_wrapper_latency():
+    # requests at 48 and 240 ns are sampled on edges 10 and 58, acted on 4 later
+    assert bench.enable_edges(deck.start_writes(12.0)) == [(14, 0), (62, 1)]
+
+    # writes that leave enable alone are no change
+    assert bench.enable_edges(RESTART + [(120e-6, deck.CONTROL, deck.ENABLE | deck.STANDBY)]) == \
+        [(14, 0), (62, 1), (25004, 0), (25020, 1)]
+
+
+@pytest.mark.parametrize("time", [-20e-9, 10e-9 - deck.WRITE_SETUP, 10e-9 + 4e-9 * 100 - deck.WRITE_SETUP])
+def test_enable_edges_refuse_a_request_on_an_edge_or_before_reset(time):
+    with pytest.raises(bench.BenchError):
+        bench.enable_edges([(time, deck.CONTROL, 0)])
+
+
+def test_bypass_reference_known_edges():
+    # from reset alone: bias on edge 2, falls after 3200, range trials from
+    # 17616 cycles after the start plus one for the search to take its start
+    assert bench.bypass_reference([], 30000) == [(0, 1), (3203, 0), (17620, 1), (19796, 0)]
+
+    # the start of start_writes on edge 62, and a restart on edge 25020
+    assert bench.bypass_reference(bench.enable_edges(RESTART), 30000) == \
+        [(0, 1), (3263, 0), (17680, 1), (19856, 0), (25005, 1), (28221, 0)]
+
+    # a shorter filter wait moves the trials alone, and the span is cut at last
+    assert bench.bypass_reference([], 30000, filter_cycles=100) == [(0, 1), (3203, 0), (3320, 1), (5496, 0)]
+    assert bench.bypass_reference([], 18000) == [(0, 1), (3203, 0), (17620, 1)]
+
+
+def test_bypass_reference_refuses_changes_out_of_order():
+    with pytest.raises(bench.BenchError):
+        bench.bypass_reference([(500, 0), (400, 1)], 30000)
+    with pytest.raises(bench.BenchError):
+        bench.bypass_reference([(1, 0)], 30000)
+
+
+def test_bypass_log_that_follows_the_reference_passes():
+    log = bypass_rows()
+    assert bench.bypass_reasons(log, RESTART, 30000, fall_times([3264, 19857, 28222])) == []
+    assert bench.logged_changes(log, "byp", 30000)[1:3] == [(3264, 0), (17681, 1)]
+    assert "filter waits from cycles 3263, 28221" in bench.bypass_summary(log, 30000)
+
+
+@pytest.mark.parametrize("rows,reason", [
+    (bypass_rows(fall=3265), "bypass changes 0 at 3265"),
+    (bypass_rows(wait=14399, rise=17680), "filter wait of 14399 cycles"),
+    (bypass_rows(rise=17682), "bypass changes 1 at 17682"),
+    (bypass_rows(restart=False), "the reference 1 at 25006"),
+])
+def test_bypass_log_a_cycle_off_or_without_its_restart_fails(rows, reason):
+    reasons = bench.bypass_reasons(rows, RESTART, 30000)
+    assert any(reason in text for text in reasons), reasons
+
+
+def test_bypass_wait_with_the_ring_on_fails():
+    log = bypass_rows()
+    log.status[5]["en_osc"] = 1
+    assert any("ring enabled" in reason for reason in bench.bypass_reasons(log, RESTART, 30000))
+    assert any("no filter wait" in reason for reason in bench.bypass_reasons(bypass_rows(), RESTART, 3000))
+
+    # the restart's wait is not judged before its end, and fails once overdue
+    assert not any("28221" in reason for reason in bench.bypass_reasons(bypass_rows(), RESTART, 42620))
+    assert "the filter wait from cycle 28221 never ends" in bench.bypass_reasons(bypass_rows(), RESTART, 42621)
+
+
+def test_analog_bypass_must_fall_on_the_logged_edge():
+    log = bypass_rows()
+    late = fall_times([3264, 19857, 28222])
+    late[1] += 4e-9
+    assert bench.bypass_reasons(log, RESTART, 30000, late) == \
+        ["analog bypass falls +4.012 ns from the edge before log cycle 19857"]
+    early = fall_times([3264, 19857, 28222], late=-1e-12)
+    assert len(bench.bypass_reasons(log, RESTART, 30000, early)) == 3
+    assert bench.bypass_reasons(log, RESTART, 30000, fall_times([3264, 19857])) == \
+        ["2 falls of the analog bypass, 3 in the log"]
+
+
+def test_bypass_falls_read_and_fail_when_missing_or_garbled():
+    text = "byp_fall1           =  1.306012e-05\nbyp_fall2           =  7.943201e-05\n"
+    assert bench.read_falls(text, 2) == [1.306012e-05, 7.943201e-05]
+    assert bench.read_falls(text, 1) == [1.306012e-05]
+    for garbled in (text.replace("7.943201e-05", "7.9x"), text.replace("fall2", "fall1"),
+                    "byp_fall1 = 8e-05\nbyp_fall2 = 1e-05\n"):
+        with pytest.raises(bench.BenchError):
+            bench.read_falls(garbled, 2)
+    with pytest.raises(bench.BenchError, match="2 of 3"):
+        bench.read_falls(text, 3)
+
+
+def test_bench_waits_match_the_rtl():
+    text = (icarus.RTL / "gieclk_logic.sv").read_text()
+    assert re.search(r"BIAS_CYCLES\s*=\s*(\d+)", text).group(1) == str(bench.BIAS_CYCLES)
+    assert re.search(r"FILTER_CYCLES\s*=\s*(\d+)", text).group(1) == str(bench.FILTER_CYCLES)
+    assert bench.FILTER_WAIT == pytest.approx(57.6e-6)
+
+
+def test_every_run_times_the_falls_its_reference_gives():
+    runs = bench.plan(KNOWN)
+    assert runs["cold_12"].bypass_falls == 2 and runs["m_write"].bypass_falls == 4
+    text = deck.deck_text(runs["m_write"], KNOWN, "/nowhere/logic_cosim.so", "t.txt")
+    assert "meas tran byp_fall4 when v(byp)=0.35 fall=4" in text and "byp_fall5" not in text
+    assert "save v(fout) v(vctrl) v(byp)" in text and "Cw_byp byp 0 " in text
+
+
+def test_processes_from_the_environment(monkeypatch):
+    monkeypatch.delenv("GIECLK_LOGIC_PROCESSES", raising=False)
+    assert bench.processes(3) == 3
+    monkeypatch.setenv("GIECLK_LOGIC_PROCESSES", "1")
+    assert bench.processes(3) == 1
+    for value in ("0", "two", ""):
+        monkeypatch.setenv("GIECLK_LOGIC_PROCESSES", value)
+        with pytest.raises(bench.BenchError):
+            bench.processes(3)

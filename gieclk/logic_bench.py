@@ -559,7 +559,8 @@ RESET_EDGES   = 2
 # later; the sequencer acts on the new value one edge after that.
 WRITE_EDGES   = 4
 
-# Latest time of an analog bypass edge after the reference edge that set it
+# An analog bypass edge lies within this of the reference edge that set it.
+# ngspice prints a measured time to seven digits, 100 ps at 200 us.
 BRIDGE_DELAY  = 0.1 * decks.TREF
 
 
@@ -668,8 +669,8 @@ def bypass_reasons(log, writes, last, falls=None):
             reasons.append(f"{len(falls)} falls of the analog bypass, {len(logged)} in the log")
         for time, cycle in zip(falls, logged):
             late = time - deck.cycle_time(cycle - 1)
-            if not 0 < late < BRIDGE_DELAY:
-                reasons.append(f"analog bypass falls {late * 1e9:+.3f} ns from the edge before log cycle {cycle}")
+            if abs(late) > BRIDGE_DELAY:
+                reasons.append(f"analog bypass falls {late * 1e12:+.0f} ps from the edge before log cycle {cycle}")
     return reasons
 
 
@@ -1184,6 +1185,8 @@ def simulate(run_plan, fit, folder, run_fits=None):
         runner = Runner(pathlib.Path(folder) / name, osdi=[OSDI])
         runner.path(f"{name}_source.txt").write_text(deck.source_text(plan_run.writes))
         text = runner.run(name, deck.deck_text(plan_run, run_fits.get(name, fit), COSIM, f"{name}.txt"), 1)
+        points, _ = runner.timings[name]
+        print(f"run {name}: {plan_run.stop * 1e6:.1f} us, {points} points, {runner.cpu[name]:.1f} CPU s", flush=True)
         behind = len(BEHIND.findall(text))
         if behind:
             raise BenchError(f"d_cosim printed {behind} 'XSPICE time is behind' warnings")

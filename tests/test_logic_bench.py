@@ -587,8 +587,11 @@ def test_analog_bypass_must_fall_on_the_logged_edge():
     late = fall_times([3264, 19857, 28222])
     late[1] += 4e-9
     assert bench.bypass_reasons(log, RESTART, 30000, late) == \
-        ["analog bypass falls +4.012 ns from the edge before log cycle 19857"]
-    early = fall_times([3264, 19857, 28222], late=-1e-12)
+        ["analog bypass falls +4012 ps from the edge before log cycle 19857"]
+
+    # a time rounded to 100 ps may read before the edge, a cycle early may not
+    assert bench.bypass_reasons(log, RESTART, 30000, fall_times([3264, 19857, 28222], late=-50e-12)) == []
+    early = fall_times([3264, 19857, 28222], late=-4e-9)
     assert len(bench.bypass_reasons(log, RESTART, 30000, early)) == 3
     assert bench.bypass_reasons(log, RESTART, 30000, fall_times([3264, 19857])) == \
         ["2 falls of the analog bypass, 3 in the log"]

@@ -547,8 +547,6 @@ FILTER_CYCLES = 14400
 OSC_CYCLES    = 16
 RANGE_TRIALS  = 8
 TRIAL_CYCLES  = 16 + SEARCH_WINDOW
-BIAS_STATE    = 1
-START_STATE   = 2
 FILTER_STATE  = 11
 
 # The sequencer first acts on the third edge, after the reset synchroniser.
@@ -629,8 +627,9 @@ def logged_changes(log, key, last):
 
 def bypass_reasons(log, writes, last, falls=None):
     """Why the logged bypass is not the reference's, bit for bit over cycles
-    0 to last on the run's own writes, or a filter wait was not held as
-    FILTER_CYCLES cycles with the ring off and the bypass low. falls holds
+    0 to last on the run's own writes, or the ring did not start exactly
+    FILTER_CYCLES cycles after each bias wait, with the bias on, the loop
+    filter held and the bypass low in between. falls holds
     the times of the analog bypass line's falls, which must follow the log's
     within BRIDGE_DELAY."""
     reference = bypass_reference(enable_edges(writes), last - 1)
@@ -642,26 +641,24 @@ def bypass_reasons(log, writes, last, falls=None):
                      if index == len(found) or index == len(expected) or found[index] != expected[index])
         reasons.append(f"bypass changes {change_text(found[first:])}, the reference {change_text(expected[first:])}")
 
-    entries = [row["cycle"] for before, row in zip(log.status, log.status[1:])
-               if row["state"] == FILTER_STATE and before["state"] != FILTER_STATE and row["cycle"] <= last]
-    if not entries:
+    # wait read from the outputs that the core sees
+    waits = [cycle for cycle, value in found[1:] if not value and not log.at(cycle)["en_osc"]]
+    if not waits:
         reasons.append("no filter wait")
-    for entry in entries:
-        leave = [row for row in log.status if entry < row["cycle"] <= last and row["state"] != FILTER_STATE]
-        if not leave:
-            if entry + FILTER_CYCLES <= last:
-                reasons.append(f"the filter wait from cycle {entry} never ends")
+    for begin in waits:
+        starts = [row["cycle"] for row in log.status if begin < row["cycle"] <= last and row["en_osc"]]
+        if not starts:
+            if begin + FILTER_CYCLES <= last:
+                reasons.append(f"the ring never starts after the filter wait from cycle {begin}")
             continue
-        held = leave[0]["cycle"] - entry
-        if held != FILTER_CYCLES or leave[0]["state"] != START_STATE or log.at(entry - 1)["state"] != BIAS_STATE:
-            reasons.append(f"filter wait of {held} cycles from cycle {entry}, from state {log.at(entry - 1)['state']} "
-                           f"to {leave[0]['state']}, not {FILTER_CYCLES} from bias to start")
-        # the outputs lag the state by one edge
-        if any(row["en_osc"] or not row["pre_en"] or not row["en_bias"]
-               for row in rows_in(log, entry, leave[0]["cycle"] - 1)):
-            reasons.append(f"ring enabled, bias off or filter released during the filter wait from cycle {entry}")
-        if any(row["byp"] for row in rows_in(log, entry + 1, leave[0]["cycle"])):
-            reasons.append(f"bypass high during the filter wait from cycle {entry}")
+        end = starts[0]
+        if end - begin != FILTER_CYCLES:
+            reasons.append(f"filter wait of {end - begin} cycles from cycle {begin}, not {FILTER_CYCLES}")
+        inside = rows_in(log, begin, end - 1)
+        if any(row["byp"] or not row["pre_en"] or not row["en_bias"] for row in inside):
+            reasons.append(f"bypass high, bias off or filter released during the filter wait from cycle {begin}")
+        if not any(row["state"] == FILTER_STATE for row in rows_in(log, begin - 1, end)):
+            reasons.append(f"state {FILTER_STATE} never logged in the filter wait from cycle {begin}")
 
     if falls is not None:
         logged = [cycle for cycle, value in found[1:] if not value]

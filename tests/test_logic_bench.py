@@ -571,15 +571,25 @@ def test_bypass_log_a_cycle_off_or_without_its_restart_fails(rows, reason):
     assert any(reason in text for text in reasons), reasons
 
 
-def test_bypass_wait_with_the_ring_on_fails():
+def test_bypass_wait_with_the_ring_started_early_or_the_filter_released_fails():
     log = bypass_rows()
-    log.status[5]["en_osc"] = 1
-    assert any("ring enabled" in reason for reason in bench.bypass_reasons(log, RESTART, 30000))
+    log.status.insert(6, status(10000, state=11, byp=0, en_bias=1, en_osc=1, pre_en=1))
+    assert "filter wait of 6736 cycles from cycle 3264, not 14400" in bench.bypass_reasons(log, RESTART, 30000)
+
+    log = bypass_rows()
+    log.status.insert(6, status(10000, state=11, byp=0, en_bias=1, en_osc=0, pre_en=0))
+    assert any("filter released" in reason for reason in bench.bypass_reasons(log, RESTART, 30000))
+
+    # the filter wait must show in the state field somewhere in its span
+    log = bypass_rows()
+    log.status[4]["state"] = log.status[5]["state"] = 1
+    assert "state 11 never logged in the filter wait from cycle 3264" in bench.bypass_reasons(log, RESTART, 30000)
     assert any("no filter wait" in reason for reason in bench.bypass_reasons(bypass_rows(), RESTART, 3000))
 
     # the restart's wait is not judged before its end, and fails once overdue
-    assert not any("28221" in reason for reason in bench.bypass_reasons(bypass_rows(), RESTART, 42620))
-    assert "the filter wait from cycle 28221 never ends" in bench.bypass_reasons(bypass_rows(), RESTART, 42621)
+    assert not any("28222" in reason for reason in bench.bypass_reasons(bypass_rows(), RESTART, 42621))
+    assert "the ring never starts after the filter wait from cycle 28222" in \
+        bench.bypass_reasons(bypass_rows(), RESTART, 42622)
 
 
 def test_analog_bypass_must_fall_on_the_logged_edge():

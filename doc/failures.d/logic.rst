@@ -87,3 +87,23 @@ Fix
    The analog fall must lie within a tenth of a reference cycle (0.4 ns) on
    either side of the logged edge, which still tells every cycle apart at
    any time the bench reaches. The message gives the offset in picoseconds.
+
+5. Time-behind warning in cold_9p55 of the previous revision (open)
+===================================================================
+
+Symptom
+   The logic bench run on an exported copy of the previous revision (641df94,
+   no bypass, one ngspice process at a time) failed cold_9p55 with "d_cosim
+   printed 1 'XSPICE time is behind' warnings". The warning came at 27.278 us,
+   during the calibration, with the XSPICE time 0.7 fs behind the logic's,
+   and no logged word changed at that point. Every other case passed
+   (runs/logic/work/base_run, model).
+
+Cause
+   Not investigated. The bench counts every such warning as a failure. The
+   same case at this revision, where every time after the start-up moves by
+   the 57.6 us filter wait, printed no warning (run logic_byp).
+
+Fix
+   None here. It is kept open because another shift of the start-up can
+   bring it back.

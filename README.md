@@ -107,13 +107,14 @@ revision's blocks, each named.
 | Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
 | MASH 1-1 words against the bit-true reference and fracpll | equal at M = 9 and 11 with fractions 0.25, 0.371, 0.5 and 0.8, 400 cycles each | tests/test_mash.py (Icarus) | RTL |
 | Spread profile at M = 10, 12 and 11.25 | period 7812 divider cycles (32.002 kHz), depth 0.5 % of M within one LSB, no wrap at integer M | tests/test_spread.py (Icarus) | RTL |
-| Logic reset test, 19000 samples of every output bit | 0 unknown | logic bench of the CI run of b9a1690 (build/signoff/gieclk/spec/logic), Icarus | RTL |
-| Logic cold starts at M = 9.55, 10.000, 12.000 and 12.8 | ranges 1, 2, 3, 4; bands 17, 13, 16, 15; pump codes 11, 12, 12, 13; band-step recharge 9, 9, 11, 9 ladder codes (model 9.5, 9.0, 9.8, 9.9); lock flagged at cycle 16459; output within 3.1 ppm of M x 250 MHz | logic bench of the CI run of b9a1690 | model (ring fitted to the transistors at tt) |
-| Calibration out of table (vctrl gain x 3.5) | difference 941, cal_fail set, code clamped to 0, loop locked | same | model |
-| Peak output overshoot after a band step | +0.81 to +0.92 % (faster, recharge 5 cycles before the switch), +0.23 to +0.32 % (slower, switch first) at the fitted gain; 1.189 % with the vctrl share raised 20 % and the largest band step (2.89 %) everywhere, against the own row's 1.5 % | same | model |
+| Logic reset test, 33400 samples of every output bit | 0 unknown | logic bench run logic_byp (runs/logic/record.rst), Icarus | RTL |
+| Logic cold starts at M = 9.55, 10.000, 12.000 and 12.8 | ranges 1, 2, 3, 4; bands 17, 12, 16, 15; pump codes 8, 9, 10, 10; band-step recharge 8 ladder codes at each (model 8.4, 7.8, 8.7, 8.8); lock flagged at cycle 30859, 30797 cycles after the start; output within 1.2 ppm of M x 250 MHz | same | model (ring fitted to the transistors at tt) |
+| Feed bypass | high through the bias wait and the range trials, low from the range's choice on, high again on a restart, equal cycle for cycle to the bench's reference; ring started 14400 cycles after each fall at the end of a bias wait | same | RTL around the model |
+| Calibration out of table (vctrl gain x 3.5) | difference 1071, cal_fail set, code clamped to 0, loop locked | same | model |
+| Peak output overshoot after a band step | +0.98 to +1.09 % (faster, recharge 5 cycles before the switch), +0.063 to +0.078 % (slower, switch first) at the fitted gain; 1.219 % with the vctrl share raised 20 % and the largest band step (2.89 %) everywhere, against the own row's 1.5 % | same | model |
 | Standby and wake | codes held, within 1 MHz 0.12 us and lock flagged 5.19 us after wake; at M = 10.37 with spread on, held state and codes kept and lock flagged 5.19 us after wake | same | model |
 | Spread from M = 11.000 | integer part drops to 10, mean output -4356 ppm over the last 8 us of the run | same | model |
-| M written during the search, end of bank, slow slip | start-up kept at M = 12, the next start at 10; band 31 reached, end-of-bank flag set and cleared, band 30 taken again; a 0.4 % slip flagged as loss of lock after 2.02 slipped cycles | same | model |
+| M written during the search, end of bank, slow slip | start-up kept at M = 12, the next start at 10; band 31 reached, end-of-bank flag set and cleared, band 30 taken again; a 0.4 % slip flagged as loss of lock after 2.03 slipped cycles | same | model |
 
 ### 1.3 Register map
 
@@ -133,17 +134,47 @@ address not listed sets pslverr and reads zero.
 | 0x20 | STEP | [5:0] band step from the search, the count difference of its last two adjacent band trials over 256 cycles, clamped to 63 (0), [12:8] recharge of one band step in ladder codes (12) | RO |
 
 The state field reads 0 off, 1 bias, 2 start, 3 search, 4 calibration, 5
-reload, 6 track, 7 digitise, 8 stopping, 9 standby and 10 wake. M and the
-spread enable are taken once when a start-up begins and held to its end, so a
-write during a start-up takes effect at the next one (enable written 0, then
-1). Enable resets high, so the start-up after reset runs at M = 12.0. Between
-calibration and lock the sequencer stops the divider, loads M and the spread
-enable with the filter back at mid-level, and releases the divider, pump and
-detector on one reference edge. Standby keeps them. The wait after reset is
-3200 reference cycles (12.8 us), eight time constants of the ring feed's
-100 kHz low-pass. A request or acknowledge between the clock domains that
-waits more than 64 reference cycles sets the handshake time-out bit, and the
-sequencer carries on.
+reload, 6 track, 7 digitise, 8 stopping, 9 standby, 10 wake and 11 filter
+wait. M and the spread enable are taken once when a start-up begins and held
+to its end, so a write during a start-up takes effect at the next one (enable
+written 0, then 1). Enable resets high, so the start-up after reset runs at
+M = 12.0. Between calibration and lock the sequencer stops the divider, loads
+M and the spread enable with the filter back at mid-level, and releases the
+divider, pump and detector on one reference edge. Standby keeps them. A
+request or acknowledge between the clock domains that waits more than 64
+reference cycles sets the handshake time-out bit, and the sequencer carries
+on.
+
+### 1.4 Start-up and feed bypass
+
+The ring's feed is filtered twice, by 5 Mohm and 20 pF at the fixed mirror's
+gate and by 25 kohm and 200 pF into the fixed arrays' gate line. The logic's
+output byp drives the core's port of that name, and while it is high both
+filters are shorted. It is registered with the other core controls and resets
+high. The table below gives the start-up that follows reset or enable written
+1, in reference cycles.
+
+| Step | State | Cycles | byp | Ring (en_osc) |
+|---|---|---|---|---|
+| Bias wait | 1 bias | 3200 (12.8 us) | high | off |
+| Filter wait | 11 filter wait | 14400 (57.6 us) | low | off |
+| Ring start | 2 start | 16 | low | on |
+| Range trials, ranges 0 to 7 at band 15 | 3 search | 8 x 272 | high | on |
+| Band trials | 3 search | 272 each, 5 or 6 (1360 at M = 12) | low | on |
+| Calibration, reload, track to the lock flag | 4, 5, 6 | 8322, 38 and 1281 at M = 12 | low | on |
+
+The bias wait leaves room for the constant-gm start on a slow supply. The
+filter wait is eight time constants of the array-gate filter with its resistor
+and capacitor both 20 % high (7.2 us). byp rises on the edge after the search
+takes its start and falls on the edge that sets the chosen range, before the
+first band trial counts. It stays low through calibration, lock, drift
+tracking, standby and wake, because the feed stays biased through standby, so
+a wake never waits for the filters. It is high while enable is low, so a
+restart goes through the bias wait with the filters shorted again.
+
+From the edge on which the sequencer leaves the off state to the first lock
+flag, a start-up takes 30797 reference cycles (123.2 us) at every M of the
+logic bench (run logic_byp of runs/logic/record.rst, RTL around the model).
 
 A band step's recharge is computed after calibration as round(496 x S / D)
 ladder codes, clamped to 31, with S the band step read by the search and D
@@ -236,6 +267,14 @@ where up to eight benches with two or three ngspice runs each share the
 machine. The ring sets the transistor step run's step at every step limit
 and truncation tolerance tried (failure log 1.36), so that run and the loop
 bench stay over their budgets.
+
+The filter wait of the start-up (section 1.4) adds 57.6 us to each of the
+logic bench's eleven start-ups, 634 us of simulated time in all. Run alone
+with one ngspice process at a time (GIECLK_LOGIC_PROCESSES=1), the logic bench
+took 8.2 CPU minutes, 2.2 more than a copy of the previous revision on the
+same ring fit (493.9 against 359.6 CPU s, runs logic_byp and base of
+runs/logic/record.rst). Its model runs cost about 0.24 CPU s a simulated
+microsecond.
 
 The whole settling run in transistors would take hours, so the loop bench uses
 the two-run form, and `make settle-transistors` runs it outside CI. It was not

@@ -552,9 +552,9 @@ FILTER_STATE  = 11
 # The sequencer first acts on the third edge, after the reset synchroniser.
 RESET_EDGES   = 2
 
-# The wrapper samples a write request on the first edge after it rises,
-# starts the APB write on the next, and the register takes it two edges
-# later; the sequencer acts on the new value one edge after that.
+# The wrapper samples a write request on the first edge after it rises and
+# starts the APB write on the next. The register takes it two edges later,
+# and the sequencer acts on the new value one edge after that.
 WRITE_EDGES   = 4
 
 # An analog bypass edge lies within this of the reference edge that set it.
@@ -629,9 +629,9 @@ def bypass_reasons(log, writes, last, falls=None):
     """Why the logged bypass is not the reference's, bit for bit over cycles
     0 to last on the run's own writes, or the ring did not start exactly
     FILTER_CYCLES cycles after each bias wait, with the bias on, the loop
-    filter held and the bypass low in between. falls holds
-    the times of the analog bypass line's falls, which must follow the log's
-    within BRIDGE_DELAY."""
+    filter held and the bypass low in between. falls holds the times of the
+    analog bypass line's falls, which must follow the log's within
+    BRIDGE_DELAY."""
     reference = bypass_reference(enable_edges(writes), last - 1)
     expected = reference[:1] + [(edge + 1, value) for edge, value in reference[1:]]
     found = logged_changes(log, "byp", last)

@@ -129,3 +129,15 @@ the eleven start-ups of the bench, 634 us in all, and the whole bench took
 overshoot (1.2200 against 1.2192 %) agree with logic_byp, so the other
 figures that moved from those of the README's earlier runs follow the ring
 fit of the rewired decks, not the bypass.
+
+3. Tests
+========
+
+``make pytest`` at commit 4086827 gave 530 passed in 35.4 s, among them
+the Icarus reset test of the design, the bypass against its reference
+through a restart in tests/cases/tb_logic_loop.sv, the planted bypass held
+through the band search (tests/cases/bypass_held_through_search.patch),
+which fails that comparison, and the search's eight range trials (RTL).
+``verilator --lint-only -Wall`` of rtl/*.sv with top gieclk_logic, and of
+model/logic_cosim.v with rtl/*.sv, printed the same warnings before and
+after the bypass (2 and 5, none on the new lines).

@@ -65,7 +65,7 @@ worktree's root after ``make build``.
        exit 1
      - RTL, model
    * - logic_byp2
-     - the same at commit 8a0c5d4 (folder moved to build/signoff/logic_byp2)
+     - the same at commit f2f0d9a (folder moved to build/signoff/logic_byp2)
      - reset_unknowns = 0, failures = 0, band_step_overshoot_pct = 1.2192,
        cpu_s = 483.4
      - RTL, model

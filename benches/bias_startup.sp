@@ -35,7 +35,7 @@ Cw_en     en       0        {0.15f*wire_scale}
 * ------------------------------------------------------------------------------
 
 * diodes stand for the ring and divide-by-2 inputs, pump tails and pump unit
-Xbias     en iring_vco iring_ilfd itail iunit vlo vhi
+Xbias     en iring_vco itail iunit vlo vhi
 +         tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +         vdd 0  bias
 vm_ring   iring_vco ld_ring 0

@@ -85,7 +85,7 @@ Vicp0    icp0     0  0
 Vpre_en  pre_en   0  0
 Vclk     cmp_clk  0  0
 Vcp_en   cp_en    0  {vdd}
-Xbias    cp_en iring_vco iring_ilfd itail iunit vlo vhi
+Xbias    cp_en iring_vco itail iunit vlo vhi
 +        tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +        vdd_cp 0 bias
 Xtapsel  0 0 0 0 0 vhi

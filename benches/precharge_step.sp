@@ -98,7 +98,7 @@ Vicp0    icp0     0  0
 * ------------------------------------------------------------------------------
 *  Blocks
 * ------------------------------------------------------------------------------
-Xbias  en iring_vco iring_ilfd itail iunit vlo vhi
+Xbias  en iring_vco itail iunit vlo vhi
 +      tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +      vdd_bs 0 bias
 Xtapsel lvl4 0 0 0 0 vhi

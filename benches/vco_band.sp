@@ -49,7 +49,7 @@ vrange0   range0   0        {vdd*(floor(range)-2*floor(range/2))}
 * ------------------------------------------------------------------------------
 
 * diodes stand for the divide-by-2 input, the pump tails and the pump unit
-Xbias     vdrv iring iring_ilfd itail iunit vlo vhi
+Xbias     vdrv iring itail iunit vlo vhi
 +         tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1
 +         vdrv 0  bias
 Nld_ilfd  iring_ilfd iring_ilfd 0 0  nmos_lvt  l=60n  nfin=8

@@ -120,18 +120,18 @@ the constant-gm share subtracted through an slvt copy of 5 and 7.5 uA read
 
 Tag final, operating point with the ring disabled (ring point deck at range
 3). vr error is vr against 5/14 of VDD. Power is the bias supply, ladder
-and enable included. The previous bias drew 141.6 uW at tt 25 C.
+and enable included. The previous bias drew 99.1 uW at tt 25 C.
 
 ======  ======  ========  ===========  ========  =========
 corner  temp    iring     bias supply  vr error  itail
 ======  ======  ========  ===========  ========  =========
-tt      -40 C   50.81 uA  272.1 uW     -0.36 %   7.73 uA
-tt      25 C    49.64 uA  292.8 uW     -0.40 %   9.95 uA
-tt      125 C   44.82 uA  329.5 uW     -0.16 %   13.70 uA
-ss      -40 C   39.88 uA  215.5 uW     -0.42 %   6.30 uA
-ss      125 C   34.62 uA  261.5 uW     -0.21 %   11.12 uA
-ff      -40 C   66.96 uA  356.4 uW     -0.34 %   9.87 uA
-ff      125 C   59.54 uA  429.8 uW     -0.15 %   17.49 uA
+tt      -40 C   50.81 uA  190.5 uW     -0.36 %   7.73 uA
+tt      25 C    49.64 uA  205.0 uW     -0.40 %   9.95 uA
+tt      125 C   44.82 uA  230.7 uW     -0.16 %   13.70 uA
+ss      -40 C   39.88 uA  143.3 uW     -0.42 %   6.30 uA
+ss      125 C   34.62 uA  173.9 uW     -0.21 %   11.12 uA
+ff      -40 C   66.96 uA  262.0 uW     -0.34 %   9.87 uA
+ff      125 C   59.54 uA  315.9 uW     -0.15 %   17.49 uA
 ======  ======  ========  ===========  ========  =========
 
 Tags noise-base and noise-final, relative current noise at iring per root

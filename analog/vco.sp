@@ -97,16 +97,15 @@ Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
 * base share of VDD/R, and Kvco/f holds over corners and ranges. Its gate
 * line is ptune, which drives the tuning arrays straight, so the share
 * scales with the range code through the arrays alone (R43).
-Nvt       vtail    iring    vss   vss  nmos_lvt  l=60n  nfin=2
-Nva_1     vomir    vcs      vtail vss  nmos_slvt l=20n  nfin=4
-Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=20n  nfin=4
-Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
-Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
+Nvt       vtail    iring    vss   vss  nmos_lvt  l=60n  nfin=16
+Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=16
+Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=16
+Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=20
+Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=20
 Cvc       ptune    vdd      {10f*cap_scale}
 
-* 9 uA at mid-window
-Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=4
-Rvc       vcs      vss      {38k*res_scale}
+Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=96
+Rvc       vcs      vss      {1.58k*res_scale}
 
 * ------------------------------------------------------------------------------
 *  Output arrays

@@ -65,29 +65,71 @@ Nbyn_n    byp_n    byp      vss   vss  nmos_lvt  l=20n  nfin=1
 * The feed carries no enable. It stays biased through standby, so that a
 * wake never waits for its filters, and only the drain switches stop the ring.
 
-* input diode, 50 uA at 6 uA a fin
-Nird      iring    iring    vss   vss  nmos_lvt  l=60n  nfin=8
+* Input diode and fixed mirror as stacks of sixteen, a long device in
+* FinFET form. Each device carries its own offset, so a stack averages
+* sixteen of them, and its low gm/I keeps the mirror's current sigma near
+* 0.5 % where one 8-fin device gave 7 %.
+* input diode, 50 uA, Vgs about 0.47 V at tt
+Nird_1    iring    iring    ird_s1 vss  nmos_lvt  l=60n  nfin=64
+Nird_2    ird_s1   iring    ird_s2 vss  nmos_lvt  l=60n  nfin=64
+Nird_3    ird_s2   iring    ird_s3 vss  nmos_lvt  l=60n  nfin=64
+Nird_4    ird_s3   iring    ird_s4 vss  nmos_lvt  l=60n  nfin=64
+Nird_5    ird_s4   iring    ird_s5 vss  nmos_lvt  l=60n  nfin=64
+Nird_6    ird_s5   iring    ird_s6 vss  nmos_lvt  l=60n  nfin=64
+Nird_7    ird_s6   iring    ird_s7 vss  nmos_lvt  l=60n  nfin=64
+Nird_8    ird_s7   iring    ird_s8 vss  nmos_lvt  l=60n  nfin=64
+Nird_9    ird_s8   iring    ird_s9 vss  nmos_lvt  l=60n  nfin=64
+Nird_10   ird_s9   iring    ird_s10 vss  nmos_lvt  l=60n  nfin=64
+Nird_11   ird_s10  iring    ird_s11 vss  nmos_lvt  l=60n  nfin=64
+Nird_12   ird_s11  iring    ird_s12 vss  nmos_lvt  l=60n  nfin=64
+Nird_13   ird_s12  iring    ird_s13 vss  nmos_lvt  l=60n  nfin=64
+Nird_14   ird_s13  iring    ird_s14 vss  nmos_lvt  l=60n  nfin=64
+Nird_15   ird_s14  iring    ird_s15 vss  nmos_lvt  l=60n  nfin=64
+Nird_16   ird_s15  iring    vss    vss  nmos_lvt  l=60n  nfin=64
 
-* The bias's noise is filtered at the small gate of the fixed mirror, whose
-* leakage is a few pA, so megaohms serve. The bypass shorts it while the
-* bias settles.
-Rbf       iring    gmb      {5Meg*res_scale}
-Cbf       gmb      vss      {20p*cap_scale}
+* Bias noise filter at the fixed mirror's gate, corner near 80 kHz. The
+* pfix filter below takes the rest. Its resistor is kept small because the
+* bypass devices leak about 0.5 nA each at ss 125 C, so 5 Mohm here moved
+* the feed by 4 %.
+Rbf       iring    gmb      {50k*res_scale}
+Cbf       gmb      vss      {40p*cap_scale}
 Nbf_n     iring    byp      gmb   vss  nmos_lvt  l=20n  nfin=1
 Nbf_p     iring    byp_n    gmb   vdd  pmos_lvt  l=20n  nfin=1
 
-* 2.5 times iring into the fixed diode
-Nmb       pdiode   gmb      vss   vss  nmos_lvt  l=60n  nfin=22
+* 20 times iring into the fixed diode
+Nmb_1     pdiode   gmb      mb_s1  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_2     mb_s1    gmb      mb_s2  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_3     mb_s2    gmb      mb_s3  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_4     mb_s3    gmb      mb_s4  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_5     mb_s4    gmb      mb_s5  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_6     mb_s5    gmb      mb_s6  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_7     mb_s6    gmb      mb_s7  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_8     mb_s7    gmb      mb_s8  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_9     mb_s8    gmb      mb_s9  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_10    mb_s9    gmb      mb_s10 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_11    mb_s10   gmb      mb_s11 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_12    mb_s11   gmb      mb_s12 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_13    mb_s12   gmb      mb_s13 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_14    mb_s13   gmb      mb_s14 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_15    mb_s14   gmb      mb_s15 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_16    mb_s15   gmb      vss    vss  nmos_lvt  l=60n  nfin=1325
 
-* fixed diode at the old pbias density, 3 uA a fin
-Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=48
+* Fixed diode at the arrays' density, 2.65 uA a fin. Its current is set by
+* its offset against the arrays, 1.2 % of the fixed share at 384 fins.
+Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=384
 
-* Array-gate filter. R*C^2 of 1e-15 keeps the resistor's own noise under the
-* budget from 1 MHz up. Nothing that switches hangs on pfix, so its leakage
-* is the arrays' gates alone.
+* Array-gate filter, 6.25 us. R*C^2 of 1.6e-15 keeps the resistor's own
+* noise under 5e-9 from 1 MHz up. Only gates and the bypass's junctions
+* hang on pfix, and the bypass sits across Rpf with no voltage on it.
 Rpf       pdiode   pfix     {25k*res_scale}
-Cpf       pfix     vdd      {200p*cap_scale}
+Cpf       pfix     vdd      {250p*cap_scale}
 Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
+
+* At wake the arrays of the ring and the divide-by-2 leave triode and their
+* drains fall, which pulls 12 to 25 fC out of pfix (0.04 to 0.13 mV). Ckick
+* puts back about 19 fC from the rising enable, so the feed lands within
+* 0.06 % of its settled value instead of 0.15 %.
+Ckick     en       pfix     {27f*cap_scale}
 
 * ------------------------------------------------------------------------------
 *  Tuning share
@@ -97,11 +139,27 @@ Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
 * base share of VDD/R, and Kvco/f holds over corners and ranges. Its gate
 * line is ptune, which drives the tuning arrays straight, so the share
 * scales with the range code through the arrays alone (R43).
-Nvt       vtail    iring    vss   vss  nmos_lvt  l=60n  nfin=16
-Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=16
-Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=16
-Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=20
-Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=20
+* amplifier tail, about 70 uA
+Nvt_1     vtail    iring    vt_s1  vss  nmos_lvt  l=60n  nfin=90
+Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=90
+Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=90
+Nvt_4     vt_s3    iring    vt_s4  vss  nmos_lvt  l=60n  nfin=90
+Nvt_5     vt_s4    iring    vt_s5  vss  nmos_lvt  l=60n  nfin=90
+Nvt_6     vt_s5    iring    vt_s6  vss  nmos_lvt  l=60n  nfin=90
+Nvt_7     vt_s6    iring    vt_s7  vss  nmos_lvt  l=60n  nfin=90
+Nvt_8     vt_s7    iring    vt_s8  vss  nmos_lvt  l=60n  nfin=90
+Nvt_9     vt_s8    iring    vt_s9  vss  nmos_lvt  l=60n  nfin=90
+Nvt_10    vt_s9    iring    vt_s10 vss  nmos_lvt  l=60n  nfin=90
+Nvt_11    vt_s10   iring    vt_s11 vss  nmos_lvt  l=60n  nfin=90
+Nvt_12    vt_s11   iring    vt_s12 vss  nmos_lvt  l=60n  nfin=90
+Nvt_13    vt_s12   iring    vt_s13 vss  nmos_lvt  l=60n  nfin=90
+Nvt_14    vt_s13   iring    vt_s14 vss  nmos_lvt  l=60n  nfin=90
+Nvt_15    vt_s14   iring    vt_s15 vss  nmos_lvt  l=60n  nfin=90
+Nvt_16    vt_s15   iring    vss    vss  nmos_lvt  l=60n  nfin=90
+Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=64
+Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=64
+Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=80
+Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=80
 Cvc       ptune    vdd      {10f*cap_scale}
 
 Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=96
@@ -316,5 +374,50 @@ Cw_tap_fb      tap_fb   vss  {0.15f*wire_scale}
 Cw_split       split    vss  {0.15f*wire_scale}
 Cw_phase_a     phase_a  vss  {0.15f*wire_scale}
 Cw_phase_b     phase_b  vss  {0.15f*wire_scale}
+Cw_ird_s1      ird_s1   vss  {0.15f*wire_scale}
+Cw_ird_s2      ird_s2   vss  {0.15f*wire_scale}
+Cw_ird_s3      ird_s3   vss  {0.15f*wire_scale}
+Cw_ird_s4      ird_s4   vss  {0.15f*wire_scale}
+Cw_ird_s5      ird_s5   vss  {0.15f*wire_scale}
+Cw_ird_s6      ird_s6   vss  {0.15f*wire_scale}
+Cw_ird_s7      ird_s7   vss  {0.15f*wire_scale}
+Cw_ird_s8      ird_s8   vss  {0.15f*wire_scale}
+Cw_ird_s9      ird_s9   vss  {0.15f*wire_scale}
+Cw_ird_s10     ird_s10  vss  {0.15f*wire_scale}
+Cw_ird_s11     ird_s11  vss  {0.15f*wire_scale}
+Cw_ird_s12     ird_s12  vss  {0.15f*wire_scale}
+Cw_ird_s13     ird_s13  vss  {0.15f*wire_scale}
+Cw_ird_s14     ird_s14  vss  {0.15f*wire_scale}
+Cw_ird_s15     ird_s15  vss  {0.15f*wire_scale}
+Cw_mb_s1       mb_s1    vss  {0.15f*wire_scale}
+Cw_mb_s2       mb_s2    vss  {0.15f*wire_scale}
+Cw_mb_s3       mb_s3    vss  {0.15f*wire_scale}
+Cw_mb_s4       mb_s4    vss  {0.15f*wire_scale}
+Cw_mb_s5       mb_s5    vss  {0.15f*wire_scale}
+Cw_mb_s6       mb_s6    vss  {0.15f*wire_scale}
+Cw_mb_s7       mb_s7    vss  {0.15f*wire_scale}
+Cw_mb_s8       mb_s8    vss  {0.15f*wire_scale}
+Cw_mb_s9       mb_s9    vss  {0.15f*wire_scale}
+Cw_mb_s10      mb_s10   vss  {0.15f*wire_scale}
+Cw_mb_s11      mb_s11   vss  {0.15f*wire_scale}
+Cw_mb_s12      mb_s12   vss  {0.15f*wire_scale}
+Cw_mb_s13      mb_s13   vss  {0.15f*wire_scale}
+Cw_mb_s14      mb_s14   vss  {0.15f*wire_scale}
+Cw_mb_s15      mb_s15   vss  {0.15f*wire_scale}
+Cw_vt_s1       vt_s1    vss  {0.15f*wire_scale}
+Cw_vt_s2       vt_s2    vss  {0.15f*wire_scale}
+Cw_vt_s3       vt_s3    vss  {0.15f*wire_scale}
+Cw_vt_s4       vt_s4    vss  {0.15f*wire_scale}
+Cw_vt_s5       vt_s5    vss  {0.15f*wire_scale}
+Cw_vt_s6       vt_s6    vss  {0.15f*wire_scale}
+Cw_vt_s7       vt_s7    vss  {0.15f*wire_scale}
+Cw_vt_s8       vt_s8    vss  {0.15f*wire_scale}
+Cw_vt_s9       vt_s9    vss  {0.15f*wire_scale}
+Cw_vt_s10      vt_s10   vss  {0.15f*wire_scale}
+Cw_vt_s11      vt_s11   vss  {0.15f*wire_scale}
+Cw_vt_s12      vt_s12   vss  {0.15f*wire_scale}
+Cw_vt_s13      vt_s13   vss  {0.15f*wire_scale}
+Cw_vt_s14      vt_s14   vss  {0.15f*wire_scale}
+Cw_vt_s15      vt_s15   vss  {0.15f*wire_scale}
 
 .ends vco

@@ -65,11 +65,12 @@ Nbyn_n    byp_n    byp      vss   vss  nmos_lvt  l=20n  nfin=1
 * The feed carries no enable. It stays biased through standby, so that a
 * wake never waits for its filters, and only the drain switches stop the ring.
 
-* Input diode and fixed mirror as stacks of sixteen, a long device in
-* FinFET form. Each device carries its own offset, so a stack averages
-* sixteen of them, and its low gm/I keeps the mirror's current sigma near
-* 0.5 % where one 8-fin device gave 7 %.
-* input diode, 50 uA, Vgs about 0.47 V at tt
+* Input diode and fixed mirror are stacks of sixteen 60 nm devices, the
+* FinFET form of a long device. A stack averages sixteen offsets at a low
+* gm/I, so the pair adds about 0.3 % to the feed's sigma where one 8-fin
+* diode and a 22-fin mirror gave near 7 %. The diode sits at about 0.47 V.
+
+* input diode, 50 uA
 Nird_1    iring    iring    ird_s1 vss  nmos_lvt  l=60n  nfin=64
 Nird_2    ird_s1   iring    ird_s2 vss  nmos_lvt  l=60n  nfin=64
 Nird_3    ird_s2   iring    ird_s3 vss  nmos_lvt  l=60n  nfin=64
@@ -87,16 +88,15 @@ Nird_14   ird_s13  iring    ird_s14 vss  nmos_lvt  l=60n  nfin=64
 Nird_15   ird_s14  iring    ird_s15 vss  nmos_lvt  l=60n  nfin=64
 Nird_16   ird_s15  iring    vss    vss  nmos_lvt  l=60n  nfin=64
 
-* Bias noise filter at the fixed mirror's gate, corner near 80 kHz. The
-* pfix filter below takes the rest. Its resistor is kept small because the
-* bypass devices leak about 0.5 nA each at ss 125 C, so 5 Mohm here moved
-* the feed by 4 %.
+* Bias noise filter, corner near 80 kHz, which leaves the rest to the pfix
+* filter. Each 1-fin bypass device leaks about 0.5 nA at 125 C, so the
+* resistor is kept at 50 kohm (0.1 mV). At 5 Mohm the feed moved 4 %.
 Rbf       iring    gmb      {50k*res_scale}
 Cbf       gmb      vss      {40p*cap_scale}
 Nbf_n     iring    byp      gmb   vss  nmos_lvt  l=20n  nfin=1
 Nbf_p     iring    byp_n    gmb   vdd  pmos_lvt  l=20n  nfin=1
 
-* 20 times iring into the fixed diode
+* fixed mirror, 20 times iring into the fixed diode
 Nmb_1     pdiode   gmb      mb_s1  vss  nmos_lvt  l=60n  nfin=1325
 Nmb_2     mb_s1    gmb      mb_s2  vss  nmos_lvt  l=60n  nfin=1325
 Nmb_3     mb_s2    gmb      mb_s3  vss  nmos_lvt  l=60n  nfin=1325
@@ -114,21 +114,22 @@ Nmb_14    mb_s13   gmb      mb_s14 vss  nmos_lvt  l=60n  nfin=1325
 Nmb_15    mb_s14   gmb      mb_s15 vss  nmos_lvt  l=60n  nfin=1325
 Nmb_16    mb_s15   gmb      vss    vss  nmos_lvt  l=60n  nfin=1325
 
-* Fixed diode at the arrays' density, 2.65 uA a fin. Its current is set by
-* its offset against the arrays, 1.2 % of the fixed share at 384 fins.
+* Fixed diode at the arrays' density, about 2.65 uA a fin. Its offset
+* against the arrays sets most of the feed's sigma (1.2 % of the fixed share
+* at 384 fins), so it runs at 1 mA where 48 fins gave 3.4 %.
 Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=384
 
-* Array-gate filter, 6.25 us. R*C^2 of 1.6e-15 keeps the resistor's own
-* noise under 5e-9 from 1 MHz up. Only gates and the bypass's junctions
-* hang on pfix, and the bypass sits across Rpf with no voltage on it.
+* Array-gate filter, 6.25 us. R*C^2 of 1.6e-15 holds the resistor's own noise
+* to 5e-9 of the feed at 1 MHz. Only gates and the bypass's junctions hang on
+* pfix, and the bypass sits across Rpf with no voltage on it.
 Rpf       pdiode   pfix     {25k*res_scale}
 Cpf       pfix     vdd      {250p*cap_scale}
 Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
 
 * At wake the arrays of the ring and the divide-by-2 leave triode and their
-* drains fall, which pulls 12 to 25 fC out of pfix (0.04 to 0.13 mV). Ckick
-* puts back about 19 fC from the rising enable, so the feed lands within
-* 0.06 % of its settled value instead of 0.15 %.
+* drains fall, which draws 12 to 25 fC out of pfix. Ckick returns about
+* 19 fC from the rising enable, so the feed lands within 0.06 % of its
+* settled value instead of 0.15 % (benches/feed_wake.sp).
 Ckick     en       pfix     {27f*cap_scale}
 
 * ------------------------------------------------------------------------------
@@ -139,7 +140,8 @@ Ckick     en       pfix     {27f*cap_scale}
 * base share of VDD/R, and Kvco/f holds over corners and ranges. Its gate
 * line is ptune, which drives the tuning arrays straight, so the share
 * scales with the range code through the arrays alone (R43).
-* amplifier tail, about 70 uA
+
+* amplifier tail, about 70 uA from the input diode's stack
 Nvt_1     vtail    iring    vt_s1  vss  nmos_lvt  l=60n  nfin=90
 Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=90
 Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=90
@@ -156,12 +158,19 @@ Nvt_13    vt_s12   iring    vt_s13 vss  nmos_lvt  l=60n  nfin=90
 Nvt_14    vt_s13   iring    vt_s14 vss  nmos_lvt  l=60n  nfin=90
 Nvt_15    vt_s14   iring    vt_s15 vss  nmos_lvt  l=60n  nfin=90
 Nvt_16    vt_s15   iring    vss    vss  nmos_lvt  l=60n  nfin=90
+
+* 64-fin inputs, 3.5 mV offset sigma for the pair, 1 % of the tuning share
 Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=64
 Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=64
+
+* loads near ptune's level, so the mirror sees matched drains
 Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=80
 Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=80
 Cvc       ptune    vdd      {10f*cap_scale}
 
+* Output device at the arrays' density, 221 uA at mid-window. The share's
+* relative noise and offset fall with its current, and at 9 uA the device
+* and Rvc alone put 2.4e-8 on the feed at 1 MHz.
 Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=96
 Rvc       vcs      vss      {1.58k*res_scale}
 
@@ -170,8 +179,9 @@ Rvc       vcs      vss      {1.58k*res_scale}
 * ------------------------------------------------------------------------------
 * 7 + 2*range units, each 100 fins on pfix and 25 on ptune, so the tuning
 * share keeps its old ratio to the fixed share. Each segment reaches vring
-* through its own drain switch at about twice its fins, about 15 mV at
-* range 7. Switching in the drains keeps the filtered gate line free of
+* through its own drain switch at about 2.6 times its fins, 12 mV at ss,
+* range 7, band 31 and the window's top, which costs 2.2 % of the array
+* current. Switching in the drains keeps the filtered gate line free of
 * switch noise and leakage.
 Nrf_b     drn_b    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=700
 Nrt_b     drn_b    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=175

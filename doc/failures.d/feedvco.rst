@@ -93,3 +93,66 @@ Fix
    Ckick, 27 fF from en to pfix, returns about 19 fC on the rising enable.
    The feed now lands at -0.005, -0.036 and +0.055 % at tt, ss and ff and
    stays there over the microsecond (runs wake w4_tt, w4_ss, w4_ff).
+
+5. Band bench rows missed with the new feed
+-------------------------------------------
+
+Symptom
+   The band bench (make band, every corner at -40 and 125 C, schematic)
+   missed two rows with this feed: the drift at fixed codes read 1.529 % at
+   tt 125 C and 2.288 % at ff 125 C against 1.5 %, and the smallest
+   tracking error read -2.261, -1.918 and -3.931 % at tt, ss and ff 125 C
+   against -0.7 % (runs band_tt, band_ss, band_ff). Kvco/f read 26.5 to
+   43.2 %/V at every corner, range kept and band, within 21 to 54 %/V.
+
+Cause
+   Both rows are missed by the ring of the first quiet feed as well. The
+   same bench on that ring read a drift of 1.963 % at tt and 2.596 % at ff,
+   and a smallest tracking error of -2.158 % at tt and -3.628 % at ff
+   (runs band_base_tt, band_base_ff). At ss 125 C that ring failed the
+   bench's lock check, where this feed's ring passed every row but the
+   tracking error (run band_base_ss). The old fixed mirror gained about 8 %
+   from -40 to 125 C because its drain followed the fixed diode's level,
+   and the stacked mirror does not, so the feed now rises 0.3 to 1.2 % per
+   25 C instead of 0.6 to 1.9 % (run drift1). That lowers the ring's drift
+   by about 0.4 % per 25 C. The tracking error moved by 0.1 to 0.3 % only,
+   since the divide-by-2 hangs on the same gate lines in the same ratio.
+
+Open
+   The drift at tt 125 C is 0.03 % over the row. The blend of VDD/R and
+   constant-gm current in the bias sets the drift, and it was set against
+   the old mirror's slope.
+
+6. Feed current sigma over its budget (open)
+--------------------------------------------
+
+Symptom
+   With threshold offsets on every transistor of the vco (seeds 1 to 5,
+   bias nominal), the held feed current reads a sigma of 1.51 % at tt,
+   0.84 % at ss and 2.16 % at ff, band 15, mid-window, against about 1.2 %
+   (runs mm3_tt, mm3_ss, mm3_ff, schematic). The first quiet feed read
+   4.31 % at tt (run mm1_tt).
+
+Cause
+   With the offsets drawn on one group at a time, the rms over the five
+   seeds is 1.02 % from the input diode, fixed mirror and fixed diode,
+   0.61 % from the output arrays and 0.67 % from the tuning share at tt
+   (range 3), and 1.30, 1.29 and 0.84 % at ff -40 C (range 1), where the
+   arrays have 900 fins on pfix and run at a higher gm/I (runs mmgroups and
+   mmgroups_ff). The fixed diode must run at the arrays' density to keep
+   its ratio over corners, so its offset, about 11.6 per volt times 20 mV
+   over the root of its fins, falls only with its current. At 384 fins and
+   1 mA it gives 1.2 % of the fixed share, and a sigma of 1.2 % in all would
+   need it near 2 mA, beyond the power allowed. The arrays alone exceed the
+   budget at ff range 1.
+
+Fix tried
+   Input diode and fixed mirror as stacks of sixteen 60 nm devices (64 and
+   1325 fins), the fixed diode at 384 fins, the tuning amplifier's inputs
+   at 64 fins and its loads at 80, and the tuning output device at 96 fins.
+
+Open
+   The fixed diode at twice the current and larger arrays at a lower
+   density were not tried. The feed outside the arrays draws 1.46 mA at tt
+   (1.03 mW, 0.79 mW more than the first quiet feed) and 1.92 mA at ff
+   (run pow1).

@@ -141,31 +141,23 @@ Ckick     en       pfix     {27f*cap_scale}
 * line is ptune, which drives the tuning arrays straight, so the share
 * scales with the range code through the arrays alone (R43).
 
-* amplifier tail, about 70 uA from the input diode's stack
-Nvt_1     vtail    iring    vt_s1  vss  nmos_lvt  l=60n  nfin=90
-Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=90
-Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=90
-Nvt_4     vt_s3    iring    vt_s4  vss  nmos_lvt  l=60n  nfin=90
-Nvt_5     vt_s4    iring    vt_s5  vss  nmos_lvt  l=60n  nfin=90
-Nvt_6     vt_s5    iring    vt_s6  vss  nmos_lvt  l=60n  nfin=90
-Nvt_7     vt_s6    iring    vt_s7  vss  nmos_lvt  l=60n  nfin=90
-Nvt_8     vt_s7    iring    vt_s8  vss  nmos_lvt  l=60n  nfin=90
-Nvt_9     vt_s8    iring    vt_s9  vss  nmos_lvt  l=60n  nfin=90
-Nvt_10    vt_s9    iring    vt_s10 vss  nmos_lvt  l=60n  nfin=90
-Nvt_11    vt_s10   iring    vt_s11 vss  nmos_lvt  l=60n  nfin=90
-Nvt_12    vt_s11   iring    vt_s12 vss  nmos_lvt  l=60n  nfin=90
-Nvt_13    vt_s12   iring    vt_s13 vss  nmos_lvt  l=60n  nfin=90
-Nvt_14    vt_s13   iring    vt_s14 vss  nmos_lvt  l=60n  nfin=90
-Nvt_15    vt_s14   iring    vt_s15 vss  nmos_lvt  l=60n  nfin=90
-Nvt_16    vt_s15   iring    vss    vss  nmos_lvt  l=60n  nfin=90
+* amplifier tail, a quarter of the diode's stack at its fins over length
+Nvt_1     vtail    iring    vt_s1  vss  nmos_lvt  l=60n  nfin=22
+Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=22
+Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=22
+Nvt_4     vt_s3    iring    vss    vss  nmos_lvt  l=60n  nfin=22
 
-* 64-fin inputs, 3.5 mV offset sigma for the pair, 1 % of the tuning share
-Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=64
-Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=64
+* lvt inputs, so that vtail sits low enough for Nva_2 to stay near saturation
+* with vctrl at the window's top and ptune 0.15 V under it. 32 fins give a
+* 5 mV offset sigma for the pair, 1.5 % of the tuning share. Wider slvt
+* inputs let vcs fall 2.7 % short of vctrl at ss.
+Nva_1     vomir    vcs      vtail vss  nmos_lvt  l=40n  nfin=32
+Nva_2     ptune    vctrl    vtail vss  nmos_lvt  l=40n  nfin=32
 
-* loads near ptune's level, so the mirror sees matched drains
-Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=80
-Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=80
+* loads at Nvp's density, so vomir sits at ptune's level and the mirror sees
+* matched drains
+Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=12
+Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=12
 Cvc       ptune    vdd      {10f*cap_scale}
 
 * Output device at the arrays' density, 221 uA at mid-window. The share's
@@ -417,17 +409,5 @@ Cw_mb_s15      mb_s15   vss  {0.15f*wire_scale}
 Cw_vt_s1       vt_s1    vss  {0.15f*wire_scale}
 Cw_vt_s2       vt_s2    vss  {0.15f*wire_scale}
 Cw_vt_s3       vt_s3    vss  {0.15f*wire_scale}
-Cw_vt_s4       vt_s4    vss  {0.15f*wire_scale}
-Cw_vt_s5       vt_s5    vss  {0.15f*wire_scale}
-Cw_vt_s6       vt_s6    vss  {0.15f*wire_scale}
-Cw_vt_s7       vt_s7    vss  {0.15f*wire_scale}
-Cw_vt_s8       vt_s8    vss  {0.15f*wire_scale}
-Cw_vt_s9       vt_s9    vss  {0.15f*wire_scale}
-Cw_vt_s10      vt_s10   vss  {0.15f*wire_scale}
-Cw_vt_s11      vt_s11   vss  {0.15f*wire_scale}
-Cw_vt_s12      vt_s12   vss  {0.15f*wire_scale}
-Cw_vt_s13      vt_s13   vss  {0.15f*wire_scale}
-Cw_vt_s14      vt_s14   vss  {0.15f*wire_scale}
-Cw_vt_s15      vt_s15   vss  {0.15f*wire_scale}
 
 .ends vco

@@ -147,12 +147,13 @@ Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=22
 Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=22
 Nvt_4     vt_s3    iring    vss    vss  nmos_lvt  l=60n  nfin=22
 
-* lvt inputs, so that vtail sits low enough for Nva_2 to stay near saturation
-* with vctrl at the window's top and ptune 0.15 V under it. 32 fins give a
-* 5 mV offset sigma for the pair, 1.5 % of the tuning share. Wider slvt
-* inputs let vcs fall 2.7 % short of vctrl at ss.
-Nva_1     vomir    vcs      vtail vss  nmos_lvt  l=40n  nfin=32
-Nva_2     ptune    vctrl    vtail vss  nmos_lvt  l=40n  nfin=32
+* 16-fin slvt inputs at about 8 to 30 uA each. The pair must sit between two
+* limits: with vctrl at the window's top Nva_2's drain (ptune) lies 0.15 V
+* under its gate, and at the bottom the tail needs vtail above ground. lvt
+* inputs starved the tail at ss -40 C (1.35e-8 of feed noise), and 64-fin
+* slvt inputs let vcs fall 5 % short of vctrl at ss 125 C.
+Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=16
+Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=16
 
 * loads at Nvp's density, so vomir sits at ptune's level and the mirror sees
 * matched drains

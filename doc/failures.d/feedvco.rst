@@ -156,3 +156,32 @@ Open
    density were not tried. The feed outside the arrays draws 1.46 mA at tt
    (1.03 mW, 0.79 mW more than the first quiet feed) and 1.92 mA at ff
    (run pow1).
+
+7. Tuning amplifier short of gain at the window's top
+-----------------------------------------------------
+
+Symptom
+   With 64-fin slvt inputs and 80-fin loads in the tuning amplifier, vcs
+   fell 2.0 % short of vctrl at the window's top at tt and 5.2 % at ss, and
+   1.3 % at the bottom at ss, where the first quiet feed was within 1.15 %
+   (run tail2, operating points at range 3, 6 and 1, band 15). At ss range 7
+   dI/dvctrl fell from 2.497 to 1.776 mA/V across the window (run pole2).
+
+Cause
+   The wide slvt inputs ran at a low Vgs, so vtail sat 0.05 V under ptune
+   with vctrl at 0.43 V and Nva_2 left saturation. The 80-fin loads ran at
+   a tenth of the output device's density, so vomir sat well above ptune
+   and the mirror's drains did not match.
+
+Fix
+   32-fin lvt inputs and 12-fin loads. vcs now follows vctrl within -0.38
+   and -0.27 % at tt, -0.65 and -0.93 % at ss and -0.27 and -0.10 % at ff
+   (run ampvar, variant J). The feed's noise rose to at most 1.21e-8 at
+   1 MHz (run n4_b, ss, window bottom).
+
+Open
+   dI/dvctrl now rises by 24 to 32 % from the window's bottom to its top
+   at range 7 (run pole3), against 6 to 21 % for the first quiet feed (run
+   pole_orig). The output device's drain follows vcs while the arrays'
+   drains sit near vring, so the ratio between them grows with vctrl. A
+   120 nm output device cut the rise only to 17 to 27 % (run pole_nvp120).

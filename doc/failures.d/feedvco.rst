@@ -99,45 +99,49 @@ Fix
 
 Symptom
    The band bench (make band, every corner at -40 and 125 C, schematic)
-   missed two rows with this feed: the drift at fixed codes read 1.529 % at
-   tt 125 C and 2.288 % at ff 125 C against 1.5 %, and the smallest
-   tracking error read -2.261, -1.918 and -3.931 % at tt, ss and ff 125 C
-   against -0.7 % (runs band_tt, band_ss, band_ff). Kvco/f read 26.5 to
-   43.2 %/V at every corner, range kept and band, within 21 to 54 %/V.
+   missed two rows with this feed: the drift at fixed codes read 1.545 % at
+   tt 125 C and 2.301 % at ff 125 C against 1.5 %, and the smallest
+   tracking error read -2.272, -1.951 and -3.910 % at tt, ss and ff 125 C
+   against -0.7 % (run band3). Kvco/f read 28.8 to 44.0 %/V at every
+   corner, range kept and band, within 21 to 54 %/V. With 32-fin lvt inputs
+   in the tuning amplifier the bench also stopped at ss 125 C on its lock
+   check at the highest output (run band2).
 
 Cause
    Both rows are missed by the ring of the first quiet feed as well. The
    same bench on that ring read a drift of 1.963 % at tt and 2.596 % at ff,
-   and a smallest tracking error of -2.158 % at tt and -3.628 % at ff
-   (runs band_base_tt, band_base_ff). At ss 125 C that ring failed the
-   bench's lock check, where this feed's ring passed every row but the
-   tracking error (run band_base_ss). The old fixed mirror gained about 8 %
-   from -40 to 125 C because its drain followed the fixed diode's level,
-   and the stacked mirror does not, so the feed now rises 0.3 to 1.2 % per
-   25 C instead of 0.6 to 1.9 % (run drift1). That lowers the ring's drift
-   by about 0.4 % per 25 C. The tracking error moved by 0.1 to 0.3 % only,
-   since the divide-by-2 hangs on the same gate lines in the same ratio.
+   and a smallest tracking error of -2.158 % at tt and -3.628 % at ff, and
+   at ss 125 C it stopped on the lock check (runs band_base_tt,
+   band_base_ff, band_base_ss). The old fixed mirror gained about 8 % from
+   -40 to 125 C because its drain followed the fixed diode's level, and the
+   stacked mirror does not, so the feed now rises 0.3 to 1.3 % per 25 C
+   instead of 0.6 to 1.9 % (runs drift1, drift5). That lowers the ring's
+   drift by about 0.4 % per 25 C. The tracking error moved by 0.1 to 0.3 %
+   only, since the divide-by-2 hangs on the same gate lines in the same
+   ratio.
 
 Open
-   The drift at tt 125 C is 0.03 % over the row. The blend of VDD/R and
+   The drift at tt 125 C is 0.045 % over the row. The blend of VDD/R and
    constant-gm current in the bias sets the drift, and it was set against
-   the old mirror's slope.
+   the old mirror's slope. The lock check at ss 125 C passes with the
+   final amplifier (run band3) but failed on two other forms of the ring at
+   +0.32 % from half the ring, so it has little margin.
 
 6. Feed current sigma over its budget (open)
 --------------------------------------------
 
 Symptom
    With threshold offsets on every transistor of the vco (seeds 1 to 5,
-   bias nominal), the held feed current reads a sigma of 1.51 % at tt,
-   0.84 % at ss and 2.16 % at ff, band 15, mid-window, against about 1.2 %
-   (runs mm3_tt, mm3_ss, mm3_ff, schematic). The first quiet feed read
+   bias nominal), the held feed current reads a sigma of 1.62 % at tt,
+   0.93 % at ss and 2.28 % at ff, band 15, mid-window, against about 1.2 %
+   (runs mm5_tt, mm5_ss, mm5_ff, schematic). The first quiet feed read
    4.31 % at tt (run mm1_tt).
 
 Cause
    With the offsets drawn on one group at a time, the rms over the five
    seeds is 1.02 % from the input diode, fixed mirror and fixed diode,
-   0.61 % from the output arrays and 0.67 % from the tuning share at tt
-   (range 3), and 1.30, 1.29 and 0.84 % at ff -40 C (range 1), where the
+   0.61 % from the output arrays and 0.74 % from the tuning share at tt
+   (range 3), and 1.30, 1.29 and 0.90 % at ff -40 C (range 1), where the
    arrays have 900 fins on pfix and run at a higher gm/I (runs mmgroups and
    mmgroups_ff). The fixed diode must run at the arrays' density to keep
    its ratio over corners, so its offset, about 11.6 per volt times 20 mV
@@ -148,14 +152,15 @@ Cause
 
 Fix tried
    Input diode and fixed mirror as stacks of sixteen 60 nm devices (64 and
-   1325 fins), the fixed diode at 384 fins, the tuning amplifier's inputs
-   at 64 fins and its loads at 80, and the tuning output device at 96 fins.
+   1325 fins), the fixed diode at 384 fins, and the tuning output device at
+   96 fins. The tuning amplifier's inputs at 64 fins cut the tuning group
+   to 0.67 % at tt but failed as in section 7.
 
 Open
    The fixed diode at twice the current and larger arrays at a lower
-   density were not tried. The feed outside the arrays draws 1.46 mA at tt
-   (1.03 mW, 0.79 mW more than the first quiet feed) and 1.92 mA at ff
-   (run pow1).
+   density were not tried. The feed outside the arrays draws 1.45 mA at tt
+   (1.02 mW, 0.79 mW more than the first quiet feed) and 1.90 mA at ff
+   (1.40 mW, 1.08 mW more) (runs pow1, pow5).
 
 7. Tuning amplifier short of gain at the window's top
 -----------------------------------------------------
@@ -174,14 +179,22 @@ Cause
    and the mirror's drains did not match.
 
 Fix
-   32-fin lvt inputs and 12-fin loads. vcs now follows vctrl within -0.38
-   and -0.27 % at tt, -0.65 and -0.93 % at ss and -0.27 and -0.10 % at ff
-   (run ampvar, variant J). The feed's noise rose to at most 1.21e-8 at
-   1 MHz (run n4_b, ss, window bottom).
+   The loads went to 12 fins, at the output device's density. 32-fin lvt
+   inputs then held vcs within 0.93 % of vctrl (run ampvar, variant J), but
+   at ss -40 C and the window's bottom they left vtail near ground, the
+   tail at a few microamperes and the feed at 1.35e-8 at 1 MHz (run n4_c).
+   The inputs are 16-fin slvt. vcs now follows vctrl within -0.18 to
+   -0.51 % at every point but ss 125 C at the top (-1.73 %) and ff 125 C at
+   the top (-0.77 %) (run track5), and the feed reads at most 1.21e-8 (runs
+   nF_a, nF_b, n5_a, n5_b).
 
 Open
-   dI/dvctrl now rises by 24 to 32 % from the window's bottom to its top
-   at range 7 (run pole3), against 6 to 21 % for the first quiet feed (run
-   pole_orig). The output device's drain follows vcs while the arrays'
-   drains sit near vring, so the ratio between them grows with vctrl. A
-   120 nm output device cut the rise only to 17 to 27 % (run pole_nvp120).
+   A plain NMOS pair cannot keep both its tail and its inputs in saturation
+   across 0.237 to 0.428 V at ss with its output at ptune. dI/dvctrl rises
+   by 14, 24 and 22 % from the window's bottom to its top at ss, tt and ff,
+   range 7 (run pole5), against 6 and 21 % at ss and tt for the first quiet
+   feed (run pole_orig). The output device's drain follows vcs while the
+   arrays' drains sit near vring, so their ratio grows with vctrl, and a
+   120 nm output device cut the rise by a fifth only (run pole_nvp120). An
+   NMOS follower between the amplifier and ptune, inside the loop, would
+   lift the pair's drain by about 0.2 V. It was not tried.

@@ -65,29 +65,72 @@ Nbyn_n    byp_n    byp      vss   vss  nmos_lvt  l=20n  nfin=1
 * The feed carries no enable. It stays biased through standby, so that a
 * wake never waits for its filters, and only the drain switches stop the ring.
 
-* input diode, 50 uA at 6 uA a fin
-Nird      iring    iring    vss   vss  nmos_lvt  l=60n  nfin=8
+* Input diode and fixed mirror are stacks of sixteen 60 nm devices, the
+* FinFET form of a long device. A stack averages sixteen offsets at a low
+* gm/I, so the pair adds about 0.3 % to the feed's sigma where one 8-fin
+* diode and a 22-fin mirror gave near 7 %. The diode sits at about 0.47 V.
 
-* The bias's noise is filtered at the small gate of the fixed mirror, whose
-* leakage is a few pA, so megaohms serve. The bypass shorts it while the
-* bias settles.
-Rbf       iring    gmb      {5Meg*res_scale}
-Cbf       gmb      vss      {20p*cap_scale}
+* input diode, 50 uA
+Nird_1    iring    iring    ird_s1 vss  nmos_lvt  l=60n  nfin=64
+Nird_2    ird_s1   iring    ird_s2 vss  nmos_lvt  l=60n  nfin=64
+Nird_3    ird_s2   iring    ird_s3 vss  nmos_lvt  l=60n  nfin=64
+Nird_4    ird_s3   iring    ird_s4 vss  nmos_lvt  l=60n  nfin=64
+Nird_5    ird_s4   iring    ird_s5 vss  nmos_lvt  l=60n  nfin=64
+Nird_6    ird_s5   iring    ird_s6 vss  nmos_lvt  l=60n  nfin=64
+Nird_7    ird_s6   iring    ird_s7 vss  nmos_lvt  l=60n  nfin=64
+Nird_8    ird_s7   iring    ird_s8 vss  nmos_lvt  l=60n  nfin=64
+Nird_9    ird_s8   iring    ird_s9 vss  nmos_lvt  l=60n  nfin=64
+Nird_10   ird_s9   iring    ird_s10 vss  nmos_lvt  l=60n  nfin=64
+Nird_11   ird_s10  iring    ird_s11 vss  nmos_lvt  l=60n  nfin=64
+Nird_12   ird_s11  iring    ird_s12 vss  nmos_lvt  l=60n  nfin=64
+Nird_13   ird_s12  iring    ird_s13 vss  nmos_lvt  l=60n  nfin=64
+Nird_14   ird_s13  iring    ird_s14 vss  nmos_lvt  l=60n  nfin=64
+Nird_15   ird_s14  iring    ird_s15 vss  nmos_lvt  l=60n  nfin=64
+Nird_16   ird_s15  iring    vss    vss  nmos_lvt  l=60n  nfin=64
+
+* Bias noise filter, corner near 80 kHz, which leaves the rest to the pfix
+* filter. Each 1-fin bypass device leaks about 0.5 nA at 125 C, so the
+* resistor is kept at 50 kohm (0.1 mV). At 5 Mohm the feed moved 4 %.
+Rbf       iring    gmb      {50k*res_scale}
+Cbf       gmb      vss      {40p*cap_scale}
 Nbf_n     iring    byp      gmb   vss  nmos_lvt  l=20n  nfin=1
 Nbf_p     iring    byp_n    gmb   vdd  pmos_lvt  l=20n  nfin=1
 
-* 2.5 times iring into the fixed diode
-Nmb       pdiode   gmb      vss   vss  nmos_lvt  l=60n  nfin=22
+* fixed mirror, 20 times iring into the fixed diode
+Nmb_1     pdiode   gmb      mb_s1  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_2     mb_s1    gmb      mb_s2  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_3     mb_s2    gmb      mb_s3  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_4     mb_s3    gmb      mb_s4  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_5     mb_s4    gmb      mb_s5  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_6     mb_s5    gmb      mb_s6  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_7     mb_s6    gmb      mb_s7  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_8     mb_s7    gmb      mb_s8  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_9     mb_s8    gmb      mb_s9  vss  nmos_lvt  l=60n  nfin=1325
+Nmb_10    mb_s9    gmb      mb_s10 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_11    mb_s10   gmb      mb_s11 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_12    mb_s11   gmb      mb_s12 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_13    mb_s12   gmb      mb_s13 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_14    mb_s13   gmb      mb_s14 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_15    mb_s14   gmb      mb_s15 vss  nmos_lvt  l=60n  nfin=1325
+Nmb_16    mb_s15   gmb      vss    vss  nmos_lvt  l=60n  nfin=1325
 
-* fixed diode at the old pbias density, 3 uA a fin
-Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=48
+* Fixed diode at the arrays' density, about 2.65 uA a fin. Its offset
+* against the arrays sets most of the feed's sigma (1.2 % of the fixed share
+* at 384 fins), so it runs at 1 mA where 48 fins gave 3.4 %.
+Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=384
 
-* Array-gate filter. R*C^2 of 1e-15 keeps the resistor's own noise under the
-* budget from 1 MHz up. Nothing that switches hangs on pfix, so its leakage
-* is the arrays' gates alone.
+* Array-gate filter, 6.25 us. R*C^2 of 1.6e-15 holds the resistor's own noise
+* to 5e-9 of the feed at 1 MHz. Only gates and the bypass's junctions hang on
+* pfix, and the bypass sits across Rpf with no voltage on it.
 Rpf       pdiode   pfix     {25k*res_scale}
-Cpf       pfix     vdd      {200p*cap_scale}
+Cpf       pfix     vdd      {250p*cap_scale}
 Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
+
+* At wake the arrays of the ring and the divide-by-2 leave triode and their
+* drains fall, which draws 12 to 25 fC out of pfix. Ckick returns about
+* 19 fC from the rising enable, so the feed lands within 0.06 % of its
+* settled value instead of 0.15 % (benches/feed_wake.sp).
+Ckick     en       pfix     {27f*cap_scale}
 
 * ------------------------------------------------------------------------------
 *  Tuning share
@@ -97,24 +140,41 @@ Npf_byp   pdiode   byp      pfix  vss  nmos_lvt  l=20n  nfin=4
 * base share of VDD/R, and Kvco/f holds over corners and ranges. Its gate
 * line is ptune, which drives the tuning arrays straight, so the share
 * scales with the range code through the arrays alone (R43).
-Nvt       vtail    iring    vss   vss  nmos_lvt  l=60n  nfin=2
-Nva_1     vomir    vcs      vtail vss  nmos_slvt l=20n  nfin=4
-Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=20n  nfin=4
-Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
-Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=2
+
+* amplifier tail, a quarter of the diode's stack at its fins over length
+Nvt_1     vtail    iring    vt_s1  vss  nmos_lvt  l=60n  nfin=22
+Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=22
+Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=22
+Nvt_4     vt_s3    iring    vss    vss  nmos_lvt  l=60n  nfin=22
+
+* 16-fin slvt inputs at about 8 to 30 uA each. The pair must sit between two
+* limits: with vctrl at the window's top Nva_2's drain (ptune) lies 0.15 V
+* under its gate, and at the bottom the tail needs vtail above ground. lvt
+* inputs starved the tail at ss -40 C (1.35e-8 of feed noise), and 64-fin
+* slvt inputs let vcs fall 5 % short of vctrl at ss 125 C.
+Nva_1     vomir    vcs      vtail vss  nmos_slvt l=40n  nfin=16
+Nva_2     ptune    vctrl    vtail vss  nmos_slvt l=40n  nfin=16
+
+* loads at Nvp's density, so vomir sits at ptune's level and the mirror sees
+* matched drains
+Nva_3     vomir    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=12
+Nva_4     ptune    vomir    vdd   vdd  pmos_lvt  l=60n  nfin=12
 Cvc       ptune    vdd      {10f*cap_scale}
 
-* 9 uA at mid-window
-Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=4
-Rvc       vcs      vss      {38k*res_scale}
+* Output device at the arrays' density, 221 uA at mid-window. The share's
+* relative noise and offset fall with its current, and at 9 uA the device
+* and Rvc alone put 2.4e-8 on the feed at 1 MHz.
+Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=96
+Rvc       vcs      vss      {1.58k*res_scale}
 
 * ------------------------------------------------------------------------------
 *  Output arrays
 * ------------------------------------------------------------------------------
 * 7 + 2*range units, each 100 fins on pfix and 25 on ptune, so the tuning
 * share keeps its old ratio to the fixed share. Each segment reaches vring
-* through its own drain switch at about twice its fins, about 15 mV at
-* range 7. Switching in the drains keeps the filtered gate line free of
+* through its own drain switch at about 2.6 times its fins, 12 mV at ss,
+* range 7, band 31 and the window's top, which costs 2.2 % of the array
+* current. Switching in the drains keeps the filtered gate line free of
 * switch noise and leakage.
 Nrf_b     drn_b    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=700
 Nrt_b     drn_b    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=175
@@ -317,5 +377,38 @@ Cw_tap_fb      tap_fb   vss  {0.15f*wire_scale}
 Cw_split       split    vss  {0.15f*wire_scale}
 Cw_phase_a     phase_a  vss  {0.15f*wire_scale}
 Cw_phase_b     phase_b  vss  {0.15f*wire_scale}
+Cw_ird_s1      ird_s1   vss  {0.15f*wire_scale}
+Cw_ird_s2      ird_s2   vss  {0.15f*wire_scale}
+Cw_ird_s3      ird_s3   vss  {0.15f*wire_scale}
+Cw_ird_s4      ird_s4   vss  {0.15f*wire_scale}
+Cw_ird_s5      ird_s5   vss  {0.15f*wire_scale}
+Cw_ird_s6      ird_s6   vss  {0.15f*wire_scale}
+Cw_ird_s7      ird_s7   vss  {0.15f*wire_scale}
+Cw_ird_s8      ird_s8   vss  {0.15f*wire_scale}
+Cw_ird_s9      ird_s9   vss  {0.15f*wire_scale}
+Cw_ird_s10     ird_s10  vss  {0.15f*wire_scale}
+Cw_ird_s11     ird_s11  vss  {0.15f*wire_scale}
+Cw_ird_s12     ird_s12  vss  {0.15f*wire_scale}
+Cw_ird_s13     ird_s13  vss  {0.15f*wire_scale}
+Cw_ird_s14     ird_s14  vss  {0.15f*wire_scale}
+Cw_ird_s15     ird_s15  vss  {0.15f*wire_scale}
+Cw_mb_s1       mb_s1    vss  {0.15f*wire_scale}
+Cw_mb_s2       mb_s2    vss  {0.15f*wire_scale}
+Cw_mb_s3       mb_s3    vss  {0.15f*wire_scale}
+Cw_mb_s4       mb_s4    vss  {0.15f*wire_scale}
+Cw_mb_s5       mb_s5    vss  {0.15f*wire_scale}
+Cw_mb_s6       mb_s6    vss  {0.15f*wire_scale}
+Cw_mb_s7       mb_s7    vss  {0.15f*wire_scale}
+Cw_mb_s8       mb_s8    vss  {0.15f*wire_scale}
+Cw_mb_s9       mb_s9    vss  {0.15f*wire_scale}
+Cw_mb_s10      mb_s10   vss  {0.15f*wire_scale}
+Cw_mb_s11      mb_s11   vss  {0.15f*wire_scale}
+Cw_mb_s12      mb_s12   vss  {0.15f*wire_scale}
+Cw_mb_s13      mb_s13   vss  {0.15f*wire_scale}
+Cw_mb_s14      mb_s14   vss  {0.15f*wire_scale}
+Cw_mb_s15      mb_s15   vss  {0.15f*wire_scale}
+Cw_vt_s1       vt_s1    vss  {0.15f*wire_scale}
+Cw_vt_s2       vt_s2    vss  {0.15f*wire_scale}
+Cw_vt_s3       vt_s3    vss  {0.15f*wire_scale}
 
 .ends vco

@@ -12,14 +12,15 @@ from conftest import ROOT
 BENCH = ROOT / "benches" / "ilfd_start.sp"
 
 # Ideal waves in place of the blocks. The ring runs at 5.6 GHz at range 3
-# and scales as 7 + 2*range, so the deck picks ranges 2, 3 and 4, and each
-# band of the ring is 3 % apart. Phase i runs at half the ring times
-# (1 + offset) and stops at t_stop.
+# and band 15 and scales as 7 + 2*range, so the search picks ranges 2, 3 and
+# 4 for 2.38, 2.79 and 3.2 GHz, and each band of the ring is 2 % apart.
+# Phase i runs at half the ring times (1 + offset) and stops at t_stop.
 CASE = """* synthetic divide-by-2 start case
-.param range=3 band_ring=15 band=15 vc=0.35 inject=1 vdd=0.7
+.param range=3 band_ring=15 band=15 vc=0.35 inject=1 stimulus=0 f_inj=5e9 vdd=0.7
 .param offset=0 t_stop=1
-.param f_ring={5.6e9*(7+2*range)/13*(1+0.03*(band_ring-15))}
+.param f_ring={5.6e9*(7+2*range)/13*(1+0.02*(band_ring-15))}
 .param f_div={f_ring/2*(1+offset)}
+.csparam vdd_c={vdd}
 
 .subckt vco out
 Bring ring1 0 v=0.35+0.35*sin(2*pi*{f_ring}*time)
@@ -57,43 +58,45 @@ def rows(output):
     found = []
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 6 and words[0].isdigit():
-            found.append((int(words[0]), int(words[1]), float(words[4]), int(float(words[5]))))
+        if len(words) == 7 and words[0].isdigit():
+            found.append((int(words[0]), int(words[1]), float(words[2]), float(words[5]), int(float(words[6]))))
     return found
 
 
-def test_a_divider_at_half_the_ring_locks_at_every_range_picked(tmp_path):
+def test_a_divider_at_half_the_ring_locks_at_every_point(tmp_path):
     code, output = run_case(tmp_path)
     assert code == 0, output
-    assert "ranges picked for 2.4, 2.8 and 3.2 GHz: 2 3 4" in output
+    assert "ranges picked for 2.38, 2.79 and 3.2 GHz: 2 3 4" in output
     found = rows(output)
-    assert sorted({row[0] for row in found}) == [2, 3, 4]
-    assert len(found) == 9
-    assert all(abs(row[2]) < 0.5 and row[3] == 1 for row in found)
+    assert [(row[0], row[1]) for row in found] == [(2, 0), (2, 0), (3, 15), (3, 15), (4, 31), (4, 31)]
+    assert [row[2] for row in found[:2]] == pytest.approx([0.2499, 0.4501], abs=1e-4)
+    assert all(abs(row[3]) < 0.5 and row[4] == 1 for row in found)
 
 
 def test_a_slip_of_two_degrees_passes(tmp_path):
     # slip = -1800 * offset degrees over five output periods
     code, output = run_case(tmp_path, offset=-2 / 1800)
     assert code == 0, output
-    assert all(row[2] == pytest.approx(2.0, abs=0.3) for row in rows(output))
+    assert all(row[3] == pytest.approx(2.0, abs=0.3) for row in rows(output))
 
 
 def test_a_slip_of_four_degrees_fails(tmp_path):
     code, output = run_case(tmp_path, offset=-4 / 1800)
     assert code == 1
-    assert all(row[2] == pytest.approx(4.0, abs=0.3) and row[3] == 0 for row in rows(output))
-    assert "FAIL 9 checks failed" in output
+    found = rows(output)
+    assert len(found) == 6
+    assert all(row[3] == pytest.approx(4.0, abs=0.3) and row[4] == 0 for row in found)
+    assert "FAIL 6 checks failed" in output
 
 
 def test_a_slip_of_the_other_sign_fails(tmp_path):
     code, output = run_case(tmp_path, offset=4 / 1800)
     assert code == 1
-    assert all(row[2] == pytest.approx(-4.0, abs=0.3) for row in rows(output))
+    assert all(row[3] == pytest.approx(-4.0, abs=0.3) for row in rows(output))
 
 
 def test_a_divider_that_stops_fails(tmp_path):
     # phase i and ib stop at 3 ns, before five periods are read from 2.2 ns
     code, output = run_case(tmp_path, stop_end=3e-9)
     assert code == 1
-    assert "FAIL divider not running at range 3 with the ring at band 15" in output
+    assert "FAIL divider not running at range 2, band 0" in output

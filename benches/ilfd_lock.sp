@@ -18,7 +18,7 @@ ilfd tracking, lock edges and margins (from the repository root: ngspice -b benc
 .include analog/ilfd.sp
 .include analog/outbuf.sp
 
-.options method=trap
+.options method=trap rshunt=1e9
 .csparam vdd_c={vdd}
 
 * ------------------------------------------------------------------------------

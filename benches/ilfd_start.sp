@@ -18,7 +18,7 @@ ilfd start from the enabled operating point under injection (from the repository
 .include analog/ilfd.sp
 .include analog/outbuf.sp
 
-.options method=trap
+.options method=trap rshunt=1e9
 .csparam vdd_c={vdd}
 
 * ------------------------------------------------------------------------------

@@ -4,12 +4,12 @@
 
 * Two cross-coupled negative-resistance cells in a ring with a twist, built
 * from the ring's own inverters (slvt, 40 nm) and fed from the top by output
-* arrays on the ring's own gate lines at 0.485 of its current. The cells run near
+* arrays on the ring's own gate lines at 0.49 of its current. The cells run near
 * the ring's current density, so their supply vtop settles where vring does and
 * the frequency follows current over capacitance and swing as the ring's
 * does (failure log 3.21). The fixed load is MOS gate capacitance in the
-* ring's form, and the bank has the ring's ratio of bank to fixed load, so
-* band steps move both alike.
+* ring's form with a small passive part, and the bank has the ring's ratio
+* of bank to fixed load, so band steps move both alike.
 
 .subckt ilfd inj_p inj_n pfix ptune band4 band3 band2 band1 band0 range2 range1 range0 en
 + i q ib qb vdd vss
@@ -64,17 +64,20 @@ Ns2_nb    sw_2s    range2   vss      vss  nmos_lvt  l=20n  nfin=4
 * ------------------------------------------------------------------------------
 *  Output arrays on the ring's gate lines
 * ------------------------------------------------------------------------------
-* 7 + 2*range units of 48.5 fins on pfix and 12.5 on ptune, 0.485 of the
-* ring's unit, so only the arrays themselves mismatch against the ring.
+* 7 + 2*range units of 49 fins on pfix and 12.25 on ptune, 0.49 of the
+* ring's unit and its 4:1 split, so only the arrays themselves mismatch
+* against the ring. The unit puts the free-running divider 2 to 8 % above
+* half the ring over corners, both temperature ends, bands and window ends
+* (failure log 3.33), clear of the -0.7 % that the upper lock margin needs.
 * Drain switches at about twice the fins, as in the ring.
-Nrf_b     drn_b    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=340
-Nrt_b     drn_b    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=85
-Nrf_0     drn_0    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=97
+Nrf_b     drn_b    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=343
+Nrt_b     drn_b    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=86
+Nrf_0     drn_0    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=98
 Nrt_0     drn_0    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=24
-Nrf_1     drn_1    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=194
+Nrf_1     drn_1    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=196
 Nrt_1     drn_1    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=49
-Nrf_2     drn_2    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=388
-Nrt_2     drn_2    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=97
+Nrf_2     drn_2    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=392
+Nrt_2     drn_2    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=98
 
 Nds_b     vtop     sw_b     drn_b    vdd  pmos_slvt l=20n  nfin=850
 Nds_0     vtop     sw_0     drn_0    vdd  pmos_slvt l=20n  nfin=242
@@ -89,41 +92,46 @@ Nvt_off   vtop     enb      vss      vss  nmos_lvt  l=20n  nfin=4
 *  Cells
 * ------------------------------------------------------------------------------
 
-* Forward inverters of 240 fins and latch inverters of 168 give each node
-* 408 fins of each type, about half the ring's 800 for half its current.
-* A latch of 0.7 times the forward inverter keeps the cells differential
-* under the injection; 0.4 to 0.5 let them fall into a common-mode state
-* at ss (failure log 3.21).
+* Forward inverters of 240 fins and latch inverters of 144 give each node
+* 384 fins of each type, about half the ring's 800 for half its current.
+* The latch's contention slows the cells more at 125 C than at -40 C, so a
+* latch of 0.6 times the forward inverter, against 0.7 before, halves the
+* divider's loss against the ring from cold to hot. At 0.55 the cells held
+* their common-mode state under injection at ss, 125 C, and 0.4 to 0.5 did
+* so before (failure log 3.21, 3.33).
 Nf1a_p    i        q        vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf1a_n    i        q        tail1    vss  nmos_slvt l=40n  nfin=240
 Nf1b_p    ib       qb       vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf1b_n    ib       qb       tail1    vss  nmos_slvt l=40n  nfin=240
-Nl1a_p    i        ib       vtop     vdd  pmos_slvt l=40n  nfin=168
-Nl1a_n    i        ib       tail1    vss  nmos_slvt l=40n  nfin=168
-Nl1b_p    ib       i        vtop     vdd  pmos_slvt l=40n  nfin=168
-Nl1b_n    ib       i        tail1    vss  nmos_slvt l=40n  nfin=168
+Nl1a_p    i        ib       vtop     vdd  pmos_slvt l=40n  nfin=144
+Nl1a_n    i        ib       tail1    vss  nmos_slvt l=40n  nfin=144
+Nl1b_p    ib       i        vtop     vdd  pmos_slvt l=40n  nfin=144
+Nl1b_n    ib       i        tail1    vss  nmos_slvt l=40n  nfin=144
 
 * stage 2 takes stage 1 with the twist
 Nf2a_p    q        ib       vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf2a_n    q        ib       tail2    vss  nmos_slvt l=40n  nfin=240
 Nf2b_p    qb       i        vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf2b_n    qb       i        tail2    vss  nmos_slvt l=40n  nfin=240
-Nl2a_p    q        qb       vtop     vdd  pmos_slvt l=40n  nfin=168
-Nl2a_n    q        qb       tail2    vss  nmos_slvt l=40n  nfin=168
-Nl2b_p    qb       q        vtop     vdd  pmos_slvt l=40n  nfin=168
-Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
+Nl2a_p    q        qb       vtop     vdd  pmos_slvt l=40n  nfin=144
+Nl2a_n    q        qb       tail2    vss  nmos_slvt l=40n  nfin=144
+Nl2b_p    qb       q        vtop     vdd  pmos_slvt l=40n  nfin=144
+Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=144
 
 * ------------------------------------------------------------------------------
 *  Tails and injection
 * ------------------------------------------------------------------------------
 
-* Each tail reaches ground through a weak 20-fin path of its own and, while
+* Each tail reaches ground through a weak 40-fin path of its own and, while
 * its injection switch is on, through the shared 480-fin sink. The ring's
 * antiphase outputs give the sink to one cell at a time, at twice the output
 * frequency, so each cell pulls down hard only in its half of the injection
 * cycle (A CMOS Frequency Synthesizer with an Injection-Locked Frequency
 * Divider for a 5 GHz Wireless LAN Receiver, Tracking ILFD). The weak path
-* keeps a cell from floating high while its switch is off.
+* keeps a cell from floating high while its switch is off. With the weaker
+* latch, 20 and 30 fins let the cells sit in their common-mode state under
+* injection at ss, 125 C, range 6, band 31; 40 fins keep them swinging
+* (failure log 3.33).
 *
 * The ring's NMOS sit on ground, while the cells see the switch and the sink
 * in series. Their resistance rises with temperature, which lifted the tails
@@ -135,8 +143,8 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 * drift further, but the cells then sat in their common-mode state for up
 * to 2 ns after release at ss, 125 C, in the fastest bands, and pulled in
 * too late for the lock runs (failure log 3.27 to 3.30).
-Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
-Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=40
+Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=40
 Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=120
 Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=120
 Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=480
@@ -165,11 +173,18 @@ Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 * Inverted MOS capacitors to vdd in the ring's form, so the load follows the
 * ring's over corners. The lock range lies mostly below the free-running
 * frequency (3.21), so the divider is set to run a few percent above half
-* the ring.
-Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=810
-Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=810
-Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=810
-Ncap_qb   qb       vdd      qb       vss  nmos_slvt l=100n nfin=810
+* the ring. 44 fins of each were traded for 10 fF of passive capacitance,
+* which follows cap_scale like the ring's larger bank. It lifts the divider
+* about 1.3 % at ff and lowers it about 1.5 % at ss against the ring, which
+* brings the two corners together (failure log 3.33).
+Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=766
+Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=766
+Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=766
+Ncap_qb   qb       vdd      qb       vss  nmos_slvt l=100n nfin=766
+Cfix_i    i        vss      {10f*cap_scale}
+Cfix_ib   ib       vss      {10f*cap_scale}
+Cfix_q    q        vss      {10f*cap_scale}
+Cfix_qb   qb       vss      {10f*cap_scale}
 
 * Binary bank of 7.31 fF units on each node, sized so that band 0 to band 31
 * spans the same frequency ratio as the ring's bank (1.93 at tt, range 3),

@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 CORNER  ?= tt_0p70v_25c
 CONFIG  := signoff/gieclk.toml
 
-.PHONY: all setup build test pytest signoff loop band plots settle-transistors pending clean
+.PHONY: all setup build test pytest signoff loop band ilfd-full plots settle-transistors pending clean
 
 all: build
 
@@ -111,6 +111,15 @@ band: build
 	    signoff sim $(CONFIG) band -j 1 --corner $$corner --at temp=-40,125 --out build/signoff/band_$$corner \
 	        || status=1; \
 	done; exit $$status
+
+# Outside CI: the ilfd bench over every band at both window ends of the
+# ranges kept, with every draw's own lock edges, at one corner. The bench's
+# lines are kept in runs/ilfd_full, a failed run's too.
+ILFD_FULL_SIM := build/signoff/ilfd_full_$(CORNER)
+ilfd-full: build
+	@mkdir -p runs/ilfd_full
+	signoff sim $(CONFIG) ilfd_full -j 1 --corner $(CORNER) --out $(ILFD_FULL_SIM); status=$$?; \
+	cat $(ILFD_FULL_SIM)/spec/ilfd_full/*/command.log > runs/ilfd_full/$(CORNER).txt; exit $$status
 
 # Outside CI: the settling run with every block in transistors, timed.
 settle-transistors: build

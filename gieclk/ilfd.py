@@ -138,13 +138,16 @@ def read_feed(path, point, count):
 
 @dataclasses.dataclass(frozen=True)
 class Chirp:
-    """An injection at 2 * centre * (1 + start), held from inject_on for
-    PULL_IN, then moving at rate (relative offset a second)."""
+    """An injection at 2 * centre, held from inject_on for PULL_IN, then
+    moving at approach (relative offset a second) to start and on at rate
+    to span. The divide-by-2 pulls in fastest at its own frequency, so the
+    hold is there and the approach takes it to where the sweep begins."""
 
     centre: float
     start: float
     rate: float
     span: float
+    approach: float = 0.0
 
     @property
     def inject_on(self):
@@ -157,33 +160,46 @@ class Chirp:
         return self.inject_on + PULL_IN
 
     @property
+    def rate_start(self):
+        """End of the approach, where the sweep at rate begins."""
+        if self.start == 0:
+            return self.sweep_start
+        if self.approach * self.start <= 0:
+            raise DeckError(f"an approach at {self.approach:g} a second never reaches {self.start:+.4f}")
+        return self.sweep_start + self.start / self.approach
+
+    @property
     def stop(self):
-        return self.sweep_start + abs((self.span - self.start) / self.rate)
+        return self.rate_start + abs((self.span - self.start) / self.rate)
 
     def offset(self, time):
         """Relative offset of the injection over two against centre."""
         time = np.asarray(time, dtype=float)
-        return self.start + self.rate * np.clip(time - self.sweep_start, 0.0, None)
+        approach = self.approach * np.clip(time - self.sweep_start, 0.0, self.rate_start - self.sweep_start)
+        return approach + self.rate * np.clip(time - self.rate_start, 0.0, None)
 
     def cycles(self):
         """Injection phase expression in cycles, for a B source."""
-        held = f"{2 * self.centre * (1 + self.start):.9e}*(time-{self.inject_on:.6e})"
-        swept = f"{self.centre * self.rate:.9e}*(time-{self.sweep_start:.6e})*(time-{self.sweep_start:.6e})"
-        return f"({held}+(time>{self.sweep_start:.6e}?{swept}:0))"
+        begin, turn = f"{self.sweep_start:.6e}", f"{self.rate_start:.6e}"
+        held = f"{2 * self.centre:.9e}*(time-{self.inject_on:.6e})"
+        reach = f"(min(time,{turn})-{begin})"
+        approach = f"{self.centre * self.approach:.9e}*{reach}*{reach}"
+        swept = f"(time-{turn})*({2 * self.centre * self.start:.9e}+{self.centre * self.rate:.9e}*(time-{turn}))"
+        return f"({held}+(time>{begin}?{approach}:0)+(time>{turn}?{swept}:0))"
 
     def fastest(self):
-        return 2 * self.centre * (1 + max(self.start, self.span))
+        return 2 * self.centre * (1 + max(0.0, self.start, self.span))
 
-    def slower(self, start, span):
-        """The same chirp RATE_RATIO times slower, from start to span."""
-        return Chirp(self.centre, start, self.rate / RATE_RATIO, span)
+    def slower(self):
+        """The same chirp with its sweep RATE_RATIO times slower."""
+        return dataclasses.replace(self, rate=self.rate / RATE_RATIO)
 
 
 def chirp_sources(corner, chirp):
     """Antiphase cosines from zero, held low until they start, into drivers
     of the ring's splitter sizes."""
     middle = corner.vdd / 2
-    half = 1 / (4 * chirp.centre * (1 + chirp.start))
+    half = 1 / (4 * chirp.centre)
     phase = f"6.283185307*{chirp.cycles()}"
     return [
         "* injection driver, the ring's splitter arm and driver",
@@ -336,10 +352,11 @@ def read_chirp(path, chirp, final=True):
     if slipped is None:
         raise BenchError(f"{path}: no slip up to {chirp.span * 100:+.1f} % of the injection over two; "
                          f"the lock edge lies beyond the chirp")
-    slope, intercept = injection_line(injection_edges, chirp.sweep_start, time[-1])
+    if slipped < chirp.rate_start:
+        raise BenchError(f"{path}: the divide-by-2 slips at {slipped * 1e9:.3f} ns, on the approach to "
+                         f"{chirp.start * 100:+.2f} %, before the sweep")
+    slope, intercept = injection_line(injection_edges, chirp.rate_start, time[-1])
     offset = (slope * slipped + intercept) / 2 / free - 1
-    if (offset - chirp.start) * chirp.rate <= 0:
-        raise BenchError(f"{path}: the slip at {offset * 100:+.2f} % does not lie beyond the chirp's start")
     return free, float(offset)
 
 
@@ -523,9 +540,10 @@ def edge_chirps(drawn, draws, worst, tracking, first):
     for seed in draws:
         for side, point in worst[seed].items():
             reached = first[f"chirp_{side}_first_s{seed}"][1]
-            fast = Chirp(tracking[seed][point][1], START_SHARE * reached, EDGE_RATE[side], 1.5 * reached)
+            fast = Chirp(tracking[seed][point][1], START_SHARE * reached, EDGE_RATE[side], 1.5 * reached,
+                         FIRST_RATE[side])
             chirps[f"chirp_{side}_fast_s{seed}"] = (drawn[seed], point, fast)
-            chirps[f"chirp_{side}_slow_s{seed}"] = (drawn[seed], point, fast.slower(fast.start, fast.span))
+            chirps[f"chirp_{side}_slow_s{seed}"] = (drawn[seed], point, fast.slower())
     return chirps
 
 

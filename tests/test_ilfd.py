@@ -153,7 +153,7 @@ def chirp_file(path, chirp, edge, step=0.5e-12, cut=None):
 def expected_offset(chirp, edge):
     """Offset of the injection when the output has fallen half a cycle behind
     it from the edge on, by the same model as chirp_file."""
-    begin = chirp.sweep_start + (edge - chirp.start) / chirp.rate
+    begin = chirp.rate_start + (edge - chirp.start) / chirp.rate
     time = np.linspace(begin, begin + 20e-9, 200001)
     half = chirp.centre * (1 + chirp.offset(time))
     lag = np.concatenate([[0.0], np.cumsum((half[1:] + half[:-1]) / 2 * np.diff(time))]) - FREE * (time - begin)
@@ -215,25 +215,69 @@ def test_chirp_that_never_injects_fails(tmp_path):
         ilfd.read_chirp(path, chirp)
 
 
-def test_chirp_phase_expression_gives_the_injection_frequency():
-    chirp = ilfd.Chirp(FREE, 0.02, 1e7, 0.12)
-    text = re.sub(r"\(time>([0-9.e+-]+)\?(.*):0\)\)$", r"((\2) if time > \1 else 0))", chirp.cycles())
+def python_expression(text):
+    """A B-source expression of the form (time>X?Y:0) in Python."""
+    while "?" in text:
+        mark = text.index("?")
+        open_at = text.rindex("(time>", 0, mark)
+        depth, index = 0, mark
+        while True:
+            index += 1
+            depth += {"(": 1, ")": -1}.get(text[index], 0)
+            if depth == 0 and text[index] == ":":
+                break
+        close_at = text.index(")", index)
+        condition, value = text[open_at + 1:mark], text[mark + 1:index]
+        text = text[:open_at] + f"(({value}) if {condition} else 0)" + text[close_at + 1:]
+    return text
+
+
+@pytest.mark.parametrize("chirp", [ilfd.Chirp(FREE, 0.0, 1e7, 0.12),
+                                   ilfd.Chirp(FREE, 0.05, 3.5e6, 0.15, 1e7),
+                                   ilfd.Chirp(FREE, -0.12, -1e7, -0.4, -3e7)])
+def test_chirp_phase_expression_gives_the_injection_frequency(chirp):
+    text = python_expression(chirp.cycles())
 
     def cycles(time):
-        return eval(text, {"time": time})
+        return eval(text, {"time": time, "min": min})
 
-    for time in (chirp.sweep_start - 1e-9, chirp.sweep_start + 4e-9):
+    for time in (chirp.inject_on + 1e-9, chirp.sweep_start + 0.5e-9, chirp.rate_start + 2e-9, chirp.stop):
         rate = (cycles(time + 1e-15) - cycles(time - 1e-15)) / 2e-15
         assert rate == pytest.approx(2 * FREE * (1 + chirp.offset(time)), rel=1e-6)
 
 
 def test_chirp_times_and_slower_copy():
-    chirp = ilfd.Chirp(FREE, 0.02, 1e7, 0.12)
-    assert chirp.stop - chirp.sweep_start == pytest.approx(10e-9)
-    slower = chirp.slower(0.05, 0.1)
-    assert slower.rate == pytest.approx(1e7 / 2 ** 1.5) and (slower.start, slower.span) == (0.05, 0.1)
-    assert chirp.offset(chirp.sweep_start + 2e-9) == pytest.approx(0.04)
-    assert chirp.offset(chirp.sweep_start - 2e-9) == pytest.approx(0.02)
+    chirp = ilfd.Chirp(FREE, 0.05, 1e7, 0.12, 2e7)
+    assert chirp.rate_start - chirp.sweep_start == pytest.approx(2.5e-9)
+    assert chirp.stop - chirp.rate_start == pytest.approx(7e-9)
+    assert chirp.offset(chirp.sweep_start - 1e-9) == 0.0
+    assert chirp.offset(chirp.sweep_start + 1e-9) == pytest.approx(0.02)
+    assert chirp.offset(chirp.rate_start + 2e-9) == pytest.approx(0.07)
+    slower = chirp.slower()
+    assert slower.rate == pytest.approx(1e7 / 2 ** 1.5)
+    assert (slower.start, slower.span, slower.approach) == (0.05, 0.12, 2e7)
+
+
+@pytest.mark.parametrize("start, approach", [(0.05, 0.0), (0.05, -1e7), (-0.1, 1e7)])
+def test_approach_that_never_reaches_the_start_fails(start, approach):
+    with pytest.raises(DeckError):
+        ilfd.Chirp(FREE, start, 1e7 if start > 0 else -1e7, 2 * start, approach).stop
+
+
+@pytest.mark.parametrize("chirp, edge", [(ilfd.Chirp(FREE, 0.03, 1e7 / 2 ** 1.5, 0.09, 1e7), 0.06),
+                                         (ilfd.Chirp(FREE, -0.1, -3e7 / 2 ** 1.5, -0.3, -3e7), -0.2)])
+def test_chirp_after_an_approach_with_a_known_edge(tmp_path, chirp, edge):
+    path, _ = chirp_file(tmp_path / "chirp.txt", chirp, edge)
+    free, offset = ilfd.read_chirp(path, chirp)
+    assert free == pytest.approx(FREE, rel=1e-4)
+    assert offset == pytest.approx(expected_offset(chirp, edge), abs=5e-4)
+
+
+def test_slip_on_the_approach_fails(tmp_path):
+    chirp = ilfd.Chirp(FREE, 0.10, 3e6, 0.12, 1e7)
+    path, _ = chirp_file(tmp_path / "chirp.txt", chirp, 0.03)
+    with pytest.raises(BenchError, match="approach"):
+        ilfd.read_chirp(path, chirp)
 
 
 def test_chirp_deck_drives_the_divider_and_stops_the_ring(cases):

@@ -1,0 +1,88 @@
+.. ==============================================================================
+..  ilfdbench.rst - failures met while bringing up the ilfd bench
+.. ==============================================================================
+
+==================
+ilfd bench failures
+==================
+
+Each entry gives the symptom, the cause and the fix, and names the run that
+showed it. Runs are listed in runs/ilfdbench/record.rst under their tags.
+
+1. Runs of the bench
+====================
+
+1.1 Three runs of the bench at one corner
+-----------------------------------------
+
+Symptom
+   The first ``signoff sim signoff/gieclk.toml ilfd --corner tt_0p70v_25c``
+   started the bench three times at once, in folders tt_0p70v_25c,
+   tt_0p70v_25c_wire_scale_1 and tt_0p70v_25c_wire_scale_2, with six
+   ngspice processes between them (run tt-1, stopped by hand after 33 s).
+
+Cause
+   The rows feed_deviation and feed_drift carried ``at = { wire_scale = 1 }``.
+   signoff takes that as a parameter combination of its own beside the
+   corner's default, which already has wire_scale 1, so the bench ran once
+   for the default rows, once for these two and once for the 2x_wire rows.
+   Without -j, signoff also runs every combination side by side.
+
+Fix
+   The two rows have no at key, so they are judged at the corner's own
+   wire_scale of 1 alone, and the bench runs twice a corner. Runs while
+   designing use ``-j 1`` so that one bench at a time holds two ngspice
+   processes.
+
+1.2 Feed read of a file with the array currents beside the ring
+---------------------------------------------------------------
+
+Symptom
+   The synthetic feed case of tests/test_ilfd.py failed with "row 1 has 10
+   columns, not 6", and the feed decks of run tt-1 had written the ring and
+   five array currents into one file of ten columns. The run was stopped
+   before it read them.
+
+Cause
+   The ring's read (band.read_held, through model.ring_point) takes a file
+   of exactly three vectors, inj_p, inj_n and vctrl.
+
+Fix
+   The feed deck writes the ring as the band bench does and the array
+   currents to a second file, NAME_array.txt, and the feed read takes the
+   ring's read window from the first and averages the currents of the second
+   over it (run tt-2).
+
+2. Lock edges
+=============
+
+2.1 Slip of a chirp lies well past the static edge
+--------------------------------------------------
+
+Symptom
+   Chirps of the injection up from the divide-by-2's own frequency slipped at
+   +10.52, +9.24 and +8.48 % at 1e7, 3.5e6 and 1.25e6 a second (tt, range 3,
+   band 15, mid-window, scratch runs s1-up1 to s1-up3, schematic). Even at
+   the slowest rate, 47 ns of sweep, the slip moved by 0.76 % when the rate
+   was cut by 2.83.
+
+Cause
+   Near the edge the locked phase sits close to the unstable one and relaxes
+   ever more slowly, so a sweep passes the edge before the phase leaves. For
+   a smooth phase equation the overshoot grows as the rate to the power 2/3.
+   With an upper lock range of about 8 % at 2.9 GHz a rate that keeps the
+   overshoot under 0.1 % would take several hundred nanoseconds to cross 1 %.
+
+Fix
+   Each edge is swept at two rates 2^(3/2) apart, whose overshoots differ by
+   a factor of 2, and the edge is taken as twice the slower slip less the
+   faster one. The three scratch slips give +7.96 % from the two faster
+   rates and +7.72 % from the two slower ones, so the estimate still carries
+   a few tenths of a percent. The first chirp of a run finds where the edge
+   lies, so that the two edge chirps start halfway to it.
+
+Open
+   The extrapolation is checked against slower chirps only in the scratch
+   runs above. The full sweep (make ilfd-full) measures every draw's edges
+   the same way, so it checks the edges' spread over seeds, not the delay
+   law.

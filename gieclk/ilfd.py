@@ -35,8 +35,10 @@ FEED_BAND       = band.SEARCH_BAND
 # stages of the ring's own splitter sizes, so the divide-by-2 sees real
 # edges from a driver of the ring's strength. It is held low, the
 # divide-by-2's rest state, for the free-running read of the same run,
-# then holds near the divide-by-2's own frequency for PULL_IN and sweeps
-# outward at a constant rate.
+# then holds at the divide-by-2's own frequency for PULL_IN_CYCLES output
+# cycles and sweeps outward. The divide-by-2 pulled in within about 4.5
+# output cycles at tt from 1.7 to 2.9 GHz (runs tt-3 and s1-up1), and the
+# lock check reads the last LOCK_WINDOW edges before the sweep.
 #
 # A chirp passes the lock edge before it slips, because the phase near the
 # fold of its locked branch relaxes ever more slowly. For a smooth phase
@@ -48,7 +50,7 @@ FEED_BAND       = band.SEARCH_BAND
 # slower chirp's delay is half the other's, and the edge is 2 * slow - fast.
 # A first chirp from the divide-by-2's own frequency at FIRST_RATE finds
 # where the edge lies, and both edge chirps start from half that offset.
-PULL_IN         = 3.0e-9
+PULL_IN_CYCLES  = 10
 RATE_RATIO      = 2 ** 1.5
 FIRST_RATE      = {"up": 1.0e7, "down": -3.0e7}
 FIRST_SPAN      = {"up": 0.15, "down": -0.45}
@@ -138,7 +140,7 @@ def read_feed(path, point, count):
 
 @dataclasses.dataclass(frozen=True)
 class Chirp:
-    """An injection at 2 * centre, held from inject_on for PULL_IN, then
+    """An injection at 2 * centre, held from inject_on for PULL_IN_CYCLES, then
     moving at approach (relative offset a second) to start and on at rate
     to span. The divide-by-2 pulls in fastest at its own frequency, so the
     hold is there and the approach takes it to where the sweep begins."""
@@ -157,7 +159,7 @@ class Chirp:
 
     @property
     def sweep_start(self):
-        return self.inject_on + PULL_IN
+        return self.inject_on + PULL_IN_CYCLES / self.centre
 
     @property
     def rate_start(self):

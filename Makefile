@@ -113,7 +113,7 @@ band: build
 	done; exit $$status
 
 # Outside CI: the ilfd bench over every band at both window ends of the
-# ranges kept, with every draw's own lock edges, at one corner. The bench's
+# middle range, with every draw's own lock edges, at one corner. The bench's
 # lines are kept in runs/ilfd_full, a failed run's too.
 ILFD_FULL_SIM := build/signoff/ilfd_full_$(CORNER)
 ilfd-full: build

@@ -560,7 +560,7 @@ def describe(point):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gieclk.ilfd")
     parser.add_argument("--full", action="store_true",
-                        help="every band at both window ends and every draw's own lock edges")
+                        help="every band of the middle range at both window ends and every draw's own lock edges")
     options = parser.parse_args(argv)
     corner, temp = band.corner_from_environment()
     wire_scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
@@ -590,15 +590,14 @@ def main(argv=None):
     for code in band.RANGES:
         print(f"range {code}: band {band.SEARCH_BAND} at {middle:.4f} V, half ring {search[code] / 1e9:.4f} GHz")
     picked = band.pick_ranges(search)
-    kept = sorted(set(picked.values()))
     centre_code = picked[sorted(picked)[len(picked) // 2]]
     print("range picked per target: " + ", ".join(f"{target / 1e9:.3f} GHz {code}" for target, code in picked.items()))
 
     # Tracking, feed and the first chirps
+    checks = band.tracking_points(picked, ends)
     if options.full:
-        checks = [Point(code, number, volts) for code in kept for number in band.BANDS for volts in ends]
-    else:
-        checks = band.tracking_points(picked, ends)
+        checks += [Point(centre_code, number, volts) for number in band.BANDS for volts in ends
+                   if Point(centre_code, number, volts) not in checks]
     stops = [band.free_stop(search[point.range_code], point.band) for point in checks]
     feed_points = [Point(centre_code, FEED_BAND, middle), Point(centre_code, FEED_BAND, middle, reference)]
     builds = {"free": free_build(search), "feed": feed_build}

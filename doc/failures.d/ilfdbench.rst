@@ -56,6 +56,48 @@ Fix
 2. Lock edges
 =============
 
+2.2 Down chirp not in lock before its sweep
+-------------------------------------------
+
+Symptom
+   Run tt-2 at wire_scale 2 stopped with "chirp_down_fast_s0.txt: the
+   divide-by-2 is not in lock before the sweep: its phase moves 0.052 output
+   cycles over its last 4 edges". That chirp held its injection at -13.7 %,
+   half the first chirp's slip of -27.4 %, for 3 ns before sweeping.
+
+Cause
+   Pulled in from free running at a large offset, the divide-by-2 takes
+   longer than the 3 ns hold to settle its phase. At +6 % the scratch run
+   s1-up2 still moved 0.048 output cycles over eight edges after 2.8 ns,
+   while from its own frequency (s1-up1) it held within 0.001 after 1.4 ns.
+
+Fix
+   Every chirp now holds the injection at the divide-by-2's own frequency
+   for the pull-in, then moves at the first chirp's rate to where its sweep
+   begins, and sweeps on from there at its own rate. A slip on the approach
+   fails the run. The same down chirp then slipped at -24.92 % at tt
+   (scratch run s1-down-approach).
+
+2.3 Pull-in longer than its hold at the slowest band
+----------------------------------------------------
+
+Symptom
+   With the approach of 2.2, run tt-3 at wire_scale 2 stopped again on the
+   down chirp with a phase moving 0.200 output cycles over the last four
+   edges before the sweep. That chirp ran at range 1, band 0, 0.2499 V,
+   where the divide-by-2 runs at 1.73 GHz.
+
+Cause
+   The pull-in from the injection's start takes a number of output cycles,
+   not a time. The phase settled within 0.001 cycles about 2.5 ns after the
+   injection started at 1.73 GHz (4.3 cycles) against 1.4 ns at 2.95 GHz
+   (4.1 cycles, s1-up1), so a fixed hold of 3 ns left the lock check
+   inside the pull-in at the slow band.
+
+Fix
+   The hold is ten output cycles of the chirp's centre, so that the four
+   edges of the lock check come after the pull-in at every band (run tt-4).
+
 2.1 Slip of a chirp lies well past the static edge
 --------------------------------------------------
 

@@ -48,15 +48,16 @@ FEED_BAND       = band.SEARCH_BAND
 # second (scratch chirp runs, schematic, runs/ilfdbench record). Each edge
 # is therefore swept at two rates RATE_RATIO apart, 2^(3/2), so that the
 # slower chirp's delay is half the other's, and the edge is 2 * slow - fast.
-# A first chirp from the divide-by-2's own frequency at FIRST_RATE finds
-# where the edge lies, and both edge chirps start from half that offset.
+# A first chirp at band 15, mid-window, from the divide-by-2's own
+# frequency at FIRST_RATE finds where the edge lies. Both edge chirps then
+# pull in at the divide-by-2's own frequency at the worst tracking case,
+# move at FIRST_RATE to START_SHARE of that offset, and sweep on from there.
 PULL_IN_CYCLES  = 10
 RATE_RATIO      = 2 ** 1.5
 FIRST_RATE      = {"up": 1.0e7, "down": -3.0e7}
 FIRST_SPAN      = {"up": 0.15, "down": -0.45}
 EDGE_RATE       = {"up": 1.0e7 / RATE_RATIO, "down": -3.0e7 / RATE_RATIO}
 START_SHARE     = 0.5
-SPAN_SPARE      = 0.005
 CHIRP_STEPS     = 50
 LOCK_WINDOW     = 4
 LOCK_SPREAD     = 0.02
@@ -89,7 +90,9 @@ def drawn_corner(corner, seed, folder):
 # Bias and ring with the injection load, as the band bench runs them, with
 # the drain current of every ring device gated by pfix or ptune written out
 # beside the ring. Those devices are the ring's output arrays, whatever
-# their names, and their sum is the ring's feed.
+# their names, and their sum is the ring's feed. The drift is taken from the
+# ring's frequency at fixed codes, which a relock after a temperature step
+# relies on, and not from the feed, whose slope is set to cancel the ring's.
 
 def array_devices(corner):
     """Names of the devices of the ring whose gate is pfix or ptune."""
@@ -226,6 +229,9 @@ def chirp_deck(corner, point, chirp):
     """Bias, ring feed with the ring stopped in its drains, divide-by-2 on
     the chirp and five buffers, from an operating point with phase i low.
     The deck has no control block, and a session runs it (run_chirp)."""
+    # The ring stops in its drains while its gate lines stay biased, so no
+    # point is spent on it. The divide-by-2 ran free within 0.02 % of its
+    # rate beside the running ring (run tt-4 of the runs/ilfdbench record).
     lines = decks.preamble("ilfd bench, divide-by-2 on a chirped injection", corner)
     lines += band.sources(corner, point)
     lines += ["Vring_off ring_off 0 0",
@@ -300,12 +306,14 @@ def slip_time(times, phase, sweep_start):
     """Time at which the phase first lies SLIP output cycles from where it
     held over the last LOCK_WINDOW edges before sweep_start.
 
-    Lock is read from the phase alone. A locked divide-by-2 holds its phase
-    on the stable branch of its phase equation, and that branch lies within
-    one period of the injection's pull, one injection cycle or half an
-    output cycle, so a phase that has moved by SLIP from a locked start has
-    slipped and cannot be a locked state seen late. The start must itself be
-    locked: its phase may spread by no more than LOCK_SPREAD.
+    Lock is read from the phase alone. The injection's pull on the phase
+    repeats every injection cycle, and a locked divide-by-2 sits on the
+    rising side of that pull, between its least and its greatest value, a
+    stretch shorter than one injection cycle or half an output cycle. A
+    phase that has moved by SLIP from a locked start has therefore left
+    that stretch and slipped, and no locked state, however late it is seen
+    or however far the chirp has moved it, reads as a slip. The start must
+    itself be locked: its phase may spread by no more than LOCK_SPREAD.
     """
     times, phase = np.asarray(times, float), np.asarray(phase, float)
     before = np.nonzero(times < sweep_start)[0]

@@ -422,3 +422,36 @@ def test_feed_read_refuses_a_short_or_garbled_file(tmp_path):
     currents.unlink()
     with pytest.raises(WaveError):
         ilfd.read_feed(path, point, 2)
+
+
+# ------------------------------------------------------------------------------
+#  Tracking
+# ------------------------------------------------------------------------------
+
+def free_file(path, ring, divider, span=3.2e-9, step=0.5e-12, start=0.3e-9):
+    """A whole free-running run: the ring from a held start on inj_p and the
+    divide-by-2 running free on ia."""
+    time = np.arange(0.0, span, step)
+    ring_phase = np.clip(time - start, 0.0, None) * ring
+    return write_columns(path, time, [square(ring_phase), square(time * divider), np.full_like(time, 0.25)])
+
+
+@pytest.mark.parametrize("divider, error", [(2.95e9, (2.95 / 2.9 - 1) * 100), (2.85e9, (2.85 / 2.9 - 1) * 100)])
+def test_tracking_of_a_known_divider_against_half_the_ring(tmp_path, divider, error):
+    from gieclk.band import tracking_error_pct
+    half, free = ilfd.read_tracking(free_file(tmp_path / "free.txt", 5.8e9, divider), Point(3, 15, 0.25))
+    assert half == pytest.approx(2.9e9, rel=1e-5) and free == pytest.approx(divider, rel=1e-5)
+    assert tracking_error_pct([free], [half])[0] == pytest.approx(error, abs=1e-3)
+
+
+def test_tracking_refuses_a_short_or_garbled_run(tmp_path):
+    from gieclk.band import ShortRead
+    from gieclk.model import ShortRun
+    point = Point(3, 15, 0.25)
+    with pytest.raises((ShortRead, ShortRun)):
+        ilfd.read_tracking(free_file(tmp_path / "short.txt", 5.8e9, 2.95e9, span=1.4e-9), point)
+    path = free_file(tmp_path / "free.txt", 5.8e9, 2.95e9)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + ["0.1 0.2 0.3"] + lines[101:]) + "\n")
+    with pytest.raises(WaveError):
+        ilfd.read_tracking(path, point)

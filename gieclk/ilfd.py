@@ -537,19 +537,22 @@ def ring_build(corner, group, prefix, lengths):
     return band.ring_deck(corner, group, prefix, lengths)
 
 
-def first_chirps(drawn, draws, point, centre):
-    """The chirps that find each edge, from the divide-by-2's own frequency."""
-    return {f"chirp_{side}_first_s{seed}": (drawn[seed], point, Chirp(centre, 0.0, FIRST_RATE[side], FIRST_SPAN[side]))
-            for seed in draws for side in FIRST_RATE}
+def first_chirps(corner, point, centre):
+    """The chirps of the nominal draw that find each edge, from the
+    divide-by-2's own frequency."""
+    return {f"chirp_{side}_first": (corner, point, Chirp(centre, 0.0, FIRST_RATE[side], FIRST_SPAN[side]))
+            for side in FIRST_RATE}
 
 
 def edge_chirps(drawn, draws, worst, tracking, first):
     """Both rates of each edge at the draw's worst tracking case for it, from
-    START_SHARE of the first chirp's slip to half as far again beyond it."""
+    START_SHARE of the nominal first chirp's slip to half as far again
+    beyond it. Each draw's chirps are centred on its own divide-by-2, so a
+    draw whose feed moves it keeps its edges inside the sweep."""
     chirps = {}
     for seed in draws:
         for side, point in worst[seed].items():
-            reached = first[f"chirp_{side}_first_s{seed}"][1]
+            reached = first[f"chirp_{side}_first"][1]
             fast = Chirp(tracking[seed][point][1], START_SHARE * reached, EDGE_RATE[side], 1.5 * reached,
                          FIRST_RATE[side])
             chirps[f"chirp_{side}_fast_s{seed}"] = (drawn[seed], point, fast)
@@ -616,7 +619,7 @@ def main(argv=None):
     count = len(array_devices(corner))
     readers = {"free": read_tracking, "feed": lambda path, point: read_feed(path, point, count)}
     first = pool.run({name: job for batch in batches.values() for name, job in to_run(batch).items()},
-                     first_chirps(drawn, edge_draws, feed_points[0], search[centre_code]))
+                     first_chirps(corner, feed_points[0], search[centre_code]))
     tracking, feed = {}, {}
     for (kind, seed), batch in batches.items():
         readings = settle_batch(pool, drawn[seed], f"{kind}_s{seed}_", batch, readers[kind], builds[kind])

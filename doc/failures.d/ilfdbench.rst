@@ -128,3 +128,27 @@ Open
    runs above. The full sweep (make ilfd-full) measures every draw's edges
    the same way, so it checks the edges' spread over seeds, not the delay
    law.
+
+3. Full sweep
+=============
+
+3.1 First chirp of a seed ended short of its edge
+-------------------------------------------------
+
+Symptom
+   The first make ilfd-full at tt (run full-1) stopped with
+   "chirp_up_first_s1.txt: no slip up to +15.0 % of the injection over
+   two; the lock edge lies beyond the chirp".
+
+Cause
+   Each draw's first chirp was centred on the nominal draw's ring at range
+   3, band 15, 0.35 V. Seed 1 feeds its ring 11.5 % more current than the
+   nominal draw (run tt-4), so its divide-by-2 ran about 8 % above that
+   centre, and a sweep to +15 % of the centre reached only about +7 % of
+   its own frequency, short of its upper edge near +9 %.
+
+Fix
+   Only the nominal draw runs the first chirps, centred on its own search.
+   Every draw's edge chirps are centred on its own divide-by-2 at its worst
+   tracking case, measured in the same run, and start from half the nominal
+   slip and sweep to half as far again beyond it (run full-2).

@@ -152,3 +152,27 @@ Fix
    Every draw's edge chirps are centred on its own divide-by-2 at its worst
    tracking case, measured in the same run, and start from half the nominal
    slip and sweep to half as far again beyond it (run full-2).
+
+3.2 Bench form reads the upper margin high (open)
+-------------------------------------------------
+
+Symptom
+   At tt the full sweep (run full-2) gave a smallest upper margin of
+   7.370 % over every band of range 3 with each draw's own edges, against
+   8.806 % from the bench (run tt-4) and 8.324 % from the bench's six points
+   with the sweep's own nominal edges.
+
+Cause
+   Two parts, both of sampling. The divide-by-2 runs slowest against the
+   ring in the top bands of the middle range (seed 2, range 3, band 31,
+   0.2499 V, -1.159 % against -0.284 % at the six points), and the bench
+   reads band 31 only in the top range. The upper edge also moves with
+   band and range: +9.116 % at range 4, band 31 against +8.17 to +8.63 %
+   at range 3, bands 23 to 31, so the single edge of the bench, read where
+   its own tracking is worst, is not the smallest.
+
+Open
+   Both rows still hold at tt with more than 4 % to spare. Adding bands
+   0, 15 and 31 of the middle range to the bench's points costs about 3 CPU
+   minutes a run over its budget of 8, so it is not done; ss and ff have
+   not been swept.

@@ -104,3 +104,47 @@ feed         7772 points, 20.5 s         7728 points, 20.0 s
 chirps       61279 points, 266.5 s       60943 points, 264.3 s
 all          104770 points, 501.4 s      104129 points, 496.0 s
 ===========  ==========================  ==========================
+
+3. Full sweep
+=============
+
+The full sweep is ``make ilfd-full CORNER=tt_0p70v_25c``, which runs
+``signoff sim signoff/gieclk.toml ilfd_full -j 1 --corner tt_0p70v_25c``
+and keeps the bench's lines in runs/ilfd_full/tt_0p70v_25c.txt. It reads
+every band of range 3, the range picked for the middle target, at both
+window ends beside the bench's six points, for the nominal draw and seeds 1
+to 5, and each draw's own lock edges at its own worst tracking cases.
+
+full-1 stopped on the first up chirp of seed 1 (failure note 3.1). full-2
+ran to its end at wire_scale 1 and printed the figures in the table below
+(schematic), with 625500 time points and 66.3 CPU minutes, of which
+330913 points and 2422 CPU s were tracking runs and 281421 points and 1515
+CPU s chirps.
+
+======================================  ==========
+Figure                                  full-2
+======================================  ==========
+ilfd_full.tracking_min_pct              -1.1589
+ilfd_full.tracking_max_pct              3.5456
+ilfd_full.lock_up_pct                   8.6325
+ilfd_full.lock_down_pct                 -19.593
+ilfd_full.margin_low_pct                16.742
+ilfd_full.margin_high_pct               7.3735
+ilfd_full.ci_margin_low_difference_pct  -0.82605
+ilfd_full.ci_margin_high_difference_pct 0.95423
+======================================  ==========
+
+The nominal draw's upper edge was read at range 3, band 29, 0.2499 V, the
+worst tracking case of the sweep for that draw, at +8.632 %, against
++9.116 % at range 4, band 31 in tt-4. Over the draws the upper edges lay
+from +8.174 to +8.632 % and the lower from -23.498 to -19.593 %. The
+smallest tracking error, -1.159 %, was seed 2 at range 3, band 31, 0.2499
+V, a band that the bench's six points leave out in that range.
+
+Computed with the nominal draw's edges, the bench's six points give margins
+of 16.742 % below and 8.324 % above. Every band of the middle range with
+each draw's own edges gives 17.568 % below and 7.370 % above. The bench's
+form therefore reads the upper margin 0.954 % high at tt and the lower
+0.826 % low. Run tt-4 itself, whose upper edge came from range 4, band 31,
+read 8.806 % above, 1.436 % over the full sweep. The draws' own edges moved a draw's worst upper margin by at
+most 0.457 % (seed 5) against the nominal draw's edges.

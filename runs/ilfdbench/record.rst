@@ -51,8 +51,9 @@ feed_drift_pct_per_25c = 1.23863, with first chirps at range 3, band 15,
 0.35 V slipping at +10.496 and -27.423 %. tt-3 stopped on the down chirp
 again at wire_scale 2 (failure note 2.3) after the same second round.
 
-tt-4 is the bench's first whole run, both wire scales, exit code 1 because
-feed_deviation is missed. Its lines are kept in
+tt-4 is the bench's first whole run, both wire scales, at commit a9c2d1b,
+exit code 1 because feed_deviation is missed. Later commits renamed its
+first chirps and changed only the full sweep's chirps. Its lines are kept in
 runs/ilfdbench/work/tt-4 (git-ignored). The table gives the figures it
 printed.
 

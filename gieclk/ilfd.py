@@ -560,6 +560,38 @@ def edge_chirps(drawn, draws, worst, tracking, first):
     return chirps
 
 
+def own_edge_margins(errors, edges_pct, ci_points):
+    """Margins of the full sweep with each draw's own edges against those
+    with the nominal draw's.
+
+    errors is {(draw, Point): tracking %} and edges_pct {draw: {"up": %,
+    "down": %}}. Returns ({draw: (up, down, smallest low margin with its own
+    edges, with the nominal edges, smallest high margin the same)},
+    {"ci_low", "ci_high": smallest margins at ci_points with the nominal
+    edges, "full_low", "full_high": smallest over every point with each
+    draw's own edges}).
+    """
+    def smallest(margins, keys):
+        return lowest({key: margins[key] for key in keys})[1]
+
+    corner = edges_pct[NOMINAL]
+    low = {key: margin_low_pct(value, corner["down"]) for key, value in errors.items()}
+    high = {key: margin_high_pct(value, corner["up"]) for key, value in errors.items()}
+    own_low = {key: margin_low_pct(value, edges_pct[key[0]]["down"]) for key, value in errors.items()}
+    own_high = {key: margin_high_pct(value, edges_pct[key[0]]["up"]) for key, value in errors.items()}
+    rows = {}
+    for seed in sorted({key[0] for key in errors}):
+        own = [key for key in errors if key[0] == seed]
+        rows[seed] = (edges_pct[seed]["up"], edges_pct[seed]["down"], smallest(own_low, own), smallest(low, own),
+                      smallest(own_high, own), smallest(high, own))
+    ci = [key for key in errors if key[1] in ci_points]
+    if not ci:
+        raise WaveError("none of the bench's own points is in the sweep")
+    compared = {"ci_low": smallest(low, ci), "ci_high": smallest(high, ci),
+                "full_low": lowest(own_low)[1], "full_high": lowest(own_high)[1]}
+    return rows, compared
+
+
 def describe(point):
     return f"range {point.range_code} band {point.band:2d} at {point.vctrl:.4f} V"
 
@@ -626,8 +658,8 @@ def main(argv=None):
         (tracking if kind == "free" else feed)[seed] = readings
 
     # Tracking table
-    errors = {seed: {point: band.tracking_error_pct([free], [half])[0] for point, (half, free) in tracking[seed].items()}
-              for seed in DRAWS}
+    errors = {seed: {point: band.tracking_error_pct([free], [half])[0]
+                     for point, (half, free) in tracking[seed].items()} for seed in DRAWS}
     print("draw  point                           half ring GHz   divide-by-2 GHz   tracking %")
     for seed in DRAWS:
         for point in checks:
@@ -694,27 +726,22 @@ def main(argv=None):
 
     # Own edges against the corner's
     if options.full:
+        rows, compared = own_edge_margins(every, edges_pct, band.tracking_points(picked, ends))
         print("draw   own edges up, down %   margin low own / corner %   margin high own / corner %")
-        own_low, own_high = {}, {}
-        for seed in DRAWS:
-            own = [key for key in every if key[0] == seed]
-            own_low |= {key: margin_low_pct(every[key], edges_pct[seed]["down"]) for key in own}
-            own_high |= {key: margin_high_pct(every[key], edges_pct[seed]["up"]) for key in own}
-            print(f"{seed:4d}   {edges_pct[seed]['up']:+8.3f} {edges_pct[seed]['down']:+8.3f}   "
-                  f"{lowest({key: own_low[key] for key in own})[1]:10.3f} / {lowest({key: low_margin[key] for key in own})[1]:8.3f}   "
-                  f"{lowest({key: own_high[key] for key in own})[1]:11.3f} / {lowest({key: high_margin[key] for key in own})[1]:8.3f}")
-        ci_points = band.tracking_points(picked, ends)
-        ci = [key for key in every if key[1] in ci_points]
-        ci_low, ci_high = lowest({key: low_margin[key] for key in ci})[1], lowest({key: high_margin[key] for key in ci})[1]
-        full_low, full_high = lowest(own_low)[1], lowest(own_high)[1]
-        print(f"CI form (bands 0, 15 and 31, the corner's edges): margin low {ci_low:.3f} %, high {ci_high:.3f} %")
-        print(f"every band with each draw's own edges: margin low {full_low:.3f} %, high {full_high:.3f} %")
-        figure("ci_margin_low_difference_pct", ci_low - full_low)
-        figure("ci_margin_high_difference_pct", ci_high - full_high)
+        for seed, (up_own, down_own, low_own, low_corner, high_own, high_corner) in rows.items():
+            print(f"{seed:4d}   {up_own:+8.3f} {down_own:+8.3f}   {low_own:10.3f} / {low_corner:8.3f}   "
+                  f"{high_own:11.3f} / {high_corner:8.3f}")
+        print(f"CI form (bands 0, 15 and 31, the corner's edges): margin low {compared['ci_low']:.3f} %, "
+              f"high {compared['ci_high']:.3f} %")
+        print(f"every band with each draw's own edges: margin low {compared['full_low']:.3f} %, "
+              f"high {compared['full_high']:.3f} %")
+        figure("ci_margin_low_difference_pct", compared["ci_low"] - compared["full_low"])
+        figure("ci_margin_high_difference_pct", compared["ci_high"] - compared["full_high"])
 
     # Cost
     runner = pool.runner
-    print("\n".join(band.cost_lines(pool.codes, {name: rows for name, (rows, _) in runner.timings.items()}, runner.cpu)))
+    points = {name: rows for name, (rows, _) in runner.timings.items()}
+    print("\n".join(band.cost_lines(pool.codes, points, runner.cpu)))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
 

@@ -455,3 +455,28 @@ def test_tracking_refuses_a_short_or_garbled_run(tmp_path):
     path.write_text("\n".join(lines[:100] + ["0.1 0.2 0.3"] + lines[101:]) + "\n")
     with pytest.raises(WaveError):
         ilfd.read_tracking(path, point)
+
+
+# ------------------------------------------------------------------------------
+#  Full sweep against the bench form
+# ------------------------------------------------------------------------------
+
+def test_own_edges_against_the_nominal_edges():
+    ci_point, other = Point(3, 15, 0.25), Point(3, 31, 0.25)
+    errors = {(0, ci_point): 0.5, (0, other): -1.0, (2, ci_point): 1.0, (2, other): -2.0}
+    edges = {0: {"up": 8.0, "down": -20.0}, 2: {"up": 7.0, "down": -22.0}}
+    rows, compared = ilfd.own_edge_margins(errors, edges, [ci_point])
+    assert rows[0][4] == pytest.approx(ilfd.margin_high_pct(-1.0, 8.0)) == pytest.approx(rows[0][5])
+    assert rows[2][4] == pytest.approx(ilfd.margin_high_pct(-2.0, 7.0))
+    assert rows[2][5] == pytest.approx(ilfd.margin_high_pct(-2.0, 8.0))
+    assert rows[2][2] == pytest.approx(ilfd.margin_low_pct(1.0, -22.0))
+    assert compared["ci_high"] == pytest.approx(ilfd.margin_high_pct(0.5, 8.0))
+    assert compared["full_high"] == pytest.approx(ilfd.margin_high_pct(-2.0, 7.0))
+    assert compared["ci_low"] == pytest.approx(ilfd.margin_low_pct(1.0, -20.0))
+    assert compared["full_low"] == pytest.approx(ilfd.margin_low_pct(0.5, -20.0))
+
+
+def test_own_edges_need_the_bench_points_in_the_sweep():
+    errors = {(0, Point(3, 31, 0.25)): -1.0}
+    with pytest.raises(WaveError):
+        ilfd.own_edge_margins(errors, {0: {"up": 8.0, "down": -20.0}}, [Point(3, 15, 0.25)])

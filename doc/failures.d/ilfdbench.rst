@@ -2,9 +2,9 @@
 ..  ilfdbench.rst - failures met while bringing up the ilfd bench
 .. ==============================================================================
 
-==================
+===================
 ilfd bench failures
-==================
+===================
 
 Each entry gives the symptom, the cause and the fix, and names the run that
 showed it. Runs are listed in runs/ilfdbench/record.rst under their tags.

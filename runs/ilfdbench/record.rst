@@ -21,19 +21,20 @@ then wire_scale 2.
 The table lists the scratch runs, each one deck at range 3, band 15,
 vctrl source 0.350 V.
 
-=================  ===================================================  ==============================================  ===========  =====
-Tag                Deck                                                 Figures printed                                 Time points  CPU s
-=================  ===================================================  ==============================================  ===========  =====
-s1-free            band.whole_deck, injection held low                  divide-by-2 2.95162 GHz, half ring 2.93412 GHz, 886          4.9
-                                                                        tracking +0.596 %
-s1-feed            ilfd.feed_deck at 25 and 50 C                        half ring 2.93462 and 2.96657 GHz, drift        1280         3.3
-                                                                        +1.089 % per 25 C, array 4.0617 and 4.0949 mA
-s1-up1             chirp from the divide-by-2's frequency, 1e7 /s       free 2.95077 GHz in the deck, slip +10.52 %     5911         25.1
-s1-up2             chirp held at +6 %, then 3.54e6 /s                   slip +9.24 %                                    7588         32.3
-s1-up3             chirp held at +7 %, then 1.25e6 /s                   slip +8.48 %                                    12518        53.1
-s1-down-approach   ilfd.run_chirp, approach to -13.7 % at -3e7 /s,      free 2.95100 GHz, slip -24.92 %                 6589         29.8
-                   then -1.06e7 /s
-=================  ===================================================  ==============================================  ===========  =====
+================  ===============================================  ============================================  ===========  =====
+Tag               Deck                                             Figures printed                               Time points  CPU s
+================  ===============================================  ============================================  ===========  =====
+s1-free           band.whole_deck, injection held low              divide-by-2 2.95162 GHz, half ring            886          4.9
+                                                                   2.93412 GHz, tracking +0.596 %
+s1-feed           ilfd.feed_deck at 25 and 50 C                    half ring 2.93462 and 2.96657 GHz, drift      1280         3.3
+                                                                   +1.089 % per 25 C, array 4.0617 and
+                                                                   4.0949 mA
+s1-up1            chirp from the divide-by-2's frequency, 1e7 /s   free 2.95077 GHz in the deck, slip +10.52 %   5911         25.1
+s1-up2            chirp held at +6 %, then 3.54e6 /s               slip +9.24 %                                  7588         32.3
+s1-up3            chirp held at +7 %, then 1.25e6 /s               slip +8.48 %                                  12518        53.1
+s1-down-approach  ilfd.run_chirp, approach to -13.7 % at -3e7 /s,  free 2.95100 GHz, slip -24.92 %               6589         29.8
+                  then -1.06e7 /s
+================  ===============================================  ============================================  ===========  =====
 
 The runs s1-up2 and s1-up3 were made with an earlier form of the chirp,
 held at their start offset from the injection's start. Their slips were
@@ -57,19 +58,19 @@ first chirps and changed only the full sweep's chirps. Its lines are kept in
 runs/ilfdbench/work/tt-4 (git-ignored). The table gives the figures it
 printed.
 
-==========================  ==============  ==============
-Figure                      wire_scale 1    wire_scale 2
-==========================  ==============  ==============
-ilfd.tracking_min_pct       -0.28391        -0.4042
-ilfd.tracking_max_pct       3.5456          3.4843
-ilfd.lock_up_pct            9.1156          9.0956
-ilfd.lock_down_pct          -19.593         -19.61
-ilfd.margin_low_pct         16.742          16.809
-ilfd.margin_high_pct        8.8058          8.6546
-ilfd.feed_deviation_pct     21.237          21.238
-ilfd.feed_drift_pct_per_25c 1.2298          1.2386
-ilfd.cpu_minutes            8.3572          8.2661
-==========================  ==============  ==============
+============================  ============  ============
+Figure                        wire_scale 1  wire_scale 2
+============================  ============  ============
+ilfd.tracking_min_pct         -0.28391      -0.4042
+ilfd.tracking_max_pct         3.5456        3.4843
+ilfd.lock_up_pct              9.1156        9.0956
+ilfd.lock_down_pct            -19.593       -19.61
+ilfd.margin_low_pct           16.742        16.809
+ilfd.margin_high_pct          8.8058        8.6546
+ilfd.feed_deviation_pct       21.237        21.238
+ilfd.feed_drift_pct_per_25c   1.2298        1.2386
+ilfd.cpu_minutes              8.3572        8.2661
+============================  ============  ============
 
 At wire_scale 1 the nominal draw's divide-by-2 ran +0.396 to +2.518 % off
 half the ring at the six points (range 1 band 0, range 3 band 15, range 4
@@ -122,18 +123,18 @@ ran to its end at wire_scale 1 and printed the figures in the table below
 330913 points and 2422 CPU s were tracking runs and 281421 points and 1515
 CPU s chirps.
 
-======================================  ==========
-Figure                                  full-2
-======================================  ==========
-ilfd_full.tracking_min_pct              -1.1589
-ilfd_full.tracking_max_pct              3.5456
-ilfd_full.lock_up_pct                   8.6325
-ilfd_full.lock_down_pct                 -19.593
-ilfd_full.margin_low_pct                16.742
-ilfd_full.margin_high_pct               7.3735
-ilfd_full.ci_margin_low_difference_pct  -0.82605
-ilfd_full.ci_margin_high_difference_pct 0.95423
-======================================  ==========
+========================================  ========
+Figure                                    full-2
+========================================  ========
+ilfd_full.tracking_min_pct                -1.1589
+ilfd_full.tracking_max_pct                3.5456
+ilfd_full.lock_up_pct                     8.6325
+ilfd_full.lock_down_pct                   -19.593
+ilfd_full.margin_low_pct                  16.742
+ilfd_full.margin_high_pct                 7.3735
+ilfd_full.ci_margin_low_difference_pct    -0.82605
+ilfd_full.ci_margin_high_difference_pct   0.95423
+========================================  ========
 
 The nominal draw's upper edge was read at range 3, band 29, 0.2499 V, the
 worst tracking case of the sweep for that draw, at +8.632 %, against

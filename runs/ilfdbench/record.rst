@@ -150,3 +150,8 @@ form therefore reads the upper margin 0.954 % high at tt and the lower
 0.826 % low. Run tt-4 itself, whose upper edge came from range 4, band 31,
 read 8.806 % above, 1.436 % over the full sweep. The draws' own edges moved a draw's worst upper margin by at
 most 0.457 % (seed 5) against the nominal draw's edges.
+
+tt-5 repeated the bench run of tt-4 at commit e5433af, after the merge of
+main and the full sweep's changes. Every figure printed matched tt-4 to
+the last digit at both wire scales. It took the same 104770 and 104129 time
+points, but 9.90 and 9.81 CPU minutes, the machine being busier.

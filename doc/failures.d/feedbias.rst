@@ -66,7 +66,7 @@ Fix
    An rvt sink on ng carries the core current times exp(-dVt/(n*UT)),
    which grows fastest when hot (0.2, 1.2 and 5.7 uA at -40, 25 and 125 C,
    tt). With it the nominal worst was 1.23 % on the previous core (tag
-   r16) and is 1.274 % with the final bias (tag final).
+   r16) and is 1.270 % with the final bias (tag final).
 
 1.4 Constant-gm core at half its current once widened
 -----------------------------------------------------
@@ -98,29 +98,27 @@ Cause
    loads' drop, which follows the tail current.
 
 Fix
-   Pair at l=100n, a 48 uA tail and 50 mV of degeneration: vr is within
-   0.42 % of vlo at every corner and both temperature ends (tag final, op
-   table). The tail mirror was widened (156-fin source, 48 and 192 fins),
-   and its share of iring at ss 125 C fell to -0.40 to +0.49 % over the
-   same seeds (tag g_v5ss).
-
-Open
-   The gain is still about 22 at ss 125 C: raising the tail current by
-   25 % through one seeded device moved iring by +0.71 % (tag sg).
+   Pair at l=100n, a 48 uA tail and 50 mV of degeneration: vr was within
+   0.42 % of vlo at every corner and both temperature ends (tag form1).
+   The tail mirror was widened (156-fin source, 48 and 192 fins), and its
+   share of iring at ss 125 C fell to -0.40 to +0.49 % over the same seeds
+   (tag g_v5ss). The gain was still about 22 there: raising the tail
+   current by 25 % through one seeded device moved iring by +0.71 % (tag
+   sg). With the pair at l=300n (1.8) vr is within 0.48 % (tag final).
 
 1.6 Drift over 1.5 % for two seeds, from the ring's own chain (open)
 ---------------------------------------------------------------------
 
 Symptom
-   With bias and ring both mismatched, seed 1 read 1.70 % per 25 C (ss
-   -40 C, range 7) and seed 5 1.70 % (ff 125 C, range 0), against 1.274 %
-   for the nominal draw (tag final).
+   With bias and ring both mismatched, seed 1 read 1.605 % per 25 C (ss
+   125 C, range 7) and seed 5 1.653 % (ff 125 C, range 0), against
+   1.270 % for the nominal draw (tag final).
 
 Cause
    With the bias alone mismatched and the ring nominal, seeds 1 to 5 read
-   1.287 to 1.365 % (tag finalb), so the bias moves the drift by at most
-   0.09 %. The ring's chain (input diode, fixed mirror and diode, tuning
-   amplifier) moves its array current by +9.1 % and -6.9 % for those seeds
+   1.269 to 1.320 % (tag finalb), so the bias moves the drift by at most
+   0.05 %. The ring's chain (input diode, fixed mirror and diode, tuning
+   amplifier) moves its array current by +8.9 % and -7.0 % for those seeds
    at tt, and its temperature slope moves as a range code would.
 
 Open
@@ -145,3 +143,25 @@ Cause
 Open
    The benches are unchanged apart from their bias instance. At the three
    corners they are made for, both pass with the new bias.
+
+1.8 Ring output near triode at ss 125 C
+---------------------------------------
+
+Symptom
+   With the core and ring output at 1600 and 840 fins (0.06 uA a fin,
+   l=4u, 50 mV of degeneration), iring fell 34 uA/V of its node voltage
+   near 0.40 V at ss 125 C, 1 % for 10 mV, against 18 uA/V for the previous
+   bias (tag rout). The ring's input diode sets that node, so its own
+   offset entered iring twice as strongly as before.
+
+Cause
+   The output device had about 0.22 V across it at ss 125 C and sat near
+   its saturation edge. Less degeneration did not help (31 and 29 uA/V at
+   35 and 25 mV, tag rout).
+
+Fix
+   Core, ring output and unit output at twice the fins (3200, 1680 and 40)
+   at the same currents: 20 uA/V at ss 125 C, 10 uA/V at tt 25 C (tag
+   rout, final). gp rose by 0.07 V, which moved vr 0.8 % high at ss 125 C
+   with the pair at l=100n (tag w2), so the pair went to l=300n (0.46 %,
+   tag w3) and the sink to 4300 fins to set the drift again (tag final).

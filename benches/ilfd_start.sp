@@ -45,7 +45,10 @@ ven        en_src    0  {vdd}
 
 * The ring is released from ring1 held low at time zero. Lock is a phase
 * slip under 3 degrees between five output periods and ten injection
-* periods from 2.2 ns, the read of the model bench's lock runs. The points
+* periods from 2.2 ns, the read of the model bench's lock runs. The ring's
+* periods still lengthen then as its supply settles, so the ten injection
+* periods are counted from the divider's first edge of the read, over the
+* same span as its five. The points
 * are those of the tracking check in ilfd_lock.sp: bands 0, 15 and 31 in
 * the ranges picked for 2.38, 2.79 and 3.2 GHz, at both window ends, with
 * the ring at the divider's band. Each result is preset to -1 before its
@@ -123,22 +126,14 @@ foreach k 1 2 3
     let d_ilfd = v(i)-v(ib)
     let l_1  = -1
     let l_6  = -1
-    let j_1  = -1
-    let j_11 = -1
     let r_1  = -1
     let r_11 = -1
     meas tran l_1  when d_ilfd=0 rise=1 td=2.2n
     meas tran l_6  when d_ilfd=0 rise=6 td=2.2n
-    meas tran j_1  when v(dinj_p)=0.35 rise=1 td=2.2n
-    meas tran j_11 when v(dinj_p)=0.35 rise=11 td=2.2n
     meas tran r_1  when v(xvco.ring1)=vhalf rise=1 td=2.2n
     meas tran r_11 when v(xvco.ring1)=vhalf rise=11 td=2.2n
     if r_11 le 0
       echo "FAIL ring not running at range $r, band $b"
-      quit 2
-    end
-    if j_11 le 0
-      echo "FAIL no injection from the ring at range $r, band $b"
       quit 2
     end
     let f_ring = 10/(r_11-r_1)
@@ -147,6 +142,14 @@ foreach k 1 2 3
       let n_fail = $failed + 1
       set failed = "$&n_fail"
     else
+      let j_1  = -1
+      let j_11 = -1
+      meas tran j_1  when v(dinj_p)=0.35 rise=1 td=$&l_1
+      meas tran j_11 when v(dinj_p)=0.35 rise=11 td=$&l_1
+      if j_11 le 0
+        echo "FAIL no injection from the ring at range $r, band $b"
+        quit 2
+      end
       let per    = (l_6-l_1)/5
       let f_ilfd = 1/per
       let slip   = ((l_6-l_1)-(j_11-j_1))/per*360

@@ -47,8 +47,8 @@ ven        en_src    0  {vdd}
 * slip under 3 degrees between five output periods and ten injection
 * periods from 2.2 ns, the read of the model bench's lock runs. The ring's
 * periods still lengthen then as its supply settles, so the ten injection
-* periods are counted from the divider's first edge of the read, over the
-* same span as its five. The points
+* periods are counted from the injection edge nearest the divider's first
+* edge of the read, over the same span as its five. The points
 * are those of the tracking check in ilfd_lock.sp: bands 0, 15 and 31 in
 * the ranges picked for 2.38, 2.79 and 3.2 GHz, at both window ends, with
 * the ring at the divider's band. Each result is preset to -1 before its
@@ -144,8 +144,9 @@ foreach k 1 2 3
     else
       let j_1  = -1
       let j_11 = -1
-      meas tran j_1  when v(dinj_p)=0.35 rise=1 td=$&l_1
-      meas tran j_11 when v(dinj_p)=0.35 rise=11 td=$&l_1
+      let t_j  = l_1-0.5/f_ring
+      meas tran j_1  when v(dinj_p)=0.35 rise=1 td=$&t_j
+      meas tran j_11 when v(dinj_p)=0.35 rise=11 td=$&t_j
       if j_11 le 0
         echo "FAIL no injection from the ring at range $r, band $b"
         quit 2

@@ -159,20 +159,12 @@ Nj1n_p    ig_n     inj_n    vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nj1n_n    ig_n     inj_n    vss      vss  nmos_lvt  l=20n  nfin=16
 
 * ------------------------------------------------------------------------------
-*  Hold state and start
+*  Hold state
 * ------------------------------------------------------------------------------
 
 * With en low vtop is clamped and i held low, so the divider restarts from
 * the same edge.
 Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
-
-* Started from the enabled operating point, the cells sit at their balanced
-* point and the tail injection drives both outputs of a cell alike, so they
-* took up to 4 ns to swing. Each edge of inj_p kicks phase i alone through
-* Ckick, which sets them swinging within the first nanosecond. With the
-* inputs held low it carries nothing, so the free-running frequency does
-* not move (failure log 3.34).
-Ckick     inj_p    i        {5f*cap_scale}
 
 * ------------------------------------------------------------------------------
 *  Fixed load and band bank

@@ -94,11 +94,11 @@ Nvt_off   vtop     enb      vss      vss  nmos_lvt  l=20n  nfin=4
 
 * Forward inverters of 240 fins and latch inverters of 144 give each node
 * 384 fins of each type, about half the ring's 800 for half its current.
-* The latch's contention slows the cells more at 125 C than at -40 C, so a
-* latch of 0.6 times the forward inverter, against 0.7 before, halves the
-* divider's loss against the ring from cold to hot. At 0.55 the cells held
-* their common-mode state under injection at ss, 125 C, and 0.4 to 0.5 did
-* so before (failure log 3.21, 3.33).
+* The latch's contention slows the cells more at 125 C than at -40 C. A
+* latch of 0.6 times the forward inverter, against 0.7 before, cuts the
+* divider's loss against the ring from -40 to 125 C from about 3.8 to 2.7 %
+* at tt. At 0.55 the cells held their common-mode state under injection at
+* ss, 125 C, and 0.4 to 0.5 did so before (failure log 3.21, 3.33).
 Nf1a_p    i        q        vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf1a_n    i        q        tail1    vss  nmos_slvt l=40n  nfin=240
 Nf1b_p    ib       qb       vtop     vdd  pmos_slvt l=40n  nfin=240
@@ -174,9 +174,10 @@ Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 * ring's over corners. The lock range lies mostly below the free-running
 * frequency (3.21), so the divider is set to run a few percent above half
 * the ring. 44 fins of each were traded for 10 fF of passive capacitance,
-* which follows cap_scale like the ring's larger bank. It lifts the divider
-* about 1.3 % at ff and lowers it about 1.5 % at ss against the ring, which
-* brings the two corners together (failure log 3.33).
+* which follows cap_scale like the ring's larger bank. A trade of 25 fF
+* moved the divider about +3.3 % at ff and -3.7 % at ss against the ring
+* and left tt in place, and 10 fF brings ff and ss together (failure log
+* 3.33).
 Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=766
 Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=766
 Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=766

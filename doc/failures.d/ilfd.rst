@@ -111,6 +111,24 @@ Fix
    lock range to -11.0 and +4.25 % of the divider's own frequency at tt,
    range 2, band 15, mid-window (tag ev), from about -22 and +5.3 %.
 
+   benches/ilfd_lock.sp then met its rows at the three corners, with the
+   edges taken at the worst tracking case of each (runs lock_tt, lock_ss
+   and lock_ff, 489 to 608 CPU s each). The table gives the result.
+
+   ====== ================ ================ ===============
+   Corner Tracking         Lock edges       Margins
+   ====== ================ ================ ===============
+   tt     +5.00 to +6.34 % -11.81, +4.48 %  6.22, 9.71 %
+   ss     +2.02 to +4.98 % -14.06, +4.27 %  9.78, 6.37 %
+   ff     +5.42 to +8.34 % -11.81, +4.92 %  4.46, 10.61 %
+   ====== ================ ================ ===============
+
+   The band bench at ff ran at -40 C and at 125 C without the stop of 3.25
+   and 3.26, and every lock check locked, range 0, band 0 at 125 C
+   included (+0.052 % off half the ring). Its tracking error was +5.21 to
+   +8.34 % at -40 C and +2.74 to +4.33 % at 125 C (signoff sim band, ff,
+   run folder build/signoff/ilfd_band_ff, schematic).
+
 3.34 Divide-by-2 slow to leave its balanced point under injection
 -----------------------------------------------------------------
 

@@ -212,3 +212,23 @@ uncertainty of their outputs (1.29e-03, 1.92e-03)", before any lock run.
 Its search deck search2a run again as it stands and with the divider's en
 tied low (tag msearch, runs/ilfd/work/msearch) gave ring periods within
 0.22 ps of each other, lengthening from 207.9 to 216.6 ps over one read.
+
+ilfd_lock.sp at ss, 0.665 V, 125 C (tag lock_ss, 489 CPU s) and at ff,
+0.735 V, -40 C (tag lock_ff, 511 CPU s) ended with exit code 0. The table
+gives the three corners.
+
+====== ====== ================ ============================ =========== ================ ================
+Corner Ranges Tracking         Worst case, free-running     Lock edges  Margins (low,    Power
+                                                                        high)
+====== ====== ================ ============================ =========== ================ ================
+tt     1 3 4  +5.00 to +6.34 % range 3, band 15, 0.2499 V   -11.81,     6.22, 9.71 %     0.93 to 1.65 mW
+                               2.974 GHz                    +4.48 %
+ss     2 4 7  +2.02 to +4.98 % range 4, band 15, 0.4276 V   -14.06,     9.78, 6.37 %     0.85 to 1.55 mW
+                               2.850 GHz                    +4.27 %
+ff     1 2 3  +5.42 to +8.34 % range 3, band 31, 0.2624 V   -11.81,     4.46, 10.61 %    1.28 to 2.03 mW
+                               4.394 GHz                    +4.92 %
+====== ====== ================ ============================ =========== ================ ================
+
+The edges are the last offsets that locked; the next offsets out, which did
+not lock, were -12.38 and +4.59 % (tt), -14.63 and +4.38 % (ss) and -12.38
+and +5.03 % (ff).

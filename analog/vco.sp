@@ -89,8 +89,9 @@ Nird_15   ird_s14  iring    ird_s15 vss  nmos_lvt  l=60n  nfin=64
 Nird_16   ird_s15  iring    vss    vss  nmos_lvt  l=60n  nfin=64
 
 * Bias noise filter, corner near 80 kHz, which leaves the rest to the pfix
-* filter. Each 1-fin bypass device leaks about 0.5 nA at 125 C, so the
-* resistor is kept at 50 kohm (0.1 mV). At 5 Mohm the feed moved 4 %.
+* filter. The bypass devices (about 0.5 nA each at 125 C) and the fixed
+* mirror's gates load gmb, so the resistor is kept at 50 kohm. gmb then
+* sits 0.63 mV under iring at ss 125 C. At 5 Mohm the feed moved 4 %.
 Rbf       iring    gmb      {50k*res_scale}
 Cbf       gmb      vss      {40p*cap_scale}
 Nbf_n     iring    byp      gmb   vss  nmos_lvt  l=20n  nfin=1
@@ -141,13 +142,15 @@ Ckick     en       pfix     {27f*cap_scale}
 * line is ptune, which drives the tuning arrays straight, so the share
 * scales with the range code through the arrays alone (R43).
 
-* amplifier tail, a quarter of the diode's stack at its fins over length
+* Amplifier tail, a 4-stack mirror of the input diode. It carries 60 uA with
+* vctrl at the window's top at tt and less lower down, where vtail nears
+* ground.
 Nvt_1     vtail    iring    vt_s1  vss  nmos_lvt  l=60n  nfin=22
 Nvt_2     vt_s1    iring    vt_s2  vss  nmos_lvt  l=60n  nfin=22
 Nvt_3     vt_s2    iring    vt_s3  vss  nmos_lvt  l=60n  nfin=22
 Nvt_4     vt_s3    iring    vss    vss  nmos_lvt  l=60n  nfin=22
 
-* 16-fin slvt inputs at about 8 to 30 uA each. The pair must sit between two
+* 16-fin slvt inputs at about 5 to 40 uA each. The pair must sit between two
 * limits: with vctrl at the window's top Nva_2's drain (ptune) lies 0.15 V
 * under its gate, and at the bottom the tail needs vtail above ground. lvt
 * inputs starved the tail at ss -40 C (1.35e-8 of feed noise), and 64-fin

@@ -193,6 +193,12 @@ between +0.165 and -0.038 % from step to step. wake_try2 (gear, 1 ns limit,
 capacitor, 1 kohm source resistor) stopped at en_in 94 ps after the edge,
 try_200p and try_50p at the same time point, and try_nokick at en_mid at
 21.88 ns. try_grid (tt, 60 ns, grid source) read -0.0051 % at release.
+fail_check, a copy of the final bench with the limit cut to 0.001 %, printed
+its FAIL line and exited 1 at tt.
+
+The array-gate filter's time constant, Rpf times Cpf, is 6.25 us at tt,
+9.0 us at ss and 4.0 us at ff (eight of them 50, 72 and 32 us); the fixed
+diode's 86 ohm adds little. The bias filter's is 2.0, 2.9 and 1.3 us.
 
 6. Band bench
 =============

@@ -103,20 +103,20 @@ Nf1a_p    i        q        vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf1a_n    i        q        tail1    vss  nmos_slvt l=40n  nfin=240
 Nf1b_p    ib       qb       vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf1b_n    ib       qb       tail1    vss  nmos_slvt l=40n  nfin=240
-Nl1a_p    i        ib       vtop     vdd  pmos_slvt l=40n  nfin=144
-Nl1a_n    i        ib       tail1    vss  nmos_slvt l=40n  nfin=144
-Nl1b_p    ib       i        vtop     vdd  pmos_slvt l=40n  nfin=144
-Nl1b_n    ib       i        tail1    vss  nmos_slvt l=40n  nfin=144
+Nl1a_p    i        ib       vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl1a_n    i        ib       tail1    vss  nmos_slvt l=40n  nfin=168
+Nl1b_p    ib       i        vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl1b_n    ib       i        tail1    vss  nmos_slvt l=40n  nfin=168
 
 * stage 2 takes stage 1 with the twist
 Nf2a_p    q        ib       vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf2a_n    q        ib       tail2    vss  nmos_slvt l=40n  nfin=240
 Nf2b_p    qb       i        vtop     vdd  pmos_slvt l=40n  nfin=240
 Nf2b_n    qb       i        tail2    vss  nmos_slvt l=40n  nfin=240
-Nl2a_p    q        qb       vtop     vdd  pmos_slvt l=40n  nfin=144
-Nl2a_n    q        qb       tail2    vss  nmos_slvt l=40n  nfin=144
-Nl2b_p    qb       q        vtop     vdd  pmos_slvt l=40n  nfin=144
-Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=144
+Nl2a_p    q        qb       vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl2a_n    q        qb       tail2    vss  nmos_slvt l=40n  nfin=168
+Nl2b_p    qb       q        vtop     vdd  pmos_slvt l=40n  nfin=168
+Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=168
 
 * ------------------------------------------------------------------------------
 *  Tails and injection
@@ -143,8 +143,8 @@ Nl2b_n    qb       q        tail2    vss  nmos_slvt l=40n  nfin=144
 * drift further, but the cells then sat in their common-mode state for up
 * to 2 ns after release at ss, 125 C, in the fastest bands, and pulled in
 * too late for the lock runs (failure log 3.27 to 3.30).
-Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=40
-Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=40
+Ntd1      tail1    en       vss      vss  nmos_lvt  l=20n  nfin=20
+Ntd2      tail2    en       vss      vss  nmos_lvt  l=20n  nfin=20
 Ntj1      tail1    ig_p     inj_s    vss  nmos_lvt  l=20n  nfin=120
 Ntj2      tail2    ig_n     inj_s    vss  nmos_lvt  l=20n  nfin=120
 Nis       inj_s    en       vss      vss  nmos_lvt  l=20n  nfin=480

@@ -70,14 +70,14 @@ Ns2_nb    sw_2s    range2   vss      vss  nmos_lvt  l=20n  nfin=4
 * half the ring over corners, both temperature ends, bands and window ends
 * (failure log 3.33), clear of the -0.7 % that the upper lock margin needs.
 * Drain switches at about twice the fins, as in the ring.
-Nrf_b     drn_b    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=343
-Nrt_b     drn_b    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=86
-Nrf_0     drn_0    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=98
-Nrt_0     drn_0    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=24
-Nrf_1     drn_1    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=196
-Nrt_1     drn_1    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=49
-Nrf_2     drn_2    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=392
-Nrt_2     drn_2    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=98
+Nrf_b     drn_b    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=357
+Nrt_b     drn_b    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=90
+Nrf_0     drn_0    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=102
+Nrt_0     drn_0    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=25
+Nrf_1     drn_1    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=204
+Nrt_1     drn_1    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=51
+Nrf_2     drn_2    pfix     vdd      vdd  pmos_lvt  l=60n  nfin=408
+Nrt_2     drn_2    ptune    vdd      vdd  pmos_lvt  l=60n  nfin=102
 
 Nds_b     vtop     sw_b     drn_b    vdd  pmos_slvt l=20n  nfin=850
 Nds_0     vtop     sw_0     drn_0    vdd  pmos_slvt l=20n  nfin=242

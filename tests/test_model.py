@@ -459,7 +459,7 @@ def write_wrdata(path, time, columns):
 
 
 def test_ring_point_halves_the_ring(tmp_path):
-    time = np.arange(0, 4.0e-9, 0.5e-12)
+    time = np.arange(0, 5.6e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9, 20e-12), np.full_like(time, 0.35)])
     output, vctrl, moved, divided = ring_point(path, 0.9e-9, lock=True, span=0.8e-9)

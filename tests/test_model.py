@@ -513,7 +513,7 @@ def test_short_run_asks_for_the_length_its_read_needs(tmp_path):
 
 def test_lock_read_waits_for_the_pull_in(tmp_path):
     # phase I starts 5 % slow and pulls in with a 0.45 ns time constant
-    time = np.arange(0, 4.0e-9, 0.25e-12)
+    time = np.arange(0, 5.6e-9, 0.25e-12)
     rate = 2.8e9 * (1 - 0.05 * np.exp(-time / 0.45e-9))
     phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
     divided = 0.35 * (1 + np.tanh(4 * np.sin(2 * np.pi * phase)))
@@ -551,7 +551,7 @@ def test_drift_sign_and_size():
 
 
 def test_ring_point_fails_out_of_lock(tmp_path):
-    time = np.arange(0, 4.0e-9, 0.5e-12)
+    time = np.arange(0, 5.6e-9, 0.5e-12)
     path = tmp_path / "ring.txt"
     write_wrdata(path, time, [smooth(time, 5.6e9), smooth(time, 2.8e9 * 1.02), np.full_like(time, 0.35)])
     assert ring_point(path, 0.9e-9)[0] == pytest.approx(2.8e9, rel=1e-4)

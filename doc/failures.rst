@@ -518,6 +518,197 @@ Open
    resistor can be large, was not tried. The product keeps the present
    feed.
 
+2.16 Bias filter moved by leakage
+---------------------------------
+
+Symptom
+   With the first form of the quiet feed, the held feed current fell 3.9 to
+   4.3 % at ss 125 C and 2.8 to 2.9 % at ff 125 C when the bypass was opened,
+   and the fixed mirror's gate sat 7.4 mV below iring at ss 125 C (run
+   leak1, schematic).
+
+Cause
+   The 5 Mohm filter resistor carried about 1.5 nA. Each 1-fin bypass device
+   on gmb draws about 0.5 nA at 125 C whatever its flavour (rvt and sram
+   read the same as lvt, runs leak_a to leak_d), and the decks' 1 Gohm node
+   shunt draws another 0.4 nA.
+
+Fix
+   The bias filter became 50 kohm and 40 pF. Its corner near 80 kHz is
+   enough because the pfix filter after it takes the rest of the bias's
+   noise. The feed now moves 0.17 % at tt and 0.21 to 0.28 % at 125 C when
+   the bypass opens (run leak2).
+
+2.17 Wake bench stopped after the enable edge
+---------------------------------------------
+
+Symptom
+   The first run of benches/feed_wake.sp at tt stopped 2.1 ns after the
+   source edge on "timestep too small" at en_mid, with a 1 ns step limit
+   (run wake1, schematic). Every figure read -1 and the bench exited 1.
+
+Cause
+   Trapezoidal integration rang on the held nodes after the edge. With a
+   20 ps step limit the run went through, but the held ring's current
+   alternated between +0.165 and -0.038 % of its settled value from one
+   step to the next for tens of nanoseconds (run wake_try, tt, 60 ns).
+
+Fix
+   The bench integrates with gear, since nothing in it oscillates. The same
+   60 ns then ran through at the 1 ns step limit in 114 points and read
+   +0.062 % at release, the mean of the trap run's two levels (run
+   wake_try2).
+
+2.18 Wake bench stopped at the driver input
+-------------------------------------------
+
+Symptom
+   With the kick capacitor of section 4 in the ring, the wake bench stopped
+   on "timestep too small" at en_in, 94 ps after the source edge, at tt and
+   ff (runs wake k_tt and k_ff, schematic). Step limits of 1 ns, 200 ps and
+   50 ps stopped at the same time point (runs wake try_200p and try_50p).
+   With the source driving the first gates directly, in the manner of
+   section 1.1 of the main failure log, it stopped at en_mid instead, and
+   so did the ring without the kick capacitor (run wake try_nokick).
+
+Cause
+   The step control. Limits alone let the step grow between the source edge
+   and the driver's output edge, and the kit's devices then failed to
+   converge on the driver's nodes of about a femtofarad.
+
+Fix
+   A grid source puts a corner every 2 ps from 20 ps before the source edge
+   to 620 ps after it, then every 10 ps to 3 ns after it, as
+   benches/pfd_offset.sp does around its edges. The run then went through
+   at every corner in about 3490 points (runs wake w4_tt, w4_ss, w4_ff).
+   The source still drives the first gates directly.
+
+2.19 Wake kick on pfix
+----------------------
+
+Symptom
+   The wake bench read +0.062, +0.011 and +0.145 % at release at tt, ss and
+   ff, range 7, against 0.2 % (runs wake tt, ss, ff, before the kick
+   capacitor). pfix fell 0.072, 0.040 and 0.127 mV at the edge.
+
+Cause
+   At wake the arrays of the ring and the divide-by-2 leave triode and their
+   drains fall from vdd to about 0.4 V, which draws 12 to 25 fC out of pfix
+   through their gate-drain and channel charge. pfix then recovers with the
+   filter's 6.25 us time constant, so the error holds over the first
+   microsecond.
+
+Fix
+   Ckick, 27 fF from en to pfix, returns about 19 fC on the rising enable.
+   The feed now lands at -0.005, -0.036 and +0.055 % at tt, ss and ff and
+   stays there over the microsecond (runs wake w4_tt, w4_ss, w4_ff).
+
+2.20 Band bench rows missed with the new feed
+---------------------------------------------
+
+Symptom
+   The band bench (make band, every corner at -40 and 125 C, schematic)
+   missed two rows with this feed: the drift at fixed codes read 1.545 % at
+   tt 125 C and 2.301 % at ff 125 C against 1.5 %, and the smallest
+   tracking error read -2.272, -1.951 and -3.910 % at tt, ss and ff 125 C
+   against -0.7 % (run band3). Kvco/f read 28.8 to 44.0 %/V at every
+   corner, range kept and band, within 21 to 54 %/V. With 32-fin lvt inputs
+   in the tuning amplifier the bench also stopped at ss 125 C on its lock
+   check at the highest output (run band2).
+
+Cause
+   Both rows are missed by the ring of the first quiet feed as well. The
+   same bench on that ring read a drift of 1.963 % at tt and 2.596 % at ff,
+   and a smallest tracking error of -2.158 % at tt and -3.628 % at ff, and
+   at ss 125 C it stopped on the lock check (runs band_base_tt,
+   band_base_ff, band_base_ss). The old fixed mirror gained about 8 % from
+   -40 to 125 C because its drain followed the fixed diode's level, and the
+   stacked mirror does not, so the feed now rises 0.3 to 1.3 % per 25 C
+   instead of 0.6 to 1.9 % (runs drift1, drift5). That lowers the ring's
+   drift by about 0.4 % per 25 C. The tracking error moved by 0.1 to 0.3 %
+   only, since the divide-by-2 hangs on the same gate lines in the same
+   ratio.
+
+Open
+   The drift at tt 125 C is 0.045 % over the row. The blend of VDD/R and
+   constant-gm current in the bias sets the drift, and it was set against
+   the old mirror's slope. The lock check at ss 125 C passes with the
+   final amplifier (run band3) but failed on two other forms of the ring at
+   +0.32 % from half the ring, so it has little margin.
+
+2.21 Feed current sigma over its budget (open)
+----------------------------------------------
+
+Symptom
+   With threshold offsets on every transistor of the vco (seeds 1 to 5,
+   bias nominal), the held feed current reads a sigma of 1.62 % at tt,
+   0.93 % at ss and 2.28 % at ff, band 15, mid-window, against about 1.2 %
+   (runs mm5_tt, mm5_ss, mm5_ff, schematic). The first quiet feed read
+   4.31 % at tt (run mm1_tt).
+
+Cause
+   With the offsets drawn on one group at a time, the rms over the five
+   seeds is 1.02 % from the input diode, fixed mirror and fixed diode,
+   0.61 % from the output arrays and 0.74 % from the tuning share at tt
+   (range 3), and 1.30, 1.29 and 0.90 % at ff -40 C (range 1), where the
+   arrays have 900 fins on pfix and run at a higher gm/I (runs mmgroups and
+   mmgroups_ff). The fixed diode must run at the arrays' density to keep
+   its ratio over corners, so its offset, about 11.6 per volt times 20 mV
+   over the root of its fins, falls only with its current. At 384 fins and
+   1 mA it gives 1.2 % of the fixed share, and a sigma of 1.2 % in all would
+   need it near 2 mA, beyond the power allowed. The arrays alone exceed the
+   budget at ff range 1.
+
+Fix tried
+   Input diode and fixed mirror as stacks of sixteen 60 nm devices (64 and
+   1325 fins), the fixed diode at 384 fins, and the tuning output device at
+   96 fins. The tuning amplifier's inputs at 64 fins cut the tuning group
+   to 0.67 % at tt but failed as in 2.22.
+
+Open
+   The fixed diode at twice the current and larger arrays at a lower
+   density were not tried. The feed outside the arrays draws 1.45 mA at tt
+   (1.02 mW, 0.79 mW more than the first quiet feed) and 1.90 mA at ff
+   (1.40 mW, 1.08 mW more) (runs pow1, pow5).
+
+2.22 Tuning amplifier short of gain at the window's top
+-------------------------------------------------------
+
+Symptom
+   With 64-fin slvt inputs and 80-fin loads in the tuning amplifier, vcs
+   fell 2.0 % short of vctrl at the window's top at tt and 5.2 % at ss, and
+   1.3 % at the bottom at ss, where the first quiet feed was within 1.15 %
+   (run tail2, operating points at range 3, 6 and 1, band 15). At ss range 7
+   dI/dvctrl fell from 2.497 to 1.776 mA/V across the window (run pole2).
+
+Cause
+   The wide slvt inputs ran at a low Vgs, so vtail sat 0.05 V under ptune
+   with vctrl at 0.43 V and Nva_2 left saturation. The 80-fin loads ran at
+   a tenth of the output device's density, so vomir sat well above ptune
+   and the mirror's drains did not match.
+
+Fix
+   The loads went to 12 fins, at the output device's density. 32-fin lvt
+   inputs then held vcs within 0.93 % of vctrl (run ampvar, variant J), but
+   at ss -40 C and the window's bottom they left vtail near ground, the
+   tail at a few microamperes and the feed at 1.35e-8 at 1 MHz (run n4_c).
+   The inputs are 16-fin slvt. vcs now follows vctrl within -0.18 to
+   -0.51 % at every point but ss 125 C at the top (-1.73 %) and ff 125 C at
+   the top (-0.77 %) (run track5), and the feed reads at most 1.21e-8 (runs
+   nF_a, nF_b, n5_a, n5_b).
+
+Open
+   A plain NMOS pair cannot keep both its tail and its inputs in saturation
+   across 0.237 to 0.428 V at ss with its output at ptune. dI/dvctrl rises
+   by 14, 24 and 22 % from the window's bottom to its top at ss, tt and ff,
+   range 7 (run pole5), against 6 and 21 % at ss and tt for the first quiet
+   feed (run pole_orig). The output device's drain follows vcs while the
+   arrays' drains sit near vring, so their ratio grows with vctrl, and a
+   120 nm output device cut the rise by a fifth only (run pole_nvp120). An
+   NMOS follower between the amplifier and ptune, inside the loop, would
+   lift the pair's drain by about 0.2 V. It was not tried.
+
+
 3. Divide-by-2
 ==============
 
@@ -1530,6 +1721,200 @@ Fix
    the divider on the ring's pbias line that would move the range is
    pending after three attempts (3.26).
 
+3.32 Hand bench found no operating point at -40 C
+-------------------------------------------------
+
+Symptom
+   Free-running decks of the bias, ring, divide-by-2 and buffers stopped
+   before their first time point at ff, -40 C, ranges 4, 6 and 7, and at
+   ss, -40 C, range 4, all at band 15 and mid-window ("Transient op failed,
+   timestep too small", trouble with node vctrl, after singular-matrix
+   warnings at the thermal nodes of the ring's and the divider's MOS
+   load capacitors). Tag base.
+
+Cause
+   With en low at the operating point the ring's and the divider's
+   supplies are clamped, so their nodes are held only by devices that are
+   off. At -40 C their leakage is too small to define those nodes, and the
+   matrix is singular. The hand benches lacked the 1 Gohm node shunt that
+   the project's generated decks carry.
+
+Fix
+   rshunt=1e9 in benches/ilfd_lock.sp, benches/ilfd_start.sp and the
+   scratch decks. The ff, -40 C, range 6 deck then ran, and with reltol
+   1e-4 added as well its tracking error moved by under 0.001 % (+2.0468
+   against +2.0474 %), so the shunt does not load the circuit.
+
+3.33 Divide-by-2 on the gate lines slow against the ring at 125 C (fourth attempt)
+----------------------------------------------------------------------------------
+
+Symptom
+   With the divider of commit d1995ea (latch of 168 fins, 20-fin weak tail
+   paths, units of 48.5 and 12.5 fins on pfix and ptune) the free-running
+   divider against half the ring at band 15, mid-window, ran +0.8 to
+   +2.6 % at -40 C and -4.3 to -0.7 % at 125 C over ranges 0 to 7 at tt, ss
+   and ff (tag base). At ff, 125 C, range 0 it read -4.32 %, past the
+   -0.7 % that the upper lock margin needs.
+
+Cause
+   Probes at tt, ranges 1 and 4, band 15 (tag p1) split the loss of about
+   3.8 % from -40 to 125 C. With both tails tied to ground it fell to about
+   1.6 %, so the tail switches and sink carry about 2.3 % of it (as in
+   3.27). A latch of 144 fins in place of 168 cut it to about 2.7 % and one
+   of 132 to about 1.9 % (tag p2), so the latch's contention carries most
+   of the rest. Switches and sink in slvt changed nothing (tag p1). The
+   corners part on the passive share of the load: trading 110 MOS fins a
+   node for 25 fF of passive capacitance moved the divider about +3.3 % at
+   ff and -3.7 % at ss against the ring, and left tt where it was (tags p2
+   and g1).
+
+Fix tried
+   A latch of 132 fins with 10 fF passive for 44 MOS fins and units of
+   46.3 fins gave +0.58 to +5.16 % over every point of the table below
+   (tag g3), but started from the enabled operating point under injection
+   the cells sat in their common-mode state at ss, 125 C, range 6, band 31
+   and slipped 369 degrees at range 4, band 15 (tag st1). A latch of 144
+   did the same at range 6 (tag st2). Weak tail paths of 40 fins kept the
+   cells swinging there (tags st3 va to vk), and 30 fins did not (vl, vm),
+   so the divider of commit 01e0b59 had a latch of 144, weak paths of 40
+   and units of 49 fins. It ran +2.02 to +8.37 % above half the ring (tag
+   g5), but benches/ilfd_start.sp at ss, 125 C and ff, -40 C failed 7 of
+   its 12 points: at ss, range 2, band 0 it slipped 36 and 38 degrees and
+   at ff, range 2, band 15 73 and 203 degrees between 2.2 and 4.3 ns (tags
+   start_ss_125 and start_ff_m40). Read again from 6 ns the same ff point
+   had locked (0.02 degrees, tag dg_cur), so the cells took too long to
+   leave their balanced point.
+
+   A 1-fin start device from i to ground, always on while en is high, set
+   the cells off their balanced point so that they left it at once. In lvt
+   with units of 48 fins it put every one of the four hardest start points
+   of the two failing benches in lock by 6 ns and three of them by 2.2 ns,
+   but it cost the free-running divider 3 to 5 % and widened the spread of
+   the tracking error to 7.1 % (-2.96 to +4.17 %, tag g6). In rvt it cost
+   3 to 4 % and spread the error over 7.3 % at units of 49 fins (-1.76 and
+   +5.51 % at the two extreme points, tag kd) and 8.3 % at 51 fins (+0.45
+   and +8.72 %, tag kf), and at 51 fins ff, -40 C, range 1, band 0 slipped
+   17 degrees. The start device is therefore not kept.
+
+Fix
+   The divider of commit 01e0b59 is kept: a latch of 144 fins, weak tail
+   paths of 40 fins, output units of 49 fins on pfix and 12.25 on ptune,
+   and 766 MOS fins with 10 fF of passive capacitance on each node. The
+   table gives its free-running tracking error against half the ring at
+   bands 0, 15 and 31 in the ranges picked for 2.38, 2.79 and 3.2 GHz,
+   at both window ends (tag g5).
+
+   ======= ======= ============== ============== ==============
+   Corner  Temp.   Band 0         Band 15        Band 31
+   ======= ======= ============== ============== ==============
+   tt      -40 C   +8.36, +8.27 % +5.91, +6.16 % +6.01, +6.52 %
+   tt      125 C   +3.44, +3.54 % +2.94, +3.20 % +4.40, +4.86 %
+   ss      -40 C   +7.60, +7.33 % +5.38, +5.26 % +5.90, +6.27 %
+   ss      125 C   +2.96, +2.93 % +2.10, +2.02 % +4.66, +4.84 %
+   ff      -40 C   +8.29, +8.37 % +5.45, +5.83 % +4.45, +5.14 %
+   ff      125 C   +3.33, +3.58 % +2.74, +3.15 % +3.73, +4.36 %
+   ======= ======= ============== ============== ==============
+
+   Every point lies between +2.02 and +8.37 %, inside the -0.7 to 9 % of
+   the band bench's rows, but above the +6 % aimed at in band 0 at -40 C at
+   every corner. The weaker latch and the stronger weak path narrowed the
+   lock range to -11.0 and +4.25 % of the divider's own frequency at tt,
+   range 2, band 15, mid-window (tag ev), from about -22 and +5.3 %.
+
+   benches/ilfd_lock.sp then met its rows at the three corners, with the
+   edges taken at the worst tracking case of each (runs lock_tt, lock_ss
+   and lock_ff, 489 to 608 CPU s each). The table gives the result.
+
+   ====== ================ ================ ===============
+   Corner Tracking         Lock edges       Margins
+   ====== ================ ================ ===============
+   tt     +5.00 to +6.34 % -11.81, +4.48 %  6.22, 9.71 %
+   ss     +2.02 to +4.98 % -14.06, +4.27 %  9.78, 6.37 %
+   ff     +5.42 to +8.34 % -11.81, +4.92 %  4.46, 10.61 %
+   ====== ================ ================ ===============
+
+   The band bench at ff ran at -40 C and at 125 C without the stop of 3.25
+   and 3.26, and every lock check locked, range 0, band 0 at 125 C
+   included (+0.052 % off half the ring). Its tracking error was +5.21 to
+   +8.34 % at -40 C and +2.74 to +4.33 % at 125 C (signoff sim band, ff,
+   run folder build/signoff/ilfd_band_ff, schematic).
+
+3.34 Divide-by-2 slow to leave its balanced point under injection
+-----------------------------------------------------------------
+
+Symptom
+   With the divider of 3.33, benches/ilfd_start.sp failed at each of the
+   five corner and temperature points run. The slips from 2.2 ns were 36
+   and 38 degrees at ss, 125 C, range 2, band 0 and 4.1 at range 7, band
+   31, high end; 155 and 48 degrees at ff, -40 C, range 1, band 0 and 73
+   and 203 at range 2, band 15; 11 and 47 at tt, -40 C, range 2, band 0;
+   45 and 50 at tt, 125 C, range 1, band 0 and 12 and 17 at range 2, band
+   15; and 46 at ss, -40 C, range 3, band 0, where that run was stopped
+   (bench runs of commit 01e0b59, start_ss_125, start_ff_m40,
+   start_tt_m40, start_tt_125 and start_ss_m40).
+
+Cause
+   Started from the enabled operating point, the two cells sit at their
+   balanced point, and the tail injection drives both outputs of a cell
+   alike, so only the small asymmetry of the buffer load on i sets them
+   swinging. The weaker latch and weak path of 3.33 leave less gain to grow
+   from it, and the lowest bands grow slowest. A 9 ns run of the same deck
+   at ff, -40 C, range 2, band 15 was locked from 6 ns (tag dg). The bench
+   read also counted the ring's own settling as slip, because the ring's
+   period still lengthens after 2 ns and the ten injection periods were
+   counted from 2.2 ns while the five output periods started at the
+   divider's first edge after it.
+
+Fix tried
+   A capacitor of 5 fF from inj_p to phase i, which kicks the cells off
+   their balanced point at every injection edge and carries nothing while
+   the inputs are held low (2 and 10 fF were run as well, tag ck). With it
+   the start bench, counting the injection periods from the edge nearest
+   the divider's first edge of its read, locked at tt, 125 C at bands 15
+   and 31 (0.24 degrees or less) but slipped 20 and 14 degrees at range 1,
+   band 0. Read edge by edge, the divider swung from 1 ns and only its
+   phase against the injection still moved, from 0.63 to 0.46 of an
+   injection period between 2 and 4 ns, with a time constant near 1 ns. At
+   ss, 125 C, range 7, band 31 the cells followed the injection at the
+   ring's frequency in their common-mode state at both window ends, and
+   range 2, band 0 and range 4, band 15 slipped 9.8 and 3.8 degrees at one
+   end each (bench runs start_tt_125 and start_ss_125 of commit c3422db,
+   kept in runs/ilfd/work/bench_ck5). The capacitor was taken out again.
+
+Open
+   The divider of 3.33 locks at every start point read from 6 ns, but not
+   within the 2.2 ns of the model bench's lock read in the lowest bands.
+   Its narrower lock range (-11.8 and +4.5 % at tt) makes its phase settle
+   more slowly than that of the divider of 3.30, and its weaker latch lets
+   the cells rest longer at their balanced point. A start that the
+   injection cannot hold in the common-mode state, and a read of the lock
+   runs that allows the phase to settle, are both still to be found.
+
+3.35 Model bench stopped in its range search at ss
+--------------------------------------------------
+
+Symptom
+   `signoff sim signoff/gieclk.toml model --corner ss_0p665v_125c` on the
+   divider of 3.33 (commit 01e0b59 merged with the rewired decks of
+   641df94) stopped before any lock run: "M 9.55: range 3 could take the
+   pick from range 2 within the uncertainty of their outputs (1.29e-03,
+   1.92e-03)". The range reads drifted by -4.6e-4 to -2.5e-3 (run folder
+   build/signoff/ilfd_model_ss, schematic).
+
+Cause
+   The ring's own settling after release, not the divide-by-2. The bench's
+   search deck search2a was run again as it stands and with the divider's
+   en tied low (tag msearch). The ring's periods from its release were the
+   same within 0.22 ps in both, and lengthened from 207.9 to 216.6 ps over
+   the seven edges of one read, so they are still settling when the search
+   reads them.
+
+Fix
+   None in the divide-by-2. The search's read of the ring on the quiet
+   feed belongs to the ring and model bench. The band bench at ff, -40 and
+   125 C ran through on the same divider (section 3.33 and the record).
+
+
 4. Pump and bias
 ================
 
@@ -1788,6 +2173,161 @@ Fix
    The shunts stay, because the divider's dynamic nodes need a DC path (1.8,
    5.6), so the filter's loss in the settling run is set by rshunt and not
    by the pump.
+
+4.11 Hand deck read no ring frequency
+-------------------------------------
+
+Symptom
+   The first bias and ring point at tt printed no ring frequency and no
+   array current, although inj_p swung from 0 to 0.72 V (tag smoke).
+
+Cause
+   The threshold of the period measure was written as a brace expression
+   inside the control block, which the measure does not evaluate, and the
+   array ammeter inside the ring was named without its instance prefix.
+
+Fix
+   A numeric threshold and the name v.xvco.vm_arr. Every later point
+   printed its frequency, and each driver lists points without one.
+
+4.12 Drift at fixed codes over 1.5 % on the drain-switched ring
+---------------------------------------------------------------
+
+Symptom
+   With the previous bias (12 % of iring added from the constant-gm core)
+   on the ring with drain-switched arrays, the ring moved -2.61 % per 25 C
+   towards 25 C at ff 125 C in range 0, -2.00 % at tt 125 C in range 1 and
+   +1.79 % at ff -40 C in range 1, band 15 and mid-window in each (tag
+   base, nominal draw).
+
+Cause
+   At fixed codes this ring runs faster when hot, and the more so the lower
+   its range (tt, range 1: +8.7 % from 25 to 125 C). The constant-gm share,
+   which rises with absolute temperature, adds to that instead of opposing
+   it. The spread between ranges belongs to the ring, so the bias can only
+   move every range of a corner together.
+
+Fix
+   See 4.13. The feed now falls with temperature.
+
+4.13 A subtracted copy of the core current moved the cold end more
+------------------------------------------------------------------
+
+Symptom
+   With 5 and then 7.5 uA of the core current drawn from iring by an slvt
+   copy on ng, ff 125 C range 0 still read -2.03 and -1.87 % per 25 C,
+   while ss -40 C range 7 went to -0.86 and -1.05 % (tags sub2, sub3).
+
+Cause
+   The copy grows less between 25 and 125 C than between -40 and 25 C for
+   each 25 C, and the ring needs the opposite: the larger correction when
+   hot. Each 2.5 uA moved the cold end by about 0.21 % and the hot end by
+   0.15 to 0.17 %, so no amount meets both ends.
+
+Fix
+   An rvt sink on ng carries the core current times exp(-dVt/(n*UT)),
+   which grows fastest when hot (0.2, 1.2 and 5.7 uA at -40, 25 and 125 C,
+   tt). With it the nominal worst was 1.23 % on the previous core (tag
+   r16) and is 1.270 % with the final bias (tag final).
+
+4.14 Constant-gm core at half its current once widened
+------------------------------------------------------
+
+Symptom
+   With the core at 128 and 512 fins and Rcg unchanged at 7.5 kohm, itail
+   read 5.58 uA at tt instead of 10 uA (tag v1).
+
+Cause
+   The 4-fin core ran in moderate inversion with 75 mV across Rcg. The
+   wide devices put it in weak inversion, where the drop is n*UT*ln(K),
+   about 42 mV at K = 4.
+
+Fix
+   Rcg 4.1 kohm, then 5.9 kohm with K = 8 (tag final: 9.95 uA at tt).
+
+4.15 Amplifier error followed temperature and its tail current
+--------------------------------------------------------------
+
+Symptom
+   With a 32 uA tail, the input pair at l=60n and 70 mV of degeneration in
+   the output mirrors, vr sat 1.68 % under vlo at ss 125 C against 0.67 %
+   at ss -40 C, and the seeded offsets of the tail mirror alone moved iring
+   by -0.80 to +0.92 % at ss 125 C (tags v4, g4ss).
+
+Cause
+   At 125 C the pair's output-side device sat 0.097 V above the tail node,
+   under 3 UT, so the amplifier's gain fell near 20 and vr followed the
+   loads' drop, which follows the tail current.
+
+Fix
+   Pair at l=100n, a 48 uA tail and 50 mV of degeneration: vr was within
+   0.42 % of vlo at every corner and both temperature ends (tag form1).
+   The tail mirror was widened (156-fin source, 48 and 192 fins), and its
+   share of iring at ss 125 C fell to -0.40 to +0.49 % over the same seeds
+   (tag g_v5ss). The gain was still about 22 there: raising the tail
+   current by 25 % through one seeded device moved iring by +0.71 % (tag
+   sg). With the pair at l=300n (4.18) vr is within 0.48 % (tag final).
+
+4.16 Drift over 1.5 % for two seeds, from the ring's own chain (open)
+---------------------------------------------------------------------
+
+Symptom
+   With bias and ring both mismatched, seed 1 read 1.605 % per 25 C (ss
+   125 C, range 7) and seed 5 1.653 % (ff 125 C, range 0), against
+   1.270 % for the nominal draw (tag final).
+
+Cause
+   With the bias alone mismatched and the ring nominal, seeds 1 to 5 read
+   1.269 to 1.320 % (tag finalb), so the bias moves the drift by at most
+   0.05 %. The ring's chain (input diode, fixed mirror and diode, tuning
+   amplifier) moves its array current by +8.9 % and -7.0 % for those seeds
+   at tt, and its temperature slope moves as a range code would.
+
+Open
+   The ring's chain is sized in the ring's own block. At the 1.2 % sigma
+   asked of it, the seeds would stay near the nominal figure.
+
+4.17 Bias benches' tail window at the crossing temperatures
+-----------------------------------------------------------
+
+Symptom
+   bias_startup.sp and bias_wake.sp exit with code 1 at ss -40 C (itail
+   6.30 uA), tt 125 C (13.70 uA) and ff 125 C (17.49 uA), with iring at
+   its operating point in each (tag final, crossings).
+
+Cause
+   The benches hold itail within 7 to 13 uA, a window for each corner's own
+   temperature. The core current rises with absolute temperature. The
+   previous bias read 6.59, 12.85 and 16.84 uA at the same points, so it
+   missed at ss -40 C and ff 125 C as well. The wide core in weak inversion
+   rises by 38 % from 25 to 125 C at tt, against 29 % before.
+
+Open
+   The benches are unchanged apart from their bias instance. At the three
+   corners they are made for, both pass with the new bias.
+
+4.18 Ring output near triode at ss 125 C
+----------------------------------------
+
+Symptom
+   With the core and ring output at 1600 and 840 fins (0.06 uA a fin,
+   l=4u, 50 mV of degeneration), iring fell 34 uA/V of its node voltage
+   near 0.40 V at ss 125 C, 1 % for 10 mV, against 18 uA/V for the previous
+   bias (tag rout). The ring's input diode sets that node, so its own
+   offset entered iring twice as strongly as before.
+
+Cause
+   The output device had about 0.22 V across it at ss 125 C and sat near
+   its saturation edge. Less degeneration did not help (31 and 29 uA/V at
+   35 and 25 mV, tag rout).
+
+Fix
+   Core, ring output and unit output at twice the fins (3200, 1680 and 40)
+   at the same currents: 20 uA/V at ss 125 C, 10 uA/V at tt 25 C (tag
+   rout, final). gp rose by 0.07 V, which moved vr 0.8 % high at ss 125 C
+   with the pair at l=100n (tag w2), so the pair went to l=300n (0.46 %,
+   tag w3) and the sink to 4300 fins to set the drift again (tag final).
+
 
 5. Detector, divider and buffers
 ================================
@@ -2981,6 +3521,107 @@ Fix
    peak of 1.189 % in band_overshoot and 0.81 to 0.92 % after the faster
    steps of cold_12 (model).
 
+7.7 Range-trial monitor missed the rise
+---------------------------------------
+
+Symptom
+   tests/cases/tb_search.sv logged the fall of the search's ranging output
+   at edge 2177 after the start request but never its rise (Icarus,
+   test_search_ranges_in_eight_trials_and_stops_with_the_range_chosen in
+   tests/test_logic.py, first version).
+
+Cause
+   The monitor was one branch of the fork that the testbench enters after
+   the start pulse. The search takes the start on the edge inside that pulse,
+   so ranging had already risen when the monitor began to wait for a change.
+
+Fix
+   The monitor is its own always block, active from the reset release, and
+   the test reads both edges (rise at edge 1, fall at edge 2177).
+
+7.8 Filter wait judged before its end
+-------------------------------------
+
+Symptom
+   The bench's bypass check reported "the filter wait from cycle 28221 never
+   ends" on a synthetic log whose restart was still inside its filter wait at
+   the last cycle judged (tests/test_logic_bench.py, first version of
+   test_bypass_log_that_follows_the_reference_passes).
+
+Cause
+   The check asked for a state change after every entry into the filter
+   wait, with no regard to the last cycle of the run. A run that stops inside
+   a wait would have failed a correct design.
+
+Fix
+   A wait is judged only when the log covers its full 14400 cycles. It fails
+   as unending when the state is still the filter wait on the cycle at which
+   it should have left (entry plus 14400), and is left unjudged when the run
+   ends before that cycle. The test checks both sides of that cycle.
+
+7.9 A missing bypass fall stops the whole run
+---------------------------------------------
+
+Symptom
+   A scratch run of the logic deck for 20 us, asked to time two falls of the
+   analog bypass line, ended with "Error: measure byp_fall2 when(WHEN) : out
+   of interval", and the runner refused the whole run (runs/logic/work,
+   shortmeas, model).
+
+Cause
+   Only one fall happens by 20 us, at the end of the bias wait. ngspice
+   prints a failed measure as an error, and the runner treats any error line
+   as a failed simulation.
+
+Fix
+   None in the deck. Each run times exactly the falls that the reference
+   gives for its own writes and stop time, so a correct design always meets
+   them, and a run whose bypass falls fewer times fails with the measure's
+   message. The bench exits non-zero in either case.
+
+7.10 Analog bypass fall read before its edge
+--------------------------------------------
+
+Symptom
+   The logic bench failed bypass_restart twice: "analog bypass falls +0.000
+   ns from the edge before log cycle 35622" and "-0.000 ns ... 52215". The
+   same check passed on the two falls of the bypass case and on the first
+   two falls of bypass_restart (signoff sim, logic_byp, model).
+
+Cause
+   ngspice prints a measured time with seven significant digits, so a fall
+   near 142 us or 209 us is known to 100 ps, while the fall itself comes
+   about 11 ps after the reference edge (1 ps in each bridge and half of the
+   20 ps output edge). The check asked for a fall strictly after the edge,
+   and the rounded value came out at or before it.
+
+Fix
+   The analog fall must lie within a tenth of a reference cycle (0.4 ns) on
+   either side of the logged edge, which still tells every cycle apart at
+   any time the bench reaches. The message gives the offset in picoseconds.
+
+7.11 Time-behind warning in cold_9p55 of the previous revision (open)
+---------------------------------------------------------------------
+
+Symptom
+   The logic bench run on an exported copy of the previous revision (641df94,
+   no bypass, one ngspice process at a time) failed cold_9p55 with "d_cosim
+   printed 1 'XSPICE time is behind' warnings". The warning came at 27.278 us,
+   during the calibration, with the XSPICE time 0.7 fs behind the logic's,
+   and no logged word changed at that point. Every other case passed
+   (runs/logic/work/base_run, model).
+
+Cause
+   Not investigated. The bench counts every such warning as a failure. The
+   same case at this revision, where every time after the start-up moves by
+   the 57.6 us filter wait, printed no warning (run logic_byp).
+
+Fix
+   None here. It is kept open because another shift of the start-up can
+   bring it back.
+
+
+
 8. Band bench
 =============
 
@@ -3582,3 +4223,195 @@ Cause
 
 Fix
    The search runs keep the 2 ps step limit of the other ring runs.
+
+9.10 Feed jitter row missed at tt (open)
+----------------------------------------
+
+Symptom
+   The model bench at tt reads feed_jitter_ps = 2.30 against a row of at
+   most 1.5 ps, with the feed at 2.82e-8 per root hertz relative at 1 MHz
+   and 2.64e-8 at 3 MHz (runs/noise, tag tt1, range 3, band 16,
+   vctrl 0.3498 V, schematic noise and sensitivity through the fitted loop).
+   Tag tt2, with the longer sensitivity read, reads 2.30 ps again.
+   The sensitivity reads 0.668, with 0.667 above and 0.669 below the feed,
+   so the ring runs were settled and the step was small.
+
+Cause
+   The tuning share's voltage-to-current stage carries most of the noise.
+   Per-device .noise of the same deck at 1 and 3 MHz (tag tt1-devices)
+   gives Nvp 62 to 63 % and Rvc 19 to 21 % of the power. Rvc is 38 kohm at
+   about 9 uA, and its current is mirrored about 81 times (4 fins into
+   325 fins of ptune arrays at range 3), so its thermal noise alone is
+   about 1.2e-8 of the whole feed. The tuning share is not filtered,
+   because its path must keep its pole above 40 MHz. The fixed
+   share's filters work: without Nvp and Rvc the feed would read 1.24e-8
+   at 1 MHz and 1.05e-8 at 3 MHz, under the 1.5e-8 that the budget needs.
+
+Open
+   The tuning stage needs a larger current through a smaller resistor, or
+   a smaller mirror ratio into the ptune arrays, at an unchanged Kvco/f.
+   This is a change to the ring's tuning share, which is designed in the
+   vco block. The row stays in signoff/pending until it is met.
+
+
+10. ilfd bench
+==============
+
+10.1 Three runs of the bench at one corner
+------------------------------------------
+
+Symptom
+   The first ``signoff sim signoff/gieclk.toml ilfd --corner tt_0p70v_25c``
+   started the bench three times at once, in folders tt_0p70v_25c,
+   tt_0p70v_25c_wire_scale_1 and tt_0p70v_25c_wire_scale_2, with six
+   ngspice processes between them (run tt-1, stopped by hand after 33 s).
+
+Cause
+   The rows feed_deviation and feed_drift carried ``at = { wire_scale = 1 }``.
+   signoff takes that as a parameter combination of its own beside the
+   corner's default, which already has wire_scale 1, so the bench ran once
+   for the default rows, once for these two and once for the 2x_wire rows.
+   Without -j, signoff also runs every combination side by side.
+
+Fix
+   The two rows have no at key, so they are judged at the corner's own
+   wire_scale of 1 alone, and the bench runs twice a corner. Runs while
+   designing use ``-j 1`` so that one bench at a time holds two ngspice
+   processes.
+
+10.2 Feed read of a file with the array currents beside the ring
+----------------------------------------------------------------
+
+Symptom
+   The synthetic feed case of tests/test_ilfd.py failed with "row 1 has 10
+   columns, not 6", and the feed decks of run tt-1 had written the ring and
+   five array currents into one file of ten columns. The run was stopped
+   before it read them.
+
+Cause
+   The ring's read (band.read_held, through model.ring_point) takes a file
+   of exactly three vectors, inj_p, inj_n and vctrl.
+
+Fix
+   The feed deck writes the ring as the band bench does and the array
+   currents to a second file, NAME_array.txt, and the feed read takes the
+   ring's read window from the first and averages the currents of the second
+   over it (run tt-2).
+
+10.3 Down chirp not in lock before its sweep
+--------------------------------------------
+
+Symptom
+   Run tt-2 at wire_scale 2 stopped with "chirp_down_fast_s0.txt: the
+   divide-by-2 is not in lock before the sweep: its phase moves 0.052 output
+   cycles over its last 4 edges". That chirp held its injection at -13.7 %,
+   half the first chirp's slip of -27.4 %, for 3 ns before sweeping.
+
+Cause
+   Pulled in from free running at a large offset, the divide-by-2 takes
+   longer than the 3 ns hold to settle its phase. At +6 % the scratch run
+   s1-up2 still moved 0.048 output cycles over eight edges after 2.8 ns,
+   while from its own frequency (s1-up1) it held within 0.001 after 1.4 ns.
+
+Fix
+   Every chirp now holds the injection at the divide-by-2's own frequency
+   for the pull-in, then moves at the first chirp's rate to where its sweep
+   begins, and sweeps on from there at its own rate. A slip on the approach
+   fails the run. The same down chirp then slipped at -24.92 % at tt
+   (scratch run s1-down-approach).
+
+10.4 Pull-in longer than its hold at the slowest band
+-----------------------------------------------------
+
+Symptom
+   With the approach of 2.2, run tt-3 at wire_scale 2 stopped again on the
+   down chirp with a phase moving 0.200 output cycles over the last four
+   edges before the sweep. That chirp ran at range 1, band 0, 0.2499 V,
+   where the divide-by-2 runs at 1.73 GHz.
+
+Cause
+   The pull-in from the injection's start takes a number of output cycles,
+   not a time. The phase settled within 0.001 cycles about 2.5 ns after the
+   injection started at 1.73 GHz (4.3 cycles) against 1.4 ns at 2.95 GHz
+   (4.1 cycles, s1-up1), so a fixed hold of 3 ns left the lock check
+   inside the pull-in at the slow band.
+
+Fix
+   The hold is ten output cycles of the chirp's centre, so that the four
+   edges of the lock check come after the pull-in at every band (run tt-4).
+
+10.5 Slip of a chirp lies well past the static edge
+---------------------------------------------------
+
+Symptom
+   Chirps of the injection up from the divide-by-2's own frequency slipped at
+   +10.52, +9.24 and +8.48 % at 1e7, 3.5e6 and 1.25e6 a second (tt, range 3,
+   band 15, mid-window, scratch runs s1-up1 to s1-up3, schematic). Even at
+   the slowest rate, 47 ns of sweep, the slip moved by 0.76 % when the rate
+   was cut by 2.83.
+
+Cause
+   Near the edge the locked phase sits close to the unstable one and relaxes
+   ever more slowly, so a sweep passes the edge before the phase leaves. For
+   a smooth phase equation the overshoot grows as the rate to the power 2/3.
+   With an upper lock range of about 8 % at 2.9 GHz a rate that keeps the
+   overshoot under 0.1 % would take several hundred nanoseconds to cross 1 %.
+
+Fix
+   Each edge is swept at two rates 2^(3/2) apart, whose overshoots differ by
+   a factor of 2, and the edge is taken as twice the slower slip less the
+   faster one. The three scratch slips give +7.96 % from the two faster
+   rates and +7.72 % from the two slower ones, so the estimate still carries
+   a few tenths of a percent. The first chirp of a run finds where the edge
+   lies, so that the two edge chirps start halfway to it.
+
+Open
+   The extrapolation is checked against slower chirps only in the scratch
+   runs above. The full sweep (make ilfd-full) measures every draw's edges
+   the same way, so it checks the edges' spread over seeds, not the delay
+   law.
+
+10.6 First chirp of a seed ended short of its edge
+--------------------------------------------------
+
+Symptom
+   The first make ilfd-full at tt (run full-1) stopped with
+   "chirp_up_first_s1.txt: no slip up to +15.0 % of the injection over
+   two; the lock edge lies beyond the chirp".
+
+Cause
+   Each draw's first chirp was centred on the nominal draw's ring at range
+   3, band 15, 0.35 V. Seed 1 feeds its ring 11.5 % more current than the
+   nominal draw (run tt-4), so its divide-by-2 ran about 8 % above that
+   centre, and a sweep to +15 % of the centre reached only about +7 % of
+   its own frequency, short of its upper edge near +9 %.
+
+Fix
+   Only the nominal draw runs the first chirps, centred on its own search.
+   Every draw's edge chirps are centred on its own divide-by-2 at its worst
+   tracking case, measured in the same run, and start from half the nominal
+   slip and sweep to half as far again beyond it (run full-2).
+
+10.7 Bench form reads the upper margin high (open)
+--------------------------------------------------
+
+Symptom
+   At tt the full sweep (run full-2) gave a smallest upper margin of
+   7.370 % over every band of range 3 with each draw's own edges, against
+   8.806 % from the bench (run tt-4) and 8.324 % from the bench's six points
+   with the sweep's own nominal edges.
+
+Cause
+   Two parts, both of sampling. The divide-by-2 runs slowest against the
+   ring in the top bands of the middle range (seed 2, range 3, band 31,
+   0.2499 V, -1.159 % against -0.284 % at the six points), and the bench
+   reads band 31 only in the top range. The upper edge also moves with
+   band and range: +9.116 % at range 4, band 31 against +8.17 to +8.63 %
+   at range 3, bands 23 to 31, so the single edge of the bench, read where
+   its own tracking is worst, is not the smallest.
+
+Open
+   Both rows still hold at tt with more than 4 % to spare. Adding bands
+   0, 15 and 31 of the middle range to the bench's points costs about 3 CPU
+   minutes a run over its budget of 8, so it is not done; ss and ff have
+   not been swept.

@@ -58,10 +58,12 @@ WINDOW = (5 / 14, 9 / 14)
 #
 # The lock run at mid-window reads phase I and the ring from LOCK_SETTLE
 # after the first edge, since the divide-by-2 still pulls in at 2.4 ns at ss
-# and at ff, range 0 (failure log 9.8), and on the ring's gate lines, where
-# it runs several percent above half the ring, for about 3 ns at tt. Its window value is read over the
-# same span as the window ends, so that the three points of a window carry
-# the same settling. A window read may drift by 1e-3, which moves each
+# and at ff, range 0 (failure log 9.8), and for about 3 ns at tt on the
+# ring's gate lines, where it runs several percent above half the ring
+# (9.11). Its window value is read over the same span as the window ends, so
+# that the three points of a window carry the same settling. The window ends
+# are read from 1.5 ns, since the ring on its filtered feed drifted by
+# 1.1e-3 over a read from 0.9 ns at ss (9.12). A window read may drift by 1e-3, which moves each
 # 4096-cycle count of the calibration by at most 4, about a third of a step
 # of the pump table. The slowest range runs as long as its read needed at ss
 # (failure log 9.7).
@@ -69,8 +71,8 @@ RING_HELD = "ring1"
 RING_MAX_STEP = 2e-12
 RUNS = {"search": dict(stop=1.8e-9, reltol=1e-3, settle=0.6e-9, span=None),
         "slow":   dict(stop=2.5e-9, reltol=1e-3, settle=0.6e-9, span=None),
-        "window": dict(stop=2.2e-9, reltol=1e-4, settle=0.9e-9, span=0.7e-9),
-        "lock":   dict(stop=5.6e-9, reltol=1e-4, settle=0.9e-9, span=0.7e-9)}
+        "window": dict(stop=2.8e-9, reltol=1e-4, settle=1.5e-9, span=0.7e-9),
+        "lock":   dict(stop=5.6e-9, reltol=1e-4, settle=1.5e-9, span=0.7e-9)}
 LOCK_SETTLE = 3.2e-9
 WINDOW_DRIFT = 1e-3
 LOCK_SLIP = 3e-3

@@ -179,7 +179,7 @@ After en rises, iring stays within 1 % of its final value from 82, 76 and
 At the crossings both benches exit with code 1 on their itail window alone
 (ss -40 C 6.30 uA, tt 125 C 13.70 uA, ff 125 C 17.49 uA), with iring at its
 operating point, and pass at tt -40 C, ss 125 C and ff -40 C (tag
-crossings, failure log 1.7).
+crossings, failure log 4.17).
 
 The other hand benches that place the bias were run once at the corner
 written in them, with the final bias: chargepump_match.sp (mis_max 1.52 %,

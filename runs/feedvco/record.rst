@@ -66,7 +66,7 @@ ss:-40 tt and ss ff), and n5_a and n5_b ran it as analog/vco.sp (points
 tt:-40 tt:125 and ff:125). Two intermediate forms are not final: n3 (64-fin
 slvt amplifier inputs, 80-fin loads) read 9.4e-9 to 1.14e-8 at 1 MHz over
 the same points, and n4 (32-fin lvt inputs) read up to 1.35e-8 at ss -40 C,
-window bottom (n4_c), the case of failure log 7.
+window bottom (n4_c), the case of failure log 2.22.
 
 Device shares at 1 MHz come from the deck of one point with its noise line
 set to a single frequency and every source printed (runs/feedvco/work/dbg,

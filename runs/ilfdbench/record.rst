@@ -44,13 +44,13 @@ offset was still moving over eight.
 2. Bench runs
 =============
 
-tt-1 ran the bench three times at once (failure note 1.1) and was stopped
+tt-1 ran the bench three times at once (failure log 10.1) and was stopped
 after 33 s. tt-2 completed its second round at wire_scale 2 and stopped on
-the down chirp (failure note 2.2). It printed tracking_min_pct = -0.404199,
+the down chirp (failure log 10.3). It printed tracking_min_pct = -0.404199,
 tracking_max_pct = 3.48427, feed_deviation_pct = 21.2385 and
 feed_drift_pct_per_25c = 1.23863, with first chirps at range 3, band 15,
 0.35 V slipping at +10.496 and -27.423 %. tt-3 stopped on the down chirp
-again at wire_scale 2 (failure note 2.3) after the same second round.
+again at wire_scale 2 (failure log 10.4) after the same second round.
 
 tt-4 is the bench's first whole run, both wire scales, at commit a9c2d1b,
 exit code 1 because feed_deviation is missed. Later commits renamed its
@@ -117,7 +117,7 @@ every band of range 3, the range picked for the middle target, at both
 window ends beside the bench's six points, for the nominal draw and seeds 1
 to 5, and each draw's own lock edges at its own worst tracking cases.
 
-full-1 stopped on the first up chirp of seed 1 (failure note 3.1). full-2
+full-1 stopped on the first up chirp of seed 1 (failure log 10.6). full-2
 ran to its end at wire_scale 1 and printed the figures in the table below
 (schematic), with 625500 time points and 66.3 CPU minutes, of which
 330913 points and 2422 CPU s were tracking runs and 281421 points and 1515

@@ -35,7 +35,7 @@ synthetic ring, not a transistor fit) and start_writes at M = 12.
    * - shortmeas
      - ``build/venv/bin/python runs/logic/work/one_run.py shortmeas 20e-6 2``
      - byp_fall1 = 1.306201e-05; "Error: measure byp_fall2 when(WHEN) : out
-       of interval", run refused (failure log of the bypass, 3)
+       of interval", run refused (failure log 7.9)
      - RTL in d_cosim around the model
 
 The Icarus run of model/logic_cosim.v in runs/logic/work/wrap (tb_wrap.v,
@@ -81,7 +81,7 @@ worktree's root after ``make build``.
        from runs/logic/work/base, a ``git archive`` of 641df94 (no bypass)
        with its two run counts set to one, built with its own Makefile
      - reset_samples = 19000, reset_unknowns = 0, failures = 1 (cold_9p55,
-       one XSPICE time-behind warning, failure log of the bypass, 5),
+       one XSPICE time-behind warning, failure log 7.11),
        band_step_overshoot_pct = 1.2200, cpu_s = 359.6; exit 1
      - RTL, model
 

@@ -450,3 +450,140 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - The README's timing table from the CI run of b9a1690: 67 to 98 CPU
        minutes a loop bench against 45, and 84.5 minutes of wall time (pending
        ci_time, loop_bench_cpu).
+   * - R46
+     - The feed's own row sat at 100 kHz, where the loop's error transfer is
+       0.005, so the product kept a feed worth 8.9 to 20.2 ps.
+     - Serious
+     - The row is the feed's jitter share through the fitted loop. The bias
+       is filtered at the fixed mirror's gate and the stages after it at the
+       array gates (290 pF in all), and the tuning share drives its own
+       arrays.
+     - Own row feed_jitter of the model bench (gieclk/feedjitter.py, tests
+       cross-checked with fracpll 0.7.0). It read 0.829 ps at tt (tag
+       model_tt3 in runs/gatelines, estimate).
+   * - R47
+     - The divide-by-2's own feed chain moved its current against the ring's
+       by a sigma of 10.2 % under mismatch, past its upper margin.
+     - Serious
+     - Its output arrays hang on the ring's gate lines pfix and ptune, so
+       only the arrays mismatch (failure log 3.33, 3.36).
+     - The ilfd bench (gieclk/ilfd.py) with five seeds at both wire scales
+       and its four margin rows.
+   * - R48
+     - The 4-fin bias core gave the ring's feed a 12.5 % sigma, and seed 1
+       drifted +4.14 % per 25 C.
+     - Serious
+     - Core, amplifier and mirrors sized for mismatch, the input mirror
+       chain as wide stacks, the temperature slope set by an rvt sink and a
+       5 uA constant-gm share (failure log 4.11 to 4.19).
+     - The ilfd bench's own rows feed_deviation and feed_drift, at every
+       corner.
+   * - R49
+     - The core enables the divider with en_osc, so the divider's edge lies
+       anywhere in the reference period at every release.
+     - Serious
+     - An en_div port on the core, driven as the logic drives it.
+     - Not built yet (pending).
+   * - R50
+     - The pump's up sources take 218 ns to bias after the release that
+       enables them.
+     - Serious
+     - The pump's bias held through standby, or the pump enabled ahead.
+     - Not built yet (pending pump_mismatch).
+   * - R51
+     - 1 fF more on up and upb alone moves the static offset by 0.81 ps.
+     - Moderate
+     - An unequal-load case in the pump bench.
+     - Not built yet (pending pump_mismatch).
+   * - R52
+     - Enable written 0 then 1 in the search or the calibration keeps stale
+       codes.
+     - Serious
+     - Every state machine cleared when its state is left or enable falls.
+     - Not built yet. The feed bypass follows the search's state and so
+       stays right through such a restart (logic bench case
+       bypass_restart).
+   * - R53
+     - The overshoot row raises the gain where the recharge follows it, at
+       tt only.
+     - Serious
+     - Gain raised through the pump current, a one-count-short recharge,
+       fits at tt and ff.
+     - Not built yet.
+   * - R54
+     - The first lock window after a release is never clean.
+     - Moderate
+     - Windows start once the divider domain has resumed.
+     - Not built yet.
+   * - R55
+     - The logic bench's wake check reads the row before the precharge rises.
+     - Moderate
+     - Read the row where the precharge rises.
+     - Not built yet.
+   * - R56
+     - The doubled-wire lock row passes on a loop still settling.
+     - Serious
+     - The settled rule and hard end at both wire scales.
+     - Not built yet.
+   * - R57
+     - The agreement row compares the transistor step run with the settling
+       core and by a gain ratio alone.
+     - Serious
+     - Compare with the behavioural loop, gain ratio and rms residual.
+     - Not built yet (pending model_fitted_loop).
+   * - R58
+     - The settled rows read the window at its first crossing.
+     - Moderate
+     - A 40-cycle hold after the first window that meets the bounds.
+     - Not built yet.
+   * - R59
+     - Mutations of the count check, the slip, the MASH bit order, the run
+       guards and the band coverage left every test passing.
+     - Serious
+     - A synthetic case with a known answer for each.
+     - Not built yet.
+   * - R60
+     - The same points cost 209 and about 420 CPU minutes in two CI runs.
+     - Moderate
+     - Budgets in simulated points and a cost per point from each CI.
+     - The README's timing table gives each bench's points and cost a point.
+   * - R61
+     - Standby emptied the feed's filter, a wake of about 15 us through R.
+     - Serious
+     - The feed carries no enable; the ring and the divide-by-2 stop in
+       their arrays' drains, so both filter nodes stay biased.
+     - benches/feed_wake.sp: the feed within -0.005, -0.036 and +0.055 % of
+       its settled current at release at tt, ss and ff (runs/feedvco, tag
+       w6, schematic). The relock row is not built yet.
+   * - R62
+     - With a bleed, vc1's change over a MASH period reads +1 for a correct,
+       a swapped and a dead pump.
+     - Serious
+     - The sign read from the step's own charge, less the bleed's.
+     - Not built yet; the pump has no bleed yet.
+   * - R63
+     - The ilfd bench's every-band form and the settling hold did not fit
+       the budget table.
+     - Serious
+     - The ilfd bench's CI form keeps the points that set its rows, the
+       every-band sweep is make ilfd-full, and the tap select is rebuilt
+       small.
+     - gieclk/ilfd.py at about 105 thousand points a run (runs/ilfdbench);
+       make ilfd-full. The tap select is not rebuilt yet.
+   * - R64
+     - A divide-by-2 on the fixed line alone would not follow vctrl and
+       would lose 2.4 to 3.9 % of tracking.
+     - Serious
+     - Its arrays are split like the ring's and hang on pfix and ptune, its
+       free-running frequency held at or above half the ring's.
+     - The band bench's own row band_tracking_min (at least -0.7 %) beside
+       band_tracking, and the ilfd rows.
+   * - R65
+     - Range switches on the filtered gate line add their noise or leak 31
+       nA to 0.42 uA into it.
+     - Serious
+     - Range segments and enable switch in the arrays' drains, and nothing
+       that switches hangs on pfix.
+     - pfix leaks 4.9 nA at ss 125 C and 5.2 nA at ff 125 C with every off
+       switch, an offset of 0.15 and 0.10 mV (runs/feedvco, tag leak5,
+       schematic); the feed_jitter and drift rows.

@@ -708,6 +708,31 @@ Open
    NMOS follower between the amplifier and ptune, inside the loop, would
    lift the pair's drain by about 0.2 V. It was not tried.
 
+2.23 Feed judged where the loop hides it (closed)
+-------------------------------------------------
+
+Symptom
+   The three attempts of 2.12, 2.14 and 2.15 were each refused because
+   the feed missed 1.5e-8 per root hertz at 100 kHz, so the product kept a
+   feed of 1.43e-7 to 2.09e-7 at 1 MHz, worth 8.9 to 20.2 ps through the
+   loop by estimate.
+
+Cause
+   The criterion sat at 100 kHz, where the loop's error transfer is 0.005.
+   Offsets under 300 kHz carry under 1 % of the feed's jitter and 1 to
+   10 MHz carry 72 to 87 %. The attempts of 2.14 and 2.15 met 1.5e-8 from
+   about 1 MHz up and were worth about 0.9 to 1.4 ps by the estimate of
+   2.12, so they were refused for the wrong reason.
+
+Fix
+   The feed is judged by its share of the jitter, integrated through the
+   model bench's own fitted loop (row feed_jitter, at most 1.5 ps). The feed
+   of this revision filters the bias at the fixed mirror's gate and the
+   stages after it at the array gates, and the tuning share drives its own
+   arrays (2.16 to 2.22). It reads 0.829 ps at tt (model bench, tag
+   model_tt3 in runs/gatelines, schematic noise through the fitted loop).
+
+
 
 3. Divide-by-2
 ==============
@@ -1914,6 +1939,40 @@ Fix
    feed belongs to the ring and model bench. The band bench at ff, -40 and
    125 C ran through on the same divider (section 3.33 and the record).
 
+3.36 Divide-by-2 of 3.33 not locked in the benches' lock reads
+---------------------------------------------------------------
+
+Symptom
+   With the feed of 2.16 to 2.22, the bias of 4.11 to 4.18 and the divider
+   of 3.33 (latch of 144 fins, 40-fin weak tail paths), the band bench's
+   lock checks failed at ss at both temperature ends (range 3 and 4, band
+   0: -0.38 and +1.18 % off half the ring from 2.57 ns) and at tt, 125 C
+   (range 4, band 31, top of the window: phase i swung 0.13 to 0.19 V, the
+   common-mode state of 3.28). The model bench at tt stopped in its lock
+   run at M = 9.55 in the same way (tags band_ss2, band_tt2 and model_tt1
+   in runs/gatelines, schematic).
+
+Cause
+   The weaker latch and the stronger weak tail paths that centred the
+   tracking of 3.33 also left the cells slow to leave their balanced point
+   (3.34), and at tt, 125 C in the fastest band they did not leave it.
+
+Fix
+   The latch is back at 168 fins (0.7 of the forward inverter) and the weak
+   tail paths at 20 fins, as in 3.30, while the output units of 3.33 and
+   its passive share of the load stay. Every lock check of the band bench
+   then locked at tt and ss (tags band_tt3, band_ss3). The tracking fell by
+   about 3.5 %, to -2.95 % at ss, 125 C, so the units went up by 4 %, to 51
+   fins on pfix and 12.75 on ptune. Tracking then read -1.04 to +8.72 % over
+   every corner and both temperature ends (tags band_tt4, band_ss4,
+   band_ff4): the smallest, at ss 125 C, misses the own row of at least
+   -0.7 %, and the largest, at ff -40 C, sits 0.28 % under the 9 % row. The
+   temperature span of the tracking, about 4 % from -40 to 125 C, and the
+   spread over corners leave no shift that meets both rows. The divider
+   then pulled in for about 3 ns at tt, M = 9.55 (phase i periods of 386,
+   402, 410 and 413 ps against 415), which 9.11 covers.
+
+
 
 4. Pump and bias
 ================
@@ -2327,6 +2386,32 @@ Fix
    rout, final). gp rose by 0.07 V, which moved vr 0.8 % high at ss 125 C
    with the pair at l=100n (tag w2), so the pair went to l=300n (0.46 %,
    tag w3) and the sink to 4300 fins to set the drift again (tag final).
+
+4.19 Drift over 1.5 % at ss with the divide-by-2 and feed in place
+------------------------------------------------------------------
+
+Symptom
+   With the bias of 4.18, the feed of 2.16 to 2.22 and the divider on the
+   gate lines, the band bench read a drift of 1.513 % per 25 C at ss, -40 C
+   (range 6) and 1.795 % at ss, 125 C (range 7), against 1.5, while tt and
+   ff read at most 1.29 % (tags band_ss2, band_tt2, band_ff1 in
+   runs/gatelines, schematic).
+
+Cause
+   At ss the ring runs slower when hot in its upper ranges (-0.86 to
+   -1.51 % per 25 C from -40 C and +1.15 to +1.80 % from 125 C over ranges
+   3 to 7), so the rvt sink of 4.13, which takes most current when hot,
+   over-corrects there, while at -40 C it carries almost nothing and cannot
+   help.
+
+Fix
+   5 uA of constant-gm current, which rises with temperature, is added to
+   the ring's feed, and the VDD/R output is cut by the same share (1515
+   fins and 1056 ohm). The band bench read 1.115 and 1.475 % at ss, 0.710
+   and 0.641 % at tt and 0.948 and 1.264 % at ff, at -40 and 125 C (tags
+   band_ss4, band_tt4, band_ff4). The ss end at 125 C keeps 0.025 % of
+   margin.
+
 
 
 5. Detector, divider and buffers
@@ -4252,6 +4337,46 @@ Open
    a smaller mirror ratio into the ptune arrays, at an unchanged Kvco/f.
    This is a change to the ring's tuning share, which is designed in the
    vco block. The row stays in signoff/pending until it is met.
+
+9.11 Divide-by-2 on the gate lines read while it pulled in
+----------------------------------------------------------
+
+Symptom
+   The model bench at tt stopped in its lock run at M = 9.55: "the
+   divide-by-2 runs at 2.4402 GHz, +1.28% off half the ring (2.4094 GHz)
+   from 2.19 ns; it is not in lock" (tag model_tt2 in runs/gatelines,
+   schematic).
+
+Cause
+   The divide-by-2 of 3.36 runs 4 to 9 % above half the ring, so it pulls
+   in over several output periods: 386, 402, 410 and 413 ps against 415 ps
+   for two ring periods, within 0.5 % by about 3 ns.
+
+Fix
+   The lock runs of the model bench read from 3.2 ns after the first edge
+   (LOCK_SETTLE) and run to 5.6 ns, and the band bench's lock runs follow
+   the same constant. The model bench at tt then ran through (tag
+   model_tt3).
+
+9.12 Window ends read while the ring on its filtered feed settled
+-----------------------------------------------------------------
+
+Symptom
+   The model bench at ss stopped: "M 12.0: the window run at vp 0.3325 V
+   drifts -1.13e-03 over its read, more than 0.001; it has not settled",
+   and the other window reads drifted by -7.3e-4 to -8.2e-4 (tag
+   model_ss1 in runs/gatelines, schematic).
+
+Cause
+   The ring on the quiet feed still settles about 1 ns after its release
+   from the held operating point (3.35 found the same in the range search
+   deck with the divider off), and the read began 0.9 ns after the first
+   edge.
+
+Fix
+   The window ends and the lock run's ring are read from 1.5 ns after the
+   first edge, and the window runs end at 2.8 ns.
+
 
 
 10. ilfd bench

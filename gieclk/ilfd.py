@@ -528,9 +528,24 @@ def feed_build(corner, group, prefix, lengths):
     return feed_deck(corner, group, prefix, lengths, [band.RING_STEP] * len(group))
 
 
+# The ring on its filtered feed still settles about 1 ns after release at ss,
+# so its read in the whole runs starts later than the band bench's held read.
+RING_SETTLE = 1.3e-9
+
+
+def read_ring(path, point, settle=RING_SETTLE):
+    """Half the ring of a whole run, read from settle after its first edge,
+    which must have settled within the band bench's RING_DRIFT."""
+    half, _, moved, _ = model.ring_point(path, settle)
+    if abs(moved) > band.RING_DRIFT:
+        raise BenchError(f"{path}: range {point.range_code}, band {point.band}, {point.vctrl:.4f} V: the ring moves "
+                         f"{moved:+.1e} over its read, more than {band.RING_DRIFT:g}; it has not settled")
+    return half
+
+
 def read_tracking(path, point):
     """(half ring, free-running divide-by-2) of one whole free-running run."""
-    return band.read_held(path, point), band.read_free(path, point, with_ring=True)
+    return read_ring(path, point), band.read_free(path, point, with_ring=True)
 
 
 def ring_build(corner, group, prefix, lengths):

@@ -480,3 +480,23 @@ def test_own_edges_need_the_bench_points_in_the_sweep():
     errors = {(0, Point(3, 31, 0.25)): -1.0}
     with pytest.raises(WaveError):
         ilfd.own_edge_margins(errors, {0: {"up": 8.0, "down": -20.0}}, [Point(3, 15, 0.25)])
+
+
+def settling_file(path, settle_tau, span=3.2e-9, step=0.5e-12, start=0.3e-9):
+    """A ring whose frequency falls 3 % towards 5.8 GHz with time constant
+    settle_tau from its release, beside a divide-by-2 at 2.95 GHz."""
+    time = np.arange(0.0, span, step)
+    running = np.clip(time - start, 0.0, None)
+    rate = 5.8e9 * (1 + 0.03 * np.exp(-running / settle_tau))
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))]) * (time > start)
+    return write_columns(path, time, [square(phase), square(time * 2.95e9), np.full_like(time, 0.25)])
+
+
+def test_ring_read_waits_past_the_band_bench_settle(tmp_path):
+    point = Point(3, 15, 0.25)
+    path = settling_file(tmp_path / "settling.txt", 0.35e-9)
+    assert ilfd.read_ring(path, point) == pytest.approx(2.9e9, rel=1e-4)
+    with pytest.raises(BenchError, match="not settled"):
+        ilfd.read_ring(path, point, settle=0.3e-9)
+    with pytest.raises(BenchError, match="not settled"):
+        ilfd.read_ring(settling_file(tmp_path / "slow.txt", 1.5e-9), point)

@@ -65,3 +65,66 @@ temp=-40,125 --out build/signoff/band_tt_lines`, commit 641df94.
      - 3.03 min
 
 The lock checks locked within 0.07 % of half the ring at both ends.
+
+3. Whole-design runs
+====================
+
+Each run below is `signoff sim signoff/gieclk.toml BENCH --corner ...` on
+the merged blocks (schematic unless it says model), in the folder named.
+The tags are those of the failure log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tag
+     - Netlists
+     - Bench, corner
+     - Outcome
+   * - band_ff1
+     - feed of the vco branch at 19cdcaa, bias of 3d24780, divider of
+       01e0b59 (latch 144, weak paths 40)
+     - band, ff, -40 and 125 C
+     - every row met: drift 0.308 and 0.850 %, tracking +5.31 to +8.33 %
+       and +1.88 to +4.34 %, every lock check locked
+   * - band_ss2, band_tt2
+     - final feed, bias of 2f017f5, the same divider
+     - band, ss and tt, -40 and 125 C
+     - lock checks failed at ss (range 3 and 4, band 0) and tt 125 C
+       (range 4, band 31, common-mode state); drift 1.513 and 1.795 % at
+       ss, 0.636 % at tt -40 C
+   * - model_tt1
+     - the same
+     - model, tt
+     - lock run at M = 9.55 not locked, phase i at the ring's frequency
+   * - band_ss3, band_tt3
+     - latch 168 and weak paths 20 (commit abce249)
+     - band, ss and tt, -40 and 125 C
+     - every lock check locked; tracking +1.45 to +4.55 % and -2.95 to
+       -0.94 % at ss, +1.79 to +5.62 % and -1.83 to -0.09 % at tt; drift
+       1.510 and 1.795 % at ss
+   * - band_ss4, band_tt4, band_ff4
+     - units of 51 and 12.75 fins, 5 uA constant-gm share (commit eaaa102,
+       lock reads of abce249)
+     - band, every corner, -40 and 125 C
+     - drift 1.115 / 1.475 % (ss), 0.710 / 0.641 % (tt), 0.948 / 1.264 %
+       (ff); tracking +4.18 to +7.58 / -1.04 to +1.33 % (ss), +4.69 to
+       +8.68 / +0.71 to +1.92 % (tt), +4.37 to +8.72 / +0.06 to +1.84 %
+       (ff); lowest output at most 2.035 GHz, highest at least 4.479 GHz,
+       overlap at least 2.32 %, Kvco/f 32.98 to 44.03 %/V; every lock
+       check locked
+   * - model_tt2
+     - commit eaaa102 before its lock reads
+     - model, tt
+     - lock run at M = 9.55: phase i 1.28 % off half the ring from 2.19 ns,
+       still pulling in
+   * - model_tt3
+     - commit eaaa102
+     - model, tt
+     - bandwidth 2.732 to 3.278 MHz, margin 65.44 deg, spread 0.49999 % at
+       31.9985 kHz; feed at M = 12 1.049e-8 at 1 MHz and 9.04e-9 at 3 MHz
+       per root hertz, feed_jitter 0.829 ps (estimate, schematic noise
+       through the model loop)
+   * - model_ss1
+     - commit eaaa102
+     - model, ss
+     - window run at M = 12 drifted -1.13e-3 over its read

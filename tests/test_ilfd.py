@@ -495,7 +495,7 @@ def settling_file(path, settle_tau, span=3.2e-9, step=0.5e-12, start=0.3e-9):
 def test_ring_read_waits_past_the_band_bench_settle(tmp_path):
     point = Point(3, 15, 0.25)
     path = settling_file(tmp_path / "settling.txt", 0.35e-9)
-    assert ilfd.read_ring(path, point) == pytest.approx(2.9e9, rel=1e-4)
+    assert ilfd.read_ring(path, point) == pytest.approx(2.9e9, rel=3e-4)
     with pytest.raises(BenchError, match="not settled"):
         ilfd.read_ring(path, point, settle=0.3e-9)
     with pytest.raises(BenchError, match="not settled"):

@@ -128,3 +128,52 @@ The tags are those of the failure log.
      - commit eaaa102
      - model, ss
      - window run at M = 12 drifted -1.13e-3 over its read
+   * - ilfd_tt1
+     - commit 02504c9
+     - ilfd, tt, wire_scale 1
+     - margins 13.83 % below and 12.21 % above; tracking +2.91 to +7.37 %
+       over the draws; lock edges +9.04 and -19.74 % of the divide-by-2's
+       own frequency; the ring's array current +2.31, +2.68, +0.58, +1.13
+       and -0.35 % off the nominal draw's 4.187 mA for seeds 1 to 5; drift
+       towards 50 C at most 0.223 % per 25 C; 11.0 CPU minutes
+   * - loop_tt1
+     - commit eaaa102
+     - loop, tt, wire_scale 1
+     - every row met: settled 1.653 ps, mean change 0.397 ps, 7.54 ppm,
+       peak-to-peak 0.106 ps, 0.42 ppm, count 0, sign +1, agreement
+       3.03 %
+   * - model_ss2, model_ff1
+     - commit 02504c9
+     - model, ss and ff
+     - bandwidth 2.662 to 3.065 MHz (ss) and 2.831 to 3.327 MHz (ff),
+       margin 64.36 and 62.37 deg, spread 0.5001 and 0.5000 %;
+       feed_jitter 0.898 ps (ss) and 0.761 ps (ff)
+   * - ilfd_ss1, ilfd_ff1
+     - commit 02504c9
+     - ilfd, ss and ff
+     - stopped: the ring read from 0.8 ns after release moved -2.1e-3 at ss
+       (seed 5, range 3, band 0); the read now starts at 1.3 ns
+
+4. Start from the enabled operating point
+=========================================
+
+benches/ilfd_start.sp of commit 02504c9 run from runs/gatelines/work/start_tt,
+start_ss and start_ff, with the corner lines edited for ss and ff (schematic).
+It reads the lock within 2.2 ns of release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tag
+     - Corner
+     - Outcome
+   * - start_tt1
+     - tt, 25 C
+     - every check passed, exit 0
+   * - start_ss1
+     - ss, 125 C
+     - 4 checks failed: not locked at range 6, band 15 (both window ends)
+       and range 7, band 31, within the read
+   * - start_ff1
+     - ff, -40 C
+     - every check passed, exit 0

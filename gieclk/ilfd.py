@@ -52,10 +52,12 @@ FEED_BAND       = band.SEARCH_BAND
 # frequency at FIRST_RATE finds where the edge lies. Both edge chirps then
 # pull in at the divide-by-2's own frequency at the worst tracking case,
 # move at FIRST_RATE to START_SHARE of that offset, and sweep on from there.
+# The first up chirp spans 30 %, because at ff, -40 C the divide-by-2 of
+# failure log 3.36 held lock past +15 %.
 PULL_IN_CYCLES  = 10
 RATE_RATIO      = 2 ** 1.5
 FIRST_RATE      = {"up": 1.0e7, "down": -3.0e7}
-FIRST_SPAN      = {"up": 0.15, "down": -0.45}
+FIRST_SPAN      = {"up": 0.30, "down": -0.45}
 EDGE_RATE       = {"up": 1.0e7 / RATE_RATIO, "down": -3.0e7 / RATE_RATIO}
 START_SHARE     = 0.5
 CHIRP_STEPS     = 50

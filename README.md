@@ -6,9 +6,9 @@ ASAP7 predictive FinFET kit at 0.7 V. It multiplies a 250 MHz reference by M =
 phases of a 2.4 to 3.2 GHz core clock. A three-stage current-starved ring runs
 at twice the output frequency. Its stage current is mirrored from a bias
 current times a 3-bit range code, and a 5-bit bank sets the band inside the
-range. A tracking injection-locked divide-by-2, which takes the same ring
-current, range, band and control voltage, splits the ring into the four
-phases. A MASH 1-1 drives a multi-modulus divider from 8 to 14, so the loop is
+range. A tracking injection-locked divide-by-2, whose output arrays hang on
+the ring's own filtered and tuning gate lines and take its range and band
+codes, splits the ring into the four phases. A MASH 1-1 drives a multi-modulus divider from 8 to 14, so the loop is
 fractional-N and can spread down by 0.5 %. The logic searches range and band,
 calibrates the pump current to the ring's gain, detects lock, tracks
 temperature drift by band steps, and holds its state through standby.
@@ -17,7 +17,7 @@ temperature drift by band steps, and holds its state through standby.
  ref 250M ─►┌─────┐ up/dn ┌──────┐ icp ┌──────┐ vctrl ┌──────┐ inj± ┌──────┐ I Q IB QB ┌────────┐
             │ PFD │──────►│ pump │────►│ LPF  │──┬───►│ ring │─────►│ ILFD │──────────►│ outbuf │─► 4 × 20 fF
  fdiv ─────►└─────┘       └──────┘     └──────┘  │    └──────┘      └──────┘           └────────┘
-   ▲            window comparators, precharge ◄──┘     ▲ band, range   ▲ band, range, vctrl, iring (copied)
+   ▲            window comparators, precharge ◄──┘     ▲ band, range   ▲ band, range, pfix, ptune (shared)
    │  ┌─────────────┐   P[2:0]   ┌──────────────────────┴────────────┐
    └──│ MMD + retime│◄───────────│ logic: sequencer, band search,    │◄── APB registers
       └─────────────┘◄── I       │ Kvco cal, drift, lock, MASH, SSC  │
@@ -85,7 +85,7 @@ revision's blocks, each named.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Ring current from the bias (iring_vco, iring_ilfd) | 50.5, 40.7 and 65.0 uA at tt, ss and ff | benches/vco_band.sp, each corner | schematic |
+| Ring current from the bias (iring), 25 C | 49.90, 39.17 and 65.78 uA at tt, ss and ff; 0.59, 0.99 and 0.56 % sigma over five seeds of bias and ring | runs/feedbias/record.rst, tag final | schematic |
 | Constant-gm tail current (itail), start-up on a 10 us supply ramp | 9.98, 10.09 and 10.12 uA at tt, ss and ff, half value 6.3, 6.8 and 5.8 us into the ramp | benches/bias_startup.sp, each corner | schematic |
 | Range picked at band 15 for 4.8, 5.6 and 6.4 GHz ring | 1, 3, 4 (tt), 3, 6, 7 (ss), 1, 1, 2 (ff) | benches/vco_band.sp, each corner | schematic |
 | Ring band 0 (window low) to band 31 (window high), range picked for 5.6 GHz | 4.31 to 8.86 (tt), 3.99 to 9.61 (ss), 4.16 to 7.03 GHz (ff) | same | schematic |
@@ -93,15 +93,17 @@ revision's blocks, each named.
 | Ring supply power at the 5.6 GHz pick | 2.95 (tt), 2.76 (ss), 3.00 mW (ff) | same | schematic |
 | Ring drift at band 15, mid-window, -40 to 125 C | 0.43 (tt), 0.94 (ss), 1.13 % (ff) per 25 C | same | schematic |
 | Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
-| Divide-by-2 free-running against half the ring | +5.06 to +8.07 % (ss -40 C), +1.19 to +4.59 % (ss 125 C), +3.59 to +7.51 % (tt -40 C), +1.18 to +2.61 % (tt 125 C), +0.14 to +5.93 % (ff -40 C), -0.65 to +1.13 % (ff 125 C), bands 0, 15 and 31 at both window ends of the ranges kept | band bench through signoff sim, failure log 3.30 | schematic |
-| Divide-by-2 lock edges, ring stepped by bands against band 15, vctrl 0.35 V, ranges 2, 3 and 4 | -19.84 and +8.95 % (range 2), -19.80 and +8.90 % (range 3), -19.75 and +11.34 % (range 4) at tt, short of +12 % (failure log 3.31); ss and ff not run on this divider | benches/ilfd_lock.sp at tt, scratch folder /work/runs/refactor/after | schematic |
-| Divide-by-2 start from the enabled operating point under injection, ring at its own band and four bands to either side | locked at tt (-7.6 to +9.0 %, slip at most 2.0 deg) and ff (-5.4 to +6.1 %, at most 1.4 deg); at ss not locked with the ring at +11.8 % at ranges 3 to 5, the upper lock edge of failure log 3.24 | benches/ilfd_start.sp, each corner (failure log 3.26, third attempt) | schematic |
-| Divide-by-2 supply power | 1.30 to 1.84 mW at ranges 2 to 4 (tt); 2.1 to 2.3 mW at the injected points of 3.21 | same | schematic |
+| Divide-by-2 free-running against half the ring, bands 0, 15 and 31 at both window ends of the ranges kept | +4.18 to +7.58 % (ss -40 C), -1.04 to +1.33 % (ss 125 C), +4.69 to +8.68 % (tt -40 C), +0.71 to +1.92 % (tt 125 C), +4.37 to +8.72 % (ff -40 C), +0.06 to +1.84 % (ff 125 C) | band bench through signoff sim, runs/gatelines tags band_ss4, band_tt4, band_ff4 (failure log 3.36) | schematic |
+| Divide-by-2 lock edges against its own frequency, chirped injection at the worst tracking case | +9.04 and -19.74 % at tt | ilfd bench, runs/gatelines tag ilfd_tt1 | schematic |
+| Divide-by-2 start from the enabled operating point under injection, read within 2.2 ns | locked at tt and ff, not at ss 125 C in ranges 6 and 7 (pending ilfd_start); the band and model benches read lock from 3.2 ns and locked at every corner | benches/ilfd_start.sp, runs/gatelines tags start_tt1, start_ss1, start_ff1 (failure log 3.34, 9.11) | schematic |
+| Divide-by-2 supply power | 0.85 to 2.03 mW over the ranges kept (tt, ss, ff) on the divider of failure log 3.33 | runs/ilfd/record.rst | schematic |
 | Precharge of vc1, vp and vctrl to 1 mV | 45.3 to 47.5 ns (tt), 64.6 to 67.5 ns (ss), 30.4 to 32.1 ns (ff); vctrl within 0.5 mV of its tap | benches/precharge_step.sp, each corner | schematic |
 | Detector width difference at +-200 ps, reset pulse at 0 ps | +198.0 / -202.1 ps, 71.2 / 73.3 ps (tt); ss and ff not rerun on this detector | benches/pfd_phase.sp loaded by the pump, tt | schematic |
 | Static phase offset of detector and pump, equal kit drivers, code 20 | +0.07 (tt), +0.05 (ss), -0.51 ps (ff); at the other temperature ends -0.24 and +0.76 ps (tt -40 and 125 C), -0.74 ps (ss -40 C), +0.20 ps (ff 125 C); slope 40.13, 31.48 and 52.35 uA; at most 0.0019 fC off a straight line in skew (failure log 4.8, 4.9) | benches/pfd_offset.sp, each corner and both temperature ends | schematic |
 | Filter loss with the pump idle, vp 0.35 V | 0.04 (tt), 0.08 (ss 125 C), 0.05 nA (ff) without the simulator's 1 Gohm shunts, 3.89, 3.78 and 3.90 nA with them (failure log 4.10) | operating point of benches/chargepump_match.sp with the switches off | schematic |
-| Ring feed current noise relative to its current, range 3/6/1 at tt/ss/ff, band 15, both window ends, tt also at -40 and 125 C | 1.80e-7 to 2.60e-7 per root hertz at 100 kHz, 1.43e-7 to 2.09e-7 at 1 MHz, against 1.5e-8 (failure log 2.12, 2.14, 2.15) | gieclk/feednoise.py | schematic |
+| Ring feed current noise relative to its current, at 1 / 3 MHz, both window ends | 1.09e-8 / 9.4e-9 (tt), 1.18e-8 / 1.11e-8 (ss), 1.16e-8 / 8.5e-9 (ff) per root hertz | runs/feedvco/record.rst, tags nF_a, nF_b, n5 | schematic |
+| Ring feed at release from standby, against its settled current | -0.005 (tt), -0.036 (ss), +0.055 % (ff) | benches/feed_wake.sp, runs/feedvco tag w6 | schematic |
+| Leakage into pfix at 125 C with every off switch | 4.9 nA (ss), 5.2 nA (ff), 0.15 and 0.10 mV across the filter resistor | runs/feedvco, tag leak5 | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
 | Divider counts every modulus 8 to 15 | up to 14 GHz | benches/mmd_count.sp, tt | schematic |
 | Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
@@ -147,8 +149,8 @@ on.
 
 ### 1.4 Start-up and feed bypass
 
-The ring's feed is filtered twice, by 5 Mohm and 20 pF at the fixed mirror's
-gate and by 25 kohm and 200 pF into the fixed arrays' gate line. The logic's
+The ring's feed is filtered twice, by 50 kohm and 40 pF at the fixed mirror's
+gate and by 25 kohm and 250 pF into the fixed arrays' gate line. The logic's
 output byp drives the core's port of that name, and while it is high both
 filters are shorted. It is registered with the other core controls and resets
 high. The table below gives the start-up that follows reset or enable written
@@ -164,8 +166,9 @@ high. The table below gives the start-up that follows reset or enable written
 | Calibration, reload, track to the lock flag | 4, 5, 6 | 8322, 38 and 1281 at M = 12 | low | on |
 
 The bias wait leaves room for the constant-gm start on a slow supply. The
-filter wait is eight time constants of the array-gate filter with its resistor
-and capacitor both 20 % high (7.2 us). byp rises on the edge after the search
+filter wait is 9.2 time constants of the array-gate filter at its nominal
+6.25 us, and 6.4 with its resistor and capacitor both 20 % high (pending
+feed_filter_wait). byp rises on the edge after the search
 takes its start and falls on the edge that sets the chosen range, before the
 first band trial counts. It stays low through calibration, lock, drift
 tracking, standby and wake, because the feed stays biased through standby, so

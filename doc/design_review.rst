@@ -552,9 +552,10 @@ not built yet the entry says so, and the part stands in signoff/pending.
      - Serious
      - The feed carries no enable; the ring and the divide-by-2 stop in
        their arrays' drains, so both filter nodes stay biased.
-     - benches/feed_wake.sp: the feed within -0.005, -0.036 and +0.055 % of
-       its settled current at release at tt, ss and ff (runs/feedvco, tag
-       w6, schematic). The relock row is not built yet.
+     - benches/feed_wake.sp: the feed within -0.005, -0.042 and +0.057 % of
+       its settled current at release at tt, ss and ff with the divide-by-2
+       on the gate lines (runs/gatelines, tags wake_tt1, wake_ss1 and
+       wake_ff1, schematic). The relock row is not built yet.
    * - R62
      - With a bleed, vc1's change over a MASH period reads +1 for a correct,
        a swapped and a dead pump.

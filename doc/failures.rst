@@ -9,6 +9,11 @@ gieclk failure log
 Each entry gives the symptom, the cause and the fix, and names the deck or run
 that showed it. Entries are grouped by block and kept in the order met.
 
+Folders named under /work/runs were scratch run folders outside the
+repository and were not kept, so their figures stand as read at the time and
+cannot be read again. Runs kept as records are under runs/ in the repository,
+and the whole CI runs in runs/ci/record.rst.
+
 1. Loop bench
 =============
 
@@ -3425,8 +3430,8 @@ Fix
    would have to cover the reference's falling edges and the detector
    enable as well. The model step run is left over its budget.
 
-1.38 Whole CI over 60 minutes on the same points (open)
--------------------------------------------------------
+1.38 Whole CI over 60 minutes on the same points
+------------------------------------------------
 
 Symptom
    The whole .ci/run on a clean clone of 61c6ca5 passed (SIGNOFF OPEN, 32
@@ -3450,7 +3455,13 @@ Fix
    None in this revision. The CI stays within 60 minutes only while a point
    costs no more than in the run of d7ec60b, so the bound needs a cut in
    CPU time, most of all in the loop bench with doubled wires (118 and 153
-   CPU minutes over its three corners in the two runs). Pending ci_time.
+   CPU minutes over its three corners in the two runs).
+
+Closed
+   The CI run of 7cee03b took 37.9 minutes of wall time and about 251 CPU
+   minutes of benches, at about half the cost a point of the run of
+   61c6ca5 (runs/ci/record.rst). No bench was cut for it, so a run at the
+   older cost would again come near the ceiling.
 
 6. Divider-domain logic
 =======================
@@ -4540,3 +4551,26 @@ Open
    0, 15 and 31 of the middle range to the bench's points costs about 3 CPU
    minutes a run over its budget of 8, so it is not done; ss and ff have
    not been swept.
+
+10.8 Bench over its CPU budget at tt and ff (open)
+--------------------------------------------------
+
+Symptom
+   In the whole CI run of 7cee03b the ilfd bench took 10.9 and 11.2 CPU
+   minutes at tt and 13.3 and 13.2 at ff (wire_scale 1 and 2), against a
+   budget of 8, and 7.3 and 7.8 at ss (runs/ci/record.rst, section 1,
+   schematic). Its points were 106312, 105731, 117152 and 116287 at tt
+   and ff, at 146 to 176 points a CPU second.
+
+Cause
+   The chirps that find the lock edges are about 61 thousand of the points
+   at tt, and the first up chirp was widened to a span of 30 % (10.6), so
+   that it reaches the upper edge at ff. At ff the ring runs in a lower
+   range, where a held point and a chirp need more points for the same
+   number of cycles.
+
+Open
+   The chirps were not shortened in this revision. A cut needs the chirp's
+   rate raised while its slip stays within the static edge (10.5), which
+   was not run. The whole CI stayed within its ceiling at 37.9 minutes.
+   Pending ilfd_bench_cpu.

@@ -177,3 +177,44 @@ It reads the lock within 2.2 ns of release.
    * - start_ff1
      - ff, -40 C
      - every check passed, exit 0
+
+5. Wake of the feed with the divide-by-2 on the gate lines
+==========================================================
+
+benches/feed_wake.sp of commit 7cee03b (bias, ring and divide-by-2, range 7,
+band 15, mid-window) run from runs/gatelines/work/wake, with the corner line
+edited for ss (0.665 V, 125 C, res_scale and cap_scale 1.2) and ff (0.735 V,
+-40 C, 0.8). The figures are the ring's array current against its settled
+value with the ring enabled (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tag
+     - Settled
+     - Release
+     - 100 ns
+     - 1 us
+     - Window
+     - CPU
+   * - wake_tt1
+     - 6.403 mA
+     - -0.0050 %
+     - -0.0028 %
+     - -0.0025 %
+     - -0.0048 to -0.0025 %
+     - 17.3 s, exit 0
+   * - wake_ss1
+     - 4.494 mA
+     - -0.0425 %
+     - -0.0301 %
+     - -0.0274 %
+     - -0.0418 to -0.0274 %
+     - 12.7 s, exit 0
+   * - wake_ff1
+     - 8.661 mA
+     - +0.0569 %
+     - +0.0556 %
+     - +0.0444 %
+     - +0.0444 to +0.0569 %
+     - 10.4 s, exit 0

@@ -36,47 +36,56 @@ reasons.
 ### 1.1 Sign-off rows
 
 The sign-off figures below come from the whole `signoff run` of .ci/run on a
-clean clone of commit 61c6ca5 (run folder build/signoff/gieclk). The CI runs
-of 831ccf1 and d7ec60b gave every figure the same. The settling
+clean clone of commit 7cee03b (runs/ci/record.rst, section 1). The settling
 runs use the ring, the divide-by-2 and the divider fitted at the corner, with
 the detector, pump, filter, bias and tap select in transistors (model). They
 run until settled or to their 3 us hard end, and to 0.6 us with doubled
 wires, where no settled row reads them. The step runs are every block in
 transistors (schematic). The band bench reads the ring alone at both
 temperature ends of each corner, and the whole deck of ring, divide-by-2 and
-buffers for tracking and lock (schematic).
+buffers for tracking and lock (schematic). The ilfd bench reads the
+divide-by-2 and the ring's feed under five seeds of threshold mismatch
+(schematic). The feed's jitter is the schematic .noise of bias and ring
+integrated through the fitted loop's error transfer, an estimate from device
+noise and the ring's measured sensitivity to its feed.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest output, slowest band at the window's low end, -40 / 125 C | 1.641 / 1.757 GHz | 1.622 / 1.647 GHz | 1.729 / 1.912 GHz | at most 2.38 GHz | schematic |
-| Highest output, fastest band at the window's high end, -40 / 125 C | 4.859 / 4.841 GHz | 5.690 / 5.300 GHz | 4.053 / 4.232 GHz | at least 3.2 GHz | schematic |
-| Smallest overlap of adjacent bands, -40 / 125 C | 3.80 / 2.45 % | 2.30 / 0.818 % | 5.00 / 3.77 % | at least 0.5 % | schematic |
-| Kvco/f across the window, every range kept and band, -40 / 125 C | 33.82 to 38.13 / 26.82 to 31.81 %/V | 33.31 to 38.75 / 24.38 to 32.31 %/V | 32.81 to 37.07 / 27.49 to 31.21 %/V | 21 to 54 %/V | schematic |
-| Ring drift per 25 C at fixed codes, -40 / 125 C | 0.871 / 1.003 % | 1.035 / 0.555 % | 1.499 / 1.453 % | at most 1.5 % | schematic |
-| Free-running divide-by-2 against half the ring, -40 / 125 C | 7.51 / 2.61 % | 8.07 / 4.59 % | 5.93 / 1.13 % | at most 9 % | schematic |
-| Peak-to-peak phase error, last 20 reference cycles | 0.094 ps | 0.251 ps | 0.084 ps | at most 10 ps | model |
-| Same, every wire load doubled | 1.336 ps | 1.213 ps | 0.433 ps | at most 10 ps | model |
-| Output frequency error, last 20 reference cycles | 0.83 ppm | 3.38 ppm | 0.90 ppm | at most 100 ppm | model |
-| Largest phase error of the last 40 cycles | 1.299 ps | 1.926 ps | 0.481 ps | at most 2 ps | model |
-| Change of the 20-cycle mean, frequency, last 40 cycles | 0.452 ps, 4.80 ppm | 0.450 ps, 5.80 ppm | 0.487 ps, 4.29 ppm | 0.5 ps, 10 ppm | model |
-| Settling run end after release, start error, pump code | 0.843 us (settled), 114.2 ps, 13 | 0.883 us (settled), 112.8 ps, 19 | 0.683 us (settled), 115.6 ps, 10 | settled, 3 us hard end | model |
+| Lowest output, slowest band at the window's low end, -40 / 125 C | 1.627 / 1.695 GHz | 1.637 / 1.589 GHz | 2.035 / 1.849 GHz | at most 2.38 GHz | schematic |
+| Highest output, fastest band at the window's high end, -40 / 125 C | 4.869 / 4.702 GHz | 5.446 / 5.205 GHz | 4.488 / 4.479 GHz | at least 3.2 GHz | schematic |
+| Smallest overlap of adjacent bands, -40 / 125 C | 4.60 / 3.97 % | 3.18 / 2.32 % | 5.63 / 4.94 % | at least 0.5 % | schematic |
+| Kvco/f across the window, every range kept and band, -40 / 125 C | 37.97 to 42.63 / 34.54 to 39.22 %/V | 39.15 to 44.03 / 32.98 to 42.35 %/V | 36.33 to 40.10 / 33.13 to 36.17 %/V | 21 to 54 %/V | schematic |
+| Ring drift per 25 C at fixed codes, -40 / 125 C | 0.710 / 0.641 % | 1.115 / 1.475 % | 0.948 / 1.264 % | at most 1.5 % | schematic |
+| Largest free-running divide-by-2 against half the ring, -40 / 125 C | 8.68 / 1.92 % | 7.58 / 1.33 % | 8.72 / 1.84 % | at most 9 % | schematic |
+| Smallest free-running divide-by-2 against half the ring, -40 / 125 C | 4.69 / 0.71 % | 4.18 / -1.04 % (missed) | 4.37 / 0.06 % | at least -0.7 % | schematic |
+| Divide-by-2 lock margin below and above, worst band and seed | 13.82 / 12.23 % | 19.76 / 4.64 % | 13.21 / 12.46 % | at least 3 % | schematic |
+| Same, every wire load doubled | 13.85 / 11.95 % | 19.82 / 4.50 % | 13.26 / 12.28 % | at least 3 % | schematic |
+| Feed's jitter share, 10 kHz to 125 MHz, M = 12, 3.0 GHz (estimate) | 0.830 ps | 0.898 ps | 0.761 ps | at most 1.5 ps | schematic noise, model loop |
+| Ring's array current against the nominal draw, worst of seeds 1 to 5 | 2.68 % (missed) | 1.92 % | 3.07 % (missed) | at most 2 % | schematic |
+| Ring drift per 25 C at fixed codes, worst draw | 0.223 % | 1.346 % | 0.648 % | at most 1.5 % | schematic |
+| Peak-to-peak phase error, last 20 reference cycles | 0.138 ps | 0.185 ps | 0.009 ps | at most 10 ps | model |
+| Same, every wire load doubled | 1.323 ps | 0.883 ps | 0.376 ps | at most 10 ps | model |
+| Output frequency error, last 20 reference cycles | 0.78 ppm | 2.60 ppm | 0.09 ppm | at most 100 ppm | model |
+| Largest phase error of the last 40 cycles | 1.564 ps | 1.806 ps | 1.977 ps | at most 2 ps | model |
+| Change of the 20-cycle mean, frequency, last 40 cycles | 0.376 ps, 7.12 ppm | 0.430 ps, 5.23 ppm | 0.246 ps, 8.04 ppm | 0.5 ps, 10 ppm | model |
+| Settling run end after release, start error, pump code | 0.863 us (settled), 114.2 ps, 9 | 0.863 us (settled), 112.8 ps, 12 | 0.623 us (settled), 115.6 ps, 8 | settled, 3 us hard end | model |
 | Divider cycles of the wrong length, transistor step run, both wire scales | 0 of 12 | 0 of 12 | 0 of 12 | 0 | schematic |
 | Sign of the correction of a 100 ps step, both wire scales | +1 | +1 | +1 | +1 | schematic |
-| Step response, least-squares distance of the transistor correction from the model's | 4.17 % | 10.94 % | 1.10 % | at most 20 % | model and schematic |
-| Divide-by-2 off half the ring in the transistor step run | 0.0018 % | 0.028 % | 0.0017 % | locked | schematic |
-| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.74 to 3.21 MHz | 2.61 to 3.02 MHz | 2.89 to 3.26 MHz | 2.25 to 3.75 MHz | model |
-| Phase margin | 65.44 deg | 64.48 deg | 62.62 deg | at least 55 deg | model |
-| Spread depth and rate | 0.5000 %, 32.004 kHz | 0.5002 %, 32.002 kHz | 0.5000 %, 32.005 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
-| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.188 % | | | 0, 0, at most 1.5 % | model, RTL |
+| Step response, least-squares distance of the transistor correction from the model's | 3.76 % | 4.88 % | 4.49 % | at most 20 % | model and schematic |
+| Divide-by-2 off half the ring in the transistor step run | 0.0028 % | 0.014 % | 0.0039 % | locked | schematic |
+| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.71 to 3.29 MHz | 2.66 to 3.06 MHz | 2.83 to 3.33 MHz | 2.25 to 3.75 MHz | model |
+| Phase margin | 65.42 deg | 64.36 deg | 62.37 deg | at least 55 deg | model |
+| Spread depth and rate | 0.5000 %, 32.004 kHz | 0.5001 %, 32.004 kHz | 0.5000 %, 32.004 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
+| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.181 % | | | 0, 0, at most 1.5 % | model, RTL |
 | Buffer output and supply in standby, worst | 5.6e-05 V, 0.186 uA | | | 0.035 V, 1 uA | schematic |
 
-The settling error falls to a static offset of about -0.5 ps at tt with the
+The settling error falls to a small static offset with the
 time constant of the loop's slowest pole, near the filter zero (failure log
 1.32). The settled bound is judged at checks every 20 ns, and the run stops at
 the first check that meets it, so its largest error and mean change sit just
 under their bounds by construction. doc/lock_transient.png and
 doc/tuning_fit.png are generated by gieclk/plots.py (`make plots
-LOOP_RUN=...`) from the tt loop bench of the CI run of 831ccf1.
+LOOP_RUN=...`) from the tt loop bench of the CI run of 7cee03b.
 
 ### 1.2 Block figures
 
@@ -102,7 +111,7 @@ revision's blocks, each named.
 | Static phase offset of detector and pump, equal kit drivers, code 20 | +0.07 (tt), +0.05 (ss), -0.51 ps (ff); at the other temperature ends -0.24 and +0.76 ps (tt -40 and 125 C), -0.74 ps (ss -40 C), +0.20 ps (ff 125 C); slope 40.13, 31.48 and 52.35 uA; at most 0.0019 fC off a straight line in skew (failure log 4.8, 4.9) | benches/pfd_offset.sp, each corner and both temperature ends | schematic |
 | Filter loss with the pump idle, vp 0.35 V | 0.04 (tt), 0.08 (ss 125 C), 0.05 nA (ff) without the simulator's 1 Gohm shunts, 3.89, 3.78 and 3.90 nA with them (failure log 4.10) | operating point of benches/chargepump_match.sp with the switches off | schematic |
 | Ring feed current noise relative to its current, at 1 / 3 MHz, both window ends | 1.09e-8 / 9.4e-9 (tt), 1.18e-8 / 1.11e-8 (ss), 1.16e-8 / 8.5e-9 (ff) per root hertz | runs/feedvco/record.rst, tags nF_a, nF_b, n5 | schematic |
-| Ring feed at release from standby, against its settled current | -0.005 (tt), -0.036 (ss), +0.055 % (ff) | benches/feed_wake.sp, runs/feedvco tag w6 | schematic |
+| Ring feed at release from standby, against its settled current | -0.005 (tt), -0.042 (ss), +0.057 % (ff) | benches/feed_wake.sp, runs/gatelines tags wake_tt1, wake_ss1, wake_ff1 | schematic |
 | Leakage into pfix at 125 C with every off switch | 4.9 nA (ss), 5.2 nA (ff), 0.15 and 0.10 mV across the filter resistor | runs/feedvco, tag leak5 | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
 | Divider counts every modulus 8 to 15 | up to 14 GHz | benches/mmd_count.sp, tt | schematic |
@@ -231,45 +240,32 @@ and every part of the specification not yet built, stands in that file.
 ## 4. Bench timing
 
 The table below gives the CPU time of each bench on one core of this
-machine, from the whole CI run of 61c6ca5 (run folder build/signoff/gieclk),
+machine, from the whole CI run of 7cee03b (runs/ci/record.rst, section 1),
 with up to eight benches running beside each other. Each budget is the
 bench's simulated points times its measured cost per point.
 
 | Bench or run | CPU time | Points and cost | Budget |
 |---|---|---|---|
-| loop bench, ring fit (11 to 13 held points, three at a time) | 3.1 to 3.8 min a corner | 1110 to 3530 points a deck | 3 min |
-| loop bench, settling run to settled (0.6 us with doubled wires), with its placement run | 22.1 min at tt (55709 points, settled 0.843 us), 24.0 at ss (57686, 0.883 us), 18.9 at ff (46078, 0.683 us); 17.5, 16.9 and 18.1 min with doubled wires at tt, ss and ff | 40 to 43 points per CPU second, about 1.5 CPU s a simulated ns | 25 min |
-| loop bench, transistor step run (step at divider edge 4) | 30.6 min at tt (33442 points), 24.3 at ss (29484), 35.5 at ff (38847); 29.9, 24.0 and 36.4 with doubled wires | 18 to 20 points per CPU second | 15 min |
-| loop bench, model step run | 5.6 min at tt, 5.4 at ss, 7.4 at ff | 9354 to 13339 points, 29 to 30 per CPU second | 2 min |
-| loop bench, whole, one corner | 61.5 (tt), 57.3 (ss), 65.6 (ff); 50.5, 44.3 and 58.3 with doubled wires at tt, ss and ff | | 45 min |
-| band bench, one temperature | 8.0 and 7.2 min at tt (-40 and 125 C), 9.3 and 8.6 at ss, 8.3 and 6.6 at ff | 82488 points at ss -40 C, 124 to 148 points per CPU second over the whole run; the lock runs take about 59 | 10 min |
-| model bench | 6.9, 6.9 and 7.3 min at tt, ss and ff | sum of its ngspice runs | 10 min |
-| logic bench (Icarus reset test, held-point ring fit, fifteen model runs) | 14.1 min | | 15 min with the flow |
-| outbuf bench | under 1 min a corner | | |
-| whole .ci/run on a clean clone, eight cores | 63 min of wall time, about 420 CPU minutes of benches | | 60 min wall |
+| loop bench, ring fit (held points, three at a time) | under 1 min a deck | 1410 to 3538 points a deck, 118 to 206 a CPU second | 3 min |
+| loop bench, settling run to settled (0.6 us with doubled wires) | 8.4 min at tt (56985 points, settled 0.863 us), 8.2 at ss (56413, 0.863 us), 6.3 at ff (42265, 0.623 us); 6.2, 6.2 and 6.5 min with doubled wires | 108 to 115 points per CPU second | 25 min |
+| loop bench, transistor step run (step at divider edge 4) | 13.5 min at tt (33676 points), 10.2 at ss (29461), 15.6 at ff (38182); 13.0, 9.6 and 14.6 with doubled wires | 41 to 51 points per CPU second | 15 min |
+| loop bench, model step run | 2.0 min at tt, 1.8 at ss, 2.4 at ff | 9334 to 10582 points, 73 to 88 per CPU second | 2 min |
+| loop bench, whole, one corner | 25.9 (tt), 22.2 (ss), 26.4 (ff); 21.3, 17.9 and 23.3 with doubled wires | | 45 min |
+| band bench, one temperature | 4.9 and 3.9 min at tt (-40 and 125 C), 4.8 and 4.5 at ss, 4.7 and 4.2 at ff | 62973 to 78065 points, 224 to 289 per CPU second | 10 min |
+| ilfd bench, one corner and wire scale | 10.9 and 11.2 min at tt, 7.3 and 7.8 at ss, 13.3 and 13.2 at ff | 77362 to 117152 points, 146 to 176 per CPU second | 8 min |
+| model bench | 4.4, 3.7 and 4.8 min at tt, ss and ff | 26451 to 28377 points in ngspice and a spread run of 818 thousand model points | 10 min |
+| logic bench (Icarus reset test, held-point ring fit, model runs) | 10.2 min | 14.19 million model points | 15 min with the flow |
+| outbuf bench | under 0.1 min a corner | three runs of about 1.8 s | |
+| whole .ci/run on a clean clone, eight cores | 37.9 min of wall time, about 251 CPU minutes of benches | | 60 min wall |
 
-The whole .ci/run on a clean clone of commit 61c6ca5 passed but took 63
-minutes of wall time on eight cores, over the 60-minute ceiling (pending
-ci_time, failure log 1.38). Its benches took about 420 CPU minutes. The CI
-run of d7ec60b, which differs only in tests and documents, simulated the
-same points in 50 minutes and about 335 CPU minutes, and that of 831ccf1 in
-56 minutes. A point cost about a quarter more in the latest run for every
-bench at once. signoff starts the benches in the order of the rows, so the
-six band benches and the three model benches ran first, and the loop
-benches at ff, whose transistor step runs are the longest, set the wall
-time. The band bench met its budget at every temperature in both of the
-later runs, ss, -40 C by 0.2 and 0.7 CPU minutes.
-
-Run alone through signoff sim on the same points, the loop bench took 36.9,
-36.4 and 47.2 CPU minutes at tt, ss and ff at wire_scale 1 (scratch run
-folders /work/runs/step/tt_ws1, ss_ws1 and ff_ws1, model and schematic), its
-transistor step runs 18.9, 15.9 and 25.1, and the band bench 4.5 to 7.0 a
-temperature (/work/runs/bandtime/final_ss, final_tt and final_ff,
-schematic). A point cost 1.1 to 1.7 times as much in the two later CI runs,
-where up to eight benches with two or three ngspice runs each share the
-machine. The ring sets the transistor step run's step at every step limit
-and truncation tolerance tried (failure log 1.36), so that run and the loop
-bench stay over their budgets.
+A point cost about half as much in this run as in the CI runs of 61c6ca5
+and d7ec60b (the transistor step run at ff 41 points a CPU second against
+18 to 20 for about the same number of points), so the whole run met the
+60-minute ceiling. Only the transistor step run at ff (15.6 against 15 CPU
+minutes), the model step run at ff (2.4 against 2) and the ilfd bench at tt
+and ff (10.9 to 13.3 against 8) stayed over their budgets (pending
+loop_bench_cpu and ilfd_bench_cpu). The ilfd bench's chirps, which find the
+lock edges, are about 61 thousand of its points at tt.
 
 The filter wait of the start-up (section 1.4) adds 57.6 us to each of the
 logic bench's eleven start-ups, 634 us of simulated time in all. Run alone

@@ -173,19 +173,20 @@ Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 * Inverted MOS capacitors to vdd in the ring's form, so the load follows the
 * ring's over corners. The lock range lies mostly below the free-running
 * frequency (3.21), so the divider is set to run a few percent above half
-* the ring. 44 fins of each were traded for 10 fF of passive capacitance,
+* the ring. 26 fins of each were traded for 6 fF of passive capacitance,
 * which follows cap_scale like the ring's larger bank. A trade of 25 fF
 * moved the divider about +3.3 % at ff and -3.7 % at ss against the ring
-* and left tt in place, and 10 fF brings ff and ss together (failure log
-* 3.33).
-Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=766
-Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=766
-Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=766
-Ncap_qb   qb       vdd      qb       vss  nmos_slvt l=100n nfin=766
-Cfix_i    i        vss      {10f*cap_scale}
-Cfix_ib   ib       vss      {10f*cap_scale}
-Cfix_q    q        vss      {10f*cap_scale}
-Cfix_qb   qb       vss      {10f*cap_scale}
+* and left tt in place. With 10 fF the divider ran about 1 % slower
+* against the ring at ss than at ff, and 6 fF brings them together
+* (failure log 3.33, track 1).
+Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=784
+Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=784
+Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=784
+Ncap_qb   qb       vdd      qb       vss  nmos_slvt l=100n nfin=784
+Cfix_i    i        vss      {6f*cap_scale}
+Cfix_ib   ib       vss      {6f*cap_scale}
+Cfix_q    q        vss      {6f*cap_scale}
+Cfix_qb   qb       vss      {6f*cap_scale}
 
 * Binary bank of 7.31 fF units on each node, sized so that band 0 to band 31
 * spans the same frequency ratio as the ring's bank (1.93 at tt, range 3),

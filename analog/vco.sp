@@ -118,11 +118,7 @@ Nmb_16    mb_s15   gmb      vss    vss  nmos_lvt  l=60n  nfin=1325
 * Fixed diode at the arrays' density, about 2.65 uA a fin. Its offset
 * against the arrays sets most of the feed's sigma (1.2 % of the fixed share
 * at 384 fins), so it runs at 1 mA where 48 fins gave 3.4 %.
-* Every device on pfix and ptune has a source resistor of 34.6 kohm over its
-* fins, about 90 mV at 2.6 uA a fin, so gm*R is near 1 and a threshold
-* offset moves the current about half as much.
-Npd       pdiode   pdiode   npd_src   vdd  pmos_lvt  l=60n  nfin=384
-Rdg_pd  vdd  npd_src  {90.1*res_scale}
+Npd       pdiode   pdiode   vdd   vdd  pmos_lvt  l=60n  nfin=384
 
 * Array-gate filter, 6.25 us. R*C^2 of 1.6e-15 holds the resistor's own noise
 * to 5e-9 of the feed at 1 MHz. Only gates and the bypass's junctions hang on
@@ -171,8 +167,7 @@ Cvc       ptune    vdd      {10f*cap_scale}
 * Output device at the arrays' density, 221 uA at mid-window. The share's
 * relative noise and offset fall with its current, and at 9 uA the device
 * and Rvc alone put 2.4e-8 on the feed at 1 MHz.
-Nvp       vcs      ptune    nvp_src   vdd  pmos_lvt  l=60n  nfin=96
-Rdg_vp  vdd  nvp_src  {360.4*res_scale}
+Nvp       vcs      ptune    vdd   vdd  pmos_lvt  l=60n  nfin=96
 Rvc       vcs      vss      {1.58k*res_scale}
 
 * ------------------------------------------------------------------------------
@@ -184,23 +179,14 @@ Rvc       vcs      vss      {1.58k*res_scale}
 * range 7, band 31 and the window's top, which costs 2.2 % of the array
 * current. Switching in the drains keeps the filtered gate line free of
 * switch noise and leakage.
-* source resistors as for Npd, ratioed as the fins
-Nrf_b     drn_b    pfix     nrf_b_src   vdd  pmos_lvt  l=60n  nfin=700
-Rdg_rf_b  vdd  nrf_b_src  {49.43*res_scale}
-Nrt_b     drn_b    ptune    nrt_b_src   vdd  pmos_lvt  l=60n  nfin=175
-Rdg_rt_b  vdd  nrt_b_src  {197.7*res_scale}
-Nrf_0     drn_0    pfix     nrf_0_src   vdd  pmos_lvt  l=60n  nfin=200
-Rdg_rf_0  vdd  nrf_0_src  {173*res_scale}
-Nrt_0     drn_0    ptune    nrt_0_src   vdd  pmos_lvt  l=60n  nfin=50
-Rdg_rt_0  vdd  nrt_0_src  {692*res_scale}
-Nrf_1     drn_1    pfix     nrf_1_src   vdd  pmos_lvt  l=60n  nfin=400
-Rdg_rf_1  vdd  nrf_1_src  {86.5*res_scale}
-Nrt_1     drn_1    ptune    nrt_1_src   vdd  pmos_lvt  l=60n  nfin=100
-Rdg_rt_1  vdd  nrt_1_src  {346*res_scale}
-Nrf_2     drn_2    pfix     nrf_2_src   vdd  pmos_lvt  l=60n  nfin=800
-Rdg_rf_2  vdd  nrf_2_src  {43.25*res_scale}
-Nrt_2     drn_2    ptune    nrt_2_src   vdd  pmos_lvt  l=60n  nfin=200
-Rdg_rt_2  vdd  nrt_2_src  {173*res_scale}
+Nrf_b     drn_b    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=700
+Nrt_b     drn_b    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=175
+Nrf_0     drn_0    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=200
+Nrt_0     drn_0    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=50
+Nrf_1     drn_1    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=400
+Nrt_1     drn_1    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=100
+Nrf_2     drn_2    pfix     vdd   vdd  pmos_lvt  l=60n  nfin=800
+Nrt_2     drn_2    ptune    vdd   vdd  pmos_lvt  l=60n  nfin=200
 
 Nds_b     vring    sw_b     drn_b vdd  pmos_slvt l=20n  nfin=1800
 Nds_0     vring    sw_0     drn_0 vdd  pmos_slvt l=20n  nfin=512
@@ -427,15 +413,5 @@ Cw_mb_s15      mb_s15   vss  {0.15f*wire_scale}
 Cw_vt_s1       vt_s1    vss  {0.15f*wire_scale}
 Cw_vt_s2       vt_s2    vss  {0.15f*wire_scale}
 Cw_vt_s3       vt_s3    vss  {0.15f*wire_scale}
-Cw_npd_src        npd_src  vss  {0.15f*wire_scale}
-Cw_nrf_b_src      nrf_b_srcvss  {0.15f*wire_scale}
-Cw_nrf_0_src      nrf_0_srcvss  {0.15f*wire_scale}
-Cw_nrf_1_src      nrf_1_srcvss  {0.15f*wire_scale}
-Cw_nrf_2_src      nrf_2_srcvss  {0.15f*wire_scale}
-Cw_nvp_src        nvp_src  vss  {0.15f*wire_scale}
-Cw_nrt_b_src      nrt_b_srcvss  {0.15f*wire_scale}
-Cw_nrt_0_src      nrt_0_srcvss  {0.15f*wire_scale}
-Cw_nrt_1_src      nrt_1_srcvss  {0.15f*wire_scale}
-Cw_nrt_2_src      nrt_2_srcvss  {0.15f*wire_scale}
 
 .ends vco

@@ -62,11 +62,29 @@ Fix tried
    spanned 2.89 to 6.11 % at tt and 4.02 to 9.38 % at ff (tags ilfd_tt2,
    ilfd_ff2).
 
+Band drift and divide-by-2 tracking missed at ss
+------------------------------------------------
+
+Symptom
+   With the vco and divide-by-2 of the fix tried above, the band bench at
+   ss missed two rows: band_drift read 1.549 % per 25 C at -40 C (at most
+   1.5) and band_tracking_min read -1.280 % at 125 C (at least -0.7).
+   band_overlap held at 0.507 % (at least 0.5). The other band rows were
+   met (tag band_ss).
+
+Cause
+   Not run down. At ss 125 C the divide-by-2 now runs under half the ring,
+   where the committed design kept it 2 to 8 % above, so its degenerated
+   arrays lose more current than the ring's do when hot. The 90 mV taken
+   from the drain headroom of every array is the likely source, as in
+   failure log 4.18, and it also moves the ring's drift at ss.
+
 Open
-   The circuit is reverted on this branch, because ss on the ilfd bench,
-   the band bench at every corner, the feed's noise and power and the ring's
-   headroom at ss 125 C were not run with the degenerated vco and
-   divide-by-2. The ilfd arrays' source nodes also carried no wire load in
+   The circuit is reverted on this branch. ss on the ilfd bench, the band
+   bench at tt and ff, the ilfd bench at wire_scale 2 and the feed's noise
+   and power were not run with the degenerated vco and divide-by-2. A
+   smaller drop on the arrays than on the diode, or degeneration of the
+   fixed diode and chain alone with the arrays left plain, was not tried. The ilfd arrays' source nodes also carried no wire load in
    those runs. The degeneration takes about 90 mV from every array's drain
    headroom, which failure log 4.18 makes the first item to check at
    ss 125 C. The copies run are runs/devfeed/work/vco_d90t.sp and

@@ -83,3 +83,30 @@ ilfd_ff2  4.7822   +1.259  +1.783  +0.555  +0.971  +0.184  1.7826 0.3287  +10.13
 Tracking spanned 2.893 to 6.112 % at tt and 4.021 to 9.383 % at ff. The tt
 point is range 3, band 15 at 0.35 V, the ff point range 2, band 15 at
 0.3675 V.
+
+The wire_scale 2 halves of ilfd_tt2 and ilfd_ff2 were stopped before they
+printed, because each bench ran two ngspice processes at once.
+
+4. Band bench
+=============
+
+Command: signoff sim signoff/gieclk.toml band -j 1 --corner ss_0p665v_125c
+--at temp=-40,125 --out build/signoff/band_ss, with the d90t vco and the
+degenerated divide-by-2 of ilfd_tt2 (tag band_ss, output kept in
+runs/devfeed/work/band_ss.log). A run at ff was stopped at its start to keep
+two ngspice processes. The table gives the figures at each temperature.
+
+====================== ========= ========= ===============
+Figure                 -40 C     125 C     Limit
+====================== ========= ========= ===============
+fout_min_ghz           1.5906    1.6814    at most 2.38
+fout_max_ghz           5.5504    4.9710    at least 3.2
+overlap_min_pct        1.4145    0.5075    at least 0.5
+kvco_min_pct_per_v     29.924    23.729    at least 21
+kvco_max_pct_per_v     37.587    31.062    at most 54
+drift_pct_per_25c      1.5493    1.3215    at most 1.5
+tracking_error_pct     7.7552    1.1642    at most 9
+tracking_min_pct       3.2705    -1.2797   at least -0.7
+====================== ========= ========= ===============
+
+band_drift and band_tracking_min were missed.

@@ -84,8 +84,7 @@ Open
    bench at tt and ff, the ilfd bench at wire_scale 2 and the feed's noise
    and power were not run with the degenerated vco and divide-by-2. A
    smaller drop on the arrays than on the diode, or degeneration of the
-   fixed diode and chain alone with the arrays left plain, was not tried. The ilfd arrays' source nodes also carried no wire load in
-   those runs. The degeneration takes about 90 mV from every array's drain
-   headroom, which failure log 4.18 makes the first item to check at
-   ss 125 C. The copies run are runs/devfeed/work/vco_d90t.sp and
-   ilfd_d90t.sp, made by runs/devfeed/degenerate.py.
+   fixed diode and chain alone with the arrays left plain, was not tried.
+   The ilfd arrays' source nodes carried no wire load in these runs. The
+   copies run are runs/devfeed/work/vco_d90t.sp and ilfd_d90t.sp, made with
+   runs/devfeed/degenerate.py.

@@ -68,8 +68,9 @@ before the sweep (phase moving 0.625 and 0.575 output cycles over the last
 range 3 half rate at tt read 2.8235 GHz.
 
 ilfd_tt2 and ilfd_ff2 ran the d90t vco with the arrays of analog/ilfd.sp
-given the same 34.6 kohm over the fins (python runs/devfeed/degenerate.py
-applied to Nrf and Nrt of the ilfd, kept as runs/devfeed/work/ilfd_d90t.sp).
+given the same 34.6 kohm over the fins (degenerate() of
+runs/devfeed/degenerate.py on Nrf and Nrt of the ilfd, kept as
+runs/devfeed/work/ilfd_d90t.sp).
 The table gives the ring's array current against the nominal draw in
 percent, at wire_scale 1.
 

@@ -58,3 +58,33 @@ outbuf, one corner                  three runs of about 1.8 s               unde
 The transistor step run took 13.47, 10.21 and 15.58 CPU minutes at tt, ss
 and ff (13.03, 9.59 and 14.64 with doubled wires), and the model step run
 2.02, 1.76 and 2.41. The benches took about 251 CPU minutes in all.
+
+2. Commit 0267174
+=================
+
+The run took 40 minutes of wall time (18:08:31 to 18:48 UTC) and passed 639
+tests. signoff passed 38 of 51 items in 2134 s and ended with SIGNOFF FAIL
+(exit 2), because lock_typical_freq read 0.0697 ppm at tt and signoff took
+a figure that far under its 100 ppm bound for one printed without its unit.
+The loop bench prints that figure in ppm, so its entry in
+signoff/gieclk.toml now lists it under as_printed. Every other failure stood
+in signoff/pending.
+
+The divide-by-2's fixed load of 784 MOS fins and 6 fF a node (failure log
+3.37) gave the figures below (schematic).
+
+=========================== ============ ============ ============ ==========
+Row                         tt           ss           ff           Limit
+=========================== ============ ============ ============ ==========
+band_tracking_min, -40 C    4.711 %      4.782 %      3.584 %      >= -0.7
+band_tracking_min, 125 C    0.790 %      -0.399 %     -0.465 %     >= -0.7
+band_tracking, -40 C        8.658 %      7.990 %      8.185 %      <= 9
+band_tracking, 125 C        2.023 %      2.201 %      1.403 %      <= 9
+ilfd_margin_low             13.78 %      21.51 %      13.67 %      >= 3
+ilfd_margin_high            12.38 %      5.405 %      11.62 %      >= 3
+ilfd_margin_low_2x_wire     13.83 %      21.78 %      13.67 %      >= 3
+ilfd_margin_high_2x_wire    12.12 %      5.256 %      11.48 %      >= 3
+feed_deviation              2.683 %      1.919 %      3.070 %      <= 2
+lock_settled_phase          1.571 ps     1.798 ps     1.493 ps     <= 2
+lock_freq                   0.0697 ppm   2.603 ppm    0.144 ppm    <= 100
+=========================== ============ ============ ============ ==========

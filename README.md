@@ -36,7 +36,7 @@ reasons.
 ### 1.1 Sign-off rows
 
 The sign-off figures below come from the whole `signoff run` of .ci/run on a
-clean clone of commit 7cee03b (runs/ci/record.rst, section 1). The settling
+clean clone of commit 0267174 (runs/ci/record.rst, section 2). The settling
 runs use the ring, the divide-by-2 and the divider fitted at the corner, with
 the detector, pump, filter, bias and tap select in transistors (model). They
 run until settled or to their 3 us hard end, and to 0.6 us with doubled
@@ -56,27 +56,25 @@ noise and the ring's measured sensitivity to its feed.
 | Smallest overlap of adjacent bands, -40 / 125 C | 4.60 / 3.97 % | 3.18 / 2.32 % | 5.63 / 4.94 % | at least 0.5 % | schematic |
 | Kvco/f across the window, every range kept and band, -40 / 125 C | 37.97 to 42.63 / 34.54 to 39.22 %/V | 39.15 to 44.03 / 32.98 to 42.35 %/V | 36.33 to 40.10 / 33.13 to 36.17 %/V | 21 to 54 %/V | schematic |
 | Ring drift per 25 C at fixed codes, -40 / 125 C | 0.710 / 0.641 % | 1.115 / 1.475 % | 0.948 / 1.264 % | at most 1.5 % | schematic |
-| Largest free-running divide-by-2 against half the ring, -40 / 125 C | 8.68 / 1.92 % | 7.58 / 1.33 % | 8.72 / 1.84 % | at most 9 % | schematic |
-| Smallest free-running divide-by-2 against half the ring, -40 / 125 C | 4.69 / 0.71 % | 4.18 / -1.04 % (missed) | 4.37 / 0.06 % | at least -0.7 % | schematic |
-| Divide-by-2 lock margin below and above, worst band and seed | 13.82 / 12.23 % | 19.76 / 4.64 % | 13.21 / 12.46 % | at least 3 % | schematic |
-| Same, every wire load doubled | 13.85 / 11.95 % | 19.82 / 4.50 % | 13.26 / 12.28 % | at least 3 % | schematic |
+| Largest free-running divide-by-2 against half the ring, -40 / 125 C | 8.66 / 2.02 % | 7.99 / 2.20 % | 8.18 / 1.40 % | at most 9 % | schematic |
+| Smallest free-running divide-by-2 against half the ring, -40 / 125 C | 4.71 / 0.79 % | 4.78 / -0.40 % | 3.58 / -0.47 % | at least -0.7 % | schematic |
+| Divide-by-2 lock margin below and above, worst band and seed | 13.78 / 12.38 % | 21.51 / 5.40 % | 13.67 / 11.62 % | at least 3 % | schematic |
+| Same, every wire load doubled | 13.83 / 12.12 % | 21.78 / 5.26 % | 13.67 / 11.48 % | at least 3 % | schematic |
 | Feed's jitter share, 10 kHz to 125 MHz, M = 12, 3.0 GHz (estimate) | 0.830 ps | 0.898 ps | 0.761 ps | at most 1.5 ps | schematic noise, model loop |
 | Ring's array current against the nominal draw, worst of seeds 1 to 5 | 2.68 % (missed) | 1.92 % | 3.07 % (missed) | at most 2 % | schematic |
 | Ring drift per 25 C at fixed codes, worst draw | 0.223 % | 1.346 % | 0.648 % | at most 1.5 % | schematic |
-| Peak-to-peak phase error, last 20 reference cycles | 0.138 ps | 0.185 ps | 0.009 ps | at most 10 ps | model |
-| Same, every wire load doubled | 1.323 ps | 0.883 ps | 0.376 ps | at most 10 ps | model |
-| Output frequency error, last 20 reference cycles | 0.78 ppm | 2.60 ppm | 0.09 ppm | at most 100 ppm | model |
-| Largest phase error of the last 40 cycles | 1.564 ps | 1.806 ps | 1.977 ps | at most 2 ps | model |
-| Change of the 20-cycle mean, frequency, last 40 cycles | 0.376 ps, 7.12 ppm | 0.430 ps, 5.23 ppm | 0.246 ps, 8.04 ppm | 0.5 ps, 10 ppm | model |
-| Settling run end after release, start error, pump code | 0.863 us (settled), 114.2 ps, 9 | 0.863 us (settled), 112.8 ps, 12 | 0.623 us (settled), 115.6 ps, 8 | settled, 3 us hard end | model |
+| Peak-to-peak phase error, last 20 reference cycles | 0.107 ps | 0.185 ps | 0.007 ps | at most 10 ps | model |
+| Same, every wire load doubled | 1.274 ps | 0.902 ps | 0.416 ps | at most 10 ps | model |
+| Output frequency error, last 20 reference cycles | 0.07 ppm | 2.60 ppm | 0.14 ppm | at most 100 ppm | model |
+| Largest phase error of the last 40 cycles | 1.571 ps | 1.798 ps | 1.493 ps | at most 2 ps | model |
+| Change of the 20-cycle mean, frequency, last 40 cycles | 0.371 ps, 6.67 ppm | 0.424 ps, 5.20 ppm | 0.145 ps, 4.63 ppm | 0.5 ps, 10 ppm | model |
 | Divider cycles of the wrong length, transistor step run, both wire scales | 0 of 12 | 0 of 12 | 0 of 12 | 0 | schematic |
 | Sign of the correction of a 100 ps step, both wire scales | +1 | +1 | +1 | +1 | schematic |
-| Step response, least-squares distance of the transistor correction from the model's | 3.76 % | 4.88 % | 4.49 % | at most 20 % | model and schematic |
-| Divide-by-2 off half the ring in the transistor step run | 0.0028 % | 0.014 % | 0.0039 % | locked | schematic |
-| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.71 to 3.29 MHz | 2.66 to 3.06 MHz | 2.83 to 3.33 MHz | 2.25 to 3.75 MHz | model |
+| Step response, least-squares distance of the transistor correction from the model's | 3.29 % | 5.89 % | 5.04 % | at most 20 % | model and schematic |
+| Bandwidth over M = 9.55 to 12.8 and both window ends | 2.72 to 3.28 MHz | 2.66 to 3.07 MHz | 2.83 to 3.32 MHz | 2.25 to 3.75 MHz | model |
 | Phase margin | 65.42 deg | 64.36 deg | 62.37 deg | at least 55 deg | model |
 | Spread depth and rate | 0.5000 %, 32.004 kHz | 0.5001 %, 32.004 kHz | 0.5000 %, 32.004 kHz | 0.45 to 0.55 %, 31.68 to 32.32 kHz | model |
-| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.181 % | | | 0, 0, at most 1.5 % | model, RTL |
+| Logic bench failures, reset unknowns, band-step overshoot | 0, 0, 1.230 % | | | 0, 0, at most 1.5 % | model, RTL |
 | Buffer output and supply in standby, worst | 5.6e-05 V, 0.186 uA | | | 0.035 V, 1 uA | schematic |
 
 The settling error falls to a small static offset with the
@@ -102,7 +100,7 @@ revision's blocks, each named.
 | Ring supply power at the 5.6 GHz pick | 2.95 (tt), 2.76 (ss), 3.00 mW (ff) | same | schematic |
 | Ring drift at band 15, mid-window, -40 to 125 C | 0.43 (tt), 0.94 (ss), 1.13 % (ff) per 25 C | same | schematic |
 | Adjacent-band overlap at bands 15/16 and 30/31 | 4.5 / 3.8 (tt), 2.9 / 2.0 (ss), 6.2 / 5.7 % (ff) | same | schematic |
-| Divide-by-2 free-running against half the ring, bands 0, 15 and 31 at both window ends of the ranges kept | +4.18 to +7.58 % (ss -40 C), -1.04 to +1.33 % (ss 125 C), +4.69 to +8.68 % (tt -40 C), +0.71 to +1.92 % (tt 125 C), +4.37 to +8.72 % (ff -40 C), +0.06 to +1.84 % (ff 125 C) | band bench through signoff sim, runs/gatelines tags band_ss4, band_tt4, band_ff4 (failure log 3.36) | schematic |
+| Divide-by-2 free-running against half the ring, bands 0, 15 and 31 at both window ends of the ranges kept | +4.78 to +7.99 % (ss -40 C), -0.40 to +2.20 % (ss 125 C), +4.71 to +8.66 % (tt -40 C), +0.79 to +2.02 % (tt 125 C), +3.58 to +8.18 % (ff -40 C), -0.47 to +1.40 % (ff 125 C) | band bench through signoff sim, runs/track tags band_ss, band_tt, band_ff (failure log 3.37) | schematic |
 | Divide-by-2 lock edges against its own frequency, chirped injection at the worst tracking case | +9.04 and -19.74 % at tt | ilfd bench, runs/gatelines tag ilfd_tt1 | schematic |
 | Divide-by-2 start from the enabled operating point under injection, read within 2.2 ns | locked at tt and ff, not at ss 125 C in ranges 6 and 7 (pending ilfd_start); the band and model benches read lock from 3.2 ns and locked at every corner | benches/ilfd_start.sp, runs/gatelines tags start_tt1, start_ss1, start_ff1 (failure log 3.34, 9.11) | schematic |
 | Divide-by-2 supply power | 0.85 to 2.03 mW over the ranges kept (tt, ss, ff) on the divider of failure log 3.33 | runs/ilfd/record.rst | schematic |

@@ -178,7 +178,7 @@ Nhold_i   i        enb      vss      vss  nmos_lvt  l=20n  nfin=4
 * moved the divider about +3.3 % at ff and -3.7 % at ss against the ring
 * and left tt in place. With 10 fF the divider ran about 1 % slower
 * against the ring at ss than at ff, and 6 fF brings them together
-* (failure log 3.33, track 1).
+* (failure log 3.33, 3.37).
 Ncap_i    i        vdd      i        vss  nmos_slvt l=100n nfin=784
 Ncap_ib   ib       vdd      ib       vss  nmos_slvt l=100n nfin=784
 Ncap_q    q        vdd      q        vss  nmos_slvt l=100n nfin=784

@@ -87,6 +87,8 @@ module gieclk_sequencer #(
     // ------------------------------------------------------------------------
     // The divider, pump and detector are released together on one edge, so
     // the first phase error is set by the divider's start and not by chance.
+    // The core has no divider enable yet, so en_div drives nothing and the
+    // core's divider runs from en_osc.
     assign en_bias = (state != OFF);
     assign en_osc  = (state >= START) && (state <= WAKE) && (state != STANDBY);
     assign en_div  = (state == SEARCH) || (state == CAL) || (state == RELOAD && !stopped)

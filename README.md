@@ -113,7 +113,7 @@ revision's blocks, each named.
 | Leakage into pfix at 125 C with every off switch | 4.9 nA (ss), 5.2 nA (ff), 0.15 and 0.10 mV across the filter resistor | runs/feedvco, tag leak5 | schematic |
 | Pump up/down mismatch, code 20 | 0.0148 % (tt) | benches/chargepump_match.sp, tt | schematic |
 | Divider counts every modulus 8 to 15 | up to 14 GHz | benches/mmd_count.sp, tt | schematic |
-| Buffer into 20 fF | swing 0.713 V, duty 49.94 %, edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
+| Buffer into 20 fF | swing 0.713 V, duty 49.94 % from a symmetric input; through the divide-by-2 the outputs' duty is below 49 % at tt; edges 22 ps | benches/outbuf_drive.sp, tt | schematic |
 | MASH 1-1 words against the bit-true reference and fracpll | equal at M = 9 and 11 with fractions 0.25, 0.371, 0.5 and 0.8, 400 cycles each | tests/test_mash.py (Icarus) | RTL |
 | Spread profile at M = 10, 12 and 11.25 | period 7812 divider cycles (32.002 kHz), depth 0.5 % of M within one LSB, no wrap at integer M | tests/test_spread.py (Icarus) | RTL |
 | Logic reset test, 33400 samples of every output bit | 0 unknown | logic bench run logic_byp (runs/logic/record.rst), Icarus | RTL |
@@ -121,7 +121,7 @@ revision's blocks, each named.
 | Feed bypass | high through the bias wait and the range trials, low from the range's choice on, high again on a restart, equal cycle for cycle to the bench's reference; ring started 14400 cycles after each fall at the end of a bias wait | same | RTL around the model |
 | Calibration out of table (vctrl gain x 3.5) | difference 1071, cal_fail set, code clamped to 0, loop locked | same | model |
 | Peak output overshoot after a band step | +0.98 to +1.09 % (faster, recharge 5 cycles before the switch), +0.063 to +0.078 % (slower, switch first) at the fitted gain; 1.219 % with the vctrl share raised 20 % and the largest band step (2.89 %) everywhere, against the own row's 1.5 % | same | model |
-| Standby and wake | codes held, within 1 MHz 0.12 us and lock flagged 5.19 us after wake; at M = 10.37 with spread on, held state and codes kept and lock flagged 5.19 us after wake | same | model |
+| Standby and wake | codes held, within 1 MHz 0.12 us with the model's divider started on en_div; the core has no divider enable yet, so on transistors the divider runs from the ring's enable and the first phase error at release lies anywhere in the reference period; lock flagged 5.19 us after wake; at M = 10.37 with spread on, held state and codes kept and lock flagged 5.19 us after wake | same | model |
 | Spread from M = 11.000 | integer part drops to 10, mean output -4356 ppm over the last 8 us of the run | same | model |
 | M written during the search, end of bank, slow slip | start-up kept at M = 12, the next start at 10; band 31 reached, end-of-bank flag set and cleared, band 30 taken again; a 0.4 % slip flagged as loss of lock after 2.03 slipped cycles | same | model |
 
@@ -149,10 +149,11 @@ to its end, so a write during a start-up takes effect at the next one (enable
 written 0, then 1). Enable resets high, so the start-up after reset runs at
 M = 12.0. Between calibration and lock the sequencer stops the divider, loads
 M and the spread enable with the filter back at mid-level, and releases the
-divider, pump and detector on one reference edge. Standby keeps them. A
-request or acknowledge between the clock domains that waits more than 64
-reference cycles sets the handshake time-out bit, and the sequencer carries
-on.
+pump and detector on one reference edge. The core has no divider enable yet,
+so en_div drives nothing and the divider runs whenever the ring runs. Standby
+keeps them. A request or acknowledge between the clock domains that waits
+more than 64 reference cycles sets the handshake time-out bit, and the
+sequencer carries on.
 
 ### 1.4 Start-up and feed bypass
 

@@ -88,3 +88,16 @@ feed_deviation              2.683 %      1.919 %      3.070 %      <= 2
 lock_settled_phase          1.571 ps     1.798 ps     1.493 ps     <= 2
 lock_freq                   0.0697 ppm   2.603 ppm    0.144 ppm    <= 100
 =========================== ============ ============ ============ ==========
+
+3. Commit 2ab3aa8
+=================
+
+The run took 35.5 minutes of wall time (07:30:02 to 08:05:32 UTC), ended
+with SIGNOFF OPEN and exit 0, and passed 639 tests. signoff passed 39 of 51
+items in 2031 s. Every failure stood in signoff/pending. lock_typical_freq
+read 0.0697 ppm and passed, now that the loop bench's figure is taken as
+printed in ppm.
+
+The commit changes documents, comments and pending reasons alone. Every row
+of the table of commit 0267174 above read the same figures to the digits
+given there (schematic).

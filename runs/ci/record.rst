@@ -101,3 +101,26 @@ printed in ppm.
 The commit changes documents, comments and pending reasons alone. Every row
 of the table of commit 0267174 above read the same figures to the digits
 given there (schematic).
+
+The CPU time of each bench, from the command logs of the run, is given in
+the table below.
+
+=================================== ======================================= ==============
+Bench                               Points                                  CPU minutes
+=================================== ======================================= ==============
+band, one temperature end           62961 to 78064, 201 to 261 a CPU s      4.37 to 5.49
+ilfd, one corner and wire scale     93668 to 116907, 155 to 187 a CPU s     8.42 to 12.61
+loop, one corner and wire scale     step run 29408 to 38068 at 45 to 56     16.13 to 23.59
+                                    a CPU s, settling run 40817 to 56980
+                                    at 126 to 130
+model, one corner                   26451 to 28380 in ngspice, plus an      3.40 to 4.16
+                                    818 thousand point spread run
+logic, ten model runs               14.19 million                           6.81
+outbuf, one corner                  three runs of about 1.7 s               under 0.1
+=================================== ======================================= ==============
+
+The transistor step run took 12.37, 9.26 and 13.90 CPU minutes at tt, ss
+and ff (11.29, 8.77 and 13.02 with doubled wires), and the model step run
+1.74, 1.61 and 2.07. The benches took about 234 CPU minutes in all. The
+model and logic figures are sums of the CPU times that each run prints; the
+logic bench's Icarus reset test and held-point ring fit print none.

@@ -239,32 +239,30 @@ and every part of the specification not yet built, stands in that file.
 ## 4. Bench timing
 
 The table below gives the CPU time of each bench on one core of this
-machine, from the whole CI run of 7cee03b (runs/ci/record.rst, section 1),
+machine, from the whole CI run of 2ab3aa8 (runs/ci/record.rst, section 3),
 with up to eight benches running beside each other. Each budget is the
 bench's simulated points times its measured cost per point.
 
 | Bench or run | CPU time | Points and cost | Budget |
 |---|---|---|---|
-| loop bench, ring fit (held points, three at a time) | under 1 min a deck | 1410 to 3538 points a deck, 118 to 206 a CPU second | 3 min |
-| loop bench, settling run to settled (0.6 us with doubled wires) | 8.4 min at tt (56985 points, settled 0.863 us), 8.2 at ss (56413, 0.863 us), 6.3 at ff (42265, 0.623 us); 6.2, 6.2 and 6.5 min with doubled wires | 108 to 115 points per CPU second | 25 min |
-| loop bench, transistor step run (step at divider edge 4) | 13.5 min at tt (33676 points), 10.2 at ss (29461), 15.6 at ff (38182); 13.0, 9.6 and 14.6 with doubled wires | 41 to 51 points per CPU second | 15 min |
-| loop bench, model step run | 2.0 min at tt, 1.8 at ss, 2.4 at ff | 9334 to 10582 points, 73 to 88 per CPU second | 2 min |
-| loop bench, whole, one corner | 25.9 (tt), 22.2 (ss), 26.4 (ff); 21.3, 17.9 and 23.3 with doubled wires | | 45 min |
-| band bench, one temperature | 4.9 and 3.9 min at tt (-40 and 125 C), 4.8 and 4.5 at ss, 4.7 and 4.2 at ff | 62973 to 78065 points, 224 to 289 per CPU second | 10 min |
-| ilfd bench, one corner and wire scale | 10.9 and 11.2 min at tt, 7.3 and 7.8 at ss, 13.3 and 13.2 at ff | 77362 to 117152 points, 146 to 176 per CPU second | 8 min |
-| model bench | 4.4, 3.7 and 4.8 min at tt, ss and ff | 26451 to 28377 points in ngspice and a spread run of 818 thousand model points | 10 min |
-| logic bench (Icarus reset test, held-point ring fit, model runs) | 10.2 min | 14.19 million model points | 15 min with the flow |
-| outbuf bench | under 0.1 min a corner | three runs of about 1.8 s | |
-| whole .ci/run on a clean clone, eight cores | 37.9 min of wall time, about 251 CPU minutes of benches | | 60 min wall |
+| loop bench, ring fit (held points) | 1.5 to 2.0 min a corner (11 to 13 decks) | 910 to 3538 points a deck, 132 to 222 a CPU second | 3 min |
+| loop bench, settling run to settled (0.6 us with doubled wires) | 7.5 min at tt (56980 points, settled 0.863 us), 7.2 at ss (56399, 0.863 us), 5.8 at ff (43527, 0.643 us); 5.5, 5.3 and 5.6 min with doubled wires | 126 to 130 points per CPU second | 25 min |
+| loop bench, transistor step run (step at divider edge 4) | 12.4 min at tt (33758 points), 9.3 at ss (29468), 13.9 at ff (38068); 11.3, 8.8 and 13.0 with doubled wires | 45 to 56 points per CPU second | 15 min |
+| loop bench, model step run | 1.7 min at tt, 1.6 at ss, 2.1 at ff | 9340 to 10592 points, 85 to 97 per CPU second | 2 min |
+| loop bench, whole, one corner | 23.3 (tt), 19.8 (ss), 23.6 (ff); 18.7, 16.1 and 20.7 with doubled wires | | 45 min |
+| band bench, one temperature | 5.5 and 4.4 min at tt (-40 and 125 C), 5.4 and 5.0 at ss, 5.2 and 4.5 at ff | 62961 to 78064 points, 201 to 261 per CPU second | 10 min |
+| ilfd bench, one corner and wire scale | 10.8 and 10.4 min at tt, 9.1 and 8.4 at ss, 12.6 and 12.3 at ff | 93668 to 116907 points, 155 to 187 per CPU second | 8 min |
+| model bench | 3.9, 3.4 and 4.2 min at tt, ss and ff, summed over its runs | 26451 to 28380 points in ngspice and a spread run of 818 thousand model points | 10 min |
+| logic bench, ten model runs | 6.8 min, summed over the runs; the Icarus reset test and the held-point ring fit print no CPU time | 14.19 million model points | 15 min with the flow |
+| outbuf bench | under 0.1 min a corner | three runs of about 1.7 s | |
+| whole .ci/run on a clean clone, eight cores | 35.5 min of wall time, about 234 CPU minutes of benches | | 60 min wall |
 
-A point cost about half as much in this run as in the CI runs of 61c6ca5
-and d7ec60b (the transistor step run at ff 41 points a CPU second against
-18 to 20 for about the same number of points), so the whole run met the
-60-minute ceiling. Only the transistor step run at ff (15.6 against 15 CPU
-minutes), the model step run at ff (2.4 against 2) and the ilfd bench at tt
-and ff (10.9 to 13.3 against 8) stayed over their budgets (pending
-loop_bench_cpu and ilfd_bench_cpu). The ilfd bench's chirps, which find the
-lock edges, are about 61 thousand of its points at tt.
+Only the model step run at ff (2.1 against 2 CPU minutes) and the ilfd bench
+at every corner and wire scale (8.4 to 12.6 against 8) stayed over their
+budgets (pending loop_bench_cpu and ilfd_bench_cpu). The ilfd bench's chirps,
+which find the lock edges, are about 64 thousand of its 106 thousand points
+at tt. A point cost about 12 % more in the CI run of 7cee03b, where the
+transistor step run at ff took 15.6 CPU minutes for 38182 points.
 
 The filter wait of the start-up (section 1.4) adds 57.6 us to each of the
 logic bench's eleven start-ups, 634 us of simulated time in all. Run alone
